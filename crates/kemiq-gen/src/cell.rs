@@ -1,0 +1,69 @@
+use gds21::{GdsBoundary, GdsElement, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem};
+
+use crate::geom::Rect;
+use crate::layers::{Layer, Metal};
+
+/// Shapes, labels and device instances of one generated cell.
+pub struct CellBuilder {
+    name: String,
+    elements: Vec<GdsElement>,
+}
+
+impl CellBuilder {
+    pub fn new(name: &str) -> Self {
+        CellBuilder {
+            name: name.to_string(),
+            elements: Vec::new(),
+        }
+    }
+
+    pub fn rect(&mut self, layer: Layer, rect: Rect) {
+        let xy = GdsPoint::vec(&[
+            (rect.x0, rect.y0),
+            (rect.x0, rect.y1),
+            (rect.x1, rect.y1),
+            (rect.x1, rect.y0),
+            (rect.x0, rect.y0),
+        ]);
+        self.elements.push(GdsElement::GdsBoundary(GdsBoundary {
+            layer: layer.number,
+            datatype: layer.datatype,
+            xy,
+            ..Default::default()
+        }));
+    }
+
+    pub fn rects(&mut self, layer: Layer, rects: &[Rect]) {
+        for rect in rects {
+            self.rect(layer, *rect);
+        }
+    }
+
+    /// A port: metal, its pin shape and the label at the shape's centre.
+    pub fn port(&mut self, metal: Metal, rect: Rect, name: &str) {
+        self.rect(metal.drawing, rect);
+        self.rect(metal.pin, rect);
+        let (x, y) = rect.center();
+        self.elements.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: name.to_string(),
+            layer: metal.label.number,
+            texttype: metal.label.datatype,
+            xy: GdsPoint::new(x, y),
+            ..Default::default()
+        }));
+    }
+
+    pub fn instance(&mut self, cell: &str, x: i32, y: i32) {
+        self.elements.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: cell.to_string(),
+            xy: GdsPoint::new(x, y),
+            ..Default::default()
+        }));
+    }
+
+    pub fn finish(self) -> GdsStruct {
+        let mut cell = GdsStruct::new(self.name);
+        cell.elems = self.elements;
+        cell
+    }
+}

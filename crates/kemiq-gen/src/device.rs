@@ -1,0 +1,172 @@
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use gds21::{GdsElement, GdsLibrary, GdsStruct};
+
+use crate::error::{GenError, Result};
+use crate::geom::Rect;
+use crate::layers::{self, Layer};
+
+/// One device cell for the kit's PCell script to draw: `name pcell key=value ...`.
+#[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub struct DeviceRequest {
+    pub name: String,
+    pub pcell: String,
+    pub params: Vec<(String, String)>,
+}
+
+impl DeviceRequest {
+    pub fn line(&self) -> String {
+        let mut line = format!("{} {}", self.name, self.pcell);
+        for (key, value) in &self.params {
+            line.push_str(&format!(" {key}={value}"));
+        }
+        line
+    }
+}
+
+/// A device cell as drawn by the kit's PCell, with its labelled pins and its substrate ring.
+#[derive(Clone, Debug)]
+pub struct DeviceView {
+    pub name: String,
+    pub structs: Vec<GdsStruct>,
+    pub bbox: Rect,
+    pub pins: BTreeMap<String, (Layer, Rect)>,
+    pub ring: Option<Ring>,
+}
+
+/// The Activ ring that the npn13G2 PCell draws around the device, without contacts.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Ring {
+    pub outer: Rect,
+    pub inner: Rect,
+}
+
+impl Ring {
+    pub fn width(&self) -> i32 {
+        self.inner.x0 - self.outer.x0
+    }
+}
+
+fn boundary_rect(points: &[gds21::GdsPoint]) -> Option<Rect> {
+    Rect::bounding(points.iter().map(|p| (p.x, p.y)))
+}
+
+impl DeviceView {
+    /// Reads `dir/NAME.gds`, written by the PCell script, and finds the pins `expected`.
+    pub fn load(dir: &Path, name: &str, expected: &[&str]) -> Result<DeviceView> {
+        let path = dir.join(format!("{name}.gds"));
+        let fail = |reason: String| GenError::Device {
+            path: path.clone(),
+            reason,
+        };
+        if !path.is_file() {
+            return Err(fail("missing; run the device script first".into()));
+        }
+        let library = GdsLibrary::load(&path).map_err(|e| fail(format!("not readable GDS ({e})")))?;
+        if (library.units.db_unit() - 1e-9).abs() > 1e-15 {
+            return Err(fail(format!(
+                "database unit {} m, expected 1 nm",
+                library.units.db_unit()
+            )));
+        }
+        let top = library
+            .structs
+            .iter()
+            .find(|s| s.name == name)
+            .ok_or_else(|| fail(format!("no cell named {name}")))?;
+        DeviceView::from_struct(&library, top, expected).map_err(fail)
+    }
+
+    fn from_struct(
+        library: &GdsLibrary,
+        top: &GdsStruct,
+        expected: &[&str],
+    ) -> std::result::Result<DeviceView, String> {
+        let pin_layers = [layers::METAL1.pin, layers::METAL2.pin];
+        let mut pin_shapes = Vec::new();
+        let mut labels = Vec::new();
+        let mut activ = Vec::new();
+        let mut bbox: Option<Rect> = None;
+        for element in &top.elems {
+            match element {
+                GdsElement::GdsBoundary(b) => {
+                    let layer = Layer {
+                        number: b.layer,
+                        datatype: b.datatype,
+                    };
+                    let rect = boundary_rect(&b.xy).ok_or("empty boundary")?;
+                    bbox = Some(bbox.map_or(rect, |r| r.union(&rect)));
+                    if pin_layers.contains(&layer) {
+                        pin_shapes.push((layer, rect));
+                    }
+                    if layer == layers::ACTIV {
+                        activ.push(b.xy.iter().map(|p| (p.x, p.y)).collect::<Vec<_>>());
+                    }
+                }
+                GdsElement::GdsTextElem(t) => {
+                    if t.layer == layers::TEXT.number && t.texttype == layers::TEXT.datatype {
+                        labels.push((t.string.clone(), t.xy.x, t.xy.y));
+                    }
+                }
+                GdsElement::GdsStructRef(_) | GdsElement::GdsArrayRef(_) => {
+                    return Err("holds instances; the PCell script writes flat device cells".into())
+                }
+                _ => {}
+            }
+        }
+        let bbox = bbox.ok_or("no shapes")?;
+
+        let mut pins = BTreeMap::new();
+        for &pin in expected {
+            let (x, y) = labels
+                .iter()
+                .find(|(text, _, _)| text == pin)
+                .map(|(_, x, y)| (*x, *y))
+                .ok_or_else(|| format!("no label {pin} on the TEXT layer"))?;
+            let shape = pin_shapes
+                .iter()
+                .find(|(_, rect)| rect.contains(x, y))
+                .ok_or_else(|| format!("label {pin} lies on no pin shape"))?;
+            pins.insert(pin.to_string(), *shape);
+        }
+
+        let ring = activ.iter().find_map(|points| ring_of(points));
+        let structs = library
+            .structs
+            .iter()
+            .filter(|s| s.name == top.name)
+            .cloned()
+            .collect();
+        Ok(DeviceView {
+            name: top.name.clone(),
+            structs,
+            bbox,
+            pins,
+            ring,
+        })
+    }
+
+    pub fn pin(&self, name: &str) -> Result<(Layer, Rect)> {
+        self.pins.get(name).copied().ok_or_else(|| {
+            GenError::Layout(format!("device {} has no pin {name}", self.name))
+        })
+    }
+}
+
+/// A ring drawn as one polygon with a cut line: the points off the outer box are the inner box.
+fn ring_of(points: &[(i32, i32)]) -> Option<Ring> {
+    let outer = Rect::bounding(points.iter().copied())?;
+    let inside = points
+        .iter()
+        .filter(|(x, y)| *x != outer.x0 && *x != outer.x1 && *y != outer.y0 && *y != outer.y1);
+    let inner = Rect::bounding(inside.copied())?;
+    let ring = Ring { outer, inner };
+    let widths = [
+        inner.x0 - outer.x0,
+        outer.x1 - inner.x1,
+        inner.y0 - outer.y0,
+        outer.y1 - inner.y1,
+    ];
+    (widths.iter().all(|w| *w == widths[0]) && widths[0] > 0 && points.len() >= 10).then_some(ring)
+}

@@ -1,0 +1,57 @@
+//! SG13G2 layer numbers and the few rule values that the generator draws to.
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub struct Layer {
+    pub number: i16,
+    pub datatype: i16,
+}
+
+const fn layer(number: i16, datatype: i16) -> Layer {
+    Layer { number, datatype }
+}
+
+pub const ACTIV: Layer = layer(1, 0);
+pub const CONT: Layer = layer(6, 0);
+pub const TEXT: Layer = layer(63, 0);
+pub const VIA1: Layer = layer(19, 0);
+pub const VIA2: Layer = layer(29, 0);
+
+/// A routing metal with its pin and label purposes.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Metal {
+    pub name: &'static str,
+    pub drawing: Layer,
+    pub pin: Layer,
+    pub label: Layer,
+}
+
+pub const METAL1: Metal = Metal {
+    name: "Metal1",
+    drawing: layer(8, 0),
+    pin: layer(8, 2),
+    label: layer(8, 25),
+};
+pub const METAL2: Metal = Metal {
+    name: "Metal2",
+    drawing: layer(10, 0),
+    pin: layer(10, 2),
+    label: layer(10, 25),
+};
+pub const METAL3: Metal = Metal {
+    name: "Metal3",
+    drawing: layer(30, 0),
+    pin: layer(30, 2),
+    label: layer(30, 25),
+};
+
+pub const GRID: i32 = 5;
+
+// cuts
+pub const VIA_SIZE: i32 = 190;
+pub const VIA_PITCH: i32 = 480;
+pub const VIA_ENCLOSURE: i32 = 50;
+pub const CONT_SIZE: i32 = 160;
+pub const CONT_PITCH: i32 = 360;
+
+/// Metal2 to Metal2 space kept beside a wide line (rule Mn.e is 0.24 um).
+pub const WIDE_METAL_SPACE: i32 = 250;

@@ -1,0 +1,9 @@
+pub mod cell;
+pub mod device;
+mod error;
+pub mod geom;
+pub mod gilbert;
+pub mod layers;
+pub mod npn;
+
+pub use error::{GenError, Result};

@@ -1,0 +1,261 @@
+use std::fs;
+use std::path::PathBuf;
+
+use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+use kemiq_gen::geom::Rect;
+use kemiq_gen::gilbert::{GilbertCell, PORTS};
+use kemiq_gen::layers::{self, Layer, METAL1, METAL2, METAL3};
+use kemiq_gen::GenError;
+
+fn run_dir(test: &str) -> PathBuf {
+    let dir = std::env::temp_dir().join(format!("kemiq-{test}-{}", std::process::id()));
+    let _ = fs::remove_dir_all(&dir);
+    fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+fn boundary(layer: Layer, points: &[(i32, i32)]) -> GdsElement {
+    GdsElement::GdsBoundary(GdsBoundary {
+        layer: layer.number,
+        datatype: layer.datatype,
+        xy: GdsPoint::vec(points),
+        ..Default::default()
+    })
+}
+
+fn rect(layer: Layer, r: Rect) -> GdsElement {
+    boundary(
+        layer,
+        &[(r.x0, r.y0), (r.x0, r.y1), (r.x1, r.y1), (r.x1, r.y0), (r.x0, r.y0)],
+    )
+}
+
+fn text(string: &str, x: i32, y: i32) -> GdsElement {
+    GdsElement::GdsTextElem(GdsTextElem {
+        string: string.into(),
+        layer: layers::TEXT.number,
+        texttype: layers::TEXT.datatype,
+        xy: GdsPoint::new(x, y),
+        ..Default::default()
+    })
+}
+
+/// Stand-in for the PCell's npn13G2 with Nx = 10: pin bars, emitter strap, ring and labels
+/// where the kit's PCell puts them.
+fn stand_in_device(labels: &[&str]) -> GdsLibrary {
+    let mut cell = GdsStruct::new("npn13G2_nx10");
+    cell.elems = vec![
+        rect(layers::Layer { number: 14, datatype: 0 }, Rect::new(-3350, -3330, 20000, 3780)),
+        boundary(
+            layers::ACTIV,
+            &[
+                (-3150, -3130),
+                (-3150, 3580),
+                (19300, 3580),
+                (19300, 3080),
+                (-2650, 3080),
+                (-2650, -2630),
+                (19300, -2630),
+                (19300, 3580),
+                (19800, 3580),
+                (19800, -3130),
+                (-3150, -3130),
+            ],
+        ),
+        rect(METAL1.drawing, Rect::new(-925, 1020, 17575, 1460)),
+        rect(METAL1.pin, Rect::new(-925, 1020, 17575, 1460)),
+        rect(METAL1.drawing, Rect::new(-975, -1260, 17625, -1020)),
+        rect(METAL1.pin, Rect::new(-975, -1260, 17625, -1020)),
+        rect(METAL2.drawing, Rect::new(-925, -785, 17575, 770)),
+        rect(METAL2.pin, Rect::new(-745, -785, 17395, 770)),
+    ];
+    let places = [("C", 8325, 1240), ("B", 8325, -1140), ("E", 8325, -7)];
+    for (name, x, y) in places {
+        if labels.contains(&name) {
+            cell.elems.push(text(name, x, y));
+        }
+    }
+    let mut library = GdsLibrary::new("devices");
+    library.units = GdsUnits::new(1e-3, 1e-9);
+    library.structs.push(cell);
+    library
+}
+
+fn device_dir(test: &str, labels: &[&str]) -> PathBuf {
+    let dir = run_dir(test);
+    stand_in_device(labels).save(dir.join("npn13G2_nx10.gds")).unwrap();
+    dir
+}
+
+fn layout_error(dir: &PathBuf) -> String {
+    match GilbertCell::default().layout(dir) {
+        Err(e) => e.to_string(),
+        Ok(_) => panic!("layout accepted a bad device view in {}", dir.display()),
+    }
+}
+
+#[test]
+fn netlist_has_port_order_and_sizes() {
+    let netlist = GilbertCell::default().netlist();
+    let subckt = netlist
+        .lines()
+        .find(|l| l.starts_with(".subckt"))
+        .expect("a .subckt line");
+    let ports: Vec<&str> = subckt.split_whitespace().skip(2).collect();
+    assert_eq!(ports, PORTS);
+    assert_eq!(
+        ports,
+        ["outp", "outn", "lop", "lon", "ap", "an", "t1", "t2", "tail", "vss"]
+    );
+
+    let devices: Vec<Vec<&str>> = netlist
+        .lines()
+        .filter(|l| l.starts_with('x'))
+        .map(|l| l.split_whitespace().collect())
+        .collect();
+    let expected = [
+        ["xq1", "outp", "lop", "t1", "vss", "npn13G2", "Nx=10"],
+        ["xq2", "outn", "lon", "t1", "vss", "npn13G2", "Nx=10"],
+        ["xq3", "outp", "lon", "t2", "vss", "npn13G2", "Nx=10"],
+        ["xq4", "outn", "lop", "t2", "vss", "npn13G2", "Nx=10"],
+        ["xq5", "t1", "ap", "tail", "vss", "npn13G2", "Nx=10"],
+        ["xq6", "t2", "an", "tail", "vss", "npn13G2", "Nx=10"],
+    ];
+    assert_eq!(devices, expected);
+    assert!(netlist.trim_end().ends_with(".ends kemiq_gilbert"));
+}
+
+#[test]
+fn default_sizing_follows_the_current_table() {
+    let cell = GilbertCell::default();
+    assert_eq!(cell.tail_current(), 15e-3);
+    assert_eq!(cell.quad().emitters(), 10);
+    assert_eq!(cell.data().emitters(), 10);
+    assert_eq!(GilbertCell::new(7.5e-3).unwrap().quad().emitters(), 5);
+    assert_eq!(GilbertCell::new(7.6e-3).unwrap().quad().emitters(), 6);
+}
+
+#[test]
+fn emitter_count_just_past_the_kit_range_is_refused() {
+    assert!(GilbertCell::with_sizes(1e-3, 1, 1).is_ok());
+    assert!(GilbertCell::with_sizes(15e-3, 10, 10).is_ok());
+    for (quad, data) in [(0, 10), (10, 0), (11, 10), (10, 11)] {
+        let error = GilbertCell::with_sizes(1e-3, quad, data).unwrap_err().to_string();
+        assert!(error.contains("1 to 10 emitters"), "{error}");
+    }
+}
+
+#[test]
+fn current_just_past_the_model_range_is_refused() {
+    assert!(GilbertCell::with_sizes(30e-3, 10, 10).is_ok());
+    let error = GilbertCell::with_sizes(30.01e-3, 10, 10).unwrap_err().to_string();
+    assert!(error.contains("3.0 mA per emitter"), "{error}");
+    assert!(GilbertCell::with_sizes(15e-3, 10, 5).is_ok());
+    let error = GilbertCell::with_sizes(15.01e-3, 10, 5).unwrap_err().to_string();
+    assert!(error.contains("data device"), "{error}");
+    let error = GilbertCell::with_sizes(15.01e-3, 5, 10).unwrap_err().to_string();
+    assert!(error.contains("quad device"), "{error}");
+
+    // 15 emitters would be needed at 1.5 mA each
+    assert!(GilbertCell::new(15e-3).is_ok());
+    assert!(matches!(GilbertCell::new(15.01e-3), Err(GenError::Param(_))));
+    for bad in [0.0, -15e-3, f64::NAN, f64::INFINITY] {
+        assert!(matches!(GilbertCell::new(bad), Err(GenError::Param(_))), "{bad}");
+    }
+}
+
+#[test]
+fn every_port_is_labelled_on_its_pin() {
+    let dir = device_dir("labels", &["C", "B", "E"]);
+    let library = GilbertCell::default().layout(&dir).expect("layout");
+    let top = library
+        .structs
+        .iter()
+        .find(|s| s.name == "kemiq_gilbert")
+        .expect("top cell");
+
+    let metals = [METAL1, METAL2, METAL3];
+    let mut pins = Vec::new();
+    let mut labels = Vec::new();
+    for element in &top.elems {
+        match element {
+            GdsElement::GdsBoundary(b) => {
+                if let Some(m) = metals.iter().find(|m| m.pin.number == b.layer && m.pin.datatype == b.datatype) {
+                    let r = Rect::bounding(b.xy.iter().map(|p| (p.x, p.y))).unwrap();
+                    pins.push((m.name, r));
+                }
+            }
+            GdsElement::GdsTextElem(t) => {
+                let m = metals
+                    .iter()
+                    .find(|m| m.label.number == t.layer && m.label.datatype == t.texttype)
+                    .unwrap_or_else(|| panic!("label {} on a layer that is no metal", t.string));
+                labels.push((t.string.clone(), m.name, t.xy.x, t.xy.y));
+            }
+            _ => {}
+        }
+    }
+    let mut names: Vec<&str> = labels.iter().map(|(n, ..)| n.as_str()).collect();
+    names.sort();
+    let mut expected = PORTS.to_vec();
+    expected.sort();
+    assert_eq!(names, expected, "each port labelled exactly once");
+    for (name, metal, x, y) in &labels {
+        assert!(
+            pins.iter().any(|(m, r)| m == metal && r.contains(*x, *y)),
+            "label {name} lies on no {metal} pin shape"
+        );
+    }
+    fs::remove_dir_all(dir).unwrap();
+}
+
+#[test]
+fn missing_device_view_is_refused() {
+    let dir = run_dir("missing");
+    let error = layout_error(&dir);
+    assert!(error.contains("npn13G2_nx10.gds") && error.contains("missing"), "{error}");
+    fs::remove_dir_all(dir).unwrap();
+}
+
+#[test]
+fn garbled_device_view_is_refused() {
+    let dir = run_dir("garbled");
+    fs::write(dir.join("npn13G2_nx10.gds"), b"\x00\x06\x00\x02\x02\x58 this is no GDS").unwrap();
+    let error = layout_error(&dir);
+    assert!(error.contains("not readable GDS"), "{error}");
+
+    let mut truncated = Vec::new();
+    stand_in_device(&["C", "B", "E"]).write(&mut truncated).unwrap();
+    truncated.truncate(truncated.len() / 2);
+    fs::write(dir.join("npn13G2_nx10.gds"), truncated).unwrap();
+    let error = layout_error(&dir);
+    assert!(error.contains("not readable GDS"), "{error}");
+    fs::remove_dir_all(dir).unwrap();
+}
+
+#[test]
+fn device_view_without_its_cell_or_pin_is_refused() {
+    let dir = device_dir("nopin", &["C", "E"]);
+    let error = layout_error(&dir);
+    assert!(error.contains("no label B"), "{error}");
+
+    let mut library = stand_in_device(&["C", "B", "E"]);
+    library.structs[0].name = "npn13G2".into();
+    library.save(dir.join("npn13G2_nx10.gds")).unwrap();
+    let error = layout_error(&dir);
+    assert!(error.contains("no cell named npn13G2_nx10"), "{error}");
+    fs::remove_dir_all(dir).unwrap();
+}
+
+#[test]
+fn device_requests_name_one_cell_per_size() {
+    let lines: Vec<String> = GilbertCell::default().devices().iter().map(|d| d.line()).collect();
+    assert_eq!(lines, ["npn13G2_nx10 npn13G2 Nx=10"]);
+    let lines: Vec<String> = GilbertCell::with_sizes(15e-3, 10, 6)
+        .unwrap()
+        .devices()
+        .iter()
+        .map(|d| d.line())
+        .collect();
+    assert_eq!(lines, ["npn13G2_nx10 npn13G2 Nx=10", "npn13G2_nx6 npn13G2 Nx=6"]);
+}

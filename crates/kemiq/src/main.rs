@@ -1,0 +1,83 @@
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+use kemiq_gen::gilbert::{self, GilbertCell};
+use kemiq_gen::GenError;
+
+const USAGE: &str = "usage:
+  kemiq devices FILE                 list the device cells for the PCell script
+  kemiq build --devices DIR --out DIR  write every view of every cell";
+
+fn write(path: &Path, bytes: &[u8]) -> Result<(), GenError> {
+    if let Some(parent) = path.parent() {
+        fs::create_dir_all(parent).map_err(|source| GenError::Io {
+            path: parent.to_path_buf(),
+            source,
+        })?;
+    }
+    fs::write(path, bytes).map_err(|source| GenError::Io {
+        path: path.to_path_buf(),
+        source,
+    })
+}
+
+fn devices(file: &Path) -> Result<(), GenError> {
+    let cell = GilbertCell::default();
+    let mut text = String::new();
+    for request in cell.devices() {
+        text.push_str(&request.line());
+        text.push('\n');
+    }
+    write(file, text.as_bytes())
+}
+
+fn build(device_dir: &Path, out: &Path) -> Result<(), GenError> {
+    let cell = GilbertCell::default();
+    write(&out.join(format!("{}.spice", gilbert::CELL)), cell.netlist().as_bytes())?;
+    let library = cell.layout(device_dir)?;
+    let gds = out.join(format!("{}.gds", gilbert::CELL));
+    library
+        .save(&gds)
+        .map_err(|e| GenError::Layout(format!("writing {}: {e}", gds.display())))?;
+    println!(
+        "{}: tail {:.1} mA, quad Nx = {}, data Nx = {}",
+        gilbert::CELL,
+        cell.tail_current() * 1e3,
+        cell.quad().emitters(),
+        cell.data().emitters()
+    );
+    Ok(())
+}
+
+fn option(args: &[String], name: &str) -> Option<PathBuf> {
+    args.iter()
+        .position(|a| a == name)
+        .and_then(|i| args.get(i + 1))
+        .map(PathBuf::from)
+}
+
+fn main() -> ExitCode {
+    let args: Vec<String> = std::env::args().skip(1).collect();
+    let result = match args.first().map(String::as_str) {
+        Some("devices") if args.len() == 2 => devices(Path::new(&args[1])),
+        Some("build") => match (option(&args, "--devices"), option(&args, "--out")) {
+            (Some(devices), Some(out)) if args.len() == 5 => build(&devices, &out),
+            _ => {
+                eprintln!("{USAGE}");
+                return ExitCode::from(2);
+            }
+        },
+        _ => {
+            eprintln!("{USAGE}");
+            return ExitCode::from(2);
+        }
+    };
+    match result {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(e) => {
+            eprintln!("kemiq: {e}");
+            ExitCode::FAILURE
+        }
+    }
+}

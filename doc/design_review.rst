@@ -1,0 +1,79 @@
+Design review
+=============
+
+The table lists the findings of the review of the architecture (R1 to R9) and the cases of the second review of the plan (S1 to S4), with the fix for each and the test or run that covers it. A part that is not built yet is held open in ``signoff/pending`` under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 10 31 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Magic's own extraction of kemiq_mixer, which holds spirals, leaves one emitter of each npn13G2 unconnected and exchanges le and we. The netlist then fails lvs, and the simulated tail carries no current.
+     - Blocks the release.
+     - Each block with spirals is split into a core cell and its spiral cells. The core holds everything but the spiral turns and has the spiral terminals as pins. ``signoff`` checks and extracts the core, and ``signoff extract`` assembles the block's netlist from the core's netlist, one kit inductor instance per spiral and the spiral's plate capacitors.
+     - The lvs and pex of kemiq_mixer_core and the lvs of kemiq_mixer on the assembled netlist (not built yet). Open under ``kemiq:lvs:kemiq_mixer*`` and ``kemiq:pex:kemiq_mixer*``.
+   * - R2
+     - The schematic named the spirals as kit devices and the extracted netlist as ideal L, R and C, which fails lvs either way. The plate capacitance was an area term alone inside the subcircuit, so the own netlist held 10 to 30 percent of Magic's capacitance against the required half. Counting Magic's value as well would put the hybrid's quadrature error near 6.9 degrees at slow_hot.
+     - Blocks the release.
+     - Spirals are the kit's inductor and inductor3 devices with w, s, d and nr_r in the schematic and in the extracted netlist. A subcircuit of that name, given through the [spice] include, holds L, R and the inter-turn capacitance. The plate capacitance is computed from the kit's area and perimeter coefficients, placed once as plain capacitors at the terminals, and subtracted in the sizing of the hybrid and the combiner.
+     - The lvs and pex of every block with spirals and the balance bench on the extracted hybrid (not built yet). Open under ``kemiq:lvs:kemiq_mixer*``, ``kemiq:pex:kemiq_mixer*``, ``kemiq:lvs:kemiq_hybrid*``, ``unbuilt:extraction:spirals`` and ``unbuilt:spiral:model``.
+   * - R3
+     - A combiner with x12 and x13 negated is the good one with one input inverted. For a passive network P_load/(P_I+P_Q) is one less its loss at any drive phase, so the efficiency row reads 95 to 97 percent with or without the fault, while each mixer sees a load far from its design load.
+     - Blocks the release, because the fault entry fails.
+     - The combine bench prints the active input impedance of each port at the carrier, and the input_match row holds its deviation from the design load within 25 percent (about 200 percent under the fault). The equation crate's nodal test compares the ports with the design load under Q-leading drive rather than with the solver's own matrix.
+     - The input_match row of the combine bench and the swapped_x12_x13 fault at the equation and block levels (not built yet). Open under ``kemiq:spec:input_match*``, ``unbuilt:equations:combiner``, ``unbuilt:bench:combine``, ``unbuilt:fault:swapped_x12_x13`` and ``kemiq:faults:*``.
+   * - R4
+     - The two devices of a quad pair share an emitter, so their VCE values differ by twice the swing per side. With emitters at 2.3 V, a 0.48 V swing and a 0 dBm LO, the conducting device kept only 0.2 to 0.3 V, where fT is 30 to 56 GHz. A tail reference that follows vcc less VBE gives 15 mA at slow_hot but 18 mA at fast_cold, which pushes the other device past 1.6 V. An operating point without LO shows neither.
+     - Breaks a row (pout at slow_hot or vce_max at fast_cold).
+     - The quad bases sit near 3.0 V and the quad emitters near 2.1 V. The swing is at most 0.5 V per side at fast_cold, the tail is held within about 10 percent over the corners, the quad is sized near 1.5 mA per emitter, and each LO pair is driven with -6 dBm. The states bench prints the smallest VCE of the conducting quad device and the largest VCE of any quad device over a carrier period, and the vce_min row (0.35 V or more) and the vce_max row (1.6 V or less) hold them.
+     - The sizing is built in kemiq_gilbert, whose quad of four npn13G2 with Nx = 10 runs near 1.5 mA per emitter at a 15 mA tail and is checked by ``signoff run signoff/kemiq.toml`` (drc, lvs, pex). The vce_min and vce_max rows of the states bench at all three corners are not built yet and are open under ``kemiq:spec:vce_min*``, ``kemiq:spec:vce_max*`` and ``unbuilt:bench:states``.
+   * - R5
+     - In sleep a high A input charges the quad tail node to about 2.1 V through the data device's base-collector junction. Quad bases pulled to ground then see about 2.5 V of reverse VBE at the LO troughs against the model's 1.6 V, and no check looked at device voltages. The off current of about 10 pA prints as 1e-5 uA and can trip the unit-prefix rule of ``signoff``.
+     - Weakens a check.
+     - The quad base divider is switched in its ground leg, so the quad bases rest at vcc in sleep. Any keep-alive branch must fit the off_current row. The supply bench runs a short sleep .tran with LO and data applied and prints the largest reverse VBE of any npn13G2, which the sleep_stress row holds at 1.6 V. The figure i_off_ua is listed in the bench's as_printed.
+     - The sleep_stress and off_current rows of the supply bench (not built yet). Open under ``kemiq:spec:sleep_stress*``, ``kemiq:spec:off_current*`` and ``unbuilt:bench:supply``.
+   * - R6
+     - The output node carries about 72 fF into 50 ohm per side, a loaded Q near 0.5, so a tuned load of twice the computed L costs only about 0.4 dB of output power and moves no other row. The tank row meant to catch it did not exist, and with C taken from the four collectors alone the clean tank sat near 20 GHz. A fault build that does not remake the assembled netlist simulates a stale one.
+     - Blocks the release.
+     - The states deck starts with an .ac of the output impedance and prints its zero-phase frequency, which the tank row holds between 21.7 and 26.5 GHz. The C of the tuned-load formula includes a quarter of the spiral's plate capacitance and the node's wiring. Every fault build remakes what its patch touches.
+     - The tank row of the states bench and the double_tuned_load fault at the equation and block levels (not built yet). Open under ``kemiq:spec:tank*``, ``unbuilt:equations:tuned_load``, ``unbuilt:bench:states``, ``unbuilt:fault:double_tuned_load`` and ``kemiq:faults:*``.
+   * - R7
+     - The kit's KLayout deck counts nr_r from the separate TopMetal2 pieces, so a spiral drawn by the generator as one TopMetal2 path with a TopMetal1 underpass extracts with nr_r = 1. A poly ground shield is subtracted from the inductor's core, and then no inductor is extracted at all.
+     - Blocks the release.
+     - Spirals are drawn by the kit's inductor2 and inductor3 PCells, modelled with the octagonal closed form and shielded in patterned Metal1. The schematic carries the d that the deck measures (50.6 um for a PCell drawn with d = 40 um), the substrate terminal is tied to vss, and each geometry is quantised so that the octagon lies on the 5 nm grid. An own layout check fails when an inductor marker lacks its Metal1 shield.
+     - The lvs of every cell that holds an inductor, and the ground-shield check with its removed_shield fault (not built yet). Open under ``kemiq:lvs:kemiq_mixer*``, ``kemiq:lvs:kemiq_hybrid*``, ``unbuilt:check:ground_shield`` and ``kemiq:faults:*``.
+   * - R8
+     - At slow_hot the hybrid's quadrature error is 2.5 degrees with ideal arms, 4.4 degrees with 10 pH added per arm and 5.5 degrees with 15 pH. About 30 um of TopMetal2 lead is 12 pH, and Magic gives wires no inductance, so sign-off would pass a hybrid that misses its 5 degree row.
+     - Weakens the check on a binding row.
+     - Leads are kept short, and their inductance is computed with the spirals' closed form and taken off the spiral. The balance bench is run with every series inductance 7 percent high, which S3 turns into a row with a limit.
+     - The quadrature_lscale row of the balance bench (not built yet). Open under ``kemiq:spec:quadrature*`` and ``unbuilt:bench:balance``.
+   * - R9
+     - Gain was output power over 0 dBm of LO. Within 0.5 V swing per side into 100 ohm the output is at most 7 dBm, so the gain is at most 7 dB before losses against the 8 dB stretch row. A larger tail would break the headroom window of R4.
+     - Weakens a stretch row.
+     - Each LO pair is driven with -6 dBm available. That still steers the quad fully and lowers the emitter lift of R4, and the gain row then amounts to an output power of 2 dBm. The limit is unchanged.
+     - The gain row of the states bench (not built yet). Open under ``unbuilt:bench:states``.
+   * - S1
+     - Every sign-off corner is at 3.3 V although the range is 3.0 to 3.6 V, and the range crossings ran only each block's shortest bench, which for the mixer is supply and has no carrier swing. The tail was held only over the 3.3 V corners. At 3.6 V fast_cold a tail that follows vcc reaches 18.6 mA, the swing 0.59 V per side and the quad emitter about 2.52 V at the LO crest, so the largest VCE is about 1.67 V and no run shows it.
+     - Breaks the vce_max row at 3.6 V.
+     - The tail reference holds its current within about 10 percent over supply as well as over the corners. The vce_max_range and vce_min_range rows hold states.vce_max_v at 1.6 V or less and states.vce_min_v at 0.35 V or more with vdd at 3.0 and 3.6 V at every corner, which includes 3.6 V fast_cold and 3.0 V slow_hot. The wake_range row holds wake.t_wake_ns at 20 ns or less at 3.0 and 3.6 V. The range crossings of the mixer run the states and wake benches, not only the shortest bench.
+     - The vce_max_range, vce_min_range and wake_range rows of ``signoff/kemiq.toml`` and the range crossings of the mixer, whose benches are not built yet. Open under ``kemiq:spec:vce_max*``, ``kemiq:spec:vce_min*``, ``kemiq:spec:wake*`` and ``unbuilt:crossings:kemiq_mixer``.
+   * - S2
+     - Whether lo90 leads or lags lo0 was not defined. The hybrid's through output is at -90 degrees and its coupled output at -180 degrees, so wiring through to lo0 and coupled to lo90 makes lo90 lag, while a mixer bench drives lo90 leading. Each block passes alone, because the mixer and combiner benches use their own LO sources and the hybrid row checks only the distance from 90 degrees. Once the blocks are joined, the reduced truth table ("Design of an E-band QPSK Modulator Employing a Novel Power Combining Strategy", section 3.5) makes Q lag I. The combiner ports then present (1-2j)R and (1+2j)R instead of R, an error of 200 percent against 25 percent with about 2.2 times the swing on the mixer collectors.
+     - Breaks the input_match row once the blocks are joined.
+     - The design requires lo90 to lead lo0 by 90 degrees and lo270 to lead lo180. The hybrid's through output feeds lo90 and its coupled output feeds lo0, and the second hybrid feeds lo270 and lo180 in the same way. The quadrature_lead row holds balance.lo90_lead_deg, the signed phase by which the output feeding lo90 leads the one feeding lo0, between 85 and 95 degrees over 23.5 to 24.5 GHz.
+     - The quadrature_lead row of ``signoff/kemiq.toml`` on the balance bench (not built yet). Open under ``kemiq:spec:quadrature*``.
+   * - S3
+     - With no field solver the spirals rest on a closed-form model, and the design tries every series inductance 7 percent high. That adds about 23 pH to the 330 pH arms and 16 pH to the 233 pH arms. Starting from 2.5 degrees at slow_hot and adding about 1 degree per 5 pH per arm, the quadrature error reaches about 6.5 degrees against the 5 degree limit. The sign-off row used only the nominal inductance, and the 7 percent run had no pass condition.
+     - Weakens the check on a binding row.
+     - The quadrature_lscale row holds balance.quad_err_deg at 5 degrees or less with every series inductance scaled by 0.93 and by 1.07, at every corner, through the deck parameter lscale. The hybrid's element values are centred for this before layout.
+     - The quadrature_lscale row of ``signoff/kemiq.toml`` on the balance bench (not built yet). Open under ``kemiq:spec:quadrature*``.
+   * - S4
+     - The VCE rows are measured only into the exact design load, while the input_match row lets the combiner present an impedance up to 25 percent away from it. At fast_cold with 0.5 V swing per side the quad emitter is near 2.25 V at the LO crest and the largest VCE is 1.55 V, which passes. A combiner port of 124 ohm instead of 100 ohm also passes, but the mixer is nearly a current source, so the swing rises to about 0.6 V and VCE to about 1.65 V. The combine bench simulated this pair of blocks and printed no VCE.
+     - Breaks the vce_max row once the blocks are joined.
+     - The combine bench also prints the smallest and largest quad VCE of both mixer blocks in every state and corner. The vce_max_joined row holds combine.vce_max_v at 1.6 V or less, and the vce_min_joined row holds combine.vce_min_v at 0.35 V or more.
+     - The vce_max_joined and vce_min_joined rows of ``signoff/kemiq.toml`` on the combine bench (not built yet). Open under ``kemiq:spec:vce_max*`` and ``kemiq:spec:vce_min*``.

@@ -1,0 +1,42 @@
+# KEMIQ
+
+KEMIQ sizes and generates the blocks of a 24.125 GHz burst-mode QPSK transmitter on the IHP SG13G2 process. An equation engine turns the specification into element values, and a typed Rust generator turns those values into a SPICE netlist, a GDS layout and, later, a LEF abstract for each block. The kit's own KLayout PCells draw the devices, and the generator places them and draws every wire, via, substrate tie and pin. The design flow follows "Design of an E-band QPSK Modulator Employing a Novel Power Combining Strategy" (Chalmers University of Technology, 2016), chapters 2 and 3.
+
+The first cell is `kemiq_gilbert`, one Gilbert cell of the mixer block: the LO quad of four npn13G2 and the data sign pair of two npn13G2 below it, each with ten emitters for a 15 mA tail.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds every view of every cell from source into `build/` and runs `signoff run signoff/kemiq.toml` |
+| `make test` | runs the Rust tests and the project's own checks, builds every view and runs the same sign-off |
+
+`.ci/run` installs what CI needs and calls `make test`.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| Rust 1.95 with Cargo | the generator and the `kemiq` command |
+| KLayout with the kit's PCell library | device cells (`layout/devices.py`) |
+| `signoff` | the project's sign-off: lock, DRC, LVS, extraction and the specification table |
+| Magic, Netgen, ngspice | run by `signoff` |
+
+Set `PDK_ROOT` to the folder that holds `ihp-sg13g2`. The Makefile sets `PDK=ihp-sg13g2` and points `KLAYOUT_PATH` at the kit's `libs.tech/klayout`, without which the PCells do not load.
+
+GDS is read and written with the gds21 crate, version 0.2.0, the newest release on crates.io that is not a pre-release.
+
+## Sign-off
+
+`signoff run signoff/kemiq.toml` judges the built views against the specification in `signoff/kemiq.limits.toml`, which is a locked copy and is never edited here. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is held by a row of `signoff/pending`, the list of figures not met and parts not built yet, which CI prints.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `crates/kemiq-gen` | typed generator: netlists and GDS |
+| `crates/kemiq` | the `kemiq` command (`kemiq devices`, `kemiq build`) |
+| `layout/` | KLayout Python that draws the device cells |
+| `signoff/` | sign-off configuration, locked limits, pending list |
+| `doc/` | design review table |
+| `tests/` | own checks and their cases |
