@@ -16,17 +16,17 @@ The table lists the findings of the review of the architecture (R1 to R9) and th
      - Magic's own extraction of kemiq_mixer, which holds spirals, leaves one emitter of each npn13G2 unconnected and exchanges le and we. The netlist then fails lvs, and the simulated tail carries no current.
      - Blocks the release.
      - Each block with spirals is split into a core cell and its spiral cells. The core holds everything but the spiral turns and has the spiral terminals as pins. ``signoff`` checks and extracts the core, and ``signoff extract`` assembles the block's netlist from the core's netlist, one kit inductor instance per spiral and the spiral's plate capacitors.
-     - The lvs and pex of kemiq_mixer_core and the lvs of kemiq_mixer on the assembled netlist (not built yet). Open under ``kemiq:lvs:kemiq_mixer*`` and ``kemiq:pex:kemiq_mixer*``.
+     - The lvs and pex of kemiq_mixer_core and the lvs of kemiq_mixer on the assembled netlist (not built yet). Open under ``unbuilt:generator:kemiq_mixer`` and ``unbuilt:extraction:spirals``.
    * - R2
      - The schematic named the spirals as kit devices and the extracted netlist as ideal L, R and C, which fails lvs either way. The plate capacitance was an area term alone inside the subcircuit, so the own netlist held 10 to 30 percent of Magic's capacitance against the required half. Counting Magic's value as well would put the hybrid's quadrature error near 6.9 degrees at slow_hot.
      - Blocks the release.
      - Spirals are the kit's inductor and inductor3 devices with w, s, d and nr_r in the schematic and in the extracted netlist. A subcircuit of that name, given through the [spice] include, holds L, R and the inter-turn capacitance. The plate capacitance is computed from the kit's area and perimeter coefficients, placed once as plain capacitors at the terminals, and subtracted in the sizing of the hybrid and the combiner.
-     - The lvs and pex of every block with spirals and the balance bench on the extracted hybrid (not built yet). Open under ``kemiq:lvs:kemiq_mixer*``, ``kemiq:pex:kemiq_mixer*``, ``kemiq:lvs:kemiq_hybrid*``, ``unbuilt:extraction:spirals`` and ``unbuilt:spiral:model``.
+     - The lvs and pex of every block with spirals and the balance bench on the extracted hybrid (not built yet). Open under ``unbuilt:generator:kemiq_mixer``, ``unbuilt:generator:kemiq_hybrid``, ``unbuilt:generator:kemiq_combiner``, ``unbuilt:extraction:spirals`` and ``unbuilt:spiral:model``.
    * - R3
      - A combiner with x12 and x13 negated is the good one with one input inverted. For a passive network P_load/(P_I+P_Q) is one less its loss at any drive phase, so the efficiency row reads 95 to 97 percent with or without the fault, while each mixer sees a load far from its design load.
      - Blocks the release, because the fault entry fails.
      - The combine bench prints the active input impedance of each port at the carrier, and the input_match row holds its deviation from the design load within 25 percent (about 200 percent under the fault). The equation crate's nodal test compares the ports with the design load under Q-leading drive rather than with the solver's own matrix.
-     - The input_match row of the combine bench and the swapped_x12_x13 fault at the equation and block levels (not built yet). Open under ``kemiq:spec:input_match*``, ``unbuilt:equations:combiner``, ``unbuilt:bench:combine``, ``unbuilt:fault:swapped_x12_x13`` and ``kemiq:faults:*``.
+     - The input_match row of the combine bench and the swapped_x12_x13 fault at the equation and block levels (not built yet). Open under ``kemiq:spec:input_match*``, ``unbuilt:equations:combiner``, ``unbuilt:bench:combine`` and ``unbuilt:fault:swapped_x12_x13``.
    * - R4
      - The two devices of a quad pair share an emitter, so their VCE values differ by twice the swing per side. With emitters at 2.3 V, a 0.48 V swing and a 0 dBm LO, the conducting device kept only 0.2 to 0.3 V, where fT is 30 to 56 GHz. A tail reference that follows vcc less VBE gives 15 mA at slow_hot but 18 mA at fast_cold, which pushes the other device past 1.6 V. An operating point without LO shows neither.
      - Breaks a row (pout at slow_hot or vce_max at fast_cold).
@@ -41,12 +41,12 @@ The table lists the findings of the review of the architecture (R1 to R9) and th
      - The output node carries about 72 fF into 50 ohm per side, a loaded Q near 0.5, so a tuned load of twice the computed L costs only about 0.4 dB of output power and moves no other row. The tank row meant to catch it did not exist, and with C taken from the four collectors alone the clean tank sat near 20 GHz. A fault build that does not remake the assembled netlist simulates a stale one.
      - Blocks the release.
      - The states deck starts with an .ac of the output impedance and prints its zero-phase frequency, which the tank row holds between 21.7 and 26.5 GHz. The C of the tuned-load formula includes a quarter of the spiral's plate capacitance and the node's wiring. Every fault build remakes what its patch touches.
-     - The tank row of the states bench and the double_tuned_load fault at the equation and block levels (not built yet). Open under ``kemiq:spec:tank*``, ``unbuilt:equations:tuned_load``, ``unbuilt:bench:states``, ``unbuilt:fault:double_tuned_load`` and ``kemiq:faults:*``.
+     - The tank row of the states bench and the double_tuned_load fault at the equation and block levels (not built yet). Open under ``kemiq:spec:tank*``, ``unbuilt:equations:tuned_load``, ``unbuilt:bench:states`` and ``unbuilt:fault:double_tuned_load``.
    * - R7
      - The kit's KLayout deck counts nr_r from the separate TopMetal2 pieces, so a spiral drawn by the generator as one TopMetal2 path with a TopMetal1 underpass extracts with nr_r = 1. A poly ground shield is subtracted from the inductor's core, and then no inductor is extracted at all.
      - Blocks the release.
      - Spirals are drawn by the kit's inductor2 and inductor3 PCells, modelled with the octagonal closed form and shielded in patterned Metal1. The schematic carries the d that the deck measures (50.6 um for a PCell drawn with d = 40 um), the substrate terminal is tied to vss, and each geometry is quantised so that the octagon lies on the 5 nm grid. An own layout check fails when an inductor marker lacks its Metal1 shield.
-     - The lvs of every cell that holds an inductor, and the ground-shield check with its removed_shield fault (not built yet). Open under ``kemiq:lvs:kemiq_mixer*``, ``kemiq:lvs:kemiq_hybrid*``, ``unbuilt:check:ground_shield`` and ``kemiq:faults:*``.
+     - The lvs of every cell that holds an inductor, and the ground-shield check with its removed_shield fault (not built yet). Open under ``unbuilt:generator:kemiq_mixer``, ``unbuilt:generator:kemiq_hybrid``, ``unbuilt:check:ground_shield`` and ``unbuilt:fault:removed_shield``.
    * - R8
      - At slow_hot the hybrid's quadrature error is 2.5 degrees with ideal arms, 4.4 degrees with 10 pH added per arm and 5.5 degrees with 15 pH. About 30 um of TopMetal2 lead is 12 pH, and Magic gives wires no inductance, so sign-off would pass a hybrid that misses its 5 degree row.
      - Weakens the check on a binding row.
@@ -56,7 +56,7 @@ The table lists the findings of the review of the architecture (R1 to R9) and th
      - Gain was output power over 0 dBm of LO. Within 0.5 V swing per side into 100 ohm the output is at most 7 dBm, so the gain is at most 7 dB before losses against the 8 dB stretch row. A larger tail would break the headroom window of R4.
      - Weakens a stretch row.
      - Each LO pair is driven with -6 dBm available. That still steers the quad fully and lowers the emitter lift of R4, and the gain row then amounts to an output power of 2 dBm. The limit is unchanged.
-     - The gain row of the states bench (not built yet). Open under ``unbuilt:bench:states``.
+     - The gain row of the states bench (not built yet). Open under ``stretch:gain:kemiq_mixer`` and ``unbuilt:bench:states``.
    * - S1
      - Every sign-off corner is at 3.3 V although the range is 3.0 to 3.6 V, and the range crossings ran only each block's shortest bench, which for the mixer is supply and has no carrier swing. The tail was held only over the 3.3 V corners. At 3.6 V fast_cold a tail that follows vcc reaches 18.6 mA, the swing 0.59 V per side and the quad emitter about 2.52 V at the LO crest, so the largest VCE is about 1.67 V and no run shows it.
      - Breaks the vce_max row at 3.6 V.

@@ -1,5 +1,3 @@
-# Draws each requested device cell with the kit's PCells, one GDS per cell.
-# klayout -zz -r layout/devices.py -rd list=build/devices/list -rd out=build/devices
 import os
 import sys
 

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Every bad device list must stop the PCell script with an error and leave no GDS.
 set -u
 cd "$(dirname "$0")/.."
 

@@ -63,7 +63,8 @@ impl DeviceView {
         if !path.is_file() {
             return Err(fail("missing; run the device script first".into()));
         }
-        let library = GdsLibrary::load(&path).map_err(|e| fail(format!("not readable GDS ({e})")))?;
+        let library =
+            GdsLibrary::load(&path).map_err(|e| fail(format!("not readable GDS ({e})")))?;
         if (library.units.db_unit() - 1e-9).abs() > 1e-15 {
             return Err(fail(format!(
                 "database unit {} m, expected 1 nm",
@@ -104,10 +105,10 @@ impl DeviceView {
                         activ.push(b.xy.iter().map(|p| (p.x, p.y)).collect::<Vec<_>>());
                     }
                 }
-                GdsElement::GdsTextElem(t) => {
-                    if t.layer == layers::TEXT.number && t.texttype == layers::TEXT.datatype {
-                        labels.push((t.string.clone(), t.xy.x, t.xy.y));
-                    }
+                GdsElement::GdsTextElem(t)
+                    if t.layer == layers::TEXT.number && t.texttype == layers::TEXT.datatype =>
+                {
+                    labels.push((t.string.clone(), t.xy.x, t.xy.y));
                 }
                 GdsElement::GdsStructRef(_) | GdsElement::GdsArrayRef(_) => {
                     return Err("holds instances; the PCell script writes flat device cells".into())
@@ -148,9 +149,10 @@ impl DeviceView {
     }
 
     pub fn pin(&self, name: &str) -> Result<(Layer, Rect)> {
-        self.pins.get(name).copied().ok_or_else(|| {
-            GenError::Layout(format!("device {} has no pin {name}", self.name))
-        })
+        self.pins
+            .get(name)
+            .copied()
+            .ok_or_else(|| GenError::Layout(format!("device {} has no pin {name}", self.name)))
     }
 }
 

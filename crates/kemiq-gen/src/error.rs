@@ -4,9 +4,15 @@ use std::path::PathBuf;
 #[derive(Debug)]
 pub enum GenError {
     Param(String),
-    Device { path: PathBuf, reason: String },
+    Device {
+        path: PathBuf,
+        reason: String,
+    },
     Layout(String),
-    Io { path: PathBuf, source: std::io::Error },
+    Io {
+        path: PathBuf,
+        source: std::io::Error,
+    },
 }
 
 impl fmt::Display for GenError {

@@ -68,7 +68,13 @@ impl Rect {
     /// Centres of a square array of `size` cuts at `pitch` that fits inside the box,
     /// snapped to `grid`. Empty where not even one cut fits.
     pub fn cut_array(&self, size: i32, pitch: i32, grid: i32) -> Vec<Rect> {
-        let fit = |span: i32| if span < size { 0 } else { (span - size) / pitch + 1 };
+        let fit = |span: i32| {
+            if span < size {
+                0
+            } else {
+                (span - size) / pitch + 1
+            }
+        };
         let (nx, ny) = (fit(self.width()), fit(self.height()));
         let snap = |v: i32| v.div_euclid(grid) * grid;
         let x_start = snap(self.x0 + (self.width() - (size + (nx - 1) * pitch)) / 2);
@@ -103,6 +109,9 @@ mod tests {
     fn intersection_of_apart_boxes_is_none() {
         let a = Rect::new(0, 0, 10, 10);
         assert_eq!(a.intersection(&Rect::new(10, 0, 20, 10)), None);
-        assert_eq!(a.intersection(&Rect::new(5, 5, 20, 20)), Some(Rect::new(5, 5, 10, 10)));
+        assert_eq!(
+            a.intersection(&Rect::new(5, 5, 20, 20)),
+            Some(Rect::new(5, 5, 10, 10))
+        );
     }
 }

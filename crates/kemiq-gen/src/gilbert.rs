@@ -41,12 +41,48 @@ struct Transistor {
 // The quad is stacked lop, lon, lon, lop from the top, so both LO phases share one
 // centroid and a linear VBE gradient along the stack moves both halves of the quad alike.
 const TRANSISTORS: [Transistor; 6] = [
-    Transistor { name: "xq1", role: Role::Quad, collector: "outp", base: "lop", emitter: "t1" },
-    Transistor { name: "xq2", role: Role::Quad, collector: "outn", base: "lon", emitter: "t1" },
-    Transistor { name: "xq3", role: Role::Quad, collector: "outp", base: "lon", emitter: "t2" },
-    Transistor { name: "xq4", role: Role::Quad, collector: "outn", base: "lop", emitter: "t2" },
-    Transistor { name: "xq5", role: Role::Data, collector: "t1", base: "ap", emitter: "tail" },
-    Transistor { name: "xq6", role: Role::Data, collector: "t2", base: "an", emitter: "tail" },
+    Transistor {
+        name: "xq1",
+        role: Role::Quad,
+        collector: "outp",
+        base: "lop",
+        emitter: "t1",
+    },
+    Transistor {
+        name: "xq2",
+        role: Role::Quad,
+        collector: "outn",
+        base: "lon",
+        emitter: "t1",
+    },
+    Transistor {
+        name: "xq3",
+        role: Role::Quad,
+        collector: "outp",
+        base: "lon",
+        emitter: "t2",
+    },
+    Transistor {
+        name: "xq4",
+        role: Role::Quad,
+        collector: "outn",
+        base: "lop",
+        emitter: "t2",
+    },
+    Transistor {
+        name: "xq5",
+        role: Role::Data,
+        collector: "t1",
+        base: "ap",
+        emitter: "tail",
+    },
+    Transistor {
+        name: "xq6",
+        role: Role::Data,
+        collector: "t2",
+        base: "an",
+        emitter: "tail",
+    },
 ];
 
 #[derive(Clone, Copy, PartialEq, Eq)]
@@ -181,11 +217,18 @@ impl GilbertCell {
         };
         for v in [&quad, &data] {
             if v.ring.is_none() {
-                return Err(GenError::Layout(format!("device {} has no substrate ring", v.name)));
+                return Err(GenError::Layout(format!(
+                    "device {} has no substrate ring",
+                    v.name
+                )));
             }
         }
 
-        let left = TRANSISTORS.iter().map(|q| view(q.role).bbox.x0).min().unwrap_or(0);
+        let left = TRANSISTORS
+            .iter()
+            .map(|q| view(q.role).bbox.x0)
+            .min()
+            .unwrap_or(0);
         let height: i32 = TRANSISTORS.iter().map(|q| view(q.role).bbox.height()).sum();
 
         // rows from the top, bboxes abutting so that the pSD rings merge
@@ -235,25 +278,41 @@ impl GilbertCell {
                     cell.rect(METAL2.drawing, strap);
                     let cuts = strap_cuts(&strap);
                     if cuts.is_empty() {
-                        return Err(GenError::Layout(format!("{}.{pin}: no room for Via1", q.name)));
+                        return Err(GenError::Layout(format!(
+                            "{}.{pin}: no room for Via1",
+                            q.name
+                        )));
                     }
                     cell.rects(layers::VIA1, &cuts);
                     strap
                 } else {
                     rect
                 };
-                let region = landing
-                    .intersection(&trunk(net)?)
-                    .ok_or_else(|| GenError::Layout(format!("{}.{pin} misses trunk {net}", q.name)))?;
+                let region = landing.intersection(&trunk(net)?).ok_or_else(|| {
+                    GenError::Layout(format!("{}.{pin} misses trunk {net}", q.name))
+                })?;
                 let region = Rect::new(
                     region.x0 + layers::VIA_ENCLOSURE,
-                    region.y0 + if layer == METAL1.pin { 10 } else { layers::VIA_ENCLOSURE },
+                    region.y0
+                        + if layer == METAL1.pin {
+                            10
+                        } else {
+                            layers::VIA_ENCLOSURE
+                        },
                     region.x1 - layers::VIA_ENCLOSURE,
-                    region.y1 - if layer == METAL1.pin { 10 } else { layers::VIA_ENCLOSURE },
+                    region.y1
+                        - if layer == METAL1.pin {
+                            10
+                        } else {
+                            layers::VIA_ENCLOSURE
+                        },
                 );
                 let cuts = region.cut_array(layers::VIA_SIZE, layers::VIA_PITCH, layers::GRID);
                 if cuts.is_empty() {
-                    return Err(GenError::Layout(format!("{}.{pin}: no room for Via2", q.name)));
+                    return Err(GenError::Layout(format!(
+                        "{}.{pin}: no room for Via2",
+                        q.name
+                    )));
                 }
                 cell.rects(layers::VIA2, &cuts);
                 reach.push((net, landing.y0, landing.y1));
@@ -273,12 +332,20 @@ impl GilbertCell {
             let (upper, lower) = (pair[0], pair[1]);
             let x0 = upper.outer.x0.max(lower.outer.x0);
             let x1 = upper.outer.x1.min(lower.outer.x1);
-            cell.rect(METAL1.drawing, Rect::new(x0, lower.outer.y1, x1, upper.outer.y0));
+            cell.rect(
+                METAL1.drawing,
+                Rect::new(x0, lower.outer.y1, x1, upper.outer.y0),
+            );
         }
         let first = rings[0];
         cell.port(
             METAL1,
-            Rect::new(first.outer.x0, first.inner.y0, first.inner.x0, first.inner.y1),
+            Rect::new(
+                first.outer.x0,
+                first.inner.y0,
+                first.inner.x0,
+                first.inner.y1,
+            ),
             "vss",
         );
 
@@ -292,8 +359,18 @@ impl GilbertCell {
                 return Err(GenError::Layout(format!("net {net} reaches no device pin")));
             }
             let rect = match end {
-                End::Top => Rect::new(full.x0, (low - TRUNK_OVERHANG).max(full.y0), full.x1, full.y1),
-                End::Bottom => Rect::new(full.x0, full.y0, full.x1, (high + TRUNK_OVERHANG).min(full.y1)),
+                End::Top => Rect::new(
+                    full.x0,
+                    (low - TRUNK_OVERHANG).max(full.y0),
+                    full.x1,
+                    full.y1,
+                ),
+                End::Bottom => Rect::new(
+                    full.x0,
+                    full.y0,
+                    full.x1,
+                    (high + TRUNK_OVERHANG).min(full.y1),
+                ),
             };
             let rect = &rect;
             cell.rect(METAL3.drawing, *rect);
@@ -348,7 +425,9 @@ fn strap_clear_of(bar: Rect, emitter: Rect) -> Result<Rect> {
     } else if bar.y1 <= emitter.y0 {
         strap.y1 = strap.y1.min(emitter.y0 - layers::WIDE_METAL_SPACE);
     } else {
-        return Err(GenError::Layout("a Metal1 pin overlaps the emitter's Metal2".into()));
+        return Err(GenError::Layout(
+            "a Metal1 pin overlaps the emitter's Metal2".into(),
+        ));
     }
     if strap.height() < layers::VIA_SIZE + 20 {
         return Err(GenError::Layout(format!(

@@ -1,5 +1,3 @@
-//! SG13G2 layer numbers and the few rule values that the generator draws to.
-
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
 pub struct Layer {
     pub number: i16,

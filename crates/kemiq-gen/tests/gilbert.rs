@@ -1,5 +1,5 @@
 use std::fs;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
 use kemiq_gen::geom::Rect;
@@ -26,7 +26,13 @@ fn boundary(layer: Layer, points: &[(i32, i32)]) -> GdsElement {
 fn rect(layer: Layer, r: Rect) -> GdsElement {
     boundary(
         layer,
-        &[(r.x0, r.y0), (r.x0, r.y1), (r.x1, r.y1), (r.x1, r.y0), (r.x0, r.y0)],
+        &[
+            (r.x0, r.y0),
+            (r.x0, r.y1),
+            (r.x1, r.y1),
+            (r.x1, r.y0),
+            (r.x0, r.y0),
+        ],
     )
 }
 
@@ -45,7 +51,13 @@ fn text(string: &str, x: i32, y: i32) -> GdsElement {
 fn stand_in_device(labels: &[&str]) -> GdsLibrary {
     let mut cell = GdsStruct::new("npn13G2_nx10");
     cell.elems = vec![
-        rect(layers::Layer { number: 14, datatype: 0 }, Rect::new(-3350, -3330, 20000, 3780)),
+        rect(
+            layers::Layer {
+                number: 14,
+                datatype: 0,
+            },
+            Rect::new(-3350, -3330, 20000, 3780),
+        ),
         boundary(
             layers::ACTIV,
             &[
@@ -83,11 +95,13 @@ fn stand_in_device(labels: &[&str]) -> GdsLibrary {
 
 fn device_dir(test: &str, labels: &[&str]) -> PathBuf {
     let dir = run_dir(test);
-    stand_in_device(labels).save(dir.join("npn13G2_nx10.gds")).unwrap();
+    stand_in_device(labels)
+        .save(dir.join("npn13G2_nx10.gds"))
+        .unwrap();
     dir
 }
 
-fn layout_error(dir: &PathBuf) -> String {
+fn layout_error(dir: &Path) -> String {
     match GilbertCell::default().layout(dir) {
         Err(e) => e.to_string(),
         Ok(_) => panic!("layout accepted a bad device view in {}", dir.display()),
@@ -140,7 +154,9 @@ fn emitter_count_just_past_the_kit_range_is_refused() {
     assert!(GilbertCell::with_sizes(1e-3, 1, 1).is_ok());
     assert!(GilbertCell::with_sizes(15e-3, 10, 10).is_ok());
     for (quad, data) in [(0, 10), (10, 0), (11, 10), (10, 11)] {
-        let error = GilbertCell::with_sizes(1e-3, quad, data).unwrap_err().to_string();
+        let error = GilbertCell::with_sizes(1e-3, quad, data)
+            .unwrap_err()
+            .to_string();
         assert!(error.contains("1 to 10 emitters"), "{error}");
     }
 }
@@ -148,19 +164,31 @@ fn emitter_count_just_past_the_kit_range_is_refused() {
 #[test]
 fn current_just_past_the_model_range_is_refused() {
     assert!(GilbertCell::with_sizes(30e-3, 10, 10).is_ok());
-    let error = GilbertCell::with_sizes(30.01e-3, 10, 10).unwrap_err().to_string();
+    let error = GilbertCell::with_sizes(30.01e-3, 10, 10)
+        .unwrap_err()
+        .to_string();
     assert!(error.contains("3.0 mA per emitter"), "{error}");
     assert!(GilbertCell::with_sizes(15e-3, 10, 5).is_ok());
-    let error = GilbertCell::with_sizes(15.01e-3, 10, 5).unwrap_err().to_string();
+    let error = GilbertCell::with_sizes(15.01e-3, 10, 5)
+        .unwrap_err()
+        .to_string();
     assert!(error.contains("data device"), "{error}");
-    let error = GilbertCell::with_sizes(15.01e-3, 5, 10).unwrap_err().to_string();
+    let error = GilbertCell::with_sizes(15.01e-3, 5, 10)
+        .unwrap_err()
+        .to_string();
     assert!(error.contains("quad device"), "{error}");
 
     // 15 emitters would be needed at 1.5 mA each
     assert!(GilbertCell::new(15e-3).is_ok());
-    assert!(matches!(GilbertCell::new(15.01e-3), Err(GenError::Param(_))));
+    assert!(matches!(
+        GilbertCell::new(15.01e-3),
+        Err(GenError::Param(_))
+    ));
     for bad in [0.0, -15e-3, f64::NAN, f64::INFINITY] {
-        assert!(matches!(GilbertCell::new(bad), Err(GenError::Param(_))), "{bad}");
+        assert!(
+            matches!(GilbertCell::new(bad), Err(GenError::Param(_))),
+            "{bad}"
+        );
     }
 }
 
@@ -180,7 +208,10 @@ fn every_port_is_labelled_on_its_pin() {
     for element in &top.elems {
         match element {
             GdsElement::GdsBoundary(b) => {
-                if let Some(m) = metals.iter().find(|m| m.pin.number == b.layer && m.pin.datatype == b.datatype) {
+                if let Some(m) = metals
+                    .iter()
+                    .find(|m| m.pin.number == b.layer && m.pin.datatype == b.datatype)
+                {
                     let r = Rect::bounding(b.xy.iter().map(|p| (p.x, p.y))).unwrap();
                     pins.push((m.name, r));
                 }
@@ -213,19 +244,28 @@ fn every_port_is_labelled_on_its_pin() {
 fn missing_device_view_is_refused() {
     let dir = run_dir("missing");
     let error = layout_error(&dir);
-    assert!(error.contains("npn13G2_nx10.gds") && error.contains("missing"), "{error}");
+    assert!(
+        error.contains("npn13G2_nx10.gds") && error.contains("missing"),
+        "{error}"
+    );
     fs::remove_dir_all(dir).unwrap();
 }
 
 #[test]
 fn garbled_device_view_is_refused() {
     let dir = run_dir("garbled");
-    fs::write(dir.join("npn13G2_nx10.gds"), b"\x00\x06\x00\x02\x02\x58 this is no GDS").unwrap();
+    fs::write(
+        dir.join("npn13G2_nx10.gds"),
+        b"\x00\x06\x00\x02\x02\x58 this is no GDS",
+    )
+    .unwrap();
     let error = layout_error(&dir);
     assert!(error.contains("not readable GDS"), "{error}");
 
     let mut truncated = Vec::new();
-    stand_in_device(&["C", "B", "E"]).write(&mut truncated).unwrap();
+    stand_in_device(&["C", "B", "E"])
+        .write(&mut truncated)
+        .unwrap();
     truncated.truncate(truncated.len() / 2);
     fs::write(dir.join("npn13G2_nx10.gds"), truncated).unwrap();
     let error = layout_error(&dir);
@@ -249,7 +289,11 @@ fn device_view_without_its_cell_or_pin_is_refused() {
 
 #[test]
 fn device_requests_name_one_cell_per_size() {
-    let lines: Vec<String> = GilbertCell::default().devices().iter().map(|d| d.line()).collect();
+    let lines: Vec<String> = GilbertCell::default()
+        .devices()
+        .iter()
+        .map(|d| d.line())
+        .collect();
     assert_eq!(lines, ["npn13G2_nx10 npn13G2 Nx=10"]);
     let lines: Vec<String> = GilbertCell::with_sizes(15e-3, 10, 6)
         .unwrap()
@@ -257,5 +301,8 @@ fn device_requests_name_one_cell_per_size() {
         .iter()
         .map(|d| d.line())
         .collect();
-    assert_eq!(lines, ["npn13G2_nx10 npn13G2 Nx=10", "npn13G2_nx6 npn13G2 Nx=6"]);
+    assert_eq!(
+        lines,
+        ["npn13G2_nx10 npn13G2 Nx=10", "npn13G2_nx6 npn13G2 Nx=6"]
+    );
 }

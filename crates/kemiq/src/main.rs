@@ -7,7 +7,8 @@ use kemiq_gen::GenError;
 
 const USAGE: &str = "usage:
   kemiq devices FILE                 list the device cells for the PCell script
-  kemiq build --devices DIR --out DIR  write every view of every cell";
+  kemiq build [--devices DIR] [--out DIR]
+                                     write every view of every cell (build/devices, build)";
 
 fn write(path: &Path, bytes: &[u8]) -> Result<(), GenError> {
     if let Some(parent) = path.parent() {
@@ -34,7 +35,10 @@ fn devices(file: &Path) -> Result<(), GenError> {
 
 fn build(device_dir: &Path, out: &Path) -> Result<(), GenError> {
     let cell = GilbertCell::default();
-    write(&out.join(format!("{}.spice", gilbert::CELL)), cell.netlist().as_bytes())?;
+    write(
+        &out.join(format!("{}.spice", gilbert::CELL)),
+        cell.netlist().as_bytes(),
+    )?;
     let library = cell.layout(device_dir)?;
     let gds = out.join(format!("{}.gds", gilbert::CELL));
     library
@@ -61,13 +65,17 @@ fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let result = match args.first().map(String::as_str) {
         Some("devices") if args.len() == 2 => devices(Path::new(&args[1])),
-        Some("build") => match (option(&args, "--devices"), option(&args, "--out")) {
-            (Some(devices), Some(out)) if args.len() == 5 => build(&devices, &out),
-            _ => {
-                eprintln!("{USAGE}");
-                return ExitCode::from(2);
-            }
-        },
+        Some("build")
+            if args.len() % 2 == 1
+                && args[1..]
+                    .chunks(2)
+                    .all(|pair| pair[0] == "--devices" || pair[0] == "--out") =>
+        {
+            let devices =
+                option(&args, "--devices").unwrap_or_else(|| PathBuf::from("build/devices"));
+            let out = option(&args, "--out").unwrap_or_else(|| PathBuf::from("build"));
+            build(&devices, &out)
+        }
         _ => {
             eprintln!("{USAGE}");
             return ExitCode::from(2);
