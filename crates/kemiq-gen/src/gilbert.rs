@@ -240,19 +240,19 @@ impl GilbertCell {
             top -= bbox.height();
         }
 
-        let mut span: Option<Rect> = None;
+        // trunks must cross every pin of every row, so they stay within the common x range
+        let (mut span_x0, mut span_x1) = (i32::MIN, i32::MAX);
         for (q, (dx, _)) in TRANSISTORS.iter().zip(&origins) {
             for pin in ["C", "B", "E"] {
                 let (_, rect) = view(q.role).pin(pin)?;
-                let rect = rect.shifted(*dx, 0);
-                span = Some(match span {
-                    None => rect,
-                    Some(s) => Rect::new(s.x0.max(rect.x0), 0, s.x1.min(rect.x1), 0),
-                });
+                span_x0 = span_x0.max(rect.x0 + dx);
+                span_x1 = span_x1.min(rect.x1 + dx);
             }
         }
-        let span = span.ok_or_else(|| GenError::Layout("no device pins".into()))?;
-        let trunks = place_trunks(span.x0 + TRUNK_MARGIN, span.x1 - TRUNK_MARGIN, height)?;
+        if span_x0 >= span_x1 {
+            return Err(GenError::Layout("the device pins share no x range".into()));
+        }
+        let trunks = place_trunks(span_x0 + TRUNK_MARGIN, span_x1 - TRUNK_MARGIN, height)?;
         let trunk = |net: &str| {
             trunks
                 .iter()
@@ -372,8 +372,7 @@ impl GilbertCell {
                     (high + TRUNK_OVERHANG).min(full.y1),
                 ),
             };
-            let rect = &rect;
-            cell.rect(METAL3.drawing, *rect);
+            cell.rect(METAL3.drawing, rect);
             let pin = match end {
                 End::Top => Rect::new(rect.x0, rect.y1 - PORT_LENGTH, rect.x1, rect.y1),
                 End::Bottom => Rect::new(rect.x0, rect.y0, rect.x1, rect.y0 + PORT_LENGTH),

@@ -61,16 +61,20 @@ fn option(args: &[String], name: &str) -> Option<PathBuf> {
         .map(PathBuf::from)
 }
 
+/// Pairs of `--devices DIR` and `--out DIR`, each given once at most.
+fn build_options_valid(options: &[String]) -> bool {
+    let flags: Vec<&str> = options.iter().step_by(2).map(String::as_str).collect();
+    options.len() % 2 == 0
+        && flags.iter().all(|f| *f == "--devices" || *f == "--out")
+        && flags.iter().filter(|f| **f == "--devices").count() <= 1
+        && flags.iter().filter(|f| **f == "--out").count() <= 1
+}
+
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let result = match args.first().map(String::as_str) {
         Some("devices") if args.len() == 2 => devices(Path::new(&args[1])),
-        Some("build")
-            if args.len() % 2 == 1
-                && args[1..]
-                    .chunks(2)
-                    .all(|pair| pair[0] == "--devices" || pair[0] == "--out") =>
-        {
+        Some("build") if build_options_valid(&args[1..]) => {
             let devices =
                 option(&args, "--devices").unwrap_or_else(|| PathBuf::from("build/devices"));
             let out = option(&args, "--out").unwrap_or_else(|| PathBuf::from("build"));
@@ -87,5 +91,36 @@ fn main() -> ExitCode {
             eprintln!("kemiq: {e}");
             ExitCode::FAILURE
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::build_options_valid;
+
+    fn options(words: &[&str]) -> Vec<String> {
+        words.iter().map(|w| w.to_string()).collect()
+    }
+
+    #[test]
+    fn build_options() {
+        assert!(build_options_valid(&options(&[])));
+        assert!(build_options_valid(&options(&[
+            "--out",
+            "x",
+            "--devices",
+            "y"
+        ])));
+        assert!(!build_options_valid(&options(&["--out"])));
+        assert!(!build_options_valid(&options(&[
+            "--out", "a", "--out", "b"
+        ])));
+        assert!(!build_options_valid(&options(&[
+            "--devices",
+            "a",
+            "--devices",
+            "b"
+        ])));
+        assert!(!build_options_valid(&options(&["--outdir", "a"])));
     }
 }
