@@ -64,7 +64,7 @@ fn option(args: &[String], name: &str) -> Option<PathBuf> {
 /// Pairs of `--devices DIR` and `--out DIR`, each given once at most.
 fn build_options_valid(options: &[String]) -> bool {
     let flags: Vec<&str> = options.iter().step_by(2).map(String::as_str).collect();
-    options.len() % 2 == 0
+    options.len().is_multiple_of(2)
         && flags.iter().all(|f| *f == "--devices" || *f == "--out")
         && flags.iter().filter(|f| **f == "--devices").count() <= 1
         && flags.iter().filter(|f| **f == "--out").count() <= 1
