@@ -57,16 +57,8 @@ fn hybrid_against_hand_calculation() {
     let values = hybrid(carrier(), z0).map(|h| (h.l1.value(), h.l2.value(), h.c.value()));
     let (l1, l2, c) = values.unwrap_or((f64::NAN, f64::NAN, f64::NAN));
     assert!(
-        close(l1, L1_50_OHM, 1e-5),
-        "hybrid L1 off its hand calculation: {l1:e} H against 329.85 pH"
-    );
-    assert!(
-        close(l2, L2_50_OHM, 1e-5),
-        "hybrid L2 off its hand calculation: {l2:e} H against 233.24 pH"
-    );
-    assert!(
-        close(c, C_50_OHM, 1e-5),
-        "hybrid capacitor off its hand calculation: {c:e} F against 318.54 fF"
+        close(l1, L1_50_OHM, 1e-5) && close(l2, L2_50_OHM, 1e-5) && close(c, C_50_OHM, 1e-5),
+        "hybrid off its hand calculation: L1 {l1:e} H, L2 {l2:e} H and C {c:e} F against 329.85 pH, 233.24 pH and 318.54 fF"
     );
 }
 
