@@ -434,6 +434,38 @@ impl Combiner {
     }
 }
 
+impl Combiner {
+    /// The realised single-ended network as SPICE element lines between the nodes in_i, in_q and
+    /// out, the load left to the caller.
+    pub fn spice_lines(&self) -> Vec<String> {
+        let mut lines = Vec::new();
+        for (leg, network) in [("i", &self.i_leg), ("q", &self.q_leg)] {
+            let input = format!("in_{leg}");
+            let middle = match (network.input_series, network.load_series) {
+                (Element::Short, _) => input.clone(),
+                (_, Element::Short) => "out".to_string(),
+                _ => format!("mid_{leg}"),
+            };
+            for (arm, element, from, to) in [
+                ("input", network.input_series, input.as_str(), middle.as_str()),
+                ("shunt", network.shunt, middle.as_str(), "0"),
+                ("load", network.load_series, middle.as_str(), "out"),
+            ] {
+                match element {
+                    Element::Inductor(l) => {
+                        lines.push(format!("l{leg}_{arm} {from} {to} {:e}", l.value()))
+                    }
+                    Element::Capacitor(c) => {
+                        lines.push(format!("c{leg}_{arm} {from} {to} {:e}", c.value()))
+                    }
+                    Element::Short | Element::Open => {}
+                }
+            }
+        }
+        lines
+    }
+}
+
 /// What the realised single-ended network does under a given drive.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct PortReport {

@@ -232,3 +232,64 @@ fn kit_minimum_elements() {
     assert!(Element::Inductor(Inductance::new(KIT_MIN_INDUCTANCE * 0.9999).unwrap()).below_kit());
     assert!(!Element::Inductor(Inductance::new(KIT_MIN_INDUCTANCE).unwrap()).below_kit());
 }
+
+#[test]
+fn combiner_port_impedances_agree_with_ngspice() {
+    use kemiq_eq::spice::{run, Deck, Kit};
+
+    let spec = CombinerSpec {
+        frequency: carrier(),
+        source: Impedance::resistive(52.5 / 2.0).unwrap(),
+        load: Impedance::resistive(25.0).unwrap(),
+    };
+    let combiner = synthesise(spec).unwrap();
+    let nodal = combiner.design_report().unwrap();
+
+    // currents into both inputs, Q leading I by 90 degrees
+    let mut circuit = combiner.spice_lines();
+    circuit.extend([
+        "iin_i 0 in_i dc 0 ac 1 0".to_string(),
+        "iin_q 0 in_q dc 0 ac 1 90".to_string(),
+        "rload out 0 25".to_string(),
+    ]);
+    let control = [
+        "ac lin 1 24.125e9 24.125e9",
+        "let vi_re = real(v(in_i))",
+        "let vi_im = imag(v(in_i))",
+        "let vq_re = real(v(in_q))",
+        "let vq_im = imag(v(in_q))",
+        "let vout = abs(v(out))",
+        "echo \"vi_re = $&vi_re\"",
+        "echo \"vi_im = $&vi_im\"",
+        "echo \"vq_re = $&vq_re\"",
+        "echo \"vq_im = $&vq_im\"",
+        "echo \"vout = $&vout\"",
+    ];
+    let deck = Deck {
+        title: "combiner port impedances".into(),
+        circuit,
+        control: control.iter().map(|line| line.to_string()).collect(),
+    };
+    let folder = std::env::temp_dir().join(format!("kemiq-eq-combiner-ac-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    let kit = Kit::from_env().expect("the kit for ngspice");
+    let figures = run(&kit, &folder, &deck, &["vi_re", "vi_im", "vq_re", "vq_im", "vout"])
+        .expect("ngspice .ac run of the realised combiner")
+        .figures;
+    let value = |name: &str| figures.value(name).unwrap();
+
+    let zi = Complex::new(value("vi_re"), value("vi_im"));
+    println!("ngspice: I input {zi}, nodal {}", nodal.input[0]);
+    let zq = Complex::new(value("vq_re"), value("vq_im")) / Complex::new(0.0, 1.0);
+    for (spice, nodal, name) in [(zi, nodal.input[0], "I"), (zq, nodal.input[1], "Q")] {
+        assert!(
+            (spice - nodal).norm() < 1e-3 * nodal.norm(),
+            "{name} input: ngspice gives {spice}, nodal analysis {nodal}"
+        );
+        assert!((spice - Complex::new(26.25, 0.0)).norm() < 1e-3 * 26.25);
+    }
+    let power_load = value("vout").powi(2) / 25.0;
+    let power_in = zi.re + zq.re;
+    assert!(close(power_load / power_in, 1.0, 1e-3), "ngspice efficiency {}", power_load / power_in);
+    std::fs::remove_dir_all(&folder).ok();
+}
