@@ -10,10 +10,10 @@ SIGNOFF ?= signoff
 KEMIQ := target/release/kemiq
 RUST_SOURCES := $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Cargo.lock
 
-.PHONY: all views signoff test unit kit clean
+.PHONY: all views size signoff test unit kit clean
 .DELETE_ON_ERROR:
 
-all: views signoff
+all: views size signoff
 
 kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
@@ -35,13 +35,16 @@ build/kemiq_gilbert.gds build/kemiq_gilbert.spice &: $(KEMIQ) build/devices/draw
 
 views: build/kemiq_gilbert.gds build/kemiq_gilbert.spice
 
+size: $(KEMIQ) | kit
+	$(KEMIQ) size --run build/size
+
 signoff: views | kit
 	$(SIGNOFF) run signoff/kemiq.toml
 
-unit:
+unit: | kit
 	$(CARGO) test --locked --workspace
 
-test: unit views | kit
+test: unit views size | kit
 	tests/devices_script.sh
 	$(SIGNOFF) run signoff/kemiq.toml
 

@@ -182,8 +182,8 @@ fn port_equations(spec: &CombinerSpec) -> (SMatrix<f64, 6, 6>, SVector<f64, 6>) 
     let mut m = SMatrix::<f64, 6, 6>::zeros();
     let mut b = SVector::<f64, 6>::zeros();
     for port in 0..3 {
-        for other in 0..3 {
-            let coefficient = J * currents[other];
+        for (other, current) in currents.iter().enumerate() {
+            let coefficient = J * current;
             let column = symmetric_index(port, other);
             m[(2 * port, column)] += coefficient.re;
             m[(2 * port + 1, column)] += coefficient.im;
@@ -447,7 +447,12 @@ impl Combiner {
                 _ => format!("mid_{leg}"),
             };
             for (arm, element, from, to) in [
-                ("input", network.input_series, input.as_str(), middle.as_str()),
+                (
+                    "input",
+                    network.input_series,
+                    input.as_str(),
+                    middle.as_str(),
+                ),
                 ("shunt", network.shunt, middle.as_str(), "0"),
                 ("load", network.load_series, middle.as_str(), "out"),
             ] {

@@ -5,8 +5,14 @@ use std::path::PathBuf;
 pub enum EqError {
     Param(String),
     Solver(String),
-    Spice { run: PathBuf, reason: String },
-    Io { path: PathBuf, source: std::io::Error },
+    Spice {
+        run: PathBuf,
+        reason: String,
+    },
+    Io {
+        path: PathBuf,
+        source: std::io::Error,
+    },
 }
 
 impl fmt::Display for EqError {
@@ -14,7 +20,9 @@ impl fmt::Display for EqError {
         match self {
             EqError::Param(msg) => write!(f, "value refused: {msg}"),
             EqError::Solver(msg) => write!(f, "combiner synthesis: {msg}"),
-            EqError::Spice { run, reason } => write!(f, "ngspice run in {}: {reason}", run.display()),
+            EqError::Spice { run, reason } => {
+                write!(f, "ngspice run in {}: {reason}", run.display())
+            }
             EqError::Io { path, source } => write!(f, "{}: {source}", path.display()),
         }
     }

@@ -134,9 +134,15 @@ mod tests {
     #[test]
     fn prints_with_prefix() {
         assert_eq!(Frequency::new(24.125e9).unwrap().to_string(), "24.1250 GHz");
-        assert_eq!(Inductance::new(329.86e-12).unwrap().to_string(), "329.8600 pH");
+        assert_eq!(
+            Inductance::new(329.86e-12).unwrap().to_string(),
+            "329.8600 pH"
+        );
         assert_eq!(Capacitance::new(18e-15).unwrap().to_string(), "18.0000 fF");
         assert_eq!(Resistance::new(1.0).unwrap().to_string(), "1.0000 ohm");
-        assert_eq!(Impedance::new(50.0, -25.0).unwrap().to_string(), "(50.0000 - j25.0000) ohm");
+        assert_eq!(
+            Impedance::new(50.0, -25.0).unwrap().to_string(),
+            "(50.0000 - j25.0000) ohm"
+        );
     }
 }

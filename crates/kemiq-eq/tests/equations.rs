@@ -273,9 +273,14 @@ fn combiner_port_impedances_agree_with_ngspice() {
     let folder = std::env::temp_dir().join(format!("kemiq-eq-combiner-ac-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&folder);
     let kit = Kit::from_env().expect("the kit for ngspice");
-    let figures = run(&kit, &folder, &deck, &["vi_re", "vi_im", "vq_re", "vq_im", "vout"])
-        .expect("ngspice .ac run of the realised combiner")
-        .figures;
+    let figures = run(
+        &kit,
+        &folder,
+        &deck,
+        &["vi_re", "vi_im", "vq_re", "vq_im", "vout"],
+    )
+    .expect("ngspice .ac run of the realised combiner")
+    .figures;
     let value = |name: &str| figures.value(name).unwrap();
 
     let zi = Complex::new(value("vi_re"), value("vi_im"));
@@ -290,6 +295,10 @@ fn combiner_port_impedances_agree_with_ngspice() {
     }
     let power_load = value("vout").powi(2) / 25.0;
     let power_in = zi.re + zq.re;
-    assert!(close(power_load / power_in, 1.0, 1e-3), "ngspice efficiency {}", power_load / power_in);
+    assert!(
+        close(power_load / power_in, 1.0, 1e-3),
+        "ngspice efficiency {}",
+        power_load / power_in
+    );
     std::fs::remove_dir_all(&folder).ok();
 }

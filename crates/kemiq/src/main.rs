@@ -5,10 +5,18 @@ use std::process::ExitCode;
 use kemiq_gen::gilbert::{self, GilbertCell};
 use kemiq_gen::GenError;
 
+mod size;
+
 const USAGE: &str = "usage:
   kemiq devices FILE                 list the device cells for the PCell script
   kemiq build [--devices DIR] [--out DIR]
-                                     write every view of every cell (build/devices, build)";
+                                     write every view of every cell (build/devices, build)
+  kemiq size [--load OHM] [--output OHM] [--frequency HZ] [--z0 OHM]
+             [--ic A] [--vce V] [--nx N] [--tail A] [--node-capacitance F]
+             [--run DIR] [--ft-record FILE]
+                                     size every element for a design load (100, 100, 24.125e9,
+                                     50, 7.5e-3, 1.2, 10, 15e-3, 0, build/size); OHM is R, R+jX
+                                     or R-jX, differential";
 
 fn write(path: &Path, bytes: &[u8]) -> Result<(), GenError> {
     if let Some(parent) = path.parent() {
@@ -79,6 +87,19 @@ fn main() -> ExitCode {
                 option(&args, "--devices").unwrap_or_else(|| PathBuf::from("build/devices"));
             let out = option(&args, "--out").unwrap_or_else(|| PathBuf::from("build"));
             build(&devices, &out)
+        }
+        Some("size") => {
+            return match size::parse(&args[1..]).map(|options| size::size(&options)) {
+                Ok(Ok(())) => ExitCode::SUCCESS,
+                Ok(Err(e)) => {
+                    eprintln!("kemiq size: {e}");
+                    ExitCode::FAILURE
+                }
+                Err(e) => {
+                    eprintln!("kemiq size: {e}\n{USAGE}");
+                    ExitCode::from(2)
+                }
+            }
         }
         _ => {
             eprintln!("{USAGE}");
