@@ -26,7 +26,7 @@ The table lists the findings of the review of the architecture (R1 to R9) and th
      - A combiner with x12 and x13 negated is the good one with one input inverted. For a passive network P_load/(P_I+P_Q) is one less its loss at any drive phase, so the efficiency row reads 95 to 97 percent with or without the fault, while each mixer sees a load far from its design load.
      - Blocks the release, because the fault entry fails.
      - The combine bench prints the active input impedance of each port at the carrier, and the input_match row holds its deviation from the design load within 25 percent (about 200 percent under the fault). The equation crate's nodal test compares the ports with the design load under Q-leading drive rather than with the solver's own matrix.
-     - The input_match row of the combine bench and the swapped_x12_x13 fault at the equation and block levels (not built yet). Open under ``kemiq:spec:input_match*``, ``unbuilt:equations:combiner``, ``unbuilt:bench:combine`` and ``unbuilt:fault:swapped_x12_x13``.
+     - At the equation level, the cargo tests ``combiner_meets_the_thesis_case_by_nodal_analysis``, ``combiner_port_impedances_agree_with_ngspice`` and ``combiner_rejects_the_lagging_drive`` compare the realised network's input impedances under Q-leading drive with the design load, and the fault ``swapped_x12_x13_equation`` is caught by the first of them (see ``doc/equations.rst``). The input_match row of the combine bench and the block-level fault are not built yet and are open under ``kemiq:spec:input_match*``, ``unbuilt:bench:combine`` and ``unbuilt:fault:swapped_x12_x13``.
    * - R4
      - The two devices of a quad pair share an emitter, so their VCE values differ by twice the swing per side. With emitters at 2.3 V, a 0.48 V swing and a 0 dBm LO, the conducting device kept only 0.2 to 0.3 V, where fT is 30 to 56 GHz. A tail reference that follows vcc less VBE gives 15 mA at slow_hot but 18 mA at fast_cold, which pushes the other device past 1.6 V. An operating point without LO shows neither.
      - Breaks a row (pout at slow_hot or vce_max at fast_cold).
@@ -41,7 +41,7 @@ The table lists the findings of the review of the architecture (R1 to R9) and th
      - The output node carries about 72 fF into 50 ohm per side, a loaded Q near 0.5, so a tuned load of twice the computed L costs only about 0.4 dB of output power and moves no other row. The tank row meant to catch it did not exist, and with C taken from the four collectors alone the clean tank sat near 20 GHz. A fault build that does not remake the assembled netlist simulates a stale one.
      - Blocks the release.
      - The states deck starts with an .ac of the output impedance and prints its zero-phase frequency, which the tank row holds between 21.7 and 26.5 GHz. The C of the tuned-load formula includes a quarter of the spiral's plate capacitance and the node's wiring. Every fault build remakes what its patch touches.
-     - The tank row of the states bench and the double_tuned_load fault at the equation and block levels (not built yet). Open under ``kemiq:spec:tank*``, ``unbuilt:equations:tuned_load``, ``unbuilt:bench:states`` and ``unbuilt:fault:double_tuned_load``.
+     - At the equation level, ``tuned_load`` takes the other capacitance on the node as an input and divides it by four, the cargo test ``tuned_load_against_hand_calculation`` holds it to hand-calculated values, and the fault ``double_tuned_load_equation`` is caught by that test (see ``doc/equations.rst``). The tank row of the states bench and the block-level fault are not built yet and are open under ``kemiq:spec:tank*``, ``unbuilt:bench:states`` and ``unbuilt:fault:double_tuned_load``.
    * - R7
      - The kit's KLayout deck counts nr_r from the separate TopMetal2 pieces, so a spiral drawn by the generator as one TopMetal2 path with a TopMetal1 underpass extracts with nr_r = 1. A poly ground shield is subtracted from the inductor's core, and then no inductor is extracted at all.
      - Blocks the release.

@@ -1,0 +1,103 @@
+Equation engine
+===============
+
+The crate ``kemiq-eq`` turns the specification into element values in SI units. ``kemiq size`` prints every value with its unit for the carrier, 24.125 GHz, and a given differential design load. It refuses a zero, negative or non-finite frequency, impedance, capacitance or current, and an npn13G2 outside 1 to 10 emitters. The methods follow "Design of an E-band QPSK Modulator Employing a Novel Power Combining Strategy" (Chalmers University of Technology, 2016), sections 2.1, 2.2, 3.3.4 and 3.6.2 and appendices A and B.
+
+Every figure below comes from one run, ``kemiq size`` with its default options (design load and output 100 ohm differential, quad device at 7.5 mA and 1.2 V with Nx = 10, 15 mA tail), called by ``make size`` with run folder ``build/size``. That run is named "the sizing run" below. The thesis case was run as ``kemiq size --load 52.5 --output 50 --run build/size-thesis``.
+
+Output capacitance
+------------------
+
+The npn13G2 is biased at the given collector current and VCE in an ngspice run of the kit's model at the typical HBT corner. The collector is fed through an ideal inductor, the base is held at AC ground, and a 1 A AC current into the collector makes the collector voltage equal to Z11 = r11 + j x11. The output capacitance is C = -x11/(2 pi f (x11^2 + r11^2)) (thesis, appendix A). Each run has a folder of its own and one thread. A figure that ngspice does not print, prints twice or prints as something other than a finite number is an error, and so is an operating point more than 1 percent off the asked current or 1 mV off the asked VCE.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bias
+     - Z11
+     - Output capacitance
+     - Run
+   * - Nx = 10, 7.5 mA, VCE 1.2 V (a quad device at half the 15 mA tail, collector at 3.3 V, emitter at 2.1 V)
+     - 18.13 - j218.00 ohm
+     - 30.05 fF
+     - the sizing run, ``build/size/cout``
+
+The unit test holds this against a hand sum of the model card's capacitances at the collector with base and emitter at AC ground: the base-collector overlap (5.90 fF), the intrinsic and extrinsic base-collector junctions at VBC = -0.35 V (3.61 and 8.40 fF) and the collector-substrate junction at -1.2 V (7.06 fF), 24.97 fF in all. The simulation is 1.20 times the hand sum. Most of the difference is the base resistance, through which the base-collector current drives the base-emitter junction. The test's band of 35 percent catches a factor of 2.
+
+Emitter count
+-------------
+
+An fT sweep of npn13G2 with one emitter at VCE = 1.2 V, from f |h21(f)| at 20 GHz (checked against the same product at 10 GHz), puts the peak at 2.75 mA per emitter and 351.9 GHz. The curve is flat near the top (351.5 GHz at 2.5 mA, 351.0 GHz at 3.0 mA). The quad runs at 0.6 of the peak current, because fT falls fast with VCE at high current density, which is 1.65 mA per emitter and gives Nx = 10 for the 15 mA that one quad device carries when the LO stops. The sweep of the sizing run is recorded in ``doc/ft_sweep.txt``, which ``kemiq size --ft-record`` writes.
+
+Tuned load
+----------
+
+Four collectors share each output node, so L = 1/(16 (pi f)^2 (C + C_other/4)), with C the output capacitance of one collector and C_other the spiral's plate capacitance and the node's wiring, which the caller gives (design review R6). The sizing run gives 362.0 pH for 30.05 fF per collector with nothing else on the node, 120.2 fF in all. The spiral's plate capacitance and the wiring are not known until the spiral model and the mixer block's layout exist, and each lowers the inductance.
+
+Quadrature hybrid
+-----------------
+
+L1 = Z0/(2 pi f), L2 = Z0/(2 sqrt(2) pi f) and C = (1 + sqrt(2))/(2 pi f Z0) (thesis, equations 3.10 to 3.12). At 24.125 GHz and 50 ohm the sizing run gives L1 = 329.85 pH, L2 = 233.24 pH and C = 318.54 fF, the hand-calculated values that the unit test holds.
+
+Output combiner
+---------------
+
+The combiner is synthesised for the single-ended half circuit, with half of each differential impedance. The input ports carry the currents I1 = 1 and I2 = j (the Q input leads by 90 degrees), and the load current of the same power, -(1 + j) sqrt(R_source/R_load), leaves port 3 in phase with the sum of the inputs. The port conditions V1 = Z_source I1, V2 = Z_source I2 and V3 = -Z_load I3 for a lossless reciprocal Z = jX give six real equations Mx = b in x = [x11, x12, x13, x22, x23, x33].
+
+M has rank 5, because the power balance ties one equation to the others, so x is the least-squares solution of smallest norm by SVD. The resistive terms of the thesis are then added: r1 along the null direction of M, and r_delta on the diagonal, so r2 = r1 + r_delta. Where the source and load resistances are equal, the null direction is the all-ones matrix, which is the thesis's form exactly. Where they differ it is the rank-one matrix that the port currents cannot see, so the ports keep their conditions and the network stays lossless. The sizing run uses r1 = 1e8 and r_delta = 1e-9 times the larger port impedance, and a unit test holds every element within 1e-4 of itself for r1 from 1e7 to 1e9 times and r_delta from zero to 1e-7 times.
+
+The admittance matrix of the resulting Z is split at the load node into one leg per input (thesis, figure 2.1). Each leg is first a pi network (a shunt at the input, a series arm to the load node and half of the load node's shunt), which the delta-star transform turns into a T network (an input arm, a shunt to ground and a load arm). An element beyond 1000 times the larger port impedance is an open circuit, which is where every element that only r1 makes ends, and one below 1e-4 times it is a short. Synthesis is refused where an element comes out lossy or where the solution needs an element between the two inputs. The differential form mirrors the half circuit about ground: each series arm appears in both lines, and each shunt becomes one element across the pair with twice its impedance. Any inductor below the kit's smallest inductor2 (33.303 pH, the PCell's own estimate for its default geometry) or capacitor below the smallest cap_cmim (2.13 fF for a 1.14 um square) is listed by ``kemiq size``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - I leg
+     - Q leg
+     - Run
+   * - 100 ohm differential design load, 100 ohm differential output
+     - series capacitor 131.94 fF in each line
+     - series inductor 329.85 pH in each line
+     - the sizing run
+   * - thesis, appendix B: 52.5/2 ohm at each input, 25 ohm load, single-ended
+     - shunt inductor 7.013 nH at the input, series capacitor 257.52 fF
+     - shunt capacitor 6.206 fF at the input, series inductor 169.00 pH
+     - ``kemiq size --load 52.5 --output 50``
+
+With equal loads the solution is one series reactance per leg, -jR in the I leg and +jR in the Q leg, as the architecture requires. In both cases the input arm of each T is a short, as the thesis found for its Z1 and Z5.
+
+Checks against something outside the crate
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Compared with
+     - Test
+   * - output capacitance
+     - hand sum of the model card's capacitances at the bias, within 35 percent
+     - ``npn::tests::output_capacitance_of_quad_device``
+   * - tuned load
+     - 604.47 pH and 544.02 pH by hand for 18 fF per collector with 0 and 8 fF besides
+     - ``tuned_load_against_hand_calculation``
+   * - hybrid
+     - 329.85 pH, 233.24 pH and 318.54 fF by hand
+     - ``hybrid_against_hand_calculation``
+   * - combiner, thesis case
+     - nodal analysis of the realised elements under Q-leading drive: both inputs at 26.25 ohm and all input power in the load, within 1e-6
+     - ``combiner_meets_the_thesis_case_by_nodal_analysis``
+   * - combiner, thesis case
+     - the same network in an ngspice .ac run: both port impedances within 1e-3 of the nodal analysis and of 26.25 ohm
+     - ``combiner_port_impedances_agree_with_ngspice``
+   * - combiner, equal loads
+     - -j50 ohm and +j50 ohm per leg by hand
+     - ``combiner_of_equal_loads_is_one_series_reactance_per_leg``
+   * - combiner, other loads
+     - nodal analysis for 60, 160, 100 + j30 and 80 - j20 ohm design loads into 100 ohm
+     - ``combiner_meets_other_design_loads``
+   * - combiner, drive sense
+     - Q lagging I leaves both inputs about 200 percent off the design load
+     - ``combiner_rejects_the_lagging_drive``
+
+The faults ``double_tuned_load_equation``, ``swapped_x12_x13_equation`` and ``hybrid_minus_sqrt2`` in ``signoff/kemiq.toml`` apply the patches under ``tests/faults`` and run these tests. The swapped signs give the combiner of the right magnitudes with the I input inverted, whose inputs the nodal test finds 200 percent off the design load. The hybrid with 1 - sqrt(2) is refused by the typed capacitance, which the hybrid test reports as a value off its hand calculation.

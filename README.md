@@ -8,8 +8,8 @@ The first cell is `kemiq_gilbert`, one Gilbert cell of the mixer block: the LO q
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view of every cell from source into `build/` and runs `signoff run signoff/kemiq.toml` |
-| `make test` | runs the Rust tests and the project's own checks, builds every view and runs the same sign-off |
+| `make` | builds every view of every cell from source into `build/`, sizes the elements with `kemiq size` and runs `signoff run signoff/kemiq.toml` |
+| `make test` | runs the Rust tests and the project's own checks, builds every view, sizes the elements and runs the same sign-off |
 
 `.ci/run` installs what CI needs and calls `make test`.
 
@@ -24,7 +24,11 @@ The first cell is `kemiq_gilbert`, one Gilbert cell of the mixer block: the LO q
 
 Set `PDK_ROOT` to the folder that holds `ihp-sg13g2`. The Makefile sets `PDK=ihp-sg13g2` and points `KLAYOUT_PATH` at the kit's `libs.tech/klayout`, without which the PCells do not load.
 
-GDS is read and written with the gds21 crate, version 0.2.0, the newest release on crates.io that is not a pre-release.
+GDS is read and written with the gds21 crate, version 0.2.0, the newest release on crates.io that is not a pre-release. The equation engine solves its least-squares problem and inverts its complex matrices with the nalgebra crate, version 0.35.
+
+## Sizing
+
+`kemiq size` prints every element value with its unit: the output capacitance of npn13G2 at the quad device's bias and the emitter count from an fT sweep (both from ngspice runs of the kit's model), the tuned collector load, the quadrature hybrid and the output combiner for a given differential design load. Running `kemiq` alone lists its options. The methods and the sized values are in `doc/equations.rst`.
 
 ## Sign-off
 
@@ -34,9 +38,10 @@ GDS is read and written with the gds21 crate, version 0.2.0, the newest release 
 
 | Path | Contents |
 |---|---|
+| `crates/kemiq-eq` | equation engine: output capacitance, emitter count, tuned load, hybrid, combiner |
 | `crates/kemiq-gen` | typed generator: netlists and GDS |
-| `crates/kemiq` | the `kemiq` command (`kemiq devices`, `kemiq build`) |
+| `crates/kemiq` | the `kemiq` command (`kemiq devices`, `kemiq build`, `kemiq size`) |
 | `layout/` | KLayout Python that draws the device cells |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | design review table |
-| `tests/` | own checks and their cases |
+| `doc/` | design review table, equation engine, fT sweep record |
+| `tests/` | own checks and their cases, fault patches under `tests/faults` |
