@@ -10,10 +10,10 @@ SIGNOFF ?= signoff
 KEMIQ := target/release/kemiq
 RUST_SOURCES := $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Cargo.lock
 
-.PHONY: all views size signoff test unit kit clean
+.PHONY: all views shield size signoff test unit kit clean
 .DELETE_ON_ERROR:
 
-all: views size signoff
+all: views shield size signoff
 
 kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
@@ -30,10 +30,17 @@ build/devices/drawn: build/devices/list layout/devices.py | kit
 	$(KLAYOUT) -zz -r layout/devices.py -rd list=build/devices/list -rd out=build/devices
 	@touch $@
 
-build/kemiq_gilbert.gds build/kemiq_gilbert.spice &: $(KEMIQ) build/devices/drawn
+SPIRALS := kemiq_spiral_default kemiq_spiral_two_turn
+CELL_VIEWS := build/kemiq_gilbert.gds build/kemiq_gilbert.spice build/spice/spirals.lib \
+	$(foreach cell,$(SPIRALS),build/$(cell).gds build/$(cell).spice build/$(cell).extracted.spice)
+
+$(CELL_VIEWS) &: $(KEMIQ) build/devices/drawn
 	$(KEMIQ) build --devices build/devices --out build
 
-views: build/kemiq_gilbert.gds build/kemiq_gilbert.spice
+views: $(CELL_VIEWS)
+
+shield: views | kit
+	for cell in $(SPIRALS); do $(KLAYOUT) -zz -r layout/shield_check.py -rd gds=build/$$cell.gds; done
 
 size: $(KEMIQ) | kit
 	$(KEMIQ) size --run build/size
@@ -46,6 +53,7 @@ unit: | kit
 
 test: unit views size | kit
 	tests/devices_script.sh
+	tests/shield_check.sh
 	$(SIGNOFF) run signoff/kemiq.toml
 
 clean:

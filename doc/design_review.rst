@@ -21,7 +21,7 @@ The table lists the findings of the review of the architecture (R1 to R9) and th
      - The schematic named the spirals as kit devices and the extracted netlist as ideal L, R and C, which fails lvs either way. The plate capacitance was an area term alone inside the subcircuit, so the own netlist held 10 to 30 percent of Magic's capacitance against the required half. Counting Magic's value as well would put the hybrid's quadrature error near 6.9 degrees at slow_hot.
      - Blocks the release.
      - Spirals are the kit's inductor and inductor3 devices with w, s, d and nr_r in the schematic and in the extracted netlist. A subcircuit of that name, given through the [spice] include, holds L, R and the inter-turn capacitance. The plate capacitance is computed from the kit's area and perimeter coefficients, placed once as plain capacitors at the terminals, and subtracted in the sizing of the hybrid and the combiner.
-     - The lvs and pex of every block with spirals and the balance bench on the extracted hybrid (not built yet). Open under ``unbuilt:generator:kemiq_mixer``, ``unbuilt:generator:kemiq_hybrid``, ``unbuilt:generator:kemiq_combiner``, ``unbuilt:extraction:spirals`` and ``unbuilt:spiral:model``.
+     - The spiral model (``doc/spiral_model.rst``) computes the plate capacitance from Magic's area and edge coefficients, apart from the subcircuits ``inductor`` and ``inductor3`` of ``build/spice/spirals.lib``, which hold L, R and the inter-turn capacitance. The cargo tests ``subckt`` (the subcircuit against the Rust model at 11 geometries in ngspice) and ``stack`` (the coefficients read from the kit) cover it. The spiral cells kemiq_spiral_default and kemiq_spiral_two_turn pass ``signoff``'s lvs with the kit's inductor device and its pex with an extracted netlist that carries the plate capacitance as plain capacitors at the terminals, above half of Magic's. The blocks with spirals and the balance bench are not built yet and are open under ``unbuilt:generator:kemiq_mixer``, ``unbuilt:generator:kemiq_hybrid``, ``unbuilt:generator:kemiq_combiner`` and ``unbuilt:extraction:spirals``.
    * - R3
      - A combiner with x12 and x13 negated is the good one with one input inverted. For a passive network P_load/(P_I+P_Q) is one less its loss at any drive phase, so the efficiency row reads 95 to 97 percent with or without the fault, while each mixer sees a load far from its design load.
      - Blocks the release, because the fault entry fails.
@@ -46,12 +46,12 @@ The table lists the findings of the review of the architecture (R1 to R9) and th
      - The kit's KLayout deck counts nr_r from the separate TopMetal2 pieces, so a spiral drawn by the generator as one TopMetal2 path with a TopMetal1 underpass extracts with nr_r = 1. A poly ground shield is subtracted from the inductor's core, and then no inductor is extracted at all.
      - Blocks the release.
      - Spirals are drawn by the kit's inductor2 and inductor3 PCells, modelled with the octagonal closed form and shielded in patterned Metal1. The schematic carries the d that the deck measures (50.6 um for a PCell drawn with d = 40 um), the substrate terminal is tied to vss, and each geometry is quantised so that the octagon lies on the 5 nm grid. An own layout check fails when an inductor marker lacks its Metal1 shield.
-     - The lvs of every cell that holds an inductor, and the ground-shield check with its removed_shield fault (not built yet). Open under ``unbuilt:generator:kemiq_mixer``, ``unbuilt:generator:kemiq_hybrid``, ``unbuilt:check:ground_shield`` and ``unbuilt:fault:removed_shield``.
+     - The spiral cells kemiq_spiral_default and kemiq_spiral_two_turn, drawn by the kit's inductor2 PCell over a patterned Metal1 shield with a substrate tie, pass ``signoff``'s drc and lvs, the latter with the kit's KLayout deck and the d that ``kemiq_spiral::deck`` computes. That d matched the deck at nine drawn PCells (unit tests of ``deck.rs``). The cargo tests ``pcell`` and ``drc`` of the spiral crate hold the on-grid rule against drawn PCells and the kit's DRC. The ground-shield check ``layout/shield_check.py`` has ten cases in ``tests/shield_check.sh``, and the fault ``removed_shield`` is caught by it in ``signoff run``. The lvs of the mixer and hybrid blocks is not built yet and is open under ``unbuilt:generator:kemiq_mixer`` and ``unbuilt:generator:kemiq_hybrid``.
    * - R8
      - At slow_hot the hybrid's quadrature error is 2.5 degrees with ideal arms, 4.4 degrees with 10 pH added per arm and 5.5 degrees with 15 pH. About 30 um of TopMetal2 lead is 12 pH, and Magic gives wires no inductance, so sign-off would pass a hybrid that misses its 5 degree row.
      - Weakens the check on a binding row.
      - Leads are kept short, and their inductance is computed with the spirals' closed form and taken off the spiral. The balance bench is run with every series inductance 7 percent high, which S3 turns into a row with a limit.
-     - The quadrature_lscale row of the balance bench (not built yet). Open under ``kemiq:spec:quadrature*`` and ``unbuilt:bench:balance``.
+     - The spiral model computes the inductance of the PCell's 30 um leads and adds it to each spiral (``doc/spiral_model.rst``, Method). The leads between a spiral and its node in the hybrid's layout, their inductance taken off the spiral, and the quadrature_lscale row of the balance bench are not built yet and are open under ``unbuilt:generator:kemiq_hybrid``, ``kemiq:spec:quadrature*`` and ``unbuilt:bench:balance``. The model's inductance of a one-turn spiral is uncertain by about 21 percent (``doc/spiral_model.rst``), three times the 7 percent band of that row.
    * - R9
      - Gain was output power over 0 dBm of LO. Within 0.5 V swing per side into 100 ohm the output is at most 7 dBm, so the gain is at most 7 dB before losses against the 8 dB stretch row. A larger tail would break the headroom window of R4.
      - Weakens a stretch row.

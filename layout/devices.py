@@ -1,16 +1,59 @@
 import os
 import sys
+from decimal import Decimal, InvalidOperation
 
 import klayout.db as db
+
+INDUCTORS = ("inductor2", "inductor3")
+
+# steps to which the inductor PCells round w, s and d down, in nm
+INDUCTOR_STEPS = {"w": 10, "s": 5, "d": 10}
 
 
 def parse_value(text):
     return int(text) if text.isdigit() else text
 
 
+def nanometres(name, key, text):
+    try:
+        value = Decimal(text[:-1]) * 1000 if text.endswith("u") else None
+    except InvalidOperation:
+        value = None
+    if value is None or value <= 0 or value != value.to_integral_value():
+        raise SystemExit(f"devices.py: {name}: {key}={text} is no whole number of nm in um (such as 2.1u)")
+    return int(value)
+
+
+def check_inductor(name, pcell, params):
+    """Refuses values that the PCell would change without a word."""
+    try:
+        from sg13g2_pycell_lib.ihp.utility_functions import inductor_minD
+    except ImportError:
+        raise SystemExit(f"devices.py: {name}: the kit's PCell library does not load (is KLAYOUT_PATH set?)")
+
+    missing = [key for key in (*INDUCTOR_STEPS, "nr_r") if key not in params]
+    if missing:
+        raise SystemExit(f"devices.py: {name}: {pcell} needs {', '.join(missing)}, not the PCell's defaults")
+    lengths = {}
+    for key, step in INDUCTOR_STEPS.items():
+        lengths[key] = nanometres(name, key, str(params[key]))
+        if lengths[key] % step:
+            raise SystemExit(f"devices.py: {name}: {pcell} would round {key}={params[key]} down to a whole {step} nm")
+    turns = params["nr_r"]
+    if not isinstance(turns, int) or turns < 1:
+        raise SystemExit(f"devices.py: {name}: nr_r={turns} is no positive whole number")
+
+    # the PCell raises a smaller d to this minimum, which its LVS deck then measures
+    minimum = inductor_minD(lengths["w"] / 1000, lengths["s"] / 1000, turns, 0.01)
+    if lengths["d"] < round(minimum * 1000):
+        raise SystemExit(f"devices.py: {name}: {pcell} would raise d={params['d']} to its minimum of {minimum:g}u")
+
+
 def draw(name, pcell, params, out):
     layout = db.Layout()
     layout.technology_name = "sg13g2"
+    if pcell in INDUCTORS:
+        check_inductor(name, pcell, params)
     device = layout.create_cell(pcell, "SG13_dev", params)
     if device is None:
         raise SystemExit(f"devices.py: {name}: the kit has no PCell {pcell} in SG13_dev (is KLAYOUT_PATH set?)")

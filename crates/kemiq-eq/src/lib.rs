@@ -1,4 +1,5 @@
 pub mod combiner;
+pub mod electromigration;
 mod error;
 pub mod hybrid;
 pub mod npn;

@@ -53,6 +53,17 @@ impl CellBuilder {
         }));
     }
 
+    /// A label alone, for a pin whose shapes a placed device already draws.
+    pub fn label(&mut self, layer: Layer, x: i32, y: i32, name: &str) {
+        self.elements.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: name.to_string(),
+            layer: layer.number,
+            texttype: layer.datatype,
+            xy: GdsPoint::new(x, y),
+            ..Default::default()
+        }));
+    }
+
     pub fn instance(&mut self, cell: &str, x: i32, y: i32) {
         self.elements.push(GdsElement::GdsStructRef(GdsStructRef {
             name: cell.to_string(),

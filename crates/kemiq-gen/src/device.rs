@@ -25,6 +25,19 @@ impl DeviceRequest {
     }
 }
 
+/// Where a PCell draws its pin shapes and the text that names them.
+pub struct PinLayers {
+    pub shapes: &'static [Layer],
+    pub text: Layer,
+    pub text_name: &'static str,
+}
+
+pub const NPN_PINS: PinLayers = PinLayers {
+    shapes: &[layers::METAL1.pin, layers::METAL2.pin],
+    text: layers::TEXT,
+    text_name: "TEXT",
+};
+
 /// A device cell as drawn by the kit's PCell, with its labelled pins and its substrate ring.
 #[derive(Clone, Debug)]
 pub struct DeviceView {
@@ -55,6 +68,16 @@ fn boundary_rect(points: &[gds21::GdsPoint]) -> Option<Rect> {
 impl DeviceView {
     /// Reads `dir/NAME.gds`, written by the PCell script, and finds the pins `expected`.
     pub fn load(dir: &Path, name: &str, expected: &[&str]) -> Result<DeviceView> {
+        DeviceView::load_pins(dir, name, expected, &NPN_PINS)
+    }
+
+    /// As `load`, for a PCell whose pins are drawn and labelled as `style` says.
+    pub fn load_pins(
+        dir: &Path,
+        name: &str,
+        expected: &[&str],
+        style: &PinLayers,
+    ) -> Result<DeviceView> {
         let path = dir.join(format!("{name}.gds"));
         let fail = |reason: String| GenError::Device {
             path: path.clone(),
@@ -76,15 +99,16 @@ impl DeviceView {
             .iter()
             .find(|s| s.name == name)
             .ok_or_else(|| fail(format!("no cell named {name}")))?;
-        DeviceView::from_struct(&library, top, expected).map_err(fail)
+        DeviceView::from_struct(&library, top, expected, style).map_err(fail)
     }
 
     fn from_struct(
         library: &GdsLibrary,
         top: &GdsStruct,
         expected: &[&str],
+        style: &PinLayers,
     ) -> std::result::Result<DeviceView, String> {
-        let pin_layers = [layers::METAL1.pin, layers::METAL2.pin];
+        let (pin_layers, text) = (style.shapes, style.text);
         let mut pin_shapes = Vec::new();
         let mut labels = Vec::new();
         let mut activ = Vec::new();
@@ -106,7 +130,7 @@ impl DeviceView {
                     }
                 }
                 GdsElement::GdsTextElem(t)
-                    if t.layer == layers::TEXT.number && t.texttype == layers::TEXT.datatype =>
+                    if t.layer == text.number && t.texttype == text.datatype =>
                 {
                     labels.push((t.string.clone(), t.xy.x, t.xy.y));
                 }
@@ -124,7 +148,7 @@ impl DeviceView {
                 .iter()
                 .find(|(text, _, _)| text == pin)
                 .map(|(_, x, y)| (*x, *y))
-                .ok_or_else(|| format!("no label {pin} on the TEXT layer"))?;
+                .ok_or_else(|| format!("no label {pin} on the {} layer", style.text_name))?;
             let shape = pin_shapes
                 .iter()
                 .find(|(_, rect)| rect.contains(x, y))
@@ -146,6 +170,21 @@ impl DeviceView {
             pins,
             ring,
         })
+    }
+
+    /// Vertices of every boundary on `layer` in the device cell.
+    pub fn polygons(&self, layer: Layer) -> Vec<Vec<(i32, i32)>> {
+        let mut found = Vec::new();
+        for cell in &self.structs {
+            for element in &cell.elems {
+                if let GdsElement::GdsBoundary(b) = element {
+                    if b.layer == layer.number && b.datatype == layer.datatype {
+                        found.push(b.xy.iter().map(|p| (p.x, p.y)).collect());
+                    }
+                }
+            }
+        }
+        found
     }
 
     pub fn pin(&self, name: &str) -> Result<(Layer, Rect)> {

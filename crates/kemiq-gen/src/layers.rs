@@ -10,9 +10,15 @@ const fn layer(number: i16, datatype: i16) -> Layer {
 
 pub const ACTIV: Layer = layer(1, 0);
 pub const CONT: Layer = layer(6, 0);
+pub const PSD: Layer = layer(14, 0);
 pub const TEXT: Layer = layer(63, 0);
 pub const VIA1: Layer = layer(19, 0);
 pub const VIA2: Layer = layer(29, 0);
+
+// inductor marker and the PCell's pin shapes and pin names on it
+pub const IND: Layer = layer(27, 0);
+pub const IND_PIN: Layer = layer(27, 2);
+pub const IND_TEXT: Layer = layer(27, 25);
 
 /// A routing metal with its pin and label purposes.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -40,6 +46,19 @@ pub const METAL3: Metal = Metal {
     drawing: layer(30, 0),
     pin: layer(30, 2),
     label: layer(30, 25),
+};
+
+pub const TOPMETAL1: Metal = Metal {
+    name: "TopMetal1",
+    drawing: layer(126, 0),
+    pin: layer(126, 2),
+    label: layer(126, 25),
+};
+pub const TOPMETAL2: Metal = Metal {
+    name: "TopMetal2",
+    drawing: layer(134, 0),
+    pin: layer(134, 2),
+    label: layer(134, 25),
 };
 
 pub const GRID: i32 = 5;

@@ -5,5 +5,6 @@ pub mod geom;
 pub mod gilbert;
 pub mod layers;
 pub mod npn;
+pub mod spiral;
 
 pub use error::{GenError, Result};

@@ -3,7 +3,11 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use kemiq_gen::gilbert::{self, GilbertCell};
+use kemiq_gen::spiral;
 use kemiq_gen::GenError;
+use kemiq_spiral::model::{evaluate, CARRIER_HZ};
+use kemiq_spiral::stack::Process;
+use kemiq_spiral::subckt;
 
 mod size;
 
@@ -31,10 +35,20 @@ fn write(path: &Path, bytes: &[u8]) -> Result<(), GenError> {
     })
 }
 
+fn write_include(path: &Path, process: &Process) -> Result<(), GenError> {
+    let text =
+        subckt::include_text(process, CARRIER_HZ).map_err(|e| GenError::Param(e.to_string()))?;
+    write(path, text.as_bytes())
+}
+
 fn devices(file: &Path) -> Result<(), GenError> {
     let cell = GilbertCell::default();
     let mut text = String::new();
-    for request in cell.devices() {
+    let mut requests = cell.devices();
+    for spiral in spiral::first_cells()? {
+        requests.extend(spiral.devices());
+    }
+    for request in requests {
         text.push_str(&request.line());
         text.push('\n');
     }
@@ -59,6 +73,36 @@ fn build(device_dir: &Path, out: &Path) -> Result<(), GenError> {
         cell.quad().emitters(),
         cell.data().emitters()
     );
+
+    let process = Process::from_env().map_err(|e| GenError::Param(e.to_string()))?;
+    write_include(&out.join("spice/spirals.lib"), &process)?;
+    for spiral in spiral::first_cells()? {
+        let name = spiral.cell_name();
+        write(
+            &out.join(format!("{name}.spice")),
+            spiral.netlist().as_bytes(),
+        )?;
+        let model = evaluate(&spiral.geometry(), &process, CARRIER_HZ)
+            .map_err(|e| GenError::Param(format!("{name}: {e}")))?;
+        write(
+            &out.join(format!("{name}.extracted.spice")),
+            spiral
+                .extracted_netlist(model.plate.per_terminal())?
+                .as_bytes(),
+        )?;
+        let layout = spiral.layout(device_dir)?;
+        let gds = out.join(format!("{name}.gds"));
+        layout
+            .library
+            .save(&gds)
+            .map_err(|e| GenError::Layout(format!("writing {}: {e}", gds.display())))?;
+        println!(
+            "{name}: {}, d = {} nm as the kit's LVS deck measures it, shield over {:.1} % of the IND marker",
+            spiral.device_name(),
+            spiral.measured_diameter_nm(),
+            layout.shield_coverage * 100.0
+        );
+    }
     Ok(())
 }
 

@@ -1,11 +1,18 @@
 use std::path::{Path, PathBuf};
 
 use kemiq_eq::combiner::{synthesise, CombinerSpec, Element};
+use kemiq_eq::electromigration::{
+    derating, HOTTEST_DIE_C, TOPMETAL2_MA_PER_UM, TOPVIA2_MA_PER_CUT,
+};
 use kemiq_eq::hybrid::hybrid;
 use kemiq_eq::npn::{self, Bias, QUAD_FRACTION_OF_PEAK};
 use kemiq_eq::tuned_load::tuned_load;
 use kemiq_eq::units::{engineering, Frequency, Impedance, Resistance};
 use kemiq_eq::{EqError, CARRIER_HZ};
+use kemiq_spiral::geometry::SpiralKind;
+use kemiq_spiral::model::Spiral;
+use kemiq_spiral::sizing::{size as size_spiral, Request};
+use kemiq_spiral::stack::Process;
 use nalgebra::Complex;
 
 /// Collector currents per emitter of the fT sweep.
@@ -117,8 +124,63 @@ fn element(element: &Element) -> String {
     element.to_string()
 }
 
+/// Largest DC current in each half of the tuned load, as a multiple of the tail, until the
+/// mixer block's supply bench gives the largest tail over corners and supply.
+const TAIL_MARGIN: f64 = 1.25;
+
+/// Q that design review R8 assumes for the hybrid's spirals.
+const HYBRID_MIN_QUALITY: f64 = 15.0;
+
+/// Rounds from the sizing loop of the tuned load before it must have settled.
+const TUNED_LOAD_ROUNDS: usize = 10;
+
+fn spiral_line(label: &str, spiral: &Spiral) {
+    let g = spiral.geometry;
+    println!("{label:<32}{g}");
+    println!(
+        "{:<32}footprint {:.0} um^2, L {}, R {:.3} ohm, Q {:.2}, plate {} ({} per terminal)",
+        "",
+        g.footprint_m2() * 1e12,
+        engineering(spiral.network.effective_inductance(), "H"),
+        spiral.network.resistance,
+        spiral.network.quality(),
+        engineering(spiral.plate.total(), "F"),
+        engineering(spiral.plate.per_terminal(), "F")
+    );
+}
+
+/// The tuned load's spiral, sized with half of its own plate capacitance on the output node.
+fn tuned_load_spiral(
+    frequency: Frequency,
+    collector: f64,
+    other: f64,
+    request: Request,
+    process: &Process,
+) -> Result<Spiral, Box<dyn std::error::Error>> {
+    let collector = kemiq_eq::units::Capacitance::new(collector)?;
+    let mut target = tuned_load(frequency, collector, other)?.inductance.value();
+    let mut previous = None;
+    for _ in 0..TUNED_LOAD_ROUNDS {
+        let spiral = size_spiral(
+            &Request {
+                inductance: target,
+                ..request
+            },
+            process,
+        )?;
+        if previous == Some(spiral.geometry) {
+            return Ok(spiral);
+        }
+        previous = Some(spiral.geometry);
+        target = tuned_load(frequency, collector, other + spiral.plate.per_terminal())?
+            .inductance
+            .value();
+    }
+    Err(format!("the tuned load's spiral did not settle in {TUNED_LOAD_ROUNDS} rounds").into())
+}
+
 /// Sizes every element and prints it with its unit.
-pub fn size(options: &SizeOptions) -> Result<(), EqError> {
+pub fn size(options: &SizeOptions) -> Result<(), Box<dyn std::error::Error>> {
     let frequency = Frequency::new(options.frequency)?;
     let load = Impedance::new(options.load.0, options.load.1)?;
     let output = Impedance::new(options.output.0, options.output.1)?;
@@ -128,14 +190,16 @@ pub fn size(options: &SizeOptions) -> Result<(), EqError> {
         return Err(EqError::Param(format!(
             "tail current of {} A: it must be positive and finite",
             options.tail
-        )));
+        ))
+        .into());
     }
 
     if !(options.node_capacitance.is_finite() && options.node_capacitance >= 0.0) {
         return Err(EqError::Param(format!(
             "other capacitance on the output node of {} F: it must be zero or positive",
             options.node_capacitance
-        )));
+        ))
+        .into());
     }
 
     // combiner first: it needs no simulation
@@ -202,6 +266,42 @@ pub fn size(options: &SizeOptions) -> Result<(), EqError> {
         hybrid.l2,
         hybrid.c
     );
+    println!();
+
+    // spirals, the tuned load drawn for its DC current derated to the hottest die
+    let process = Process::from_env()?;
+    let factor = derating(HOTTEST_DIE_C)?;
+    let load_current_ma = TAIL_MARGIN * options.tail * 1e3;
+    let min_width_nm =
+        (load_current_ma / (TOPMETAL2_MA_PER_UM * factor) * 100.0).ceil() as i64 * 10;
+    let min_cuts = (load_current_ma / (TOPVIA2_MA_PER_CUT * factor)).ceil() as u32;
+    println!(
+        "current density at {HOTTEST_DIE_C} C        derating {factor:.3}: {load_current_ma:.2} mA per tuned-load half needs w >= {:.2} um and {min_cuts} TopVia2 per side",
+        min_width_nm as f64 / 1000.0
+    );
+    let request = Request {
+        min_width_nm: Some(min_width_nm),
+        min_topvia2_per_side: Some(min_cuts),
+        ..Request::new(SpiralKind::Inductor2, tuned.inductance.value())
+    };
+    let load_spiral = tuned_load_spiral(
+        frequency,
+        cout.capacitance.value(),
+        options.node_capacitance,
+        request,
+        &process,
+    )?;
+    spiral_line("tuned load spiral, per side", &load_spiral);
+    for (label, inductance) in [
+        ("hybrid L1 spiral", hybrid.l1),
+        ("hybrid L2 spiral", hybrid.l2),
+    ] {
+        let request = Request {
+            min_quality: Some(HYBRID_MIN_QUALITY),
+            ..Request::new(SpiralKind::Inductor2, inductance.value())
+        };
+        spiral_line(label, &size_spiral(&request, &process)?);
+    }
     println!();
     let x = combiner.reactances;
     println!(

@@ -2,7 +2,7 @@
 
 KEMIQ sizes and generates the blocks of a 24.125 GHz burst-mode QPSK transmitter on the IHP SG13G2 process. An equation engine turns the specification into element values, and a typed Rust generator turns those values into a SPICE netlist, a GDS layout and, later, a LEF abstract for each block. The kit's own KLayout PCells draw the devices, and the generator places them and draws every wire, via, substrate tie and pin. The design flow follows "Design of an E-band QPSK Modulator Employing a Novel Power Combining Strategy" (Chalmers University of Technology, 2016), chapters 2 and 3.
 
-The first cell is `kemiq_gilbert`, one Gilbert cell of the mixer block: the LO quad of four npn13G2 and the data sign pair of two npn13G2 below it, each with ten emitters for a 15 mA tail.
+The first cell is `kemiq_gilbert`, one Gilbert cell of the mixer block: the LO quad of four npn13G2 and the data sign pair of two npn13G2 below it, each with ten emitters for a 15 mA tail. The spiral cells `kemiq_spiral_default` and `kemiq_spiral_two_turn` hold the kit's inductor2 PCell over a patterned Metal1 ground shield tied to vss.
 
 ## Commands
 
@@ -18,7 +18,7 @@ The first cell is `kemiq_gilbert`, one Gilbert cell of the mixer block: the LO q
 | Tool | Use |
 |---|---|
 | Rust 1.95 with Cargo | the generator and the `kemiq` command |
-| KLayout with the kit's PCell library | device cells (`layout/devices.py`) |
+| KLayout with the kit's PCell library | device cells (`layout/devices.py`), the ground-shield check and the spiral tests |
 | `signoff` | the project's sign-off: lock, DRC, LVS, extraction and the specification table |
 | Magic, Netgen, ngspice | run by `signoff` |
 
@@ -28,7 +28,7 @@ GDS is read and written with the gds21 crate, version 0.2.0, the newest release 
 
 ## Sizing
 
-`kemiq size` prints every element value with its unit: the output capacitance of npn13G2 at the quad device's bias and the emitter count from an fT sweep (both from ngspice runs of the kit's model), the tuned collector load, the quadrature hybrid and the output combiner for a given differential design load. Running `kemiq` alone lists its options. The methods and the sized values are in `doc/equations.rst`.
+`kemiq size` prints every element value with its unit: the output capacitance of npn13G2 at the quad device's bias and the emitter count from an fT sweep (both from ngspice runs of the kit's model), the tuned collector load, the quadrature hybrid, the output combiner for a given differential design load, and the spirals of the tuned load and the hybrid. Running `kemiq` alone lists its options. The methods and the sized values are in `doc/equations.rst` and `doc/spiral_model.rst`. No field solver is available on this machine, so the spirals rest on closed-form expressions.
 
 ## Sign-off
 
@@ -39,9 +39,10 @@ GDS is read and written with the gds21 crate, version 0.2.0, the newest release 
 | Path | Contents |
 |---|---|
 | `crates/kemiq-eq` | equation engine: output capacitance, emitter count, tuned load, hybrid, combiner |
+| `crates/kemiq-spiral` | spiral model of the kit's inductor2 and inductor3, its ngspice subcircuits and sizing |
 | `crates/kemiq-gen` | typed generator: netlists and GDS |
 | `crates/kemiq` | the `kemiq` command (`kemiq devices`, `kemiq build`, `kemiq size`) |
-| `layout/` | KLayout Python that draws the device cells |
+| `layout/` | KLayout Python that draws the device cells (`layout/devices.py`) and checks the ground shield under every spiral (`layout/shield_check.py`) |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | design review table, equation engine, fT sweep record |
+| `doc/` | design review table, equation engine, spiral model, fT sweep record |
 | `tests/` | own checks and their cases, fault patches under `tests/faults` |
