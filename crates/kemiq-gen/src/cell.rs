@@ -1,4 +1,8 @@
-use gds21::{GdsBoundary, GdsElement, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem};
+use chrono::NaiveDate;
+use gds21::{
+    GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef,
+    GdsTextElem, GdsUnits,
+};
 
 use crate::geom::Rect;
 use crate::layers::{Layer, Metal};
@@ -77,4 +81,24 @@ impl CellBuilder {
         cell.elems = self.elements;
         cell
     }
+}
+
+/// A library in nm with every date fixed, so that two builds from the same source write the same
+/// bytes. gds21 stamps the time of the build by default, and KLayout stamps the device views.
+pub fn library(structs: Vec<GdsStruct>) -> GdsLibrary {
+    let epoch = NaiveDate::from_ymd_opt(2000, 1, 1)
+        .and_then(|day| day.and_hms_opt(0, 0, 0))
+        .expect("a valid date");
+    let dates = GdsDateTimes {
+        modified: epoch,
+        accessed: epoch,
+    };
+    let mut library = GdsLibrary::new("kemiq");
+    library.units = GdsUnits::new(1e-3, 1e-9);
+    library.dates = dates.clone();
+    library.structs = structs;
+    for cell in &mut library.structs {
+        cell.dates = dates.clone();
+    }
+    library
 }

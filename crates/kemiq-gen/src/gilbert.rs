@@ -1,6 +1,6 @@
 use std::path::Path;
 
-use gds21::{GdsLibrary, GdsUnits};
+use gds21::GdsLibrary;
 
 use crate::cell::CellBuilder;
 use crate::device::{DeviceRequest, DeviceView};
@@ -380,17 +380,16 @@ impl GilbertCell {
             cell.port(METAL3, pin, net);
         }
 
-        let mut library = GdsLibrary::new("kemiq");
-        library.units = GdsUnits::new(1e-3, 1e-9);
         let mut names = Vec::new();
+        let mut structs = Vec::new();
         for device in [&quad, &data] {
             if !names.contains(&device.name) {
                 names.push(device.name.clone());
-                library.structs.extend(device.structs.iter().cloned());
+                structs.extend(device.structs.iter().cloned());
             }
         }
-        library.structs.push(cell.finish());
-        Ok(library)
+        structs.push(cell.finish());
+        Ok(crate::cell::library(structs))
     }
 }
 

@@ -1,6 +1,6 @@
 use std::path::Path;
 
-use gds21::{GdsLibrary, GdsUnits};
+use gds21::GdsLibrary;
 use kemiq_spiral::deck;
 use kemiq_spiral::geometry::{Geometry, SpiralKind};
 
@@ -229,12 +229,10 @@ impl SpiralCell {
             cell.label(label, x, y, pin);
         }
 
-        let mut library = GdsLibrary::new("kemiq");
-        library.units = GdsUnits::new(1e-3, 1e-9);
-        library.structs.extend(device.structs.iter().cloned());
-        library.structs.push(cell.finish());
+        let mut structs = device.structs.clone();
+        structs.push(cell.finish());
         Ok(SpiralLayout {
-            library,
+            library: crate::cell::library(structs),
             shield_coverage: shield.coverage,
         })
     }

@@ -306,3 +306,25 @@ fn device_requests_name_one_cell_per_size() {
         ["npn13G2_nx10 npn13G2 Nx=10", "npn13G2_nx6 npn13G2 Nx=6"]
     );
 }
+
+#[test]
+fn two_builds_write_the_same_bytes() {
+    // device views written a second apart carry different dates, which must not reach the cell
+    let mut written = Vec::new();
+    for build in ["first", "second"] {
+        let dir = device_dir(&format!("reproducible-{build}"), &["C", "B", "E"]);
+        let gds = dir.join("kemiq_gilbert.gds");
+        GilbertCell::default()
+            .layout(&dir)
+            .unwrap()
+            .save(&gds)
+            .unwrap();
+        written.push(std::fs::read(&gds).unwrap());
+        std::thread::sleep(std::time::Duration::from_millis(1100));
+    }
+    assert!(!written[0].is_empty());
+    assert!(
+        written[0] == written[1],
+        "two builds of kemiq_gilbert differ"
+    );
+}

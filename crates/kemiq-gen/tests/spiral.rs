@@ -346,3 +346,25 @@ fn device_view_without_a_pin_name_or_with_two_markers_is_refused() {
     assert!(error.contains("0 IND markers"), "{error}");
     fs::remove_dir_all(dir).unwrap();
 }
+
+#[test]
+fn two_builds_write_the_same_bytes() {
+    let mut written = Vec::new();
+    for build in ["first", "second"] {
+        let dir = device_dir(&format!("reproducible-{build}"), &["LA", "LB"], 1);
+        let gds = dir.join("kemiq_spiral_default.gds");
+        default_cell()
+            .layout(&dir)
+            .unwrap()
+            .library
+            .save(&gds)
+            .unwrap();
+        written.push(fs::read(&gds).unwrap());
+        std::thread::sleep(std::time::Duration::from_millis(1100));
+    }
+    assert!(!written[0].is_empty());
+    assert!(
+        written[0] == written[1],
+        "two builds of kemiq_spiral_default differ"
+    );
+}
