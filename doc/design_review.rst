@@ -46,7 +46,7 @@ The table lists the findings of the review of the architecture (R1 to R9) and th
      - The kit's KLayout deck counts nr_r from the separate TopMetal2 pieces, so a spiral drawn by the generator as one TopMetal2 path with a TopMetal1 underpass extracts with nr_r = 1. A poly ground shield is subtracted from the inductor's core, and then no inductor is extracted at all.
      - Blocks the release.
      - Spirals are drawn by the kit's inductor2 and inductor3 PCells, modelled with the octagonal closed form and shielded in patterned Metal1. The schematic carries the d that the deck measures (50.6 um for a PCell drawn with d = 40 um), the substrate terminal is tied to vss, and each geometry is quantised so that the octagon lies on the 5 nm grid. An own layout check fails when an inductor marker lacks its Metal1 shield.
-     - The spiral cells kemiq_spiral_default and kemiq_spiral_two_turn, drawn by the kit's inductor2 PCell over a patterned Metal1 shield with a substrate tie, pass ``signoff``'s drc and lvs, the latter with the kit's KLayout deck and the d that ``kemiq_spiral::deck`` computes. That d matched the deck at nine drawn PCells (unit tests of ``deck.rs``). The cargo tests ``pcell`` and ``drc`` of the spiral crate hold the on-grid rule against drawn PCells and the kit's DRC. The ground-shield check ``layout/shield_check.py`` has ten cases in ``tests/shield_check.sh``, and the fault ``removed_shield`` is caught by it in ``signoff run``. The lvs of the mixer and hybrid blocks is not built yet and is open under ``unbuilt:generator:kemiq_mixer`` and ``unbuilt:generator:kemiq_hybrid``.
+     - The spiral cells kemiq_spiral_default and kemiq_spiral_two_turn, drawn by the kit's inductor2 PCell over a patterned Metal1 shield with a substrate tie, pass ``signoff``'s drc and lvs, the latter with the kit's KLayout deck and the d that ``kemiq_spiral::deck`` computes. That d matched the deck at nine drawn PCells (unit tests of ``deck.rs``). The cargo tests ``pcell`` and ``drc`` of the spiral crate hold the on-grid rule against drawn PCells and the kit's DRC. The ground-shield check ``layout/shield_check.py`` fails a marker with less than 65 percent of its area under Metal1, Metal1 that is a plate rather than strips of 3 um or less, or a shield not tied to a vss label. It has twelve cases in ``tests/shield_check.sh``, and the fault ``removed_shield`` is caught by it in ``signoff run``. The lvs of the mixer and hybrid blocks is not built yet and is open under ``unbuilt:generator:kemiq_mixer`` and ``unbuilt:generator:kemiq_hybrid``.
    * - R8
      - At slow_hot the hybrid's quadrature error is 2.5 degrees with ideal arms, 4.4 degrees with 10 pH added per arm and 5.5 degrees with 15 pH. About 30 um of TopMetal2 lead is 12 pH, and Magic gives wires no inductance, so sign-off would pass a hybrid that misses its 5 degree row.
      - Weakens the check on a binding row.

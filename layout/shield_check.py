@@ -5,10 +5,16 @@ import klayout.db as db
 
 IND = (27, 0)
 METAL1 = (8, 0)
+METAL1_LABEL = (8, 25)
+TIE = "vss"
 
 # The generator's shield covers 72 to 73 percent of each marker, and one that lost a
 # quadrant of its fingers would cover about 54 percent.
 REQUIRED_COVERAGE = 0.65
+
+# The generator's fingers are 1.5 um wide. Metal1 under a marker that holds a square of this
+# size is a plate, in which the spiral's field drives eddy currents.
+MAX_STRIP_WIDTH = 3000
 
 
 def placing_cell(layout, top, path):
@@ -40,6 +46,17 @@ def check(path):
         if metal_layer is not None:
             metal = db.Region(top.begin_shapes_rec(metal_layer))
             metal.merge()
+        label_layer = layout.find_layer(*METAL1_LABEL)
+        ties = db.Region()
+        if label_layer is not None:
+            labels = top.begin_shapes_rec(label_layer)
+            while not labels.at_end():
+                shape = labels.shape()
+                if shape.is_text() and shape.text_string == TIE:
+                    text = shape.text.transformed(labels.trans())
+                    ties.insert(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
+                labels.next()
+        tied = metal.interacting(ties)
 
         shapes = top.begin_shapes_rec(marker_layer)
         while not shapes.at_end():
@@ -53,12 +70,23 @@ def check(path):
             if area <= 0:
                 failures.append(f"{owner}: the IND marker of {where} has no area")
             else:
-                coverage = (metal & marker).area() / area
+                under = metal & marker
+                coverage = under.area() / area
                 checked.append((owner, where, coverage))
                 if coverage < REQUIRED_COVERAGE:
                     failures.append(
                         f"{owner}: the IND marker of {where} lacks its Metal1 shield: "
                         f"{coverage:.1%} covered, {REQUIRED_COVERAGE:.0%} required"
+                    )
+                elif not under.sized(-(MAX_STRIP_WIDTH // 2)).is_empty():
+                    failures.append(
+                        f"{owner}: the Metal1 shield under the IND marker of {where} is a plate, "
+                        f"not slotted into strips of {MAX_STRIP_WIDTH / 1000:g} um or less"
+                    )
+                elif not under.not_interacting(tied).is_empty():
+                    failures.append(
+                        f"{owner}: the Metal1 shield under the IND marker of {where} is not tied to a "
+                        f"{TIE} label on Metal1"
                     )
             shapes.next()
 

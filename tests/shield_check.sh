@@ -46,6 +46,8 @@ expect() {
 expect above "$run/above.gds" pass
 expect below "$run/below.gds" fail spiral_below
 expect bare "$run/bare.gds" fail spiral_bare
+expect plate "$run/plate.gds" fail spiral_plate
+expect floating "$run/floating.gds" fail spiral_floating
 expect pair_a_bare "$run/pair_a_bare.gds" fail spiral_a spiral_b
 expect pair_b_bare "$run/pair_b_bare.gds" fail spiral_b spiral_a
 expect no_marker "$run/no_marker.gds" fail

@@ -43,7 +43,32 @@ def plate(marker, fraction):
     return marker & db.Region(db.Box(box.left, box.bottom, box.right, high))
 
 
-def spiral(layout, name, fraction):
+FINGER = 1500
+SLOT = 500
+BAR = (-41000, -4000, 41000, -2000)
+
+
+def fingers(marker, fraction):
+    """Slotted Metal1 strips from a bar below the marker, covering just `fraction` of it or more."""
+    box = marker.bbox()
+    strips = db.Region()
+    x = box.left
+    while x < box.right:
+        strips.insert(db.Box(x, BAR[1], min(x + FINGER, box.right), box.top))
+        x += FINGER + SLOT
+    low, high = box.bottom, box.top
+    while high - low > 1:
+        middle = (low + high) // 2
+        part = strips & marker & db.Region(db.Box(box.left, box.bottom, box.right, middle))
+        if part.area() / marker.area() < fraction:
+            low = middle
+        else:
+            high = middle
+    cut = strips & db.Region(db.Box(box.left, BAR[1], box.right, high))
+    return cut + db.Region(db.Box(*BAR))
+
+
+def spiral(layout, name, fraction, shape="fingers", tied=True):
     device = layout.cell("inductor2_case") or layout.create_cell("inductor2_case")
     marker = db.Region(db.Polygon([db.Point(x, y) for x, y in MARKER]))
     if device.shapes(layout.layer(27, 0)).is_empty():
@@ -51,7 +76,10 @@ def spiral(layout, name, fraction):
     cell = layout.create_cell(name)
     cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
     if fraction is not None:
-        cell.shapes(layout.layer(8, 0)).insert(plate(marker, fraction))
+        metal = fingers(marker, fraction) if shape == "fingers" else plate(marker, fraction) + db.Region(db.Box(*BAR))
+        cell.shapes(layout.layer(8, 0)).insert(metal)
+        if tied:
+            cell.shapes(layout.layer(8, 25)).insert(db.Text("vss", db.Trans((BAR[0] + BAR[2]) // 2, (BAR[1] + BAR[3]) // 2)))
     return cell
 
 
@@ -67,14 +95,16 @@ def main():
     required = required_coverage(check)
 
     # one spiral each
-    for name, fraction in [
-        ("above", required + STEP),
-        ("below", required - STEP),
-        ("bare", None),
+    for name, fraction, shape, tied in [
+        ("above", required + STEP, "fingers", True),
+        ("below", required - STEP, "fingers", True),
+        ("bare", None, "fingers", True),
+        ("plate", required + STEP, "plate", True),
+        ("floating", required + STEP, "fingers", False),
     ]:
         layout = db.Layout()
         layout.dbu = 0.001
-        spiral(layout, f"spiral_{name}", fraction)
+        spiral(layout, f"spiral_{name}", fraction, shape, tied)
         write(layout, out, name)
 
     # two spirals, one of them bare, in both orders
