@@ -10,7 +10,7 @@ SIGNOFF ?= signoff
 KEMIQ := target/release/kemiq
 RUST_SOURCES := $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Cargo.lock
 
-.PHONY: all views shield size signoff test unit kit clean
+.PHONY: all views shield size currents limits signoff test unit kit clean
 .DELETE_ON_ERROR:
 
 all: views shield size signoff
@@ -44,6 +44,15 @@ shield: views | kit
 
 size: $(KEMIQ) | kit
 	$(KEMIQ) size --run build/size
+
+# the current-density check of kemiq_gilbert; it fails on today's layout and on the npn13G2
+# PCell itself, so neither make nor make test runs it until the cell is repaired
+currents: views | kit
+	$(KEMIQ) currents build/kemiq_gilbert.gds
+
+# needs poppler-utils; the table is committed, so no build runs this
+limits: | kit
+	data/current_limits.sh
 
 signoff: views | kit
 	$(SIGNOFF) run signoff/kemiq.toml

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists the findings of the review of the architecture (R1 to R9) and the cases of the second review of the plan (S1 to S4), with the fix for each and the test or run that covers it. A part that is not built yet is held open in ``signoff/pending`` under the key given.
+The table lists the findings of the review of the architecture (R1 to R9), the cases of the second review of the plan (S1 to S4) and the findings of the review of the mixer block plan (M1 to M4), with the fix for each and the test or run that covers it. A part that is not built yet is held open in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,23 @@ The table lists the findings of the review of the architecture (R1 to R9) and th
      - Breaks the vce_max row once the blocks are joined.
      - The combine bench also prints the smallest and largest quad VCE of both mixer blocks in every state and corner. The vce_max_joined row holds combine.vce_max_v at 1.6 V or less, and the vce_min_joined row holds combine.vce_min_v at 0.35 V or more.
      - The vce_max_joined and vce_min_joined rows of ``signoff/kemiq.toml`` on the combine bench (not built yet). Open under ``kemiq:spec:vce_max*`` and ``kemiq:spec:vce_min*``.
+   * - M1
+     - With an even-mode inductor in series between the quad tail and the data collector, the A pair steps 15 mA from one inductor to the other. At the typical corner the data collector of the device turning off reaches 2.87 V of VCE with 1 nH and 20 ps edges, and 1.97 V with 50 ps edges, against 1.6 V, and no bench switches A or B.
+     - Blocks the release.
+     - Each even-mode inductor is a shunt resonator from a quad tail to a node decoupled by a cap_cmim and carries no DC. The states bench adds a run in which A and B step through the four states at the datasheet's shortest edge and holds every npn13G2 within 1.6 V of VCE and of reverse VBE.
+     - kemiq_gilbert keeps both quad tails as ports (t1 and t2) for the shunt inductors. The switching run and its rows are not built yet and are open under ``unbuilt:generator:kemiq_mixer`` and ``unbuilt:bench:states``.
+   * - M2
+     - A degenerated tail reaches 1 dB of its final current after about 2.8 time constants, so any time constant above about 7 ns fails the 20 ns wake row, and the quad base divider's capacitor, read as the faulted one, costs only 0.27 dB when multiplied.
+     - Breaks the wake rows and weakens the fault.
+     - The capacitor that decouples the tail current reference sets the dominant time constant, 1.5 to 5 ns at slow_hot and 3.0 V, and the wake fault multiplies that capacitor by ten.
+     - The wake and wake_range rows and the bias_cap_x10 fault (not built yet). Open under ``kemiq:spec:wake*``, ``unbuilt:bench:wake`` and ``unbuilt:fault:bias_cap_x10``.
+   * - M3
+     - The kit's inductor PCell puts round((w + 0.06)/1.96 - 0.5) TopVia2 per side at each crossing, one cut for any w under about 3.9 um, while a spiral may carry 15 mA or more.
+     - Weakens a check.
+     - A spiral that carries more DC than the derated rating of one TopVia2 is drawn wide enough for an array.
+     - ``kemiq_spiral::geometry::topvia2_per_side`` repeats the PCell's rounding, which the cargo tests ``pcell`` and ``drc`` hold against drawn PCells and the kit's DRC. ``kemiq size`` asks the tuned load's spiral for 4 TopVia2 per side from the derated rating (``doc/spiral_model.rst``), and the chosen one-turn spiral has none. The current-density check has no branch description of a spiral cell yet, so the vias of a drawn spiral are not checked. Open under ``unbuilt:generator:kemiq_mixer``.
+   * - M4
+     - The current-density limits hold for 11 years at 105 °C. At 125 °C Black's equation leaves about a third of that lifetime, and straps over a 10.7 mW data device sit about 15 K hotter, which leaves about an eighth.
+     - Weakens a check.
+     - The rule derates the kit's limits to 125 °C plus the self-heating of the device below by Black's equation.
+     - ``kemiq_eq::electromigration::derating`` with its hand-calculation test, and the current-density check ``kemiq currents`` with its cargo tests (``doc/current_density.rst``). On today's kemiq_gilbert the check finds 68 of 96 sections short, among them the npn13G2 PCell's own contact bars and emitter Via1, so ``make test`` does not run it yet.

@@ -2,7 +2,9 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use kemiq_gen::gilbert::{self, GilbertCell};
+use kemiq_eq::spice::Kit;
+use kemiq_gen::current::{self, Limits};
+use kemiq_gen::gilbert::{self, BranchLoads, GilbertCell};
 use kemiq_gen::spiral;
 use kemiq_gen::GenError;
 use kemiq_spiral::model::{evaluate, CARRIER_HZ};
@@ -15,6 +17,9 @@ const USAGE: &str = "usage:
   kemiq devices FILE                 list the device cells for the PCell script
   kemiq build [--devices DIR] [--out DIR]
                                      write every view of every cell (build/devices, build)
+  kemiq currents [--devices DIR] [--limits FILE] GDS
+                                     check the current density of kemiq_gilbert in GDS
+                                     (build/devices, data/current_limits.txt)
   kemiq size [--load OHM] [--output OHM] [--frequency HZ] [--z0 OHM]
              [--ic A] [--vce V] [--nx N] [--tail A] [--node-capacitance F]
              [--run DIR] [--ft-record FILE]
@@ -106,6 +111,39 @@ fn build(device_dir: &Path, out: &Path) -> Result<(), GenError> {
     Ok(())
 }
 
+fn currents(device_dir: &Path, limits: &Path, gds: &Path) -> Result<(), GenError> {
+    let started = std::time::Instant::now();
+    let limits = Limits::load(limits)?;
+    let kit = Kit::from_env().map_err(|e| GenError::Param(e.to_string()))?;
+    let models = kit.models().join("sg13g2_hbt_mod.lib");
+    let cell = GilbertCell::default();
+    let loads = BranchLoads::new(
+        current::npn13g2_thermal_resistance(&models, cell.quad().emitters())?,
+        current::npn13g2_thermal_resistance(&models, cell.data().emitters())?,
+    );
+    println!(
+        "{}: tail {:.2} mA x {}, base at gain {}, VCE {} V quad and {} V data, \
+         thermal resistance {:.0} K/W quad and {:.0} K/W data",
+        gilbert::CELL,
+        cell.tail_current() * 1e3,
+        loads.tail_factor,
+        loads.current_gain,
+        loads.quad_vce,
+        loads.data_vce,
+        loads.quad_thermal_resistance,
+        loads.data_thermal_resistance
+    );
+    let branches = cell.branches(device_dir, &loads)?;
+    let report = current::check(gds, gilbert::CELL, &limits, &branches)?;
+    print!("{}", report.table());
+    println!(
+        "checked {} sections in {:.1} ms",
+        report.sections().len(),
+        started.elapsed().as_secs_f64() * 1e3
+    );
+    report.verdict()
+}
+
 fn option(args: &[String], name: &str) -> Option<PathBuf> {
     args.iter()
         .position(|a| a == name)
@@ -115,11 +153,17 @@ fn option(args: &[String], name: &str) -> Option<PathBuf> {
 
 /// Pairs of `--devices DIR` and `--out DIR`, each given once at most.
 fn build_options_valid(options: &[String]) -> bool {
+    options_valid(options, &["--devices", "--out"])
+}
+
+/// Pairs of a flag among `known` and its value, each flag given once at most.
+fn options_valid(options: &[String], known: &[&str]) -> bool {
     let flags: Vec<&str> = options.iter().step_by(2).map(String::as_str).collect();
     options.len().is_multiple_of(2)
-        && flags.iter().all(|f| *f == "--devices" || *f == "--out")
-        && flags.iter().filter(|f| **f == "--devices").count() <= 1
-        && flags.iter().filter(|f| **f == "--out").count() <= 1
+        && flags.iter().all(|f| known.contains(f))
+        && known
+            .iter()
+            .all(|k| flags.iter().filter(|f| *f == k).count() <= 1)
 }
 
 fn main() -> ExitCode {
@@ -131,6 +175,16 @@ fn main() -> ExitCode {
                 option(&args, "--devices").unwrap_or_else(|| PathBuf::from("build/devices"));
             let out = option(&args, "--out").unwrap_or_else(|| PathBuf::from("build"));
             build(&devices, &out)
+        }
+        Some("currents")
+            if args.len() >= 2
+                && options_valid(&args[1..args.len() - 1], &["--devices", "--limits"]) =>
+        {
+            let devices =
+                option(&args, "--devices").unwrap_or_else(|| PathBuf::from("build/devices"));
+            let limits = option(&args, "--limits")
+                .unwrap_or_else(|| PathBuf::from("data/current_limits.txt"));
+            currents(&devices, &limits, Path::new(&args[args.len() - 1]))
         }
         Some("size") => {
             return match size::parse(&args[1..]).map(|options| size::size(&options)) {
@@ -161,7 +215,7 @@ fn main() -> ExitCode {
 
 #[cfg(test)]
 mod tests {
-    use super::build_options_valid;
+    use super::{build_options_valid, options_valid};
 
     fn options(words: &[&str]) -> Vec<String> {
         words.iter().map(|w| w.to_string()).collect()
@@ -187,5 +241,21 @@ mod tests {
             "b"
         ])));
         assert!(!build_options_valid(&options(&["--outdir", "a"])));
+    }
+
+    #[test]
+    fn currents_options() {
+        let known = ["--devices", "--limits"];
+        assert!(options_valid(&options(&[]), &known));
+        assert!(options_valid(
+            &options(&["--limits", "a", "--devices", "b"]),
+            &known
+        ));
+        assert!(!options_valid(&options(&["--limits"]), &known));
+        assert!(!options_valid(&options(&["--out", "a"]), &known));
+        assert!(!options_valid(
+            &options(&["--limits", "a", "--limits", "b"]),
+            &known
+        ));
     }
 }

@@ -11,7 +11,7 @@ The first cell is `kemiq_gilbert`, one Gilbert cell of the mixer block: the LO q
 | `make` | builds every view of every cell from source into `build/`, sizes the elements with `kemiq size` and runs `signoff run signoff/kemiq.toml` |
 | `make test` | runs the Rust tests and the project's own checks, builds every view, sizes the elements and runs the same sign-off |
 
-`.ci/run` installs what CI needs and calls `make test`.
+`.ci/run` installs what CI needs and calls `make test`. `make currents` runs the project's current-density check on the built kemiq_gilbert (`doc/current_density.rst`). It is not part of `make` or `make test` yet, because today's layout and the npn13G2 PCell itself fall short of the derated limits.
 
 ## Tools
 
@@ -41,8 +41,10 @@ GDS is read and written with the gds21 crate, version 0.2.0, the newest release 
 | `crates/kemiq-eq` | equation engine: output capacitance, emitter count, tuned load, hybrid, combiner |
 | `crates/kemiq-spiral` | spiral model of the kit's inductor2 and inductor3, its ngspice subcircuits and sizing |
 | `crates/kemiq-gen` | typed generator: netlists and GDS |
-| `crates/kemiq` | the `kemiq` command (`kemiq devices`, `kemiq build`, `kemiq size`) |
+| `crates/kemiq` | the `kemiq` command (`kemiq devices`, `kemiq build`, `kemiq size`, `kemiq currents`) |
 | `layout/` | KLayout Python that draws the device cells (`layout/devices.py`) and checks the ground shield under every spiral (`layout/shield_check.py`) |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | design review table, equation engine, spiral model, fT sweep record |
+| `data/` | the kit's current-density limits and the script that extracts them from the process specification |
+| `benches/study/` | studies run outside CI, such as the extracted kemiq_gilbert in a short .tran |
+| `doc/` | design review table, equation engine, spiral model, current density, fT sweep record |
 | `tests/` | own checks and their cases, fault patches under `tests/faults` |
