@@ -303,10 +303,13 @@ pub fn size(options: &SizeOptions) -> Result<(), Box<dyn std::error::Error>> {
         spiral_line(label, &size_spiral(&request, &process)?);
     }
     println!();
-    let x = combiner.reactances;
+    // the solver leaves zeros as about 1e-14 of either sign
+    let x = combiner
+        .reactances
+        .map(|value| if value.abs() < 1e-9 { 0.0 } else { value });
     println!(
         "combiner reactances (ohm)       x11 {:.4}, x12 {:.4}, x13 {:.4}, x22 {:.4}, x23 {:.4}, x33 {:.4}",
-        x[0] + 0.0, x[1] + 0.0, x[2] + 0.0, x[3] + 0.0, x[4] + 0.0, x[5] + 0.0
+        x[0], x[1], x[2], x[3], x[4], x[5]
     );
     println!(
         "  r1 and r_delta                {} and {}",
