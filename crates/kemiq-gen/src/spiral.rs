@@ -61,25 +61,10 @@ impl SpiralCell {
             )));
         }
 
-        // the PCell snaps w and d to 10 nm and s to 5 nm without a word
+        // the fields are public, so a geometry built without Geometry::new is checked again
         let g = &geometry;
-        if g.width_nm % 10 != 0 || g.space_nm % 5 != 0 || g.diameter_nm % 10 != 0 {
-            return Err(GenError::Param(format!(
-                "spiral cell {name}: w = {} nm and d = {} nm must be whole 10 nm and s = {} nm whole 5 nm, as the PCell draws them",
-                g.width_nm, g.diameter_nm, g.space_nm
-            )));
-        }
-        let drawn = deck::drawn_diameter_nm(g);
-        if drawn != g.diameter_nm {
-            return Err(GenError::Param(format!(
-                "spiral cell {name}: the PCell raises d = {} to its minimum of {} for w = {}, s = {}, nr_r = {}",
-                microns(g.diameter_nm),
-                microns(drawn),
-                microns(g.width_nm),
-                microns(g.space_nm),
-                g.turns
-            )));
-        }
+        Geometry::new(g.kind, g.width_nm, g.space_nm, g.diameter_nm, g.turns)
+            .map_err(|e| GenError::Param(format!("spiral cell {name}: {e}")))?;
         let measured_diameter_nm = deck::measured_diameter_nm(g)
             .map_err(|e| GenError::Param(format!("spiral cell {name}: {e}")))?;
         Ok(SpiralCell {

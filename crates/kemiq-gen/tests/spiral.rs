@@ -174,7 +174,7 @@ fn geometry_the_pcell_would_alter_is_refused() {
         (2005, 2100, 14760, "10 nm"),
         (2000, 2102, 14760, "5 nm"),
         (2000, 2100, 14765, "10 nm"),
-        (2000, 2100, 14750, "minimum of 14.76u"),
+        (2000, 2100, 14750, "minimum of 14760 nm"),
     ] {
         let error = SpiralCell::new("x", geometry(inductor2, w, s, d, 1))
             .unwrap_err()

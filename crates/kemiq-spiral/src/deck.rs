@@ -1,14 +1,7 @@
 use crate::error::{Result, SpiralError};
-use crate::geometry::{Geometry, SpiralKind};
+use crate::geometry::{grid_fix, min_diameter_um, Geometry, SpiralKind};
 
-// the PCell's own grid arithmetic, in um as it holds its values
-const PCELL_GRID_UM: f64 = 0.005;
-const PCELL_EPSILON: f64 = 0.001;
 const PCELL_STEP_UM: f64 = 0.01;
-
-fn grid_fix(value: f64) -> f64 {
-    (value * (1.0 / PCELL_GRID_UM) + PCELL_EPSILON).floor() * PCELL_GRID_UM
-}
 
 fn um(nm: i64) -> f64 {
     nm as f64 / 1000.0
@@ -32,24 +25,13 @@ impl Drawn {
         let width = grid_fix(um(geometry.width_nm) * 0.5) * 2.0;
         let space = grid_fix(um(geometry.space_nm));
         let asked = grid_fix(um(geometry.diameter_nm) * 0.5) * 2.0;
-        let minimum = minimum_diameter(width, space, geometry.turns);
+        let minimum = min_diameter_um(width, space, geometry.turns);
         Drawn {
             width,
             space,
             diameter: if asked < minimum { minimum } else { asked },
             turns: geometry.turns,
         }
-    }
-}
-
-/// The PCell's inductor_minD, with its grid argument of 0.01 um.
-fn minimum_diameter(width: f64, space: f64, turns: u32) -> f64 {
-    let root2 = 2f64.sqrt();
-    let crossing = grid_fix(width / root2 + space / 2.0) + grid_fix(space * 0.4143);
-    match turns {
-        1 => grid_fix((space + width + width) * (1.0 + root2) / 2.0 + PCELL_STEP_UM * 2.0) * 2.0,
-        2 => grid_fix((crossing + 0.02 + width) * 2.0 * (1.0 + root2) + 0.01),
-        _ => grid_fix((crossing * 2.0 + 2.0 * space + 4.0 * width) * (1.0 + root2)),
     }
 }
 

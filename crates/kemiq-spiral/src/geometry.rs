@@ -291,11 +291,15 @@ impl fmt::Display for Geometry {
 /// The arithmetic is the PCell's own, in micrometres and in the same order, so that its
 /// rounding to the 5 nm grid gives the same result.
 pub fn min_diameter_nm(width_nm: i64, space_nm: i64, turns: u32) -> i64 {
+    let min = min_diameter_um(pcell_width(width_nm), pcell_space(space_nm), turns);
+    (min * 1000.0).round() as i64
+}
+
+/// The PCell's inductor_minD in um, from w and s as the PCell holds them.
+pub(crate) fn min_diameter_um(w: f64, s: f64, turns: u32) -> f64 {
     let sqrt2 = std::f64::consts::SQRT_2;
-    let w = pcell_width(width_nm);
-    let s = pcell_space(space_nm);
     let grid = 0.01;
-    let min = match turns {
+    match turns {
         0 => 0.0,
         1 => grid_fix((s + w + w) * (1.0 + sqrt2) / 2.0 + grid * 2.0) * 2.0,
         2 => grid_fix(
@@ -306,8 +310,7 @@ pub fn min_diameter_nm(width_nm: i64, space_nm: i64, turns: u32) -> i64 {
             ((grid_fix(w / sqrt2 + s / 2.0) + grid_fix(s * 0.4143)) * 2.0 + 2.0 * s + 4.0 * w)
                 * (1.0 + sqrt2),
         ),
-    };
-    (min * 1000.0).round() as i64
+    }
 }
 
 /// TopVia2 cuts per side of each via array: the PCell's round((w + 0.06)/1.96 - 0.5).
@@ -337,7 +340,7 @@ pub fn min_width_for_topvia2(per_side: u32) -> Option<i64> {
     })
 }
 
-fn grid_fix(x: f64) -> f64 {
+pub(crate) fn grid_fix(x: f64) -> f64 {
     (x * 200.0 + 0.001).floor() * 0.005
 }
 
