@@ -2,25 +2,21 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use gds21::{
-    GdsArrayRef, GdsBoundary, GdsElement, GdsLibrary, GdsPath, GdsPoint, GdsStrans, GdsStruct,
-    GdsStructRef, GdsTextElem, GdsUnits,
+    GdsArrayRef, GdsElement, GdsLibrary, GdsPath, GdsPoint, GdsStrans, GdsStruct, GdsStructRef,
+    GdsUnits,
 };
 use kemiq_eq::electromigration::derating;
 use kemiq_eq::spice::Kit;
 use kemiq_gen::current::{self, check, Branch, Conductor, Heating, Limits, Probe, Report, Section};
 use kemiq_gen::geom::Rect;
 use kemiq_gen::gilbert::{BranchLoads, GilbertCell};
-use kemiq_gen::layers::{self, Layer, METAL1, METAL2};
+use kemiq_gen::layers::{self, METAL2};
 use kemiq_gen::GenError;
 
-const TOP: &str = "top";
+mod common;
+use common::{rect, run_dir, stand_in_npn};
 
-fn run_dir(test: &str) -> PathBuf {
-    let dir = std::env::temp_dir().join(format!("kemiq-current-{test}-{}", std::process::id()));
-    let _ = fs::remove_dir_all(&dir);
-    fs::create_dir_all(&dir).unwrap();
-    dir
-}
+const TOP: &str = "top";
 
 fn limits_path() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("../../data/current_limits.txt")
@@ -28,21 +24,6 @@ fn limits_path() -> PathBuf {
 
 fn limits() -> Limits {
     Limits::load(&limits_path()).expect("the committed limits table")
-}
-
-fn rect(layer: Layer, r: Rect) -> GdsElement {
-    GdsElement::GdsBoundary(GdsBoundary {
-        layer: layer.number,
-        datatype: layer.datatype,
-        xy: GdsPoint::vec(&[
-            (r.x0, r.y0),
-            (r.x0, r.y1),
-            (r.x1, r.y1),
-            (r.x1, r.y0),
-            (r.x0, r.y0),
-        ]),
-        ..Default::default()
-    })
 }
 
 fn library(cells: Vec<(&str, Vec<GdsElement>)>) -> GdsLibrary {
@@ -569,71 +550,10 @@ fn thermal_resistance_from_the_kit_model_card() {
     fs::remove_dir_all(dir).unwrap();
 }
 
-fn text(string: &str, x: i32, y: i32) -> GdsElement {
-    GdsElement::GdsTextElem(GdsTextElem {
-        string: string.into(),
-        layer: layers::TEXT.number,
-        texttype: layers::TEXT.datatype,
-        xy: GdsPoint::new(x, y),
-        ..Default::default()
-    })
-}
-
-/// Stand-in for the PCell's npn13G2 with Nx = 10, with its contact bars and emitter Via1
-/// where the kit's PCell draws them.
-fn stand_in_device() -> GdsLibrary {
-    let mut elements = vec![
-        GdsElement::GdsBoundary(GdsBoundary {
-            layer: layers::ACTIV.number,
-            datatype: layers::ACTIV.datatype,
-            xy: GdsPoint::vec(&[
-                (-3150, -3130),
-                (-3150, 3580),
-                (19300, 3580),
-                (19300, 3080),
-                (-2650, 3080),
-                (-2650, -2630),
-                (19300, -2630),
-                (19300, 3580),
-                (19800, 3580),
-                (19800, -3130),
-                (-3150, -3130),
-            ]),
-            ..Default::default()
-        }),
-        rect(METAL1.drawing, Rect::new(-925, 1020, 17575, 1460)),
-        rect(METAL1.pin, Rect::new(-925, 1020, 17575, 1460)),
-        rect(METAL1.drawing, Rect::new(-975, -1260, 17625, -1020)),
-        rect(METAL1.pin, Rect::new(-975, -1260, 17625, -1020)),
-        rect(METAL2.drawing, Rect::new(-925, -785, 17575, 770)),
-        rect(METAL2.pin, Rect::new(-745, -785, 17395, 770)),
-        text("C", 8325, 1240),
-        text("B", 8325, -1140),
-        text("E", 8325, -7),
-    ];
-    for finger in 0..10 {
-        let x = finger * 1850;
-        elements.push(rect(layers::CONT, Rect::new(x - 825, 1050, x + 825, 1210)));
-        elements.push(rect(
-            layers::CONT,
-            Rect::new(x - 760, -1220, x + 760, -1060),
-        ));
-        for column in [-300, 110] {
-            for row in [510, 100, -310, -720] {
-                elements.push(rect(
-                    layers::VIA1,
-                    Rect::new(x + column, row, x + column + 190, row + 190),
-                ));
-            }
-        }
-    }
-    library(vec![("npn13G2_nx10", elements)])
-}
-
 #[test]
 fn gilbert_branches_find_every_section_in_the_layout() {
     let dir = run_dir("gilbert");
-    stand_in_device()
+    stand_in_npn(&["C", "B", "E"])
         .save(dir.join("npn13G2_nx10.gds"))
         .unwrap();
     let cell = GilbertCell::default();

@@ -1,101 +1,18 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+use gds21::GdsElement;
 use kemiq_gen::geom::Rect;
 use kemiq_gen::gilbert::{GilbertCell, PORTS};
-use kemiq_gen::layers::{self, Layer, METAL1, METAL2, METAL3};
+use kemiq_gen::layers::{METAL1, METAL2, METAL3};
 use kemiq_gen::GenError;
 
-fn run_dir(test: &str) -> PathBuf {
-    let dir = std::env::temp_dir().join(format!("kemiq-{test}-{}", std::process::id()));
-    let _ = fs::remove_dir_all(&dir);
-    fs::create_dir_all(&dir).unwrap();
-    dir
-}
-
-fn boundary(layer: Layer, points: &[(i32, i32)]) -> GdsElement {
-    GdsElement::GdsBoundary(GdsBoundary {
-        layer: layer.number,
-        datatype: layer.datatype,
-        xy: GdsPoint::vec(points),
-        ..Default::default()
-    })
-}
-
-fn rect(layer: Layer, r: Rect) -> GdsElement {
-    boundary(
-        layer,
-        &[
-            (r.x0, r.y0),
-            (r.x0, r.y1),
-            (r.x1, r.y1),
-            (r.x1, r.y0),
-            (r.x0, r.y0),
-        ],
-    )
-}
-
-fn text(string: &str, x: i32, y: i32) -> GdsElement {
-    GdsElement::GdsTextElem(GdsTextElem {
-        string: string.into(),
-        layer: layers::TEXT.number,
-        texttype: layers::TEXT.datatype,
-        xy: GdsPoint::new(x, y),
-        ..Default::default()
-    })
-}
-
-/// Stand-in for the PCell's npn13G2 with Nx = 10: pin bars, emitter strap, ring and labels
-/// where the kit's PCell puts them.
-fn stand_in_device(labels: &[&str]) -> GdsLibrary {
-    let mut cell = GdsStruct::new("npn13G2_nx10");
-    cell.elems = vec![
-        rect(
-            layers::Layer {
-                number: 14,
-                datatype: 0,
-            },
-            Rect::new(-3350, -3330, 20000, 3780),
-        ),
-        boundary(
-            layers::ACTIV,
-            &[
-                (-3150, -3130),
-                (-3150, 3580),
-                (19300, 3580),
-                (19300, 3080),
-                (-2650, 3080),
-                (-2650, -2630),
-                (19300, -2630),
-                (19300, 3580),
-                (19800, 3580),
-                (19800, -3130),
-                (-3150, -3130),
-            ],
-        ),
-        rect(METAL1.drawing, Rect::new(-925, 1020, 17575, 1460)),
-        rect(METAL1.pin, Rect::new(-925, 1020, 17575, 1460)),
-        rect(METAL1.drawing, Rect::new(-975, -1260, 17625, -1020)),
-        rect(METAL1.pin, Rect::new(-975, -1260, 17625, -1020)),
-        rect(METAL2.drawing, Rect::new(-925, -785, 17575, 770)),
-        rect(METAL2.pin, Rect::new(-745, -785, 17395, 770)),
-    ];
-    let places = [("C", 8325, 1240), ("B", 8325, -1140), ("E", 8325, -7)];
-    for (name, x, y) in places {
-        if labels.contains(&name) {
-            cell.elems.push(text(name, x, y));
-        }
-    }
-    let mut library = GdsLibrary::new("devices");
-    library.units = GdsUnits::new(1e-3, 1e-9);
-    library.structs.push(cell);
-    library
-}
+mod common;
+use common::{run_dir, stand_in_npn};
 
 fn device_dir(test: &str, labels: &[&str]) -> PathBuf {
     let dir = run_dir(test);
-    stand_in_device(labels)
+    stand_in_npn(labels)
         .save(dir.join("npn13G2_nx10.gds"))
         .unwrap();
     dir
@@ -263,7 +180,7 @@ fn garbled_device_view_is_refused() {
     assert!(error.contains("not readable GDS"), "{error}");
 
     let mut truncated = Vec::new();
-    stand_in_device(&["C", "B", "E"])
+    stand_in_npn(&["C", "B", "E"])
         .write(&mut truncated)
         .unwrap();
     truncated.truncate(truncated.len() / 2);
@@ -279,7 +196,7 @@ fn device_view_without_its_cell_or_pin_is_refused() {
     let error = layout_error(&dir);
     assert!(error.contains("no label B"), "{error}");
 
-    let mut library = stand_in_device(&["C", "B", "E"]);
+    let mut library = stand_in_npn(&["C", "B", "E"]);
     library.structs[0].name = "npn13G2".into();
     library.save(dir.join("npn13G2_nx10.gds")).unwrap();
     let error = layout_error(&dir);
