@@ -8,6 +8,10 @@ CARGO ?= cargo
 KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 KEMIQ := target/release/kemiq
+
+# the kit's PCell library writes its preprocessed modules under fixed names in TMPDIR, so
+# every KLayout run of the project gets a folder of its own
+KLAYOUT_TMP = mkdir -p build/tmp/$(1) && TMPDIR=$(abspath build/tmp/$(1))
 RUST_SOURCES := $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Cargo.lock
 
 .PHONY: all views shield size currents limits signoff test unit kit clean
@@ -27,7 +31,7 @@ build/devices/list: $(KEMIQ)
 	$(KEMIQ) devices $@
 
 build/devices/drawn: build/devices/list layout/devices.py | kit
-	$(KLAYOUT) -zz -r layout/devices.py -rd list=build/devices/list -rd out=build/devices
+	$(call KLAYOUT_TMP,devices) $(KLAYOUT) -zz -r layout/devices.py -rd list=build/devices/list -rd out=build/devices
 	@touch $@
 
 SPIRALS := kemiq_spiral_default kemiq_spiral_two_turn
@@ -40,7 +44,7 @@ $(CELL_VIEWS) &: $(KEMIQ) build/devices/drawn
 views: $(CELL_VIEWS)
 
 shield: views | kit
-	for cell in $(SPIRALS); do $(KLAYOUT) -zz -r layout/shield_check.py -rd gds=build/$$cell.gds; done
+	for cell in $(SPIRALS); do $(call KLAYOUT_TMP,shield) $(KLAYOUT) -zz -r layout/shield_check.py -rd gds=build/$$cell.gds; done
 
 size: $(KEMIQ) | kit
 	$(KEMIQ) size --run build/size

@@ -4,7 +4,9 @@ cd "$(dirname "$0")/.."
 
 run=build/tests/devices_script
 rm -rf "$run"
-mkdir -p "$run"
+mkdir -p "$run/tmp"
+# the kit's PCell library writes fixed names in TMPDIR; this run keeps its own
+export TMPDIR="$PWD/$run/tmp"
 failed=0
 passed=0
 

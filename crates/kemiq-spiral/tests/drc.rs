@@ -4,7 +4,7 @@ use std::collections::BTreeMap;
 use std::fs;
 use std::process::{Command, Stdio};
 
-use common::{kit, probe_into, test_folder, Asked};
+use common::{kit, private_tmp, probe_into, test_folder, Asked};
 use kemiq_spiral::geometry::{min_diameter_nm, Geometry, SpiralKind};
 use kemiq_spiral::stack::KIT;
 
@@ -26,6 +26,7 @@ fn kit_drc(name: &str, asked: &[Asked]) -> Vec<BTreeMap<String, usize>> {
         .arg("--no_density");
     let output = command
         .env("KLAYOUT_PATH", kit().join("libs.tech/klayout"))
+        .env("TMPDIR", private_tmp(&folder))
         .env("PDK", KIT)
         .stdin(Stdio::null())
         .output()

@@ -114,6 +114,7 @@ pub fn probe_into(
         .arg("-r")
         .arg(&script)
         .env("KLAYOUT_PATH", kit().join("libs.tech/klayout"))
+        .env("TMPDIR", private_tmp(folder))
         .env("PDK", KIT)
         .current_dir(folder)
         .stdin(Stdio::null())
@@ -224,4 +225,13 @@ pub fn ngspice(folder: &Path, deck: &str, names: &[String]) -> BTreeMap<String, 
         figures.insert(name.clone(), value);
     }
     figures
+}
+
+/// A temporary folder of the run's own. The kit's PCell library writes each preprocessed
+/// module to the same name in the temporary folder and deletes it after loading, so two
+/// KLayout processes that start together with a shared one can lose each other's files.
+pub fn private_tmp(folder: &Path) -> PathBuf {
+    let tmp = folder.join("tmp");
+    fs::create_dir_all(&tmp).expect("temporary folder made");
+    tmp
 }
