@@ -14,7 +14,7 @@ KEMIQ := target/release/kemiq
 KLAYOUT_TMP = mkdir -p build/tmp/$(1) && TMPDIR=$(abspath build/tmp/$(1))
 RUST_SOURCES := $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Cargo.lock
 
-.PHONY: all views shield size currents limits signoff test unit kit clean
+.PHONY: all views shield size currents coupling limits signoff test unit kit clean
 .DELETE_ON_ERROR:
 
 all: views shield size signoff
@@ -49,10 +49,11 @@ shield: views | kit
 size: $(KEMIQ) | kit
 	$(KEMIQ) size --run build/size
 
-# the current-density check of kemiq_gilbert; it fails on today's layout and on the npn13G2
-# PCell itself, so neither make nor make test runs it until the cell is repaired
+# the current-density check of every built cell; the spiral cells carry no DC in any built
+# block and report their capacity
 currents: views | kit
-	$(KEMIQ) currents build/kemiq_gilbert.gds
+	$(KEMIQ) currents --cell kemiq_gilbert build/kemiq_gilbert.gds
+	for cell in $(SPIRALS); do $(KEMIQ) currents --cell $$cell build/$$cell.gds; done
 
 # needs poppler-utils; the table is committed, so no build runs this
 limits: | kit
@@ -61,13 +62,18 @@ limits: | kit
 signoff: views | kit
 	$(SIGNOFF) run signoff/kemiq.toml
 
+# the netlist comes from make signoff; a pair over 10 % is reported, not failed
+coupling: $(KEMIQ)
+	$(KEMIQ) coupling build/signoff/kemiq/netlists/kemiq_gilbert.spice
+
 unit: | kit
 	$(CARGO) test --locked --workspace
 
-test: unit views size | kit
+test: unit views size currents | kit
 	tests/devices_script.sh
 	tests/shield_check.sh
 	$(SIGNOFF) run signoff/kemiq.toml
+	$(KEMIQ) coupling build/signoff/kemiq/netlists/kemiq_gilbert.spice
 
 clean:
 	rm -rf build target

@@ -1,7 +1,7 @@
 Current density
 ===============
 
-Every strap, trunk, contact and via array of a cell must carry the largest DC current of its branch within the kit's limits, derated from their rated 105 °C to the die's 125 °C plus the self-heating of the device below. ``kemiq currents GDS`` builds the branch description of kemiq_gilbert from the same placement that ``kemiq build`` draws, reads the written GDS back with the kit's PCell views flattened into it, and measures every section of every branch. It prints one line per section with the drawn and needed width or cut count and the margin, then the worst section, and exits with an error naming each section that falls short. Nothing in ``signoff`` checks current density, so this check is the project's own.
+Every strap, trunk, contact and via array of a cell must carry the largest DC current of its branch within the kit's limits, derated from their rated 105 °C to the die's 125 °C plus the self-heating of the device below. ``kemiq currents --cell NAME GDS`` builds the branch description of the cell from the same placement that ``kemiq build`` draws, reads the written GDS back with the kit's PCell views flattened into it, and measures every section of every branch. It prints one line per section with the drawn and needed width or cut count and the margin, then the worst section, and exits with an error naming each section that falls short. Nothing in ``signoff`` checks current density, so this check is the project's own.
 
 Kit limits
 ----------
@@ -44,7 +44,7 @@ Derating
 
 By Black's equation the lifetime is proportional to J^-n exp(Ea/kT). Keeping the rated lifetime at a temperature T therefore scales every rating by exp(Ea/(n k) (1/T - 1/T_rated)) with T_rated = 378.15 K. The kit states no activation energy or exponent, so the check uses Ea = 0.8 eV and n = 2 as design review M4 takes them, through ``derating`` in the equation crate.
 
-A section over a device is derated at 125 °C plus the device's self-heating, Rth IC VCE. Rth comes from the VBIC model card of npn13G2 in the kit's ngspice models, where the subcircuit sets rth = selft 3.26e3 (4/Nx)^0.9 K/W with selft = 1. The check reads that expression from the kit at run time and evaluates it with the subcircuit's own parameters, which gives 1429 K/W for Nx = 10. The collector current is the 18.75 mA of the collector and emitter branches below, and VCE is taken from the node table of the architecture at 3.3 V (1.2 V for a quad device, 0.7 V for a data device). Rth describes the rise of the junction, and the check applies it to the metal above the device, which lies farther from the heat source.
+A section over a device is derated at 125 °C plus the device's self-heating, Rth IC VCE. Rth comes from the VBIC model card of npn13G2 in the kit's ngspice models, where the subcircuit sets rth = selft 3.26e3 (4/Nx)^0.9 K/W with selft = 1. The check reads that expression from the kit at run time and evaluates it with the subcircuit's own parameters, which gives 1429 K/W for Nx = 10. The collector current is that of one device at the tail current times the tail factor (below), 4.69 mA for a quad device and 6.25 mA for a data device of kemiq_gilbert, and VCE is taken from the node table of the architecture at 3.3 V (1.2 V for a quad device, 0.7 V for a data device). Rth describes the rise of the junction, and the check applies it to the metal above the device, which lies farther from the heat source.
 
 .. list-table::
    :header-rows: 1
@@ -77,9 +77,9 @@ A section over a device is derated at 125 °C plus the device's self-heating, Rt
 Branches
 --------
 
-In a held state the conducting data device carries the whole tail as DC, and a quad device carries all of it whenever the LO stops while the block is enabled. Every collector and emitter branch of the six devices is therefore sized for the tail current times a tail factor, 1.25 by default, which stands for the largest tail over the corners and the supply range until the mixer block's supply bench prints it. With the 15 mA tail this is 18.75 mA. The base branches carry that current over a current gain of 100, 0.1875 mA. The least gain that the kit's model gives at 18.75 mA and VCE = 1.2 V with Nx = 10 is 150 (hbt_wcs at 125 °C, with self-heating, in an ngspice .dc run of 2026-12-20), and the process specification's least gain is 300 (section 3.1, at VBE = 0.7 V).
+In a held state the conducting data transistor carries the whole tail as DC, and a quad transistor carries all of it whenever the LO stops while the block is enabled. Every collector and emitter path is therefore sized for the tail current times a tail factor, 1.25 by default, which stands for the largest tail over the corners and the supply range until the mixer block's supply bench prints it. With the 15 mA tail this is 18.75 mA per transistor. Each transistor of kemiq_gilbert is drawn as several npn13G2 with Nx = 10 in parallel (design review P1), four for a quad transistor and three for a data transistor, so each device carries 4.69 mA or 6.25 mA. The base paths carry those currents over a current gain of 100. The least gain that the kit's model gives at 18.75 mA and VCE = 1.2 V with Nx = 10 is 150 (hbt_wcs at 125 °C, with self-heating, in an ngspice .dc run of 2026-12-20), and the process specification's least gain is 300 (section 3.1, at VBE = 0.7 V).
 
-Each branch runs from the device to the port of its net and is described by ``GilbertCell::branches`` from the placement that ``GilbertCell::layout`` uses. The strap, the emitter bar and the trunk are each held to the whole branch current, although the current of a strap divides between the two sides of its trunk.
+``GilbertCell::branches`` describes the paths from the placement that ``GilbertCell::layout`` uses. Each device has a collector, an emitter and a base branch at its own current, which run from the PCell's contacts or vias up the via stack to the TopVia2 where its TopMetal1 bar meets the TopMetal2 trunk of its net. Each trunk, base track and line that joins several devices is a branch of its own at the current of the whole transistor, 18.75 mA for a trunk and 0.1875 mA for a base track or line. A TopMetal1 bar is held to the device's whole current on the longer side of its trunk, although the current divides between the two sides, and a data device's collector bar, which meets the t1 or t2 trunk on both sides of the axis, is held to its whole current at the left crossing.
 
 .. list-table::
    :header-rows: 1
@@ -94,140 +94,171 @@ Each branch runs from the device to the port of its net and is described by ``Gi
      - the device
    * - pin bar
      - Metal1
-     - the PCell's C or B bar along its length, which the current crosses from the contact bars to the strap's Via1
+     - the PCell's C bar along its length, which the current crosses from the contact bars to the Via1 row, and the B bar across its width beside the stub that feeds it
      - the device
    * - strap Via1
      - Via1
-     - the generator's Via1 on the strap
-     - the device
-   * - strap
-     - Metal2
-     - across the strap beside the trunk, on its longer side
+     - the generator's Via1 row along the C bar
      - the device
    * - emitter Via1
      - Via1
      - the PCell's Via1 under its Metal2 E bar
      - the device
-   * - emitter bar
-     - Metal2
-     - across the PCell's E bar beside the trunk, on its longer side
+   * - Via2 stack, Via3 stack, Via4 stack
+     - Via2 to Via4
+     - the two rows of each layer under the TopVia1 row of the C or E bar
      - the device
-   * - trunk Via2
-     - Via2
-     - the Via2 where the strap or E bar meets the trunk
+   * - TopVia1 row
+     - TopVia1
+     - the row under the TopMetal1 bar
+     - the device
+   * - TopMetal1 bar
+     - TopMetal1
+     - across the bar beside its trunk, on the longer side
+     - the device
+   * - TopVia2
+     - TopVia2
+     - where the bar meets its trunk
+     - the device
+   * - stub Via1
+     - Via1
+     - the Via1 from the base stub onto the base track
      - the device
    * - trunk
-     - Metal3
-     - across the trunk beside the Via2 array, on the side of the port
-     - the hottest device that the trunk crosses on its way to the port
+     - TopMetal2
+     - across the trunk where it carries the whole transistor, above the upper quad for outp and outn, between the quad and the data rows for t1 and t2, between the data rows for the tail
+     - the hottest device under the trunk
+   * - track, line, joint
+     - Metal2, Metal3, Metal4, Via2, Via3
+     - across each base track and LO or data line, and the two cuts at each joint
+     - the hottest device under it, or the die
 
 A metal section's drawn width is the length of merged metal of its layer along a cut line across the conductor. Where that width lies in the narrow-line range of Metal1 to Metal5, the line is rated as a whole, and below that range it is rated by width. A cut section counts the cuts whose centres lie in its region, and needs ceil(I/(I_cut derating)) of them. Section 2.15 rates a square contact only, while the npn13G2 PCell draws its contacts as bars 0.16 um wide (ContBar, SG13G2 Layout Rules, section 5.15). A bar is therefore counted as the number of 0.16 um squares at the 0.36 um pitch of a contact array (Cnt.a and Cnt.b1, section 5.14) that fit along it, which is five for the 1.65 um collector bar and four for the 1.52 um base bar. A section whose cut line finds no metal or whose region finds no cut fails, and an empty branch list is refused.
 
-Not covered
------------
+Spiral cells
+------------
 
-The check covers DC only. AC currents, the RMS current of the LO-driven quad and the peak currents of data edges are not checked. The emitter window and the Metal1 of each emitter finger are not described, because the current there flows sideways over less than 0.3 um from the window to the PCell's Via1, which no cut line describes. The PCell's emitter Via1 array is checked instead. Current along the length of the Metal1 pin bars, the substrate tie and vss, which carry no DC, and heat from neighbouring devices are not covered. The narrow-line rule is applied to the total width on a cut line, also where the line crosses several conductors. VCE at the 3.6 V end of the supply range is not used. The spiral cells have no branch description yet, so the TopVia2 of the inductor PCell (design review M3) and the tuned load are not checked, and neither is the wiring of kemiq_mixer_core, which is not built.
+No block built so far passes DC through kemiq_spiral_default or kemiq_spiral_two_turn. Each spiral cell holds the largest DC current of its winding in any built block, zero for both today, and ``kemiq currents --cell NAME GDS`` reports the capacity of each section, the largest DC current that it carries within its limit derated to 125 °C. Every section is then judged at the cell's current. The cell's capacity is the least of its sections, and the report names that section and every other section of equal capacity. A section whose cut line finds no metal or whose region finds no cut fails at any current, zero included. The mixer's tuned loads will carry the collector current of their side, up to 18.75 mA, and a spiral cell placed there is judged at that current.
 
-kemiq_gilbert today
--------------------
-
-The figures below come from one run, ``kemiq currents build/kemiq_gilbert.gds`` on 2026-12-20, on the layout that ``kemiq build`` wrote from this tree (named "the check run" below). The run checked 96 sections in 1.8 ms, including the reading of the device views and the model card, and failed with 68 sections short. The four quad devices give the same figures, and so do the two data devices.
+``SpiralCell::branches`` describes one branch from la through every turn, underpass and TopVia2 array to lb. Each cut line and region is placed on what the kit's PCell drew in the device view, and is measured in the written cell, where the PCell's leads are paths and are read as their outlines.
 
 .. list-table::
    :header-rows: 1
 
-   * - Branches
-     - Current
-     - Worst section
-     - Drawn
-     - Needed
-     - Margin
-   * - xq1.c to xq4.c (outp, outn)
-     - 18.75 mA
-     - strap, Metal2
-     - 0.440 um
-     - 41.507 um
-     - -98.9 %
-   * - xq1.e to xq4.e (t1, t2)
-     - 18.75 mA
-     - emitter bar, Metal2
-     - 1.555 um
-     - 41.507 um
-     - -96.3 %
-   * - xq1.b to xq4.b (lop, lon)
-     - 0.1875 mA
-     - strap, Metal2
-     - 0.225 um
-     - 0.415 um
-     - -27.7 %
-   * - xq5.c, xq6.c (t1, t2)
-     - 18.75 mA
-     - strap, Metal2
-     - 0.440 um
-     - 29.347 um
-     - -98.5 %
-   * - xq5.e, xq6.e (tail)
-     - 18.75 mA
-     - emitter bar, Metal2
-     - 1.555 um
-     - 29.347 um
-     - -94.7 %
-   * - xq5.b, xq6.b (ap, an)
-     - 0.1875 mA
-     - strap, Metal2
-     - 0.225 um
-     - 0.200 um
-     - +2.2 %
+   * - Section
+     - Layer
+     - What is measured
+   * - lead la, lead lb
+     - TopMetal2 for one turn, TopMetal1 for more
+     - across the lead at the PCell's pin, where the cell's port is drawn
+   * - lead la vias, lead lb vias
+     - TopVia2
+     - the array that joins a TopMetal1 lead to the winding
+   * - turn N left, turn N right
+     - TopMetal2
+     - across the straight side of each turn on the horizontal centre line of the IND marker, turn 1 innermost
+   * - underpass N left vias, underpass N right vias
+     - TopVia2
+     - the array at either end of each TopMetal1 underpass
+   * - underpass N left end, underpass N right end
+     - TopMetal1
+     - across the straight end of the underpass at the inner edge of its array, where the whole current has passed the cuts
 
-.. list-table:: Collector and emitter sections of a quad device (xq1) and a data device (xq5), the check run
+In the view, each cut line must cross exactly one piece of its metal, with both ends of that crossing on edges at right angles to the line, and the centre line must cross nr_r straight sides on either half of the winding. TopVia2 cuts are grouped into arrays by the TopMetal1 and TopMetal2 shapes that they join. Each TopMetal1 lead must reach the winding through one array, and the view must hold nr_r - 1 underpasses with one array at either end. A view drawn otherwise is refused. The leads are measured even where they are as wide as the winding, because beyond one turn they are TopMetal1, which is rated below TopMetal2.
+
+A horizontal or vertical cut line reads a 45-degree piece as about 1.41 times its width, so the winding is cut across its straight sides. Those are its narrowest places, exactly w wide, while the 45-degree pieces of TopMetal2 are 2.005 um across in kemiq_spiral_default and 4.002 to 4.006 um in kemiq_spiral_two_turn. The 45-degree middle of the TopMetal1 underpass is 3.981 um across, 0.5 percent under its ends, and is not measured. At that width it carries 32.23 mA, above the TopVia2 arrays that limit the cell.
+
+The figures below come from ``kemiq currents --cell NAME`` on the cells in ``build``, and again on cells built from device views freshly drawn by the kit's PCells, with the same result. Both cells carry no DC in any built block and pass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sections
+     - Capacity
+     - Limited by
+   * - kemiq_spiral_default
+     - 4
+     - 17.27 mA
+     - the leads and both straight sides alike, TopMetal2 2.000 um (16 mA/um x 2 um x 0.5398)
+   * - kemiq_spiral_two_turn
+     - 12
+     - 21.59 mA
+     - all four TopVia2 arrays alike, 4 cuts each (4 x 10 mA x 0.5398)
+
+The TopMetal1 leads and underpass ends of kemiq_spiral_two_turn carry 32.39 mA and its turns 34.55 mA. At the 18.75 mA of a tuned load, a spiral drawn like kemiq_spiral_default would fall 7.9 percent short, and one drawn like kemiq_spiral_two_turn would keep a margin of 15.2 percent. With w under about 3.9 um the PCell draws one TopVia2 per crossing (design review M3), which carries 5.40 mA at 125 °C.
+
+Not covered
+-----------
+
+The check covers DC only. AC currents, the RMS current of the LO-driven quad and the peak currents of data edges are not checked. The emitter window and the Metal1 of each emitter finger are not described, because the current there flows sideways over less than 0.3 um from the window to the PCell's Via1, which no cut line describes. The PCell's emitter Via1 array is checked instead. Current along the length of the Metal1 pin bars, the substrate tie and vss, which carry no DC, and heat from neighbouring devices are not covered. The narrow-line rule is applied to the total width on a cut line, also where the line crosses several conductors. VCE at the 3.6 V end of the supply range is not used. No built block passes DC through a spiral, so the spiral cells are checked for capacity only, and the wiring of kemiq_mixer_core, which is not built, is not checked. The 45-degree middle of a TopMetal1 underpass is not measured (see Spiral cells). In kemiq_gilbert the current crosses the Metal2 collector strap and the PCell's Metal2 emitter bar over about 1.5 um, from the Via1 row to the Via2 rows, along the full 18.5 um of the device. That short crossing and the Metal3 to Metal5 plates between stacked cuts are not measured. The devices sit side by side in up to two columns, and the heat of a neighbour is not added to a device's own.
+
+kemiq_gilbert today
+-------------------
+
+The figures below come from one run, ``kemiq currents --cell kemiq_gilbert build/kemiq_gilbert.gds`` on 2026-12-20, on the layout that ``kemiq build`` wrote from this tree (named "the check run" below). The run checked 449 sections in 17 ms and passed. Every quad device gives the figures of xq1_1 and every data device those of xq5_1. The first layout, with one npn13G2 per transistor and Metal2 straps to Metal3 trunks, had 68 of its 96 sections short, the worst at -98.9 percent (0.44 um of Metal2 drawn, 41.5 um needed).
+
+.. list-table::
    :header-rows: 1
 
    * - Section
      - Drawn
-     - Needed, quad
-     - Needed, data
-   * - contact bars (C)
+     - Needed, quad device (4.69 mA)
+     - Margin
+     - Needed, data device (6.25 mA)
+     - Margin
+   * - collector contact bars
      - 50
-     - 277
-     - 196
-   * - pin bar (C)
+     - 37
+     - +37.1 %
+     - 47
+     - +8.2 %
+   * - collector pin bar, Metal1
      - 18.500 um
-     - 83.013 um
-     - 58.694 um
-   * - strap Via1 (C)
+     - 10.938 um
+     - +69.1 %
+     - 13.866 um
+     - +33.4 %
+   * - strap Via1
      - 38
-     - 208
-     - 147
-   * - strap (C)
-     - 0.440 um
-     - 41.507 um
-     - 29.347 um
-   * - trunk Via2 (C)
-     - 3
-     - 208
-     - 147
-   * - trunk (C)
-     - 1.600 um
-     - 41.507 um
-     - 41.507 um, over the quad
+     - 28
+     - +39.0 %
+     - 35
+     - +9.6 %
    * - emitter Via1
      - 80
-     - 208
-     - 147
-   * - emitter bar
-     - 1.555 um
-     - 41.507 um
-     - 29.347 um
-   * - trunk Via2 (E)
-     - 9
-     - 208
-     - 147
-   * - trunk (E)
-     - 1.600 um
-     - 41.507 um
-     - 29.347 um
+     - 28
+     - +192.6 %
+     - 35
+     - +130.8 %
+   * - Via2, Via3 and Via4 stacks
+     - 76 each
+     - 28
+     - +177.9 %
+     - 35
+     - +119.2 %
+   * - TopVia1 row
+     - 21
+     - 8
+     - +168.8 %
+     - 10
+     - +112.0 %
+   * - TopMetal1 bar
+     - 1.900 um
+     - 0.729 um
+     - +160.6 %
+     - 0.924 um
+     - +105.5 %
+   * - TopVia2
+     - 2
+     - 2
+     - +82.9 %
+     - 2
+     - +44.2 %
 
-The PCell's own contact bars, pin bar and emitter Via1 fail at any routing. The table gives their needed figures at 125 °C without self-heating, computed from the drawn figures of the check run, and the largest current each carries, solved with the device's own self-heating at that current.
+The TopMetal2 trunks of outp, outn, t1, t2 and the tail are 4.000 um wide against 2.734 um needed at 18.75 mA over a quad device, a margin of +46.3 percent. The base tracks and lines are 0.300 um wide against 0.200 um needed at 0.1875 mA, +37.1 percent over a quad device and +44.2 percent over a data device, and each joint holds two cuts where one or two are needed. The worst section of the cell is the collector contact bars of a data device, at +8.2 percent.
+
+The PCell's own contact bars, pin bar and emitter Via1 set the number of devices. The table gives their needed figures for one device at 18.75 mA and 125 °C without self-heating, and the largest current each carries, solved with the device's own self-heating at that current. The generator takes 6.0 mA per quad device and 6.6 mA per data device (``QUAD_DEVICE_CURRENT`` and ``DATA_DEVICE_CURRENT``), just under the contact bars' 6.03 mA and 6.68 mA.
 
 .. list-table::
    :header-rows: 1
@@ -253,4 +284,4 @@ The PCell's own contact bars, pin bar and emitter Via1 fail at any routing. The 
      - -7.9 %
      - 17.27, 12.21, 10.45 mA
 
-One Nx = 10 device per position therefore cannot pass at 18.75 mA, nor at the nominal 15 mA. Even with each collector bar counted as ten contacts, its length over the contact width, the bars would carry 16.2 mA at 125 °C. By the bar rule, 18.75 mA takes four Nx = 10 devices in parallel per quad position and three per data position, before any heat from neighbouring devices.
+One Nx = 10 device per transistor therefore cannot pass at 18.75 mA, nor at the nominal 15 mA. Even with each collector bar counted as ten contacts, its length over the contact width, the bars would carry 16.2 mA at 125 °C. By the bar rule, 18.75 mA takes four Nx = 10 devices in parallel per quad transistor and three per data transistor, before any heat from neighbouring devices. The cargo test ``one_device_fewer_per_position_fails_at_the_contacts`` builds the cell with one device fewer in either role and finds the contact bars short.

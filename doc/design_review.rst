@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists the findings of the review of the architecture (R1 to R9), the cases of the second review of the plan (S1 to S4) and the findings of the review of the mixer block plan (M1 to M4), with the fix for each and the test or run that covers it. A part that is not built yet is held open in ``signoff/pending`` under the key given.
+The table lists the findings of the review of the architecture (R1 to R9), the cases of the second review of the plan (S1 to S4) the findings of the review of the mixer block plan (M1 to M4) and the findings of the project's own checks (P1), with the fix for each and the test or run that covers it. A part that is not built yet is held open in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,7 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
      - With an even-mode inductor in series between the quad tail and the data collector, the A pair steps 15 mA from one inductor to the other. At the typical corner the data collector of the device turning off reaches 2.87 V of VCE with 1 nH and 20 ps edges, and 1.97 V with 50 ps edges, against 1.6 V, and no bench switches A or B.
      - Blocks the release.
      - Each even-mode inductor is a shunt resonator from a quad tail to a node decoupled by a cap_cmim and carries no DC. The states bench adds a run in which A and B step through the four states at the datasheet's shortest edge and holds every npn13G2 within 1.6 V of VCE and of reverse VBE.
-     - kemiq_gilbert keeps both quad tails as ports (t1 and t2) for the shunt inductors. The switching run and its rows are not built yet and are open under ``unbuilt:generator:kemiq_mixer`` and ``unbuilt:bench:states``.
+     - kemiq_gilbert keeps both quad tails as ports for the shunt inductors, on TopMetal2 at the cell's edges: t1 on a 16 um bar along the top edge and t2 on the ends of its two 4 um trunks at the bottom edge (``doc/gilbert.rst``). The switching run and its rows are not built yet and are open under ``unbuilt:generator:kemiq_mixer`` and ``unbuilt:bench:states``.
    * - M2
      - A degenerated tail reaches 1 dB of its final current after about 2.8 time constants, so any time constant above about 7 ns fails the 20 ns wake row, and the quad base divider's capacitor, read as the faulted one, costs only 0.27 dB when multiplied.
      - Breaks the wake rows and weakens the fault.
@@ -91,9 +91,14 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
      - The kit's inductor PCell puts round((w + 0.06)/1.96 - 0.5) TopVia2 per side at each crossing, one cut for any w under about 3.9 um, while a spiral may carry 15 mA or more.
      - Weakens a check.
      - A spiral that carries more DC than the derated rating of one TopVia2 is drawn wide enough for an array.
-     - ``kemiq_spiral::geometry::topvia2_per_side`` repeats the PCell's rounding, which the cargo tests ``pcell`` and ``drc`` hold against drawn PCells and the kit's DRC. ``kemiq size`` asks the tuned load's spiral for 4 TopVia2 per side from the derated rating (``doc/spiral_model.rst``), and the chosen one-turn spiral has none. The current-density check has no branch description of a spiral cell yet, so the vias of a drawn spiral are not checked. Open under ``unbuilt:generator:kemiq_mixer``.
+     - ``kemiq_spiral::geometry::topvia2_per_side`` repeats the PCell's rounding, which the cargo tests ``pcell`` and ``drc`` hold against drawn PCells and the kit's DRC. ``kemiq size`` asks the tuned load's spiral for 4 TopVia2 per side from the derated rating (``doc/spiral_model.rst``), and the chosen one-turn spiral has none. The current-density check reads the TopVia2 arrays and widths of a drawn spiral cell and reports its DC capacity (``doc/current_density.rst``, Spiral cells). Both spiral sign-off cells carry no DC in a built block, and the tuned load's spiral cell is not drawn yet. Open under ``unbuilt:generator:kemiq_mixer``.
    * - M4
      - The current-density limits hold for 11 years at 105 °C. At 125 °C Black's equation leaves about a third of that lifetime, and straps over a 10.7 mW data device sit about 15 K hotter, which leaves about an eighth.
      - Weakens a check.
      - The rule derates the kit's limits to 125 °C plus the self-heating of the device below by Black's equation.
-     - ``kemiq_eq::electromigration::derating`` with its hand-calculation test, and the current-density check ``kemiq currents`` with its cargo tests (``doc/current_density.rst``). On today's kemiq_gilbert the check finds 68 of 96 sections short, among them the npn13G2 PCell's own contact bars and emitter Via1, so ``make test`` does not run it yet.
+     - ``kemiq_eq::electromigration::derating`` with its hand-calculation test, and the current-density check ``kemiq currents`` with its cargo tests (``doc/current_density.rst``), which ``make test`` runs on every built cell.
+   * - P1
+     - The current-density check found that an npn13G2 with Nx = 10 cannot carry the tail through its own collector contacts. Its 50 contacts (ten 1.65 um bars, counted as squares at array pitch) carry 15 mA at the rated 0.3 mA each, 8.1 mA derated to 125 °C and 6.1 mA at the 157 °C of a quad device that carries 18.75 mA at 1.2 V, against 18.75 mA. Its emitter Via1 array (80 cuts) falls short in the same way. No strap or via array that the generator draws can mend this, because the shortfall lies inside the PCell.
+     - Blocks the release.
+     - Each transistor of kemiq_gilbert is drawn as several npn13G2 with Nx = 10 in parallel, as many as keep each device's collector current within what its contacts carry at its own temperature: 4.69 mA in each of four quad devices and 6.25 mA in each of three data devices at 18.75 mA. The quad then runs near 0.375 mA per emitter instead of 1.5 mA, where the kit's typical model gives an fT of about 210 GHz instead of 333 GHz, and the cell's devices and wiring put about 310 fF on each output node, which the tuned load must resonate. The alternative, to rate the PCell's internal contacts by the device's largest collector current (NPN13G2_ICMAX, 3.5 mA per emitter in the SG13G2 Process Specification, section 3.1) instead of section 2.15, is excluded by the architecture's rule that the contacts of the kit's PCells are held to section 2.15.
+     - The current-density check on the built kemiq_gilbert in ``make test``, and the cargo test ``one_device_fewer_per_position_fails_at_the_contacts``, in which three quad devices or two data devices per position fail at the contact bars. The output capacitance and its effect on the tuned load, the LO drive and the gain rows are for the mixer block (issue 9 and 10 benches, not built yet).

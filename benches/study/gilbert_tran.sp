@@ -6,8 +6,8 @@
 .param vcc=3.3 vlo=3.0 alo=0.15 flo=24.125e9 va=2.3 da=0.3
 
 vcc vcc 0 {vcc}
-rp vcc outp 50
-rn vcc outn 50
+* 50 ohm to vcc per side, alone or with a parallel inductor, written by gilbert_tran.sh
+.include load.spice
 vlop lop 0 dc {vlo} sin({vlo} {alo} {flo} 0 0 0)
 vlon lon 0 dc {vlo} sin({vlo} {alo} {flo} 0 0 180)
 vap ap 0 {va + da}

@@ -1256,6 +1256,389 @@ impl Parser<'_> {
     }
 }
 
+/// A copy of `cell` with every path on a conductor layer drawn as one rectangle per segment,
+/// each lengthened by half the width at a joint. Segments must be horizontal or vertical, the
+/// width even and the ends flush, half-width or of given length, and a round end is refused.
+pub fn outline_paths(cell: &GdsStruct) -> Result<GdsStruct> {
+    let mut outlined = cell.clone();
+    outlined.elems.clear();
+    for element in &cell.elems {
+        let GdsElement::GdsPath(path) = element else {
+            outlined.elems.push(element.clone());
+            continue;
+        };
+        let Some(conductor) = Conductor::of_layer(Layer {
+            number: path.layer,
+            datatype: path.datatype,
+        }) else {
+            outlined.elems.push(element.clone());
+            continue;
+        };
+        let refuse = |what: String| {
+            Err(GenError::Layout(format!(
+                "{} holds a path on {} {what}",
+                cell.name,
+                conductor.name()
+            )))
+        };
+        let width = path.width.unwrap_or(0);
+        if width <= 0 || width % 2 != 0 {
+            return refuse(format!("{width} nm wide, which is no positive even width"));
+        }
+        let half = width / 2;
+        let (begin, end) = match path.path_type.unwrap_or(0) {
+            0 => (0, 0),
+            2 => (half, half),
+            4 => (path.begin_extn.unwrap_or(0), path.end_extn.unwrap_or(0)),
+            other => return refuse(format!("of path type {other}, whose ends are not read")),
+        };
+        let points: Vec<(i32, i32)> = path.xy.iter().map(|p| (p.x, p.y)).collect();
+        if points.len() < 2 {
+            return refuse(format!("of {} points", points.len()));
+        }
+        let last = points.len() - 2;
+        for (index, pair) in points.windows(2).enumerate() {
+            let (p, q) = (pair[0], pair[1]);
+            if p == q || (p.0 != q.0 && p.1 != q.1) {
+                return refuse(format!(
+                    "with a segment from {p:?} to {q:?}, which is not horizontal or vertical"
+                ));
+            }
+            let before = if index == 0 { begin } else { half };
+            let after = if index == last { end } else { half };
+            let horizontal = p.1 == q.1;
+            let along = |point: (i32, i32)| if horizontal { point.0 } else { point.1 };
+            let (low, high) = if along(p) < along(q) {
+                (along(p) - before, along(q) + after)
+            } else {
+                (along(q) - after, along(p) + before)
+            };
+            if high <= low {
+                return refuse(format!(
+                    "whose extensions swallow the segment from {p:?} to {q:?}"
+                ));
+            }
+            let rect = if horizontal {
+                Rect::new(low, p.1 - half, high, p.1 + half)
+            } else {
+                Rect::new(p.0 - half, low, p.0 + half, high)
+            };
+            outlined
+                .elems
+                .push(GdsElement::GdsBoundary(gds21::GdsBoundary {
+                    layer: path.layer,
+                    datatype: path.datatype,
+                    xy: GdsPoint::vec(&[
+                        (rect.x0, rect.y0),
+                        (rect.x0, rect.y1),
+                        (rect.x1, rect.y1),
+                        (rect.x1, rect.y0),
+                        (rect.x0, rect.y0),
+                    ]),
+                    ..Default::default()
+                }));
+        }
+    }
+    Ok(outlined)
+}
+
+impl FlatLayout {
+    /// As `load`, with every path on a conductor layer read through `outline_paths`, as the
+    /// kit's inductor PCells draw their leads.
+    pub fn load_outlined(path: &Path, cell: &str) -> Result<FlatLayout> {
+        let fail = |reason: String| GenError::Layout(format!("{}: {reason}", path.display()));
+        if !path.is_file() {
+            return Err(GenError::Io {
+                path: path.to_path_buf(),
+                source: std::io::Error::new(std::io::ErrorKind::NotFound, "no such GDS file"),
+            });
+        }
+        let mut library =
+            GdsLibrary::load(path).map_err(|e| fail(format!("not readable GDS ({e})")))?;
+        let outlined = library
+            .structs
+            .iter()
+            .map(outline_paths)
+            .collect::<Result<Vec<_>>>();
+        let within = |e: GenError| match e {
+            GenError::Layout(reason) => fail(reason),
+            other => other,
+        };
+        library.structs = outlined.map_err(within)?;
+        FlatLayout::from_library(&library, cell).map_err(within)
+    }
+}
+
+/// The largest DC current of every section within its derated limit, for a cell that may
+/// carry no DC in any built block, with each section judged at the current of its branch.
+#[derive(Clone, Debug)]
+pub struct CapacityReport {
+    cell: String,
+    sections: Vec<SectionResult>,
+}
+
+impl CapacityReport {
+    pub fn cell(&self) -> &str {
+        &self.cell
+    }
+
+    pub fn sections(&self) -> &[SectionResult] {
+        &self.sections
+    }
+
+    /// The section of least capacity; of equal capacities, the first in branch order.
+    pub fn limiting(&self) -> &SectionResult {
+        self.sections
+            .iter()
+            .min_by(|a, b| a.capacity.total_cmp(&b.capacity))
+            .expect("a report holds at least one section")
+    }
+
+    /// The cell's capacity in A, the least of its sections.
+    pub fn capacity(&self) -> f64 {
+        self.limiting().capacity
+    }
+
+    /// Whether any branch carries DC.
+    pub fn carries_current(&self) -> bool {
+        self.sections.iter().any(|r| r.current > 0.0)
+    }
+
+    pub fn shortfalls(&self) -> Vec<&SectionResult> {
+        self.sections.iter().filter(|r| !r.passes()).collect()
+    }
+
+    pub fn table(&self) -> String {
+        let mut text = format!(
+            "{:<8} {:<6} {:<22} {:<9} {:>9} {:<4} {:<6} {:>7} {:>8} {:>11} {:>9}\n",
+            "branch",
+            "net",
+            "section",
+            "layer",
+            "drawn",
+            "unit",
+            "heat",
+            "temp_c",
+            "derating",
+            "capacity_ma",
+            "margin_%"
+        );
+        for r in &self.sections {
+            // a section without current has no margin
+            let margin = if r.current > 0.0 {
+                format!("{:.1}", r.margin() * 100.0)
+            } else {
+                "-".to_string()
+            };
+            let _ = writeln!(
+                text,
+                "{:<8} {:<6} {:<22} {:<9} {:>9} {:<4} {:<6} {:>7.1} {:>8.4} {:>11.3} {:>9}{}",
+                r.branch,
+                r.net,
+                r.section,
+                r.layer.name(),
+                r.figure(r.drawn),
+                r.unit(),
+                r.heated_by,
+                r.temperature,
+                r.derating,
+                r.capacity * 1e3,
+                margin,
+                if r.passes() { "" } else { " short" }
+            );
+        }
+
+        if self.carries_current() {
+            let currents: Vec<String> = self
+                .branches()
+                .iter()
+                .map(|(name, current)| format!("{name} {:.3} mA", current * 1e3))
+                .collect();
+            let _ = writeln!(
+                text,
+                "{} is judged at its design DC current: {}.",
+                self.cell,
+                currents.join(", ")
+            );
+        } else {
+            let _ = writeln!(
+                text,
+                "{} carries no DC in any built block, so it is judged at 0 mA.",
+                self.cell
+            );
+        }
+
+        let limiting = self.limiting();
+        let named = |r: &SectionResult| format!("{} on {}", r.section, r.layer.name());
+        let _ = write!(
+            text,
+            "capacity {:.3} mA, limited by {} ({} {})",
+            limiting.capacity * 1e3,
+            named(limiting),
+            limiting.figure(limiting.drawn),
+            limiting.unit()
+        );
+        let tied: Vec<String> = self
+            .sections
+            .iter()
+            .filter(|r| {
+                !std::ptr::eq(*r, limiting) && r.capacity <= limiting.capacity * (1.0 + TOLERANCE)
+            })
+            .map(named)
+            .collect();
+        if !tied.is_empty() {
+            let _ = write!(text, ", and equally by {}", tied.join(", "));
+        }
+        text.push('\n');
+
+        if let Some(worst) = self
+            .sections
+            .iter()
+            .filter(|r| r.current > 0.0)
+            .min_by(|a, b| a.margin().total_cmp(&b.margin()))
+        {
+            let _ = writeln!(
+                text,
+                "worst margin {:.1} % on {} of {}",
+                worst.margin() * 100.0,
+                named(worst),
+                worst.branch
+            );
+        }
+        text
+    }
+
+    fn branches(&self) -> Vec<(&str, f64)> {
+        let mut branches: Vec<(&str, f64)> = Vec::new();
+        for r in &self.sections {
+            if !branches.iter().any(|(name, _)| *name == r.branch) {
+                branches.push((&r.branch, r.current));
+            }
+        }
+        branches
+    }
+
+    /// An error naming every section that finds nothing or carries less than its branch.
+    pub fn verdict(&self) -> Result<()> {
+        let short = self.shortfalls();
+        if short.is_empty() {
+            return Ok(());
+        }
+        let mut message = format!(
+            "current density of {}: {} of {} sections short",
+            self.cell,
+            short.len(),
+            self.sections.len()
+        );
+        for r in short {
+            message.push_str("\n  ");
+            if r.current > 0.0 {
+                message.push_str(&r.shortfall());
+            } else {
+                let _ = write!(
+                    message,
+                    "{} ({}) {} on {}: {}",
+                    r.branch,
+                    r.net,
+                    r.section,
+                    r.layer.name(),
+                    if r.layer.is_cut() {
+                        "no cut in its region"
+                    } else {
+                        "no metal on its cut line"
+                    }
+                );
+            }
+        }
+        Err(GenError::Layout(message))
+    }
+}
+
+/// Measures every section of `branches` in `cell` of the GDS at `gds`, paths read as their
+/// outlines, and finds the capacity of each. A branch may carry no current.
+pub fn capacity(
+    gds: &Path,
+    cell: &str,
+    limits: &Limits,
+    branches: &[Branch],
+) -> Result<CapacityReport> {
+    validate_capacity(branches)?;
+    let layout = FlatLayout::load_outlined(gds, cell)?;
+    capacity_layout(cell, &layout, limits, branches)
+}
+
+pub fn capacity_layout(
+    cell: &str,
+    layout: &FlatLayout,
+    limits: &Limits,
+    branches: &[Branch],
+) -> Result<CapacityReport> {
+    validate_capacity(branches)?;
+    let mut sections = Vec::new();
+    for branch in branches {
+        for section in &branch.sections {
+            let temperature = section.heating.temperature()?;
+            let factor = derating(temperature).map_err(|e| GenError::Param(e.to_string()))?;
+            let current = branch.current;
+            let (drawn, needed, capacity) = match &section.probe {
+                Probe::Line { layer, from, to } => {
+                    let drawn = layout.width_along(*layer, *from, *to) / NM_PER_UM;
+                    (
+                        drawn,
+                        limits.line_width_needed(*layer, current, factor),
+                        limits.line_capacity(*layer, drawn, factor),
+                    )
+                }
+                Probe::Cuts { layer, region } => {
+                    let drawn = layout.cuts_in(*layer, region)? as f64;
+                    (
+                        drawn,
+                        limits.cuts_needed(*layer, current, factor) as f64,
+                        drawn * limits.rating(*layer).value * factor,
+                    )
+                }
+            };
+            sections.push(SectionResult {
+                branch: branch.name.clone(),
+                net: branch.net.clone(),
+                section: section.label.clone(),
+                layer: section.probe.layer(),
+                heated_by: section.heating.label().to_string(),
+                temperature,
+                derating: factor,
+                current,
+                drawn,
+                needed,
+                capacity,
+            });
+        }
+    }
+    Ok(CapacityReport {
+        cell: cell.to_string(),
+        sections,
+    })
+}
+
+fn validate_capacity(branches: &[Branch]) -> Result<()> {
+    for branch in branches {
+        if !branch.current.is_finite() || branch.current < 0.0 {
+            return Err(GenError::Param(format!(
+                "current density: branch {} carries {} A, which must be finite and not negative",
+                branch.name, branch.current
+            )));
+        }
+    }
+    // the shape checks of validate, which also asks for a positive current
+    let probed: Vec<Branch> = branches
+        .iter()
+        .map(|b| Branch {
+            current: 1.0,
+            ..b.clone()
+        })
+        .collect();
+    validate(&probed)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

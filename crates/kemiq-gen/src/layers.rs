@@ -14,6 +14,10 @@ pub const PSD: Layer = layer(14, 0);
 pub const TEXT: Layer = layer(63, 0);
 pub const VIA1: Layer = layer(19, 0);
 pub const VIA2: Layer = layer(29, 0);
+pub const VIA3: Layer = layer(49, 0);
+pub const VIA4: Layer = layer(66, 0);
+pub const TOPVIA1: Layer = layer(125, 0);
+pub const TOPVIA2: Layer = layer(133, 0);
 
 // inductor marker and the PCell's pin shapes and pin names on it
 pub const IND: Layer = layer(27, 0);
@@ -47,6 +51,18 @@ pub const METAL3: Metal = Metal {
     pin: layer(30, 2),
     label: layer(30, 25),
 };
+pub const METAL4: Metal = Metal {
+    name: "Metal4",
+    drawing: layer(50, 0),
+    pin: layer(50, 2),
+    label: layer(50, 25),
+};
+pub const METAL5: Metal = Metal {
+    name: "Metal5",
+    drawing: layer(67, 0),
+    pin: layer(67, 2),
+    label: layer(67, 25),
+};
 
 pub const TOPMETAL1: Metal = Metal {
     name: "TopMetal1",
@@ -69,6 +85,18 @@ pub const VIA_PITCH: i32 = 480;
 pub const VIA_ENCLOSURE: i32 = 50;
 pub const CONT_SIZE: i32 = 160;
 pub const CONT_PITCH: i32 = 360;
+pub const TOPVIA1_SIZE: i32 = 420;
+pub const TOPVIA1_PITCH: i32 = 840;
+/// TopMetal1 enclosure of TopVia1 (TV1.d)
+pub const TOPVIA1_ENCLOSURE: i32 = 420;
+/// Metal5 enclosure of TopVia1 (TV1.c)
+pub const TOPVIA1_BELOW: i32 = 100;
+pub const TOPVIA2_SIZE: i32 = 900;
+pub const TOPVIA2_PITCH: i32 = 1960;
+/// TopMetal1 and TopMetal2 enclosure of TopVia2 (TV2.c, TV2.d)
+pub const TOPVIA2_ENCLOSURE: i32 = 500;
+pub const TOPMETAL1_SPACE: i32 = 1640;
+pub const TOPMETAL2_SPACE: i32 = 2000;
 
 /// Metal2 to Metal2 space kept beside a wide line (rule Mn.e is 0.24 um).
 pub const WIDE_METAL_SPACE: i32 = 250;

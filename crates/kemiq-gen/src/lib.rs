@@ -1,4 +1,5 @@
 pub mod cell;
+pub mod coupling;
 pub mod current;
 pub mod device;
 mod error;

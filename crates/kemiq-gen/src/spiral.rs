@@ -5,6 +5,7 @@ use kemiq_spiral::deck;
 use kemiq_spiral::geometry::{Geometry, SpiralKind};
 
 use crate::cell::CellBuilder;
+use crate::current::{self, Branch, Conductor, Heating, Probe, Section};
 use crate::device::{DeviceRequest, DeviceView, PinLayers};
 use crate::error::{GenError, Result};
 use crate::geom::Rect;
@@ -37,11 +38,12 @@ const CONT_ENCLOSURE: i32 = 70;
 const CONT_CORNER_GAP: i32 = 200;
 
 /// One spiral of the kit's inductor2 PCell with its ground shield and substrate tie.
-#[derive(Clone, Debug, PartialEq, Eq)]
+#[derive(Clone, Debug, PartialEq)]
 pub struct SpiralCell {
     name: String,
     geometry: Geometry,
     measured_diameter_nm: i64,
+    dc_current: f64,
 }
 
 impl SpiralCell {
@@ -71,7 +73,26 @@ impl SpiralCell {
             name: name.to_string(),
             geometry,
             measured_diameter_nm,
+            dc_current: 0.0,
         })
+    }
+
+    /// The same cell with `amperes` of DC through its winding in the block that holds it.
+    pub fn with_dc_current(mut self, amperes: f64) -> Result<SpiralCell> {
+        if !amperes.is_finite() || amperes < 0.0 {
+            return Err(GenError::Param(format!(
+                "spiral cell {}: a DC current of {amperes} A must be finite and not negative",
+                self.name
+            )));
+        }
+        self.dc_current = amperes;
+        Ok(self)
+    }
+
+    /// The largest DC current through the winding in any built block, in A; zero while no
+    /// built block passes DC through the cell.
+    pub fn dc_current(&self) -> f64 {
+        self.dc_current
     }
 
     pub fn cell_name(&self) -> String {
@@ -220,6 +241,257 @@ impl SpiralCell {
             library: crate::cell::library(structs),
             shield_coverage: shield.coverage,
         })
+    }
+}
+
+impl SpiralCell {
+    /// The DC path from la through every turn, underpass and TopVia2 array to lb, at the
+    /// cell's DC current, with each cut line and cut region placed on what the PCell drew in
+    /// the device view in `device_dir`.
+    pub fn branches(&self, device_dir: &Path) -> Result<Vec<Branch>> {
+        let mut view = DeviceView::load_pins(
+            device_dir,
+            &self.device_name(),
+            &["LA", "LB"],
+            &INDUCTOR_PINS,
+        )?;
+        let view_path = device_dir.join(format!("{}.gds", view.name));
+        let fail = |reason: String| GenError::Device {
+            path: view_path.clone(),
+            reason,
+        };
+        view.structs = view
+            .structs
+            .iter()
+            .map(current::outline_paths)
+            .collect::<Result<_>>()?;
+
+        let markers = view.polygons(layers::IND);
+        let marker = match markers.as_slice() {
+            [one] => Rect::bounding(one.iter().copied()),
+            _ => None,
+        }
+        .ok_or_else(|| fail(format!("{} IND markers, expected one", markers.len())))?;
+        let (centre_x, centre_y) = marker.center();
+        let topmetal1 = view.polygons(TOPMETAL1.drawing);
+        let topmetal2 = view.polygons(TOPMETAL2.drawing);
+        let width = self.geometry.width_nm as i32;
+        let space = self.geometry.space_nm as i32;
+        let turns = self.geometry.turns as usize;
+
+        // every cut line must cross exactly one straight piece of its metal in the view
+        let line = |label: String, layer: Conductor, from: (i32, i32), to: (i32, i32)| {
+            let polygons = if layer == Conductor::TopMetal1 {
+                &topmetal1
+            } else {
+                &topmetal2
+            };
+            let spans = spans_along(polygons, from, to);
+            if spans.len() != 1 || !spans[0].square() {
+                return Err(fail(format!(
+                    "the cut line of {label} from {from:?} to {to:?} crosses {} pieces of {}, \
+                     expected one straight piece",
+                    spans.len(),
+                    layer.name()
+                )));
+            }
+            Ok(Section {
+                label,
+                probe: Probe::Line { layer, from, to },
+                heating: Heating::Die,
+            })
+        };
+        let cuts = |label: String, region: Rect| Section {
+            label,
+            probe: Probe::Cuts {
+                layer: Conductor::TopVia2,
+                region,
+            },
+            heating: Heating::Die,
+        };
+
+        // leads, cut across at their pins
+        let mut leads = Vec::new();
+        for (pin, port) in [("LA", "la"), ("LB", "lb")] {
+            let (layer, rect) = view.pin(pin)?;
+            let conductor = if layer == TOPMETAL2.pin {
+                Conductor::TopMetal2
+            } else {
+                Conductor::TopMetal1
+            };
+            let y = rect.center().1;
+            let section = line(
+                format!("lead {port}"),
+                conductor,
+                (rect.x0 - space / 2, y),
+                (rect.x1 + space / 2, y),
+            )?;
+            leads.push((port, conductor, rect.center(), section));
+        }
+
+        // winding, cut across the straight sides of every turn on the marker's centre line
+        let mut winding = Vec::new();
+        for (side, from, to) in [
+            ("left", marker.x0, centre_x),
+            ("right", centre_x, marker.x1),
+        ] {
+            let spans = spans_along(&topmetal2, (from, centre_y), (to, centre_y));
+            if spans.len() != turns || !spans.iter().all(Span::square) {
+                return Err(fail(format!(
+                    "the winding's centre line crosses {} pieces of TopMetal2 on the {side}, \
+                     expected {turns} straight sides",
+                    spans.len()
+                )));
+            }
+            for (index, span) in spans.iter().enumerate() {
+                // from the middle of the space on either side, or half a space beyond
+                let start = match index {
+                    0 => span.start - f64::from(space) / 2.0,
+                    _ => (spans[index - 1].end + span.start) / 2.0,
+                };
+                let end = match spans.get(index + 1) {
+                    Some(next) => (span.end + next.start) / 2.0,
+                    None => span.end + f64::from(space) / 2.0,
+                };
+                let turn = if side == "left" {
+                    turns - index
+                } else {
+                    index + 1
+                };
+                let section = line(
+                    format!("turn {turn} {side}"),
+                    Conductor::TopMetal2,
+                    (start.floor() as i32, centre_y),
+                    (end.ceil() as i32, centre_y),
+                )?;
+                winding.push(((side, turn), section));
+            }
+        }
+        winding.sort_by_key(|(key, _)| *key);
+
+        // TopVia2 arrays, one for each pair of TopMetal1 and TopMetal2 shapes that cuts join
+        let mut arrays: Vec<((usize, usize), Rect)> = Vec::new();
+        for shape in view.polygons(layers::TOPVIA2) {
+            let cut = Rect::bounding(shape.iter().copied())
+                .ok_or_else(|| fail("an empty TopVia2 shape".into()))?;
+            let centre = cut.center();
+            let below = topmetal1
+                .iter()
+                .position(|p| encloses(p, centre))
+                .ok_or_else(|| fail(format!("the TopVia2 at {cut:?} has no TopMetal1 below")))?;
+            let above = topmetal2
+                .iter()
+                .position(|p| encloses(p, centre))
+                .ok_or_else(|| fail(format!("the TopVia2 at {cut:?} has no TopMetal2 above")))?;
+            match arrays.iter_mut().find(|(pair, _)| *pair == (below, above)) {
+                Some((_, region)) => *region = region.union(&cut),
+                None => arrays.push(((below, above), cut)),
+            }
+        }
+
+        // a lead on TopMetal1 reaches the winding through one array at its far end
+        let mut lead_arrays = Vec::new();
+        for (port, conductor, centre, _) in &leads {
+            if *conductor != Conductor::TopMetal1 {
+                continue;
+            }
+            let lead = topmetal1.iter().position(|p| encloses(p, *centre));
+            let own: Vec<Rect> = arrays
+                .iter()
+                .filter(|((below, _), _)| Some(*below) == lead)
+                .map(|(_, region)| *region)
+                .collect();
+            match own.as_slice() {
+                [region] => lead_arrays.push((*port, cuts(format!("lead {port} vias"), *region))),
+                _ => {
+                    return Err(fail(format!(
+                    "the lead of {port} joins the winding through {} TopVia2 arrays, expected one",
+                    own.len()
+                )))
+                }
+            }
+            arrays.retain(|((below, _), _)| Some(*below) != lead);
+        }
+
+        // underpasses, each joined to the winding by an array at either end
+        let mut underpasses: Vec<(usize, Vec<Rect>)> = Vec::new();
+        for ((below, _), region) in &arrays {
+            match underpasses.iter_mut().find(|(index, _)| index == below) {
+                Some((_, regions)) => regions.push(*region),
+                None => underpasses.push((*below, vec![*region])),
+            }
+        }
+        if underpasses.len() != turns - 1 {
+            return Err(fail(format!(
+                "{} TopMetal1 underpasses joined by TopVia2, expected {} for {turns} turns",
+                underpasses.len(),
+                turns - 1
+            )));
+        }
+        underpasses.sort_by_key(|(index, _)| {
+            Rect::bounding(topmetal1[*index].iter().copied()).map(|r| (r.center().1, r.center().0))
+        });
+        let mut crossings = Vec::new();
+        for (number, (_, regions)) in underpasses.iter().enumerate() {
+            let mut ends: Vec<(&str, Rect)> = regions
+                .iter()
+                .map(|r| {
+                    (
+                        if r.center().0 < centre_x {
+                            "left"
+                        } else {
+                            "right"
+                        },
+                        *r,
+                    )
+                })
+                .collect();
+            ends.sort_by_key(|(side, _)| *side == "right");
+            if ends.len() != 2 || ends[0].0 == ends[1].0 {
+                return Err(fail(format!(
+                    "underpass {} holds {} TopVia2 arrays, expected one at either end",
+                    number + 1,
+                    ends.len()
+                )));
+            }
+            for (side, region) in ends {
+                // the whole current runs between the array's inner edge and the crossing
+                let x = if side == "left" { region.x1 } else { region.x0 };
+                let y = region.center().1;
+                let reach = width / 2 + space / 2;
+                crossings.push(cuts(
+                    format!("underpass {} {side} vias", number + 1),
+                    region,
+                ));
+                crossings.push(line(
+                    format!("underpass {} {side} end", number + 1),
+                    Conductor::TopMetal1,
+                    (x, y - reach),
+                    (x, y + reach),
+                )?);
+            }
+        }
+
+        // the la end first and the lb end last
+        let vias_of = |port: &str| {
+            lead_arrays
+                .iter()
+                .filter(|(own, _)| *own == port)
+                .map(|(_, section)| section.clone())
+                .collect::<Vec<_>>()
+        };
+        let mut sections = vec![leads[0].3.clone()];
+        sections.extend(vias_of("la"));
+        sections.extend(winding.into_iter().map(|(_, section)| section));
+        sections.extend(crossings);
+        sections.extend(vias_of("lb"));
+        sections.push(leads[1].3.clone());
+        Ok(vec![Branch {
+            name: "xl".to_string(),
+            net: "la-lb".to_string(),
+            current: self.dc_current,
+            sections,
+        }])
     }
 }
 
@@ -377,6 +649,90 @@ pub fn microns(nm: i64) -> String {
         let digits = format!("{part:03}");
         format!("{sign}{whole}.{}u", digits.trim_end_matches('0'))
     }
+}
+
+/// A stretch of merged metal along a cut line, and whether each of its ends lies on an edge
+/// at right angles to the line.
+#[derive(Clone, Copy, Debug, PartialEq)]
+struct Span {
+    start: f64,
+    end: f64,
+    square_start: bool,
+    square_end: bool,
+}
+
+impl Span {
+    fn square(&self) -> bool {
+        self.square_start && self.square_end
+    }
+}
+
+/// Merged stretches of `polygons` along a horizontal or vertical segment, in order.
+fn spans_along(polygons: &[Vec<(i32, i32)>], from: (i32, i32), to: (i32, i32)) -> Vec<Span> {
+    let horizontal = from.1 == to.1;
+    let swap = |(x, y): (i32, i32)| if horizontal { (x, y) } else { (y, x) };
+    let (a, b) = (swap(from), swap(to));
+    let (start, end, level) = (
+        f64::from(a.0.min(b.0)),
+        f64::from(a.0.max(b.0)),
+        f64::from(a.1),
+    );
+
+    let mut pieces = Vec::new();
+    for polygon in polygons {
+        let mut crossings = Vec::new();
+        for (i, &point) in polygon.iter().enumerate() {
+            let (p, q) = (swap(point), swap(polygon[(i + 1) % polygon.len()]));
+            let (py, qy) = (f64::from(p.1), f64::from(q.1));
+            if (py > level) != (qy > level) {
+                let t = (level - py) / (qy - py);
+                let at = f64::from(p.0) + t * f64::from(q.0 - p.0);
+                crossings.push((at, p.0 == q.0));
+            }
+        }
+        crossings.sort_by(|a, b| a.0.total_cmp(&b.0));
+        for pair in crossings.chunks_exact(2) {
+            let ((x0, square0), (x1, square1)) = (pair[0], pair[1]);
+            if x1.min(end) > x0.max(start) {
+                pieces.push(Span {
+                    start: x0.max(start),
+                    end: x1.min(end),
+                    square_start: square0 && x0 >= start,
+                    square_end: square1 && x1 <= end,
+                });
+            }
+        }
+    }
+
+    pieces.sort_by(|a, b| a.start.total_cmp(&b.start));
+    let mut merged: Vec<Span> = Vec::new();
+    for piece in pieces {
+        match merged.last_mut() {
+            Some(last) if piece.start <= last.end => {
+                if piece.end > last.end {
+                    last.end = piece.end;
+                    last.square_end = piece.square_end;
+                }
+            }
+            _ => merged.push(piece),
+        }
+    }
+    merged
+}
+
+/// Whether `point` lies inside `polygon`, by the even-odd rule.
+fn encloses(polygon: &[(i32, i32)], (x, y): (i32, i32)) -> bool {
+    let mut inside = false;
+    for (i, &p) in polygon.iter().enumerate() {
+        let q = polygon[(i + 1) % polygon.len()];
+        if (p.1 > y) != (q.1 > y) {
+            let t = f64::from(y - p.1) / f64::from(q.1 - p.1);
+            if f64::from(x) < f64::from(p.0) + t * f64::from(q.0 - p.0) {
+                inside = !inside;
+            }
+        }
+    }
+    inside
 }
 
 fn polygon_area(points: &[(f64, f64)]) -> f64 {

@@ -550,29 +550,44 @@ fn thermal_resistance_from_the_kit_model_card() {
     fs::remove_dir_all(dir).unwrap();
 }
 
-#[test]
-fn gilbert_branches_find_every_section_in_the_layout() {
-    let dir = run_dir("gilbert");
+fn gilbert_check(name: &str, cell: GilbertCell) -> (Report, Vec<Branch>, PathBuf) {
+    let dir = run_dir(name);
     stand_in_npn(&["C", "B", "E"])
         .save(dir.join("npn13G2_nx10.gds"))
         .unwrap();
-    let cell = GilbertCell::default();
     let gds = dir.join("kemiq_gilbert.gds");
     cell.layout(&dir).unwrap().save(&gds).unwrap();
-
     let loads = BranchLoads::new(1429.2, 1429.2);
     let branches = cell.branches(&dir, &loads).unwrap();
-    assert_eq!(branches.len(), 18);
+    let report = check(&gds, "kemiq_gilbert", &limits(), &branches).unwrap();
+    (report, branches, dir)
+}
+
+#[test]
+fn gilbert_branches_find_every_section_in_the_layout() {
+    let cell = GilbertCell::default();
+    let (report, branches, dir) = gilbert_check("gilbert", cell);
+
+    // three branches a device, then seven trunks, eight base tracks and four lines
+    assert_eq!(branches.len(), 3 * 22 + 7 + 8 + 4);
     for b in &branches {
         let expected = if b.name.ends_with(".b") {
+            if b.name.starts_with("xq5") || b.name.starts_with("xq6") {
+                18.75e-3 / 3.0 / 100.0
+            } else {
+                18.75e-3 / 4.0 / 100.0
+            }
+        } else if b.name.contains(" track") || b.name.contains(" line") {
             18.75e-3 / 100.0
-        } else {
+        } else if b.name.contains(" trunk") {
             18.75e-3
+        } else if b.name.starts_with("xq5") || b.name.starts_with("xq6") {
+            18.75e-3 / 3.0
+        } else {
+            18.75e-3 / 4.0
         };
         assert!((b.current - expected).abs() < 1e-12, "{}", b.name);
     }
-    let report = check(&gds, "kemiq_gilbert", &limits(), &branches).unwrap();
-    assert_eq!(report.sections().len(), 96);
     for r in report.sections() {
         assert!(r.drawn > 0.0, "{} {} finds nothing", r.branch, r.section);
     }
@@ -583,20 +598,39 @@ fn gilbert_branches_find_every_section_in_the_layout() {
             .find(|r| r.branch == branch && r.section == section)
             .unwrap_or_else(|| panic!("no {branch} {section}"))
     };
-    assert_eq!(figure("xq1.c", "contact bars").drawn, 50.0);
-    assert_eq!(figure("xq1.e", "emitter Via1").drawn, 80.0);
-    assert!((figure("xq1.c", "pin bar").drawn - 18.5).abs() < 1e-9);
-    assert!((figure("xq1.e", "emitter bar").drawn - 1.555).abs() < 1e-9);
-    assert!((figure("xq1.c", "trunk").drawn - 1.6).abs() < 1e-9);
+    assert_eq!(figure("xq1_1.c", "contact bars").drawn, 50.0);
+    assert_eq!(figure("xq1_1.e", "emitter Via1").drawn, 80.0);
+    assert_eq!(figure("xq1_1.c", "TopVia2").drawn, 2.0);
+    assert_eq!(figure("xq5_2.e", "TopVia2").drawn, 2.0);
+    assert!((figure("xq1_1.c", "pin bar").drawn - 18.5).abs() < 1e-9);
+    assert!((figure("xq4_3.e", "TopMetal1 bar").drawn - 1.9).abs() < 1e-9);
+    assert!((figure("outp trunk", "trunk").drawn - 4.0).abs() < 1e-9);
+    assert!((figure("tail trunk", "trunk").drawn - 4.0).abs() < 1e-9);
 
-    // the data device's collector trunk runs over the hotter quad to its port
-    assert_eq!(figure("xq5.c", "strap").heated_by, "xq5");
-    assert_eq!(figure("xq5.c", "trunk").heated_by, "xq1");
-    assert_eq!(figure("xq5.e", "trunk").heated_by, "xq5");
-    assert!(report.verdict().is_err());
+    // a trunk over both roles is heated by the quad, whose 4.69 mA at 1.2 V heats most
+    assert_eq!(figure("xq5_1.c", "contact bars").heated_by, "xq5_1");
+    assert!(figure("t1 left trunk", "trunk")
+        .heated_by
+        .starts_with("xq1"));
+    assert!(report.verdict().is_ok(), "{:?}", report.verdict());
 
-    let mut weak = loads;
+    let mut weak = BranchLoads::new(1429.2, 1429.2);
     weak.tail_factor = 0.9;
     assert!(cell.branches(&dir, &weak).is_err());
     fs::remove_dir_all(dir).unwrap();
+}
+
+#[test]
+fn one_device_fewer_per_position_fails_at_the_contacts() {
+    let nx10 = kemiq_gen::npn::Npn13G2::new(10).unwrap();
+    for (quad, data, short) in [(3, 3, "xq1_1.c"), (4, 2, "xq5_1.c")] {
+        let cell = GilbertCell::with_devices(15e-3, (nx10, quad), (nx10, data)).unwrap();
+        let (report, _, dir) = gilbert_check(&format!("fewer-{quad}-{data}"), cell);
+        let error = report.verdict().unwrap_err().to_string();
+        assert!(
+            error.contains(&format!("{short} ")) && error.contains("contact bars"),
+            "{error}"
+        );
+        fs::remove_dir_all(dir).unwrap();
+    }
 }

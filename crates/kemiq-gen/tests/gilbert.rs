@@ -4,7 +4,8 @@ use std::path::{Path, PathBuf};
 use gds21::GdsElement;
 use kemiq_gen::geom::Rect;
 use kemiq_gen::gilbert::{GilbertCell, PORTS};
-use kemiq_gen::layers::{METAL1, METAL2, METAL3};
+use kemiq_gen::layers::{self, Layer, METAL1, METAL2, METAL3, METAL4, TOPMETAL1, TOPMETAL2};
+use kemiq_gen::npn::Npn13G2;
 use kemiq_gen::GenError;
 
 mod common;
@@ -44,14 +45,28 @@ fn netlist_has_port_order_and_sizes() {
         .filter(|l| l.starts_with('x'))
         .map(|l| l.split_whitespace().collect())
         .collect();
-    let expected = [
-        ["xq1", "outp", "lop", "t1", "vss", "npn13G2", "Nx=10"],
-        ["xq2", "outn", "lon", "t1", "vss", "npn13G2", "Nx=10"],
-        ["xq3", "outp", "lon", "t2", "vss", "npn13G2", "Nx=10"],
-        ["xq4", "outn", "lop", "t2", "vss", "npn13G2", "Nx=10"],
-        ["xq5", "t1", "ap", "tail", "vss", "npn13G2", "Nx=10"],
-        ["xq6", "t2", "an", "tail", "vss", "npn13G2", "Nx=10"],
+    let positions = [
+        ("xq1", ["outp", "lop", "t1"], 4),
+        ("xq2", ["outn", "lon", "t1"], 4),
+        ("xq3", ["outp", "lon", "t2"], 4),
+        ("xq4", ["outn", "lop", "t2"], 4),
+        ("xq5", ["t1", "ap", "tail"], 3),
+        ("xq6", ["t2", "an", "tail"], 3),
     ];
+    let mut expected = Vec::new();
+    for (name, [c, b, e], count) in positions {
+        for index in 1..=count {
+            expected.push(vec![
+                format!("{name}_{index}"),
+                c.to_string(),
+                b.to_string(),
+                e.to_string(),
+                "vss".to_string(),
+                "npn13G2".to_string(),
+                "Nx=10".to_string(),
+            ]);
+        }
+    }
     assert_eq!(devices, expected);
     assert!(netlist.trim_end().ends_with(".ends kemiq_gilbert"));
 }
@@ -62,45 +77,57 @@ fn default_sizing_follows_the_current_table() {
     assert_eq!(cell.tail_current(), 15e-3);
     assert_eq!(cell.quad().emitters(), 10);
     assert_eq!(cell.data().emitters(), 10);
-    assert_eq!(GilbertCell::new(7.5e-3).unwrap().quad().emitters(), 5);
-    assert_eq!(GilbertCell::new(7.6e-3).unwrap().quad().emitters(), 6);
+    // 18.75 mA over 6.0 mA and over 6.6 mA per device
+    assert_eq!((cell.quad_devices(), cell.data_devices()), (4, 3));
+    // 24 mA and 24.75 mA at the boundaries of one more device
+    let at = |tail: f64| {
+        let cell = GilbertCell::new(tail).unwrap();
+        (cell.quad_devices(), cell.data_devices())
+    };
+    assert_eq!(at(19.2e-3).0, 4);
+    assert_eq!(at(19.21e-3).0, 5);
+    assert_eq!(at(15.84e-3).1, 3);
+    assert_eq!(at(15.85e-3).1, 4);
+    assert_eq!(at(1e-3), (1, 1));
+}
+
+fn nx(emitters: u32) -> Npn13G2 {
+    Npn13G2::new(emitters).unwrap()
 }
 
 #[test]
-fn emitter_count_just_past_the_kit_range_is_refused() {
-    assert!(GilbertCell::with_sizes(1e-3, 1, 1).is_ok());
-    assert!(GilbertCell::with_sizes(15e-3, 10, 10).is_ok());
-    for (quad, data) in [(0, 10), (10, 0), (11, 10), (10, 11)] {
-        let error = GilbertCell::with_sizes(1e-3, quad, data)
+fn device_count_just_past_the_cell_range_is_refused() {
+    assert!(GilbertCell::with_devices(1e-3, (nx(10), 1), (nx(10), 1)).is_ok());
+    assert!(GilbertCell::with_devices(15e-3, (nx(10), 8), (nx(10), 8)).is_ok());
+    for (quad, data) in [(0, 3), (4, 0), (9, 3), (4, 9)] {
+        let error = GilbertCell::with_devices(15e-3, (nx(10), quad), (nx(10), data))
             .unwrap_err()
             .to_string();
+        assert!(error.contains("the cell takes 1 to 8"), "{error}");
+    }
+    for emitters in [0, 11] {
+        let error = Npn13G2::new(emitters).unwrap_err().to_string();
         assert!(error.contains("1 to 10 emitters"), "{error}");
     }
 }
 
 #[test]
 fn current_just_past_the_model_range_is_refused() {
-    assert!(GilbertCell::with_sizes(30e-3, 10, 10).is_ok());
-    let error = GilbertCell::with_sizes(30.01e-3, 10, 10)
+    // 3 mA per emitter of the model card, per device
+    assert!(GilbertCell::with_devices(30e-3, (nx(10), 1), (nx(10), 1)).is_ok());
+    let error = GilbertCell::with_devices(30.01e-3, (nx(10), 1), (nx(10), 2))
         .unwrap_err()
         .to_string();
-    assert!(error.contains("3.0 mA per emitter"), "{error}");
-    assert!(GilbertCell::with_sizes(15e-3, 10, 5).is_ok());
-    let error = GilbertCell::with_sizes(15.01e-3, 10, 5)
+    assert!(
+        error.contains("3.0 mA per emitter") && error.contains("quad device"),
+        "{error}"
+    );
+    assert!(GilbertCell::with_devices(60e-3, (nx(10), 2), (nx(10), 2)).is_ok());
+    let error = GilbertCell::with_devices(60.01e-3, (nx(10), 3), (nx(10), 2))
         .unwrap_err()
         .to_string();
     assert!(error.contains("data device"), "{error}");
-    let error = GilbertCell::with_sizes(15.01e-3, 5, 10)
-        .unwrap_err()
-        .to_string();
-    assert!(error.contains("quad device"), "{error}");
 
-    // 15 emitters would be needed at 1.5 mA each
-    assert!(GilbertCell::new(15e-3).is_ok());
-    assert!(matches!(
-        GilbertCell::new(15.01e-3),
-        Err(GenError::Param(_))
-    ));
     for bad in [0.0, -15e-3, f64::NAN, f64::INFINITY] {
         assert!(
             matches!(GilbertCell::new(bad), Err(GenError::Param(_))),
@@ -119,7 +146,7 @@ fn every_port_is_labelled_on_its_pin() {
         .find(|s| s.name == "kemiq_gilbert")
         .expect("top cell");
 
-    let metals = [METAL1, METAL2, METAL3];
+    let metals = [METAL1, METAL2, METAL3, METAL4, TOPMETAL2];
     let mut pins = Vec::new();
     let mut labels = Vec::new();
     for element in &top.elems {
@@ -212,7 +239,7 @@ fn device_requests_name_one_cell_per_size() {
         .map(|d| d.line())
         .collect();
     assert_eq!(lines, ["npn13G2_nx10 npn13G2 Nx=10"]);
-    let lines: Vec<String> = GilbertCell::with_sizes(15e-3, 10, 6)
+    let lines: Vec<String> = GilbertCell::with_devices(15e-3, (nx(10), 4), (nx(6), 3))
         .unwrap()
         .devices()
         .iter()
@@ -244,4 +271,76 @@ fn two_builds_write_the_same_bytes() {
         written[0] == written[1],
         "two builds of kemiq_gilbert differ"
     );
+}
+
+/// Rectangles of `layer` in the top cell, less those that lie inside another.
+fn rects_on(library: &gds21::GdsLibrary, layer: Layer) -> Vec<Rect> {
+    let top = library
+        .structs
+        .iter()
+        .find(|s| s.name == "kemiq_gilbert")
+        .expect("top cell");
+    let rects: Vec<Rect> = top
+        .elems
+        .iter()
+        .filter_map(|e| match e {
+            GdsElement::GdsBoundary(b)
+                if b.layer == layer.number && b.datatype == layer.datatype =>
+            {
+                Rect::bounding(b.xy.iter().map(|p| (p.x, p.y)))
+            }
+            _ => None,
+        })
+        .collect();
+    let inside =
+        |r: &Rect, o: &Rect| r != o && o.x0 <= r.x0 && o.y0 <= r.y0 && r.x1 <= o.x1 && r.y1 <= o.y1;
+    let mut kept: Vec<Rect> = rects
+        .iter()
+        .filter(|r| !rects.iter().any(|o| inside(r, o)))
+        .copied()
+        .collect();
+    kept.sort_by_key(|r| (r.x0, r.y0, r.x1, r.y1));
+    kept.dedup();
+    kept
+}
+
+#[test]
+fn wiring_is_mirrored_about_the_vertical_axis() {
+    let dir = device_dir("mirror", &["C", "B", "E"]);
+    let library = GilbertCell::default().layout(&dir).expect("layout");
+    let cuts = [
+        layers::VIA1,
+        layers::VIA3,
+        layers::VIA4,
+        layers::TOPVIA1,
+        layers::TOPVIA2,
+    ];
+    let metals = [
+        METAL1.drawing,
+        METAL4.drawing,
+        TOPMETAL1.drawing,
+        TOPMETAL2.drawing,
+    ];
+    for layer in cuts.iter().chain(metals.iter()) {
+        let rects = rects_on(&library, *layer);
+        assert!(!rects.is_empty(), "nothing on {layer:?}");
+        let mut mirrored: Vec<Rect> = rects
+            .iter()
+            .map(|r| Rect::new(-r.x1, r.y0, -r.x0, r.y1))
+            .collect();
+        mirrored.sort_by_key(|r| (r.x0, r.y0, r.x1, r.y1));
+        assert_eq!(rects, mirrored, "{layer:?} is not mirrored");
+    }
+
+    // lop and lon run at two heights, so the ends of the quad base tracks and the joints
+    // onto the LO lines are mirrored only to within the lines' spacing
+    for (layer, asymmetric) in [(METAL2.drawing, 8), (layers::VIA2, 8), (METAL3.drawing, 0)] {
+        let rects = rects_on(&library, layer);
+        let unmatched: Vec<&Rect> = rects
+            .iter()
+            .filter(|r| !rects.contains(&Rect::new(-r.x1, r.y0, -r.x0, r.y1)))
+            .collect();
+        assert_eq!(unmatched.len(), asymmetric, "{layer:?}: {unmatched:?}");
+    }
+    fs::remove_dir_all(dir).unwrap();
 }

@@ -17,9 +17,11 @@ const USAGE: &str = "usage:
   kemiq devices FILE                 list the device cells for the PCell script
   kemiq build [--devices DIR] [--out DIR]
                                      write every view of every cell (build/devices, build)
-  kemiq currents [--devices DIR] [--limits FILE] GDS
-                                     check the current density of kemiq_gilbert in GDS
-                                     (build/devices, data/current_limits.txt)
+  kemiq coupling NETLIST             tabulate the coupling of each net to both halves of
+                                     every differential pair in an extracted netlist
+  kemiq currents [--cell NAME] [--devices DIR] [--limits FILE] GDS
+                                     check the current density of the built cell NAME in GDS
+                                     (kemiq_gilbert, build/devices, data/current_limits.txt)
   kemiq size [--load OHM] [--output OHM] [--frequency HZ] [--z0 OHM]
              [--ic A] [--vce V] [--nx N] [--tail A] [--node-capacitance F]
              [--run DIR] [--ft-record FILE]
@@ -111,9 +113,37 @@ fn build(device_dir: &Path, out: &Path) -> Result<(), GenError> {
     Ok(())
 }
 
-fn currents(device_dir: &Path, limits: &Path, gds: &Path) -> Result<(), GenError> {
+fn currents(cell_name: &str, device_dir: &Path, limits: &Path, gds: &Path) -> Result<(), GenError> {
     let started = std::time::Instant::now();
     let limits = Limits::load(limits)?;
+
+    // a spiral cell carries no DC in any built block, so its capacity is reported
+    if cell_name != gilbert::CELL {
+        let spirals = spiral::first_cells()?;
+        let Some(spiral) = spirals.iter().find(|s| s.cell_name() == cell_name) else {
+            let known: Vec<String> = spirals.iter().map(|s| s.cell_name()).collect();
+            return Err(GenError::Param(format!(
+                "no built cell named {cell_name}; the check knows {} and {}",
+                gilbert::CELL,
+                known.join(", ")
+            )));
+        };
+        println!(
+            "{cell_name}: {}, design DC current {:.3} mA",
+            spiral.device_name(),
+            spiral.dc_current() * 1e3
+        );
+        let branches = spiral.branches(device_dir)?;
+        let report = current::capacity(gds, cell_name, &limits, &branches)?;
+        print!("{}", report.table());
+        println!(
+            "checked {} sections in {:.1} ms",
+            report.sections().len(),
+            started.elapsed().as_secs_f64() * 1e3
+        );
+        return report.verdict();
+    }
+
     let kit = Kit::from_env().map_err(|e| GenError::Param(e.to_string()))?;
     let models = kit.models().join("sg13g2_hbt_mod.lib");
     let cell = GilbertCell::default();
@@ -176,15 +206,23 @@ fn main() -> ExitCode {
             let out = option(&args, "--out").unwrap_or_else(|| PathBuf::from("build"));
             build(&devices, &out)
         }
+        Some("coupling") if args.len() == 2 => kemiq_gen::coupling::check(Path::new(&args[1]))
+            .map(|report| print!("{}", report.table())),
         Some("currents")
             if args.len() >= 2
-                && options_valid(&args[1..args.len() - 1], &["--devices", "--limits"]) =>
+                && options_valid(
+                    &args[1..args.len() - 1],
+                    &["--cell", "--devices", "--limits"],
+                ) =>
         {
+            let cell = option(&args, "--cell")
+                .map(|name| name.display().to_string())
+                .unwrap_or_else(|| gilbert::CELL.to_string());
             let devices =
                 option(&args, "--devices").unwrap_or_else(|| PathBuf::from("build/devices"));
             let limits = option(&args, "--limits")
                 .unwrap_or_else(|| PathBuf::from("data/current_limits.txt"));
-            currents(&devices, &limits, Path::new(&args[args.len() - 1]))
+            currents(&cell, &devices, &limits, Path::new(&args[args.len() - 1]))
         }
         Some("size") => {
             return match size::parse(&args[1..]).map(|options| size::size(&options)) {

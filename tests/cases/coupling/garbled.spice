@@ -1,0 +1,5 @@
+.subckt garbled outp outn vss
+Cw0 vss outp 2f
+Cw1 vss outn
++ 2f
+.ends garbled

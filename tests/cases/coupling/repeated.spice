@@ -1,0 +1,5 @@
+.subckt repeated outp outn vss
+Cw0 vss outp 2f
+Cw1 vss outn 2f
+cw1 vss outn 2f
+.ends repeated
