@@ -6,6 +6,7 @@ mod error;
 pub mod geom;
 pub mod gilbert;
 pub mod layers;
+pub mod mixer_sizing;
 pub mod npn;
 pub mod spiral;
 

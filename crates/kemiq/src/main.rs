@@ -23,11 +23,14 @@ const USAGE: &str = "usage:
                                      check the current density of the built cell NAME in GDS
                                      (kemiq_gilbert, build/devices, data/current_limits.txt)
   kemiq size [--load OHM] [--output OHM] [--frequency HZ] [--z0 OHM]
-             [--ic A] [--vce V] [--nx N] [--tail A] [--node-capacitance F]
+             [--devices N] [--vce V] [--nx N] [--tail A] [--node-capacitance F]
              [--run DIR] [--ft-record FILE]
                                      size every element for a design load (100, 100, 24.125e9,
-                                     50, 7.5e-3, 1.2, 10, 15e-3, 0, build/size); OHM is R, R+jX
-                                     or R-jX, differential";
+                                     50, 4, 1.2, 10, 15e-3, 0, build/size); OHM is R, R+jX
+                                     or R-jX, differential
+  kemiq measure wake FILE [--carrier HZ] [--settled-periods N]
+                                     wake time from a wrdata file of en and the differential
+                                     output (24.125e9, 40)";
 
 fn write(path: &Path, bytes: &[u8]) -> Result<(), GenError> {
     if let Some(parent) = path.parent() {
@@ -233,6 +236,22 @@ fn main() -> ExitCode {
                 }
                 Err(e) => {
                     eprintln!("kemiq size: {e}\n{USAGE}");
+                    ExitCode::from(2)
+                }
+            }
+        }
+        Some("measure") => {
+            return match kemiq_measure::wake::Command::parse(&args[1..]).map(|c| c.run()) {
+                Ok(Ok(report)) => {
+                    print!("{report}");
+                    ExitCode::SUCCESS
+                }
+                Ok(Err(e)) => {
+                    eprintln!("kemiq measure wake: {e}");
+                    ExitCode::FAILURE
+                }
+                Err(e) => {
+                    eprintln!("kemiq measure: {e}\n{USAGE}");
                     ExitCode::from(2)
                 }
             }

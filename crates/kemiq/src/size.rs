@@ -1,14 +1,14 @@
 use std::path::{Path, PathBuf};
 
 use kemiq_eq::combiner::{synthesise, CombinerSpec, Element};
-use kemiq_eq::electromigration::{
-    derating, HOTTEST_DIE_C, TOPMETAL2_MA_PER_UM, TOPVIA2_MA_PER_CUT,
-};
+use kemiq_eq::electromigration::HOTTEST_DIE_C;
 use kemiq_eq::hybrid::hybrid;
-use kemiq_eq::npn::{self, Bias, QUAD_FRACTION_OF_PEAK};
-use kemiq_eq::tuned_load::tuned_load;
+use kemiq_eq::npn::{self, QUAD_FRACTION_OF_PEAK};
+use kemiq_eq::tuned_load::COLLECTORS_PER_NODE;
 use kemiq_eq::units::{engineering, Frequency, Impedance, Resistance};
 use kemiq_eq::{EqError, CARRIER_HZ};
+use kemiq_gen::gilbert::GilbertCell;
+use kemiq_gen::mixer_sizing::{self, MixerSpec, Resonator};
 use kemiq_spiral::geometry::SpiralKind;
 use kemiq_spiral::model::Spiral;
 use kemiq_spiral::sizing::{size as size_spiral, Request};
@@ -29,13 +29,13 @@ pub struct SizeOptions {
     /// Combiner's differential output, ohm.
     pub output: (f64, f64),
     pub z0: f64,
-    /// Quad device's bias for its output capacitance.
-    pub collector_current: f64,
-    pub vce: f64,
+    /// npn13G2 per quad transistor, Nx of each and the quad's VCE.
+    pub devices: u32,
     pub emitters: u32,
-    /// Tail current that one quad device carries whole when the LO stops.
+    pub vce: f64,
+    /// Tail current that one quad transistor carries whole when the LO stops.
     pub tail: f64,
-    /// Spiral plate capacitance and wiring on one output node, F.
+    /// Wiring on one output node besides the transistors and the tuned load's spiral, F.
     pub node_capacitance: f64,
     pub run: PathBuf,
     pub ft_record: Option<PathBuf>,
@@ -48,9 +48,9 @@ impl Default for SizeOptions {
             load: (100.0, 0.0),
             output: (100.0, 0.0),
             z0: 50.0,
-            collector_current: 7.5e-3,
-            vce: 1.2,
+            devices: GilbertCell::default().quad_devices(),
             emitters: 10,
+            vce: 1.2,
             tail: 15e-3,
             node_capacitance: 0.0,
             run: PathBuf::from("build/size"),
@@ -62,6 +62,11 @@ impl Default for SizeOptions {
 fn number(flag: &str, text: &str) -> Result<f64, String> {
     text.parse::<f64>()
         .map_err(|_| format!("{flag} takes a number, not \"{text}\""))
+}
+
+fn whole(flag: &str, text: &str) -> Result<u32, String> {
+    text.parse::<u32>()
+        .map_err(|_| format!("{flag} takes a whole number, not \"{text}\""))
 }
 
 /// An impedance as R or R+jX or R-jX, in ohm.
@@ -98,13 +103,9 @@ pub fn parse(args: &[String]) -> Result<SizeOptions, String> {
             "--load" => options.load = impedance(flag, value)?,
             "--output" => options.output = impedance(flag, value)?,
             "--z0" => options.z0 = number(flag, value)?,
-            "--ic" => options.collector_current = number(flag, value)?,
+            "--devices" => options.devices = whole(flag, value)?,
             "--vce" => options.vce = number(flag, value)?,
-            "--nx" => {
-                options.emitters = value
-                    .parse()
-                    .map_err(|_| format!("--nx takes a whole number, not \"{value}\""))?
-            }
+            "--nx" => options.emitters = whole(flag, value)?,
             "--tail" => options.tail = number(flag, value)?,
             "--node-capacitance" => options.node_capacitance = number(flag, value)?,
             "--run" => options.run = PathBuf::from(value),
@@ -124,15 +125,8 @@ fn element(element: &Element) -> String {
     element.to_string()
 }
 
-/// Largest DC current in each half of the tuned load, as a multiple of the tail, until the
-/// mixer block's supply bench gives the largest tail over corners and supply.
-const TAIL_MARGIN: f64 = 1.25;
-
 /// Q that design review R8 assumes for the hybrid's spirals.
 const HYBRID_MIN_QUALITY: f64 = 15.0;
-
-/// Rounds from the sizing loop of the tuned load before it must have settled.
-const TUNED_LOAD_ROUNDS: usize = 10;
 
 fn spiral_line(label: &str, spiral: &Spiral) {
     let g = spiral.geometry;
@@ -149,34 +143,29 @@ fn spiral_line(label: &str, spiral: &Spiral) {
     );
 }
 
-/// The tuned load's spiral, sized with half of its own plate capacitance on the output node.
-fn tuned_load_spiral(
-    frequency: Frequency,
-    collector: f64,
-    other: f64,
-    request: Request,
-    process: &Process,
-) -> Result<Spiral, Box<dyn std::error::Error>> {
-    let collector = kemiq_eq::units::Capacitance::new(collector)?;
-    let mut target = tuned_load(frequency, collector, other)?.inductance.value();
-    let mut previous = None;
-    for _ in 0..TUNED_LOAD_ROUNDS {
-        let spiral = size_spiral(
-            &Request {
-                inductance: target,
-                ..request
-            },
-            process,
-        )?;
-        if previous == Some(spiral.geometry) {
-            return Ok(spiral);
-        }
-        previous = Some(spiral.geometry);
-        target = tuned_load(frequency, collector, other + spiral.plate.per_terminal())?
-            .inductance
-            .value();
+fn resonator_line(label: &str, resonator: &Resonator) {
+    spiral_line(label, &resonator.spiral);
+    let current = if resonator.dc_current > 0.0 {
+        engineering(resonator.dc_current, "A")
+    } else {
+        "none".to_string()
+    };
+    println!(
+        "{:<32}d measured by the kit's LVS deck {:.3} um, DC {current}",
+        "",
+        resonator.measured_diameter_nm as f64 / 1000.0
+    );
+}
+
+fn mixer_spec(options: &SizeOptions) -> MixerSpec {
+    MixerSpec {
+        frequency: options.frequency,
+        tail_current: options.tail,
+        quad_devices: options.devices,
+        emitters: options.emitters,
+        vce: options.vce,
+        node_capacitance: options.node_capacitance,
     }
-    Err(format!("the tuned load's spiral did not settle in {TUNED_LOAD_ROUNDS} rounds").into())
 }
 
 /// Sizes every element and prints it with its unit.
@@ -185,52 +174,36 @@ pub fn size(options: &SizeOptions) -> Result<(), Box<dyn std::error::Error>> {
     let load = Impedance::new(options.load.0, options.load.1)?;
     let output = Impedance::new(options.output.0, options.output.1)?;
     let z0 = Resistance::new(options.z0)?;
-    let bias = Bias::new(options.collector_current, options.vce, options.emitters)?;
-    if !(options.tail.is_finite() && options.tail > 0.0) {
-        return Err(EqError::Param(format!(
-            "tail current of {} A: it must be positive and finite",
-            options.tail
-        ))
-        .into());
-    }
-
-    if !(options.node_capacitance.is_finite() && options.node_capacitance >= 0.0) {
-        return Err(EqError::Param(format!(
-            "other capacitance on the output node of {} F: it must be zero or positive",
-            options.node_capacitance
-        ))
-        .into());
-    }
+    let spec = mixer_spec(options);
+    spec.check()?;
 
     // combiner first: it needs no simulation
     let combiner = synthesise(CombinerSpec::differential(frequency, load, output))?;
     let report = combiner.design_report()?;
 
     // npn13G2 figures from ngspice, each in a fresh folder
-    for folder in ["cout", "ft"] {
-        let path = options.run.join(folder);
-        if path.exists() {
-            std::fs::remove_dir_all(&path).map_err(|source| EqError::Io { path, source })?;
-        }
+    let path = options.run.join("ft");
+    if path.exists() {
+        std::fs::remove_dir_all(&path).map_err(|source| EqError::Io { path, source })?;
     }
-    let cout = npn::output_capacitance(&options.run.join("cout"), &bias, frequency)?;
+    let mixer = mixer_sizing::size(&options.run, &spec)?;
     let sweep = npn::ft_sweep(&options.run.join("ft"), options.vce, &FT_CURRENTS)?;
     let per_emitter = sweep.current_per_emitter(QUAD_FRACTION_OF_PEAK)?;
     let emitters = npn::emitter_count(options.tail, per_emitter)?;
     if let Some(path) = &options.ft_record {
         write_record(path, &sweep.record())?;
     }
-
-    let tuned = tuned_load(frequency, cout.capacitance, options.node_capacitance)?;
     let hybrid = hybrid(frequency, z0)?;
 
+    let cout = &mixer.device;
+    let (tuned, even) = (&mixer.tuned_load, &mixer.even_mode);
     println!("carrier                         {frequency}");
     println!("mixer design load               {load} differential");
     println!("combiner output                 {output} differential");
     println!();
     println!(
-        "npn13G2 Nx = {} at {} and {}",
-        bias.emitters(),
+        "npn13G2 Nx = {} at {} and {}, one quad device at the quad's average current",
+        options.emitters,
         engineering(cout.collector_current, "A"),
         engineering(cout.vce, "V")
     );
@@ -240,6 +213,10 @@ pub fn size(options: &SizeOptions) -> Result<(), Box<dyn std::error::Error>> {
     );
     println!("  output capacitance            {}", cout.capacitance);
     println!("  run                           {}", cout.run.display());
+    println!(
+        "quad transistor, {} devices      output capacitance {}",
+        options.devices, mixer.transistor
+    );
     println!(
         "fT sweep, Nx = 1 at {}           peak {} at {} per emitter",
         engineering(sweep.vce, "V"),
@@ -254,10 +231,26 @@ pub fn size(options: &SizeOptions) -> Result<(), Box<dyn std::error::Error>> {
     println!("  run                           {}", sweep.run.display());
     println!();
     println!(
-        "tuned load, four collectors     {} (node {}, of which {} besides the collectors)",
-        tuned.inductance,
-        tuned.node_capacitance,
+        "tuned load, per output node     {} for four quad transistors, node {} of which {} besides them",
+        tuned.without_plate,
+        engineering(
+            COLLECTORS_PER_NODE * mixer.transistor.value() + options.node_capacitance,
+            "F"
+        ),
         engineering(options.node_capacitance, "F")
+    );
+    println!(
+        "  with half its spiral's plate  {}, node {}",
+        tuned.inductance, tuned.capacitance
+    );
+    println!(
+        "even-mode inductor, per tail    {} for half a quad transistor, {}",
+        even.without_plate,
+        engineering(mixer.transistor.value() / 2.0, "F")
+    );
+    println!(
+        "  with half its spiral's plate  {}, {}",
+        even.inductance, even.capacitance
     );
     println!(
         "hybrid, Z0 = {:<19}L1 {}, L2 {}, C {}",
@@ -269,29 +262,17 @@ pub fn size(options: &SizeOptions) -> Result<(), Box<dyn std::error::Error>> {
     println!();
 
     // spirals, the tuned load drawn for its DC current derated to the hottest die
-    let process = Process::from_env()?;
-    let factor = derating(HOTTEST_DIE_C)?;
-    let load_current_ma = TAIL_MARGIN * options.tail * 1e3;
-    let min_width_nm =
-        (load_current_ma / (TOPMETAL2_MA_PER_UM * factor) * 100.0).ceil() as i64 * 10;
-    let min_cuts = (load_current_ma / (TOPVIA2_MA_PER_CUT * factor)).ceil() as u32;
+    let floor = &mixer.floor;
     println!(
-        "current density at {HOTTEST_DIE_C} C        derating {factor:.3}: {load_current_ma:.2} mA per tuned-load half needs w >= {:.2} um and {min_cuts} TopVia2 per side",
-        min_width_nm as f64 / 1000.0
+        "current density at {HOTTEST_DIE_C} C        derating {:.3}: {:.2} mA per tuned-load half needs w >= {:.2} um and {} TopVia2 per side",
+        floor.derating,
+        floor.current * 1e3,
+        floor.min_width_nm as f64 / 1000.0,
+        floor.min_topvia2_per_side
     );
-    let request = Request {
-        min_width_nm: Some(min_width_nm),
-        min_topvia2_per_side: Some(min_cuts),
-        ..Request::new(SpiralKind::Inductor2, tuned.inductance.value())
-    };
-    let load_spiral = tuned_load_spiral(
-        frequency,
-        cout.capacitance.value(),
-        options.node_capacitance,
-        request,
-        &process,
-    )?;
-    spiral_line("tuned load spiral, per side", &load_spiral);
+    resonator_line("tuned load spiral, per side", tuned);
+    resonator_line("even-mode spiral, per tail", even);
+    let process = Process::from_env()?;
     for (label, inductance) in [
         ("hybrid L1 spiral", hybrid.l1),
         ("hybrid L2 spiral", hybrid.l2),
@@ -370,10 +351,12 @@ mod tests {
     #[test]
     fn options() {
         assert_eq!(parse(&[]).unwrap(), SizeOptions::default());
-        let options = parse(&words("--load 80-j20 --output 100 --nx 8")).unwrap();
+        assert_eq!(SizeOptions::default().devices, 4);
+        let options = parse(&words("--load 80-j20 --output 100 --nx 8 --devices 3")).unwrap();
         assert_eq!(options.load, (80.0, -20.0));
         assert_eq!(options.output, (100.0, 0.0));
         assert_eq!(options.emitters, 8);
+        assert_eq!(options.devices, 3);
         assert_eq!(parse(&words("--load 1e2+j3")).unwrap().load, (100.0, 3.0));
         assert!(parse(&words("--load")).is_err());
         assert!(parse(&words("--load 100 --load 50")).is_err());
@@ -381,6 +364,9 @@ mod tests {
         assert!(parse(&words("--load fifty")).is_err());
         assert!(parse(&words("--frequency 24GHz")).is_err());
         assert!(parse(&words("--nx 9.5")).is_err());
+        assert!(parse(&words("--devices 2.5")).is_err());
+        assert!(parse(&words("--devices -1")).is_err());
+        assert!(parse(&words("--devices")).is_err());
         assert!(parse(&words("--loads 100")).is_err());
     }
 
@@ -394,16 +380,36 @@ mod tests {
             "--output 0+j50",
             "--z0 0",
             "--z0 -50",
-            "--ic 0",
             "--vce -1",
             "--nx 0",
             "--nx 11",
+            "--devices 0",
+            "--devices 9",
             "--tail 0",
+            "--tail 0.1201",
+            "--nx 1 --tail 0.0121",
+            "--devices 1 --tail 0.0301",
             "--node-capacitance -1e-18",
         ] {
             let options = parse(&words(text)).unwrap();
             let error = size(&options).expect_err(text).to_string();
             assert!(error.contains("refused"), "{text}: {error}");
+        }
+    }
+
+    #[test]
+    fn accepts_values_at_their_limits() {
+        for text in [
+            "--nx 1 --tail 0.012",
+            "--nx 10",
+            "--devices 1",
+            "--devices 8",
+            "--tail 0.12",
+            "--devices 1 --tail 0.03",
+            "--node-capacitance 0",
+        ] {
+            let options = parse(&words(text)).unwrap();
+            assert!(mixer_spec(&options).check().is_ok(), "{text}");
         }
     }
 }

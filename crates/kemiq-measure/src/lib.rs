@@ -1,0 +1,4 @@
+mod error;
+pub mod wake;
+
+pub use error::{MeasureError, Result};

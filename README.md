@@ -28,7 +28,7 @@ GDS is read and written with the gds21 crate, version 0.2.0, the newest release 
 
 ## Sizing
 
-`kemiq size` prints every element value with its unit: the output capacitance of npn13G2 at the quad device's bias and the emitter count from an fT sweep (both from ngspice runs of the kit's model), the tuned collector load, the quadrature hybrid, the output combiner for a given differential design load, and the spirals of the tuned load and the hybrid. Running `kemiq` alone lists its options. The methods and the sized values are in `doc/equations.rst` and `doc/spiral_model.rst`. No field solver is available on this machine, so the spirals rest on closed-form expressions.
+`kemiq size` prints every element value with its unit: the output capacitance of npn13G2 at the quad device's bias and of a quad transistor of several such devices, and the emitter count from an fT sweep (both from ngspice runs of the kit's model), the tuned collector load, the even-mode inductor of each quad tail, the quadrature hybrid, the output combiner for a given differential design load, and the spirals of the tuned load, the even-mode inductor and the hybrid. Running `kemiq` alone lists its options. The methods and the sized values are in `doc/equations.rst` and `doc/spiral_model.rst`. No field solver is available on this machine, so the spirals rest on closed-form expressions.
 
 ## Sign-off
 
