@@ -36,6 +36,7 @@ build/devices/drawn: build/devices/list layout/devices.py | kit
 
 SPIRALS := kemiq_spiral_default kemiq_spiral_two_turn
 CELL_VIEWS := build/kemiq_gilbert.gds build/kemiq_gilbert.spice build/spice/spirals.lib \
+	build/kemiq_mixer_core.spice build/kemiq_mixer.spice \
 	$(foreach cell,$(SPIRALS),build/$(cell).gds build/$(cell).spice build/$(cell).extracted.spice)
 
 $(CELL_VIEWS) &: $(KEMIQ) build/devices/drawn

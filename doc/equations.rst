@@ -3,7 +3,7 @@ Equation engine
 
 The crate ``kemiq-eq`` turns the specification into element values in SI units. ``kemiq size`` prints every value with its unit for the carrier, 24.125 GHz, and a given differential design load. It refuses a zero, negative or non-finite frequency, impedance, capacitance or current, an npn13G2 outside 1 to 10 emitters, a quad transistor outside 1 to 8 devices, and a quad device that would carry more than the model card's 3 mA per emitter when the LO stops. The methods follow "Design of an E-band QPSK Modulator Employing a Novel Power Combining Strategy" (Chalmers University of Technology, 2016), sections 2.1, 2.2, 3.3.4 and 3.6.2 and appendices A and B.
 
-The figures below come from two runs of ``kemiq size`` with its default options (design load and output 100 ohm differential, 1.2 V across the quad, 15 mA tail). The first, called by ``make size`` with run folder ``build/size`` and named "the sizing run" below, took the output capacitance of one quad device of Nx = 10 at 7.5 mA. The second, ``kemiq size --run /tmp/size-helper`` on 2026-12-20 and named "the four-device run" below, takes it for a quad transistor of four such devices (design review P1) and sizes the tuned load and the even-mode inductor. Both print the same fT sweep, hybrid and combiner. The thesis case was run as ``kemiq size --load 52.5 --output 50 --run build/size-thesis``.
+The figures below come from ``kemiq size`` with its default options (design load and output 100 ohm differential, 1.2 V across the quad, 15 mA tail, four devices per quad transistor), run by ``make size`` into ``build/size`` on 2026-12-20 and named "the sizing run" below. It takes the output capacitance of a quad transistor of four npn13G2 with Nx = 10 (design review P1) and sizes the tuned load and the even-mode inductor. An earlier run of the same command on 2026-12-20, before the quad transistor was split into four devices and named "the one-device run" below, took one device of Nx = 10 at 7.5 mA. Both print the same fT sweep, hybrid and combiner. The thesis case was run as ``kemiq size --load 52.5 --output 50 --run build/size-thesis``.
 
 Output capacitance
 ------------------
@@ -20,30 +20,30 @@ The npn13G2 is biased at the given collector current and VCE in an ngspice run o
    * - Nx = 10, 7.5 mA, VCE 1.2 V (a quad device at half the 15 mA tail, collector at 3.3 V, emitter at 2.1 V)
      - 18.13 - j218.00 ohm
      - 30.05 fF
-     - the sizing run, ``build/size/cout``
+     - the one-device run
    * - Nx = 10, 1.875 mA, VCE 1.2 V (one of the four devices of a quad transistor at half the 15 mA tail)
      - 18.12 - j259.61 ohm
      - 25.29 fF, 101.15 fF for the quad transistor
-     - the four-device run, ``/tmp/size-helper/cout``
+     - the sizing run, ``build/size/cout``
 
 The unit test holds this against a hand sum of the model card's capacitances at the collector with base and emitter at AC ground: the base-collector overlap (5.90 fF), the intrinsic and extrinsic base-collector junctions at VBC = -0.35 V (3.61 and 8.40 fF) and the collector-substrate junction at -1.2 V (7.06 fF), 24.97 fF in all. The simulation is 1.20 times the hand sum. Most of the difference is the base resistance, through which the base-collector current drives the base-emitter junction. The test's band of 35 percent catches a factor of 2. The kemiq-gen test ``mixer_tuned_load_against_hand_calculation`` takes the same hand sum at 1.875 mA, with VBC = -0.40 V, as 24.89 fF, and the simulation is 1.02 times it.
 
 Emitter count
 -------------
 
-An fT sweep of npn13G2 with one emitter at VCE = 1.2 V, from f |h21(f)| at 20 GHz (checked against the same product at 10 GHz), puts the peak at 2.75 mA per emitter and 351.9 GHz. The curve is flat near the top (351.5 GHz at 2.5 mA, 351.0 GHz at 3.0 mA). The quad runs at 0.6 of the peak current, because fT falls fast with VCE at high current density, which is 1.65 mA per emitter and gives Nx = 10 for the 15 mA that one quad device carries when the LO stops. The sweep of the sizing run is recorded in ``doc/ft_sweep.txt``, which ``kemiq size --ft-record`` writes.
+An fT sweep of npn13G2 with one emitter at VCE = 1.2 V, from f |h21(f)| at 20 GHz (checked against the same product at 10 GHz), puts the peak at 2.75 mA per emitter and 351.9 GHz. The curve is flat near the top (351.5 GHz at 2.5 mA, 351.0 GHz at 3.0 mA). The quad runs at 0.6 of the peak current, because fT falls fast with VCE at high current density, which is 1.65 mA per emitter and gives Nx = 10 for the 15 mA that one quad transistor carries when the LO stops. The current-density rule then splits each quad transistor into four such devices (design review P1), so the conducting quad runs at 0.375 mA per emitter, where the same sweep gives about 210 GHz. The sweep of the sizing run is recorded in ``doc/ft_sweep.txt``, which ``kemiq size --ft-record`` writes.
 
 Tuned load
 ----------
 
 Four quad transistors, two from each Gilbert cell of the mixer block, share each output node, so L = 1/(16 (pi f)^2 (C + C_other/4)), with C the output capacitance of one quad transistor and C_other everything else on the node (design review R6). A quad transistor is four npn13G2 with Nx = 10 in parallel, which at the quad's average current, half the tail, carry 1.875 mA each, so C is four times the output capacitance of one device at that current. C_other is half of the spiral's plate capacitance, the half at the output terminal, and the node's wiring, which the caller gives. ``kemiq_gen::mixer_sizing::size`` computes the tuned load and the even-mode inductor for ``kemiq size`` and for the generator, and sizes each spiral again with the plate capacitance of the last until the geometry repeats.
 
-The four-device run gives 107.56 pH for 101.15 fF per quad transistor with nothing else on the node, 404.61 fF in all. With the 6.70 fF of plate capacitance that its spiral puts on the node it gives 105.81 pH for 411.32 fF, met by an inductor2 of w = 2.18 um, s = 2.1 um, d = 34.79 um and nr_r = 1, for which the kit's LVS deck measures the same d. The sizing run, with one device of 30.05 fF per collector, gave 362.0 pH for 120.2 fF. The node's wiring is not known until the mixer block's layout exists, and it lowers the inductance.
+The sizing run gives 107.56 pH for 101.15 fF per quad transistor with nothing else on the node, 404.61 fF in all. With the 6.70 fF of plate capacitance that its spiral puts on the node it gives 105.81 pH for 411.32 fF, met by an inductor2 of w = 2.18 um, s = 2.1 um, d = 34.79 um and nr_r = 1, for which the kit's LVS deck measures the same d. The one-device run, with one device of 30.05 fF per collector, gave 362.0 pH for 120.2 fF. The node's wiring is not known until the mixer block's layout exists, and it lowers the inductance.
 
 Even-mode inductor
 ------------------
 
-Each quad tail has a shunt inductor to a node decoupled by a cap_cmim, which carries no DC (thesis, section 3.3.5). Its starting value resonates at the carrier half the output capacitance of one quad transistor together with half of the spiral's plate capacitance, the half at the tail terminal, L = 1/((2 pi f)^2 (C/2 + C_plate/2)), and simulation sets the final value. Without the spiral it is eight times the tuned load. The four-device run gives 860.51 pH for 50.58 fF without the spiral, and 613.18 pH for 70.98 fF with the 20.40 fF of its spiral, an inductor2 of w = 2 um, s = 2.1 um, d = 62.03 um and nr_r = 2, which the kit's LVS deck measures as d = 62.056 um. The tail node's wiring is not included.
+Each quad tail has a shunt inductor to a node decoupled by a cap_cmim, which carries no DC (thesis, section 3.3.5). Its starting value resonates at the carrier half the output capacitance of one quad transistor together with half of the spiral's plate capacitance, the half at the tail terminal, L = 1/((2 pi f)^2 (C/2 + C_plate/2)), and simulation sets the final value. Without the spiral it is eight times the tuned load. The sizing run gives 860.51 pH for 50.58 fF without the spiral, and 613.18 pH for 70.98 fF with the 20.40 fF of its spiral, an inductor2 of w = 2 um, s = 2.1 um, d = 62.03 um and nr_r = 2, which the kit's LVS deck measures as d = 62.056 um. The tail node's wiring is not included.
 
 Quadrature hybrid
 -----------------

@@ -181,7 +181,7 @@ The expressions agree within 9 percent for spirals of two turns or more in the r
 Spirals of this release
 -----------------------
 
-The figures are at 24.125 GHz. Footprint is the area of the IND marker, and the plate capacitance is the total, of which half sits at each terminal. The spirals that the design uses come from ``kemiq size`` with its default options, the tuned load and the even-mode inductor from the four-device run and the hybrid's from the sizing run of the equation engine (``doc/equations.rst``), and the least-footprint hybrid spirals, shown for comparison, from the test ``design``.
+The figures are at 24.125 GHz. Footprint is the area of the IND marker, and the plate capacitance is the total, of which half sits at each terminal. The spirals that the design uses come from ``kemiq size`` with its default options, the tuned load, the even-mode inductor and the hybrid's from the sizing run of the equation engine (``doc/equations.rst``), and the least-footprint hybrid spirals, shown for comparison, from the test ``design``.
 
 .. list-table::
    :header-rows: 1
@@ -201,7 +201,7 @@ The figures are at 24.125 GHz. Footprint is the area of the IND marker, and the 
      - 11.48
      - 13.41 fF
      - 8147 um²
-     - the four-device run
+     - the sizing run
    * - even-mode inductor, per quad tail
      - w = 2 um, s = 2.1 um, d = 62.03 um, nr_r = 2
      - 612.60 pH
@@ -209,7 +209,7 @@ The figures are at 24.125 GHz. Footprint is the area of the IND marker, and the 
      - 10.24
      - 40.80 fF
      - 14935 um²
-     - the four-device run
+     - the sizing run
    * - hybrid L1
      - w = 2 um, s = 2.1 um, d = 96.99 um, nr_r = 1
      - 329.53 pH
@@ -243,7 +243,7 @@ The figures are at 24.125 GHz. Footprint is the area of the IND marker, and the 
      - 7998 um²
      - test ``design``
 
-The tuned load is sized self-consistently. The equation engine's L = 1/(16 (πf)² (C + C_other/4)) with C = 101.15 fF, one quad transistor of four devices, gives 107.56 pH with nothing else on the node. Each round sizes the spiral for the last L and adds half of its plate capacitance, the half at the output terminal, to C_other, because the other half sits at vcc. The four-device run settled on the spiral above, with 6.70 fF of its plate capacitance on the output node. The even-mode inductor is sized in the same way from 50.58 fF, half a quad transistor, and half of its own plate capacitance, the half at the quad tail, because the other half sits on the decoupled node. Its spiral puts 20.40 fF on the tail and brings the inductance from 860.51 pH down to 613.18 pH. It carries no DC and has no floor on its width or its TopVia2 cuts beyond the PCell's.
+The tuned load is sized self-consistently. The equation engine's L = 1/(16 (πf)² (C + C_other/4)) with C = 101.15 fF, one quad transistor of four devices, gives 107.56 pH with nothing else on the node. Each round sizes the spiral for the last L and adds half of its plate capacitance, the half at the output terminal, to C_other, because the other half sits at vcc. The sizing run settled on the spiral above, with 6.70 fF of its plate capacitance on the output node. The even-mode inductor is sized in the same way from 50.58 fF, half a quad transistor, and half of its own plate capacitance, the half at the quad tail, because the other half sits on the decoupled node. Its spiral puts 20.40 fF on the tail and brings the inductance from 860.51 pH down to 613.18 pH. It carries no DC and has no floor on its width or its TopVia2 cuts beyond the PCell's.
 
 Each side of the tuned load carries up to the whole tail current as DC when the LO stops, which the sizing takes as 15 mA plus 25 percent, 18.75 mA, until the mixer block's supply bench gives the largest tail over the corners and the supply range. The SG13G2 Process Specification, section 2.15, rates TopMetal2 at 16 mA/um and TopVia2 at 10 mA per cut for 11 years at 105 °C. Black's equation with an activation energy of 0.8 eV and a current exponent of 2 (design review, M4) keeps that lifetime at 125 °C with 0.540 of those densities, so the sizing asks for w of at least 2.18 um and, on spirals that have vias, 4 TopVia2 per side. The chosen one-turn inductor2 has no TopVia2. Two turns at the narrowest width with enough cuts give more inductance than the tuned load needs even at the PCell's smallest d.
 

@@ -6,8 +6,10 @@ mod error;
 pub mod geom;
 pub mod gilbert;
 pub mod layers;
+pub mod mixer;
 pub mod mixer_sizing;
 pub mod npn;
+pub mod primitives;
 pub mod spiral;
 
 pub use error::{GenError, Result};

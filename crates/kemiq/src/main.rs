@@ -5,6 +5,8 @@ use std::process::ExitCode;
 use kemiq_eq::spice::Kit;
 use kemiq_gen::current::{self, Limits};
 use kemiq_gen::gilbert::{self, BranchLoads, GilbertCell};
+use kemiq_gen::mixer::{self, BiasDesign, Mixer, MixerCore};
+use kemiq_gen::mixer_sizing::{self, MixerSpec};
 use kemiq_gen::spiral;
 use kemiq_gen::GenError;
 use kemiq_spiral::model::{evaluate, CARRIER_HZ};
@@ -82,6 +84,35 @@ fn build(device_dir: &Path, out: &Path) -> Result<(), GenError> {
         cell.tail_current() * 1e3,
         cell.quad().emitters(),
         cell.data().emitters()
+    );
+
+    // the mixer block's schematics, its spirals sized from an ngspice run of npn13G2
+    let spec = MixerSpec {
+        frequency: CARRIER_HZ,
+        tail_current: cell.tail_current(),
+        quad_devices: cell.quad_devices(),
+        emitters: cell.quad().emitters(),
+        vce: gilbert::QUAD_VCE,
+        node_capacitance: 0.0,
+    };
+    let sizing = mixer_sizing::size(&out.join("size/mixer"), &spec)?;
+    let core = MixerCore::new(cell, BiasDesign::default())?;
+    write(
+        &out.join(format!("{}.spice", mixer::CORE)),
+        core.netlist()?.as_bytes(),
+    )?;
+    let block = Mixer::new(core, &sizing)?;
+    write(
+        &out.join(format!("{}.spice", mixer::BLOCK)),
+        block.netlist().as_bytes(),
+    )?;
+    println!(
+        "{}: tuned load {} ({}), even-mode inductor {} ({})",
+        mixer::BLOCK,
+        sizing.tuned_load.inductance,
+        sizing.tuned_load.spiral.geometry,
+        sizing.even_mode.inductance,
+        sizing.even_mode.spiral.geometry
     );
 
     let process = Process::from_env().map_err(|e| GenError::Param(e.to_string()))?;

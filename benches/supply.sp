@@ -1,0 +1,84 @@
+* supply: kemiq_mixer with en high and low, then a sleep .tran with the LO and data applied
+
+* LO pairs at -6 dBm available from 100 ohm differential with no DC, lo90 leading lo0
+.param plo = 0.251e-3 flo = 24.125e9 alo = {sqrt(8*100*plo)/2}
+* CML levels of the A and B inputs, the lo0/lo180 cell selected with a positive sign
+.param ahigh = 2.3 alow = 1.7 bhigh = 1.6 blow = 1.0
+
+vcc vcc 0 {vdd}
+ven en 0 {vdd}
+vlo0 slo0 0 dc 0 sin(0 {alo} {flo})
+vlo180 slo180 0 dc 0 sin(0 {-alo} {flo})
+vlo90 slo90 0 dc 0 sin(0 {alo} {flo} 0 0 90)
+vlo270 slo270 0 dc 0 sin(0 {-alo} {flo} 0 0 90)
+rlo0 slo0 lo0 50
+rlo180 slo180 lo180 50
+rlo90 slo90 lo90 50
+rlo270 slo270 lo270 50
+va0p a0p 0 {ahigh}
+va0n a0n 0 {alow}
+va90p a90p 0 {ahigh}
+va90n a90n 0 {alow}
+vbp bp 0 {bhigh}
+vbn bn 0 {blow}
+rload outp outn 100
+xdut vcc 0 en lo0 lo180 lo90 lo270 a0p a0n a90p a90n bp bn outp outn kemiq_mixer
+
+* the PTAT core has a second, dead operating point; these guide the enabled solution
+.nodeset v(xdut.xcore.rail)={vdd} v(xdut.xcore.gate)={vdd-1.3} v(xdut.xcore.unit)=0.82
++ v(xdut.xcore.sum)=1.7 v(xdut.xcore.vi)={vdd-1.3} v(xdut.xcore.ref)=1.95
++ v(xdut.xcore.tail_base)=1.12 v(xdut.xcore.sel)=0.75 v(xdut.xcore.en_b)=0
+
+.control
+set num_threads=1
+* every current into the block: the supply, en and the A and B inputs
+op
+let ion = 1000*(-i(vcc) - i(ven) - i(va0p) - i(va0n) - i(va90p) - i(va90n) - i(vbp) - i(vbn))
+let itail = 1000*(@q.xdut.xcore.xqtail_1.qnpn13g2[ic] + @q.xdut.xcore.xqtail_2.qnpn13g2[ic] + @q.xdut.xcore.xqtail_3.qnpn13g2[ic])
+echo "i_on_ma = $&ion"
+echo "i_tail_ma = $&itail"
+* bias levels of the selected cell
+let vquad = v(xdut.xcore.quad_bias)
+let vt1 = v(xdut.t1_0)
+let vdata = v(xdut.xcore.tail_0)
+let vsel = v(xdut.xcore.sel)
+let vtail = v(xdut.xcore.tail_emitter)
+echo "quad_base_v = $&vquad"
+echo "quad_emitter_v = $&vt1"
+echo "data_emitter_v = $&vdata"
+echo "select_emitter_v = $&vsel"
+echo "tail_emitter_v = $&vtail"
+alter ven dc = 0
+op
+let ioff = 1e6*(-i(vcc) - i(ven) - i(va0p) - i(va0n) - i(va90p) - i(va90n) - i(vbp) - i(vbn))
+echo "i_off_ua = $&ioff"
+
+* sleep with the LO running: reverse VBE of every npn13G2, base and emitter nets as drawn
+tran 1p 2n 0 1p
+* reverse VBE of each npn13G2 as v(emitter) - v(base), one line per base and emitter pair
+let veb = vector(21)
+let veb[0] = vecmax(v(xdut.t1_0) - v(xdut.xcore.lop_0))
+let veb[1] = vecmax(v(xdut.t1_0) - v(xdut.xcore.lon_0))
+let veb[2] = vecmax(v(xdut.t2_0) - v(xdut.xcore.lon_0))
+let veb[3] = vecmax(v(xdut.t2_0) - v(xdut.xcore.lop_0))
+let veb[4] = vecmax(v(xdut.xcore.tail_0) - v(a0p))
+let veb[5] = vecmax(v(xdut.xcore.tail_0) - v(a0n))
+let veb[6] = vecmax(v(xdut.t1_90) - v(xdut.xcore.lop_90))
+let veb[7] = vecmax(v(xdut.t1_90) - v(xdut.xcore.lon_90))
+let veb[8] = vecmax(v(xdut.t2_90) - v(xdut.xcore.lon_90))
+let veb[9] = vecmax(v(xdut.t2_90) - v(xdut.xcore.lop_90))
+let veb[10] = vecmax(v(xdut.xcore.tail_90) - v(a90p))
+let veb[11] = vecmax(v(xdut.xcore.tail_90) - v(a90n))
+let veb[12] = vecmax(v(xdut.xcore.sel) - v(bp))
+let veb[13] = vecmax(v(xdut.xcore.sel) - v(bn))
+let veb[14] = vecmax(v(xdut.xcore.tail_emitter) - v(xdut.xcore.tail_base))
+let veb[15] = vecmax(-v(xdut.xcore.unit))
+let veb[16] = vecmax(v(xdut.xcore.wide) - v(xdut.xcore.unit))
+let veb[17] = vecmax(-v(xdut.xcore.mult_base))
+let veb[18] = vecmax(v(xdut.xcore.vi_emitter) - v(xdut.xcore.sum))
+let veb[19] = vecmax(v(xdut.xcore.ref_emitter) - v(xdut.xcore.ref_base))
+let veb[20] = vecmax(v(xdut.xcore.helper) - v(xdut.xcore.ref))
+let vebmax = vecmax(veb)
+echo "veb_sleep_v = $&vebmax"
+.endc
+.end

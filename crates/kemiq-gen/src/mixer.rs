@@ -1,0 +1,399 @@
+use crate::error::{GenError, Result};
+use crate::gilbert::{self, GilbertCell};
+use crate::mixer_sizing::MixerSizing;
+use crate::npn::Npn13G2;
+use crate::primitives::{CapCmim, Channel, HvMos, Rppd};
+
+pub const CORE: &str = "kemiq_mixer_core";
+pub const BLOCK: &str = "kemiq_mixer";
+
+/// Ports of the mixer block, in the order of its subcircuit.
+pub const PORTS: [&str; 15] = [
+    "vcc", "vss", "en", "lo0", "lo180", "lo90", "lo270", "a0p", "a0n", "a90p", "a90n", "bp",
+    "bn", "outp", "outn",
+];
+
+/// The core's ports beyond the block's: both terminals of each even-mode inductor.
+pub const SPIRAL_PORTS: [&str; 8] = [
+    "t1_0", "t2_0", "t1_90", "t2_90", "ev1_0", "ev2_0", "ev1_90", "ev2_90",
+];
+
+/// Capacitor that decouples the tail reference; with the filter resistor it sets the block's
+/// dominant wake time constant (design review M2).
+pub const DECOUPLING_CAP: f64 = 6e-12;
+
+/// Values of the bias network, at the typical corner.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct BiasDesign {
+    /// PTAT core: the resistor under its Nx = 8 device and the start-up resistor
+    pub ptat: f64,
+    pub start: f64,
+    /// start-up kicks from the switched rail into the core and from en_b onto the mirror gate
+    pub kick_core: f64,
+    pub kick_gate: f64,
+    /// PTAT drop and the VBE multiplier that set the reference's temperature behaviour
+    pub ptat_drop: f64,
+    pub multiplier_top: f64,
+    pub multiplier_bottom: f64,
+    /// the resistor that turns the reference voltage into the reference current
+    pub reference: f64,
+    /// tail degeneration, and the filter between the beta helper and the tail bases
+    pub tail_emitter: f64,
+    pub filter: f64,
+    pub decoupling: f64,
+    pub helper_load: f64,
+    /// quad base divider and its decoupling
+    pub quad_top: f64,
+    pub quad_bottom: f64,
+    pub quad_decoupling: f64,
+    /// LO coupling and the base bias resistor of each quad base
+    pub lo_coupling: f64,
+    pub lo_base: f64,
+    /// decoupling at the far end of each even-mode inductor
+    pub even_decoupling: f64,
+}
+
+impl Default for BiasDesign {
+    fn default() -> Self {
+        BiasDesign {
+            ptat: 269.0,
+            start: 100e3,
+            kick_core: 0.3e-12,
+            kick_gate: 0.2e-12,
+            ptat_drop: 560.0,
+            multiplier_top: 6.6e3,
+            multiplier_bottom: 10e3,
+            reference: 1.80e3,
+            tail_emitter: 20.0,
+            filter: 500.0,
+            decoupling: DECOUPLING_CAP,
+            helper_load: 10e3,
+            quad_top: 300.0,
+            quad_bottom: 3e3,
+            quad_decoupling: 2e-12,
+            lo_coupling: 1e-12,
+            lo_base: 500.0,
+            even_decoupling: 2e-12,
+        }
+    }
+}
+
+/// Emitters of the reference device that the tail mirrors, Nx = 1.
+const REFERENCE_EMITTERS: u32 = 1;
+
+/// Emitters of the PTAT core's larger device against its unit device.
+const PTAT_RATIO: u32 = 8;
+
+/// The mixer block without its spirals: two Gilbert cells, the cell-select pair, the tail
+/// and its reference, the quad base bias and the power-down path.
+#[derive(Clone, Debug, PartialEq)]
+pub struct MixerCore {
+    gilbert: GilbertCell,
+    bias: BiasDesign,
+    devices: Vec<String>,
+}
+
+struct Netlist {
+    lines: String,
+}
+
+impl Netlist {
+    fn push(&mut self, line: String) {
+        self.lines.push_str(&line);
+    }
+
+    fn npn(&mut self, name: &str, c: &str, b: &str, e: &str, device: Npn13G2) {
+        self.lines.push_str(&format!(
+            "x{name} {c} {b} {e} vss npn13G2 {}\n",
+            device.spice_params()
+        ));
+    }
+
+    fn rppd(&mut self, name: &str, a: &str, b: &str, ohms: f64) -> Result<()> {
+        let r = Rppd::for_ohms(ohms).map_err(|e| named(name, e))?;
+        self.lines.push_str(&r.line(name, a, b));
+        Ok(())
+    }
+
+    fn cmim(&mut self, name: &str, plus: &str, minus: &str, farads: f64) -> Result<()> {
+        let c = CapCmim::for_farads(farads).map_err(|e| named(name, e))?;
+        self.lines.push_str(&c.line(name, plus, minus));
+        Ok(())
+    }
+
+    #[allow(clippy::too_many_arguments)]
+    fn mos(
+        &mut self,
+        name: &str,
+        channel: Channel,
+        (width, length, fingers): (f64, f64, u32),
+        d: &str,
+        g: &str,
+        s: &str,
+        b: &str,
+    ) -> Result<()> {
+        let m = HvMos::new(channel, width, length, fingers).map_err(|e| named(name, e))?;
+        self.lines.push_str(&m.line(name, d, g, s, b));
+        Ok(())
+    }
+}
+
+fn named(name: &str, error: GenError) -> GenError {
+    match error {
+        GenError::Param(reason) => GenError::Param(format!("x{name}: {reason}")),
+        other => other,
+    }
+}
+
+impl MixerCore {
+    pub fn new(gilbert: GilbertCell, bias: BiasDesign) -> Result<MixerCore> {
+        let mut core = MixerCore {
+            gilbert,
+            bias,
+            devices: Vec::new(),
+        };
+        // building the netlist once refuses every value the kit cannot draw
+        let text = core.body()?;
+        core.devices = text
+            .lines()
+            .filter_map(|l| l.split_whitespace().next())
+            .map(str::to_string)
+            .collect();
+        Ok(core)
+    }
+
+    pub fn gilbert(&self) -> &GilbertCell {
+        &self.gilbert
+    }
+
+    pub fn bias(&self) -> &BiasDesign {
+        &self.bias
+    }
+
+    /// Instance names of the core's own devices and cells, in netlist order.
+    pub fn devices(&self) -> &[String] {
+        &self.devices
+    }
+
+    pub fn ports() -> Vec<&'static str> {
+        PORTS.iter().chain(SPIRAL_PORTS.iter()).copied().collect()
+    }
+
+    fn body(&self) -> Result<String> {
+        let b = &self.bias;
+        let unit = Npn13G2::new(REFERENCE_EMITTERS)?;
+        let mut n = Netlist {
+            lines: String::new(),
+        };
+
+        // enable: en_b and the switched rail of the reference, which sleep pulls to ground
+        n.mos("men_p", Channel::P, (20.0, 0.45, 2), "en_b", "en", "vcc", "vcc")?;
+        n.mos("men_n", Channel::N, (10.0, 0.45, 1), "en_b", "en", "vss", "vss")?;
+        n.mos("mrail", Channel::P, (200.0, 0.45, 20), "rail", "en_b", "vcc", "vcc")?;
+        n.mos("mrail_off", Channel::N, (1.0, 0.45, 1), "rail", "en_b", "vss", "vss")?;
+
+        // PTAT core, VT ln 8 across its resistor, with start-up
+        n.mos("mcore_a", Channel::P, (20.0, 0.5, 2), "gate", "gate", "rail", "rail")?;
+        n.mos("mcore_b", Channel::P, (20.0, 0.5, 2), "unit", "gate", "rail", "rail")?;
+        n.npn("qunit", "unit", "unit", "vss", unit);
+        n.npn("qwide", "gate", "unit", "wide", Npn13G2::new(PTAT_RATIO)?);
+        n.rppd("rptat", "wide", "vss", b.ptat)?;
+        n.rppd("rstart", "rail", "unit", b.start)?;
+        n.cmim("ckick_core", "rail", "unit", b.kick_core)?;
+        n.cmim("ckick_gate", "en_b", "gate", b.kick_gate)?;
+
+        // reference voltage: a VBE multiplier under a PTAT drop, then V to I
+        n.mos("mptat_out", Channel::P, (50.0, 0.5, 5), "sum", "gate", "rail", "rail")?;
+        n.rppd("rptat_drop", "sum", "mult", b.ptat_drop)?;
+        n.npn("qmult", "mult", "mult_base", "vss", unit);
+        n.rppd("rmult_top", "mult", "mult_base", b.multiplier_top)?;
+        n.rppd("rmult_bottom", "mult_base", "vss", b.multiplier_bottom)?;
+        n.npn("qvi", "vi", "sum", "vi_emitter", unit);
+        n.rppd("rvi", "vi_emitter", "vss", b.reference)?;
+        n.mos("mvi_a", Channel::P, (50.0, 0.5, 5), "vi", "vi", "rail", "rail")?;
+        n.mos("mvi_b", Channel::P, (50.0, 0.5, 5), "ref", "vi", "rail", "rail")?;
+
+        // tail reference with a beta helper, the filter that sets the wake time, and the tail
+        let tail = self.gilbert.data();
+        let tail_devices = self.gilbert.data_devices();
+        let ratio = f64::from(tail.emitters() * tail_devices) / f64::from(REFERENCE_EMITTERS);
+        n.npn("qref", "ref", "ref_base", "ref_emitter", unit);
+        n.rppd("rref", "ref_emitter", "vss", b.tail_emitter * ratio)?;
+        n.npn("qhelp", "rail", "ref", "helper", unit);
+        n.rppd("rhelp", "helper", "vss", b.helper_load)?;
+        n.rppd("rfilter_ref", "helper", "ref_base", b.filter * ratio)?;
+        n.rppd("rfilter", "helper", "tail_base", b.filter)?;
+        n.cmim("cdecouple", "tail_base", "vss", b.decoupling)?;
+        for index in 1..=tail_devices {
+            n.npn(&format!("qtail_{index}"), "sel", "tail_base", "tail_emitter", tail);
+        }
+        n.rppd("rtail", "tail_emitter", "vss", b.tail_emitter)?;
+
+        // sleep: the tail bases and every floating node of the reference to ground
+        for (name, node) in [
+            ("mtail_off", "tail_base"),
+            ("munit_off", "unit"),
+            ("mgate_off", "gate"),
+            ("mvi_off", "vi"),
+            ("mref_off", "ref"),
+        ] {
+            n.mos(name, Channel::N, (2.0, 0.45, 1), node, "en_b", "vss", "vss")?;
+        }
+
+        // cell select: bp steers the tail into the lo0/lo180 cell, bn into the lo90/lo270 cell
+        for (cell, base) in [("0", "bp"), ("90", "bn")] {
+            for index in 1..=tail_devices {
+                n.npn(
+                    &format!("qsel{cell}_{index}"),
+                    &format!("tail_{cell}"),
+                    base,
+                    "sel",
+                    tail,
+                );
+            }
+        }
+
+        // quad bases: a divider switched in its ground leg, so that sleep holds them at vcc
+        n.rppd("rquad_top", "vcc", "quad_bias", b.quad_top)?;
+        n.rppd("rquad_bottom", "quad_bias", "quad_leg", b.quad_bottom)?;
+        n.mos("mquad", Channel::N, (20.0, 0.45, 2), "quad_leg", "en", "vss", "vss")?;
+        n.cmim("cquad", "quad_bias", "vss", b.quad_decoupling)?;
+        for (lo, base) in [
+            ("lo0", "lop_0"),
+            ("lo180", "lon_0"),
+            ("lo90", "lop_90"),
+            ("lo270", "lon_90"),
+        ] {
+            n.rppd(&format!("rb_{lo}"), "quad_bias", base, b.lo_base)?;
+            n.cmim(&format!("cc_{lo}"), lo, base, b.lo_coupling)?;
+        }
+
+        for cell in ["0", "90"] {
+            n.push(format!(
+                "xg{cell} outp outn lop_{cell} lon_{cell} a{cell}p a{cell}n t1_{cell} t2_{cell} \
+                 tail_{cell} vss {}\n",
+                gilbert::CELL
+            ));
+            for tail in ["1", "2"] {
+                n.cmim(
+                    &format!("cev{tail}_{cell}"),
+                    &format!("ev{tail}_{cell}"),
+                    "vss",
+                    b.even_decoupling,
+                )?;
+            }
+        }
+        Ok(n.lines)
+    }
+
+    pub fn netlist(&self) -> Result<String> {
+        Ok(format!(
+            "* {CORE}, written by kemiq build\n.subckt {CORE} {}\n{}.ends {CORE}\n",
+            MixerCore::ports().join(" "),
+            self.body()?
+        ))
+    }
+}
+
+/// One shunt inductor of the block, drawn by the kit's inductor2 PCell.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Inductor {
+    pub name: &'static str,
+    pub plus: &'static str,
+    pub minus: &'static str,
+    pub geometry: kemiq_spiral::geometry::Geometry,
+    /// the d that the kit's LVS deck measures, which the schematic carries
+    pub measured_diameter_nm: i64,
+}
+
+impl Inductor {
+    fn line(&self) -> String {
+        let g = &self.geometry;
+        format!(
+            "x{} {} {} vss {} w={} s={} d={} nr_r={}\n",
+            self.name,
+            self.plus,
+            self.minus,
+            g.kind.device(),
+            crate::spiral::microns(g.width_nm),
+            crate::spiral::microns(g.space_nm),
+            crate::spiral::microns(self.measured_diameter_nm),
+            g.turns
+        )
+    }
+}
+
+/// The mixer block: its core with the tuned loads and the even-mode inductors.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Mixer {
+    core: MixerCore,
+    inductors: Vec<Inductor>,
+}
+
+impl Mixer {
+    /// The block with the spirals of `sizing`: a tuned load from vcc to each output, which
+    /// carries that side's DC, and an even-mode inductor from each quad tail to its own
+    /// decoupled node, which carries none (design review M1).
+    pub fn new(core: MixerCore, sizing: &MixerSizing) -> Result<Mixer> {
+        let tuned = &sizing.tuned_load;
+        let even = &sizing.even_mode;
+        if even.dc_current != 0.0 {
+            return Err(GenError::Param(
+                "the even-mode inductors must carry no DC".into(),
+            ));
+        }
+        let mut inductors = vec![
+            Inductor {
+                name: "lload_p",
+                plus: "vcc",
+                minus: "outp",
+                geometry: tuned.spiral.geometry,
+                measured_diameter_nm: tuned.measured_diameter_nm,
+            },
+            Inductor {
+                name: "lload_n",
+                plus: "vcc",
+                minus: "outn",
+                geometry: tuned.spiral.geometry,
+                measured_diameter_nm: tuned.measured_diameter_nm,
+            },
+        ];
+        for (name, plus, minus) in [
+            ("leven1_0", "t1_0", "ev1_0"),
+            ("leven2_0", "t2_0", "ev2_0"),
+            ("leven1_90", "t1_90", "ev1_90"),
+            ("leven2_90", "t2_90", "ev2_90"),
+        ] {
+            inductors.push(Inductor {
+                name,
+                plus,
+                minus,
+                geometry: even.spiral.geometry,
+                measured_diameter_nm: even.measured_diameter_nm,
+            });
+        }
+        Ok(Mixer { core, inductors })
+    }
+
+    pub fn core(&self) -> &MixerCore {
+        &self.core
+    }
+
+    pub fn inductors(&self) -> &[Inductor] {
+        &self.inductors
+    }
+
+    pub fn netlist(&self) -> String {
+        let mut text = format!(
+            "* {BLOCK}, written by kemiq build: {CORE} with its spirals, d as the kit's LVS deck measures it\n\
+             .subckt {BLOCK} {}\nxcore {} {CORE}\n",
+            PORTS.join(" "),
+            MixerCore::ports().join(" ")
+        );
+        for inductor in &self.inductors {
+            text.push_str(&inductor.line());
+        }
+        text.push_str(&format!(".ends {BLOCK}\n"));
+        text
+    }
+}

@@ -1,0 +1,305 @@
+use std::collections::BTreeSet;
+use std::path::{Path, PathBuf};
+
+use kemiq_gen::gilbert::{GilbertCell, PORTS as GILBERT_PORTS};
+use kemiq_gen::mixer::{BiasDesign, Mixer, MixerCore, PORTS, SPIRAL_PORTS};
+use kemiq_gen::mixer_sizing::{self, MixerSpec};
+use kemiq_spiral::deck;
+
+mod common;
+use common::run_dir;
+
+fn core() -> MixerCore {
+    MixerCore::new(GilbertCell::default(), BiasDesign::default()).expect("the design values")
+}
+
+fn subckt_ports(netlist: &str) -> Vec<String> {
+    netlist
+        .lines()
+        .find(|l| l.starts_with(".subckt"))
+        .expect("a .subckt line")
+        .split_whitespace()
+        .skip(2)
+        .map(str::to_string)
+        .collect()
+}
+
+/// Instances of npn13G2 as (name, collector, base, emitter, Nx).
+fn npns(netlist: &str) -> Vec<(String, String, String, String, String)> {
+    netlist
+        .lines()
+        .filter(|l| l.contains(" npn13G2 "))
+        .map(|l| {
+            let w: Vec<&str> = l.split_whitespace().collect();
+            (
+                w[0].to_string(),
+                w[1].to_string(),
+                w[2].to_string(),
+                w[3].to_string(),
+                w[6].to_string(),
+            )
+        })
+        .collect()
+}
+
+#[test]
+fn port_order_of_the_core_and_the_block() {
+    let core = core();
+    let text = core.netlist().unwrap();
+    let mut expected: Vec<&str> = PORTS.to_vec();
+    expected.extend(SPIRAL_PORTS);
+    assert_eq!(subckt_ports(&text), expected);
+    assert_eq!(
+        PORTS,
+        [
+            "vcc", "vss", "en", "lo0", "lo180", "lo90", "lo270", "a0p", "a0n", "a90p", "a90n",
+            "bp", "bn", "outp", "outn"
+        ]
+    );
+    assert!(text.trim_end().ends_with(".ends kemiq_mixer_core"));
+
+    // each Gilbert cell on its own LO pair, data pair and tails, in the cell's port order
+    assert_eq!(
+        GILBERT_PORTS,
+        ["outp", "outn", "lop", "lon", "ap", "an", "t1", "t2", "tail", "vss"]
+    );
+    for (cell, lop, a) in [("0", "lop_0", "a0p"), ("90", "lop_90", "a90p")] {
+        let line = text
+            .lines()
+            .find(|l| l.starts_with(&format!("xg{cell} ")))
+            .unwrap_or_else(|| panic!("no xg{cell}"));
+        let words: Vec<&str> = line.split_whitespace().collect();
+        assert_eq!(words[1..3], ["outp", "outn"]);
+        assert_eq!(words[3], lop);
+        assert_eq!(words[5], a);
+        assert_eq!(words[7], format!("t1_{cell}"));
+        assert_eq!(words[9], format!("tail_{cell}"));
+        assert_eq!(words[11], "kemiq_gilbert");
+    }
+    // lo0 and lo90 reach their quad bases through the coupling capacitors
+    assert!(text.contains("xcc_lo0 lo0 lop_0 cap_cmim"));
+    assert!(text.contains("xcc_lo270 lo270 lon_90 cap_cmim"));
+}
+
+#[test]
+fn device_sizes_follow_the_gilbert_cell() {
+    let core = core();
+    let text = core.netlist().unwrap();
+    let devices = npns(&text);
+    let count = |prefix: &str| devices.iter().filter(|d| d.0.starts_with(prefix)).count();
+    let data = core.gilbert().data_devices() as usize;
+    assert_eq!(data, 3);
+    assert_eq!(count("xqtail_"), data);
+    assert_eq!(count("xqsel0_"), data);
+    assert_eq!(count("xqsel90_"), data);
+    for d in &devices {
+        let expected = if d.0.starts_with("xqtail_") || d.0.starts_with("xqsel") {
+            "Nx=10"
+        } else if d.0 == "xqwide" {
+            "Nx=8"
+        } else {
+            "Nx=1"
+        };
+        assert_eq!(d.4, expected, "{}", d.0);
+    }
+    // the cell-select devices steer the tail into one cell each
+    assert!(devices
+        .iter()
+        .filter(|d| d.0.starts_with("xqsel0_"))
+        .all(|d| (d.1.as_str(), d.2.as_str(), d.3.as_str()) == ("tail_0", "bp", "sel")));
+    assert!(devices
+        .iter()
+        .filter(|d| d.0.starts_with("xqsel90_"))
+        .all(|d| (d.1.as_str(), d.2.as_str(), d.3.as_str()) == ("tail_90", "bn", "sel")));
+    // every thick-oxide device has its body on its source rail
+    for line in text.lines().filter(|l| l.contains("sg13_hv_")) {
+        let w: Vec<&str> = line.split_whitespace().collect();
+        assert_eq!(w[3], w[4], "{line}");
+    }
+}
+
+#[test]
+fn bias_value_just_past_a_kit_limit_is_refused() {
+    let cell = GilbertCell::default();
+    let refused = |change: fn(&mut BiasDesign)| {
+        let mut bias = BiasDesign::default();
+        change(&mut bias);
+        MixerCore::new(cell, bias).unwrap_err().to_string()
+    };
+    // a 200 um cap_cmim holds 60.6 pF; the fault's 60 pF still fits
+    let mut bias = BiasDesign::default();
+    bias.decoupling = 60e-12;
+    assert!(MixerCore::new(cell, bias).is_ok());
+    let error = refused(|b| b.decoupling = 61e-12);
+    assert!(error.contains("xcdecouple") && error.contains("cap_cmim"), "{error}");
+    // a 0.5 um rppd is at most 400 um long, about 205.6 kohm
+    let mut bias = BiasDesign::default();
+    bias.start = 205e3;
+    assert!(MixerCore::new(cell, bias).is_ok());
+    let error = refused(|b| b.start = 206e3);
+    assert!(error.contains("xrstart"), "{error}");
+    for error in [
+        refused(|b| b.ptat = 0.0),
+        refused(|b| b.filter = -500.0),
+        refused(|b| b.lo_coupling = f64::NAN),
+    ] {
+        assert!(error.contains("refused"), "{error}");
+    }
+}
+
+fn sized_block(test: &str) -> (Mixer, PathBuf) {
+    let run = run_dir(test);
+    let cell = GilbertCell::default();
+    let spec = MixerSpec {
+        frequency: kemiq_eq::CARRIER_HZ,
+        tail_current: cell.tail_current(),
+        quad_devices: cell.quad_devices(),
+        emitters: cell.quad().emitters(),
+        vce: kemiq_gen::gilbert::QUAD_VCE,
+        node_capacitance: 0.0,
+    };
+    let sizing = mixer_sizing::size(&run, &spec).expect("sizing");
+    (Mixer::new(core(), &sizing).unwrap(), run)
+}
+
+#[test]
+fn spirals_carry_the_deck_diameter_and_no_dc_joins_the_tails() {
+    let (block, run) = sized_block("mixer-spirals");
+    let text = block.netlist();
+    assert_eq!(subckt_ports(&text), PORTS);
+    let core_line = text.lines().find(|l| l.starts_with("xcore ")).unwrap();
+    let words: Vec<&str> = core_line.split_whitespace().collect();
+    assert_eq!(words[1..words.len() - 1], MixerCore::ports()[..]);
+
+    assert_eq!(block.inductors().len(), 6);
+    for inductor in block.inductors() {
+        let measured = deck::measured_diameter_nm(&inductor.geometry).unwrap();
+        assert_eq!(inductor.measured_diameter_nm, measured, "{}", inductor.name);
+        let d = format!("d={}u", kemiq_gen::spiral::microns(measured).trim_end_matches('u'));
+        let line = text
+            .lines()
+            .find(|l| l.starts_with(&format!("x{} ", inductor.name)))
+            .unwrap();
+        assert!(line.contains(&d), "{line} lacks {d}");
+        assert!(line.contains(" inductor "), "{line}");
+    }
+    let ends = |name: &str| {
+        let line = text
+            .lines()
+            .find(|l| l.starts_with(&format!("x{name} ")))
+            .unwrap();
+        let w: Vec<&str> = line.split_whitespace().collect();
+        (w[1].to_string(), w[2].to_string())
+    };
+    assert_eq!(ends("lload_p"), ("vcc".into(), "outp".into()));
+    assert_eq!(ends("lload_n"), ("vcc".into(), "outn".into()));
+    // each even-mode inductor ends on a node of its own, so no DC path joins t1 and t2
+    let far: Vec<String> = ["leven1_0", "leven2_0", "leven1_90", "leven2_90"]
+        .iter()
+        .map(|n| ends(n).1)
+        .collect();
+    let unique: BTreeSet<&String> = far.iter().collect();
+    assert_eq!(unique.len(), 4, "{far:?}");
+    for node in &far {
+        assert_eq!(text.matches(&format!(" {node} ")).count(), 2, "{node}");
+    }
+    std::fs::remove_dir_all(run).unwrap();
+}
+
+/// (emitter, base) of every npn13G2 in the block, named as the supply bench probes them.
+fn junctions(core: &MixerCore) -> BTreeSet<(String, String)> {
+    let text = core.netlist().unwrap();
+    let name = |net: &str| -> String {
+        if net == "vss" {
+            "0".into()
+        } else if PORTS.contains(&net) {
+            net.into()
+        } else if SPIRAL_PORTS.contains(&net) {
+            format!("xdut.{net}")
+        } else {
+            format!("xdut.xcore.{net}")
+        }
+    };
+    let mut pairs = BTreeSet::new();
+    for (_, _, base, emitter, _) in npns(&text) {
+        pairs.insert((name(&emitter), name(&base)));
+    }
+    // the Gilbert cells, through their port maps
+    let cell = GilbertCell::default().netlist();
+    for line in text.lines().filter(|l| l.ends_with(" kemiq_gilbert")) {
+        let actual: Vec<&str> = line.split_whitespace().skip(1).collect();
+        let map = |port: &str| {
+            let index = GILBERT_PORTS.iter().position(|p| *p == port).unwrap();
+            name(actual[index])
+        };
+        for (_, _, base, emitter, _) in npns(&cell) {
+            pairs.insert((map(&emitter), map(&base)));
+        }
+    }
+    pairs
+}
+
+fn bench_pairs(path: &Path) -> BTreeSet<(String, String)> {
+    let text = std::fs::read_to_string(path).unwrap();
+    let mut pairs = BTreeSet::new();
+    for line in text.lines().filter(|l| l.starts_with("let veb[")) {
+        let expression = line
+            .split_once("vecmax(")
+            .unwrap_or_else(|| panic!("garbled: {line}"))
+            .1
+            .trim_end_matches(')');
+        let probe = |term: &str| {
+            term.trim()
+                .trim_start_matches('-')
+                .trim_start_matches("v(")
+                .trim_end_matches(')')
+                .to_string()
+        };
+        let pair = match expression.split_once(" - ") {
+            Some((emitter, base)) => (probe(emitter), probe(base)),
+            None => ("0".to_string(), probe(expression)),
+        };
+        pairs.insert(pair);
+    }
+    pairs
+}
+
+#[test]
+fn supply_bench_probes_every_base_emitter_junction() {
+    let bench = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../benches/supply.sp");
+    let probed = bench_pairs(&bench);
+    let drawn = junctions(&core());
+    let missing: Vec<_> = drawn.difference(&probed).collect();
+    let extra: Vec<_> = probed.difference(&drawn).collect();
+    assert!(missing.is_empty(), "not probed: {missing:?}");
+    assert!(extra.is_empty(), "probed but not drawn: {extra:?}");
+    assert_eq!(probed.len(), 21);
+}
+
+#[test]
+fn supply_bench_counts_every_dc_input() {
+    let text = std::fs::read_to_string(
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("../../benches/supply.sp"),
+    )
+    .unwrap();
+    let sum = text
+        .lines()
+        .find(|l| l.starts_with("let ion = "))
+        .expect("the enabled current");
+    // every source that holds a block port at a DC level, the LO sources aside, which reach
+    // the block through its coupling capacitors and have no DC component
+    let sources: Vec<&str> = text
+        .lines()
+        .filter(|l| l.starts_with('v') && !l.starts_with("vlo"))
+        .filter_map(|l| l.split_whitespace().next())
+        .collect();
+    assert_eq!(sources.len(), 8, "{sources:?}");
+    for source in sources {
+        assert!(sum.contains(&format!("i({source})")), "{source} is not counted");
+    }
+    let off = text.lines().find(|l| l.starts_with("let ioff = ")).unwrap();
+    assert_eq!(
+        off.trim_start_matches("let ioff = 1e6*"),
+        sum.trim_start_matches("let ion = 1000*")
+    );
+}
