@@ -2,8 +2,9 @@
 
 * LO pairs at -6 dBm available from 100 ohm differential with no DC, lo90 leading lo0
 .param plo = 0.251e-3 flo = 24.125e9 alo = {sqrt(8*100*plo)/2}
-* CML levels of the A and B inputs, the lo0/lo180 cell selected with a positive sign
-.param ahigh = 2.3 alow = 1.7 bhigh = 1.6 blow = 1.0
+* CML levels of the A inputs below vcc and of the B inputs above ground, the lo0/lo180 cell
+* selected with a positive sign
+.param ahigh = {vdd-1.0} alow = {vdd-1.6} bhigh = 1.6 blow = 1.0
 
 vcc vcc 0 {vdd}
 ven en 0 {vdd}
@@ -48,6 +49,34 @@ echo "quad_emitter_v = $&vt1"
 echo "data_emitter_v = $&vdata"
 echo "select_emitter_v = $&vsel"
 echo "tail_emitter_v = $&vtail"
+* largest VCE of any npn13G2 in the enabled state, collector and emitter nets as drawn
+let vce = vector(24)
+let vce[0] = v(xdut.xcore.cascode) - v(xdut.xcore.cascode_mid)
+let vce[1] = v(xdut.xcore.cascode_mid)
+let vce[2] = v(xdut.xcore.gate) - v(xdut.xcore.wide_collector)
+let vce[3] = v(xdut.xcore.mult)
+let vce[4] = v(outn) - v(xdut.t1_0)
+let vce[5] = v(outn) - v(xdut.t1_90)
+let vce[6] = v(outn) - v(xdut.t2_0)
+let vce[7] = v(outn) - v(xdut.t2_90)
+let vce[8] = v(outp) - v(xdut.t1_0)
+let vce[9] = v(outp) - v(xdut.t1_90)
+let vce[10] = v(outp) - v(xdut.t2_0)
+let vce[11] = v(outp) - v(xdut.t2_90)
+let vce[12] = v(xdut.xcore.ref_collector) - v(xdut.xcore.ref_emitter)
+let vce[13] = v(xdut.xcore.ref_top) - v(xdut.xcore.ref_collector)
+let vce[14] = v(xdut.xcore.sel) - v(xdut.xcore.tail_emitter)
+let vce[15] = v(xdut.t1_0) - v(xdut.xcore.tail_0)
+let vce[16] = v(xdut.t1_90) - v(xdut.xcore.tail_90)
+let vce[17] = v(xdut.t2_0) - v(xdut.xcore.tail_0)
+let vce[18] = v(xdut.t2_90) - v(xdut.xcore.tail_90)
+let vce[19] = v(xdut.xcore.tail_0) - v(xdut.xcore.sel)
+let vce[20] = v(xdut.xcore.tail_90) - v(xdut.xcore.sel)
+let vce[21] = v(xdut.xcore.unit)
+let vce[22] = v(xdut.xcore.vi_collector) - v(xdut.xcore.vi_emitter)
+let vce[23] = v(xdut.xcore.wide_collector) - v(xdut.xcore.wide)
+let vcemax = vecmax(vce)
+echo "vce_on_max_v = $&vcemax"
 alter ven dc = 0
 op
 let ioff = 1e6*(-i(vcc) - i(ven) - i(va0p) - i(va0n) - i(va90p) - i(va90n) - i(vbp) - i(vbn))
@@ -56,28 +85,31 @@ echo "i_off_ua = $&ioff"
 * sleep with the LO running: reverse VBE of every npn13G2, base and emitter nets as drawn
 tran 1p 2n 0 1p
 * reverse VBE of each npn13G2 as v(emitter) - v(base), one line per base and emitter pair
-let veb = vector(21)
-let veb[0] = vecmax(v(xdut.t1_0) - v(xdut.xcore.lop_0))
-let veb[1] = vecmax(v(xdut.t1_0) - v(xdut.xcore.lon_0))
-let veb[2] = vecmax(v(xdut.t2_0) - v(xdut.xcore.lon_0))
-let veb[3] = vecmax(v(xdut.t2_0) - v(xdut.xcore.lop_0))
-let veb[4] = vecmax(v(xdut.xcore.tail_0) - v(a0p))
-let veb[5] = vecmax(v(xdut.xcore.tail_0) - v(a0n))
-let veb[6] = vecmax(v(xdut.t1_90) - v(xdut.xcore.lop_90))
+let veb = vector(24)
+let veb[0] = vecmax(v(xdut.xcore.cascode_mid) - v(xdut.xcore.cascode))
+let veb[1] = vecmax(v(xdut.xcore.ref_collector) - v(xdut.xcore.cascode))
+let veb[2] = vecmax(v(xdut.xcore.ref_emitter) - v(xdut.xcore.ref_base))
+let veb[3] = vecmax(v(xdut.xcore.sel) - v(bn))
+let veb[4] = vecmax(v(xdut.xcore.sel) - v(bp))
+let veb[5] = vecmax(v(xdut.t1_0) - v(xdut.xcore.lon_0))
+let veb[6] = vecmax(v(xdut.t1_0) - v(xdut.xcore.lop_0))
 let veb[7] = vecmax(v(xdut.t1_90) - v(xdut.xcore.lon_90))
-let veb[8] = vecmax(v(xdut.t2_90) - v(xdut.xcore.lon_90))
-let veb[9] = vecmax(v(xdut.t2_90) - v(xdut.xcore.lop_90))
-let veb[10] = vecmax(v(xdut.xcore.tail_90) - v(a90p))
-let veb[11] = vecmax(v(xdut.xcore.tail_90) - v(a90n))
-let veb[12] = vecmax(v(xdut.xcore.sel) - v(bp))
-let veb[13] = vecmax(v(xdut.xcore.sel) - v(bn))
-let veb[14] = vecmax(v(xdut.xcore.tail_emitter) - v(xdut.xcore.tail_base))
-let veb[15] = vecmax(-v(xdut.xcore.unit))
-let veb[16] = vecmax(v(xdut.xcore.wide) - v(xdut.xcore.unit))
-let veb[17] = vecmax(-v(xdut.xcore.mult_base))
+let veb[8] = vecmax(v(xdut.t1_90) - v(xdut.xcore.lop_90))
+let veb[9] = vecmax(v(xdut.t2_0) - v(xdut.xcore.lon_0))
+let veb[10] = vecmax(v(xdut.t2_0) - v(xdut.xcore.lop_0))
+let veb[11] = vecmax(v(xdut.t2_90) - v(xdut.xcore.lon_90))
+let veb[12] = vecmax(v(xdut.t2_90) - v(xdut.xcore.lop_90))
+let veb[13] = vecmax(v(xdut.xcore.tail_0) - v(a0n))
+let veb[14] = vecmax(v(xdut.xcore.tail_0) - v(a0p))
+let veb[15] = vecmax(v(xdut.xcore.tail_90) - v(a90n))
+let veb[16] = vecmax(v(xdut.xcore.tail_90) - v(a90p))
+let veb[17] = vecmax(v(xdut.xcore.tail_emitter) - v(xdut.xcore.tail_base))
 let veb[18] = vecmax(v(xdut.xcore.vi_emitter) - v(xdut.xcore.sum))
-let veb[19] = vecmax(v(xdut.xcore.ref_emitter) - v(xdut.xcore.ref_base))
-let veb[20] = vecmax(v(xdut.xcore.helper) - v(xdut.xcore.ref))
+let veb[19] = vecmax(-v(xdut.xcore.cascode_mid))
+let veb[20] = vecmax(-v(xdut.xcore.mult_base))
+let veb[21] = vecmax(-v(xdut.xcore.unit))
+let veb[22] = vecmax(v(xdut.xcore.wide) - v(xdut.xcore.unit))
+let veb[23] = vecmax(v(xdut.xcore.wide_collector) - v(xdut.xcore.cascode))
 let vebmax = vecmax(veb)
 echo "veb_sleep_v = $&vebmax"
 .endc

@@ -2,8 +2,9 @@
 
 * LO pairs at -6 dBm available from 100 ohm differential with no DC, lo90 leading lo0
 .param plo = 0.251e-3 flo = 24.125e9 alo = {sqrt(8*100*plo)/2}
-* CML levels of the A and B inputs, the lo0/lo180 cell selected with a positive sign
-.param ahigh = 2.3 alow = 1.7 bhigh = 1.6 blow = 1.0
+* CML levels of the A inputs below vcc and of the B inputs above ground, the lo0/lo180 cell
+* selected with a positive sign
+.param ahigh = {vdd-1.0} alow = {vdd-1.6} bhigh = 1.6 blow = 1.0
 
 vcc vcc 0 {vdd}
 ven en 0 pulse(0 {vdd} 2n 50p 50p 1u 2u)

@@ -9,8 +9,8 @@ pub const BLOCK: &str = "kemiq_mixer";
 
 /// Ports of the mixer block, in the order of its subcircuit.
 pub const PORTS: [&str; 15] = [
-    "vcc", "vss", "en", "lo0", "lo180", "lo90", "lo270", "a0p", "a0n", "a90p", "a90n", "bp",
-    "bn", "outp", "outn",
+    "vcc", "vss", "en", "lo0", "lo180", "lo90", "lo270", "a0p", "a0n", "a90p", "a90n", "bp", "bn",
+    "outp", "outn",
 ];
 
 /// The core's ports beyond the block's: both terminals of each even-mode inductor.
@@ -46,6 +46,10 @@ pub struct BiasDesign {
     pub quad_top: f64,
     pub quad_bottom: f64,
     pub quad_decoupling: f64,
+    /// feed of the two-diode bias of the cascodes, and the drop above the reference cascode
+    /// and above the V-to-I device, which keep them within 1.6 V
+    pub cascode_feed: f64,
+    pub reference_drop: f64,
     /// LO coupling and the base bias resistor of each quad base
     pub lo_coupling: f64,
     pub lo_base: f64,
@@ -65,12 +69,14 @@ impl Default for BiasDesign {
             multiplier_bottom: 10e3,
             reference: 1.80e3,
             tail_emitter: 20.0,
-            filter: 500.0,
+            filter: 250.0,
             decoupling: DECOUPLING_CAP,
-            helper_load: 10e3,
-            quad_top: 300.0,
-            quad_bottom: 3e3,
+            helper_load: 2.2e3,
+            quad_top: 150.0,
+            quad_bottom: 3.15e3,
             quad_decoupling: 2e-12,
+            cascode_feed: 20e3,
+            reference_drop: 1e3,
             lo_coupling: 1e-12,
             lo_base: 500.0,
             even_decoupling: 2e-12,
@@ -187,45 +193,152 @@ impl MixerCore {
         };
 
         // enable: en_b and the switched rail of the reference, which sleep pulls to ground
-        n.mos("men_p", Channel::P, (20.0, 0.45, 2), "en_b", "en", "vcc", "vcc")?;
-        n.mos("men_n", Channel::N, (10.0, 0.45, 1), "en_b", "en", "vss", "vss")?;
-        n.mos("mrail", Channel::P, (200.0, 0.45, 20), "rail", "en_b", "vcc", "vcc")?;
-        n.mos("mrail_off", Channel::N, (1.0, 0.45, 1), "rail", "en_b", "vss", "vss")?;
+        n.mos(
+            "men_p",
+            Channel::P,
+            (20.0, 0.45, 2),
+            "en_b",
+            "en",
+            "vcc",
+            "vcc",
+        )?;
+        n.mos(
+            "men_n",
+            Channel::N,
+            (10.0, 0.45, 1),
+            "en_b",
+            "en",
+            "vss",
+            "vss",
+        )?;
+        n.mos(
+            "mrail",
+            Channel::P,
+            (200.0, 0.45, 20),
+            "rail",
+            "en_b",
+            "vcc",
+            "vcc",
+        )?;
+        n.mos(
+            "mrail_off",
+            Channel::N,
+            (1.0, 0.45, 1),
+            "rail",
+            "en_b",
+            "vss",
+            "vss",
+        )?;
 
         // PTAT core, VT ln 8 across its resistor, with start-up
-        n.mos("mcore_a", Channel::P, (20.0, 0.5, 2), "gate", "gate", "rail", "rail")?;
-        n.mos("mcore_b", Channel::P, (20.0, 0.5, 2), "unit", "gate", "rail", "rail")?;
+        n.mos(
+            "mcore_a",
+            Channel::P,
+            (20.0, 0.5, 2),
+            "gate",
+            "gate",
+            "rail",
+            "rail",
+        )?;
+        n.mos(
+            "mcore_b",
+            Channel::P,
+            (20.0, 0.5, 2),
+            "unit",
+            "gate",
+            "rail",
+            "rail",
+        )?;
         n.npn("qunit", "unit", "unit", "vss", unit);
-        n.npn("qwide", "gate", "unit", "wide", Npn13G2::new(PTAT_RATIO)?);
+        // two diodes bias the cascodes that keep every npn13G2 of the reference within 1.6 V
+        n.rppd("rcascode", "rail", "cascode", b.cascode_feed)?;
+        n.npn("qcascode_a", "cascode", "cascode", "cascode_mid", unit);
+        n.npn("qcascode_b", "cascode_mid", "cascode_mid", "vss", unit);
+        n.npn(
+            "qwide_cascode",
+            "gate",
+            "cascode",
+            "wide_collector",
+            Npn13G2::new(PTAT_RATIO)?,
+        );
+        n.npn(
+            "qwide",
+            "wide_collector",
+            "unit",
+            "wide",
+            Npn13G2::new(PTAT_RATIO)?,
+        );
         n.rppd("rptat", "wide", "vss", b.ptat)?;
         n.rppd("rstart", "rail", "unit", b.start)?;
         n.cmim("ckick_core", "rail", "unit", b.kick_core)?;
         n.cmim("ckick_gate", "en_b", "gate", b.kick_gate)?;
 
         // reference voltage: a VBE multiplier under a PTAT drop, then V to I
-        n.mos("mptat_out", Channel::P, (50.0, 0.5, 5), "sum", "gate", "rail", "rail")?;
+        n.mos(
+            "mptat_out",
+            Channel::P,
+            (50.0, 0.5, 5),
+            "sum",
+            "gate",
+            "rail",
+            "rail",
+        )?;
         n.rppd("rptat_drop", "sum", "mult", b.ptat_drop)?;
         n.npn("qmult", "mult", "mult_base", "vss", unit);
         n.rppd("rmult_top", "mult", "mult_base", b.multiplier_top)?;
         n.rppd("rmult_bottom", "mult_base", "vss", b.multiplier_bottom)?;
-        n.npn("qvi", "vi", "sum", "vi_emitter", unit);
+        n.rppd("rvi_drop", "vi", "vi_collector", b.reference_drop)?;
+        n.npn("qvi", "vi_collector", "sum", "vi_emitter", unit);
         n.rppd("rvi", "vi_emitter", "vss", b.reference)?;
-        n.mos("mvi_a", Channel::P, (50.0, 0.5, 5), "vi", "vi", "rail", "rail")?;
-        n.mos("mvi_b", Channel::P, (50.0, 0.5, 5), "ref", "vi", "rail", "rail")?;
+        n.mos(
+            "mvi_a",
+            Channel::P,
+            (50.0, 0.5, 5),
+            "vi",
+            "vi",
+            "rail",
+            "rail",
+        )?;
+        n.mos(
+            "mvi_b",
+            Channel::P,
+            (50.0, 0.5, 5),
+            "ref",
+            "vi",
+            "rail",
+            "rail",
+        )?;
 
         // tail reference with a beta helper, the filter that sets the wake time, and the tail
         let tail = self.gilbert.data();
         let tail_devices = self.gilbert.data_devices();
         let ratio = f64::from(tail.emitters() * tail_devices) / f64::from(REFERENCE_EMITTERS);
-        n.npn("qref", "ref", "ref_base", "ref_emitter", unit);
+        // the helper's gate sits a VGS above the tail bases; the drop keeps the cascode within 1.6 V
+        n.rppd("rref_drop", "ref", "ref_top", b.reference_drop)?;
+        n.npn("qref_cascode", "ref_top", "cascode", "ref_collector", unit);
+        n.npn("qref", "ref_collector", "ref_base", "ref_emitter", unit);
         n.rppd("rref", "ref_emitter", "vss", b.tail_emitter * ratio)?;
-        n.npn("qhelp", "rail", "ref", "helper", unit);
+        n.mos(
+            "mhelp",
+            Channel::N,
+            (40.0, 0.45, 4),
+            "rail",
+            "ref",
+            "helper",
+            "vss",
+        )?;
         n.rppd("rhelp", "helper", "vss", b.helper_load)?;
         n.rppd("rfilter_ref", "helper", "ref_base", b.filter * ratio)?;
         n.rppd("rfilter", "helper", "tail_base", b.filter)?;
         n.cmim("cdecouple", "tail_base", "vss", b.decoupling)?;
         for index in 1..=tail_devices {
-            n.npn(&format!("qtail_{index}"), "sel", "tail_base", "tail_emitter", tail);
+            n.npn(
+                &format!("qtail_{index}"),
+                "sel",
+                "tail_base",
+                "tail_emitter",
+                tail,
+            );
         }
         n.rppd("rtail", "tail_emitter", "vss", b.tail_emitter)?;
 
@@ -256,7 +369,15 @@ impl MixerCore {
         // quad bases: a divider switched in its ground leg, so that sleep holds them at vcc
         n.rppd("rquad_top", "vcc", "quad_bias", b.quad_top)?;
         n.rppd("rquad_bottom", "quad_bias", "quad_leg", b.quad_bottom)?;
-        n.mos("mquad", Channel::N, (20.0, 0.45, 2), "quad_leg", "en", "vss", "vss")?;
+        n.mos(
+            "mquad",
+            Channel::N,
+            (20.0, 0.45, 2),
+            "quad_leg",
+            "en",
+            "vss",
+            "vss",
+        )?;
         n.cmim("cquad", "quad_bias", "vss", b.quad_decoupling)?;
         for (lo, base) in [
             ("lo0", "lop_0"),

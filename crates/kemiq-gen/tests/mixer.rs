@@ -95,7 +95,7 @@ fn device_sizes_follow_the_gilbert_cell() {
     for d in &devices {
         let expected = if d.0.starts_with("xqtail_") || d.0.starts_with("xqsel") {
             "Nx=10"
-        } else if d.0 == "xqwide" {
+        } else if d.0.starts_with("xqwide") {
             "Nx=8"
         } else {
             "Nx=1"
@@ -111,10 +111,14 @@ fn device_sizes_follow_the_gilbert_cell() {
         .iter()
         .filter(|d| d.0.starts_with("xqsel90_"))
         .all(|d| (d.1.as_str(), d.2.as_str(), d.3.as_str()) == ("tail_90", "bn", "sel")));
-    // every thick-oxide device has its body on its source rail
+    // every thick-oxide NMOS has its body on vss, every PMOS on its source
     for line in text.lines().filter(|l| l.contains("sg13_hv_")) {
         let w: Vec<&str> = line.split_whitespace().collect();
-        assert_eq!(w[3], w[4], "{line}");
+        if line.contains("sg13_hv_nmos") {
+            assert_eq!(w[4], "vss", "{line}");
+        } else {
+            assert_eq!(w[3], w[4], "{line}");
+        }
     }
 }
 
@@ -131,7 +135,10 @@ fn bias_value_just_past_a_kit_limit_is_refused() {
     bias.decoupling = 60e-12;
     assert!(MixerCore::new(cell, bias).is_ok());
     let error = refused(|b| b.decoupling = 61e-12);
-    assert!(error.contains("xcdecouple") && error.contains("cap_cmim"), "{error}");
+    assert!(
+        error.contains("xcdecouple") && error.contains("cap_cmim"),
+        "{error}"
+    );
     // a 0.5 um rppd is at most 400 um long, about 205.6 kohm
     let mut bias = BiasDesign::default();
     bias.start = 205e3;
@@ -175,7 +182,10 @@ fn spirals_carry_the_deck_diameter_and_no_dc_joins_the_tails() {
     for inductor in block.inductors() {
         let measured = deck::measured_diameter_nm(&inductor.geometry).unwrap();
         assert_eq!(inductor.measured_diameter_nm, measured, "{}", inductor.name);
-        let d = format!("d={}u", kemiq_gen::spiral::microns(measured).trim_end_matches('u'));
+        let d = format!(
+            "d={}u",
+            kemiq_gen::spiral::microns(measured).trim_end_matches('u')
+        );
         let line = text
             .lines()
             .find(|l| l.starts_with(&format!("x{} ", inductor.name)))
@@ -206,8 +216,9 @@ fn spirals_carry_the_deck_diameter_and_no_dc_joins_the_tails() {
     std::fs::remove_dir_all(run).unwrap();
 }
 
-/// (emitter, base) of every npn13G2 in the block, named as the supply bench probes them.
-fn junctions(core: &MixerCore) -> BTreeSet<(String, String)> {
+/// (emitter, base) and (collector, emitter) of every npn13G2 in the block, named as the
+/// supply bench probes them.
+fn junctions(core: &MixerCore) -> (BTreeSet<(String, String)>, BTreeSet<(String, String)>) {
     let text = core.netlist().unwrap();
     let name = |net: &str| -> String {
         if net == "vss" {
@@ -221,8 +232,10 @@ fn junctions(core: &MixerCore) -> BTreeSet<(String, String)> {
         }
     };
     let mut pairs = BTreeSet::new();
-    for (_, _, base, emitter, _) in npns(&text) {
+    let mut across = BTreeSet::new();
+    for (_, collector, base, emitter, _) in npns(&text) {
         pairs.insert((name(&emitter), name(&base)));
+        across.insert((name(&collector), name(&emitter)));
     }
     // the Gilbert cells, through their port maps
     let cell = GilbertCell::default().netlist();
@@ -232,22 +245,32 @@ fn junctions(core: &MixerCore) -> BTreeSet<(String, String)> {
             let index = GILBERT_PORTS.iter().position(|p| *p == port).unwrap();
             name(actual[index])
         };
-        for (_, _, base, emitter, _) in npns(&cell) {
+        for (_, collector, base, emitter, _) in npns(&cell) {
             pairs.insert((map(&emitter), map(&base)));
+            across.insert((map(&collector), map(&emitter)));
         }
     }
-    pairs
+    (pairs, across)
 }
 
-fn bench_pairs(path: &Path) -> BTreeSet<(String, String)> {
+/// The (plus, minus) nets of each `let NAME[k] = ...` line of the bench.
+fn bench_pairs(path: &Path, vector: &str) -> BTreeSet<(String, String)> {
     let text = std::fs::read_to_string(path).unwrap();
     let mut pairs = BTreeSet::new();
-    for line in text.lines().filter(|l| l.starts_with("let veb[")) {
+    for line in text
+        .lines()
+        .filter(|l| l.starts_with(&format!("let {vector}[")))
+    {
         let expression = line
-            .split_once("vecmax(")
+            .split_once(" = ")
             .unwrap_or_else(|| panic!("garbled: {line}"))
-            .1
-            .trim_end_matches(')');
+            .1;
+        let expression = match expression.strip_prefix("vecmax(") {
+            Some(inner) => inner
+                .strip_suffix(')')
+                .unwrap_or_else(|| panic!("garbled: {line}")),
+            None => expression,
+        };
         let probe = |term: &str| {
             term.trim()
                 .trim_start_matches('-')
@@ -256,8 +279,9 @@ fn bench_pairs(path: &Path) -> BTreeSet<(String, String)> {
                 .to_string()
         };
         let pair = match expression.split_once(" - ") {
-            Some((emitter, base)) => (probe(emitter), probe(base)),
-            None => ("0".to_string(), probe(expression)),
+            Some((plus, minus)) => (probe(plus), probe(minus)),
+            None if expression.starts_with('-') => ("0".to_string(), probe(expression)),
+            None => (probe(expression), "0".to_string()),
         };
         pairs.insert(pair);
     }
@@ -267,13 +291,15 @@ fn bench_pairs(path: &Path) -> BTreeSet<(String, String)> {
 #[test]
 fn supply_bench_probes_every_base_emitter_junction() {
     let bench = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../benches/supply.sp");
-    let probed = bench_pairs(&bench);
-    let drawn = junctions(&core());
-    let missing: Vec<_> = drawn.difference(&probed).collect();
-    let extra: Vec<_> = probed.difference(&drawn).collect();
-    assert!(missing.is_empty(), "not probed: {missing:?}");
-    assert!(extra.is_empty(), "probed but not drawn: {extra:?}");
-    assert_eq!(probed.len(), 21);
+    let (junctions, across) = junctions(&core());
+    for (vector, drawn) in [("veb", junctions), ("vce", across)] {
+        let probed = bench_pairs(&bench, vector);
+        let missing: Vec<_> = drawn.difference(&probed).collect();
+        let extra: Vec<_> = probed.difference(&drawn).collect();
+        assert!(missing.is_empty(), "{vector} not probed: {missing:?}");
+        assert!(extra.is_empty(), "{vector} probed but not drawn: {extra:?}");
+        assert_eq!(probed.len(), 24, "{vector}");
+    }
 }
 
 #[test]
@@ -295,7 +321,10 @@ fn supply_bench_counts_every_dc_input() {
         .collect();
     assert_eq!(sources.len(), 8, "{sources:?}");
     for source in sources {
-        assert!(sum.contains(&format!("i({source})")), "{source} is not counted");
+        assert!(
+            sum.contains(&format!("i({source})")),
+            "{source} is not counted"
+        );
     }
     let off = text.lines().find(|l| l.starts_with("let ioff = ")).unwrap();
     assert_eq!(
