@@ -340,7 +340,10 @@ impl MixerCore {
                 tail,
             );
         }
-        n.rppd("rtail", "tail_emitter", "vss", b.tail_emitter)?;
+        let tail_current = self.gilbert.tail_current() * gilbert::TAIL_FACTOR;
+        let r =
+            Rppd::for_ohms_carrying(b.tail_emitter, tail_current).map_err(|e| named("rtail", e))?;
+        n.push(r.line("rtail", "tail_emitter", "vss"));
 
         // sleep: the tail bases and every floating node of the reference to ground
         for (name, node) in [

@@ -26,6 +26,10 @@ pub const RPPD_MIN_LENGTH: f64 = 1.0;
 pub const RPPD_MAX_LENGTH: f64 = 400.0;
 pub const RPPD_WIDTHS: [f64; 2] = [2.0, 0.5];
 
+/// Largest current of rppd per um of width for 11 years at 105 °C (SG13G2 Process
+/// Specification, section 2.8), mA per um.
+pub const RPPD_MA_PER_UM: f64 = 1.2;
+
 /// An unbent rppd of `segments` equal bars in parallel.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Rppd {
@@ -44,13 +48,29 @@ impl Rppd {
     /// parallel where one would be shorter than 1 um, 0.5 um wide where one 2 um bar would be
     /// longer than 400 um.
     pub fn for_ohms(ohms: f64) -> Result<Rppd> {
+        Rppd::for_ohms_carrying(ohms, 0.0)
+    }
+
+    /// As `for_ohms`, with enough bars that `amperes` of DC stays within the rppd rating
+    /// derated to 125 °C.
+    pub fn for_ohms_carrying(ohms: f64, amperes: f64) -> Result<Rppd> {
+        if !(amperes.is_finite() && amperes >= 0.0) {
+            return Err(GenError::Param(format!(
+                "rppd carrying {amperes} A: the current must be finite and not negative"
+            )));
+        }
+        let factor =
+            kemiq_eq::electromigration::derating(kemiq_eq::electromigration::HOTTEST_DIE_C)
+                .map_err(|e| GenError::Param(e.to_string()))?;
+        let width_needed = amperes * 1e3 / (RPPD_MA_PER_UM * factor);
         if !(ohms.is_finite() && ohms > 0.0) {
             return Err(GenError::Param(format!(
                 "rppd of {ohms} ohm: it must be positive and finite"
             )));
         }
         for width in RPPD_WIDTHS {
-            for segments in 1..=16u32 {
+            let fewest = ((width_needed / width) - 1e-9).ceil().max(1.0) as u32;
+            for segments in fewest..=16u32 {
                 let bar = ohms * f64::from(segments);
                 let length =
                     (bar - 2.0 * RPPD_HEAD / width) * (width + RPPD_WIDTH_DELTA) / RPPD_SHEET;
@@ -67,8 +87,9 @@ impl Rppd {
             }
         }
         Err(GenError::Param(format!(
-            "rppd of {ohms} ohm: no bar of 0.5 or 2 um width between {RPPD_MIN_LENGTH} and \
-             {RPPD_MAX_LENGTH} um gives it with up to 16 in parallel"
+            "rppd of {ohms} ohm carrying {:.3} mA: no bar of 0.5 or 2 um width between \
+             {RPPD_MIN_LENGTH} and {RPPD_MAX_LENGTH} um gives it with up to 16 in parallel",
+            amperes * 1e3
         )))
     }
 
@@ -197,6 +218,12 @@ mod tests {
         assert_eq!(r.width, 0.5);
         assert!((r.ohms() - 100e3).abs() < 100.0);
         assert!(Rppd::for_ohms(300e3).is_err());
+        // 18.75 mA needs 28.9 um of width at 1.2 mA/um derated by 0.5398, so 15 bars of 2 um
+        let r = Rppd::for_ohms_carrying(20.0, 18.75e-3).unwrap();
+        assert_eq!(r.segments, 15, "{r:?}");
+        assert!((r.ohms() - 20.0).abs() < 0.2);
+        assert_eq!(Rppd::for_ohms_carrying(20.0, 1.29e-3).unwrap().segments, 9);
+        assert!(Rppd::for_ohms_carrying(20.0, 1.3e-3 * 16.0).is_err());
         for bad in [0.0, -1.0, f64::NAN] {
             assert!(Rppd::for_ohms(bad).is_err());
         }

@@ -131,8 +131,10 @@ fn bias_value_just_past_a_kit_limit_is_refused() {
         MixerCore::new(cell, bias).unwrap_err().to_string()
     };
     // a 200 um cap_cmim holds 60.6 pF; the fault's 60 pF still fits
-    let mut bias = BiasDesign::default();
-    bias.decoupling = 60e-12;
+    let bias = BiasDesign {
+        decoupling: 60e-12,
+        ..BiasDesign::default()
+    };
     assert!(MixerCore::new(cell, bias).is_ok());
     let error = refused(|b| b.decoupling = 61e-12);
     assert!(
@@ -140,8 +142,10 @@ fn bias_value_just_past_a_kit_limit_is_refused() {
         "{error}"
     );
     // a 0.5 um rppd is at most 400 um long, about 205.6 kohm
-    let mut bias = BiasDesign::default();
-    bias.start = 205e3;
+    let bias = BiasDesign {
+        start: 205e3,
+        ..BiasDesign::default()
+    };
     assert!(MixerCore::new(cell, bias).is_ok());
     let error = refused(|b| b.start = 206e3);
     assert!(error.contains("xrstart"), "{error}");
@@ -216,9 +220,11 @@ fn spirals_carry_the_deck_diameter_and_no_dc_joins_the_tails() {
     std::fs::remove_dir_all(run).unwrap();
 }
 
+type Pairs = BTreeSet<(String, String)>;
+
 /// (emitter, base) and (collector, emitter) of every npn13G2 in the block, named as the
 /// supply bench probes them.
-fn junctions(core: &MixerCore) -> (BTreeSet<(String, String)>, BTreeSet<(String, String)>) {
+fn junctions(core: &MixerCore) -> (Pairs, Pairs) {
     let text = core.netlist().unwrap();
     let name = |net: &str| -> String {
         if net == "vss" {
@@ -254,7 +260,7 @@ fn junctions(core: &MixerCore) -> (BTreeSet<(String, String)>, BTreeSet<(String,
 }
 
 /// The (plus, minus) nets of each `let NAME[k] = ...` line of the bench.
-fn bench_pairs(path: &Path, vector: &str) -> BTreeSet<(String, String)> {
+fn bench_pairs(path: &Path, vector: &str) -> Pairs {
     let text = std::fs::read_to_string(path).unwrap();
     let mut pairs = BTreeSet::new();
     for line in text
