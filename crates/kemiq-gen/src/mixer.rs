@@ -22,6 +22,11 @@ pub const SPIRAL_PORTS: [&str; 8] = [
 /// dominant wake time constant (design review M2).
 pub const DECOUPLING_CAP: f64 = 6e-12;
 
+/// Ratio of the tuned load's inductance to the formula's. The formula, with the output
+/// capacitance from Z11 at the quad's mean bias, put the block's tank at 25.60 GHz at the
+/// typical corner on the states bench, so the load is made (25.60/24.125)^2 times larger.
+pub const TANK_TRIM: f64 = 1.126;
+
 /// Values of the bias network, at the typical corner.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct BiasDesign {
@@ -55,6 +60,10 @@ pub struct BiasDesign {
     pub lo_base: f64,
     /// decoupling at the far end of each even-mode inductor
     pub even_decoupling: f64,
+    /// keepers on the quad tails and the cell tails, which hold the nodes of the idle devices
+    /// near their conducting level so that no npn13G2 exceeds 1.6 V when the data change
+    pub quad_keeper: f64,
+    pub cell_keeper: f64,
 }
 
 impl Default for BiasDesign {
@@ -80,6 +89,8 @@ impl Default for BiasDesign {
             lo_coupling: 1e-12,
             lo_base: 500.0,
             even_decoupling: 2e-12,
+            quad_keeper: 50e3,
+            cell_keeper: 30e3,
         }
     }
 }
@@ -390,6 +401,33 @@ impl MixerCore {
         ] {
             n.rppd(&format!("rb_{lo}"), "quad_bias", base, b.lo_base)?;
             n.cmim(&format!("cc_{lo}"), lo, base, b.lo_coupling)?;
+        }
+
+        // keepers to a common node that en switches to ground, so that sleep cuts them
+        n.mos(
+            "mkeep",
+            Channel::N,
+            (10.0, 0.45, 1),
+            "keep",
+            "en",
+            "vss",
+            "vss",
+        )?;
+        for cell in ["0", "90"] {
+            for tail in ["1", "2"] {
+                n.rppd(
+                    &format!("rkeep{tail}_{cell}"),
+                    &format!("t{tail}_{cell}"),
+                    "keep",
+                    b.quad_keeper,
+                )?;
+            }
+            n.rppd(
+                &format!("rkeep_{cell}"),
+                &format!("tail_{cell}"),
+                "keep",
+                b.cell_keeper,
+            )?;
         }
 
         for cell in ["0", "90"] {

@@ -37,6 +37,8 @@ pub struct MixerSpec {
     /// Wiring and anything else on one output node besides the four quad transistors and
     /// the tuned load's own spiral, F.
     pub node_capacitance: f64,
+    /// Ratio of the tuned load's inductance to the formula's, set by simulation of the block.
+    pub load_trim: f64,
 }
 
 impl MixerSpec {
@@ -64,6 +66,12 @@ impl MixerSpec {
             return refuse(format!(
                 "quad VCE of {} V: it must be positive and finite",
                 self.vce
+            ));
+        }
+        if !(self.load_trim.is_finite() && (0.5..=2.5).contains(&self.load_trim)) {
+            return refuse(format!(
+                "tuned-load trim of {}: it must lie between 0.5 and 2.5",
+                self.load_trim
             ));
         }
         if !(self.node_capacitance.is_finite() && self.node_capacitance >= 0.0) {
@@ -172,9 +180,13 @@ pub fn size(run: &Path, spec: &MixerSpec) -> Result<MixerSizing> {
         ..Request::new(SpiralKind::Inductor2, 1.0)
     };
     let load = |plate: f64| {
-        tuned_load(frequency, transistor, spec.node_capacitance + plate)
-            .map(|load| (load.inductance, load.node_capacitance))
-            .map_err(refused("tuned load"))
+        let (inductance, capacitance) =
+            tuned_load(frequency, transistor, spec.node_capacitance + plate)
+                .map(|load| (load.inductance, load.node_capacitance))
+                .map_err(refused("tuned load"))?;
+        let trimmed =
+            Inductance::new(inductance.value() * spec.load_trim).map_err(refused("tuned load"))?;
+        Ok((trimmed, capacitance))
     };
     let tuned_load = resonator(load_request, &process, current, load, "tuned load")?;
 

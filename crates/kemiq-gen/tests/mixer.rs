@@ -168,6 +168,7 @@ fn sized_block(test: &str) -> (Mixer, PathBuf) {
         emitters: cell.quad().emitters(),
         vce: kemiq_gen::gilbert::QUAD_VCE,
         node_capacitance: 0.0,
+        load_trim: kemiq_gen::mixer::TANK_TRIM,
     };
     let sizing = mixer_sizing::size(&run, &spec).expect("sizing");
     (Mixer::new(core(), &sizing).unwrap(), run)
@@ -337,4 +338,61 @@ fn supply_bench_counts_every_dc_input() {
         off.trim_start_matches("let ioff = 1e6*"),
         sum.trim_start_matches("let ion = 1000*")
     );
+}
+
+#[test]
+fn states_bench_probes_the_conducting_pair_of_each_state() {
+    let text = std::fs::read_to_string(
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("../../benches/states.sp"),
+    )
+    .unwrap();
+    let cell = GilbertCell::default().netlist();
+    let devices = npns(&cell);
+    // the data device that a positive or negative A turns on, and the quad on its collector
+    let conducting = |sign: char| {
+        let base = if sign == '+' { "ap" } else { "an" };
+        let data = devices.iter().find(|d| d.2 == base).unwrap();
+        let tail = data.1.clone();
+        let quad = |output: &str| {
+            let q = devices
+                .iter()
+                .find(|d| d.1 == output && d.3 == tail)
+                .unwrap();
+            q.0.split('_').next().unwrap().to_string()
+        };
+        let (plus, minus) = (quad("outp"), quad("outn"));
+        (tail, plus, minus)
+    };
+    let lines = |prefix: &str| -> Vec<String> {
+        text.lines()
+            .filter(|l| l.starts_with(prefix))
+            .map(str::to_string)
+            .collect()
+    };
+    let (vce, ic_a, ic_b) = (
+        lines("let vce_a = "),
+        lines("let ic_a = "),
+        lines("let ic_b = "),
+    );
+    assert_eq!((vce.len(), ic_a.len(), ic_b.len()), (4, 4, 4));
+    for (k, (cell_name, sign)) in [("0", '+'), ("90", '+'), ("0", '-'), ("90", '-')]
+        .into_iter()
+        .enumerate()
+    {
+        let (tail, plus, minus) = conducting(sign);
+        assert_eq!(
+            vce[k],
+            format!("let vce_a = v(outp) - v(xdut.{tail}_{cell_name})")
+        );
+        assert!(
+            ic_a[k].contains(&format!("xg{cell_name}.{plus}_1.")),
+            "{}",
+            ic_a[k]
+        );
+        assert!(
+            ic_b[k].contains(&format!("xg{cell_name}.{minus}_4.")),
+            "{}",
+            ic_b[k]
+        );
+    }
 }

@@ -23,6 +23,7 @@ fn spec() -> MixerSpec {
         emitters: 10,
         vce: 1.2,
         node_capacitance: 0.0,
+        load_trim: 1.0,
     }
 }
 

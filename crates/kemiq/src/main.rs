@@ -32,7 +32,12 @@ const USAGE: &str = "usage:
                                      or R-jX, differential
   kemiq measure wake FILE [--carrier HZ] [--settled-periods N]
                                      wake time from a wrdata file of en and the differential
-                                     output (24.125e9, 40)";
+                                     output (24.125e9, 40)
+  kemiq measure states DIR [--carrier HZ] [--periods N] [--settle S] [--load OHM]
+             [--lo-dbm DBM] [--only leak]
+                                     power, gain, VCE headroom, EVM and carrier leakage from
+                                     DIR/state0.txt .. state3.txt over the last N whole periods
+                                     after S (24.125e9, 20, 0, 100, -6)";
 
 fn write(path: &Path, bytes: &[u8]) -> Result<(), GenError> {
     if let Some(parent) = path.parent() {
@@ -94,6 +99,7 @@ fn build(device_dir: &Path, out: &Path) -> Result<(), GenError> {
         emitters: cell.quad().emitters(),
         vce: gilbert::QUAD_VCE,
         node_capacitance: 0.0,
+        load_trim: mixer::TANK_TRIM,
     };
     let sizing = mixer_sizing::size(&out.join("size/mixer"), &spec)?;
     let core = MixerCore::new(cell, BiasDesign::default())?;
@@ -267,6 +273,22 @@ fn main() -> ExitCode {
                 }
                 Err(e) => {
                     eprintln!("kemiq size: {e}\n{USAGE}");
+                    ExitCode::from(2)
+                }
+            }
+        }
+        Some("measure") if args.get(1).is_some_and(|a| a == "states") => {
+            return match kemiq_measure::states::Command::parse(&args[1..]).map(|c| c.run()) {
+                Ok(Ok(report)) => {
+                    print!("{report}");
+                    ExitCode::SUCCESS
+                }
+                Ok(Err(e)) => {
+                    eprintln!("kemiq measure states: {e}");
+                    ExitCode::FAILURE
+                }
+                Err(e) => {
+                    eprintln!("kemiq measure: {e}\n{USAGE}");
                     ExitCode::from(2)
                 }
             }

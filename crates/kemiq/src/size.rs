@@ -165,6 +165,7 @@ fn mixer_spec(options: &SizeOptions) -> MixerSpec {
         emitters: options.emitters,
         vce: options.vce,
         node_capacitance: options.node_capacitance,
+        load_trim: 1.0,
     }
 }
 
