@@ -31,7 +31,7 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
      - The two devices of a quad pair share an emitter, so their VCE values differ by twice the swing per side. With emitters at 2.3 V, a 0.48 V swing and a 0 dBm LO, the conducting device kept only 0.2 to 0.3 V, where fT is 30 to 56 GHz. A tail reference that follows vcc less VBE gives 15 mA at slow_hot but 18 mA at fast_cold, which pushes the other device past 1.6 V. An operating point without LO shows neither.
      - Breaks a row (pout at slow_hot or vce_max at fast_cold).
      - The quad bases sit near 3.0 V and the quad emitters near 2.1 V. The swing is at most 0.5 V per side at fast_cold, the tail is held within about 10 percent over the corners, the quad is sized near 1.5 mA per emitter, and each LO pair is driven with -6 dBm. The states bench prints the smallest VCE of the conducting quad device and the largest VCE of any quad device over a carrier period, and the vce_min row (0.35 V or more) and the vce_max row (1.6 V or less) hold them.
-     - The mixer block's schematic sets the quad bases at 0.955 vcc (3.15 V at 3.3 V) and holds the tail between 14.2 and 15.6 mA over the three corners at 3.0, 3.3 and 3.6 V, on the supply bench through the stretch row tail_hold (``doc/mixer.rst``). The quad runs at 0.375 mA per emitter instead of 1.5 mA, because the current-density rule splits each quad transistor into four devices (P1). The vce_min and vce_max rows of the states bench are not built yet and are open under ``kemiq:spec:vce_min*``, ``kemiq:spec:vce_max*`` and ``unbuilt:bench:states``.
+     - The mixer block's schematic sets the quad bases at 0.955 vcc (3.15 V at 3.3 V) and holds the tail between 14.2 and 15.6 mA over the three corners at 3.0, 3.3 and 3.6 V, on the supply bench through the stretch row tail_hold (``doc/mixer.rst``). The quad runs at 0.375 mA per emitter instead of 1.5 mA, because the current-density rule splits each quad transistor into four devices (P1). The vce_min and vce_max rows of the states bench, and their range rows at 3.0 and 3.6 V, are met on the schematic at all three corners (``doc/mixer.rst``). On the extracted block they stay open under ``kemiq:spec:vce_min``, ``kemiq:spec:vce_max`` and their range rows until its layout exists.
    * - R5
      - In sleep a high A input charges the quad tail node to about 2.1 V through the data device's base-collector junction. Quad bases pulled to ground then see about 2.5 V of reverse VBE at the LO troughs against the model's 1.6 V, and no check looked at device voltages. The off current of about 10 pA prints as 1e-5 uA and can trip the unit-prefix rule of ``signoff``.
      - Weakens a check.
@@ -41,7 +41,7 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
      - The output node carries about 72 fF into 50 ohm per side, a loaded Q near 0.5, so a tuned load of twice the computed L costs only about 0.4 dB of output power and moves no other row. The tank row meant to catch it did not exist, and with C taken from the four collectors alone the clean tank sat near 20 GHz. A fault build that does not remake the assembled netlist simulates a stale one.
      - Blocks the release.
      - The states deck starts with an .ac of the output impedance and prints its zero-phase frequency, which the tank row holds between 21.7 and 26.5 GHz. The C of the tuned-load formula includes a quarter of the spiral's plate capacitance and the node's wiring. Every fault build remakes what its patch touches.
-     - At the equation level, ``tuned_load`` takes the other capacitance on the node as an input and divides it by four, the cargo test ``tuned_load_against_hand_calculation`` holds it to hand-calculated values, and the fault ``double_tuned_load_equation`` is caught by that test (see ``doc/equations.rst``). The tank row of the states bench and the block-level fault are not built yet and are open under ``kemiq:spec:tank*``, ``unbuilt:bench:states`` and ``unbuilt:fault:double_tuned_load``.
+     - At the equation level, ``tuned_load`` takes the other capacitance on the node as an input and divides it by four, the cargo test ``tuned_load_against_hand_calculation`` holds it to hand-calculated values, and the fault ``double_tuned_load_equation`` is caught by that test (see ``doc/equations.rst``). At the block level the states bench prints f_tank_ghz on the schematic of kemiq_mixer, and the fault ``double_tuned_load``, which doubles the tuned load's inductance in the generator and whose build remakes every netlist, is caught by the tank row (``doc/mixer.rst``). The generator makes the load 1.126 times the formula's value, set from the states bench at the typical corner. On the extracted block the tank row stays open under ``kemiq:spec:tank`` until its layout exists.
    * - R7
      - The kit's KLayout deck counts nr_r from the separate TopMetal2 pieces, so a spiral drawn by the generator as one TopMetal2 path with a TopMetal1 underpass extracts with nr_r = 1. A poly ground shield is subtracted from the inductor's core, and then no inductor is extracted at all.
      - Blocks the release.
@@ -56,12 +56,12 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
      - Gain was output power over 0 dBm of LO. Within 0.5 V swing per side into 100 ohm the output is at most 7 dBm, so the gain is at most 7 dB before losses against the 8 dB stretch row. A larger tail would break the headroom window of R4.
      - Weakens a stretch row.
      - Each LO pair is driven with -6 dBm available. That still steers the quad fully and lowers the emitter lift of R4, and the gain row then amounts to an output power of 2 dBm. The limit is unchanged.
-     - The gain row of the states bench (not built yet). Open under ``stretch:gain:kemiq_mixer`` and ``unbuilt:bench:states``.
+     - The gain row of the states bench, on the schematic: met at tt and fast_cold, missed at slow_hot (``doc/mixer.rst``). Open under ``stretch:gain:kemiq_mixer``.
    * - S1
      - Every sign-off corner is at 3.3 V although the range is 3.0 to 3.6 V, and the range crossings ran only each block's shortest bench, which for the mixer is supply and has no carrier swing. The tail was held only over the 3.3 V corners. At 3.6 V fast_cold a tail that follows vcc reaches 18.6 mA, the swing 0.59 V per side and the quad emitter about 2.52 V at the LO crest, so the largest VCE is about 1.67 V and no run shows it.
      - Breaks the vce_max row at 3.6 V.
      - The tail reference holds its current within about 10 percent over supply as well as over the corners. The vce_max_range and vce_min_range rows hold states.vce_max_v at 1.6 V or less and states.vce_min_v at 0.35 V or more with vdd at 3.0 and 3.6 V at every corner, which includes 3.6 V fast_cold and 3.0 V slow_hot. The wake_range row holds wake.t_wake_ns at 20 ns or less at 3.0 and 3.6 V. The range crossings of the mixer run the states and wake benches, not only the shortest bench.
-     - The tail reference is a PTAT core with a VBE-multiplier mix, powered from a switched rail, and holds the tail between 14.2 and 15.6 mA at 3.0 to 3.6 V over the corners (stretch row tail_hold). The wake_range row is met on the schematic at all three corners (4.1 to 7.2 ns). The vce_max_range and vce_min_range rows and the range crossings are not built yet. Open under ``kemiq:spec:vce_max*``, ``kemiq:spec:vce_min*``, ``kemiq:spec:wake_range`` (the extracted block) and ``unbuilt:crossings:kemiq_mixer``.
+     - The tail reference is a PTAT core with a VBE-multiplier mix, powered from a switched rail, and holds the tail between 14.2 and 15.6 mA at 3.0 to 3.6 V over the corners (stretch row tail_hold). The wake_range row is met on the schematic at all three corners (4.1 to 7.2 ns). The vce_max_range and vce_min_range rows run the states bench at 3.0 and 3.6 V at every corner and are met on the schematic. The rows stay open on the extracted block under ``kemiq:spec:vce_max_range``, ``kemiq:spec:vce_min_range`` and ``kemiq:spec:wake_range``, and the combine bench's rows under ``kemiq:spec:vce_max_joined*`` and ``kemiq:spec:vce_min_joined*``. ``unbuilt:crossings:kemiq_mixer`` stays open.
    * - S2
      - Whether lo90 leads or lags lo0 was not defined. The hybrid's through output is at -90 degrees and its coupled output at -180 degrees, so wiring through to lo0 and coupled to lo90 makes lo90 lag, while a mixer bench drives lo90 leading. Each block passes alone, because the mixer and combiner benches use their own LO sources and the hybrid row checks only the distance from 90 degrees. Once the blocks are joined, the reduced truth table ("Design of an E-band QPSK Modulator Employing a Novel Power Combining Strategy", section 3.5) makes Q lag I. The combiner ports then present (1-2j)R and (1+2j)R instead of R, an error of 200 percent against 25 percent with about 2.2 times the swing on the mixer collectors.
      - Breaks the input_match row once the blocks are joined.
@@ -81,7 +81,7 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
      - With an even-mode inductor in series between the quad tail and the data collector, the A pair steps 15 mA from one inductor to the other. At the typical corner the data collector of the device turning off reaches 2.87 V of VCE with 1 nH and 20 ps edges, and 1.97 V with 50 ps edges, against 1.6 V, and no bench switches A or B.
      - Blocks the release.
      - Each even-mode inductor is a shunt resonator from a quad tail to a node decoupled by a cap_cmim and carries no DC. The states bench adds a run in which A and B step through the four states at the datasheet's shortest edge and holds every npn13G2 within 1.6 V of VCE and of reverse VBE.
-     - kemiq_mixer draws each even-mode inductor from a quad tail to a node of its own with a 2 pF cap_cmim, which the cargo test ``spirals_carry_the_deck_diameter_and_no_dc_joins_the_tails`` holds (a shared node would join t1 and t2 through two inductors at DC and stop the data pair from steering). kemiq_gilbert keeps both quad tails as ports for the shunt inductors, on TopMetal2 at the cell's edges: t1 on a 16 um bar along the top edge and t2 on the ends of its two 4 um trunks at the bottom edge (``doc/gilbert.rst``). The switching run and its rows are not built yet and are open under ``unbuilt:generator:kemiq_mixer`` and ``unbuilt:bench:states``.
+     - kemiq_mixer draws each even-mode inductor from a quad tail to a node of its own with a 2 pF cap_cmim, which the cargo test ``spirals_carry_the_deck_diameter_and_no_dc_joins_the_tails`` holds (a shared node would join t1 and t2 through two inductors at DC and stop the data pair from steering). The states bench ends with a switching run in which A and B step through the four states with 50 ps edges, and the rows switch_vce and switch_veb hold every npn13G2 within 1.6 V at every corner and at 3.0, 3.3 and 3.6 V. They are met on the schematic after keepers were added on the idle quad tails and cell tails (``doc/mixer.rst``), and stay open on the extracted block under ``kemiq:spec:switch_vce`` and ``kemiq:spec:switch_veb``. kemiq_gilbert keeps both quad tails as ports for the shunt inductors, on TopMetal2 at the cell's edges: t1 on a 16 um bar along the top edge and t2 on the ends of its two 4 um trunks at the bottom edge (``doc/gilbert.rst``).
    * - M2
      - A degenerated tail reaches 1 dB of its final current after about 2.8 time constants, so any time constant above about 7 ns fails the 20 ns wake row, and the quad base divider's capacitor, read as the faulted one, costs only 0.27 dB when multiplied.
      - Breaks the wake rows and weakens the fault.

@@ -403,29 +403,32 @@ impl MixerCore {
             n.cmim(&format!("cc_{lo}"), lo, base, b.lo_coupling)?;
         }
 
-        // keepers to a common node that en switches to ground, so that sleep cuts them
-        n.mos(
-            "mkeep",
-            Channel::N,
-            (10.0, 0.45, 1),
-            "keep",
-            "en",
-            "vss",
-            "vss",
-        )?;
+        // keepers to two nodes that en switches to ground, one for the quad tails and one for
+        // the cell tails, so that sleep cuts them without joining a quad tail to a cell tail
+        for (switch, node) in [("mkeep_quad", "keep_quad"), ("mkeep_cell", "keep_cell")] {
+            n.mos(
+                switch,
+                Channel::N,
+                (10.0, 0.45, 1),
+                node,
+                "en",
+                "vss",
+                "vss",
+            )?;
+        }
         for cell in ["0", "90"] {
             for tail in ["1", "2"] {
                 n.rppd(
                     &format!("rkeep{tail}_{cell}"),
                     &format!("t{tail}_{cell}"),
-                    "keep",
+                    "keep_quad",
                     b.quad_keeper,
                 )?;
             }
             n.rppd(
                 &format!("rkeep_{cell}"),
                 &format!("tail_{cell}"),
-                "keep",
+                "keep_cell",
                 b.cell_keeper,
             )?;
         }

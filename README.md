@@ -2,7 +2,7 @@
 
 KEMIQ sizes and generates the blocks of a 24.125 GHz burst-mode QPSK transmitter on the IHP SG13G2 process. An equation engine turns the specification into element values, and a typed Rust generator turns those values into a SPICE netlist, a GDS layout and, later, a LEF abstract for each block. The kit's own KLayout PCells draw the devices, and the generator places them and draws every wire, via, substrate tie and pin. The design flow follows "Design of an E-band QPSK Modulator Employing a Novel Power Combining Strategy" (Chalmers University of Technology, 2016), chapters 2 and 3.
 
-The first cell is `kemiq_gilbert`, one Gilbert cell of the mixer block: the LO quad and the data sign pair for a 15 mA tail. Each quad transistor is four npn13G2 with ten emitters in parallel and each data transistor three, so that the devices' own contacts carry the tail within the current-density rule (`doc/design_review.rst`, P1). The layout is mirrored about its vertical axis, outp on the left and outn on the right. The spiral cells `kemiq_spiral_default` and `kemiq_spiral_two_turn` hold the kit's inductor2 PCell over a patterned Metal1 ground shield tied to vss. The mixer block, `kemiq_mixer_core` and `kemiq_mixer`, exists as schematics: two Gilbert cells, the cell-select pair, the tail and its reference with power-down, and the tuned loads and even-mode inductors as the kit's inductor2 devices (`doc/mixer.rst`). Its supply and wake benches run on the schematic until its layout is drawn.
+The first cell is `kemiq_gilbert`, one Gilbert cell of the mixer block: the LO quad and the data sign pair for a 15 mA tail. Each quad transistor is four npn13G2 with ten emitters in parallel and each data transistor three, so that the devices' own contacts carry the tail within the current-density rule (`doc/design_review.rst`, P1). The layout is mirrored about its vertical axis, outp on the left and outn on the right. The spiral cells `kemiq_spiral_default` and `kemiq_spiral_two_turn` hold the kit's inductor2 PCell over a patterned Metal1 ground shield tied to vss. The mixer block, `kemiq_mixer_core` and `kemiq_mixer`, exists as schematics: two Gilbert cells, the cell-select pair, the tail and its reference with power-down, and the tuned loads and even-mode inductors as the kit's inductor2 devices (`doc/mixer.rst`). Its supply, wake, states and leak benches run on the schematic until its layout is drawn.
 
 ## Commands
 
@@ -41,12 +41,12 @@ GDS is read and written with the gds21 crate, version 0.2.0, the newest release 
 | `crates/kemiq-eq` | equation engine: output capacitance, emitter count, tuned load, hybrid, combiner |
 | `crates/kemiq-spiral` | spiral model of the kit's inductor2 and inductor3, its ngspice subcircuits and sizing |
 | `crates/kemiq-gen` | typed generator: netlists and GDS |
-| `crates/kemiq-measure` | measurements read from ngspice `wrdata` files, the mixer's wake time |
-| `crates/kemiq` | the `kemiq` command (`kemiq devices`, `kemiq build`, `kemiq size`, `kemiq currents`, `kemiq coupling`, `kemiq measure wake`) |
+| `crates/kemiq-measure` | measurements read from ngspice `wrdata` files: the mixer's wake time, and its output power, gain, VCE window, EVM and carrier leakage over its four held states |
+| `crates/kemiq` | the `kemiq` command (`kemiq devices`, `kemiq build`, `kemiq size`, `kemiq currents`, `kemiq coupling`, `kemiq measure wake`, `kemiq measure states`) |
 | `layout/` | KLayout Python that draws the device cells (`layout/devices.py`) and checks the ground shield under every spiral (`layout/shield_check.py`) |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `data/` | the kit's current-density limits and the script that extracts them from the process specification |
-| `benches/` | ngspice decks that `signoff` runs: `supply.sp` and `wake.sp` for the mixer block |
+| `benches/` | ngspice decks that `signoff` runs on the mixer block: `supply.sp`, `wake.sp`, `states.sp` and `leak.sp` |
 | `benches/study/` | studies run outside CI, such as the extracted kemiq_gilbert in a short .tran |
 | `doc/` | design review table, equation engine, spiral model, current density, kemiq_gilbert, mixer block, fT sweep record |
 | `tests/` | own checks and their cases, fault patches under `tests/faults` |
