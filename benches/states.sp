@@ -28,10 +28,14 @@ rload outp outn 100
 iz outn outp dc 0 ac 1
 xdut vcc 0 en lo0 lo180 lo90 lo270 a0p a0n a90p a90n bp bn outp outn kemiq_mixer
 
-* the PTAT core has a second, dead operating point; these guide the enabled solution
-.nodeset v(xdut.xcore.rail)={vdd} v(xdut.xcore.gate)={vdd-1.3} v(xdut.xcore.unit)=0.82
-+ v(xdut.xcore.sum)=1.7 v(xdut.xcore.vi)={vdd-1.3} v(xdut.xcore.ref)=1.95
-+ v(xdut.xcore.tail_base)=1.12 v(xdut.xcore.sel)=0.75 v(xdut.xcore.en_b)=0
+* the PTAT core has a second, dead operating point; these guide the enabled solution, from an
+* operating point at the typical corner
+.nodeset v(xdut.xcore.rail)={vdd-0.07} v(xdut.xcore.gate)={vdd-1.31} v(xdut.xcore.unit)=0.82
++ v(xdut.xcore.cascode)=1.57 v(xdut.xcore.cascode_mid)=0.78 v(xdut.xcore.wide_collector)=0.81
++ v(xdut.xcore.sum)=1.75 v(xdut.xcore.mult)=1.41 v(xdut.xcore.vi)={vdd-1.25}
++ v(xdut.xcore.vi_collector)={vdd-1.75} v(xdut.xcore.ref)=2.25 v(xdut.xcore.ref_top)=1.75
++ v(xdut.xcore.ref_collector)=0.73 v(xdut.xcore.helper)=1.15 v(xdut.xcore.tail_base)=1.15
++ v(xdut.xcore.sel)=0.76 v(xdut.xcore.en_b)=0 v(xdut.xcore.quad_bias)={0.955*vdd}
 
 .control
 set num_threads=1

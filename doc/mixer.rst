@@ -44,9 +44,11 @@ The beta helper drives the tail bases through 250 ohm, and ``cdecouple`` (6 pF) 
 
 The quad bases sit at 0.955 vcc from a 150 ohm and 3.15 kohm divider decoupled by 2 pF, and each quad base takes its LO through a 1 pF cap_cmim and its bias through 500 ohm.
 
+Keepers of 50 kohm from each quad tail and 30 kohm from each cell tail to two nodes that en switches to ground hold the tails of the idle devices near their conducting level. In a switching run of the states bench at the typical corner before they were added (2026-12-20), the off data device reached 1.71 V of VCE and the idle cell-select device 1.58 V, against 1.6 V. The keepers draw about 0.3 mA in all and nothing in sleep.
+
 An inverter makes en_b from en. With en low, a 200 um thick-oxide PMOS cuts the reference's supply rail, NMOS switches pull the rail, the tail bases and the reference's high-impedance nodes to ground, and the divider's NMOS opens its ground leg, so the quad bases rest at vcc (design review R5). No branch carries current in sleep beyond leakage.
 
-kemiq_mixer adds the spirals sized by ``kemiq build`` through the equation crate and the spiral model (``doc/equations.rst``): a tuned load from vcc to each output (inductor2, w = 2.18 um, d = 34.79 um, one turn, 105.8 pH, carrying its side's DC) and an even-mode inductor from each of the four quad tails (inductor2, w = 2 um, d = 62.03 um, two turns, 613.2 pH), each to a node of its own decoupled by a 2 pF cap_cmim, so that no DC flows through it (design review M1). The schematic carries the d that the kit's LVS deck measures. The node wiring of the layout is not in these values.
+kemiq_mixer adds the spirals sized by ``kemiq build`` through the equation crate and the spiral model (``doc/equations.rst``): a tuned load from vcc to each output (inductor2, w = 2.18 um, d = 38.95 um, one turn, 119.0 pH, carrying its side's DC) and an even-mode inductor from each of the four quad tails (inductor2, w = 2 um, d = 62.03 um, two turns, 613.2 pH), each to a node of its own decoupled by a 2 pF cap_cmim, so that no DC flows through it (design review M1). The schematic carries the d that the kit's LVS deck measures. The formula, with the output capacitance from Z11 at the quad's mean bias, put the tank at 25.60 GHz at the typical corner on the states bench, so the generator makes the tuned load 1.126 times the formula's value (``TANK_TRIM``), which brings it to 24.12 GHz. The node wiring of the layout is not in these values.
 
 Benches
 -------
@@ -56,6 +58,10 @@ Both benches drive the LO pairs and the A and B inputs as the ports table gives 
 ``benches/supply.sp`` runs an operating point with en high and prints i_on_ma, the current from vcc, en and the A and B sources, the tail current, the bias levels and the largest VCE of any npn13G2. A second operating point with en low prints i_off_ua. A 2 ns .tran in sleep with the LO running prints veb_sleep_v, the largest v(emitter) - v(base) of any npn13G2. The bench lists every base-emitter and collector-emitter pair, which the cargo test ``supply_bench_probes_every_base_emitter_junction`` holds against the netlist. The operating points use .nodeset, because the PTAT core has a second operating point with no current.
 
 ``benches/wake.sp`` raises en at 2 ns with the LO running and writes en and the differential output for 130 ns at a 2 ps step. ``kemiq measure wake`` demodulates the carrier over each whole period, takes the settled amplitude from the last 40 periods and prints t_wake_ns, from en's 50 percent crossing to the end of the last period more than 1 dB from the settled amplitude. A waveform whose last 40 periods spread by more than 0.1 dB is refused as not settled. Its tests check the figure against 2.219 tau for an exponential envelope.
+
+``benches/states.sp`` first runs an .ac with a 1 A current into outp and out of outn, the design load in place, and prints f_tank_ghz where the phase of v(outp) - v(outn) crosses zero between 15 and 35 GHz. It then holds each of the four states for 2.1 ns with the LO running and writes the differential output and the VCE and collector current of the quad transistors of the selected cell. ``kemiq measure states`` takes the carrier phasor of the output over the last 20 whole periods, from 1.27 ns on, and prints pout_dbm and gain_db for each state, vce_min_v (the smallest VCE of whichever quad transistor of the conducting pair carries more current), vce_max_v (the largest VCE of the four quad transistors of the selected cell), and the EVM and leakage of the four phasors against an ideal QPSK constellation fitted in gain and phase. Its tests check the power against a hand calculation and the EVM and leakage against constellations with a known offset and a known phase error. The four states are 0, 90, 180 and 270 degrees: bp high with both A positive, bn high with both A positive, bp high with both A negative, and bn high with both A negative. Last, A and B step through the four states with 50 ps edges, 1 ns apart, and the bench prints the largest VCE and the largest reverse VBE of any npn13G2 over that run. 50 ps is the shortest edge that the datasheet will state.
+
+``benches/leak.sp`` holds the four states as the states bench does and prints leak_dbc through ``kemiq measure states --only leak``, the same measurement, so it needs no comparison with a second method. ``signoff`` runs it at the typical corner for 40 mismatch samples with fixed seeds.
 
 Results
 -------
