@@ -1,6 +1,8 @@
 * states: kemiq_mixer's output impedance, its four held QPSK states and a switching run
 
-* LO pairs at -6 dBm available from 100 ohm differential with no DC, lo90 leading lo0
+* LO pairs at -6 dBm available from 100 ohm differential with no DC, lo90 leading lo0; the
+* lo90 pair starts three quarters of a period late, at its zero crossing, so that its coupling
+* capacitors see no step
 .param plo = 0.251e-3 flo = 24.125e9 alo = {sqrt(8*100*plo)/2}
 * CML levels of the A inputs below vcc and of the B inputs above ground, the lo0/lo180 cell
 * selected with a positive sign
@@ -12,8 +14,8 @@ vcc vcc 0 {vdd}
 ven en 0 {vdd}
 vlo0 slo0 0 dc 0 sin(0 {alo} {flo})
 vlo180 slo180 0 dc 0 sin(0 {-alo} {flo})
-vlo90 slo90 0 dc 0 sin(0 {alo} {flo} 0 0 90)
-vlo270 slo270 0 dc 0 sin(0 {-alo} {flo} 0 0 90)
+vlo90 slo90 0 dc 0 sin(0 {alo} {flo} {0.75/flo})
+vlo270 slo270 0 dc 0 sin(0 {-alo} {flo} {0.75/flo})
 rlo0 slo0 lo0 50
 rlo180 slo180 lo180 50
 rlo90 slo90 lo90 50
