@@ -61,7 +61,7 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
      - Every sign-off corner is at 3.3 V although the range is 3.0 to 3.6 V, and the range crossings ran only each block's shortest bench, which for the mixer is supply and has no carrier swing. The tail was held only over the 3.3 V corners. At 3.6 V fast_cold a tail that follows vcc reaches 18.6 mA, the swing 0.59 V per side and the quad emitter about 2.52 V at the LO crest, so the largest VCE is about 1.67 V and no run shows it.
      - Breaks the vce_max row at 3.6 V.
      - The tail reference holds its current within about 10 percent over supply as well as over the corners. The vce_max_range and vce_min_range rows hold states.vce_max_v at 1.6 V or less and states.vce_min_v at 0.35 V or more with vdd at 3.0 and 3.6 V at every corner, which includes 3.6 V fast_cold and 3.0 V slow_hot. The wake_range row holds wake.t_wake_ns at 20 ns or less at 3.0 and 3.6 V. The range crossings of the mixer run the states and wake benches, not only the shortest bench.
-     - The tail reference is a PTAT core with a VBE-multiplier mix, powered from a switched rail, and holds the tail between 14.2 and 15.6 mA at 3.0 to 3.6 V over the corners (stretch row tail_hold). The wake_range row is met on the schematic at all three corners (4.1 to 7.2 ns). The vce_max_range and vce_min_range rows run the states bench at 3.0 and 3.6 V at every corner and are met on the schematic. The rows stay open on the extracted block under ``kemiq:spec:vce_max_range``, ``kemiq:spec:vce_min_range`` and ``kemiq:spec:wake_range``, and the combine bench's rows under ``kemiq:spec:vce_max_joined*`` and ``kemiq:spec:vce_min_joined*``. ``unbuilt:crossings:kemiq_mixer`` stays open.
+     - The tail reference is a PTAT core with a VBE-multiplier mix, powered from a switched rail, and holds the tail between 14.2 and 15.6 mA at 3.0 to 3.6 V over the corners (stretch row tail_hold). The wake_range row is met on the schematic at all three corners (4.1 to 7.0 ns). The vce_max_range and vce_min_range rows run the states bench at 3.0 and 3.6 V at every corner and are met on the schematic. The rows stay open on the extracted block under ``kemiq:spec:vce_max_range``, ``kemiq:spec:vce_min_range`` and ``kemiq:spec:wake_range``, and the combine bench's rows under ``kemiq:spec:vce_max_joined*`` and ``kemiq:spec:vce_min_joined*``. ``unbuilt:crossings:kemiq_mixer`` stays open.
    * - S2
      - Whether lo90 leads or lags lo0 was not defined. The hybrid's through output is at -90 degrees and its coupled output at -180 degrees, so wiring through to lo0 and coupled to lo90 makes lo90 lag, while a mixer bench drives lo90 leading. Each block passes alone, because the mixer and combiner benches use their own LO sources and the hybrid row checks only the distance from 90 degrees. Once the blocks are joined, the reduced truth table ("Design of an E-band QPSK Modulator Employing a Novel Power Combining Strategy", section 3.5) makes Q lag I. The combiner ports then present (1-2j)R and (1+2j)R instead of R, an error of 200 percent against 25 percent with about 2.2 times the swing on the mixer collectors.
      - Breaks the input_match row once the blocks are joined.
@@ -86,7 +86,7 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
      - A degenerated tail reaches 1 dB of its final current after about 2.8 time constants, so any time constant above about 7 ns fails the 20 ns wake row, and the quad base divider's capacitor, read as the faulted one, costs only 0.27 dB when multiplied.
      - Breaks the wake rows and weakens the fault.
      - The capacitor that decouples the tail current reference sets the dominant time constant, 1.5 to 5 ns at slow_hot and 3.0 V, and the wake fault multiplies that capacitor by ten.
-     - The capacitor is ``cdecouple`` (6 pF) on the tail bases behind a 250 ohm rppd and the beta helper. In a wake run at slow_hot and 3.0 V the tail bases settle with a 1.84 ns time constant (``doc/mixer.rst``). The wake and wake_range rows are met on the schematic from 4.1 to 7.2 ns over the corners at 3.0, 3.3 and 3.6 V, and the bias_cap_x10 fault, which makes the capacitor 60 pF, is caught by the wake row with 43.2 to 57.0 ns. On the extracted block both rows stay open under ``kemiq:spec:wake`` and ``kemiq:spec:wake_range`` until its layout exists.
+     - The capacitor is ``cdecouple`` (6 pF) on the tail bases behind a 250 ohm rppd and the beta helper. In a wake run at slow_hot and 3.0 V the tail bases settle with a 1.84 ns time constant (``doc/mixer.rst``). The wake and wake_range rows are met on the schematic from 4.1 to 7.0 ns over the corners at 3.0, 3.3 and 3.6 V, and the bias_cap_x10 fault, which makes the capacitor 60 pF, is caught by the wake row with 43.0 to 56.6 ns. On the extracted block both rows stay open under ``kemiq:spec:wake`` and ``kemiq:spec:wake_range`` until its layout exists.
    * - M3
      - The kit's inductor PCell puts round((w + 0.06)/1.96 - 0.5) TopVia2 per side at each crossing, one cut for any w under about 3.9 um, while a spiral may carry 15 mA or more.
      - Weakens a check.

@@ -66,7 +66,7 @@ Both benches drive the LO pairs and the A and B inputs as the ports table gives 
 Results
 -------
 
-The figures come from ``make test`` on 2026-12-20 (the mixer sign-off run), in which ``signoff run signoff/kemiq.toml`` judged the rows on the schematic of kemiq_mixer. Every row of the supply and wake benches is met at every corner.
+The figures come from ``make test`` on 2026-12-20 at commit fbc4273 (the mixer sign-off run), in which ``signoff run signoff/kemiq.toml`` judged every row on the schematic of kemiq_mixer. Every row of the supply, wake and states benches is met at every corner. Of the stretch rows, gain misses 8 dB at slow_hot, and EVM and leakage are met.
 
 .. list-table::
    :header-rows: 1
@@ -77,9 +77,9 @@ The figures come from ``make test`` on 2026-12-20 (the mixer sign-off run), in w
      - fast_cold
      - Limit
    * - i_on_ma
-     - 18.71
-     - 18.92
-     - 19.14
+     - 19.01
+     - 19.20
+     - 19.46
      - at most 30
    * - i_off_ua
      - 0.00022
@@ -88,31 +88,90 @@ The figures come from ``make test`` on 2026-12-20 (the mixer sign-off run), in w
      - at most 20
    * - veb_sleep_v
      - 0.325
-     - 0.424
+     - 0.423
      - 0.155
      - at most 1.6
    * - t_wake_ns at 3.3 V
-     - 5.10
-     - 6.02
-     - 4.32
+     - 4.98
+     - 5.81
+     - 4.23
      - at most 20
    * - t_wake_ns at 3.0 V
-     - 5.64
-     - 7.22
-     - 4.61
+     - 5.52
+     - 7.01
+     - 4.57
      - at most 20
    * - t_wake_ns at 3.6 V
-     - 4.77
-     - 5.35
+     - 4.65
+     - 5.19
      - 4.11
      - at most 20
-   * - largest VCE of any npn13G2, enabled, at 3.6 V
-     - 1.557
-     - 1.573
-     - 1.552
-     - 1.6 (no row)
+   * - f_tank_ghz
+     - 24.12
+     - 22.84
+     - 25.41
+     - 21.7 to 26.5
+   * - pout_dbm, least state
+     - 2.95
+     - 1.17
+     - 3.72
+     - at least 0
+   * - gain_db, least state
+     - 8.95
+     - 7.17
+     - 9.72
+     - at least 8 (stretch)
+   * - vce_min_v at 3.3 V
+     - 0.581
+     - 0.594
+     - 0.582
+     - at least 0.35
+   * - vce_min_v at 3.0 V
+     - 0.576
+     - 0.591
+     - 0.576
+     - at least 0.35
+   * - vce_min_v at 3.6 V
+     - 0.589
+     - 0.602
+     - 0.590
+     - at least 0.35
+   * - vce_max_v at 3.3 V
+     - 1.221
+     - 1.105
+     - 1.303
+     - at most 1.6
+   * - vce_max_v at 3.0 V
+     - 1.197
+     - 1.071
+     - 1.281
+     - at most 1.6
+   * - vce_max_v at 3.6 V
+     - 1.242
+     - 1.127
+     - 1.324
+     - at most 1.6
+   * - evm_pct
+     - 0.43
+     - 0.43
+     - 0.47
+     - at most 10 (stretch)
+   * - vce_switch_v at 3.0, 3.3, 3.6 V
+     - 1.404, 1.406, 1.470
+     - 1.377, 1.362, 1.507
+     - 1.463, 1.464, 1.552
+     - at most 1.6
+   * - veb_switch_v at 3.0, 3.3, 3.6 V
+     - -0.022, -0.029, -0.035
+     - 0.104, 0.096, 0.089
+     - -0.105, -0.111, -0.116
+     - at most 1.6
 
-The bias_cap_x10 fault makes ``cdecouple`` 60 pF and is caught by the wake row, which it raises to 43.2 to 57.0 ns over the corners in the same run.
+The four states give the same power within 0.003 dB at each corner and lie within 0.6 degrees of 90 degrees apart. At the typical corner the output is 628.2 mV across the load in states 0 and 2 and 628.4 mV in states 1 and 3, 2.95 dBm, and the fitted constellation has an EVM of 0.43 percent.
+
+The leak bench gave leak_dbc from -53.72 to -27.85 dBc over its 40 samples at the typical corner, median -37.63 dBc and mean -38.76 dBc, with 4 samples above -30 dBc, all within -25 dBc.
+
+The bias_cap_x10 fault, which makes ``cdecouple`` 60 pF, raises the wake time to 43.0 to 56.6 ns over the corners, and the double_tuned_load fault, which doubles ``TANK_TRIM``, moves the tank to 16.1 to 17.9 GHz. Both are caught.
 
 Bias levels at 3.3 V, from the enabled operating point of the supply bench, with the lo0/lo180 cell selected:
 
@@ -166,9 +225,11 @@ Tail current from the same bench, which the stretch row tail_hold holds within 1
      - 15.48 mA
      - 15.62 mA
 
-The tail spans 14.17 to 15.62 mA, -5.5 to +4.1 percent of 15 mA. The least headroom is at 3.0 V fast_cold, where the cell-select device keeps 0.40 V and the tail 0.44 V.
+The tail spans 14.17 to 15.62 mA, -5.5 to +4.1 percent of 15 mA. The least headroom is at 3.0 V fast_cold, where the cell-select device keeps 0.40 V and the tail 0.44 V. In the enabled operating point the largest VCE of any npn13G2 is 1.55 V, at 3.6 V fast_cold.
+
+The sign-off run took 9 min 30 s on the eight cores of this machine. The states and leak benches are 9 and 40 runs of about 20 s and 14 s of one core each (timed with ``/usr/bin/time`` on single runs), about 740 s of one core in all, so about 6 min of a two-core CI run.
 
 Not covered here
 ----------------
 
-The output power, gain, tank, headroom under the LO swing, carrier leakage and EVM belong to the states and leak benches, which are not built yet, and so does the switching run of design review M1. The layout of the block is not drawn, so every row stays open on the extracted netlist. The quad runs at 0.375 mA per emitter, and its four devices per transistor put about four times the first plan's capacitance on the outputs and on the LO inputs (P1). The tuned load resonates the outputs, and the LO drive at -6 dBm has not yet been simulated against the larger input capacitance. The wiring of the layout will add capacitance to the output nodes and the quad tails that the spirals are not sized for yet. The A levels follow vcc, which the CML drivers of the next release must provide.
+The layout of the block is not drawn, so every row stays open on the extracted netlist. The even-mode inductors keep the thesis's starting value and have not been set by simulation. The states bench measures vce_max_v on the four quad transistors of the selected cell only, whose idle pair's tail floats up, and the leak bench checks the leakage of the four held states, not of the switching waveform. The quad runs at 0.375 mA per emitter, and its four devices per transistor put about four times the first plan's capacitance on the outputs and on the LO inputs (P1). The tuned load resonates the outputs, and the LO drive at -6 dBm has not yet been simulated against the larger input capacitance. The wiring of the layout will add capacitance to the output nodes and the quad tails that the spirals are not sized for yet. The A levels follow vcc, which the CML drivers of the next release must provide.
