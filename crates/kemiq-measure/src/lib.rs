@@ -1,5 +1,6 @@
 mod error;
 pub mod states;
 pub mod wake;
+mod wrdata;
 
 pub use error::{MeasureError, Result};

@@ -1,11 +1,10 @@
 use std::f64::consts::{FRAC_PI_2, PI};
 use std::fmt::Write as _;
-use std::fs;
 use std::ops::{Add, Mul, Sub};
 use std::path::{Path, PathBuf};
 
 use crate::wake::{CARRIER_HZ, SAMPLES_PER_PERIOD_MIN};
-use crate::{MeasureError, Result};
+use crate::{wrdata, MeasureError, Result};
 
 pub const STATES: usize = 4;
 pub const PERIODS: usize = 20;
@@ -13,7 +12,6 @@ pub const LOAD_OHM: f64 = 100.0;
 pub const LO_DBM: f64 = -6.0;
 
 pub const VECTORS: [&str; 7] = ["vout", "vce_a", "vce_b", "ic_a", "ic_b", "vce_c", "vce_d"];
-const COLUMNS: usize = 2 * VECTORS.len();
 
 // of the step, as in the wake measurement
 const STEP_TOLERANCE: f64 = 0.01;
@@ -170,95 +168,14 @@ impl Record {
 // t vout t vce_a t vce_b t ic_a t ic_b t vce_c t vce_d, from wrdata with wr_singlescale
 // and wr_vecnames unset
 pub fn read(path: &Path) -> Result<Record> {
-    let text = fs::read_to_string(path).map_err(|source| MeasureError::Io {
-        path: path.to_path_buf(),
-        source,
-    })?;
-    let format = |line: usize, reason: String| MeasureError::Format {
-        path: path.to_path_buf(),
-        line,
-        reason,
-    };
-
-    if !text.is_empty() && !text.ends_with('\n') {
-        return Err(format(
-            text.lines().count(),
-            "the file ends inside this line, which wrdata ends with a newline".to_string(),
-        ));
-    }
-
-    let mut times = Vec::new();
-    let mut vectors: [Vec<f64>; VECTORS.len()] = Default::default();
-    for (index, line) in text.lines().enumerate() {
-        let number = index + 1;
-        let fields: Vec<&str> = line.split_whitespace().collect();
-        if fields.len() != COLUMNS {
-            return Err(format(
-                number,
-                format!(
-                    "{} fields where wrdata writes {COLUMNS}, a time column before each of {} \
-                     (wr_singlescale unset)",
-                    fields.len(),
-                    VECTORS.join(" ")
-                ),
-            ));
-        }
-        let mut values = [0.0; COLUMNS];
-        for (value, field) in values.iter_mut().zip(&fields) {
-            *value = field
-                .parse::<f64>()
-                .ok()
-                .filter(|v| v.is_finite())
-                .ok_or_else(|| format(number, format!("{field:?} is not a finite number")))?;
-        }
-        if let Some(column) = (2..COLUMNS).step_by(2).find(|&c| values[c] != values[0]) {
-            return Err(format(
-                number,
-                format!(
-                    "the time columns differ, {} and {} before {}",
-                    fields[0],
-                    fields[column],
-                    VECTORS[column / 2]
-                ),
-            ));
-        }
-        if times.last().is_some_and(|&last| values[0] <= last) {
-            return Err(format(
-                number,
-                format!("time {} does not increase", fields[0]),
-            ));
-        }
-        times.push(values[0]);
-        for (vector, value) in vectors.iter_mut().zip(values.iter().skip(1).step_by(2)) {
-            vector.push(*value);
-        }
-    }
-    if times.len() < 2 {
-        return Err(MeasureError::Waveform(format!(
-            "{}: {} samples, too few to measure",
-            path.display(),
-            times.len()
-        )));
-    }
-
-    let start = times[0];
-    let step = (times[times.len() - 1] - start) / (times.len() - 1) as f64;
-    for (index, &time) in times.iter().enumerate() {
-        let grid = start + index as f64 * step;
-        if (time - grid).abs() > STEP_TOLERANCE * step {
-            return Err(format(
-                index + 1,
-                format!(
-                    "time {time:e} s is off the uniform step of {step:e} s; \
-                     the deck must linearize before wrdata"
-                ),
-            ));
-        }
-    }
-    let [vout, vce_a, vce_b, ic_a, ic_b, vce_c, vce_d] = vectors;
+    let table = wrdata::read(path, &VECTORS)?;
+    let [vout, vce_a, vce_b, ic_a, ic_b, vce_c, vce_d]: [Vec<f64>; 7] = table
+        .vectors
+        .try_into()
+        .expect("the reader returns one vector per name");
     Ok(Record {
-        start,
-        step,
+        start: table.start,
+        step: table.step,
         vout,
         vce_a,
         vce_b,

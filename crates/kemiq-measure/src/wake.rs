@@ -1,8 +1,7 @@
 use std::f64::consts::PI;
-use std::fs;
 use std::path::{Path, PathBuf};
 
-use crate::{MeasureError, Result};
+use crate::{wrdata, MeasureError, Result};
 
 pub const CARRIER_HZ: f64 = 24.125e9;
 pub const SETTLED_PERIODS: usize = 40;
@@ -11,9 +10,6 @@ pub const BAND_DB: f64 = 1.0;
 pub const SETTLED_DB: f64 = 0.1;
 pub const EN_SWING_MIN_V: f64 = 0.1;
 pub const SAMPLES_PER_PERIOD_MIN: f64 = 20.0;
-
-// of the step; wrdata rounds times to nine significant digits, 5e-16 s at 100 ns
-const STEP_TOLERANCE: f64 = 0.01;
 
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Options {
@@ -62,87 +58,14 @@ impl Waveforms {
 
 // t en t vout, from wrdata with wr_singlescale and wr_vecnames unset
 pub fn read(path: &Path) -> Result<Waveforms> {
-    let text = fs::read_to_string(path).map_err(|source| MeasureError::Io {
-        path: path.to_path_buf(),
-        source,
-    })?;
-    let format = |line: usize, reason: String| MeasureError::Format {
-        path: path.to_path_buf(),
-        line,
-        reason,
-    };
-
-    if !text.is_empty() && !text.ends_with('\n') {
-        return Err(format(
-            text.lines().count(),
-            "the file ends inside this line, which wrdata ends with a newline".to_string(),
-        ));
-    }
-
-    let mut times = Vec::new();
-    let mut en = Vec::new();
-    let mut out = Vec::new();
-    for (index, line) in text.lines().enumerate() {
-        let number = index + 1;
-        let fields: Vec<&str> = line.split_whitespace().collect();
-        if fields.len() != 4 {
-            return Err(format(
-                number,
-                format!(
-                    "{} fields where wrdata writes 4, t en t vout (wr_singlescale unset)",
-                    fields.len()
-                ),
-            ));
-        }
-        let mut values = [0.0; 4];
-        for (value, field) in values.iter_mut().zip(&fields) {
-            *value = field
-                .parse::<f64>()
-                .ok()
-                .filter(|v| v.is_finite())
-                .ok_or_else(|| format(number, format!("{field:?} is not a finite number")))?;
-        }
-        if values[2] != values[0] {
-            return Err(format(
-                number,
-                format!("the time columns differ, {} and {}", fields[0], fields[2]),
-            ));
-        }
-        if times.last().is_some_and(|&last| values[0] <= last) {
-            return Err(format(
-                number,
-                format!("time {} does not increase", fields[0]),
-            ));
-        }
-        times.push(values[0]);
-        en.push(values[1]);
-        out.push(values[3]);
-    }
-    if times.len() < 2 {
-        return Err(MeasureError::Waveform(format!(
-            "{}: {} samples, too few to measure",
-            path.display(),
-            times.len()
-        )));
-    }
-
-    let start = times[0];
-    let step = (times[times.len() - 1] - start) / (times.len() - 1) as f64;
-    for (index, &time) in times.iter().enumerate() {
-        let grid = start + index as f64 * step;
-        if (time - grid).abs() > STEP_TOLERANCE * step {
-            return Err(format(
-                index + 1,
-                format!(
-                    "time {time:e} s is off the uniform step of {step:e} s; \
-                     the deck must linearize before wrdata"
-                ),
-            ));
-        }
-    }
+    let table = wrdata::read(path, &["en", "vout"])?;
+    let [en, out]: [Vec<f64>; 2] = table
+        .vectors
+        .try_into()
+        .expect("the reader returns one vector per name");
     Ok(Waveforms {
-        start,
-        step,
+        start: table.start,
+        step: table.step,
         en,
         out,
     })
