@@ -956,8 +956,12 @@ pub fn check(gds: &Path, cell: &str, limits: &Limits, branches: &[Branch]) -> Re
     check_layout(&layout, limits, branches)
 }
 
-pub fn check_layout(layout: &FlatLayout, limits: &Limits, branches: &[Branch]) -> Result<Report> {
-    validate(branches)?;
+/// Measures every section of every branch in the layout at its branch's current.
+fn measure(
+    layout: &FlatLayout,
+    limits: &Limits,
+    branches: &[Branch],
+) -> Result<Vec<SectionResult>> {
     let mut sections = Vec::new();
     for branch in branches {
         for section in &branch.sections {
@@ -997,6 +1001,12 @@ pub fn check_layout(layout: &FlatLayout, limits: &Limits, branches: &[Branch]) -
             });
         }
     }
+    Ok(sections)
+}
+
+pub fn check_layout(layout: &FlatLayout, limits: &Limits, branches: &[Branch]) -> Result<Report> {
+    validate(branches)?;
+    let sections = measure(layout, limits, branches)?;
     Ok(Report { sections })
 }
 
@@ -1574,45 +1584,7 @@ pub fn capacity_layout(
     branches: &[Branch],
 ) -> Result<CapacityReport> {
     validate_capacity(branches)?;
-    let mut sections = Vec::new();
-    for branch in branches {
-        for section in &branch.sections {
-            let temperature = section.heating.temperature()?;
-            let factor = derating(temperature).map_err(|e| GenError::Param(e.to_string()))?;
-            let current = branch.current;
-            let (drawn, needed, capacity) = match &section.probe {
-                Probe::Line { layer, from, to } => {
-                    let drawn = layout.width_along(*layer, *from, *to) / NM_PER_UM;
-                    (
-                        drawn,
-                        limits.line_width_needed(*layer, current, factor),
-                        limits.line_capacity(*layer, drawn, factor),
-                    )
-                }
-                Probe::Cuts { layer, region } => {
-                    let drawn = layout.cuts_in(*layer, region)? as f64;
-                    (
-                        drawn,
-                        limits.cuts_needed(*layer, current, factor) as f64,
-                        drawn * limits.rating(*layer).value * factor,
-                    )
-                }
-            };
-            sections.push(SectionResult {
-                branch: branch.name.clone(),
-                net: branch.net.clone(),
-                section: section.label.clone(),
-                layer: section.probe.layer(),
-                heated_by: section.heating.label().to_string(),
-                temperature,
-                derating: factor,
-                current,
-                drawn,
-                needed,
-                capacity,
-            });
-        }
-    }
+    let sections = measure(layout, limits, branches)?;
     Ok(CapacityReport {
         cell: cell.to_string(),
         sections,
