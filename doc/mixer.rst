@@ -227,7 +227,7 @@ Tail current from the same bench, which the stretch row tail_hold holds within 1
 
 The tail spans 14.17 to 15.62 mA, -5.5 to +4.1 percent of 15 mA. The least headroom is at 3.0 V fast_cold, where the cell-select device keeps 0.40 V and the tail 0.44 V. In the enabled operating point the largest VCE of any npn13G2 is 1.55 V, at 3.6 V fast_cold.
 
-The sign-off run took 9 min 30 s on the eight cores of this machine. The states and leak benches are 9 and 40 runs of about 20 s and 14 s of one core each (timed with ``/usr/bin/time`` on single runs), about 740 s of one core in all, so about 6 min of a two-core CI run.
+The sign-off run took 9 min 30 s on the eight cores of this machine. ``.ci/run`` on a clean clone of commit e76fa2a, held to two cores with ``taskset -c 0,1``, took 20 min 31 s, of which the spec check, which runs every bench, took 812 s. The states and leak benches are 9 and 40 runs of about 20 s and 14 s of one core each (timed with ``/usr/bin/time`` on single runs), about 740 s of one core, so about 6 min of the two-core run.
 
 Not covered here
 ----------------
