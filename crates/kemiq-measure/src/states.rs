@@ -158,10 +158,7 @@ impl Record {
     }
 
     fn vout_at(&self, time: f64) -> f64 {
-        let position = (time - self.start) / self.step;
-        let index = (position.floor().max(0.0) as usize).min(self.len() - 2);
-        let fraction = position - index as f64;
-        self.vout[index] + fraction * (self.vout[index + 1] - self.vout[index])
+        wrdata::interpolate(self.start, self.step, &self.vout, time)
     }
 }
 

@@ -49,10 +49,7 @@ impl Waveforms {
     }
 
     fn out_at(&self, time: f64) -> f64 {
-        let position = (time - self.start) / self.step;
-        let index = (position.floor().max(0.0) as usize).min(self.len() - 2);
-        let fraction = position - index as f64;
-        self.out[index] + fraction * (self.out[index + 1] - self.out[index])
+        wrdata::interpolate(self.start, self.step, &self.out, time)
     }
 }
 

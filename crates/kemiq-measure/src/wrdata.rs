@@ -109,3 +109,11 @@ pub fn read(path: &Path, names: &[&str]) -> Result<Table> {
         vectors,
     })
 }
+
+/// `samples` on the grid start + k step, interpolated linearly at `time`.
+pub fn interpolate(start: f64, step: f64, samples: &[f64], time: f64) -> f64 {
+    let position = (time - start) / step;
+    let index = (position.floor().max(0.0) as usize).min(samples.len() - 2);
+    let fraction = position - index as f64;
+    samples[index] + fraction * (samples[index + 1] - samples[index])
+}
