@@ -7,17 +7,8 @@ use kemiq_gen::layers::{self, Layer, METAL1, TOPMETAL2};
 use kemiq_gen::spiral::{self, Shield, SpiralCell, FRAME_OPENING, PORTS};
 use kemiq_spiral::geometry::{Geometry, SpiralKind};
 
-// the IND marker of the kit's default inductor2
-const MARKER: [(i32, i32); 8] = [
-    (-16315, 0),
-    (-39390, 23075),
-    (-39390, 55705),
-    (-16315, 78780),
-    (16315, 78780),
-    (39390, 55705),
-    (39390, 23075),
-    (16315, 0),
-];
+mod common;
+use common::DEFAULT_MARKER;
 
 const DEVICE: &str = "inductor2_w2000_s2100_d14760_nr1";
 
@@ -80,7 +71,7 @@ fn text(layer: Layer, string: &str, x: i32, y: i32) -> GdsElement {
 fn stand_in_device(labels: &[&str], markers: usize) -> GdsLibrary {
     let mut cell = GdsStruct::new(DEVICE);
     for _ in 0..markers {
-        cell.elems.push(boundary(layers::IND, &MARKER));
+        cell.elems.push(boundary(layers::IND, &DEFAULT_MARKER));
     }
     for (name, x) in [("LA", -2050), ("LB", 2050)] {
         let pin = Rect::new(x - 1000, -1000, x + 1000, 1000);
@@ -198,7 +189,7 @@ fn geometry_the_pcell_would_alter_is_refused() {
 
 #[test]
 fn shield_is_a_tree_of_fingers_on_an_open_frame() {
-    let shield = Shield::under(&MARKER).unwrap();
+    let shield = Shield::under(&DEFAULT_MARKER).unwrap();
     let [bottom, right, top, left] = shield.frame;
     assert!(touches(&bottom, &right) && touches(&right, &top) && touches(&bottom, &left));
     assert!(!touches(&top, &left));
@@ -244,7 +235,7 @@ fn shield_is_a_tree_of_fingers_on_an_open_frame() {
 
 #[test]
 fn shield_coverage_of_the_default_marker() {
-    let shield = Shield::under(&MARKER).unwrap();
+    let shield = Shield::under(&DEFAULT_MARKER).unwrap();
     assert!(
         (0.70..0.75).contains(&shield.coverage),
         "{}",
@@ -254,11 +245,11 @@ fn shield_coverage_of_the_default_marker() {
 
 #[test]
 fn marker_off_grid_or_not_square_is_refused() {
-    let mut skewed = MARKER;
+    let mut skewed = DEFAULT_MARKER;
     skewed[4].0 += 3;
     let error = Shield::under(&skewed).unwrap_err().to_string();
     assert!(error.contains("grid"), "{error}");
-    let mut wide = MARKER;
+    let mut wide = DEFAULT_MARKER;
     for point in wide.iter_mut().filter(|p| p.0 > 30000) {
         point.0 += 10;
     }
@@ -270,7 +261,7 @@ fn marker_off_grid_or_not_square_is_refused() {
 fn pins_are_labelled_on_the_leads_below_the_marker() {
     let dir = device_dir("labels", &["LA", "LB"], 1);
     let layout = default_cell().layout(&dir).expect("layout");
-    let shield = Shield::under(&MARKER).unwrap();
+    let shield = Shield::under(&DEFAULT_MARKER).unwrap();
     assert_eq!(layout.shield_coverage, shield.coverage);
     let top = layout
         .library

@@ -12,21 +12,11 @@ use kemiq_gen::spiral::{self, SpiralCell};
 use kemiq_gen::Result;
 
 mod common;
-use common::{boundary, rect, run_dir};
+use common::{boundary, rect, run_dir, DEFAULT_MARKER};
 
 const TOP: &str = "top";
 
-// the IND markers of the two spiral cells as the kit's PCell draws them
-const ONE_TURN_MARKER: [(i32, i32); 8] = [
-    (-16315, 0),
-    (-39390, 23075),
-    (-39390, 55705),
-    (-16315, 78780),
-    (16315, 78780),
-    (39390, 55705),
-    (39390, 23075),
-    (16315, 0),
-];
+// the IND marker of the two-turn spiral cell as the kit's PCell draws it
 const TWO_TURN_MARKER: [(i32, i32); 8] = [
     (-26970, 0),
     (-65120, 38150),
@@ -100,7 +90,7 @@ fn one_turn_view(name: &str, right_edge: i32) -> GdsLibrary {
     let metal = TOPMETAL2.drawing;
     let mut cell = GdsStruct::new(name);
     cell.elems = vec![
-        polygon(layers::IND, &ONE_TURN_MARKER),
+        polygon(layers::IND, &DEFAULT_MARKER),
         polygon(
             metal,
             &[

@@ -109,3 +109,15 @@ pub fn stand_in_npn(labels: &[&str]) -> GdsLibrary {
     library.structs.push(cell);
     library
 }
+
+/// The IND marker of the kit's default inductor2, as its PCell draws it.
+pub const DEFAULT_MARKER: [(i32, i32); 8] = [
+    (-16315, 0),
+    (-39390, 23075),
+    (-39390, 55705),
+    (-16315, 78780),
+    (16315, 78780),
+    (39390, 55705),
+    (39390, 23075),
+    (16315, 0),
+];
