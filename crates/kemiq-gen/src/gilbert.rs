@@ -114,6 +114,17 @@ enum Role {
     Data,
 }
 
+impl Role {
+    /// DC of one transistor of the role in a held state. A quad transistor carries half the
+    /// tail, because its pair splits the tail whether the LO runs or stops (design review W6).
+    fn share(self, tail_current: f64) -> f64 {
+        match self {
+            Role::Quad => tail_current / 2.0,
+            Role::Data => tail_current,
+        }
+    }
+}
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 enum Column {
     Left,
@@ -218,16 +229,20 @@ impl GilbertCell {
                 "tail current {tail_current} A must be positive and finite"
             )));
         }
-        let count = |per_device: f64| {
-            ((tail_current * TAIL_FACTOR / per_device) - 1e-9)
-                .ceil()
-                .max(1.0) as u32
+        let count = |dc: f64, per_device: f64| {
+            ((dc * TAIL_FACTOR / per_device) - 1e-9).ceil().max(1.0) as u32
         };
         let device = Npn13G2::new(MAX_EMITTERS)?;
         GilbertCell::with_devices(
             tail_current,
-            (device, count(QUAD_DEVICE_CURRENT)),
-            (device, count(DATA_DEVICE_CURRENT)),
+            (
+                device,
+                count(Role::Quad.share(tail_current), QUAD_DEVICE_CURRENT),
+            ),
+            (
+                device,
+                count(Role::Data.share(tail_current), DATA_DEVICE_CURRENT),
+            ),
         )
     }
 
@@ -251,8 +266,14 @@ impl GilbertCell {
                 "tail current {tail_current} A must be positive and finite"
             )));
         }
-        quad.check_current(tail_current / quad_devices as f64, "quad device")?;
-        data.check_current(tail_current / data_devices as f64, "data device")?;
+        quad.check_current(
+            Role::Quad.share(tail_current) / quad_devices as f64,
+            "quad device",
+        )?;
+        data.check_current(
+            Role::Data.share(tail_current) / data_devices as f64,
+            "data device",
+        )?;
         Ok(GilbertCell {
             tail_current,
             quad,
@@ -427,8 +448,13 @@ impl GilbertCell {
         loads.validate()?;
         let (quad, data) = self.views(device_dir)?;
         let plan = Plan::new(self, &quad, &data)?;
-        let position_current = self.tail_current * loads.tail_factor;
-        let device_current = |role: Role| position_current / self.count(role) as f64;
+        let position_current = |role: Role| role.share(self.tail_current) * loads.tail_factor;
+        let device_current = |role: Role| position_current(role) / self.count(role) as f64;
+        // the output trunks and the LO paths serve one quad transistor, the rest the whole tail
+        let net_current = |net: &str| match net {
+            "outp" | "outn" | "lop" | "lon" => position_current(Role::Quad),
+            _ => position_current(Role::Data),
+        };
         let heating = |device: &Placed| {
             let (vce, thermal_resistance) = loads.of(device.position.role);
             Heating::Device {
@@ -574,7 +600,7 @@ impl GilbertCell {
                 branches.push(Branch {
                     name: format!("{} trunk", trunk.label),
                     net: trunk.net.to_string(),
-                    current: position_current,
+                    current: net_current(trunk.net),
                     sections: vec![section(
                         "trunk",
                         Probe::Line {
@@ -587,13 +613,12 @@ impl GilbertCell {
                 });
             }
         }
-        let base_current = position_current / loads.current_gain;
         for track in &plan.tracks {
             let y = track.probe_y;
             branches.push(Branch {
                 name: format!("{} track", track.label),
                 net: track.net.to_string(),
-                current: base_current,
+                current: net_current(track.net) / loads.current_gain,
                 sections: vec![section(
                     "track",
                     Probe::Line {
@@ -643,7 +668,7 @@ impl GilbertCell {
             branches.push(Branch {
                 name: format!("{} line", line.label),
                 net: line.net.to_string(),
-                current: base_current,
+                current: net_current(line.net) / loads.current_gain,
                 sections,
             });
         }

@@ -569,22 +569,34 @@ fn gilbert_branches_find_every_section_in_the_layout() {
     let (report, branches, dir) = gilbert_check("gilbert", cell);
 
     // three branches a device, then seven trunks, eight base tracks and four lines
-    assert_eq!(branches.len(), 3 * 22 + 7 + 8 + 4);
+    assert_eq!(branches.len(), 3 * 14 + 7 + 8 + 4);
+    // by hand: a quad transistor carries half of 15 mA times 1.25, a data transistor all of it
+    let (quad, data) = (9.375e-3, 18.75e-3);
+    let data_net = |name: &str| {
+        ["xq5", "xq6", "t1 ", "t2 ", "tail ", "ap ", "an "]
+            .iter()
+            .any(|prefix| name.starts_with(prefix))
+    };
     for b in &branches {
+        let transistor = if data_net(&b.name) { data } else { quad };
         let expected = if b.name.ends_with(".b") {
-            if b.name.starts_with("xq5") || b.name.starts_with("xq6") {
-                18.75e-3 / 3.0 / 100.0
+            if data_net(&b.name) {
+                data / 3.0 / 100.0
             } else {
-                18.75e-3 / 4.0 / 100.0
+                quad / 2.0 / 100.0
             }
         } else if b.name.contains(" track") || b.name.contains(" line") {
-            18.75e-3 / 100.0
+            if b.name.starts_with("xq5") || b.name.starts_with("xq6") {
+                data / 100.0
+            } else {
+                transistor / 100.0
+            }
         } else if b.name.contains(" trunk") {
-            18.75e-3
-        } else if b.name.starts_with("xq5") || b.name.starts_with("xq6") {
-            18.75e-3 / 3.0
+            transistor
+        } else if data_net(&b.name) {
+            data / 3.0
         } else {
-            18.75e-3 / 4.0
+            quad / 2.0
         };
         assert!((b.current - expected).abs() < 1e-12, "{}", b.name);
     }
@@ -603,7 +615,7 @@ fn gilbert_branches_find_every_section_in_the_layout() {
     assert_eq!(figure("xq1_1.c", "TopVia2").drawn, 2.0);
     assert_eq!(figure("xq5_2.e", "TopVia2").drawn, 2.0);
     assert!((figure("xq1_1.c", "pin bar").drawn - 18.5).abs() < 1e-9);
-    assert!((figure("xq4_3.e", "TopMetal1 bar").drawn - 1.9).abs() < 1e-9);
+    assert!((figure("xq4_2.e", "TopMetal1 bar").drawn - 1.9).abs() < 1e-9);
     assert!((figure("outp trunk", "trunk").drawn - 4.0).abs() < 1e-9);
     assert!((figure("tail trunk", "trunk").drawn - 4.0).abs() < 1e-9);
 
@@ -623,7 +635,7 @@ fn gilbert_branches_find_every_section_in_the_layout() {
 #[test]
 fn one_device_fewer_per_position_fails_at_the_contacts() {
     let nx10 = kemiq_gen::npn::Npn13G2::new(10).unwrap();
-    for (quad, data, short) in [(3, 3, "xq1_1.c"), (4, 2, "xq5_1.c")] {
+    for (quad, data, short) in [(1, 3, "xq1_1.c"), (2, 2, "xq5_1.c")] {
         let cell = GilbertCell::with_devices(15e-3, (nx10, quad), (nx10, data)).unwrap();
         let (report, _, dir) = gilbert_check(&format!("fewer-{quad}-{data}"), cell);
         let error = report.verdict().unwrap_err().to_string();

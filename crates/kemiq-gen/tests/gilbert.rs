@@ -46,10 +46,10 @@ fn netlist_has_port_order_and_sizes() {
         .map(|l| l.split_whitespace().collect())
         .collect();
     let positions = [
-        ("xq1", ["outp", "lop", "t1"], 4),
-        ("xq2", ["outn", "lon", "t1"], 4),
-        ("xq3", ["outp", "lon", "t2"], 4),
-        ("xq4", ["outn", "lop", "t2"], 4),
+        ("xq1", ["outp", "lop", "t1"], 2),
+        ("xq2", ["outn", "lon", "t1"], 2),
+        ("xq3", ["outp", "lon", "t2"], 2),
+        ("xq4", ["outn", "lop", "t2"], 2),
         ("xq5", ["t1", "ap", "tail"], 3),
         ("xq6", ["t2", "an", "tail"], 3),
     ];
@@ -77,15 +77,15 @@ fn default_sizing_follows_the_current_table() {
     assert_eq!(cell.tail_current(), 15e-3);
     assert_eq!(cell.quad().emitters(), 10);
     assert_eq!(cell.data().emitters(), 10);
-    // 18.75 mA over 6.0 mA and over 6.6 mA per device
-    assert_eq!((cell.quad_devices(), cell.data_devices()), (4, 3));
-    // 24 mA and 24.75 mA at the boundaries of one more device
+    // half the tail times 1.25 over 6.0 mA per quad device, the whole tail over 6.6 mA
+    assert_eq!((cell.quad_devices(), cell.data_devices()), (2, 3));
+    // 12 mA and 24.75 mA at the boundaries of one more device
     let at = |tail: f64| {
         let cell = GilbertCell::new(tail).unwrap();
         (cell.quad_devices(), cell.data_devices())
     };
-    assert_eq!(at(19.2e-3).0, 4);
-    assert_eq!(at(19.21e-3).0, 5);
+    assert_eq!(at(19.2e-3).0, 2);
+    assert_eq!(at(19.21e-3).0, 3);
     assert_eq!(at(15.84e-3).1, 3);
     assert_eq!(at(15.85e-3).1, 4);
     assert_eq!(at(1e-3), (1, 1));
@@ -113,9 +113,9 @@ fn device_count_just_past_the_cell_range_is_refused() {
 
 #[test]
 fn current_just_past_the_model_range_is_refused() {
-    // 3 mA per emitter of the model card, per device
-    assert!(GilbertCell::with_devices(30e-3, (nx(10), 1), (nx(10), 1)).is_ok());
-    let error = GilbertCell::with_devices(30.01e-3, (nx(10), 1), (nx(10), 2))
+    // 3 mA per emitter of the model card, per device; a quad transistor carries half the tail
+    assert!(GilbertCell::with_devices(60e-3, (nx(10), 1), (nx(10), 2)).is_ok());
+    let error = GilbertCell::with_devices(60.01e-3, (nx(10), 1), (nx(10), 3))
         .unwrap_err()
         .to_string();
     assert!(
