@@ -39,7 +39,7 @@ CELL_VIEWS := build/kemiq_gilbert.gds build/kemiq_gilbert.spice build/spice/spir
 	build/kemiq_mixer_core.spice build/kemiq_mixer.spice \
 	$(foreach cell,$(SPIRALS),build/$(cell).gds build/$(cell).spice build/$(cell).extracted.spice)
 
-$(CELL_VIEWS) &: $(KEMIQ) build/devices/drawn
+$(CELL_VIEWS) &: $(KEMIQ) build/devices/drawn data/current_limits.txt
 	$(KEMIQ) build --devices build/devices --out build
 
 views: $(CELL_VIEWS)

@@ -872,14 +872,7 @@ impl FlatLayout {
         }
         let count = |rect: &Rect| {
             if conductor == Conductor::Cont {
-                let fit = |span: i32| {
-                    if span < layers::CONT_SIZE {
-                        0
-                    } else {
-                        ((span - layers::CONT_SIZE) / layers::CONT_PITCH + 1) as u64
-                    }
-                };
-                fit(rect.width()) * fit(rect.height())
+                crate::route::contacts_in_bar(rect)
             } else {
                 1
             }

@@ -3,12 +3,13 @@ use std::path::Path;
 use gds21::GdsLibrary;
 
 use crate::cell::CellBuilder;
-use crate::current::{Branch, Conductor, Heating, Probe, Section};
+use crate::current::{Branch, Conductor, Heating, Limits, Probe};
 use crate::device::{DeviceRequest, DeviceView, Ring};
 use crate::error::{GenError, Result};
 use crate::geom::Rect;
-use crate::layers::{self, Layer, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2};
+use crate::layers::{self, Layer, METAL1, METAL2, METAL3, METAL4, TOPMETAL2};
 use crate::npn::{Npn13G2, MAX_EMITTERS};
+use crate::route::{self, mirror, snap, Crossing, DeviceStack, Load, Router, ENDCAP};
 
 pub const CELL: &str = "kemiq_gilbert";
 
@@ -40,16 +41,11 @@ pub const BASE_CURRENT_GAIN: f64 = 100.0;
 pub const QUAD_VCE: f64 = 1.2;
 pub const DATA_VCE: f64 = 0.7;
 
-// TopMetal2 trunks and their spacing
-const TRUNK_WIDTH: i32 = 4000;
-// TopMetal1 bar over each collector and emitter, tall enough for one row of TopVia2
-const BAR_HEIGHT: i32 = 1900;
 // Metal2 base tracks and the Metal3 and Metal4 lines that join them
 const TRACK_WIDTH: i32 = 300;
 const TRACK_CLEARANCE: i32 = 425;
 const LINE_WIDTH: i32 = 300;
 const PORT_LENGTH: i32 = 2000;
-const ENDCAP: i32 = 50;
 
 /// The DC current of every branch and the self-heating of the device under it.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -146,7 +142,7 @@ struct Position {
 
 // The quad sits in four blocks with outp on the left and outn on the right, so the cell is
 // mirrored about its vertical axis with outp and outn, lop and lon exchanged. The data pair
-// sits on that axis between the quad halves, xq5 next to the t1 half and xq6 next to t2.
+// sits on that axis, xq5 above the quad on t1 and xq6 below the quad on t2.
 const POSITIONS: [Position; 6] = [
     Position {
         name: "xq1",
@@ -363,50 +359,38 @@ impl GilbertCell {
         Ok((quad, data))
     }
 
-    /// Places the drawn devices from `device_dir` and draws every wire, tie and port.
-    pub fn layout(&self, device_dir: &Path) -> Result<GdsLibrary> {
+    /// Places the drawn devices from `device_dir` and routes every wire, tie and port, each
+    /// sized for the DC of its branch.
+    pub fn layout(
+        &self,
+        device_dir: &Path,
+        limits: &Limits,
+        loads: &BranchLoads,
+    ) -> Result<GdsLibrary> {
+        loads.validate()?;
         let (quad, data) = self.views(device_dir)?;
-        let plan = Plan::new(self, &quad, &data)?;
+        let router = Router::new(limits);
+        let plan = Plan::new(self, &quad, &data, &router, loads)?;
         let mut cell = CellBuilder::new(CELL);
 
         for device in &plan.devices {
             cell.instance(&device.view.name, device.dx, device.dy);
-            let s = &device.stack;
-            cell.rects(layers::VIA1, &s.via1_region.cut_array(VIA, VIA_PITCH, GRID));
-            cell.rect(METAL2.drawing, s.c_plate);
-            for (metal, via) in [
-                (METAL3, layers::VIA2),
-                (METAL4, layers::VIA3),
-                (METAL5, layers::VIA4),
-            ] {
-                cell.rect(metal.drawing, s.c_stack);
-                cell.rect(metal.drawing, s.e_stack);
-                cell.rects(
-                    via,
-                    &s.c_stack.shrunk(ENDCAP).cut_array(VIA, VIA_PITCH, GRID),
-                );
-                cell.rects(
-                    via,
-                    &s.e_stack.shrunk(ENDCAP).cut_array(VIA, VIA_PITCH, GRID),
-                );
-            }
-            for (bar, row) in [(s.tm1_c, s.tv1_c), (s.tm1_e, s.tv1_e)] {
-                cell.rect(TOPMETAL1.drawing, bar);
-                cell.rects(
-                    layers::TOPVIA1,
-                    &row.cut_array(layers::TOPVIA1_SIZE, layers::TOPVIA1_PITCH, GRID),
-                );
-            }
+            let load = Load::new(device.current, plan.heating(device));
+            device
+                .stack
+                .draw(&mut cell, &router, &load, &device.name())?;
             for crossing in plan.crossings(device)? {
-                cell.rects(layers::TOPVIA2, &topvia2_cuts(&crossing.region));
+                let what = format!("{} {} TopVia2", device.name(), crossing.pin);
+                crossing.crossing.draw(&mut cell, &router, &load, &what)?;
             }
             for stub in plan.stubs(device) {
                 cell.rect(METAL1.drawing, stub.metal);
                 cell.rect(layers::VIA1, stub.via);
             }
-            substrate_tie(&mut cell, &device.ring());
+            route::substrate_tie(&mut cell, &device.stack.ring);
         }
-        for bridge in plan.ring_bridges() {
+        let rings: Vec<Ring> = plan.devices.iter().map(|d| d.stack.ring).collect();
+        for bridge in route::ring_bridges(&rings) {
             cell.rect(METAL1.drawing, bridge);
         }
 
@@ -443,114 +427,35 @@ impl GilbertCell {
     /// Every DC path of the cell as `layout` draws it, for the current-density check: each
     /// device's collector, emitter and base from the PCell's contacts or vias up to the
     /// TopVia2 on its trunk, then each trunk, track and line at the current of the whole
-    /// position.
-    pub fn branches(&self, device_dir: &Path, loads: &BranchLoads) -> Result<Vec<Branch>> {
+    /// transistor that it serves.
+    pub fn branches(
+        &self,
+        device_dir: &Path,
+        limits: &Limits,
+        loads: &BranchLoads,
+    ) -> Result<Vec<Branch>> {
         loads.validate()?;
         let (quad, data) = self.views(device_dir)?;
-        let plan = Plan::new(self, &quad, &data)?;
-        let position_current = |role: Role| role.share(self.tail_current) * loads.tail_factor;
-        let device_current = |role: Role| position_current(role) / self.count(role) as f64;
-        // the output trunks and the LO paths serve one quad transistor, the rest the whole tail
-        let net_current = |net: &str| match net {
-            "outp" | "outn" | "lop" | "lon" => position_current(Role::Quad),
-            _ => position_current(Role::Data),
-        };
-        let heating = |device: &Placed| {
-            let (vce, thermal_resistance) = loads.of(device.position.role);
-            Heating::Device {
-                name: device.name(),
-                current: device_current(device.position.role),
-                vce,
-                thermal_resistance,
-            }
-        };
-        let rise = |device: &Placed| {
-            let (vce, thermal_resistance) = loads.of(device.position.role);
-            thermal_resistance * device_current(device.position.role) * vce
-        };
-        let hottest_under = |rect: &Rect| {
-            plan.devices
-                .iter()
-                .filter(|d| d.bbox().intersection(rect).is_some())
-                .fold(None, |best: Option<&Placed>, d| match best {
-                    Some(b) if rise(b) >= rise(d) => Some(b),
-                    _ => Some(d),
-                })
-                .map_or(Heating::Die, heating)
-        };
-        let section = |label: &str, probe: Probe, heating: &Heating| Section {
-            label: label.to_string(),
-            probe,
-            heating: heating.clone(),
-        };
-        let cuts = |layer: Conductor, region: Rect| Probe::Cuts { layer, region };
+        let router = Router::new(limits);
+        let plan = Plan::new(self, &quad, &data, &router, loads)?;
+        let section =
+            |label: &str, probe: Probe, heating: &Heating| route::section(label, probe, heating);
 
         let mut branches = Vec::new();
         for device in &plan.devices {
-            let own = heating(device);
+            let own = plan.heating(device);
             let s = &device.stack;
-            let current = device_current(device.position.role);
             let crossings = plan.crossings(device)?;
             for pin in ["C", "E"] {
                 let crossing = crossings.iter().find(|c| c.pin == pin).ok_or_else(|| {
                     GenError::Layout(format!("{} {pin} has no trunk", device.name()))
                 })?;
-                let mut sections = Vec::new();
-                let (plate, bar) = if pin == "C" {
-                    let middle = (s.c_bar.y0 + s.c_bar.y1) / 2;
-                    sections.push(section(
-                        "contact bars",
-                        cuts(Conductor::Cont, s.c_bar),
-                        &own,
-                    ));
-                    sections.push(section(
-                        "pin bar",
-                        Probe::Line {
-                            layer: Conductor::Metal1,
-                            from: (s.c_bar.x0, middle),
-                            to: (s.c_bar.x1, middle),
-                        },
-                        &own,
-                    ));
-                    sections.push(section(
-                        "strap Via1",
-                        cuts(Conductor::Via1, s.via1_region),
-                        &own,
-                    ));
-                    (s.c_stack, s.tm1_c)
+                let mut sections = if pin == "C" {
+                    s.collector_sections(&own)
                 } else {
-                    sections.push(section(
-                        "emitter Via1",
-                        cuts(Conductor::Via1, s.e_bar),
-                        &own,
-                    ));
-                    (s.e_stack, s.tm1_e)
+                    s.emitter_sections(&own)
                 };
-                for layer in [Conductor::Via2, Conductor::Via3, Conductor::Via4] {
-                    sections.push(section(
-                        &format!("{} stack", layer.name()),
-                        cuts(layer, plate),
-                        &own,
-                    ));
-                }
-                sections.push(section("TopVia1 row", cuts(Conductor::TopVia1, bar), &own));
-                // the bar's current reaches the trunk from both ends, the longer one taken whole
-                let region = crossing.region;
-                let x = if bar.x1 - region.x1 >= region.x0 - bar.x0 {
-                    region.x1 + GRID
-                } else {
-                    region.x0 - GRID
-                };
-                sections.push(section(
-                    "TopMetal1 bar",
-                    Probe::Line {
-                        layer: Conductor::TopMetal1,
-                        from: (x, bar.y0 - GRID),
-                        to: (x, bar.y1 + GRID),
-                    },
-                    &own,
-                ));
-                sections.push(section("TopVia2", cuts(Conductor::TopVia2, region), &own));
+                sections.extend(crossing.crossing.sections(&own));
                 let net = if pin == "C" {
                     device.position.collector
                 } else {
@@ -559,7 +464,7 @@ impl GilbertCell {
                 branches.push(Branch {
                     name: format!("{}.{}", device.name(), pin.to_lowercase()),
                     net: net.to_string(),
-                    current,
+                    current: device.current,
                     sections,
                 });
             }
@@ -577,9 +482,13 @@ impl GilbertCell {
             branches.push(Branch {
                 name: format!("{}.b", device.name()),
                 net: device.position.base.to_string(),
-                current: current / loads.current_gain,
+                current: device.current / loads.current_gain,
                 sections: vec![
-                    section("contact bars", cuts(Conductor::Cont, s.b_bar), &own),
+                    section(
+                        "contact bars",
+                        route::cuts_probe(Conductor::Cont, s.b_bar),
+                        &own,
+                    ),
                     section(
                         "pin bar",
                         Probe::Line {
@@ -589,49 +498,42 @@ impl GilbertCell {
                         },
                         &own,
                     ),
-                    section("stub Via1", cuts(Conductor::Via1, stub.via), &own),
+                    section(
+                        "stub Via1",
+                        route::cuts_probe(Conductor::Via1, stub.via),
+                        &own,
+                    ),
                 ],
             });
         }
 
-        // trunks, tracks and lines carry the whole position
         for trunk in &plan.trunks {
-            if let Some(y) = trunk.probe_y {
+            for (label, probe) in &trunk.probes {
                 branches.push(Branch {
-                    name: format!("{} trunk", trunk.label),
+                    name: format!("{} {label}", trunk.label),
                     net: trunk.net.to_string(),
-                    current: net_current(trunk.net),
+                    current: trunk.current,
                     sections: vec![section(
-                        "trunk",
-                        Probe::Line {
-                            layer: Conductor::TopMetal2,
-                            from: (trunk.rect.x0 - GRID, y),
-                            to: (trunk.rect.x1 + GRID, y),
-                        },
-                        &hottest_under(&trunk.rect),
+                        label,
+                        probe.clone(),
+                        &plan.hottest_under(&trunk.rect),
                     )],
                 });
             }
         }
         for track in &plan.tracks {
-            let y = track.probe_y;
             branches.push(Branch {
                 name: format!("{} track", track.label),
                 net: track.net.to_string(),
-                current: net_current(track.net) / loads.current_gain,
+                current: track.current,
                 sections: vec![section(
                     "track",
-                    Probe::Line {
-                        layer: Conductor::Metal2,
-                        from: (track.rect.x0 - GRID, y),
-                        to: (track.rect.x1 + GRID, y),
-                    },
-                    &hottest_under(&track.rect),
+                    route::across_vertical(Conductor::Metal2, track.rect, track.probe_y),
+                    &plan.hottest_under(&track.rect),
                 )],
             });
         }
         for line in &plan.lines {
-            let x = line.probe_x;
             let conductor = if line.metal == METAL3 {
                 Conductor::Metal3
             } else {
@@ -639,36 +541,25 @@ impl GilbertCell {
             };
             let mut sections = vec![section(
                 "line",
-                Probe::Line {
-                    layer: conductor,
-                    from: (x, line.rect.y0 - GRID),
-                    to: (x, line.rect.y1 + GRID),
-                },
-                &hottest_under(&line.rect),
+                route::across_horizontal(conductor, line.rect, line.probe_x),
+                &plan.hottest_under(&line.rect),
             )];
             for (index, joint) in line.joints.iter().enumerate() {
-                for (layer, conductor) in [
-                    (layers::VIA2, Conductor::Via2),
-                    (layers::VIA3, Conductor::Via3),
-                ] {
-                    let region = joint
-                        .iter()
-                        .filter(|(l, _)| *l == layer)
-                        .map(|(_, r)| *r)
-                        .reduce(|a, b| a.union(&b));
-                    if let Some(region) = region {
-                        sections.push(section(
-                            &format!("joint {} {}", index + 1, conductor.name()),
-                            cuts(conductor, region),
-                            &hottest_under(&region),
-                        ));
-                    }
-                }
+                let region = joint
+                    .iter()
+                    .map(|(_, r)| *r)
+                    .reduce(|a, b| a.union(&b))
+                    .unwrap_or(line.rect);
+                sections.extend(route::joint_sections(
+                    &format!("joint {}", index + 1),
+                    joint,
+                    &plan.hottest_under(&region),
+                ));
             }
             branches.push(Branch {
                 name: format!("{} line", line.label),
                 net: line.net.to_string(),
-                current: net_current(line.net) / loads.current_gain,
+                current: line.current,
                 sections,
             });
         }
@@ -676,168 +567,11 @@ impl GilbertCell {
     }
 }
 
-/// Most devices per position that the cell draws.
+/// Most devices per transistor that the cell draws.
 pub const MAX_DEVICES: u32 = 8;
 
-const GRID: i32 = layers::GRID;
+const GRID: i32 = route::GRID;
 const VIA: i32 = layers::VIA_SIZE;
-const VIA_PITCH: i32 = layers::VIA_PITCH;
-
-fn mirror(rect: Rect) -> Rect {
-    Rect::new(-rect.x1, rect.y0, -rect.x0, rect.y1)
-}
-
-fn snap(value: i32) -> i32 {
-    value.div_euclid(GRID) * GRID
-}
-
-fn topvia2_cuts(region: &Rect) -> Vec<Rect> {
-    region.shrunk(layers::TOPVIA2_ENCLOSURE).cut_array(
-        layers::TOPVIA2_SIZE,
-        layers::TOPVIA2_PITCH,
-        GRID,
-    )
-}
-
-/// What the layout draws on one device, in the device's own coordinates.
-#[derive(Clone, Copy, Debug)]
-struct Stack {
-    bbox: Rect,
-    ring: Ring,
-    c_bar: Rect,
-    b_bar: Rect,
-    e_bar: Rect,
-    /// Metal2 strap from the collector bar up to the via stack under the TopVia1 row
-    c_plate: Rect,
-    /// Metal3 to Metal5 plates and the Via2 to Via4 arrays between them, kept under the
-    /// TopVia1 rows and away from each other to hold the collector-emitter coupling down
-    c_stack: Rect,
-    e_stack: Rect,
-    via1_region: Rect,
-    tv1_c: Rect,
-    tv1_e: Rect,
-    tm1_c: Rect,
-    tm1_e: Rect,
-}
-
-impl Stack {
-    fn of(view: &DeviceView) -> Result<Stack> {
-        let fail = |reason: &str| GenError::Layout(format!("device {}: {reason}", view.name));
-        let ring = view.ring.ok_or_else(|| fail("no substrate ring"))?;
-        let (_, c_bar) = view.pin("C")?;
-        let (_, b_bar) = view.pin("B")?;
-        let (_, e_bar) = view.pin("E")?;
-        if !(b_bar.y1 < e_bar.y0 && e_bar.y1 < c_bar.y0) {
-            return Err(fail("pins are not B, E and C from the bottom"));
-        }
-        let axis = view.bbox.x0 + view.bbox.x1;
-        let symmetric = [c_bar, b_bar, e_bar, ring.outer, ring.inner]
-            .iter()
-            .all(|r| r.x0 + r.x1 == axis);
-        if !symmetric {
-            return Err(fail(
-                "pins and ring are not symmetric about the device's centre",
-            ));
-        }
-
-        let e_middle = snap((e_bar.y0 + e_bar.y1) / 2);
-        let half = layers::TOPVIA1_SIZE / 2;
-        let tv1_e = Rect::new(
-            e_bar.x0 + layers::TOPVIA1_ENCLOSURE,
-            e_middle - half,
-            e_bar.x1 - layers::TOPVIA1_ENCLOSURE,
-            e_middle + half,
-        );
-        if tv1_e.y0 - e_bar.y0 < layers::TOPVIA1_BELOW
-            || e_bar.y1 - tv1_e.y1 < layers::TOPVIA1_BELOW
-        {
-            return Err(fail("emitter bar too narrow for a TopVia1 row"));
-        }
-        let tm1_e = Rect::new(
-            e_bar.x0,
-            e_middle - BAR_HEIGHT / 2,
-            e_bar.x1,
-            e_middle + BAR_HEIGHT / 2,
-        );
-        let tm1_c_y0 = tm1_e.y1 + layers::TOPMETAL1_SPACE;
-        let tm1_c = Rect::new(c_bar.x0, tm1_c_y0, c_bar.x1, tm1_c_y0 + BAR_HEIGHT);
-        let tv1_c = Rect::new(
-            c_bar.x0 + layers::TOPVIA1_ENCLOSURE,
-            tm1_c_y0 + layers::TOPVIA1_ENCLOSURE,
-            c_bar.x1 - layers::TOPVIA1_ENCLOSURE,
-            tm1_c_y0 + layers::TOPVIA1_ENCLOSURE + layers::TOPVIA1_SIZE,
-        );
-        let c_plate = Rect::new(
-            c_bar.x0,
-            c_bar.y0.max(e_bar.y1 + layers::WIDE_METAL_SPACE),
-            c_bar.x1,
-            tv1_c.y1 + layers::TOPVIA1_BELOW,
-        );
-        if c_plate.y0 + VIA + 20 > c_bar.y1 {
-            return Err(fail("collector bar leaves no room for Via1"));
-        }
-        let via1_region = Rect::new(
-            c_bar.x0 + ENDCAP,
-            c_plate.y0 + 10,
-            c_bar.x1 - ENDCAP,
-            c_bar.y1 - 10,
-        );
-        let two_rows = VIA + VIA_PITCH + 2 * ENDCAP;
-        let c_stack = Rect::new(c_plate.x0, c_plate.y1 - two_rows, c_plate.x1, c_plate.y1);
-        let e_stack = Rect::new(
-            e_bar.x0,
-            e_bar.y0,
-            e_bar.x1,
-            (tv1_e.y1 + layers::TOPVIA1_BELOW).max(e_bar.y0 + two_rows),
-        );
-        if c_stack.y0 < c_plate.y0 || e_stack.y1 > e_bar.y1 {
-            return Err(fail("no room for two rows of vias under a TopVia1 row"));
-        }
-
-        // the next row's emitter bar must clear this row's collector bar on TopMetal1
-        let pitch = view.bbox.height();
-        if tm1_c.y1 + layers::TOPMETAL1_SPACE > tm1_e.y0 + pitch {
-            return Err(fail("rows too close for the TopMetal1 bars"));
-        }
-        Ok(Stack {
-            bbox: view.bbox,
-            ring,
-            c_bar,
-            b_bar,
-            e_bar,
-            c_plate,
-            c_stack,
-            e_stack,
-            via1_region,
-            tv1_c,
-            tv1_e,
-            tm1_c,
-            tm1_e,
-        })
-    }
-
-    fn shifted(&self, dx: i32, dy: i32) -> Stack {
-        let s = |r: Rect| r.shifted(dx, dy);
-        Stack {
-            bbox: s(self.bbox),
-            ring: Ring {
-                outer: s(self.ring.outer),
-                inner: s(self.ring.inner),
-            },
-            c_bar: s(self.c_bar),
-            b_bar: s(self.b_bar),
-            e_bar: s(self.e_bar),
-            c_plate: s(self.c_plate),
-            c_stack: s(self.c_stack),
-            e_stack: s(self.e_stack),
-            via1_region: s(self.via1_region),
-            tv1_c: s(self.tv1_c),
-            tv1_e: s(self.tv1_e),
-            tm1_c: s(self.tm1_c),
-            tm1_e: s(self.tm1_e),
-        }
-    }
-}
 
 /// One npn13G2 placed, with its shapes in the cell's coordinates.
 struct Placed<'a> {
@@ -846,7 +580,11 @@ struct Placed<'a> {
     view: &'a DeviceView,
     dx: i32,
     dy: i32,
-    stack: Stack,
+    stack: DeviceStack,
+    /// DC collector current at the tail current times the tail factor
+    current: f64,
+    vce: f64,
+    thermal_resistance: f64,
 }
 
 impl Placed<'_> {
@@ -854,18 +592,14 @@ impl Placed<'_> {
         format!("{}_{}", self.position.name, self.index)
     }
 
-    fn bbox(&self) -> Rect {
-        self.stack.bbox
-    }
-
-    fn ring(&self) -> Ring {
-        self.stack.ring
+    fn rise(&self) -> f64 {
+        self.thermal_resistance * self.current * self.vce
     }
 }
 
-struct Crossing {
+struct PinCrossing {
     pin: &'static str,
-    region: Rect,
+    crossing: Crossing,
 }
 
 struct Stub {
@@ -877,14 +611,16 @@ struct Trunk {
     label: String,
     net: &'static str,
     rect: Rect,
-    /// where the check measures the trunk at the whole position's current
-    probe_y: Option<i32>,
+    current: f64,
+    /// where the check measures the trunk at its whole current
+    probes: Vec<(String, Probe)>,
 }
 
 struct Track {
     label: String,
     net: &'static str,
     rect: Rect,
+    current: f64,
     probe_y: i32,
 }
 
@@ -894,11 +630,13 @@ struct Line {
     net: &'static str,
     metal: layers::Metal,
     rect: Rect,
+    current: f64,
     probe_x: i32,
     joints: Vec<Vec<(Layer, Rect)>>,
 }
 
-/// The placement and every wire of the cell, shared by the layout and the branch list.
+/// The placement and every wire of the cell, shared by the layout, the branch list and the
+/// wire paths.
 struct Plan<'a> {
     devices: Vec<Placed<'a>>,
     trunks: Vec<Trunk>,
@@ -907,12 +645,22 @@ struct Plan<'a> {
     ports: Vec<(layers::Metal, Rect, &'static str)>,
     quad_tracks: (Rect, Rect),
     data_track: Rect,
+    /// the height where each output trunk meets its port
+    feed_y: i32,
+    out_column: (i32, i32),
+    t_column: (i32, i32),
 }
 
 impl<'a> Plan<'a> {
-    fn new(cell: &GilbertCell, quad: &'a DeviceView, data: &'a DeviceView) -> Result<Plan<'a>> {
-        let quad_stack = Stack::of(quad)?;
-        let data_stack = Stack::of(data)?;
+    fn new(
+        cell: &GilbertCell,
+        quad: &'a DeviceView,
+        data: &'a DeviceView,
+        router: &Router,
+        loads: &BranchLoads,
+    ) -> Result<Plan<'a>> {
+        let quad_stack = DeviceStack::of(quad)?;
+        let data_stack = DeviceStack::of(data)?;
         let pitch = quad.bbox.height();
         if data.bbox.height() != pitch {
             return Err(GenError::Layout(
@@ -920,8 +668,15 @@ impl<'a> Plan<'a> {
             ));
         }
         let (q, d) = (cell.quad_devices as i32, cell.data_devices as i32);
+        if d < 2 {
+            return Err(GenError::Layout(
+                "each data line runs between two rows of its data transistor".into(),
+            ));
+        }
+        let transistor = |role: Role| role.share(cell.tail_current) * loads.tail_factor;
 
-        // rows from the bottom: lower quad, xq6, xq5, upper quad
+        // rows from the bottom: xq6, the quad on t2, the quad on t1, xq5, so that both quad
+        // pairs sit about the height where the output trunks meet their ports
         let mut devices = Vec::new();
         for position in &POSITIONS {
             let (view, stack) = match position.role {
@@ -929,16 +684,18 @@ impl<'a> Plan<'a> {
                 Role::Data => (data, data_stack),
             };
             let first_row = match (position.role, position.upper) {
-                (Role::Quad, false) => 0,
-                (Role::Data, false) => q,
-                (Role::Data, true) => q + d,
-                (Role::Quad, true) => q + 2 * d,
+                (Role::Data, false) => 0,
+                (Role::Quad, false) => d,
+                (Role::Quad, true) => d + q,
+                (Role::Data, true) => d + 2 * q,
             };
             let dx = match position.column {
                 Column::Left => -view.bbox.x1,
                 Column::Right => -view.bbox.x0,
                 Column::Centre => -(view.bbox.x0 + view.bbox.x1) / 2,
             };
+            let (vce, thermal_resistance) = loads.of(position.role);
+            let current = transistor(position.role) / cell.count(position.role) as f64;
             for index in 0..cell.count(position.role) {
                 let dy = (first_row + index as i32) * pitch - view.bbox.y0;
                 devices.push(Placed {
@@ -948,8 +705,21 @@ impl<'a> Plan<'a> {
                     dx,
                     dy,
                     stack: stack.shifted(dx, dy),
+                    current,
+                    vce,
+                    thermal_resistance,
                 });
             }
+        }
+        let own_heating = |p: &Placed| Heating::Device {
+            name: p.name(),
+            current: p.current,
+            vce: p.vce,
+            thermal_resistance: p.thermal_resistance,
+        };
+        for device in &devices {
+            let load = Load::new(device.current, own_heating(device));
+            device.stack.check_pcell(router, &load, &device.name())?;
         }
         let row_of = |row: i32| {
             devices
@@ -957,23 +727,62 @@ impl<'a> Plan<'a> {
                 .find(|p| p.stack.bbox.y0 == row * pitch)
                 .expect("every row holds a device")
         };
-        let left_quad = devices
+        let of = |name: &'static str| devices.iter().filter(move |p| p.position.name == name);
+        let left_quad = of("xq1").next().expect("a left quad device");
+        let centre = of("xq5").next().expect("a data device");
+        let left_edge = devices.iter().map(|p| p.stack.bbox.x0).min().unwrap_or(0);
+        let hottest = devices.iter().map(Placed::rise).fold(0.0, f64::max);
+        let hottest = devices
             .iter()
-            .find(|p| p.position.column == Column::Left)
-            .expect("a left quad device");
-        let centre = devices
-            .iter()
-            .find(|p| p.position.column == Column::Centre)
-            .expect("a data device");
+            .find(|p| p.rise() == hottest)
+            .expect("a device");
+        let trunk_heating = Heating::Device {
+            name: hottest.name(),
+            current: hottest.current,
+            vce: hottest.vce,
+            thermal_resistance: hottest.thermal_resistance,
+        };
+        let device_load = |role: Role| {
+            let device = devices
+                .iter()
+                .find(|p| p.position.role == role)
+                .expect("a device of each role");
+            Load::new(device.current, trunk_heating.clone())
+        };
 
-        // TopMetal2 trunk columns of the left half
-        let tail = (-TRUNK_WIDTH / 2, TRUNK_WIDTH / 2);
+        // TopMetal2 trunk columns of the left half, each wide enough for its current and for
+        // the TopVia2 of its crossings
+        let width = |crossing: Load, current: f64, what: &str| {
+            route::trunk_width(
+                router,
+                &crossing,
+                &Load::new(current, trunk_heating.clone()),
+                what,
+            )
+        };
+        let heavier = |a: Load, b: Load| if a.current >= b.current { a } else { b };
+        let tail_width = width(
+            device_load(Role::Data),
+            transistor(Role::Data),
+            "tail trunk",
+        )?;
+        let t_width = width(
+            heavier(device_load(Role::Quad), device_load(Role::Data)),
+            transistor(Role::Data),
+            "t1 and t2 trunks",
+        )?;
+        let out_width = width(
+            device_load(Role::Quad),
+            transistor(Role::Quad),
+            "output trunks",
+        )?;
+        let tail = (-snap_up(tail_width / 2), snap_up(tail_width / 2));
         let t = (
-            tail.0 - layers::TOPMETAL2_SPACE - TRUNK_WIDTH,
+            tail.0 - layers::TOPMETAL2_SPACE - t_width,
             tail.0 - layers::TOPMETAL2_SPACE,
         );
         let out_x0 = left_quad.stack.tm1_c.x0 + layers::TOPVIA2_ENCLOSURE;
-        let out = (out_x0, out_x0 + TRUNK_WIDTH);
+        let out = (out_x0, out_x0 + out_width);
         let inside = |span: (i32, i32), bar: Rect| {
             span.0 >= bar.x0 + layers::TOPVIA2_ENCLOSURE
                 && span.1 <= bar.x1 - layers::TOPVIA2_ENCLOSURE
@@ -991,16 +800,29 @@ impl<'a> Plan<'a> {
         // Metal2 base tracks inside each ring beside the ends of the pins, the upper quad's
         // on the outer side and the lower quad's on the inner side, at one distance from the
         // collector straps so that each LO phase sees both outputs alike
-        let pins_x0 = |stack: &Stack| stack.c_bar.x0.min(stack.e_bar.x0);
-        let pins_x1 = |stack: &Stack| stack.c_bar.x1.max(stack.e_bar.x1);
+        let pins_x0 = |stack: &DeviceStack| stack.c_bar.x0.min(stack.e_bar.x0);
+        let pins_x1 = |stack: &DeviceStack| stack.c_bar.x1.max(stack.e_bar.x1);
         let room = ENDCAP + layers::WIDE_METAL_SPACE;
         let quad_ring = left_quad.stack.ring.inner;
+        let base_load =
+            |role: Role| Load::new(transistor(role) / loads.current_gain, trunk_heating.clone());
+        let track_width = |role: Role, what: &str| {
+            router.strap_width(
+                Conductor::Metal2,
+                &base_load(role),
+                TRACK_WIDTH,
+                TRACK_WIDTH,
+                what,
+            )
+        };
+        let quad_track = track_width(Role::Quad, "quad base track")?;
+        let data_track_width = track_width(Role::Data, "data base track")?;
         let outer_x1 = pins_x0(&left_quad.stack) - TRACK_CLEARANCE;
-        let outer = Rect::new(outer_x1 - TRACK_WIDTH, 0, outer_x1, 0);
+        let outer = Rect::new(outer_x1 - quad_track, 0, outer_x1, 0);
         let inner_x0 = pins_x1(&left_quad.stack) + TRACK_CLEARANCE;
-        let inner = Rect::new(inner_x0, 0, inner_x0 + TRACK_WIDTH, 0);
+        let inner = Rect::new(inner_x0, 0, inner_x0 + quad_track, 0);
         let data_x1 = pins_x0(&centre.stack) - TRACK_CLEARANCE;
-        let data_track = Rect::new(data_x1 - TRACK_WIDTH, 0, data_x1, 0);
+        let data_track = Rect::new(data_x1 - data_track_width, 0, data_x1, 0);
         if outer.x0 - room < quad_ring.x0
             || inner.x1 + room > quad_ring.x1
             || data_track.x0 - room < centre.stack.ring.inner.x0
@@ -1022,138 +844,191 @@ impl<'a> Plan<'a> {
             let above = row_of(lower + 1).stack.e_stack.y0 - layers::WIDE_METAL_SPACE;
             (below, above)
         };
-        let top_bar = row_of(2 * q + 2 * d - 1).stack.tm1_c.y1;
-        let y_top = top_bar + layers::TOPVIA2_ENCLOSURE + PORT_LENGTH;
-        let y_bottom = 0;
+        let mean = |name: &'static str, bar: fn(&DeviceStack) -> Rect| {
+            let heights: Vec<i32> = of(name)
+                .map(|p| {
+                    let r = bar(&p.stack);
+                    (r.y0 + r.y1) / 2
+                })
+                .collect();
+            heights.iter().sum::<i32>() / heights.len() as i32
+        };
+        let collectors_t1 = snap(mean("xq1", |s| s.tm1_c));
+        let collectors_t2 = snap(mean("xq3", |s| s.tm1_c));
+        let emitters_t1 = snap(mean("xq1", |s| s.tm1_e));
+        let emitters_t2 = snap(mean("xq3", |s| s.tm1_e));
+        let feed_y = snap((collectors_t1 + collectors_t2) / 2);
+
+        // the t1 port along the top edge, and the bottom edge as far below the pair on t2 as
+        // the t1 port lies above the pair on t1
+        let top_row = 2 * q + 2 * d - 1;
+        let top_bar = row_of(top_row).stack.tm1_c.y1;
+        let lowest_top = top_bar + layers::TOPVIA2_ENCLOSURE + PORT_LENGTH;
+        let y_bottom = snap(emitters_t2 + emitters_t1 - lowest_top).min(0);
+        let y_top = emitters_t2 + emitters_t1 - y_bottom;
 
         // TopMetal2 trunks
-        let lowest = |row: i32| row_of(row).stack.tm1_c.y0;
         let span = |x: (i32, i32), y0: i32, y1: i32| Rect::new(x.0, y0, x.1, y1);
-        let out_rect = span(out, lowest(0), y_top);
-        let t1_rect = span(t, lowest(q + d), y_top);
-        let t2_rect = span(t, y_bottom, row_of(q + d - 1).stack.tm1_c.y1);
-        // the tail runs to just below the t1 port, so that it runs beside t1 as far as beside t2
+        let out_rect = span(
+            out,
+            row_of(d).stack.tm1_c.y0,
+            row_of(d + 2 * q - 1).stack.tm1_c.y1,
+        );
+        let feed = Rect::new(
+            left_edge,
+            feed_y - out_width / 2,
+            out.1,
+            feed_y + out_width / 2,
+        );
+        let t1_rect = span(t, row_of(d + q).stack.tm1_e.y0, y_top);
+        let t2_rect = span(t, y_bottom, row_of(d + q - 1).stack.tm1_e.y1);
         let tail_rect = span(
             tail,
             y_bottom,
             y_top - PORT_LENGTH - layers::TOPMETAL2_SPACE,
         );
-        let above_top_quad = top_bar + GRID;
-        let between_t1 =
-            (row_of(q + 2 * d - 1).stack.tm1_c.y1 + row_of(q + 2 * d).stack.tm1_e.y0) / 2;
-        let between_t2 = (row_of(q - 1).stack.tm1_c.y1 + row_of(q).stack.tm1_e.y0) / 2;
-        let between_data = (row_of(q + d - 1).stack.tm1_c.y1 + row_of(q + d).stack.tm1_e.y0) / 2;
-        for (label, net, rect, probe_y) in [
-            ("outp", "outp", out_rect, Some(above_top_quad)),
-            ("t1 left", "t1", t1_rect, Some(between_t1)),
-            ("t2 left", "t2", t2_rect, Some(between_t2)),
+        let t1_bar = Rect::new(t.0, y_top - PORT_LENGTH, -t.0, y_top);
+        if feed.y0 < out_rect.y0 || feed.y1 > out_rect.y1 {
+            return Err(GenError::Layout("the output feed misses its trunk".into()));
+        }
+
+        let across = |rect: Rect, y: i32| route::across_vertical(Conductor::TopMetal2, rect, y);
+        let between = |lower: Rect, upper: Rect| (lower.y1 + upper.y0) / 2;
+        let probe_t1 = between(
+            row_of(d + 2 * q - 1).stack.tm1_e,
+            row_of(d + 2 * q).stack.tm1_c,
+        );
+        let probe_t2 = between(row_of(d - 1).stack.tm1_c, row_of(d).stack.tm1_e);
+        let probe_tail = between(row_of(d + q - 1).stack.tm1_c, row_of(d + q).stack.tm1_e);
+        let probe_out = feed.y1 + (row_of(d + q).stack.tm1_c.y0 - feed.y1) / 2;
+        // the port beside each output trunk is its feed
+        let feed_x = (feed.x0 + out.0) / 2;
+        let out_trunk = |label: &str, net: &'static str, rect: Rect, feed: Rect, x: i32| Trunk {
+            label: label.to_string(),
+            net,
+            rect,
+            current: transistor(Role::Quad),
+            probes: vec![
+                ("trunk".to_string(), across(rect, probe_out)),
+                (
+                    "feed".to_string(),
+                    route::across_horizontal(Conductor::TopMetal2, feed, x),
+                ),
+            ],
+        };
+        trunks.push(out_trunk("outp", "outp", out_rect, feed, feed_x));
+        trunks.push(out_trunk(
+            "outn",
+            "outn",
+            mirror(out_rect),
+            mirror(feed),
+            -feed_x,
+        ));
+        for (label, net, rect, y) in [
+            ("t1", "t1", t1_rect, probe_t1),
+            ("t2", "t2", t2_rect, probe_t2),
         ] {
-            trunks.push(Trunk {
-                label: label.to_string(),
-                net,
-                rect,
-                probe_y,
-            });
-            trunks.push(Trunk {
-                label: label.replace("left", "right").replace("outp", "outn"),
-                net: if net == "outp" { "outn" } else { net },
-                rect: mirror(rect),
-                probe_y,
-            });
+            for (side, rect) in [("left", rect), ("right", mirror(rect))] {
+                trunks.push(Trunk {
+                    label: format!("{label} {side}"),
+                    net,
+                    rect,
+                    current: transistor(Role::Data),
+                    probes: vec![("trunk".to_string(), across(rect, y))],
+                });
+            }
         }
         trunks.push(Trunk {
             label: "tail".to_string(),
             net: "tail",
             rect: tail_rect,
-            probe_y: Some(between_data),
+            current: transistor(Role::Data),
+            probes: vec![("trunk".to_string(), across(tail_rect, probe_tail))],
         });
-        let u_bar = Rect::new(t.0, y_top - PORT_LENGTH, -t.0, y_top);
+        // the even-mode inductor's port carries no DC
         trunks.push(Trunk {
             label: "t1 port".to_string(),
             net: "t1",
-            rect: u_bar,
-            probe_y: None,
+            rect: t1_bar,
+            current: 0.0,
+            probes: Vec::new(),
         });
 
-        // LO lines cross above the lower quad: lop from the upper left to the lower right,
+        // LO lines cross between the two quads: lop from the upper left to the lower right,
         // lon from the upper right to the lower left
-        let (low, high) = channel(q - 1);
+        let (low, high) = channel(d + q - 1);
         let middle = snap((low + high) / 2);
         let lon_y = (middle - 200 - LINE_WIDTH, middle - 200);
         let lop_y = (middle + 200, middle + 200 + LINE_WIDTH);
         if lon_y.0 < low || lop_y.1 > high {
             return Err(GenError::Layout(
-                "no room for the LO lines above the lower quad".into(),
+                "no room for the LO lines between the quads".into(),
             ));
         }
-        let stub_rows = |position: &str| {
-            devices
-                .iter()
-                .filter(|p| p.position.name == position)
+        let stub_rows = |position: &'static str| {
+            of(position)
                 .map(|p| (p.stack.b_bar.y0, p.stack.b_bar.y1))
                 .fold((i32::MAX, i32::MIN), |(a, b), (y0, y1)| {
                     (a.min(y0), b.max(y1))
                 })
         };
-        let (xq1_low, _) = stub_rows("xq1");
-        let (_, xq3_high) = stub_rows("xq3");
-        let (xq3_low, _) = stub_rows("xq3");
+        let (_, xq1_high) = stub_rows("xq1");
+        let (xq3_low, xq3_high) = stub_rows("xq3");
         let x_span = |r: Rect| (r.x0, r.x1);
+        let quad_base = transistor(Role::Quad) / loads.current_gain;
+        let data_base = transistor(Role::Data) / loads.current_gain;
         let tl = Rect::new(outer.x0, lop_y.0, outer.x1, y_top);
         let bl = Rect::new(inner.x0, xq3_low - 2 * ENDCAP, inner.x1, lon_y.1);
-        tracks.push(Track {
-            label: "xq1 base".into(),
-            net: "lop",
-            rect: tl,
-            probe_y: xq1_low - 4 * ENDCAP,
-        });
-        tracks.push(Track {
-            label: "xq2 base".into(),
-            net: "lon",
-            rect: Rect::new(-outer.x1, lon_y.0, -outer.x0, y_top),
-            probe_y: xq1_low - 4 * ENDCAP,
-        });
-        tracks.push(Track {
-            label: "xq3 base".into(),
-            net: "lon",
-            rect: bl,
-            probe_y: (xq3_high + lon_y.0) / 2,
-        });
-        tracks.push(Track {
-            label: "xq4 base".into(),
-            net: "lop",
-            rect: Rect::new(-inner.x1, xq3_low - 2 * ENDCAP, -inner.x0, lop_y.1),
-            probe_y: (xq3_high + lon_y.0) / 2,
-        });
-        // two cuts at each joint, on a Metal2 pad that reaches away from the other track
-        let joint = |track: (i32, i32), line: (i32, i32), leftward: bool, via3: bool| {
-            let reach = VIA + VIA_PITCH + 2 * ENDCAP - (track.1 - track.0);
-            let pad = if leftward {
-                Rect::new(track.0 - reach, line.0, track.1, line.1)
-            } else {
-                Rect::new(track.0, line.0, track.1 + reach, line.1)
-            };
-            let cuts = Rect::new(pad.x0 + ENDCAP, pad.y0, pad.x1 - ENDCAP, pad.y1)
-                .cut_array(VIA, VIA_PITCH, GRID);
-            let mut shapes = vec![(METAL2.drawing, pad)];
-            shapes.extend(cuts.iter().map(|c| (layers::VIA2, *c)));
-            if via3 {
-                shapes.push((METAL3.drawing, pad));
-                shapes.extend(cuts.iter().map(|c| (layers::VIA3, *c)));
-            }
-            shapes
+        let upper_probe = (xq1_high + y_top) / 2;
+        let lower_probe = (xq3_low + xq3_high) / 2;
+        for (label, net, rect, probe_y) in [
+            ("xq1 base", "lop", tl, upper_probe),
+            (
+                "xq2 base",
+                "lon",
+                mirror(Rect::new(outer.x0, lon_y.0, outer.x1, y_top)),
+                upper_probe,
+            ),
+            ("xq3 base", "lon", bl, lower_probe),
+            (
+                "xq4 base",
+                "lop",
+                mirror(Rect::new(inner.x0, xq3_low - 2 * ENDCAP, inner.x1, lop_y.1)),
+                lower_probe,
+            ),
+        ] {
+            tracks.push(Track {
+                label: label.into(),
+                net,
+                rect,
+                current: quad_base,
+                probe_y,
+            });
+        }
+        let joint_load = |current: f64| Load::new(current, trunk_heating.clone());
+        let joint = |track: (i32, i32), line: (i32, i32), leftward: bool, via3: bool, current| {
+            route::joint(
+                router,
+                track,
+                line,
+                leftward,
+                via3,
+                &joint_load(current),
+                "base joint",
+            )
         };
-        // both lines run the full width, so that each passes over outp and outn alike
-        let line_edge = outer.x0 - (VIA + VIA_PITCH + 2 * ENDCAP - TRACK_WIDTH);
+        // both lines run the full width, so that each passes under outp and outn alike
+        let line_edge = outer.x0 - (VIA + layers::VIA_PITCH + 2 * ENDCAP - quad_track);
         lines.push(Line {
             label: "lop".into(),
             net: "lop",
             metal: METAL3,
             rect: Rect::new(line_edge, lop_y.0, -line_edge, lop_y.1),
+            current: quad_base,
             probe_x: (outer.x1 - inner.x1) / 2,
             joints: vec![
-                joint(x_span(outer), lop_y, true, false),
-                joint((-inner.x1, -inner.x0), lop_y, true, false),
+                joint(x_span(outer), lop_y, true, false, quad_base)?,
+                joint((-inner.x1, -inner.x0), lop_y, true, false, quad_base)?,
             ],
         });
         lines.push(Line {
@@ -1161,23 +1036,17 @@ impl<'a> Plan<'a> {
             net: "lon",
             metal: METAL3,
             rect: Rect::new(line_edge, lon_y.0, -line_edge, lon_y.1),
+            current: quad_base,
             probe_x: (inner.x1 - outer.x1) / 2,
             joints: vec![
-                joint(x_span(inner), lon_y, false, false),
-                joint((-outer.x1, -outer.x0), lon_y, false, false),
+                joint(x_span(inner), lon_y, false, false, quad_base)?,
+                joint((-outer.x1, -outer.x0), lon_y, false, false, quad_base)?,
             ],
         });
 
         // data base tracks on both sides, joined to a Metal4 line that reaches both edges
-        let left_edge = devices.iter().map(|p| p.stack.bbox.x0).min().unwrap_or(0);
-        for (position, net, lower) in [
-            (
-                "xq5",
-                "ap",
-                if d >= 2 { q + 2 * d - 2 } else { q + 2 * d - 1 },
-            ),
-            ("xq6", "an", if d >= 2 { q } else { q - 1 }),
-        ] {
+        let upper_data = d + 2 * q;
+        for (position, net, lower) in [("xq5", "ap", upper_data + d - 2), ("xq6", "an", 0)] {
             let (low_stub, high_stub) = stub_rows(position);
             let (c0, c1) = channel(lower);
             let middle = snap((c0 + c1) / 2);
@@ -1193,6 +1062,7 @@ impl<'a> Plan<'a> {
                     label: format!("{position} base {side}"),
                     net,
                     rect,
+                    current: data_base,
                     probe_y: (low_stub + high_stub) / 2 + pitch / 2,
                 });
             }
@@ -1201,10 +1071,17 @@ impl<'a> Plan<'a> {
                 net,
                 metal: METAL4,
                 rect: Rect::new(left_edge, line_y.0, -left_edge, line_y.1),
+                current: data_base,
                 probe_x: (data_track.x0 + left_edge) / 2,
                 joints: vec![
-                    joint(x_span(data_track), line_y, true, true),
-                    joint((-data_track.x1, -data_track.x0), line_y, false, true),
+                    joint(x_span(data_track), line_y, true, true, data_base)?,
+                    joint(
+                        (-data_track.x1, -data_track.x0),
+                        line_y,
+                        false,
+                        true,
+                        data_base,
+                    )?,
                 ],
             });
             let port = if net == "ap" {
@@ -1216,10 +1093,10 @@ impl<'a> Plan<'a> {
         }
 
         // ports
-        let top = |x: (i32, i32)| Rect::new(x.0, y_top - PORT_LENGTH, x.1, y_top);
-        ports.push((TOPMETAL2, top(out), "outp"));
-        ports.push((TOPMETAL2, mirror(top(out)), "outn"));
-        ports.push((TOPMETAL2, u_bar, "t1"));
+        let out_port = Rect::new(feed.x0, feed.y0, out.0, feed.y1);
+        ports.push((TOPMETAL2, out_port, "outp"));
+        ports.push((TOPMETAL2, mirror(out_port), "outn"));
+        ports.push((TOPMETAL2, t1_bar, "t1"));
         ports.push((
             TOPMETAL2,
             Rect::new(t.0, y_bottom, t.1, y_bottom + PORT_LENGTH),
@@ -1233,7 +1110,7 @@ impl<'a> Plan<'a> {
         let lop_port = Rect::new(outer.x0, y_top - PORT_LENGTH, outer.x1, y_top);
         ports.push((METAL2, lop_port, "lop"));
         ports.push((METAL2, mirror(lop_port), "lon"));
-        let first = devices[0].ring();
+        let first = devices[0].stack.ring;
         ports.push((
             METAL1,
             Rect::new(
@@ -1262,38 +1139,57 @@ impl<'a> Plan<'a> {
             ports,
             quad_tracks: (inner, outer),
             data_track,
+            feed_y,
+            out_column: out,
+            t_column: t,
         })
     }
 
-    /// Where the device's TopMetal1 bars meet the trunk of their net.
-    fn crossings(&self, device: &Placed) -> Result<Vec<Crossing>> {
+    fn heating(&self, device: &Placed) -> Heating {
+        Heating::Device {
+            name: device.name(),
+            current: device.current,
+            vce: device.vce,
+            thermal_resistance: device.thermal_resistance,
+        }
+    }
+
+    /// The hottest device under `rect`, or the die where none is.
+    fn hottest_under(&self, rect: &Rect) -> Heating {
+        self.devices
+            .iter()
+            .filter(|d| d.stack.bbox.intersection(rect).is_some())
+            .fold(None, |best: Option<&Placed>, d| match best {
+                Some(b) if b.rise() >= d.rise() => Some(b),
+                _ => Some(d),
+            })
+            .map_or(Heating::Die, |d| self.heating(d))
+    }
+
+    /// Where the device's TopMetal1 bars meet the trunks of their nets.
+    fn crossings(&self, device: &Placed) -> Result<Vec<PinCrossing>> {
         let s = &device.stack;
         let (c_net, e_net) = (device.position.collector, device.position.emitter);
         let mut found = Vec::new();
         for (pin, bar, net) in [("C", s.tm1_c, c_net), ("E", s.tm1_e, e_net)] {
-            let mut regions: Vec<Rect> = self
+            let mut crossings: Vec<Crossing> = self
                 .trunks
                 .iter()
                 .filter(|t| t.net == net)
-                .filter_map(|t| t.rect.intersection(&bar))
-                .filter(|r| r.height() == bar.height())
+                .filter_map(|t| Crossing::of(bar, t.rect))
                 .collect();
-            regions.sort_by_key(|r| r.x0);
-            if regions.is_empty() {
+            crossings.sort_by_key(|c| c.region.x0);
+            if crossings.is_empty() {
                 return Err(GenError::Layout(format!(
                     "{} {pin} bar meets no trunk of {net}",
                     device.name()
                 )));
             }
-            for region in regions {
-                if topvia2_cuts(&region).is_empty() {
-                    return Err(GenError::Layout(format!(
-                        "{} {pin}: no room for TopVia2",
-                        device.name()
-                    )));
-                }
-                found.push(Crossing { pin, region });
-            }
+            found.extend(
+                crossings
+                    .into_iter()
+                    .map(|crossing| PinCrossing { pin, crossing }),
+            );
         }
         Ok(found)
     }
@@ -1307,93 +1203,42 @@ impl<'a> Plan<'a> {
             (Role::Quad, true) => outer,
             (Role::Quad, false) => inner,
         };
-        let data_mirror = |left: Rect| {
-            // the data devices sit on the axis and take a stub on each side
-            vec![left, mirror(left)]
-        };
         let left_track = match device.position.column {
             Column::Right => Rect::new(-track.x1, 0, -track.x0, 0),
             _ => track,
         };
         let y = (s.b_bar.y0 + s.b_bar.y1) / 2;
-        let cut_x = (left_track.x0 + left_track.x1) / 2;
-        let make = |track: Rect, x: i32| {
-            let (metal, via) = if x < s.b_bar.x0 {
-                (
-                    Rect::new(
-                        track.x0 - ENDCAP,
-                        s.b_bar.y0,
-                        s.b_bar.x0 + 2 * ENDCAP,
-                        s.b_bar.y1,
-                    ),
-                    Rect::new(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2),
+        let make = |track: Rect| {
+            let x = (track.x0 + track.x1) / 2;
+            let metal = if x < s.b_bar.x0 {
+                Rect::new(
+                    track.x0 - ENDCAP,
+                    s.b_bar.y0,
+                    s.b_bar.x0 + 2 * ENDCAP,
+                    s.b_bar.y1,
                 )
             } else {
-                (
-                    Rect::new(
-                        s.b_bar.x1 - 2 * ENDCAP,
-                        s.b_bar.y0,
-                        track.x1 + ENDCAP,
-                        s.b_bar.y1,
-                    ),
-                    Rect::new(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2),
+                Rect::new(
+                    s.b_bar.x1 - 2 * ENDCAP,
+                    s.b_bar.y0,
+                    track.x1 + ENDCAP,
+                    s.b_bar.y1,
                 )
             };
+            let via = Rect::new(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2);
             Stub { metal, via }
         };
         match device.position.column {
-            Column::Centre => data_mirror(left_track)
+            // the data devices sit on the axis and take a stub on each side
+            Column::Centre => [left_track, mirror(left_track)]
                 .into_iter()
-                .map(|t| make(t, (t.x0 + t.x1) / 2))
+                .map(make)
                 .collect(),
-            _ => vec![make(left_track, cut_x)],
+            _ => vec![make(left_track)],
         }
-    }
-
-    /// Metal1 between the substrate ties of neighbouring devices.
-    fn ring_bridges(&self) -> Vec<Rect> {
-        let mut bridges = Vec::new();
-        for (i, a) in self.devices.iter().enumerate() {
-            for b in &self.devices[i + 1..] {
-                let (ra, rb) = (a.ring().outer, b.ring().outer);
-                let x0 = ra.x0.max(rb.x0);
-                let x1 = ra.x1.min(rb.x1);
-                let y0 = ra.y0.max(rb.y0);
-                let y1 = ra.y1.min(rb.y1);
-                let gap =
-                    |low: i32, high: i32| high > low && high - low <= 2 * layers::WIDE_METAL_SPACE;
-                if x1 - x0 > 0 && gap(ra.y1.min(rb.y1), ra.y0.max(rb.y0)) {
-                    bridges.push(Rect::new(x0, ra.y1.min(rb.y1), x1, ra.y0.max(rb.y0)));
-                } else if y1 - y0 > 0 && gap(ra.x1.min(rb.x1), ra.x0.max(rb.x0)) {
-                    bridges.push(Rect::new(ra.x1.min(rb.x1), y0, ra.x0.max(rb.x0), y1));
-                }
-            }
-        }
-        bridges
     }
 }
 
-/// Contacts and Metal1 on the PCell's Activ ring, which lies in its pSD.
-fn substrate_tie(cell: &mut CellBuilder, ring: &Ring) {
-    let (o, i) = (ring.outer, ring.inner);
-    let sides = [
-        Rect::new(o.x0, o.y0, i.x0, o.y1),
-        Rect::new(i.x1, o.y0, o.x1, o.y1),
-        Rect::new(i.x0, i.y1, i.x1, o.y1),
-        Rect::new(i.x0, o.y0, i.x1, i.y0),
-    ];
-    let keep_off = 80;
-    let corner_gap = 200;
-    for (index, side) in sides.iter().enumerate() {
-        cell.rect(METAL1.drawing, *side);
-        let region = if index < 2 {
-            side.shrunk(keep_off)
-        } else {
-            Rect::new(side.x0 + corner_gap, side.y0, side.x1 - corner_gap, side.y1).shrunk(keep_off)
-        };
-        cell.rects(
-            layers::CONT,
-            &region.cut_array(layers::CONT_SIZE, layers::CONT_PITCH, layers::GRID),
-        );
-    }
+fn snap_up(value: i32) -> i32 {
+    -(-value).div_euclid(GRID) * GRID
 }

@@ -10,6 +10,7 @@ pub mod mixer;
 pub mod mixer_sizing;
 pub mod npn;
 pub mod primitives;
+pub mod route;
 pub mod spiral;
 
 pub use error::{GenError, Result};

@@ -624,7 +624,7 @@ impl Shield {
                 region.y0 = outer.y0 + FRAME_WIDTH + CONT_CORNER_GAP;
                 region.y1 = outer.y1 - FRAME_WIDTH - CONT_CORNER_GAP;
             }
-            contacts.extend(region.cut_array(layers::CONT_SIZE, layers::CONT_PITCH, layers::GRID));
+            contacts.extend(crate::route::tie_contacts(&region));
         }
 
         Ok(Shield {

@@ -556,9 +556,12 @@ fn gilbert_check(name: &str, cell: GilbertCell) -> (Report, Vec<Branch>, PathBuf
         .save(dir.join("npn13G2_nx10.gds"))
         .unwrap();
     let gds = dir.join("kemiq_gilbert.gds");
-    cell.layout(&dir).unwrap().save(&gds).unwrap();
     let loads = BranchLoads::new(1429.2, 1429.2);
-    let branches = cell.branches(&dir, &loads).unwrap();
+    cell.layout(&dir, &limits(), &loads)
+        .unwrap()
+        .save(&gds)
+        .unwrap();
+    let branches = cell.branches(&dir, &limits(), &loads).unwrap();
     let report = check(&gds, "kemiq_gilbert", &limits(), &branches).unwrap();
     (report, branches, dir)
 }
@@ -568,8 +571,9 @@ fn gilbert_branches_find_every_section_in_the_layout() {
     let cell = GilbertCell::default();
     let (report, branches, dir) = gilbert_check("gilbert", cell);
 
-    // three branches a device, then seven trunks, eight base tracks and four lines
-    assert_eq!(branches.len(), 3 * 14 + 7 + 8 + 4);
+    // three branches a device, then the trunks of outp and outn with their feeds, four t1
+    // and t2 trunks and the tail trunk, eight base tracks and four lines
+    assert_eq!(branches.len(), 3 * 14 + 4 + 4 + 1 + 8 + 4);
     // by hand: a quad transistor carries half of 15 mA times 1.25, a data transistor all of it
     let (quad, data) = (9.375e-3, 18.75e-3);
     let data_net = |name: &str| {
@@ -591,7 +595,7 @@ fn gilbert_branches_find_every_section_in_the_layout() {
             } else {
                 transistor / 100.0
             }
-        } else if b.name.contains(" trunk") {
+        } else if b.name.contains(" trunk") || b.name.contains(" feed") {
             transistor
         } else if data_net(&b.name) {
             data / 3.0
@@ -616,8 +620,11 @@ fn gilbert_branches_find_every_section_in_the_layout() {
     assert_eq!(figure("xq5_2.e", "TopVia2").drawn, 2.0);
     assert!((figure("xq1_1.c", "pin bar").drawn - 18.5).abs() < 1e-9);
     assert!((figure("xq4_2.e", "TopMetal1 bar").drawn - 1.9).abs() < 1e-9);
-    assert!((figure("outp trunk", "trunk").drawn - 4.0).abs() < 1e-9);
-    assert!((figure("tail trunk", "trunk").drawn - 4.0).abs() < 1e-9);
+    // two TopVia2 across a bar: 2 x 0.9 um at 1.96 um pitch, 0.5 um enclosure each side
+    for trunk in ["outp trunk", "outn feed", "t1 left trunk", "tail trunk"] {
+        let drawn = figure(trunk, trunk.split(' ').next_back().unwrap()).drawn;
+        assert!((drawn - 3.86).abs() < 1e-9, "{trunk}: {drawn}");
+    }
 
     // a trunk over both roles is heated by the quad, whose 4.69 mA at 1.2 V heats most
     assert_eq!(figure("xq5_1.c", "contact bars").heated_by, "xq5_1");
@@ -628,21 +635,33 @@ fn gilbert_branches_find_every_section_in_the_layout() {
 
     let mut weak = BranchLoads::new(1429.2, 1429.2);
     weak.tail_factor = 0.9;
-    assert!(cell.branches(&dir, &weak).is_err());
+    assert!(cell.branches(&dir, &limits(), &weak).is_err());
     fs::remove_dir_all(dir).unwrap();
 }
 
 #[test]
-fn one_device_fewer_per_position_fails_at_the_contacts() {
+fn one_device_fewer_per_transistor_is_refused_at_the_contacts() {
     let nx10 = kemiq_gen::npn::Npn13G2::new(10).unwrap();
-    for (quad, data, short) in [(1, 3, "xq1_1.c"), (2, 2, "xq5_1.c")] {
+    for (quad, data, short) in [(1, 3, "xq1_1 "), (2, 2, "xq5_1 ")] {
+        let dir = run_dir(&format!("fewer-{quad}-{data}"));
+        stand_in_npn(&["C", "B", "E"])
+            .save(dir.join("npn13G2_nx10.gds"))
+            .unwrap();
         let cell = GilbertCell::with_devices(15e-3, (nx10, quad), (nx10, data)).unwrap();
-        let (report, _, dir) = gilbert_check(&format!("fewer-{quad}-{data}"), cell);
-        let error = report.verdict().unwrap_err().to_string();
-        assert!(
-            error.contains(&format!("{short} ")) && error.contains("contact bars"),
-            "{error}"
-        );
+        let loads = BranchLoads::new(1429.2, 1429.2);
+        for error in [
+            cell.layout(&dir, &limits(), &loads)
+                .unwrap_err()
+                .to_string(),
+            cell.branches(&dir, &limits(), &loads)
+                .unwrap_err()
+                .to_string(),
+        ] {
+            assert!(
+                error.contains(short) && error.contains("collector contact bars"),
+                "{error}"
+            );
+        }
         fs::remove_dir_all(dir).unwrap();
     }
 }

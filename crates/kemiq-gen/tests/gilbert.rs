@@ -9,7 +9,7 @@ use kemiq_gen::npn::Npn13G2;
 use kemiq_gen::GenError;
 
 mod common;
-use common::{run_dir, stand_in_npn};
+use common::{limits, loads, run_dir, stand_in_npn};
 
 fn device_dir(test: &str, labels: &[&str]) -> PathBuf {
     let dir = run_dir(test);
@@ -20,7 +20,7 @@ fn device_dir(test: &str, labels: &[&str]) -> PathBuf {
 }
 
 fn layout_error(dir: &Path) -> String {
-    match GilbertCell::default().layout(dir) {
+    match GilbertCell::default().layout(dir, &limits(), &loads()) {
         Err(e) => e.to_string(),
         Ok(_) => panic!("layout accepted a bad device view in {}", dir.display()),
     }
@@ -139,7 +139,9 @@ fn current_just_past_the_model_range_is_refused() {
 #[test]
 fn every_port_is_labelled_on_its_pin() {
     let dir = device_dir("labels", &["C", "B", "E"]);
-    let library = GilbertCell::default().layout(&dir).expect("layout");
+    let library = GilbertCell::default()
+        .layout(&dir, &limits(), &loads())
+        .expect("layout");
     let top = library
         .structs
         .iter()
@@ -259,7 +261,7 @@ fn two_builds_write_the_same_bytes() {
         let dir = device_dir(&format!("reproducible-{build}"), &["C", "B", "E"]);
         let gds = dir.join("kemiq_gilbert.gds");
         GilbertCell::default()
-            .layout(&dir)
+            .layout(&dir, &limits(), &loads())
             .unwrap()
             .save(&gds)
             .unwrap();
@@ -307,7 +309,9 @@ fn rects_on(library: &gds21::GdsLibrary, layer: Layer) -> Vec<Rect> {
 #[test]
 fn wiring_is_mirrored_about_the_vertical_axis() {
     let dir = device_dir("mirror", &["C", "B", "E"]);
-    let library = GilbertCell::default().layout(&dir).expect("layout");
+    let library = GilbertCell::default()
+        .layout(&dir, &limits(), &loads())
+        .expect("layout");
     let cuts = [
         layers::VIA1,
         layers::VIA3,

@@ -17,8 +17,10 @@ mod size;
 
 const USAGE: &str = "usage:
   kemiq devices FILE                 list the device cells for the PCell script
-  kemiq build [--devices DIR] [--out DIR]
-                                     write every view of every cell (build/devices, build)
+  kemiq build [--devices DIR] [--limits FILE] [--out DIR]
+                                     write every view of every cell, its wires sized from
+                                     their currents (build/devices, data/current_limits.txt,
+                                     build)
   kemiq coupling NETLIST             tabulate the coupling of each net to both halves of
                                      every differential pair in an extracted netlist
   kemiq currents [--cell NAME] [--devices DIR] [--limits FILE] GDS
@@ -72,13 +74,25 @@ fn devices(file: &Path) -> Result<(), GenError> {
     write(file, text.as_bytes())
 }
 
-fn build(device_dir: &Path, out: &Path) -> Result<(), GenError> {
+/// The branch loads of the Gilbert cell, with the self-heating of npn13G2 from the kit's
+/// model card.
+fn gilbert_loads(cell: &GilbertCell) -> Result<BranchLoads, GenError> {
+    let kit = Kit::from_env().map_err(|e| GenError::Param(e.to_string()))?;
+    let models = kit.models().join("sg13g2_hbt_mod.lib");
+    Ok(BranchLoads::new(
+        current::npn13g2_thermal_resistance(&models, cell.quad().emitters())?,
+        current::npn13g2_thermal_resistance(&models, cell.data().emitters())?,
+    ))
+}
+
+fn build(device_dir: &Path, limits: &Path, out: &Path) -> Result<(), GenError> {
     let cell = GilbertCell::default();
     write(
         &out.join(format!("{}.spice", gilbert::CELL)),
         cell.netlist().as_bytes(),
     )?;
-    let library = cell.layout(device_dir)?;
+    let limits = Limits::load(limits)?;
+    let library = cell.layout(device_dir, &limits, &gilbert_loads(&cell)?)?;
     let gds = out.join(format!("{}.gds", gilbert::CELL));
     library
         .save(&gds)
@@ -184,13 +198,8 @@ fn currents(cell_name: &str, device_dir: &Path, limits: &Path, gds: &Path) -> Re
         return report.verdict();
     }
 
-    let kit = Kit::from_env().map_err(|e| GenError::Param(e.to_string()))?;
-    let models = kit.models().join("sg13g2_hbt_mod.lib");
     let cell = GilbertCell::default();
-    let loads = BranchLoads::new(
-        current::npn13g2_thermal_resistance(&models, cell.quad().emitters())?,
-        current::npn13g2_thermal_resistance(&models, cell.data().emitters())?,
-    );
+    let loads = gilbert_loads(&cell)?;
     println!(
         "{}: tail {:.2} mA x {}, base at gain {}, VCE {} V quad and {} V data, \
          thermal resistance {:.0} K/W quad and {:.0} K/W data",
@@ -203,7 +212,7 @@ fn currents(cell_name: &str, device_dir: &Path, limits: &Path, gds: &Path) -> Re
         loads.quad_thermal_resistance,
         loads.data_thermal_resistance
     );
-    let branches = cell.branches(device_dir, &loads)?;
+    let branches = cell.branches(device_dir, &limits, &loads)?;
     let report = current::check(gds, gilbert::CELL, &limits, &branches)?;
     print!("{}", report.table());
     println!(
@@ -221,9 +230,9 @@ fn option(args: &[String], name: &str) -> Option<PathBuf> {
         .map(PathBuf::from)
 }
 
-/// Pairs of `--devices DIR` and `--out DIR`, each given once at most.
+/// Pairs of `--devices DIR`, `--limits FILE` and `--out DIR`, each given once at most.
 fn build_options_valid(options: &[String]) -> bool {
-    options_valid(options, &["--devices", "--out"])
+    options_valid(options, &["--devices", "--limits", "--out"])
 }
 
 /// Pairs of a flag among `known` and its value, each flag given once at most.
@@ -244,7 +253,9 @@ fn main() -> ExitCode {
             let devices =
                 option(&args, "--devices").unwrap_or_else(|| PathBuf::from("build/devices"));
             let out = option(&args, "--out").unwrap_or_else(|| PathBuf::from("build"));
-            build(&devices, &out)
+            let limits = option(&args, "--limits")
+                .unwrap_or_else(|| PathBuf::from("data/current_limits.txt"));
+            build(&devices, &limits, &out)
         }
         Some("coupling") if args.len() == 2 => kemiq_gen::coupling::check(Path::new(&args[1]))
             .map(|report| print!("{}", report.table())),

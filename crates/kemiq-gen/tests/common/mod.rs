@@ -121,3 +121,14 @@ pub const DEFAULT_MARKER: [(i32, i32); 8] = [
     (39390, 23075),
     (16315, 0),
 ];
+
+pub fn limits() -> kemiq_gen::current::Limits {
+    let path =
+        std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../../data/current_limits.txt");
+    kemiq_gen::current::Limits::load(&path).expect("the committed limits table")
+}
+
+/// Branch loads with the thermal resistance that the kit's model card gives for Nx = 10.
+pub fn loads() -> kemiq_gen::gilbert::BranchLoads {
+    kemiq_gen::gilbert::BranchLoads::new(1429.2, 1429.2)
+}
