@@ -62,24 +62,24 @@ A section over a device is derated at 125 °C plus the device's self-heating, Rt
      - 1.080 mA/um
      - 0.216 mA
    * - over a data device
-     - 13.1 mW
-     - 143.8 °C
-     - 0.3195
-     - 0.639 mA/um
-     - 0.128 mA
+     - 4.38 mW
+     - 131.3 °C
+     - 0.4507
+     - 0.901 mA/um
+     - 0.180 mA
    * - over a quad device
-     - 22.5 mW
-     - 157.2 °C
-     - 0.2259
-     - 0.452 mA/um
-     - 0.090 mA
+     - 5.63 mW
+     - 133.0 °C
+     - 0.4286
+     - 0.857 mA/um
+     - 0.171 mA
 
 Branches
 --------
 
-In a held state the conducting data transistor carries the whole tail as DC, and a quad transistor carries all of it whenever the LO stops while the block is enabled. Every collector and emitter path is therefore sized for the tail current times a tail factor, 1.25 by default, which stands for the largest tail over the corners and the supply range until the mixer block's supply bench prints it. With the 15 mA tail this is 18.75 mA per transistor. Each transistor of kemiq_gilbert is drawn as several npn13G2 with Nx = 10 in parallel (design review P1), four for a quad transistor and three for a data transistor, so each device carries 4.69 mA or 6.25 mA. The base paths carry those currents over a current gain of 100. The least gain that the kit's model gives at 18.75 mA and VCE = 1.2 V with Nx = 10 is 150 (hbt_wcs at 125 °C, with self-heating, in an ngspice .dc run of 2026-12-20), and the process specification's least gain is 300 (section 3.1, at VBE = 0.7 V).
+In a held state the conducting data transistor carries the whole tail as DC, and so do the cell-select device and the tail below it. A quad transistor carries half of it. The two quad bases of a pair are biased from one divider through equal resistors, so with the LO stopped the pair splits the tail, and with the LO running each device conducts for half of every carrier period, which again gives half the tail as DC (design review W6). Each path is sized for its share of the tail current times a tail factor, 1.25 by default, which stands for the largest tail over the corners and the supply range until the mixer block's supply bench prints it. With the 15 mA tail this is 9.375 mA per quad transistor and 18.75 mA per data transistor. Each transistor of kemiq_gilbert is drawn as several npn13G2 with Nx = 10 in parallel (design review P1), two for a quad transistor and three for a data transistor, so each device carries 4.69 mA or 6.25 mA. The output trunks and the LO tracks and lines serve one quad transistor, and the t1, t2 and tail trunks and the data tracks and lines the whole tail. The base paths carry those currents over a current gain of 100. The least gain that the kit's model gives at 18.75 mA and VCE = 1.2 V with Nx = 10 is 150 (hbt_wcs at 125 °C, with self-heating, in an ngspice .dc run of 2026-12-20), and the process specification's least gain is 300 (section 3.1, at VBE = 0.7 V).
 
-``GilbertCell::branches`` describes the paths from the placement that ``GilbertCell::layout`` uses. Each device has a collector, an emitter and a base branch at its own current, which run from the PCell's contacts or vias up the via stack to the TopVia2 where its TopMetal1 bar meets the TopMetal2 trunk of its net. Each trunk, base track and line that joins several devices is a branch of its own at the current of the whole transistor, 18.75 mA for a trunk and 0.1875 mA for a base track or line. A TopMetal1 bar is held to the device's whole current on the longer side of its trunk, although the current divides between the two sides, and a data device's collector bar, which meets the t1 or t2 trunk on both sides of the axis, is held to its whole current at the left crossing.
+``GilbertCell::branches`` describes the paths from the placement that ``GilbertCell::layout`` uses. Each device has a collector, an emitter and a base branch at its own current, which run from the PCell's contacts or vias up the via stack to the TopVia2 where its TopMetal1 bar meets the TopMetal2 trunk of its net. Each trunk, base track and line that joins several devices is a branch of its own at the current of the whole transistor that it serves: 9.375 mA for an output trunk and the feed beside it, 18.75 mA for a t1, t2 or tail trunk, and 0.094 mA or 0.1875 mA for a quad or data base track or line. A TopMetal1 bar is held to the device's whole current on the longer side of its trunk, although the current divides between the two sides, and a data device's collector bar, which meets the t1 or t2 trunk on both sides of the axis, is held to its whole current at the left crossing.
 
 .. list-table::
    :header-rows: 1
@@ -126,8 +126,12 @@ In a held state the conducting data transistor carries the whole tail as DC, and
      - the device
    * - trunk
      - TopMetal2
-     - across the trunk where it carries the whole transistor, above the upper quad for outp and outn, between the quad and the data rows for t1 and t2, between the data rows for the tail
+     - across the trunk where it carries the whole transistor, between the feed and the quad on t1 for outp and outn, between the quad and the data rows for t1 and t2, between the two quads for the tail
      - the hottest device under the trunk
+   * - feed
+     - TopMetal2
+     - across the output port, where the output trunk's current leaves the cell
+     - the hottest device under the output trunk
    * - track, line, joint
      - Metal2, Metal3, Metal4, Via2, Via3
      - across each base track and LO or data line, and the two cuts at each joint
@@ -138,7 +142,7 @@ A metal section's drawn width is the length of merged metal of its layer along a
 Spiral cells
 ------------
 
-No block built so far passes DC through kemiq_spiral_default or kemiq_spiral_two_turn. Each spiral cell holds the largest DC current of its winding in any built block, zero for both today, and ``kemiq currents --cell NAME GDS`` reports the capacity of each section, the largest DC current that it carries within its limit derated to 125 °C. Every section is then judged at the cell's current. The cell's capacity is the least of its sections, and the report names that section and every other section of equal capacity. A section whose cut line finds no metal or whose region finds no cut fails at any current, zero included. The mixer's tuned loads will carry the collector current of their side, up to 18.75 mA, and a spiral cell placed there is judged at that current.
+No block built so far passes DC through kemiq_spiral_default or kemiq_spiral_two_turn. Each spiral cell holds the largest DC current of its winding in any built block, zero for both today, and ``kemiq currents --cell NAME GDS`` reports the capacity of each section, the largest DC current that it carries within its limit derated to 125 °C. Every section is then judged at the cell's current. The cell's capacity is the least of its sections, and the report names that section and every other section of equal capacity. A section whose cut line finds no metal or whose region finds no cut fails at any current, zero included. The mixer's tuned loads will carry the collector current of their side, half the tail times the tail factor (9.375 mA), and a spiral cell placed there is judged at that current.
 
 ``SpiralCell::branches`` describes one branch from la through every turn, underpass and TopVia2 array to lb. Each cut line and region is placed on what the kit's PCell drew in the device view, and is measured in the written cell, where the PCell's leads are paths and are read as their outlines.
 
@@ -186,17 +190,22 @@ The figures below come from ``kemiq currents --cell NAME`` on the cells in ``bui
      - 21.59 mA
      - all four TopVia2 arrays alike, 4 cuts each (4 x 10 mA x 0.5398)
 
-The TopMetal1 leads and underpass ends of kemiq_spiral_two_turn carry 32.39 mA and its turns 34.55 mA. At the 18.75 mA of a tuned load, a spiral drawn like kemiq_spiral_default would fall 7.9 percent short, and one drawn like kemiq_spiral_two_turn would keep a margin of 15.2 percent. With w under about 3.9 um the PCell draws one TopVia2 per crossing (design review M3), which carries 5.40 mA at 125 °C.
+The TopMetal1 leads and underpass ends of kemiq_spiral_two_turn carry 32.39 mA and its turns 34.55 mA. At the 9.375 mA of one side of a tuned load, a spiral drawn like kemiq_spiral_default would keep a margin of 84.2 percent (17.27 mA) and one drawn like kemiq_spiral_two_turn of 130.3 percent (21.59 mA). The whole tail, 18.75 mA, which the sizing took before the half-tail rule, would have left the first 7.9 percent short. With w under about 3.9 um the PCell draws one TopVia2 per crossing (design review M3), which carries 5.40 mA at 125 °C.
 
 Not covered
 -----------
 
 The check covers DC only. AC currents, the RMS current of the LO-driven quad and the peak currents of data edges are not checked. The emitter window and the Metal1 of each emitter finger are not described, because the current there flows sideways over less than 0.3 um from the window to the PCell's Via1, which no cut line describes. The PCell's emitter Via1 array is checked instead. Current along the length of the Metal1 pin bars, the substrate tie and vss, which carry no DC, and heat from neighbouring devices are not covered. The narrow-line rule is applied to the total width on a cut line, also where the line crosses several conductors. VCE at the 3.6 V end of the supply range is not used. No built block passes DC through a spiral, so the spiral cells are checked for capacity only, and the wiring of kemiq_mixer_core, which is not built, is not checked. The 45-degree middle of a TopMetal1 underpass is not measured (see Spiral cells). In kemiq_gilbert the current crosses the Metal2 collector strap and the PCell's Metal2 emitter bar over about 1.5 um, from the Via1 row to the Via2 rows, along the full 18.5 um of the device. That short crossing and the Metal3 to Metal5 plates between stacked cuts are not measured. The devices sit side by side in up to two columns, and the heat of a neighbour is not added to a device's own.
 
+Routing
+-------
+
+The routing module of the generator (``crates/kemiq-gen/src/route.rs``) draws the via stacks, straps, trunks, joints and substrate ties of every cell from the same limits table and derating. Each cut array is filled to its region and refused when it holds fewer cuts than the current of its branch needs, each strap and trunk is made as wide as its current needs (never narrower than a floor the cell gives, such as the width of two TopVia2 across a bar), and a device whose PCell contacts or emitter Via1 fall short of its current is refused before anything is drawn. ``kemiq build`` therefore refuses a layout that would fail the check. The check is still run on the written GDS, because it measures what was drawn and not what the router meant to draw.
+
 kemiq_gilbert today
 -------------------
 
-The figures below come from one run, ``kemiq currents --cell kemiq_gilbert build/kemiq_gilbert.gds`` on 2026-12-20, on the layout that ``kemiq build`` wrote from this tree (named "the check run" below). The run checked 449 sections in 17 ms and passed. Every quad device gives the figures of xq1_1 and every data device those of xq5_1. The first layout, with one npn13G2 per transistor and Metal2 straps to Metal3 trunks, had 68 of its 96 sections short, the worst at -98.9 percent (0.44 um of Metal2 drawn, 41.5 um needed).
+The figures below come from one run, ``kemiq currents --cell kemiq_gilbert build/kemiq_gilbert.gds`` on 2026-12-20, on the layout that ``kemiq build`` wrote at commit ba1f2c0 (named "the check run" below). The run checked 299 sections in 77 ms and passed. Every quad device gives the figures of xq1_1 and every data device those of xq5_1. The layout before it, with four devices per quad transistor sized for the whole tail, checked 449 sections with the same per-device figures. The first layout, with one npn13G2 per transistor and Metal2 straps to Metal3 trunks, had 68 of its 96 sections short, the worst at -98.9 percent (0.44 um of Metal2 drawn, 41.5 um needed).
 
 .. list-table::
    :header-rows: 1
@@ -256,7 +265,7 @@ The figures below come from one run, ``kemiq currents --cell kemiq_gilbert build
      - 2
      - +44.2 %
 
-The TopMetal2 trunks of outp, outn, t1, t2 and the tail are 4.000 um wide against 2.734 um needed at 18.75 mA over a quad device, a margin of +46.3 percent. The base tracks and lines are 0.300 um wide against 0.200 um needed at 0.1875 mA, +37.1 percent over a quad device and +44.2 percent over a data device, and each joint holds two cuts where one or two are needed. The worst section of the cell is the collector contact bars of a data device, at +8.2 percent.
+Every TopMetal2 trunk is 3.860 um wide, the width of two TopVia2 across a bar. The output trunks and their feeds need 1.367 um at 9.375 mA over a quad device (+182.3 percent), and the t1, t2 and tail trunks 2.734 um at 18.75 mA (+41.2 percent). The base tracks and lines are 0.300 um wide, against 0.109 um needed at 0.094 mA on the quad (+174.3 percent) and 0.200 um at 0.1875 mA on the data pair (+44.2 percent), and each joint holds two cuts where one or two are needed. The worst section of the cell is the collector contact bars of a data device, at +8.2 percent.
 
 The PCell's own contact bars, pin bar and emitter Via1 set the number of devices. The table gives their needed figures for one device at 18.75 mA and 125 °C without self-heating, and the largest current each carries, solved with the device's own self-heating at that current. The generator takes 6.0 mA per quad device and 6.6 mA per data device (``QUAD_DEVICE_CURRENT`` and ``DATA_DEVICE_CURRENT``), just under the contact bars' 6.03 mA and 6.68 mA.
 
@@ -284,4 +293,4 @@ The PCell's own contact bars, pin bar and emitter Via1 set the number of devices
      - -7.9 %
      - 17.27, 12.21, 10.45 mA
 
-One Nx = 10 device per transistor therefore cannot pass at 18.75 mA, nor at the nominal 15 mA. Even with each collector bar counted as ten contacts, its length over the contact width, the bars would carry 16.2 mA at 125 °C. By the bar rule, 18.75 mA takes four Nx = 10 devices in parallel per quad transistor and three per data transistor, before any heat from neighbouring devices. The cargo test ``one_device_fewer_per_position_fails_at_the_contacts`` builds the cell with one device fewer in either role and finds the contact bars short.
+One Nx = 10 device per transistor therefore cannot pass at 18.75 mA, nor at the nominal 15 mA. Even with each collector bar counted as ten contacts, its length over the contact width, the bars would carry 16.2 mA at 125 °C. By the bar rule, the 18.75 mA of a data transistor takes three Nx = 10 devices in parallel and the 9.375 mA of a quad transistor takes two, before any heat from neighbouring devices. The cargo test ``one_device_fewer_per_transistor_is_refused_at_the_contacts`` builds the cell with one device fewer in either role, and the router refuses the layout and the branch list at the collector contact bars of the first device.

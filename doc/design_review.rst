@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists the findings of the review of the architecture (R1 to R9), the cases of the second review of the plan (S1 to S4) the findings of the review of the mixer block plan (M1 to M4) and the findings of the project's own checks (P1), with the fix for each and the test or run that covers it. A part that is not built yet is held open in ``signoff/pending`` under the key given.
+The table lists the findings of the review of the architecture (R1 to R9), the cases of the second review of the plan (S1 to S4) the findings of the review of the mixer block plan (M1 to M4), the findings of the review of the mixer block layout plan (W1 to W6) and the findings of the project's own checks (P1), with the fix for each and the test or run that covers it. A part that is not built yet is held open in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
      - The two devices of a quad pair share an emitter, so their VCE values differ by twice the swing per side. With emitters at 2.3 V, a 0.48 V swing and a 0 dBm LO, the conducting device kept only 0.2 to 0.3 V, where fT is 30 to 56 GHz. A tail reference that follows vcc less VBE gives 15 mA at slow_hot but 18 mA at fast_cold, which pushes the other device past 1.6 V. An operating point without LO shows neither.
      - Breaks a row (pout at slow_hot or vce_max at fast_cold).
      - The quad bases sit near 3.0 V and the quad emitters near 2.1 V. The swing is at most 0.5 V per side at fast_cold, the tail is held within about 10 percent over the corners, the quad is sized near 1.5 mA per emitter, and each LO pair is driven with -6 dBm. The states bench prints the smallest VCE of the conducting quad device and the largest VCE of any quad device over a carrier period, and the vce_min row (0.35 V or more) and the vce_max row (1.6 V or less) hold them.
-     - The mixer block's schematic sets the quad bases at 0.955 vcc (3.15 V at 3.3 V) and holds the tail between 14.2 and 15.6 mA over the three corners at 3.0, 3.3 and 3.6 V, on the supply bench through the stretch row tail_hold (``doc/mixer.rst``). The quad runs at 0.375 mA per emitter instead of 1.5 mA, because the current-density rule splits each quad transistor into four devices (P1). The vce_min and vce_max rows of the states bench, and their range rows at 3.0 and 3.6 V, are met on the schematic at all three corners (``doc/mixer.rst``). On the extracted block they stay open under ``kemiq:spec:vce_min``, ``kemiq:spec:vce_max`` and their range rows until its layout exists.
+     - The mixer block's schematic sets the quad bases at 0.955 vcc (3.15 V at 3.3 V) and holds the tail between 14.2 and 15.6 mA over the three corners at 3.0, 3.3 and 3.6 V, on the supply bench through the stretch row tail_hold (``doc/mixer.rst``). The quad runs at 0.75 mA per emitter while it conducts the tail instead of 1.5 mA, because the current-density rule splits each quad transistor into two devices (P1, W6). The vce_min and vce_max rows of the states bench, and their range rows at 3.0 and 3.6 V, are met on the schematic at all three corners (``doc/mixer.rst``). On the extracted block they stay open under ``kemiq:spec:vce_min``, ``kemiq:spec:vce_max`` and their range rows until its layout exists.
    * - R5
      - In sleep a high A input charges the quad tail node to about 2.1 V through the data device's base-collector junction. Quad bases pulled to ground then see about 2.5 V of reverse VBE at the LO troughs against the model's 1.6 V, and no check looked at device voltages. The off current of about 10 pA prints as 1e-5 uA and can trip the unit-prefix rule of ``signoff``.
      - Weakens a check.
@@ -98,7 +98,37 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
      - The rule derates the kit's limits to 125 °C plus the self-heating of the device below by Black's equation.
      - ``kemiq_eq::electromigration::derating`` with its hand-calculation test, and the current-density check ``kemiq currents`` with its cargo tests (``doc/current_density.rst``), which ``make test`` runs on every built cell.
    * - P1
-     - The current-density check found that an npn13G2 with Nx = 10 cannot carry the tail through its own collector contacts. Its 50 contacts (ten 1.65 um bars, counted as squares at array pitch) carry 15 mA at the rated 0.3 mA each, 8.1 mA derated to 125 °C and 6.1 mA at the 157 °C of a quad device that carries 18.75 mA at 1.2 V, against 18.75 mA. Its emitter Via1 array (80 cuts) falls short in the same way. No strap or via array that the generator draws can mend this, because the shortfall lies inside the PCell.
+     - The current-density check found that an npn13G2 with Nx = 10 cannot carry the tail through its own collector contacts. Its 50 contacts (ten 1.65 um bars, counted as squares at array pitch) carry 15 mA at the rated 0.3 mA each, 8.1 mA derated to 125 °C and about 6 mA at the temperature of a device carrying several mA at 1.2 V, against the 18.75 mA of a data transistor and the 9.375 mA of a quad transistor. Its emitter Via1 array (80 cuts) falls short in the same way. No strap or via array that the generator draws can mend this, because the shortfall lies inside the PCell.
      - Blocks the release.
-     - Each transistor of kemiq_gilbert is drawn as several npn13G2 with Nx = 10 in parallel, as many as keep each device's collector current within what its contacts carry at its own temperature: 4.69 mA in each of four quad devices and 6.25 mA in each of three data devices at 18.75 mA. The quad then runs near 0.375 mA per emitter instead of 1.5 mA, where the kit's typical model gives an fT of about 210 GHz instead of 333 GHz, and the cell's devices and wiring put about 310 fF on each output node, which the tuned load must resonate. The alternative, to rate the PCell's internal contacts by the device's largest collector current (NPN13G2_ICMAX, 3.5 mA per emitter in the SG13G2 Process Specification, section 3.1) instead of section 2.15, is excluded by the architecture's rule that the contacts of the kit's PCells are held to section 2.15.
-     - The current-density check on the built kemiq_gilbert in ``make test``, and the cargo test ``one_device_fewer_per_position_fails_at_the_contacts``, in which three quad devices or two data devices per position fail at the contact bars. The output capacitance and its effect on the tuned load, the LO drive and the gain rows are for the mixer block (issue 9 and 10 benches, not built yet).
+     - Each transistor of kemiq_gilbert is drawn as several npn13G2 with Nx = 10 in parallel, as many as keep each device's collector current within what its contacts carry at its own temperature: 4.69 mA in each of two quad devices at 9.375 mA (half the tail, W6) and 6.25 mA in each of three data devices at 18.75 mA. The quad then runs at 0.75 mA per emitter while it conducts the tail. The routing module refuses a device whose PCell contacts or emitter Via1 fall short of its current. The alternative, to rate the PCell's internal contacts by the device's largest collector current (NPN13G2_ICMAX, 3.5 mA per emitter in the SG13G2 Process Specification, section 3.1) instead of section 2.15, is excluded by the architecture's rule that the contacts of the kit's PCells are held to section 2.15.
+     - The current-density check on the built kemiq_gilbert in ``make test`` (``make currents``), and the cargo test ``one_device_fewer_per_transistor_is_refused_at_the_contacts``, in which one quad device or two data devices per transistor are refused at the collector contact bars (``doc/current_density.rst``).
+   * - W1
+     - Each output of the signed-off kemiq_gilbert carried 139.9 fF of wiring (44.6 fF to t1, 44.2 fF to t2, 43.2 fF to vss), 280 fF for the two cells of a block, so the schematic's tuned load put the tank near 17.4 GHz, and a load re-sized to about 65 pH lost so much parallel resistance that output power at slow_hot fell to about -0.7 dBm.
+     - Blocks the release.
+     - Each quad transistor is two devices instead of four (W6), and kemiq_gilbert is redrawn with its output trunks over the quad rows only, fed at their middle and kept away from the t1, t2 and tail trunks and from the data rows. The tank and output power are budgeted on the schematic block with the extracted Gilbert cells in it before the core is drawn, with at least 1.5 dB of margin at slow_hot.
+     - The redrawn cell's wiring capacitance per output, 139.9 fF before and WIRING_AFTER fF after, from ``signoff``'s extraction (``doc/gilbert.rst``). The tank study on the extracted cells is issue 15 and is open under ``own:*`` and the mixer rows of ``signoff/pending``. The pout row after extraction is issue 19.
+   * - W2
+     - The outp trunk was fed from its port at the top edge. The quad pair on t1 met it 78 to 99 um down and the pair on t2 7 to 28 um down, about 39 pH apart per side in differential mode. A split-net run gave states 0 and 180 apart by 0.64 dB and 11.1 degrees, EVM 10.4 percent and carrier leakage -22.7 dBc with no mismatch, while the extracted netlist, with all collectors on one node, shows none of it.
+     - Weakens the check on the EVM and leakage rows.
+     - The quad pairs sit on either side of the height where each output trunk meets its port, so both pairs reach each output port over equal wire. The generator computes the partial self-inductance of every path from a quad pair to its port from the drawn geometry with one closed form for a rectangular bar (``kemiq wires``, in ``make test``), and the difference between the two pairs must stay below 2 percent of the tuned load.
+     - The wire-inductance check on the built kemiq_gilbert (``make wires``, ``doc/gilbert.rst``) and its cargo tests, which hold the closed form to a hand calculation and fail a difference just past 2 percent. The split-net study of the whole block is issue 19.
+   * - W3
+     - With a 20 um load at slow_hot, the netlist that sign-off simulates gave 24.32 GHz and -0.90 dBm, and the same block with its in-cell trunk and 15 pH per cell branch gave 22.26 GHz and -1.31 dBm. Centred for sign-off, silicon lands near 21.8 GHz; centred for silicon, sign-off reads about 27.1 GHz at fast_cold.
+     - Weakens the check on the tank and pout rows, and can block the release.
+     - The wire inductance that sign-off cannot see is held to a few percent of the tuned load by the floorplan, nothing is taken off a spiral that the signed-off netlist does not also carry, and a split-net run with every computed wire inductance is an own check in CI that fails when tank or pout misses its limit at any corner.
+     - The split-net check of kemiq_mixer, issue 19, open under ``own:*``. Inside kemiq_gilbert the two quad pairs' paths are held equal by the wire-inductance check (W2).
+   * - W4
+     - The current of the outp tuned load returns to the outn load through vcc. With mirrored one-turn spirals one outer diameter apart the strap between their vcc terminals is about 28.8 pH, 22 percent of the load, which takes the slow_hot tank from 23.8 GHz to about 21.5 GHz.
+     - Breaks the tank row.
+     - The tuned load is one centre-tapped inductor3 across outp and outn with vcc at its centre tap, and the wire-inductance check covers the vcc feed and each even-mode capacitor's return.
+     - Issue 15 (centre-tapped tuned load) and issues 18 and 19 (wire inductance of the core's nets), open under ``unbuilt:generator:kemiq_mixer`` and ``own:*``.
+   * - W5
+     - The closed forms of the spiral model spread by up to 21 to 33 percent for one-turn spirals, and an inductance 11 percent high takes the schematic's slow_hot tank below 21.7 GHz, while the tank and output power are signed off only at the model's nominal inductance.
+     - Weakens the check on the tank and pout rows.
+     - The tuned load has at least two turns, and rows tank_lscale and pout_lscale hold the tank and output power with every spiral inductance 7 percent low and 7 percent high.
+     - Issue 15 (the lscale parameter and the tuned load of two turns or more) and issue 19 (the rows after extraction), open under the mixer rows of ``signoff/pending``.
+   * - W6
+     - The plan sized each quad transistor for the whole tail, which it never carries as DC. The pair's bases are biased through equal resistors, so with the LO stopped the pair splits the tail, and with the LO running each device conducts half of each period. An operating point of the schematic block at the typical corner with the LO stopped gave 1.876 mA in each of the eight quad devices of the selected cell. Sized for the whole tail, each quad transistor became four devices instead of two, which doubled the output capacitance behind W1.
+     - Breaks the pout row through W1.
+     - The current-density rule takes half the tail times the tail factor for each quad transistor (9.375 mA) and the whole tail for the data transistors (18.75 mA), so each quad transistor is two npn13G2 with Nx = 10 and each data transistor three. Each half of the tuned load is drawn for half the tail as well.
+     - The current-density check on kemiq_gilbert (``make currents``) and the cargo test ``gilbert_branches_find_every_section_in_the_layout``, which holds the quad branches to 9.375 mA and the data branches to 18.75 mA, both written in the test by hand (``doc/current_density.rst``). The mixer sizing's tuned-load floor is held to half the tail by its cargo tests (``doc/mixer.rst``).

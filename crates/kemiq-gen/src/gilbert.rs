@@ -10,6 +10,7 @@ use crate::geom::Rect;
 use crate::layers::{self, Layer, METAL1, METAL2, METAL3, METAL4, TOPMETAL2};
 use crate::npn::{Npn13G2, MAX_EMITTERS};
 use crate::route::{self, mirror, snap, Crossing, DeviceStack, Load, Router, ENDCAP};
+use crate::wires::{Comparison, Piece, WirePath};
 
 pub const CELL: &str = "kemiq_gilbert";
 
@@ -567,6 +568,72 @@ impl GilbertCell {
     }
 }
 
+impl GilbertCell {
+    /// The paths from each quad pair to the ports that the wire-inductance check compares:
+    /// each output from its two quad pairs, outp against outn, and each pair's emitters to
+    /// its own tail port. A pair's connection is the mean height of its devices' TopVia2 on
+    /// the trunk, which is where the trunk's pieces start.
+    pub fn wire_paths(
+        &self,
+        device_dir: &Path,
+        limits: &Limits,
+        loads: &BranchLoads,
+    ) -> Result<Vec<Comparison>> {
+        loads.validate()?;
+        let (quad, data) = self.views(device_dir)?;
+        let router = Router::new(limits);
+        let plan = Plan::new(self, &quad, &data, &router, loads)?;
+        let metal = Conductor::TopMetal2;
+        let centre = |span: (i32, i32)| (span.0 + span.1) / 2;
+        let out_x = centre(plan.out_column);
+        let port_x = (plan.out_port.x0 + plan.out_port.x1) / 2;
+        let t_x = centre(plan.t_column);
+
+        // up or down the trunk to the feed, then along the feed to the middle of the port
+        let to_output = |label: &str, y: i32, side: i32| {
+            WirePath::new(
+                label,
+                vec![
+                    Piece::new(metal, (side * out_x, y), (side * out_x, plan.feed_y)),
+                    Piece::new(
+                        metal,
+                        (side * out_x, plan.feed_y),
+                        (side * port_x, plan.feed_y),
+                    ),
+                ],
+            )
+        };
+        let to_tail_port = |label: &str, from: i32, to: i32| {
+            WirePath::new(label, vec![Piece::new(metal, (t_x, from), (t_x, to))])
+        };
+        let (c1, c2) = plan.collectors;
+        let (e1, e2) = plan.emitters;
+        let (p1, p2) = plan.t_ports;
+        Ok(vec![
+            Comparison {
+                label: "outp".into(),
+                first: to_output("xq1 to outp", c1, 1),
+                second: to_output("xq3 to outp", c2, 1),
+            },
+            Comparison {
+                label: "outn".into(),
+                first: to_output("xq2 to outn", c1, -1),
+                second: to_output("xq4 to outn", c2, -1),
+            },
+            Comparison {
+                label: "outp and outn".into(),
+                first: to_output("xq1 to outp", c1, 1),
+                second: to_output("xq2 to outn", c1, -1),
+            },
+            Comparison {
+                label: "t1 and t2".into(),
+                first: to_tail_port("xq1 and xq2 to t1", e1, p1),
+                second: to_tail_port("xq3 and xq4 to t2", e2, p2),
+            },
+        ])
+    }
+}
+
 /// Most devices per transistor that the cell draws.
 pub const MAX_DEVICES: u32 = 8;
 
@@ -648,7 +715,14 @@ struct Plan<'a> {
     /// the height where each output trunk meets its port
     feed_y: i32,
     out_column: (i32, i32),
+    out_port: Rect,
     t_column: (i32, i32),
+    /// mean heights of the TopVia2 of the quad on t1 and of the quad on t2, on the
+    /// collector bars and on the emitter bars
+    collectors: (i32, i32),
+    emitters: (i32, i32),
+    /// the middle of the t1 port and of the t2 port on the left t trunk
+    t_ports: (i32, i32),
 }
 
 impl<'a> Plan<'a> {
@@ -902,6 +976,7 @@ impl<'a> Plan<'a> {
         let probe_tail = between(row_of(d + q - 1).stack.tm1_c, row_of(d + q).stack.tm1_e);
         let probe_out = feed.y1 + (row_of(d + q).stack.tm1_c.y0 - feed.y1) / 2;
         // the port beside each output trunk is its feed
+        let out_port = Rect::new(feed.x0, feed.y0, out.0, feed.y1);
         let feed_x = (feed.x0 + out.0) / 2;
         let out_trunk = |label: &str, net: &'static str, rect: Rect, feed: Rect, x: i32| Trunk {
             label: label.to_string(),
@@ -1093,7 +1168,6 @@ impl<'a> Plan<'a> {
         }
 
         // ports
-        let out_port = Rect::new(feed.x0, feed.y0, out.0, feed.y1);
         ports.push((TOPMETAL2, out_port, "outp"));
         ports.push((TOPMETAL2, mirror(out_port), "outn"));
         ports.push((TOPMETAL2, t1_bar, "t1"));
@@ -1141,7 +1215,11 @@ impl<'a> Plan<'a> {
             data_track,
             feed_y,
             out_column: out,
+            out_port,
             t_column: t,
+            collectors: (collectors_t1, collectors_t2),
+            emitters: (emitters_t1, emitters_t2),
+            t_ports: (y_top - PORT_LENGTH / 2, y_bottom + PORT_LENGTH / 2),
         })
     }
 
