@@ -165,6 +165,25 @@ pub fn body_inductance(geometry: &Geometry, form: InductanceForm) -> f64 {
     }
 }
 
+/// Partial self-inductance of a straight bar of rectangular section (Greenhouse, "Design of
+/// Planar Rectangular Microelectronic Inductors", 1974), SI units.
+pub fn bar_inductance(length_m: f64, width_m: f64, thickness_m: f64) -> Result<f64> {
+    for (name, value) in [
+        ("length", length_m),
+        ("width", width_m),
+        ("thickness", thickness_m),
+    ] {
+        if !value.is_finite() || value <= 0.0 {
+            return Err(SpiralError::Input(format!(
+                "bar {name} {value} m must be positive and finite"
+            )));
+        }
+    }
+    let section = width_m + thickness_m;
+    Ok(VACUUM_PERMEABILITY * length_m / (2.0 * PI)
+        * ((2.0 * length_m / section).ln() + 0.50049 + section / (3.0 * length_m)))
+}
+
 /// Loop inductance of the LA and LB leads from the pins to the spiral, from the partial
 /// self and mutual inductances of parallel bars (Greenhouse, "Design of Planar Rectangular
 /// Microelectronic Inductors", 1974).
@@ -172,9 +191,10 @@ pub fn lead_inductance(geometry: &Geometry, stack: &Stack) -> f64 {
     let w = geometry.width_m();
     let thickness = lead_metal(geometry, stack).thickness_m;
     let spacing = Drawn::of(geometry).lead_spacing;
+    // Geometry::new and the ITF reader refuse a width or thickness that is not positive
+    let own = bar_inductance(LEAD, w, thickness)
+        .expect("a spiral's width and its metal's thickness are positive");
     let scale = VACUUM_PERMEABILITY * LEAD / (2.0 * PI);
-    let own =
-        scale * ((2.0 * LEAD / (w + thickness)).ln() + 0.50049 + (w + thickness) / (3.0 * LEAD));
     let ratio = LEAD / spacing;
     let mutual = scale
         * ((ratio + (1.0 + ratio * ratio).sqrt()).ln() - (1.0 + 1.0 / (ratio * ratio)).sqrt()
