@@ -796,14 +796,11 @@ impl FlatLayout {
         self.polygons.get(&conductor).map_or(&[], Vec::as_slice)
     }
 
-    /// Length in nm of the merged metal of `conductor` along an axis-parallel segment.
-    pub fn width_along(&self, conductor: Conductor, from: (i32, i32), to: (i32, i32)) -> f64 {
-        let horizontal = from.1 == to.1;
-        // a vertical line is measured as a horizontal one with x and y exchanged
+    /// Spans of every polygon of `conductor` on a horizontal line at `level`, or on a
+    /// vertical one with x and y exchanged, unmerged.
+    fn spans_on_line(&self, conductor: Conductor, horizontal: bool, level: i32) -> Vec<(f64, f64)> {
         let swap = |(x, y): (i32, i32)| if horizontal { (x, y) } else { (y, x) };
-        let (a, b) = (swap(from), swap(to));
-        let (start, end, level) = (a.0.min(b.0) as f64, a.0.max(b.0) as f64, a.1 as f64);
-
+        let level = level as f64;
         let mut spans = Vec::new();
         for polygon in self.polygons(conductor) {
             let mut crossings = Vec::new();
@@ -821,13 +818,55 @@ impl FlatLayout {
                 }
             }
             crossings.sort_by(f64::total_cmp);
-            for span in crossings.chunks_exact(2) {
-                let (x0, x1) = (span[0].max(start), span[1].min(end));
-                if x1 > x0 {
-                    spans.push((x0, x1));
-                }
+            spans.extend(crossings.chunks_exact(2).map(|span| (span[0], span[1])));
+        }
+        spans
+    }
+
+    /// The merged metal of `conductor` that holds `point` on the horizontal or vertical line
+    /// through it, as its two ends in nm along the line. Touching shapes merge, and shapes
+    /// elsewhere on the line are left out.
+    pub fn span_at(
+        &self,
+        conductor: Conductor,
+        point: (i32, i32),
+        horizontal: bool,
+    ) -> Option<(f64, f64)> {
+        let (along, level) = if horizontal {
+            point
+        } else {
+            (point.1, point.0)
+        };
+        let along = along as f64;
+        let mut spans = self.spans_on_line(conductor, horizontal, level);
+        spans.retain(|(x0, x1)| x1 > x0);
+        spans.sort_by(|a, b| a.0.total_cmp(&b.0));
+        let mut merged: Vec<(f64, f64)> = Vec::new();
+        for (x0, x1) in spans {
+            match merged.last_mut() {
+                Some(last) if x0 <= last.1 => last.1 = last.1.max(x1),
+                _ => merged.push((x0, x1)),
             }
         }
+        merged
+            .into_iter()
+            .find(|(x0, x1)| *x0 <= along && along <= *x1)
+    }
+
+    /// Length in nm of the merged metal of `conductor` along an axis-parallel segment.
+    pub fn width_along(&self, conductor: Conductor, from: (i32, i32), to: (i32, i32)) -> f64 {
+        let horizontal = from.1 == to.1;
+        // a vertical line is measured as a horizontal one with x and y exchanged
+        let swap = |(x, y): (i32, i32)| if horizontal { (x, y) } else { (y, x) };
+        let (a, b) = (swap(from), swap(to));
+        let (start, end) = (a.0.min(b.0) as f64, a.0.max(b.0) as f64);
+
+        let mut spans: Vec<(f64, f64)> = self
+            .spans_on_line(conductor, horizontal, a.1)
+            .into_iter()
+            .map(|(x0, x1)| (x0.max(start), x1.min(end)))
+            .filter(|(x0, x1)| x1 > x0)
+            .collect();
         spans.sort_by(|a, b| a.0.total_cmp(&b.0));
         let mut total = 0.0;
         let mut current: Option<(f64, f64)> = None;
@@ -1363,19 +1402,26 @@ impl FlatLayout {
                 source: std::io::Error::new(std::io::ErrorKind::NotFound, "no such GDS file"),
             });
         }
-        let mut library =
+        let library =
             GdsLibrary::load(path).map_err(|e| fail(format!("not readable GDS ({e})")))?;
-        let outlined = library
+        FlatLayout::from_library_outlined(&library, cell).map_err(|e| match e {
+            GenError::Layout(reason) => fail(reason),
+            other => other,
+        })
+    }
+
+    /// As `from_library`, with every path on a conductor layer read through `outline_paths`.
+    pub fn from_library_outlined(library: &GdsLibrary, cell: &str) -> Result<FlatLayout> {
+        let structs = library
             .structs
             .iter()
             .map(outline_paths)
-            .collect::<Result<Vec<_>>>();
-        let within = |e: GenError| match e {
-            GenError::Layout(reason) => fail(reason),
-            other => other,
+            .collect::<Result<Vec<_>>>()?;
+        let outlined = GdsLibrary {
+            structs,
+            ..library.clone()
         };
-        library.structs = outlined.map_err(within)?;
-        FlatLayout::from_library(&library, cell).map_err(within)
+        FlatLayout::from_library(&outlined, cell)
     }
 }
 
