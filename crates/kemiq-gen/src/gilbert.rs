@@ -9,6 +9,7 @@ use crate::error::{GenError, Result};
 use crate::geom::Rect;
 use crate::layers::{self, Layer, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2};
 use crate::npn::{Npn13G2, MAX_EMITTERS};
+use crate::wires::{Comparison, Piece, WirePath};
 
 pub const CELL: &str = "kemiq_gilbert";
 
@@ -673,6 +674,69 @@ impl GilbertCell {
             });
         }
         Ok(branches)
+    }
+
+    /// Paths on TopMetal2 from the mean height of each quad transistor's TopVia2 crossings
+    /// along its trunk to the port, for the wire-inductance check. The t1 path turns at the
+    /// t1 bar to reach the bar's centre. The right half mirrors the left, so t1 and t2 are
+    /// compared on the left.
+    pub fn wire_paths(&self, device_dir: &Path) -> Result<Vec<Comparison>> {
+        let (quad, data) = self.views(device_dir)?;
+        let plan = Plan::new(self, &quad, &data)?;
+        let port = |name: &str| {
+            plan.ports
+                .iter()
+                .find(|(_, _, port)| *port == name)
+                .map(|(_, rect, _)| rect.center())
+                .ok_or_else(|| GenError::Layout(format!("no port {name}")))
+        };
+        let crossing = |position: &str, pin: &str| -> Result<(i32, i32)> {
+            let mut centres = Vec::new();
+            for device in plan.devices.iter().filter(|d| d.position.name == position) {
+                let crossings = plan.crossings(device)?;
+                centres.extend(
+                    crossings
+                        .iter()
+                        .filter(|c| c.pin == pin)
+                        .map(|c| c.region.center()),
+                );
+            }
+            let x = centres
+                .first()
+                .map(|c| c.0)
+                .ok_or_else(|| GenError::Layout(format!("{position} {pin} meets no trunk")))?;
+            if centres.iter().any(|c| c.0 != x) {
+                return Err(GenError::Layout(format!(
+                    "{position} {pin} meets more than one trunk"
+                )));
+            }
+            let sum: i64 = centres.iter().map(|c| i64::from(c.1)).sum();
+            Ok((x, (sum / centres.len() as i64) as i32))
+        };
+        let path = |position: &str, pin: &str, port_name: &str| -> Result<WirePath> {
+            let from = crossing(position, pin)?;
+            let to = port(port_name)?;
+            let corner = (from.0, to.1);
+            let mut pieces = vec![Piece::new(Conductor::TopMetal2, from, corner)];
+            if corner != to {
+                pieces.push(Piece::new(Conductor::TopMetal2, corner, to));
+            }
+            Ok(WirePath::new(&format!("{position} to {port_name}"), pieces))
+        };
+        let comparison = |label: &str, first: WirePath, second: WirePath| Comparison {
+            label: label.to_string(),
+            first,
+            second,
+        };
+        Ok(vec![
+            comparison("outp", path("xq1", "C", "outp")?, path("xq3", "C", "outp")?),
+            comparison("outn", path("xq2", "C", "outn")?, path("xq4", "C", "outn")?),
+            comparison(
+                "t1 and t2",
+                path("xq1", "E", "t1")?,
+                path("xq3", "E", "t2")?,
+            ),
+        ])
     }
 }
 

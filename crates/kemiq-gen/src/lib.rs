@@ -11,5 +11,6 @@ pub mod mixer_sizing;
 pub mod npn;
 pub mod primitives;
 pub mod spiral;
+pub mod wires;
 
 pub use error::{GenError, Result};

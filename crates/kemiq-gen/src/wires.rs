@@ -1,0 +1,608 @@
+use std::fmt::Write as _;
+use std::fs;
+use std::path::Path;
+
+use kemiq_spiral::model::bar_inductance;
+use kemiq_spiral::stack::Stack;
+
+use crate::current::{Conductor, FlatLayout};
+use crate::error::{GenError, Result};
+use crate::layers::GRID;
+
+/// Largest difference between the two paths of a comparison, per unit of the tuned load.
+pub const LIMIT_FRACTION: f64 = 0.02;
+
+const NM_PER_M: f64 = 1e9;
+
+/// Key of the one line of the tuned-load file that `kemiq build` writes.
+pub const TUNED_LOAD_KEY: &str = "tuned_load_h";
+
+/// First word of the pending row that holds a miss of this check for a cell, less the cell.
+pub const PENDING_PREFIX: &str = "own:wire_inductance:";
+
+/// A straight, horizontal or vertical piece of a wire's centre line, in nm.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Piece {
+    pub layer: Conductor,
+    pub from: (i32, i32),
+    pub to: (i32, i32),
+}
+
+impl Piece {
+    pub fn new(layer: Conductor, from: (i32, i32), to: (i32, i32)) -> Piece {
+        Piece { layer, from, to }
+    }
+
+    pub fn length_nm(&self) -> i64 {
+        let (dx, dy) = self.delta();
+        dx.abs() + dy.abs()
+    }
+
+    fn delta(&self) -> (i64, i64) {
+        (
+            i64::from(self.to.0) - i64::from(self.from.0),
+            i64::from(self.to.1) - i64::from(self.from.1),
+        )
+    }
+
+    /// Unit step along the piece.
+    fn direction(&self) -> (i32, i32) {
+        let (dx, dy) = self.delta();
+        (dx.signum() as i32, dy.signum() as i32)
+    }
+
+    fn is_straight(&self) -> bool {
+        let (dx, dy) = self.delta();
+        (dx == 0) != (dy == 0)
+    }
+
+    fn horizontal(&self) -> bool {
+        self.from.1 == self.to.1
+    }
+
+    fn describe(&self) -> String {
+        format!(
+            "{} from ({}, {}) to ({}, {})",
+            self.layer.name(),
+            self.from.0,
+            self.from.1,
+            self.to.0,
+            self.to.1
+        )
+    }
+}
+
+/// Pieces joined end to end, each turning by 90 degrees from the one before.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct WirePath {
+    pub label: String,
+    pub pieces: Vec<Piece>,
+}
+
+impl WirePath {
+    pub fn new(label: &str, pieces: Vec<Piece>) -> WirePath {
+        WirePath {
+            label: label.to_string(),
+            pieces,
+        }
+    }
+
+    /// Refuses a path whose inductance is not the sum of its pieces' own: pieces that do not
+    /// join, a diagonal or empty piece, neighbours in one line, and parallel pieces that are
+    /// not neighbours, whose mutual inductance the sum would leave out.
+    pub fn validate(&self) -> Result<()> {
+        if self.label.trim().is_empty() {
+            return Err(GenError::Param(
+                "wire inductance: a path without a label".into(),
+            ));
+        }
+        let refuse = |what: String| {
+            Err(GenError::Param(format!(
+                "wire inductance: path {}: {what}",
+                self.label
+            )))
+        };
+        if self.pieces.is_empty() {
+            return refuse("no pieces".into());
+        }
+        for (index, piece) in self.pieces.iter().enumerate() {
+            let number = index + 1;
+            if !matches!(piece.layer, Conductor::TopMetal1 | Conductor::TopMetal2) {
+                return refuse(format!(
+                    "piece {number} is on {}, while the kit's stack gives the thickness of \
+                     TopMetal1 and TopMetal2 only",
+                    piece.layer.name()
+                ));
+            }
+            if piece.from == piece.to {
+                return refuse(format!(
+                    "piece {number} ({}) has no length",
+                    piece.describe()
+                ));
+            }
+            if !piece.is_straight() {
+                return refuse(format!(
+                    "piece {number} ({}) is not horizontal or vertical",
+                    piece.describe()
+                ));
+            }
+        }
+        for (index, pair) in self.pieces.windows(2).enumerate() {
+            let (before, after) = (&pair[0], &pair[1]);
+            let (first, second) = (index + 1, index + 2);
+            if before.to != after.from {
+                return refuse(format!(
+                    "piece {second} starts at {:?}, not where piece {first} ends at {:?}",
+                    after.from, before.to
+                ));
+            }
+            if before.horizontal() == after.horizontal() {
+                let how = if before.direction() == after.direction() {
+                    "run on in one line, which must be one piece"
+                } else {
+                    "double back along one line"
+                };
+                return refuse(format!("pieces {first} and {second} {how}"));
+            }
+        }
+        for (i, a) in self.pieces.iter().enumerate() {
+            for (j, b) in self.pieces.iter().enumerate().skip(i + 2) {
+                if a.horizontal() == b.horizontal() {
+                    let shape = if a.direction() == b.direction() {
+                        "a step"
+                    } else {
+                        "a U"
+                    };
+                    return refuse(format!(
+                        "pieces {} and {} are parallel ({shape}), and the sum of the pieces \
+                         would leave out their mutual inductance",
+                        i + 1,
+                        j + 1
+                    ));
+                }
+            }
+        }
+        Ok(())
+    }
+}
+
+/// Two paths to the same kind of port whose inductances must agree.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Comparison {
+    pub label: String,
+    pub first: WirePath,
+    pub second: WirePath,
+}
+
+fn thickness(stack: &Stack, layer: Conductor) -> Option<f64> {
+    match layer {
+        Conductor::TopMetal1 => Some(stack.topmetal1.thickness_m),
+        Conductor::TopMetal2 => Some(stack.topmetal2.thickness_m),
+        _ => None,
+    }
+}
+
+/// One piece as drawn, SI units.
+#[derive(Clone, Debug, PartialEq)]
+pub struct PieceResult {
+    pub piece: Piece,
+    pub length: f64,
+    pub width: f64,
+    pub thickness: f64,
+    pub inductance: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct PathResult {
+    pub label: String,
+    pub pieces: Vec<PieceResult>,
+}
+
+impl PathResult {
+    /// Sum of the pieces' partial self-inductances.
+    pub fn inductance(&self) -> f64 {
+        self.pieces.iter().map(|p| p.inductance).sum()
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct ComparisonResult {
+    pub label: String,
+    pub first: PathResult,
+    pub second: PathResult,
+    pub tuned_load: f64,
+}
+
+impl ComparisonResult {
+    pub fn difference(&self) -> f64 {
+        (self.first.inductance() - self.second.inductance()).abs()
+    }
+
+    /// The difference per unit of the tuned load.
+    pub fn fraction(&self) -> f64 {
+        self.difference() / self.tuned_load
+    }
+
+    pub fn limit(&self) -> f64 {
+        LIMIT_FRACTION * self.tuned_load
+    }
+
+    /// Limit less difference, in H; negative over the limit.
+    pub fn margin(&self) -> f64 {
+        self.limit() - self.difference()
+    }
+
+    pub fn passes(&self) -> bool {
+        self.difference() < self.limit()
+    }
+
+    /// Both paths, the difference and the limit in one line.
+    pub fn summary(&self) -> String {
+        format!(
+            "{}: {} {:.2} pH, {} {:.2} pH, difference {:.2} pH, {:.2} % of the {:.2} pH \
+             tuned load, limit {} %",
+            self.label,
+            self.first.label,
+            self.first.inductance() * 1e12,
+            self.second.label,
+            self.second.inductance() * 1e12,
+            self.difference() * 1e12,
+            self.fraction() * 100.0,
+            self.tuned_load * 1e12,
+            LIMIT_FRACTION * 100.0
+        )
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct Report {
+    tuned_load: f64,
+    comparisons: Vec<ComparisonResult>,
+}
+
+impl Report {
+    pub fn tuned_load(&self) -> f64 {
+        self.tuned_load
+    }
+
+    pub fn comparisons(&self) -> &[ComparisonResult] {
+        &self.comparisons
+    }
+
+    /// The comparison of largest difference; of equal differences, the first by label.
+    pub fn worst(&self) -> &ComparisonResult {
+        self.comparisons
+            .iter()
+            .max_by(|a, b| {
+                a.difference()
+                    .total_cmp(&b.difference())
+                    .then_with(|| b.label.cmp(&a.label))
+            })
+            .expect("a report holds at least one comparison")
+    }
+
+    pub fn misses(&self) -> Vec<&ComparisonResult> {
+        self.comparisons.iter().filter(|c| !c.passes()).collect()
+    }
+
+    pub fn table(&self) -> String {
+        let paths = self.comparisons.iter().flat_map(|c| [&c.first, &c.second]);
+        let width = paths
+            .clone()
+            .map(|p| p.label.len())
+            .chain(self.comparisons.iter().map(|c| c.label.len()))
+            .max()
+            .unwrap_or(0)
+            .max(10);
+        let mut text = format!(
+            "{:<width$} {:>5} {:<9} {:>10} {:>9} {:>8}\n",
+            "path", "piece", "layer", "length_um", "width_um", "L_pH"
+        );
+        for path in paths {
+            for (index, r) in path.pieces.iter().enumerate() {
+                let _ = writeln!(
+                    text,
+                    "{:<width$} {:>5} {:<9} {:>10.3} {:>9.3} {:>8.2}",
+                    path.label,
+                    index + 1,
+                    r.piece.layer.name(),
+                    r.length * 1e6,
+                    r.width * 1e6,
+                    r.inductance * 1e12
+                );
+            }
+            let _ = writeln!(
+                text,
+                "{:<width$} {:>5} {:<9} {:>10.3} {:>9} {:>8.2}",
+                path.label,
+                "total",
+                "",
+                path.pieces.iter().map(|r| r.length).sum::<f64>() * 1e6,
+                "",
+                path.inductance() * 1e12
+            );
+        }
+
+        let _ = writeln!(
+            text,
+            "\ntuned load {:.2} pH, limit {} % ({:.2} pH)",
+            self.tuned_load * 1e12,
+            LIMIT_FRACTION * 100.0,
+            LIMIT_FRACTION * self.tuned_load * 1e12
+        );
+        let _ = writeln!(
+            text,
+            "{:<width$} {:>9} {:>9} {:>8} {:>7} {:>9}",
+            "comparison", "first_pH", "second_pH", "diff_pH", "diff_%", "margin_pH"
+        );
+        for c in &self.comparisons {
+            let _ = writeln!(
+                text,
+                "{:<width$} {:>9.2} {:>9.2} {:>8.2} {:>7.2} {:>9.2}{}",
+                c.label,
+                c.first.inductance() * 1e12,
+                c.second.inductance() * 1e12,
+                c.difference() * 1e12,
+                c.fraction() * 100.0,
+                c.margin() * 1e12,
+                if c.passes() { "" } else { " over" }
+            );
+        }
+        let _ = writeln!(text, "worst: {}", self.worst().summary());
+        text
+    }
+
+    /// An error naming every comparison at or over the limit.
+    pub fn verdict(&self) -> Result<()> {
+        let misses = self.misses();
+        if misses.is_empty() {
+            return Ok(());
+        }
+        let mut message = format!(
+            "wire inductance: {} of {} comparisons over the limit",
+            misses.len(),
+            self.comparisons.len()
+        );
+        for c in misses {
+            message.push_str("\n  ");
+            message.push_str(&c.summary());
+        }
+        Err(GenError::Layout(message))
+    }
+}
+
+fn validate(comparisons: &[Comparison], tuned_load: f64) -> Result<()> {
+    if !tuned_load.is_finite() || tuned_load <= 0.0 {
+        return Err(GenError::Param(format!(
+            "wire inductance: tuned load {tuned_load} H must be positive and finite"
+        )));
+    }
+    if comparisons.is_empty() {
+        return Err(GenError::Param(
+            "wire inductance: no comparison to check".into(),
+        ));
+    }
+    let mut labels: Vec<&str> = Vec::new();
+    for c in comparisons {
+        if c.label.trim().is_empty() {
+            return Err(GenError::Param(
+                "wire inductance: a comparison without a label".into(),
+            ));
+        }
+        if labels.contains(&c.label.as_str()) {
+            return Err(GenError::Param(format!(
+                "wire inductance: comparison {} is given twice",
+                c.label
+            )));
+        }
+        labels.push(&c.label);
+        c.first.validate()?;
+        c.second.validate()?;
+    }
+    Ok(())
+}
+
+/// Measures every path of `comparisons` in `cell` of the GDS at `gds`, paths on a metal read
+/// as their outlines. Comparisons over the limit are in the report; a path that finds no
+/// metal, or an input that cannot be read, is an error.
+pub fn check(
+    gds: &Path,
+    cell: &str,
+    stack: &Stack,
+    comparisons: &[Comparison],
+    tuned_load: f64,
+) -> Result<Report> {
+    validate(comparisons, tuned_load)?;
+    let layout = FlatLayout::load_outlined(gds, cell)?;
+    check_layout(&layout, stack, comparisons, tuned_load)
+}
+
+pub fn check_layout(
+    layout: &FlatLayout,
+    stack: &Stack,
+    comparisons: &[Comparison],
+    tuned_load: f64,
+) -> Result<Report> {
+    validate(comparisons, tuned_load)?;
+    let measure_path = |path: &WirePath| -> Result<PathResult> {
+        let pieces = path
+            .pieces
+            .iter()
+            .enumerate()
+            .map(|(index, piece)| measure(layout, stack, &path.label, index + 1, piece))
+            .collect::<Result<Vec<_>>>()?;
+        Ok(PathResult {
+            label: path.label.clone(),
+            pieces,
+        })
+    };
+    let comparisons = comparisons
+        .iter()
+        .map(|c| {
+            Ok(ComparisonResult {
+                label: c.label.clone(),
+                first: measure_path(&c.first)?,
+                second: measure_path(&c.second)?,
+                tuned_load,
+            })
+        })
+        .collect::<Result<Vec<_>>>()?;
+    Ok(Report {
+        tuned_load,
+        comparisons,
+    })
+}
+
+/// Width across the piece at its middle, from the merged metal that holds the centre line
+/// only. The centre line must lie on metal one grid step inside each end, at the middle and
+/// all the way between.
+fn measure(
+    layout: &FlatLayout,
+    stack: &Stack,
+    path: &str,
+    number: usize,
+    piece: &Piece,
+) -> Result<PieceResult> {
+    let fail = |what: String| {
+        GenError::Layout(format!(
+            "wire inductance: path {path} piece {number} ({}): {what}",
+            piece.describe()
+        ))
+    };
+    let thickness = thickness(stack, piece.layer).ok_or_else(|| {
+        fail("the kit's stack gives the thickness of TopMetal1 and TopMetal2 only".into())
+    })?;
+    let (dx, dy) = piece.direction();
+    let (from, to) = (piece.from, piece.to);
+    let start = (from.0 + dx * GRID, from.1 + dy * GRID);
+    let end = (to.0 - dx * GRID, to.1 - dy * GRID);
+    let middle = (
+        ((i64::from(from.0) + i64::from(to.0)) / 2) as i32,
+        ((i64::from(from.1) + i64::from(to.1)) / 2) as i32,
+    );
+    let across = !piece.horizontal();
+    let mut width = 0.0;
+    for (name, point) in [("start", start), ("middle", middle), ("end", end)] {
+        let (low, high) = layout.span_at(piece.layer, point, across).ok_or_else(|| {
+            fail(format!(
+                "no {} under its {name} at {point:?}",
+                piece.layer.name()
+            ))
+        })?;
+        if name == "middle" {
+            width = (high - low) / NM_PER_M;
+        }
+    }
+    let along = |point: (i32, i32)| f64::from(if piece.horizontal() { point.0 } else { point.1 });
+    let (first, last) = (along(start).min(along(end)), along(start).max(along(end)));
+    match layout.span_at(piece.layer, start, piece.horizontal()) {
+        Some((low, high)) if low <= first && last <= high => {}
+        _ => {
+            return Err(fail(format!(
+                "its centre line leaves the {} between its ends",
+                piece.layer.name()
+            )))
+        }
+    }
+
+    let length = piece.length_nm() as f64 / NM_PER_M;
+    let inductance = bar_inductance(length, width, thickness).map_err(|e| fail(e.to_string()))?;
+    Ok(PieceResult {
+        piece: *piece,
+        length,
+        width,
+        thickness,
+        inductance,
+    })
+}
+
+/// The line that `kemiq build` writes for the tuned load in H.
+pub fn tuned_load_text(inductance: f64) -> String {
+    format!("{TUNED_LOAD_KEY} = {inductance:e}\n")
+}
+
+/// Reads exactly one line `tuned_load_h = VALUE`, VALUE a positive inductance in H.
+pub fn parse_tuned_load(text: &str) -> std::result::Result<f64, String> {
+    let lines: Vec<&str> = text.lines().collect();
+    let line = match lines.as_slice() {
+        [] => return Err(format!("no line {TUNED_LOAD_KEY} = VALUE")),
+        [line] => *line,
+        _ => {
+            return Err(format!(
+                "{} lines, expected one line {TUNED_LOAD_KEY} = VALUE",
+                lines.len()
+            ))
+        }
+    };
+    let (key, value) = line
+        .split_once('=')
+        .ok_or_else(|| format!("'{line}' is not {TUNED_LOAD_KEY} = VALUE"))?;
+    if key.trim() != TUNED_LOAD_KEY {
+        return Err(format!("'{line}' is not {TUNED_LOAD_KEY} = VALUE"));
+    }
+    let value: f64 = value
+        .trim()
+        .parse()
+        .map_err(|_| format!("'{}' is not a number", value.trim()))?;
+    if !value.is_finite() || value <= 0.0 {
+        return Err(format!("tuned load {value} H must be positive and finite"));
+    }
+    // a figure in pH or nH written without its scale would pass as henries
+    if value >= 1e-6 {
+        return Err(format!(
+            "tuned load {value} H is no on-chip inductance; the file holds henries"
+        ));
+    }
+    Ok(value)
+}
+
+pub fn read_tuned_load(path: &Path) -> Result<f64> {
+    let text = fs::read_to_string(path).map_err(|source| GenError::Io {
+        path: path.to_path_buf(),
+        source,
+    })?;
+    parse_tuned_load(&text)
+        .map_err(|reason| GenError::Param(format!("tuned load {}: {reason}", path.display())))
+}
+
+/// The row of a pending list whose first word is exactly `own:wire_inductance:CELL`.
+pub fn pending_row<'a>(pending: &'a str, cell: &str) -> Option<&'a str> {
+    let item = format!("{PENDING_PREFIX}{cell}");
+    pending
+        .lines()
+        .find(|line| line.split_whitespace().next() == Some(item.as_str()))
+        .map(str::trim)
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum Outcome {
+    Met,
+    /// A miss held by a row of the pending list.
+    Held {
+        miss: String,
+        row: String,
+    },
+}
+
+/// The verdict of a check, with a miss held where the pending list at `pending` holds a row
+/// for `cell`. An error is never held, and a missing pending list is an error.
+pub fn judge(result: Result<Report>, cell: &str, pending: Option<&Path>) -> Result<Outcome> {
+    let report = result?;
+    let pending = match pending {
+        Some(path) => Some(fs::read_to_string(path).map_err(|source| GenError::Io {
+            path: path.to_path_buf(),
+            source,
+        })?),
+        None => None,
+    };
+    let Err(miss) = report.verdict() else {
+        return Ok(Outcome::Met);
+    };
+    match pending.as_deref().and_then(|text| pending_row(text, cell)) {
+        Some(row) => Ok(Outcome::Held {
+            miss: miss.to_string(),
+            row: row.to_string(),
+        }),
+        None => Err(miss),
+    }
+}
