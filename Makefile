@@ -14,7 +14,7 @@ KEMIQ := target/release/kemiq
 KLAYOUT_TMP = mkdir -p build/tmp/$(1) && TMPDIR=$(abspath build/tmp/$(1))
 RUST_SOURCES := $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Cargo.lock
 
-.PHONY: all views shield size currents coupling limits signoff test unit kit clean
+.PHONY: all views wires shield size currents coupling limits signoff test unit kit clean
 .DELETE_ON_ERROR:
 
 all: views shield size signoff
@@ -36,13 +36,18 @@ build/devices/drawn: build/devices/list layout/devices.py | kit
 
 SPIRALS := kemiq_spiral_default kemiq_spiral_two_turn
 CELL_VIEWS := build/kemiq_gilbert.gds build/kemiq_gilbert.spice build/spice/spirals.lib \
-	build/kemiq_mixer_core.spice build/kemiq_mixer.spice \
+	build/kemiq_mixer_core.spice build/kemiq_mixer.spice build/tuned_load.txt \
 	$(foreach cell,$(SPIRALS),build/$(cell).gds build/$(cell).spice build/$(cell).extracted.spice)
 
 $(CELL_VIEWS) &: $(KEMIQ) build/devices/drawn
 	$(KEMIQ) build --devices build/devices --out build
 
 views: $(CELL_VIEWS)
+
+# the wire inductance from each quad transistor to its port, compared between the device
+# groups that share a kind of port against 2 % of the tuned load
+wires: views | kit
+	$(KEMIQ) wires --cell kemiq_gilbert --tuned-load build/tuned_load.txt --pending signoff/pending build/kemiq_gilbert.gds
 
 shield: views | kit
 	for cell in $(SPIRALS); do $(call KLAYOUT_TMP,shield) $(KLAYOUT) -zz -r layout/shield_check.py -rd gds=build/$$cell.gds; done
@@ -70,7 +75,7 @@ coupling: $(KEMIQ)
 unit: | kit
 	$(CARGO) test --locked --workspace
 
-test: unit views size currents | kit
+test: unit views size currents wires | kit
 	tests/devices_script.sh
 	tests/shield_check.sh
 	$(SIGNOFF) run signoff/kemiq.toml

@@ -3,11 +3,12 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use kemiq_eq::spice::Kit;
-use kemiq_gen::current::{self, Limits};
+use kemiq_gen::current::{self, FlatLayout, Limits};
 use kemiq_gen::gilbert::{self, BranchLoads, GilbertCell};
 use kemiq_gen::mixer::{self, BiasDesign, Mixer, MixerCore};
 use kemiq_gen::mixer_sizing::{self, MixerSpec};
 use kemiq_gen::spiral;
+use kemiq_gen::wires::{self, Outcome};
 use kemiq_gen::GenError;
 use kemiq_spiral::model::{evaluate, CARRIER_HZ};
 use kemiq_spiral::stack::Process;
@@ -24,6 +25,12 @@ const USAGE: &str = "usage:
   kemiq currents [--cell NAME] [--devices DIR] [--limits FILE] GDS
                                      check the current density of the built cell NAME in GDS
                                      (kemiq_gilbert, build/devices, data/current_limits.txt)
+  kemiq wires [--cell NAME] [--devices DIR] --tuned-load FILE [--pending FILE] GDS
+                                     compare the inductance of the wires from each device
+                                     group to its port in the built cell NAME in GDS against
+                                     the tuned load in FILE (kemiq_gilbert, build/devices); a
+                                     miss held by a row own:wire_inductance:NAME of the
+                                     pending list exits 0
   kemiq size [--load OHM] [--output OHM] [--frequency HZ] [--z0 OHM]
              [--devices N] [--vce V] [--nx N] [--tail A] [--node-capacitance F]
              [--run DIR] [--ft-record FILE]
@@ -120,8 +127,24 @@ fn build(device_dir: &Path, out: &Path) -> Result<(), GenError> {
         sizing.even_mode.inductance,
         sizing.even_mode.spiral.geometry
     );
+    let tuned_load = sizing.tuned_load.inductance.value();
+    write(
+        &out.join("tuned_load.txt"),
+        wires::tuned_load_text(tuned_load).as_bytes(),
+    )?;
 
+    // the figures only; make wires judges them on the written GDS
     let process = Process::from_env().map_err(|e| GenError::Param(e.to_string()))?;
+    let flat = FlatLayout::from_library_outlined(&library, gilbert::CELL)?;
+    let report = wires::check_layout(
+        &flat,
+        &process.stack,
+        &cell.wire_paths(device_dir)?,
+        tuned_load,
+    )?;
+    println!("{} wire inductance:", gilbert::CELL);
+    print!("{}", report.table());
+
     write_include(&out.join("spice/spirals.lib"), &process)?;
     for spiral in spiral::first_cells()? {
         let name = spiral.cell_name();
@@ -214,6 +237,35 @@ fn currents(cell_name: &str, device_dir: &Path, limits: &Path, gds: &Path) -> Re
     report.verdict()
 }
 
+fn wires(
+    cell_name: &str,
+    device_dir: &Path,
+    tuned_load: &Path,
+    pending: Option<&Path>,
+    gds: &Path,
+) -> Result<(), GenError> {
+    if cell_name != gilbert::CELL {
+        return Err(GenError::Param(format!(
+            "no wire paths for a cell named {cell_name}; the check knows {}",
+            gilbert::CELL
+        )));
+    }
+    let tuned_load = wires::read_tuned_load(tuned_load)?;
+    let process = Process::from_env().map_err(|e| GenError::Param(e.to_string()))?;
+    let comparisons = GilbertCell::default().wire_paths(device_dir)?;
+    let result = wires::check(gds, cell_name, &process.stack, &comparisons, tuned_load);
+    if let Ok(report) = &result {
+        print!("{}", report.table());
+    }
+    match wires::judge(result, cell_name, pending)? {
+        Outcome::Met => println!("{cell_name}: every comparison within the limit"),
+        Outcome::Held { miss, row } => {
+            println!("{miss}\nheld by the pending row: {row}");
+        }
+    }
+    Ok(())
+}
+
 fn option(args: &[String], name: &str) -> Option<PathBuf> {
     args.iter()
         .position(|a| a == name)
@@ -263,6 +315,30 @@ fn main() -> ExitCode {
             let limits = option(&args, "--limits")
                 .unwrap_or_else(|| PathBuf::from("data/current_limits.txt"));
             currents(&cell, &devices, &limits, Path::new(&args[args.len() - 1]))
+        }
+        Some("wires")
+            if args.len() >= 2
+                && options_valid(
+                    &args[1..args.len() - 1],
+                    &["--cell", "--devices", "--tuned-load", "--pending"],
+                )
+                && option(&args[..args.len() - 1], "--tuned-load").is_some() =>
+        {
+            let options = &args[..args.len() - 1];
+            let cell = option(options, "--cell")
+                .map(|name| name.display().to_string())
+                .unwrap_or_else(|| gilbert::CELL.to_string());
+            let devices =
+                option(options, "--devices").unwrap_or_else(|| PathBuf::from("build/devices"));
+            let tuned_load = option(options, "--tuned-load").expect("checked above");
+            let pending = option(options, "--pending");
+            wires(
+                &cell,
+                &devices,
+                &tuned_load,
+                pending.as_deref(),
+                Path::new(&args[args.len() - 1]),
+            )
         }
         Some("size") => {
             return match size::parse(&args[1..]).map(|options| size::size(&options)) {

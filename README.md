@@ -10,8 +10,9 @@ The first cell is `kemiq_gilbert`, one Gilbert cell of the mixer block: the LO q
 |---|---|
 | `make` | builds every view of every cell from source into `build/`, sizes the elements with `kemiq size` and runs `signoff run signoff/kemiq.toml` |
 | `make test` | runs the Rust tests and the project's own checks, builds every view, sizes the elements and runs the same sign-off |
+| `make wires` | compares the wire inductance of kemiq_gilbert's paths from each device group to its port, from the drawn geometry, against 2 % of the tuned load |
 
-`.ci/run` installs what CI needs and calls `make test`. `make currents`, which `make test` runs, holds every built cell to the project's current-density rule (`doc/current_density.rst`). The two spiral cells carry no DC in any built block and report their capacity. `make coupling`, also run by `make test` after sign-off, prints the coupling of each net of kemiq_gilbert to both halves of every differential pair in the extracted netlist.
+`.ci/run` installs what CI needs and calls `make test`. `make currents`, which `make test` runs, holds every built cell to the project's current-density rule (`doc/current_density.rst`). The two spiral cells carry no DC in any built block and report their capacity. `make wires`, also run by `make test`, computes the partial self-inductance of the TopMetal2 paths of kemiq_gilbert from the drawn geometry, because Magic extracts no inductance. The paths of two device groups to the same kind of port must differ by less than 2 % of the tuned load that `kemiq build` writes to `build/tuned_load.txt`. A miss held by a row `own:wire_inductance:kemiq_gilbert` of `signoff/pending` is printed and passes. `make coupling`, also run by `make test` after sign-off, prints the coupling of each net of kemiq_gilbert to both halves of every differential pair in the extracted netlist.
 
 ## Tools
 
@@ -42,7 +43,7 @@ GDS is read and written with the gds21 crate, version 0.2.0, the newest release 
 | `crates/kemiq-spiral` | spiral model of the kit's inductor2 and inductor3, its ngspice subcircuits and sizing |
 | `crates/kemiq-gen` | typed generator: netlists and GDS |
 | `crates/kemiq-measure` | measurements read from ngspice `wrdata` files: the mixer's wake time, and its output power, gain, VCE window, EVM and carrier leakage over its four held states |
-| `crates/kemiq` | the `kemiq` command (`kemiq devices`, `kemiq build`, `kemiq size`, `kemiq currents`, `kemiq coupling`, `kemiq measure wake`, `kemiq measure states`) |
+| `crates/kemiq` | the `kemiq` command (`kemiq devices`, `kemiq build`, `kemiq size`, `kemiq currents`, `kemiq wires`, `kemiq coupling`, `kemiq measure wake`, `kemiq measure states`) |
 | `layout/` | KLayout Python that draws the device cells (`layout/devices.py`) and checks the ground shield under every spiral (`layout/shield_check.py`) |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `data/` | the kit's current-density limits and the script that extracts them from the process specification |
