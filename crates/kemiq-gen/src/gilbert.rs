@@ -566,9 +566,7 @@ impl GilbertCell {
         }
         Ok(branches)
     }
-}
 
-impl GilbertCell {
     /// The paths from each quad pair to the ports that the wire-inductance check compares:
     /// each output from its two quad pairs, outp against outn, and each pair's emitters to
     /// its own tail port. A pair's connection is the mean height of its devices' TopVia2 on

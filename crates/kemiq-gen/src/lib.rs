@@ -12,5 +12,6 @@ pub mod npn;
 pub mod primitives;
 pub mod route;
 pub mod spiral;
+pub mod wires;
 
 pub use error::{GenError, Result};
