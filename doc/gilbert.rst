@@ -1,7 +1,7 @@
 kemiq_gilbert
 =============
 
-kemiq_gilbert is one Gilbert cell of the mixer block: the LO quad (xq1 to xq4) and the data sign pair (xq5, xq6) below it, for a 15 mA tail. Each transistor is drawn as npn13G2 devices with Nx = 10 in parallel, four for each quad transistor and three for each data transistor, because one device cannot carry the tail through its own collector contacts within the current-density rule (design review P1, ``doc/current_density.rst``). The netlist names the devices xq1_1 to xq1_4 and so on. The quad then runs at 0.375 mA per emitter in the conducting transistor at the nominal tail.
+kemiq_gilbert is one Gilbert cell of the mixer block: the LO quad (xq1 to xq4) and the data sign pair (xq5, xq6), for a 15 mA tail. Each transistor is drawn as npn13G2 devices with Nx = 10 in parallel, because one device cannot carry its current through its own collector contacts within the current-density rule (design review P1, ``doc/current_density.rst``). A quad transistor carries half the tail as DC and a data transistor the whole tail (design review W6), so each quad transistor is two devices and each data transistor three. The netlist names the devices xq1_1, xq1_2 and so on. A conducting quad transistor runs at 0.75 mA per emitter at the nominal tail.
 
 .. list-table::
    :header-rows: 1
@@ -12,22 +12,22 @@ kemiq_gilbert is one Gilbert cell of the mixer block: the LO quad (xq1 to xq4) a
      - Base
      - Emitter
    * - xq1
-     - 4
+     - 2
      - outp
      - lop
      - t1
    * - xq2
-     - 4
+     - 2
      - outn
      - lon
      - t1
    * - xq3
-     - 4
+     - 2
      - outp
      - lon
      - t2
    * - xq4
-     - 4
+     - 2
      - outn
      - lop
      - t2
@@ -45,9 +45,11 @@ kemiq_gilbert is one Gilbert cell of the mixer block: the LO quad (xq1 to xq4) a
 Floorplan
 ---------
 
-The devices are placed in fourteen rows of 7.11 um, their substrate rings abutting and tied together in Metal1. From the bottom, the rows hold xq3 and xq4 side by side, then xq6 and xq5 on the cell's vertical axis, then xq1 and xq2. The outp transistors sit in the left column and the outn transistors in the right one, so the cell is mirrored about its vertical axis with outp and outn, lop and lon exchanged, while t1, t2, the tail, ap and an map onto themselves. The cell measures 46.7 um by 102.74 um.
+The devices are placed in ten rows of 7.11 um, their substrate rings abutting and tied together in Metal1. From the bottom, the rows hold xq6 on the cell's vertical axis, then xq3 and xq4 side by side, then xq1 and xq2 side by side, then xq5 on the axis. The outp transistors sit in the left column and the outn transistors in the right one, so the cell is mirrored about its vertical axis with outp and outn, lop and lon exchanged, while t1, t2, the tail, ap and an map onto themselves. The cell measures 46.7 um by 77.97 um.
 
-Each device's collector bar carries a Via1 row to a Metal2 strap, and two rows each of Via2, Via3 and Via4 lift the collector and the emitter to Metal5 under a TopVia1 row. A TopMetal1 bar 1.9 um tall runs along each collector and each emitter, and the 4 um TopMetal2 trunks of outp, outn, t1, t2 and the tail run vertically across the bars, with two TopVia2 where a bar meets the trunk of its net. The plates of Metal3 to Metal5 are kept under the TopVia1 rows, 2.45 um apart, to hold the collector to emitter coupling down. The base of each quad device reaches a Metal2 track beside the ends of its pins, the upper quad's on the outer side and the lower quad's on the inner side, at 0.425 um from the collector strap in both cases. Two Metal3 lines across the full width above the lower quad join lop and lon, and a Metal4 line across the full width joins each data base to the cell's edges.
+Each output trunk runs over the four quad rows of its side only and meets its port at the height midway between the mean collector connection of the quad pair on t1 and that of the pair on t2. Both pairs therefore reach each output port over equal wire, 7.11 um of trunk from each pair's mean connection, and the output trunks keep away from the data rows and from the t1, t2 and tail trunks. The t1 trunks run from the quad on t1 up through the xq5 rows to the t1 port at the top edge, and the t2 trunks from the quad on t2 down through the xq6 rows to the bottom edge. The bottom edge lies as far below the pair on t2 as the t1 port lies above the pair on t1, so that both pairs also reach their tail ports over equal wire. The tail trunk runs on the axis from the xq5 rows to the bottom edge.
+
+Every wire is drawn by the generator's routing module (``crates/kemiq-gen/src/route.rs``) and sized from the DC of its branch (``doc/current_density.rst``). Each device's collector bar carries a Via1 row to a Metal2 strap, and two rows each of Via2, Via3 and Via4 lift the collector and the emitter to Metal5 under a TopVia1 row. A TopMetal1 bar 1.9 um tall runs along each collector and each emitter, and the TopMetal2 trunks run vertically across the bars, with two TopVia2 where a bar meets the trunk of its net. Every trunk is 3.86 um wide, the width of those two TopVia2, which is more than any trunk's current needs. The base of each quad device reaches a Metal2 track beside the ends of its pins, the quad on t1 on the outer side and the quad on t2 on the inner side, at 0.425 um from the collector strap in both cases. Two Metal3 lines across the full width between the two quads join lop and lon, and a Metal4 line across the full width between two data rows joins each data base to the cell's edges.
 
 .. list-table::
    :header-rows: 1
@@ -57,16 +59,16 @@ Each device's collector bar carries a Via1 row to a Metal2 strap, and two rows e
      - Place
    * - outp, outn
      - TopMetal2
-     - 4 um trunk ends at the top edge, left and right
+     - a feed 3.86 um tall from the output trunk to the left (outp) or right (outn) edge, at mid-height of the quad
    * - t1
      - TopMetal2
-     - a 16 um bar along the top edge that joins both t1 trunks, for the even-mode inductor
+     - a 15.58 um bar along the top edge that joins both t1 trunks, for the even-mode inductor
    * - t2
      - TopMetal2
-     - the left end of the two 4 um t2 trunks at the bottom edge, for the even-mode inductor
+     - the lower end of the left t2 trunk at the bottom edge, for the even-mode inductor
    * - tail
      - TopMetal2
-     - the 4 um trunk end on the axis at the bottom edge
+     - the lower end of the tail trunk on the axis at the bottom edge
    * - lop, lon
      - Metal2
      - base track ends at the top edge, left and right
@@ -77,28 +79,69 @@ Each device's collector bar carries a Via1 row to a Metal2 strap, and two rows e
      - Metal1
      - the substrate ring of xq1_1
 
-The tail trunk runs from the bottom edge to 2 um below the t1 bar, so that it runs beside the t1 trunks as far as beside the t2 trunks.
+The right t2 trunk meets the left one only through the TopMetal1 collector bars of xq6, while the t1 trunks are joined by the t1 bar. The core must join both t2 trunk ends below the cell, so that the pair on t2 sees its even-mode inductor as the pair on t1 does.
+
+Wire inductance
+---------------
+
+``kemiq wires``, which ``make test`` runs, computes the partial self-inductance of the TopMetal2 path from each quad pair to its port from the written GDS. A path starts at the mean height of the pair's TopVia2 on its trunk and runs along the trunk's centre line, then along the feed to the middle of the port. Each straight piece is a rectangular bar, L = μ0 l/(2π) (ln(2l/(w+t)) + 0.50049 + (w+t)/(3l)) (Greenhouse, "Design of Planar Rectangular Microelectronic Inductors", 1974), with its width measured in the layout and its thickness from the kit's ITF stack, and the pieces of a path, which meet at right angles, add. The check compares each output's two pairs, outp with outn, and the pair on t1 with the pair on t2, and fails when any difference reaches 2 percent of the tuned load. A miss fails CI unless it stands in ``signoff/pending`` as a row ``own:wire_inductance:kemiq_gilbert``.
+
+The figures come from ``make wires`` on the sign-off run's layout, against the 212.97 pH tuned load of that build.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Pieces
+     - Inductance
+   * - xq1 to outp, xq3 to outp, xq2 to outn, xq4 to outn
+     - 7.110 um of trunk and 3.392 um of feed, each 3.86 um wide
+     - 2.99 pH
+   * - xq1 and xq2 to t1, xq3 and xq4 to t2
+     - 30.875 um of trunk, 3.86 um wide
+     - 17.12 pH
+
+Every difference is 0.00 pH against a limit of 4.26 pH. In the layout before this one, whose output trunks were fed from the top edge, the pair on t2 met its trunk 56.9 um lower than the pair on t1, and the same check gave 1.72 pH against 43.09 pH, a difference of 41.37 pH or 19.4 percent of the tuned load. The closed form is held to a hand calculation in the cargo test ``bar_by_hand`` (77.52 pH for a TopMetal2 bar 100 um by 4 um by 3 um). The feed pieces are shorter than their width plus thickness, where the closed form is rough, but they are alike in every path that is compared. The path leaves out the TopMetal1 bars, the via stacks and the spread of a pair over two rows, which are alike for both pairs.
 
 Sign-off figures
 ----------------
 
-The figures come from ``make test`` on 2026-12-20 (the sign-off run), which passed lock, drc, lvs, pex and faults. The first layout, one device per transistor with Metal3 trunks, gave 996.11 um² and 103.84 fF in its sign-off run.
+The figures come from ``make test`` at commit SIGNOFF_COMMIT on 2026-12-20 (the sign-off run), which passed lock, drc, lvs and pex for kemiq_gilbert. The layout before it, with four devices per quad transistor and the output trunks fed from the top edge, was run through ``make views`` and ``signoff run signoff/kemiq.toml --only drc,lvs,pex`` at commit 47ecfff on the same day (the earlier run). The first layout, one device per transistor with Metal3 trunks, gave 996.11 um² and 103.84 fF in its sign-off run.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - Earlier run
+     - Sign-off run
    * - area
      - 4797.96 um²
-   * - wiring capacitance
+     - 3641.20 um²
+   * - wiring capacitance of outp (and of outn)
+     - 139.90 fF
+     - 68.73 fF
+   * - of which to t1
+     - 44.59 fF
+     - 23.42 fF
+   * - of which to t2
+     - 44.21 fF
+     - 20.30 fF
+   * - of which to vss
+     - 43.18 fF
+     - 19.89 fF
+   * - wiring capacitance of the whole cell
      - 524.42 fF
+     - 337.60 fF
    * - worst current-density margin
      - +8.2 percent, the collector contact bars of each data device
+     - +8.2 percent, the same bars
    * - DRC, LVS, extraction
      - clean, 22 devices and 10 ports matched
+     - clean, 14 devices and 10 ports matched
 
-The extracted netlist of the sign-off run gives the coupling of each net to both halves of every differential pair (``kemiq coupling``, printed by ``make test``). The pairs that the mirror maps onto each other agree within 1 percent: t1 and t2 to outp and outn, outp and outn to t1 and t2, lop and lon to t1 and t2, and vss to each pair. The pairs that stay apart are listed below with their figures. The four ap and an rows follow from the circuit, since ap drives the device whose collector is t1 and an the one whose collector is t2. The LO rows follow from lop and lon crossing the cell at two heights, 0.7 um apart.
+Most of what remains on each output lies inside the quad devices, between each collector's strap and stack and the emitter bar, stack and TopMetal1 bar beside it, about 5.9 fF to the emitter net and 5 fF to vss per device. The output trunks and feeds add little, because they cross only the quad rows. outp couples more to t1 than to t2, because the collector bar of the upper device on t2 faces the emitter bar of the lower device on t1 across the middle of the quad.
+
+The extracted netlist of the sign-off run gives the coupling of each net to both halves of every differential pair (``kemiq coupling``, printed by ``make test``). The pairs that the mirror maps onto each other agree exactly: t1 and t2 to outp and outn, the tail, ap and vss to outp and outn, and t2 to lop and lon. The pairs that stay apart are listed below with their figures. The four ap and an rows follow from the circuit, since ap drives the devices whose collector is t1 and an those whose collector is t2, and so do the outp and outn rows to t1 and t2. The LO rows follow from lop and lon crossing the cell at two heights, 0.7 um apart, between the two quads, where lop lies nearer the emitter stacks of the quad on t1 and lon nearer the collector stacks of the quad on t2.
 
 .. list-table::
    :header-rows: 1
@@ -110,46 +153,56 @@ The extracted netlist of the sign-off run gives the coupling of each net to both
      - Mismatch
    * - outp
      - lop, lon
-     - 2.374 fF
-     - 3.183 fF
-     - 25.4 %
+     - 1.253 fF
+     - 2.100 fF
+     - 40.3 %
    * - outn
      - lop, lon
-     - 2.246 fF
-     - 3.311 fF
-     - 32.2 %
+     - 1.157 fF
+     - 2.197 fF
+     - 47.4 %
    * - lop
      - outp, outn
-     - 2.374 fF
-     - 2.246 fF
-     - 5.4 %
+     - 1.253 fF
+     - 1.157 fF
+     - 7.7 %
    * - lon
      - outp, outn
-     - 3.183 fF
-     - 3.311 fF
-     - 3.9 %
+     - 2.100 fF
+     - 2.197 fF
+     - 4.4 %
+   * - lop
+     - t1, t2
+     - 5.519 fF
+     - 3.541 fF
+     - 35.8 %
+   * - t1
+     - lop, lon
+     - 5.519 fF
+     - 3.720 fF
+     - 32.6 %
+   * - outp, outn
+     - t1, t2
+     - 23.42 fF
+     - 20.30 fF
+     - 13.4 %
    * - tail
      - t1, t2
-     - 38.24 fF
-     - 42.08 fF
-     - 9.1 %
-   * - tail
-     - lop, lon
-     - 1.163 fF
-     - 0.260 fF
-     - 77.7 %
+     - 36.78 fF
+     - 37.40 fF
+     - 1.7 %
    * - ap
      - t1, t2
-     - 2.900 fF
-     - 0.087 fF
-     - 97.0 %
+     - 2.909 fF
+     - none
+     - 100 %
    * - an
      - t1, t2
      - none
-     - 2.907 fF
+     - 2.913 fF
      - 100 %
 
 Switching
 ---------
 
-``benches/study/gilbert_tran.sh`` runs the extracted cell for 1.2 ns at the typical corner with a 15 mA ideal tail, the LO at 0.15 V peak per base around 3.0 V, the data pair at 2.3 V plus and minus 0.3 V, and 50 ohm from each output to 3.3 V, and takes the fundamental over the last twenty carrier periods. Its run of 2026-12-20 on the sign-off run's layout printed 0.395 V of differential amplitude and 14.96 mA from the supply. With an ideal 140 pH inductor beside each 50 ohm resistor, which resonates the output node near the carrier, the amplitude is 0.993 V, against 0.955 V for ideal square-wave switching into 50 ohm. The output node therefore holds about 310 fF, which the tuned load of the mixer block must resonate, against about 120 fF in the sizing run's tuned load. The first layout gave 0.812 V in the setup without the inductor.
+``benches/study/gilbert_tran.sh`` runs the extracted cell for 1.2 ns at the typical corner with a 15 mA ideal tail, the LO at 0.15 V peak per base around 3.0 V, the data pair at 2.3 V plus and minus 0.3 V, and 50 ohm from each output to 3.3 V, and takes the fundamental over the last twenty carrier periods. Its run of 2026-12-20 on the sign-off run's layout printed 0.612 V of differential amplitude and 14.96 mA from the supply. With an ideal 280 pH inductor beside each 50 ohm resistor, which resonates the output node near the carrier (the largest amplitude of a sweep from 220 to 340 pH in the same setup), the amplitude is 0.947 V, against 0.955 V for ideal square-wave switching into 50 ohm. The output node therefore holds about 155 fF. The layout before it gave 0.395 V without the inductor and 0.993 V with 140 pH (about 310 fF), and the first layout 0.812 V without it.

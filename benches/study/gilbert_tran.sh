@@ -16,7 +16,8 @@ cp benches/study/gilbert_tran.sp "$run/"
 cd "$run"
 
 # the setup of the first extraction, 50 ohm alone, then with an ideal inductor per side that
-# resonates the output node near the carrier (140 pH gave the largest amplitude in 10 pH steps)
+# resonates the output node near the carrier (280 pH gave the largest amplitude in 10 pH steps
+# on the layout with two devices per quad transistor, 140 pH on the one with four)
 run_load() {
     printf 'rp vcc outp 50\nrn vcc outn 50\n%s' "$1" > load.spice
     OMP_NUM_THREADS=1 ngspice -b -o "$2" gilbert_tran.sp >/dev/null
@@ -27,7 +28,7 @@ run_load() {
     test "$(grep -cE "^(amplitude_v|square_amplitude_v|supply_ma) = [0-9.eE+-]+$" "$2")" -eq 3
 }
 run_load "" ngspice.log
-run_load $'lp vcc outp 140p\nln vcc outn 140p\n' tuned.log
+run_load $'lp vcc outp 280p\nln vcc outn 280p\n' tuned.log
 grep -E "^(amplitude_v|square_amplitude_v|supply_ma) = " ngspice.log
 sed -n 's/^amplitude_v = /tuned_amplitude_v = /p' tuned.log
 
