@@ -139,7 +139,7 @@ The figures come from ``make test`` at commit SIGNOFF_COMMIT on 2026-12-20 (the 
      - clean, 22 devices and 10 ports matched
      - clean, 14 devices and 10 ports matched
 
-Most of what remains on each output lies inside the quad devices, between each collector's strap and stack and the emitter bar, stack and TopMetal1 bar beside it, about 5.9 fF to the emitter net and 5 fF to vss per device. The output trunks and feeds add little, because they cross only the quad rows. outp couples more to t1 than to t2, because the collector bar of the upper device on t2 faces the emitter bar of the lower device on t1 across the middle of the quad.
+Halving the quad devices accounts for most of the drop, about 5.9 fF to the emitter net and 5 fF to vss for each of the four quad devices on an output, which is close to what each of the eight devices carried before. That division is read off the totals and was not isolated by an extraction of its own, and the same holds for the cause of the 3.1 fF by which outp couples more to t1 than to t2. The layout suggests the collector bar of the upper device on t2, which faces the emitter bar of the lower device on t1 across the middle of the quad.
 
 The extracted netlist of the sign-off run gives the coupling of each net to both halves of every differential pair (``kemiq coupling``, printed by ``make test``). The pairs that the mirror maps onto each other agree exactly: t1 and t2 to outp and outn, the tail, ap and vss to outp and outn, and t2 to lop and lon. The pairs that stay apart are listed below with their figures. The four ap and an rows follow from the circuit, since ap drives the devices whose collector is t1 and an those whose collector is t2, and so do the outp and outn rows to t1 and t2. The LO rows follow from lop and lon crossing the cell at two heights, 0.7 um apart, between the two quads, where lop lies nearer the emitter stacks of the quad on t1 and lon nearer the collector stacks of the quad on t2.
 
