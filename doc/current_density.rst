@@ -132,6 +132,10 @@ In a held state the conducting data transistor carries the whole tail as DC, and
      - TopMetal2
      - across the output port, where the output trunk's current leaves the cell
      - the hottest device under the output trunk
+   * - bar, TopVia2
+     - TopMetal1, TopVia2
+     - across the t1 or t2 bar between its left trunk and the axis, and the TopVia2 at each trunk, held to the current of one quad transistor because the bar lies in parallel with the data devices' collector bars
+     - the die
    * - track, line, joint
      - Metal2, Metal3, Metal4, Via2, Via3
      - across each base track and LO or data line, and the two cuts at each joint
@@ -205,7 +209,7 @@ The routing module of the generator (``crates/kemiq-gen/src/route.rs``) draws th
 kemiq_gilbert today
 -------------------
 
-The figures below come from one run, ``kemiq currents --cell kemiq_gilbert build/kemiq_gilbert.gds`` on 2026-12-20, on the layout that ``kemiq build`` wrote at commit ba1f2c0 (named "the check run" below). The run checked 299 sections in 77 ms and passed. Every quad device gives the figures of xq1_1 and every data device those of xq5_1. The layout before it, with four devices per quad transistor sized for the whole tail, checked 449 sections with the same per-device figures. The first layout, with one npn13G2 per transistor and Metal2 straps to Metal3 trunks, had 68 of its 96 sections short, the worst at -98.9 percent (0.44 um of Metal2 drawn, 41.5 um needed).
+The figures below come from one run, ``kemiq currents --cell kemiq_gilbert build/kemiq_gilbert.gds`` on 2026-12-20, on the layout that ``kemiq build`` wrote at commit ba1f2c0 (named "the check run" below). The run checked 305 sections in 15 ms and passed. Every quad device gives the figures of xq1_1 and every data device those of xq5_1. The layout before it, with four devices per quad transistor sized for the whole tail, checked 449 sections with the same per-device figures. The first layout, with one npn13G2 per transistor and Metal2 straps to Metal3 trunks, had 68 of its 96 sections short, the worst at -98.9 percent (0.44 um of Metal2 drawn, 41.5 um needed).
 
 .. list-table::
    :header-rows: 1
@@ -265,7 +269,7 @@ The figures below come from one run, ``kemiq currents --cell kemiq_gilbert build
      - 2
      - +44.2 %
 
-Every TopMetal2 trunk is 3.860 um wide, the width of two TopVia2 across a bar. The output trunks and their feeds need 1.367 um at 9.375 mA over a quad device (+182.3 percent), and the t1, t2 and tail trunks 2.734 um at 18.75 mA (+41.2 percent). The base tracks and lines are 0.300 um wide, against 0.109 um needed at 0.094 mA on the quad (+174.3 percent) and 0.200 um at 0.1875 mA on the data pair (+44.2 percent), and each joint holds two cuts where one or two are needed. The worst section of the cell is the collector contact bars of a data device, at +8.2 percent.
+Every TopMetal2 trunk is 3.860 um wide, the width of two TopVia2 across a bar. The output trunks and their feeds need 1.367 um at 9.375 mA over a quad device (+182.3 percent), and the t1, t2 and tail trunks 2.734 um at 18.75 mA (+41.2 percent). The base tracks and lines are 0.300 um wide, against 0.109 um needed at 0.094 mA on the quad (+174.3 percent) and 0.200 um at 0.1875 mA on the data pair (+44.2 percent), and each joint holds two cuts where one or two are needed. The t1 and t2 bars are 1.900 um of TopMetal1 against 1.158 um needed at 9.375 mA (+64.1 percent), with two TopVia2 at each trunk where two are needed (+15.2 percent). The worst section of the cell is the collector contact bars of a data device, at +8.2 percent.
 
 The PCell's own contact bars, pin bar and emitter Via1 set the number of devices. The table gives their needed figures for one device at 18.75 mA and 125 °C without self-heating, and the largest current each carries, solved with the device's own self-heating at that current. The generator takes 6.0 mA per quad device and 6.6 mA per data device (``QUAD_DEVICE_CURRENT`` and ``DATA_DEVICE_CURRENT``), just under the contact bars' 6.03 mA and 6.68 mA.
 

@@ -45,9 +45,9 @@ kemiq_gilbert is one Gilbert cell of the mixer block: the LO quad (xq1 to xq4) a
 Floorplan
 ---------
 
-The devices are placed in ten rows of 7.11 um, their substrate rings abutting and tied together in Metal1. From the bottom, the rows hold xq6 on the cell's vertical axis, then xq3 and xq4 side by side, then xq1 and xq2 side by side, then xq5 on the axis. The outp transistors sit in the left column and the outn transistors in the right one, so the cell is mirrored about its vertical axis with outp and outn, lop and lon exchanged, while t1, t2, the tail, ap and an map onto themselves. The cell measures 46.7 um by 77.97 um.
+The devices are placed in ten rows of 7.11 um, their substrate rings abutting and tied together in Metal1. From the bottom, the rows hold xq6 on the cell's vertical axis, then xq3 and xq4 side by side, then xq1 and xq2 side by side, then xq5 on the axis. The outp transistors sit in the left column and the outn transistors in the right one, so the cell is mirrored about its vertical axis with outp and outn, lop and lon exchanged, while t1, t2, the tail, ap and an map onto themselves. The cell measures 46.7 um by 80.05 um.
 
-Each output trunk runs over the four quad rows of its side only and meets its port at the height midway between the mean collector connection of the quad pair on t1 and that of the pair on t2. Both pairs therefore reach each output port over equal wire, 7.11 um of trunk from each pair's mean connection, and the output trunks keep away from the data rows and from the t1, t2 and tail trunks. The t1 trunks run from the quad on t1 up through the xq5 rows to the t1 port at the top edge, and the t2 trunks from the quad on t2 down through the xq6 rows to the bottom edge. The bottom edge lies as far below the pair on t2 as the t1 port lies above the pair on t1, so that both pairs also reach their tail ports over equal wire. The tail trunk runs on the axis from the xq5 rows to the bottom edge.
+Each output trunk runs over the four quad rows of its side only and meets its port at the height midway between the mean collector connection of the quad pair on t1 and that of the pair on t2. Both pairs therefore reach each output port over equal wire, 7.11 um of trunk from each pair's mean connection, and the output trunks keep away from the data rows and from the t1, t2 and tail trunks. The t1 trunks run from the quad on t1 up through the xq5 rows to a TopMetal1 bar along the top edge that joins them, and the t2 trunks from the quad on t2 down through the xq6 rows to a TopMetal1 bar along the bottom edge. The t2 bar lies as far below the pair on t2 as the t1 bar lies above the pair on t1, so that both pairs also reach their tail ports over equal wire, and the left and right device of each pair reach its bar alike. The tail trunk runs on the axis from the xq5 rows to the bottom edge, over the t2 bar.
 
 Every wire is drawn by the generator's routing module (``crates/kemiq-gen/src/route.rs``) and sized from the DC of its branch (``doc/current_density.rst``). Each device's collector bar carries a Via1 row to a Metal2 strap, and two rows each of Via2, Via3 and Via4 lift the collector and the emitter to Metal5 under a TopVia1 row. A TopMetal1 bar 1.9 um tall runs along each collector and each emitter, and the TopMetal2 trunks run vertically across the bars, with two TopVia2 where a bar meets the trunk of its net. Every trunk is 3.86 um wide, the width of those two TopVia2, which is more than any trunk's current needs. The base of each quad device reaches a Metal2 track beside the ends of its pins, the quad on t1 on the outer side and the quad on t2 on the inner side, at 0.425 um from the collector strap in both cases. Two Metal3 lines across the full width between the two quads join lop and lon, and a Metal4 line across the full width between two data rows joins each data base to the cell's edges.
 
@@ -61,11 +61,11 @@ Every wire is drawn by the generator's routing module (``crates/kemiq-gen/src/ro
      - TopMetal2
      - a feed 3.86 um tall from the output trunk to the left (outp) or right (outn) edge, at mid-height of the quad
    * - t1
-     - TopMetal2
-     - a 15.58 um bar along the top edge that joins both t1 trunks, for the even-mode inductor
+     - TopMetal1
+     - a bar 15.58 um by 1.9 um along the top edge that joins both t1 trunks, for the even-mode inductor
    * - t2
-     - TopMetal2
-     - the lower end of the left t2 trunk at the bottom edge, for the even-mode inductor
+     - TopMetal1
+     - a bar 15.58 um by 1.9 um along the bottom edge that joins both t2 trunks, under the tail port, for the even-mode inductor
    * - tail
      - TopMetal2
      - the lower end of the tail trunk on the axis at the bottom edge
@@ -79,12 +79,10 @@ Every wire is drawn by the generator's routing module (``crates/kemiq-gen/src/ro
      - Metal1
      - the substrate ring of xq1_1
 
-The right t2 trunk meets the left one only through the TopMetal1 collector bars of xq6, while the t1 trunks are joined by the t1 bar. The core must join both t2 trunk ends below the cell, so that the pair on t2 sees its even-mode inductor as the pair on t1 does.
-
 Wire inductance
 ---------------
 
-``kemiq wires``, which ``make test`` runs, computes the partial self-inductance of the TopMetal2 path from each quad pair to its port from the written GDS. A path starts at the mean height of the pair's TopVia2 on its trunk and runs along the trunk's centre line, then along the feed to the middle of the port. Each straight piece is a rectangular bar, L = μ0 l/(2π) (ln(2l/(w+t)) + 0.50049 + (w+t)/(3l)) (Greenhouse, "Design of Planar Rectangular Microelectronic Inductors", 1974), with its width measured in the layout and its thickness from the kit's ITF stack, and the pieces of a path, which meet at right angles, add. The check compares each output's two pairs, outp with outn, and the pair on t1 with the pair on t2, and fails when any difference reaches 2 percent of the tuned load. A miss fails CI unless it stands in ``signoff/pending`` as a row ``own:wire_inductance:kemiq_gilbert``.
+``kemiq wires``, which ``make test`` runs, computes the partial self-inductance of the TopMetal2 path from each quad pair to its port from the written GDS. A path starts at the mean height of the pair's TopVia2 on its trunk and runs along the trunk's centre line, then along the feed or the bar to the middle of the port. Each straight piece is a rectangular bar, L = μ0 l/(2π) (ln(2l/(w+t)) + 0.50049 + (w+t)/(3l)) (Greenhouse, "Design of Planar Rectangular Microelectronic Inductors", 1974), with its width measured in the layout and its thickness from the kit's ITF stack, and the pieces of a path, which meet at right angles, add. The check compares each output's two pairs, outp with outn, and the pair on t1 with the pair on t2, and fails when any difference reaches 2 percent of the tuned load. A miss fails CI unless it stands in ``signoff/pending`` as a row ``own:wire_inductance:kemiq_gilbert``.
 
 The figures come from ``make wires`` on the sign-off run's layout, against the 212.97 pH tuned load of that build.
 
@@ -98,8 +96,8 @@ The figures come from ``make wires`` on the sign-off run's layout, against the 2
      - 7.110 um of trunk and 3.392 um of feed, each 3.86 um wide
      - 2.99 pH
    * - xq1 and xq2 to t1, xq3 and xq4 to t2
-     - 30.875 um of trunk, 3.86 um wide
-     - 17.12 pH
+     - 31.965 um of trunk, 3.86 um wide, and 5.860 um of TopMetal1 bar, 1.9 um wide
+     - 20.06 pH
 
 Every difference is 0.00 pH against a limit of 4.26 pH. In the layout before this one, whose output trunks were fed from the top edge, the pair on t2 met its trunk 56.9 um lower than the pair on t1, and the same check gave 1.72 pH against 43.09 pH, a difference of 41.37 pH or 19.4 percent of the tuned load. The closed form is held to a hand calculation in the cargo test ``bar_by_hand`` (77.52 pH for a TopMetal2 bar 100 um by 4 um by 3 um). The feed pieces are shorter than their width plus thickness, where the closed form is rough, but they are alike in every path that is compared. The path leaves out the TopMetal1 bars, the via stacks and the spread of a pair over two rows, which are alike for both pairs.
 
@@ -116,7 +114,7 @@ The figures come from ``make test`` at commit SIGNOFF_COMMIT on 2026-12-20 (the 
      - Sign-off run
    * - area
      - 4797.96 um²
-     - 3641.20 um²
+     - 3738.30 um²
    * - wiring capacitance of outp (and of outn)
      - 139.90 fF
      - 68.73 fF

@@ -7,9 +7,11 @@ use crate::current::{Branch, Conductor, Heating, Limits, Probe};
 use crate::device::{DeviceRequest, DeviceView, Ring};
 use crate::error::{GenError, Result};
 use crate::geom::Rect;
-use crate::layers::{self, Layer, METAL1, METAL2, METAL3, METAL4, TOPMETAL2};
+use crate::layers::{self, Layer, METAL1, METAL2, METAL3, METAL4, TOPMETAL1, TOPMETAL2};
 use crate::npn::{Npn13G2, MAX_EMITTERS};
-use crate::route::{self, mirror, snap, Crossing, DeviceStack, Load, Router, ENDCAP};
+use crate::route::{
+    self, mirror, snap, Crossing, DeviceStack, Load, Router, BAR_HEIGHT, ENDCAP,
+};
 use crate::wires::{Comparison, Piece, WirePath};
 
 pub const CELL: &str = "kemiq_gilbert";
@@ -398,6 +400,12 @@ impl GilbertCell {
         for trunk in &plan.trunks {
             cell.rect(TOPMETAL2.drawing, trunk.rect);
         }
+        for bar in &plan.bars {
+            let load = Load::new(bar.current, plan.hottest_under(&bar.rect));
+            for crossing in &bar.crossings {
+                crossing.draw(&mut cell, &router, &load, &format!("{} TopVia2", bar.label))?;
+            }
+        }
         for track in &plan.tracks {
             cell.rect(METAL2.drawing, track.rect);
         }
@@ -522,6 +530,27 @@ impl GilbertCell {
                 });
             }
         }
+        for bar in &plan.bars {
+            let heating = plan.hottest_under(&bar.rect);
+            let mut sections = vec![section(
+                "bar",
+                route::across_horizontal(Conductor::TopMetal1, bar.rect, bar.probe_x),
+                &heating,
+            )];
+            for (index, crossing) in bar.crossings.iter().enumerate() {
+                sections.push(section(
+                    &format!("TopVia2 {}", index + 1),
+                    route::cuts_probe(Conductor::TopVia2, crossing.region),
+                    &heating,
+                ));
+            }
+            branches.push(Branch {
+                name: bar.label.clone(),
+                net: bar.net.to_string(),
+                current: bar.current,
+                sections,
+            });
+        }
         for track in &plan.tracks {
             branches.push(Branch {
                 name: format!("{} track", track.label),
@@ -601,8 +630,15 @@ impl GilbertCell {
                 ],
             )
         };
+        // along the trunk to its bar, then along the bar to the middle of the port
         let to_tail_port = |label: &str, from: i32, to: i32| {
-            WirePath::new(label, vec![Piece::new(metal, (t_x, from), (t_x, to))])
+            WirePath::new(
+                label,
+                vec![
+                    Piece::new(metal, (t_x, from), (t_x, to)),
+                    Piece::new(Conductor::TopMetal1, (t_x, to), (0, to)),
+                ],
+            )
         };
         let (c1, c2) = plan.collectors;
         let (e1, e2) = plan.emitters;
@@ -719,8 +755,19 @@ struct Plan<'a> {
     /// collector bars and on the emitter bars
     collectors: (i32, i32),
     emitters: (i32, i32),
-    /// the middle of the t1 port and of the t2 port on the left t trunk
+    /// the middle heights of the t1 and t2 bars
     t_ports: (i32, i32),
+    bars: Vec<Bar>,
+}
+
+/// A TopMetal1 bar that joins the trunks of one net.
+struct Bar {
+    label: String,
+    net: &'static str,
+    rect: Rect,
+    crossings: Vec<Crossing>,
+    current: f64,
+    probe_x: i32,
 }
 
 impl<'a> Plan<'a> {
@@ -931,12 +978,12 @@ impl<'a> Plan<'a> {
         let emitters_t2 = snap(mean("xq3", |s| s.tm1_e));
         let feed_y = snap((collectors_t1 + collectors_t2) / 2);
 
-        // the t1 port along the top edge, and the bottom edge as far below the pair on t2 as
-        // the t1 port lies above the pair on t1
+        // TopMetal1 bars along the top and bottom edges join the t1 trunks and the t2 trunks,
+        // each as far from its quad pair as the other, clear of the devices' TopMetal1 bars
         let top_row = 2 * q + 2 * d - 1;
-        let top_bar = row_of(top_row).stack.tm1_c.y1;
-        let lowest_top = top_bar + layers::TOPVIA2_ENCLOSURE + PORT_LENGTH;
-        let y_bottom = snap(emitters_t2 + emitters_t1 - lowest_top).min(0);
+        let lowest_top = row_of(top_row).stack.tm1_c.y1 + layers::TOPMETAL1_SPACE + BAR_HEIGHT;
+        let highest_bottom = row_of(0).stack.tm1_e.y0 - layers::TOPMETAL1_SPACE - BAR_HEIGHT;
+        let y_bottom = snap(emitters_t2 + emitters_t1 - lowest_top).min(highest_bottom);
         let y_top = emitters_t2 + emitters_t1 - y_bottom;
 
         // TopMetal2 trunks
@@ -954,12 +1001,9 @@ impl<'a> Plan<'a> {
         );
         let t1_rect = span(t, row_of(d + q).stack.tm1_e.y0, y_top);
         let t2_rect = span(t, y_bottom, row_of(d + q - 1).stack.tm1_e.y1);
-        let tail_rect = span(
-            tail,
-            y_bottom,
-            y_top - PORT_LENGTH - layers::TOPMETAL2_SPACE,
-        );
-        let t1_bar = Rect::new(t.0, y_top - PORT_LENGTH, -t.0, y_top);
+        let tail_rect = span(tail, y_bottom, row_of(top_row).stack.tm1_e.y1);
+        let t1_bar = Rect::new(t.0, y_top - BAR_HEIGHT, -t.0, y_top);
+        let t2_bar = Rect::new(t.0, y_bottom, -t.0, y_bottom + BAR_HEIGHT);
         if feed.y0 < out_rect.y0 || feed.y1 > out_rect.y1 {
             return Err(GenError::Layout("the output feed misses its trunk".into()));
         }
@@ -1018,14 +1062,30 @@ impl<'a> Plan<'a> {
             current: transistor(Role::Data),
             probes: vec![("trunk".to_string(), across(tail_rect, probe_tail))],
         });
-        // the even-mode inductor's port carries no DC
-        trunks.push(Trunk {
-            label: "t1 port".to_string(),
-            net: "t1",
-            rect: t1_bar,
-            current: 0.0,
-            probes: Vec::new(),
-        });
+        // the even-mode inductors carry no DC, but each bar is a path in parallel with the
+        // data devices' collector bars, so it is held to the quad transistor of one side
+        let mut bars = Vec::new();
+        for (label, net, rect) in [("t1 bar", "t1", t1_bar), ("t2 bar", "t2", t2_bar)] {
+            let crossings: Vec<Crossing> = trunks
+                .iter()
+                .filter(|trunk| trunk.net == net)
+                .filter_map(|trunk| Crossing::of(rect, trunk.rect))
+                .collect();
+            if crossings.len() != 2 {
+                return Err(GenError::Layout(format!(
+                    "the {label} meets {} trunks of {net}, not two",
+                    crossings.len()
+                )));
+            }
+            bars.push(Bar {
+                label: label.to_string(),
+                net,
+                rect,
+                crossings,
+                current: transistor(Role::Quad),
+                probe_x: (t.1 + tail.0) / 2,
+            });
+        }
 
         // LO lines cross between the two quads: lop from the upper left to the lower right,
         // lon from the upper right to the lower left
@@ -1168,12 +1228,8 @@ impl<'a> Plan<'a> {
         // ports
         ports.push((TOPMETAL2, out_port, "outp"));
         ports.push((TOPMETAL2, mirror(out_port), "outn"));
-        ports.push((TOPMETAL2, t1_bar, "t1"));
-        ports.push((
-            TOPMETAL2,
-            Rect::new(t.0, y_bottom, t.1, y_bottom + PORT_LENGTH),
-            "t2",
-        ));
+        ports.push((TOPMETAL1, t1_bar, "t1"));
+        ports.push((TOPMETAL1, t2_bar, "t2"));
         ports.push((
             TOPMETAL2,
             Rect::new(tail.0, y_bottom, tail.1, y_bottom + PORT_LENGTH),
@@ -1217,7 +1273,8 @@ impl<'a> Plan<'a> {
             t_column: t,
             collectors: (collectors_t1, collectors_t2),
             emitters: (emitters_t1, emitters_t2),
-            t_ports: (y_top - PORT_LENGTH / 2, y_bottom + PORT_LENGTH / 2),
+            t_ports: (y_top - BAR_HEIGHT / 2, y_bottom + BAR_HEIGHT / 2),
+            bars,
         })
     }
 

@@ -572,8 +572,8 @@ fn gilbert_branches_find_every_section_in_the_layout() {
     let (report, branches, dir) = gilbert_check("gilbert", cell);
 
     // three branches a device, then the trunks of outp and outn with their feeds, four t1
-    // and t2 trunks and the tail trunk, eight base tracks and four lines
-    assert_eq!(branches.len(), 3 * 14 + 4 + 4 + 1 + 8 + 4);
+    // and t2 trunks and the tail trunk, the t1 and t2 bars, eight base tracks and four lines
+    assert_eq!(branches.len(), 3 * 14 + 4 + 4 + 1 + 2 + 8 + 4);
     // by hand: a quad transistor carries half of 15 mA times 1.25, a data transistor all of it
     let (quad, data) = (9.375e-3, 18.75e-3);
     let data_net = |name: &str| {
@@ -597,6 +597,9 @@ fn gilbert_branches_find_every_section_in_the_layout() {
             }
         } else if b.name.contains(" trunk") || b.name.contains(" feed") {
             transistor
+        } else if b.name.ends_with(" bar") {
+            // a bar between the trunks of one net, held to the quad transistor of one side
+            quad
         } else if data_net(&b.name) {
             data / 3.0
         } else {

@@ -148,7 +148,7 @@ fn every_port_is_labelled_on_its_pin() {
         .find(|s| s.name == "kemiq_gilbert")
         .expect("top cell");
 
-    let metals = [METAL1, METAL2, METAL3, METAL4, TOPMETAL2];
+    let metals = [METAL1, METAL2, METAL3, METAL4, TOPMETAL1, TOPMETAL2];
     let mut pins = Vec::new();
     let mut labels = Vec::new();
     for element in &top.elems {
