@@ -106,7 +106,7 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
      - Each output of the signed-off kemiq_gilbert carried 139.9 fF of wiring (44.6 fF to t1, 44.2 fF to t2, 43.2 fF to vss), 280 fF for the two cells of a block, so the schematic's tuned load put the tank near 17.4 GHz, and a load re-sized to about 65 pH lost so much parallel resistance that output power at slow_hot fell to about -0.7 dBm.
      - Blocks the release.
      - Each quad transistor is two devices instead of four (W6), and kemiq_gilbert is redrawn with its output trunks over the quad rows only, fed at their middle and kept away from the t1, t2 and tail trunks and from the data rows. The tank and output power are budgeted on the schematic block with the extracted Gilbert cells in it before the core is drawn, with at least 1.5 dB of margin at slow_hot.
-     - The redrawn cell's wiring capacitance per output, 139.9 fF before and WIRING_AFTER fF after, from ``signoff``'s extraction (``doc/gilbert.rst``). The tank study on the extracted cells is issue 15 and is open under ``own:*`` and the mixer rows of ``signoff/pending``. The pout row after extraction is issue 19.
+     - The redrawn cell's wiring capacitance per output, 139.9 fF before and 68.73 fF after, from ``signoff``'s extraction (``doc/gilbert.rst``). The tank study on the extracted cells is issue 15 and is open under ``own:*`` and the mixer rows of ``signoff/pending``. The pout row after extraction is issue 19.
    * - W2
      - The outp trunk was fed from its port at the top edge. The quad pair on t1 met it 78 to 99 um down and the pair on t2 7 to 28 um down, about 39 pH apart per side in differential mode. A split-net run gave states 0 and 180 apart by 0.64 dB and 11.1 degrees, EVM 10.4 percent and carrier leakage -22.7 dBc with no mismatch, while the extracted netlist, with all collectors on one node, shows none of it.
      - Weakens the check on the EVM and leakage rows.
