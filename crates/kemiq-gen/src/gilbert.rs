@@ -9,9 +9,7 @@ use crate::error::{GenError, Result};
 use crate::geom::Rect;
 use crate::layers::{self, Layer, METAL1, METAL2, METAL3, METAL4, TOPMETAL1, TOPMETAL2};
 use crate::npn::{Npn13G2, MAX_EMITTERS};
-use crate::route::{
-    self, mirror, snap, Crossing, DeviceStack, Load, Router, BAR_HEIGHT, ENDCAP,
-};
+use crate::route::{self, mirror, snap, Crossing, DeviceStack, Load, Router, BAR_HEIGHT, ENDCAP};
 use crate::wires::{Comparison, Piece, WirePath};
 
 pub const CELL: &str = "kemiq_gilbert";

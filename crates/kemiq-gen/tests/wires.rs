@@ -450,15 +450,20 @@ fn gilbert_wire_paths_are_equal_for_both_quad_pairs() {
     assert_eq!(labels, ["outp", "outn", "outp and outn", "t1 and t2"]);
     let report = check(&gds, "kemiq_gilbert", &process.stack, &comparisons, 200e-12).unwrap();
     for c in report.comparisons() {
-        // every piece lies on a trunk or a feed of two TopVia2 across a bar
+        // every TopMetal2 piece lies on a trunk or a feed as wide as two TopVia2 across a
+        // bar, and every TopMetal1 piece on a t1 or t2 bar as tall as a device's bar
         for piece in c.first.pieces.iter().chain(&c.second.pieces) {
+            let (width, metal) = match piece.piece.layer {
+                Conductor::TopMetal2 => (3.86e-6, &process.stack.topmetal2),
+                _ => (1.9e-6, &process.stack.topmetal1),
+            };
             assert!(
-                (piece.width - 3.86e-6).abs() < 1e-12,
+                (piece.width - width).abs() < 1e-12,
                 "{} {:?}",
                 c.label,
                 piece.piece
             );
-            assert_eq!(piece.thickness, process.stack.topmetal2.thickness_m);
+            assert_eq!(piece.thickness, metal.thickness_m);
         }
         assert!(c.fraction() < 1e-3, "{}", c.summary());
     }
