@@ -58,10 +58,7 @@ impl MixerSpec {
             ));
         }
         let device = Npn13G2::new(self.emitters)?;
-        device.check_current(
-            self.tail_current / f64::from(self.quad_devices),
-            "quad device",
-        )?;
+        device.check_current(self.device_current(), "quad device")?;
         if !(self.vce.is_finite() && self.vce > 0.0) {
             return refuse(format!(
                 "quad VCE of {} V: it must be positive and finite",
@@ -83,10 +80,16 @@ impl MixerSpec {
         Ok(())
     }
 
-    /// Collector current of one quad device at the quad's average, half the tail shared by
-    /// its devices.
+    /// Collector current of one quad device, half the tail shared by its devices. This is its
+    /// DC whether the LO runs or stops (design review W6).
     pub fn device_current(&self) -> f64 {
         self.tail_current / 2.0 / f64::from(self.quad_devices)
+    }
+
+    /// DC through each half of the tuned load, the current of its side of the conducting quad
+    /// pair with the tail's margin for the current-density rule.
+    pub fn load_current(&self) -> f64 {
+        TAIL_FACTOR * self.tail_current / 2.0
     }
 }
 
@@ -163,9 +166,9 @@ pub fn size(run: &Path, spec: &MixerSpec) -> Result<MixerSizing> {
     let transistor = Capacitance::new(f64::from(spec.quad_devices) * device.capacitance.value())
         .map_err(refused("quad transistor"))?;
 
-    // tuned load, drawn for its DC current
+    // tuned load, drawn for its side's DC
     let factor = derating(HOTTEST_DIE_C).map_err(refused("derating"))?;
-    let current = TAIL_FACTOR * spec.tail_current;
+    let current = spec.load_current();
     let current_ma = current * 1e3;
     let floor = CurrentFloor {
         derating: factor,

@@ -19,7 +19,7 @@ fn spec() -> MixerSpec {
     MixerSpec {
         frequency: CARRIER,
         tail_current: 15e-3,
-        quad_devices: 4,
+        quad_devices: 2,
         emitters: 10,
         vce: 1.2,
         node_capacitance: 0.0,
@@ -65,30 +65,30 @@ fn mixer_tuned_load_against_hand_calculation() {
         sized.tuned_load.capacitance
     );
 
-    // 15 mA / 2 / 4 devices
-    assert!(relative(device.collector_current, 1.875e-3) < 0.01);
+    // 15 mA / 2 / 2 devices
+    assert!(relative(device.collector_current, 3.75e-3) < 0.01);
     assert!((device.vce - 1.2).abs() < 1e-3);
 
     // the model card's capacitances at the collector, as in kemiq-eq's own test, with VBE
-    // about 0.80 V at 0.19 mA per emitter: VBC = -0.40 V, VSC = -1.2 V
-    // 5.900 + 3.585 + 8.341 + 7.065 fF = 24.89 fF per device, 99.56 fF per transistor
+    // about 0.83 V at 0.375 mA per emitter: VBC = -0.37 V, VSC = -1.2 V
+    // 5.900 + 3.599 + 8.373 + 7.065 fF = 24.94 fF per device, 49.87 fF per transistor
     let scale: f64 = 0.25 * 10.0;
     let hand_device = 2.36e-15 * scale
-        + depletion(1.53e-15 * scale, 0.80 - 1.2, 0.558, 0.12)
-        + depletion(3.56e-15 * scale, 0.80 - 1.2, 0.558, 0.12)
+        + depletion(1.53e-15 * scale, 0.83 - 1.2, 0.558, 0.12)
+        + depletion(3.56e-15 * scale, 0.83 - 1.2, 0.558, 0.12)
         + depletion(4.56e-15 * scale.powf(0.8), -1.2, 0.46, 0.23);
     assert!(
-        (hand_device - 24.89e-15).abs() < 0.01e-15,
+        (hand_device - 24.94e-15).abs() < 0.01e-15,
         "{hand_device:e}"
     );
-    let hand_transistor = 4.0 * hand_device;
+    let hand_transistor = 2.0 * hand_device;
     let hand_load = 1.0 / (16.0 * (PI * CARRIER).powi(2) * hand_transistor);
     let ratio = sized.tuned_load.without_plate.value() / hand_load;
     eprintln!("hand {hand_load:e} H for {hand_transistor:e} F, ratio {ratio:.3}");
     assert!((ratio - 1.0).abs() < 0.35, "ratio {ratio}");
 
     // from the printed capacitance of one device
-    let transistor = 4.0 * device.capacitance.value();
+    let transistor = 2.0 * device.capacitance.value();
     assert!(relative(sized.transistor.value(), transistor) < 1e-12);
     let bare = 1.0 / (16.0 * (PI * CARRIER).powi(2) * transistor);
     assert!(relative(sized.tuned_load.without_plate.value(), bare) < 1e-9);
@@ -111,7 +111,7 @@ fn even_mode_inductor_against_hand_calculation() {
         "even mode {} bare, {} with plate, {} resonated",
         even.without_plate, even.inductance, even.capacitance
     );
-    let half = 4.0 * sized.device.capacitance.value() / 2.0;
+    let half = 2.0 * sized.device.capacitance.value() / 2.0;
     let omega = 2.0 * PI * CARRIER;
     let bare = 1.0 / (omega * omega * half);
     assert!(relative(even.without_plate.value(), bare) < 1e-9);
@@ -144,16 +144,17 @@ fn spirals_carry_the_deck_diameter_and_their_floors() {
         );
     }
 
-    // 18.75 mA over 16 mA/um and 10 mA per cut, both times 0.5398 at 125 C
+    // half of 15 mA times 1.25, 9.375 mA, over 16 mA/um and 10 mA per cut, both times
+    // 0.5398 at 125 C: 1.086 um rounded up to 1.09 um, and 1.74 cuts
     let floor = &sized.floor;
-    assert!(relative(floor.current, 18.75e-3) < 1e-12);
-    assert_eq!(floor.min_width_nm, 2180);
-    assert_eq!(floor.min_topvia2_per_side, 4);
-    assert!(relative(sized.tuned_load.dc_current, 18.75e-3) < 1e-12);
+    assert!(relative(floor.current, 9.375e-3) < 1e-12);
+    assert_eq!(floor.min_width_nm, 1090);
+    assert_eq!(floor.min_topvia2_per_side, 2);
+    assert!(relative(sized.tuned_load.dc_current, 9.375e-3) < 1e-12);
     let load = sized.tuned_load.spiral.geometry;
-    assert!(load.width_nm >= 2180, "{load}");
+    assert!(load.width_nm >= 1090, "{load}");
     assert!(
-        !load.has_underpass() || load.topvia2_per_side() >= 4,
+        !load.has_underpass() || load.topvia2_per_side() >= 2,
         "{load}"
     );
     assert_eq!(sized.even_mode.dc_current, 0.0);
@@ -164,9 +165,10 @@ fn refuses_parameters_past_their_limits() {
     let good = spec();
     assert!(good.check().is_ok());
     let at_limits = [
+        // half the tail in one device at 3 mA per emitter
         MixerSpec {
             quad_devices: 1,
-            tail_current: 30e-3,
+            tail_current: 60e-3,
             ..good
         },
         MixerSpec {
@@ -201,7 +203,12 @@ fn refuses_parameters_past_their_limits() {
         },
         MixerSpec {
             quad_devices: 1,
-            tail_current: 30.01e-3,
+            tail_current: 60.01e-3,
+            ..good
+        },
+        MixerSpec {
+            emitters: 1,
+            tail_current: 12.01e-3,
             ..good
         },
         MixerSpec {

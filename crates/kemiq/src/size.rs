@@ -33,7 +33,7 @@ pub struct SizeOptions {
     pub devices: u32,
     pub emitters: u32,
     pub vce: f64,
-    /// Tail current that one quad transistor carries whole when the LO stops.
+    /// Tail current, of which each quad transistor carries half as DC.
     pub tail: f64,
     /// Wiring on one output node besides the transistors and the tuned load's spiral, F.
     pub node_capacitance: f64,
@@ -352,7 +352,7 @@ mod tests {
     #[test]
     fn options() {
         assert_eq!(parse(&[]).unwrap(), SizeOptions::default());
-        assert_eq!(SizeOptions::default().devices, 4);
+        assert_eq!(SizeOptions::default().devices, 2);
         let options = parse(&words("--load 80-j20 --output 100 --nx 8 --devices 3")).unwrap();
         assert_eq!(options.load, (80.0, -20.0));
         assert_eq!(options.output, (100.0, 0.0));
@@ -389,7 +389,7 @@ mod tests {
             "--tail 0",
             "--tail 0.1201",
             "--nx 1 --tail 0.0121",
-            "--devices 1 --tail 0.0301",
+            "--devices 1 --tail 0.0601",
             "--node-capacitance -1e-18",
         ] {
             let options = parse(&words(text)).unwrap();
@@ -406,7 +406,7 @@ mod tests {
             "--devices 1",
             "--devices 8",
             "--tail 0.12",
-            "--devices 1 --tail 0.03",
+            "--devices 1 --tail 0.06",
             "--node-capacitance 0",
         ] {
             let options = parse(&words(text)).unwrap();
