@@ -40,8 +40,8 @@ xdut vcc 0 en lo0 lo180 lo90 lo270 a0p a0n a90p a90n bp bn outp outn kemiq_mixer
 
 .control
 set num_threads=1
-save all @q.xdut.xcore.xg0.xq1_1.qnpn13g2[ic] @q.xdut.xcore.xg0.xq1_2.qnpn13g2[ic] @q.xdut.xcore.xg0.xq1_3.qnpn13g2[ic] @q.xdut.xcore.xg0.xq1_4.qnpn13g2[ic] @q.xdut.xcore.xg0.xq2_1.qnpn13g2[ic] @q.xdut.xcore.xg0.xq2_2.qnpn13g2[ic] @q.xdut.xcore.xg0.xq2_3.qnpn13g2[ic] @q.xdut.xcore.xg0.xq2_4.qnpn13g2[ic] @q.xdut.xcore.xg0.xq3_1.qnpn13g2[ic] @q.xdut.xcore.xg0.xq3_2.qnpn13g2[ic] @q.xdut.xcore.xg0.xq3_3.qnpn13g2[ic] @q.xdut.xcore.xg0.xq3_4.qnpn13g2[ic] @q.xdut.xcore.xg0.xq4_1.qnpn13g2[ic] @q.xdut.xcore.xg0.xq4_2.qnpn13g2[ic] @q.xdut.xcore.xg0.xq4_3.qnpn13g2[ic] @q.xdut.xcore.xg0.xq4_4.qnpn13g2[ic]
-save @q.xdut.xcore.xg90.xq1_1.qnpn13g2[ic] @q.xdut.xcore.xg90.xq1_2.qnpn13g2[ic] @q.xdut.xcore.xg90.xq1_3.qnpn13g2[ic] @q.xdut.xcore.xg90.xq1_4.qnpn13g2[ic] @q.xdut.xcore.xg90.xq2_1.qnpn13g2[ic] @q.xdut.xcore.xg90.xq2_2.qnpn13g2[ic] @q.xdut.xcore.xg90.xq2_3.qnpn13g2[ic] @q.xdut.xcore.xg90.xq2_4.qnpn13g2[ic] @q.xdut.xcore.xg90.xq3_1.qnpn13g2[ic] @q.xdut.xcore.xg90.xq3_2.qnpn13g2[ic] @q.xdut.xcore.xg90.xq3_3.qnpn13g2[ic] @q.xdut.xcore.xg90.xq3_4.qnpn13g2[ic] @q.xdut.xcore.xg90.xq4_1.qnpn13g2[ic] @q.xdut.xcore.xg90.xq4_2.qnpn13g2[ic] @q.xdut.xcore.xg90.xq4_3.qnpn13g2[ic] @q.xdut.xcore.xg90.xq4_4.qnpn13g2[ic]
+save all @q.xdut.xcore.xg0.xq1_1.qnpn13g2[ic] @q.xdut.xcore.xg0.xq1_2.qnpn13g2[ic] @q.xdut.xcore.xg0.xq2_1.qnpn13g2[ic] @q.xdut.xcore.xg0.xq2_2.qnpn13g2[ic] @q.xdut.xcore.xg0.xq3_1.qnpn13g2[ic] @q.xdut.xcore.xg0.xq3_2.qnpn13g2[ic] @q.xdut.xcore.xg0.xq4_1.qnpn13g2[ic] @q.xdut.xcore.xg0.xq4_2.qnpn13g2[ic]
+save @q.xdut.xcore.xg90.xq1_1.qnpn13g2[ic] @q.xdut.xcore.xg90.xq1_2.qnpn13g2[ic] @q.xdut.xcore.xg90.xq2_1.qnpn13g2[ic] @q.xdut.xcore.xg90.xq2_2.qnpn13g2[ic] @q.xdut.xcore.xg90.xq3_1.qnpn13g2[ic] @q.xdut.xcore.xg90.xq3_2.qnpn13g2[ic] @q.xdut.xcore.xg90.xq4_1.qnpn13g2[ic] @q.xdut.xcore.xg90.xq4_2.qnpn13g2[ic]
 
 * state 0: 0 degrees, cell 0 selected, A positive
 alter @va0p[pwl] = [ 0 $&ahigh 1 $&ahigh ]
@@ -55,8 +55,8 @@ linearize
 let vout = v(outp) - v(outn)
 let vce_a = v(outp) - v(xdut.t1_0)
 let vce_b = v(outn) - v(xdut.t1_0)
-let ic_a = @q.xdut.xcore.xg0.xq1_1.qnpn13g2[ic] + @q.xdut.xcore.xg0.xq1_2.qnpn13g2[ic] + @q.xdut.xcore.xg0.xq1_3.qnpn13g2[ic] + @q.xdut.xcore.xg0.xq1_4.qnpn13g2[ic]
-let ic_b = @q.xdut.xcore.xg0.xq2_1.qnpn13g2[ic] + @q.xdut.xcore.xg0.xq2_2.qnpn13g2[ic] + @q.xdut.xcore.xg0.xq2_3.qnpn13g2[ic] + @q.xdut.xcore.xg0.xq2_4.qnpn13g2[ic]
+let ic_a = @q.xdut.xcore.xg0.xq1_1.qnpn13g2[ic] + @q.xdut.xcore.xg0.xq1_2.qnpn13g2[ic]
+let ic_b = @q.xdut.xcore.xg0.xq2_1.qnpn13g2[ic] + @q.xdut.xcore.xg0.xq2_2.qnpn13g2[ic]
 let vce_c = v(outp) - v(xdut.t2_0)
 let vce_d = v(outn) - v(xdut.t2_0)
 wrdata state0.txt vout vce_a vce_b ic_a ic_b vce_c vce_d
@@ -73,8 +73,8 @@ linearize
 let vout = v(outp) - v(outn)
 let vce_a = v(outp) - v(xdut.t1_90)
 let vce_b = v(outn) - v(xdut.t1_90)
-let ic_a = @q.xdut.xcore.xg90.xq1_1.qnpn13g2[ic] + @q.xdut.xcore.xg90.xq1_2.qnpn13g2[ic] + @q.xdut.xcore.xg90.xq1_3.qnpn13g2[ic] + @q.xdut.xcore.xg90.xq1_4.qnpn13g2[ic]
-let ic_b = @q.xdut.xcore.xg90.xq2_1.qnpn13g2[ic] + @q.xdut.xcore.xg90.xq2_2.qnpn13g2[ic] + @q.xdut.xcore.xg90.xq2_3.qnpn13g2[ic] + @q.xdut.xcore.xg90.xq2_4.qnpn13g2[ic]
+let ic_a = @q.xdut.xcore.xg90.xq1_1.qnpn13g2[ic] + @q.xdut.xcore.xg90.xq1_2.qnpn13g2[ic]
+let ic_b = @q.xdut.xcore.xg90.xq2_1.qnpn13g2[ic] + @q.xdut.xcore.xg90.xq2_2.qnpn13g2[ic]
 let vce_c = v(outp) - v(xdut.t2_90)
 let vce_d = v(outn) - v(xdut.t2_90)
 wrdata state1.txt vout vce_a vce_b ic_a ic_b vce_c vce_d
@@ -91,8 +91,8 @@ linearize
 let vout = v(outp) - v(outn)
 let vce_a = v(outp) - v(xdut.t2_0)
 let vce_b = v(outn) - v(xdut.t2_0)
-let ic_a = @q.xdut.xcore.xg0.xq3_1.qnpn13g2[ic] + @q.xdut.xcore.xg0.xq3_2.qnpn13g2[ic] + @q.xdut.xcore.xg0.xq3_3.qnpn13g2[ic] + @q.xdut.xcore.xg0.xq3_4.qnpn13g2[ic]
-let ic_b = @q.xdut.xcore.xg0.xq4_1.qnpn13g2[ic] + @q.xdut.xcore.xg0.xq4_2.qnpn13g2[ic] + @q.xdut.xcore.xg0.xq4_3.qnpn13g2[ic] + @q.xdut.xcore.xg0.xq4_4.qnpn13g2[ic]
+let ic_a = @q.xdut.xcore.xg0.xq3_1.qnpn13g2[ic] + @q.xdut.xcore.xg0.xq3_2.qnpn13g2[ic]
+let ic_b = @q.xdut.xcore.xg0.xq4_1.qnpn13g2[ic] + @q.xdut.xcore.xg0.xq4_2.qnpn13g2[ic]
 let vce_c = v(outp) - v(xdut.t1_0)
 let vce_d = v(outn) - v(xdut.t1_0)
 wrdata state2.txt vout vce_a vce_b ic_a ic_b vce_c vce_d
@@ -109,8 +109,8 @@ linearize
 let vout = v(outp) - v(outn)
 let vce_a = v(outp) - v(xdut.t2_90)
 let vce_b = v(outn) - v(xdut.t2_90)
-let ic_a = @q.xdut.xcore.xg90.xq3_1.qnpn13g2[ic] + @q.xdut.xcore.xg90.xq3_2.qnpn13g2[ic] + @q.xdut.xcore.xg90.xq3_3.qnpn13g2[ic] + @q.xdut.xcore.xg90.xq3_4.qnpn13g2[ic]
-let ic_b = @q.xdut.xcore.xg90.xq4_1.qnpn13g2[ic] + @q.xdut.xcore.xg90.xq4_2.qnpn13g2[ic] + @q.xdut.xcore.xg90.xq4_3.qnpn13g2[ic] + @q.xdut.xcore.xg90.xq4_4.qnpn13g2[ic]
+let ic_a = @q.xdut.xcore.xg90.xq3_1.qnpn13g2[ic] + @q.xdut.xcore.xg90.xq3_2.qnpn13g2[ic]
+let ic_b = @q.xdut.xcore.xg90.xq4_1.qnpn13g2[ic] + @q.xdut.xcore.xg90.xq4_2.qnpn13g2[ic]
 let vce_c = v(outp) - v(xdut.t1_90)
 let vce_d = v(outn) - v(xdut.t1_90)
 wrdata state3.txt vout vce_a vce_b ic_a ic_b vce_c vce_d

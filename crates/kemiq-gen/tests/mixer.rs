@@ -341,58 +341,87 @@ fn supply_bench_counts_every_dc_input() {
 }
 
 #[test]
-fn states_bench_probes_the_conducting_pair_of_each_state() {
-    let text = std::fs::read_to_string(
-        Path::new(env!("CARGO_MANIFEST_DIR")).join("../../benches/states.sp"),
-    )
-    .unwrap();
-    let cell = GilbertCell::default().netlist();
-    let devices = npns(&cell);
-    // the data device that a positive or negative A turns on, and the quad on its collector
+fn state_benches_probe_the_conducting_pair_of_each_state() {
+    let cell = GilbertCell::default();
+    let devices = npns(&cell.netlist());
+    // the data device that a positive or negative A turns on, and every device of the quad
+    // transistors on its collector
     let conducting = |sign: char| {
         let base = if sign == '+' { "ap" } else { "an" };
         let data = devices.iter().find(|d| d.2 == base).unwrap();
         let tail = data.1.clone();
-        let quad = |output: &str| {
-            let q = devices
+        let quad = |output: &str| -> Vec<String> {
+            let first = devices
                 .iter()
                 .find(|d| d.1 == output && d.3 == tail)
                 .unwrap();
-            q.0.split('_').next().unwrap().to_string()
+            let transistor = format!("{}_", first.0.split('_').next().unwrap());
+            devices
+                .iter()
+                .filter(|d| d.0.starts_with(&transistor))
+                .map(|d| d.0.clone())
+                .collect()
         };
         let (plus, minus) = (quad("outp"), quad("outn"));
         (tail, plus, minus)
     };
-    let lines = |prefix: &str| -> Vec<String> {
-        text.lines()
-            .filter(|l| l.starts_with(prefix))
-            .map(str::to_string)
-            .collect()
+    let sum = |cell_name: &str, names: &[String]| -> String {
+        names
+            .iter()
+            .map(|name| format!("@q.xdut.xcore.xg{cell_name}.{name}.qnpn13g2[ic]"))
+            .collect::<Vec<_>>()
+            .join(" + ")
     };
-    let (vce, ic_a, ic_b) = (
-        lines("let vce_a = "),
-        lines("let ic_a = "),
-        lines("let ic_b = "),
-    );
-    assert_eq!((vce.len(), ic_a.len(), ic_b.len()), (4, 4, 4));
-    for (k, (cell_name, sign)) in [("0", '+'), ("90", '+'), ("0", '-'), ("90", '-')]
-        .into_iter()
-        .enumerate()
-    {
-        let (tail, plus, minus) = conducting(sign);
-        assert_eq!(
-            vce[k],
-            format!("let vce_a = v(outp) - v(xdut.{tail}_{cell_name})")
+    for bench in ["states.sp", "leak.sp"] {
+        let text = std::fs::read_to_string(
+            Path::new(env!("CARGO_MANIFEST_DIR"))
+                .join("../../benches")
+                .join(bench),
+        )
+        .unwrap();
+        let lines = |prefix: &str| -> Vec<String> {
+            text.lines()
+                .filter(|l| l.starts_with(prefix))
+                .map(str::to_string)
+                .collect()
+        };
+        let (vce, ic_a, ic_b) = (
+            lines("let vce_a = "),
+            lines("let ic_a = "),
+            lines("let ic_b = "),
         );
-        assert!(
-            ic_a[k].contains(&format!("xg{cell_name}.{plus}_1.")),
-            "{}",
-            ic_a[k]
-        );
-        assert!(
-            ic_b[k].contains(&format!("xg{cell_name}.{minus}_4.")),
-            "{}",
-            ic_b[k]
-        );
+        assert_eq!((vce.len(), ic_a.len(), ic_b.len()), (4, 4, 4), "{bench}");
+        for (k, (cell_name, sign)) in [("0", '+'), ("90", '+'), ("0", '-'), ("90", '-')]
+            .into_iter()
+            .enumerate()
+        {
+            let (tail, plus, minus) = conducting(sign);
+            assert_eq!(plus.len(), cell.quad_devices() as usize);
+            assert_eq!(minus.len(), cell.quad_devices() as usize);
+            assert_eq!(
+                vce[k],
+                format!("let vce_a = v(outp) - v(xdut.{tail}_{cell_name})"),
+                "{bench}"
+            );
+            assert_eq!(
+                ic_a[k],
+                format!("let ic_a = {}", sum(cell_name, &plus)),
+                "{bench}"
+            );
+            assert_eq!(
+                ic_b[k],
+                format!("let ic_b = {}", sum(cell_name, &minus)),
+                "{bench}"
+            );
+            // every summed device is saved
+            for name in plus.iter().chain(&minus) {
+                let probe = format!("@q.xdut.xcore.xg{cell_name}.{name}.qnpn13g2[ic]");
+                assert!(
+                    text.lines()
+                        .any(|l| l.starts_with("save ") && l.contains(&probe)),
+                    "{bench} does not save {probe}"
+                );
+            }
+        }
     }
 }
