@@ -22,10 +22,12 @@ pub const SPIRAL_PORTS: [&str; 8] = [
 /// dominant wake time constant (design review M2).
 pub const DECOUPLING_CAP: f64 = 6e-12;
 
-/// Ratio of the tuned load's inductance to the formula's. The formula, with the output
-/// capacitance from Z11 at the quad's mean bias, put the block's tank at 25.60 GHz at the
-/// typical corner on the states bench, so the load is made (25.60/24.125)^2 times larger.
-pub const TANK_TRIM: f64 = 1.126;
+/// Ratio of the tuned load's inductance to the formula's, which takes the output capacitance
+/// from Z11 at the quad's mean bias and leaves the tank high. Set on the schematic block with
+/// two npn13G2 per quad transistor by the states bench at the typical corner and 3.3 V
+/// (`signoff sim signoff/kemiq.toml states --corner tt --schematic`), where 1.126 put the
+/// tank at 25.25 GHz and 1.235 puts it at 24.12 GHz.
+pub const TANK_TRIM: f64 = 1.235;
 
 /// Values of the bias network, at the typical corner.
 #[derive(Clone, Copy, Debug, PartialEq)]
