@@ -27,7 +27,7 @@ vbn bn 0 {blow}
 rload outp outn 100
 xdut vcc 0 en lo0 lo180 lo90 lo270 a0p a0n a90p a90n bp bn outp outn kemiq_mixer
 
-"* the block starts asleep; these guide the sleep solution, which the solver misses at fast_cold
+* the block starts asleep; these guide the sleep solution, which the solver misses at fast_cold
 .nodeset v(xdut.xcore.rail)=0 v(xdut.xcore.gate)=0 v(xdut.xcore.unit)=0 v(xdut.xcore.en_b)={vdd}
 + v(xdut.xcore.tail_base)=0 v(xdut.xcore.quad_bias)={vdd} v(xdut.xcore.sel)=0.9
 + v(xdut.xcore.tail_0)=1.7 v(xdut.t1_0)={vdd-0.45} v(xdut.t2_0)={vdd-0.45}
