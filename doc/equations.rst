@@ -3,7 +3,7 @@ Equation engine
 
 The crate ``kemiq-eq`` turns the specification into element values in SI units. ``kemiq size`` prints every value with its unit for the carrier, 24.125 GHz, and a given differential design load. It refuses a zero, negative or non-finite frequency, impedance, capacitance or current, an npn13G2 outside 1 to 10 emitters, a quad transistor outside 1 to 8 devices, and a quad device that would carry more than the model card's 3 mA per emitter when the LO stops. The methods follow "Design of an E-band QPSK Modulator Employing a Novel Power Combining Strategy" (Chalmers University of Technology, 2016), sections 2.1, 2.2, 3.3.4 and 3.6.2 and appendices A and B.
 
-The figures below come from ``kemiq size`` with its default options (design load and output 100 ohm differential, 1.2 V across the quad, 15 mA tail, four devices per quad transistor), run by ``make size`` into ``build/size`` on 2026-12-20 and named "the sizing run" below. It takes the output capacitance of a quad transistor of four npn13G2 with Nx = 10 (design review P1) and sizes the tuned load and the even-mode inductor. An earlier run of the same command on 2026-12-20, before the quad transistor was split into four devices and named "the one-device run" below, took one device of Nx = 10 at 7.5 mA. Both print the same fT sweep, hybrid and combiner. The thesis case was run as ``kemiq size --load 52.5 --output 50 --run build/size-thesis``.
+The figures below come from ``kemiq size`` with its default options (design load and output 100 ohm differential, 1.2 V across the quad, 15 mA tail, two devices per quad transistor), run by ``make size`` into ``build/size`` at commit 8cc6a2c on 2026-12-20 as part of the mixer sign-off run and named "the sizing run" below. It takes the output capacitance of a quad transistor of two npn13G2 with Nx = 10 (design review P1 and W6) and sizes the tuned load and the even-mode inductor. An earlier run of the same command on 2026-12-20, before the quad transistor was split into several devices and named "the one-device run" below, took one device of Nx = 10 at 7.5 mA. Both print the same fT sweep, hybrid and combiner. The thesis case was run as ``kemiq size --load 52.5 --output 50 --run build/size-thesis``.
 
 Output capacitance
 ------------------
@@ -21,29 +21,29 @@ The npn13G2 is biased at the given collector current and VCE in an ngspice run o
      - 18.13 - j218.00 ohm
      - 30.05 fF
      - the one-device run
-   * - Nx = 10, 1.875 mA, VCE 1.2 V (one of the four devices of a quad transistor at half the 15 mA tail)
-     - 18.12 - j259.61 ohm
-     - 25.29 fF, 101.15 fF for the quad transistor
+   * - Nx = 10, 3.75 mA, VCE 1.2 V (one of the two devices of a quad transistor at half the 15 mA tail)
+     - 18.13 - j238.99 ohm
+     - 27.45 fF, 54.89 fF for the quad transistor
      - the sizing run, ``build/size/cout``
 
-The unit test holds this against a hand sum of the model card's capacitances at the collector with base and emitter at AC ground: the base-collector overlap (5.90 fF), the intrinsic and extrinsic base-collector junctions at VBC = -0.35 V (3.61 and 8.40 fF) and the collector-substrate junction at -1.2 V (7.06 fF), 24.97 fF in all. The simulation is 1.20 times the hand sum. Most of the difference is the base resistance, through which the base-collector current drives the base-emitter junction. The test's band of 35 percent catches a factor of 2. The kemiq-gen test ``mixer_tuned_load_against_hand_calculation`` takes the same hand sum at 1.875 mA, with VBC = -0.40 V, as 24.89 fF, and the simulation is 1.02 times it.
+The unit test holds this against a hand sum of the model card's capacitances at the collector with base and emitter at AC ground: the base-collector overlap (5.90 fF), the intrinsic and extrinsic base-collector junctions at VBC = -0.35 V (3.61 and 8.40 fF) and the collector-substrate junction at -1.2 V (7.06 fF), 24.97 fF in all. The simulation is 1.20 times the hand sum. Most of the difference is the base resistance, through which the base-collector current drives the base-emitter junction. The test's band of 35 percent catches a factor of 2. The kemiq-gen test ``mixer_tuned_load_against_hand_calculation`` takes the same hand sum at 3.75 mA, with VBE = 0.83 V and VBC = -0.37 V, as 24.94 fF, and the simulation is 1.10 times it.
 
 Emitter count
 -------------
 
-An fT sweep of npn13G2 with one emitter at VCE = 1.2 V, from f |h21(f)| at 20 GHz (checked against the same product at 10 GHz), puts the peak at 2.75 mA per emitter and 351.9 GHz. The curve is flat near the top (351.5 GHz at 2.5 mA, 351.0 GHz at 3.0 mA). The quad runs at 0.6 of the peak current, because fT falls fast with VCE at high current density, which is 1.65 mA per emitter and gives Nx = 10 for the 15 mA that one quad transistor carries when the LO stops. The current-density rule then splits each quad transistor into four such devices (design review P1), so the conducting quad runs at 0.375 mA per emitter, where the same sweep gives about 210 GHz. The sweep of the sizing run is recorded in ``doc/ft_sweep.txt``, which ``kemiq size --ft-record`` writes.
+An fT sweep of npn13G2 with one emitter at VCE = 1.2 V, from f |h21(f)| at 20 GHz (checked against the same product at 10 GHz), puts the peak at 2.75 mA per emitter and 351.9 GHz. The curve is flat near the top (351.5 GHz at 2.5 mA, 351.0 GHz at 3.0 mA). The quad runs at 0.6 of the peak current, because fT falls fast with VCE at high current density, which is 1.65 mA per emitter and gives Nx = 10 for the 15 mA that the conducting quad transistor carries at the LO crest. The current-density rule then makes each quad transistor two such devices, because its DC is half the tail (design review P1 and W6), so the conducting quad runs at 0.75 mA per emitter at the crest, where the same sweep gives 282 GHz. The sweep of the sizing run is recorded in ``doc/ft_sweep.txt``, which ``kemiq size --ft-record`` writes.
 
 Tuned load
 ----------
 
-Four quad transistors, two from each Gilbert cell of the mixer block, share each output node, so L = 1/(16 (pi f)^2 (C + C_other/4)), with C the output capacitance of one quad transistor and C_other everything else on the node (design review R6). A quad transistor is four npn13G2 with Nx = 10 in parallel, which at the quad's average current, half the tail, carry 1.875 mA each, so C is four times the output capacitance of one device at that current. C_other is half of the spiral's plate capacitance, the half at the output terminal, and the node's wiring, which the caller gives. ``kemiq_gen::mixer_sizing::size`` computes the tuned load and the even-mode inductor for ``kemiq size`` and for the generator, and sizes each spiral again with the plate capacitance of the last until the geometry repeats.
+Four quad transistors, two from each Gilbert cell of the mixer block, share each output node, so L = 1/(16 (pi f)^2 (C + C_other/4)), with C the output capacitance of one quad transistor and C_other everything else on the node (design review R6). A quad transistor is two npn13G2 with Nx = 10 in parallel, which at the quad's average current, half the tail, carry 3.75 mA each, so C is twice the output capacitance of one device at that current. C_other is half of the spiral's plate capacitance, the half at the output terminal, and the node's wiring, which the caller gives. ``kemiq_gen::mixer_sizing::size`` computes the tuned load and the even-mode inductor for ``kemiq size`` and for the generator, and sizes each spiral again with the plate capacitance of the last until the geometry repeats.
 
-The sizing run gives 107.56 pH for 101.15 fF per quad transistor with nothing else on the node, 404.61 fF in all. With the 6.70 fF of plate capacitance that its spiral puts on the node it gives 105.81 pH for 411.32 fF, met by an inductor2 of w = 2.18 um, s = 2.1 um, d = 34.79 um and nr_r = 1, for which the kit's LVS deck measures the same d. The one-device run, with one device of 30.05 fF per collector, gave 362.0 pH for 120.2 fF. The node's wiring is not known until the mixer block's layout exists, and it lowers the inductance.
+The sizing run gives 198.21 pH for 54.89 fF per quad transistor with nothing else on the node, 219.57 fF in all. With the 9.54 fF of plate capacitance that its spiral puts on the node it gives 189.96 pH for 229.11 fF, met by an inductor2 of w = 2 um, s = 2.1 um, d = 59.26 um and nr_r = 1, for which the kit's LVS deck measures the same d. The generator makes the block's tuned load 1.235 times the formula's value, a factor set by simulation of the block (Mixer block, Circuit). The one-device run, with one device of 30.05 fF per collector, gave 362.0 pH for 120.2 fF. The node's wiring is not known until the mixer block's layout exists, and it lowers the inductance.
 
 Even-mode inductor
 ------------------
 
-Each quad tail has a shunt inductor to a node decoupled by a cap_cmim, which carries no DC (thesis, section 3.3.5). Its starting value resonates at the carrier half the output capacitance of one quad transistor together with half of the spiral's plate capacitance, the half at the tail terminal, L = 1/((2 pi f)^2 (C/2 + C_plate/2)), and simulation sets the final value. Without the spiral it is eight times the tuned load. The sizing run gives 860.51 pH for 50.58 fF without the spiral, and 613.18 pH for 70.98 fF with the 20.40 fF of its spiral, an inductor2 of w = 2 um, s = 2.1 um, d = 62.03 um and nr_r = 2, which the kit's LVS deck measures as d = 62.056 um. The tail node's wiring is not included.
+Each quad tail has a shunt inductor to a node decoupled by a cap_cmim, which carries no DC (thesis, section 3.3.5). Its starting value resonates at the carrier half the output capacitance of one quad transistor together with half of the spiral's plate capacitance, the half at the tail terminal, L = 1/((2 pi f)^2 (C/2 + C_plate/2)), and simulation sets the final value. Without the spiral it is eight times the tuned load. The sizing run gives 1585.7 pH for 27.45 fF without the spiral, and 832.44 pH for 52.28 fF with the 24.84 fF of its spiral, an inductor2 of w = 2 um, s = 2.1 um, d = 80.6 um and nr_r = 2, which the kit's LVS deck measures as d = 80.62 um. The spiral's own plate capacitance is thus nearly as large as the half transistor that it is sized for. The tail node's wiring is not included.
 
 Quadrature hybrid
 -----------------
@@ -93,10 +93,10 @@ Checks against something outside the crate
      - 604.47 pH and 544.02 pH by hand for 18 fF per collector with 0 and 8 fF besides
      - ``tuned_load_against_hand_calculation``
    * - tuned load of the mixer block
-     - by hand from the device's output capacitance times four, exactly, and from the model card's hand sum at 1.875 mA times four, within 35 percent
+     - by hand from the device's output capacitance times two, exactly, and from the model card's hand sum at 3.75 mA times two, within 35 percent
      - ``mixer_tuned_load_against_hand_calculation`` of kemiq-gen
    * - even-mode inductor
-     - by hand from half of four times the device's output capacitance, and eight times the tuned load without its spiral
+     - by hand from half of two times the device's output capacitance, and eight times the tuned load without its spiral
      - ``even_mode_inductor_against_hand_calculation`` of kemiq-gen
    * - d of both spirals
      - ``kemiq_spiral::deck::measured_diameter_nm`` of their geometry

@@ -195,20 +195,20 @@ The figures are at 24.125 GHz. Footprint is the area of the IND marker, and the 
      - Footprint
      - Run
    * - tuned load, per side
-     - w = 2.18 um, s = 2.1 um, d = 34.79 um, nr_r = 1
-     - 105.72 pH
-     - 1.396 ohm
-     - 11.48
-     - 13.41 fF
-     - 8147 um²
+     - w = 2 um, s = 2.1 um, d = 59.26 um, nr_r = 1
+     - 189.77 pH
+     - 2.146 ohm
+     - 13.41
+     - 19.08 fF
+     - 12590 um²
      - the sizing run
    * - even-mode inductor, per quad tail
-     - w = 2 um, s = 2.1 um, d = 62.03 um, nr_r = 2
-     - 612.60 pH
-     - 9.031 ohm
-     - 10.24
-     - 40.80 fF
-     - 14935 um²
+     - w = 2 um, s = 2.1 um, d = 80.6 um, nr_r = 2
+     - 831.67 pH
+     - 10.043 ohm
+     - 12.48
+     - 49.67 fF
+     - 19351 um²
      - the sizing run
    * - hybrid L1
      - w = 2 um, s = 2.1 um, d = 96.99 um, nr_r = 1
@@ -243,9 +243,9 @@ The figures are at 24.125 GHz. Footprint is the area of the IND marker, and the 
      - 7998 um²
      - test ``design``
 
-The tuned load is sized self-consistently. The equation engine's L = 1/(16 (πf)² (C + C_other/4)) with C = 101.15 fF, one quad transistor of four devices, gives 107.56 pH with nothing else on the node. Each round sizes the spiral for the last L and adds half of its plate capacitance, the half at the output terminal, to C_other, because the other half sits at vcc. The sizing run settled on the spiral above, with 6.70 fF of its plate capacitance on the output node. The even-mode inductor is sized in the same way from 50.58 fF, half a quad transistor, and half of its own plate capacitance, the half at the quad tail, because the other half sits on the decoupled node. Its spiral puts 20.40 fF on the tail and brings the inductance from 860.51 pH down to 613.18 pH. It carries no DC and has no floor on its width or its TopVia2 cuts beyond the PCell's.
+The tuned load is sized self-consistently. The equation engine's L = 1/(16 (πf)² (C + C_other/4)) with C = 54.89 fF, one quad transistor of two devices, gives 198.21 pH with nothing else on the node. Each round sizes the spiral for the last L and adds half of its plate capacitance, the half at the output terminal, to C_other, because the other half sits at vcc. The sizing run settled on the spiral above, with 9.54 fF of its plate capacitance on the output node. The even-mode inductor is sized in the same way from 27.45 fF, half a quad transistor, and half of its own plate capacitance, the half at the quad tail, because the other half sits on the decoupled node. Its spiral puts 24.84 fF on the tail and brings the inductance from 1585.7 pH down to 832.44 pH. It carries no DC and has no floor on its width or its TopVia2 cuts beyond the PCell's.
 
-Each side of the tuned load carries up to the whole tail current as DC when the LO stops, which the sizing takes as 15 mA plus 25 percent, 18.75 mA, until the mixer block's supply bench gives the largest tail over the corners and the supply range. The SG13G2 Process Specification, section 2.15, rates TopMetal2 at 16 mA/um and TopVia2 at 10 mA per cut for 11 years at 105 °C. Black's equation with an activation energy of 0.8 eV and a current exponent of 2 (design review, M4) keeps that lifetime at 125 °C with 0.540 of those densities, so the sizing asks for w of at least 2.18 um and, on spirals that have vias, 4 TopVia2 per side. The chosen one-turn inductor2 has no TopVia2. Two turns at the narrowest width with enough cuts give more inductance than the tuned load needs even at the PCell's smallest d.
+Each side of the tuned load carries the DC of its side, half the tail, because the conducting quad pair splits the tail between the outputs whether the LO runs or stops (design review, W6). The sizing takes it as half of 15 mA plus 25 percent, 9.375 mA, the 25 percent standing for the largest tail over the corners and the supply range. The SG13G2 Process Specification, section 2.15, rates TopMetal2 at 16 mA/um and TopVia2 at 10 mA per cut for 11 years at 105 °C. Black's equation with an activation energy of 0.8 eV and a current exponent of 2 (design review, M4) keeps that lifetime at 125 °C with 0.540 of those densities, so the sizing asks for w of at least 1.09 um and, on spirals that have vias, 2 TopVia2 per side. The PCell's least width of 2 um meets the first, and the chosen one-turn inductor2 has no TopVia2.
 
 The hybrid's spirals carry no DC and are sized for a Q of 15 or more, the Q that finding R8 of the design review of the architecture assumes for the quadrature error at slow_hot. Their least-footprint forms have two turns of 2 um, whose four single TopVia2 cuts add 4.4 ohm and hold Q near 5 to 7. The one-turn forms reach a Q of 15 at about twice the footprint and carry the inductance uncertainty of one-turn spirals given above.
 
