@@ -31,7 +31,7 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
      - The two devices of a quad pair share an emitter, so their VCE values differ by twice the swing per side. With emitters at 2.3 V, a 0.48 V swing and a 0 dBm LO, the conducting device kept only 0.2 to 0.3 V, where fT is 30 to 56 GHz. A tail reference that follows vcc less VBE gives 15 mA at slow_hot but 18 mA at fast_cold, which pushes the other device past 1.6 V. An operating point without LO shows neither.
      - Breaks a row (pout at slow_hot or vce_max at fast_cold).
      - The quad bases sit near 3.0 V and the quad emitters near 2.1 V. The swing is at most 0.5 V per side at fast_cold, the tail is held within about 10 percent over the corners, the quad is sized near 1.5 mA per emitter, and each LO pair is driven with -6 dBm. The states bench prints the smallest VCE of the conducting quad device and the largest VCE of any quad device over a carrier period, and the vce_min row (0.35 V or more) and the vce_max row (1.6 V or less) hold them.
-     - The mixer block's schematic sets the quad bases at 0.955 vcc (3.15 V at 3.3 V) and holds the tail between 14.2 and 15.6 mA over the three corners at 3.0, 3.3 and 3.6 V, on the supply bench through the stretch row tail_hold (``doc/mixer.rst``). The quad runs at 0.375 mA per emitter instead of 1.5 mA, because the current-density rule splits each quad transistor into four devices (P1). The vce_min and vce_max rows of the states bench, and their range rows at 3.0 and 3.6 V, are met on the schematic at all three corners (``doc/mixer.rst``). On the extracted block they stay open under ``kemiq:spec:vce_min``, ``kemiq:spec:vce_max`` and their range rows until its layout exists.
+     - The mixer block's schematic sets the quad bases at 0.955 vcc (3.15 V at 3.3 V) and holds the tail between 14.2 and 15.6 mA over the three corners at 3.0, 3.3 and 3.6 V, on the supply bench through the stretch row tail_hold (``doc/mixer.rst``). The conducting quad runs at 0.75 mA per emitter instead of 1.5 mA, because the current-density rule splits each quad transistor into two devices (P1, W6). The vce_min and vce_max rows of the states bench, and their range rows at 3.0 and 3.6 V, are met on the schematic at all three corners (``doc/mixer.rst``). On the extracted block they stay open under ``kemiq:spec:vce_min``, ``kemiq:spec:vce_max`` and their range rows until its layout exists.
    * - R5
      - In sleep a high A input charges the quad tail node to about 2.1 V through the data device's base-collector junction. Quad bases pulled to ground then see about 2.5 V of reverse VBE at the LO troughs against the model's 1.6 V, and no check looked at device voltages. The off current of about 10 pA prints as 1e-5 uA and can trip the unit-prefix rule of ``signoff``.
      - Weakens a check.
@@ -41,7 +41,7 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
      - The output node carries about 72 fF into 50 ohm per side, a loaded Q near 0.5, so a tuned load of twice the computed L costs only about 0.4 dB of output power and moves no other row. The tank row meant to catch it did not exist, and with C taken from the four collectors alone the clean tank sat near 20 GHz. A fault build that does not remake the assembled netlist simulates a stale one.
      - Blocks the release.
      - The states deck starts with an .ac of the output impedance and prints its zero-phase frequency, which the tank row holds between 21.7 and 26.5 GHz. The C of the tuned-load formula includes a quarter of the spiral's plate capacitance and the node's wiring. Every fault build remakes what its patch touches.
-     - At the equation level, ``tuned_load`` takes the other capacitance on the node as an input and divides it by four, the cargo test ``tuned_load_against_hand_calculation`` holds it to hand-calculated values, and the fault ``double_tuned_load_equation`` is caught by that test (see ``doc/equations.rst``). At the block level the states bench prints f_tank_ghz on the schematic of kemiq_mixer, and the fault ``double_tuned_load``, which doubles the tuned load's inductance in the generator and whose build remakes every netlist, is caught by the tank row (``doc/mixer.rst``). The generator makes the load 1.126 times the formula's value, set from the states bench at the typical corner. On the extracted block the tank row stays open under ``kemiq:spec:tank`` until its layout exists.
+     - At the equation level, ``tuned_load`` takes the other capacitance on the node as an input and divides it by four, the cargo test ``tuned_load_against_hand_calculation`` holds it to hand-calculated values, and the fault ``double_tuned_load_equation`` is caught by that test (see ``doc/equations.rst``). At the block level the states bench prints f_tank_ghz on the schematic of kemiq_mixer, and the fault ``double_tuned_load``, which doubles the tuned load's inductance in the generator and whose build remakes every netlist, is caught by the tank row (``doc/mixer.rst``). The generator makes the load 1.235 times the formula's value, set from the states bench at the typical corner. On the extracted block the tank row stays open under ``kemiq:spec:tank`` until its layout exists.
    * - R7
      - The kit's KLayout deck counts nr_r from the separate TopMetal2 pieces, so a spiral drawn by the generator as one TopMetal2 path with a TopMetal1 underpass extracts with nr_r = 1. A poly ground shield is subtracted from the inductor's core, and then no inductor is extracted at all.
      - Blocks the release.
