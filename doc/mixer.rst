@@ -36,7 +36,7 @@ The A levels follow vcc because the data devices sit between the quad emitters, 
 Circuit
 -------
 
-Every transistor in the signal path and the tail is an npn13G2 with Nx = 10, four in parallel for each quad transistor and three for each data, cell-select and tail transistor, so that the devices' own contacts carry the tail within the current-density rule (``doc/design_review.rst``, P1). The tail has a 20 ohm rppd in its emitters, drawn as 15 bars of 2 um so that 18.75 mA stays within the rppd rating derated to 125 °C.
+Every transistor in the signal path and the tail is an npn13G2 with Nx = 10, several in parallel so that the devices' own contacts carry their DC within the current-density rule (design review P1). A data, cell-select or tail transistor carries the whole tail and is three devices. A quad transistor is two devices, because its pair splits the tail whether the LO runs or stops, so its DC is half the tail (design review W6). Each output node then holds the collectors of eight quad devices, four from each Gilbert cell, and the conducting quad device runs at about 0.75 mA per emitter at the LO crest. The tail has a 20 ohm rppd in its emitters, drawn as 15 bars of 2 um so that 18.75 mA stays within the rppd rating derated to 125 °C.
 
 The tail current comes from a reference that mirrors into the tail through a 1 to 30 emitter ratio, with 600 ohm and 20 ohm of degeneration and a thick-oxide NMOS follower as beta helper. The reference current is (k VBE + PTAT)/R. A PTAT core (npn13G2 of Nx = 1 and Nx = 8 with 269 ohm, a thick-oxide PMOS mirror, start-up through 100 kohm and two kick capacitors) drives 2.5 times its current through a 560 ohm drop onto a VBE multiplier (6.6 kohm over 10 kohm), and the sum is turned into a current by an npn13G2 over 1.8 kohm. At the typical corner the reference voltage across the 1.8 kohm is 0.90 V, of which 0.34 V is the PTAT drop (38 percent). That share, against the weak temperature slope of VBE at the hbt corners and the rppd corners, holds the tail within 6 percent of 15 mA over the three corners and 3.0 to 3.6 V. Cascodes biased by two diodes keep the reference's npn13G2 within 1.6 V.
 
@@ -48,12 +48,16 @@ Keepers of 50 kohm from each quad tail and 30 kohm from each cell tail to two no
 
 An inverter makes en_b from en. With en low, a 200 um thick-oxide PMOS cuts the reference's supply rail, NMOS switches pull the rail, the tail bases and the reference's high-impedance nodes to ground, and the divider's NMOS opens its ground leg, so the quad bases rest at vcc (design review R5). No branch carries current in sleep beyond leakage.
 
-kemiq_mixer adds the spirals sized by ``kemiq build`` through the equation crate and the spiral model (``doc/equations.rst``): a tuned load from vcc to each output (inductor2, w = 2.18 um, d = 38.95 um, one turn, 119.0 pH, carrying its side's DC) and an even-mode inductor from each of the four quad tails (inductor2, w = 2 um, d = 62.03 um, two turns, 613.2 pH), each to a node of its own decoupled by a 2 pF cap_cmim, so that no DC flows through it (design review M1). The schematic carries the d that the kit's LVS deck measures. The formula, with the output capacitance from Z11 at the quad's mean bias, put the tank at 25.60 GHz at the typical corner on the states bench, so the generator makes the tuned load 1.126 times the formula's value (``TANK_TRIM``), which brings it to 24.12 GHz. The node wiring of the layout is not in these values.
+kemiq_mixer adds the spirals sized by ``kemiq build`` through the equation crate and the spiral model (Equation engine, Tuned load and Even-mode inductor): a tuned load from vcc to each output (inductor2, w = 2 um, d = 71.27 um, one turn, 233.1 pH) and an even-mode inductor from each of the four quad tails (inductor2, w = 2 um, d = 80.6 um, two turns, 832.4 pH), each to a node of its own decoupled by a 2 pF cap_cmim, so that no DC flows through it (design review M1). The output capacitance comes from Z11 of one npn13G2 at 3.75 mA and 1.2 V, 27.45 fF, which is 54.89 fF for a quad transistor of two devices. The schematic carries the d that the kit's LVS deck measures (80.62 um for the even-mode inductor).
+
+Each half of the tuned load carries the DC of its side, which is half the tail in every held state, because the conducting quad pair splits the tail between outp and outn. The sizing takes it with the tail factor of 1.25 as 9.375 mA. Derated to 125 °C, TopMetal2 then needs a width of 1.09 um and TopVia2 two cuts per side, so the PCell's least width of 2 um meets the rule and the one-turn spiral has no TopVia2.
+
+The formula, with the output capacitance from Z11 at the quad's mean bias and without the wiring, leaves the tank high, so the generator makes the tuned load 1.235 times the formula's value (``TANK_TRIM``). That factor was set with the states bench at the typical corner and 3.3 V (``signoff sim signoff/kemiq.toml states --corner tt --schematic``, 2026-12-20), where 1.126, the factor of the four-device quad, put the tank at 25.25 GHz and 1.235 puts it at 24.12 GHz. The schematic's spirals carry no plate capacitance, which the extracted netlist will add, and the node wiring of the layout is not in these values either.
 
 Benches
 -------
 
-Both benches drive the LO pairs and the A and B inputs as the ports table gives and load the outputs with 100 ohm. ``signoff`` runs them on the schematic at the three corners with one thread per run.
+Every bench drives the LO pairs and the A and B inputs as the ports table gives and loads the outputs with 100 ohm. ``signoff`` runs them on the schematic at the three corners with one thread per run.
 
 ``benches/supply.sp`` runs an operating point with en high and prints i_on_ma, the current from vcc, en and the A and B sources, the tail current, the bias levels and the largest VCE of any npn13G2. A second operating point with en low prints i_off_ua. A 2 ns .tran in sleep with the LO running prints veb_sleep_v, the largest v(emitter) - v(base) of any npn13G2. The bench lists every base-emitter and collector-emitter pair, which the cargo test ``supply_bench_probes_every_base_emitter_junction`` holds against the netlist. The operating points use .nodeset, because the PTAT core has a second operating point with no current.
 
@@ -66,7 +70,7 @@ Both benches drive the LO pairs and the A and B inputs as the ports table gives 
 Results
 -------
 
-The figures come from ``make test`` on 2026-12-20 at commit fbc4273 (the mixer sign-off run), in which ``signoff run signoff/kemiq.toml`` judged every row on the schematic of kemiq_mixer. Every row of the supply, wake and states benches is met at every corner. Of the stretch rows, gain misses 8 dB at slow_hot, and EVM and leakage are met.
+The figures come from ``make views size`` followed by ``signoff run signoff/kemiq.toml --only spec,faults -j 4`` on 2026-12-20 at commit 6c7a550 (the mixer sign-off run), in which ``signoff`` judged every row on the schematic of kemiq_mixer. The same commands with ``--only spec`` at commit 8cc6a2c, which differs only in its fault patches, pending list and documents, gave the same values. Every row of the supply, wake and states benches is met at every corner, and so are the stretch rows gain, EVM, leakage and tail_hold.
 
 .. list-table::
    :header-rows: 1
@@ -78,100 +82,100 @@ The figures come from ``make test`` on 2026-12-20 at commit fbc4273 (the mixer s
      - Limit
    * - i_on_ma
      - 19.01
-     - 19.20
+     - 19.19
      - 19.46
      - at most 30
    * - i_off_ua
-     - 0.00022
-     - 0.027
-     - 0.00035
+     - 0.00016
+     - 0.020
+     - 0.00030
      - at most 20
    * - veb_sleep_v
      - 0.325
      - 0.423
-     - 0.155
+     - 0.154
      - at most 1.6
    * - t_wake_ns at 3.3 V
-     - 4.98
-     - 5.81
+     - 5.10
+     - 5.89
      - 4.23
      - at most 20
    * - t_wake_ns at 3.0 V
-     - 5.52
-     - 7.01
-     - 4.57
+     - 5.56
+     - 7.09
+     - 4.52
      - at most 20
    * - t_wake_ns at 3.6 V
      - 4.65
-     - 5.19
-     - 4.11
+     - 5.27
+     - 4.07
      - at most 20
    * - f_tank_ghz
      - 24.12
-     - 22.84
-     - 25.41
+     - 22.82
+     - 25.43
      - 21.7 to 26.5
    * - pout_dbm, least state
-     - 2.95
-     - 1.17
-     - 3.72
+     - 4.91
+     - 4.06
+     - 5.39
      - at least 0
    * - gain_db, least state
-     - 8.95
-     - 7.17
-     - 9.72
+     - 10.91
+     - 10.06
+     - 11.39
      - at least 8 (stretch)
    * - vce_min_v at 3.3 V
-     - 0.581
-     - 0.594
-     - 0.582
+     - 0.468
+     - 0.487
+     - 0.460
      - at least 0.35
    * - vce_min_v at 3.0 V
-     - 0.576
-     - 0.591
-     - 0.576
+     - 0.464
+     - 0.487
+     - 0.456
      - at least 0.35
    * - vce_min_v at 3.6 V
-     - 0.589
-     - 0.602
-     - 0.590
+     - 0.474
+     - 0.493
+     - 0.467
      - at least 0.35
    * - vce_max_v at 3.3 V
-     - 1.221
-     - 1.105
-     - 1.303
+     - 1.288
+     - 1.202
+     - 1.361
      - at most 1.6
    * - vce_max_v at 3.0 V
-     - 1.197
-     - 1.071
-     - 1.281
+     - 1.262
+     - 1.160
+     - 1.336
      - at most 1.6
    * - vce_max_v at 3.6 V
-     - 1.242
-     - 1.127
-     - 1.324
+     - 1.311
+     - 1.227
+     - 1.382
      - at most 1.6
    * - evm_pct
-     - 0.43
-     - 0.43
-     - 0.47
+     - 0.42
+     - 0.41
+     - 0.48
      - at most 10 (stretch)
    * - vce_switch_v at 3.0, 3.3, 3.6 V
      - 1.404, 1.406, 1.470
-     - 1.377, 1.362, 1.507
+     - 1.389, 1.374, 1.507
      - 1.463, 1.464, 1.552
      - at most 1.6
    * - veb_switch_v at 3.0, 3.3, 3.6 V
      - -0.022, -0.029, -0.035
-     - 0.104, 0.096, 0.089
+     - 0.105, 0.096, 0.089
      - -0.105, -0.111, -0.116
      - at most 1.6
 
-The four states give the same power within 0.003 dB at each corner and lie within 0.6 degrees of 90 degrees apart. At the typical corner the output is 628.2 mV across the load in states 0 and 2 and 628.4 mV in states 1 and 3, 2.95 dBm, and the fitted constellation has an EVM of 0.43 percent.
+The tank sits at 24.10 to 24.15 GHz at the typical corner over 3.0 to 3.6 V, 22.80 to 22.85 GHz at slow_hot and 25.40 to 25.45 GHz at fast_cold. The four states give the same power within 0.006 dB at each corner and lie within 0.6 degrees of 90 degrees apart. At the typical corner the output is 786.7 mV across the load in states 0 and 2 and 787.1 mV in states 1 and 3, 4.91 dBm, and the fitted constellation has an EVM of 0.42 percent. Against the four-device quad, the smaller output capacitance raises the output power by 1.7 to 2.9 dB over the corners and lowers the least VCE of the conducting quad device by about 0.1 V, to 0.456 V at 3.0 V fast_cold.
 
-The leak bench gave leak_dbc from -53.72 to -27.85 dBc over its 40 samples at the typical corner, median -37.63 dBc and mean -38.76 dBc, with 4 samples above -30 dBc, all within -25 dBc.
+The leak bench gave leak_dbc from -55.65 to -26.91 dBc over its 40 samples at the typical corner, median -33.14 dBc and mean -34.74 dBc, with 6 samples above -30 dBc, all within -25 dBc. The worst sample keeps 1.9 dB of margin.
 
-The bias_cap_x10 fault, which makes ``cdecouple`` 60 pF, raises the wake time to 43.0 to 56.6 ns over the corners, and the double_tuned_load fault, which doubles ``TANK_TRIM``, moves the tank to 16.1 to 17.9 GHz. Both are caught.
+The bias_cap_x10 fault, which makes ``cdecouple`` 60 pF, raises the wake time to 43.0 to 57.0 ns over the corners, and the double_tuned_load fault, which doubles ``TANK_TRIM``, moves the tank to 16.4 to 18.3 GHz. Both are caught, as are the four faults of the equation crate and the spiral cells. Run alone with ``--only faults``, the faults check first repeats the whole spec check on one core as its clean reference, which ran past the 60 minutes that ``signoff`` allows it on four shared cores, so the faults are run together with the spec check.
 
 Bias levels at 3.3 V, from the enabled operating point of the supply bench, with the lo0/lo180 cell selected:
 
@@ -184,14 +188,14 @@ Bias levels at 3.3 V, from the enabled operating point of the supply bench, with
      - fast_cold
    * - quad bases
      - 3.150 V
-     - 3.148 V
+     - 3.147 V
      - 3.149 V
    * - quad emitters (t1_0)
-     - 2.337 V
-     - 2.406 V
-     - 2.285 V
+     - 2.313 V
+     - 2.373 V
+     - 2.267 V
    * - data emitters (tail_0)
-     - 1.457 V
+     - 1.456 V
      - 1.528 V
      - 1.411 V
    * - cell-select emitters
@@ -227,9 +231,9 @@ Tail current from the same bench, which the stretch row tail_hold holds within 1
 
 The tail spans 14.17 to 15.62 mA, -5.5 to +4.1 percent of 15 mA. The least headroom is at 3.0 V fast_cold, where the cell-select device keeps 0.40 V and the tail 0.44 V. In the enabled operating point the largest VCE of any npn13G2 is 1.55 V, at 3.6 V fast_cold.
 
-The sign-off run took 9 min 30 s on the eight cores of this machine. ``.ci/run`` on a clean clone of commit e76fa2a, held to two cores with ``taskset -c 0,1``, took 20 min 31 s, of which the spec check, which runs every bench, took 812 s. The states and leak benches are 9 and 40 runs of about 20 s and 14 s of one core each (timed with ``/usr/bin/time`` on single runs), about 740 s of one core, so about 6 min of the two-core run.
+The spec check of the mixer sign-off run took 1333 s and the faults check 766 s, 35 min in all, held to four of the machine's eight cores with ``taskset -c 0-3`` and ``-j 4`` while another sign-off shared the machine. The run at 8cc6a2c took 1124 s for the spec check alone, after 16 s of ``make views size`` with the release build already made. ``.ci/run`` on a clean clone of commit e76fa2a, with the four-device quad and held to two cores with ``taskset -c 0,1``, took 20 min 31 s, of which the spec check took 812 s. It has not been timed again with the two-device quad, whose benches run the same number of simulations.
 
 Not covered here
 ----------------
 
-The layout of the block is not drawn, so every row stays open on the extracted netlist. The even-mode inductors keep the thesis's starting value and have not been set by simulation. The states bench measures vce_max_v on the four quad transistors of the selected cell only, whose idle pair's tail floats up, and the leak bench checks the leakage of the four held states, not of the switching waveform. The quad runs at 0.375 mA per emitter, and its four devices per transistor put about four times the first plan's capacitance on the outputs and on the LO inputs (P1). The tuned load resonates the outputs, and the LO drive at -6 dBm has not yet been simulated against the larger input capacitance. The wiring of the layout will add capacitance to the output nodes and the quad tails that the spirals are not sized for yet. The A levels follow vcc, which the CML drivers of the next release must provide.
+The layout of the block is not drawn, so every row stays open on the extracted netlist. The even-mode inductors keep the thesis's starting value and have not been set by simulation. An .ac run of the quad tail t1_0 with a 1 A current into it, in state 0 at 3.3 V with the LO stopped (the states bench's deck of the sign-off run at 8cc6a2c with its control section replaced, 2026-12-20), gives 20.9 ohm at the carrier at the typical corner with the inductors and 24.9 ohm with them removed, and the phase of the tail's impedance crosses zero at 31.9 GHz with them and 30.0 GHz without. With them it crosses at 30.2 GHz at slow_hot and 33.6 GHz at fast_cold, so the inductors move the tail's impedance little at the carrier. The states bench measures vce_max_v on the four quad transistors of the selected cell only, whose idle pair's tail floats up, and the leak bench checks the leakage of the four held states, not of the switching waveform. The two devices per quad transistor put about twice the first plan's capacitance on the outputs and on the LO inputs (design review P1 and W6). The tuned load resonates the outputs, and the LO drive at -6 dBm has not yet been simulated against the larger input capacitance. The wiring of the layout and the spirals' plate capacitance will add capacitance to the output nodes and the quad tails that the schematic does not hold and the trim does not cover yet. The A levels follow vcc, which the CML drivers of the next release must provide.
