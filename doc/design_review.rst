@@ -36,7 +36,7 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
      - In sleep a high A input charges the quad tail node to about 2.1 V through the data device's base-collector junction. Quad bases pulled to ground then see about 2.5 V of reverse VBE at the LO troughs against the model's 1.6 V, and no check looked at device voltages. The off current of about 10 pA prints as 1e-5 uA and can trip the unit-prefix rule of ``signoff``.
      - Weakens a check.
      - The quad base divider is switched in its ground leg, so the quad bases rest at vcc in sleep. Any keep-alive branch must fit the off_current row. The supply bench runs a short sleep .tran with LO and data applied and prints the largest reverse VBE of any npn13G2, which the sleep_stress row holds at 1.6 V. The figure i_off_ua is listed in the bench's as_printed.
-     - The sleep_stress and off_current rows of the supply bench, met on the schematic at all three corners: at most 0.42 V of reverse VBE and 0.027 uA (``doc/mixer.rst``). The supply bench probes every base-emitter junction of the block, which the cargo test ``supply_bench_probes_every_base_emitter_junction`` holds against the netlist. On the extracted block both rows stay open under ``kemiq:spec:sleep_stress`` and ``kemiq:spec:off_current`` until its layout exists.
+     - The sleep_stress and off_current rows of the supply bench, met on the schematic at all three corners: at most 0.42 V of reverse VBE and 0.020 uA (``doc/mixer.rst``). The supply bench probes every base-emitter junction of the block, which the cargo test ``supply_bench_probes_every_base_emitter_junction`` holds against the netlist. On the extracted block both rows stay open under ``kemiq:spec:sleep_stress`` and ``kemiq:spec:off_current`` until its layout exists.
    * - R6
      - The output node carries about 72 fF into 50 ohm per side, a loaded Q near 0.5, so a tuned load of twice the computed L costs only about 0.4 dB of output power and moves no other row. The tank row meant to catch it did not exist, and with C taken from the four collectors alone the clean tank sat near 20 GHz. A fault build that does not remake the assembled netlist simulates a stale one.
      - Blocks the release.

@@ -129,7 +129,7 @@ The figures come from ``make test`` at commit SIGNOFF_COMMIT on 2026-12-20 (the 
      - 19.89 fF
    * - wiring capacitance of the whole cell
      - 524.42 fF
-     - 337.60 fF
+     - 339.12 fF
    * - worst current-density margin
      - +8.2 percent, the collector contact bars of each data device
      - +8.2 percent, the same bars
@@ -139,7 +139,7 @@ The figures come from ``make test`` at commit SIGNOFF_COMMIT on 2026-12-20 (the 
 
 Halving the quad devices accounts for most of the drop, about 5.9 fF to the emitter net and 5 fF to vss for each of the four quad devices on an output, which is close to what each of the eight devices carried before. That division is read off the totals and was not isolated by an extraction of its own, and the same holds for the cause of the 3.1 fF by which outp couples more to t1 than to t2. The layout suggests the collector bar of the upper device on t2, which faces the emitter bar of the lower device on t1 across the middle of the quad.
 
-The extracted netlist of the sign-off run gives the coupling of each net to both halves of every differential pair (``kemiq coupling``, printed by ``make test``). The pairs that the mirror maps onto each other agree exactly: t1 and t2 to outp and outn, the tail, ap and vss to outp and outn, and t2 to lop and lon. The pairs that stay apart are listed below with their figures. The four ap and an rows follow from the circuit, since ap drives the devices whose collector is t1 and an those whose collector is t2, and so do the outp and outn rows to t1 and t2. The LO rows follow from lop and lon crossing the cell at two heights, 0.7 um apart, between the two quads, where lop lies nearer the emitter stacks of the quad on t1 and lon nearer the collector stacks of the quad on t2.
+The extracted netlist of the sign-off run gives the coupling of each net to both halves of every differential pair (``kemiq coupling``, printed by ``make test``). The pairs that the mirror maps onto each other agree exactly: t1 and t2 to outp and outn, the tail, ap and vss to outp and outn, and t2 to lop and lon. The cell is not mirrored about a horizontal axis, because every device has its emitter below its collector, so the pairs on t1 and t2 differ by up to 11.5 percent (vss to t1 and t2) and 5.3 percent (the tail to t1 and t2). The pairs that stay apart are listed below with their figures. The four ap and an rows follow from the circuit, since ap drives the devices whose collector is t1 and an those whose collector is t2, and so do the outp and outn rows to t1 and t2. The LO rows follow from lop and lon crossing the cell at two heights, 0.7 um apart, between the two quads, where lop lies nearer the emitter stacks of the quad on t1 and lon nearer the collector stacks of the quad on t2.
 
 .. list-table::
    :header-rows: 1
@@ -184,20 +184,25 @@ The extracted netlist of the sign-off run gives the coupling of each net to both
      - 23.42 fF
      - 20.30 fF
      - 13.4 %
+   * - vss
+     - t1, t2
+     - 21.11 fF
+     - 23.87 fF
+     - 11.5 %
    * - tail
      - t1, t2
-     - 36.78 fF
-     - 37.40 fF
-     - 1.7 %
+     - 36.23 fF
+     - 38.26 fF
+     - 5.3 %
    * - ap
      - t1, t2
-     - 2.909 fF
+     - 2.906 fF
      - none
      - 100 %
    * - an
      - t1, t2
      - none
-     - 2.913 fF
+     - 2.922 fF
      - 100 %
 
 Switching
