@@ -376,7 +376,7 @@ impl GilbertCell {
 
         for device in &plan.devices {
             cell.instance(&device.view.name, device.dx, device.dy);
-            let load = Load::new(device.current, plan.heating(device));
+            let load = Load::new(device.current, device.heating());
             device
                 .stack
                 .draw(&mut cell, &router, &load, &device.name())?;
@@ -450,7 +450,7 @@ impl GilbertCell {
 
         let mut branches = Vec::new();
         for device in &plan.devices {
-            let own = plan.heating(device);
+            let own = device.heating();
             let s = &device.stack;
             let crossings = plan.crossings(device)?;
             for pin in ["C", "E"] {
@@ -694,6 +694,15 @@ impl Placed<'_> {
     fn rise(&self) -> f64 {
         self.thermal_resistance * self.current * self.vce
     }
+
+    fn heating(&self) -> Heating {
+        Heating::Device {
+            name: self.name(),
+            current: self.current,
+            vce: self.vce,
+            thermal_resistance: self.thermal_resistance,
+        }
+    }
 }
 
 struct PinCrossing {
@@ -828,14 +837,8 @@ impl<'a> Plan<'a> {
                 });
             }
         }
-        let own_heating = |p: &Placed| Heating::Device {
-            name: p.name(),
-            current: p.current,
-            vce: p.vce,
-            thermal_resistance: p.thermal_resistance,
-        };
         for device in &devices {
-            let load = Load::new(device.current, own_heating(device));
+            let load = Load::new(device.current, device.heating());
             device.stack.check_pcell(router, &load, &device.name())?;
         }
         let row_of = |row: i32| {
@@ -853,12 +856,7 @@ impl<'a> Plan<'a> {
             .iter()
             .find(|p| p.rise() == hottest)
             .expect("a device");
-        let trunk_heating = Heating::Device {
-            name: hottest.name(),
-            current: hottest.current,
-            vce: hottest.vce,
-            thermal_resistance: hottest.thermal_resistance,
-        };
+        let trunk_heating = hottest.heating();
         let device_load = |role: Role| {
             let device = devices
                 .iter()
@@ -1276,15 +1274,6 @@ impl<'a> Plan<'a> {
         })
     }
 
-    fn heating(&self, device: &Placed) -> Heating {
-        Heating::Device {
-            name: device.name(),
-            current: device.current,
-            vce: device.vce,
-            thermal_resistance: device.thermal_resistance,
-        }
-    }
-
     /// The hottest device under `rect`, or the die where none is.
     fn hottest_under(&self, rect: &Rect) -> Heating {
         self.devices
@@ -1294,7 +1283,7 @@ impl<'a> Plan<'a> {
                 Some(b) if b.rise() >= d.rise() => Some(b),
                 _ => Some(d),
             })
-            .map_or(Heating::Die, |d| self.heating(d))
+            .map_or(Heating::Die, Placed::heating)
     }
 
     /// Where the device's TopMetal1 bars meet the trunks of their nets.
