@@ -209,7 +209,7 @@ The routing module of the generator (``crates/kemiq-gen/src/route.rs``) draws th
 kemiq_gilbert today
 -------------------
 
-The figures below come from one run, ``kemiq currents --cell kemiq_gilbert build/kemiq_gilbert.gds`` on 2026-12-20, on the layout that ``kemiq build`` wrote at commit ba1f2c0 (named "the check run" below). The run checked 305 sections in 15 ms and passed. Every quad device gives the figures of xq1_1 and every data device those of xq5_1. The layout before it, with four devices per quad transistor sized for the whole tail, checked 449 sections with the same per-device figures. The first layout, with one npn13G2 per transistor and Metal2 straps to Metal3 trunks, had 68 of its 96 sections short, the worst at -98.9 percent (0.44 um of Metal2 drawn, 41.5 um needed).
+The figures below come from one run, ``kemiq currents --cell kemiq_gilbert build/kemiq_gilbert.gds`` as ``make currents`` ran it in ``.ci/run`` on a clean clone at commit 93c0193 on 2026-12-21 (named "the check run" below). The run checked 305 sections in 30 ms and passed. Every quad device gives the figures of xq1_1 and every data device those of xq5_1. The layout before it, with four devices per quad transistor sized for the whole tail, checked 449 sections with the same per-device figures. The first layout, with one npn13G2 per transistor and Metal2 straps to Metal3 trunks, had 68 of its 96 sections short, the worst at -98.9 percent (0.44 um of Metal2 drawn, 41.5 um needed).
 
 .. list-table::
    :header-rows: 1

@@ -84,7 +84,7 @@ Wire inductance
 
 ``kemiq wires``, which ``make test`` runs, computes the partial self-inductance of the TopMetal2 path from each quad pair to its port from the written GDS. A path starts at the mean height of the pair's TopVia2 on its trunk and runs along the trunk's centre line, then along the feed or the bar to the middle of the port. Each straight piece is a rectangular bar, L = μ0 l/(2π) (ln(2l/(w+t)) + 0.50049 + (w+t)/(3l)) (Greenhouse, "Design of Planar Rectangular Microelectronic Inductors", 1974), with its width measured in the layout and its thickness from the kit's ITF stack, and the pieces of a path, which meet at right angles, add. The check compares each output's two pairs, outp with outn, and the pair on t1 with the pair on t2, and fails when any difference reaches 2 percent of the tuned load. A miss fails CI unless it stands in ``signoff/pending`` as a row ``own:wire_inductance:kemiq_gilbert``.
 
-The figures come from ``make wires`` on the sign-off run's layout, against the 212.97 pH tuned load of that build.
+The figures come from ``make wires`` in the sign-off run (below), against the 233.14 pH tuned load of that build.
 
 .. list-table::
    :header-rows: 1
@@ -99,12 +99,12 @@ The figures come from ``make wires`` on the sign-off run's layout, against the 2
      - 31.965 um of trunk, 3.86 um wide, and 5.860 um of TopMetal1 bar, 1.9 um wide
      - 20.06 pH
 
-Every difference is 0.00 pH against a limit of 4.26 pH. In the layout before this one, whose output trunks were fed from the top edge, the pair on t2 met its trunk 56.9 um lower than the pair on t1, and the same check gave 1.72 pH against 43.09 pH, a difference of 41.37 pH or 19.4 percent of the tuned load. The closed form is held to a hand calculation in the cargo test ``bar_by_hand`` (77.52 pH for a TopMetal2 bar 100 um by 4 um by 3 um). The feed pieces are shorter than their width plus thickness, where the closed form is rough, but they are alike in every path that is compared. The path leaves out the TopMetal1 bars, the via stacks and the spread of a pair over two rows, which are alike for both pairs.
+Every difference is 0.00 pH against a limit of 4.66 pH. The layout before this one, with two devices per quad transistor but the output trunks still fed from the top edge, was put through the same check at commit 33556f4 on 2026-12-20. There the pair on t2 met its trunk 56.9 um lower than the pair on t1, and the check gave 1.72 pH against 43.09 pH, a difference of 41.37 pH or 19.4 percent of the 212.97 pH tuned load of that build. The closed form is held to a hand calculation in the cargo test ``bar_by_hand`` (77.52 pH for a TopMetal2 bar 100 um by 4 um by 3 um). The feed pieces are shorter than their width plus thickness, where the closed form is rough, but they are alike in every path that is compared. The path leaves out the TopMetal1 bars, the via stacks and the spread of a pair over two rows, which are alike for both pairs.
 
 Sign-off figures
 ----------------
 
-The figures come from ``make test`` at commit SIGNOFF_COMMIT on 2026-12-20 (the sign-off run), which passed lock, drc, lvs and pex for kemiq_gilbert. The layout before it, with four devices per quad transistor and the output trunks fed from the top edge, was run through ``make views`` and ``signoff run signoff/kemiq.toml --only drc,lvs,pex`` at commit 47ecfff on the same day (the earlier run). The first layout, one device per transistor with Metal3 trunks, gave 996.11 um² and 103.84 fF in its sign-off run.
+The figures come from ``.ci/run``, which calls ``make test``, on a clean clone at commit 93c0193 on 2026-12-21 (the sign-off run). It passed lock, drc, lvs and pex for kemiq_gilbert. The one later commit that touches code regroups how the generator computes a device's heating and writes the same layout. The layout before it, with four devices per quad transistor and the output trunks fed from the top edge, was run through ``make views`` and ``signoff run signoff/kemiq.toml --only drc,lvs,pex`` at commit 47ecfff on the same day (the earlier run). The first layout, one device per transistor with Metal3 trunks, gave 996.11 um² and 103.84 fF in its sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -208,4 +208,4 @@ The extracted netlist of the sign-off run gives the coupling of each net to both
 Switching
 ---------
 
-``benches/study/gilbert_tran.sh`` runs the extracted cell for 1.2 ns at the typical corner with a 15 mA ideal tail, the LO at 0.15 V peak per base around 3.0 V, the data pair at 2.3 V plus and minus 0.3 V, and 50 ohm from each output to 3.3 V, and takes the fundamental over the last twenty carrier periods. Its run of 2026-12-20 on the sign-off run's layout printed 0.612 V of differential amplitude and 14.96 mA from the supply. With an ideal 280 pH inductor beside each 50 ohm resistor, which resonates the output node near the carrier (the largest amplitude of a sweep from 220 to 340 pH in the same setup), the amplitude is 0.947 V, against 0.955 V for ideal square-wave switching into 50 ohm. The output node therefore holds about 155 fF. The layout before it gave 0.395 V without the inductor and 0.993 V with 140 pH (about 310 fF), and the first layout 0.812 V without it.
+``benches/study/gilbert_tran.sh`` runs the extracted cell for 1.2 ns at the typical corner with a 15 mA ideal tail, the LO at 0.15 V peak per base around 3.0 V, the data pair at 2.3 V plus and minus 0.3 V, and 50 ohm from each output to 3.3 V, and takes the fundamental over the last twenty carrier periods. Its run of 2026-12-21 at commit e8e9e65, whose layout is the sign-off run's, printed 0.612 V of differential amplitude and 14.96 mA from the supply. With an ideal 280 pH inductor beside each 50 ohm resistor, which resonates the output node near the carrier (the largest amplitude of a sweep from 220 to 340 pH in the same setup), the amplitude is 0.947 V, against 0.955 V for ideal square-wave switching into 50 ohm. The sweep itself was run on 2026-12-20 on the layout before the t1 and t2 bars, whose output nodes carry the same wiring. The output node therefore holds about 155 fF. The layout before it gave 0.395 V without the inductor and 0.993 V with 140 pH (about 310 fF), and the first layout 0.812 V without it.
