@@ -135,7 +135,7 @@ The figures come from ``.ci/run``, which calls ``make test``, on a clean clone a
      - +8.2 percent, the same bars
    * - DRC, LVS, extraction
      - clean, 22 devices and 10 ports matched
-     - clean, 14 devices and 10 ports matched
+     - clean, 14 devices, six transistors once parallel devices are merged, and 10 ports matched
 
 Halving the quad devices accounts for most of the drop, about 5.9 fF to the emitter net and 5 fF to vss for each of the four quad devices on an output, which is close to what each of the eight devices carried before. That division is read off the totals and was not isolated by an extraction of its own, and the same holds for the cause of the 3.1 fF by which outp couples more to t1 than to t2. The layout suggests the collector bar of the upper device on t2, which faces the emitter bar of the lower device on t1 across the middle of the quad.
 
