@@ -838,17 +838,7 @@ impl FlatLayout {
             (point.1, point.0)
         };
         let along = along as f64;
-        let mut spans = self.spans_on_line(conductor, horizontal, level);
-        spans.retain(|(x0, x1)| x1 > x0);
-        spans.sort_by(|a, b| a.0.total_cmp(&b.0));
-        let mut merged: Vec<(f64, f64)> = Vec::new();
-        for (x0, x1) in spans {
-            match merged.last_mut() {
-                Some(last) if x0 <= last.1 => last.1 = last.1.max(x1),
-                _ => merged.push((x0, x1)),
-            }
-        }
-        merged
+        merged(self.spans_on_line(conductor, horizontal, level))
             .into_iter()
             .find(|(x0, x1)| *x0 <= along && along <= *x1)
     }
@@ -861,29 +851,12 @@ impl FlatLayout {
         let (a, b) = (swap(from), swap(to));
         let (start, end) = (a.0.min(b.0) as f64, a.0.max(b.0) as f64);
 
-        let mut spans: Vec<(f64, f64)> = self
+        let clipped = self
             .spans_on_line(conductor, horizontal, a.1)
             .into_iter()
             .map(|(x0, x1)| (x0.max(start), x1.min(end)))
-            .filter(|(x0, x1)| x1 > x0)
             .collect();
-        spans.sort_by(|a, b| a.0.total_cmp(&b.0));
-        let mut total = 0.0;
-        let mut current: Option<(f64, f64)> = None;
-        for (x0, x1) in spans {
-            current = match current {
-                Some((c0, c1)) if x0 <= c1 => Some((c0, c1.max(x1))),
-                Some((c0, c1)) => {
-                    total += c1 - c0;
-                    Some((x0, x1))
-                }
-                None => Some((x0, x1)),
-            };
-        }
-        if let Some((c0, c1)) = current {
-            total += c1 - c0;
-        }
-        total
+        merged(clipped).iter().map(|(x0, x1)| x1 - x0).sum()
     }
 
     /// Cuts of `conductor` whose centres lie in `region`. A contact bar counts as the number
@@ -918,6 +891,21 @@ impl FlatLayout {
         };
         Ok(found.iter().map(count).sum())
     }
+}
+
+/// Spans along one line, sorted, with empty ones dropped and touching or overlapping ones
+/// joined.
+fn merged(mut spans: Vec<(f64, f64)>) -> Vec<(f64, f64)> {
+    spans.retain(|(x0, x1)| x1 > x0);
+    spans.sort_by(|a, b| a.0.total_cmp(&b.0));
+    let mut joined: Vec<(f64, f64)> = Vec::new();
+    for (x0, x1) in spans {
+        match joined.last_mut() {
+            Some(last) if x0 <= last.1 => last.1 = last.1.max(x1),
+            _ => joined.push((x0, x1)),
+        }
+    }
+    joined
 }
 
 fn is_rectangle(polygon: &[(i32, i32)], bbox: &Rect) -> bool {
