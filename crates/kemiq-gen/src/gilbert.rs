@@ -360,6 +360,22 @@ impl GilbertCell {
         Ok((quad, data))
     }
 
+    /// Loads the device views from `device_dir`, places the devices and sizes every wire for
+    /// `loads`, then hands the plan and its router to `body`.
+    fn with_plan<T>(
+        &self,
+        device_dir: &Path,
+        limits: &Limits,
+        loads: &BranchLoads,
+        body: impl FnOnce(&Plan, &Router) -> Result<T>,
+    ) -> Result<T> {
+        loads.validate()?;
+        let (quad, data) = self.views(device_dir)?;
+        let router = Router::new(limits);
+        let plan = Plan::new(self, &quad, &data, &router, loads)?;
+        body(&plan, &router)
+    }
+
     /// Places the drawn devices from `device_dir` and routes every wire, tie and port, each
     /// sized for the DC of its branch.
     pub fn layout(
@@ -368,67 +384,65 @@ impl GilbertCell {
         limits: &Limits,
         loads: &BranchLoads,
     ) -> Result<GdsLibrary> {
-        loads.validate()?;
-        let (quad, data) = self.views(device_dir)?;
-        let router = Router::new(limits);
-        let plan = Plan::new(self, &quad, &data, &router, loads)?;
-        let mut cell = CellBuilder::new(CELL);
+        self.with_plan(device_dir, limits, loads, |plan, router| {
+            let mut cell = CellBuilder::new(CELL);
 
-        for device in &plan.devices {
-            cell.instance(&device.view.name, device.dx, device.dy);
-            let load = Load::new(device.current, device.heating());
-            device
-                .stack
-                .draw(&mut cell, &router, &load, &device.name())?;
-            for crossing in plan.crossings(device)? {
-                let what = format!("{} {} TopVia2", device.name(), crossing.pin);
-                crossing.crossing.draw(&mut cell, &router, &load, &what)?;
+            for device in &plan.devices {
+                cell.instance(&device.view.name, device.dx, device.dy);
+                let load = Load::new(device.current, device.heating());
+                device
+                    .stack
+                    .draw(&mut cell, router, &load, &device.name())?;
+                for crossing in plan.crossings(device)? {
+                    let what = format!("{} {} TopVia2", device.name(), crossing.pin);
+                    crossing.crossing.draw(&mut cell, router, &load, &what)?;
+                }
+                for stub in plan.stubs(device) {
+                    cell.rect(METAL1.drawing, stub.metal);
+                    cell.rect(layers::VIA1, stub.via);
+                }
+                route::substrate_tie(&mut cell, &device.stack.ring);
             }
-            for stub in plan.stubs(device) {
-                cell.rect(METAL1.drawing, stub.metal);
-                cell.rect(layers::VIA1, stub.via);
+            let rings: Vec<Ring> = plan.devices.iter().map(|d| d.stack.ring).collect();
+            for bridge in route::ring_bridges(&rings) {
+                cell.rect(METAL1.drawing, bridge);
             }
-            route::substrate_tie(&mut cell, &device.stack.ring);
-        }
-        let rings: Vec<Ring> = plan.devices.iter().map(|d| d.stack.ring).collect();
-        for bridge in route::ring_bridges(&rings) {
-            cell.rect(METAL1.drawing, bridge);
-        }
 
-        for trunk in &plan.trunks {
-            cell.rect(TOPMETAL2.drawing, trunk.rect);
-        }
-        for bar in &plan.bars {
-            let load = Load::new(bar.current, plan.hottest_under(&bar.rect));
-            for crossing in &bar.crossings {
-                crossing.draw(&mut cell, &router, &load, &format!("{} TopVia2", bar.label))?;
+            for trunk in &plan.trunks {
+                cell.rect(TOPMETAL2.drawing, trunk.rect);
             }
-        }
-        for track in &plan.tracks {
-            cell.rect(METAL2.drawing, track.rect);
-        }
-        for line in &plan.lines {
-            cell.rect(line.metal.drawing, line.rect);
-            for joint in &line.joints {
-                for (layer, rect) in joint {
-                    cell.rect(*layer, *rect);
+            for bar in &plan.bars {
+                let load = Load::new(bar.current, plan.hottest_under(&bar.rect));
+                for crossing in &bar.crossings {
+                    crossing.draw(&mut cell, router, &load, &format!("{} TopVia2", bar.label))?;
                 }
             }
-        }
-        for (metal, rect, name) in &plan.ports {
-            cell.port(*metal, *rect, name);
-        }
-
-        let mut names = Vec::new();
-        let mut structs = Vec::new();
-        for view in [&quad, &data] {
-            if !names.contains(&view.name) {
-                names.push(view.name.clone());
-                structs.extend(view.structs.iter().cloned());
+            for track in &plan.tracks {
+                cell.rect(METAL2.drawing, track.rect);
             }
-        }
-        structs.push(cell.finish());
-        Ok(crate::cell::library(structs))
+            for line in &plan.lines {
+                cell.rect(line.metal.drawing, line.rect);
+                for joint in &line.joints {
+                    for (layer, rect) in joint {
+                        cell.rect(*layer, *rect);
+                    }
+                }
+            }
+            for (metal, rect, name) in &plan.ports {
+                cell.port(*metal, *rect, name);
+            }
+
+            let mut names = Vec::new();
+            let mut structs = Vec::new();
+            for view in plan.devices.iter().map(|device| device.view) {
+                if !names.contains(&view.name) {
+                    names.push(view.name.clone());
+                    structs.extend(view.structs.iter().cloned());
+                }
+            }
+            structs.push(cell.finish());
+            Ok(crate::cell::library(structs))
+        })
     }
 
     /// Every DC path of the cell as `layout` draws it, for the current-density check: each
@@ -441,157 +455,155 @@ impl GilbertCell {
         limits: &Limits,
         loads: &BranchLoads,
     ) -> Result<Vec<Branch>> {
-        loads.validate()?;
-        let (quad, data) = self.views(device_dir)?;
-        let router = Router::new(limits);
-        let plan = Plan::new(self, &quad, &data, &router, loads)?;
-        let section =
-            |label: &str, probe: Probe, heating: &Heating| route::section(label, probe, heating);
+        self.with_plan(device_dir, limits, loads, |plan, _| {
+            let section = |label: &str, probe: Probe, heating: &Heating| {
+                route::section(label, probe, heating)
+            };
 
-        let mut branches = Vec::new();
-        for device in &plan.devices {
-            let own = device.heating();
-            let s = &device.stack;
-            let crossings = plan.crossings(device)?;
-            for pin in ["C", "E"] {
-                let crossing = crossings.iter().find(|c| c.pin == pin).ok_or_else(|| {
-                    GenError::Layout(format!("{} {pin} has no trunk", device.name()))
+            let mut branches = Vec::new();
+            for device in &plan.devices {
+                let own = device.heating();
+                let s = &device.stack;
+                let crossings = plan.crossings(device)?;
+                for pin in ["C", "E"] {
+                    let crossing = crossings.iter().find(|c| c.pin == pin).ok_or_else(|| {
+                        GenError::Layout(format!("{} {pin} has no trunk", device.name()))
+                    })?;
+                    let mut sections = if pin == "C" {
+                        s.collector_sections(&own)
+                    } else {
+                        s.emitter_sections(&own)
+                    };
+                    sections.extend(crossing.crossing.sections(&own));
+                    let net = if pin == "C" {
+                        device.position.collector
+                    } else {
+                        device.position.emitter
+                    };
+                    branches.push(Branch {
+                        name: format!("{}.{}", device.name(), pin.to_lowercase()),
+                        net: net.to_string(),
+                        current: device.current,
+                        sections,
+                    });
+                }
+
+                let stub = plan.stubs(device).into_iter().next().ok_or_else(|| {
+                    GenError::Layout(format!("{} has no base stub", device.name()))
                 })?;
-                let mut sections = if pin == "C" {
-                    s.collector_sections(&own)
+                // across the base bar just inside the stub that feeds it
+                let beside = if stub.via.x0 < s.b_bar.x0 {
+                    s.b_bar.x0 + 4 * ENDCAP
                 } else {
-                    s.emitter_sections(&own)
-                };
-                sections.extend(crossing.crossing.sections(&own));
-                let net = if pin == "C" {
-                    device.position.collector
-                } else {
-                    device.position.emitter
+                    s.b_bar.x1 - 4 * ENDCAP
                 };
                 branches.push(Branch {
-                    name: format!("{}.{}", device.name(), pin.to_lowercase()),
-                    net: net.to_string(),
-                    current: device.current,
+                    name: format!("{}.b", device.name()),
+                    net: device.position.base.to_string(),
+                    current: device.current / loads.current_gain,
+                    sections: vec![
+                        section(
+                            "contact bars",
+                            route::cuts_probe(Conductor::Cont, s.b_bar),
+                            &own,
+                        ),
+                        section(
+                            "pin bar",
+                            Probe::Line {
+                                layer: Conductor::Metal1,
+                                from: (beside, s.b_bar.y0 - GRID),
+                                to: (beside, s.b_bar.y1 + GRID),
+                            },
+                            &own,
+                        ),
+                        section(
+                            "stub Via1",
+                            route::cuts_probe(Conductor::Via1, stub.via),
+                            &own,
+                        ),
+                    ],
+                });
+            }
+
+            for trunk in &plan.trunks {
+                for (label, probe) in &trunk.probes {
+                    branches.push(Branch {
+                        name: format!("{} {label}", trunk.label),
+                        net: trunk.net.to_string(),
+                        current: trunk.current,
+                        sections: vec![section(
+                            label,
+                            probe.clone(),
+                            &plan.hottest_under(&trunk.rect),
+                        )],
+                    });
+                }
+            }
+            for bar in &plan.bars {
+                let heating = plan.hottest_under(&bar.rect);
+                let mut sections = vec![section(
+                    "bar",
+                    route::across_horizontal(Conductor::TopMetal1, bar.rect, bar.probe_x),
+                    &heating,
+                )];
+                for (index, crossing) in bar.crossings.iter().enumerate() {
+                    sections.push(section(
+                        &format!("TopVia2 {}", index + 1),
+                        route::cuts_probe(Conductor::TopVia2, crossing.region),
+                        &heating,
+                    ));
+                }
+                branches.push(Branch {
+                    name: bar.label.clone(),
+                    net: bar.net.to_string(),
+                    current: bar.current,
                     sections,
                 });
             }
-
-            let stub =
-                plan.stubs(device).into_iter().next().ok_or_else(|| {
-                    GenError::Layout(format!("{} has no base stub", device.name()))
-                })?;
-            // across the base bar just inside the stub that feeds it
-            let beside = if stub.via.x0 < s.b_bar.x0 {
-                s.b_bar.x0 + 4 * ENDCAP
-            } else {
-                s.b_bar.x1 - 4 * ENDCAP
-            };
-            branches.push(Branch {
-                name: format!("{}.b", device.name()),
-                net: device.position.base.to_string(),
-                current: device.current / loads.current_gain,
-                sections: vec![
-                    section(
-                        "contact bars",
-                        route::cuts_probe(Conductor::Cont, s.b_bar),
-                        &own,
-                    ),
-                    section(
-                        "pin bar",
-                        Probe::Line {
-                            layer: Conductor::Metal1,
-                            from: (beside, s.b_bar.y0 - GRID),
-                            to: (beside, s.b_bar.y1 + GRID),
-                        },
-                        &own,
-                    ),
-                    section(
-                        "stub Via1",
-                        route::cuts_probe(Conductor::Via1, stub.via),
-                        &own,
-                    ),
-                ],
-            });
-        }
-
-        for trunk in &plan.trunks {
-            for (label, probe) in &trunk.probes {
+            for track in &plan.tracks {
                 branches.push(Branch {
-                    name: format!("{} {label}", trunk.label),
-                    net: trunk.net.to_string(),
-                    current: trunk.current,
+                    name: format!("{} track", track.label),
+                    net: track.net.to_string(),
+                    current: track.current,
                     sections: vec![section(
-                        label,
-                        probe.clone(),
-                        &plan.hottest_under(&trunk.rect),
+                        "track",
+                        route::across_vertical(Conductor::Metal2, track.rect, track.probe_y),
+                        &plan.hottest_under(&track.rect),
                     )],
                 });
             }
-        }
-        for bar in &plan.bars {
-            let heating = plan.hottest_under(&bar.rect);
-            let mut sections = vec![section(
-                "bar",
-                route::across_horizontal(Conductor::TopMetal1, bar.rect, bar.probe_x),
-                &heating,
-            )];
-            for (index, crossing) in bar.crossings.iter().enumerate() {
-                sections.push(section(
-                    &format!("TopVia2 {}", index + 1),
-                    route::cuts_probe(Conductor::TopVia2, crossing.region),
-                    &heating,
-                ));
+            for line in &plan.lines {
+                let conductor = if line.metal == METAL3 {
+                    Conductor::Metal3
+                } else {
+                    Conductor::Metal4
+                };
+                let mut sections = vec![section(
+                    "line",
+                    route::across_horizontal(conductor, line.rect, line.probe_x),
+                    &plan.hottest_under(&line.rect),
+                )];
+                for (index, joint) in line.joints.iter().enumerate() {
+                    let region = joint
+                        .iter()
+                        .map(|(_, r)| *r)
+                        .reduce(|a, b| a.union(&b))
+                        .unwrap_or(line.rect);
+                    sections.extend(route::joint_sections(
+                        &format!("joint {}", index + 1),
+                        joint,
+                        &plan.hottest_under(&region),
+                    ));
+                }
+                branches.push(Branch {
+                    name: format!("{} line", line.label),
+                    net: line.net.to_string(),
+                    current: line.current,
+                    sections,
+                });
             }
-            branches.push(Branch {
-                name: bar.label.clone(),
-                net: bar.net.to_string(),
-                current: bar.current,
-                sections,
-            });
-        }
-        for track in &plan.tracks {
-            branches.push(Branch {
-                name: format!("{} track", track.label),
-                net: track.net.to_string(),
-                current: track.current,
-                sections: vec![section(
-                    "track",
-                    route::across_vertical(Conductor::Metal2, track.rect, track.probe_y),
-                    &plan.hottest_under(&track.rect),
-                )],
-            });
-        }
-        for line in &plan.lines {
-            let conductor = if line.metal == METAL3 {
-                Conductor::Metal3
-            } else {
-                Conductor::Metal4
-            };
-            let mut sections = vec![section(
-                "line",
-                route::across_horizontal(conductor, line.rect, line.probe_x),
-                &plan.hottest_under(&line.rect),
-            )];
-            for (index, joint) in line.joints.iter().enumerate() {
-                let region = joint
-                    .iter()
-                    .map(|(_, r)| *r)
-                    .reduce(|a, b| a.union(&b))
-                    .unwrap_or(line.rect);
-                sections.extend(route::joint_sections(
-                    &format!("joint {}", index + 1),
-                    joint,
-                    &plan.hottest_under(&region),
-                ));
-            }
-            branches.push(Branch {
-                name: format!("{} line", line.label),
-                net: line.net.to_string(),
-                current: line.current,
-                sections,
-            });
-        }
-        Ok(branches)
+            Ok(branches)
+        })
     }
 
     /// The paths from each quad pair to the ports that the wire-inductance check compares:
@@ -604,65 +616,63 @@ impl GilbertCell {
         limits: &Limits,
         loads: &BranchLoads,
     ) -> Result<Vec<Comparison>> {
-        loads.validate()?;
-        let (quad, data) = self.views(device_dir)?;
-        let router = Router::new(limits);
-        let plan = Plan::new(self, &quad, &data, &router, loads)?;
-        let metal = Conductor::TopMetal2;
-        let centre = |span: (i32, i32)| (span.0 + span.1) / 2;
-        let out_x = centre(plan.out_column);
-        let port_x = (plan.out_port.x0 + plan.out_port.x1) / 2;
-        let t_x = centre(plan.t_column);
+        self.with_plan(device_dir, limits, loads, |plan, _| {
+            let metal = Conductor::TopMetal2;
+            let centre = |span: (i32, i32)| (span.0 + span.1) / 2;
+            let out_x = centre(plan.out_column);
+            let port_x = (plan.out_port.x0 + plan.out_port.x1) / 2;
+            let t_x = centre(plan.t_column);
 
-        // up or down the trunk to the feed, then along the feed to the middle of the port
-        let to_output = |label: &str, y: i32, side: i32| {
-            WirePath::new(
-                label,
-                vec![
-                    Piece::new(metal, (side * out_x, y), (side * out_x, plan.feed_y)),
-                    Piece::new(
-                        metal,
-                        (side * out_x, plan.feed_y),
-                        (side * port_x, plan.feed_y),
-                    ),
-                ],
-            )
-        };
-        // along the trunk to its bar, then along the bar to the middle of the port
-        let to_tail_port = |label: &str, from: i32, to: i32| {
-            WirePath::new(
-                label,
-                vec![
-                    Piece::new(metal, (t_x, from), (t_x, to)),
-                    Piece::new(Conductor::TopMetal1, (t_x, to), (0, to)),
-                ],
-            )
-        };
-        let (c1, c2) = plan.collectors;
-        let (e1, e2) = plan.emitters;
-        let (p1, p2) = plan.t_ports;
-        Ok(vec![
-            Comparison {
-                label: "outp".into(),
-                first: to_output("xq1 to outp", c1, 1),
-                second: to_output("xq3 to outp", c2, 1),
-            },
-            Comparison {
-                label: "outn".into(),
-                first: to_output("xq2 to outn", c1, -1),
-                second: to_output("xq4 to outn", c2, -1),
-            },
-            Comparison {
-                label: "outp and outn".into(),
-                first: to_output("xq1 to outp", c1, 1),
-                second: to_output("xq2 to outn", c1, -1),
-            },
-            Comparison {
-                label: "t1 and t2".into(),
-                first: to_tail_port("xq1 and xq2 to t1", e1, p1),
-                second: to_tail_port("xq3 and xq4 to t2", e2, p2),
-            },
-        ])
+            // up or down the trunk to the feed, then along the feed to the middle of the port
+            let to_output = |label: &str, y: i32, side: i32| {
+                WirePath::new(
+                    label,
+                    vec![
+                        Piece::new(metal, (side * out_x, y), (side * out_x, plan.feed_y)),
+                        Piece::new(
+                            metal,
+                            (side * out_x, plan.feed_y),
+                            (side * port_x, plan.feed_y),
+                        ),
+                    ],
+                )
+            };
+            // along the trunk to its bar, then along the bar to the middle of the port
+            let to_tail_port = |label: &str, from: i32, to: i32| {
+                WirePath::new(
+                    label,
+                    vec![
+                        Piece::new(metal, (t_x, from), (t_x, to)),
+                        Piece::new(Conductor::TopMetal1, (t_x, to), (0, to)),
+                    ],
+                )
+            };
+            let (c1, c2) = plan.collectors;
+            let (e1, e2) = plan.emitters;
+            let (p1, p2) = plan.t_ports;
+            Ok(vec![
+                Comparison {
+                    label: "outp".into(),
+                    first: to_output("xq1 to outp", c1, 1),
+                    second: to_output("xq3 to outp", c2, 1),
+                },
+                Comparison {
+                    label: "outn".into(),
+                    first: to_output("xq2 to outn", c1, -1),
+                    second: to_output("xq4 to outn", c2, -1),
+                },
+                Comparison {
+                    label: "outp and outn".into(),
+                    first: to_output("xq1 to outp", c1, 1),
+                    second: to_output("xq2 to outn", c1, -1),
+                },
+                Comparison {
+                    label: "t1 and t2".into(),
+                    first: to_tail_port("xq1 and xq2 to t1", e1, p1),
+                    second: to_tail_port("xq3 and xq4 to t2", e2, p2),
+                },
+            ])
+        })
     }
 }
 
