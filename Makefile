@@ -14,7 +14,7 @@ KEMIQ := target/release/kemiq
 KLAYOUT_TMP = mkdir -p build/tmp/$(1) && TMPDIR=$(abspath build/tmp/$(1))
 RUST_SOURCES := $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Cargo.lock
 
-.PHONY: all views wires shield size currents coupling limits signoff test unit kit clean
+.PHONY: all views wires resistance shield size currents coupling limits signoff test unit kit clean
 .DELETE_ON_ERROR:
 
 all: views shield size signoff
@@ -49,6 +49,11 @@ views: $(CELL_VIEWS)
 wires: views | kit
 	$(KEMIQ) wires --cell kemiq_gilbert --tuned-load build/tuned_load.txt --pending signoff/pending build/kemiq_gilbert.gds
 
+# the resistance of the wires from each npn13G2 pin to its port, which Magic leaves out of
+# the extracted netlist; printed, not judged
+resistance: views | kit
+	$(KEMIQ) resistance --cell kemiq_gilbert build/kemiq_gilbert.gds
+
 shield: views | kit
 	for cell in $(SPIRALS); do $(call KLAYOUT_TMP,shield) $(KLAYOUT) -zz -r layout/shield_check.py -rd gds=build/$$cell.gds; done
 
@@ -61,9 +66,10 @@ currents: views | kit
 	$(KEMIQ) currents --cell kemiq_gilbert build/kemiq_gilbert.gds
 	for cell in $(SPIRALS); do $(KEMIQ) currents --cell $$cell build/$$cell.gds; done
 
-# needs poppler-utils; the table is committed, so no build runs this
+# need poppler-utils; the tables are committed, so no build runs these
 limits: | kit
 	data/current_limits.sh
+	data/wire_resistance.sh
 
 signoff: views | kit
 	$(SIGNOFF) run signoff/kemiq.toml
@@ -75,7 +81,7 @@ coupling: $(KEMIQ)
 unit: | kit
 	$(CARGO) test --locked --workspace
 
-test: unit views size currents wires | kit
+test: unit views size currents wires resistance | kit
 	tests/devices_script.sh
 	tests/shield_check.sh
 	$(SIGNOFF) run signoff/kemiq.toml

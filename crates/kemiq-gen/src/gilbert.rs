@@ -9,6 +9,7 @@ use crate::error::{GenError, Result};
 use crate::geom::Rect;
 use crate::layers::{self, Layer, METAL1, METAL2, METAL3, METAL4, TOPMETAL1, TOPMETAL2};
 use crate::npn::{Npn13G2, MAX_EMITTERS};
+use crate::resistance::{Element, ResistancePath, Step};
 use crate::route::{self, mirror, snap, Crossing, DeviceStack, Load, Router, BAR_HEIGHT, ENDCAP};
 use crate::wires::{Comparison, Piece, WirePath};
 
@@ -672,6 +673,151 @@ impl GilbertCell {
                     second: to_tail_port("xq3 and xq4 to t2", e2, p2),
                 },
             ])
+        })
+    }
+}
+
+impl GilbertCell {
+    /// The DC path of every device pin that the wire-resistance estimate covers: each quad
+    /// device's collector to its output port (output), each quad device's emitter to the
+    /// middle of its t1 or t2 bar (emitter), and each data device's emitter to the tail port
+    /// (tail). A path starts on the PCell's own metal, the collector bar under the strap Via1
+    /// and the emitter fingers under the PCell's emitter Via1.
+    pub fn resistance_paths(
+        &self,
+        device_dir: &Path,
+        limits: &Limits,
+        loads: &BranchLoads,
+    ) -> Result<Vec<ResistancePath>> {
+        self.with_plan(device_dir, limits, loads, |plan, _| {
+            let centre = |r: Rect| r.center();
+            let port = |name: &str| {
+                plan.ports
+                    .iter()
+                    .find(|(_, _, n)| *n == name)
+                    .map(|(_, rect, _)| *rect)
+                    .ok_or_else(|| GenError::Layout(format!("no port {name}")))
+            };
+            let run = |layer: Conductor, from: (i32, i32), to: (i32, i32)| {
+                Element::Run(Piece::new(layer, from, to))
+            };
+            let cuts = |layer: Conductor, region: Rect| Element::Cuts { layer, region };
+
+            let mut paths = Vec::new();
+            for device in &plan.devices {
+                let s = &device.stack;
+                let crossings = plan.crossings(device)?;
+                let pins: &[(&str, &str)] = match device.position.role {
+                    Role::Quad => &[("C", "output"), ("E", "emitter")],
+                    Role::Data => &[("E", "tail")],
+                };
+                for &(pin, group) in pins {
+                    let mut found = crossings.iter().filter(|c| c.pin == pin);
+                    let (Some(crossing), None) = (found.next(), found.next()) else {
+                        return Err(GenError::Layout(format!(
+                            "{} {pin} meets other than one trunk",
+                            device.name()
+                        )));
+                    };
+                    let region = crossing.crossing.region;
+                    let (x, y) = centre(region);
+
+                    // up the device's stack to its TopMetal1 bar
+                    let mut steps = if pin == "C" {
+                        let (plate_x, low) = centre(s.via1_region);
+                        let (_, high) = centre(s.c_stack);
+                        vec![
+                            Step::new("strap Via1", cuts(Conductor::Via1, s.via1_region)),
+                            Step::new(
+                                "Metal2 plate",
+                                run(Conductor::Metal2, (plate_x, low), (plate_x, high)),
+                            ),
+                        ]
+                    } else {
+                        vec![Step::new(
+                            "PCell emitter Via1",
+                            cuts(Conductor::Via1, s.e_bar),
+                        )]
+                    };
+                    let (plate, row, bar) = if pin == "C" {
+                        (s.c_stack, s.tv1_c, s.tm1_c)
+                    } else {
+                        (s.e_stack, s.tv1_e, s.tm1_e)
+                    };
+                    for layer in [Conductor::Via2, Conductor::Via3, Conductor::Via4] {
+                        steps.push(Step::new(
+                            &format!("{} stack", layer.name()),
+                            cuts(layer, plate),
+                        ));
+                    }
+                    steps.push(Step::new("TopVia1 row", cuts(Conductor::TopVia1, bar)));
+                    steps.push(Step::new(
+                        "TopMetal1 bar",
+                        Element::Collect {
+                            layer: Conductor::TopMetal1,
+                            y: centre(bar).1,
+                            feed: (row.x0, row.x1),
+                            drain: (region.x0, region.x1),
+                        },
+                    ));
+                    steps.push(Step::new("TopVia2", cuts(Conductor::TopVia2, region)));
+
+                    // along the trunk to the port
+                    let net = if pin == "C" {
+                        device.position.collector
+                    } else {
+                        device.position.emitter
+                    };
+                    let end = match net {
+                        "outp" | "outn" => plan.feed_y,
+                        "t1" => plan.t_ports.0,
+                        "t2" => plan.t_ports.1,
+                        "tail" => centre(port("tail")?).1,
+                        other => return Err(GenError::Layout(format!("no port path for {other}"))),
+                    };
+                    if end != y {
+                        steps.push(Step::new(
+                            "trunk",
+                            run(Conductor::TopMetal2, (x, y), (x, end)),
+                        ));
+                    }
+                    match net {
+                        "outp" | "outn" => {
+                            let (port_x, _) = centre(port(net)?);
+                            steps.push(Step::new(
+                                "feed",
+                                run(Conductor::TopMetal2, (x, end), (port_x, end)),
+                            ));
+                        }
+                        "t1" | "t2" => {
+                            let bar = plan
+                                .bars
+                                .iter()
+                                .filter(|b| b.net == net)
+                                .flat_map(|b| &b.crossings)
+                                .find(|c| c.region.x0 <= x && x <= c.region.x1)
+                                .ok_or_else(|| {
+                                    GenError::Layout(format!("the {net} trunk meets no bar"))
+                                })?;
+                            steps.push(Step::new(
+                                "bar TopVia2",
+                                cuts(Conductor::TopVia2, bar.region),
+                            ));
+                            steps.push(Step::new(
+                                "t bar",
+                                run(Conductor::TopMetal1, (x, end), (0, end)),
+                            ));
+                        }
+                        _ => {}
+                    }
+                    paths.push(ResistancePath {
+                        label: format!("{} {} to {net}", device.name(), pin.to_lowercase()),
+                        group: group.to_string(),
+                        steps,
+                    });
+                }
+            }
+            Ok(paths)
         })
     }
 }

@@ -10,6 +10,8 @@ pub mod mixer;
 pub mod mixer_sizing;
 pub mod npn;
 pub mod primitives;
+pub mod resistance;
+pub mod resistivity;
 pub mod route;
 pub mod spiral;
 pub mod wires;

@@ -51,16 +51,16 @@ impl Piece {
         (dx.signum() as i32, dy.signum() as i32)
     }
 
-    fn is_straight(&self) -> bool {
+    pub fn is_straight(&self) -> bool {
         let (dx, dy) = self.delta();
         (dx == 0) != (dy == 0)
     }
 
-    fn horizontal(&self) -> bool {
+    pub fn horizontal(&self) -> bool {
         self.from.1 == self.to.1
     }
 
-    fn describe(&self) -> String {
+    pub fn describe(&self) -> String {
         format!(
             "{} from ({}, {}) to ({}, {})",
             self.layer.name(),
@@ -453,10 +453,7 @@ pub fn check_layout(
     })
 }
 
-/// Width across the piece, the least of the merged spans that hold the centre line one grid
-/// step inside each end and at the middle. A piece that starts inside a wider trunk, or ends
-/// where it meets one, is then measured on its own bar. The centre line must lie on metal
-/// all the way between its ends.
+/// One piece of a wire-inductance path, its width measured in the layout.
 fn measure(
     layout: &FlatLayout,
     stack: &Stack,
@@ -473,6 +470,23 @@ fn measure(
     let thickness = thickness(stack, piece.layer).ok_or_else(|| {
         fail("the kit's stack gives the thickness of TopMetal1 and TopMetal2 only".into())
     })?;
+    let width = measured_width(layout, piece).map_err(fail)?;
+    let length = piece.length_nm() as f64 / NM_PER_M;
+    let inductance = bar_inductance(length, width, thickness).map_err(|e| fail(e.to_string()))?;
+    Ok(PieceResult {
+        piece: *piece,
+        length,
+        width,
+        thickness,
+        inductance,
+    })
+}
+
+/// Width in m across a straight piece, the least of the merged spans that hold the centre
+/// line one grid step inside each end and at the middle. A piece that starts inside a wider
+/// trunk, or ends where it meets one, is then measured on its own bar. The centre line must
+/// lie on metal all the way between its ends.
+pub fn measured_width(layout: &FlatLayout, piece: &Piece) -> std::result::Result<f64, String> {
     let (dx, dy) = piece.direction();
     let (from, to) = (piece.from, piece.to);
     let start = (from.0 + dx * GRID, from.1 + dy * GRID);
@@ -484,35 +498,20 @@ fn measure(
     let across = !piece.horizontal();
     let mut width = f64::INFINITY;
     for (name, point) in [("start", start), ("middle", middle), ("end", end)] {
-        let (low, high) = layout.span_at(piece.layer, point, across).ok_or_else(|| {
-            fail(format!(
-                "no {} under its {name} at {point:?}",
-                piece.layer.name()
-            ))
-        })?;
+        let (low, high) = layout
+            .span_at(piece.layer, point, across)
+            .ok_or_else(|| format!("no {} under its {name} at {point:?}", piece.layer.name()))?;
         width = width.min((high - low) / NM_PER_M);
     }
     let along = |point: (i32, i32)| f64::from(if piece.horizontal() { point.0 } else { point.1 });
     let (first, last) = (along(start).min(along(end)), along(start).max(along(end)));
     match layout.span_at(piece.layer, start, piece.horizontal()) {
-        Some((low, high)) if low <= first && last <= high => {}
-        _ => {
-            return Err(fail(format!(
-                "its centre line leaves the {} between its ends",
-                piece.layer.name()
-            )))
-        }
+        Some((low, high)) if low <= first && last <= high => Ok(width),
+        _ => Err(format!(
+            "its centre line leaves the {} between its ends",
+            piece.layer.name()
+        )),
     }
-
-    let length = piece.length_nm() as f64 / NM_PER_M;
-    let inductance = bar_inductance(length, width, thickness).map_err(|e| fail(e.to_string()))?;
-    Ok(PieceResult {
-        piece: *piece,
-        length,
-        width,
-        thickness,
-        inductance,
-    })
 }
 
 /// The line that `kemiq build` writes for the tuned load in H.

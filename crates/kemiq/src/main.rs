@@ -7,6 +7,8 @@ use kemiq_gen::current::{self, FlatLayout, Limits};
 use kemiq_gen::gilbert::{self, BranchLoads, GilbertCell};
 use kemiq_gen::mixer::{self, BiasDesign, Mixer, MixerCore};
 use kemiq_gen::mixer_sizing::{self, MixerSpec};
+use kemiq_gen::resistance;
+use kemiq_gen::resistivity::Resistivity;
 use kemiq_gen::spiral;
 use kemiq_gen::wires::{self, Outcome};
 use kemiq_gen::GenError;
@@ -35,6 +37,12 @@ const USAGE: &str = "usage:
                                      data/current_limits.txt); a
                                      miss held by a row own:wire_inductance:NAME of the
                                      pending list exits 0
+  kemiq resistance [--cell NAME] [--devices DIR] [--limits FILE] [--table FILE] GDS
+                                     estimate the resistance of the wires from each device pin
+                                     to its port in the built cell NAME in GDS, with the kit's
+                                     sheet and via resistances from FILE (kemiq_gilbert,
+                                     build/devices, data/current_limits.txt,
+                                     data/wire_resistance.txt)
   kemiq size [--load OHM] [--output OHM] [--frequency HZ] [--z0 OHM]
              [--devices N] [--vce V] [--nx N] [--tail A] [--node-capacitance F]
              [--run DIR] [--ft-record FILE]
@@ -281,6 +289,28 @@ fn wires(
     Ok(())
 }
 
+fn wire_resistance(
+    cell_name: &str,
+    device_dir: &Path,
+    limits: &Path,
+    table: &Path,
+    gds: &Path,
+) -> Result<(), GenError> {
+    if cell_name != gilbert::CELL {
+        return Err(GenError::Param(format!(
+            "no resistance paths for a cell named {cell_name}; the estimate knows {}",
+            gilbert::CELL
+        )));
+    }
+    let resistivity = Resistivity::load(table)?;
+    let cell = GilbertCell::default();
+    let limits = Limits::load(limits)?;
+    let paths = cell.resistance_paths(device_dir, &limits, &gilbert_loads(&cell)?)?;
+    let report = resistance::estimate(gds, cell_name, &resistivity, &paths)?;
+    print!("{}", report.table());
+    Ok(())
+}
+
 fn option(args: &[String], name: &str) -> Option<PathBuf> {
     args.iter()
         .position(|a| a == name)
@@ -363,6 +393,31 @@ fn main() -> ExitCode {
                 &limits,
                 &tuned_load,
                 pending.as_deref(),
+                Path::new(&args[args.len() - 1]),
+            )
+        }
+        Some("resistance")
+            if args.len() >= 2
+                && options_valid(
+                    &args[1..args.len() - 1],
+                    &["--cell", "--devices", "--limits", "--table"],
+                ) =>
+        {
+            let options = &args[..args.len() - 1];
+            let cell = option(options, "--cell")
+                .map(|name| name.display().to_string())
+                .unwrap_or_else(|| gilbert::CELL.to_string());
+            let devices =
+                option(options, "--devices").unwrap_or_else(|| PathBuf::from("build/devices"));
+            let limits = option(options, "--limits")
+                .unwrap_or_else(|| PathBuf::from("data/current_limits.txt"));
+            let table = option(options, "--table")
+                .unwrap_or_else(|| PathBuf::from("data/wire_resistance.txt"));
+            wire_resistance(
+                &cell,
+                &devices,
+                &limits,
+                &table,
                 Path::new(&args[args.len() - 1]),
             )
         }
