@@ -1,7 +1,8 @@
 * kemiq_gilbert extracted, 15 mA ideal tail, 50 ohm to 3.3 V per side, LO 0.15 V peak per base
 
 .lib cornerHBT.lib hbt_typ
-.include ../../extracted/kemiq_gilbert.spice
+* the extracted netlist, rc or c_only, copied in by gilbert_tran.sh
+.include netlist.spice
 
 .param vcc=3.3 vlo=3.0 alo=0.15 flo=24.125e9 va=2.3 da=0.3
 
