@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists the findings of the review of the architecture (R1 to R9), the cases of the second review of the plan (S1 to S4) the findings of the review of the mixer block plan (M1 to M4), the findings of the review of the mixer block layout plan (W1 to W6) and the findings of the project's own checks (P1), with the fix for each and the test or run that covers it. A part that is not built yet is held open in ``signoff/pending`` under the key given.
+The table lists the findings of the review of the architecture (R1 to R9), the cases of the second review of the plan (S1 to S4) the findings of the review of the mixer block plan (M1 to M4), the findings of the review of the mixer block layout plan (W1 to W6) and the findings of the project's own checks (P1, P2), with the fix for each and the test or run that covers it. A part that is not built yet is held open in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -102,6 +102,11 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
      - Blocks the release.
      - Each transistor of kemiq_gilbert is drawn as several npn13G2 with Nx = 10 in parallel, as many as keep each device's collector current within what its contacts carry at its own temperature: 4.69 mA in each of two quad devices at 9.375 mA (half the tail, W6) and 6.25 mA in each of three data devices at 18.75 mA. The quad then runs at 0.75 mA per emitter while it conducts the tail. The routing module refuses a device whose PCell contacts or emitter Via1 fall short of its current. The alternative, to rate the PCell's internal contacts by the device's largest collector current (NPN13G2_ICMAX, 3.5 mA per emitter in the SG13G2 Process Specification, section 3.1) instead of section 2.15, is excluded by the architecture's rule that the contacts of the kit's PCells are held to section 2.15.
      - The current-density check on the built kemiq_gilbert in ``make test`` (``make currents``), and the cargo test ``one_device_fewer_per_transistor_is_refused_at_the_contacts``, in which one quad device or two data devices per transistor are refused at the collector contact bars (``doc/current_density.rst``).
+   * - P2
+     - Magic's RC extraction of kemiq_gilbert gives the wires that end on an npn13G2 no resistance. Every collector and emitter sits on its port node, and the 42 resistors lead from the ports to nodes that carry wiring capacitance alone, so the RC netlist moves the switching study's amplitude by 0.07 percent. The drawn paths hold 1.15 to 1.85 ohm per device typical and 2.38 to 3.73 ohm hot, mostly in the two TopVia2 of each crossing, and a quad device's emitter reaches its trunk through 1.14 ohm against the model's re of 2.85 ohm.
+     - Weakens the check on the pout and tank rows.
+     - ``kemiq resistance`` estimates each device pin's path to its port from the drawn cut arrays and metal with the kit's sheet and via resistances, and the split-net check of the mixer block carries each device group's collector and emitter resistance at the hot values at slow_hot. In the switching study the estimate costs 0.085 dB at the typical corner (``doc/gilbert.rst``, Wire resistance).
+     - ``make resistance`` in ``make test``, the cargo tests of ``crates/kemiq-gen/tests/resistance.rs`` and ``resistivity.rs``, and the third netlist of ``benches/study/gilbert_tran.sh``. The split-net check is not built yet and is open under ``unbuilt:extraction:spirals``.
    * - W1
      - Each output of the signed-off kemiq_gilbert carried 139.9 fF of wiring (44.6 fF to t1, 44.2 fF to t2, 43.2 fF to vss), 280 fF for the two cells of a block, so the schematic's tuned load put the tank near 17.4 GHz, and a load re-sized to about 65 pH lost so much parallel resistance that output power at slow_hot fell to about -0.7 dBm.
      - Blocks the release.

@@ -101,10 +101,43 @@ The figures come from ``make wires`` in the sign-off run (below), against the 23
 
 Every difference is 0.00 pH against a limit of 4.66 pH. The layout before this one, with two devices per quad transistor but the output trunks still fed from the top edge, was put through the same check at commit 33556f4 on 2026-12-20. There the pair on t2 met its trunk 56.9 um lower than the pair on t1, and the check gave 1.72 pH against 43.09 pH, a difference of 41.37 pH or 19.4 percent of the 212.97 pH tuned load of that build. The closed form is held to a hand calculation in the cargo test ``bar_by_hand`` (77.52 pH for a TopMetal2 bar 100 um by 4 um by 3 um). The feed pieces are shorter than their width plus thickness, where the closed form is rough, but they are alike in every path that is compared. The path leaves out the TopMetal1 bars, the via stacks and the spread of a pair over two rows, which are alike for both pairs.
 
+Wire resistance
+---------------
+
+Every laid-out cell is extracted with ``parasitics = "rc"``. kemiq_gilbert, which holds no MOS device, extracts that way with 42 resistors. The spiral cells kemiq_spiral_default and kemiq_spiral_two_turn carry the setting too, but each signs off its own netlist, the kit's inductor with its plate capacitors, whose spiral resistance is the model's, and ``signoff`` extracts them with Magic for the capacitance of the half rule only. In kemiq_gilbert Magic gives no resistance to the wires that end on an npn13G2. Every collector and emitter of the extracted netlist sits on its port node, and the resistors run from the port to nodes that hold wiring capacitance alone. ``kemiq resistance`` (``make resistance``, printed by ``make test``) therefore estimates the resistance of each device pin's path to its port from the written GDS. A path starts on the PCell's own metal, the collector bar under the strap Via1 and the emitter fingers under the PCell's emitter Via1, on the assumption that the model card's re and rcx end at the device's contacts. Each cut array counts as its cuts in parallel, each straight piece of metal as its length over its measured width, and each TopMetal1 bar that collects its current evenly along the TopVia1 row and gives it up at the TopVia2 of the trunk as (a³ + b³)/(3 l² w) squares, where l is the row's length and a and b are the parts of the row outside the crossing. The sheet and cut resistances come from ``data/wire_resistance.txt``, which ``data/wire_resistance.sh`` writes from the SG13G2 Process Specification, sections 2.13 and 2.14. The typical figure takes the target values at 27 °C, and the hot figure the largest values with the metals at 125 °C. The specification gives no temperature coefficient for the cuts. The cargo test ``every_kind_of_step_against_hand_calculation`` holds each kind of step to a hand calculation (0.275 ohm for 25 squares of TopMetal2, 0.9 ohm for ten Via1, 0.01536 ohm for 0.853 squares of TopMetal1).
+
+The figures come from ``make resistance`` at commit 48800ae on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Devices
+     - Typical
+     - Hot
+   * - quad collector to outp or outn
+     - xq1 to xq4
+     - 1.302 to 1.322 ohm
+     - 2.698 to 2.734 ohm
+   * - quad emitter to the middle of the t1 or t2 bar
+     - xq1 to xq4
+     - 1.830 to 1.850 ohm
+     - 3.698 to 3.734 ohm
+   * - data emitter to the tail port
+     - xq5, xq6
+     - 1.149 to 1.331 ohm
+     - 2.376 to 2.706 ohm
+
+The two TopVia2 at each device's crossing with its trunk are the largest part of every path, 0.55 ohm typical (1.1 ohm each by section 2.14), followed by the Via1 row and the three stacked via arrays, about 0.12 ohm each. The trunks and the feed add 0.02 to 0.16 ohm. The data collectors, which meet both t1 or both t2 trunks, are not estimated.
+
+A quad device's emitter reaches its trunk through 1.14 ohm typical (2.36 ohm hot), and the rest of its path to the t port, 0.71 ohm, carries only the even-mode current. The model card of npn13G2 gives re = 7.13 (4/Nx) vbic_re, 2.85 ohm at Nx = 10 and the typical corner, so the wiring adds 40 percent to each quad device's emitter resistance, and 12 percent to its 9.75 ohm of re and 1/gm at 3.75 mA. On the outputs the four collector paths of a side are in parallel, 0.328 ohm typical and 0.679 ohm hot. In series with the four collectors' 109.8 fF (27.45 fF per device, ``doc/mixer.rst``) they load each output like a parallel resistance of 11.0 kohm typical and 5.3 kohm hot at the carrier. The tuned load itself, the spiral model's inductor2 of 233.1 pH in the mixer block, is 2.47 + j35.3 ohm at 24.125 GHz (an ngspice .ac of its subcircuit at the same commit), a Q of 14.3 and a parallel loss of 506 ohm per side, against 50 ohm of design load per side. The collector wiring thus adds 4.6 percent (typical) to 9.5 percent (hot) to the loss conductance of the tank's spiral and 0.4 to 0.9 percent to that of the loaded tank.
+
+The switching study below puts the largest typical resistance of each group in series with every device's collector and emitter, which overstates the emitter path by its 0.71 ohm past the trunk. The differential amplitude falls by 0.076 dB into 50 ohm and by 0.085 dB with the resonating inductor, the same in both cells of a block and in every device group, because the paths of the groups on t1 and t2 and of outp and outn agree within 21 mohm. That is small beside the 1.5 dB margin that the output power must keep at slow_hot, but it is a loss that no signed-off netlist holds, and the hot values double it. The split-net check must therefore carry each device group's collector and emitter resistance, at the hot values at slow_hot, in series with the group's wire inductance.
+
 Sign-off figures
 ----------------
 
-The figures come from ``.ci/run``, which calls ``make test``, on a clean clone at commit 93c0193 on 2026-12-21 (the sign-off run). It passed lock, drc, lvs and pex for kemiq_gilbert. The one later commit that touches code regroups how the generator computes a device's heating and writes the same layout. The layout before it, with four devices per quad transistor and the output trunks fed from the top edge, was run through ``make views`` and ``signoff run signoff/kemiq.toml --only drc,lvs,pex`` at commit 47ecfff on the same day (the earlier run). The first layout, one device per transistor with Metal3 trunks, gave 996.11 um² and 103.84 fF in its sign-off run.
+The figures come from ``.ci/run``, which calls ``make test``, on a clean clone at commit 93c0193 on 2026-12-21 (the sign-off run), which extracted the cell with capacitance only. It passed lock, drc, lvs and pex for kemiq_gilbert. With ``parasitics = "rc"`` the same layout extracts the same 339.12 fF of wiring and 42 resistors (``signoff run signoff/kemiq.toml --only lock,drc,lvs,pex`` at commit 451a9e9, 2026-12-21). The one later commit that touches code regroups how the generator computes a device's heating and writes the same layout. The layout before it, with four devices per quad transistor and the output trunks fed from the top edge, was run through ``make views`` and ``signoff run signoff/kemiq.toml --only drc,lvs,pex`` at commit 47ecfff on the same day (the earlier run). The first layout, one device per transistor with Metal3 trunks, gave 996.11 um² and 103.84 fF in its sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -208,4 +241,22 @@ The extracted netlist of the sign-off run gives the coupling of each net to both
 Switching
 ---------
 
-``benches/study/gilbert_tran.sh`` runs the extracted cell for 1.2 ns at the typical corner with a 15 mA ideal tail, the LO at 0.15 V peak per base around 3.0 V, the data pair at 2.3 V plus and minus 0.3 V, and 50 ohm from each output to 3.3 V, and takes the fundamental over the last twenty carrier periods. Its run of 2026-12-21 at commit e8e9e65, whose layout is the sign-off run's, printed 0.612 V of differential amplitude and 14.96 mA from the supply. With an ideal 280 pH inductor beside each 50 ohm resistor, which resonates the output node near the carrier (the largest amplitude of a sweep from 220 to 340 pH in the same setup), the amplitude is 0.947 V, against 0.955 V for ideal square-wave switching into 50 ohm. The sweep itself was run on 2026-12-20 on the layout before the t1 and t2 bars, whose output nodes carry the same wiring. The output node therefore holds about 155 fF. The layout before it gave 0.395 V without the inductor and 0.993 V with 140 pH (about 310 fF), and the first layout 0.812 V without it.
+``benches/study/gilbert_tran.sh`` runs the extracted cell for 1.2 ns at the typical corner with a 15 mA ideal tail, the LO at 0.15 V peak per base around 3.0 V, the data pair at 2.3 V plus and minus 0.3 V, and 50 ohm from each output to 3.3 V, and takes the fundamental over the last twenty carrier periods. It runs three netlists of the same layout: the RC netlist that ``signoff extract`` writes with the cell's ``parasitics = "rc"``, the netlist of a copy of the configuration without that line (capacitance only), and the RC netlist with the largest typical path resistance of each group from ``kemiq resistance`` in series with every device's collector and emitter (above). A second run of each adds an ideal 280 pH inductor beside each 50 ohm resistor, which resonates the output node near the carrier (the largest amplitude of a sweep from 220 to 340 pH in the same setup). Ideal square-wave switching into 50 ohm gives 0.955 V. The run at commit 48800ae on 2026-12-21 printed these differential amplitudes, with 14.96 mA from the supply in each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - 50 ohm
+     - 50 ohm and 280 pH
+   * - capacitance only
+     - 0.6116 V
+     - 0.9468 V
+   * - RC, as signed off
+     - 0.6117 V
+     - 0.9461 V
+   * - RC with the wire resistance to each device
+     - 0.6064 V
+     - 0.9369 V
+
+The RC netlist moves the amplitude by 0.07 percent at most, because its resistors lead only to wiring capacitance, while the resistance that extraction leaves out costs 1.0 percent. The capacitance-only figures equal those of the run of 2026-12-21 at commit e8e9e65, whose layout is the same (0.612 V and 0.947 V). The sweep itself was run on 2026-12-20 on the layout before the t1 and t2 bars, whose output nodes carry the same wiring. The output node therefore holds about 155 fF. The layout before it gave 0.395 V without the inductor and 0.993 V with 140 pH (about 310 fF), and the first layout 0.812 V without it.

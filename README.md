@@ -11,7 +11,7 @@ The first cell is `kemiq_gilbert`, one Gilbert cell of the mixer block: the LO q
 | `make` | builds every view of every cell from source into `build/`, sizes the elements with `kemiq size` and runs `signoff run signoff/kemiq.toml` |
 | `make test` | runs the Rust tests and the project's own checks, builds every view, sizes the elements and runs the same sign-off |
 
-`.ci/run` installs what CI needs and calls `make test`. `make currents`, which `make test` runs, holds every built cell to the project's current-density rule (`doc/current_density.rst`). The two spiral cells carry no DC in any built block and report their capacity. `make wires`, also run by `make test`, computes the partial self-inductance of the TopMetal2 paths of kemiq_gilbert from the drawn geometry, because Magic extracts no inductance. The paths of two device groups to the same kind of port must differ by less than 2 % of the tuned load that `kemiq build` writes to `build/tuned_load.txt`. A miss held by a row `own:wire_inductance:kemiq_gilbert` of `signoff/pending` is printed and passes. `make coupling`, also run by `make test` after sign-off, prints the coupling of each net of kemiq_gilbert to both halves of every differential pair in the extracted netlist.
+`.ci/run` installs what CI needs and calls `make test`. `make currents`, which `make test` runs, holds every built cell to the project's current-density rule (`doc/current_density.rst`). The two spiral cells carry no DC in any built block and report their capacity. `make wires`, also run by `make test`, computes the partial self-inductance of the TopMetal2 paths of kemiq_gilbert from the drawn geometry, because Magic extracts no inductance. The paths of two device groups to the same kind of port must differ by less than 2 % of the tuned load that `kemiq build` writes to `build/tuned_load.txt`. A miss held by a row `own:wire_inductance:kemiq_gilbert` of `signoff/pending` is printed and passes. `make resistance`, also run by `make test`, prints the estimated resistance of the wires from each npn13G2 pin of kemiq_gilbert to its port and judges nothing. `make coupling`, also run by `make test` after sign-off, prints the coupling of each net of kemiq_gilbert to both halves of every differential pair in the extracted netlist.
 
 ## Tools
 
@@ -34,18 +34,20 @@ GDS is read and written with the gds21 crate, version 0.2.0, the newest release 
 
 `signoff run signoff/kemiq.toml` judges the built views against the specification in `signoff/kemiq.limits.toml`, which is a locked copy and is never edited here. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is held by a row of `signoff/pending`, the list of figures not met and parts not built yet, which CI prints.
 
+Every laid-out cell is extracted with `parasitics = "rc"`. kemiq_gilbert extracts with resistance, but Magic gives none to the wires that end on an npn13G2, so `make resistance`, which `make test` runs, estimates the resistance of each device pin's path to its port from the drawn via arrays and straps with the kit's sheet and via resistances (`doc/gilbert.rst`, Wire resistance). The spiral cells carry the setting too, but each signs off its own netlist, whose spiral resistance is the model's, so `signoff` extracts them with Magic for capacitance only.
+
 ## Layout
 
 | Path | Contents |
 |---|---|
 | `crates/kemiq-eq` | equation engine: output capacitance, emitter count, tuned load, hybrid, combiner |
 | `crates/kemiq-spiral` | spiral model of the kit's inductor2 and inductor3, its ngspice subcircuits and sizing |
-| `crates/kemiq-gen` | typed generator: netlists and GDS, the routing module that sizes every wire from its current (`route.rs`), the current-density check and the wire-inductance check |
+| `crates/kemiq-gen` | typed generator: netlists and GDS, the routing module that sizes every wire from its current (`route.rs`), the current-density check, the wire-inductance check and the wire-resistance estimate |
 | `crates/kemiq-measure` | measurements read from ngspice `wrdata` files: the mixer's wake time, and its output power, gain, VCE window, EVM and carrier leakage over its four held states |
-| `crates/kemiq` | the `kemiq` command (`kemiq devices`, `kemiq build`, `kemiq size`, `kemiq currents`, `kemiq wires`, `kemiq coupling`, `kemiq measure wake`, `kemiq measure states`) |
+| `crates/kemiq` | the `kemiq` command (`kemiq devices`, `kemiq build`, `kemiq size`, `kemiq currents`, `kemiq wires`, `kemiq resistance`, `kemiq coupling`, `kemiq measure wake`, `kemiq measure states`) |
 | `layout/` | KLayout Python that draws the device cells (`layout/devices.py`) and checks the ground shield under every spiral (`layout/shield_check.py`) |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `data/` | the kit's current-density limits and the script that extracts them from the process specification |
+| `data/` | the kit's current-density limits and its sheet and via resistances, each with the script that extracts it from the process specification |
 | `benches/` | ngspice decks that `signoff` runs on the mixer block: `supply.sp`, `wake.sp`, `states.sp` and `leak.sp` |
 | `benches/study/` | studies run outside CI, such as the extracted kemiq_gilbert in a short .tran |
 | `doc/` | design review table, equation engine, spiral model, current density, kemiq_gilbert, mixer block, fT sweep record |
