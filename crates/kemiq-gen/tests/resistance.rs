@@ -9,7 +9,7 @@ use kemiq_gen::resistivity::Resistivity;
 use kemiq_gen::wires::Piece;
 
 mod common;
-use common::{limits, loads, rect, run_dir, stand_in_npn};
+use common::{built_gilbert, limits, loads, rect, run_dir};
 
 const TOP: &str = "top";
 
@@ -296,16 +296,8 @@ fn a_missing_or_garbled_gds_fails() {
 
 #[test]
 fn gilbert_paths_find_every_step_in_the_layout() {
-    let dir = run_dir("resistance-gilbert");
-    stand_in_npn(&["C", "B", "E"])
-        .save(dir.join("npn13G2_nx10.gds"))
-        .unwrap();
+    let (dir, gds) = built_gilbert("resistance-gilbert");
     let cell = GilbertCell::default();
-    let gds = dir.join("kemiq_gilbert.gds");
-    cell.layout(&dir, &limits(), &loads())
-        .unwrap()
-        .save(&gds)
-        .unwrap();
     let paths = cell.resistance_paths(&dir, &limits(), &loads()).unwrap();
     let report = estimate(&gds, "kemiq_gilbert", &resistivity(), &paths).unwrap();
 

@@ -14,7 +14,7 @@ use kemiq_gen::GenError;
 use kemiq_spiral::stack::{Conductor as Metal, Gap, Process, Stack};
 
 mod common;
-use common::{limits, loads, rect, run_dir, stand_in_npn};
+use common::{built_gilbert, limits, loads, rect, run_dir};
 
 const TOP: &str = "top";
 const TM2: Conductor = Conductor::TopMetal2;
@@ -434,16 +434,8 @@ fn only_an_exact_pending_row_holds_a_miss() {
 
 #[test]
 fn gilbert_wire_paths_are_equal_for_both_quad_pairs() {
-    let dir = run_dir("wires-gilbert");
-    stand_in_npn(&["C", "B", "E"])
-        .save(dir.join("npn13G2_nx10.gds"))
-        .unwrap();
+    let (dir, gds) = built_gilbert("wires-gilbert");
     let cell = GilbertCell::default();
-    let gds = dir.join("kemiq_gilbert.gds");
-    cell.layout(&dir, &limits(), &loads())
-        .unwrap()
-        .save(&gds)
-        .unwrap();
     let process = Process::from_env().expect("the kit's stack");
     let comparisons = cell.wire_paths(&dir, &limits(), &loads()).unwrap();
     let labels: Vec<&str> = comparisons.iter().map(|c| c.label.as_str()).collect();

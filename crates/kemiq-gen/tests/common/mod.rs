@@ -132,3 +132,19 @@ pub fn limits() -> kemiq_gen::current::Limits {
 pub fn loads() -> kemiq_gen::gilbert::BranchLoads {
     kemiq_gen::gilbert::BranchLoads::new(1429.2, 1429.2)
 }
+
+/// kemiq_gilbert laid out over stand-in devices in a fresh folder, with the folder and the
+/// written GDS.
+pub fn built_gilbert(test: &str) -> (PathBuf, PathBuf) {
+    let dir = run_dir(test);
+    stand_in_npn(&["C", "B", "E"])
+        .save(dir.join("npn13G2_nx10.gds"))
+        .unwrap();
+    let gds = dir.join("kemiq_gilbert.gds");
+    kemiq_gen::gilbert::GilbertCell::default()
+        .layout(&dir, &limits(), &loads())
+        .unwrap()
+        .save(&gds)
+        .unwrap();
+    (dir, gds)
+}
