@@ -85,6 +85,10 @@ pub fn spice_number(text: &str) -> Option<f64> {
     matches!(unit, "" | "f").then_some(number * scale)
 }
 
+fn net_of(node: &str) -> &str {
+    node.split_once("__").map_or(node, |(net, _)| net)
+}
+
 impl Couplings {
     pub fn load(path: &Path) -> Result<Couplings> {
         let text = fs::read_to_string(path).map_err(|source| GenError::Io {
@@ -96,7 +100,9 @@ impl Couplings {
     }
 
     /// Reads every `Cname net net value` line. Devices, comments, continuations and dot
-    /// lines are not capacitors and are passed over.
+    /// lines are not capacitors and are passed over. In an RC extraction a net's other pieces
+    /// are NET__SUFFIX, which count as NET, and a capacitor between two pieces of one net
+    /// couples nothing.
     pub fn parse(text: &str) -> std::result::Result<Couplings, String> {
         let mut couplings = Couplings::default();
         let mut names = BTreeSet::new();
@@ -114,6 +120,10 @@ impl Couplings {
             if first.eq_ignore_ascii_case(second) {
                 return Err(garbled("both ends on one net"));
             }
+            let (first, second) = (net_of(first), net_of(second));
+            if first.is_empty() || second.is_empty() {
+                return Err(garbled("a net piece without its net's name"));
+            }
             let farads = spice_number(value)
                 .ok_or_else(|| garbled(&format!("value {value} is no number")))?;
             if !(farads.is_finite() && farads > 0.0) {
@@ -123,6 +133,9 @@ impl Couplings {
             }
             if !names.insert(name.to_lowercase()) {
                 return Err(garbled(&format!("repeated capacitor {name}")));
+            }
+            if first.eq_ignore_ascii_case(second) {
+                continue;
             }
             *couplings.between.entry(key(first, second)).or_default() += farads * FF_PER_FARAD;
         }

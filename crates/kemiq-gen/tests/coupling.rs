@@ -113,6 +113,23 @@ fn capacitors_on_one_pair_of_nets_add_up() {
 }
 
 #[test]
+fn pieces_of_an_rc_extraction_count_as_their_net() {
+    let report = report("pieces");
+    // t1 to outp through t1 and t1__label1, t1 to outn through t1__label2; the 5 fF between
+    // two pieces of t1 couples nothing
+    let r = row(&report, "t1", "outp");
+    assert!((r.positive_ff - 3.0).abs() < 1e-9);
+    assert!((r.negative_ff - 3.0).abs() < 1e-9);
+    assert!(report.rows().iter().all(|r| !r.net.contains("__")));
+}
+
+#[test]
+fn a_piece_without_its_net_fails() {
+    let message = refused("nameless_piece");
+    assert!(message.contains("without its net"), "{message}");
+}
+
+#[test]
 fn one_sided_pair_reads_full_mismatch() {
     let report = report("one_sided");
     assert_eq!(report.rows().len(), 2, "{}", report.table());
