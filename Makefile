@@ -82,6 +82,7 @@ unit: | kit
 	$(CARGO) test --locked --workspace
 
 test: unit views size currents wires resistance | kit
+	python3 tests/compare_forms_test.py
 	tests/devices_script.sh
 	tests/shield_check.sh
 	$(SIGNOFF) run signoff/kemiq.toml
