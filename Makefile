@@ -83,6 +83,7 @@ unit: | kit
 
 test: unit views size currents wires resistance | kit
 	python3 tests/compare_forms_test.py
+	python3 tests/run_times_test.py
 	tests/devices_script.sh
 	tests/shield_check.sh
 	$(SIGNOFF) run signoff/kemiq.toml
