@@ -118,5 +118,7 @@ let veb[22] = vecmax(v(xdut.xcore.wide) - v(xdut.xcore.unit))
 let veb[23] = vecmax(v(xdut.xcore.wide_collector) - v(xdut.xcore.cascode))
 let vebmax = vecmax(veb)
 echo "veb_sleep_v = $&vebmax"
+* cpu seconds of the run, for benches/study/run_times.py
+rusage time
 .endc
 .end
