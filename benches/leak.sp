@@ -43,6 +43,8 @@ set num_threads=1
 save all @q.xdut.xcore.xg0.xq1_1.qnpn13g2[ic] @q.xdut.xcore.xg0.xq1_2.qnpn13g2[ic] @q.xdut.xcore.xg0.xq2_1.qnpn13g2[ic] @q.xdut.xcore.xg0.xq2_2.qnpn13g2[ic] @q.xdut.xcore.xg0.xq3_1.qnpn13g2[ic] @q.xdut.xcore.xg0.xq3_2.qnpn13g2[ic] @q.xdut.xcore.xg0.xq4_1.qnpn13g2[ic] @q.xdut.xcore.xg0.xq4_2.qnpn13g2[ic]
 save @q.xdut.xcore.xg90.xq1_1.qnpn13g2[ic] @q.xdut.xcore.xg90.xq1_2.qnpn13g2[ic] @q.xdut.xcore.xg90.xq2_1.qnpn13g2[ic] @q.xdut.xcore.xg90.xq2_2.qnpn13g2[ic] @q.xdut.xcore.xg90.xq3_1.qnpn13g2[ic] @q.xdut.xcore.xg90.xq3_2.qnpn13g2[ic] @q.xdut.xcore.xg90.xq4_1.qnpn13g2[ic] @q.xdut.xcore.xg90.xq4_2.qnpn13g2[ic]
 
+* each held state runs 1.2 ns, the post reading its last five periods: the leakage settles
+* well before the carrier power
 * state 0: 0 degrees, cell 0 selected, A positive
 alter @va0p[pwl] = [ 0 $&ahigh 1 $&ahigh ]
 alter @va0n[pwl] = [ 0 $&alow 1 $&alow ]
@@ -50,7 +52,7 @@ alter @va90p[pwl] = [ 0 $&ahigh 1 $&ahigh ]
 alter @va90n[pwl] = [ 0 $&alow 1 $&alow ]
 alter @vbp[pwl] = [ 0 $&bhigh 1 $&bhigh ]
 alter @vbn[pwl] = [ 0 $&blow 1 $&blow ]
-tran 0.5p 2.1n 0 0.5p
+tran 1p 1.2n 0 1p
 linearize
 let vout = v(outp) - v(outn)
 let vce_a = v(outp) - v(xdut.t1_0)
@@ -68,7 +70,7 @@ alter @va90p[pwl] = [ 0 $&ahigh 1 $&ahigh ]
 alter @va90n[pwl] = [ 0 $&alow 1 $&alow ]
 alter @vbp[pwl] = [ 0 $&blow 1 $&blow ]
 alter @vbn[pwl] = [ 0 $&bhigh 1 $&bhigh ]
-tran 0.5p 2.1n 0 0.5p
+tran 1p 1.2n 0 1p
 linearize
 let vout = v(outp) - v(outn)
 let vce_a = v(outp) - v(xdut.t1_90)
@@ -86,7 +88,7 @@ alter @va90p[pwl] = [ 0 $&alow 1 $&alow ]
 alter @va90n[pwl] = [ 0 $&ahigh 1 $&ahigh ]
 alter @vbp[pwl] = [ 0 $&bhigh 1 $&bhigh ]
 alter @vbn[pwl] = [ 0 $&blow 1 $&blow ]
-tran 0.5p 2.1n 0 0.5p
+tran 1p 1.2n 0 1p
 linearize
 let vout = v(outp) - v(outn)
 let vce_a = v(outp) - v(xdut.t2_0)
@@ -104,7 +106,7 @@ alter @va90p[pwl] = [ 0 $&alow 1 $&alow ]
 alter @va90n[pwl] = [ 0 $&ahigh 1 $&ahigh ]
 alter @vbp[pwl] = [ 0 $&blow 1 $&blow ]
 alter @vbn[pwl] = [ 0 $&bhigh 1 $&bhigh ]
-tran 0.5p 2.1n 0 0.5p
+tran 1p 1.2n 0 1p
 linearize
 let vout = v(outp) - v(outn)
 let vce_a = v(outp) - v(xdut.t2_90)
@@ -115,5 +117,7 @@ let vce_c = v(outp) - v(xdut.t1_90)
 let vce_d = v(outn) - v(xdut.t1_90)
 wrdata state3.txt vout vce_a vce_b ic_a ic_b vce_c vce_d
 
+* cpu seconds of the run, for benches/study/run_times.py
+rusage time
 .endc
 .end

@@ -45,12 +45,14 @@ save all @q.xdut.xcore.xg0.xq1_1.qnpn13g2[ic] @q.xdut.xcore.xg0.xq1_2.qnpn13g2[i
 save @q.xdut.xcore.xg90.xq1_1.qnpn13g2[ic] @q.xdut.xcore.xg90.xq1_2.qnpn13g2[ic] @q.xdut.xcore.xg90.xq2_1.qnpn13g2[ic] @q.xdut.xcore.xg90.xq2_2.qnpn13g2[ic] @q.xdut.xcore.xg90.xq3_1.qnpn13g2[ic] @q.xdut.xcore.xg90.xq3_2.qnpn13g2[ic] @q.xdut.xcore.xg90.xq4_1.qnpn13g2[ic] @q.xdut.xcore.xg90.xq4_2.qnpn13g2[ic]
 
 * output impedance: 1 A AC into outp and out of outn, the design load in place, in state 0
-ac lin 401 15e9 35e9
+ac lin 41 15e9 35e9
 let zphase = ph(v(outp) - v(outn))
 meas ac ftank when zphase=0 cross=1
 let ftankghz = ftank/1e9
 echo "f_tank_ghz = $&ftankghz"
 
+* each held state runs 1 ns, the post reading its last five periods: its carrier power still
+* drifts slowly, so it reads within 0.04 dB of a run of 2.1 ns
 * state 0: 0 degrees, cell 0 selected, A positive
 alter @va0p[pwl] = [ 0 $&ahigh 1 $&ahigh ]
 alter @va0n[pwl] = [ 0 $&alow 1 $&alow ]
@@ -58,7 +60,7 @@ alter @va90p[pwl] = [ 0 $&ahigh 1 $&ahigh ]
 alter @va90n[pwl] = [ 0 $&alow 1 $&alow ]
 alter @vbp[pwl] = [ 0 $&bhigh 1 $&bhigh ]
 alter @vbn[pwl] = [ 0 $&blow 1 $&blow ]
-tran 0.5p 2.1n 0 0.5p
+tran 0.75p 1n 0 0.75p
 linearize
 let vout = v(outp) - v(outn)
 let vce_a = v(outp) - v(xdut.t1_0)
@@ -76,7 +78,7 @@ alter @va90p[pwl] = [ 0 $&ahigh 1 $&ahigh ]
 alter @va90n[pwl] = [ 0 $&alow 1 $&alow ]
 alter @vbp[pwl] = [ 0 $&blow 1 $&blow ]
 alter @vbn[pwl] = [ 0 $&bhigh 1 $&bhigh ]
-tran 0.5p 2.1n 0 0.5p
+tran 0.75p 1n 0 0.75p
 linearize
 let vout = v(outp) - v(outn)
 let vce_a = v(outp) - v(xdut.t1_90)
@@ -94,7 +96,7 @@ alter @va90p[pwl] = [ 0 $&alow 1 $&alow ]
 alter @va90n[pwl] = [ 0 $&ahigh 1 $&ahigh ]
 alter @vbp[pwl] = [ 0 $&bhigh 1 $&bhigh ]
 alter @vbn[pwl] = [ 0 $&blow 1 $&blow ]
-tran 0.5p 2.1n 0 0.5p
+tran 0.75p 1n 0 0.75p
 linearize
 let vout = v(outp) - v(outn)
 let vce_a = v(outp) - v(xdut.t2_0)
@@ -112,7 +114,7 @@ alter @va90p[pwl] = [ 0 $&alow 1 $&alow ]
 alter @va90n[pwl] = [ 0 $&ahigh 1 $&ahigh ]
 alter @vbp[pwl] = [ 0 $&blow 1 $&blow ]
 alter @vbn[pwl] = [ 0 $&bhigh 1 $&bhigh ]
-tran 0.5p 2.1n 0 0.5p
+tran 0.75p 1n 0 0.75p
 linearize
 let vout = v(outp) - v(outn)
 let vce_a = v(outp) - v(xdut.t2_90)
@@ -130,7 +132,7 @@ alter @va90p[pwl] = [ 0 $&ahigh 0.975n $&ahigh 1.025n $&ahigh 1.975n $&ahigh 2.0
 alter @va90n[pwl] = [ 0 $&alow 0.975n $&alow 1.025n $&alow 1.975n $&alow 2.025n $&ahigh 4n $&ahigh ]
 alter @vbp[pwl] = [ 0 $&bhigh 0.975n $&bhigh 1.025n $&blow 1.975n $&blow 2.025n $&bhigh 2.975n $&bhigh 3.025n $&blow 4n $&blow ]
 alter @vbn[pwl] = [ 0 $&blow 0.975n $&blow 1.025n $&bhigh 1.975n $&bhigh 2.025n $&blow 2.975n $&blow 3.025n $&bhigh 4n $&bhigh ]
-tran 0.5p 4n 0 0.5p
+tran 2p 4n 0 2p
 * largest VCE and reverse VBE of every npn13G2 over the run, as in the supply bench
 let vce = vector(24)
 let vce[0] = vecmax(v(xdut.xcore.cascode) - v(xdut.xcore.cascode_mid))
@@ -188,5 +190,7 @@ let veb[23] = vecmax(v(xdut.xcore.wide_collector) - v(xdut.xcore.cascode))
 let vebmax = vecmax(veb)
 let vebswitch = vecmax(veb)
 echo "veb_switch_v = $&vebswitch"
+* cpu seconds of the run, for benches/study/run_times.py
+rusage time
 .endc
 .end

@@ -35,10 +35,26 @@ xdut vcc 0 en lo0 lo180 lo90 lo270 a0p a0n a90p a90n bp bn outp outn kemiq_mixer
 .control
 set num_threads=1
 * a step of at most 2 ps keeps 20 points in each 41 ps carrier period, which the measurement
-* needs; 130 ns lets a tenfold wake time constant settle, so that it reads as a number
-tran 2p 130n 0 2p
+* needs; 35 ns is five times the wake time of the slowest corner
+tran 2p 35n 0 2p
 linearize
 let vout = v(outp) - v(outn)
+* rms of the last two groups of 40 carrier periods, 829 points each; an output that still moves
+* by more than 0.01 dB between them, a tenth of the spread that the measurement allows, gets the
+* full 130 ns record, in which a tenfold wake time constant settles and reads as a number
+let n = length(vout)
+let late = vout[n-829,n-1]
+let early = vout[n-1658,n-830]
+let drift = abs(20*log10(sqrt(mean(late*late))/sqrt(mean(early*early))))
+echo output drift over the last 80 carrier periods: $&drift dB
+if drift > 0.01
+  echo the output has not settled by 35 ns so the record runs again to 130 ns
+  tran 2p 130n 0 2p
+  linearize
+  let vout = v(outp) - v(outn)
+end
 wrdata wake.txt v(en) vout
+* cpu seconds of the run, for benches/study/run_times.py
+rusage time
 .endc
 .end
