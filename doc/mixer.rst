@@ -61,11 +61,60 @@ Every bench drives the LO pairs and the A and B inputs as the ports table gives 
 
 ``benches/supply.sp`` runs an operating point with en high and prints i_on_ma, the current from vcc, en and the A and B sources, the tail current, the bias levels and the largest VCE of any npn13G2. A second operating point with en low prints i_off_ua. A 2 ns .tran in sleep with the LO running prints veb_sleep_v, the largest v(emitter) - v(base) of any npn13G2. The bench lists every base-emitter and collector-emitter pair, which the cargo test ``supply_bench_probes_every_base_emitter_junction`` holds against the netlist. The operating points use .nodeset, because the PTAT core has a second operating point with no current.
 
-``benches/wake.sp`` raises en at 2 ns with the LO running and writes en and the differential output for 130 ns at a 2 ps step. ``kemiq measure wake`` demodulates the carrier over each whole period, takes the settled amplitude from the last 40 periods and prints t_wake_ns, from en's 50 percent crossing to the end of the last period more than 1 dB from the settled amplitude. A waveform whose last 40 periods spread by more than 0.1 dB is refused as not settled. Its tests check the figure against 2.219 tau for an exponential envelope.
+``benches/wake.sp`` raises en at 2 ns with the LO running and runs 35 ns at a 2 ps step, five times the wake time of the slowest corner. It then compares the rms output of the last two groups of 40 carrier periods, and where they differ by more than 0.01 dB, a tenth of the spread that the measurement accepts, it runs the record again to 130 ns, in which a tenfold wake time constant settles. Only the bias_cap_x10 fault takes that second run. The deck writes en and the differential output of the record that counts. ``kemiq measure wake`` demodulates the carrier over each whole period, takes the settled amplitude from the last 40 periods and prints t_wake_ns, from en's 50 percent crossing to the end of the last period more than 1 dB from the settled amplitude. A waveform whose last 40 periods spread by more than 0.1 dB is refused as not settled. Its tests check the figure against 2.219 tau for an exponential envelope.
 
-``benches/states.sp`` first runs an .ac with a 1 A current into outp and out of outn, the design load in place, and prints f_tank_ghz where the phase of v(outp) - v(outn) crosses zero between 15 and 35 GHz. It then holds each of the four states for 2.1 ns with the LO running and writes the differential output and the VCE and collector current of the quad transistors of the selected cell. ``kemiq measure states`` takes the carrier phasor of the output over the last 20 whole periods, from 1.27 ns on, and prints pout_dbm and gain_db for each state, vce_min_v (the smallest VCE of whichever quad transistor of the conducting pair carries more current), vce_max_v (the largest VCE of the four quad transistors of the selected cell), and the EVM and leakage of the four phasors against an ideal QPSK constellation fitted in gain and phase. Its tests check the power against a hand calculation and the EVM and leakage against constellations with a known offset and a known phase error. The four states are 0, 90, 180 and 270 degrees: bp high with both A positive, bn high with both A positive, bp high with both A negative, and bn high with both A negative. Last, A and B step through the four states with 50 ps edges, 1 ns apart, and the bench prints the largest VCE and the largest reverse VBE of any npn13G2 over that run. 50 ps is the shortest edge that the datasheet will state.
+``benches/states.sp`` first runs an .ac of 41 points with a 1 A current into outp and out of outn, the design load in place, and prints f_tank_ghz where the phase of v(outp) - v(outn) crosses zero between 15 and 35 GHz. It then holds each of the four states for 1 ns at a 0.75 ps step with the LO running and writes the differential output and the VCE and collector current of the quad transistors of the selected cell. ``kemiq measure states`` takes the carrier phasor of the output over the last 5 whole periods, from 0.79 ns on, and prints pout_dbm and gain_db for each state, vce_min_v (the smallest VCE of whichever quad transistor of the conducting pair carries more current), vce_max_v (the largest VCE of the four quad transistors of the selected cell), and the EVM and leakage of the four phasors against an ideal QPSK constellation fitted in gain and phase. Its tests check the power against a hand calculation and the EVM and leakage against constellations with a known offset and a known phase error. The four states are 0, 90, 180 and 270 degrees: bp high with both A positive, bn high with both A positive, bp high with both A negative, and bn high with both A negative. Last, A and B step through the four states with 50 ps edges, 1 ns apart, at a 2 ps step, and the bench prints the largest VCE and the largest reverse VBE of any npn13G2 over that run. 50 ps is the shortest edge that the datasheet will state.
 
-``benches/leak.sp`` holds the four states as the states bench does and prints leak_dbc through ``kemiq measure states --only leak``, the same measurement, so it needs no comparison with a second method. ``signoff`` runs it at the typical corner for 40 mismatch samples with fixed seeds.
+``benches/leak.sp`` holds the four states for 1.2 ns each at a 1 ps step and prints leak_dbc through ``kemiq measure states --only leak`` over the last 5 periods, the same measurement as the states bench. ``signoff`` runs it at the typical corner for 40 mismatch samples with fixed seeds. An operating point and an .ac per held state, which the architecture allows in place of the .tran, gave leakage 4.6 to 6.6 dB above the .tran method at the first ten seeds (seed 1 at -23.7 dBc against -29.3 dBc, 2026-12-21), so the bench keeps the .tran.
+
+Each bench ends with ngspice's ``rusage time``, whose total analysis time is the run's CPU seconds. ``benches/study/run_times.py`` tabulates them for every bench run of a sign-off run and of its faults.
+
+Short forms
+-----------
+
+Sign-off runs short forms of the wake, states and leak benches, so that CI fits its time on two cores. Their full forms, the decks as they were before, are kept as ``benches/study/wake_full.sp``, ``states_full.sp`` and ``leak_full.sp``, which ``benches/study/full_forms.toml`` names as benches. ``benches/study/short_forms.sh`` runs both forms with ``signoff sim`` on the schematic, wake and states at tt and slow_hot at 3.3 V and leak at tt for the first ten fixed seeds, and ``benches/study/compare_forms.py`` compares every printed figure run by run. It fails on a difference over its limit and on any run or figure of the full form that the short form lacks.
+
+Its run on 2026-12-21 on the tree of commit 560fd4a gave these largest differences, short form less full form, all within their limits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Largest difference
+     - Where
+     - Limit
+   * - t_wake_ns
+     - +0.042 ns
+     - tt (slow_hot +0.041 ns)
+     - 0.2 ns
+   * - pout_dbm, each state
+     - -0.033 dB
+     - slow_hot (tt -0.024 dB)
+     - 0.05 dB
+   * - f_tank_ghz
+     - +0.001 GHz
+     - slow_hot
+     - 0.05 GHz
+   * - vce_min_v
+     - +0.3 mV
+     - slow_hot
+     - 5 mV
+   * - vce_max_v
+     - -1.8 mV
+     - slow_hot
+     - 5 mV
+   * - vce_switch_v, veb_switch_v
+     - -1.7 mV, -1.3 mV
+     - slow_hot, tt
+     - 5 mV
+   * - leak_dbc, ten seeds
+     - -0.043 dB
+     - seed 6
+     - 0.5 dB
+
+The same comparison was run on 2026-12-21 beyond the study's points, with the decks of commit 560fd4a less their ``rusage`` lines. The states bench at all three corners and 3.0, 3.3 and 3.6 V stays within the limits (largest pout_dbm difference -0.034 dB at slow_hot and 3.6 V, vce_max_v -2.4 mV at fast_cold and 3.6 V). The wake bench at 3.0 V and 3.6 V and at fast_cold differs by 0.041 ns at most. Under the bias_cap_x10 fault, applied to a copy of the netlist with ``cdecouple`` ten times larger, the wake bench takes its second run and gives the full form's 50.20 ns at tt and 56.96 ns at slow_hot. With the tuned load enlarged in a copy of the netlist, the 41-point .ac puts the tank at 17.025 GHz, as the 401-point one does, so the tank row still catches the double_tuned_load fault. The leak bench over all 40 seeds differs by 0.34 dB at most (seed 28, at -50.7 dBc). A leak deck of 0.6 ns per state met the ten-seed comparison but missed seed 28 by 1.38 dB, so the bench keeps 1.2 ns.
+
+The full forms themselves have not settled in carrier power. At tt the last 5 periods of a 2.1 ns state read 4.909 dBm against 4.906 dBm over the last 20, and the 1 ns record of the short form reads up to 0.034 dB below the full form for that reason, except at slow_hot and 3.0 V, where it reads 0.010 dB above.
 
 Results
 -------

@@ -48,7 +48,7 @@ Every laid-out cell is extracted with `parasitics = "rc"`. kemiq_gilbert extract
 | `layout/` | KLayout Python that draws the device cells (`layout/devices.py`) and checks the ground shield under every spiral (`layout/shield_check.py`) |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `data/` | the kit's current-density limits and its sheet and via resistances, each with the script that extracts it from the process specification |
-| `benches/` | ngspice decks that `signoff` runs on the mixer block: `supply.sp`, `wake.sp`, `states.sp` and `leak.sp` |
-| `benches/study/` | studies run outside CI, such as the extracted kemiq_gilbert in a short .tran |
+| `benches/` | ngspice decks that `signoff` runs on the mixer block: `supply.sp`, and the short forms `wake.sp`, `states.sp` and `leak.sp` (`doc/mixer.rst`, Short forms) |
+| `benches/study/` | studies run outside CI: the extracted kemiq_gilbert in a short .tran, the full forms of the wake, states and leak benches with `short_forms.sh` and `compare_forms.py`, which hold the short forms that sign-off runs to them, and `run_times.py`, the CPU seconds of every bench run of a sign-off run |
 | `doc/` | design review table, equation engine, spiral model, current density, kemiq_gilbert, mixer block, fT sweep record |
 | `tests/` | own checks and their cases, fault patches under `tests/faults` |
