@@ -137,7 +137,7 @@ The switching study below puts the largest typical resistance of each group in s
 Sign-off figures
 ----------------
 
-The figures come from ``.ci/run``, which calls ``make test``, on a clean clone at commit 93c0193 on 2026-12-21 (the sign-off run), which extracted the cell with capacitance only. It passed lock, drc, lvs and pex for kemiq_gilbert. With ``parasitics = "rc"`` the same layout extracts the same 339.12 fF of wiring and 42 resistors (``signoff run signoff/kemiq.toml --only lock,drc,lvs,pex`` at commit 451a9e9, 2026-12-21). The one later commit that touches code regroups how the generator computes a device's heating and writes the same layout. The layout before it, with four devices per quad transistor and the output trunks fed from the top edge, was run through ``make views`` and ``signoff run signoff/kemiq.toml --only drc,lvs,pex`` at commit 47ecfff on the same day (the earlier run). The first layout, one device per transistor with Metal3 trunks, gave 996.11 um² and 103.84 fF in its sign-off run.
+The figures come from ``.ci/run``, which calls ``make test``, on a clean clone at commit 93c0193 on 2026-12-21 (the sign-off run), which extracted the cell with capacitance only. It passed lock, drc, lvs and pex for kemiq_gilbert. No later commit changes the layout. With ``parasitics = "rc"`` it extracts the same 339.12 fF of wiring and 42 resistors, and passes lock, drc, lvs and pex in ``signoff run signoff/kemiq.toml --only lock,drc,lvs,pex`` at commit 451a9e9 and in the two-core run of ``doc/mixer.rst`` at commit 560fd4a (2026-12-21). The layout before it, with four devices per quad transistor and the output trunks fed from the top edge, was run through ``make views`` and ``signoff run signoff/kemiq.toml --only drc,lvs,pex`` at commit 47ecfff on the same day (the earlier run). The first layout, one device per transistor with Metal3 trunks, gave 996.11 um² and 103.84 fF in its sign-off run.
 
 .. list-table::
    :header-rows: 1

@@ -119,7 +119,7 @@ The full forms themselves have not settled in carrier power. At tt the last 5 pe
 Results
 -------
 
-The figures come from ``make views size`` followed by ``signoff run signoff/kemiq.toml --only spec,faults -j 4`` on 2026-12-20 at commit 6c7a550 (the mixer sign-off run), in which ``signoff`` judged every row on the schematic of kemiq_mixer. The same commands with ``--only spec`` at commit 8cc6a2c, which differs only in its fault patches, pending list and documents, gave the same values. Every row of the supply, wake and states benches is met at every corner, and so are the stretch rows gain, EVM, leakage and tail_hold.
+The figures come from ``make views size`` followed by ``signoff run signoff/kemiq.toml --only spec,faults -j 4`` on 2026-12-20 at commit 6c7a550 (the mixer sign-off run), in which ``signoff`` judged every row on the schematic of kemiq_mixer. The same commands with ``--only spec`` at commit 8cc6a2c, which differs only in its fault patches, pending list and documents, gave the same values. Every row of the supply, wake and states benches is met at every corner, and so are the stretch rows gain, EVM, leakage and tail_hold. They are the full forms' figures. The sign-off run now takes the short forms (Short forms), and the two-core run at commit 560fd4a (Time budget) meets every row on the schematic again, with the worst leakage sample at -26.93 dBc, the least output power at 4.03 dBm and the longest wake at 7.14 ns.
 
 .. list-table::
    :header-rows: 1
@@ -280,7 +280,47 @@ Tail current from the same bench, which the stretch row tail_hold holds within 1
 
 The tail spans 14.17 to 15.62 mA, -5.5 to +4.1 percent of 15 mA. The least headroom is at 3.0 V fast_cold, where the cell-select device keeps 0.40 V and the tail 0.44 V. In the enabled operating point the largest VCE of any npn13G2 is 1.55 V, at 3.6 V fast_cold.
 
-The spec check of the mixer sign-off run took 1333 s and the faults check 766 s, 35 min in all, held to four of the machine's eight cores with ``taskset -c 0-3`` and ``-j 4`` while another sign-off shared the machine. The run at 8cc6a2c took 1124 s for the spec check alone, after 16 s of ``make views size`` with the release build already made. ``.ci/run`` on a clean clone of commit e76fa2a, with the four-device quad and held to two cores with ``taskset -c 0,1``, took 20 min 31 s, of which the spec check took 812 s. It has not been timed again with the two-device quad, whose benches run the same number of simulations.
+
+Time budget
+-----------
+
+CI must end within 60 minutes on two cores, and the project holds it to 30 minutes so that the blocks still to come fit. ``.ci/run`` on a clean clone of commit 560fd4a, under ``env -i`` with only PATH, an empty HOME, CI=true, PDK_ROOT and the machine's default PDK set, held to two of the machine's eight cores with ``taskset -c 0,1``, ended green in 18 min 34 s on 2026-12-21 (the two-core run). Its spec check took 380 s and its faults check 497 s. The same on all eight cores, at commit 515219f, which adds only documents to 560fd4a, took 11 min 34 s (the eight-core run), with a spec check of 106 s and a faults check of 438 s. Before the short forms, a clean clone of commit ad875b4 took 53 min 31 s on two cores (spec 2096 s, faults 773 s) and 31 min 5 s on eight, and one of commit 48800ae, the last before them, took 14 min 11 s on this machine's eight cores on 2026-12-21 (spec 352 s, faults 309 s). The conditions of the runs at ad875b4 are not known here.
+
+The CPU seconds of every bench run of the two-core run are in ``doc/run_times.txt``, which ``benches/study/run_times.py`` wrote from ngspice's total analysis time in each run's log. That time covers the analyses alone: a states run at tt read 9.59 s against 10.03 s of user and system time from ``/usr/bin/time`` on 2026-12-21, the rest being the reading of the netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Count
+     - CPU seconds
+     - Each run
+   * - wake
+     - 9
+     - 275.7
+     - 22.8 to 37.7 s
+   * - states
+     - 12
+     - 178.6
+     - 7.5 to 21.5 s
+   * - leak
+     - 40
+     - 193.8
+     - 4.3 to 7.1 s, median 4.65 s
+   * - supply
+     - 12
+     - 39.1
+     - up to 5.6 s
+   * - wake under bias_cap_x10
+     - 3
+     - 376.6
+     - 100.2 to 155.2 s
+   * - states under double_tuned_load
+     - 3
+     - 45.4
+     - 8.1 to 20.9 s
+
+The 79 runs take 1109 s of CPU. The wake runs under bias_cap_x10 are the largest part, because each takes the 35 ns record and then the 130 ns one, and ``signoff`` runs a fault's simulations one after another, so they set the faults check's time. Stopping the first record at 35 ns and resuming it only where the output has not settled would save the 35 ns, but ``linearize`` then pads the record to the stop time that the ``tran`` line named, so the wake bench restarts instead. The states and supply benches run 12 times for 9 distinct conditions, because the rows with an ``at`` list that holds 3.3 V run apart from the rows that take the corner's own 3.3 V.
 
 Not covered here
 ----------------
