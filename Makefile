@@ -14,7 +14,7 @@ KEMIQ := target/release/kemiq
 KLAYOUT_TMP = mkdir -p build/tmp/$(1) && TMPDIR=$(abspath build/tmp/$(1))
 RUST_SOURCES := $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Cargo.lock
 
-.PHONY: all views wires resistance shield size currents coupling limits signoff test unit kit clean
+.PHONY: all views wires resistance shield size currents coupling limits signoff extracted-cells test unit kit clean
 .DELETE_ON_ERROR:
 
 all: views shield size signoff
@@ -74,6 +74,12 @@ limits: | kit
 signoff: views | kit
 	$(SIGNOFF) run signoff/kemiq.toml
 
+# the states bench on kemiq_mixer with the extracted kemiq_gilbert in both cells, at every
+# corner; a miss of the tank or pout rows, or of the output-power margin at slow_hot, fails
+# unless a row own:study:FIGURE of signoff/pending holds it
+extracted-cells: views $(KEMIQ) | kit
+	benches/extracted_cells.sh
+
 # the netlist comes from make signoff; a pair over 10 % is reported, not failed
 coupling: $(KEMIQ)
 	$(KEMIQ) coupling build/signoff/kemiq/netlists/kemiq_gilbert.spice
@@ -84,10 +90,12 @@ unit: | kit
 test: unit views size currents wires resistance | kit
 	python3 tests/compare_forms_test.py
 	python3 tests/run_times_test.py
+	python3 tests/judge_study_test.py
 	tests/devices_script.sh
 	tests/shield_check.sh
 	$(SIGNOFF) run signoff/kemiq.toml
 	$(KEMIQ) coupling build/signoff/kemiq/netlists/kemiq_gilbert.spice
+	benches/extracted_cells.sh
 
 clean:
 	rm -rf build target
