@@ -98,13 +98,13 @@ Subcircuit
      - Subcircuit line
      - Instance
    * - inductor2
-     - ``.subckt inductor p m sub w=.. s=.. d=.. nr_r=..``
+     - ``.subckt inductor p m sub w=.. s=.. d=.. nr_r=.. lscale=1``
      - ``X<name> p m sub inductor w=.. s=.. d=.. nr_r=..``
    * - inductor3
-     - ``.subckt inductor3 LA LC LB B w=.. s=.. d=.. nr_r=..``
+     - ``.subckt inductor3 LA LC LB B w=.. s=.. d=.. nr_r=.. lscale=1``
      - ``X<name> LA LC LB B inductor3 w=.. s=.. d=.. nr_r=..``
 
-The subcircuits compute the network of the model by ``.param`` expressions, including the PCell's rounding of the TopVia2 count, with the stack values and the frequency written in as numbers. The resistance is the value at the frequency given to ``write_include``, so an operating point overstates the spiral's DC drop by the skin-effect ratio. inductor3 splits L and R into two uncoupled halves at LC, which joins the middle through its lead's resistance, so the network is exact between LA and LB and the common-mode inductance from LC is not modelled. The substrate pin reaches a terminal through 1e15 ohm, which leaks 3.3 fA at 3.3 V. Without it, ngspice found the operating point singular when the substrate net was reached only by a capacitor.
+The subcircuits compute the network of the model by ``.param`` expressions, including the PCell's rounding of the TopVia2 count, with the stack values and the frequency written in as numbers. The resistance is the value at the frequency given to ``write_include``, so an operating point overstates the spiral's DC drop by the skin-effect ratio. inductor3 splits L and R into two uncoupled halves at LC, which joins the middle through its lead's resistance, so the network is exact between LA and LB and the common-mode inductance from LC is not modelled. The substrate pin reaches a terminal through 1e15 ohm, which leaks 3.3 fA at 3.3 V. Without it, ngspice found the operating point singular when the substrate net was reached only by a capacitor. The instance parameter ``lscale``, default 1, scales every inductance of the network and nothing else, for the rows that hold a block with every spiral's inductance 7 percent low and high. An instance takes it only when its line passes it, as ``lscale={lscale}``, and ngspice refuses an lscale of 0 or less.
 
 The test ``subckt`` drives 11 geometries of both kinds in an ngspice .ac run at 24.125 GHz, three of them at widths where the PCell's via count rounds a half, and finds the impedance within 2.3e-6 of the model's. An instance line with the symbol's m=1 gives the same impedance.
 

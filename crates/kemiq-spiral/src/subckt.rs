@@ -11,10 +11,11 @@ use crate::stack::{Process, VACUUM_PERMEABILITY};
 ///
 /// Each subcircuit computes the model's network from the instance's w, s, d and nr_r: the
 /// series inductance and resistance at `frequency_hz`, and the inter-turn capacitance across
-/// the terminals. The plate capacitance is left out, because the extracted netlist carries it
-/// as plain capacitors. The substrate pin reaches a terminal through 1e15 ohm: a substrate net
-/// that only capacitors reach leaves ngspice's operating point singular, and 1e15 ohm leaks
-/// 3.3 fA at 3.3 V.
+/// the terminals. The instance parameter lscale, default 1, multiplies every inductance and must
+/// be positive: ngspice refuses a netlist with lscale of 0 or less. The plate capacitance is left
+/// out, because the extracted netlist carries it as plain capacitors. The substrate pin reaches a
+/// terminal through 1e15 ohm: a substrate net that only capacitors reach leaves ngspice's
+/// operating point singular, and 1e15 ohm leaks 3.3 fA at 3.3 V.
 pub fn include_text(process: &Process, frequency_hz: f64) -> Result<String> {
     check_frequency(frequency_hz)?;
     let mut text = String::new();
@@ -102,14 +103,17 @@ fn subcircuit(kind: SpiralKind, process: &Process, frequency_hz: f64) -> String 
 
     let (header, bottom_end, underpass, spacing) = match kind {
         SpiralKind::Inductor2 => (
-            format!(".subckt inductor p m sub {}", default.spice_parameters()),
+            format!(
+                ".subckt inductor p m sub {} lscale=1",
+                default.spice_parameters()
+            ),
             "nr_r <= 2 ? s/2 : xvia + s + w",
             "nr_r == 1 ? 0 : 1",
             "nr_r <= 2 ? w + s : 2*xvia + 3*w + 2*s",
         ),
         SpiralKind::Inductor3 => (
             format!(
-                ".subckt inductor3 LA LC LB B {}",
+                ".subckt inductor3 LA LC LB B {} lscale=1",
                 default.spice_parameters()
             ),
             "nr_r == 2 ? s + w/2 : xvia + s + w",
@@ -199,7 +203,9 @@ fn subcircuit(kind: SpiralKind, process: &Process, frequency_hz: f64) -> String 
         "lmutual",
         format!("{mu}*{lead}/(2*{pi})*(ln(ratio + sqrt(1 + ratio*ratio)) - sqrt(1 + 1/(ratio*ratio)) + 1/ratio)"),
     );
-    param("lseries", "lbody + 2*(lown - lmutual)".into());
+    // a non-positive lscale leaves an infinite inductance, which ngspice refuses
+    param("lfactor", "lscale > 0 ? lscale : 1/0".into());
+    param("lseries", "lfactor*(lbody + 2*(lown - lmutual))".into());
     param("cturns", format!("3*(nr_r - 1)*w*w*{crossing}"));
 
     match kind {
