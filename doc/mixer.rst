@@ -281,6 +281,51 @@ Tail current from the same bench, which the stretch row tail_hold holds within 1
 The tail spans 14.17 to 15.62 mA, -5.5 to +4.1 percent of 15 mA. The least headroom is at 3.0 V fast_cold, where the cell-select device keeps 0.40 V and the tail 0.44 V. In the enabled operating point the largest VCE of any npn13G2 is 1.55 V, at 3.6 V fast_cold.
 
 
+On the extracted Gilbert cells
+------------------------------
+
+``benches/extracted_cells.sh``, which ``make test`` runs, extracts the signed-off kemiq_gilbert with ``signoff extract``, gives its devices the schematic's names by their nets so that the bench's probes find them, and runs the states bench on kemiq_mixer with that netlist in both cells, at every corner and 3.3 V. ``benches/judge_study.py`` holds f_tank_ghz and the least pout_dbm of the four states to the tank and pout rows of the specification, and pout_dbm at slow_hot to 1.5 dB above the pout row. A miss fails ``make test`` unless ``signoff/pending`` holds it as a row own:study:FIGURE. Its tests cover a case just past each limit, the least state in either order, a held and an unheld miss, and a missing or garbled run, figure, limits file or pending list.
+
+The tuned load is still sized on the schematic, so the tank falls by a quarter and both figures miss. The run of 2026-12-21 at commit d5cd245 gave these figures, beside the schematic's in the two-core run at commit 560fd4a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at 3.3 V
+     - tt
+     - slow_hot
+     - fast_cold
+   * - f_tank_ghz, schematic
+     - 24.13
+     - 22.82
+     - 25.43
+   * - f_tank_ghz, extracted cells
+     - 18.18
+     - 17.59
+     - 18.72
+   * - least pout_dbm, schematic
+     - 4.88
+     - 4.03
+     - 5.38
+   * - least pout_dbm, extracted cells
+     - 2.54
+     - 1.06
+     - 3.64
+   * - vce_min_v, schematic and extracted cells
+     - 0.468, 0.599
+     - 0.487, 0.612
+     - 0.460, 0.583
+   * - vce_max_v, schematic and extracted cells
+     - 1.287, 1.210
+     - 1.200, 1.127
+     - 1.358, 1.268
+   * - evm_pct, schematic and extracted cells
+     - 0.39, 0.38
+     - 0.46, 0.45
+     - 0.41, 0.41
+
+The shift follows from the wiring. The 233.1 pH tuned load resonates 186.7 fF per side at 24.125 GHz, and the two extracted cells add 137.5 fF of wiring to each output (68.73 fF each, ``doc/gilbert.rst``), which puts the tank at 24.125 GHz times the square root of 186.7/324.2, 18.31 GHz, by hand. The bench gives 18.18 GHz at tt, 0.7 percent lower. Bringing the tank back to the carrier on these cells needs about 134 pH per side, and the output power at slow_hot, 1.06 dBm with the tank at 17.6 GHz, keeps 0.44 dB less than the 1.5 dB margin. Both misses stand in ``signoff/pending`` as own:study:f_tank_ghz and own:study:pout_dbm until the tuned load is sized on the extracted cells.
+
 Time budget
 -----------
 
@@ -325,4 +370,4 @@ The 79 runs take 1109 s of CPU. The wake runs under bias_cap_x10 are the largest
 Not covered here
 ----------------
 
-The layout of the block is not drawn, so every row stays open on the extracted netlist. The even-mode inductors keep the thesis's starting value and have not been set by simulation. An .ac run of the quad tail t1_0 with a 1 A current into it, in state 0 at 3.3 V with the LO stopped (the states bench's deck of the sign-off run at 8cc6a2c with its control section replaced, 2026-12-20), gives 20.9 ohm at the carrier at the typical corner with the inductors and 24.9 ohm with them removed, and the phase of the tail's impedance crosses zero at 31.9 GHz with them and 30.0 GHz without. With them it crosses at 30.2 GHz at slow_hot and 33.6 GHz at fast_cold, so the inductors move the tail's impedance little at the carrier. The states bench measures vce_max_v on the four quad transistors of the selected cell only, whose idle pair's tail floats up, and the leak bench checks the leakage of the four held states, not of the switching waveform. The two devices per quad transistor put about twice the first plan's capacitance on the outputs and on the LO inputs (design review P1 and W6). The tuned load resonates the outputs, and the LO drive at -6 dBm has not yet been simulated against the larger input capacitance. The wiring of the layout and the spirals' plate capacitance will add capacitance to the output nodes and the quad tails that the schematic does not hold and the trim does not cover yet. The A levels follow vcc, which the CML drivers of the next release must provide.
+The layout of the block is not drawn, so every row stays open on the extracted netlist. The even-mode inductors keep the thesis's starting value and have not been set by simulation. An .ac run of the quad tail t1_0 with a 1 A current into it, in state 0 at 3.3 V with the LO stopped (the states bench's deck of the sign-off run at 8cc6a2c with its control section replaced, 2026-12-20), gives 20.9 ohm at the carrier at the typical corner with the inductors and 24.9 ohm with them removed, and the phase of the tail's impedance crosses zero at 31.9 GHz with them and 30.0 GHz without. With them it crosses at 30.2 GHz at slow_hot and 33.6 GHz at fast_cold, so the inductors move the tail's impedance little at the carrier. The states bench measures vce_max_v on the four quad transistors of the selected cell only, whose idle pair's tail floats up, and the leak bench checks the leakage of the four held states, not of the switching waveform. The two devices per quad transistor put about twice the first plan's capacitance on the outputs and on the LO inputs (design review P1 and W6). The tuned load resonates the outputs, and the LO drive at -6 dBm has not yet been simulated against the larger input capacitance. The wiring of the Gilbert cells moves the tank far below the carrier (On the extracted Gilbert cells), and the spirals' plate capacitance and the wiring of the core will add more, which the schematic does not hold and the trim does not cover yet. The A levels follow vcc, which the CML drivers of the next release must provide.
