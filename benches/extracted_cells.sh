@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # the states bench on kemiq_mixer with both Gilbert cells replaced by the extracted
-# kemiq_gilbert, at every corner at 3.3 V, judged by benches/judge_study.py
+# kemiq_gilbert, at every corner at 3.3 V with the spirals at the model's inductance, judged
+# by benches/judge_study.py
 set -euo pipefail
 cd "$(dirname "$0")/.."
 : "${PDK_ROOT:?PDK_ROOT must name the folder that holds ihp-sg13g2}"
@@ -40,8 +41,8 @@ grep -q "^schematic = \"$run/kemiq_gilbert.spice\"$" "$run/config.toml" || { ech
 
 # signoff sim exits 1 on a missed row as on a failed run, so each run's summary line is read
 # instead: a failed run prints its fault where the others print their figures
-signoff sim "$run/config.toml" states --at vdd=3.3 --schematic --out "$run/sim" -j "${CORES:-$(nproc)}" > "$run/sim.log" || true
+signoff sim "$run/config.toml" states --at vdd=3.3 --at lscale=1 --schematic --out "$run/sim" -j "${CORES:-$(nproc)}" > "$run/sim.log" || true
 grep -E "^states " "$run/sim.log" || true
-runs=$(grep -cE "^states [a-z_]+ vdd=3\.3: .*f_tank_ghz=" "$run/sim.log" || true)
+runs=$(grep -cE "^states [a-z_]+ lscale=1\.0 vdd=3\.3: .*f_tank_ghz=" "$run/sim.log" || true)
 [ "$runs" -eq 3 ] || { cat "$run/sim.log"; echo "extracted_cells.sh: $runs of 3 states runs printed their figures" >&2; exit 1; }
 python3 benches/judge_study.py "$run/sim" signoff/kemiq.limits.toml signoff/pending

@@ -66,10 +66,15 @@ def judge(out, corners, tank, pout_min):
     corner, the least pout_dbm of the four states at each corner, and that least pout_dbm at
     the margin corner against the minimum plus the margin."""
     rows = []
+    states = Path(out) / "spec" / "states"
     for corner in corners:
-        run = Path(out) / "spec" / "states" / f"{corner}_vdd_{VDD}"
-        if not run.is_dir():
-            raise Refused(f"no states run at {corner} and {VDD} V in {out}")
+        runs = [path for path in states.glob(f"{corner}*")
+                if path.is_dir() and re.fullmatch(rf"{re.escape(corner)}(_.*)?", path.name)]
+        if len(runs) != 1:
+            raise Refused(f"{len(runs)} states runs at {corner} in {out}, expected one")
+        run = runs[0]
+        if not re.search(rf"_vdd_{re.escape(str(VDD))}(_|$)", run.name):
+            raise Refused(f"{run} is not a run at {VDD} V")
         found = figures(run)
         tanks, pouts = found.get("f_tank_ghz", []), found.get("pout_dbm", [])
         if len(tanks) != 1 or len(pouts) != 4:

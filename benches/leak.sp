@@ -10,6 +10,10 @@
 * the levels again as vectors for alter in the control section
 .csparam ahigh = {ahigh} alow = {alow} bhigh = {bhigh} blow = {blow}
 
+* every spiral at the model's inductance; the rows tank_lscale and pout_lscale set lscale, and
+* signoff places a row's parameters after the deck, where they win
+.param lscale = 1
+
 vcc vcc 0 {vdd}
 ven en 0 {vdd}
 vlo0 slo0 0 dc 0 sin(0 {alo} {flo})

@@ -8,6 +8,10 @@
 * selected with a positive sign
 .param ahigh = {vdd-1.0} alow = {vdd-1.6} bhigh = 1.6 blow = 1.0
 
+* every spiral at the model's inductance; the rows tank_lscale and pout_lscale set lscale, and
+* signoff places a row's parameters after the deck, where they win
+.param lscale = 1
+
 vcc vcc 0 {vdd}
 ven en 0 {vdd}
 vlo0 slo0 0 dc 0 sin(0 {alo} {flo})

@@ -41,7 +41,7 @@ class JudgeStudy(unittest.TestCase):
         self.temp.cleanup()
 
     def write(self, corner, tank, pouts, tank_text=None):
-        run = self.out / "spec" / "states" / f"{corner}_vdd_3.3"
+        run = self.out / "spec" / "states" / f"{corner}_lscale_1.0_vdd_3.3"
         run.mkdir(parents=True, exist_ok=True)
         (run / "run.log").write_text(f"f_tank_ghz = {tank_text or tank}\nvce_switch_v = 1.4\n")
         (run / "post.log").write_text("".join(f"pout_dbm = {p}\n" for p in pouts) + "vce_min_v = 0.46\n")
@@ -99,7 +99,7 @@ class JudgeStudy(unittest.TestCase):
         self.assertIn("no row own:study:pout_dbm", text)
 
     def test_a_missing_run_or_figure_fails(self):
-        (self.out / "spec" / "states" / "tt_vdd_3.3" / "run.log").write_text("no figure here\n")
+        (self.out / "spec" / "states" / "tt_lscale_1.0_vdd_3.3" / "run.log").write_text("no figure here\n")
         self.assertEqual(self.run_main()[0], 1)
         self.tearDown()
         self.setUp()
@@ -107,12 +107,23 @@ class JudgeStudy(unittest.TestCase):
         self.assertEqual(self.run_main()[0], 1)
         self.tearDown()
         self.setUp()
-        for log in (self.out / "spec" / "states" / "slow_hot_vdd_3.3").iterdir():
+        for log in (self.out / "spec" / "states" / "slow_hot_lscale_1.0_vdd_3.3").iterdir():
             log.unlink()
-        (self.out / "spec" / "states" / "slow_hot_vdd_3.3").rmdir()
+        (self.out / "spec" / "states" / "slow_hot_lscale_1.0_vdd_3.3").rmdir()
         status, text = self.run_main()
         self.assertEqual(status, 1)
-        self.assertIn("no states run at slow_hot", text)
+        self.assertIn("0 states runs at slow_hot", text)
+
+    def test_two_runs_at_a_corner_or_another_supply_fail(self):
+        (self.out / "spec" / "states" / "tt_lscale_1.07_vdd_3.3").mkdir()
+        status, text = self.run_main()
+        self.assertEqual(status, 1)
+        self.assertIn("2 states runs at tt", text)
+        (self.out / "spec" / "states" / "tt_lscale_1.07_vdd_3.3").rmdir()
+        (self.out / "spec" / "states" / "tt_lscale_1.0_vdd_3.3").rename(self.out / "spec" / "states" / "tt_vdd_3.0")
+        status, text = self.run_main()
+        self.assertEqual(status, 1)
+        self.assertIn("is not a run at 3.3 V", text)
 
     def test_a_garbled_figure_fails(self):
         self.write("tt", 24.1, [4.9] * 4, tank_text="fast")

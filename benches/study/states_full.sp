@@ -10,6 +10,11 @@
 * the levels again as vectors for alter in the control section
 .csparam ahigh = {ahigh} alow = {alow} bhigh = {bhigh} blow = {blow}
 
+* every spiral at the model's inductance; the rows tank_lscale and pout_lscale set lscale, and
+* signoff places a row's parameters after the deck, where they win
+.param lscale = 1
+.csparam lscale_run = {lscale}
+
 vcc vcc 0 {vdd}
 ven en 0 {vdd}
 vlo0 slo0 0 dc 0 sin(0 {alo} {flo})
@@ -41,6 +46,7 @@ xdut vcc 0 en lo0 lo180 lo90 lo270 a0p a0n a90p a90n bp bn outp outn kemiq_mixer
 
 .control
 set num_threads=1
+echo spiral inductances at $&lscale_run times the model inductance
 save all @q.xdut.xcore.xg0.xq1_1.qnpn13g2[ic] @q.xdut.xcore.xg0.xq1_2.qnpn13g2[ic] @q.xdut.xcore.xg0.xq2_1.qnpn13g2[ic] @q.xdut.xcore.xg0.xq2_2.qnpn13g2[ic] @q.xdut.xcore.xg0.xq3_1.qnpn13g2[ic] @q.xdut.xcore.xg0.xq3_2.qnpn13g2[ic] @q.xdut.xcore.xg0.xq4_1.qnpn13g2[ic] @q.xdut.xcore.xg0.xq4_2.qnpn13g2[ic]
 save @q.xdut.xcore.xg90.xq1_1.qnpn13g2[ic] @q.xdut.xcore.xg90.xq1_2.qnpn13g2[ic] @q.xdut.xcore.xg90.xq2_1.qnpn13g2[ic] @q.xdut.xcore.xg90.xq2_2.qnpn13g2[ic] @q.xdut.xcore.xg90.xq3_1.qnpn13g2[ic] @q.xdut.xcore.xg90.xq3_2.qnpn13g2[ic] @q.xdut.xcore.xg90.xq4_1.qnpn13g2[ic] @q.xdut.xcore.xg90.xq4_2.qnpn13g2[ic]
 

@@ -474,10 +474,12 @@ pub struct Inductor {
 }
 
 impl Inductor {
+    /// The instance line, its inductance scaled by the deck's parameter lscale, which every
+    /// bench of the block sets to 1 and the rows tank_lscale and pout_lscale sweep.
     fn line(&self) -> String {
         let g = &self.geometry;
         format!(
-            "x{} {} {} vss {} w={} s={} d={} nr_r={}\n",
+            "x{} {} {} vss {} w={} s={} d={} nr_r={} lscale={{lscale}}\n",
             self.name,
             self.plus,
             self.minus,

@@ -197,6 +197,7 @@ fn spirals_carry_the_deck_diameter_and_no_dc_joins_the_tails() {
             .unwrap();
         assert!(line.contains(&d), "{line} lacks {d}");
         assert!(line.contains(" inductor "), "{line}");
+        assert!(line.ends_with(" lscale={lscale}"), "{line}");
     }
     let ends = |name: &str| {
         let line = text
