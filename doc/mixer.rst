@@ -281,6 +281,26 @@ Tail current from the same bench, which the stretch row tail_hold holds within 1
 The tail spans 14.17 to 15.62 mA, -5.5 to +4.1 percent of 15 mA. The least headroom is at 3.0 V fast_cold, where the cell-select device keeps 0.40 V and the tail 0.44 V. In the enabled operating point the largest VCE of any npn13G2 is 1.55 V, at 3.6 V fast_cold.
 
 
+Spiral inductance band
+----------------------
+
+Every spiral of the block takes the deck's parameter lscale (``doc/spiral_model.rst``), which every bench sets to 1. The rows tank_lscale and pout_lscale run the states bench with lscale at 0.93 and 1.07 at every corner, because the closed forms of the spiral model agree only within about 7 percent for spirals of two turns and more (design review W5). The tuned load is still a one-turn inductor2, whose closed forms spread further. On the schematic the rows are met. The run of ``signoff sim signoff/kemiq.toml states --at lscale=0.93,1.07 --at vdd=3.3 --schematic`` at commit 08c14ac on 2026-12-21 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - lscale
+     - f_tank_ghz tt, slow_hot, fast_cold
+     - least pout_dbm tt, slow_hot, fast_cold
+   * - 0.93
+     - 25.03, 23.67, 26.37
+     - 4.70, 3.95, 5.11
+   * - 1.07
+     - 23.31, 22.05, 24.57
+     - 4.98, 4.03, 5.56
+
+The tank follows 1/sqrt(lscale): 24.125 GHz at tt moves to 25.02 GHz and 23.32 GHz by hand. At fast_cold with the inductance 7 percent low the tank is 0.13 GHz inside its 26.5 GHz limit, and at slow_hot with it 7 percent high 0.35 GHz inside 21.7 GHz, so the tank window holds the band on the schematic with little to spare at either end.
+
 On the extracted Gilbert cells
 ------------------------------
 
