@@ -102,6 +102,24 @@ fn gilbert_loads(cell: &GilbertCell) -> Result<BranchLoads, GenError> {
     ))
 }
 
+/// The Gilbert cell, the current limits and its branch loads, for a command that knows only
+/// that cell.
+fn gilbert_plan_inputs(
+    cell_name: &str,
+    what: &str,
+    limits: &Path,
+) -> Result<(GilbertCell, Limits, BranchLoads), GenError> {
+    if cell_name != gilbert::CELL {
+        return Err(GenError::Param(format!(
+            "no {what} for a cell named {cell_name}; only {} has them",
+            gilbert::CELL
+        )));
+    }
+    let cell = GilbertCell::default();
+    let loads = gilbert_loads(&cell)?;
+    Ok((cell, Limits::load(limits)?, loads))
+}
+
 fn build(device_dir: &Path, limits: &Path, out: &Path) -> Result<(), GenError> {
     let cell = GilbertCell::default();
     write(
@@ -265,17 +283,10 @@ fn wires(
     pending: Option<&Path>,
     gds: &Path,
 ) -> Result<(), GenError> {
-    if cell_name != gilbert::CELL {
-        return Err(GenError::Param(format!(
-            "no wire paths for a cell named {cell_name}; the check knows {}",
-            gilbert::CELL
-        )));
-    }
+    let (cell, limits, loads) = gilbert_plan_inputs(cell_name, "wire paths", limits)?;
     let tuned_load = wires::read_tuned_load(tuned_load)?;
     let process = Process::from_env().map_err(|e| GenError::Param(e.to_string()))?;
-    let cell = GilbertCell::default();
-    let limits = Limits::load(limits)?;
-    let comparisons = cell.wire_paths(device_dir, &limits, &gilbert_loads(&cell)?)?;
+    let comparisons = cell.wire_paths(device_dir, &limits, &loads)?;
     let result = wires::check(gds, cell_name, &process.stack, &comparisons, tuned_load);
     if let Ok(report) = &result {
         print!("{}", report.table());
@@ -296,16 +307,9 @@ fn wire_resistance(
     table: &Path,
     gds: &Path,
 ) -> Result<(), GenError> {
-    if cell_name != gilbert::CELL {
-        return Err(GenError::Param(format!(
-            "no resistance paths for a cell named {cell_name}; the estimate knows {}",
-            gilbert::CELL
-        )));
-    }
+    let (cell, limits, loads) = gilbert_plan_inputs(cell_name, "resistance paths", limits)?;
     let resistivity = Resistivity::load(table)?;
-    let cell = GilbertCell::default();
-    let limits = Limits::load(limits)?;
-    let paths = cell.resistance_paths(device_dir, &limits, &gilbert_loads(&cell)?)?;
+    let paths = cell.resistance_paths(device_dir, &limits, &loads)?;
     let report = resistance::estimate(gds, cell_name, &resistivity, &paths)?;
     print!("{}", report.table());
     Ok(())
