@@ -344,7 +344,9 @@ The tuned load is still sized on the schematic, so the tank falls by a quarter a
      - 0.46, 0.45
      - 0.41, 0.41
 
-The shift follows from the wiring. The 233.1 pH tuned load resonates 186.7 fF per side at 24.125 GHz, and the two extracted cells add 137.5 fF of wiring to each output (68.73 fF each, ``doc/gilbert.rst``), which puts the tank at 24.125 GHz times the square root of 186.7/324.2, 18.31 GHz, by hand. The bench gives 18.18 GHz at tt, 0.7 percent lower. Bringing the tank back to the carrier on these cells needs about 134 pH per side, and the output power at slow_hot, 1.06 dBm with the tank at 17.6 GHz, keeps 0.44 dB less than the 1.5 dB margin. Both misses stand in ``signoff/pending`` as own:study:f_tank_ghz and own:study:pout_dbm until the tuned load is sized on the extracted cells.
+The shift follows from the wiring. The 233.1 pH tuned load resonates 186.7 fF per side at 24.125 GHz, and the two extracted cells add 137.5 fF of wiring to each output (68.73 fF each, ``doc/gilbert.rst``), which puts the tank at 24.125 GHz times the square root of 186.7/324.2, 18.31 GHz, by hand. The bench gives 18.18 GHz at tt, 0.7 percent lower. Bringing the tank back to the carrier on these cells needs about 134 pH per side, and the output power at slow_hot, 1.06 dBm with the tank at 17.6 GHz, keeps 0.44 dB less than the 1.5 dB margin. Both misses stand in ``signoff/pending`` as own:study:f_tank_ghz and own:study:pout_dbm until the tuned load is sized on the extracted cells. With the inductance of the tuned loads alone scaled by 0.57 in a copy of the block's netlist (the same spiral resistance, so a lower Q than a smaller spiral would have), the same study put the tank at 23.30 to 24.79 GHz and the output power at slow_hot at 2.53 dBm (2026-12-21, on the tree of commit 08c14ac), so the margin is within reach once the tuned load is sized on these cells.
+
+Sizing the tuned load on the extracted cells moves the schematic that ``signoff`` judges today. About 134 pH per side on the schematic's 186.7 fF puts its tank near 31.8 GHz by hand, above the tank row, and the double_tuned_load fault is caught only where the clean tank meets that row. The tank, pout and lscale rows and the double_tuned_load fault must therefore move to the netlist with the extracted cells, or to the extracted block, in the same change that sizes the tuned load on them.
 
 Time budget
 -----------
