@@ -34,7 +34,7 @@ build/devices/drawn: build/devices/list layout/devices.py | kit
 	$(call KLAYOUT_TMP,devices) $(KLAYOUT) -zz -r layout/devices.py -rd list=build/devices/list -rd out=build/devices
 	@touch $@
 
-SPIRALS := kemiq_spiral_default kemiq_spiral_two_turn
+SPIRALS := kemiq_spiral_default kemiq_spiral_two_turn kemiq_spiral_center_tap
 CELL_VIEWS := build/kemiq_gilbert.gds build/kemiq_gilbert.spice build/spice/spirals.lib \
 	build/kemiq_mixer_core.spice build/kemiq_mixer.spice build/tuned_load.txt \
 	$(foreach cell,$(SPIRALS),build/$(cell).gds build/$(cell).spice build/$(cell).extracted.spice)

@@ -3,6 +3,7 @@ use std::path::Path;
 use gds21::GdsLibrary;
 use kemiq_spiral::deck;
 use kemiq_spiral::geometry::{Geometry, SpiralKind};
+use kemiq_spiral::model::Plate;
 
 use crate::cell::CellBuilder;
 use crate::current::{self, Branch, Conductor, Heating, Probe, Section};
@@ -11,8 +12,11 @@ use crate::error::{GenError, Result};
 use crate::geom::Rect;
 use crate::layers::{self, METAL1, TOPMETAL1, TOPMETAL2};
 
-/// Port order of the subcircuit.
+/// Port order of the subcircuit of an inductor2 cell.
 pub const PORTS: [&str; 3] = ["la", "lb", "vss"];
+
+/// Port order of the subcircuit of an inductor3 cell, that of the kit's symbol LA LC LB B.
+pub const CENTRE_TAP_PORTS: [&str; 4] = ["la", "lc", "lb", "vss"];
 
 pub const INDUCTOR_PINS: PinLayers = PinLayers {
     shapes: &[TOPMETAL2.pin, TOPMETAL1.pin],
@@ -37,7 +41,8 @@ const PSD_ENCLOSURE: i32 = 100;
 const CONT_ENCLOSURE: i32 = 70;
 const CONT_CORNER_GAP: i32 = 200;
 
-/// One spiral of the kit's inductor2 PCell with its ground shield and substrate tie.
+/// One spiral of the kit's inductor2 or inductor3 PCell with its ground shield and substrate
+/// tie.
 #[derive(Clone, Debug, PartialEq)]
 pub struct SpiralCell {
     name: String,
@@ -55,14 +60,6 @@ impl SpiralCell {
                 "spiral cell name {name:?}: use lower-case letters, digits and _"
             )));
         }
-        if geometry.kind != SpiralKind::Inductor2 {
-            return Err(GenError::Param(format!(
-                "spiral cell {name}: only {} is drawn; {} needs a centre-tap port",
-                SpiralKind::Inductor2.pcell(),
-                geometry.kind.pcell()
-            )));
-        }
-
         // the fields are public, so a geometry built without Geometry::new is checked again
         let g = &geometry;
         Geometry::new(g.kind, g.width_nm, g.space_nm, g.diameter_nm, g.turns)
@@ -77,7 +74,8 @@ impl SpiralCell {
         })
     }
 
-    /// The same cell with `amperes` of DC through its winding in the block that holds it.
+    /// The same cell with `amperes` of DC through its winding in the block that holds it, or
+    /// through either half of an inductor3's winding.
     pub fn with_dc_current(mut self, amperes: f64) -> Result<SpiralCell> {
         if !amperes.is_finite() || amperes < 0.0 {
             return Err(GenError::Param(format!(
@@ -89,8 +87,8 @@ impl SpiralCell {
         Ok(self)
     }
 
-    /// The largest DC current through the winding in any built block, in A; zero while no
-    /// built block passes DC through the cell.
+    /// The largest DC current through the winding, or through either half of an inductor3's,
+    /// in any built block, in A; zero while no built block passes DC through the cell.
     pub fn dc_current(&self) -> f64 {
         self.dc_current
     }
@@ -106,6 +104,22 @@ impl SpiralCell {
     /// The d that the kit's LVS deck extracts, which the schematic carries.
     pub fn measured_diameter_nm(&self) -> i64 {
         self.measured_diameter_nm
+    }
+
+    /// Port order of the subcircuit.
+    pub fn ports(&self) -> &'static [&'static str] {
+        match self.geometry.kind {
+            SpiralKind::Inductor2 => &PORTS,
+            SpiralKind::Inductor3 => &CENTRE_TAP_PORTS,
+        }
+    }
+
+    /// The PCell's terminal names, in port order.
+    fn pins(&self) -> &'static [&'static str] {
+        match self.geometry.kind {
+            SpiralKind::Inductor2 => &["LA", "LB"],
+            SpiralKind::Inductor3 => &["LA", "LC", "LB"],
+        }
     }
 
     /// Name of the drawn device cell, one per geometry.
@@ -138,14 +152,14 @@ impl SpiralCell {
     pub fn netlist(&self) -> String {
         let g = &self.geometry;
         let cell = self.cell_name();
+        let ports = self.ports().join(" ");
         format!(
             "* {cell}, written by kemiq build: {} drawn with d = {}, d below as the kit's LVS deck measures it\n\
-             .subckt {cell} {}\n\
-             xl la lb vss {} w={} s={} d={} nr_r={}\n\
+             .subckt {cell} {ports}\n\
+             xl {ports} {} w={} s={} d={} nr_r={}\n\
              .ends {cell}\n",
             g.kind.pcell(),
             microns(g.diameter_nm),
-            PORTS.join(" "),
             g.kind.device(),
             microns(g.width_nm),
             microns(g.space_nm),
@@ -154,15 +168,31 @@ impl SpiralCell {
         )
     }
 
-    /// The schematic with the spiral's plate capacitance to the shield as one plain capacitor at
-    /// each terminal, the netlist that sign-off simulates in place of Magic's extraction.
-    pub fn extracted_netlist(&self, plate_per_terminal: f64) -> Result<String> {
-        if !(plate_per_terminal.is_finite() && plate_per_terminal > 0.0) {
+    /// The schematic with the spiral's plate capacitance to the shield as plain capacitors at
+    /// its terminals, the netlist that sign-off simulates in place of Magic's extraction.
+    ///
+    /// inductor2 takes half the plate at la and at lb. Each half-winding of inductor3 takes half
+    /// its own plate at either end: a quarter of the whole at la and at lb, and half at lc.
+    pub fn extracted_netlist(&self, plate: &Plate) -> Result<String> {
+        let total = plate.total();
+        if !(total.is_finite() && total > 0.0) {
             return Err(GenError::Param(format!(
-                "spiral cell {}: plate capacitance of {plate_per_terminal} F per terminal must be positive",
+                "spiral cell {}: plate capacitance of {total} F must be positive",
                 self.name
             )));
         }
+        let capacitors: Vec<(&str, f64)> = match self.geometry.kind {
+            SpiralKind::Inductor2 => vec![("la", total / 2.0), ("lb", total / 2.0)],
+            SpiralKind::Inductor3 => vec![
+                ("la", total / 4.0),
+                ("lc", total / 2.0),
+                ("lb", total / 4.0),
+            ],
+        };
+        let capacitors: String = capacitors
+            .iter()
+            .map(|(port, farads)| format!("c{port} {port} vss {farads:e}\n"))
+            .collect();
         let schematic = self.netlist();
         let end = format!(".ends {}\n", self.cell_name());
         let body = schematic.strip_suffix(&end).ok_or_else(|| {
@@ -172,7 +202,7 @@ impl SpiralCell {
             ))
         })?;
         Ok(format!(
-            "{}cla la vss {plate_per_terminal:e}\nclb lb vss {plate_per_terminal:e}\n{end}",
+            "{}{capacitors}{end}",
             body.replacen(
                 "written by kemiq build:",
                 "assembled by kemiq build with the plate capacitance of the spiral model:",
@@ -183,12 +213,8 @@ impl SpiralCell {
 
     /// Places the drawn spiral from `device_dir` and draws its shield, tie and pins.
     pub fn layout(&self, device_dir: &Path) -> Result<SpiralLayout> {
-        let device = DeviceView::load_pins(
-            device_dir,
-            &self.device_name(),
-            &["LA", "LB"],
-            &INDUCTOR_PINS,
-        )?;
+        let device =
+            DeviceView::load_pins(device_dir, &self.device_name(), self.pins(), &INDUCTOR_PINS)?;
         let markers = device.polygons(layers::IND);
         let marker = match markers.as_slice() {
             [one] => one,
@@ -219,7 +245,7 @@ impl SpiralCell {
         // Each terminal is labelled below the marker, where the deck takes TopMetal as a net,
         // and with the PCell's own upper-case name: a net named both LA and la is a port
         // mismatch to the kit's deck.
-        for pin in ["LA", "LB"] {
+        for pin in self.pins() {
             let (layer, rect) = device.pin(pin)?;
             let label = if layer == TOPMETAL2.pin {
                 TOPMETAL2.label
@@ -247,14 +273,12 @@ impl SpiralCell {
 impl SpiralCell {
     /// The DC path from la through every turn, underpass and TopVia2 array to lb, at the
     /// cell's DC current, with each cut line and cut region placed on what the PCell drew in
-    /// the device view in `device_dir`.
+    /// the device view in `device_dir`. An inductor3 has two, from lc through the centre-tap
+    /// bar and either half of the winding to la and to lb, each at the cell's DC current.
     pub fn branches(&self, device_dir: &Path) -> Result<Vec<Branch>> {
-        let mut view = DeviceView::load_pins(
-            device_dir,
-            &self.device_name(),
-            &["LA", "LB"],
-            &INDUCTOR_PINS,
-        )?;
+        let pins = self.pins();
+        let mut view =
+            DeviceView::load_pins(device_dir, &self.device_name(), pins, &INDUCTOR_PINS)?;
         let view_path = device_dir.join(format!("{}.gds", view.name));
         let fail = |reason: String| GenError::Device {
             path: view_path.clone(),
@@ -278,6 +302,7 @@ impl SpiralCell {
         let width = self.geometry.width_nm as i32;
         let space = self.geometry.space_nm as i32;
         let turns = self.geometry.turns as usize;
+        let centre_tap = self.geometry.kind == SpiralKind::Inductor3;
 
         // every cut line must cross exactly one straight piece of its metal in the view
         let line = |label: String, layer: Conductor, from: (i32, i32), to: (i32, i32)| {
@@ -312,7 +337,7 @@ impl SpiralCell {
 
         // leads, cut across at their pins
         let mut leads = Vec::new();
-        for (pin, port) in [("LA", "la"), ("LB", "lb")] {
+        for (pin, port) in pins.iter().zip(self.ports()) {
             let (layer, rect) = view.pin(pin)?;
             let conductor = if layer == TOPMETAL2.pin {
                 Conductor::TopMetal2
@@ -326,7 +351,7 @@ impl SpiralCell {
                 (rect.x0 - space / 2, y),
                 (rect.x1 + space / 2, y),
             )?;
-            leads.push((port, conductor, rect.center(), section));
+            leads.push((*port, conductor, rect, section));
         }
 
         // winding, cut across the straight sides of every turn on the marker's centre line
@@ -364,10 +389,28 @@ impl SpiralCell {
                     (start.floor() as i32, centre_y),
                     (end.ceil() as i32, centre_y),
                 )?;
-                winding.push(((side, turn), section));
+                let middle = (((span.start + span.end) / 2.0).round() as i32, centre_y);
+                let polygon = topmetal2.iter().position(|p| encloses(p, middle));
+                winding.push(((side, turn), polygon, section));
             }
         }
-        winding.sort_by_key(|(key, _)| *key);
+        winding.sort_by_key(|(key, _, _)| *key);
+
+        // From la, the winding of an inductor3 runs up the left side of turn 1, down the right
+        // side of turn 2 and on, to the outermost turn's bottom, where lc taps it.
+        let half = |side: &str, turn: usize| {
+            if (side == "left") == (turn % 2 == 1) {
+                "la"
+            } else {
+                "lb"
+            }
+        };
+        let turn_under = |side: &str, above: usize| {
+            winding
+                .iter()
+                .find(|((own, _), polygon, _)| *own == side && *polygon == Some(above))
+                .map(|((_, turn), _, _)| *turn)
+        };
 
         // TopVia2 arrays, one for each pair of TopMetal1 and TopMetal2 shapes that cuts join
         let mut arrays: Vec<((usize, usize), Rect)> = Vec::new();
@@ -391,18 +434,28 @@ impl SpiralCell {
 
         // a lead on TopMetal1 reaches the winding through one array at its far end
         let mut lead_arrays = Vec::new();
-        for (port, conductor, centre, _) in &leads {
+        for (port, conductor, rect, _) in &leads {
             if *conductor != Conductor::TopMetal1 {
                 continue;
             }
-            let lead = topmetal1.iter().position(|p| encloses(p, *centre));
-            let own: Vec<Rect> = arrays
+            let lead = topmetal1.iter().position(|p| encloses(p, rect.center()));
+            let own: Vec<(usize, Rect)> = arrays
                 .iter()
                 .filter(|((below, _), _)| Some(*below) == lead)
-                .map(|(_, region)| *region)
+                .map(|((_, above), region)| (*above, *region))
                 .collect();
             match own.as_slice() {
-                [region] => lead_arrays.push((*port, cuts(format!("lead {port} vias"), *region))),
+                [(above, region)] => {
+                    if centre_tap {
+                        let side = if *port == "la" { "left" } else { "right" };
+                        if turn_under(side, *above) != Some(1) {
+                            return Err(fail(format!(
+                                "the lead of {port} joins no {side} side of turn 1"
+                            )));
+                        }
+                    }
+                    lead_arrays.push((*port, cuts(format!("lead {port} vias"), *region)));
+                }
                 _ => {
                     return Err(fail(format!(
                     "the lead of {port} joins the winding through {} TopVia2 arrays, expected one",
@@ -414,11 +467,11 @@ impl SpiralCell {
         }
 
         // underpasses, each joined to the winding by an array at either end
-        let mut underpasses: Vec<(usize, Vec<Rect>)> = Vec::new();
-        for ((below, _), region) in &arrays {
+        let mut underpasses: Vec<(usize, Vec<(usize, Rect)>)> = Vec::new();
+        for ((below, above), region) in &arrays {
             match underpasses.iter_mut().find(|(index, _)| index == below) {
-                Some((_, regions)) => regions.push(*region),
-                None => underpasses.push((*below, vec![*region])),
+                Some((_, ends)) => ends.push((*above, *region)),
+                None => underpasses.push((*below, vec![(*above, *region)])),
             }
         }
         if underpasses.len() != turns - 1 {
@@ -433,46 +486,62 @@ impl SpiralCell {
         });
         let mut crossings = Vec::new();
         for (number, (_, regions)) in underpasses.iter().enumerate() {
-            let mut ends: Vec<(&str, Rect)> = regions
+            let number = number + 1;
+            let mut ends: Vec<(&str, usize, Rect)> = regions
                 .iter()
-                .map(|r| {
-                    (
-                        if r.center().0 < centre_x {
-                            "left"
-                        } else {
-                            "right"
-                        },
-                        *r,
-                    )
+                .map(|(above, r)| {
+                    let side = if r.center().0 < centre_x {
+                        "left"
+                    } else {
+                        "right"
+                    };
+                    (side, *above, *r)
                 })
                 .collect();
-            ends.sort_by_key(|(side, _)| *side == "right");
+            ends.sort_by_key(|(side, _, _)| *side == "right");
             if ends.len() != 2 || ends[0].0 == ends[1].0 {
                 return Err(fail(format!(
-                    "underpass {} holds {} TopVia2 arrays, expected one at either end",
-                    number + 1,
+                    "underpass {number} holds {} TopVia2 arrays, expected one at either end",
                     ends.len()
                 )));
             }
-            for (side, region) in ends {
+            let mut joined = Vec::new();
+            let mut sections = Vec::new();
+            for (side, above, region) in ends {
+                if centre_tap {
+                    let turn = turn_under(side, above).ok_or_else(|| {
+                        fail(format!(
+                            "underpass {number} joins no turn on the {side} of the centre line"
+                        ))
+                    })?;
+                    joined.push((half(side, turn), turn));
+                }
                 // the whole current runs between the array's inner edge and the crossing
                 let x = if side == "left" { region.x1 } else { region.x0 };
                 let y = region.center().1;
                 let reach = width / 2 + space / 2;
-                crossings.push(cuts(
-                    format!("underpass {} {side} vias", number + 1),
-                    region,
-                ));
-                crossings.push(line(
-                    format!("underpass {} {side} end", number + 1),
+                sections.push(cuts(format!("underpass {number} {side} vias"), region));
+                sections.push(line(
+                    format!("underpass {number} {side} end"),
                     Conductor::TopMetal1,
                     (x, y - reach),
                     (x, y + reach),
                 )?);
             }
+            // an inductor3 underpass joins turn k and turn k + 1 of one half
+            let place = match joined.as_slice() {
+                [] => None,
+                [(a, k), (b, l)] if a == b && k.abs_diff(*l) == 1 => Some((*a, *k.min(l))),
+                _ => {
+                    let reason = "expected neighbouring turns of one half";
+                    return Err(fail(format!(
+                        "underpass {number} joins {joined:?}, {reason}"
+                    )));
+                }
+            };
+            crossings.extend(sections.into_iter().map(|section| (place, section)));
         }
 
-        // the la end first and the lb end last
         let vias_of = |port: &str| {
             lead_arrays
                 .iter()
@@ -480,18 +549,84 @@ impl SpiralCell {
                 .map(|(_, section)| section.clone())
                 .collect::<Vec<_>>()
         };
-        let mut sections = vec![leads[0].3.clone()];
-        sections.extend(vias_of("la"));
-        sections.extend(winding.into_iter().map(|(_, section)| section));
-        sections.extend(crossings);
-        sections.extend(vias_of("lb"));
-        sections.push(leads[1].3.clone());
-        Ok(vec![Branch {
-            name: "xl".to_string(),
-            net: "la-lb".to_string(),
-            current: self.dc_current,
-            sections,
-        }])
+        let lead_of = |port: &str| {
+            leads
+                .iter()
+                .find(|(own, ..)| *own == port)
+                .map(|(_, _, _, section)| section.clone())
+                .expect("a lead for every port")
+        };
+        if !centre_tap {
+            // the la end first and the lb end last
+            let mut sections = vec![lead_of("la")];
+            sections.extend(vias_of("la"));
+            sections.extend(winding.into_iter().map(|(_, _, section)| section));
+            sections.extend(crossings.into_iter().map(|(_, section)| section));
+            sections.extend(vias_of("lb"));
+            sections.push(lead_of("lb"));
+            return Ok(vec![Branch {
+                name: "xl".to_string(),
+                net: "la-lb".to_string(),
+                current: self.dc_current,
+                sections,
+            }]);
+        }
+
+        // the centre-tap bar, cut on either side of the lc lead where it rises into the bar
+        let (_, _, tap, _) = leads
+            .iter()
+            .find(|(port, ..)| *port == "lc")
+            .expect("an lc lead");
+        let (tap_x, tap_y) = tap.center();
+        let rise = spans_along(&topmetal2, (tap_x, tap_y), (tap_x, centre_y));
+        let top = rise
+            .first()
+            .map(|span| span.end.round() as i32)
+            .ok_or_else(|| fail("no TopMetal2 above the pin of lc".into()))?;
+        let mut bar = Vec::new();
+        for (side, x) in [("left", tap.x0 - space / 2), ("right", tap.x1 + space / 2)] {
+            let section = line(
+                format!("tap {side}"),
+                Conductor::TopMetal2,
+                (x, top - width - space / 2),
+                (x, top + space / 2),
+            )?;
+            bar.push((half(side, turns), section));
+        }
+
+        // in the order of the path from lc, the outermost turn first
+        Ok(["la", "lb"]
+            .into_iter()
+            .map(|port| {
+                let mut sections = vec![lead_of("lc")];
+                sections.extend(
+                    bar.iter()
+                        .filter(|(own, _)| *own == port)
+                        .map(|(_, section)| section.clone()),
+                );
+                let mut path: Vec<((usize, bool), Section)> = winding
+                    .iter()
+                    .filter(|((side, turn), _, _)| half(side, *turn) == port)
+                    .map(|((_, turn), _, section)| ((*turn, true), section.clone()))
+                    .collect();
+                path.extend(crossings.iter().filter_map(|(place, section)| match place {
+                    Some((own, lower)) if *own == port => {
+                        Some(((lower + 1, false), section.clone()))
+                    }
+                    _ => None,
+                }));
+                path.sort_by_key(|(key, _)| std::cmp::Reverse(*key));
+                sections.extend(path.into_iter().map(|(_, section)| section));
+                sections.extend(vias_of(port));
+                sections.push(lead_of(port));
+                Branch {
+                    name: "xl".to_string(),
+                    net: format!("lc-{port}"),
+                    current: self.dc_current,
+                    sections,
+                }
+            })
+            .collect())
     }
 }
 
@@ -501,17 +636,19 @@ pub struct SpiralLayout {
     pub shield_coverage: f64,
 }
 
-/// The spiral cells of this release: the kit's default inductor2 and one two-turn spiral
-/// whose drawn octagons lie on the 5 nm grid.
+/// The spiral cells of this release: the kit's default inductor2, one two-turn spiral and one
+/// centre-tapped two-turn inductor3, each drawn with its octagons on the 5 nm grid.
 pub fn first_cells() -> Result<Vec<SpiralCell>> {
-    let geometry = |w, s, d, turns| {
-        Geometry::new(SpiralKind::Inductor2, w, s, d, turns)
-            .map_err(|e| GenError::Param(e.to_string()))
+    use SpiralKind::{Inductor2, Inductor3};
+    let geometry = |kind, w, s, d, turns| {
+        Geometry::new(kind, w, s, d, turns).map_err(|e| GenError::Param(e.to_string()))
     };
     Ok(vec![
         // 14.76 um is the PCell's minimum d for w = 2 um, s = 2.1 um and one turn
-        SpiralCell::new("default", geometry(2000, 2100, 14760, 1)?)?,
-        SpiralCell::new("two_turn", geometry(4000, 2100, 50000, 2)?)?,
+        SpiralCell::new("default", geometry(Inductor2, 2000, 2100, 14760, 1)?)?,
+        SpiralCell::new("two_turn", geometry(Inductor2, 4000, 2100, 50000, 2)?)?,
+        // w = 5 um takes two TopVia2 per side at each crossing
+        SpiralCell::new("center_tap", geometry(Inductor3, 5000, 2100, 80000, 2)?)?,
     ])
 }
 

@@ -3,14 +3,28 @@ use std::path::{Path, PathBuf};
 
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
 use kemiq_gen::geom::Rect;
-use kemiq_gen::layers::{self, Layer, METAL1, TOPMETAL2};
-use kemiq_gen::spiral::{self, Shield, SpiralCell, FRAME_OPENING, PORTS};
+use kemiq_gen::layers::{self, Layer, METAL1, TOPMETAL1, TOPMETAL2};
+use kemiq_gen::spiral::{self, Shield, SpiralCell, CENTRE_TAP_PORTS, FRAME_OPENING, PORTS};
 use kemiq_spiral::geometry::{Geometry, SpiralKind};
+use kemiq_spiral::model::Plate;
 
 mod common;
 use common::DEFAULT_MARKER;
 
 const DEVICE: &str = "inductor2_w2000_s2100_d14760_nr1";
+const CENTRE_TAP_DEVICE: &str = "inductor3_w2000_s2100_d25840_nr2";
+
+// the IND marker of the kit's default inductor3, as its PCell draws it
+const CENTRE_TAP_MARKER: [(i32, i32); 8] = [
+    (-20310, 0),
+    (-49040, 28730),
+    (-49040, 69350),
+    (-20310, 98080),
+    (20310, 98080),
+    (49040, 69350),
+    (49040, 28730),
+    (20310, 0),
+];
 
 fn run_dir(test: &str) -> PathBuf {
     let dir = std::env::temp_dir().join(format!("kemiq-spiral-{test}-{}", std::process::id()));
@@ -36,6 +50,19 @@ fn default_cell() -> SpiralCell {
         geometry(SpiralKind::Inductor2, 2000, 2100, 14760, 1),
     )
     .unwrap()
+}
+
+fn centre_tap_cell() -> SpiralCell {
+    SpiralCell::new("center_tap", Geometry::kit_default(SpiralKind::Inductor3)).unwrap()
+}
+
+fn plate(farads: f64) -> Plate {
+    Plate {
+        topmetal2_area: farads,
+        topmetal2_perimeter: 0.0,
+        topmetal1_area: 0.0,
+        topmetal1_perimeter: 0.0,
+    }
 }
 
 fn boundary(layer: Layer, points: &[(i32, i32)]) -> GdsElement {
@@ -91,6 +118,39 @@ fn stand_in_device(labels: &[&str], markers: usize) -> GdsLibrary {
     library
 }
 
+/// Stand-in for the default inductor3 PCell: marker, leads, pins and pin names where the
+/// kit's PCell draws them, LA and LB on TopMetal1 and LC on TopMetal2.
+fn stand_in_centre_tap(labels: &[&str]) -> GdsLibrary {
+    let mut cell = GdsStruct::new(CENTRE_TAP_DEVICE);
+    cell.elems.push(boundary(layers::IND, &CENTRE_TAP_MARKER));
+    for (name, x, metal) in [
+        ("LA", -4100, TOPMETAL1),
+        ("LC", 0, TOPMETAL2),
+        ("LB", 4100, TOPMETAL1),
+    ] {
+        let pin = Rect::new(x - 1000, -1000, x + 1000, 1000);
+        cell.elems
+            .push(rect(metal.drawing, Rect::new(pin.x0, -1000, pin.x1, 30000)));
+        cell.elems.push(rect(metal.pin, pin));
+        cell.elems.push(rect(layers::IND_PIN, pin));
+        if labels.contains(&name) {
+            cell.elems.push(text(layers::IND_TEXT, name, x, 0));
+        }
+    }
+    let mut library = GdsLibrary::new("devices");
+    library.units = GdsUnits::new(1e-3, 1e-9);
+    library.structs.push(cell);
+    library
+}
+
+fn centre_tap_dir(test: &str, labels: &[&str]) -> PathBuf {
+    let dir = run_dir(test);
+    stand_in_centre_tap(labels)
+        .save(dir.join(format!("{CENTRE_TAP_DEVICE}.gds")))
+        .unwrap();
+    dir
+}
+
 fn device_dir(test: &str, labels: &[&str], markers: usize) -> PathBuf {
     let dir = run_dir(test);
     stand_in_device(labels, markers)
@@ -142,6 +202,46 @@ fn netlist_carries_the_deck_diameter() {
 }
 
 #[test]
+fn centre_tap_netlist_follows_the_kit_symbol() {
+    let cell = SpiralCell::new(
+        "center_tap",
+        geometry(SpiralKind::Inductor3, 5000, 2100, 80000, 2),
+    )
+    .unwrap();
+    assert_eq!(cell.ports(), CENTRE_TAP_PORTS);
+    assert_eq!(cell.ports(), ["la", "lc", "lb", "vss"]);
+    let netlist = cell.netlist();
+    assert!(netlist.contains("\n.subckt kemiq_spiral_center_tap la lc lb vss\n"));
+    assert!(netlist.contains("\nxl la lc lb vss inductor3 w=5u s=2.1u d=80.026u nr_r=2\n"));
+    assert_eq!(default_cell().ports(), PORTS);
+}
+
+#[test]
+fn plate_is_split_at_the_ends_of_each_half_winding() {
+    // 40 fF: inductor2 20 and 20 fF; inductor3 10 fF at la and lb and 20 fF at lc
+    let two = default_cell().extracted_netlist(&plate(40e-15)).unwrap();
+    assert!(
+        two.ends_with("\ncla la vss 2e-14\nclb lb vss 2e-14\n.ends kemiq_spiral_default\n"),
+        "{two}"
+    );
+    let three = centre_tap_cell().extracted_netlist(&plate(40e-15)).unwrap();
+    assert!(
+        three.ends_with(
+            "cla la vss 1e-14\nclc lc vss 2e-14\nclb lb vss 1e-14\n.ends kemiq_spiral_center_tap\n"
+        ),
+        "{three}"
+    );
+    assert!(three.contains("assembled by kemiq build"));
+    for farads in [0.0, -1e-15, f64::NAN] {
+        let error = centre_tap_cell()
+            .extracted_netlist(&plate(farads))
+            .unwrap_err()
+            .to_string();
+        assert!(error.contains("must be positive"), "{error}");
+    }
+}
+
+#[test]
 fn device_request_names_the_geometry() {
     let lines: Vec<String> = default_cell().devices().iter().map(|d| d.line()).collect();
     assert_eq!(
@@ -152,10 +252,19 @@ fn device_request_names_the_geometry() {
 }
 
 #[test]
-fn first_cells_are_the_default_and_one_two_turn_spiral() {
+fn first_cells_are_the_default_a_two_turn_and_a_centre_tapped_spiral() {
     let cells = spiral::first_cells().unwrap();
     let names: Vec<String> = cells.iter().map(|c| c.cell_name()).collect();
-    assert_eq!(names, ["kemiq_spiral_default", "kemiq_spiral_two_turn"]);
+    assert_eq!(
+        names,
+        [
+            "kemiq_spiral_default",
+            "kemiq_spiral_two_turn",
+            "kemiq_spiral_center_tap"
+        ]
+    );
+    assert_eq!(cells[2].geometry().kind, SpiralKind::Inductor3);
+    assert_eq!(cells[2].geometry().topvia2_per_side(), 2);
 }
 
 #[test]
@@ -174,10 +283,14 @@ fn geometry_the_pcell_would_alter_is_refused() {
     }
     assert!(SpiralCell::new("x", geometry(inductor2, 2000, 2100, 14770, 1)).is_ok());
 
-    let error = SpiralCell::new("x", geometry(SpiralKind::Inductor3, 2000, 2100, 30000, 2))
-        .unwrap_err()
-        .to_string();
-    assert!(error.contains("centre-tap"), "{error}");
+    let inductor3 = SpiralKind::Inductor3;
+    for turns in [3, 5] {
+        let error = SpiralCell::new("x", geometry(inductor3, 2000, 2100, 60000, turns))
+            .unwrap_err()
+            .to_string();
+        assert!(error.contains("even nr_r"), "{turns}: {error}");
+    }
+    assert!(SpiralCell::new("x", geometry(inductor3, 2000, 2100, 60000, 4)).is_ok());
 
     for name in ["", "Default", "two-turn", "a b"] {
         let error = SpiralCell::new(name, geometry(inductor2, 2000, 2100, 14760, 1))
@@ -300,6 +413,57 @@ fn pins_are_labelled_on_the_leads_below_the_marker() {
     let (name, layer, texttype, x, y) = vss;
     assert_eq!((name.as_str(), *layer, *texttype), ("vss", 8, 25));
     assert!(metal1_pins.iter().any(|r| r.contains(*x, *y)));
+    fs::remove_dir_all(dir).unwrap();
+}
+
+#[test]
+fn centre_tap_pins_are_labelled_on_the_leads_below_the_marker() {
+    let dir = centre_tap_dir("centre-tap-labels", &["LA", "LC", "LB"]);
+    let layout = centre_tap_cell().layout(&dir).expect("layout");
+    let shield = Shield::under(&CENTRE_TAP_MARKER).unwrap();
+    assert_eq!(layout.shield_coverage, shield.coverage);
+    let top = layout
+        .library
+        .structs
+        .iter()
+        .find(|s| s.name == "kemiq_spiral_center_tap")
+        .expect("top cell");
+
+    let mut labels = Vec::new();
+    let mut placed = Vec::new();
+    for element in &top.elems {
+        match element {
+            GdsElement::GdsTextElem(t) => {
+                labels.push((t.string.clone(), t.layer, t.texttype, t.xy.x, t.xy.y))
+            }
+            GdsElement::GdsStructRef(r) => placed.push(r.name.clone()),
+            _ => {}
+        }
+    }
+    assert_eq!(placed, [CENTRE_TAP_DEVICE]);
+    labels.sort();
+    let (vss, rest) = labels.split_last().expect("labels");
+    assert_eq!(
+        rest,
+        [
+            ("LA".to_string(), 126, 25, -4100, -500),
+            ("LB".to_string(), 126, 25, 4100, -500),
+            ("LC".to_string(), 134, 25, 0, -500),
+        ]
+    );
+    assert_eq!((vss.0.as_str(), vss.1, vss.2), ("vss", 8, 25));
+    fs::remove_dir_all(dir).unwrap();
+
+    let dir = centre_tap_dir("centre-tap-nopin", &["LA", "LB"]);
+    let error = centre_tap_cell()
+        .layout(&dir)
+        .err()
+        .expect("a view without LC refused")
+        .to_string();
+    assert!(
+        error.contains("no label LC on the IND text layer"),
+        "{error}"
+    );
     fs::remove_dir_all(dir).unwrap();
 }
 

@@ -10,6 +10,7 @@ use kemiq_gen::geom::Rect;
 use kemiq_gen::layers::{self, Layer, TOPMETAL1, TOPMETAL2};
 use kemiq_gen::spiral::{self, SpiralCell};
 use kemiq_gen::Result;
+use kemiq_spiral::geometry::{Geometry, SpiralKind};
 
 mod common;
 use common::{boundary, rect, run_dir, DEFAULT_MARKER};
@@ -256,6 +257,143 @@ fn two_turn_view(name: &str, missing: &[(i32, i32)]) -> GdsLibrary {
     device_library(cell)
 }
 
+/// Stand-in for the kit's default inductor3, w = 2 um, s = 2.1 um, d = 25.84 um and two
+/// turns, as its PCell draws it: LA and LB on TopMetal1, LC on TopMetal2 into the bar under
+/// the outer turn, one TopVia2 at each end of either lead and of the underpass.
+fn centre_tap_view(name: &str) -> GdsLibrary {
+    let (upper, lower) = (TOPMETAL2.drawing, TOPMETAL1.drawing);
+    let mut cell = GdsStruct::new(name);
+    cell.elems = vec![
+        polygon(
+            layers::IND,
+            &[
+                (-20310, 0),
+                (-49040, 28730),
+                (-49040, 69350),
+                (-20310, 98080),
+                (20310, 98080),
+                (49040, 69350),
+                (49040, 28730),
+                (20310, 0),
+            ],
+        ),
+        polygon(
+            upper,
+            &[
+                (3100, 34100),
+                (3100, 36100),
+                (5350, 36100),
+                (12920, 43670),
+                (12920, 54370),
+                (5350, 61940),
+                (3350, 61940),
+                (3350, 63940),
+                (6185, 63940),
+                (14920, 55205),
+                (14920, 42835),
+                (6185, 34100),
+            ],
+        ),
+        polygon(
+            upper,
+            &[
+                (-6185, 34100),
+                (-14920, 42835),
+                (-14920, 55205),
+                (-6185, 63940),
+                (-3350, 63940),
+                (-3350, 61940),
+                (-5350, 61940),
+                (-12920, 54370),
+                (-12920, 43670),
+                (-5350, 36100),
+                (-3100, 36100),
+                (-3100, 34100),
+            ],
+        ),
+        polygon(
+            upper,
+            &[
+                (-3350, 61940),
+                (-3350, 63940),
+                (-2460, 63940),
+                (1660, 68060),
+                (3350, 68060),
+                (3350, 66060),
+                (2490, 66060),
+                (-1630, 61940),
+            ],
+        ),
+        polygon(
+            upper,
+            &[
+                (3350, 30000),
+                (3350, 32000),
+                (7050, 32000),
+                (17030, 41980),
+                (17030, 56080),
+                (7050, 66060),
+                (3350, 66060),
+                (3350, 68060),
+                (7885, 68060),
+                (19030, 56915),
+                (19030, 41145),
+                (7885, 30000),
+            ],
+        ),
+        polygon(
+            upper,
+            &[
+                (-7885, 30000),
+                (-19030, 41145),
+                (-19030, 56915),
+                (-7885, 68060),
+                (-3350, 68060),
+                (-3350, 66060),
+                (-7050, 66060),
+                (-17030, 56080),
+                (-17030, 41980),
+                (-7050, 32000),
+                (-3350, 32000),
+                (-3350, 30000),
+            ],
+        ),
+        rect(upper, Rect::new(-3350, 30000, 3350, 32000)),
+        lead(upper, 0, 30000, 2000),
+        polygon(
+            lower,
+            &[
+                (1660, 61940),
+                (-2460, 66060),
+                (-5350, 66060),
+                (-5350, 68060),
+                (-1660, 68060),
+                (2460, 63940),
+                (5350, 63940),
+                (5350, 61940),
+            ],
+        ),
+        lead(lower, 4100, 36100, 2000),
+        lead(lower, -4100, 36100, 2000),
+    ];
+    for (x, y) in [(3650, 34650), (-4550, 34650), (3900, 62490), (-4800, 66590)] {
+        cell.elems
+            .push(rect(layers::TOPVIA2, Rect::new(x, y, x + 900, y + 900)));
+    }
+    pins(&mut cell, TOPMETAL1.pin, 4100, 2000);
+    let tap = Rect::new(-1000, -1000, 1000, 1000);
+    cell.elems.push(rect(TOPMETAL2.pin, tap));
+    cell.elems.push(rect(layers::IND_PIN, tap));
+    cell.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+        string: "LC".into(),
+        layer: layers::IND_TEXT.number,
+        texttype: layers::IND_TEXT.datatype,
+        xy: GdsPoint::new(0, 0),
+        ..Default::default()
+    }));
+    device_library(cell)
+}
+
 /// Writes `view` for `cell`, builds the cell's GDS from it and measures the cell's branches.
 fn measure(test: &str, cell: &SpiralCell, view: &GdsLibrary) -> (PathBuf, Result<CapacityReport>) {
     let dir = run_dir(&format!("spiral-current-{test}"));
@@ -361,6 +499,68 @@ fn two_turn_spiral_is_limited_by_its_topvia2_arrays() {
     assert!((section(&report, "lead lb").capacity - 32.39e-3).abs() < 0.01e-3);
     assert!((section(&report, "turn 2 right").capacity - 34.55e-3).abs() < 0.01e-3);
     assert!(report.verdict().is_ok());
+    fs::remove_dir_all(dir).unwrap();
+}
+
+#[test]
+fn centre_tap_capacity_from_lc_to_either_end() {
+    // TopVia2: 1 cut x 10 mA x 0.5398 = 5.398 mA; TopMetal1 15 mA/um x 2 um x 0.5398
+    // = 16.19 mA; TopMetal2 16 mA/um x 2 um x 0.5398 = 17.27 mA
+    let cell = SpiralCell::new("centre", Geometry::kit_default(SpiralKind::Inductor3)).unwrap();
+    let view = centre_tap_view(&cell.device_name());
+    let (dir, report) = measure("centre-tap", &cell, &view);
+    let report = report.expect("the check runs");
+
+    let labels: Vec<(&str, &str)> = report
+        .sections()
+        .iter()
+        .map(|r| (r.net.as_str(), r.section.as_str()))
+        .collect();
+    assert_eq!(
+        labels,
+        [
+            ("lc-la", "lead lc"),
+            ("lc-la", "tap right"),
+            ("lc-la", "turn 2 right"),
+            ("lc-la", "turn 1 left"),
+            ("lc-la", "lead la vias"),
+            ("lc-la", "lead la"),
+            ("lc-lb", "lead lc"),
+            ("lc-lb", "tap left"),
+            ("lc-lb", "turn 2 left"),
+            ("lc-lb", "underpass 1 left vias"),
+            ("lc-lb", "underpass 1 left end"),
+            ("lc-lb", "underpass 1 right vias"),
+            ("lc-lb", "underpass 1 right end"),
+            ("lc-lb", "turn 1 right"),
+            ("lc-lb", "lead lb vias"),
+            ("lc-lb", "lead lb"),
+        ]
+    );
+    for r in report.sections() {
+        let drawn = if r.layer == Conductor::TopVia2 {
+            1.0
+        } else {
+            2.0
+        };
+        assert!((r.drawn - drawn).abs() < 1e-9, "{} {}", r.section, r.drawn);
+    }
+    assert!((report.capacity() - 5.398e-3).abs() < 0.01e-3);
+    assert_eq!(report.limiting().section, "lead la vias");
+    assert!((section(&report, "lead la").capacity - 16.19e-3).abs() < 0.01e-3);
+    assert!((section(&report, "tap left").capacity - 17.27e-3).abs() < 0.01e-3);
+    assert!(report.verdict().is_ok());
+    fs::remove_dir_all(dir).unwrap();
+
+    // no bar from the lc lead to the outer turn
+    let mut view = centre_tap_view(&cell.device_name());
+    view.structs[0].elems.remove(6);
+    let (dir, report) = measure("centre-tap-no-bar", &cell, &view);
+    let error = report.unwrap_err().to_string();
+    assert!(
+        error.contains("the cut line of tap left") && error.contains("crosses 0 pieces"),
+        "{error}"
+    );
     fs::remove_dir_all(dir).unwrap();
 }
 

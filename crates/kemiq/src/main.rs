@@ -199,9 +199,7 @@ fn build(device_dir: &Path, limits: &Path, out: &Path) -> Result<(), GenError> {
             .map_err(|e| GenError::Param(format!("{name}: {e}")))?;
         write(
             &out.join(format!("{name}.extracted.spice")),
-            spiral
-                .extracted_netlist(model.plate.per_terminal())?
-                .as_bytes(),
+            spiral.extracted_netlist(&model.plate)?.as_bytes(),
         )?;
         let layout = spiral.layout(device_dir)?;
         let gds = out.join(format!("{name}.gds"));
