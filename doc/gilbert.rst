@@ -104,7 +104,7 @@ Every difference is 0.00 pH against a limit of 4.66 pH. The layout before this o
 Wire resistance
 ---------------
 
-Every laid-out cell is extracted with ``parasitics = "rc"``. kemiq_gilbert, which holds no MOS device, extracts that way with 42 resistors. The spiral cells kemiq_spiral_default and kemiq_spiral_two_turn carry the setting too, but each signs off its own netlist, the kit's inductor with its plate capacitors, whose spiral resistance is the model's, and ``signoff`` extracts them with Magic for the capacitance of the half rule only. In kemiq_gilbert Magic gives no resistance to the wires that end on an npn13G2. Every collector and emitter of the extracted netlist sits on its port node, and the resistors run from the port to nodes that hold wiring capacitance alone. ``kemiq resistance`` (``make resistance``, printed by ``make test``) therefore estimates the resistance of each device pin's path to its port from the written GDS. A path starts on the PCell's own metal, the collector bar under the strap Via1 and the emitter fingers under the PCell's emitter Via1, on the assumption that the model card's re and rcx end at the device's contacts. Each cut array counts as its cuts in parallel, each straight piece of metal as its length over its measured width, and each TopMetal1 bar that collects its current evenly along the TopVia1 row and gives it up at the TopVia2 of the trunk as (a³ + b³)/(3 l² w) squares, where l is the row's length and a and b are the parts of the row outside the crossing. The sheet and cut resistances come from ``data/wire_resistance.txt``, which ``data/wire_resistance.sh`` writes from the SG13G2 Process Specification, sections 2.13 and 2.14. The typical figure takes the target values at 27 °C, and the hot figure the largest values with the metals at 125 °C. The specification gives no temperature coefficient for the cuts. The cargo test ``every_kind_of_step_against_hand_calculation`` holds each kind of step to a hand calculation (0.275 ohm for 25 squares of TopMetal2, 0.9 ohm for ten Via1, 0.01536 ohm for 0.853 squares of TopMetal1).
+Every laid-out cell is extracted with ``parasitics = "rc"``. kemiq_gilbert, which holds no MOS device, extracts that way with 42 resistors. The spiral cells kemiq_spiral_default, kemiq_spiral_two_turn and kemiq_spiral_center_tap carry the setting too, but each signs off its own netlist, the kit's inductor with its plate capacitors, whose spiral resistance is the model's, and ``signoff`` extracts them with Magic for the capacitance of the half rule only. In kemiq_gilbert Magic gives no resistance to the wires that end on an npn13G2. Every collector and emitter of the extracted netlist sits on its port node, and the resistors run from the port to nodes that hold wiring capacitance alone. ``kemiq resistance`` (``make resistance``, printed by ``make test``) therefore estimates the resistance of each device pin's path to its port from the written GDS. A path starts on the PCell's own metal, the collector bar under the strap Via1 and the emitter fingers under the PCell's emitter Via1, on the assumption that the model card's re and rcx end at the device's contacts. Each cut array counts as its cuts in parallel, each straight piece of metal as its length over its measured width, and each TopMetal1 bar that collects its current evenly along the TopVia1 row and gives it up at the TopVia2 of the trunk as (a³ + b³)/(3 l² w) squares, where l is the row's length and a and b are the parts of the row outside the crossing. The sheet and cut resistances come from ``data/wire_resistance.txt``, which ``data/wire_resistance.sh`` writes from the SG13G2 Process Specification, sections 2.13 and 2.14. The typical figure takes the target values at 27 °C, and the hot figure the largest values with the metals at 125 °C. The specification gives no temperature coefficient for the cuts. The cargo test ``every_kind_of_step_against_hand_calculation`` holds each kind of step to a hand calculation (0.275 ohm for 25 squares of TopMetal2, 0.9 ohm for ten Via1, 0.01536 ohm for 0.853 squares of TopMetal1).
 
 The figures come from ``make resistance`` at commit 48800ae on 2026-12-21.
 
