@@ -21,7 +21,7 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
      - The schematic named the spirals as kit devices and the extracted netlist as ideal L, R and C, which fails lvs either way. The plate capacitance was an area term alone inside the subcircuit, so the own netlist held 10 to 30 percent of Magic's capacitance against the required half. Counting Magic's value as well would put the hybrid's quadrature error near 6.9 degrees at slow_hot.
      - Blocks the release.
      - Spirals are the kit's inductor and inductor3 devices with w, s, d and nr_r in the schematic and in the extracted netlist. A subcircuit of that name, given through the [spice] include, holds L, R and the inter-turn capacitance. The plate capacitance is computed from the kit's area and perimeter coefficients, placed once as plain capacitors at the terminals, and subtracted in the sizing of the hybrid and the combiner.
-     - The spiral model (``doc/spiral_model.rst``) computes the plate capacitance from Magic's area and edge coefficients, apart from the subcircuits ``inductor`` and ``inductor3`` of ``build/spice/spirals.lib``, which hold L, R and the inter-turn capacitance. The cargo tests ``subckt`` (the subcircuit against the Rust model at 11 geometries in ngspice) and ``stack`` (the coefficients read from the kit) cover it. The spiral cells kemiq_spiral_default and kemiq_spiral_two_turn pass ``signoff``'s lvs with the kit's inductor device and its pex with an extracted netlist that carries the plate capacitance as plain capacitors at the terminals, above half of Magic's. The blocks with spirals and the balance bench are not built yet and are open under ``unbuilt:generator:kemiq_mixer``, ``unbuilt:generator:kemiq_hybrid``, ``unbuilt:generator:kemiq_combiner`` and ``unbuilt:extraction:spirals``.
+     - The spiral model (``doc/spiral_model.rst``) computes the plate capacitance from Magic's area and edge coefficients, apart from the subcircuits ``inductor`` and ``inductor3`` of ``build/spice/spirals.lib``, which hold L, R and the inter-turn capacitance. The cargo tests ``subckt`` (the subcircuit against the Rust model at 11 geometries in ngspice) and ``stack`` (the coefficients read from the kit) cover it. The spiral cells kemiq_spiral_default, kemiq_spiral_two_turn and kemiq_spiral_center_tap pass ``signoff``'s lvs with the kit's inductor devices and its pex with an extracted netlist that carries the plate capacitance as plain capacitors at the terminals, above half of Magic's. The blocks with spirals and the balance bench are not built yet and are open under ``unbuilt:generator:kemiq_mixer``, ``unbuilt:generator:kemiq_hybrid``, ``unbuilt:generator:kemiq_combiner`` and ``unbuilt:extraction:spirals``.
    * - R3
      - A combiner with x12 and x13 negated is the good one with one input inverted. For a passive network P_load/(P_I+P_Q) is one less its loss at any drive phase, so the efficiency row reads 95 to 97 percent with or without the fault, while each mixer sees a load far from its design load.
      - Blocks the release, because the fault entry fails.
@@ -46,7 +46,7 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
      - The kit's KLayout deck counts nr_r from the separate TopMetal2 pieces, so a spiral drawn by the generator as one TopMetal2 path with a TopMetal1 underpass extracts with nr_r = 1. A poly ground shield is subtracted from the inductor's core, and then no inductor is extracted at all.
      - Blocks the release.
      - Spirals are drawn by the kit's inductor2 and inductor3 PCells, modelled with the octagonal closed form and shielded in patterned Metal1. The schematic carries the d that the deck measures (50.6 um for a PCell drawn with d = 40 um), the substrate terminal is tied to vss, and each geometry is quantised so that the octagon lies on the 5 nm grid. An own layout check fails when an inductor marker lacks its Metal1 shield.
-     - The spiral cells kemiq_spiral_default and kemiq_spiral_two_turn, drawn by the kit's inductor2 PCell over a patterned Metal1 shield with a substrate tie, pass ``signoff``'s drc and lvs, the latter with the kit's KLayout deck and the d that ``kemiq_spiral::deck`` computes. That d matched the deck at nine drawn PCells (unit tests of ``deck.rs``). The cargo tests ``pcell`` and ``drc`` of the spiral crate hold the on-grid rule against drawn PCells and the kit's DRC. The ground-shield check ``layout/shield_check.py`` fails a marker with less than 65 percent of its area under Metal1, Metal1 that is a plate rather than strips of 3 um or less, or a shield not tied to a vss label. It has twelve cases in ``tests/shield_check.sh``, and the fault ``removed_shield`` is caught by it in ``signoff run``. The lvs of the mixer and hybrid blocks is not built yet and is open under ``unbuilt:generator:kemiq_mixer`` and ``unbuilt:generator:kemiq_hybrid``.
+     - The spiral cells kemiq_spiral_default and kemiq_spiral_two_turn, drawn by the kit's inductor2 PCell, and kemiq_spiral_center_tap, drawn by its inductor3 PCell, each over a patterned Metal1 shield with a substrate tie, pass ``signoff``'s drc and lvs, the latter with the kit's KLayout deck and the d that ``kemiq_spiral::deck`` computes. That d matched the deck at nine drawn PCells (unit tests of ``deck.rs``). The cargo tests ``pcell`` and ``drc`` of the spiral crate hold the on-grid rule against drawn PCells and the kit's DRC. The ground-shield check ``layout/shield_check.py`` fails a marker with less than 65 percent of its area under Metal1, Metal1 that is a plate rather than strips of 3 um or less, or a shield not tied to a vss label. It has twelve cases in ``tests/shield_check.sh``, and the fault ``removed_shield`` is caught by it in ``signoff run``. The lvs of the mixer and hybrid blocks is not built yet and is open under ``unbuilt:generator:kemiq_mixer`` and ``unbuilt:generator:kemiq_hybrid``.
    * - R8
      - At slow_hot the hybrid's quadrature error is 2.5 degrees with ideal arms, 4.4 degrees with 10 pH added per arm and 5.5 degrees with 15 pH. About 30 um of TopMetal2 lead is 12 pH, and Magic gives wires no inductance, so sign-off would pass a hybrid that misses its 5 degree row.
      - Weakens the check on a binding row.
