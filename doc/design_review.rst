@@ -111,17 +111,17 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
      - Each output of the signed-off kemiq_gilbert carried 139.9 fF of wiring (44.6 fF to t1, 44.2 fF to t2, 43.2 fF to vss), 280 fF for the two cells of a block, so the schematic's tuned load put the tank near 17.4 GHz, and a load re-sized to about 65 pH lost so much parallel resistance that output power at slow_hot fell to about -0.7 dBm.
      - Blocks the release.
      - Each quad transistor is two devices instead of four (W6), and kemiq_gilbert is redrawn with its output trunks over the quad rows only, fed at their middle and kept away from the t1, t2 and tail trunks and from the data rows. The tank and output power are budgeted on the schematic block with the extracted Gilbert cells in it before the core is drawn, with at least 1.5 dB of margin at slow_hot.
-     - The redrawn cell's wiring capacitance per output, 139.9 fF before and 68.73 fF after, from ``signoff``'s extraction (``doc/gilbert.rst``). The tank study on the extracted cells is issue 15 and is open under ``own:*`` and the mixer rows of ``signoff/pending``. The pout row after extraction is issue 19.
+     - The redrawn cell's wiring capacitance per output, 139.9 fF before and 68.73 fF after, from ``signoff``'s extraction (``doc/gilbert.rst``). The states bench on kemiq_mixer with the extracted cells runs in ``make test`` (``benches/extracted_cells.sh``, ``doc/mixer.rst``, On the extracted Gilbert cells), and its misses stand under ``own:study:f_tank_ghz`` and ``own:study:pout_dbm`` until the tuned load is sized on those cells. The pout row after extraction waits for the mixer layout.
    * - W2
      - The outp trunk was fed from its port at the top edge. The quad pair on t1 met it 78 to 99 um down and the pair on t2 7 to 28 um down, about 39 pH apart per side in differential mode. A split-net run gave states 0 and 180 apart by 0.64 dB and 11.1 degrees, EVM 10.4 percent and carrier leakage -22.7 dBc with no mismatch, while the extracted netlist, with all collectors on one node, shows none of it.
      - Weakens the check on the EVM and leakage rows.
      - The quad pairs sit on either side of the height where each output trunk meets its port, so both pairs reach each output port over equal wire. The generator computes the partial self-inductance of every path from a quad pair to its port from the drawn geometry with one closed form for a rectangular bar (``kemiq wires``, in ``make test``), and the difference between the two pairs must stay below 2 percent of the tuned load.
-     - The wire-inductance check on the built kemiq_gilbert (``make wires``, ``doc/gilbert.rst``) and its cargo tests, which hold the closed form to a hand calculation and fail a difference just past 2 percent. The split-net study of the whole block is issue 19.
+     - The wire-inductance check on the built kemiq_gilbert (``make wires``, ``doc/gilbert.rst``) and its cargo tests, which hold the closed form to a hand calculation and fail a difference just past 2 percent. The split-net study of the whole block is not built yet.
    * - W3
      - With a 20 um load at slow_hot, the netlist that sign-off simulates gave 24.32 GHz and -0.90 dBm, and the same block with its in-cell trunk and 15 pH per cell branch gave 22.26 GHz and -1.31 dBm. Centred for sign-off, silicon lands near 21.8 GHz; centred for silicon, sign-off reads about 27.1 GHz at fast_cold.
      - Weakens the check on the tank and pout rows, and can block the release.
      - The wire inductance that sign-off cannot see is held to a few percent of the tuned load by the floorplan, nothing is taken off a spiral that the signed-off netlist does not also carry, and a split-net run with every computed wire inductance is an own check in CI that fails when tank or pout misses its limit at any corner.
-     - The split-net check of kemiq_mixer, issue 19, open under ``own:*``. Inside kemiq_gilbert the two quad pairs' paths are held equal by the wire-inductance check (W2).
+     - The split-net check of kemiq_mixer, not built yet, open under ``own:*``. Inside kemiq_gilbert the two quad pairs' paths are held equal by the wire-inductance check (W2).
    * - W4
      - The current of the outp tuned load returns to the outn load through vcc. With mirrored one-turn spirals one outer diameter apart the strap between their vcc terminals is about 28.8 pH, 22 percent of the load, which takes the slow_hot tank from 23.8 GHz to about 21.5 GHz.
      - Breaks the tank row.
