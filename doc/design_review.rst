@@ -126,7 +126,7 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
      - The current of the outp tuned load returns to the outn load through vcc. With mirrored one-turn spirals one outer diameter apart the strap between their vcc terminals is about 28.8 pH, 22 percent of the load, which takes the slow_hot tank from 23.8 GHz to about 21.5 GHz.
      - Breaks the tank row.
      - The tuned load is one centre-tapped inductor3 across outp and outn with vcc at its centre tap, and the wire-inductance check covers the vcc feed and each even-mode capacitor's return.
-     - Issue 15 (centre-tapped tuned load) and issues 18 and 19 (wire inductance of the core's nets), open under ``unbuilt:generator:kemiq_mixer`` and ``own:*``.
+     - Not built yet: the centre-tapped tuned load in the block (its spiral cell, kemiq_spiral_center_tap, is signed off on its own) and the wire inductance of the core's nets, open under ``unbuilt:generator:kemiq_mixer`` and ``own:*``.
    * - W5
      - The closed forms of the spiral model spread by up to 21 to 33 percent for one-turn spirals, and an inductance 11 percent high takes the schematic's slow_hot tank below 21.7 GHz, while the tank and output power are signed off only at the model's nominal inductance.
      - Weakens the check on the tank and pout rows.
