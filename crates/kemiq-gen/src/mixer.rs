@@ -26,7 +26,8 @@ pub const DECOUPLING_CAP: f64 = 6e-12;
 /// from Z11 at the quad's mean bias and leaves the tank high. Set on the schematic block with
 /// two npn13G2 per quad transistor by the states bench at the typical corner and 3.3 V
 /// (`signoff sim signoff/kemiq.toml states --corner tt --schematic`), where 1.126 put the
-/// tank at 25.25 GHz and 1.235 puts it at 24.12 GHz.
+/// tank at 25.25 GHz and 1.235 put it at 24.12 GHz with an inductor2 from vcc to each output.
+/// The centre-tapped inductor3 of the same ratio puts it at 24.17 GHz.
 pub const TANK_TRIM: f64 = 1.235;
 
 /// Values of the bias network, at the typical corner.
@@ -462,12 +463,12 @@ impl MixerCore {
     }
 }
 
-/// One shunt inductor of the block, drawn by the kit's inductor2 PCell.
+/// One spiral of the block, drawn by the kit's inductor2 or inductor3 PCell.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Inductor {
     pub name: &'static str,
-    pub plus: &'static str,
-    pub minus: &'static str,
+    /// the terminals in the kit symbol's order less the substrate: p m, or LA LC LB
+    pub nodes: Vec<&'static str>,
     pub geometry: kemiq_spiral::geometry::Geometry,
     /// the d that the kit's LVS deck measures, which the schematic carries
     pub measured_diameter_nm: i64,
@@ -479,10 +480,9 @@ impl Inductor {
     fn line(&self) -> String {
         let g = &self.geometry;
         format!(
-            "x{} {} {} vss {} w={} s={} d={} nr_r={} lscale={{lscale}}\n",
+            "x{} {} vss {} w={} s={} d={} nr_r={} lscale={{lscale}}\n",
             self.name,
-            self.plus,
-            self.minus,
+            self.nodes.join(" "),
             g.kind.device(),
             crate::spiral::microns(g.width_nm),
             crate::spiral::microns(g.space_nm),
@@ -500,9 +500,10 @@ pub struct Mixer {
 }
 
 impl Mixer {
-    /// The block with the spirals of `sizing`: a tuned load from vcc to each output, which
-    /// carries that side's DC, and an even-mode inductor from each quad tail to its own
-    /// decoupled node, which carries none (design review M1).
+    /// The block with the spirals of `sizing`: a centre-tapped tuned load across outp and
+    /// outn with vcc at its tap, each half carrying its side's DC (design review W4), and an
+    /// even-mode inductor from each quad tail to its own decoupled node, which carries none
+    /// (design review M1).
     pub fn new(core: MixerCore, sizing: &MixerSizing) -> Result<Mixer> {
         let tuned = &sizing.tuned_load;
         let even = &sizing.even_mode;
@@ -511,22 +512,17 @@ impl Mixer {
                 "the even-mode inductors must carry no DC".into(),
             ));
         }
-        let mut inductors = vec![
-            Inductor {
-                name: "lload_p",
-                plus: "vcc",
-                minus: "outp",
-                geometry: tuned.spiral.geometry,
-                measured_diameter_nm: tuned.measured_diameter_nm,
-            },
-            Inductor {
-                name: "lload_n",
-                plus: "vcc",
-                minus: "outn",
-                geometry: tuned.spiral.geometry,
-                measured_diameter_nm: tuned.measured_diameter_nm,
-            },
-        ];
+        if tuned.spiral.geometry.kind != kemiq_spiral::geometry::SpiralKind::Inductor3 {
+            return Err(GenError::Param(
+                "the tuned load must be a centre-tapped inductor3".into(),
+            ));
+        }
+        let mut inductors = vec![Inductor {
+            name: "lload",
+            nodes: vec!["outp", "vcc", "outn"],
+            geometry: tuned.spiral.geometry,
+            measured_diameter_nm: tuned.measured_diameter_nm,
+        }];
         for (name, plus, minus) in [
             ("leven1_0", "t1_0", "ev1_0"),
             ("leven2_0", "t2_0", "ev2_0"),
@@ -535,8 +531,7 @@ impl Mixer {
         ] {
             inductors.push(Inductor {
                 name,
-                plus,
-                minus,
+                nodes: vec![plus, minus],
                 geometry: even.spiral.geometry,
                 measured_diameter_nm: even.measured_diameter_nm,
             });

@@ -96,10 +96,12 @@ impl MixerSpec {
 /// A shunt inductor, its spiral and what it resonates at the carrier.
 #[derive(Clone, Debug)]
 pub struct Resonator {
-    /// Inductance of the formula before the spiral's own plate capacitance is added.
+    /// Inductance of the formula from one node to AC ground before the spiral's own plate
+    /// capacitance is added.
     pub without_plate: Inductance,
-    /// Inductance of the formula with the plate capacitance of the chosen spiral, which the
-    /// spiral gives within the sizing tolerance.
+    /// Inductance of the formula with the plate capacitance of the chosen spiral. An inductor2
+    /// gives it within the sizing tolerance, and a centre-tapped inductor3 gives twice it from
+    /// LA to LB, half from each end to its tap.
     pub inductance: Inductance,
     /// Everything that the inductor resonates, the spiral's plate capacitance at its node
     /// terminal included.
@@ -142,11 +144,13 @@ fn refused<E: Display>(what: &'static str) -> impl Fn(E) -> GenError {
 /// capacitance from an ngspice run in `run`/cout.
 ///
 /// Four quad transistors share each output node, so the tuned load is
-/// L = 1/(16 (pi f)^2 (C + C_other/4)), with C the output capacitance of one quad transistor
-/// and C_other the given node capacitance plus half of the spiral's plate capacitance. The
-/// even-mode inductor resonates half the output capacitance of one quad transistor (thesis,
-/// section 3.3.5) plus half of its own plate capacitance. Each spiral is sized again with
-/// the plate capacitance of the last until the geometry repeats.
+/// L = 1/(16 (pi f)^2 (C + C_other/4)) from each output to AC ground, with C the output
+/// capacitance of one quad transistor and C_other the given node capacitance plus the
+/// spiral's plate capacitance at the node. The tuned load is one centre-tapped inductor3 of
+/// 2 L across outp and outn, with a quarter of its plate at each output. The even-mode
+/// inductor resonates half the output capacitance of one quad transistor (thesis, section
+/// 3.3.5) plus half of its own plate capacitance. Each spiral is sized again with the plate
+/// capacitance of the last until the geometry repeats.
 pub fn size(run: &Path, spec: &MixerSpec) -> Result<MixerSizing> {
     spec.check()?;
     let frequency = Frequency::new(spec.frequency).map_err(refused("carrier"))?;
@@ -176,11 +180,13 @@ pub fn size(run: &Path, spec: &MixerSpec) -> Result<MixerSizing> {
         min_width_nm: (current_ma / (TOPMETAL2_MA_PER_UM * factor) * 100.0).ceil() as i64 * 10,
         min_topvia2_per_side: (current_ma / (TOPVIA2_MA_PER_CUT * factor)).ceil() as u32,
     };
+    // one centre-tapped spiral across outp and outn, vcc at its tap, so that no vcc strap lies
+    // in the differential loop (design review W4)
     let load_request = Request {
         frequency_hz: spec.frequency,
         min_width_nm: Some(floor.min_width_nm),
         min_topvia2_per_side: Some(floor.min_topvia2_per_side),
-        ..Request::new(SpiralKind::Inductor2, 1.0)
+        ..Request::new(SpiralKind::Inductor3, 1.0)
     };
     let load = |plate: f64| {
         let (inductance, capacitance) =
@@ -217,6 +223,18 @@ pub fn size(run: &Path, spec: &MixerSpec) -> Result<MixerSizing> {
     })
 }
 
+/// How a spiral of `kind` spans its node: the inductance that it is sized for, per unit of the
+/// formula's, and the share of its plate capacitance at the node. An inductor2 runs from the
+/// node to AC ground with half its plate at either end. A centre-tapped inductor3 runs from
+/// one node of a differential pair to the other, twice the formula's, and each half-winding
+/// puts half its own plate at either end, a quarter of the whole at each node.
+pub fn node_share(kind: SpiralKind) -> (f64, f64) {
+    match kind {
+        SpiralKind::Inductor2 => (1.0, 0.5),
+        SpiralKind::Inductor3 => (2.0, 0.25),
+    }
+}
+
 /// `formula` gives the inductance and the capacitance that it resonates for a plate
 /// capacitance at the inductor's node terminal.
 fn resonator(
@@ -226,19 +244,20 @@ fn resonator(
     formula: impl Fn(f64) -> Result<(Inductance, Capacitance)>,
     what: &'static str,
 ) -> Result<Resonator> {
+    let (span, plate_share) = node_share(request.kind);
     let (without_plate, _) = formula(0.0)?;
     let mut target = without_plate;
     let mut previous = None;
     for _ in 0..ROUNDS {
         let spiral = sizing::size(
             &Request {
-                inductance: target.value(),
+                inductance: span * target.value(),
                 ..request
             },
             process,
         )
         .map_err(refused(what))?;
-        let (inductance, capacitance) = formula(spiral.plate.per_terminal())?;
+        let (inductance, capacitance) = formula(plate_share * spiral.plate.total())?;
         if previous == Some(spiral.geometry) {
             let measured_diameter_nm =
                 deck::measured_diameter_nm(&spiral.geometry).map_err(refused(what))?;

@@ -183,7 +183,7 @@ fn spirals_carry_the_deck_diameter_and_no_dc_joins_the_tails() {
     let words: Vec<&str> = core_line.split_whitespace().collect();
     assert_eq!(words[1..words.len() - 1], MixerCore::ports()[..]);
 
-    assert_eq!(block.inductors().len(), 6);
+    assert_eq!(block.inductors().len(), 5);
     for inductor in block.inductors() {
         let measured = deck::measured_diameter_nm(&inductor.geometry).unwrap();
         assert_eq!(inductor.measured_diameter_nm, measured, "{}", inductor.name);
@@ -196,7 +196,12 @@ fn spirals_carry_the_deck_diameter_and_no_dc_joins_the_tails() {
             .find(|l| l.starts_with(&format!("x{} ", inductor.name)))
             .unwrap();
         assert!(line.contains(&d), "{line} lacks {d}");
-        assert!(line.contains(" inductor "), "{line}");
+        let device = if inductor.name == "lload" {
+            " inductor3 "
+        } else {
+            " inductor "
+        };
+        assert!(line.contains(device), "{line}");
         assert!(line.ends_with(" lscale={lscale}"), "{line}");
     }
     let ends = |name: &str| {
@@ -207,8 +212,10 @@ fn spirals_carry_the_deck_diameter_and_no_dc_joins_the_tails() {
         let w: Vec<&str> = line.split_whitespace().collect();
         (w[1].to_string(), w[2].to_string())
     };
-    assert_eq!(ends("lload_p"), ("vcc".into(), "outp".into()));
-    assert_eq!(ends("lload_n"), ("vcc".into(), "outn".into()));
+    // the tuned load's terminals LA LC LB on outp, vcc and outn
+    let tuned = text.lines().find(|l| l.starts_with("xlload ")).unwrap();
+    let words: Vec<&str> = tuned.split_whitespace().collect();
+    assert_eq!(words[1..5], ["outp", "vcc", "outn", "vss"], "{tuned}");
     // each even-mode inductor ends on a node of its own, so no DC path joins t1 and t2
     let far: Vec<String> = ["leven1_0", "leven2_0", "leven1_90", "leven2_90"]
         .iter()

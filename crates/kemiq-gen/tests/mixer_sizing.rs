@@ -6,6 +6,7 @@ use std::sync::OnceLock;
 use kemiq_gen::gilbert::GilbertCell;
 use kemiq_gen::mixer_sizing::{self, MixerSizing, MixerSpec};
 use kemiq_spiral::deck;
+use kemiq_spiral::geometry::SpiralKind;
 
 const CARRIER: f64 = 24.125e9;
 
@@ -93,14 +94,17 @@ fn mixer_tuned_load_against_hand_calculation() {
     let bare = 1.0 / (16.0 * (PI * CARRIER).powi(2) * transistor);
     assert!(relative(sized.tuned_load.without_plate.value(), bare) < 1e-9);
 
-    // half of the spiral's plate capacitance sits on the output node
-    let plate = sized.tuned_load.spiral.plate.total() / 2.0;
+    // the centre-tapped spiral puts a quarter of its plate capacitance on each output node and
+    // spans both, so it has twice the inductance from outp to outn
+    assert_eq!(sized.tuned_load.spiral.geometry.kind, SpiralKind::Inductor3);
+    let plate = sized.tuned_load.spiral.plate.total() / 4.0;
     let node = 4.0 * transistor + plate;
     let with_plate = 1.0 / (16.0 * (PI * CARRIER).powi(2) * (transistor + plate / 4.0));
     assert!(relative(sized.tuned_load.capacitance.value(), node) < 1e-9);
     assert!(relative(sized.tuned_load.inductance.value(), with_plate) < 1e-9);
     let spiral = sized.tuned_load.spiral.network.effective_inductance();
-    assert!(relative(spiral, with_plate) <= 1e-3, "{spiral:e} H");
+    assert!(relative(spiral, 2.0 * with_plate) <= 1e-3, "{spiral:e} H");
+    assert!(sized.tuned_load.spiral.geometry.turns >= 2);
 }
 
 #[test]
@@ -248,7 +252,7 @@ fn refuses_parameters_past_their_limits() {
 
 #[test]
 fn refuses_a_tuned_load_that_the_kit_cannot_draw() {
-    // 10 pF on the node leaves about 4 pH, far under the smallest inductor2
+    // 10 pF on the node leaves about 4 pH a side, far under the smallest inductor3
     let spec = MixerSpec {
         node_capacitance: 10e-12,
         ..spec()
@@ -257,7 +261,7 @@ fn refuses_a_tuned_load_that_the_kit_cannot_draw() {
         .unwrap_err()
         .to_string();
     assert!(
-        error.contains("tuned load: spiral sizing: no inductor2"),
+        error.contains("tuned load: spiral sizing: no inductor3"),
         "{error}"
     );
 }

@@ -241,7 +241,7 @@ pub fn size(options: &SizeOptions) -> Result<(), Box<dyn std::error::Error>> {
         engineering(options.node_capacitance, "F")
     );
     println!(
-        "  with half its spiral's plate  {}, node {}",
+        "  with a quarter of its spiral's plate {}, node {}",
         tuned.inductance, tuned.capacitance
     );
     println!(
@@ -271,7 +271,7 @@ pub fn size(options: &SizeOptions) -> Result<(), Box<dyn std::error::Error>> {
         floor.min_width_nm as f64 / 1000.0,
         floor.min_topvia2_per_side
     );
-    resonator_line("tuned load spiral, per side", tuned);
+    resonator_line("tuned load spiral, outp to outn", tuned);
     resonator_line("even-mode spiral, per tail", even);
     let process = Process::from_env()?;
     for (label, inductance) in [
