@@ -132,14 +132,17 @@ fn spiral_line(label: &str, spiral: &Spiral) {
     let g = spiral.geometry;
     println!("{label:<32}{g}");
     println!(
-        "{:<32}footprint {:.0} um^2, L {}, R {:.3} ohm, Q {:.2}, plate {} ({} per terminal)",
+        "{:<32}footprint {:.0} um^2, L {}, R {:.3} ohm, Q {:.2}, plate {} ({} at each end)",
         "",
         g.footprint_m2() * 1e12,
         engineering(spiral.network.effective_inductance(), "H"),
         spiral.network.resistance,
         spiral.network.quality(),
         engineering(spiral.plate.total(), "F"),
-        engineering(spiral.plate.per_terminal(), "F")
+        engineering(
+            mixer_sizing::node_share(g.kind).1 * spiral.plate.total(),
+            "F"
+        )
     );
 }
 
