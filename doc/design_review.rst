@@ -126,12 +126,12 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
      - The current of the outp tuned load returns to the outn load through vcc. With mirrored one-turn spirals one outer diameter apart the strap between their vcc terminals is about 28.8 pH, 22 percent of the load, which takes the slow_hot tank from 23.8 GHz to about 21.5 GHz.
      - Breaks the tank row.
      - The tuned load is one centre-tapped inductor3 across outp and outn with vcc at its centre tap, and the wire-inductance check covers the vcc feed and each even-mode capacitor's return.
-     - Not built yet: the centre-tapped tuned load in the block (its spiral cell, kemiq_spiral_center_tap, is signed off on its own) and the wire inductance of the core's nets, open under ``unbuilt:generator:kemiq_mixer`` and ``own:*``.
+     - The schematic of kemiq_mixer carries one inductor3 across outp and outn with vcc at its tap, of two turns and 3.9 um, wide enough for two TopVia2 per side (``doc/mixer.rst``), and the spiral cell kemiq_spiral_center_tap is signed off on its own. The layout of the block and the wire inductance of the core's nets are not built yet, open under ``unbuilt:generator:kemiq_mixer`` and ``own:*``.
    * - W5
      - The closed forms of the spiral model spread by up to 21 to 33 percent for one-turn spirals, and an inductance 11 percent high takes the schematic's slow_hot tank below 21.7 GHz, while the tank and output power are signed off only at the model's nominal inductance.
      - Weakens the check on the tank and pout rows.
      - The tuned load has at least two turns, and rows tank_lscale and pout_lscale hold the tank and output power with every spiral inductance 7 percent low and 7 percent high.
-     - Every spiral of the mixer block takes the deck's lscale, and the rows tank_lscale and pout_lscale run the states bench at 0.93 and 1.07 at every corner, met on the schematic (``doc/mixer.rst``, Spiral inductance band). The tuned load is still a one-turn inductor2, and the rows after extraction wait for the mixer layout, open under ``kemiq:spec:tank_lscale`` and ``kemiq:spec:pout_lscale``.
+     - Every spiral of the mixer block takes the deck's lscale, and the rows tank_lscale and pout_lscale run the states bench at 0.93 and 1.07 at every corner, met on the schematic (``doc/mixer.rst``, Spiral inductance band). The tuned load is a two-turn inductor3, and the rows after extraction wait for the mixer layout, open under ``kemiq:spec:tank_lscale`` and ``kemiq:spec:pout_lscale``.
    * - W6
      - The plan sized each quad transistor for the whole tail, which it never carries as DC. The pair's bases are biased through equal resistors, so with the LO stopped the pair splits the tail, and with the LO running each device conducts half of each period. An operating point of the schematic block at the typical corner with the LO stopped gave 1.876 mA in each of the eight quad devices of the selected cell. Sized for the whole tail, each quad transistor became four devices instead of two, which doubled the output capacitance behind W1.
      - Breaks the pout row through W1.

@@ -36,9 +36,9 @@ An fT sweep of npn13G2 with one emitter at VCE = 1.2 V, from f |h21(f)| at 20 GH
 Tuned load
 ----------
 
-Four quad transistors, two from each Gilbert cell of the mixer block, share each output node, so L = 1/(16 (pi f)^2 (C + C_other/4)), with C the output capacitance of one quad transistor and C_other everything else on the node (design review R6). A quad transistor is two npn13G2 with Nx = 10 in parallel, which at the quad's average current, half the tail, carry 3.75 mA each, so C is twice the output capacitance of one device at that current. C_other is half of the spiral's plate capacitance, the half at the output terminal, and the node's wiring, which the caller gives. ``kemiq_gen::mixer_sizing::size`` computes the tuned load and the even-mode inductor for ``kemiq size`` and for the generator, and sizes each spiral again with the plate capacitance of the last until the geometry repeats.
+Four quad transistors, two from each Gilbert cell of the mixer block, share each output node, so L = 1/(16 (pi f)^2 (C + C_other/4)), with C the output capacitance of one quad transistor and C_other everything else on the node (design review R6). A quad transistor is two npn13G2 with Nx = 10 in parallel, which at the quad's average current, half the tail, carry 3.75 mA each, so C is twice the output capacitance of one device at that current. C_other is the spiral's plate capacitance at the output terminal and the node's wiring, which the caller gives. The tuned load is one centre-tapped inductor3 across outp and outn with vcc at its tap, so it is sized for 2 L from outp to outn, and each half-winding puts half its own plate capacitance at either end, a quarter of the whole at each output. ``kemiq_gen::mixer_sizing::size`` computes the tuned load and the even-mode inductor for ``kemiq size`` and for the generator, and sizes each spiral again with the plate capacitance of the last until the geometry repeats.
 
-The sizing run gives 198.21 pH for 54.89 fF per quad transistor with nothing else on the node, 219.57 fF in all. With the 9.54 fF of plate capacitance that its spiral puts on the node it gives 189.96 pH for 229.11 fF, met by an inductor2 of w = 2 um, s = 2.1 um, d = 59.26 um and nr_r = 1, for which the kit's LVS deck measures the same d. The generator makes the block's tuned load 1.235 times the formula's value, a factor set by simulation of the block (Mixer block, Circuit). The one-device run, with one device of 30.05 fF per collector, gave 362.0 pH for 120.2 fF. The node's wiring is not known until the mixer block's layout exists, and it lowers the inductance.
+The sizing run gives 198.21 pH for 54.89 fF per quad transistor with nothing else on the node, 219.57 fF in all. With the 9.54 fF of plate capacitance that its spiral puts on the node it gives 189.96 pH for 229.11 fF, met by an inductor2 of w = 2 um, s = 2.1 um, d = 59.26 um and nr_r = 1, for which the kit's LVS deck measures the same d. That run sized an inductor2 from vcc to each output. The same command at commit f4dea31 on 2026-12-21, with the centre-tapped inductor3, gives 189.42 pH from each output to the tap for 229.77 fF, with the 10.20 fF of plate capacitance that the spiral puts on each output, met by an inductor3 of w = 3.9 um, s = 2.1 um, d = 42.62 um and nr_r = 2 (378.52 pH from outp to outn at the carrier, Q 16.36), for which the kit's LVS deck measures d = 42.646 um. The generator makes the block's tuned load 1.235 times the formula's value, a factor set by simulation of the block (Mixer block, Circuit). The one-device run, with one device of 30.05 fF per collector, gave 362.0 pH for 120.2 fF. The node's wiring is not known until the mixer block's layout exists, and it lowers the inductance.
 
 Even-mode inductor
 ------------------

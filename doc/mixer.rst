@@ -29,7 +29,7 @@ The mixer block follows thesis figure 3.4. Two kemiq_gilbert cells share the out
      - CML, 1.6 V and 1.0 V above vss (high and low)
    * - outp, outn
      - output
-     - differential into 100 ohm, DC at vcc through the tuned loads
+     - differential into 100 ohm, DC at vcc through the tuned load
 
 The A levels follow vcc because the data devices sit between the quad emitters, which follow vcc, and the cell-select collectors. The B levels are referred to ground because the tail below the cell-select pair needs a fixed headroom. With these levels the largest collector-emitter voltage of any npn13G2 stays under 1.6 V over the corners and the supply range in the enabled state, including the devices of the cell that is not selected.
 
@@ -48,11 +48,11 @@ Keepers of 50 kohm from each quad tail and 30 kohm from each cell tail to two no
 
 An inverter makes en_b from en. With en low, a 200 um thick-oxide PMOS cuts the reference's supply rail, NMOS switches pull the rail, the tail bases and the reference's high-impedance nodes to ground, and the divider's NMOS opens its ground leg, so the quad bases rest at vcc (design review R5). No branch carries current in sleep beyond leakage.
 
-kemiq_mixer adds the spirals sized by ``kemiq build`` through the equation crate and the spiral model (Equation engine, Tuned load and Even-mode inductor): a tuned load from vcc to each output (inductor2, w = 2 um, d = 71.27 um, one turn, 233.1 pH) and an even-mode inductor from each of the four quad tails (inductor2, w = 2 um, d = 80.6 um, two turns, 832.4 pH), each to a node of its own decoupled by a 2 pF cap_cmim, so that no DC flows through it (design review M1). The output capacitance comes from Z11 of one npn13G2 at 3.75 mA and 1.2 V, 27.45 fF, which is 54.89 fF for a quad transistor of two devices. The schematic carries the d that the kit's LVS deck measures (80.62 um for the even-mode inductor).
+kemiq_mixer adds the spirals sized by ``kemiq build`` through the equation crate and the spiral model (Equation engine, Tuned load and Even-mode inductor): a centre-tapped tuned load across outp and outn with vcc at its tap (inductor3, w = 3.9 um, d = 51.53 um, two turns, 465.5 pH from outp to outn, 232.7 pH from each output to the tap) and an even-mode inductor from each of the four quad tails (inductor2, w = 2 um, d = 80.6 um, two turns, 832.4 pH), each to a node of its own decoupled by a 2 pF cap_cmim, so that no DC flows through it (design review M1). The output capacitance comes from Z11 of one npn13G2 at 3.75 mA and 1.2 V, 27.45 fF, which is 54.89 fF for a quad transistor of two devices. The schematic carries the d that the kit's LVS deck measures (51.556 um for the tuned load, 80.62 um for the even-mode inductor). With vcc at the tap, no vcc strap lies in the differential loop of the tank (design review W4), and two turns keep the closed forms of the spiral model within about 8 percent of each other (W5).
 
-Each half of the tuned load carries the DC of its side, which is half the tail in every held state, because the conducting quad pair splits the tail between outp and outn. The sizing takes it with the tail factor of 1.25 as 9.375 mA. Derated to 125 °C, TopMetal2 then needs a width of 1.09 um and TopVia2 two cuts per side, so the PCell's least width of 2 um meets the rule and the one-turn spiral has no TopVia2.
+Each half of the tuned load carries the DC of its side, which is half the tail in every held state, because the conducting quad pair splits the tail between outp and outn. The sizing takes it with the tail factor of 1.25 as 9.375 mA. Derated to 125 °C, TopMetal2 then needs a width of 1.09 um and TopVia2 two cuts per side. The PCell draws round((w + 0.06)/1.96 - 0.5) TopVia2 per side at each crossing, so the sizing keeps w at 3.9 um or more, where that count is two. The vcc lead at the tap carries both sides' DC, 18.75 mA, which the current-density check of a spiral cell does not yet judge (``doc/current_density.rst``).
 
-The formula, with the output capacitance from Z11 at the quad's mean bias and without the wiring, leaves the tank high, so the generator makes the tuned load 1.235 times the formula's value (``TANK_TRIM``). That factor was set with the states bench at the typical corner and 3.3 V (``signoff sim signoff/kemiq.toml states --corner tt --schematic``, 2026-12-20), where 1.126, the factor of the four-device quad, put the tank at 25.25 GHz and 1.235 puts it at 24.12 GHz. The schematic's spirals carry no plate capacitance, which the extracted netlist will add, and the node wiring of the layout is not in these values either.
+The formula, with the output capacitance from Z11 at the quad's mean bias and without the wiring, leaves the tank high, so the generator makes the tuned load 1.235 times the formula's value (``TANK_TRIM``). That factor was set with the states bench at the typical corner and 3.3 V (``signoff sim signoff/kemiq.toml states --corner tt --schematic``, 2026-12-20), where 1.126, the factor of the four-device quad, put the tank at 25.25 GHz and 1.235 put it at 24.12 GHz with an inductor2 from vcc to each output. The centre-tapped inductor3 sized with the same factor puts it at 24.17 GHz (the same command, 2026-12-21), which was kept. The schematic's spirals carry no plate capacitance, which the extracted netlist will add, and the node wiring of the layout is not in these values either.
 
 Benches
 -------
@@ -119,7 +119,7 @@ The full forms themselves have not settled in carrier power. At tt the last 5 pe
 Results
 -------
 
-The figures come from ``make views size`` followed by ``signoff run signoff/kemiq.toml --only spec,faults -j 4`` on 2026-12-20 at commit 6c7a550 (the mixer sign-off run), in which ``signoff`` judged every row on the schematic of kemiq_mixer. The same commands with ``--only spec`` at commit 8cc6a2c, which differs only in its fault patches, pending list and documents, gave the same values. Every row of the supply, wake and states benches is met at every corner, and so are the stretch rows gain, EVM, leakage and tail_hold. They are the full forms' figures. The sign-off run now takes the short forms (Short forms), and the two-core run at commit 560fd4a (Time budget) meets every row on the schematic again, with the worst leakage sample at -26.93 dBc, the least output power at 4.03 dBm and the longest wake at 7.14 ns.
+The figures come from ``make views size`` followed by ``signoff run signoff/kemiq.toml --only spec,faults -j 4`` on 2026-12-20 at commit 6c7a550 (the mixer sign-off run), in which ``signoff`` judged every row on the schematic of kemiq_mixer. The same commands with ``--only spec`` at commit 8cc6a2c, which differs only in its fault patches, pending list and documents, gave the same values. Every row of the supply, wake and states benches is met at every corner, and so are the stretch rows gain, EVM, leakage and tail_hold. They are the full forms' figures. The sign-off run now takes the short forms (Short forms), and the two-core run at commit 560fd4a (Time budget) meets every row on the schematic again, with the worst leakage sample at -26.93 dBc, the least output power at 4.03 dBm and the longest wake at 7.14 ns. With the centre-tapped tuned load, ``signoff run signoff/kemiq.toml --only spec`` at commit c0f9750 meets every row on the schematic: the tank at 22.87 to 25.46 GHz, the least output power 4.19 dBm at slow_hot, vce_min_v down to 0.451 V and vce_max_v up to 1.390 V over the supply range, the worst leakage sample at -26.76 dBc (median -33.00 dBc) and EVM at most 0.46 percent.
 
 .. list-table::
    :header-rows: 1
@@ -284,29 +284,35 @@ The tail spans 14.17 to 15.62 mA, -5.5 to +4.1 percent of 15 mA. The least headr
 Spiral inductance band
 ----------------------
 
-Every spiral of the block takes the deck's parameter lscale (``doc/spiral_model.rst``), which every bench sets to 1. The rows tank_lscale and pout_lscale run the states bench with lscale at 0.93 and 1.07 at every corner, because the closed forms of the spiral model agree only within about 7 percent for spirals of two turns and more (design review W5). The tuned load is still a one-turn inductor2, whose closed forms spread further. On the schematic the rows are met. The run of ``signoff sim signoff/kemiq.toml states --at lscale=0.93,1.07 --at vdd=3.3 --schematic`` at commit 08c14ac on 2026-12-21 gave:
+Every spiral of the block takes the deck's parameter lscale (``doc/spiral_model.rst``), which every bench sets to 1. The rows tank_lscale and pout_lscale run the states bench with lscale at 0.93 and 1.07 at every corner, because the closed forms of the spiral model agree only within about 7 percent for spirals of two turns and more (design review W5). On the schematic the rows are met. The run of ``signoff sim signoff/kemiq.toml states --at lscale=0.93,1.07 --at vdd=3.3 --schematic`` at commit 08c14ac on 2026-12-21, with the tuned load still an inductor2 from vcc to each output, and ``signoff run signoff/kemiq.toml --only spec`` at commit c0f9750 on the same day, with the centre-tapped inductor3, gave:
 
 .. list-table::
    :header-rows: 1
 
-   * - lscale
+   * - Tuned load, lscale
      - f_tank_ghz tt, slow_hot, fast_cold
      - least pout_dbm tt, slow_hot, fast_cold
-   * - 0.93
+   * - inductor2, 0.93
      - 25.03, 23.67, 26.37
      - 4.70, 3.95, 5.11
-   * - 1.07
+   * - inductor2, 1.07
      - 23.31, 22.05, 24.57
      - 4.98, 4.03, 5.56
+   * - inductor3, 0.93
+     - 25.07, 23.73, 26.41
+     - 4.87, 4.14, 5.27
+   * - inductor3, 1.07
+     - 23.35, 22.10, 24.60
+     - 5.13, 4.17, 5.70
 
-The tank follows 1/sqrt(lscale): 24.125 GHz at tt moves to 25.02 GHz and 23.32 GHz by hand. At fast_cold with the inductance 7 percent low the tank is 0.13 GHz inside its 26.5 GHz limit, and at slow_hot with it 7 percent high 0.35 GHz inside 21.7 GHz, so the tank window holds the band on the schematic with little to spare at either end.
+The tank follows 1/sqrt(lscale): 24.165 GHz at tt with the inductor3 moves to 25.06 GHz and 23.36 GHz by hand. At fast_cold with the inductance 7 percent low the tank is 0.09 GHz inside its 26.5 GHz limit, and at slow_hot with it 7 percent high 0.40 GHz inside 21.7 GHz, so the tank window holds the band on the schematic with little to spare at either end.
 
 On the extracted Gilbert cells
 ------------------------------
 
 ``benches/extracted_cells.sh``, which ``make test`` runs, extracts the signed-off kemiq_gilbert with ``signoff extract``, gives its devices the schematic's names by their nets so that the bench's probes find them, and runs the states bench on kemiq_mixer with that netlist in both cells, at every corner and 3.3 V. ``benches/judge_study.py`` holds f_tank_ghz and the least pout_dbm of the four states to the tank and pout rows of the specification, and pout_dbm at slow_hot to 1.5 dB above the pout row. A miss fails ``make test`` unless ``signoff/pending`` holds it as a row own:study:FIGURE. Its tests cover a case just past each limit, the least state in either order, a held and an unheld miss, and a missing or garbled run, figure, limits file or pending list.
 
-The tuned load is still sized on the schematic, so the tank falls by a quarter and both figures miss. The run of 2026-12-21 at commit d5cd245 gave these figures, beside the schematic's in the two-core run at commit 560fd4a.
+The tuned load is still sized on the schematic, so the tank falls by a quarter and both figures miss. The runs of 2026-12-21 gave these figures, with the tuned load an inductor2 from vcc to each output at commit d5cd245 (the schematic's from the two-core run at commit 560fd4a) and the centre-tapped inductor3 at commit c0f9750 (the schematic's from ``signoff run signoff/kemiq.toml --only spec`` at that commit).
 
 .. list-table::
    :header-rows: 1
@@ -315,36 +321,52 @@ The tuned load is still sized on the schematic, so the tank falls by a quarter a
      - tt
      - slow_hot
      - fast_cold
-   * - f_tank_ghz, schematic
+   * - f_tank_ghz, inductor2, schematic
      - 24.13
      - 22.82
      - 25.43
-   * - f_tank_ghz, extracted cells
+   * - f_tank_ghz, inductor2, extracted cells
      - 18.18
      - 17.59
      - 18.72
-   * - least pout_dbm, schematic
+   * - f_tank_ghz, inductor3, schematic
+     - 24.17
+     - 22.87
+     - 25.46
+   * - f_tank_ghz, inductor3, extracted cells
+     - 18.25
+     - 17.66
+     - 18.79
+   * - least pout_dbm, inductor2, schematic
      - 4.88
      - 4.03
      - 5.38
-   * - least pout_dbm, extracted cells
+   * - least pout_dbm, inductor2, extracted cells
      - 2.54
      - 1.06
      - 3.64
-   * - vce_min_v, schematic and extracted cells
+   * - least pout_dbm, inductor3, schematic
+     - 5.05
+     - 4.19
+     - 5.53
+   * - least pout_dbm, inductor3, extracted cells
+     - 2.65
+     - 1.16
+     - 3.76
+   * - vce_min_v, inductor2, schematic and extracted cells
      - 0.468, 0.599
      - 0.487, 0.612
      - 0.460, 0.583
-   * - vce_max_v, schematic and extracted cells
+   * - vce_max_v, inductor2, schematic and extracted cells
      - 1.287, 1.210
      - 1.200, 1.127
      - 1.358, 1.268
-   * - evm_pct, schematic and extracted cells
+   * - evm_pct, inductor2, schematic and extracted cells
      - 0.39, 0.38
      - 0.46, 0.45
      - 0.41, 0.41
 
-The shift follows from the wiring. The 233.1 pH tuned load resonates 186.7 fF per side at 24.125 GHz, and the two extracted cells add 137.5 fF of wiring to each output (68.73 fF each, ``doc/gilbert.rst``), which puts the tank at 24.125 GHz times the square root of 186.7/324.2, 18.31 GHz, by hand. The bench gives 18.18 GHz at tt, 0.7 percent lower. Bringing the tank back to the carrier on these cells needs about 134 pH per side, and the output power at slow_hot, 1.06 dBm with the tank at 17.6 GHz, keeps 0.44 dB less than the 1.5 dB margin. Both misses stand in ``signoff/pending`` as own:study:f_tank_ghz and own:study:pout_dbm until the tuned load is sized on the extracted cells. With the inductance of the tuned loads alone scaled by 0.57 in a copy of the block's netlist (the same spiral resistance, so a lower Q than a smaller spiral would have), the same study put the tank at 23.30 to 24.79 GHz and the output power at slow_hot at 2.53 dBm (2026-12-21, on the tree of commit 08c14ac), so the margin is within reach once the tuned load is sized on these cells.
+The shift follows from the wiring. The centre-tapped tuned load, 232.7 pH from each output to its tap, resonates 186.4 fF per side at the schematic's 24.165 GHz, and the two extracted cells add 137.5 fF of wiring to each output (68.73 fF each, ``doc/gilbert.rst``), which puts the tank at 24.165 GHz times the square root of 186.4/323.9, 18.33 GHz, by hand. The bench gives 18.25 GHz at tt, 0.5 percent lower. Bringing the tank back to the carrier on these cells needs about 134 pH from each output to the tap, and the output power at slow_hot, 1.16 dBm with the tank at 17.7 GHz, keeps 0.34 dB less than the 1.5 dB margin. Both misses stand in ``signoff/pending`` as own:study:f_tank_ghz and own:study:pout_dbm until the tuned load is sized on the extracted cells. With the inductance of the tuned loads alone scaled by 0.57 in a copy of the block's netlist with the inductor2 tuned loads (the same spiral resistance, so a lower Q than a smaller spiral would have), the same study put the tank at 23.30 to 24.79 GHz and the output power at slow_hot at 2.53 dBm (2026-12-21, on the tree of commit 08c14ac), so the margin is within reach once the tuned load is sized on these cells.
 
 Sizing the tuned load on the extracted cells moves the schematic that ``signoff`` judges today. About 134 pH per side on the schematic's 186.7 fF puts its tank near 31.8 GHz by hand, above the tank row, and the double_tuned_load fault is caught only where the clean tank meets that row. The tank, pout and lscale rows and the double_tuned_load fault must therefore move to the netlist with the extracted cells, or to the extracted block, in the same change that sizes the tuned load on them.
 

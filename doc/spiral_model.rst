@@ -181,20 +181,20 @@ The expressions agree within 9 percent for spirals of two turns or more in the r
 Spirals of this release
 -----------------------
 
-The figures are at 24.125 GHz. Footprint is the area of the IND marker, and the plate capacitance is the total, of which half sits at each terminal. The spirals that the design uses come from ``kemiq size`` with its default options, the tuned load, the even-mode inductor and the hybrid's from the sizing run of the equation engine (``doc/equations.rst``), and the least-footprint hybrid spirals, shown for comparison, from the test ``design``.
+The figures are at 24.125 GHz. Footprint is the area of the IND marker, and the plate capacitance is the total, of which half sits at each terminal of an inductor2 and a quarter at each end of an inductor3. The spirals that the design uses come from ``kemiq size`` with its default options, the tuned load, the even-mode inductor and the hybrid's from the sizing run of the equation engine (``doc/equations.rst``), and the least-footprint hybrid spirals, shown for comparison, from the test ``design``.
 
 .. list-table::
    :header-rows: 1
 
    * - Spiral
-     - Geometry (inductor2)
+     - Geometry
      - L at 24.125 GHz
      - R
      - Q
      - Plate
      - Footprint
      - Run
-   * - tuned load, per side
+   * - tuned load, per side, inductor2
      - w = 2 um, s = 2.1 um, d = 59.26 um, nr_r = 1
      - 189.77 pH
      - 2.146 ohm
@@ -202,6 +202,14 @@ The figures are at 24.125 GHz. Footprint is the area of the IND marker, and the 
      - 19.08 fF
      - 12590 um²
      - the sizing run
+   * - tuned load, outp to outn, inductor3
+     - w = 3.9 um, s = 2.1 um, d = 42.62 um, nr_r = 2
+     - 378.52 pH
+     - 3.471 ohm
+     - 16.36
+     - 40.79 fF
+     - 12423 um²
+     - ``make size`` at commit f4dea31, 2026-12-21
    * - even-mode inductor, per quad tail
      - w = 2 um, s = 2.1 um, d = 80.6 um, nr_r = 2
      - 831.67 pH

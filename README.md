@@ -2,7 +2,7 @@
 
 KEMIQ sizes and generates the blocks of a 24.125 GHz burst-mode QPSK transmitter on the IHP SG13G2 process. An equation engine turns the specification into element values, and a typed Rust generator turns those values into a SPICE netlist, a GDS layout and, later, a LEF abstract for each block. The kit's own KLayout PCells draw the devices, and the generator places them and draws every wire, via, substrate tie and pin. The design flow follows "Design of an E-band QPSK Modulator Employing a Novel Power Combining Strategy" (Chalmers University of Technology, 2016), chapters 2 and 3.
 
-The first cell is `kemiq_gilbert`, one Gilbert cell of the mixer block: the LO quad and the data sign pair for a 15 mA tail. A quad transistor carries half the tail as DC and a data transistor all of it, so each quad transistor is two npn13G2 with ten emitters in parallel and each data transistor three, and the devices' own contacts carry their current within the current-density rule (`doc/design_review.rst`, P1 and W6). The layout is mirrored about its vertical axis, outp on the left and outn on the right, and both quad pairs reach each output port over equal wire (`doc/gilbert.rst`). Every via stack, strap, trunk and substrate tie is drawn by the generator's routing module and sized from the DC of its branch. The spiral cells `kemiq_spiral_default` and `kemiq_spiral_two_turn` hold the kit's inductor2 PCell, and `kemiq_spiral_center_tap` its centre-tapped inductor3, over a patterned Metal1 ground shield tied to vss. The mixer block, `kemiq_mixer_core` and `kemiq_mixer`, exists as schematics: two Gilbert cells, the cell-select pair, the tail and its reference with power-down, and the tuned loads and even-mode inductors as the kit's inductor2 devices, each scaled by the deck's parameter lscale, which the rows tank_lscale and pout_lscale set 7 percent low and high (`doc/mixer.rst`). Its supply, wake, states and leak benches run on the schematic until its layout is drawn.
+The first cell is `kemiq_gilbert`, one Gilbert cell of the mixer block: the LO quad and the data sign pair for a 15 mA tail. A quad transistor carries half the tail as DC and a data transistor all of it, so each quad transistor is two npn13G2 with ten emitters in parallel and each data transistor three, and the devices' own contacts carry their current within the current-density rule (`doc/design_review.rst`, P1 and W6). The layout is mirrored about its vertical axis, outp on the left and outn on the right, and both quad pairs reach each output port over equal wire (`doc/gilbert.rst`). Every via stack, strap, trunk and substrate tie is drawn by the generator's routing module and sized from the DC of its branch. The spiral cells `kemiq_spiral_default` and `kemiq_spiral_two_turn` hold the kit's inductor2 PCell, and `kemiq_spiral_center_tap` its centre-tapped inductor3, over a patterned Metal1 ground shield tied to vss. The mixer block, `kemiq_mixer_core` and `kemiq_mixer`, exists as schematics: two Gilbert cells, the cell-select pair, the tail and its reference with power-down, a centre-tapped tuned load as the kit's inductor3 across outp and outn with vcc at its tap, and the even-mode inductors as its inductor2, every spiral scaled by the deck's parameter lscale, which the rows tank_lscale and pout_lscale set 7 percent low and high (`doc/mixer.rst`). Its supply, wake, states and leak benches run on the schematic until its layout is drawn.
 
 ## Commands
 
