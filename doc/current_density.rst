@@ -146,7 +146,7 @@ A metal section's drawn width is the length of merged metal of its layer along a
 Spiral cells
 ------------
 
-No block built so far passes DC through kemiq_spiral_default, kemiq_spiral_two_turn or kemiq_spiral_center_tap. Each spiral cell holds the largest DC current of its winding in any built block, zero for each today, and ``kemiq currents --cell NAME GDS`` reports the capacity of each section, the largest DC current that it carries within its limit derated to 125 °C. Every section is then judged at the cell's current. The cell's capacity is the least of its sections, and the report names that section and every other section of equal capacity. A section whose cut line finds no metal or whose region finds no cut fails at any current, zero included. The mixer's tuned loads will carry the collector current of their side, half the tail times the tail factor (9.375 mA), and a spiral cell placed there is judged at that current.
+No block built so far passes DC through kemiq_spiral_default, kemiq_spiral_two_turn or kemiq_spiral_center_tap. Each spiral cell holds the largest DC current of its winding in any built block, zero for each today, and ``kemiq currents --cell NAME GDS`` reports the capacity of each section, the largest DC current that it carries within its limit derated to 125 °C. Every section is then judged at the cell's current. The cell's capacity is the least of its sections, and the report names that section and every other section of equal capacity. A section whose cut line finds no metal or whose region finds no cut fails at any current, zero included. Each half of the mixer's centre-tapped tuned load will carry the collector current of its side, half the tail times the tail factor (9.375 mA), and a spiral cell placed there is judged at that current.
 
 ``SpiralCell::branches`` describes one branch from la through every turn, underpass and TopVia2 array to lb. Each cut line and region is placed on what the kit's PCell drew in the device view, and is measured in the written cell, where the PCell's leads are paths and are read as their outlines.
 
