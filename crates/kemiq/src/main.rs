@@ -320,6 +320,17 @@ fn option(args: &[String], name: &str) -> Option<PathBuf> {
         .map(PathBuf::from)
 }
 
+/// The cell, device folder and limits of a check's options, with their defaults.
+fn cell_options(options: &[String]) -> (String, PathBuf, PathBuf) {
+    let cell = option(options, "--cell")
+        .map(|name| name.display().to_string())
+        .unwrap_or_else(|| gilbert::CELL.to_string());
+    let devices = option(options, "--devices").unwrap_or_else(|| PathBuf::from("build/devices"));
+    let limits =
+        option(options, "--limits").unwrap_or_else(|| PathBuf::from("data/current_limits.txt"));
+    (cell, devices, limits)
+}
+
 /// Pairs of `--devices DIR`, `--limits FILE` and `--out DIR`, each given once at most.
 fn build_options_valid(options: &[String]) -> bool {
     options_valid(options, &["--devices", "--limits", "--out"])
@@ -356,13 +367,7 @@ fn main() -> ExitCode {
                     &["--cell", "--devices", "--limits"],
                 ) =>
         {
-            let cell = option(&args, "--cell")
-                .map(|name| name.display().to_string())
-                .unwrap_or_else(|| gilbert::CELL.to_string());
-            let devices =
-                option(&args, "--devices").unwrap_or_else(|| PathBuf::from("build/devices"));
-            let limits = option(&args, "--limits")
-                .unwrap_or_else(|| PathBuf::from("data/current_limits.txt"));
+            let (cell, devices, limits) = cell_options(&args[..args.len() - 1]);
             currents(&cell, &devices, &limits, Path::new(&args[args.len() - 1]))
         }
         Some("wires")
@@ -380,13 +385,7 @@ fn main() -> ExitCode {
                 && option(&args[..args.len() - 1], "--tuned-load").is_some() =>
         {
             let options = &args[..args.len() - 1];
-            let cell = option(options, "--cell")
-                .map(|name| name.display().to_string())
-                .unwrap_or_else(|| gilbert::CELL.to_string());
-            let devices =
-                option(options, "--devices").unwrap_or_else(|| PathBuf::from("build/devices"));
-            let limits = option(options, "--limits")
-                .unwrap_or_else(|| PathBuf::from("data/current_limits.txt"));
+            let (cell, devices, limits) = cell_options(options);
             let tuned_load = option(options, "--tuned-load").expect("checked above");
             let pending = option(options, "--pending");
             wires(
@@ -406,13 +405,7 @@ fn main() -> ExitCode {
                 ) =>
         {
             let options = &args[..args.len() - 1];
-            let cell = option(options, "--cell")
-                .map(|name| name.display().to_string())
-                .unwrap_or_else(|| gilbert::CELL.to_string());
-            let devices =
-                option(options, "--devices").unwrap_or_else(|| PathBuf::from("build/devices"));
-            let limits = option(options, "--limits")
-                .unwrap_or_else(|| PathBuf::from("data/current_limits.txt"));
+            let (cell, devices, limits) = cell_options(options);
             let table = option(options, "--table")
                 .unwrap_or_else(|| PathBuf::from("data/wire_resistance.txt"));
             wire_resistance(
