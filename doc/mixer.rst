@@ -368,6 +368,8 @@ The tuned load is still sized on the schematic, so the tank falls by a quarter a
 
 The shift follows from the wiring. The centre-tapped tuned load, 232.7 pH from each output to its tap, resonates 186.4 fF per side at the schematic's 24.165 GHz, and the two extracted cells add 137.5 fF of wiring to each output (68.73 fF each, ``doc/gilbert.rst``), which puts the tank at 24.165 GHz times the square root of 186.4/323.9, 18.33 GHz, by hand. The bench gives 18.25 GHz at tt, 0.5 percent lower. Bringing the tank back to the carrier on these cells needs about 134 pH from each output to the tap, and the output power at slow_hot, 1.16 dBm with the tank at 17.7 GHz, keeps 0.34 dB less than the 1.5 dB margin. Both misses stand in ``signoff/pending`` as own:study:f_tank_ghz and own:study:pout_dbm until the tuned load is sized on the extracted cells. With the inductance of the tuned loads alone scaled by 0.57 in a copy of the block's netlist with the inductor2 tuned loads (the same spiral resistance, so a lower Q than a smaller spiral would have), the same study put the tank at 23.30 to 24.79 GHz and the output power at slow_hot at 2.53 dBm (2026-12-21, on the tree of commit 08c14ac), so the margin is within reach once the tuned load is sized on these cells.
 
+One attempt to size the tuned load on these cells was made on 2026-12-21 on the tree of commit db80f81 and not kept. It took the wiring of the extracted kemiq_gilbert on each output, 69.10 fF per cell with the capacitor to the other output counted twice, 138.2 fF for both cells, and scaled the output capacitance of a quad transistor from Z11 by 0.80, the ratio at which the schematic's tank sits at 24.17 GHz. The sizing asked for 277.3 pH from outp to outn, and refused: the kit's inductor3 of two turns with the two TopVia2 per side that each side's DC needs gives 368.0 pH at the least, at s = 2.1 um. With that smallest spiral, about 184 pH from each output to the tap, the tank would sit near 20.6 GHz by hand, below the tank row. A two-turn centre-tapped load reaches the carrier only once the node holds about 236.5 fF, which leaves about 50 fF of wiring for both cells, 25 fF each against 69.10 fF now. The levers that remain are the Gilbert cell's output wiring, the number and size of the quad devices within the current-density rule, and a tuned load other than one two-turn inductor3, each of which changes the plan of the architecture.
+
 Sizing the tuned load on the extracted cells moves the schematic that ``signoff`` judges today. About 134 pH per side on the schematic's 186.7 fF puts its tank near 31.8 GHz by hand, above the tank row, and the double_tuned_load fault is caught only where the clean tank meets that row. The tank, pout and lscale rows and the double_tuned_load fault must therefore move to the netlist with the extracted cells, or to the extracted block, in the same change that sizes the tuned load on them.
 
 Time budget
