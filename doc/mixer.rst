@@ -375,7 +375,7 @@ Sizing the tuned load on the extracted cells moves the schematic that ``signoff`
 Time budget
 -----------
 
-CI must end within 60 minutes on two cores, and the project holds it to 30 minutes so that the blocks still to come fit. ``.ci/run`` on a clean clone of commit 560fd4a, under ``env -i`` with only PATH, an empty HOME, CI=true, PDK_ROOT and the machine's default PDK set, held to two of the machine's eight cores with ``taskset -c 0,1``, ended green in 18 min 34 s on 2026-12-21. Its spec check took 380 s and its faults check 497 s. The same on all eight cores, at commit 515219f, which adds only documents to 560fd4a, took 11 min 34 s (the eight-core run), with a spec check of 106 s and a faults check of 438 s. Commit dd26f23 adds the rows tank_lscale and pout_lscale, the study on the extracted Gilbert cells and a third spiral cell, and took 19 min 58 s on two cores in the same way (the two-core run), with a spec check of 472 s and a faults check of 458 s. Before the short forms, a clean clone of commit ad875b4 took 53 min 31 s on two cores (spec 2096 s, faults 773 s) and 31 min 5 s on eight, and one of commit 48800ae, the last before them, took 14 min 11 s on this machine's eight cores on 2026-12-21 (spec 352 s, faults 309 s). The conditions of the runs at ad875b4 are not known here.
+CI must end within 60 minutes on two cores, and the project holds it to 30 minutes so that the blocks still to come fit. ``.ci/run`` on a clean clone of commit 560fd4a, under ``env -i`` with only PATH, an empty HOME, CI=true, PDK_ROOT and the machine's default PDK set, held to two of the machine's eight cores with ``taskset -c 0,1``, ended green in 18 min 34 s on 2026-12-21. Its spec check took 380 s and its faults check 497 s. The same on all eight cores, at commit 515219f, which adds only documents to 560fd4a, took 11 min 34 s (the eight-core run), with a spec check of 106 s and a faults check of 438 s. Commit dd26f23 adds the rows tank_lscale and pout_lscale, the study on the extracted Gilbert cells and a third spiral cell, and took 19 min 58 s on two cores in the same way, with a spec check of 472 s and a faults check of 458 s. Commit 6b2bbfd, with the centre-tapped tuned load, took 19 min 18 s on two cores in the same way (the two-core run), with a spec check of 460 s and a faults check of 439 s. Before the short forms, a clean clone of commit ad875b4 took 53 min 31 s on two cores (spec 2096 s, faults 773 s) and 31 min 5 s on eight, and one of commit 48800ae, the last before them, took 14 min 11 s on this machine's eight cores on 2026-12-21 (spec 352 s, faults 309 s). The conditions of the runs at ad875b4 are not known here.
 
 The CPU seconds of every bench run of the two-core run are in ``doc/run_times.txt``, which ``benches/study/run_times.py`` wrote from ngspice's total analysis time in each run's log. That time covers the analyses alone: a states run at tt read 9.59 s against 10.03 s of user and system time from ``/usr/bin/time`` on 2026-12-21, the rest being the reading of the netlist. The three states runs of the study on the extracted Gilbert cells are not in it.
 
@@ -388,30 +388,30 @@ The CPU seconds of every bench run of the two-core run are in ``doc/run_times.tx
      - Each run
    * - wake
      - 9
-     - 278.3
-     - 27.7 to 34.9 s
+     - 281.9
+     - 22.3 to 38.7 s
    * - states, the lscale rows included
      - 18
-     - 328.1
-     - 9.3 to 26.2 s
+     - 299.8
+     - 7.3 to 24.6 s
    * - leak
      - 40
-     - 208.7
-     - 4.3 to 6.5 s, median 5.1 s
+     - 224.7
+     - 4.4 to 8.0 s, median 5.3 s
    * - supply
      - 12
-     - 46.2
-     - 1.9 to 6.7 s
+     - 43.7
+     - 1.8 to 7.0 s
    * - wake under bias_cap_x10
      - 3
-     - 340.6
-     - up to 117.9 s
+     - 324.6
+     - up to 120.8 s
    * - states under double_tuned_load
      - 3
-     - 34.4
-     - up to 14.1 s
+     - 39.4
+     - up to 16.7 s
 
-The 85 runs take 1236 s of CPU. The wake runs under bias_cap_x10 are the largest part, because each takes the 35 ns record and then the 130 ns one, and ``signoff`` runs a fault's simulations one after another, so they set the faults check's time. Stopping the first record at 35 ns and resuming it only where the output has not settled would save the 35 ns, but ``linearize`` then pads the record to the stop time that the ``tran`` line named, so the wake bench restarts instead. The supply bench runs 12 times for 9 distinct conditions, and the states bench 18 times for 15, because the rows with an ``at`` list that holds 3.3 V run apart from the rows that take the corner's own 3.3 V.
+The 85 runs take 1214 s of CPU. The wake runs under bias_cap_x10 are the largest part, because each takes the 35 ns record and then the 130 ns one, and ``signoff`` runs a fault's simulations one after another, so they set the faults check's time. Stopping the first record at 35 ns and resuming it only where the output has not settled would save the 35 ns, but ``linearize`` then pads the record to the stop time that the ``tran`` line named, so the wake bench restarts instead. The supply bench runs 12 times for 9 distinct conditions, and the states bench 18 times for 15, because the rows with an ``at`` list that holds 3.3 V run apart from the rows that take the corner's own 3.3 V.
 
 Not covered here
 ----------------
