@@ -9,22 +9,10 @@ use kemiq_spiral::geometry::{Geometry, SpiralKind};
 use kemiq_spiral::model::Plate;
 
 mod common;
-use common::DEFAULT_MARKER;
+use common::{CENTRE_TAP_MARKER, DEFAULT_MARKER};
 
 const DEVICE: &str = "inductor2_w2000_s2100_d14760_nr1";
 const CENTRE_TAP_DEVICE: &str = "inductor3_w2000_s2100_d25840_nr2";
-
-// the IND marker of the kit's default inductor3, as its PCell draws it
-const CENTRE_TAP_MARKER: [(i32, i32); 8] = [
-    (-20310, 0),
-    (-49040, 28730),
-    (-49040, 69350),
-    (-20310, 98080),
-    (20310, 98080),
-    (49040, 69350),
-    (49040, 28730),
-    (20310, 0),
-];
 
 fn run_dir(test: &str) -> PathBuf {
     let dir = std::env::temp_dir().join(format!("kemiq-spiral-{test}-{}", std::process::id()));
@@ -174,6 +162,32 @@ fn distance(a: &Rect, b: &Rect) -> f64 {
     let dx = (a.x0 - b.x1).max(b.x0 - a.x1).max(0) as f64;
     let dy = (a.y0 - b.y1).max(b.y0 - a.y1).max(0) as f64;
     dx.hypot(dy)
+}
+
+type Label = (String, i16, i16, i32, i32);
+
+/// The labels (text, layer, texttype, x, y) in order, the placed cells and the Metal1 pin
+/// shapes of a layout's top cell.
+fn top_cell_parts(top: &GdsStruct) -> (Vec<Label>, Vec<String>, Vec<Rect>) {
+    let mut labels = Vec::new();
+    let mut placed = Vec::new();
+    let mut metal1_pins = Vec::new();
+    for element in &top.elems {
+        match element {
+            GdsElement::GdsTextElem(t) => {
+                labels.push((t.string.clone(), t.layer, t.texttype, t.xy.x, t.xy.y))
+            }
+            GdsElement::GdsStructRef(r) => placed.push(r.name.clone()),
+            GdsElement::GdsBoundary(b)
+                if b.layer == METAL1.pin.number && b.datatype == METAL1.pin.datatype =>
+            {
+                metal1_pins.push(Rect::bounding(b.xy.iter().map(|p| (p.x, p.y))).unwrap())
+            }
+            _ => {}
+        }
+    }
+    labels.sort();
+    (labels, placed, metal1_pins)
 }
 
 #[test]
@@ -383,25 +397,8 @@ fn pins_are_labelled_on_the_leads_below_the_marker() {
         .find(|s| s.name == "kemiq_spiral_default")
         .expect("top cell");
 
-    let mut labels = Vec::new();
-    let mut placed = Vec::new();
-    let mut metal1_pins = Vec::new();
-    for element in &top.elems {
-        match element {
-            GdsElement::GdsTextElem(t) => {
-                labels.push((t.string.clone(), t.layer, t.texttype, t.xy.x, t.xy.y))
-            }
-            GdsElement::GdsStructRef(r) => placed.push(r.name.clone()),
-            GdsElement::GdsBoundary(b)
-                if b.layer == METAL1.pin.number && b.datatype == METAL1.pin.datatype =>
-            {
-                metal1_pins.push(Rect::bounding(b.xy.iter().map(|p| (p.x, p.y))).unwrap())
-            }
-            _ => {}
-        }
-    }
+    let (labels, placed, metal1_pins) = top_cell_parts(top);
     assert_eq!(placed, [DEVICE]);
-    labels.sort();
     let (vss, rest) = labels.split_last().expect("labels");
     assert_eq!(
         rest,
@@ -429,19 +426,8 @@ fn centre_tap_pins_are_labelled_on_the_leads_below_the_marker() {
         .find(|s| s.name == "kemiq_spiral_center_tap")
         .expect("top cell");
 
-    let mut labels = Vec::new();
-    let mut placed = Vec::new();
-    for element in &top.elems {
-        match element {
-            GdsElement::GdsTextElem(t) => {
-                labels.push((t.string.clone(), t.layer, t.texttype, t.xy.x, t.xy.y))
-            }
-            GdsElement::GdsStructRef(r) => placed.push(r.name.clone()),
-            _ => {}
-        }
-    }
+    let (labels, placed, _) = top_cell_parts(top);
     assert_eq!(placed, [CENTRE_TAP_DEVICE]);
-    labels.sort();
     let (vss, rest) = labels.split_last().expect("labels");
     assert_eq!(
         rest,

@@ -13,7 +13,7 @@ use kemiq_gen::Result;
 use kemiq_spiral::geometry::{Geometry, SpiralKind};
 
 mod common;
-use common::{boundary, rect, run_dir, DEFAULT_MARKER};
+use common::{boundary, rect, run_dir, CENTRE_TAP_MARKER, DEFAULT_MARKER};
 
 const TOP: &str = "top";
 
@@ -264,19 +264,7 @@ fn centre_tap_view(name: &str) -> GdsLibrary {
     let (upper, lower) = (TOPMETAL2.drawing, TOPMETAL1.drawing);
     let mut cell = GdsStruct::new(name);
     cell.elems = vec![
-        polygon(
-            layers::IND,
-            &[
-                (-20310, 0),
-                (-49040, 28730),
-                (-49040, 69350),
-                (-20310, 98080),
-                (20310, 98080),
-                (49040, 69350),
-                (49040, 28730),
-                (20310, 0),
-            ],
-        ),
+        polygon(layers::IND, &CENTRE_TAP_MARKER),
         polygon(
             upper,
             &[

@@ -122,6 +122,18 @@ pub const DEFAULT_MARKER: [(i32, i32); 8] = [
     (16315, 0),
 ];
 
+/// The IND marker of the kit's default inductor3, as its PCell draws it.
+pub const CENTRE_TAP_MARKER: [(i32, i32); 8] = [
+    (-20310, 0),
+    (-49040, 28730),
+    (-49040, 69350),
+    (-20310, 98080),
+    (20310, 98080),
+    (49040, 69350),
+    (49040, 28730),
+    (20310, 0),
+];
+
 pub fn limits() -> kemiq_gen::current::Limits {
     let path =
         std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../../data/current_limits.txt");
