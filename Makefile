@@ -36,13 +36,21 @@ build/devices/drawn: build/devices/list layout/devices.py | kit
 
 SPIRALS := kemiq_spiral_default kemiq_spiral_two_turn kemiq_spiral_center_tap
 CELL_VIEWS := build/kemiq_gilbert.gds build/kemiq_gilbert.spice build/spice/spirals.lib \
-	build/kemiq_mixer_core.spice build/kemiq_mixer.spice build/tuned_load.txt \
 	$(foreach cell,$(SPIRALS),build/$(cell).gds build/$(cell).spice build/$(cell).extracted.spice)
+MIXER_VIEWS := build/kemiq_mixer_core.spice build/kemiq_mixer.spice \
+	build/kemiq_mixer_plates.spice build/tuned_load.txt build/tank_hand.txt
 
 $(CELL_VIEWS) &: $(KEMIQ) build/devices/drawn data/current_limits.txt
 	$(KEMIQ) build --devices build/devices --out build
 
-views: $(CELL_VIEWS)
+# the mixer block's tuned load is sized on the output wiring of the extracted Gilbert cell
+build/extracted/kemiq_gilbert.spice: build/kemiq_gilbert.gds build/kemiq_gilbert.spice signoff/kemiq.toml | kit
+	$(SIGNOFF) extract signoff/kemiq.toml kemiq_gilbert
+
+$(MIXER_VIEWS) &: $(KEMIQ) build/extracted/kemiq_gilbert.spice
+	$(KEMIQ) mixer --wiring build/extracted/kemiq_gilbert.spice --out build
+
+views: $(CELL_VIEWS) $(MIXER_VIEWS)
 
 # the wire inductance from each quad transistor to its port, compared between the device
 # groups that share a kind of port against 2 % of the tuned load

@@ -1,27 +1,48 @@
 #!/usr/bin/env python3
-"""usage: judge_study.py OUT LIMITS PENDING
+"""usage: judge_study.py OUT LIMITS PENDING HAND
 
-Judges the states bench of the extracted-cell study, run by signoff sim into OUT, against the
-tank and pout rows of the limits file LIMITS at each of its corners, and pout at slow_hot
-against the output-power margin. A miss passes only where PENDING holds the row
-own:study:FIGURE; a missing run, figure, row or file fails.
+Judges the states bench of the extracted-cell study, run by signoff sim into OUT at lscale 0.93,
+1 and 1.07, against the tank and pout rows of the limits file LIMITS at each of its corners and
+lscale, pout at slow_hot and lscale 1 against the output-power margin, and the tank at tt and
+lscale 1 against the hand figure of HAND, the tank_hand.txt that kemiq mixer writes. A miss
+passes only where PENDING holds the row own:study:FIGURE; a missing run, figure, row, key or file
+fails.
 """
+import collections
+import math
 import re
 import sys
 import tomllib
 from pathlib import Path
 
-# pout at slow_hot must keep this much above the pout row's minimum, in dB
+# pout at slow_hot and lscale 1 must keep this much above the pout row's minimum, in dB
 MARGIN_DB = 1.5
 MARGIN_CORNER = "slow_hot"
 VDD = 3.3
+LSCALES = (0.93, 1.0, 1.07)
+NOMINAL_LSCALE = 1.0
+HAND_CORNER = "tt"
+# the study's tank against the hand figure, either way
+HAND_PERCENT = 3.0
+# the hand file's tank_hz against its own inductance and capacitance
+HAND_AGREEMENT_PERCENT = 0.1
+HAND_KEYS = ("differential_inductance_h", "node_capacitance_f", "tank_hz")
 PENDING_PREFIX = "own:study:"
 
 LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 
+Row = collections.namedtuple("Row", "figure at value low high note", defaults=("",))
+
 
 class Refused(Exception):
     pass
+
+
+def number(text):
+    try:
+        return float(text)
+    except ValueError:
+        return None
 
 
 def limits(path):
@@ -40,6 +61,88 @@ def limits(path):
     return corners, (rows["tank"]["min"], rows["tank"]["max"]), rows["pout"]["min"]
 
 
+def hand_tank(path):
+    """The tank of a hand file in GHz, from its differential inductance and node capacitance,
+    once its own tank_hz agrees with them."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise Refused(f"hand file {path}: {error}") from None
+    values = {}
+    for line_number, line in enumerate(text.splitlines(), 1):
+        if line.lstrip().startswith("#"):
+            continue
+        match = LINE.match(line)
+        value = number(match[2]) if match else None
+        if value is None:
+            raise Refused(f"{path}:{line_number}: '{line}' is not key = number")
+        if not math.isfinite(value) or value <= 0:
+            raise Refused(f"{path}:{line_number}: '{line}' is not a positive number")
+        if match[1] in values:
+            raise Refused(f"{path}:{line_number}: {match[1]} is given twice")
+        values[match[1]] = value
+    missing = [key for key in HAND_KEYS if key not in values]
+    if missing:
+        raise Refused(f"{path}: no {' and no '.join(missing)}")
+    per_side = values["differential_inductance_h"] / 2
+    tank_hz = 1 / (2 * math.pi * math.sqrt(per_side * values["node_capacitance_f"]))
+    if abs(values["tank_hz"] / tank_hz - 1) * 100 > HAND_AGREEMENT_PERCENT:
+        raise Refused(f"{path}: tank_hz = {values['tank_hz']:g} disagrees with {tank_hz:g} Hz "
+                      "from its differential_inductance_h and node_capacitance_f")
+    return tank_hz / 1e9
+
+
+def point(name, corners):
+    """(corner, {parameter: value}) of a run folder named CORNER then _NAME_VALUE pairs, or None
+    where the name starts with none of the corners."""
+    started = False
+    for corner in sorted(corners, key=len, reverse=True):
+        if name == corner:
+            return corner, {}
+        if not name.startswith(corner + "_"):
+            continue
+        started = True
+        words = name[len(corner) + 1:].split("_")
+        names, values = words[0::2], [number(word) for word in words[1::2]]
+        if (len(names) == len(values)
+                and all(re.fullmatch(r"[A-Za-z][A-Za-z0-9]*", word) for word in names)
+                and all(value is not None and math.isfinite(value) for value in values)):
+            return corner, dict(zip(names, values))
+    if started:
+        raise Refused(f"states run {name} is not a corner then _NAME_VALUE pairs")
+    return None
+
+
+def runs(out, corners):
+    """{(corner, lscale): run folder} of the states runs in OUT, exactly one at each corner and
+    each of LSCALES."""
+    states = Path(out) / "spec" / "states"
+    if not states.is_dir():
+        raise Refused(f"{states} is missing")
+    found = collections.defaultdict(list)
+    for path in sorted(states.iterdir()):
+        at = point(path.name, corners) if path.is_dir() else None
+        if at is None:
+            continue
+        parameters = at[1]
+        if parameters.get("vdd") is None or not math.isclose(parameters["vdd"], VDD):
+            raise Refused(f"{path} is not a run at {VDD} V")
+        if "lscale" not in parameters:
+            raise Refused(f"{path} names no lscale")
+        lscale = [value for value in LSCALES if math.isclose(parameters["lscale"], value)]
+        if not lscale:
+            raise Refused(f"{path} is at lscale {parameters['lscale']:g}, not one of "
+                          f"{', '.join(f'{value:g}' for value in LSCALES)}")
+        found[at[0], lscale[0]].append(path)
+    for corner in corners:
+        for lscale in LSCALES:
+            count = len(found[corner, lscale])
+            if count != 1:
+                raise Refused(f"{count} states runs at {corner} lscale {lscale:g} in {out}, "
+                              "expected one")
+    return {at: paths[0] for at, paths in found.items()}
+
+
 def figures(run):
     """{name: [values]} of the lines name = number of a run's run.log and post.log."""
     found = {}
@@ -47,51 +150,55 @@ def figures(run):
         path = run / log
         if not path.is_file():
             raise Refused(f"{path} is missing")
-        for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        for line_number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
             match = LINE.match(line)
             if not match or match[1] not in ("f_tank_ghz", "pout_dbm"):
                 continue
-            try:
-                value = float(match[2])
-            except ValueError:
-                raise Refused(f"{path}:{number}: '{line}' is not name = number") from None
+            value = number(match[2])
+            if value is None:
+                raise Refused(f"{path}:{line_number}: '{line}' is not name = number")
             if value != value:
-                raise Refused(f"{path}:{number}: '{line}' is not a number")
+                raise Refused(f"{path}:{line_number}: '{line}' is not a number")
             found.setdefault(match[1], []).append(value)
     return found
 
 
-def judge(out, corners, tank, pout_min):
-    """Rows (figure, corner, value, low, high) of every judged figure: f_tank_ghz at each
-    corner, the least pout_dbm of the four states at each corner, and that least pout_dbm at
-    the margin corner against the minimum plus the margin."""
+def judge(out, corners, tank, pout_min, hand_ghz):
+    """Rows of every judged figure: f_tank_ghz and the least pout_dbm of the four states at each
+    corner and lscale, named f_tank_ghz_lscale and pout_dbm_lscale away from lscale 1; that
+    least pout_dbm at the margin corner and lscale 1 against the minimum plus the margin; and
+    last, f_tank_hand, the percent by which f_tank_ghz at tt and lscale 1 is off the hand
+    figure."""
+    for corner in (MARGIN_CORNER, HAND_CORNER):
+        if corner not in corners:
+            raise Refused(f"the limits name no corner {corner}")
+    folders = runs(out, corners)
     rows = []
-    states = Path(out) / "spec" / "states"
     for corner in corners:
-        runs = [path for path in states.glob(f"{corner}*")
-                if path.is_dir() and re.fullmatch(rf"{re.escape(corner)}(_.*)?", path.name)]
-        if len(runs) != 1:
-            raise Refused(f"{len(runs)} states runs at {corner} in {out}, expected one")
-        run = runs[0]
-        if not re.search(rf"_vdd_{re.escape(str(VDD))}(_|$)", run.name):
-            raise Refused(f"{run} is not a run at {VDD} V")
-        found = figures(run)
-        tanks, pouts = found.get("f_tank_ghz", []), found.get("pout_dbm", [])
-        if len(tanks) != 1 or len(pouts) != 4:
-            raise Refused(f"{run}: {len(tanks)} f_tank_ghz and {len(pouts)} pout_dbm, "
-                          "expected one and four")
-        rows.append(("f_tank_ghz", corner, tanks[0], tank[0], tank[1]))
-        rows.append(("pout_dbm", corner, min(pouts), pout_min, None))
-        if corner == MARGIN_CORNER:
-            rows.append(("pout_dbm", f"{corner} margin", min(pouts), pout_min + MARGIN_DB, None))
-    if MARGIN_CORNER not in corners:
-        raise Refused(f"the limits name no corner {MARGIN_CORNER}")
-    return rows
+        for lscale in LSCALES:
+            run = folders[corner, lscale]
+            found = figures(run)
+            tanks, pouts = found.get("f_tank_ghz", []), found.get("pout_dbm", [])
+            if len(tanks) != 1 or len(pouts) != 4:
+                raise Refused(f"{run}: {len(tanks)} f_tank_ghz and {len(pouts)} pout_dbm, "
+                              "expected one and four")
+            suffix = "" if lscale == NOMINAL_LSCALE else "_lscale"
+            at = f"{corner} {lscale:g}"
+            rows.append(Row("f_tank_ghz" + suffix, at, tanks[0], tank[0], tank[1]))
+            rows.append(Row("pout_dbm" + suffix, at, min(pouts), pout_min, None))
+            if lscale != NOMINAL_LSCALE:
+                continue
+            if corner == MARGIN_CORNER:
+                rows.append(Row("pout_dbm", f"{at} margin", min(pouts), pout_min + MARGIN_DB, None))
+            if corner == HAND_CORNER:
+                hand = Row("f_tank_hand", at, (tanks[0] / hand_ghz - 1) * 100, -HAND_PERCENT,
+                           HAND_PERCENT,
+                           f"percent, study {tanks[0]:.4f} GHz against hand {hand_ghz:.4f} GHz")
+    return rows + [hand]
 
 
 def missed(row):
-    _, _, value, low, high = row
-    return value < low or (high is not None and value > high)
+    return row.value < row.low or (row.high is not None and row.value > row.high)
 
 
 def pending_row(text, figure):
@@ -104,30 +211,32 @@ def pending_row(text, figure):
 
 
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) != 5:
         print(__doc__.strip().split("\n")[0], file=sys.stderr)
         return 2
-    out, limits_path, pending_path = argv[1:]
+    out, limits_path, pending_path, hand_path = argv[1:]
     try:
         corners, tank, pout_min = limits(limits_path)
-        rows = judge(out, corners, tank, pout_min)
+        rows = judge(out, corners, tank, pout_min, hand_tank(hand_path))
         pending = Path(pending_path).read_text()
     except (Refused, OSError) as error:
         print(f"judge_study: {error}", file=sys.stderr)
         return 1
 
-    print(f"{'figure':<11} {'at':<16} {'value':>9} {'limit':<15}")
+    print(f"{'figure':<17} {'at':<21} {'value':>9} {'limit':<15}")
     status = 0
     for row in rows:
-        figure, corner, value, low, high = row
-        limit = f"{low:g} to {high:g}" if high is not None else f"at least {low:g}"
-        print(f"{figure:<11} {corner:<16} {value:>9.4f} {limit:<15}{'  missed' if missed(row) else ''}")
-    for figure in dict.fromkeys(row[0] for row in rows):
-        misses = [row for row in rows if row[0] == figure and missed(row)]
+        limit = f"{row.low:g} to {row.high:g}" if row.high is not None else f"at least {row.low:g}"
+        note = f"  {row.note}" if row.note else ""
+        print(f"{row.figure:<17} {row.at:<21} {row.value:>9.4f} {limit:<15}{note}"
+              f"{'  missed' if missed(row) else ''}")
+    for figure in dict.fromkeys(row.figure for row in rows):
+        misses = [row for row in rows if row.figure == figure and missed(row)]
         if not misses:
             continue
         held = pending_row(pending, figure)
-        where = ", ".join(f"{row[2]:.4f} at {row[1]}" for row in misses)
+        where = ", ".join(f"{row.value:.4f} at {row.at}" + (f", {row.note}" if row.note else "")
+                          for row in misses)
         if held:
             print(f"{figure} missed ({where}), held by the pending row: {held}")
         else:

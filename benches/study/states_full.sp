@@ -51,7 +51,7 @@ save all @q.xdut.xcore.xg0.xq1_1.qnpn13g2[ic] @q.xdut.xcore.xg0.xq1_2.qnpn13g2[i
 save @q.xdut.xcore.xg90.xq1_1.qnpn13g2[ic] @q.xdut.xcore.xg90.xq1_2.qnpn13g2[ic] @q.xdut.xcore.xg90.xq2_1.qnpn13g2[ic] @q.xdut.xcore.xg90.xq2_2.qnpn13g2[ic] @q.xdut.xcore.xg90.xq3_1.qnpn13g2[ic] @q.xdut.xcore.xg90.xq3_2.qnpn13g2[ic] @q.xdut.xcore.xg90.xq4_1.qnpn13g2[ic] @q.xdut.xcore.xg90.xq4_2.qnpn13g2[ic]
 
 * output impedance: 1 A AC into outp and out of outn, the design load in place, in state 0
-ac lin 401 15e9 35e9
+ac lin 601 15e9 45e9
 let zphase = ph(v(outp) - v(outn))
 meas ac ftank when zphase=0 cross=1
 let ftankghz = ftank/1e9

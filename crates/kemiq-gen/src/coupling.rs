@@ -150,6 +150,40 @@ impl Couplings {
         self.between.get(&key(a, b)).copied().unwrap_or(0.0)
     }
 
+    /// Capacitance on one half of a differential pair in fF: every capacitor on the net, the
+    /// one to the other half counted twice, because that half moves the opposite way.
+    pub fn differential_load_ff(&self, net: &str, other: &str) -> f64 {
+        let net = net.to_lowercase();
+        self.between
+            .iter()
+            .filter(|((a, b), _)| *a == net || *b == net)
+            .map(|((a, b), value)| {
+                let far = if *a == net { b } else { a };
+                if far.eq_ignore_ascii_case(other) {
+                    2.0 * value
+                } else {
+                    *value
+                }
+            })
+            .sum()
+    }
+
+    /// The larger differential load of outp and outn in F, which the mixer block's tuned load
+    /// is sized for.
+    pub fn output_wiring(&self) -> std::result::Result<f64, String> {
+        let (p, n) = PAIRS[0];
+        let loads = [
+            self.differential_load_ff(p, n),
+            self.differential_load_ff(n, p),
+        ];
+        for (net, load) in [p, n].iter().zip(loads) {
+            if load <= 0.0 {
+                return Err(format!("no capacitor on {net}"));
+            }
+        }
+        Ok(loads[0].max(loads[1]) / FF_PER_FARAD)
+    }
+
     pub fn nets(&self) -> BTreeSet<&str> {
         self.between
             .keys()
@@ -330,4 +364,11 @@ impl Report {
         );
         text
     }
+}
+
+/// The output wiring of an extracted kemiq_gilbert in F, from its netlist.
+pub fn output_wiring(netlist: &Path) -> Result<f64> {
+    Couplings::load(netlist)?
+        .output_wiring()
+        .map_err(|reason| GenError::Param(format!("netlist {}: {reason}", netlist.display())))
 }

@@ -22,14 +22,6 @@ pub const SPIRAL_PORTS: [&str; 8] = [
 /// dominant wake time constant (design review M2).
 pub const DECOUPLING_CAP: f64 = 6e-12;
 
-/// Ratio of the tuned load's inductance to the formula's, which takes the output capacitance
-/// from Z11 at the quad's mean bias and leaves the tank high. Set on the schematic block with
-/// two npn13G2 per quad transistor by the states bench at the typical corner and 3.3 V
-/// (`signoff sim signoff/kemiq.toml states --corner tt --schematic`), where 1.126 put the
-/// tank at 25.25 GHz and 1.235 put it at 24.12 GHz with an inductor2 from vcc to each output.
-/// The centre-tapped inductor3 of the same ratio puts it at 24.17 GHz.
-pub const TANK_TRIM: f64 = 1.235;
-
 /// Values of the bias network, at the typical corner.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct BiasDesign {
@@ -456,7 +448,7 @@ impl MixerCore {
 
     pub fn netlist(&self) -> Result<String> {
         Ok(format!(
-            "* {CORE}, written by kemiq build\n.subckt {CORE} {}\n{}.ends {CORE}\n",
+            "* {CORE}, written by kemiq mixer\n.subckt {CORE} {}\n{}.ends {CORE}\n",
             MixerCore::ports().join(" "),
             self.body()?
         ))
@@ -472,6 +464,8 @@ pub struct Inductor {
     pub geometry: kemiq_spiral::geometry::Geometry,
     /// the d that the kit's LVS deck measures, which the schematic carries
     pub measured_diameter_nm: i64,
+    /// plate capacitance of the spiral model to the shield, F
+    pub plate: f64,
 }
 
 impl Inductor {
@@ -501,7 +495,8 @@ pub struct Mixer {
 
 impl Mixer {
     /// The block with the spirals of `sizing`: a centre-tapped tuned load across outp and
-    /// outn with vcc at its tap, each half carrying its side's DC (design review W4), and an
+    /// outn with vcc at its tap, each half carrying its side's DC (design review W4), the
+    /// inductor2 that may run in parallel from outp to outn with no DC, and an
     /// even-mode inductor from each quad tail to its own decoupled node, which carries none
     /// (design review M1).
     pub fn new(core: MixerCore, sizing: &MixerSizing) -> Result<Mixer> {
@@ -512,7 +507,8 @@ impl Mixer {
                 "the even-mode inductors must carry no DC".into(),
             ));
         }
-        if tuned.spiral.geometry.kind != kemiq_spiral::geometry::SpiralKind::Inductor3 {
+        let centre = &tuned.centre_tapped;
+        if centre.spiral.geometry.kind != kemiq_spiral::geometry::SpiralKind::Inductor3 {
             return Err(GenError::Param(
                 "the tuned load must be a centre-tapped inductor3".into(),
             ));
@@ -520,9 +516,24 @@ impl Mixer {
         let mut inductors = vec![Inductor {
             name: "lload",
             nodes: vec!["outp", "vcc", "outn"],
-            geometry: tuned.spiral.geometry,
-            measured_diameter_nm: tuned.measured_diameter_nm,
+            geometry: centre.spiral.geometry,
+            measured_diameter_nm: centre.measured_diameter_nm,
+            plate: centre.spiral.plate.total(),
         }];
+        if let Some(across) = &tuned.across {
+            if across.spiral.geometry.kind != kemiq_spiral::geometry::SpiralKind::Inductor2 {
+                return Err(GenError::Param(
+                    "the spiral across the outputs must be an inductor2".into(),
+                ));
+            }
+            inductors.push(Inductor {
+                name: "lacross",
+                nodes: vec!["outp", "outn"],
+                geometry: across.spiral.geometry,
+                measured_diameter_nm: across.measured_diameter_nm,
+                plate: across.spiral.plate.total(),
+            });
+        }
         for (name, plus, minus) in [
             ("leven1_0", "t1_0", "ev1_0"),
             ("leven2_0", "t2_0", "ev2_0"),
@@ -534,6 +545,7 @@ impl Mixer {
                 nodes: vec![plus, minus],
                 geometry: even.spiral.geometry,
                 measured_diameter_nm: even.measured_diameter_nm,
+                plate: even.spiral.plate.total(),
             });
         }
         Ok(Mixer { core, inductors })
@@ -548,14 +560,44 @@ impl Mixer {
     }
 
     pub fn netlist(&self) -> String {
+        self.text("written by kemiq mixer", false)
+    }
+
+    /// The block with each spiral's plate capacitance at its terminals, a half at each end of
+    /// an inductor2 and a quarter, a half and a quarter on an inductor3, as the assembled
+    /// extracted netlist will carry it. For the studies on the extracted Gilbert cells.
+    pub fn netlist_with_plates(&self) -> String {
+        self.text(
+            "written by kemiq mixer with the plate capacitance of the spiral model, for the studies",
+            true,
+        )
+    }
+
+    fn text(&self, origin: &str, plates: bool) -> String {
         let mut text = format!(
-            "* {BLOCK}, written by kemiq build: {CORE} with its spirals, d as the kit's LVS deck measures it\n\
+            "* {BLOCK}, {origin}: {CORE} with its spirals, d as the kit's LVS deck measures it\n\
              .subckt {BLOCK} {}\nxcore {} {CORE}\n",
             PORTS.join(" "),
             MixerCore::ports().join(" ")
         );
         for inductor in &self.inductors {
             text.push_str(&inductor.line());
+        }
+        if plates {
+            for inductor in &self.inductors {
+                let shares: &[f64] = if inductor.nodes.len() == 3 {
+                    &[0.25, 0.5, 0.25]
+                } else {
+                    &[0.5, 0.5]
+                };
+                for (node, share) in inductor.nodes.iter().zip(shares) {
+                    text.push_str(&format!(
+                        "cplate_{}_{node} {node} vss {:e}\n",
+                        inductor.name,
+                        share * inductor.plate
+                    ));
+                }
+            }
         }
         text.push_str(&format!(".ends {BLOCK}\n"));
         text

@@ -195,3 +195,32 @@ fn netlist_with_no_pair_coupled_fails() {
 fn missing_netlist_fails() {
     assert!(matches!(check(&case("absent")), Err(GenError::Io { .. })));
 }
+
+#[test]
+fn output_wiring_counts_the_other_output_twice_and_takes_the_larger() {
+    use kemiq_gen::coupling::Couplings;
+    // outp: 10 to vss, 3 to t1, 2 to outn twice = 17 fF; outn: 12 to vss, 2 twice = 16 fF
+    let text = "c1 outp vss 10f\nc2 outp__3 t1 3f\nc3 outp outn 2f\nc4 outn vss 12f\n";
+    let couplings = Couplings::parse(text).unwrap();
+    assert!((couplings.differential_load_ff("outp", "outn") - 17.0).abs() < 1e-9);
+    assert!((couplings.differential_load_ff("outn", "outp") - 16.0).abs() < 1e-9);
+    assert!((couplings.output_wiring().unwrap() - 17e-15).abs() < 1e-24);
+
+    // the larger in the other order
+    let swapped = text
+        .replace("outp", "x")
+        .replace("outn", "outp")
+        .replace('x', "outn");
+    let couplings = Couplings::parse(&swapped).unwrap();
+    assert!((couplings.output_wiring().unwrap() - 17e-15).abs() < 1e-24);
+
+    let reason = Couplings::parse("c1 outp vss 1f\n")
+        .unwrap()
+        .output_wiring()
+        .unwrap_err();
+    assert!(reason.contains("no capacitor on outn"), "{reason}");
+    let missing = kemiq_gen::coupling::output_wiring(&case("no_such_netlist")).unwrap_err();
+    assert!(matches!(missing, GenError::Io { .. }), "{missing}");
+    let garbled = kemiq_gen::coupling::output_wiring(&case("garbled")).unwrap_err();
+    assert!(garbled.to_string().contains("line"), "{garbled}");
+}

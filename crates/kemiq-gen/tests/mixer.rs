@@ -167,8 +167,8 @@ fn sized_block(test: &str) -> (Mixer, PathBuf) {
         quad_devices: cell.quad_devices(),
         emitters: cell.quad().emitters(),
         vce: kemiq_gen::gilbert::QUAD_VCE,
-        node_capacitance: 0.0,
-        load_trim: kemiq_gen::mixer::TANK_TRIM,
+        // both extracted Gilbert cells at commit 0528f10, 69.10 fF each
+        node_capacitance: 138.2e-15,
     };
     let sizing = mixer_sizing::size(&run, &spec).expect("sizing");
     (Mixer::new(core(), &sizing).unwrap(), run)
@@ -183,7 +183,7 @@ fn spirals_carry_the_deck_diameter_and_no_dc_joins_the_tails() {
     let words: Vec<&str> = core_line.split_whitespace().collect();
     assert_eq!(words[1..words.len() - 1], MixerCore::ports()[..]);
 
-    assert_eq!(block.inductors().len(), 5);
+    assert_eq!(block.inductors().len(), 6);
     for inductor in block.inductors() {
         let measured = deck::measured_diameter_nm(&inductor.geometry).unwrap();
         assert_eq!(inductor.measured_diameter_nm, measured, "{}", inductor.name);
@@ -201,6 +201,7 @@ fn spirals_carry_the_deck_diameter_and_no_dc_joins_the_tails() {
         } else {
             " inductor "
         };
+        assert!(inductor.plate > 0.0, "{}", inductor.name);
         assert!(line.contains(device), "{line}");
         assert!(line.ends_with(" lscale={lscale}"), "{line}");
     }
@@ -216,6 +217,39 @@ fn spirals_carry_the_deck_diameter_and_no_dc_joins_the_tails() {
     let tuned = text.lines().find(|l| l.starts_with("xlload ")).unwrap();
     let words: Vec<&str> = tuned.split_whitespace().collect();
     assert_eq!(words[1..5], ["outp", "vcc", "outn", "vss"], "{tuned}");
+    // the inductor2 across the outputs carries no DC
+    let across = text.lines().find(|l| l.starts_with("xlacross ")).unwrap();
+    let words: Vec<&str> = across.split_whitespace().collect();
+    assert_eq!(words[1..5], ["outp", "outn", "vss", "inductor"], "{across}");
+
+    // the study's netlist adds each spiral's plate at its terminals and nothing else
+    let plated = block.netlist_with_plates();
+    let mut plates = 0.0;
+    for inductor in block.inductors() {
+        let shares: &[f64] = if inductor.nodes.len() == 3 {
+            &[0.25, 0.5, 0.25]
+        } else {
+            &[0.5, 0.5]
+        };
+        for (node, share) in inductor.nodes.iter().zip(shares) {
+            let name = format!("cplate_{}_{node} {node} vss ", inductor.name);
+            let line = plated.lines().find(|l| l.starts_with(&name)).unwrap();
+            let value: f64 = line.split_whitespace().last().unwrap().parse().unwrap();
+            assert!(
+                (value / (share * inductor.plate) - 1.0).abs() < 1e-12,
+                "{line}"
+            );
+            plates += value;
+        }
+    }
+    let total: f64 = block.inductors().iter().map(|i| i.plate).sum();
+    assert!((plates / total - 1.0).abs() < 1e-12);
+    let bare: Vec<&str> = plated
+        .lines()
+        .filter(|l| !l.starts_with("cplate_"))
+        .skip(1)
+        .collect();
+    assert_eq!(bare, text.lines().skip(1).collect::<Vec<_>>());
     // each even-mode inductor ends on a node of its own, so no DC path joins t1 and t2
     let far: Vec<String> = ["leven1_0", "leven2_0", "leven1_90", "leven2_90"]
         .iter()

@@ -24,14 +24,27 @@ fn spec() -> MixerSpec {
         emitters: 10,
         vce: 1.2,
         node_capacitance: 0.0,
-        load_trim: 1.0,
     }
 }
 
-// one ngspice run shared by the tests of this file
+/// Both extracted Gilbert cells' wiring on one output at commit 0528f10, 69.10 fF each.
+const WIRING: f64 = 138.2e-15;
+
+// one sizing without wiring and one with it, shared by the tests of this file
 fn sized() -> &'static MixerSizing {
     static SIZED: OnceLock<MixerSizing> = OnceLock::new();
     SIZED.get_or_init(|| mixer_sizing::size(&run_dir("sizing"), &spec()).unwrap())
+}
+
+fn sized_on_wiring() -> &'static MixerSizing {
+    static SIZED: OnceLock<MixerSizing> = OnceLock::new();
+    SIZED.get_or_init(|| {
+        let spec = MixerSpec {
+            node_capacitance: WIRING,
+            ..spec()
+        };
+        mixer_sizing::size(&run_dir("sizing-wiring"), &spec).unwrap()
+    })
 }
 
 fn relative(value: f64, reference: f64) -> f64 {
@@ -82,29 +95,100 @@ fn mixer_tuned_load_against_hand_calculation() {
         (hand_device - 24.94e-15).abs() < 0.01e-15,
         "{hand_device:e}"
     );
-    let hand_transistor = 2.0 * hand_device;
-    let hand_load = 1.0 / (16.0 * (PI * CARRIER).powi(2) * hand_transistor);
-    let ratio = sized.tuned_load.without_plate.value() / hand_load;
-    eprintln!("hand {hand_load:e} H for {hand_transistor:e} F, ratio {ratio:.3}");
-    assert!((ratio - 1.0).abs() < 0.35, "ratio {ratio}");
+    let ratio = device.capacitance.value() / hand_device;
+    assert!((ratio - 1.0).abs() < 0.2, "ratio {ratio}");
 
-    // from the printed capacitance of one device
+    // an idle device at 30 uA: VBE about 0.68 V, VBC = -0.52 V
+    // 5.900 + 3.534 + 8.223 + 7.065 fF = 24.72 fF
+    let idle = &sized.idle_device;
+    assert!(relative(idle.collector_current, 30e-6) < 0.01);
+    let hand_idle = 2.36e-15 * scale
+        + depletion(1.53e-15 * scale, 0.68 - 1.2, 0.558, 0.12)
+        + depletion(3.56e-15 * scale, 0.68 - 1.2, 0.558, 0.12)
+        + depletion(4.56e-15 * scale.powf(0.8), -1.2, 0.46, 0.23);
+    assert!((hand_idle - 24.72e-15).abs() < 0.01e-15, "{hand_idle:e}");
+    let ratio = idle.capacitance.value() / hand_idle;
+    assert!((ratio - 1.0).abs() < 0.2, "ratio {ratio}");
+    assert!(idle.capacitance.value() < device.capacitance.value());
+
+    // one conducting and three idle transistors on a node, from the printed capacitances
     let transistor = 2.0 * device.capacitance.value();
+    let idle_transistor = 2.0 * idle.capacitance.value();
     assert!(relative(sized.transistor.value(), transistor) < 1e-12);
-    let bare = 1.0 / (16.0 * (PI * CARRIER).powi(2) * transistor);
-    assert!(relative(sized.tuned_load.without_plate.value(), bare) < 1e-9);
+    assert!(relative(sized.idle_transistor.value(), idle_transistor) < 1e-12);
+    let per_side = |node: f64| 1.0 / (4.0 * (PI * CARRIER).powi(2) * node);
+    let devices = transistor + 3.0 * idle_transistor;
+    let tuned = &sized.tuned_load;
+    assert!(relative(tuned.without_plate.value(), per_side(devices)) < 1e-9);
 
-    // the centre-tapped spiral puts a quarter of its plate capacitance on each output node and
-    // spans both, so it has twice the inductance from outp to outn
-    assert_eq!(sized.tuned_load.spiral.geometry.kind, SpiralKind::Inductor3);
-    let plate = sized.tuned_load.spiral.plate.total() / 4.0;
-    let node = 4.0 * transistor + plate;
-    let with_plate = 1.0 / (16.0 * (PI * CARRIER).powi(2) * (transistor + plate / 4.0));
-    assert!(relative(sized.tuned_load.capacitance.value(), node) < 1e-9);
-    assert!(relative(sized.tuned_load.inductance.value(), with_plate) < 1e-9);
-    let spiral = sized.tuned_load.spiral.network.effective_inductance();
-    assert!(relative(spiral, 2.0 * with_plate) <= 1e-3, "{spiral:e} H");
-    assert!(sized.tuned_load.spiral.geometry.turns >= 2);
+    // without wiring the centre-tapped spiral alone spans outp and outn, with a quarter of
+    // its plate on each
+    assert!(tuned.across.is_none());
+    let centre = &tuned.centre_tapped.spiral;
+    assert_eq!(centre.geometry.kind, SpiralKind::Inductor3);
+    assert!(centre.geometry.turns >= 2);
+    let node = devices + centre.plate.total() / 4.0;
+    assert!(relative(tuned.capacitance.value(), node) < 1e-9);
+    assert!(relative(tuned.inductance.value(), per_side(node)) < 1e-9);
+    let spiral = centre.network.effective_inductance();
+    assert!(
+        relative(spiral, 2.0 * per_side(node)) <= 1e-3,
+        "{spiral:e} H"
+    );
+    assert!(relative(tuned.differential_inductance(), spiral) < 1e-12);
+    assert!(
+        relative(tuned.tank_hz(), CARRIER) < 1e-3,
+        "{}",
+        tuned.tank_hz()
+    );
+}
+
+#[test]
+fn wiring_brings_in_an_inductor2_across_the_outputs() {
+    let bare = sized();
+    let sized = sized_on_wiring();
+    let tuned = &sized.tuned_load;
+    let centre = &tuned.centre_tapped.spiral;
+    let across = &tuned
+        .across
+        .as_ref()
+        .expect("an inductor2 across the outputs")
+        .spiral;
+    eprintln!(
+        "centre-tapped {} {:.2} pH, across {} {:.2} pH, node {}",
+        centre.geometry,
+        centre.network.effective_inductance() * 1e12,
+        across.geometry,
+        across.network.effective_inductance() * 1e12,
+        tuned.capacitance
+    );
+
+    // the least inductor3 with two TopVia2 per side, and an inductor2 of its Q at least
+    assert_eq!(centre.geometry.width_nm, 3900);
+    assert_eq!(centre.geometry.topvia2_per_side(), 2);
+    assert_eq!(across.geometry.kind, SpiralKind::Inductor2);
+    assert!(across.geometry.turns >= 2);
+    assert!(across.network.quality() >= centre.network.quality());
+
+    // a quarter of the inductor3's plate and half of the inductor2's on each output
+    let devices = sized.transistor.value() + 3.0 * sized.idle_transistor.value();
+    let node = devices + WIRING + centre.plate.total() / 4.0 + across.plate.total() / 2.0;
+    assert!(relative(tuned.capacitance.value(), node) < 1e-9);
+    let per_side = 1.0 / (4.0 * (PI * CARRIER).powi(2) * node);
+    assert!(relative(tuned.inductance.value(), per_side) < 1e-9);
+    let pair = 1.0
+        / (1.0 / centre.network.effective_inductance()
+            + 1.0 / across.network.effective_inductance());
+    assert!(relative(pair, 2.0 * per_side) <= 2e-3, "{pair:e} H");
+    assert!(relative(tuned.differential_inductance(), pair) < 1e-12);
+    assert!(
+        relative(tuned.tank_hz(), CARRIER) < 2e-3,
+        "{}",
+        tuned.tank_hz()
+    );
+
+    // the wiring takes the pair below the bare block's spiral
+    assert!(pair < bare.tuned_load.differential_inductance());
 }
 
 #[test]
@@ -119,11 +203,13 @@ fn even_mode_inductor_against_hand_calculation() {
     let omega = 2.0 * PI * CARRIER;
     let bare = 1.0 / (omega * omega * half);
     assert!(relative(even.without_plate.value(), bare) < 1e-9);
-    // one transistor's half against the quarter of four on the output node
+    // half a conducting transistor against the output node
     assert!(
         relative(
             even.without_plate.value(),
-            8.0 * sized.tuned_load.without_plate.value()
+            2.0 * (sized.transistor.value() + 3.0 * sized.idle_transistor.value())
+                / sized.transistor.value()
+                * sized.tuned_load.without_plate.value()
         ) < 1e-9
     );
 
@@ -138,11 +224,23 @@ fn even_mode_inductor_against_hand_calculation() {
 #[test]
 fn spirals_carry_the_deck_diameter_and_their_floors() {
     let sized = sized();
-    for resonator in [&sized.tuned_load, &sized.even_mode] {
-        let geometry = resonator.spiral.geometry;
-        eprintln!("{geometry}, deck d {} nm", resonator.measured_diameter_nm);
+    let tuned = &sized_on_wiring().tuned_load;
+    let across = tuned.across.as_ref().unwrap();
+    for (spiral, measured) in [
+        (
+            &tuned.centre_tapped.spiral,
+            tuned.centre_tapped.measured_diameter_nm,
+        ),
+        (&across.spiral, across.measured_diameter_nm),
+        (
+            &sized.even_mode.spiral,
+            sized.even_mode.measured_diameter_nm,
+        ),
+    ] {
+        let geometry = spiral.geometry;
+        eprintln!("{geometry}, deck d {measured} nm");
         assert_eq!(
-            resonator.measured_diameter_nm,
+            measured,
             deck::measured_diameter_nm(&geometry).unwrap(),
             "{geometry}"
         );
@@ -155,12 +253,16 @@ fn spirals_carry_the_deck_diameter_and_their_floors() {
     assert_eq!(floor.min_width_nm, 1090);
     assert_eq!(floor.min_topvia2_per_side, 2);
     assert!(relative(sized.tuned_load.dc_current, 9.375e-3) < 1e-12);
-    let load = sized.tuned_load.spiral.geometry;
-    assert!(load.width_nm >= 1090, "{load}");
-    assert!(
-        !load.has_underpass() || load.topvia2_per_side() >= 2,
-        "{load}"
-    );
+    for load in [
+        sized.tuned_load.centre_tapped.spiral.geometry,
+        tuned.centre_tapped.spiral.geometry,
+    ] {
+        assert!(load.width_nm >= 1090, "{load}");
+        assert!(
+            !load.has_underpass() || load.topvia2_per_side() >= 2,
+            "{load}"
+        );
+    }
     assert_eq!(sized.even_mode.dc_current, 0.0);
 }
 
@@ -252,7 +354,8 @@ fn refuses_parameters_past_their_limits() {
 
 #[test]
 fn refuses_a_tuned_load_that_the_kit_cannot_draw() {
-    // 10 pF on the node leaves about 4 pH a side, far under the smallest inductor3
+    // 10 pF on the node leaves about 8 pH across the outputs, far under any inductor2 that
+    // could sit across the least inductor3
     let spec = MixerSpec {
         node_capacitance: 10e-12,
         ..spec()
@@ -261,7 +364,7 @@ fn refuses_a_tuned_load_that_the_kit_cannot_draw() {
         .unwrap_err()
         .to_string();
     assert!(
-        error.contains("tuned load: spiral sizing: no inductor3"),
+        error.contains("tuned load across the outputs: spiral sizing: no inductor2"),
         "{error}"
     );
 }

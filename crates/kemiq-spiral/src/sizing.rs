@@ -168,6 +168,57 @@ pub fn size(request: &Request, process: &Process) -> Result<Spiral> {
     evaluate(&best.geometry, process, request.frequency_hz)
 }
 
+/// The allowed geometry of least inductance at the frequency, for a spiral whose floors on
+/// width and TopVia2 are set by its DC; the asked inductance, tolerance and Q are not used.
+///
+/// For each turn count and width the least d gives the least inductance, and ties go to the
+/// smaller footprint.
+pub fn least(request: &Request, process: &Process) -> Result<Spiral> {
+    request.check()?;
+    let stack = &process.stack;
+    let omega = 2.0 * std::f64::consts::PI * request.frequency_hz;
+    let first_width = request
+        .min_width_nm
+        .unwrap_or(MIN_WIDTH_NM)
+        .max(MIN_WIDTH_NM);
+    let first_width = first_width + (10 - first_width.rem_euclid(10)) % 10;
+    let vias = request.min_topvia2_per_side.unwrap_or(0);
+    let mut best: Option<(Geometry, f64)> = None;
+    for turns in request.kind.turn_counts() {
+        for width in (first_width..=MAX_WIDTH_NM).step_by(10) {
+            let least = min_diameter_nm(width, request.space_nm, turns);
+            let least = least + (10 - least.rem_euclid(10)) % 10;
+            let Ok(geometry) = Geometry::new(request.kind, width, request.space_nm, least, turns)
+            else {
+                continue;
+            };
+            if geometry.has_underpass() && geometry.topvia2_per_side() < vias {
+                continue;
+            }
+            let network = network(&geometry, stack, request.frequency_hz);
+            if omega * omega * network.inductance * network.capacitance > 0.5 {
+                continue;
+            }
+            let inductance = network.effective_inductance();
+            let better = best.is_none_or(|(held, value)| {
+                inductance < value
+                    || (inductance == value && geometry.footprint_m2() < held.footprint_m2())
+            });
+            if better {
+                best = Some((geometry, inductance));
+            }
+        }
+    }
+    let Some((geometry, _)) = best else {
+        return Err(SpiralError::Sizing(format!(
+            "no {} with s = {} nm, w from {first_width} nm and {vias} TopVia2 per side is allowed",
+            request.kind.pcell(),
+            request.space_nm
+        )));
+    };
+    evaluate(&geometry, process, request.frequency_hz)
+}
+
 /// The least d on the 10 nm grid that gives the asked inductance within tolerance for one
 /// turn count and width, and the inductance range of d.
 ///

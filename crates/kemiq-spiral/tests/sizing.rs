@@ -5,7 +5,7 @@ use kemiq_spiral::geometry::{
     min_diameter_nm, min_width_for_topvia2, Geometry, SpiralKind, MAX_WIDTH_NM,
 };
 use kemiq_spiral::model::{network, CARRIER_HZ};
-use kemiq_spiral::sizing::{size, Request};
+use kemiq_spiral::sizing::{least, size, Request};
 use kemiq_spiral::SpiralError;
 
 fn sizing_reason(result: Result<kemiq_spiral::model::Spiral, SpiralError>) -> String {
@@ -130,4 +130,45 @@ fn refuses_what_no_allowed_spiral_gives() {
         ..Request::new(SpiralKind::Inductor2, 300e-12)
     };
     assert!(sizing_reason(size(&wide, &process)).contains("over the model's maximum"));
+}
+
+#[test]
+fn least_is_the_floor_of_what_sizing_reaches() {
+    let process = process();
+    let floor = Request {
+        min_width_nm: Some(3860),
+        min_topvia2_per_side: Some(2),
+        ..Request::new(SpiralKind::Inductor3, 1.0)
+    };
+    let spiral = least(&floor, &process).unwrap();
+    let geometry = spiral.geometry;
+    assert_eq!(geometry.turns, 2, "{geometry:?}");
+    assert!(geometry.topvia2_per_side() >= 2, "{geometry:?}");
+    let d = min_diameter_nm(geometry.width_nm, geometry.space_nm, 2);
+    assert_eq!(geometry.diameter_nm, d + (10 - d.rem_euclid(10)) % 10);
+    let value = spiral.network.effective_inductance();
+    eprintln!(
+        "least inductor3 with 2 TopVia2 per side: {geometry:?}, {:.2} pH",
+        value * 1e12
+    );
+
+    // sizing reaches it, and refuses just below it
+    let at = |inductance: f64| Request {
+        inductance,
+        ..floor
+    };
+    assert!(size(&at(value), &process).is_ok());
+    let reason = sizing_reason(size(&at(value * 0.998), &process));
+    assert!(reason.contains("no inductor3"), "{reason}");
+
+    // without the via floor the PCell's narrowest spiral is smaller still
+    let bare = least(&Request::new(SpiralKind::Inductor3, 1.0), &process).unwrap();
+    assert_eq!(bare.geometry.width_nm, 2000);
+    assert!(bare.network.effective_inductance() < value);
+
+    let wide = Request {
+        min_width_nm: Some(MAX_WIDTH_NM + 10),
+        ..floor
+    };
+    assert!(sizing_reason(least(&wide, &process)).contains("over the model's maximum"));
 }

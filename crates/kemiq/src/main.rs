@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use kemiq_eq::spice::Kit;
-use kemiq_gen::current::{self, FlatLayout, Limits};
+use kemiq_gen::current::{self, Limits};
 use kemiq_gen::gilbert::{self, BranchLoads, GilbertCell};
 use kemiq_gen::mixer::{self, BiasDesign, Mixer, MixerCore};
 use kemiq_gen::mixer_sizing::{self, MixerSpec};
@@ -24,6 +24,10 @@ const USAGE: &str = "usage:
                                      write every view of every cell, its wires sized from
                                      their currents (build/devices, data/current_limits.txt,
                                      build)
+  kemiq mixer [--wiring NETLIST] [--out DIR]
+                                     write the mixer block's schematics, the tuned load sized
+                                     on the output wiring of the extracted kemiq_gilbert in
+                                     NETLIST (build/extracted/kemiq_gilbert.spice, build)
   kemiq coupling NETLIST             tabulate the coupling of each net to both halves of
                                      every differential pair in an extracted netlist
   kemiq currents [--cell NAME] [--devices DIR] [--limits FILE] GDS
@@ -141,53 +145,7 @@ fn build(device_dir: &Path, limits: &Path, out: &Path) -> Result<(), GenError> {
         cell.data().emitters()
     );
 
-    // the mixer block's schematics, its spirals sized from an ngspice run of npn13G2
-    let spec = MixerSpec {
-        frequency: CARRIER_HZ,
-        tail_current: cell.tail_current(),
-        quad_devices: cell.quad_devices(),
-        emitters: cell.quad().emitters(),
-        vce: gilbert::QUAD_VCE,
-        node_capacitance: 0.0,
-        load_trim: mixer::TANK_TRIM,
-    };
-    let sizing = mixer_sizing::size(&out.join("size/mixer"), &spec)?;
-    let core = MixerCore::new(cell, BiasDesign::default())?;
-    write(
-        &out.join(format!("{}.spice", mixer::CORE)),
-        core.netlist()?.as_bytes(),
-    )?;
-    let block = Mixer::new(core, &sizing)?;
-    write(
-        &out.join(format!("{}.spice", mixer::BLOCK)),
-        block.netlist().as_bytes(),
-    )?;
-    println!(
-        "{}: tuned load {} ({}), even-mode inductor {} ({})",
-        mixer::BLOCK,
-        sizing.tuned_load.inductance,
-        sizing.tuned_load.spiral.geometry,
-        sizing.even_mode.inductance,
-        sizing.even_mode.spiral.geometry
-    );
-    let tuned_load = sizing.tuned_load.inductance.value();
-    write(
-        &out.join("tuned_load.txt"),
-        wires::tuned_load_text(tuned_load).as_bytes(),
-    )?;
-
-    // the figures only; make wires judges them on the written GDS
     let process = Process::from_env().map_err(|e| GenError::Param(e.to_string()))?;
-    let flat = FlatLayout::from_library_outlined(&library, gilbert::CELL)?;
-    let report = wires::check_layout(
-        &flat,
-        &process.stack,
-        &cell.wire_paths(device_dir, &limits, &loads)?,
-        tuned_load,
-    )?;
-    println!("{} wire inductance:", gilbert::CELL);
-    print!("{}", report.table());
-
     write_include(&out.join("spice/spirals.lib"), &process)?;
     for spiral in spiral::first_cells()? {
         let name = spiral.cell_name();
@@ -215,6 +173,84 @@ fn build(device_dir: &Path, limits: &Path, out: &Path) -> Result<(), GenError> {
         );
     }
     Ok(())
+}
+
+/// The mixer block's schematics, the tuned load sized on the output wiring of the extracted
+/// kemiq_gilbert in `wiring`, both cells of the block alike.
+fn mixer_views(wiring: &Path, out: &Path) -> Result<(), GenError> {
+    let cell = GilbertCell::default();
+    let per_cell = kemiq_gen::coupling::output_wiring(wiring)?;
+    let spec = MixerSpec {
+        frequency: CARRIER_HZ,
+        tail_current: cell.tail_current(),
+        quad_devices: cell.quad_devices(),
+        emitters: cell.quad().emitters(),
+        vce: gilbert::QUAD_VCE,
+        node_capacitance: 2.0 * per_cell,
+    };
+    let sizing = mixer_sizing::size(&out.join("size/mixer"), &spec)?;
+    let core = MixerCore::new(cell, BiasDesign::default())?;
+    write(
+        &out.join(format!("{}.spice", mixer::CORE)),
+        core.netlist()?.as_bytes(),
+    )?;
+    let block = Mixer::new(core, &sizing)?;
+    write(
+        &out.join(format!("{}.spice", mixer::BLOCK)),
+        block.netlist().as_bytes(),
+    )?;
+    write(
+        &out.join(format!("{}_plates.spice", mixer::BLOCK)),
+        block.netlist_with_plates().as_bytes(),
+    )?;
+
+    let tuned = &sizing.tuned_load;
+    let across = tuned.across.as_ref().map_or("none".to_string(), |spiral| {
+        format!(
+            "{} ({:.2} pH)",
+            spiral.spiral.geometry,
+            spiral.spiral.network.effective_inductance() * 1e12
+        )
+    });
+    println!(
+        "{}: output wiring {:.2} fF per cell from {}, node {}, tuned load {} per side",
+        mixer::BLOCK,
+        per_cell * 1e15,
+        wiring.display(),
+        tuned.capacitance,
+        tuned.inductance
+    );
+    println!(
+        "  centre-tapped {} ({:.2} pH), across the outputs {across}, {:.2} pH outp to outn",
+        tuned.centre_tapped.spiral.geometry,
+        tuned.centre_tapped.spiral.network.effective_inductance() * 1e12,
+        tuned.differential_inductance() * 1e12
+    );
+    println!(
+        "  even-mode inductor {} ({})",
+        sizing.even_mode.inductance, sizing.even_mode.spiral.geometry
+    );
+    let per_side = tuned.differential_inductance() / 2.0;
+    write(
+        &out.join("tuned_load.txt"),
+        wires::tuned_load_text(per_side).as_bytes(),
+    )?;
+    let hand = format!(
+        "# written by kemiq mixer: the tank by hand from the drawn spirals and the node\n\
+         differential_inductance_h = {:e}\n\
+         node_capacitance_f = {:e}\n\
+         conducting_transistor_f = {:e}\n\
+         idle_transistor_f = {:e}\n\
+         wiring_f = {:e}\n\
+         tank_hz = {:e}\n",
+        tuned.differential_inductance(),
+        tuned.capacitance.value(),
+        sizing.transistor.value(),
+        sizing.idle_transistor.value(),
+        spec.node_capacitance,
+        tuned.tank_hz()
+    );
+    write(&out.join("tank_hand.txt"), hand.as_bytes())
 }
 
 fn currents(cell_name: &str, device_dir: &Path, limits: &Path, gds: &Path) -> Result<(), GenError> {
@@ -357,6 +393,12 @@ fn main() -> ExitCode {
             let limits = option(&args, "--limits")
                 .unwrap_or_else(|| PathBuf::from("data/current_limits.txt"));
             build(&devices, &limits, &out)
+        }
+        Some("mixer") if options_valid(&args[1..], &["--wiring", "--out"]) => {
+            let wiring = option(&args, "--wiring")
+                .unwrap_or_else(|| PathBuf::from("build/extracted/kemiq_gilbert.spice"));
+            let out = option(&args, "--out").unwrap_or_else(|| PathBuf::from("build"));
+            mixer_views(&wiring, &out)
         }
         Some("coupling") if args.len() == 2 => kemiq_gen::coupling::check(Path::new(&args[1]))
             .map(|report| print!("{}", report.table())),

@@ -168,7 +168,6 @@ fn mixer_spec(options: &SizeOptions) -> MixerSpec {
         emitters: options.emitters,
         vce: options.vce,
         node_capacitance: options.node_capacitance,
-        load_trim: 1.0,
     }
 }
 
@@ -235,16 +234,20 @@ pub fn size(options: &SizeOptions) -> Result<(), Box<dyn std::error::Error>> {
     println!("  run                           {}", sweep.run.display());
     println!();
     println!(
-        "tuned load, per output node     {} for four quad transistors, node {} of which {} besides them",
+        "tuned load, per output node     {} for one conducting and three idle quad transistors ({} and {} each), node {} of which {} besides them",
         tuned.without_plate,
+        mixer.transistor,
+        mixer.idle_transistor,
         engineering(
-            COLLECTORS_PER_NODE * mixer.transistor.value() + options.node_capacitance,
+            mixer.transistor.value()
+                + (COLLECTORS_PER_NODE - 1.0) * mixer.idle_transistor.value()
+                + options.node_capacitance,
             "F"
         ),
         engineering(options.node_capacitance, "F")
     );
     println!(
-        "  with a quarter of its spiral's plate {}, node {}",
+        "  with its spirals' plates       {}, node {}",
         tuned.inductance, tuned.capacitance
     );
     println!(
@@ -274,7 +277,27 @@ pub fn size(options: &SizeOptions) -> Result<(), Box<dyn std::error::Error>> {
         floor.min_width_nm as f64 / 1000.0,
         floor.min_topvia2_per_side
     );
-    resonator_line("tuned load spiral, outp to outn", tuned);
+    spiral_line("tuned load, centre-tapped", &tuned.centre_tapped.spiral);
+    println!(
+        "{:<32}d measured by the kit's LVS deck {:.3} um, DC {} per side",
+        "",
+        tuned.centre_tapped.measured_diameter_nm as f64 / 1000.0,
+        engineering(tuned.dc_current, "A")
+    );
+    if let Some(across) = &tuned.across {
+        spiral_line("tuned load, across the outputs", &across.spiral);
+        println!(
+            "{:<32}d measured by the kit's LVS deck {:.3} um, DC none",
+            "",
+            across.measured_diameter_nm as f64 / 1000.0
+        );
+    }
+    println!(
+        "{:<32}{:.2} pH outp to outn, tank {} by hand",
+        "",
+        tuned.differential_inductance() * 1e12,
+        engineering(tuned.tank_hz(), "Hz")
+    );
     resonator_line("even-mode spiral, per tail", even);
     let process = Process::from_env()?;
     for (label, inductance) in [
