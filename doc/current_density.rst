@@ -146,7 +146,7 @@ A metal section's drawn width is the length of merged metal of its layer along a
 Spiral cells
 ------------
 
-No block built so far passes DC through kemiq_spiral_default, kemiq_spiral_two_turn or kemiq_spiral_center_tap. Each spiral cell holds the largest DC current of its winding in any built block, zero for each today, and ``kemiq currents --cell NAME GDS`` reports the capacity of each section, the largest DC current that it carries within its limit derated to 125 °C. Every section is then judged at the cell's current. The cell's capacity is the least of its sections, and the report names that section and every other section of equal capacity. A section whose cut line finds no metal or whose region finds no cut fails at any current, zero included. Each half of the mixer's centre-tapped tuned load will carry the collector current of its side, half the tail times the tail factor (9.375 mA), and a spiral cell placed there is judged at that current.
+No block built so far passes DC through kemiq_spiral_default, kemiq_spiral_two_turn or kemiq_spiral_center_tap. Each spiral cell holds the largest DC current of its winding in any built block, zero for each today, and ``kemiq currents --cell NAME GDS`` reports the capacity of each section, the largest DC current that it carries within its limit derated to 125 °C. Every section is then judged at the cell's current. The cell's capacity is the least of its sections, and the report names that section and every other section of equal capacity. A section whose cut line finds no metal or whose region finds no cut fails at any current, zero included. Each half of the mixer's centre-tapped tuned load will carry the collector current of its side, half the tail times the tail factor (9.375 mA), and a spiral cell placed there is judged at that current. The inductor2 that the mixer block places across outp and outn, where the least inductor3 that carries that current is too large for the tank, carries no DC, because both outputs sit at the same DC level (Equation engine, Tuned load).
 
 ``SpiralCell::branches`` describes one branch from la through every turn, underpass and TopVia2 array to lb. Each cut line and region is placed on what the kit's PCell drew in the device view, and is measured in the written cell, where the PCell's leads are paths and are read as their outlines.
 
@@ -198,7 +198,7 @@ The figures below come from ``kemiq currents --cell NAME`` on the cells in ``bui
      - 21.59 mA
      - the TopVia2 arrays of both leads and of the underpass, 4 cuts each, on both halves alike
 
-The TopMetal1 leads and underpass ends of kemiq_spiral_two_turn carry 32.39 mA and its turns 34.55 mA. At the 9.375 mA of one side of a tuned load, a spiral drawn like kemiq_spiral_default would keep a margin of 84.2 percent (17.27 mA) and one drawn like kemiq_spiral_two_turn of 130.3 percent (21.59 mA). The whole tail, 18.75 mA, which the sizing took before the half-tail rule, would have left the first 7.9 percent short. With w under about 3.9 um the PCell draws one TopVia2 per crossing (design review M3), which carries 5.40 mA at 125 °C. kemiq_spiral_center_tap, the kit's inductor3 of 5 um, 2.1 um, 80 um and two turns, reported by ``make currents`` at commit a564c5d on 2026-12-21, is judged as two branches from lc, one to la and one to lb, each at the current of its half, through lead lc, its side of the centre-tap bar, its half of the winding, the underpass vias and its lead. Its lead lc, which both halves share, is judged at the current of one half only, while a centre-tapped tuned load would pass the DC of both sides through it, 18.75 mA. The check must judge lc at that sum before the cell carries DC in a block, and does not yet.
+The TopMetal1 leads and underpass ends of kemiq_spiral_two_turn carry 32.39 mA and its turns 34.55 mA. At the 9.375 mA of one side of a tuned load, a spiral drawn like kemiq_spiral_default would keep a margin of 84.2 percent (17.27 mA) and one drawn like kemiq_spiral_two_turn of 130.3 percent (21.59 mA). The whole tail, 18.75 mA, which the sizing took before the half-tail rule, would have left the first 7.9 percent short. With w under about 3.9 um the PCell draws one TopVia2 per crossing (design review M3), which carries 5.40 mA at 125 °C. kemiq_spiral_center_tap, the kit's inductor3 of 5 um, 2.1 um, 80 um and two turns, reported by ``make currents`` at commit a564c5d on 2026-12-21, is judged as two branches from lc, one to la and one to lb, each at the current of its half, through lead lc, its side of the centre-tap bar, its half of the winding, the underpass vias and its lead. Its lead lc, which both halves share, is judged at the current of one half only, while the centre-tapped tuned load of the mixer block passes the DC of both sides through its tap, 18.75 mA. The check must judge lc at that sum before the cell carries DC in a block, and does not yet.
 
 Not covered
 -----------

@@ -40,8 +40,8 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
    * - R6
      - The output node carries about 72 fF into 50 ohm per side, a loaded Q near 0.5, so a tuned load of twice the computed L costs only about 0.4 dB of output power and moves no other row. The tank row meant to catch it did not exist, and with C taken from the four collectors alone the clean tank sat near 20 GHz. A fault build that does not remake the assembled netlist simulates a stale one.
      - Blocks the release.
-     - The states deck starts with an .ac of the output impedance and prints its zero-phase frequency, which the tank row holds between 21.7 and 26.5 GHz. The C of the tuned-load formula includes a quarter of the spiral's plate capacitance and the node's wiring. Every fault build remakes what its patch touches.
-     - At the equation level, ``tuned_load`` takes the other capacitance on the node as an input and divides it by four, the cargo test ``tuned_load_against_hand_calculation`` holds it to hand-calculated values, and the fault ``double_tuned_load_equation`` is caught by that test (see ``doc/equations.rst``). At the block level the states bench prints f_tank_ghz on the schematic of kemiq_mixer, and the fault ``double_tuned_load``, which doubles the tuned load's inductance in the generator and whose build remakes every netlist, is caught by the tank row (``doc/mixer.rst``). The generator makes the load 1.235 times the formula's value, set from the states bench at the typical corner. On the extracted block the tank row stays open under ``kemiq:spec:tank`` until its layout exists.
+     - The states deck starts with an .ac of the output impedance and prints its zero-phase frequency, which the tank row holds between 21.7 and 26.5 GHz. The C of the tuned-load formula includes the plates of the tuned load's spirals and the node's wiring. Every fault build remakes what its patch touches.
+     - At the equation level, ``tuned_load`` takes the other capacitance on the node as an input and divides it by four, the cargo test ``tuned_load_against_hand_calculation`` holds it to hand-calculated values, and the fault ``double_tuned_load_equation`` is caught by that test (Equation engine, Checks against something outside the crate). At the block level ``kemiq mixer`` sizes the tuned load on the output wiring of the extracted kemiq_gilbert and on the plates of its spirals (Equation engine, Tuned load). In ``.ci/run`` on a clean clone of commit cff267c on 2026-12-21 (the cff267c run), the states bench on kemiq_mixer with the extracted cells in it (Mixer block, On the extracted Gilbert cells) puts the tank at 23.39 to 24.70 GHz over the corners, 0.25 percent below the tank by hand at tt. The fault ``double_tuned_load``, which makes the generator ask twice the inductance across the outputs and whose build remakes every netlist, is caught by that study in the same run, with the tank at 16.45 to 17.46 GHz. The schematic of kemiq_mixer lacks the cells' wiring and puts the tank at 31.9 to 35.4 GHz, so the tank row misses on it. The row stays open under ``kemiq:spec:tank*`` until the block's layout exists.
    * - R7
      - The kit's KLayout deck counts nr_r from the separate TopMetal2 pieces, so a spiral drawn by the generator as one TopMetal2 path with a TopMetal1 underpass extracts with nr_r = 1. A poly ground shield is subtracted from the inductor's core, and then no inductor is extracted at all.
      - Blocks the release.
@@ -56,7 +56,7 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
      - Gain was output power over 0 dBm of LO. Within 0.5 V swing per side into 100 ohm the output is at most 7 dBm, so the gain is at most 7 dB before losses against the 8 dB stretch row. A larger tail would break the headroom window of R4.
      - Weakens a stretch row.
      - Each LO pair is driven with -6 dBm available. That still steers the quad fully and lowers the emitter lift of R4, and the gain row then amounts to an output power of 2 dBm. The limit is unchanged.
-     - The gain row of the states bench, on the schematic: met at tt and fast_cold, missed at slow_hot (``doc/mixer.rst``). Open under ``stretch:gain:kemiq_mixer``.
+     - The gain row of the states bench, a stretch row, which ``signoff`` reports as a note. In the cff267c run it misses on the schematic at every corner, 6.80 to 7.00 dB against 8 dB, with the schematic's tank at 31.9 to 35.4 GHz (R6).
    * - S1
      - Every sign-off corner is at 3.3 V although the range is 3.0 to 3.6 V, and the range crossings ran only each block's shortest bench, which for the mixer is supply and has no carrier swing. The tail was held only over the 3.3 V corners. At 3.6 V fast_cold a tail that follows vcc reaches 18.6 mA, the swing 0.59 V per side and the quad emitter about 2.52 V at the LO crest, so the largest VCE is about 1.67 V and no run shows it.
      - Breaks the vce_max row at 3.6 V.
@@ -91,7 +91,7 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
      - The kit's inductor PCell puts round((w + 0.06)/1.96 - 0.5) TopVia2 per side at each crossing, one cut for any w under about 3.9 um, while a spiral may carry 15 mA or more.
      - Weakens a check.
      - A spiral that carries more DC than the derated rating of one TopVia2 is drawn wide enough for an array.
-     - ``kemiq_spiral::geometry::topvia2_per_side`` repeats the PCell's rounding, which the cargo tests ``pcell`` and ``drc`` hold against drawn PCells and the kit's DRC. ``kemiq size`` asks the tuned load's spiral for 4 TopVia2 per side from the derated rating (``doc/spiral_model.rst``), and the chosen one-turn spiral has none. The current-density check reads the TopVia2 arrays and widths of a drawn spiral cell and reports its DC capacity (``doc/current_density.rst``, Spiral cells). Both spiral sign-off cells carry no DC in a built block, and the tuned load's spiral cell is not drawn yet. Open under ``unbuilt:generator:kemiq_mixer``.
+     - ``kemiq_spiral::geometry::topvia2_per_side`` repeats the PCell's rounding, which the cargo tests ``pcell`` and ``drc`` hold against drawn PCells and the kit's DRC. The mixer sizing asks the tuned load's inductor3 for 2 TopVia2 per side from the derated rating, which the PCell draws from w = 3.9 um, and the inductor3 and the inductor2 across the outputs are both 3.9 um wide (Spiral model, Spirals of this release). The current-density check reads the TopVia2 arrays and widths of a drawn spiral cell and reports its DC capacity (Current density, Spiral cells). The spiral sign-off cells carry no DC in a built block, and the tuned load's spiral cells are not drawn yet. Open under ``unbuilt:generator:kemiq_mixer``.
    * - M4
      - The current-density limits hold for 11 years at 105 °C. At 125 °C Black's equation leaves about a third of that lifetime, and straps over a 10.7 mW data device sit about 15 K hotter, which leaves about an eighth.
      - Weakens a check.
@@ -110,8 +110,8 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
    * - W1
      - Each output of the signed-off kemiq_gilbert carried 139.9 fF of wiring (44.6 fF to t1, 44.2 fF to t2, 43.2 fF to vss), 280 fF for the two cells of a block, so the schematic's tuned load put the tank near 17.4 GHz, and a load re-sized to about 65 pH lost so much parallel resistance that output power at slow_hot fell to about -0.7 dBm.
      - Blocks the release.
-     - Each quad transistor is two devices instead of four (W6), and kemiq_gilbert is redrawn with its output trunks over the quad rows only, fed at their middle and kept away from the t1, t2 and tail trunks and from the data rows. The tank and output power are budgeted on the schematic block with the extracted Gilbert cells in it before the core is drawn, with at least 1.5 dB of margin at slow_hot.
-     - The redrawn cell's wiring capacitance per output, 139.9 fF before and 68.73 fF after, from ``signoff``'s extraction (``doc/gilbert.rst``). The states bench on kemiq_mixer with the extracted cells runs in ``make test`` (``benches/extracted_cells.sh``, ``doc/mixer.rst``, On the extracted Gilbert cells), and its misses stand under ``own:study:f_tank_ghz`` and ``own:study:pout_dbm`` until the tuned load is sized on those cells. The pout row after extraction waits for the mixer layout.
+     - Each quad transistor is two devices instead of four (W6), and kemiq_gilbert is redrawn with its output trunks over the quad rows only, fed at their middle and kept away from the t1, t2 and tail trunks and from the data rows. The tuned load is sized on the output wiring of the extracted Gilbert cells, and the tank and output power are budgeted on the schematic block with those cells in it before the core is drawn, with at least 1.5 dB of margin at slow_hot.
+     - The redrawn cell's wiring capacitance per output, 139.9 fF before and 68.73 fF after, from ``signoff``'s extraction (kemiq_gilbert, Sign-off figures). The states bench on kemiq_mixer with the extracted cells runs in ``make test`` (``benches/extracted_cells.sh``, Mixer block, On the extracted Gilbert cells), with the spirals' plates at lscale 0.93, 1 and 1.07. With the tuned load sized on those cells' wiring (Equation engine, Tuned load) it meets the tank and pout rows at every corner and lscale in the cff267c run (R6), and its least output power at slow_hot, 3.50 dBm, keeps 3.50 dB above the pout row. The tank and pout rows after extraction wait for the mixer layout.
    * - W2
      - The outp trunk was fed from its port at the top edge. The quad pair on t1 met it 78 to 99 um down and the pair on t2 7 to 28 um down, about 39 pH apart per side in differential mode. A split-net run gave states 0 and 180 apart by 0.64 dB and 11.1 degrees, EVM 10.4 percent and carrier leakage -22.7 dBc with no mismatch, while the extracted netlist, with all collectors on one node, shows none of it.
      - Weakens the check on the EVM and leakage rows.
@@ -125,13 +125,13 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
    * - W4
      - The current of the outp tuned load returns to the outn load through vcc. With mirrored one-turn spirals one outer diameter apart the strap between their vcc terminals is about 28.8 pH, 22 percent of the load, which takes the slow_hot tank from 23.8 GHz to about 21.5 GHz.
      - Breaks the tank row.
-     - The tuned load is one centre-tapped inductor3 across outp and outn with vcc at its centre tap, and the wire-inductance check covers the vcc feed and each even-mode capacitor's return.
-     - The schematic of kemiq_mixer carries one inductor3 across outp and outn with vcc at its tap, of two turns and 3.9 um, wide enough for two TopVia2 per side (``doc/mixer.rst``), and the spiral cell kemiq_spiral_center_tap is signed off on its own. The layout of the block and the wire inductance of the core's nets are not built yet, open under ``unbuilt:generator:kemiq_mixer`` and ``own:*``.
+     - The tuned load is one centre-tapped inductor3 across outp and outn with vcc at its centre tap, and where the least inductor3 that carries the DC is too large, an inductor2 from outp to outn in parallel with it, which carries no DC. The wire-inductance check covers the vcc feed and each even-mode capacitor's return.
+     - The schematic of kemiq_mixer carries one inductor3 across outp and outn with vcc at its tap, of two turns and 3.9 um, wide enough for two TopVia2 per side, and the inductor2 ``xlacross`` from outp to outn, which carries no DC. No vcc strap lies in the differential loop (Mixer block, Circuit). The spiral cell kemiq_spiral_center_tap is signed off on its own. The layout of the block and the wire inductance of the core's nets are not built yet, open under ``unbuilt:generator:kemiq_mixer`` and ``own:*``.
    * - W5
      - The closed forms of the spiral model spread by up to 21 to 33 percent for one-turn spirals, and an inductance 11 percent high takes the schematic's slow_hot tank below 21.7 GHz, while the tank and output power are signed off only at the model's nominal inductance.
      - Weakens the check on the tank and pout rows.
-     - The tuned load has at least two turns, and rows tank_lscale and pout_lscale hold the tank and output power with every spiral inductance 7 percent low and 7 percent high.
-     - Every spiral of the mixer block takes the deck's lscale, and the rows tank_lscale and pout_lscale run the states bench at 0.93 and 1.07 at every corner, met on the schematic (``doc/mixer.rst``, Spiral inductance band). The tuned load is a two-turn inductor3, and the rows after extraction wait for the mixer layout, open under ``kemiq:spec:tank_lscale`` and ``kemiq:spec:pout_lscale``.
+     - Every spiral of the tuned load has at least two turns, and rows tank_lscale and pout_lscale hold the tank and output power with every spiral inductance 7 percent low and 7 percent high.
+     - Every spiral of the mixer block takes the deck's lscale, and the rows tank_lscale and pout_lscale run the states bench at 0.93 and 1.07 at every corner (Mixer block, Spiral inductance band). On the schematic, which lacks the Gilbert cells' wiring, tank_lscale misses with the tank at 30.8 to 36.7 GHz, and pout_lscale is met with 0.02 dBm at least, at slow_hot and lscale 0.93 (the cff267c run). The study on the extracted Gilbert cells runs at the same lscale values and meets both in the same run, with the tank at 22.60 to 25.61 GHz and at least 3.38 dBm. The inductor3 and the inductor2 of the tuned load both have two turns. The rows after extraction wait for the mixer layout, open under ``kemiq:spec:tank*`` and ``kemiq:spec:pout_lscale``.
    * - W6
      - The plan sized each quad transistor for the whole tail, which it never carries as DC. The pair's bases are biased through equal resistors, so with the LO stopped the pair splits the tail, and with the LO running each device conducts half of each period. An operating point of the schematic block at the typical corner with the LO stopped gave 1.876 mA in each of the eight quad devices of the selected cell. Sized for the whole tail, each quad transistor became four devices instead of two, which doubled the output capacitance behind W1.
      - Breaks the pout row through W1.

@@ -3,7 +3,7 @@ Equation engine
 
 The crate ``kemiq-eq`` turns the specification into element values in SI units. ``kemiq size`` prints every value with its unit for the carrier, 24.125 GHz, and a given differential design load. It refuses a zero, negative or non-finite frequency, impedance, capacitance or current, an npn13G2 outside 1 to 10 emitters, a quad transistor outside 1 to 8 devices, and a quad device that would carry more than the model card's 3 mA per emitter when the LO stops. The methods follow "Design of an E-band QPSK Modulator Employing a Novel Power Combining Strategy" (Chalmers University of Technology, 2016), sections 2.1, 2.2, 3.3.4 and 3.6.2 and appendices A and B.
 
-The figures below come from ``kemiq size`` with its default options (design load and output 100 ohm differential, 1.2 V across the quad, 15 mA tail, two devices per quad transistor), run by ``make size`` into ``build/size`` at commit 8cc6a2c on 2026-12-20 as part of the mixer sign-off run and named "the sizing run" below. It takes the output capacitance of a quad transistor of two npn13G2 with Nx = 10 (design review P1 and W6) and sizes the tuned load and the even-mode inductor. An earlier run of the same command on 2026-12-20, before the quad transistor was split into several devices and named "the one-device run" below, took one device of Nx = 10 at 7.5 mA. Both print the same fT sweep, hybrid and combiner. The thesis case was run as ``kemiq size --load 52.5 --output 50 --run build/size-thesis``.
+The figures below come from ``kemiq size`` with its default options (design load and output 100 ohm differential, 1.2 V across the quad, 15 mA tail, two devices per quad transistor, no capacitance on the output node besides the devices and the spirals) at commit cff267c on 2026-12-21, named "the sizing run" below. It takes the output capacitance of a quad transistor of two npn13G2 with Nx = 10 (design review P1 and W6), conducting and idle, and sizes the tuned load and the even-mode inductor. ``make size`` in ``.ci/run`` on a clean clone of the same commit on the same day (the cff267c run) printed the same figures. An earlier run of the same command on 2026-12-20, before the quad transistor was split into several devices and named "the one-device run" below, took one device of Nx = 10 at 7.5 mA. Both print the same fT sweep, hybrid and combiner. The thesis case was run as ``kemiq size --load 52.5 --output 50 --run build/size-thesis``.
 
 Output capacitance
 ------------------
@@ -24,26 +24,36 @@ The npn13G2 is biased at the given collector current and VCE in an ngspice run o
    * - Nx = 10, 3.75 mA, VCE 1.2 V (one of the two devices of a quad transistor at half the 15 mA tail)
      - 18.13 - j238.99 ohm
      - 27.45 fF, 54.89 fF for the quad transistor
-     - the sizing run, ``build/size/cout``
+     - the sizing run, ``cout`` in its run folder
+   * - Nx = 10, 30 uA, VCE 1.2 V (one of the two devices of an idle quad transistor)
+     - 18.61 - j301.55 ohm
+     - 21.79 fF, 43.59 fF for the quad transistor
+     - the sizing run, ``cout_idle`` in its run folder
 
-The unit test holds this against a hand sum of the model card's capacitances at the collector with base and emitter at AC ground: the base-collector overlap (5.90 fF), the intrinsic and extrinsic base-collector junctions at VBC = -0.35 V (3.61 and 8.40 fF) and the collector-substrate junction at -1.2 V (7.06 fF), 24.97 fF in all. The simulation is 1.20 times the hand sum. Most of the difference is the base resistance, through which the base-collector current drives the base-emitter junction. The test's band of 35 percent catches a factor of 2. The kemiq-gen test ``mixer_tuned_load_against_hand_calculation`` takes the same hand sum at 3.75 mA, with VBE = 0.83 V and VBC = -0.37 V, as 24.94 fF, and the simulation is 1.10 times it.
+The unit test holds this against a hand sum of the model card's capacitances at the collector with base and emitter at AC ground: the base-collector overlap (5.90 fF), the intrinsic and extrinsic base-collector junctions at VBC = -0.35 V (3.61 and 8.40 fF) and the collector-substrate junction at -1.2 V (7.06 fF), 24.97 fF in all. The simulation is 1.20 times the hand sum. Most of the difference is the base resistance, through which the base-collector current drives the base-emitter junction. The test's band of 35 percent catches a factor of 2. The kemiq-gen test ``mixer_tuned_load_against_hand_calculation`` takes the same hand sum at 3.75 mA, with VBE = 0.83 V and VBC = -0.37 V, as 24.94 fF, and at 30 uA, with VBE = 0.68 V and VBC = -0.52 V, as 24.72 fF. The simulation is 1.10 and 0.88 times them, and the test's band is 20 percent.
 
 Emitter count
 -------------
 
-An fT sweep of npn13G2 with one emitter at VCE = 1.2 V, from f |h21(f)| at 20 GHz (checked against the same product at 10 GHz), puts the peak at 2.75 mA per emitter and 351.9 GHz. The curve is flat near the top (351.5 GHz at 2.5 mA, 351.0 GHz at 3.0 mA). The quad runs at 0.6 of the peak current, because fT falls fast with VCE at high current density, which is 1.65 mA per emitter and gives Nx = 10 for the 15 mA that the conducting quad transistor carries at the LO crest. The current-density rule then makes each quad transistor two such devices, because its DC is half the tail (design review P1 and W6), so the conducting quad runs at 0.75 mA per emitter at the crest, where the same sweep gives 282 GHz. The sweep of the sizing run is recorded in ``doc/ft_sweep.txt``, which ``kemiq size --ft-record`` writes.
+An fT sweep of npn13G2 with one emitter at VCE = 1.2 V, from f ``|h21(f)|`` at 20 GHz (checked against the same product at 10 GHz), puts the peak at 2.75 mA per emitter and 351.9 GHz. The curve is flat near the top (351.5 GHz at 2.5 mA, 351.0 GHz at 3.0 mA). The quad runs at 0.6 of the peak current, because fT falls fast with VCE at high current density, which is 1.65 mA per emitter and gives Nx = 10 for the 15 mA that the conducting quad transistor carries at the LO crest. The current-density rule then makes each quad transistor two such devices, because its DC is half the tail (design review P1 and W6), so the conducting quad runs at 0.75 mA per emitter at the crest, where the same sweep gives 282 GHz. The sweep is recorded in ``doc/ft_sweep.txt``, which ``kemiq size --ft-record`` wrote on 2026-12-20. The same command at commit cff267c writes the same sweep, apart from its run folder and date.
 
 Tuned load
 ----------
 
-Four quad transistors, two from each Gilbert cell of the mixer block, share each output node, so L = 1/(16 (pi f)^2 (C + C_other/4)), with C the output capacitance of one quad transistor and C_other everything else on the node (design review R6). A quad transistor is two npn13G2 with Nx = 10 in parallel, which at the quad's average current, half the tail, carry 3.75 mA each, so C is twice the output capacitance of one device at that current. C_other is the spiral's plate capacitance at the output terminal and the node's wiring, which the caller gives. The tuned load is one centre-tapped inductor3 across outp and outn with vcc at its tap, so it is sized for 2 L from outp to outn, and each half-winding puts half its own plate capacitance at either end, a quarter of the whole at each output. ``kemiq_gen::mixer_sizing::size`` computes the tuned load and the even-mode inductor for ``kemiq size`` and for the generator, and sizes each spiral again with the plate capacitance of the last until the geometry repeats.
+Four quad transistors, two from each Gilbert cell of the mixer block, share each output node. In a held state one of them conducts and the other three are idle. The tuned load from each output to AC ground is therefore L = 1/(16 (pi f)^2 (C + C_other/4)) (thesis, section 3.3.4, equation 3.6), with C the output capacitance of one idle quad transistor and C_other the rest of the node, which is the conducting transistor's excess over an idle one, the wiring and the spirals' plates (design review R6). A quad transistor is two npn13G2 with Nx = 10 in parallel. A conducting one carries half the tail, 3.75 mA in each device. The keepers leave about 10 uA in each idle device, and the sizing takes 30 uA (``IDLE_DEVICE_CURRENT``), because the output-capacitance run misses its current by more than 1 percent below that, while the capacitance moves by 0.2 fF between 30 and 100 uA.
 
-The sizing run gives 198.21 pH for 54.89 fF per quad transistor with nothing else on the node, 219.57 fF in all. With the 9.54 fF of plate capacitance that its spiral puts on the node it gives 189.96 pH for 229.11 fF, met by an inductor2 of w = 2 um, s = 2.1 um, d = 59.26 um and nr_r = 1, for which the kit's LVS deck measures the same d. That run sized an inductor2 from vcc to each output. The same command at commit f4dea31 on 2026-12-21, with the centre-tapped inductor3, gives 189.42 pH from each output to the tap for 229.77 fF, with the 10.20 fF of plate capacitance that the spiral puts on each output, met by an inductor3 of w = 3.9 um, s = 2.1 um, d = 42.62 um and nr_r = 2 (378.52 pH from outp to outn at the carrier, Q 16.36), for which the kit's LVS deck measures d = 42.646 um. The generator makes the block's tuned load 1.235 times the formula's value, a factor set by simulation of the block (Mixer block, Circuit). The one-device run, with one device of 30.05 fF per collector, gave 362.0 pH for 120.2 fF. The node's wiring is not known until the mixer block's layout exists, and it lowers the inductance.
+The tuned load spans outp and outn, 2 L, as a centre-tapped inductor3 with vcc at its tap. Each half carries the DC of its side, 9.375 mA with the tail factor, which asks for two TopVia2 per side and thus a width of 3.9 um or more (Spiral model, Spirals of this release). Each half-winding puts half its own plate capacitance at either end, a quarter of the whole at each output. Where 2 L lies below the least inductor3 that meets those floors, which ``kemiq_spiral::sizing::least`` finds, the generator keeps that least inductor3 and adds an inductor2 from outp to outn, sized for the rest in parallel and for a Q at least that of the inductor3. The inductor2 carries no DC and puts half its plate capacitance on each output. ``kemiq_gen::mixer_sizing::size`` computes the tuned load and the even-mode inductor for ``kemiq size`` and ``kemiq mixer``, and sizes the spirals again with the plates of the last until the geometries repeat.
+
+The sizing run, with nothing on the node besides the devices, gives 234.42 pH for 185.66 fF, which is 54.89 fF for the conducting transistor and 43.59 fF for each idle one. With the 11.06 fF that a quarter of its inductor3's plate puts on each output it gives 221.24 pH for 196.72 fF, met by one inductor3 of 442.05 pH from outp to outn, which resonates the node at 24.137 GHz by hand (Spiral model, Spirals of this release).
+
+``kemiq mixer`` sizes the block's tuned load with the output wiring of the extracted kemiq_gilbert, from the netlist that ``signoff extract`` writes of the signed-off cell. ``kemiq_gen::coupling::output_wiring`` adds every capacitor on outp, counting the one to outn twice because outn moves the opposite way, does the same for outn and takes the larger. In the cff267c run this is 69.10 fF per cell, so 138.2 fF on each output for the two cells, and the node holds 323.9 fF before the plates. The formula then asks 240.7 pH from outp to outn, less than the least inductor3, which gives 368.03 pH. The block's tuned load is that inductor3 with an inductor2 of 695.15 pH across the outputs, 240.63 pH together. Their plates add 10.05 fF and 27.69 fF to each output, 361.61 fF in all, which the pair resonates at 24.129 GHz by hand. ``kemiq mixer`` writes that tank to ``build/tank_hand.txt`` and half the drawn inductance from outp to outn, 120.32 pH, to ``build/tuned_load.txt``, which the wire-inductance check reads (kemiq_gilbert, Wire inductance). The wiring of the block outside the Gilbert cells is not known until the mixer block's layout exists, and it will lower the inductance further.
+
+Up to commit 0528f10 the formula took C as the output capacitance of a conducting quad transistor, as if all four on the node conducted. That node of 219.57 fF gave 198.21 pH with nothing else on it (``kemiq size`` at commit 8cc6a2c, 2026-12-20), and the one-device run, with 30.05 fF per transistor, gave 362.0 pH for 120.2 fF. The generator then made the block's tuned load 1.235 times the formula's value (``TANK_TRIM``), a factor set with the states bench. Commit cff267c replaced that factor with the account of one conducting and three idle transistors (Mixer block, Circuit).
 
 Even-mode inductor
 ------------------
 
-Each quad tail has a shunt inductor to a node decoupled by a cap_cmim, which carries no DC (thesis, section 3.3.5). Its starting value resonates at the carrier half the output capacitance of one quad transistor together with half of the spiral's plate capacitance, the half at the tail terminal, L = 1/((2 pi f)^2 (C/2 + C_plate/2)), and simulation sets the final value. Without the spiral it is eight times the tuned load. The sizing run gives 1585.7 pH for 27.45 fF without the spiral, and 832.44 pH for 52.28 fF with the 24.84 fF of its spiral, an inductor2 of w = 2 um, s = 2.1 um, d = 80.6 um and nr_r = 2, which the kit's LVS deck measures as d = 80.62 um. The spiral's own plate capacitance is thus nearly as large as the half transistor that it is sized for. The tail node's wiring is not included.
+Each quad tail has a shunt inductor to a node decoupled by a cap_cmim, which carries no DC (thesis, section 3.3.5). Its starting value resonates at the carrier half the output capacitance of one conducting quad transistor together with half of the spiral's plate capacitance, the half at the tail terminal, L = 1/((2 pi f)^2 (C/2 + C_plate/2)), and simulation sets the final value. Without either spiral it is 2 (C + 3 C_idle)/C times the tuned load of a node without wiring, where C_idle is the output capacitance of an idle quad transistor, 6.76 times in the sizing run. The sizing run gives 1585.7 pH for 27.45 fF without the spiral, and 832.44 pH for 52.28 fF with the 24.84 fF of its spiral, an inductor2 of w = 2 um, s = 2.1 um, d = 80.6 um and nr_r = 2, which the kit's LVS deck measures as d = 80.62 um. The spiral's own plate capacitance is thus nearly as large as the half transistor that it is sized for. The tail node's wiring is not included.
 
 Quadrature hybrid
 -----------------
@@ -92,13 +102,22 @@ Checks against something outside the crate
    * - tuned load
      - 604.47 pH and 544.02 pH by hand for 18 fF per collector with 0 and 8 fF besides
      - ``tuned_load_against_hand_calculation``
-   * - tuned load of the mixer block
-     - by hand from the device's output capacitance times two, exactly, and from the model card's hand sum at 3.75 mA times two, within 35 percent
+   * - tuned load of the mixer block without wiring
+     - each device's output capacitance within 20 percent of the model card's hand sum at 3.75 mA and at 30 uA, the load by hand from one conducting and three idle transistors and a quarter of the inductor3's plate, exactly, and one inductor3 within 0.1 percent of 2 L with its tank within 0.1 percent of the carrier
      - ``mixer_tuned_load_against_hand_calculation`` of kemiq-gen
+   * - tuned load of the mixer block with 138.2 fF of wiring
+     - an inductor3 of 3.9 um with two TopVia2 per side and an inductor2 of at least its Q across the outputs, the node by hand with a quarter of the inductor3's plate and half of the inductor2's, exactly, and the pair within 0.2 percent of 2 L with its tank within 0.2 percent of the carrier
+     - ``wiring_brings_in_an_inductor2_across_the_outputs`` of kemiq-gen
+   * - least inductor3
+     - the request's floors met, d at the PCell's minimum, and ``kemiq_spiral::sizing::size`` reaching its inductance and refusing 0.2 percent less
+     - ``least_is_the_floor_of_what_sizing_reaches`` of kemiq-spiral
+   * - output wiring
+     - 17 fF by hand for a netlist of four capacitors written in the test, with the capacitor between outp and outn counted twice and the larger output taken in either order
+     - ``output_wiring_counts_the_other_output_twice_and_takes_the_larger`` of kemiq-gen
    * - even-mode inductor
-     - by hand from half of two times the device's output capacitance, and eight times the tuned load without its spiral
+     - by hand from half of two times the device's output capacitance, and 2 (C + 3 C_idle)/C times the tuned load of a node without wiring
      - ``even_mode_inductor_against_hand_calculation`` of kemiq-gen
-   * - d of both spirals
+   * - d of the three spirals
      - ``kemiq_spiral::deck::measured_diameter_nm`` of their geometry
      - ``spirals_carry_the_deck_diameter_and_their_floors`` of kemiq-gen
    * - hybrid

@@ -82,9 +82,9 @@ Every wire is drawn by the generator's routing module (``crates/kemiq-gen/src/ro
 Wire inductance
 ---------------
 
-``kemiq wires``, which ``make test`` runs, computes the partial self-inductance of the TopMetal2 path from each quad pair to its port from the written GDS. A path starts at the mean height of the pair's TopVia2 on its trunk and runs along the trunk's centre line, then along the feed or the bar to the middle of the port. Each straight piece is a rectangular bar, L = μ0 l/(2π) (ln(2l/(w+t)) + 0.50049 + (w+t)/(3l)) (Greenhouse, "Design of Planar Rectangular Microelectronic Inductors", 1974), with its width measured in the layout and its thickness from the kit's ITF stack, and the pieces of a path, which meet at right angles, add. The check compares each output's two pairs, outp with outn, and the pair on t1 with the pair on t2, and fails when any difference reaches 2 percent of the tuned load. A miss fails CI unless it stands in ``signoff/pending`` as a row ``own:wire_inductance:kemiq_gilbert``.
+``kemiq wires``, which ``make test`` runs, computes the partial self-inductance of the TopMetal2 path from each quad pair to its port from the written GDS. A path starts at the mean height of the pair's TopVia2 on its trunk and runs along the trunk's centre line, then along the feed or the bar to the middle of the port. Each straight piece is a rectangular bar, L = μ0 l/(2π) (ln(2l/(w+t)) + 0.50049 + (w+t)/(3l)) (Greenhouse, "Design of Planar Rectangular Microelectronic Inductors", 1974), with its width measured in the layout and its thickness from the kit's ITF stack, and the pieces of a path, which meet at right angles, add. The check compares each output's two pairs, outp with outn, and the pair on t1 with the pair on t2, and fails when any difference reaches 2 percent of the tuned load, taken as half the drawn inductance from outp to outn that ``kemiq mixer`` writes to ``build/tuned_load.txt``. A miss fails CI unless it stands in ``signoff/pending`` as a row ``own:wire_inductance:kemiq_gilbert``.
 
-The figures come from ``make wires`` in the sign-off run (below), against the 233.14 pH tuned load of that build.
+The figures come from ``make wires`` in ``.ci/run`` on a clean clone of commit cff267c on 2026-12-21 (the cff267c run), against 120.32 pH, half the 240.63 pH of the mixer block's tuned load (Equation engine, Tuned load). The sign-off run (below) gave the same path inductances.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +99,7 @@ The figures come from ``make wires`` in the sign-off run (below), against the 23
      - 31.965 um of trunk, 3.86 um wide, and 5.860 um of TopMetal1 bar, 1.9 um wide
      - 20.06 pH
 
-Every difference is 0.00 pH against a limit of 4.66 pH. The layout before this one, with two devices per quad transistor but the output trunks still fed from the top edge, was put through the same check at commit 33556f4 on 2026-12-20. There the pair on t2 met its trunk 56.9 um lower than the pair on t1, and the check gave 1.72 pH against 43.09 pH, a difference of 41.37 pH or 19.4 percent of the 212.97 pH tuned load of that build. The closed form is held to a hand calculation in the cargo test ``bar_by_hand`` (77.52 pH for a TopMetal2 bar 100 um by 4 um by 3 um). The feed pieces are shorter than their width plus thickness, where the closed form is rough, but they are alike in every path that is compared. The path leaves out the TopMetal1 bars, the via stacks and the spread of a pair over two rows, which are alike for both pairs.
+Every difference is 0.00 pH against a limit of 2.41 pH. Before commit cff267c the tuned load was 1.235 times the formula's value, 233.14 pH in the sign-off run, and the limit 4.66 pH. The layout before this one, with two devices per quad transistor but the output trunks still fed from the top edge, was put through the same check at commit 33556f4 on 2026-12-20. There the pair on t2 met its trunk 56.9 um lower than the pair on t1, and the check gave 1.72 pH against 43.09 pH, a difference of 41.37 pH or 19.4 percent of the 212.97 pH tuned load of that build. The closed form is held to a hand calculation in the cargo test ``bar_by_hand`` (77.52 pH for a TopMetal2 bar 100 um by 4 um by 3 um). The feed pieces are shorter than their width plus thickness, where the closed form is rough, but they are alike in every path that is compared. The path leaves out the TopMetal1 bars, the via stacks and the spread of a pair over two rows, which are alike for both pairs.
 
 Wire resistance
 ---------------
@@ -130,7 +130,7 @@ The figures come from ``make resistance`` at commit 48800ae on 2026-12-21.
 
 The two TopVia2 at each device's crossing with its trunk are the largest part of every path, 0.55 ohm typical (1.1 ohm each by section 2.14), followed by the Via1 row and the three stacked via arrays, about 0.12 ohm each. The trunks and the feed add 0.02 to 0.16 ohm. The data collectors, which meet both t1 or both t2 trunks, are not estimated.
 
-A quad device's emitter reaches its trunk through 1.14 ohm typical (2.36 ohm hot), and the rest of its path to the t port, 0.71 ohm, carries only the even-mode current. The model card of npn13G2 gives re = 7.13 (4/Nx) vbic_re, 2.85 ohm at Nx = 10 and the typical corner, so the wiring adds 40 percent to each quad device's emitter resistance, and 12 percent to its 9.75 ohm of re and 1/gm at 3.75 mA. On the outputs the four collector paths of a side are in parallel, 0.328 ohm typical and 0.679 ohm hot. In series with the four collectors' 109.8 fF (27.45 fF per device, ``doc/mixer.rst``) they load each output like a parallel resistance of 11.0 kohm typical and 5.3 kohm hot at the carrier. The tuned load itself, the spiral model's inductor2 of 233.1 pH in the mixer block, is 2.47 + j35.3 ohm at 24.125 GHz (an ngspice .ac of its subcircuit at the same commit), a Q of 14.3 and a parallel loss of 506 ohm per side, against 50 ohm of design load per side. The collector wiring thus adds 4.6 percent (typical) to 9.5 percent (hot) to the loss conductance of the tank's spiral and 0.4 to 0.9 percent to that of the loaded tank.
+A quad device's emitter reaches its trunk through 1.14 ohm typical (2.36 ohm hot), and the rest of its path to the t port, 0.71 ohm, carries only the even-mode current. The model card of npn13G2 gives re = 7.13 (4/Nx) vbic_re, 2.85 ohm at Nx = 10 and the typical corner, so the wiring adds 40 percent to each quad device's emitter resistance, and 12 percent to its 9.75 ohm of re and 1/gm at 3.75 mA. On the outputs the four collector paths of a side are in parallel, 0.328 ohm typical and 0.679 ohm hot. In series with the four collectors' 109.8 fF (27.45 fF per device, ``doc/mixer.rst``) they load each output like a parallel resistance of 11.0 kohm typical and 5.3 kohm hot at the carrier. The tuned load of that commit, the spiral model's inductor2 of 233.1 pH from vcc to each output, is 2.47 + j35.3 ohm at 24.125 GHz (an ngspice .ac of its subcircuit at the same commit), a Q of 14.3 and a parallel loss of 506 ohm per side, against 50 ohm of design load per side. The collector wiring thus adds 4.6 percent (typical) to 9.5 percent (hot) to the loss conductance of that spiral and 0.4 to 0.9 percent to that of the loaded tank. This comparison predates the tuned load of commit cff267c, an inductor3 with an inductor2 across the outputs, and has not been repeated for it.
 
 The switching study below puts the largest typical resistance of each group in series with every device's collector and emitter, which overstates the emitter path by its 0.71 ohm past the trunk. The differential amplitude falls by 0.076 dB into 50 ohm and by 0.085 dB with the resonating inductor, the same in both cells of a block and in every device group, because the paths of the groups on t1 and t2 and of outp and outn agree within 21 mohm. That is small beside the 1.5 dB margin that the output power must keep at slow_hot, but it is a loss that no signed-off netlist holds, and the hot values double it. The split-net check must therefore carry each device group's collector and emitter resistance, at the hot values at slow_hot, in series with the group's wire inductance.
 
@@ -171,6 +171,8 @@ The figures come from ``.ci/run``, which calls ``make test``, on a clean clone a
      - clean, 14 devices, six transistors once parallel devices are merged, and 10 ports matched
 
 Halving the quad devices accounts for most of the drop, about 5.9 fF to the emitter net and 5 fF to vss for each of the four quad devices on an output, which is close to what each of the eight devices carried before. That division is read off the totals and was not isolated by an extraction of its own, and the same holds for the cause of the 3.1 fF by which outp couples more to t1 than to t2. The layout suggests the collector bar of the upper device on t2, which faces the emitter bar of the lower device on t1 across the middle of the quad.
+
+``kemiq mixer`` sizes the mixer block's tuned load on this wiring. It counts the capacitor between outp and outn twice, because outn moves the opposite way, which gives 69.10 fF per output of the cell in the cff267c run (Equation engine, Tuned load).
 
 The extracted netlist of the sign-off run gives the coupling of each net to both halves of every differential pair (``kemiq coupling``, printed by ``make test``). The pairs that the mirror maps onto each other agree exactly: t1 and t2 to outp and outn, the tail, ap and vss to outp and outn, and t2 to lop and lon. The cell is not mirrored about a horizontal axis, because every device has its emitter below its collector, so the pairs on t1 and t2 differ by up to 11.5 percent (vss to t1 and t2) and 5.3 percent (the tail to t1 and t2). The pairs that stay apart are listed below with their figures. The four ap and an rows follow from the circuit, since ap drives the devices whose collector is t1 and an those whose collector is t2, and so do the outp and outn rows to t1 and t2. The LO rows follow from lop and lon crossing the cell at two heights, 0.7 um apart, between the two quads, where lop lies nearer the emitter stacks of the quad on t1 and lon nearer the collector stacks of the quad on t2.
 

@@ -1,7 +1,7 @@
 Mixer block
 ===========
 
-The mixer block follows thesis figure 3.4. Two kemiq_gilbert cells share the outputs, the first on lo0 and lo180 with its data pair on a0p and a0n, the second on lo90 and lo270 with a90p and a90n. The cell-select pair steers the tail into one of them, bp into the first and bn into the second, so exactly one quad carries the tail in a held state. The block is written as two schematics by ``kemiq build``: ``kemiq_mixer_core``, which holds every device but the spiral turns and brings the spiral terminals out as ports, and ``kemiq_mixer``, which adds the six spirals as the kit's inductor2 devices. Both are judged on their schematics until their layout is drawn.
+The mixer block follows thesis figure 3.4. Two kemiq_gilbert cells share the outputs, the first on lo0 and lo180 with its data pair on a0p and a0n, the second on lo90 and lo270 with a90p and a90n. The cell-select pair steers the tail into one of them, bp into the first and bn into the second, so exactly one quad carries the tail in a held state. The block is written as two schematics by ``kemiq mixer``: ``kemiq_mixer_core``, which holds every device but the spiral turns and brings the spiral terminals out as ports, and ``kemiq_mixer``, which adds the tuned load and the four even-mode inductors as the kit's inductor3 and inductor2 devices. Both are judged on their schematics until their layout is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -48,11 +48,15 @@ Keepers of 50 kohm from each quad tail and 30 kohm from each cell tail to two no
 
 An inverter makes en_b from en. With en low, a 200 um thick-oxide PMOS cuts the reference's supply rail, NMOS switches pull the rail, the tail bases and the reference's high-impedance nodes to ground, and the divider's NMOS opens its ground leg, so the quad bases rest at vcc (design review R5). No branch carries current in sleep beyond leakage.
 
-kemiq_mixer adds the spirals sized by ``kemiq build`` through the equation crate and the spiral model (Equation engine, Tuned load and Even-mode inductor): a centre-tapped tuned load across outp and outn with vcc at its tap (inductor3, w = 3.9 um, d = 51.53 um, two turns, 465.5 pH from outp to outn, 232.7 pH from each output to the tap) and an even-mode inductor from each of the four quad tails (inductor2, w = 2 um, d = 80.6 um, two turns, 832.4 pH), each to a node of its own decoupled by a 2 pF cap_cmim, so that no DC flows through it (design review M1). The output capacitance comes from Z11 of one npn13G2 at 3.75 mA and 1.2 V, 27.45 fF, which is 54.89 fF for a quad transistor of two devices. The schematic carries the d that the kit's LVS deck measures (51.556 um for the tuned load, 80.62 um for the even-mode inductor). With vcc at the tap, no vcc strap lies in the differential loop of the tank (design review W4), and two turns keep the closed forms of the spiral model within about 8 percent of each other (W5).
+kemiq_mixer adds the spirals that ``kemiq mixer`` sizes through the equation crate and the spiral model (Equation engine, Tuned load and Even-mode inductor), with the output wiring of the extracted kemiq_gilbert on the node. The tuned load is a centre-tapped inductor3 across outp and outn with vcc at its tap (w = 3.9 um, d = 41.51 um, two turns, 368.03 pH, Q 16.09) and an inductor2 from outp to outn in parallel with it (w = 3.9 um, d = 74.22 um, two turns, 695.15 pH, Q 22.57), 240.63 pH from outp to outn together. An even-mode inductor runs from each of the four quad tails (inductor2, w = 2 um, d = 80.6 um, two turns, 832.4 pH) to a node of its own decoupled by a 2 pF cap_cmim, so that no DC flows through it (design review M1). The schematic carries the d that the kit's LVS deck measures (41.536 um, 74.246 um and 80.62 um). With vcc at the tap, no vcc strap lies in the differential loop of the tank (design review W4), and the inductor2 joins the two outputs directly. Two turns keep the closed forms of the spiral model within about 8 percent of each other (W5).
 
 Each half of the tuned load carries the DC of its side, which is half the tail in every held state, because the conducting quad pair splits the tail between outp and outn. The sizing takes it with the tail factor of 1.25 as 9.375 mA. Derated to 125 °C, TopMetal2 then needs a width of 1.09 um and TopVia2 two cuts per side. The PCell draws round((w + 0.06)/1.96 - 0.5) TopVia2 per side at each crossing, so the sizing keeps w at 3.9 um or more, where that count is two. The vcc lead at the tap carries both sides' DC, 18.75 mA, which the current-density check of a spiral cell does not yet judge (``doc/current_density.rst``).
 
-The formula, with the output capacitance from Z11 at the quad's mean bias and without the wiring, leaves the tank high, so the generator makes the tuned load 1.235 times the formula's value (``TANK_TRIM``). That factor was set with the states bench at the typical corner and 3.3 V (``signoff sim signoff/kemiq.toml states --corner tt --schematic``, 2026-12-20), where 1.126, the factor of the four-device quad, put the tank at 25.25 GHz and 1.235 put it at 24.12 GHz with an inductor2 from vcc to each output. The centre-tapped inductor3 sized with the same factor puts it at 24.17 GHz (the same command, 2026-12-21), which was kept. The schematic's spirals carry no plate capacitance, which the extracted netlist will add, and the node wiring of the layout is not in these values either.
+The inductor2 carries no DC, because outp and outn sit at the same DC level. It is there because the inductor3 alone cannot be small enough. The node on each output holds 361.61 fF (below), which asks 240.7 pH from outp to outn, while the least two-turn inductor3 with two TopVia2 per side gives 368.03 pH. The generator therefore keeps that least inductor3 for the DC and sizes the inductor2 for the rest in parallel, with a Q at least that of the inductor3. Where the node is small enough for the inductor3 alone, as on the schematic without wiring, it sizes one inductor3 and no inductor2.
+
+In every held state one quad transistor on each output conducts and three are idle: the partner pair of the selected cell and both pairs of the other cell. The sizing therefore takes the output capacitance from Z11 of one npn13G2 at 3.75 mA and 1.2 V, 27.45 fF, for the conducting transistor (54.89 fF for two devices) and at 30 uA, 21.79 fF, for each idle one (43.59 fF). The keepers leave about 10 uA in an idle device, and the capacitance moves by 0.2 fF between 30 and 100 uA. The devices put 185.66 fF on each output. ``kemiq mixer`` adds the wiring of both extracted kemiq_gilbert cells on the output, 69.10 fF each with the capacitor to the other output counted twice (``signoff extract`` of the signed-off cell), and a quarter of the inductor3's plate and half of the inductor2's, 10.05 fF and 27.69 fF, for 361.61 fF in all. The drawn pair resonates it at 24.129 GHz by hand.
+
+The account replaces the factor ``TANK_TRIM`` (1.235) of earlier builds, which took the formula's node as four conducting transistors, 219.6 fF, and set the tank with the states bench. With the centre-tapped inductor3 of 465.06 pH that those builds drew, the schematic's tank sat at 24.17 GHz at the typical corner (``signoff run signoff/kemiq.toml --only spec`` at commit c0f9750), which is 186.5 fF per side. The account gives 185.66 fF, 0.5 percent less. On the extracted Gilbert cells the same spiral gave 18.25 GHz, 327.2 fF per side, against 323.9 fF by the account, 1.0 percent less (the study below at commit c0f9750). What the factor held was therefore the idle transistors' smaller capacitance.
 
 Benches
 -------
@@ -63,7 +67,7 @@ Every bench drives the LO pairs and the A and B inputs as the ports table gives 
 
 ``benches/wake.sp`` raises en at 2 ns with the LO running and runs 35 ns at a 2 ps step, five times the wake time of the slowest corner. It then compares the rms output of the last two groups of 40 carrier periods, and where they differ by more than 0.01 dB, a tenth of the spread that the measurement accepts, it runs the record again to 130 ns, in which a tenfold wake time constant settles. Only the bias_cap_x10 fault takes that second run. The deck writes en and the differential output of the record that counts. ``kemiq measure wake`` demodulates the carrier over each whole period, takes the settled amplitude from the last 40 periods and prints t_wake_ns, from en's 50 percent crossing to the end of the last period more than 1 dB from the settled amplitude. A waveform whose last 40 periods spread by more than 0.1 dB is refused as not settled. Its tests check the figure against 2.219 tau for an exponential envelope.
 
-``benches/states.sp`` first runs an .ac of 41 points with a 1 A current into outp and out of outn, the design load in place, and prints f_tank_ghz where the phase of v(outp) - v(outn) crosses zero between 15 and 35 GHz. It then holds each of the four states for 1 ns at a 0.75 ps step with the LO running and writes the differential output and the VCE and collector current of the quad transistors of the selected cell. ``kemiq measure states`` takes the carrier phasor of the output over the last 5 whole periods, from 0.79 ns on, and prints pout_dbm and gain_db for each state, vce_min_v (the smallest VCE of whichever quad transistor of the conducting pair carries more current), vce_max_v (the largest VCE of the four quad transistors of the selected cell), and the EVM and leakage of the four phasors against an ideal QPSK constellation fitted in gain and phase. Its tests check the power against a hand calculation and the EVM and leakage against constellations with a known offset and a known phase error. The four states are 0, 90, 180 and 270 degrees: bp high with both A positive, bn high with both A positive, bp high with both A negative, and bn high with both A negative. Last, A and B step through the four states with 50 ps edges, 1 ns apart, at a 2 ps step, and the bench prints the largest VCE and the largest reverse VBE of any npn13G2 over that run. 50 ps is the shortest edge that the datasheet will state.
+``benches/states.sp`` first runs an .ac of 61 points with a 1 A current into outp and out of outn, the design load in place, and prints f_tank_ghz where the phase of v(outp) - v(outn) crosses zero between 15 and 45 GHz. The range reaches 45 GHz because the schematic, which lacks the Gilbert cells' wiring, resonates above 30 GHz. It then holds each of the four states for 1 ns at a 0.75 ps step with the LO running and writes the differential output and the VCE and collector current of the quad transistors of the selected cell. ``kemiq measure states`` takes the carrier phasor of the output over the last 5 whole periods, from 0.79 ns on, and prints pout_dbm and gain_db for each state, vce_min_v (the smallest VCE of whichever quad transistor of the conducting pair carries more current), vce_max_v (the largest VCE of the four quad transistors of the selected cell), and the EVM and leakage of the four phasors against an ideal QPSK constellation fitted in gain and phase. Its tests check the power against a hand calculation and the EVM and leakage against constellations with a known offset and a known phase error. The four states are 0, 90, 180 and 270 degrees: bp high with both A positive, bn high with both A positive, bp high with both A negative, and bn high with both A negative. Last, A and B step through the four states with 50 ps edges, 1 ns apart, at a 2 ps step, and the bench prints the largest VCE and the largest reverse VBE of any npn13G2 over that run. 50 ps is the shortest edge that the datasheet will state.
 
 ``benches/leak.sp`` holds the four states for 1.2 ns each at a 1 ps step and prints leak_dbc through ``kemiq measure states --only leak`` over the last 5 periods, the same measurement as the states bench. ``signoff`` runs it at the typical corner for 40 mismatch samples with fixed seeds. An operating point and an .ac per held state, which the architecture allows in place of the .tran, gave leakage 4.6 to 6.6 dB above the .tran method at the first ten seeds (seed 1 at -23.7 dBc against -29.3 dBc, 2026-12-21), so the bench keeps the .tran.
 
@@ -114,10 +118,14 @@ Its run on 2026-12-21 on the tree of commit 560fd4a gave these largest differenc
 
 The same comparison was run on 2026-12-21 beyond the study's points, with the decks of commit 560fd4a less their ``rusage`` lines. The states bench at all three corners and 3.0, 3.3 and 3.6 V stays within the limits (largest pout_dbm difference -0.034 dB at slow_hot and 3.6 V, vce_max_v -2.4 mV at fast_cold and 3.6 V). The wake bench at 3.0 V and 3.6 V and at fast_cold differs by 0.041 ns at most. Under the bias_cap_x10 fault, applied to a copy of the netlist with ``cdecouple`` ten times larger, the wake bench takes its second run and gives the full form's 50.20 ns at tt and 56.96 ns at slow_hot. With the tuned load enlarged in a copy of the netlist, the 41-point .ac puts the tank at 17.025 GHz, as the 401-point one does, so the tank row still catches the double_tuned_load fault. The leak bench over all 40 seeds differs by 0.34 dB at most (seed 28, at -50.7 dBc). A leak deck of 0.6 ns per state met the ten-seed comparison but missed seed 28 by 1.38 dB, so the bench keeps 1.2 ns.
 
+Both forms' .ac was widened from 35 to 45 GHz at commit cff267c, at the same step (0.5 GHz in the short form, 0.05 GHz in the full form), so that the schematic's tank stays in range. The comparison above was run before that change and has not been repeated since.
+
 The full forms themselves have not settled in carrier power. At tt the last 5 periods of a 2.1 ns state read 4.909 dBm against 4.906 dBm over the last 20, and the 1 ns record of the short form reads up to 0.034 dB below the full form for that reason, except at slow_hot and 3.0 V, where it reads 0.010 dB above.
 
 Results
 -------
+
+Since commit cff267c the tuned load is sized on the extracted Gilbert cells, and the tank and output power of the design are the study's (On the extracted Gilbert cells). On the schematic, which lacks the cells' wiring, ``.ci/run`` on a clean clone of commit cff267c on 2026-12-21 (the cff267c run) meets every row but tank and tank_lscale. The tank sits at 31.89 to 35.43 GHz, above the carrier, so the schematic's output power falls to 0.80 dBm at slow_hot and to 0.02 dBm at slow_hot with lscale at 0.93, which still meets the pout_lscale row. The other schematic figures of that run are vce_min_v 0.610 V at least and vce_max_v 1.298 V at most over the supply range, vce_switch_v 1.552 V at most, the wake at 7.18 ns at most, 19.46 mA on, and the worst leakage sample at -28.18 dBc. The table below belongs to the earlier tuned loads, sized on the schematic.
 
 The figures come from ``make views size`` followed by ``signoff run signoff/kemiq.toml --only spec,faults -j 4`` on 2026-12-20 at commit 6c7a550 (the mixer sign-off run), in which ``signoff`` judged every row on the schematic of kemiq_mixer. The same commands with ``--only spec`` at commit 8cc6a2c, which differs only in its fault patches, pending list and documents, gave the same values. Every row of the supply, wake and states benches is met at every corner, and so are the stretch rows gain, EVM, leakage and tail_hold. They are the full forms' figures. The sign-off run now takes the short forms (Short forms), and the two-core run at commit 560fd4a (Time budget) meets every row on the schematic again, with the worst leakage sample at -26.93 dBc, the least output power at 4.03 dBm and the longest wake at 7.14 ns. With the centre-tapped tuned load, ``signoff run signoff/kemiq.toml --only spec`` at commit c0f9750 meets every row on the schematic: the tank at 22.87 to 25.46 GHz, the least output power 4.19 dBm at slow_hot, vce_min_v down to 0.451 V and vce_max_v up to 1.390 V over the supply range, the worst leakage sample at -26.76 dBc (median -33.00 dBc) and EVM at most 0.46 percent.
 
@@ -224,7 +232,7 @@ The tank sits at 24.10 to 24.15 GHz at the typical corner over 3.0 to 3.6 V, 22.
 
 The leak bench gave leak_dbc from -55.65 to -26.91 dBc over its 40 samples at the typical corner, median -33.14 dBc and mean -34.74 dBc, with 6 samples above -30 dBc, all within -25 dBc. The worst sample keeps 1.9 dB of margin.
 
-The bias_cap_x10 fault, which makes ``cdecouple`` 60 pF, raises the wake time to 43.0 to 57.0 ns over the corners, and the double_tuned_load fault, which doubles ``TANK_TRIM``, moves the tank to 16.4 to 18.3 GHz. Both are caught, as are the four faults of the equation crate and the spiral cells. Run alone with ``--only faults``, the faults check first repeats the whole spec check on one core as its clean reference, which ran past the 60 minutes that ``signoff`` allows it on four shared cores, so the faults are run together with the spec check.
+The bias_cap_x10 fault, which makes ``cdecouple`` 60 pF, raises the wake time to 43.0 to 57.0 ns over the corners, and the double_tuned_load fault, which then doubled ``TANK_TRIM``, moved the tank to 16.4 to 18.3 GHz. Both were caught, as are the four faults of the equation crate and the spiral cells. Run alone with ``--only faults``, the faults check first repeats the whole spec check on one core as its clean reference, which ran past the 60 minutes that ``signoff`` allows it on four shared cores, so the faults are run together with the spec check.
 
 Bias levels at 3.3 V, from the enabled operating point of the supply bench, with the lo0/lo180 cell selected:
 
@@ -284,7 +292,7 @@ The tail spans 14.17 to 15.62 mA, -5.5 to +4.1 percent of 15 mA. The least headr
 Spiral inductance band
 ----------------------
 
-Every spiral of the block takes the deck's parameter lscale (``doc/spiral_model.rst``), which every bench sets to 1. The rows tank_lscale and pout_lscale run the states bench with lscale at 0.93 and 1.07 at every corner, because the closed forms of the spiral model agree only within about 7 percent for spirals of two turns and more (design review W5). On the schematic the rows are met. The run of ``signoff sim signoff/kemiq.toml states --at lscale=0.93,1.07 --at vdd=3.3 --schematic`` at commit 08c14ac on 2026-12-21, with the tuned load still an inductor2 from vcc to each output, and ``signoff run signoff/kemiq.toml --only spec`` at commit c0f9750 on the same day, with the centre-tapped inductor3, gave:
+Every spiral of the block takes the deck's parameter lscale (``doc/spiral_model.rst``), which every bench sets to 1. The rows tank_lscale and pout_lscale run the states bench with lscale at 0.93 and 1.07 at every corner, because the closed forms of the spiral model agree only within about 7 percent for spirals of two turns and more (design review W5). Before commit cff267c the rows were met on the schematic. The run of ``signoff sim signoff/kemiq.toml states --at lscale=0.93,1.07 --at vdd=3.3 --schematic`` at commit 08c14ac on 2026-12-21, with the tuned load still an inductor2 from vcc to each output, and ``signoff run signoff/kemiq.toml --only spec`` at commit c0f9750 on the same day, with the centre-tapped inductor3, gave:
 
 .. list-table::
    :header-rows: 1
@@ -307,77 +315,71 @@ Every spiral of the block takes the deck's parameter lscale (``doc/spiral_model.
 
 The tank follows 1/sqrt(lscale): 24.165 GHz at tt with the inductor3 moves to 25.06 GHz and 23.36 GHz by hand. At fast_cold with the inductance 7 percent low the tank is 0.09 GHz inside its 26.5 GHz limit, and at slow_hot with it 7 percent high 0.40 GHz inside 21.7 GHz, so the tank window holds the band on the schematic with little to spare at either end.
 
+The table and the paragraph above belong to the tuned loads that were sized on the schematic, before commit cff267c. Since then the schematic's tank lies above the tank row at every lscale, and the band is judged on the extracted Gilbert cells (next section), where it holds with 0.89 GHz to spare at the top and 0.90 GHz at the bottom.
+
 On the extracted Gilbert cells
 ------------------------------
 
-``benches/extracted_cells.sh``, which ``make test`` runs, extracts the signed-off kemiq_gilbert with ``signoff extract``, gives its devices the schematic's names by their nets so that the bench's probes find them, and runs the states bench on kemiq_mixer with that netlist in both cells, at every corner and 3.3 V. ``benches/judge_study.py`` holds f_tank_ghz and the least pout_dbm of the four states to the tank and pout rows of the specification, and pout_dbm at slow_hot to 1.5 dB above the pout row. A miss fails ``make test`` unless ``signoff/pending`` holds it as a row own:study:FIGURE. Its tests cover a case just past each limit, the least state in either order, a held and an unheld miss, and a missing or garbled run, figure, limits file or pending list.
+The tuned load is sized for the block with the extracted Gilbert cells in it, which the schematic cannot show, so the tank and output power are judged on that netlist. ``benches/extracted_cells.sh``, which ``make test`` runs, extracts the signed-off kemiq_gilbert with ``signoff extract``, gives its devices the schematic's names by their nets so that the bench's probes find them, and runs the states bench on kemiq_mixer with that netlist in both cells and each spiral's plate capacitance at its terminals (``build/kemiq_mixer_plates.spice``, as the assembled extracted netlist will carry it). It runs every corner at 3.3 V with lscale at 0.93, 1 and 1.07. ``benches/judge_study.py`` holds f_tank_ghz and the least pout_dbm of the four states to the tank and pout rows of the specification at every lscale, pout_dbm at slow_hot and lscale 1 to 1.5 dB above the pout row, and the tank at tt and lscale 1 to the hand figure that ``kemiq mixer`` writes into ``build/tank_hand.txt``, within 3 percent. A miss fails ``make test`` unless ``signoff/pending`` holds it as a row own:study:FIGURE. Its tests cover a case just past each limit at each lscale, the hand figure just inside and just outside 3 percent on either side, the least state in either order, a held and an unheld miss, and a missing, duplicated or garbled run, figure, limits file, pending list or hand file.
 
-The tuned load is still sized on the schematic, so the tank falls by a quarter and both figures miss. The runs of 2026-12-21 gave these figures, with the tuned load an inductor2 from vcc to each output at commit d5cd245 (the schematic's from the two-core run at commit 560fd4a) and the centre-tapped inductor3 at commit c0f9750 (the schematic's from ``signoff run signoff/kemiq.toml --only spec`` at that commit).
+The run of the study in ``make test`` at commit cff267c gave these figures (3.3 V):
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure at 3.3 V
+   * - Figure, lscale
      - tt
      - slow_hot
      - fast_cold
-   * - f_tank_ghz, inductor2, schematic
-     - 24.13
-     - 22.82
-     - 25.43
-   * - f_tank_ghz, inductor2, extracted cells
-     - 18.18
-     - 17.59
-     - 18.72
-   * - f_tank_ghz, inductor3, schematic
-     - 24.17
-     - 22.87
-     - 25.46
-   * - f_tank_ghz, inductor3, extracted cells
-     - 18.25
-     - 17.66
-     - 18.79
-   * - least pout_dbm, inductor2, schematic
-     - 4.88
-     - 4.03
-     - 5.38
-   * - least pout_dbm, inductor2, extracted cells
-     - 2.54
-     - 1.06
-     - 3.64
-   * - least pout_dbm, inductor3, schematic
-     - 5.05
-     - 4.19
-     - 5.53
-   * - least pout_dbm, inductor3, extracted cells
-     - 2.65
-     - 1.16
-     - 3.76
-   * - vce_min_v, inductor2, schematic and extracted cells
-     - 0.468, 0.599
-     - 0.487, 0.612
-     - 0.460, 0.583
-   * - vce_max_v, inductor2, schematic and extracted cells
-     - 1.287, 1.210
-     - 1.200, 1.127
-     - 1.358, 1.268
-   * - evm_pct, inductor2, schematic and extracted cells
-     - 0.39, 0.38
-     - 0.46, 0.45
-     - 0.41, 0.41
+   * - f_tank_ghz, 1
+     - 24.07
+     - 23.39
+     - 24.70
+   * - f_tank_ghz, 0.93
+     - 24.96
+     - 24.26
+     - 25.61
+   * - f_tank_ghz, 1.07
+     - 23.26
+     - 22.60
+     - 23.87
+   * - least pout_dbm, 1
+     - 4.53
+     - 3.50
+     - 5.09
+   * - least pout_dbm, 0.93
+     - 4.20
+     - 3.38
+     - 4.62
+   * - least pout_dbm, 1.07
+     - 4.61
+     - 3.42
+     - 5.33
+   * - vce_min_v, 1
+     - 0.509
+     - 0.522
+     - 0.506
+   * - vce_max_v, 1
+     - 1.289
+     - 1.199
+     - 1.356
+   * - evm_pct, 1
+     - 0.38
+     - 0.47
+     - 0.39
 
-The shift follows from the wiring. The centre-tapped tuned load, 232.7 pH from each output to its tap, resonates 186.4 fF per side at the schematic's 24.165 GHz, and the two extracted cells add 137.5 fF of wiring to each output (68.73 fF each, ``doc/gilbert.rst``), which puts the tank at 24.165 GHz times the square root of 186.4/323.9, 18.33 GHz, by hand. The bench gives 18.25 GHz at tt, 0.5 percent lower. Bringing the tank back to the carrier on these cells needs about 134 pH from each output to the tap, and the output power at slow_hot, 1.16 dBm with the tank at 17.7 GHz, keeps 0.34 dB less than the 1.5 dB margin. Both misses stand in ``signoff/pending`` as own:study:f_tank_ghz and own:study:pout_dbm until the tuned load is sized on the extracted cells. With the inductance of the tuned loads alone scaled by 0.57 in a copy of the block's netlist with the inductor2 tuned loads (the same spiral resistance, so a lower Q than a smaller spiral would have), the same study put the tank at 23.30 to 24.79 GHz and the output power at slow_hot at 2.53 dBm (2026-12-21, on the tree of commit 08c14ac), so the margin is within reach once the tuned load is sized on these cells.
+Every figure meets its row. The output power at slow_hot keeps 2.00 dB above the 1.5 dB margin, and the tank keeps 0.89 GHz to the top of its row (fast_cold, lscale 0.93) and 0.90 GHz to the bottom (slow_hot, lscale 1.07). The hand figure is 24.129 GHz, and the study's 24.069 GHz lies 0.25 percent below it. Under the double_tuned_load fault the study gives 16.97 GHz against 17.07 GHz by hand, 0.55 percent below.
 
-One attempt to size the tuned load on these cells was made on 2026-12-21 on the tree of commit db80f81 and not kept. It took the wiring of the extracted kemiq_gilbert on each output, 69.10 fF per cell with the capacitor to the other output counted twice, 138.2 fF for both cells, and scaled the output capacitance of a quad transistor from Z11 by 0.80, the ratio at which the schematic's tank sits at 24.17 GHz. The sizing asked for 277.3 pH from outp to outn, and refused: the kit's inductor3 of two turns with the two TopVia2 per side that each side's DC needs gives 368.0 pH at the least, at s = 2.1 um. With that smallest spiral, about 184 pH from each output to the tap, the tank would sit near 20.6 GHz by hand, below the tank row. A two-turn centre-tapped load reaches the carrier only once the node holds about 236.5 fF, which leaves about 50 fF of wiring for both cells, 25 fF each against 69.10 fF now. The levers that remain are the Gilbert cell's output wiring, the number and size of the quad devices within the current-density rule, and a tuned load other than one two-turn inductor3, each of which changes the plan of the architecture.
+Three ways of bringing the tank to the carrier on these cells were tried on 2026-12-21, each with the states bench on the extracted cells at the three corners and 3.3 V, and the third was kept. The first, on the tree of commit db80f81, sized one centre-tapped inductor3 with the output capacitance from Z11 scaled by 0.80 and the cells' wiring on the node. It asked for 277.3 pH from outp to outn and refused, because the least two-turn inductor3 with two TopVia2 per side is 368.03 pH. The second drew that least inductor3 with its plate at its terminals, in a copy of the block's netlist on the tree of commit 0528f10. The tank came to 20.21 GHz at tt, 19.58 GHz at slow_hot and 20.79 GHz at fast_cold, below the tank row, with 2.05 dBm at slow_hot. The third, in the same way, put a two-turn inductor2 of 667.35 pH and its plate across outp and outn beside that inductor3. It gave 24.27, 23.58 and 24.90 GHz and 3.48 dBm at slow_hot. Two inductor3 of 496.59 pH in parallel, tried alongside it, gave 24.19, 23.47 and 24.84 GHz and 3.59 dBm, but double the vcc feeds and centre taps that the layout must carry. The generator now sizes the third form from the equations (Tuned load), without the figures of these trials. The inductor2 of 695.15 pH lies above the 150 to 500 pH over which the spiral model's closed forms were compared with each other (``doc/spiral_model.rst``), so the 7 percent band of the lscale rows is not shown for it.
 
-Sizing the tuned load on the extracted cells moves the schematic that ``signoff`` judges today. About 134 pH per side on the schematic's 186.7 fF puts its tank near 31.8 GHz by hand, above the tank row, and the double_tuned_load fault is caught only where the clean tank meets that row. The tank, pout and lscale rows and the double_tuned_load fault must therefore move to the netlist with the extracted cells, or to the extracted block, in the same change that sizes the tuned load on them.
+The schematic lacks the cells' wiring, 138.2 fF of the 361.61 fF on each output, so its tank sits at 31.89 to 35.43 GHz (30.82 to 36.75 GHz over lscale) in ``signoff``'s spec check, above the tank row. The rows tank and tank_lscale therefore stand in ``signoff/pending`` under kemiq:spec:tank* until the block is extracted whole, and the double_tuned_load fault is judged by this study instead of the tank row. The other rows of the states bench are still met on the schematic, where the tank above the carrier costs output power (the stretch row gain misses there, 6.80 dB at slow_hot against 8 dB).
 
 Time budget
 -----------
 
-CI must end within 60 minutes on two cores, and the project holds it to 30 minutes so that the blocks still to come fit. ``.ci/run`` on a clean clone of commit 560fd4a, under ``env -i`` with only PATH, an empty HOME, CI=true, PDK_ROOT and the machine's default PDK set, held to two of the machine's eight cores with ``taskset -c 0,1``, ended green in 18 min 34 s on 2026-12-21. Its spec check took 380 s and its faults check 497 s. The same on all eight cores, at commit 515219f, which adds only documents to 560fd4a, took 11 min 34 s (the eight-core run), with a spec check of 106 s and a faults check of 438 s. Commit dd26f23 adds the rows tank_lscale and pout_lscale, the study on the extracted Gilbert cells and a third spiral cell, and took 19 min 58 s on two cores in the same way, with a spec check of 472 s and a faults check of 458 s. Commit 6b2bbfd, with the centre-tapped tuned load, took 19 min 18 s on two cores in the same way (the two-core run), with a spec check of 460 s and a faults check of 439 s. Before the short forms, a clean clone of commit ad875b4 took 53 min 31 s on two cores (spec 2096 s, faults 773 s) and 31 min 5 s on eight, and one of commit 48800ae, the last before them, took 14 min 11 s on this machine's eight cores on 2026-12-21 (spec 352 s, faults 309 s). The conditions of the runs at ad875b4 are not known here.
+CI must end within 60 minutes on two cores, and the project holds it to 30 minutes so that the blocks still to come fit. ``.ci/run`` on a clean clone of commit 560fd4a, under ``env -i`` with only PATH, an empty HOME, CI=true, PDK_ROOT and the machine's default PDK set, held to two of the machine's eight cores with ``taskset -c 0,1``, ended green in 18 min 34 s on 2026-12-21. Its spec check took 380 s and its faults check 497 s. The same on all eight cores, at commit 515219f, which adds only documents to 560fd4a, took 11 min 34 s (the eight-core run), with a spec check of 106 s and a faults check of 438 s. Commit dd26f23 adds the rows tank_lscale and pout_lscale, the study on the extracted Gilbert cells and a third spiral cell, and took 19 min 58 s on two cores in the same way, with a spec check of 472 s and a faults check of 458 s. Commit 6b2bbfd, with the centre-tapped tuned load, took 19 min 18 s on two cores in the same way (the two-core run), with a spec check of 460 s and a faults check of 439 s. The cff267c run, which sizes the tuned load on the extracted cells and runs their study at three values of lscale, took 12 min 58 s on all eight cores, with a spec check of 122 s and a faults check of 414 s. Before the short forms, a clean clone of commit ad875b4 took 53 min 31 s on two cores (spec 2096 s, faults 773 s) and 31 min 5 s on eight, and one of commit 48800ae, the last before them, took 14 min 11 s on this machine's eight cores on 2026-12-21 (spec 352 s, faults 309 s). The conditions of the runs at ad875b4 are not known here.
 
-The CPU seconds of every bench run of the two-core run are in ``doc/run_times.txt``, which ``benches/study/run_times.py`` wrote from ngspice's total analysis time in each run's log. That time covers the analyses alone: a states run at tt read 9.59 s against 10.03 s of user and system time from ``/usr/bin/time`` on 2026-12-21, the rest being the reading of the netlist. The three states runs of the study on the extracted Gilbert cells are not in it.
+The CPU seconds of every bench run of the two-core run are in ``doc/run_times.txt``, which ``benches/study/run_times.py`` wrote from ngspice's total analysis time in each run's log. That time covers the analyses alone: a states run at tt read 9.59 s against 10.03 s of user and system time from ``/usr/bin/time`` on 2026-12-21, the rest being the reading of the netlist. The states runs of the study on the extracted Gilbert cells, three then and nine since commit cff267c, are not in it.
 
 .. list-table::
    :header-rows: 1

@@ -3,7 +3,7 @@ Spiral model
 
 The crate ``kemiq-spiral`` models the kit's octagonal spirals, the inductor2 and inductor3 PCells, for sizing and simulation. It gives the series inductance and resistance, the inter-turn capacitance, Q and the plate capacitance to a Metal1 shield from the PCell parameters w, s, d and nr_r. No field solver is available on this machine, so every figure comes from closed-form expressions and from the kit's own stack and extraction files, and none has been compared with a field solution or a measurement.
 
-Unless a figure names the sizing run of ``kemiq size``, it was printed by a test of the crate on 2026-12-20, run as ``cargo test -p kemiq-spiral --test NAME -- --nocapture`` with PDK=ihp-sg13g2, and names its test.
+Unless a figure names a run of ``kemiq size``, it was printed by a test of the crate on 2026-12-20, run as ``cargo test -p kemiq-spiral --test NAME -- --nocapture`` with PDK=ihp-sg13g2, and names its test.
 
 Allowed geometry
 ----------------
@@ -113,6 +113,8 @@ Sizing
 
 ``size`` returns the geometry of the least footprint, the area of the PCell's IND marker, that gives the asked inductance at the frequency within the tolerance (0.1 percent unless set). It tries every turn count and every width from the minimum in 10 nm steps at the asked space, the PCell's minimum unless set, and finds the least d for each by bisection. d stops where ω²LC of the network reaches one half, below which the inductance still grows with d. A minimum width, a minimum number of TopVia2 per side for spirals that have vias, and a minimum Q are optional inputs. Where no allowed geometry meets the request, ``size`` fails with the range that the allowed geometries give. The test ``sizing`` compares the result with a step-by-step search over d.
 
+``least`` returns the allowed geometry of least inductance at the frequency for the same floors on width and TopVia2, which a spiral's DC sets, and ignores the asked inductance and Q. For each turn count and width it takes the PCell's minimum d, leaves out geometries where ω²LC reaches one half, and breaks ties by footprint. The sizing of the mixer block's tuned load uses it to find the smallest inductor3 that carries the DC (Equation engine, Tuned load). The test ``sizing`` finds that ``size`` reaches the inductance of the least inductor3 of two TopVia2 per side and refuses 0.2 percent less.
+
 Checks against the kit's estimates
 ----------------------------------
 
@@ -181,7 +183,7 @@ The expressions agree within 9 percent for spirals of two turns or more in the r
 Spirals of this release
 -----------------------
 
-The figures are at 24.125 GHz. Footprint is the area of the IND marker, and the plate capacitance is the total, of which half sits at each terminal of an inductor2 and a quarter at each end of an inductor3. The spirals that the design uses come from ``kemiq size`` with its default options, the tuned load, the even-mode inductor and the hybrid's from the sizing run of the equation engine (``doc/equations.rst``), and the least-footprint hybrid spirals, shown for comparison, from the test ``design``.
+The figures are at 24.125 GHz. Footprint is the area of the IND marker, and the plate capacitance is the total, of which half sits at each terminal of an inductor2 and a quarter at each end of an inductor3. The spirals that the design uses come from the sizing run of the equation engine, ``kemiq size`` with its default options at commit cff267c on 2026-12-21 (Equation engine), except the mixer block's tuned load, which ``kemiq mixer`` sizes on the output wiring of the extracted Gilbert cells. The figures of that tuned load come from ``kemiq size --node-capacitance 138.2e-15`` at the same commit (the wiring run), which sizes the same two geometries as ``kemiq mixer`` in ``.ci/run`` on a clean clone of that commit (the cff267c run). The least-footprint hybrid spirals, shown for comparison, come from the test ``design``.
 
 .. list-table::
    :header-rows: 1
@@ -194,22 +196,30 @@ The figures are at 24.125 GHz. Footprint is the area of the IND marker, and the 
      - Plate
      - Footprint
      - Run
-   * - tuned load, per side, inductor2
-     - w = 2 um, s = 2.1 um, d = 59.26 um, nr_r = 1
-     - 189.77 pH
-     - 2.146 ohm
-     - 13.41
-     - 19.08 fF
-     - 12590 um²
+   * - tuned load without wiring, outp to outn, inductor3
+     - w = 3.9 um, s = 2.1 um, d = 49.2 um, nr_r = 2
+     - 442.05 pH
+     - 3.695 ohm
+     - 17.92
+     - 44.25 fF
+     - 13794 um²
      - the sizing run
-   * - tuned load, outp to outn, inductor3
-     - w = 3.9 um, s = 2.1 um, d = 42.62 um, nr_r = 2
-     - 378.52 pH
-     - 3.471 ohm
-     - 16.36
-     - 40.79 fF
-     - 12423 um²
-     - ``make size`` at commit f4dea31, 2026-12-21
+   * - mixer block's tuned load, outp to outn with vcc at the tap, inductor3
+     - w = 3.9 um, s = 2.1 um, d = 41.51 um, nr_r = 2
+     - 368.03 pH
+     - 3.433 ohm
+     - 16.09
+     - 40.21 fF
+     - 12199 um²
+     - the wiring run
+   * - mixer block's tuned load, across outp and outn, inductor2
+     - w = 3.9 um, s = 2.1 um, d = 74.22 um, nr_r = 2
+     - 695.15 pH
+     - 4.581 ohm
+     - 22.57
+     - 55.39 fF
+     - 19662 um²
+     - the wiring run
    * - even-mode inductor, per quad tail
      - w = 2 um, s = 2.1 um, d = 80.6 um, nr_r = 2
      - 831.67 pH
@@ -251,9 +261,9 @@ The figures are at 24.125 GHz. Footprint is the area of the IND marker, and the 
      - 7998 um²
      - test ``design``
 
-The tuned load is sized self-consistently. The equation engine's L = 1/(16 (πf)² (C + C_other/4)) with C = 54.89 fF, one quad transistor of two devices, gives 198.21 pH with nothing else on the node. Each round sizes the spiral for the last L and adds half of its plate capacitance, the half at the output terminal, to C_other, because the other half sits at vcc. The sizing run settled on the spiral above, with 9.54 fF of its plate capacitance on the output node. The even-mode inductor is sized in the same way from 27.45 fF, half a quad transistor, and half of its own plate capacitance, the half at the quad tail, because the other half sits on the decoupled node. Its spiral puts 24.84 fF on the tail and brings the inductance from 1585.7 pH down to 832.44 pH. It carries no DC and has no floor on its width or its TopVia2 cuts beyond the PCell's.
+The tuned load is sized self-consistently. The first round takes the equation engine's L = 1/(16 (πf)² (C + C_other/4)), with C the output capacitance of an idle quad transistor and C_other the rest of the node, without the spirals' plates. Each round sizes the spirals for the last L and adds their plates at the outputs to C_other, a quarter of the inductor3's, because each half-winding puts half of its own at either end, and half of the inductor2's. The sizing run settled on the single inductor3 above. With 138.2 fF of wiring on the node the formula asks less than the least inductor3 that carries the DC, so the wiring run keeps that inductor3 and adds the inductor2 across the outputs, with a Q at least that of the inductor3 (Equation engine, Tuned load). The even-mode inductor is sized in the same way from 27.45 fF, half a conducting quad transistor, and half of its own plate capacitance, the half at the quad tail, because the other half sits on the decoupled node. Its spiral puts 24.84 fF on the tail and brings the inductance from 1585.7 pH down to 832.44 pH. It carries no DC and has no floor on its width or its TopVia2 cuts beyond the PCell's.
 
-Each side of the tuned load carries the DC of its side, half the tail, because the conducting quad pair splits the tail between the outputs whether the LO runs or stops (design review, W6). The sizing takes it as half of 15 mA plus 25 percent, 9.375 mA, the 25 percent standing for the largest tail over the corners and the supply range. The SG13G2 Process Specification, section 2.15, rates TopMetal2 at 16 mA/um and TopVia2 at 10 mA per cut for 11 years at 105 °C. Black's equation with an activation energy of 0.8 eV and a current exponent of 2 (design review, M4) keeps that lifetime at 125 °C with 0.540 of those densities, so the sizing asks for w of at least 1.09 um and, on spirals that have vias, 2 TopVia2 per side. The PCell's least width of 2 um meets the first, and the chosen one-turn inductor2 has no TopVia2.
+Each half of the inductor3 carries the DC of its side, half the tail, because the conducting quad pair splits the tail between the outputs whether the LO runs or stops (design review, W6). The sizing takes it as half of 15 mA plus 25 percent, 9.375 mA, the 25 percent standing for the largest tail over the corners and the supply range. The SG13G2 Process Specification, section 2.15, rates TopMetal2 at 16 mA/um and TopVia2 at 10 mA per cut for 11 years at 105 °C. Black's equation with an activation energy of 0.8 eV and a current exponent of 2 (design review, M4) keeps that lifetime at 125 °C with 0.540 of those densities, so the sizing asks for w of at least 1.09 um and, on spirals that have vias, 2 TopVia2 per side. The PCell draws two TopVia2 per side from w = 3.9 um (Allowed geometry), and both inductor3 spirals above are that wide. The vcc lead at the tap carries the DC of both sides, 18.75 mA (Current density, Spiral cells). The inductor2 across the outputs carries no DC, because outp and outn sit at the same DC level, and its only floor beyond the PCell's is the Q of the inductor3.
 
 The hybrid's spirals carry no DC and are sized for a Q of 15 or more, the Q that finding R8 of the design review of the architecture assumes for the quadrature error at slow_hot. Their least-footprint forms have two turns of 2 um, whose four single TopVia2 cuts add 4.4 ohm and hold Q near 5 to 7. The one-turn forms reach a Q of 15 at about twice the footprint and carry the inductance uncertainty of one-turn spirals given above.
 

@@ -51,7 +51,7 @@ const USAGE: &str = "usage:
              [--devices N] [--vce V] [--nx N] [--tail A] [--node-capacitance F]
              [--run DIR] [--ft-record FILE]
                                      size every element for a design load (100, 100, 24.125e9,
-                                     50, 4, 1.2, 10, 15e-3, 0, build/size); OHM is R, R+jX
+                                     50, 2, 1.2, 10, 15e-3, 0, build/size); OHM is R, R+jX
                                      or R-jX, differential
   kemiq measure wake FILE [--carrier HZ] [--settled-periods N]
                                      wake time from a wrdata file of en and the differential

@@ -2,7 +2,7 @@
 
 KEMIQ sizes and generates the blocks of a 24.125 GHz burst-mode QPSK transmitter on the IHP SG13G2 process. An equation engine turns the specification into element values, and a typed Rust generator turns those values into a SPICE netlist, a GDS layout and, later, a LEF abstract for each block. The kit's own KLayout PCells draw the devices, and the generator places them and draws every wire, via, substrate tie and pin. The design flow follows "Design of an E-band QPSK Modulator Employing a Novel Power Combining Strategy" (Chalmers University of Technology, 2016), chapters 2 and 3.
 
-The first cell is `kemiq_gilbert`, one Gilbert cell of the mixer block: the LO quad and the data sign pair for a 15 mA tail. A quad transistor carries half the tail as DC and a data transistor all of it, so each quad transistor is two npn13G2 with ten emitters in parallel and each data transistor three, and the devices' own contacts carry their current within the current-density rule (`doc/design_review.rst`, P1 and W6). The layout is mirrored about its vertical axis, outp on the left and outn on the right, and both quad pairs reach each output port over equal wire (`doc/gilbert.rst`). Every via stack, strap, trunk and substrate tie is drawn by the generator's routing module and sized from the DC of its branch. The spiral cells `kemiq_spiral_default` and `kemiq_spiral_two_turn` hold the kit's inductor2 PCell, and `kemiq_spiral_center_tap` its centre-tapped inductor3, over a patterned Metal1 ground shield tied to vss. The mixer block, `kemiq_mixer_core` and `kemiq_mixer`, exists as schematics: two Gilbert cells, the cell-select pair, the tail and its reference with power-down, a centre-tapped tuned load as the kit's inductor3 across outp and outn with vcc at its tap, and the even-mode inductors as its inductor2, every spiral scaled by the deck's parameter lscale, which the rows tank_lscale and pout_lscale set 7 percent low and high (`doc/mixer.rst`). Its supply, wake, states and leak benches run on the schematic until its layout is drawn.
+The first cell is `kemiq_gilbert`, one Gilbert cell of the mixer block: the LO quad and the data sign pair for a 15 mA tail. A quad transistor carries half the tail as DC and a data transistor all of it, so each quad transistor is two npn13G2 with ten emitters in parallel and each data transistor three, and the devices' own contacts carry their current within the current-density rule (`doc/design_review.rst`, P1 and W6). The layout is mirrored about its vertical axis, outp on the left and outn on the right, and both quad pairs reach each output port over equal wire (`doc/gilbert.rst`). Every via stack, strap, trunk and substrate tie is drawn by the generator's routing module and sized from the DC of its branch. The spiral cells `kemiq_spiral_default` and `kemiq_spiral_two_turn` hold the kit's inductor2 PCell, and `kemiq_spiral_center_tap` its centre-tapped inductor3, over a patterned Metal1 ground shield tied to vss. The mixer block, `kemiq_mixer_core` and `kemiq_mixer`, exists as schematics: two Gilbert cells, the cell-select pair, the tail and its reference with power-down, a tuned load of the kit's centre-tapped inductor3 across outp and outn with vcc at its tap and an inductor2 across outp and outn in parallel, sized on the output wiring of the extracted `kemiq_gilbert`, and the even-mode inductors as the kit's inductor2, every spiral scaled by the deck's parameter lscale, which the rows tank_lscale and pout_lscale set 7 percent low and high (`doc/mixer.rst`). Its supply, wake, states and leak benches run on the schematic until its layout is drawn.
 
 ## Commands
 
@@ -10,8 +10,11 @@ The first cell is `kemiq_gilbert`, one Gilbert cell of the mixer block: the LO q
 |---|---|
 | `make` | builds every view of every cell from source into `build/`, sizes the elements with `kemiq size` and runs `signoff run signoff/kemiq.toml` |
 | `make test` | runs the Rust tests and the project's own checks, builds every view, sizes the elements and runs the same sign-off |
+| `kemiq mixer [--wiring NETLIST] [--out DIR]` | writes the mixer block's netlists with the tuned load sized on the output wiring of the extracted kemiq_gilbert in NETLIST (`build/extracted/kemiq_gilbert.spice` unless given), the netlist with each spiral's plate capacitance for the studies, the tuned load for `make wires` and the tank by hand, into DIR (`build` unless given) |
 
-`.ci/run` installs what CI needs and calls `make test`. `make currents`, which `make test` runs, holds every built cell to the project's current-density rule (`doc/current_density.rst`). The spiral cells carry no DC in any built block and report their capacity. `make wires`, also run by `make test`, computes the partial self-inductance of the TopMetal2 paths of kemiq_gilbert from the drawn geometry, because Magic extracts no inductance. The paths of two device groups to the same kind of port must differ by less than 2 % of the tuned load that `kemiq build` writes to `build/tuned_load.txt`. A miss held by a row `own:wire_inductance:kemiq_gilbert` of `signoff/pending` is printed and passes. `make resistance`, also run by `make test`, prints the estimated resistance of the wires from each npn13G2 pin of kemiq_gilbert to its port and judges nothing. `make coupling`, also run by `make test` after sign-off, prints the coupling of each net of kemiq_gilbert to both halves of every differential pair in the extracted netlist. `make extracted-cells`, also run by `make test`, runs the states bench on kemiq_mixer with the extracted kemiq_gilbert in both cells at every corner, and fails when the tank or the output power misses its row, or the output power at slow_hot keeps less than 1.5 dB of margin, unless a row `own:study:FIGURE` of `signoff/pending` holds the miss (`doc/mixer.rst`, On the extracted Gilbert cells).
+`make` builds the views in two steps. `kemiq build` writes `kemiq_gilbert` and the spiral cells, and once `signoff extract` has extracted `kemiq_gilbert` into `build/extracted/kemiq_gilbert.spice`, `kemiq mixer` writes the mixer block's netlists from it.
+
+`.ci/run` installs what CI needs and calls `make test`. `make currents`, which `make test` runs, holds every built cell to the project's current-density rule (`doc/current_density.rst`). The spiral cells carry no DC in any built block and report their capacity. `make wires`, also run by `make test`, computes the partial self-inductance of the TopMetal2 paths of kemiq_gilbert from the drawn geometry, because Magic extracts no inductance. The paths of two device groups to the same kind of port must differ by less than 2 % of the tuned load, half the drawn inductance from outp to outn, which `kemiq mixer` writes to `build/tuned_load.txt`. A miss held by a row `own:wire_inductance:kemiq_gilbert` of `signoff/pending` is printed and passes. `make resistance`, also run by `make test`, prints the estimated resistance of the wires from each npn13G2 pin of kemiq_gilbert to its port and judges nothing. `make coupling`, also run by `make test` after sign-off, prints the coupling of each net of kemiq_gilbert to both halves of every differential pair in the extracted netlist. `make extracted-cells`, also run by `make test`, runs the states bench on kemiq_mixer with the extracted kemiq_gilbert in both cells and the spirals' plates at every corner, with every spiral inductance 7 % low, nominal and 7 % high. It fails when the tank or the output power misses its row, the output power at slow_hot keeps less than 1.5 dB of margin, or the tank at the typical corner lies more than 3 % from the tank by hand that `kemiq mixer` writes to `build/tank_hand.txt`, unless a row `own:study:FIGURE` of `signoff/pending` holds the miss (`doc/mixer.rst`, On the extracted Gilbert cells).
 
 ## Tools
 
@@ -28,7 +31,7 @@ GDS is read and written with the gds21 crate, version 0.2.0, the newest release 
 
 ## Sizing
 
-`kemiq size` prints every element value with its unit: the output capacitance of npn13G2 at the quad device's bias and of a quad transistor of several such devices, and the emitter count from an fT sweep (both from ngspice runs of the kit's model), the tuned collector load, the even-mode inductor of each quad tail, the quadrature hybrid, the output combiner for a given differential design load, and the spirals of the tuned load, the even-mode inductor and the hybrid. Running `kemiq` alone lists its options. The methods and the sized values are in `doc/equations.rst` and `doc/spiral_model.rst`. No field solver is available on this machine, so the spirals rest on closed-form expressions.
+`kemiq size` prints every element value with its unit: the output capacitance of npn13G2 at the quad device's bias and of a quad transistor of several such devices, and the emitter count from an fT sweep (both from ngspice runs of the kit's model), the tuned collector load for one conducting and three idle quad transistors on each output, the even-mode inductor of each quad tail, the quadrature hybrid, the output combiner for a given differential design load, and the spirals of the tuned load, the even-mode inductor and the hybrid. `kemiq size` puts no wiring on the output node unless `--node-capacitance` gives it, while `kemiq mixer` sizes the mixer block's tuned load with the output wiring of the extracted `kemiq_gilbert`. Running `kemiq` alone lists its options. The methods and the sized values are in `doc/equations.rst` and `doc/spiral_model.rst`. No field solver is available on this machine, so the spirals rest on closed-form expressions.
 
 ## Sign-off
 
@@ -44,7 +47,7 @@ Every laid-out cell is extracted with `parasitics = "rc"`. kemiq_gilbert extract
 | `crates/kemiq-spiral` | spiral model of the kit's inductor2 and inductor3, its ngspice subcircuits and sizing |
 | `crates/kemiq-gen` | typed generator: netlists and GDS, the routing module that sizes every wire from its current (`route.rs`), the current-density check, the wire-inductance check and the wire-resistance estimate |
 | `crates/kemiq-measure` | measurements read from ngspice `wrdata` files: the mixer's wake time, and its output power, gain, VCE window, EVM and carrier leakage over its four held states |
-| `crates/kemiq` | the `kemiq` command (`kemiq devices`, `kemiq build`, `kemiq size`, `kemiq currents`, `kemiq wires`, `kemiq resistance`, `kemiq coupling`, `kemiq measure wake`, `kemiq measure states`) |
+| `crates/kemiq` | the `kemiq` command (`kemiq devices`, `kemiq build`, `kemiq mixer`, `kemiq size`, `kemiq currents`, `kemiq wires`, `kemiq resistance`, `kemiq coupling`, `kemiq measure wake`, `kemiq measure states`) |
 | `layout/` | KLayout Python that draws the device cells (`layout/devices.py`) and checks the ground shield under every spiral (`layout/shield_check.py`) |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `data/` | the kit's current-density limits and its sheet and via resistances, each with the script that extracts it from the process specification |
