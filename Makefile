@@ -14,7 +14,7 @@ KEMIQ := target/release/kemiq
 KLAYOUT_TMP = mkdir -p build/tmp/$(1) && TMPDIR=$(abspath build/tmp/$(1))
 RUST_SOURCES := $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Cargo.lock
 
-.PHONY: all views wires resistance shield size currents coupling limits signoff extracted-cells test unit kit clean
+.PHONY: all views wires resistance shield size currents coupling limits signoff extracted-cells hybrid-wiring hybrid-wiring-data test unit kit clean
 .DELETE_ON_ERROR:
 
 all: views shield size signoff
@@ -27,7 +27,7 @@ $(KEMIQ): $(RUST_SOURCES)
 	$(CARGO) build --release --locked
 	@touch $@
 
-build/devices/list: $(KEMIQ)
+build/devices/list: $(KEMIQ) data/hybrid_wiring.txt
 	$(KEMIQ) devices $@
 
 build/devices/drawn: build/devices/list layout/devices.py | kit
@@ -50,7 +50,32 @@ build/extracted/kemiq_gilbert.spice: build/kemiq_gilbert.gds build/kemiq_gilbert
 $(MIXER_VIEWS) &: $(KEMIQ) build/extracted/kemiq_gilbert.spice
 	$(KEMIQ) mixer --wiring build/extracted/kemiq_gilbert.spice --out build
 
-views: $(CELL_VIEWS) $(MIXER_VIEWS)
+# the quadrature hybrid: its cap_cmims are sized on the node wiring of the extracted core in
+# data/hybrid_wiring.txt, which make hybrid-wiring holds to a fresh extraction
+HYBRID_VIEWS := build/kemiq_hybrid_core.gds build/kemiq_hybrid_core.spice \
+	build/kemiq_hybrid.gds build/kemiq_hybrid.spice
+
+$(HYBRID_VIEWS) &: $(KEMIQ) build/devices/drawn data/hybrid_wiring.txt signoff/pending
+	$(KEMIQ) hybrid --devices build/devices --wiring data/hybrid_wiring.txt --out build
+
+build/extracted/kemiq_hybrid_core.spice: build/kemiq_hybrid_core.gds build/kemiq_hybrid_core.spice signoff/kemiq.toml | kit
+	$(SIGNOFF) extract signoff/kemiq.toml kemiq_hybrid_core
+
+# the block's netlist for sign-off: the extracted core with its spirals and their plates
+build/kemiq_hybrid.extracted.spice: $(KEMIQ) build/extracted/kemiq_hybrid_core.spice
+	$(KEMIQ) hybrid-assemble build/extracted/kemiq_hybrid_core.spice $@
+
+views: $(CELL_VIEWS) $(MIXER_VIEWS) $(HYBRID_VIEWS) build/kemiq_hybrid.extracted.spice
+
+# the node wiring that the hybrid's sizing took, against the extraction of the core it drew
+hybrid-wiring: views | kit
+	$(KEMIQ) hybrid-wiring build/extracted/kemiq_hybrid_core.spice build/hybrid_wiring.txt
+	$(KEMIQ) hybrid-wiring-check data/hybrid_wiring.txt build/hybrid_wiring.txt
+
+# writes data/hybrid_wiring.txt from the extraction of the core as now drawn; run it twice
+# after a change of the hybrid, since the capacitors follow the wiring
+hybrid-wiring-data: views | kit
+	$(KEMIQ) hybrid-wiring build/extracted/kemiq_hybrid_core.spice data/hybrid_wiring.txt
 
 # the wire inductance from each quad transistor to its port, compared between the device
 # groups that share a kind of port against 2 % of the tuned load
@@ -63,7 +88,7 @@ resistance: views | kit
 	$(KEMIQ) resistance --cell kemiq_gilbert build/kemiq_gilbert.gds
 
 shield: views | kit
-	for cell in $(SPIRALS); do $(call KLAYOUT_TMP,shield) $(KLAYOUT) -zz -r layout/shield_check.py -rd gds=build/$$cell.gds; done
+	for cell in $(SPIRALS) kemiq_hybrid; do $(call KLAYOUT_TMP,shield) $(KLAYOUT) -zz -r layout/shield_check.py -rd gds=build/$$cell.gds; done
 
 size: $(KEMIQ) | kit
 	$(KEMIQ) size --run build/size
@@ -95,10 +120,11 @@ coupling: $(KEMIQ)
 unit: | kit
 	$(CARGO) test --locked --workspace
 
-test: unit views size currents wires resistance | kit
+test: unit views size currents wires resistance hybrid-wiring | kit
 	python3 tests/compare_forms_test.py
 	python3 tests/run_times_test.py
 	python3 tests/judge_study_test.py
+	python3 tests/balance_test.py
 	tests/devices_script.sh
 	tests/shield_check.sh
 	$(SIGNOFF) run signoff/kemiq.toml

@@ -1,7 +1,7 @@
 use chrono::NaiveDate;
 use gds21::{
-    GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef,
-    GdsTextElem, GdsUnits,
+    GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct,
+    GdsStructRef, GdsTextElem, GdsUnits,
 };
 
 use crate::geom::Rect;
@@ -72,6 +72,24 @@ impl CellBuilder {
         self.elements.push(GdsElement::GdsStructRef(GdsStructRef {
             name: cell.to_string(),
             xy: GdsPoint::new(x, y),
+            ..Default::default()
+        }));
+    }
+
+    /// An instance turned by `degrees` counter-clockwise about its origin, a multiple of 90.
+    pub fn instance_turned(&mut self, cell: &str, x: i32, y: i32, degrees: i32) {
+        let angle = degrees.rem_euclid(360);
+        let strans = (angle != 0).then(|| GdsStrans {
+            reflected: false,
+            abs_mag: false,
+            abs_angle: false,
+            mag: None,
+            angle: Some(f64::from(angle)),
+        });
+        self.elements.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: cell.to_string(),
+            xy: GdsPoint::new(x, y),
+            strans,
             ..Default::default()
         }));
     }

@@ -150,6 +150,21 @@ impl Couplings {
         self.between.get(&key(a, b)).copied().unwrap_or(0.0)
     }
 
+    /// Every capacitor of the netlist between two different nets, in fF.
+    pub fn total_pairs_ff(&self) -> f64 {
+        self.between.values().sum()
+    }
+
+    /// Every capacitor on one net in fF, whatever its other end.
+    pub fn total_ff(&self, net: &str) -> f64 {
+        let net = net.to_lowercase();
+        self.between
+            .iter()
+            .filter(|((a, b), _)| *a == net || *b == net)
+            .map(|(_, value)| value)
+            .sum()
+    }
+
     /// Capacitance on one half of a differential pair in fF: every capacitor on the net, the
     /// one to the other half counted twice, because that half moves the opposite way.
     pub fn differential_load_ff(&self, net: &str, other: &str) -> f64 {

@@ -18,6 +18,8 @@ pub const VIA3: Layer = layer(49, 0);
 pub const VIA4: Layer = layer(66, 0);
 pub const TOPVIA1: Layer = layer(125, 0);
 pub const TOPVIA2: Layer = layer(133, 0);
+/// The dielectric of a cap_cmim, which its PCell draws.
+pub const MIM: Layer = layer(36, 0);
 
 // inductor marker and the PCell's pin shapes and pin names on it
 pub const IND: Layer = layer(27, 0);

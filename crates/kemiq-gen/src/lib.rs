@@ -5,6 +5,7 @@ pub mod device;
 mod error;
 pub mod geom;
 pub mod gilbert;
+pub mod hybrid;
 pub mod layers;
 pub mod mixer;
 pub mod mixer_sizing;

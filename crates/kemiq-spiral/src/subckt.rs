@@ -11,7 +11,9 @@ use crate::stack::{Process, VACUUM_PERMEABILITY};
 ///
 /// Each subcircuit computes the model's network from the instance's w, s, d and nr_r: the
 /// series inductance and resistance at `frequency_hz`, and the inter-turn capacitance across
-/// the terminals. The instance parameter lscale, default 1, multiplies every inductance and must
+/// the terminals. The instance parameter lead, default 0, adds the inductance of the block's own
+/// wires in series with the spiral, which the block's generator computes from its drawing. The
+/// instance parameter lscale, default 1, multiplies every inductance, lead included, and must
 /// be positive: ngspice refuses a netlist with lscale of 0 or less. The plate capacitance is left
 /// out, because the extracted netlist carries it as plain capacitors. The substrate pin reaches a
 /// terminal through 1e15 ohm: a substrate net that only capacitors reach leaves ngspice's
@@ -104,7 +106,7 @@ fn subcircuit(kind: SpiralKind, process: &Process, frequency_hz: f64) -> String 
     let (header, bottom_end, underpass, spacing) = match kind {
         SpiralKind::Inductor2 => (
             format!(
-                ".subckt inductor p m sub {} lscale=1",
+                ".subckt inductor p m sub {} lscale=1 lead=0",
                 default.spice_parameters()
             ),
             "nr_r <= 2 ? s/2 : xvia + s + w",
@@ -113,7 +115,7 @@ fn subcircuit(kind: SpiralKind, process: &Process, frequency_hz: f64) -> String 
         ),
         SpiralKind::Inductor3 => (
             format!(
-                ".subckt inductor3 LA LC LB B {} lscale=1",
+                ".subckt inductor3 LA LC LB B {} lscale=1 lead=0",
                 default.spice_parameters()
             ),
             "nr_r == 2 ? s + w/2 : xvia + s + w",
@@ -205,7 +207,10 @@ fn subcircuit(kind: SpiralKind, process: &Process, frequency_hz: f64) -> String 
     );
     // a non-positive lscale leaves an infinite inductance, which ngspice refuses
     param("lfactor", "lscale > 0 ? lscale : 1/0".into());
-    param("lseries", "lfactor*(lbody + 2*(lown - lmutual))".into());
+    param(
+        "lseries",
+        "lfactor*(lbody + 2*(lown - lmutual) + lead)".into(),
+    );
     param("cturns", format!("3*(nr_r - 1)*w*w*{crossing}"));
 
     match kind {

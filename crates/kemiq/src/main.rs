@@ -5,6 +5,7 @@ use std::process::ExitCode;
 use kemiq_eq::spice::Kit;
 use kemiq_gen::current::{self, Limits};
 use kemiq_gen::gilbert::{self, BranchLoads, GilbertCell};
+use kemiq_gen::hybrid::{self, HybridDesign, NodeWiring};
 use kemiq_gen::mixer::{self, BiasDesign, Mixer, MixerCore};
 use kemiq_gen::mixer_sizing::{self, MixerSpec};
 use kemiq_gen::resistance;
@@ -28,6 +29,17 @@ const USAGE: &str = "usage:
                                      write the mixer block's schematics, the tuned load sized
                                      on the output wiring of the extracted kemiq_gilbert in
                                      NETLIST (build/extracted/kemiq_gilbert.spice, build)
+  kemiq hybrid [--devices DIR] [--wiring FILE] [--pending FILE] [--out DIR]
+                                     write the quadrature hybrid's schematics and layouts and
+                                     check the mutual inductance of its spirals (build/devices,
+                                     data/hybrid_wiring.txt, signoff/pending, build)
+  kemiq hybrid-wiring NETLIST FILE   write each node's wiring capacitance in the extracted
+                                     hybrid core NETLIST to FILE
+  kemiq hybrid-wiring-check TAKEN FRESH
+                                     fail where the node wiring in FRESH differs from the
+                                     one the sizing took in TAKEN by 1 fF or more
+  kemiq hybrid-assemble NETLIST FILE write the hybrid block's netlist for sign-off from the
+                                     extracted core NETLIST
   kemiq coupling NETLIST             tabulate the coupling of each net to both halves of
                                      every differential pair in an extracted netlist
   kemiq currents [--cell NAME] [--devices DIR] [--limits FILE] GDS
@@ -87,6 +99,11 @@ fn devices(file: &Path) -> Result<(), GenError> {
     let mut requests = cell.devices();
     for spiral in spiral::first_cells()? {
         requests.extend(spiral.devices());
+    }
+    for request in hybrid_design(Path::new(HYBRID_WIRING))?.devices()? {
+        if !requests.contains(&request) {
+            requests.push(request);
+        }
     }
     for request in requests {
         text.push_str(&request.line());
@@ -253,6 +270,187 @@ fn mixer_views(wiring: &Path, out: &Path) -> Result<(), GenError> {
     write(&out.join("tank_hand.txt"), hand.as_bytes())
 }
 
+/// Node wiring of the extracted hybrid core that the sizing takes off each cap_cmim.
+const HYBRID_WIRING: &str = "data/hybrid_wiring.txt";
+
+fn hybrid_design(wiring: &Path) -> Result<HybridDesign, GenError> {
+    let process = Process::from_env().map_err(|e| GenError::Param(e.to_string()))?;
+    HybridDesign::size(CARRIER_HZ, &process, &NodeWiring::load(wiring)?)
+}
+
+/// The hybrid's schematics and layouts, and the mutual-inductance check of its spirals.
+fn hybrid_views(
+    device_dir: &Path,
+    wiring: &Path,
+    pending: &Path,
+    out: &Path,
+) -> Result<(), GenError> {
+    let design = hybrid_design(wiring)?;
+    write(
+        &out.join(format!("{}.spice", hybrid::CORE)),
+        design.core_netlist().as_bytes(),
+    )?;
+    write(
+        &out.join(format!("{}.spice", hybrid::BLOCK)),
+        design.block_netlist().as_bytes(),
+    )?;
+    let drawn = design.layout(device_dir)?;
+    for (name, structs) in [(hybrid::CORE, drawn.core), (hybrid::BLOCK, drawn.block)] {
+        let gds = out.join(format!("{name}.gds"));
+        kemiq_gen::cell::library(structs)
+            .save(&gds)
+            .map_err(|e| GenError::Layout(format!("writing {}: {e}", gds.display())))?;
+    }
+
+    let values = &design.values;
+    println!(
+        "{}: L1 {:.2} pH, L2 {:.2} pH, C {:.2} fF by hand at the carrier, {:.2} pH, {:.2} pH and {:.2} fF at the centre {:.3} GHz; core half-side {:.3} um, {:.2} pH of node wire in series with each spiral",
+        hybrid::BLOCK,
+        values.l1.value() * 1e12,
+        values.l2.value() * 1e12,
+        values.c.value() * 1e15,
+        design.centred.l1.value() * 1e12,
+        design.centred.l2.value() * 1e12,
+        design.centred.c.value() * 1e15,
+        CARRIER_HZ * hybrid::CENTRE_ABOVE_CARRIER / 1e9,
+        f64::from(design.floorplan.half) / 1000.0,
+        design.arms[0].lead * 1e12
+    );
+    for arm in &design.arms {
+        println!(
+            "  {} {}-{}: {} ({:.2} pH, Q {:.2}), target {:.2} pH less the lead",
+            arm.name,
+            arm.nodes.0,
+            arm.nodes.1,
+            arm.spiral.geometry,
+            arm.spiral.network.effective_inductance() * 1e12,
+            arm.spiral.network.quality(),
+            arm.target * 1e12
+        );
+    }
+    for node in &design.nodes {
+        println!(
+            "  {}: cap_cmim {:.2} um square, {:.2} fF = {:.2} fF less {:.2} fF of plates and {:.2} fF of wiring",
+            node.name,
+            node.cap.side,
+            node.cap.farads() * 1e15,
+            node.target * 1e15,
+            node.plate * 1e15,
+            node.wiring * 1e15
+        );
+    }
+    println!(
+        "  termination: {:.2} ohm, {} rppd bars of {} um by {} um",
+        design.termination.ohms(),
+        design.termination.segments,
+        design.termination.width,
+        design.termination.length
+    );
+
+    // the model has no mutual inductance, so the spirals must stand far enough apart
+    let report = kemiq_spiral::mutual::check(&design.placed_spirals(), hybrid::MUTUAL_LIMIT)
+        .map_err(|e| GenError::Param(format!("mutual inductance: {e}")))?;
+    print!("{}", report.table());
+    if let Err(error) = report.verdict() {
+        let key = format!("own:mutual:{}", hybrid::BLOCK);
+        let text = fs::read_to_string(pending).map_err(|source| GenError::Io {
+            path: pending.to_path_buf(),
+            source,
+        })?;
+        match text
+            .lines()
+            .find(|line| line.split_whitespace().next() == Some(key.as_str()))
+        {
+            Some(row) => println!("held by the pending row: {row}"),
+            None => return Err(GenError::Param(format!("mutual inductance: {error}"))),
+        }
+    }
+    Ok(())
+}
+
+/// Each node's capacitance besides its cap_cmim in the extracted core, for the sizing.
+fn hybrid_wiring(netlist: &Path, out: &Path) -> Result<(), GenError> {
+    let couplings = kemiq_gen::coupling::Couplings::load(netlist)?;
+    let mut values = [0.0; 4];
+    for (slot, node) in hybrid::NODES.iter().enumerate() {
+        values[slot] = couplings.total_ff(node) * 1e-15;
+    }
+    let wiring = NodeWiring(values);
+    print!("{}", wiring.text());
+    write(out, wiring.text().as_bytes())
+}
+
+/// The block's netlist for sign-off: the extracted core, one inductor2 per spiral between its
+/// terminals, and each spiral's plate capacitance at those terminals.
+fn hybrid_assembled(core: &Path, out: &Path) -> Result<(), GenError> {
+    let design = hybrid_design(Path::new(HYBRID_WIRING))?;
+    let text = fs::read_to_string(core).map_err(|source| GenError::Io {
+        path: core.to_path_buf(),
+        source,
+    })?;
+    let header = format!(".subckt {} {}", hybrid::CORE, hybrid::CORE_PORTS.join(" "));
+    let mut lines = text.lines();
+    lines
+        .find(|line| line.trim() == header)
+        .ok_or_else(|| GenError::Param(format!("{}: no line '{header}'", core.display())))?;
+    let mut body = Vec::new();
+    let mut ended = false;
+    for line in lines {
+        if line.trim() == format!(".ends {}", hybrid::CORE) {
+            ended = true;
+            break;
+        }
+        body.push(line);
+    }
+    if !ended || body.is_empty() {
+        return Err(GenError::Param(format!(
+            "{}: no body ending in .ends {}",
+            core.display(),
+            hybrid::CORE
+        )));
+    }
+    let mut netlist = format!(
+        "* {}, assembled by kemiq hybrid-assemble: the core as extracted, its spirals and their plate capacitance\n\
+         .subckt {} {}\n",
+        hybrid::BLOCK,
+        hybrid::BLOCK,
+        hybrid::PORTS.join(" ")
+    );
+    for line in body {
+        netlist.push_str(line);
+        netlist.push('\n');
+    }
+    let block = design.block_netlist();
+    for line in block.lines().filter(|line| line.starts_with("xl")) {
+        netlist.push_str(line);
+        netlist.push('\n');
+    }
+    for arm in &design.arms {
+        let half = arm.spiral.plate.total() / 2.0;
+        for node in [arm.nodes.0, arm.nodes.1] {
+            netlist.push_str(&format!("cplate_{}_{node} {node} vss {half:e}\n", arm.name));
+        }
+    }
+    netlist.push_str(&format!(".ends {}\n", hybrid::BLOCK));
+    write(out, netlist.as_bytes())?;
+
+    let core_capacitance: f64 = kemiq_gen::coupling::Couplings::load(core)?.total_pairs_ff();
+    let plates: f64 = design
+        .arms
+        .iter()
+        .map(|arm| arm.spiral.plate.total())
+        .sum::<f64>()
+        * 1e15;
+    println!(
+        "{}: {} inductor2 with the deck's d, {:.2} fF of the core's extracted wiring and {:.2} fF of plates",
+        out.display(),
+        design.arms.len(),
+        core_capacitance,
+        plates
+    );
+    Ok(())
+}
+
 fn currents(cell_name: &str, device_dir: &Path, limits: &Path, gds: &Path) -> Result<(), GenError> {
     let started = std::time::Instant::now();
     let limits = Limits::load(limits)?;
@@ -399,6 +597,36 @@ fn main() -> ExitCode {
                 .unwrap_or_else(|| PathBuf::from("build/extracted/kemiq_gilbert.spice"));
             let out = option(&args, "--out").unwrap_or_else(|| PathBuf::from("build"));
             mixer_views(&wiring, &out)
+        }
+        Some("hybrid")
+            if options_valid(&args[1..], &["--devices", "--wiring", "--pending", "--out"]) =>
+        {
+            let devices =
+                option(&args, "--devices").unwrap_or_else(|| PathBuf::from("build/devices"));
+            let wiring = option(&args, "--wiring").unwrap_or_else(|| PathBuf::from(HYBRID_WIRING));
+            let pending =
+                option(&args, "--pending").unwrap_or_else(|| PathBuf::from("signoff/pending"));
+            let out = option(&args, "--out").unwrap_or_else(|| PathBuf::from("build"));
+            hybrid_views(&devices, &wiring, &pending, &out)
+        }
+        Some("hybrid-wiring") if args.len() == 3 => {
+            hybrid_wiring(Path::new(&args[1]), Path::new(&args[2]))
+        }
+        Some("hybrid-wiring-check") if args.len() == 3 => NodeWiring::load(Path::new(&args[1]))
+            .and_then(|taken| {
+                let fresh = NodeWiring::load(Path::new(&args[2]))?;
+                match taken.compare(&fresh) {
+                    Ok(line) => {
+                        println!("hybrid node wiring: {line}");
+                        Ok(())
+                    }
+                    Err(line) => Err(GenError::Param(format!(
+                        "hybrid node wiring: {line}; run make hybrid-wiring-data twice"
+                    ))),
+                }
+            }),
+        Some("hybrid-assemble") if args.len() == 3 => {
+            hybrid_assembled(Path::new(&args[1]), Path::new(&args[2]))
         }
         Some("coupling") if args.len() == 2 => kemiq_gen::coupling::check(Path::new(&args[1]))
             .map(|report| print!("{}", report.table())),
