@@ -21,7 +21,7 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
      - The schematic named the spirals as kit devices and the extracted netlist as ideal L, R and C, which fails lvs either way. The plate capacitance was an area term alone inside the subcircuit, so the own netlist held 10 to 30 percent of Magic's capacitance against the required half. Counting Magic's value as well would put the hybrid's quadrature error near 6.9 degrees at slow_hot.
      - Blocks the release.
      - Spirals are the kit's inductor and inductor3 devices with w, s, d and nr_r in the schematic and in the extracted netlist. A subcircuit of that name, given through the [spice] include, holds L, R and the inter-turn capacitance. The plate capacitance is computed from the kit's area and perimeter coefficients, placed once as plain capacitors at the terminals, and subtracted in the sizing of the hybrid and the combiner.
-     - The spiral model (``doc/spiral_model.rst``) computes the plate capacitance from Magic's area and edge coefficients, apart from the subcircuits ``inductor`` and ``inductor3`` of ``build/spice/spirals.lib``, which hold L, R and the inter-turn capacitance. The cargo tests ``subckt`` (the subcircuit against the Rust model at 11 geometries in ngspice) and ``stack`` (the coefficients read from the kit) cover it. The spiral cells kemiq_spiral_default, kemiq_spiral_two_turn and kemiq_spiral_center_tap pass ``signoff``'s lvs with the kit's inductor devices and its pex with an extracted netlist that carries the plate capacitance as plain capacitors at the terminals, above half of Magic's. The blocks with spirals and the balance bench are not built yet and are open under ``unbuilt:generator:kemiq_mixer``, ``unbuilt:generator:kemiq_hybrid``, ``unbuilt:generator:kemiq_combiner`` and ``unbuilt:extraction:spirals``.
+     - The spiral model (``doc/spiral_model.rst``) computes the plate capacitance from Magic's area and edge coefficients, apart from the subcircuits ``inductor`` and ``inductor3`` of ``build/spice/spirals.lib``, which hold L, R and the inter-turn capacitance. The cargo tests ``subckt`` (the subcircuit against the Rust model at 11 geometries in ngspice) and ``stack`` (the coefficients read from the kit) cover it. The spiral cells kemiq_spiral_default, kemiq_spiral_two_turn and kemiq_spiral_center_tap pass ``signoff``'s lvs with the kit's inductor devices and its pex with an extracted netlist that carries the plate capacitance as plain capacitors at the terminals, above half of Magic's. kemiq_hybrid passes lvs with its four inductor2 and pex with its assembled netlist, and the balance bench runs on that netlist (Quadrature hybrid, Sign-off). The other blocks with spirals are not built yet and are open under ``unbuilt:generator:kemiq_mixer``, ``unbuilt:generator:kemiq_combiner`` and ``unbuilt:extraction:spirals``.
    * - R3
      - A combiner with x12 and x13 negated is the good one with one input inverted. For a passive network P_load/(P_I+P_Q) is one less its loss at any drive phase, so the efficiency row reads 95 to 97 percent with or without the fault, while each mixer sees a load far from its design load.
      - Blocks the release, because the fault entry fails.
@@ -46,12 +46,12 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
      - The kit's KLayout deck counts nr_r from the separate TopMetal2 pieces, so a spiral drawn by the generator as one TopMetal2 path with a TopMetal1 underpass extracts with nr_r = 1. A poly ground shield is subtracted from the inductor's core, and then no inductor is extracted at all.
      - Blocks the release.
      - Spirals are drawn by the kit's inductor2 and inductor3 PCells, modelled with the octagonal closed form and shielded in patterned Metal1. The schematic carries the d that the deck measures (50.6 um for a PCell drawn with d = 40 um), the substrate terminal is tied to vss, and each geometry is quantised so that the octagon lies on the 5 nm grid. An own layout check fails when an inductor marker lacks its Metal1 shield.
-     - The spiral cells kemiq_spiral_default and kemiq_spiral_two_turn, drawn by the kit's inductor2 PCell, and kemiq_spiral_center_tap, drawn by its inductor3 PCell, each over a patterned Metal1 shield with a substrate tie, pass ``signoff``'s drc and lvs, the latter with the kit's KLayout deck and the d that ``kemiq_spiral::deck`` computes. That d matched the deck at nine drawn PCells (unit tests of ``deck.rs``). The cargo tests ``pcell`` and ``drc`` of the spiral crate hold the on-grid rule against drawn PCells and the kit's DRC. The ground-shield check ``layout/shield_check.py`` fails a marker with less than 65 percent of its area under Metal1, Metal1 that is a plate rather than strips of 3 um or less, or a shield not tied to a vss label. It has twelve cases in ``tests/shield_check.sh``, and the fault ``removed_shield`` is caught by it in ``signoff run``. The lvs of the mixer and hybrid blocks is not built yet and is open under ``unbuilt:generator:kemiq_mixer`` and ``unbuilt:generator:kemiq_hybrid``.
+     - The spiral cells kemiq_spiral_default and kemiq_spiral_two_turn, drawn by the kit's inductor2 PCell, and kemiq_spiral_center_tap, drawn by its inductor3 PCell, each over a patterned Metal1 shield with a substrate tie, pass ``signoff``'s drc and lvs, the latter with the kit's KLayout deck and the d that ``kemiq_spiral::deck`` computes. That d matched the deck at nine drawn PCells (unit tests of ``deck.rs``). The cargo tests ``pcell`` and ``drc`` of the spiral crate hold the on-grid rule against drawn PCells and the kit's DRC. The ground-shield check ``layout/shield_check.py`` fails a marker with less than 65 percent of its area under Metal1, Metal1 that is a plate rather than strips of 3 um or less, or a shield not tied to a vss label. It has twelve cases in ``tests/shield_check.sh``, and the fault ``removed_shield`` is caught by it in ``signoff run``. kemiq_hybrid, with four inductor2 spirals turned about its core, passes the same lvs in the e18e7fd run. The lvs of the mixer block is not built yet and is open under ``unbuilt:generator:kemiq_mixer``.
    * - R8
      - At slow_hot the hybrid's quadrature error is 2.5 degrees with ideal arms, 4.4 degrees with 10 pH added per arm and 5.5 degrees with 15 pH. About 30 um of TopMetal2 lead is 12 pH, and Magic gives wires no inductance, so sign-off would pass a hybrid that misses its 5 degree row.
      - Weakens the check on a binding row.
      - Leads are kept short, and their inductance is computed with the spirals' closed form and taken off the spiral. The balance bench is run with every series inductance 7 percent high, which S3 turns into a row with a limit.
-     - The spiral model computes the inductance of the PCell's 30 um leads and adds it to each spiral (``doc/spiral_model.rst``, Method). The leads between a spiral and its node in the hybrid's layout, their inductance taken off the spiral, and the quadrature_lscale row of the balance bench are not built yet and are open under ``unbuilt:generator:kemiq_hybrid``, ``kemiq:spec:quadrature*`` and ``unbuilt:bench:balance``. The model's inductance of a one-turn spiral is uncertain by about 21 percent (``doc/spiral_model.rst``), three times the 7 percent band of that row.
+     - The spiral model computes the inductance of the PCell's 30 um leads and adds it to each spiral (Spiral model, Method). In the hybrid the node wire between a capacitor and a spiral is 61.09 pH per arm, computed from the drawing with the bar closed form, carried by every spiral instance as its lead parameter in the schematic and in the assembled netlist, and taken off the spiral (Quadrature hybrid, Sizing). The balance bench on the extracted block meets quadrature (2.86 degrees at worst), quadrature_lead (87.14 to 91.27 degrees) and quadrature_lscale (4.18 degrees at worst, fast_cold with every inductance 7 percent low) in the e18e7fd run. The model's inductance of a one-turn spiral, which both of the hybrid's spirals are, is uncertain by about 21 percent (Spiral model), three times the 7 percent band of that row.
    * - R9
      - Gain was output power over 0 dBm of LO. Within 0.5 V swing per side into 100 ohm the output is at most 7 dBm, so the gain is at most 7 dB before losses against the 8 dB stretch row. A larger tail would break the headroom window of R4.
      - Weakens a stretch row.
@@ -66,12 +66,12 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
      - Whether lo90 leads or lags lo0 was not defined. The hybrid's through output is at -90 degrees and its coupled output at -180 degrees, so wiring through to lo0 and coupled to lo90 makes lo90 lag, while a mixer bench drives lo90 leading. Each block passes alone, because the mixer and combiner benches use their own LO sources and the hybrid row checks only the distance from 90 degrees. Once the blocks are joined, the reduced truth table ("Design of an E-band QPSK Modulator Employing a Novel Power Combining Strategy", section 3.5) makes Q lag I. The combiner ports then present (1-2j)R and (1+2j)R instead of R, an error of 200 percent against 25 percent with about 2.2 times the swing on the mixer collectors.
      - Breaks the input_match row once the blocks are joined.
      - The design requires lo90 to lead lo0 by 90 degrees and lo270 to lead lo180. The hybrid's through output feeds lo90 and its coupled output feeds lo0, and the second hybrid feeds lo270 and lo180 in the same way. The quadrature_lead row holds balance.lo90_lead_deg, the signed phase by which the output feeding lo90 leads the one feeding lo0, between 85 and 95 degrees over 23.5 to 24.5 GHz.
-     - The quadrature_lead row of ``signoff/kemiq.toml`` on the balance bench (not built yet). Open under ``kemiq:spec:quadrature*``.
+     - The quadrature_lead row of ``signoff/kemiq.toml`` on the balance bench, met on the extracted kemiq_hybrid at every corner with 87.14 to 91.27 degrees in the e18e7fd run (Quadrature hybrid, Sign-off).
    * - S3
      - With no field solver the spirals rest on a closed-form model, and the design tries every series inductance 7 percent high. That adds about 23 pH to the 330 pH arms and 16 pH to the 233 pH arms. Starting from 2.5 degrees at slow_hot and adding about 1 degree per 5 pH per arm, the quadrature error reaches about 6.5 degrees against the 5 degree limit. The sign-off row used only the nominal inductance, and the 7 percent run had no pass condition.
      - Weakens the check on a binding row.
      - The quadrature_lscale row holds balance.quad_err_deg at 5 degrees or less with every series inductance scaled by 0.93 and by 1.07, at every corner, through the deck parameter lscale. The hybrid's element values are centred for this before layout.
-     - The quadrature_lscale row of ``signoff/kemiq.toml`` on the balance bench (not built yet). Open under ``kemiq:spec:quadrature*``.
+     - The quadrature_lscale row of ``signoff/kemiq.toml`` on the balance bench, met on the extracted kemiq_hybrid with 4.18 degrees at worst in the e18e7fd run, after the hybrid was centred 1 percent above the carrier (Quadrature hybrid, Centring).
    * - S4
      - The VCE rows are measured only into the exact design load, while the input_match row lets the combiner present an impedance up to 25 percent away from it. At fast_cold with 0.5 V swing per side the quad emitter is near 2.25 V at the LO crest and the largest VCE is 1.55 V, which passes. A combiner port of 124 ohm instead of 100 ohm also passes, but the mixer is nearly a current source, so the swing rises to about 0.6 V and VCE to about 1.65 V. The combine bench simulated this pair of blocks and printed no VCE.
      - Breaks the vce_max row once the blocks are joined.

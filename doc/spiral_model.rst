@@ -104,7 +104,7 @@ Subcircuit
      - ``.subckt inductor3 LA LC LB B w=.. s=.. d=.. nr_r=.. lscale=1``
      - ``X<name> LA LC LB B inductor3 w=.. s=.. d=.. nr_r=..``
 
-The subcircuits compute the network of the model by ``.param`` expressions, including the PCell's rounding of the TopVia2 count, with the stack values and the frequency written in as numbers. The resistance is the value at the frequency given to ``write_include``, so an operating point overstates the spiral's DC drop by the skin-effect ratio. inductor3 splits L and R into two uncoupled halves at LC, which joins the middle through its lead's resistance, so the network is exact between LA and LB and the common-mode inductance from LC is not modelled. The substrate pin reaches a terminal through 1e15 ohm, which leaks 3.3 fA at 3.3 V. Without it, ngspice found the operating point singular when the substrate net was reached only by a capacitor. The instance parameter ``lscale``, default 1, scales every inductance of the network and nothing else, for the rows that hold a block with every spiral's inductance 7 percent low and high. An instance takes it only when its line passes it, as ``lscale={lscale}``, and ngspice refuses an lscale of 0 or less.
+The subcircuits compute the network of the model by ``.param`` expressions, including the PCell's rounding of the TopVia2 count, with the stack values and the frequency written in as numbers. The resistance is the value at the frequency given to ``write_include``, so an operating point overstates the spiral's DC drop by the skin-effect ratio. inductor3 splits L and R into two uncoupled halves at LC, which joins the middle through its lead's resistance, so the network is exact between LA and LB and the common-mode inductance from LC is not modelled. The substrate pin reaches a terminal through 1e15 ohm, which leaks 3.3 fA at 3.3 V. Without it, ngspice found the operating point singular when the substrate net was reached only by a capacitor. The instance parameter ``lscale``, default 1, scales every inductance of the network and nothing else, for the rows that hold a block with every spiral's inductance 7 percent low and high. An instance takes it only when its line passes it, as ``lscale={lscale}``, and ngspice refuses an lscale of 0 or less. The instance parameter ``lead``, default 0, adds an inductance in series with the spiral, which lscale scales too. The quadrature hybrid passes the inductance of its drawn node wires this way (Quadrature hybrid, Sizing), and the kit's KLayout LVS accepts an instance that carries both parameters. The test ``subckt`` checks that 20 pH of lead adds 20 pH to the network, at lscale 1 and 1.07.
 
 The test ``subckt`` drives 11 geometries of both kinds in an ngspice .ac run at 24.125 GHz, three of them at widths where the PCell's via count rounds a half, and finds the impedance within 2.3e-6 of the model's. An instance line with the symbol's m=1 gives the same impedance.
 
@@ -152,6 +152,11 @@ The PCells carry their own estimates of L and R for the default geometries, whic
      - 7.025 ohm, 5.13
 
 The test holds the octagon within 10 percent of the kit's L, the metal between 0.67 and 1.5 times the kit's R, and the model's L between half and twice the kit's. The four single TopVia2 cuts of the default inductor3 carry 1.1 ohm each, by the ITF stack and the SG13G2 Process Specification, section 2.14, and set its Q.
+
+Mutual inductance of placed spirals
+-----------------------------------
+
+The model has no mutual inductance, so a block that places several spirals estimates it. ``kemiq_spiral::mutual`` sums the Neumann formula over every pair of straight segments of the two spirals' turns, each turn a closed octagon along its centre line, the leads and crossings left out. Parallel and antiparallel segments take Grover's closed form for straight filaments ("Inductance Calculations", 1946), segments at 45 and 135 degrees Grover's form for filaments inclined in one plane, and segments at right angles none. The test ``mutual`` holds the segment formula to hand values (41.86471 pH for two 100 um filaments 10 um apart side by side, 18.16661 pH for two meeting at 45 degrees), two one-turn octagons ten sizes apart to the dipole estimate -μ0 A1 A2/(4π D³) within 2 percent, and the check that reports every pair against a limit to cases just past and just inside it.
 
 Spread of the inductance expressions and range of validity
 ----------------------------------------------------------

@@ -340,7 +340,7 @@ fn hybrid_views(
         );
     }
     println!(
-        "  termination: {:.2} ohm, {} rppd bars of {} um by {} um",
+        "  termination: {:.2} ohm, {} rppd bars of {:.3} um by {:.3} um",
         design.termination.ohms(),
         design.termination.segments,
         design.termination.width,

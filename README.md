@@ -4,12 +4,17 @@ KEMIQ sizes and generates the blocks of a 24.125 GHz burst-mode QPSK transmitter
 
 The first cell is `kemiq_gilbert`, one Gilbert cell of the mixer block: the LO quad and the data sign pair for a 15 mA tail. A quad transistor carries half the tail as DC and a data transistor all of it, so each quad transistor is two npn13G2 with ten emitters in parallel and each data transistor three, and the devices' own contacts carry their current within the current-density rule (`doc/design_review.rst`, P1 and W6). The layout is mirrored about its vertical axis, outp on the left and outn on the right, and both quad pairs reach each output port over equal wire (`doc/gilbert.rst`). Every via stack, strap, trunk and substrate tie is drawn by the generator's routing module and sized from the DC of its branch. The spiral cells `kemiq_spiral_default` and `kemiq_spiral_two_turn` hold the kit's inductor2 PCell, and `kemiq_spiral_center_tap` its centre-tapped inductor3, over a patterned Metal1 ground shield tied to vss. The mixer block, `kemiq_mixer_core` and `kemiq_mixer`, exists as schematics: two Gilbert cells, the cell-select pair, the tail and its reference with power-down, a tuned load of the kit's centre-tapped inductor3 across outp and outn with vcc at its tap and an inductor2 across outp and outn in parallel, sized on the output wiring of the extracted `kemiq_gilbert`, and the even-mode inductors as the kit's inductor2, every spiral scaled by the deck's parameter lscale, which the rows tank_lscale and pout_lscale set 7 percent low and high (`doc/mixer.rst`). Its supply, wake, states and leak benches run on the schematic until its layout is drawn.
 
+The quadrature hybrid is laid out and signed off whole: `kemiq_hybrid_core` holds the four cap_cmim, the 50 ohm termination and the node wires, and `kemiq_hybrid` adds its four inductor2 spirals turned about the core. Its extracted netlist is assembled from the core's extraction and the spirals, and the balance bench runs on it at every corner (`doc/hybrid.rst`).
+
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make` | builds every view of every cell from source into `build/`, sizes the elements with `kemiq size` and runs `signoff run signoff/kemiq.toml` |
 | `make test` | runs the Rust tests and the project's own checks, builds every view, sizes the elements and runs the same sign-off |
+| `kemiq hybrid [--devices DIR] [--wiring FILE] [--pending FILE] [--out DIR]` | writes the quadrature hybrid's schematics and layouts, its capacitors sized on the node wiring in FILE (`data/hybrid_wiring.txt`), and fails when two of its spirals couple by 1 percent or more of the smaller one's inductance unless a row own:mutual:kemiq_hybrid of the pending list holds it |
+| `kemiq hybrid-assemble NETLIST FILE` | writes the hybrid block's netlist for sign-off from the extracted core and its spirals |
+| `make hybrid-wiring` | extracts the hybrid core again and fails when any node's wiring differs by 1 fF or more from `data/hybrid_wiring.txt`, which `make hybrid-wiring-data` writes |
 | `kemiq mixer [--wiring NETLIST] [--out DIR]` | writes the mixer block's netlists with the tuned load sized on the output wiring of the extracted kemiq_gilbert in NETLIST (`build/extracted/kemiq_gilbert.spice` unless given), the netlist with each spiral's plate capacitance for the studies, the tuned load for `make wires` and the tank by hand, into DIR (`build` unless given) |
 
 `make` builds the views in two steps. `kemiq build` writes `kemiq_gilbert` and the spiral cells, and once `signoff extract` has extracted `kemiq_gilbert` into `build/extracted/kemiq_gilbert.spice`, `kemiq mixer` writes the mixer block's netlists from it.
@@ -44,14 +49,14 @@ Every laid-out cell is extracted with `parasitics = "rc"`. kemiq_gilbert extract
 | Path | Contents |
 |---|---|
 | `crates/kemiq-eq` | equation engine: output capacitance, emitter count, tuned load, hybrid, combiner |
-| `crates/kemiq-spiral` | spiral model of the kit's inductor2 and inductor3, its ngspice subcircuits and sizing |
+| `crates/kemiq-spiral` | spiral model of the kit's inductor2 and inductor3, its ngspice subcircuits, sizing and the mutual-inductance estimate of placed spirals |
 | `crates/kemiq-gen` | typed generator: netlists and GDS, the routing module that sizes every wire from its current (`route.rs`), the current-density check, the wire-inductance check and the wire-resistance estimate |
 | `crates/kemiq-measure` | measurements read from ngspice `wrdata` files: the mixer's wake time, and its output power, gain, VCE window, EVM and carrier leakage over its four held states |
-| `crates/kemiq` | the `kemiq` command (`kemiq devices`, `kemiq build`, `kemiq mixer`, `kemiq size`, `kemiq currents`, `kemiq wires`, `kemiq resistance`, `kemiq coupling`, `kemiq measure wake`, `kemiq measure states`) |
+| `crates/kemiq` | the `kemiq` command (`kemiq devices`, `kemiq build`, `kemiq mixer`, `kemiq hybrid`, `kemiq hybrid-wiring`, `kemiq hybrid-wiring-check`, `kemiq hybrid-assemble`, `kemiq size`, `kemiq currents`, `kemiq wires`, `kemiq resistance`, `kemiq coupling`, `kemiq measure wake`, `kemiq measure states`) |
 | `layout/` | KLayout Python that draws the device cells (`layout/devices.py`) and checks the ground shield under every spiral (`layout/shield_check.py`) |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `data/` | the kit's current-density limits and its sheet and via resistances, each with the script that extracts it from the process specification |
-| `benches/` | ngspice decks that `signoff` runs on the mixer block: `supply.sp`, and the short forms `wake.sp`, `states.sp` and `leak.sp` (`doc/mixer.rst`, Short forms) |
+| `data/` | the kit's current-density limits and its sheet and via resistances, each with the script that extracts it from the process specification, and the hybrid core's node wiring, written by `make hybrid-wiring-data` |
+| `benches/` | ngspice decks that `signoff` runs: on the mixer block `supply.sp` and the short forms `wake.sp`, `states.sp` and `leak.sp` (`doc/mixer.rst`, Short forms), on the hybrid `balance.sp` (`doc/hybrid.rst`) |
 | `benches/study/` | studies run outside CI: the extracted kemiq_gilbert in a short .tran, the full forms of the wake, states and leak benches with `short_forms.sh` and `compare_forms.py`, which hold the short forms that sign-off runs to them, and `run_times.py`, the CPU seconds of every bench run of a sign-off run |
-| `doc/` | design review table, equation engine, spiral model, current density, kemiq_gilbert, mixer block, fT sweep record |
+| `doc/` | design review table, equation engine, spiral model, current density, kemiq_gilbert, mixer block, quadrature hybrid, fT sweep record |
 | `tests/` | own checks and their cases, fault patches under `tests/faults` |
