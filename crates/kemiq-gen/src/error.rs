@@ -31,3 +31,27 @@ impl fmt::Display for GenError {
 impl std::error::Error for GenError {}
 
 pub type Result<T> = std::result::Result<T, GenError>;
+
+impl From<kemiq_layout::LayoutError> for GenError {
+    fn from(error: kemiq_layout::LayoutError) -> Self {
+        use kemiq_layout::LayoutError as L;
+        match error {
+            L::Param(msg) => GenError::Param(msg),
+            L::Device { path, reason } => GenError::Device { path, reason },
+            L::Layout(msg) => GenError::Layout(msg),
+            L::Io { path, source } => GenError::Io { path, source },
+        }
+    }
+}
+
+impl From<kemiq_check::CheckError> for GenError {
+    fn from(error: kemiq_check::CheckError) -> Self {
+        use kemiq_check::CheckError as C;
+        match error {
+            C::Param(msg) => GenError::Param(msg),
+            C::Device { path, reason } => GenError::Device { path, reason },
+            C::Layout(msg) => GenError::Layout(msg),
+            C::Io { path, source } => GenError::Io { path, source },
+        }
+    }
+}

@@ -2,16 +2,19 @@ use std::path::Path;
 
 use gds21::GdsLibrary;
 
-use crate::cell::CellBuilder;
-use crate::current::{Branch, Conductor, Heating, Limits, Probe};
-use crate::device::{DeviceRequest, DeviceView, Ring};
 use crate::error::{GenError, Result};
-use crate::geom::Rect;
-use crate::layers::{self, Layer, METAL1, METAL2, METAL3, METAL4, TOPMETAL1, TOPMETAL2};
-use crate::npn::{Npn13G2, MAX_EMITTERS};
-use crate::resistance::{Element, ResistancePath, Step};
-use crate::route::{self, mirror, snap, Crossing, DeviceStack, Load, Router, BAR_HEIGHT, ENDCAP};
-use crate::wires::{Comparison, Piece, WirePath};
+use kemiq_check::resistance::{Element, ResistancePath, Step};
+use kemiq_check::wires::{Comparison, Piece, WirePath};
+use kemiq_layout::branch::{Branch, Probe};
+use kemiq_layout::cell::CellBuilder;
+use kemiq_layout::device::{DeviceRequest, DeviceView, Ring};
+use kemiq_layout::geom::Rect;
+use kemiq_layout::layers::{self, Layer, METAL1, METAL2, METAL3, METAL4, TOPMETAL1, TOPMETAL2};
+use kemiq_layout::npn::{Npn13G2, MAX_EMITTERS};
+use kemiq_layout::route::{
+    self, mirror, snap, Crossing, DeviceStack, Load, Router, BAR_HEIGHT, ENDCAP,
+};
+use kemiq_layout::rules::{Conductor, Heating, Limits};
 
 pub const CELL: &str = "kemiq_gilbert";
 
@@ -442,7 +445,7 @@ impl GilbertCell {
                 }
             }
             structs.push(cell.finish());
-            Ok(crate::cell::library(structs))
+            Ok(kemiq_layout::cell::library(structs))
         })
     }
 

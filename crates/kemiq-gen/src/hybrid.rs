@@ -10,15 +10,15 @@ use kemiq_spiral::mutual::PlacedSpiral;
 use kemiq_spiral::sizing::{self, Request};
 use kemiq_spiral::stack::Process;
 
-use crate::cell::CellBuilder;
-use crate::device::{DeviceRequest, DeviceView, PinLayers};
 use crate::error::{GenError, Result};
-use crate::geom::Rect;
-use crate::layers::{
+use crate::spiral::{self, SpiralCell, FRAME_OFFSET, FRAME_WIDTH};
+use kemiq_layout::cell::CellBuilder;
+use kemiq_layout::device::{DeviceRequest, DeviceView, PinLayers};
+use kemiq_layout::geom::Rect;
+use kemiq_layout::layers::{
     self, Layer, Metal, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2,
 };
-use crate::primitives::{CapCmim, Rppd};
-use crate::spiral::{self, SpiralCell, FRAME_OFFSET, FRAME_WIDTH};
+use kemiq_layout::primitives::{CapCmim, Rppd};
 
 pub const CORE: &str = "kemiq_hybrid_core";
 pub const BLOCK: &str = "kemiq_hybrid";
@@ -724,7 +724,7 @@ impl HybridDesign {
                 region.y0 += TAP_WIDTH;
                 region.y1 -= TAP_WIDTH;
             }
-            core.rects(layers::CONT, &crate::route::tie_contacts(&region));
+            core.rects(layers::CONT, &kemiq_layout::route::tie_contacts(&region));
         }
         let vss_pin = Rect::new(-1000, -1000, 1000, 1000);
         core.port(METAL5, vss_pin, "vss");

@@ -1,8 +1,8 @@
 use crate::error::{GenError, Result};
 use crate::gilbert::{self, GilbertCell};
 use crate::mixer_sizing::MixerSizing;
-use crate::npn::Npn13G2;
-use crate::primitives::{CapCmim, Channel, HvMos, Rppd};
+use kemiq_layout::npn::Npn13G2;
+use kemiq_layout::primitives::{CapCmim, Channel, HvMos, Rppd};
 
 pub const CORE: &str = "kemiq_mixer_core";
 pub const BLOCK: &str = "kemiq_mixer";
@@ -150,8 +150,8 @@ impl Netlist {
     }
 }
 
-fn named(name: &str, error: GenError) -> GenError {
-    match error {
+fn named(name: &str, error: impl Into<GenError>) -> GenError {
+    match error.into() {
         GenError::Param(reason) => GenError::Param(format!("x{name}: {reason}")),
         other => other,
     }

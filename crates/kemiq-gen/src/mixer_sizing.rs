@@ -16,7 +16,7 @@ use kemiq_spiral::stack::Process;
 
 use crate::error::{GenError, Result};
 use crate::gilbert::{MAX_DEVICES, TAIL_FACTOR};
-use crate::npn::Npn13G2;
+use kemiq_layout::npn::Npn13G2;
 
 /// Folders of the output-capacitance runs under the run folder, emptied before each run.
 pub const CAPACITANCE_RUN: &str = "cout";

@@ -5,12 +5,13 @@ use kemiq_spiral::deck;
 use kemiq_spiral::geometry::{Geometry, SpiralKind};
 use kemiq_spiral::model::Plate;
 
-use crate::cell::CellBuilder;
-use crate::current::{self, Branch, Conductor, Heating, Probe, Section};
-use crate::device::{DeviceRequest, DeviceView, PinLayers};
 use crate::error::{GenError, Result};
-use crate::geom::Rect;
-use crate::layers::{self, METAL1, TOPMETAL1, TOPMETAL2};
+use kemiq_layout::branch::{Branch, Probe, Section};
+use kemiq_layout::cell::CellBuilder;
+use kemiq_layout::device::{DeviceRequest, DeviceView, PinLayers};
+use kemiq_layout::geom::Rect;
+use kemiq_layout::layers::{self, METAL1, TOPMETAL1, TOPMETAL2};
+use kemiq_layout::rules::{Conductor, Heating};
 
 /// Port order of the subcircuit of an inductor2 cell.
 pub const PORTS: [&str; 3] = ["la", "lb", "vss"];
@@ -264,7 +265,7 @@ impl SpiralCell {
         let mut structs = device.structs.clone();
         structs.push(cell.finish());
         Ok(SpiralLayout {
-            library: crate::cell::library(structs),
+            library: kemiq_layout::cell::library(structs),
             shield_coverage: shield.coverage,
         })
     }
@@ -287,8 +288,8 @@ impl SpiralCell {
         view.structs = view
             .structs
             .iter()
-            .map(current::outline_paths)
-            .collect::<Result<_>>()?;
+            .map(kemiq_layout::flat::outline_paths)
+            .collect::<kemiq_layout::Result<_>>()?;
 
         let markers = view.polygons(layers::IND);
         let marker = match markers.as_slice() {
@@ -761,7 +762,7 @@ impl Shield {
                 region.y0 = outer.y0 + FRAME_WIDTH + CONT_CORNER_GAP;
                 region.y1 = outer.y1 - FRAME_WIDTH - CONT_CORNER_GAP;
             }
-            contacts.extend(crate::route::tie_contacts(&region));
+            contacts.extend(kemiq_layout::route::tie_contacts(&region));
         }
 
         Ok(Shield {
@@ -927,7 +928,7 @@ fn clipped_area(rect: &Rect, convex: &[(i32, i32)]) -> f64 {
 #[cfg(test)]
 mod tests {
     use super::{clipped_area, microns};
-    use crate::geom::Rect;
+    use kemiq_layout::geom::Rect;
 
     #[test]
     fn lengths_print_as_pcell_strings() {

@@ -2,11 +2,11 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use gds21::GdsElement;
-use kemiq_gen::geom::Rect;
 use kemiq_gen::gilbert::{GilbertCell, PORTS};
-use kemiq_gen::layers::{self, Layer, METAL1, METAL2, METAL3, METAL4, TOPMETAL1, TOPMETAL2};
-use kemiq_gen::npn::Npn13G2;
 use kemiq_gen::GenError;
+use kemiq_layout::geom::Rect;
+use kemiq_layout::layers::{self, Layer, METAL1, METAL2, METAL3, METAL4, TOPMETAL1, TOPMETAL2};
+use kemiq_layout::npn::Npn13G2;
 
 mod common;
 use common::{limits, loads, run_dir, stand_in_npn};

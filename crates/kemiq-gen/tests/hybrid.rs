@@ -1,10 +1,10 @@
 use std::sync::OnceLock;
 
-use kemiq_gen::geom::Rect;
 use kemiq_gen::hybrid::{
     turn, turn_rect, Floorplan, HybridDesign, NodeWiring, CENTRE_ABOVE_CARRIER, CORE_PORTS,
     MIN_QUALITY, NODES, PORTS, WIRING_TOLERANCE,
 };
+use kemiq_layout::geom::Rect;
 use kemiq_spiral::deck;
 use kemiq_spiral::geometry::{Geometry, SpiralKind};
 use kemiq_spiral::stack::Process;

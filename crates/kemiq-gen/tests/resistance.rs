@@ -1,12 +1,12 @@
 use std::path::{Path, PathBuf};
 
 use gds21::{GdsElement, GdsLibrary, GdsStruct, GdsUnits};
-use kemiq_gen::current::Conductor;
-use kemiq_gen::geom::Rect;
+use kemiq_check::resistance::{estimate, Element, ResistancePath, Step};
+use kemiq_check::resistivity::Resistivity;
+use kemiq_check::wires::Piece;
 use kemiq_gen::gilbert::GilbertCell;
-use kemiq_gen::resistance::{estimate, Element, ResistancePath, Step};
-use kemiq_gen::resistivity::Resistivity;
-use kemiq_gen::wires::Piece;
+use kemiq_layout::geom::Rect;
+use kemiq_layout::rules::Conductor;
 
 mod common;
 use common::{built_gilbert, limits, loads, rect, run_dir};
@@ -37,7 +37,7 @@ fn path(label: &str, group: &str, steps: Vec<Step>) -> ResistancePath {
     }
 }
 
-fn layer(conductor: Conductor) -> kemiq_gen::layers::Layer {
+fn layer(conductor: Conductor) -> kemiq_layout::layers::Layer {
     conductor.layer()
 }
 

@@ -1,9 +1,9 @@
 use std::fs;
 
-use kemiq_gen::current::{Conductor, Heating};
-use kemiq_gen::device::DeviceView;
-use kemiq_gen::geom::Rect;
-use kemiq_gen::route::{self, DeviceStack, Load, Router};
+use kemiq_layout::device::DeviceView;
+use kemiq_layout::geom::Rect;
+use kemiq_layout::route::{self, DeviceStack, Load, Router};
+use kemiq_layout::rules::{Conductor, Heating};
 
 mod common;
 use common::{limits, run_dir, stand_in_npn};

@@ -2,9 +2,9 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
-use kemiq_gen::geom::Rect;
-use kemiq_gen::layers::{self, Layer, METAL1, TOPMETAL1, TOPMETAL2};
 use kemiq_gen::spiral::{self, Shield, SpiralCell, CENTRE_TAP_PORTS, FRAME_OPENING, PORTS};
+use kemiq_layout::geom::Rect;
+use kemiq_layout::layers::{self, Layer, METAL1, TOPMETAL1, TOPMETAL2};
 use kemiq_spiral::geometry::{Geometry, SpiralKind};
 use kemiq_spiral::model::Plate;
 

@@ -2,14 +2,14 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use gds21::{GdsElement, GdsLibrary, GdsPath, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+use kemiq_check::current::{self, CapacityReport};
 use kemiq_eq::electromigration::derating;
-use kemiq_gen::current::{
-    self, Branch, CapacityReport, Conductor, Heating, Limits, Probe, Section,
-};
-use kemiq_gen::geom::Rect;
-use kemiq_gen::layers::{self, Layer, TOPMETAL1, TOPMETAL2};
 use kemiq_gen::spiral::{self, SpiralCell};
 use kemiq_gen::Result;
+use kemiq_layout::branch::{Branch, Probe, Section};
+use kemiq_layout::geom::Rect;
+use kemiq_layout::layers::{self, Layer, TOPMETAL1, TOPMETAL2};
+use kemiq_layout::rules::{Conductor, Heating, Limits};
 use kemiq_spiral::geometry::{Geometry, SpiralKind};
 
 mod common;
@@ -389,9 +389,14 @@ fn measure(test: &str, cell: &SpiralCell, view: &GdsLibrary) -> (PathBuf, Result
         .unwrap();
     let gds = dir.join(format!("{}.gds", cell.cell_name()));
     cell.layout(&dir).unwrap().library.save(&gds).unwrap();
-    let report = cell
-        .branches(&dir)
-        .and_then(|branches| current::capacity(&gds, &cell.cell_name(), &limits(), &branches));
+    let report = cell.branches(&dir).and_then(|branches| {
+        Ok(current::capacity(
+            &gds,
+            &cell.cell_name(),
+            &limits(),
+            &branches,
+        )?)
+    });
     (dir, report)
 }
 
@@ -897,13 +902,13 @@ fn paths_are_read_as_their_outlines() {
         "bend",
         path(&[(0, 0), (10_000, 0), (10_000, 10_000)], 2000, 2),
     );
-    let layout = current::FlatLayout::load_outlined(&gds, TOP).unwrap();
+    let layout = kemiq_layout::flat::FlatLayout::load_outlined(&gds, TOP).unwrap();
     let width = |from, to| layout.width_along(Conductor::TopMetal2, from, to);
     assert_eq!(width((5_000, -5_000), (5_000, 5_000)), 2000.0);
     assert_eq!(width((5_000, 5_000), (15_000, 5_000)), 2000.0);
     assert_eq!(width((-5_000, 0), (20_000, 0)), 12_000.0);
     assert_eq!(width((10_000, -5_000), (10_000, 20_000)), 12_000.0);
-    assert!(current::FlatLayout::load(&gds, TOP).is_err());
+    assert!(kemiq_layout::flat::FlatLayout::load(&gds, TOP).is_err());
 
     for (name, element, word) in [
         ("odd", path(&[(0, 0), (10_000, 0)], 2001, 0), "2001 nm wide"),
@@ -915,7 +920,7 @@ fn paths_are_read_as_their_outlines() {
         ("point", path(&[(0, 0)], 2000, 0), "of 1 points"),
     ] {
         let gds = write(name, element);
-        let error = current::FlatLayout::load_outlined(&gds, TOP)
+        let error = kemiq_layout::flat::FlatLayout::load_outlined(&gds, TOP)
             .unwrap_err()
             .to_string();
         assert!(error.contains(word), "{name}: {error}");

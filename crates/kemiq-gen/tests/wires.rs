@@ -2,15 +2,16 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use gds21::{GdsElement, GdsLibrary, GdsStruct, GdsUnits};
-use kemiq_gen::current::{Conductor, FlatLayout};
-use kemiq_gen::geom::Rect;
-use kemiq_gen::gilbert::GilbertCell;
-use kemiq_gen::layers::{TOPMETAL1, TOPMETAL2};
-use kemiq_gen::wires::{
+use kemiq_check::wires::{
     check, check_layout, judge, parse_tuned_load, pending_row, read_tuned_load, tuned_load_text,
     Comparison, Outcome, Piece, Report, WirePath, LIMIT_FRACTION,
 };
-use kemiq_gen::GenError;
+use kemiq_check::CheckError;
+use kemiq_gen::gilbert::GilbertCell;
+use kemiq_layout::flat::FlatLayout;
+use kemiq_layout::geom::Rect;
+use kemiq_layout::layers::{TOPMETAL1, TOPMETAL2};
+use kemiq_layout::rules::Conductor;
 use kemiq_spiral::stack::{Conductor as Metal, Gap, Process, Stack};
 
 mod common;
@@ -99,7 +100,7 @@ fn run(layout: &FlatLayout, comparisons: &[Comparison], tuned_load: f64) -> Repo
     check_layout(layout, &stack(), comparisons, tuned_load).expect("the check runs")
 }
 
-fn error(result: kemiq_gen::Result<Report>) -> String {
+fn error(result: kemiq_check::Result<Report>) -> String {
     result.expect_err("the check fails").to_string()
 }
 
@@ -205,7 +206,7 @@ fn missing_or_garbled_input_fails() {
     let checked = |gds: &Path, cell: &str| check(gds, cell, &stack(), &comparisons, 100e-12);
 
     let missing = checked(&dir.join("none.gds"), TOP).unwrap_err();
-    assert!(matches!(missing, GenError::Io { .. }), "{missing}");
+    assert!(matches!(missing, CheckError::Io { .. }), "{missing}");
     fs::write(dir.join("text.gds"), b"this is no GDS at all").unwrap();
     assert!(error(checked(&dir.join("text.gds"), TOP)).contains("not readable GDS"));
     let gds = write_gds(&dir, "bar", vec![metal]);
@@ -354,7 +355,7 @@ fn tuned_load_file() {
 
     let dir = run_dir("wires-load");
     let missing = read_tuned_load(&dir.join("tuned_load.txt")).unwrap_err();
-    assert!(matches!(missing, GenError::Io { .. }), "{missing}");
+    assert!(matches!(missing, CheckError::Io { .. }), "{missing}");
     fs::write(dir.join("garbled.txt"), "tuned_load_h = 1.2e-1O\n").unwrap();
     let garbled = read_tuned_load(&dir.join("garbled.txt"))
         .unwrap_err()
@@ -417,10 +418,10 @@ fn only_an_exact_pending_row_holds_a_miss() {
     }
     assert!(judge(report(), TOP, None).is_err());
     let absent = judge(report(), TOP, Some(&dir.join("none"))).unwrap_err();
-    assert!(matches!(absent, GenError::Io { .. }), "{absent}");
+    assert!(matches!(absent, CheckError::Io { .. }), "{absent}");
 
     // an error is never held
-    let failed = Err(GenError::Layout("not readable GDS".into()));
+    let failed = Err(CheckError::Layout("not readable GDS".into()));
     assert!(judge(failed, TOP, Some(&exact)).is_err());
 
     let met = Ok(run(&layout, &[compare("bars", &long, &long)], 100e-12));

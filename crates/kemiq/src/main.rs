@@ -2,17 +2,19 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
+use kemiq_check::current;
+use kemiq_check::resistance;
+use kemiq_check::resistivity::Resistivity;
+use kemiq_check::wires::{self, Outcome};
 use kemiq_eq::spice::Kit;
-use kemiq_gen::current::{self, Limits};
 use kemiq_gen::gilbert::{self, BranchLoads, GilbertCell};
 use kemiq_gen::hybrid::{self, HybridDesign, NodeWiring};
 use kemiq_gen::mixer::{self, BiasDesign, Mixer, MixerCore};
 use kemiq_gen::mixer_sizing::{self, MixerSpec};
-use kemiq_gen::resistance;
-use kemiq_gen::resistivity::Resistivity;
 use kemiq_gen::spiral;
-use kemiq_gen::wires::{self, Outcome};
 use kemiq_gen::GenError;
+use kemiq_layout::rules::Limits;
+use kemiq_layout::thermal;
 use kemiq_spiral::model::{evaluate, CARRIER_HZ};
 use kemiq_spiral::stack::Process;
 use kemiq_spiral::subckt;
@@ -118,8 +120,8 @@ fn gilbert_loads(cell: &GilbertCell) -> Result<BranchLoads, GenError> {
     let kit = Kit::from_env().map_err(|e| GenError::Param(e.to_string()))?;
     let models = kit.models().join("sg13g2_hbt_mod.lib");
     Ok(BranchLoads::new(
-        current::npn13g2_thermal_resistance(&models, cell.quad().emitters())?,
-        current::npn13g2_thermal_resistance(&models, cell.data().emitters())?,
+        thermal::npn13g2_thermal_resistance(&models, cell.quad().emitters())?,
+        thermal::npn13g2_thermal_resistance(&models, cell.data().emitters())?,
     ))
 }
 
@@ -196,7 +198,7 @@ fn build(device_dir: &Path, limits: &Path, out: &Path) -> Result<(), GenError> {
 /// kemiq_gilbert in `wiring`, both cells of the block alike.
 fn mixer_views(wiring: &Path, out: &Path) -> Result<(), GenError> {
     let cell = GilbertCell::default();
-    let per_cell = kemiq_gen::coupling::output_wiring(wiring)?;
+    let per_cell = kemiq_check::coupling::output_wiring(wiring)?;
     let spec = MixerSpec {
         frequency: CARRIER_HZ,
         tail_current: cell.tail_current(),
@@ -297,7 +299,7 @@ fn hybrid_views(
     let drawn = design.layout(device_dir)?;
     for (name, structs) in [(hybrid::CORE, drawn.core), (hybrid::BLOCK, drawn.block)] {
         let gds = out.join(format!("{name}.gds"));
-        kemiq_gen::cell::library(structs)
+        kemiq_layout::cell::library(structs)
             .save(&gds)
             .map_err(|e| GenError::Layout(format!("writing {}: {e}", gds.display())))?;
     }
@@ -370,7 +372,7 @@ fn hybrid_views(
 
 /// Each node's capacitance besides its cap_cmim in the extracted core, for the sizing.
 fn hybrid_wiring(netlist: &Path, out: &Path) -> Result<(), GenError> {
-    let couplings = kemiq_gen::coupling::Couplings::load(netlist)?;
+    let couplings = kemiq_check::coupling::Couplings::load(netlist)?;
     let mut values = [0.0; 4];
     for (slot, node) in hybrid::NODES.iter().enumerate() {
         values[slot] = couplings.total_ff(node) * 1e-15;
@@ -434,7 +436,7 @@ fn hybrid_assembled(core: &Path, out: &Path) -> Result<(), GenError> {
     netlist.push_str(&format!(".ends {}\n", hybrid::BLOCK));
     write(out, netlist.as_bytes())?;
 
-    let core_capacitance: f64 = kemiq_gen::coupling::Couplings::load(core)?.total_pairs_ff();
+    let core_capacitance: f64 = kemiq_check::coupling::Couplings::load(core)?.total_pairs_ff();
     let plates: f64 = design
         .arms
         .iter()
@@ -479,7 +481,7 @@ fn currents(cell_name: &str, device_dir: &Path, limits: &Path, gds: &Path) -> Re
             report.sections().len(),
             started.elapsed().as_secs_f64() * 1e3
         );
-        return report.verdict();
+        return Ok(report.verdict()?);
     }
 
     let cell = GilbertCell::default();
@@ -504,7 +506,7 @@ fn currents(cell_name: &str, device_dir: &Path, limits: &Path, gds: &Path) -> Re
         report.sections().len(),
         started.elapsed().as_secs_f64() * 1e3
     );
-    report.verdict()
+    Ok(report.verdict()?)
 }
 
 fn wires(
@@ -628,8 +630,9 @@ fn main() -> ExitCode {
         Some("hybrid-assemble") if args.len() == 3 => {
             hybrid_assembled(Path::new(&args[1]), Path::new(&args[2]))
         }
-        Some("coupling") if args.len() == 2 => kemiq_gen::coupling::check(Path::new(&args[1]))
-            .map(|report| print!("{}", report.table())),
+        Some("coupling") if args.len() == 2 => kemiq_check::coupling::check(Path::new(&args[1]))
+            .map(|report| print!("{}", report.table()))
+            .map_err(GenError::from),
         Some("currents")
             if args.len() >= 2
                 && options_valid(

@@ -4,8 +4,8 @@ use std::fs;
 use std::path::PathBuf;
 
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
-use kemiq_gen::geom::Rect;
-use kemiq_gen::layers::{self, Layer, METAL1, METAL2};
+use kemiq_layout::geom::Rect;
+use kemiq_layout::layers::{self, Layer, METAL1, METAL2};
 
 /// A fresh folder for one test of one process.
 pub fn run_dir(test: &str) -> PathBuf {
@@ -134,10 +134,10 @@ pub const CENTRE_TAP_MARKER: [(i32, i32); 8] = [
     (20310, 0),
 ];
 
-pub fn limits() -> kemiq_gen::current::Limits {
+pub fn limits() -> kemiq_layout::rules::Limits {
     let path =
         std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../../data/current_limits.txt");
-    kemiq_gen::current::Limits::load(&path).expect("the committed limits table")
+    kemiq_layout::rules::Limits::load(&path).expect("the committed limits table")
 }
 
 /// Branch loads with the thermal resistance that the kit's model card gives for Nx = 10.

@@ -1,11 +1,12 @@
 use kemiq_eq::electromigration::derating;
 
+use crate::branch::{Probe, Section};
 use crate::cell::CellBuilder;
-use crate::current::{Conductor, Heating, Limits, Probe, Section};
 use crate::device::{DeviceView, Ring};
-use crate::error::{GenError, Result};
+use crate::error::{LayoutError, Result};
 use crate::geom::Rect;
 use crate::layers::{self, Layer, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1};
+use crate::rules::{Conductor, Heating, Limits};
 
 pub const GRID: i32 = layers::GRID;
 
@@ -59,7 +60,10 @@ pub fn cut_rule(conductor: Conductor) -> Result<CutRule> {
             layers::TOPVIA2_PITCH,
             layers::TOPVIA2_ENCLOSURE,
         ),
-        other => Err(GenError::Param(format!("{} is no cut layer", other.name()))),
+        other => Err(LayoutError::Param(format!(
+            "{} is no cut layer",
+            other.name()
+        ))),
     }
 }
 
@@ -80,13 +84,13 @@ impl<'a> Router<'a> {
 
     fn factor(&self, load: &Load, what: &str) -> Result<f64> {
         if !load.current.is_finite() || load.current < 0.0 {
-            return Err(GenError::Param(format!(
+            return Err(LayoutError::Param(format!(
                 "{what}: current {} A must be finite and not negative",
                 load.current
             )));
         }
         let temperature = load.heating.temperature()?;
-        derating(temperature).map_err(|e| GenError::Param(format!("{what}: {e}")))
+        derating(temperature).map_err(|e| LayoutError::Param(format!("{what}: {e}")))
     }
 
     /// Cuts needed for `load`.
@@ -112,7 +116,7 @@ impl<'a> Router<'a> {
         let needed = ((needed_um * 1000.0 / GRID as f64) * (1.0 - 1e-9)).ceil() as i32 * GRID;
         let width = needed.max(minimum);
         if width > room {
-            return Err(GenError::Layout(format!(
+            return Err(LayoutError::Layout(format!(
                 "{what}: {} at {:.3} mA needs {:.3} um, {:.3} um of room",
                 conductor.name(),
                 load.current * 1e3,
@@ -136,7 +140,7 @@ impl<'a> Router<'a> {
         let cuts = region.cut_array(rule.size, rule.pitch, GRID);
         let needed = self.cuts_needed(conductor, load, what)?;
         if (cuts.len() as u64) < needed.max(1) {
-            return Err(GenError::Layout(format!(
+            return Err(LayoutError::Layout(format!(
                 "{what}: {} {} fit where {:.3} mA needs {}",
                 cuts.len(),
                 conductor.name(),
@@ -218,7 +222,7 @@ impl DeviceStack {
     /// The stack on a device view with C, B and E pins from the PCell, in the view's own
     /// coordinates.
     pub fn of(view: &DeviceView) -> Result<DeviceStack> {
-        let fail = |reason: &str| GenError::Layout(format!("device {}: {reason}", view.name));
+        let fail = |reason: &str| LayoutError::Layout(format!("device {}: {reason}", view.name));
         let ring = view.ring.ok_or_else(|| fail("no substrate ring"))?;
         let (_, c_bar) = view.pin("C")?;
         let (_, b_bar) = view.pin("B")?;
@@ -373,7 +377,7 @@ impl DeviceStack {
         ] {
             let needed = router.cuts_needed(conductor, load, &what(part))?;
             if drawn < needed.max(1) {
-                return Err(GenError::Layout(format!(
+                return Err(LayoutError::Layout(format!(
                     "{}: {drawn} {} in the PCell where {:.3} mA needs {needed}",
                     what(part),
                     conductor.name(),

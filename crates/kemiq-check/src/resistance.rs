@@ -3,12 +3,13 @@ use std::path::Path;
 
 use kemiq_eq::electromigration::HOTTEST_DIE_C;
 
-use crate::current::{Conductor, FlatLayout};
-use crate::error::{GenError, Result};
-use crate::geom::Rect;
-use crate::layers::GRID;
+use crate::error::{CheckError, Result};
 use crate::resistivity::{Resistivity, Spread};
 use crate::wires::{measured_width, Piece};
+use kemiq_layout::flat::FlatLayout;
+use kemiq_layout::geom::Rect;
+use kemiq_layout::layers::GRID;
+use kemiq_layout::rules::Conductor;
 
 const NM_PER_UM: f64 = 1000.0;
 
@@ -225,7 +226,7 @@ pub fn estimate_layout(
                 .iter()
                 .map(|step| {
                     measure(layout, resistivity, step).map_err(|reason| {
-                        GenError::Layout(format!(
+                        CheckError::Layout(format!(
                             "wire resistance: path {} step {} on {}: {reason}",
                             path.label,
                             step.label,
@@ -248,7 +249,7 @@ pub fn estimate_layout(
 }
 
 fn validate(paths: &[ResistancePath]) -> Result<()> {
-    let refuse = |what: String| Err(GenError::Param(format!("wire resistance: {what}")));
+    let refuse = |what: String| Err(CheckError::Param(format!("wire resistance: {what}")));
     if paths.is_empty() {
         return refuse("no path to estimate".into());
     }

@@ -3,7 +3,7 @@ use std::path::Path;
 
 use gds21::{GdsElement, GdsLibrary, GdsStruct};
 
-use crate::error::{GenError, Result};
+use crate::error::{LayoutError, Result};
 use crate::geom::Rect;
 use crate::layers::{self, Layer};
 
@@ -79,7 +79,7 @@ impl DeviceView {
         style: &PinLayers,
     ) -> Result<DeviceView> {
         let path = dir.join(format!("{name}.gds"));
-        let fail = |reason: String| GenError::Device {
+        let fail = |reason: String| LayoutError::Device {
             path: path.clone(),
             reason,
         };
@@ -191,7 +191,7 @@ impl DeviceView {
         self.pins
             .get(name)
             .copied()
-            .ok_or_else(|| GenError::Layout(format!("device {} has no pin {name}", self.name)))
+            .ok_or_else(|| LayoutError::Layout(format!("device {} has no pin {name}", self.name)))
     }
 }
 

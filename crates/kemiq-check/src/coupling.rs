@@ -4,7 +4,7 @@ use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use crate::error::{GenError, Result};
+use crate::error::{CheckError, Result};
 
 /// Differential pairs of kemiq_gilbert, positive half first.
 pub const PAIRS: [(&str, &str); 4] = [("outp", "outn"), ("lop", "lon"), ("ap", "an"), ("t1", "t2")];
@@ -91,12 +91,12 @@ fn net_of(node: &str) -> &str {
 
 impl Couplings {
     pub fn load(path: &Path) -> Result<Couplings> {
-        let text = fs::read_to_string(path).map_err(|source| GenError::Io {
+        let text = fs::read_to_string(path).map_err(|source| CheckError::Io {
             path: path.to_path_buf(),
             source,
         })?;
         Couplings::parse(&text)
-            .map_err(|reason| GenError::Param(format!("netlist {}: {reason}", path.display())))
+            .map_err(|reason| CheckError::Param(format!("netlist {}: {reason}", path.display())))
     }
 
     /// Reads every `Cname net net value` line. Devices, comments, continuations and dot
@@ -299,7 +299,7 @@ pub struct Report {
 pub fn check(netlist: &Path) -> Result<Report> {
     let rows = Couplings::load(netlist)?.rows();
     if rows.is_empty() {
-        return Err(GenError::Param(format!(
+        return Err(CheckError::Param(format!(
             "netlist {}: no net couples to a half of any differential pair",
             netlist.display()
         )));
@@ -385,5 +385,5 @@ impl Report {
 pub fn output_wiring(netlist: &Path) -> Result<f64> {
     Couplings::load(netlist)?
         .output_wiring()
-        .map_err(|reason| GenError::Param(format!("netlist {}: {reason}", netlist.display())))
+        .map_err(|reason| CheckError::Param(format!("netlist {}: {reason}", netlist.display())))
 }

@@ -1,7 +1,7 @@
 use std::path::{Path, PathBuf};
 
-use kemiq_gen::coupling::{check, Report, Row};
-use kemiq_gen::GenError;
+use kemiq_check::coupling::{check, Report, Row};
+use kemiq_check::CheckError;
 
 fn case(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -193,12 +193,12 @@ fn netlist_with_no_pair_coupled_fails() {
 
 #[test]
 fn missing_netlist_fails() {
-    assert!(matches!(check(&case("absent")), Err(GenError::Io { .. })));
+    assert!(matches!(check(&case("absent")), Err(CheckError::Io { .. })));
 }
 
 #[test]
 fn output_wiring_counts_the_other_output_twice_and_takes_the_larger() {
-    use kemiq_gen::coupling::Couplings;
+    use kemiq_check::coupling::Couplings;
     // outp: 10 to vss, 3 to t1, 2 to outn twice = 17 fF; outn: 12 to vss, 2 twice = 16 fF
     let text = "c1 outp vss 10f\nc2 outp__3 t1 3f\nc3 outp outn 2f\nc4 outn vss 12f\n";
     let couplings = Couplings::parse(text).unwrap();
@@ -219,8 +219,8 @@ fn output_wiring_counts_the_other_output_twice_and_takes_the_larger() {
         .output_wiring()
         .unwrap_err();
     assert!(reason.contains("no capacitor on outn"), "{reason}");
-    let missing = kemiq_gen::coupling::output_wiring(&case("no_such_netlist")).unwrap_err();
-    assert!(matches!(missing, GenError::Io { .. }), "{missing}");
-    let garbled = kemiq_gen::coupling::output_wiring(&case("garbled")).unwrap_err();
+    let missing = kemiq_check::coupling::output_wiring(&case("no_such_netlist")).unwrap_err();
+    assert!(matches!(missing, CheckError::Io { .. }), "{missing}");
+    let garbled = kemiq_check::coupling::output_wiring(&case("garbled")).unwrap_err();
     assert!(garbled.to_string().contains("line"), "{garbled}");
 }

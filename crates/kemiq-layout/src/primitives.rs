@@ -1,4 +1,4 @@
-use crate::error::{GenError, Result};
+use crate::error::{LayoutError, Result};
 
 const GRID_UM: f64 = 0.005;
 
@@ -55,16 +55,16 @@ impl Rppd {
     /// derated to 125 °C.
     pub fn for_ohms_carrying(ohms: f64, amperes: f64) -> Result<Rppd> {
         if !(amperes.is_finite() && amperes >= 0.0) {
-            return Err(GenError::Param(format!(
+            return Err(LayoutError::Param(format!(
                 "rppd carrying {amperes} A: the current must be finite and not negative"
             )));
         }
         let factor =
             kemiq_eq::electromigration::derating(kemiq_eq::electromigration::HOTTEST_DIE_C)
-                .map_err(|e| GenError::Param(e.to_string()))?;
+                .map_err(|e| LayoutError::Param(e.to_string()))?;
         let width_needed = amperes * 1e3 / (RPPD_MA_PER_UM * factor);
         if !(ohms.is_finite() && ohms > 0.0) {
-            return Err(GenError::Param(format!(
+            return Err(LayoutError::Param(format!(
                 "rppd of {ohms} ohm: it must be positive and finite"
             )));
         }
@@ -86,7 +86,7 @@ impl Rppd {
                 }
             }
         }
-        Err(GenError::Param(format!(
+        Err(LayoutError::Param(format!(
             "rppd of {ohms} ohm carrying {:.3} mA: no bar of 0.5 or 2 um width between \
              {RPPD_MIN_LENGTH} and {RPPD_MAX_LENGTH} um gives it with up to 16 in parallel",
             amperes * 1e3
@@ -121,13 +121,13 @@ pub struct CapCmim {
 impl CapCmim {
     pub fn for_farads(farads: f64) -> Result<CapCmim> {
         if !(farads.is_finite() && farads > 0.0) {
-            return Err(GenError::Param(format!(
+            return Err(LayoutError::Param(format!(
                 "cap_cmim of {farads} F: it must be positive and finite"
             )));
         }
         let side = snap((farads / CMIM_DENSITY).sqrt());
         if !(CMIM_MIN_SIDE..=CMIM_MAX_SIDE).contains(&side) {
-            return Err(GenError::Param(format!(
+            return Err(LayoutError::Param(format!(
                 "cap_cmim of {farads} F needs a {side:.2} um square, outside the kit's \
                  {CMIM_MIN_SIDE} to {CMIM_MAX_SIDE} um"
             )));
@@ -171,7 +171,7 @@ impl HvMos {
             || !(length.is_finite() && length >= HV_MIN_LENGTH)
             || !(finger.is_finite() && (HV_MIN_WIDTH..=HV_MAX_FINGER_WIDTH).contains(&finger))
         {
-            return Err(GenError::Param(format!(
+            return Err(LayoutError::Param(format!(
                 "hv MOS w = {width} um, l = {length} um, ng = {fingers}: the kit takes l from \
                  {HV_MIN_LENGTH} um and {HV_MIN_WIDTH} to {HV_MAX_FINGER_WIDTH} um per finger"
             )));

@@ -2,8 +2,8 @@ use std::collections::BTreeMap;
 use std::fs;
 use std::path::Path;
 
-use crate::current::Conductor;
-use crate::error::{GenError, Result};
+use crate::error::{CheckError, Result};
+use kemiq_layout::rules::Conductor;
 
 /// Rows that rate Cont on nSD, pSD, n+ GatPoly and p+ GatPoly apart.
 const CONTACT_ROWS: [&str; 4] = ["RCM1NSD", "RCM1PSD", "RCM1NPLY", "RCM1PPLY"];
@@ -107,12 +107,12 @@ fn positive(text: &str) -> Option<f64> {
 
 impl Resistivity {
     pub fn load(path: &Path) -> Result<Resistivity> {
-        let text = fs::read_to_string(path).map_err(|source| GenError::Io {
+        let text = fs::read_to_string(path).map_err(|source| CheckError::Io {
             path: path.to_path_buf(),
             source,
         })?;
         Resistivity::parse(&text).map_err(|reason| {
-            GenError::Param(format!("wire resistance {}: {reason}", path.display()))
+            CheckError::Param(format!("wire resistance {}: {reason}", path.display()))
         })
     }
 
@@ -211,14 +211,14 @@ impl Resistivity {
     /// 1 + TC1 (T - T0).
     pub fn sheet(&self, conductor: Conductor, spread: Spread, temperature_c: f64) -> Result<f64> {
         let (sheet, coefficient) = sheet_rows(conductor).ok_or_else(|| {
-            GenError::Param(format!(
+            CheckError::Param(format!(
                 "{} is a cut, which has no sheet resistance",
                 conductor.name()
             ))
         })?;
         let scale = 1.0 + self.coefficients[coefficient] * (temperature_c - self.measured_at);
         if !scale.is_finite() || scale <= 0.0 {
-            return Err(GenError::Param(format!(
+            return Err(CheckError::Param(format!(
                 "sheet resistance of {} at {temperature_c} °C, beyond its linear coefficient",
                 conductor.name()
             )));
@@ -230,14 +230,14 @@ impl Resistivity {
     /// temperature coefficient for cuts.
     pub fn cut(&self, conductor: Conductor, spread: Spread) -> Result<f64> {
         if conductor == Conductor::Cont {
-            return Err(GenError::Param(format!(
+            return Err(CheckError::Param(format!(
                 "Cont has no single cut resistance: the table rates contacts on nSD, pSD, \
                  n+ GatPoly and p+ GatPoly apart ({})",
                 CONTACT_ROWS.join(", ")
             )));
         }
         let row = cut_row(conductor).ok_or_else(|| {
-            GenError::Param(format!(
+            CheckError::Param(format!(
                 "{} is a metal, which has no cut resistance",
                 conductor.name()
             ))

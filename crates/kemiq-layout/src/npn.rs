@@ -1,4 +1,4 @@
-use crate::error::{GenError, Result};
+use crate::error::{LayoutError, Result};
 
 /// Largest emitter count that the npn13G2 PCell draws and its model card accepts.
 pub const MAX_EMITTERS: u32 = 10;
@@ -15,7 +15,7 @@ pub struct Npn13G2 {
 impl Npn13G2 {
     pub fn new(emitters: u32) -> Result<Self> {
         if emitters == 0 || emitters > MAX_EMITTERS {
-            return Err(GenError::Param(format!(
+            return Err(LayoutError::Param(format!(
                 "npn13G2 with Nx = {emitters}: the kit accepts 1 to {MAX_EMITTERS} emitters"
             )));
         }
@@ -43,12 +43,12 @@ impl Npn13G2 {
     pub fn check_current(&self, collector_current: f64, role: &str) -> Result<()> {
         let limit = MAX_CURRENT_PER_EMITTER * self.emitters as f64;
         if !collector_current.is_finite() || collector_current <= 0.0 {
-            return Err(GenError::Param(format!(
+            return Err(LayoutError::Param(format!(
                 "{role}: collector current {collector_current} A must be positive and finite"
             )));
         }
         if collector_current > limit {
-            return Err(GenError::Param(format!(
+            return Err(LayoutError::Param(format!(
                 "{role}: {:.3} mA in npn13G2 with Nx = {} exceeds the kit's {:.1} mA per emitter",
                 collector_current * 1e3,
                 self.emitters,

@@ -5,9 +5,10 @@ use std::path::Path;
 use kemiq_spiral::model::bar_inductance;
 use kemiq_spiral::stack::Stack;
 
-use crate::current::{Conductor, FlatLayout};
-use crate::error::{GenError, Result};
-use crate::layers::GRID;
+use crate::error::{CheckError, Result};
+use kemiq_layout::flat::FlatLayout;
+use kemiq_layout::layers::GRID;
+use kemiq_layout::rules::Conductor;
 
 /// Largest difference between the two paths of a comparison, per unit of the tuned load.
 pub const LIMIT_FRACTION: f64 = 0.02;
@@ -92,12 +93,12 @@ impl WirePath {
     /// not neighbours, whose mutual inductance the sum would leave out.
     pub fn validate(&self) -> Result<()> {
         if self.label.trim().is_empty() {
-            return Err(GenError::Param(
+            return Err(CheckError::Param(
                 "wire inductance: a path without a label".into(),
             ));
         }
         let refuse = |what: String| {
-            Err(GenError::Param(format!(
+            Err(CheckError::Param(format!(
                 "wire inductance: path {}: {what}",
                 self.label
             )))
@@ -367,30 +368,30 @@ impl Report {
             message.push_str("\n  ");
             message.push_str(&c.summary());
         }
-        Err(GenError::Layout(message))
+        Err(CheckError::Layout(message))
     }
 }
 
 fn validate(comparisons: &[Comparison], tuned_load: f64) -> Result<()> {
     if !tuned_load.is_finite() || tuned_load <= 0.0 {
-        return Err(GenError::Param(format!(
+        return Err(CheckError::Param(format!(
             "wire inductance: tuned load {tuned_load} H must be positive and finite"
         )));
     }
     if comparisons.is_empty() {
-        return Err(GenError::Param(
+        return Err(CheckError::Param(
             "wire inductance: no comparison to check".into(),
         ));
     }
     let mut labels: Vec<&str> = Vec::new();
     for c in comparisons {
         if c.label.trim().is_empty() {
-            return Err(GenError::Param(
+            return Err(CheckError::Param(
                 "wire inductance: a comparison without a label".into(),
             ));
         }
         if labels.contains(&c.label.as_str()) {
-            return Err(GenError::Param(format!(
+            return Err(CheckError::Param(format!(
                 "wire inductance: comparison {} is given twice",
                 c.label
             )));
@@ -462,7 +463,7 @@ fn measure(
     piece: &Piece,
 ) -> Result<PieceResult> {
     let fail = |what: String| {
-        GenError::Layout(format!(
+        CheckError::Layout(format!(
             "wire inductance: path {path} piece {number} ({}): {what}",
             piece.describe()
         ))
@@ -555,12 +556,12 @@ pub fn parse_tuned_load(text: &str) -> std::result::Result<f64, String> {
 }
 
 pub fn read_tuned_load(path: &Path) -> Result<f64> {
-    let text = fs::read_to_string(path).map_err(|source| GenError::Io {
+    let text = fs::read_to_string(path).map_err(|source| CheckError::Io {
         path: path.to_path_buf(),
         source,
     })?;
     parse_tuned_load(&text)
-        .map_err(|reason| GenError::Param(format!("tuned load {}: {reason}", path.display())))
+        .map_err(|reason| CheckError::Param(format!("tuned load {}: {reason}", path.display())))
 }
 
 /// The row of a pending list whose first word is exactly `own:wire_inductance:CELL`.
@@ -587,7 +588,7 @@ pub enum Outcome {
 pub fn judge(result: Result<Report>, cell: &str, pending: Option<&Path>) -> Result<Outcome> {
     let report = result?;
     let pending = match pending {
-        Some(path) => Some(fs::read_to_string(path).map_err(|source| GenError::Io {
+        Some(path) => Some(fs::read_to_string(path).map_err(|source| CheckError::Io {
             path: path.to_path_buf(),
             source,
         })?),

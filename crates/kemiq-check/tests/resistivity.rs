@@ -1,9 +1,9 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use kemiq_gen::current::Conductor;
-use kemiq_gen::resistivity::{Resistivity, Spread};
-use kemiq_gen::GenError;
+use kemiq_check::resistivity::{Resistivity, Spread};
+use kemiq_check::CheckError;
+use kemiq_layout::rules::Conductor;
 
 fn table_path() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("../../data/wire_resistance.txt")
@@ -96,6 +96,6 @@ fn metal_and_cut_apart() {
 fn missing_file() {
     let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("no_such_table.txt");
     let error = Resistivity::load(&path).unwrap_err();
-    assert!(matches!(error, GenError::Io { .. }), "{error}");
+    assert!(matches!(error, CheckError::Io { .. }), "{error}");
     assert!(error.to_string().contains("no_such_table.txt"), "{error}");
 }

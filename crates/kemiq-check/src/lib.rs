@@ -1,0 +1,8 @@
+pub mod coupling;
+pub mod current;
+mod error;
+pub mod resistance;
+pub mod resistivity;
+pub mod wires;
+
+pub use error::{CheckError, Result};

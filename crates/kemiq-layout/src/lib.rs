@@ -1,0 +1,14 @@
+pub mod branch;
+pub mod cell;
+pub mod device;
+mod error;
+pub mod flat;
+pub mod geom;
+pub mod layers;
+pub mod npn;
+pub mod primitives;
+pub mod route;
+pub mod rules;
+pub mod thermal;
+
+pub use error::{LayoutError, Result};
