@@ -208,7 +208,7 @@ The check covers DC only. AC currents, the RMS current of the LO-driven quad and
 Routing
 -------
 
-The routing module of the generator (``crates/kemiq-gen/src/route.rs``) draws the via stacks, straps, trunks, joints and substrate ties of every cell from the same limits table and derating. Each cut array is filled to its region and refused when it holds fewer cuts than the current of its branch needs, each strap and trunk is made as wide as its current needs (never narrower than a floor the cell gives, such as the width of two TopVia2 across a bar), and a device whose PCell contacts or emitter Via1 fall short of its current is refused before anything is drawn. ``kemiq build`` therefore refuses a layout that would fail the check. The check is still run on the written GDS, because it measures what was drawn and not what the router meant to draw.
+The routing module of the drawing crate (``crates/kemiq-layout/src/route.rs``) draws the via stacks, straps, trunks, joints and substrate ties of every cell from the same limits table and derating. Each cut array is filled to its region and refused when it holds fewer cuts than the current of its branch needs, each strap and trunk is made as wide as its current needs (never narrower than a floor the cell gives, such as the width of two TopVia2 across a bar), and a device whose PCell contacts or emitter Via1 fall short of its current is refused before anything is drawn. ``kemiq build`` therefore refuses a layout that would fail the check. The check is still run on the written GDS, because it measures what was drawn and not what the router meant to draw.
 
 kemiq_gilbert today
 -------------------

@@ -106,7 +106,7 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
      - Magic's RC extraction of kemiq_gilbert gives the wires that end on an npn13G2 no resistance. Every collector and emitter sits on its port node, and the 42 resistors lead from the ports to nodes that carry wiring capacitance alone, so the RC netlist moves the switching study's amplitude by 0.07 percent. The drawn paths hold 1.15 to 1.85 ohm per device typical and 2.38 to 3.73 ohm hot, mostly in the two TopVia2 of each crossing, and a quad device's emitter reaches its trunk through 1.14 ohm against the model's re of 2.85 ohm.
      - Weakens the check on the pout and tank rows.
      - ``kemiq resistance`` estimates each device pin's path to its port from the drawn cut arrays and metal with the kit's sheet and via resistances, and the split-net check of the mixer block carries each device group's collector and emitter resistance at the hot values at slow_hot. In the switching study the estimate costs 0.085 dB at the typical corner (``doc/gilbert.rst``, Wire resistance).
-     - ``make resistance`` in ``make test``, the cargo tests of ``crates/kemiq-gen/tests/resistance.rs`` and ``resistivity.rs``, and the third netlist of ``benches/study/gilbert_tran.sh``. The split-net check is not built yet and is open under ``unbuilt:extraction:spirals``.
+     - ``make resistance`` in ``make test``, the cargo tests of ``crates/kemiq-gen/tests/resistance.rs`` and ``crates/kemiq-check/tests/resistivity.rs``, and the third netlist of ``benches/study/gilbert_tran.sh``. The split-net check is not built yet and is open under ``unbuilt:extraction:spirals``.
    * - W1
      - Each output of the signed-off kemiq_gilbert carried 139.9 fF of wiring (44.6 fF to t1, 44.2 fF to t2, 43.2 fF to vss), 280 fF for the two cells of a block, so the schematic's tuned load put the tank near 17.4 GHz, and a load re-sized to about 65 pH lost so much parallel resistance that output power at slow_hot fell to about -0.7 dBm.
      - Blocks the release.

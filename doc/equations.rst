@@ -113,7 +113,7 @@ Checks against something outside the crate
      - ``least_is_the_floor_of_what_sizing_reaches`` of kemiq-spiral
    * - output wiring
      - 17 fF by hand for a netlist of four capacitors written in the test, with the capacitor between outp and outn counted twice and the larger output taken in either order
-     - ``output_wiring_counts_the_other_output_twice_and_takes_the_larger`` of kemiq-gen
+     - ``output_wiring_counts_the_other_output_twice_and_takes_the_larger`` of kemiq-check
    * - even-mode inductor
      - by hand from half of two times the device's output capacitance, and 2 (C + 3 C_idle)/C times the tuned load of a node without wiring
      - ``even_mode_inductor_against_hand_calculation`` of kemiq-gen

@@ -697,8 +697,26 @@ impl HybridDesign {
             core.rect(TOPMETAL2.drawing, plan.run(j));
             core.rect(TOPMETAL2.drawing, plan.stub(j));
         }
+        let inner = self.ring(&mut core);
+        let vss_pin = Rect::new(-1000, -1000, 1000, 1000);
+        core.port(METAL5, vss_pin, "vss");
+        let mims = self.capacitors(&mut core, &mut devices, device_dir, inner)?;
+        HybridDesign::vss_cross(&mut core, &mims);
+        self.termination(&mut core, &mut devices, device_dir, inner, &mims[3])?;
 
-        // Metal1 ring with its substrate tie, reaching under the spiral frames
+        let mut core_structs = devices.clone();
+        core_structs.push(core.finish());
+        let block = self.block(device_dir, &core_structs, vss_pin)?;
+        Ok(HybridLayout {
+            core: core_structs,
+            block,
+        })
+    }
+
+    /// The Metal1 ring with its substrate tie, reaching under the spiral frames; the ring's
+    /// inner edge.
+    fn ring(&self, core: &mut CellBuilder) -> Rect {
+        let plan = &self.floorplan;
         let outer = Rect::new(-plan.half, -plan.half, plan.half, plan.half).shrunk(-RING_OVERLAP);
         let inner = outer.shrunk(RING_WIDTH);
         let sides = [
@@ -726,12 +744,20 @@ impl HybridDesign {
             }
             core.rects(layers::CONT, &kemiq_layout::route::tie_contacts(&region));
         }
-        let vss_pin = Rect::new(-1000, -1000, 1000, 1000);
-        core.port(METAL5, vss_pin, "vss");
+        inner
+    }
 
-        // A cap_cmim hangs inside the core from the middle of each run, under a TopMetal2 pad
-        // on its plate, and a Metal5 tab takes its bottom plate to a stack on the ring. Each is
-        // drawn for the top edge and turned to its own.
+    /// A cap_cmim hangs inside the core from the middle of each run, under a TopMetal2 pad on
+    /// its plate, and a Metal5 tab takes its bottom plate to a stack on the ring. Each is drawn
+    /// for the top edge and turned to its own. The MIM of each node, in ring order.
+    fn capacitors(
+        &self,
+        core: &mut CellBuilder,
+        devices: &mut Vec<GdsStruct>,
+        device_dir: &Path,
+        inner: Rect,
+    ) -> Result<Vec<Rect>> {
+        let plan = &self.floorplan;
         let run_bottom = plan.run_line() - NODE_WIDTH / 2;
         let middle = snap((plan.inner_pin() + plan.pin_line()) / 2);
         let mut mims = Vec::new();
@@ -739,7 +765,7 @@ impl HybridDesign {
             let quarters = (j + 3) % 4;
             let name = HybridDesign::cap_name(&node.cap);
             let view = DeviceView::load_pins(device_dir, &name, &[], &NO_PINS)?;
-            add_structs(&mut devices, &view.structs);
+            add_structs(devices, &view.structs);
             let side = (node.cap.side * 1000.0).round() as i32;
             let x0 = snap(middle - side / 2);
             let mim = Rect::new(
@@ -795,9 +821,12 @@ impl HybridDesign {
             );
             core.port(TOPMETAL2, turn_rect(quarters, pin), node.name);
         }
+        Ok(mims)
+    }
 
-        // The bottom plates meet at the port in the centre over a Metal5 cross, so that every
-        // capacitor returns its current over a few squares of metal.
+    /// The bottom plates meet at the port in the centre over a Metal5 cross, so that every
+    /// capacitor returns its current over a few squares of metal.
+    fn vss_cross(core: &mut CellBuilder, mims: &[Rect]) {
         let reach = BOTTOM_PLATE / 2;
         core.rect(
             METAL5.drawing,
@@ -817,10 +846,18 @@ impl HybridDesign {
                 mims[1].y0 - reach,
             ),
         );
+    }
 
-        // the termination beside the iso cap: a stack up to the cap's pad, the bars above it,
-        // their far ends on Metal1 to the ring
-        let iso = &mims[3];
+    /// The termination beside the iso cap: a stack up to the cap's pad, the bars above it,
+    /// their far ends on Metal1 to the ring.
+    fn termination(
+        &self,
+        core: &mut CellBuilder,
+        devices: &mut Vec<GdsStruct>,
+        device_dir: &Path,
+        inner: Rect,
+        iso: &Rect,
+    ) -> Result<()> {
         let stack_y = snap(iso.center().1);
         let stack = Rect::new(
             iso.x1 + STACK,
@@ -838,7 +875,7 @@ impl HybridDesign {
 
         let bar_name = self.rppd_name();
         let bar = DeviceView::load_pins(device_dir, &bar_name, &[], &NO_PINS)?;
-        add_structs(&mut devices, &bar.structs);
+        add_structs(devices, &bar.structs);
         let mut ends: Vec<Rect> = bar
             .polygons(METAL1.drawing)
             .iter()
@@ -877,14 +914,21 @@ impl HybridDesign {
             METAL1.drawing,
             Rect::new(high.x0, high.y0, inner.x1 + 1000, high.y1),
         );
+        Ok(())
+    }
 
-        let mut core_structs = devices.clone();
-        core_structs.push(core.finish());
-
-        // the block: the core and the four spiral cells, turned to face it
+    /// The block: the core and the four spiral cells, turned to face it.
+    fn block(
+        &self,
+        device_dir: &Path,
+        core: &[GdsStruct],
+        vss_pin: Rect,
+    ) -> Result<Vec<GdsStruct>> {
+        let plan = &self.floorplan;
+        let middle = snap((plan.inner_pin() + plan.pin_line()) / 2);
         let mut block = CellBuilder::new(BLOCK);
         block.instance_turned(CORE, 0, 0, 0);
-        let mut block_structs = core_structs.clone();
+        let mut block_structs = core.to_vec();
         let cells = self.spiral_cells()?;
         for (k, arm) in self.arms.iter().enumerate() {
             let cell = &cells[k % 2];
@@ -916,10 +960,6 @@ impl HybridDesign {
         let (x, y) = vss_pin.center();
         block.label(METAL5.label, x, y, "vss");
         block_structs.push(block.finish());
-
-        Ok(HybridLayout {
-            core: core_structs,
-            block: block_structs,
-        })
+        Ok(block_structs)
     }
 }

@@ -192,13 +192,24 @@ impl MixerCore {
     }
 
     fn body(&self) -> Result<String> {
-        let b = &self.bias;
         let unit = Npn13G2::new(REFERENCE_EMITTERS)?;
         let mut n = Netlist {
             lines: String::new(),
         };
+        self.enable(&mut n)?;
+        self.ptat_core(&mut n, unit)?;
+        self.reference(&mut n, unit)?;
+        self.tail(&mut n, unit)?;
+        self.sleep(&mut n)?;
+        self.cell_select(&mut n)?;
+        self.quad_bases(&mut n)?;
+        self.keepers(&mut n)?;
+        self.cells(&mut n)?;
+        Ok(n.lines)
+    }
 
-        // enable: en_b and the switched rail of the reference, which sleep pulls to ground
+    /// en_b and the switched rail of the reference, which sleep pulls to ground.
+    fn enable(&self, n: &mut Netlist) -> Result<()> {
         n.mos(
             "men_p",
             Channel::P,
@@ -235,8 +246,13 @@ impl MixerCore {
             "vss",
             "vss",
         )?;
+        Ok(())
+    }
 
-        // PTAT core, VT ln 8 across its resistor, with start-up
+    /// The PTAT core, VT ln 8 across its resistor, with its start-up, and the two diodes that
+    /// bias the cascodes.
+    fn ptat_core(&self, n: &mut Netlist, unit: Npn13G2) -> Result<()> {
+        let b = &self.bias;
         n.mos(
             "mcore_a",
             Channel::P,
@@ -278,8 +294,12 @@ impl MixerCore {
         n.rppd("rstart", "rail", "unit", b.start)?;
         n.cmim("ckick_core", "rail", "unit", b.kick_core)?;
         n.cmim("ckick_gate", "en_b", "gate", b.kick_gate)?;
+        Ok(())
+    }
 
-        // reference voltage: a VBE multiplier under a PTAT drop, then V to I
+    /// The reference voltage, a VBE multiplier under a PTAT drop, turned into a current.
+    fn reference(&self, n: &mut Netlist, unit: Npn13G2) -> Result<()> {
+        let b = &self.bias;
         n.mos(
             "mptat_out",
             Channel::P,
@@ -314,8 +334,12 @@ impl MixerCore {
             "rail",
             "rail",
         )?;
+        Ok(())
+    }
 
-        // tail reference with a beta helper, the filter that sets the wake time, and the tail
+    /// The tail reference with a beta helper, the filter that sets the wake time, and the tail.
+    fn tail(&self, n: &mut Netlist, unit: Npn13G2) -> Result<()> {
+        let b = &self.bias;
         let tail = self.gilbert.data();
         let tail_devices = self.gilbert.data_devices();
         let ratio = f64::from(tail.emitters() * tail_devices) / f64::from(REFERENCE_EMITTERS);
@@ -350,8 +374,11 @@ impl MixerCore {
         let r =
             Rppd::for_ohms_carrying(b.tail_emitter, tail_current).map_err(|e| named("rtail", e))?;
         n.push(r.line("rtail", "tail_emitter", "vss"));
+        Ok(())
+    }
 
-        // sleep: the tail bases and every floating node of the reference to ground
+    /// In sleep, the tail bases and every floating node of the reference go to ground.
+    fn sleep(&self, n: &mut Netlist) -> Result<()> {
         for (name, node) in [
             ("mtail_off", "tail_base"),
             ("munit_off", "unit"),
@@ -361,8 +388,13 @@ impl MixerCore {
         ] {
             n.mos(name, Channel::N, (2.0, 0.45, 1), node, "en_b", "vss", "vss")?;
         }
+        Ok(())
+    }
 
-        // cell select: bp steers the tail into the lo0/lo180 cell, bn into the lo90/lo270 cell
+    /// The cell-select pair: bp steers the tail into the lo0/lo180 cell, bn into the lo90/lo270
+    /// cell.
+    fn cell_select(&self, n: &mut Netlist) -> Result<()> {
+        let (tail, tail_devices) = (self.gilbert.data(), self.gilbert.data_devices());
         for (cell, base) in [("0", "bp"), ("90", "bn")] {
             for index in 1..=tail_devices {
                 n.npn(
@@ -374,8 +406,13 @@ impl MixerCore {
                 );
             }
         }
+        Ok(())
+    }
 
-        // quad bases: a divider switched in its ground leg, so that sleep holds them at vcc
+    /// The quad bases: a divider switched in its ground leg, so that sleep holds them at vcc, and
+    /// the LO coupling of each.
+    fn quad_bases(&self, n: &mut Netlist) -> Result<()> {
+        let b = &self.bias;
         n.rppd("rquad_top", "vcc", "quad_bias", b.quad_top)?;
         n.rppd("rquad_bottom", "quad_bias", "quad_leg", b.quad_bottom)?;
         n.mos(
@@ -397,9 +434,13 @@ impl MixerCore {
             n.rppd(&format!("rb_{lo}"), "quad_bias", base, b.lo_base)?;
             n.cmim(&format!("cc_{lo}"), lo, base, b.lo_coupling)?;
         }
+        Ok(())
+    }
 
-        // keepers to two nodes that en switches to ground, one for the quad tails and one for
-        // the cell tails, so that sleep cuts them without joining a quad tail to a cell tail
+    /// Keepers to two nodes that en switches to ground, one for the quad tails and one for the
+    /// cell tails, so that sleep cuts them without joining a quad tail to a cell tail.
+    fn keepers(&self, n: &mut Netlist) -> Result<()> {
+        let b = &self.bias;
         for (switch, node) in [("mkeep_quad", "keep_quad"), ("mkeep_cell", "keep_cell")] {
             n.mos(
                 switch,
@@ -427,7 +468,12 @@ impl MixerCore {
                 b.cell_keeper,
             )?;
         }
+        Ok(())
+    }
 
+    /// Both Gilbert cells and the capacitors that decouple the even-mode inductors.
+    fn cells(&self, n: &mut Netlist) -> Result<()> {
+        let b = &self.bias;
         for cell in ["0", "90"] {
             n.push(format!(
                 "xg{cell} outp outn lop_{cell} lon_{cell} a{cell}p a{cell}n t1_{cell} t2_{cell} \
@@ -443,7 +489,7 @@ impl MixerCore {
                 )?;
             }
         }
-        Ok(n.lines)
+        Ok(())
     }
 
     pub fn netlist(&self) -> Result<String> {

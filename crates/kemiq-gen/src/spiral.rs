@@ -1,4 +1,4 @@
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use gds21::GdsLibrary;
 use kemiq_spiral::deck;
@@ -277,271 +277,12 @@ impl SpiralCell {
     /// the device view in `device_dir`. An inductor3 has two, from lc through the centre-tap
     /// bar and either half of the winding to la and to lb, each at the cell's DC current.
     pub fn branches(&self, device_dir: &Path) -> Result<Vec<Branch>> {
-        let pins = self.pins();
-        let mut view =
-            DeviceView::load_pins(device_dir, &self.device_name(), pins, &INDUCTOR_PINS)?;
-        let view_path = device_dir.join(format!("{}.gds", view.name));
-        let fail = |reason: String| GenError::Device {
-            path: view_path.clone(),
-            reason,
-        };
-        view.structs = view
-            .structs
-            .iter()
-            .map(kemiq_layout::flat::outline_paths)
-            .collect::<kemiq_layout::Result<_>>()?;
-
-        let markers = view.polygons(layers::IND);
-        let marker = match markers.as_slice() {
-            [one] => Rect::bounding(one.iter().copied()),
-            _ => None,
-        }
-        .ok_or_else(|| fail(format!("{} IND markers, expected one", markers.len())))?;
-        let (centre_x, centre_y) = marker.center();
-        let topmetal1 = view.polygons(TOPMETAL1.drawing);
-        let topmetal2 = view.polygons(TOPMETAL2.drawing);
-        let width = self.geometry.width_nm as i32;
-        let space = self.geometry.space_nm as i32;
-        let turns = self.geometry.turns as usize;
-        let centre_tap = self.geometry.kind == SpiralKind::Inductor3;
-
-        // every cut line must cross exactly one straight piece of its metal in the view
-        let line = |label: String, layer: Conductor, from: (i32, i32), to: (i32, i32)| {
-            let polygons = if layer == Conductor::TopMetal1 {
-                &topmetal1
-            } else {
-                &topmetal2
-            };
-            let spans = spans_along(polygons, from, to);
-            if spans.len() != 1 || !spans[0].square() {
-                return Err(fail(format!(
-                    "the cut line of {label} from {from:?} to {to:?} crosses {} pieces of {}, \
-                     expected one straight piece",
-                    spans.len(),
-                    layer.name()
-                )));
-            }
-            Ok(Section {
-                label,
-                probe: Probe::Line { layer, from, to },
-                heating: Heating::Die,
-            })
-        };
-        let cuts = |label: String, region: Rect| Section {
-            label,
-            probe: Probe::Cuts {
-                layer: Conductor::TopVia2,
-                region,
-            },
-            heating: Heating::Die,
-        };
-
-        // leads, cut across at their pins
-        let mut leads = Vec::new();
-        for (pin, port) in pins.iter().zip(self.ports()) {
-            let (layer, rect) = view.pin(pin)?;
-            let conductor = if layer == TOPMETAL2.pin {
-                Conductor::TopMetal2
-            } else {
-                Conductor::TopMetal1
-            };
-            let y = rect.center().1;
-            let section = line(
-                format!("lead {port}"),
-                conductor,
-                (rect.x0 - space / 2, y),
-                (rect.x1 + space / 2, y),
-            )?;
-            leads.push((*port, conductor, rect, section));
-        }
-
-        // winding, cut across the straight sides of every turn on the marker's centre line
-        let mut winding = Vec::new();
-        for (side, from, to) in [
-            ("left", marker.x0, centre_x),
-            ("right", centre_x, marker.x1),
-        ] {
-            let spans = spans_along(&topmetal2, (from, centre_y), (to, centre_y));
-            if spans.len() != turns || !spans.iter().all(Span::square) {
-                return Err(fail(format!(
-                    "the winding's centre line crosses {} pieces of TopMetal2 on the {side}, \
-                     expected {turns} straight sides",
-                    spans.len()
-                )));
-            }
-            for (index, span) in spans.iter().enumerate() {
-                // from the middle of the space on either side, or half a space beyond
-                let start = match index {
-                    0 => span.start - f64::from(space) / 2.0,
-                    _ => (spans[index - 1].end + span.start) / 2.0,
-                };
-                let end = match spans.get(index + 1) {
-                    Some(next) => (span.end + next.start) / 2.0,
-                    None => span.end + f64::from(space) / 2.0,
-                };
-                let turn = if side == "left" {
-                    turns - index
-                } else {
-                    index + 1
-                };
-                let section = line(
-                    format!("turn {turn} {side}"),
-                    Conductor::TopMetal2,
-                    (start.floor() as i32, centre_y),
-                    (end.ceil() as i32, centre_y),
-                )?;
-                let middle = (((span.start + span.end) / 2.0).round() as i32, centre_y);
-                let polygon = topmetal2.iter().position(|p| encloses(p, middle));
-                winding.push(((side, turn), polygon, section));
-            }
-        }
-        winding.sort_by_key(|(key, _, _)| *key);
-
-        // From la, the winding of an inductor3 runs up the left side of turn 1, down the right
-        // side of turn 2 and on, to the outermost turn's bottom, where lc taps it.
-        let half = |side: &str, turn: usize| {
-            if (side == "left") == (turn % 2 == 1) {
-                "la"
-            } else {
-                "lb"
-            }
-        };
-        let turn_under = |side: &str, above: usize| {
-            winding
-                .iter()
-                .find(|((own, _), polygon, _)| *own == side && *polygon == Some(above))
-                .map(|((_, turn), _, _)| *turn)
-        };
-
-        // TopVia2 arrays, one for each pair of TopMetal1 and TopMetal2 shapes that cuts join
-        let mut arrays: Vec<((usize, usize), Rect)> = Vec::new();
-        for shape in view.polygons(layers::TOPVIA2) {
-            let cut = Rect::bounding(shape.iter().copied())
-                .ok_or_else(|| fail("an empty TopVia2 shape".into()))?;
-            let centre = cut.center();
-            let below = topmetal1
-                .iter()
-                .position(|p| encloses(p, centre))
-                .ok_or_else(|| fail(format!("the TopVia2 at {cut:?} has no TopMetal1 below")))?;
-            let above = topmetal2
-                .iter()
-                .position(|p| encloses(p, centre))
-                .ok_or_else(|| fail(format!("the TopVia2 at {cut:?} has no TopMetal2 above")))?;
-            match arrays.iter_mut().find(|(pair, _)| *pair == (below, above)) {
-                Some((_, region)) => *region = region.union(&cut),
-                None => arrays.push(((below, above), cut)),
-            }
-        }
-
-        // a lead on TopMetal1 reaches the winding through one array at its far end
-        let mut lead_arrays = Vec::new();
-        for (port, conductor, rect, _) in &leads {
-            if *conductor != Conductor::TopMetal1 {
-                continue;
-            }
-            let lead = topmetal1.iter().position(|p| encloses(p, rect.center()));
-            let own: Vec<(usize, Rect)> = arrays
-                .iter()
-                .filter(|((below, _), _)| Some(*below) == lead)
-                .map(|((_, above), region)| (*above, *region))
-                .collect();
-            match own.as_slice() {
-                [(above, region)] => {
-                    if centre_tap {
-                        let side = if *port == "la" { "left" } else { "right" };
-                        if turn_under(side, *above) != Some(1) {
-                            return Err(fail(format!(
-                                "the lead of {port} joins no {side} side of turn 1"
-                            )));
-                        }
-                    }
-                    lead_arrays.push((*port, cuts(format!("lead {port} vias"), *region)));
-                }
-                _ => {
-                    return Err(fail(format!(
-                    "the lead of {port} joins the winding through {} TopVia2 arrays, expected one",
-                    own.len()
-                )))
-                }
-            }
-            arrays.retain(|((below, _), _)| Some(*below) != lead);
-        }
-
-        // underpasses, each joined to the winding by an array at either end
-        let mut underpasses: Vec<(usize, Vec<(usize, Rect)>)> = Vec::new();
-        for ((below, above), region) in &arrays {
-            match underpasses.iter_mut().find(|(index, _)| index == below) {
-                Some((_, ends)) => ends.push((*above, *region)),
-                None => underpasses.push((*below, vec![(*above, *region)])),
-            }
-        }
-        if underpasses.len() != turns - 1 {
-            return Err(fail(format!(
-                "{} TopMetal1 underpasses joined by TopVia2, expected {} for {turns} turns",
-                underpasses.len(),
-                turns - 1
-            )));
-        }
-        underpasses.sort_by_key(|(index, _)| {
-            Rect::bounding(topmetal1[*index].iter().copied()).map(|r| (r.center().1, r.center().0))
-        });
-        let mut crossings = Vec::new();
-        for (number, (_, regions)) in underpasses.iter().enumerate() {
-            let number = number + 1;
-            let mut ends: Vec<(&str, usize, Rect)> = regions
-                .iter()
-                .map(|(above, r)| {
-                    let side = if r.center().0 < centre_x {
-                        "left"
-                    } else {
-                        "right"
-                    };
-                    (side, *above, *r)
-                })
-                .collect();
-            ends.sort_by_key(|(side, _, _)| *side == "right");
-            if ends.len() != 2 || ends[0].0 == ends[1].0 {
-                return Err(fail(format!(
-                    "underpass {number} holds {} TopVia2 arrays, expected one at either end",
-                    ends.len()
-                )));
-            }
-            let mut joined = Vec::new();
-            let mut sections = Vec::new();
-            for (side, above, region) in ends {
-                if centre_tap {
-                    let turn = turn_under(side, above).ok_or_else(|| {
-                        fail(format!(
-                            "underpass {number} joins no turn on the {side} of the centre line"
-                        ))
-                    })?;
-                    joined.push((half(side, turn), turn));
-                }
-                // the whole current runs between the array's inner edge and the crossing
-                let x = if side == "left" { region.x1 } else { region.x0 };
-                let y = region.center().1;
-                let reach = width / 2 + space / 2;
-                sections.push(cuts(format!("underpass {number} {side} vias"), region));
-                sections.push(line(
-                    format!("underpass {number} {side} end"),
-                    Conductor::TopMetal1,
-                    (x, y - reach),
-                    (x, y + reach),
-                )?);
-            }
-            // an inductor3 underpass joins turn k and turn k + 1 of one half
-            let place = match joined.as_slice() {
-                [] => None,
-                [(a, k), (b, l)] if a == b && k.abs_diff(*l) == 1 => Some((*a, *k.min(l))),
-                _ => {
-                    let reason = "expected neighbouring turns of one half";
-                    return Err(fail(format!(
-                        "underpass {number} joins {joined:?}, {reason}"
-                    )));
-                }
-            };
-            crossings.extend(sections.into_iter().map(|section| (place, section)));
-        }
+        let drawn = DrawnSpiral::load(self, device_dir)?;
+        let leads = drawn.leads()?;
+        let winding = drawn.winding()?;
+        let mut arrays = drawn.arrays()?;
+        let lead_arrays = drawn.lead_arrays(&leads, &winding, &mut arrays)?;
+        let crossings = drawn.crossings(&arrays, &winding)?;
 
         let vias_of = |port: &str| {
             lead_arrays
@@ -553,15 +294,15 @@ impl SpiralCell {
         let lead_of = |port: &str| {
             leads
                 .iter()
-                .find(|(own, ..)| *own == port)
-                .map(|(_, _, _, section)| section.clone())
+                .find(|lead| lead.port == port)
+                .map(|lead| lead.section.clone())
                 .expect("a lead for every port")
         };
-        if !centre_tap {
+        if !drawn.centre_tap {
             // the la end first and the lb end last
             let mut sections = vec![lead_of("la")];
             sections.extend(vias_of("la"));
-            sections.extend(winding.into_iter().map(|(_, _, section)| section));
+            sections.extend(winding.into_iter().map(|side| side.section));
             sections.extend(crossings.into_iter().map(|(_, section)| section));
             sections.extend(vias_of("lb"));
             sections.push(lead_of("lb"));
@@ -573,29 +314,8 @@ impl SpiralCell {
             }]);
         }
 
-        // the centre-tap bar, cut on either side of the lc lead where it rises into the bar
-        let (_, _, tap, _) = leads
-            .iter()
-            .find(|(port, ..)| *port == "lc")
-            .expect("an lc lead");
-        let (tap_x, tap_y) = tap.center();
-        let rise = spans_along(&topmetal2, (tap_x, tap_y), (tap_x, centre_y));
-        let top = rise
-            .first()
-            .map(|span| span.end.round() as i32)
-            .ok_or_else(|| fail("no TopMetal2 above the pin of lc".into()))?;
-        let mut bar = Vec::new();
-        for (side, x) in [("left", tap.x0 - space / 2), ("right", tap.x1 + space / 2)] {
-            let section = line(
-                format!("tap {side}"),
-                Conductor::TopMetal2,
-                (x, top - width - space / 2),
-                (x, top + space / 2),
-            )?;
-            bar.push((half(side, turns), section));
-        }
-
         // in the order of the path from lc, the outermost turn first
+        let bar = drawn.tap_bar(&leads)?;
         Ok(["la", "lb"]
             .into_iter()
             .map(|port| {
@@ -607,8 +327,8 @@ impl SpiralCell {
                 );
                 let mut path: Vec<((usize, bool), Section)> = winding
                     .iter()
-                    .filter(|((side, turn), _, _)| half(side, *turn) == port)
-                    .map(|((_, turn), _, section)| ((*turn, true), section.clone()))
+                    .filter(|side| half(side.side, side.turn) == port)
+                    .map(|side| ((side.turn, true), side.section.clone()))
                     .collect();
                 path.extend(crossings.iter().filter_map(|(place, section)| match place {
                     Some((own, lower)) if *own == port => {
@@ -629,6 +349,421 @@ impl SpiralCell {
             })
             .collect())
     }
+}
+
+/// From la, the winding of an inductor3 runs up the left side of turn 1, down the right side
+/// of turn 2 and on, to the outermost turn's bottom, where lc taps it.
+fn half(side: &str, turn: usize) -> &'static str {
+    if (side == "left") == (turn % 2 == 1) {
+        "la"
+    } else {
+        "lb"
+    }
+}
+
+/// One terminal lead, cut across at its pin.
+struct Lead {
+    port: &'static str,
+    conductor: Conductor,
+    pin: Rect,
+    section: Section,
+}
+
+/// One straight side of one turn on the marker's centre line, with the TopMetal2 polygon that
+/// holds it.
+struct Side {
+    side: &'static str,
+    turn: usize,
+    polygon: Option<usize>,
+    section: Section,
+}
+
+/// Which part of a winding an underpass joins: the half and the lower of its two turns.
+type Place = Option<(&'static str, usize)>;
+
+/// The PCell's device view with its paths outlined, and what the branches are cut on.
+struct DrawnSpiral<'a> {
+    cell: &'a SpiralCell,
+    view: DeviceView,
+    path: PathBuf,
+    marker: Rect,
+    centre: (i32, i32),
+    topmetal1: Vec<Vec<(i32, i32)>>,
+    topmetal2: Vec<Vec<(i32, i32)>>,
+    width: i32,
+    space: i32,
+    turns: usize,
+    centre_tap: bool,
+}
+
+impl<'a> DrawnSpiral<'a> {
+    fn load(cell: &'a SpiralCell, device_dir: &Path) -> Result<DrawnSpiral<'a>> {
+        let mut view =
+            DeviceView::load_pins(device_dir, &cell.device_name(), cell.pins(), &INDUCTOR_PINS)?;
+        let path = device_dir.join(format!("{}.gds", view.name));
+        view.structs = view
+            .structs
+            .iter()
+            .map(kemiq_layout::flat::outline_paths)
+            .collect::<kemiq_layout::Result<_>>()?;
+        let markers = view.polygons(layers::IND);
+        let marker = match markers.as_slice() {
+            [one] => Rect::bounding(one.iter().copied()),
+            _ => None,
+        }
+        .ok_or_else(|| GenError::Device {
+            path: path.clone(),
+            reason: format!("{} IND markers, expected one", markers.len()),
+        })?;
+        let geometry = cell.geometry;
+        Ok(DrawnSpiral {
+            cell,
+            topmetal1: view.polygons(TOPMETAL1.drawing),
+            topmetal2: view.polygons(TOPMETAL2.drawing),
+            view,
+            path,
+            marker,
+            centre: marker.center(),
+            width: geometry.width_nm as i32,
+            space: geometry.space_nm as i32,
+            turns: geometry.turns as usize,
+            centre_tap: geometry.kind == SpiralKind::Inductor3,
+        })
+    }
+
+    fn fail(&self, reason: String) -> GenError {
+        GenError::Device {
+            path: self.path.clone(),
+            reason,
+        }
+    }
+
+    /// A cut line, which must cross exactly one straight piece of its metal in the view.
+    fn line(
+        &self,
+        label: String,
+        layer: Conductor,
+        from: (i32, i32),
+        to: (i32, i32),
+    ) -> Result<Section> {
+        let polygons = if layer == Conductor::TopMetal1 {
+            &self.topmetal1
+        } else {
+            &self.topmetal2
+        };
+        let spans = spans_along(polygons, from, to);
+        if spans.len() != 1 || !spans[0].square() {
+            return Err(self.fail(format!(
+                "the cut line of {label} from {from:?} to {to:?} crosses {} pieces of {}, \
+                 expected one straight piece",
+                spans.len(),
+                layer.name()
+            )));
+        }
+        Ok(Section {
+            label,
+            probe: Probe::Line { layer, from, to },
+            heating: Heating::Die,
+        })
+    }
+
+    fn cuts(label: String, region: Rect) -> Section {
+        Section {
+            label,
+            probe: Probe::Cuts {
+                layer: Conductor::TopVia2,
+                region,
+            },
+            heating: Heating::Die,
+        }
+    }
+
+    /// Leads, cut across at their pins.
+    fn leads(&self) -> Result<Vec<Lead>> {
+        let mut leads = Vec::new();
+        for (pin, port) in self.cell.pins().iter().zip(self.cell.ports()) {
+            let (layer, rect) = self.view.pin(pin)?;
+            let conductor = if layer == TOPMETAL2.pin {
+                Conductor::TopMetal2
+            } else {
+                Conductor::TopMetal1
+            };
+            let y = rect.center().1;
+            let section = self.line(
+                format!("lead {port}"),
+                conductor,
+                (rect.x0 - self.space / 2, y),
+                (rect.x1 + self.space / 2, y),
+            )?;
+            leads.push(Lead {
+                port,
+                conductor,
+                pin: rect,
+                section,
+            });
+        }
+        Ok(leads)
+    }
+
+    /// The winding, cut across the straight sides of every turn on the marker's centre line.
+    fn winding(&self) -> Result<Vec<Side>> {
+        let (centre_x, centre_y) = self.centre;
+        let (space, turns) = (self.space, self.turns);
+        let mut winding = Vec::new();
+        for (side, from, to) in [
+            ("left", self.marker.x0, centre_x),
+            ("right", centre_x, self.marker.x1),
+        ] {
+            let spans = spans_along(&self.topmetal2, (from, centre_y), (to, centre_y));
+            if spans.len() != turns || !spans.iter().all(Span::square) {
+                return Err(self.fail(format!(
+                    "the winding's centre line crosses {} pieces of TopMetal2 on the {side}, \
+                     expected {turns} straight sides",
+                    spans.len()
+                )));
+            }
+            for (index, span) in spans.iter().enumerate() {
+                // from the middle of the space on either side, or half a space beyond
+                let start = match index {
+                    0 => span.start - f64::from(space) / 2.0,
+                    _ => (spans[index - 1].end + span.start) / 2.0,
+                };
+                let end = match spans.get(index + 1) {
+                    Some(next) => (span.end + next.start) / 2.0,
+                    None => span.end + f64::from(space) / 2.0,
+                };
+                let turn = if side == "left" {
+                    turns - index
+                } else {
+                    index + 1
+                };
+                let section = self.line(
+                    format!("turn {turn} {side}"),
+                    Conductor::TopMetal2,
+                    (start.floor() as i32, centre_y),
+                    (end.ceil() as i32, centre_y),
+                )?;
+                let middle = (((span.start + span.end) / 2.0).round() as i32, centre_y);
+                let polygon = self.topmetal2.iter().position(|p| encloses(p, middle));
+                winding.push(Side {
+                    side,
+                    turn,
+                    polygon,
+                    section,
+                });
+            }
+        }
+        winding.sort_by_key(|side| (side.side, side.turn));
+        Ok(winding)
+    }
+
+    /// TopVia2 arrays, one for each pair of TopMetal1 and TopMetal2 shapes that cuts join.
+    fn arrays(&self) -> Result<Vec<((usize, usize), Rect)>> {
+        let mut arrays: Vec<((usize, usize), Rect)> = Vec::new();
+        for shape in self.view.polygons(layers::TOPVIA2) {
+            let cut = Rect::bounding(shape.iter().copied())
+                .ok_or_else(|| self.fail("an empty TopVia2 shape".into()))?;
+            let centre = cut.center();
+            let below = self
+                .topmetal1
+                .iter()
+                .position(|p| encloses(p, centre))
+                .ok_or_else(|| {
+                    self.fail(format!("the TopVia2 at {cut:?} has no TopMetal1 below"))
+                })?;
+            let above = self
+                .topmetal2
+                .iter()
+                .position(|p| encloses(p, centre))
+                .ok_or_else(|| {
+                    self.fail(format!("the TopVia2 at {cut:?} has no TopMetal2 above"))
+                })?;
+            match arrays.iter_mut().find(|(pair, _)| *pair == (below, above)) {
+                Some((_, region)) => *region = region.union(&cut),
+                None => arrays.push(((below, above), cut)),
+            }
+        }
+        Ok(arrays)
+    }
+
+    /// A lead on TopMetal1 reaches the winding through one array at its far end, which leaves
+    /// `arrays` with the underpasses' own.
+    fn lead_arrays(
+        &self,
+        leads: &[Lead],
+        winding: &[Side],
+        arrays: &mut Vec<((usize, usize), Rect)>,
+    ) -> Result<Vec<(&'static str, Section)>> {
+        let mut lead_arrays = Vec::new();
+        for lead in leads {
+            if lead.conductor != Conductor::TopMetal1 {
+                continue;
+            }
+            let port = lead.port;
+            let below = self
+                .topmetal1
+                .iter()
+                .position(|p| encloses(p, lead.pin.center()));
+            let own: Vec<(usize, Rect)> = arrays
+                .iter()
+                .filter(|((under, _), _)| Some(*under) == below)
+                .map(|((_, above), region)| (*above, *region))
+                .collect();
+            let [(above, region)] = own.as_slice() else {
+                return Err(self.fail(format!(
+                    "the lead of {port} joins the winding through {} TopVia2 arrays, expected one",
+                    own.len()
+                )));
+            };
+            if self.centre_tap {
+                let side = if port == "la" { "left" } else { "right" };
+                if turn_under(winding, side, *above) != Some(1) {
+                    return Err(
+                        self.fail(format!("the lead of {port} joins no {side} side of turn 1"))
+                    );
+                }
+            }
+            lead_arrays.push((
+                port,
+                DrawnSpiral::cuts(format!("lead {port} vias"), *region),
+            ));
+            arrays.retain(|((under, _), _)| Some(*under) != below);
+        }
+        Ok(lead_arrays)
+    }
+
+    /// Underpasses, each joined to the winding by an array at either end.
+    fn crossings(
+        &self,
+        arrays: &[((usize, usize), Rect)],
+        winding: &[Side],
+    ) -> Result<Vec<(Place, Section)>> {
+        let turns = self.turns;
+        let mut underpasses: Vec<(usize, Vec<(usize, Rect)>)> = Vec::new();
+        for ((below, above), region) in arrays {
+            match underpasses.iter_mut().find(|(index, _)| index == below) {
+                Some((_, ends)) => ends.push((*above, *region)),
+                None => underpasses.push((*below, vec![(*above, *region)])),
+            }
+        }
+        if underpasses.len() != turns - 1 {
+            return Err(self.fail(format!(
+                "{} TopMetal1 underpasses joined by TopVia2, expected {} for {turns} turns",
+                underpasses.len(),
+                turns - 1
+            )));
+        }
+        underpasses.sort_by_key(|(index, _)| {
+            Rect::bounding(self.topmetal1[*index].iter().copied())
+                .map(|r| (r.center().1, r.center().0))
+        });
+        let mut crossings = Vec::new();
+        for (number, (_, regions)) in underpasses.iter().enumerate() {
+            crossings.extend(self.underpass(number + 1, regions, winding)?);
+        }
+        Ok(crossings)
+    }
+
+    fn underpass(
+        &self,
+        number: usize,
+        regions: &[(usize, Rect)],
+        winding: &[Side],
+    ) -> Result<Vec<(Place, Section)>> {
+        let centre_x = self.centre.0;
+        let mut ends: Vec<(&'static str, usize, Rect)> = regions
+            .iter()
+            .map(|(above, r)| {
+                let side = if r.center().0 < centre_x {
+                    "left"
+                } else {
+                    "right"
+                };
+                (side, *above, *r)
+            })
+            .collect();
+        ends.sort_by_key(|(side, _, _)| *side == "right");
+        if ends.len() != 2 || ends[0].0 == ends[1].0 {
+            return Err(self.fail(format!(
+                "underpass {number} holds {} TopVia2 arrays, expected one at either end",
+                ends.len()
+            )));
+        }
+        let mut joined = Vec::new();
+        let mut sections = Vec::new();
+        for (side, above, region) in ends {
+            if self.centre_tap {
+                let turn = turn_under(winding, side, above).ok_or_else(|| {
+                    self.fail(format!(
+                        "underpass {number} joins no turn on the {side} of the centre line"
+                    ))
+                })?;
+                joined.push((half(side, turn), turn));
+            }
+            // the whole current runs between the array's inner edge and the crossing
+            let x = if side == "left" { region.x1 } else { region.x0 };
+            let y = region.center().1;
+            let reach = self.width / 2 + self.space / 2;
+            sections.push(DrawnSpiral::cuts(
+                format!("underpass {number} {side} vias"),
+                region,
+            ));
+            sections.push(self.line(
+                format!("underpass {number} {side} end"),
+                Conductor::TopMetal1,
+                (x, y - reach),
+                (x, y + reach),
+            )?);
+        }
+        // an inductor3 underpass joins turn k and turn k + 1 of one half
+        let place = match joined.as_slice() {
+            [] => None,
+            [(a, k), (b, l)] if a == b && k.abs_diff(*l) == 1 => Some((*a, *k.min(l))),
+            _ => {
+                let reason = "expected neighbouring turns of one half";
+                return Err(self.fail(format!("underpass {number} joins {joined:?}, {reason}")));
+            }
+        };
+        Ok(sections
+            .into_iter()
+            .map(|section| (place, section))
+            .collect())
+    }
+
+    /// The centre-tap bar, cut on either side of the lc lead where it rises into the bar.
+    fn tap_bar(&self, leads: &[Lead]) -> Result<Vec<(&'static str, Section)>> {
+        let tap = leads
+            .iter()
+            .find(|lead| lead.port == "lc")
+            .map(|lead| lead.pin)
+            .expect("an lc lead");
+        let (tap_x, tap_y) = tap.center();
+        let rise = spans_along(&self.topmetal2, (tap_x, tap_y), (tap_x, self.centre.1));
+        let top = rise
+            .first()
+            .map(|span| span.end.round() as i32)
+            .ok_or_else(|| self.fail("no TopMetal2 above the pin of lc".into()))?;
+        let (width, space) = (self.width, self.space);
+        let mut bar = Vec::new();
+        for (side, x) in [("left", tap.x0 - space / 2), ("right", tap.x1 + space / 2)] {
+            let section = self.line(
+                format!("tap {side}"),
+                Conductor::TopMetal2,
+                (x, top - width - space / 2),
+                (x, top + space / 2),
+            )?;
+            bar.push((half(side, self.turns), section));
+        }
+        Ok(bar)
+    }
+}
+
+/// The turn whose straight side on `side` the TopMetal2 polygon `above` holds.
+fn turn_under(winding: &[Side], side: &str, above: usize) -> Option<usize> {
+    winding
+        .iter()
+        .find(|own| own.side == side && own.polygon == Some(above))
+        .map(|own| own.turn)
 }
 
 pub struct SpiralLayout {

@@ -50,7 +50,9 @@ Every laid-out cell is extracted with `parasitics = "rc"`. kemiq_gilbert extract
 |---|---|
 | `crates/kemiq-eq` | equation engine: output capacitance, emitter count, tuned load, hybrid, combiner |
 | `crates/kemiq-spiral` | spiral model of the kit's inductor2 and inductor3, its ngspice subcircuits, sizing and the mutual-inductance estimate of placed spirals |
-| `crates/kemiq-gen` | typed generator: netlists and GDS, the routing module that sizes every wire from its current (`route.rs`), the current-density check, the wire-inductance check and the wire-resistance estimate |
+| `crates/kemiq-layout` | drawing toolkit: geometry, layers, the cell builder, the kit's device views and primitives, the routing module that sizes every wire from its current (`route.rs`), the kit's current-density rules with their derating (`rules.rs`), the branches and sections that a check cuts (`branch.rs`), the flattened reader of a written GDS (`flat.rs`) and the thermal resistance of npn13G2 from the model card (`thermal.rs`) |
+| `crates/kemiq-check` | the project's own checks on drawn and extracted views: current density and capacity (`current.rs`), wire inductance (`wires.rs`), wire resistance (`resistance.rs`, `resistivity.rs`) and coupling (`coupling.rs`) |
+| `crates/kemiq-gen` | the blocks and their sizing: kemiq_gilbert, the spiral cells, the mixer block and the quadrature hybrid |
 | `crates/kemiq-measure` | measurements read from ngspice `wrdata` files: the mixer's wake time, and its output power, gain, VCE window, EVM and carrier leakage over its four held states |
 | `crates/kemiq` | the `kemiq` command (`kemiq devices`, `kemiq build`, `kemiq mixer`, `kemiq hybrid`, `kemiq hybrid-wiring`, `kemiq hybrid-wiring-check`, `kemiq hybrid-assemble`, `kemiq size`, `kemiq currents`, `kemiq wires`, `kemiq resistance`, `kemiq coupling`, `kemiq measure wake`, `kemiq measure states`) |
 | `layout/` | KLayout Python that draws the device cells (`layout/devices.py`) and checks the ground shield under every spiral (`layout/shield_check.py`) |
