@@ -49,7 +49,7 @@ The devices are placed in ten rows of 7.11 um, their substrate rings abutting an
 
 Each output trunk runs over the four quad rows of its side only and meets its port at the height midway between the mean collector connection of the quad pair on t1 and that of the pair on t2. Both pairs therefore reach each output port over equal wire, 7.11 um of trunk from each pair's mean connection, and the output trunks keep away from the data rows and from the t1, t2 and tail trunks. The t1 trunks run from the quad on t1 up through the xq5 rows to a TopMetal1 bar along the top edge that joins them, and the t2 trunks from the quad on t2 down through the xq6 rows to a TopMetal1 bar along the bottom edge. The t2 bar lies as far below the pair on t2 as the t1 bar lies above the pair on t1, so that both pairs also reach their tail ports over equal wire, and the left and right device of each pair reach its bar alike. The tail trunk runs on the axis from the xq5 rows to the bottom edge, over the t2 bar.
 
-Every wire is drawn by the routing module of the drawing crate (``crates/kemiq-layout/src/route.rs``) and sized from the DC of its branch (``doc/current_density.rst``). Each device's collector bar carries a Via1 row to a Metal2 strap, and two rows each of Via2, Via3 and Via4 lift the collector and the emitter to Metal5 under a TopVia1 row. A TopMetal1 bar 1.9 um tall runs along each collector and each emitter, and the TopMetal2 trunks run vertically across the bars, with two TopVia2 where a bar meets the trunk of its net. Every trunk is 3.86 um wide, the width of those two TopVia2, which is more than any trunk's current needs. The base of each quad device reaches a Metal2 track beside the ends of its pins, the quad on t1 on the outer side and the quad on t2 on the inner side, at 0.425 um from the collector strap in both cases. Two Metal3 lines across the full width between the two quads join lop and lon, and a Metal4 line across the full width between two data rows joins each data base to the cell's edges.
+Every wire is drawn by the routing module of the drawing crate (``crates/kemiq-layout/src/route.rs``) and sized from the DC of its branch (``doc/current_density.rst``). The plan is drawn in steps: the device rows (``kemiq_layout::rows``), the trunk columns, the base tracks, the output trunks, each fed from its port halfway between its two quad pairs (``kemiq_layout::trunk::FedTrunk``), the t1, t2 and tail trunks with the bars that join them (``kemiq_layout::trunk::Bar``), the quad and data bases, and the ports. The mixer core is to reuse the rows and trunks. Each device's collector bar carries a Via1 row to a Metal2 strap, and two rows each of Via2, Via3 and Via4 lift the collector and the emitter to Metal5 under a TopVia1 row. A TopMetal1 bar 1.9 um tall runs along each collector and each emitter, and the TopMetal2 trunks run vertically across the bars, with two TopVia2 where a bar meets the trunk of its net. Every trunk is 3.86 um wide, the width of those two TopVia2, which is more than any trunk's current needs. The base of each quad device reaches a Metal2 track beside the ends of its pins, the quad on t1 on the outer side and the quad on t2 on the inner side, at 0.425 um from the collector strap in both cases. Two Metal3 lines across the full width between the two quads join lop and lon, and a Metal4 line across the full width between two data rows joins each data base to the cell's edges.
 
 .. list-table::
    :header-rows: 1

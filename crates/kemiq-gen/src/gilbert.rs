@@ -14,7 +14,9 @@ use kemiq_layout::npn::{Npn13G2, MAX_EMITTERS};
 use kemiq_layout::route::{
     self, mirror, snap, Crossing, DeviceStack, Load, Router, BAR_HEIGHT, ENDCAP,
 };
+use kemiq_layout::rows::{Rows, Side};
 use kemiq_layout::rules::{Conductor, Heating, Limits};
+use kemiq_layout::trunk::{mean_height, Bar, FedTrunk};
 
 pub const CELL: &str = "kemiq_gilbert";
 
@@ -126,18 +128,11 @@ impl Role {
     }
 }
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-enum Column {
-    Left,
-    Right,
-    Centre,
-}
-
 /// One transistor of the Gilbert cell, drawn as several npn13G2 in parallel.
 struct Position {
     name: &'static str,
     role: Role,
-    column: Column,
+    side: Side,
     /// on the t1 side of the cell, above its middle
     upper: bool,
     collector: &'static str,
@@ -152,7 +147,7 @@ const POSITIONS: [Position; 6] = [
     Position {
         name: "xq1",
         role: Role::Quad,
-        column: Column::Left,
+        side: Side::Left,
         upper: true,
         collector: "outp",
         base: "lop",
@@ -161,7 +156,7 @@ const POSITIONS: [Position; 6] = [
     Position {
         name: "xq2",
         role: Role::Quad,
-        column: Column::Right,
+        side: Side::Right,
         upper: true,
         collector: "outn",
         base: "lon",
@@ -170,7 +165,7 @@ const POSITIONS: [Position; 6] = [
     Position {
         name: "xq3",
         role: Role::Quad,
-        column: Column::Left,
+        side: Side::Left,
         upper: false,
         collector: "outp",
         base: "lon",
@@ -179,7 +174,7 @@ const POSITIONS: [Position; 6] = [
     Position {
         name: "xq4",
         role: Role::Quad,
-        column: Column::Right,
+        side: Side::Right,
         upper: false,
         collector: "outn",
         base: "lop",
@@ -188,7 +183,7 @@ const POSITIONS: [Position; 6] = [
     Position {
         name: "xq5",
         role: Role::Data,
-        column: Column::Centre,
+        side: Side::Centre,
         upper: true,
         collector: "t1",
         base: "ap",
@@ -197,7 +192,7 @@ const POSITIONS: [Position; 6] = [
     Position {
         name: "xq6",
         role: Role::Data,
-        column: Column::Centre,
+        side: Side::Centre,
         upper: false,
         collector: "t2",
         base: "an",
@@ -415,11 +410,9 @@ impl GilbertCell {
             for trunk in &plan.trunks {
                 cell.rect(TOPMETAL2.drawing, trunk.rect);
             }
-            for bar in &plan.bars {
-                let load = Load::new(bar.current, plan.hottest_under(&bar.rect));
-                for crossing in &bar.crossings {
-                    crossing.draw(&mut cell, router, &load, &format!("{} TopVia2", bar.label))?;
-                }
+            for net_bar in &plan.bars {
+                let load = Load::new(net_bar.current, plan.hottest_under(&net_bar.bar.rect));
+                net_bar.bar.draw(&mut cell, router, &load, &net_bar.label)?;
             }
             for track in &plan.tracks {
                 cell.rect(METAL2.drawing, track.rect);
@@ -460,152 +453,13 @@ impl GilbertCell {
         loads: &BranchLoads,
     ) -> Result<Vec<Branch>> {
         self.with_plan(device_dir, limits, loads, |plan, _| {
-            let section = |label: &str, probe: Probe, heating: &Heating| {
-                route::section(label, probe, heating)
-            };
-
             let mut branches = Vec::new();
             for device in &plan.devices {
-                let own = device.heating();
-                let s = &device.stack;
-                let crossings = plan.crossings(device)?;
-                for pin in ["C", "E"] {
-                    let crossing = crossings.iter().find(|c| c.pin == pin).ok_or_else(|| {
-                        GenError::Layout(format!("{} {pin} has no trunk", device.name()))
-                    })?;
-                    let mut sections = if pin == "C" {
-                        s.collector_sections(&own)
-                    } else {
-                        s.emitter_sections(&own)
-                    };
-                    sections.extend(crossing.crossing.sections(&own));
-                    let net = if pin == "C" {
-                        device.position.collector
-                    } else {
-                        device.position.emitter
-                    };
-                    branches.push(Branch {
-                        name: format!("{}.{}", device.name(), pin.to_lowercase()),
-                        net: net.to_string(),
-                        current: device.current,
-                        sections,
-                    });
-                }
-
-                let stub = plan.stubs(device).into_iter().next().ok_or_else(|| {
-                    GenError::Layout(format!("{} has no base stub", device.name()))
-                })?;
-                // across the base bar just inside the stub that feeds it
-                let beside = if stub.via.x0 < s.b_bar.x0 {
-                    s.b_bar.x0 + 4 * ENDCAP
-                } else {
-                    s.b_bar.x1 - 4 * ENDCAP
-                };
-                branches.push(Branch {
-                    name: format!("{}.b", device.name()),
-                    net: device.position.base.to_string(),
-                    current: device.current / loads.current_gain,
-                    sections: vec![
-                        section(
-                            "contact bars",
-                            route::cuts_probe(Conductor::Cont, s.b_bar),
-                            &own,
-                        ),
-                        section(
-                            "pin bar",
-                            Probe::Line {
-                                layer: Conductor::Metal1,
-                                from: (beside, s.b_bar.y0 - GRID),
-                                to: (beside, s.b_bar.y1 + GRID),
-                            },
-                            &own,
-                        ),
-                        section(
-                            "stub Via1",
-                            route::cuts_probe(Conductor::Via1, stub.via),
-                            &own,
-                        ),
-                    ],
-                });
+                branches.extend(plan.pin_branches(device)?);
+                branches.push(plan.base_branch(device, loads.current_gain)?);
             }
-
-            for trunk in &plan.trunks {
-                for (label, probe) in &trunk.probes {
-                    branches.push(Branch {
-                        name: format!("{} {label}", trunk.label),
-                        net: trunk.net.to_string(),
-                        current: trunk.current,
-                        sections: vec![section(
-                            label,
-                            probe.clone(),
-                            &plan.hottest_under(&trunk.rect),
-                        )],
-                    });
-                }
-            }
-            for bar in &plan.bars {
-                let heating = plan.hottest_under(&bar.rect);
-                let mut sections = vec![section(
-                    "bar",
-                    route::across_horizontal(Conductor::TopMetal1, bar.rect, bar.probe_x),
-                    &heating,
-                )];
-                for (index, crossing) in bar.crossings.iter().enumerate() {
-                    sections.push(section(
-                        &format!("TopVia2 {}", index + 1),
-                        route::cuts_probe(Conductor::TopVia2, crossing.region),
-                        &heating,
-                    ));
-                }
-                branches.push(Branch {
-                    name: bar.label.clone(),
-                    net: bar.net.to_string(),
-                    current: bar.current,
-                    sections,
-                });
-            }
-            for track in &plan.tracks {
-                branches.push(Branch {
-                    name: format!("{} track", track.label),
-                    net: track.net.to_string(),
-                    current: track.current,
-                    sections: vec![section(
-                        "track",
-                        route::across_vertical(Conductor::Metal2, track.rect, track.probe_y),
-                        &plan.hottest_under(&track.rect),
-                    )],
-                });
-            }
-            for line in &plan.lines {
-                let conductor = if line.metal == METAL3 {
-                    Conductor::Metal3
-                } else {
-                    Conductor::Metal4
-                };
-                let mut sections = vec![section(
-                    "line",
-                    route::across_horizontal(conductor, line.rect, line.probe_x),
-                    &plan.hottest_under(&line.rect),
-                )];
-                for (index, joint) in line.joints.iter().enumerate() {
-                    let region = joint
-                        .iter()
-                        .map(|(_, r)| *r)
-                        .reduce(|a, b| a.union(&b))
-                        .unwrap_or(line.rect);
-                    sections.extend(route::joint_sections(
-                        &format!("joint {}", index + 1),
-                        joint,
-                        &plan.hottest_under(&region),
-                    ));
-                }
-                branches.push(Branch {
-                    name: format!("{} line", line.label),
-                    net: line.net.to_string(),
-                    current: line.current,
-                    sections,
-                });
-            }
+            branches.extend(plan.trunk_branches());
+            branches.extend(plan.line_branches());
             Ok(branches)
         })
     }
@@ -693,22 +547,8 @@ impl GilbertCell {
         loads: &BranchLoads,
     ) -> Result<Vec<ResistancePath>> {
         self.with_plan(device_dir, limits, loads, |plan, _| {
-            let centre = |r: Rect| r.center();
-            let port = |name: &str| {
-                plan.ports
-                    .iter()
-                    .find(|(_, _, n)| *n == name)
-                    .map(|(_, rect, _)| *rect)
-                    .ok_or_else(|| GenError::Layout(format!("no port {name}")))
-            };
-            let run = |layer: Conductor, from: (i32, i32), to: (i32, i32)| {
-                Element::Run(Piece::new(layer, from, to))
-            };
-            let cuts = |layer: Conductor, region: Rect| Element::Cuts { layer, region };
-
             let mut paths = Vec::new();
             for device in &plan.devices {
-                let s = &device.stack;
                 let crossings = plan.crossings(device)?;
                 let pins: &[(&str, &str)] = match device.position.role {
                     Role::Quad => &[("C", "output"), ("E", "emitter")],
@@ -723,96 +563,9 @@ impl GilbertCell {
                         )));
                     };
                     let region = crossing.crossing.region;
-                    let (x, y) = centre(region);
-
-                    // up the device's stack to its TopMetal1 bar
-                    let mut steps = if pin == "C" {
-                        let (plate_x, low) = centre(s.via1_region);
-                        let (_, high) = centre(s.c_stack);
-                        vec![
-                            Step::new("strap Via1", cuts(Conductor::Via1, s.via1_region)),
-                            Step::new(
-                                "Metal2 plate",
-                                run(Conductor::Metal2, (plate_x, low), (plate_x, high)),
-                            ),
-                        ]
-                    } else {
-                        vec![Step::new(
-                            "PCell emitter Via1",
-                            cuts(Conductor::Via1, s.e_bar),
-                        )]
-                    };
-                    let (plate, row, bar) = if pin == "C" {
-                        (s.c_stack, s.tv1_c, s.tm1_c)
-                    } else {
-                        (s.e_stack, s.tv1_e, s.tm1_e)
-                    };
-                    for layer in [Conductor::Via2, Conductor::Via3, Conductor::Via4] {
-                        steps.push(Step::new(
-                            &format!("{} stack", layer.name()),
-                            cuts(layer, plate),
-                        ));
-                    }
-                    steps.push(Step::new("TopVia1 row", cuts(Conductor::TopVia1, bar)));
-                    steps.push(Step::new(
-                        "TopMetal1 bar",
-                        Element::Collect {
-                            layer: Conductor::TopMetal1,
-                            y: centre(bar).1,
-                            feed: (row.x0, row.x1),
-                            drain: (region.x0, region.x1),
-                        },
-                    ));
-                    steps.push(Step::new("TopVia2", cuts(Conductor::TopVia2, region)));
-
-                    // along the trunk to the port
-                    let net = if pin == "C" {
-                        device.position.collector
-                    } else {
-                        device.position.emitter
-                    };
-                    let end = match net {
-                        "outp" | "outn" => plan.feed_y,
-                        "t1" => plan.t_ports.0,
-                        "t2" => plan.t_ports.1,
-                        "tail" => centre(port("tail")?).1,
-                        other => return Err(GenError::Layout(format!("no port path for {other}"))),
-                    };
-                    if end != y {
-                        steps.push(Step::new(
-                            "trunk",
-                            run(Conductor::TopMetal2, (x, y), (x, end)),
-                        ));
-                    }
-                    match net {
-                        "outp" | "outn" => {
-                            let (port_x, _) = centre(port(net)?);
-                            steps.push(Step::new(
-                                "feed",
-                                run(Conductor::TopMetal2, (x, end), (port_x, end)),
-                            ));
-                        }
-                        "t1" | "t2" => {
-                            let bar = plan
-                                .bars
-                                .iter()
-                                .filter(|b| b.net == net)
-                                .flat_map(|b| &b.crossings)
-                                .find(|c| c.region.x0 <= x && x <= c.region.x1)
-                                .ok_or_else(|| {
-                                    GenError::Layout(format!("the {net} trunk meets no bar"))
-                                })?;
-                            steps.push(Step::new(
-                                "bar TopVia2",
-                                cuts(Conductor::TopVia2, bar.region),
-                            ));
-                            steps.push(Step::new(
-                                "t bar",
-                                run(Conductor::TopMetal1, (x, end), (0, end)),
-                            ));
-                        }
-                        _ => {}
-                    }
+                    let net = device.net(pin);
+                    let mut steps = stack_steps(&device.stack, pin, region);
+                    steps.extend(plan.port_steps(net, region.center())?);
                     paths.push(ResistancePath {
                         label: format!("{} {} to {net}", device.name(), pin.to_lowercase()),
                         group: group.to_string(),
@@ -823,6 +576,58 @@ impl GilbertCell {
             Ok(paths)
         })
     }
+}
+
+/// The steps from the PCell's metal of `pin` up the device's stack to its TopMetal1 bar and
+/// through the TopVia2 in `region` onto the trunk.
+fn stack_steps(s: &DeviceStack, pin: &str, region: Rect) -> Vec<Step> {
+    let mut steps = if pin == "C" {
+        let (plate_x, low) = s.via1_region.center();
+        let (_, high) = s.c_stack.center();
+        vec![
+            Step::new("strap Via1", cuts(Conductor::Via1, s.via1_region)),
+            Step::new(
+                "Metal2 plate",
+                run(Conductor::Metal2, (plate_x, low), (plate_x, high)),
+            ),
+        ]
+    } else {
+        vec![Step::new(
+            "PCell emitter Via1",
+            cuts(Conductor::Via1, s.e_bar),
+        )]
+    };
+    let (plate, row, bar) = if pin == "C" {
+        (s.c_stack, s.tv1_c, s.tm1_c)
+    } else {
+        (s.e_stack, s.tv1_e, s.tm1_e)
+    };
+    for layer in [Conductor::Via2, Conductor::Via3, Conductor::Via4] {
+        steps.push(Step::new(
+            &format!("{} stack", layer.name()),
+            cuts(layer, plate),
+        ));
+    }
+    steps.push(Step::new("TopVia1 row", cuts(Conductor::TopVia1, bar)));
+    steps.push(Step::new(
+        "TopMetal1 bar",
+        Element::Collect {
+            layer: Conductor::TopMetal1,
+            y: bar.center().1,
+            feed: (row.x0, row.x1),
+            drain: (region.x0, region.x1),
+        },
+    ));
+    steps.push(Step::new("TopVia2", cuts(Conductor::TopVia2, region)));
+    steps
+}
+
+fn run(layer: Conductor, from: (i32, i32), to: (i32, i32)) -> Element {
+    Element::Run(Piece::new(layer, from, to))
+}
+
+fn cuts(layer: Conductor, region: Rect) -> Element {
+    Element::Cuts { layer, region }
 }
 
 /// Most devices per transistor that the cell draws.
@@ -848,6 +653,15 @@ struct Placed<'a> {
 impl Placed<'_> {
     fn name(&self) -> String {
         format!("{}_{}", self.position.name, self.index)
+    }
+
+    /// The net of pin C or E.
+    fn net(&self, pin: &str) -> &'static str {
+        if pin == "C" {
+            self.position.collector
+        } else {
+            self.position.emitter
+        }
     }
 
     fn rise(&self) -> f64 {
@@ -902,6 +716,18 @@ struct Line {
     joints: Vec<Vec<(Layer, Rect)>>,
 }
 
+impl Line {
+    /// Runs the line past its outermost cut by an endcap, to the ends of its Metal2 pads.
+    fn reach_pads(&mut self) {
+        for (layer, rect) in self.joints.iter().flatten() {
+            if *layer == METAL2.drawing {
+                self.rect.x0 = self.rect.x0.min(rect.x0);
+                self.rect.x1 = self.rect.x1.max(rect.x1);
+            }
+        }
+    }
+}
+
 /// The placement and every wire of the cell, shared by the layout, the branch list and the
 /// wire paths.
 struct Plan<'a> {
@@ -909,7 +735,7 @@ struct Plan<'a> {
     trunks: Vec<Trunk>,
     tracks: Vec<Track>,
     lines: Vec<Line>,
-    ports: Vec<(layers::Metal, Rect, &'static str)>,
+    ports: Vec<Port>,
     quad_tracks: (Rect, Rect),
     data_track: Rect,
     /// the height where each output trunk meets its port
@@ -923,20 +749,23 @@ struct Plan<'a> {
     emitters: (i32, i32),
     /// the middle heights of the t1 and t2 bars
     t_ports: (i32, i32),
-    bars: Vec<Bar>,
+    bars: Vec<NetBar>,
 }
 
+type Port = (layers::Metal, Rect, &'static str);
+
 /// A TopMetal1 bar that joins the trunks of one net.
-struct Bar {
+struct NetBar {
     label: String,
     net: &'static str,
-    rect: Rect,
-    crossings: Vec<Crossing>,
+    bar: Bar,
     current: f64,
     probe_x: i32,
 }
 
 impl<'a> Plan<'a> {
+    /// Places the devices, then sizes and routes the trunks, bars, base tracks, lines and
+    /// ports in turn, each step refusing what does not fit.
     fn new(
         cell: &GilbertCell,
         quad: &'a DeviceView,
@@ -944,492 +773,45 @@ impl<'a> Plan<'a> {
         router: &Router,
         loads: &BranchLoads,
     ) -> Result<Plan<'a>> {
-        let quad_stack = DeviceStack::of(quad)?;
-        let data_stack = DeviceStack::of(data)?;
-        let pitch = quad.bbox.height();
-        if data.bbox.height() != pitch {
-            return Err(GenError::Layout(
-                "quad and data devices differ in height".into(),
-            ));
-        }
-        let (q, d) = (cell.quad_devices as i32, cell.data_devices as i32);
-        if d < 2 {
-            return Err(GenError::Layout(
-                "each data line runs between two rows of its data transistor".into(),
-            ));
-        }
-        let transistor = |role: Role| role.share(cell.tail_current) * loads.tail_factor;
-
-        // rows from the bottom: xq6, the quad on t2, the quad on t1, xq5, so that both quad
-        // pairs sit about the height where the output trunks meet their ports
-        let mut devices = Vec::new();
-        for position in &POSITIONS {
-            let (view, stack) = match position.role {
-                Role::Quad => (quad, quad_stack),
-                Role::Data => (data, data_stack),
-            };
-            let first_row = match (position.role, position.upper) {
-                (Role::Data, false) => 0,
-                (Role::Quad, false) => d,
-                (Role::Quad, true) => d + q,
-                (Role::Data, true) => d + 2 * q,
-            };
-            let dx = match position.column {
-                Column::Left => -view.bbox.x1,
-                Column::Right => -view.bbox.x0,
-                Column::Centre => -(view.bbox.x0 + view.bbox.x1) / 2,
-            };
-            let (vce, thermal_resistance) = loads.of(position.role);
-            let current = transistor(position.role) / cell.count(position.role) as f64;
-            for index in 0..cell.count(position.role) {
-                let dy = (first_row + index as i32) * pitch - view.bbox.y0;
-                devices.push(Placed {
-                    position,
-                    index: index + 1,
-                    view,
-                    dx,
-                    dy,
-                    stack: stack.shifted(dx, dy),
-                    current,
-                    vce,
-                    thermal_resistance,
-                });
-            }
-        }
-        for device in &devices {
-            let load = Load::new(device.current, device.heating());
-            device.stack.check_pcell(router, &load, &device.name())?;
-        }
-        let row_of = |row: i32| {
-            devices
-                .iter()
-                .find(|p| p.stack.bbox.y0 == row * pitch)
-                .expect("every row holds a device")
-        };
-        let of = |name: &'static str| devices.iter().filter(move |p| p.position.name == name);
-        let left_quad = of("xq1").next().expect("a left quad device");
-        let centre = of("xq5").next().expect("a data device");
-        let left_edge = devices.iter().map(|p| p.stack.bbox.x0).min().unwrap_or(0);
-        let hottest = devices.iter().map(Placed::rise).fold(0.0, f64::max);
-        let hottest = devices
-            .iter()
-            .find(|p| p.rise() == hottest)
-            .expect("a device");
-        let trunk_heating = hottest.heating();
-        let device_load = |role: Role| {
-            let device = devices
-                .iter()
-                .find(|p| p.position.role == role)
-                .expect("a device of each role");
-            Load::new(device.current, trunk_heating.clone())
-        };
-
-        // TopMetal2 trunk columns of the left half, each wide enough for its current and for
-        // the TopVia2 of its crossings
-        let width = |crossing: Load, current: f64, what: &str| {
-            route::trunk_width(
-                router,
-                &crossing,
-                &Load::new(current, trunk_heating.clone()),
-                what,
-            )
-        };
-        let heavier = |a: Load, b: Load| if a.current >= b.current { a } else { b };
-        let tail_width = width(
-            device_load(Role::Data),
-            transistor(Role::Data),
-            "tail trunk",
-        )?;
-        let t_width = width(
-            heavier(device_load(Role::Quad), device_load(Role::Data)),
-            transistor(Role::Data),
-            "t1 and t2 trunks",
-        )?;
-        let out_width = width(
-            device_load(Role::Quad),
-            transistor(Role::Quad),
-            "output trunks",
-        )?;
-        let tail = (-snap_up(tail_width / 2), snap_up(tail_width / 2));
-        let t = (
-            tail.0 - layers::TOPMETAL2_SPACE - t_width,
-            tail.0 - layers::TOPMETAL2_SPACE,
-        );
-        let out_x0 = left_quad.stack.tm1_c.x0 + layers::TOPVIA2_ENCLOSURE;
-        let out = (out_x0, out_x0 + out_width);
-        let inside = |span: (i32, i32), bar: Rect| {
-            span.0 >= bar.x0 + layers::TOPVIA2_ENCLOSURE
-                && span.1 <= bar.x1 - layers::TOPVIA2_ENCLOSURE
-        };
-        if out.1 + layers::TOPMETAL2_SPACE > t.0
-            || !inside(t, left_quad.stack.tm1_e)
-            || !inside(t, centre.stack.tm1_c)
-            || !inside(tail, centre.stack.tm1_e)
-        {
-            return Err(GenError::Layout(
-                "the devices are too narrow for five TopMetal2 trunks".into(),
-            ));
-        }
-
-        // Metal2 base tracks inside each ring beside the ends of the pins, the upper quad's
-        // on the outer side and the lower quad's on the inner side, at one distance from the
-        // collector straps so that each LO phase sees both outputs alike
-        let pins_x0 = |stack: &DeviceStack| stack.c_bar.x0.min(stack.e_bar.x0);
-        let pins_x1 = |stack: &DeviceStack| stack.c_bar.x1.max(stack.e_bar.x1);
-        let room = ENDCAP + layers::WIDE_METAL_SPACE;
-        let quad_ring = left_quad.stack.ring.inner;
-        let base_load =
-            |role: Role| Load::new(transistor(role) / loads.current_gain, trunk_heating.clone());
-        let track_width = |role: Role, what: &str| {
-            router.strap_width(
-                Conductor::Metal2,
-                &base_load(role),
-                TRACK_WIDTH,
-                TRACK_WIDTH,
-                what,
-            )
-        };
-        let quad_track = track_width(Role::Quad, "quad base track")?;
-        let data_track_width = track_width(Role::Data, "data base track")?;
-        let outer_x1 = pins_x0(&left_quad.stack) - TRACK_CLEARANCE;
-        let outer = Rect::new(outer_x1 - quad_track, 0, outer_x1, 0);
-        let inner_x0 = pins_x1(&left_quad.stack) + TRACK_CLEARANCE;
-        let inner = Rect::new(inner_x0, 0, inner_x0 + quad_track, 0);
-        let data_x1 = pins_x0(&centre.stack) - TRACK_CLEARANCE;
-        let data_track = Rect::new(data_x1 - data_track_width, 0, data_x1, 0);
-        if outer.x0 - room < quad_ring.x0
-            || inner.x1 + room > quad_ring.x1
-            || data_track.x0 - room < centre.stack.ring.inner.x0
-        {
-            return Err(GenError::Layout(
-                "no room for the base tracks inside the rings".into(),
-            ));
-        }
-
-        let mut trunks = Vec::new();
-        let mut tracks = Vec::new();
-        let mut lines = Vec::new();
-        let mut ports = Vec::new();
-
-        // free channel on Metal3 and Metal4 above row `lower`, between its collector plate
-        // and the emitter plate of the row above
-        let channel = |lower: i32| {
-            let below = row_of(lower).stack.c_stack.y1 + layers::WIDE_METAL_SPACE;
-            let above = row_of(lower + 1).stack.e_stack.y0 - layers::WIDE_METAL_SPACE;
-            (below, above)
-        };
-        let mean = |name: &'static str, bar: fn(&DeviceStack) -> Rect| {
-            let heights: Vec<i32> = of(name)
-                .map(|p| {
-                    let r = bar(&p.stack);
-                    (r.y0 + r.y1) / 2
-                })
-                .collect();
-            heights.iter().sum::<i32>() / heights.len() as i32
-        };
-        let collectors_t1 = snap(mean("xq1", |s| s.tm1_c));
-        let collectors_t2 = snap(mean("xq3", |s| s.tm1_c));
-        let emitters_t1 = snap(mean("xq1", |s| s.tm1_e));
-        let emitters_t2 = snap(mean("xq3", |s| s.tm1_e));
-        let feed_y = snap((collectors_t1 + collectors_t2) / 2);
-
-        // TopMetal1 bars along the top and bottom edges join the t1 trunks and the t2 trunks,
-        // each as far from its quad pair as the other, clear of the devices' TopMetal1 bars
-        let top_row = 2 * q + 2 * d - 1;
-        let lowest_top = row_of(top_row).stack.tm1_c.y1 + layers::TOPMETAL1_SPACE + BAR_HEIGHT;
-        let highest_bottom = row_of(0).stack.tm1_e.y0 - layers::TOPMETAL1_SPACE - BAR_HEIGHT;
-        let y_bottom = snap(emitters_t2 + emitters_t1 - lowest_top).min(highest_bottom);
-        let y_top = emitters_t2 + emitters_t1 - y_bottom;
-
-        // TopMetal2 trunks
-        let span = |x: (i32, i32), y0: i32, y1: i32| Rect::new(x.0, y0, x.1, y1);
-        let out_rect = span(
-            out,
-            row_of(d).stack.tm1_c.y0,
-            row_of(d + 2 * q - 1).stack.tm1_c.y1,
-        );
-        let feed = Rect::new(
-            left_edge,
-            feed_y - out_width / 2,
-            out.1,
-            feed_y + out_width / 2,
-        );
-        let t1_rect = span(t, row_of(d + q).stack.tm1_e.y0, y_top);
-        let t2_rect = span(t, y_bottom, row_of(d + q - 1).stack.tm1_e.y1);
-        let tail_rect = span(tail, y_bottom, row_of(top_row).stack.tm1_e.y1);
-        let t1_bar = Rect::new(t.0, y_top - BAR_HEIGHT, -t.0, y_top);
-        let t2_bar = Rect::new(t.0, y_bottom, -t.0, y_bottom + BAR_HEIGHT);
-        if feed.y0 < out_rect.y0 || feed.y1 > out_rect.y1 {
-            return Err(GenError::Layout("the output feed misses its trunk".into()));
-        }
-
-        let across = |rect: Rect, y: i32| route::across_vertical(Conductor::TopMetal2, rect, y);
-        let between = |lower: Rect, upper: Rect| (lower.y1 + upper.y0) / 2;
-        let probe_t1 = between(
-            row_of(d + 2 * q - 1).stack.tm1_e,
-            row_of(d + 2 * q).stack.tm1_c,
-        );
-        let probe_t2 = between(row_of(d - 1).stack.tm1_c, row_of(d).stack.tm1_e);
-        let probe_tail = between(row_of(d + q - 1).stack.tm1_c, row_of(d + q).stack.tm1_e);
-        let probe_out = feed.y1 + (row_of(d + q).stack.tm1_c.y0 - feed.y1) / 2;
-        // the port beside each output trunk is its feed
-        let out_port = Rect::new(feed.x0, feed.y0, out.0, feed.y1);
-        let feed_x = (feed.x0 + out.0) / 2;
-        let out_trunk = |label: &str, net: &'static str, rect: Rect, feed: Rect, x: i32| Trunk {
-            label: label.to_string(),
-            net,
-            rect,
-            current: transistor(Role::Quad),
-            probes: vec![
-                ("trunk".to_string(), across(rect, probe_out)),
-                (
-                    "feed".to_string(),
-                    route::across_horizontal(Conductor::TopMetal2, feed, x),
-                ),
-            ],
-        };
-        trunks.push(out_trunk("outp", "outp", out_rect, feed, feed_x));
-        trunks.push(out_trunk(
-            "outn",
-            "outn",
-            mirror(out_rect),
-            mirror(feed),
-            -feed_x,
+        let placement = Placement::new(cell, quad, data, router, loads)?;
+        let columns = Columns::new(&placement, router)?;
+        let base_tracks = BaseTracks::new(&placement, router)?;
+        let (output, mut trunks) = output_trunks(&placement, &columns)?;
+        let tails = TailTrunks::new(&placement, &columns)?;
+        let (mut tracks, mut lines) = quad_bases(&placement, &base_tracks, tails.y_top, router)?;
+        let (data_tracks, data_lines, mut ports) = data_bases(&placement, &base_tracks, router)?;
+        tracks.extend(data_tracks);
+        lines.extend(data_lines);
+        ports.extend(trunk_ports(
+            &placement,
+            &columns,
+            &output,
+            &tails,
+            &base_tracks,
         ));
-        for (label, net, rect, y) in [
-            ("t1", "t1", t1_rect, probe_t1),
-            ("t2", "t2", t2_rect, probe_t2),
-        ] {
-            for (side, rect) in [("left", rect), ("right", mirror(rect))] {
-                trunks.push(Trunk {
-                    label: format!("{label} {side}"),
-                    net,
-                    rect,
-                    current: transistor(Role::Data),
-                    probes: vec![("trunk".to_string(), across(rect, y))],
-                });
-            }
-        }
-        trunks.push(Trunk {
-            label: "tail".to_string(),
-            net: "tail",
-            rect: tail_rect,
-            current: transistor(Role::Data),
-            probes: vec![("trunk".to_string(), across(tail_rect, probe_tail))],
-        });
-        // the even-mode inductors carry no DC, but each bar is a path in parallel with the
-        // data devices' collector bars, so it is held to the quad transistor of one side
-        let mut bars = Vec::new();
-        for (label, net, rect) in [("t1 bar", "t1", t1_bar), ("t2 bar", "t2", t2_bar)] {
-            let crossings: Vec<Crossing> = trunks
-                .iter()
-                .filter(|trunk| trunk.net == net)
-                .filter_map(|trunk| Crossing::of(rect, trunk.rect))
-                .collect();
-            if crossings.len() != 2 {
-                return Err(GenError::Layout(format!(
-                    "the {label} meets {} trunks of {net}, not two",
-                    crossings.len()
-                )));
-            }
-            bars.push(Bar {
-                label: label.to_string(),
-                net,
-                rect,
-                crossings,
-                current: transistor(Role::Quad),
-                probe_x: (t.1 + tail.0) / 2,
-            });
-        }
-
-        // LO lines cross between the two quads: lop from the upper left to the lower right,
-        // lon from the upper right to the lower left
-        let (low, high) = channel(d + q - 1);
-        let middle = snap((low + high) / 2);
-        let lon_y = (middle - 200 - LINE_WIDTH, middle - 200);
-        let lop_y = (middle + 200, middle + 200 + LINE_WIDTH);
-        if lon_y.0 < low || lop_y.1 > high {
-            return Err(GenError::Layout(
-                "no room for the LO lines between the quads".into(),
-            ));
-        }
-        let stub_rows = |position: &'static str| {
-            of(position)
-                .map(|p| (p.stack.b_bar.y0, p.stack.b_bar.y1))
-                .fold((i32::MAX, i32::MIN), |(a, b), (y0, y1)| {
-                    (a.min(y0), b.max(y1))
-                })
-        };
-        let (_, xq1_high) = stub_rows("xq1");
-        let (xq3_low, xq3_high) = stub_rows("xq3");
-        let x_span = |r: Rect| (r.x0, r.x1);
-        let quad_base = transistor(Role::Quad) / loads.current_gain;
-        let data_base = transistor(Role::Data) / loads.current_gain;
-        let tl = Rect::new(outer.x0, lop_y.0, outer.x1, y_top);
-        let bl = Rect::new(inner.x0, xq3_low - 2 * ENDCAP, inner.x1, lon_y.1);
-        let upper_probe = (xq1_high + y_top) / 2;
-        let lower_probe = (xq3_low + xq3_high) / 2;
-        for (label, net, rect, probe_y) in [
-            ("xq1 base", "lop", tl, upper_probe),
-            (
-                "xq2 base",
-                "lon",
-                mirror(Rect::new(outer.x0, lon_y.0, outer.x1, y_top)),
-                upper_probe,
-            ),
-            ("xq3 base", "lon", bl, lower_probe),
-            (
-                "xq4 base",
-                "lop",
-                mirror(Rect::new(inner.x0, xq3_low - 2 * ENDCAP, inner.x1, lop_y.1)),
-                lower_probe,
-            ),
-        ] {
-            tracks.push(Track {
-                label: label.into(),
-                net,
-                rect,
-                current: quad_base,
-                probe_y,
-            });
-        }
-        let joint_load = |current: f64| Load::new(current, trunk_heating.clone());
-        let joint = |track: (i32, i32), line: (i32, i32), leftward: bool, via3: bool, current| {
-            route::joint(
-                router,
-                track,
-                line,
-                leftward,
-                via3,
-                &joint_load(current),
-                "base joint",
-            )
-        };
-        // both lines run the full width, so that each passes under outp and outn alike
-        let line_edge = outer.x0 - (VIA + layers::VIA_PITCH + 2 * ENDCAP - quad_track);
-        lines.push(Line {
-            label: "lop".into(),
-            net: "lop",
-            metal: METAL3,
-            rect: Rect::new(line_edge, lop_y.0, -line_edge, lop_y.1),
-            current: quad_base,
-            probe_x: (outer.x1 - inner.x1) / 2,
-            joints: vec![
-                joint(x_span(outer), lop_y, true, false, quad_base)?,
-                joint((-inner.x1, -inner.x0), lop_y, true, false, quad_base)?,
-            ],
-        });
-        lines.push(Line {
-            label: "lon".into(),
-            net: "lon",
-            metal: METAL3,
-            rect: Rect::new(line_edge, lon_y.0, -line_edge, lon_y.1),
-            current: quad_base,
-            probe_x: (inner.x1 - outer.x1) / 2,
-            joints: vec![
-                joint(x_span(inner), lon_y, false, false, quad_base)?,
-                joint((-outer.x1, -outer.x0), lon_y, false, false, quad_base)?,
-            ],
-        });
-
-        // data base tracks on both sides, joined to a Metal4 line that reaches both edges
-        let upper_data = d + 2 * q;
-        for (position, net, lower) in [("xq5", "ap", upper_data + d - 2), ("xq6", "an", 0)] {
-            let (low_stub, high_stub) = stub_rows(position);
-            let (c0, c1) = channel(lower);
-            let middle = snap((c0 + c1) / 2);
-            let line_y = (middle - LINE_WIDTH / 2, middle + LINE_WIDTH / 2);
-            if line_y.0 < c0 || line_y.1 > c1 {
-                return Err(GenError::Layout(format!("no room for the {net} line")));
-            }
-            let y0 = (low_stub - 2 * ENDCAP).min(line_y.0 - ENDCAP);
-            let y1 = (high_stub + 2 * ENDCAP).max(line_y.1 + ENDCAP);
-            let left = Rect::new(data_track.x0, y0, data_track.x1, y1);
-            for (side, rect) in [("left", left), ("right", mirror(left))] {
-                tracks.push(Track {
-                    label: format!("{position} base {side}"),
-                    net,
-                    rect,
-                    current: data_base,
-                    probe_y: (low_stub + high_stub) / 2 + pitch / 2,
-                });
-            }
-            lines.push(Line {
-                label: net.into(),
-                net,
-                metal: METAL4,
-                rect: Rect::new(left_edge, line_y.0, -left_edge, line_y.1),
-                current: data_base,
-                probe_x: (data_track.x0 + left_edge) / 2,
-                joints: vec![
-                    joint(x_span(data_track), line_y, true, true, data_base)?,
-                    joint(
-                        (-data_track.x1, -data_track.x0),
-                        line_y,
-                        false,
-                        true,
-                        data_base,
-                    )?,
-                ],
-            });
-            let port = if net == "ap" {
-                Rect::new(left_edge, line_y.0, left_edge + PORT_LENGTH, line_y.1)
-            } else {
-                Rect::new(-left_edge - PORT_LENGTH, line_y.0, -left_edge, line_y.1)
-            };
-            ports.push((METAL4, port, net));
-        }
-
-        // ports
-        ports.push((TOPMETAL2, out_port, "outp"));
-        ports.push((TOPMETAL2, mirror(out_port), "outn"));
-        ports.push((TOPMETAL1, t1_bar, "t1"));
-        ports.push((TOPMETAL1, t2_bar, "t2"));
-        ports.push((
-            TOPMETAL2,
-            Rect::new(tail.0, y_bottom, tail.1, y_bottom + PORT_LENGTH),
-            "tail",
-        ));
-        let lop_port = Rect::new(outer.x0, y_top - PORT_LENGTH, outer.x1, y_top);
-        ports.push((METAL2, lop_port, "lop"));
-        ports.push((METAL2, mirror(lop_port), "lon"));
-        let first = devices[0].stack.ring;
-        ports.push((
-            METAL1,
-            Rect::new(
-                first.outer.x0,
-                first.inner.y0,
-                first.inner.x0,
-                first.inner.y1,
-            ),
-            "vss",
-        ));
-        // each line runs past its outermost cut by an endcap
         for line in &mut lines {
-            for (layer, rect) in line.joints.iter().flatten() {
-                if *layer == METAL2.drawing {
-                    line.rect.x0 = line.rect.x0.min(rect.x0);
-                    line.rect.x1 = line.rect.x1.max(rect.x1);
-                }
-            }
+            line.reach_pads();
         }
-
+        trunks.extend(tails.trunks);
         Ok(Plan {
-            devices,
+            devices: placement.devices,
             trunks,
             tracks,
             lines,
             ports,
-            quad_tracks: (inner, outer),
-            data_track,
-            feed_y,
-            out_column: out,
-            out_port,
-            t_column: t,
-            collectors: (collectors_t1, collectors_t2),
-            emitters: (emitters_t1, emitters_t2),
-            t_ports: (y_top - BAR_HEIGHT / 2, y_bottom + BAR_HEIGHT / 2),
-            bars,
+            quad_tracks: (base_tracks.inner, base_tracks.outer),
+            data_track: base_tracks.data,
+            feed_y: output.feed_y,
+            out_column: columns.out,
+            out_port: output.port,
+            t_column: columns.t,
+            collectors: (output.heights[0], output.heights[1]),
+            emitters: tails.emitters,
+            t_ports: (
+                tails.y_top - BAR_HEIGHT / 2,
+                tails.y_bottom + BAR_HEIGHT / 2,
+            ),
+            bars: tails.bars,
         })
     }
 
@@ -1482,8 +864,8 @@ impl<'a> Plan<'a> {
             (Role::Quad, true) => outer,
             (Role::Quad, false) => inner,
         };
-        let left_track = match device.position.column {
-            Column::Right => Rect::new(-track.x1, 0, -track.x0, 0),
+        let left_track = match device.position.side {
+            Side::Right => Rect::new(-track.x1, 0, -track.x0, 0),
             _ => track,
         };
         let y = (s.b_bar.y0 + s.b_bar.y1) / 2;
@@ -1507,15 +889,819 @@ impl<'a> Plan<'a> {
             let via = Rect::new(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2);
             Stub { metal, via }
         };
-        match device.position.column {
+        match device.position.side {
             // the data devices sit on the axis and take a stub on each side
-            Column::Centre => [left_track, mirror(left_track)]
+            Side::Centre => [left_track, mirror(left_track)]
                 .into_iter()
                 .map(make)
                 .collect(),
             _ => vec![make(left_track)],
         }
     }
+
+    /// The collector and the emitter of `device` from the PCell up to the TopVia2 on their
+    /// trunks.
+    fn pin_branches(&self, device: &Placed) -> Result<Vec<Branch>> {
+        let own = device.heating();
+        let s = &device.stack;
+        let crossings = self.crossings(device)?;
+        let mut branches = Vec::new();
+        for pin in ["C", "E"] {
+            let crossing = crossings
+                .iter()
+                .find(|c| c.pin == pin)
+                .ok_or_else(|| GenError::Layout(format!("{} {pin} has no trunk", device.name())))?;
+            let mut sections = if pin == "C" {
+                s.collector_sections(&own)
+            } else {
+                s.emitter_sections(&own)
+            };
+            sections.extend(crossing.crossing.sections(&own));
+            branches.push(Branch {
+                name: format!("{}.{}", device.name(), pin.to_lowercase()),
+                net: device.net(pin).to_string(),
+                current: device.current,
+                sections,
+            });
+        }
+        Ok(branches)
+    }
+
+    /// The base of `device` from the PCell's contacts to the Via1 of its stub, at the
+    /// collector current over `current_gain`.
+    fn base_branch(&self, device: &Placed, current_gain: f64) -> Result<Branch> {
+        let own = device.heating();
+        let s = &device.stack;
+        let stub = self
+            .stubs(device)
+            .into_iter()
+            .next()
+            .ok_or_else(|| GenError::Layout(format!("{} has no base stub", device.name())))?;
+        // across the base bar just inside the stub that feeds it
+        let beside = if stub.via.x0 < s.b_bar.x0 {
+            s.b_bar.x0 + 4 * ENDCAP
+        } else {
+            s.b_bar.x1 - 4 * ENDCAP
+        };
+        Ok(Branch {
+            name: format!("{}.b", device.name()),
+            net: device.position.base.to_string(),
+            current: device.current / current_gain,
+            sections: vec![
+                route::section(
+                    "contact bars",
+                    route::cuts_probe(Conductor::Cont, s.b_bar),
+                    &own,
+                ),
+                route::section(
+                    "pin bar",
+                    Probe::Line {
+                        layer: Conductor::Metal1,
+                        from: (beside, s.b_bar.y0 - GRID),
+                        to: (beside, s.b_bar.y1 + GRID),
+                    },
+                    &own,
+                ),
+                route::section(
+                    "stub Via1",
+                    route::cuts_probe(Conductor::Via1, stub.via),
+                    &own,
+                ),
+            ],
+        })
+    }
+
+    /// Each trunk at each of its probes, then each bar.
+    fn trunk_branches(&self) -> Vec<Branch> {
+        let mut branches = Vec::new();
+        for trunk in &self.trunks {
+            for (label, probe) in &trunk.probes {
+                branches.push(Branch {
+                    name: format!("{} {label}", trunk.label),
+                    net: trunk.net.to_string(),
+                    current: trunk.current,
+                    sections: vec![route::section(
+                        label,
+                        probe.clone(),
+                        &self.hottest_under(&trunk.rect),
+                    )],
+                });
+            }
+        }
+        for net_bar in &self.bars {
+            let heating = self.hottest_under(&net_bar.bar.rect);
+            branches.push(Branch {
+                name: net_bar.label.clone(),
+                net: net_bar.net.to_string(),
+                current: net_bar.current,
+                sections: net_bar.bar.sections(net_bar.probe_x, &heating),
+            });
+        }
+        branches
+    }
+
+    /// Each base track, then each line with the cuts of its joints.
+    fn line_branches(&self) -> Vec<Branch> {
+        let mut branches = Vec::new();
+        for track in &self.tracks {
+            branches.push(Branch {
+                name: format!("{} track", track.label),
+                net: track.net.to_string(),
+                current: track.current,
+                sections: vec![route::section(
+                    "track",
+                    route::across_vertical(Conductor::Metal2, track.rect, track.probe_y),
+                    &self.hottest_under(&track.rect),
+                )],
+            });
+        }
+        for line in &self.lines {
+            let conductor = if line.metal == METAL3 {
+                Conductor::Metal3
+            } else {
+                Conductor::Metal4
+            };
+            let mut sections = vec![route::section(
+                "line",
+                route::across_horizontal(conductor, line.rect, line.probe_x),
+                &self.hottest_under(&line.rect),
+            )];
+            for (index, joint) in line.joints.iter().enumerate() {
+                let region = joint
+                    .iter()
+                    .map(|(_, r)| *r)
+                    .reduce(|a, b| a.union(&b))
+                    .unwrap_or(line.rect);
+                sections.extend(route::joint_sections(
+                    &format!("joint {}", index + 1),
+                    joint,
+                    &self.hottest_under(&region),
+                ));
+            }
+            branches.push(Branch {
+                name: format!("{} line", line.label),
+                net: line.net.to_string(),
+                current: line.current,
+                sections,
+            });
+        }
+        branches
+    }
+
+    fn port(&self, name: &str) -> Result<Rect> {
+        self.ports
+            .iter()
+            .find(|(_, _, n)| *n == name)
+            .map(|(_, rect, _)| *rect)
+            .ok_or_else(|| GenError::Layout(format!("no port {name}")))
+    }
+
+    /// The steps of a resistance path from the TopVia2 at (`x`, `y`) along the trunk of `net`
+    /// to its port: to the feed and along it for an output, to the bar and along it to the
+    /// middle for t1 and t2, and to the middle of the port for the tail.
+    fn port_steps(&self, net: &str, (x, y): (i32, i32)) -> Result<Vec<Step>> {
+        let end = match net {
+            "outp" | "outn" => self.feed_y,
+            "t1" => self.t_ports.0,
+            "t2" => self.t_ports.1,
+            "tail" => self.port("tail")?.center().1,
+            other => return Err(GenError::Layout(format!("no port path for {other}"))),
+        };
+        let mut steps = Vec::new();
+        if end != y {
+            steps.push(Step::new(
+                "trunk",
+                run(Conductor::TopMetal2, (x, y), (x, end)),
+            ));
+        }
+        match net {
+            "outp" | "outn" => {
+                let (port_x, _) = self.port(net)?.center();
+                steps.push(Step::new(
+                    "feed",
+                    run(Conductor::TopMetal2, (x, end), (port_x, end)),
+                ));
+            }
+            "t1" | "t2" => {
+                let crossing = self
+                    .bars
+                    .iter()
+                    .filter(|b| b.net == net)
+                    .flat_map(|b| &b.bar.crossings)
+                    .find(|c| c.region.x0 <= x && x <= c.region.x1)
+                    .ok_or_else(|| GenError::Layout(format!("the {net} trunk meets no bar")))?;
+                steps.push(Step::new(
+                    "bar TopVia2",
+                    cuts(Conductor::TopVia2, crossing.region),
+                ));
+                steps.push(Step::new(
+                    "t bar",
+                    run(Conductor::TopMetal1, (x, end), (0, end)),
+                ));
+            }
+            _ => {}
+        }
+        Ok(steps)
+    }
+}
+
+/// The devices in their rows, with the DC of each transistor and what heats the wires over
+/// them.
+struct Placement<'a> {
+    devices: Vec<Placed<'a>>,
+    rows: Rows,
+    /// rows of each quad position and of each data position
+    quad_rows: i32,
+    data_rows: i32,
+    cell: GilbertCell,
+    loads: BranchLoads,
+    /// the hottest device, which every trunk, track and line is sized for
+    wire_heating: Heating,
+}
+
+impl<'a> Placement<'a> {
+    /// Rows from the bottom: xq6, the quad on t2, the quad on t1, xq5, so that both quad
+    /// pairs sit about the height where the output trunks meet their ports.
+    fn new(
+        cell: &GilbertCell,
+        quad: &'a DeviceView,
+        data: &'a DeviceView,
+        router: &Router,
+        loads: &BranchLoads,
+    ) -> Result<Placement<'a>> {
+        let quad_stack = DeviceStack::of(quad)?;
+        let data_stack = DeviceStack::of(data)?;
+        let rows = Rows::new(&[quad.bbox, data.bbox])?;
+        let (q, d) = (cell.quad_devices as i32, cell.data_devices as i32);
+        if d < 2 {
+            return Err(GenError::Layout(
+                "each data line runs between two rows of its data transistor".into(),
+            ));
+        }
+        let mut devices = Vec::new();
+        for position in &POSITIONS {
+            let (view, stack) = match position.role {
+                Role::Quad => (quad, quad_stack),
+                Role::Data => (data, data_stack),
+            };
+            let first_row = match (position.role, position.upper) {
+                (Role::Data, false) => 0,
+                (Role::Quad, false) => d,
+                (Role::Quad, true) => d + q,
+                (Role::Data, true) => d + 2 * q,
+            };
+            let count = cell.count(position.role);
+            let (vce, thermal_resistance) = loads.of(position.role);
+            let current = position.role.share(cell.tail_current) * loads.tail_factor / count as f64;
+            let offsets = rows.offsets(view.bbox, position.side, first_row, count)?;
+            for (index, (dx, dy)) in (1..).zip(offsets) {
+                devices.push(Placed {
+                    position,
+                    index,
+                    view,
+                    dx,
+                    dy,
+                    stack: stack.shifted(dx, dy),
+                    current,
+                    vce,
+                    thermal_resistance,
+                });
+            }
+        }
+        for device in &devices {
+            let load = Load::new(device.current, device.heating());
+            device.stack.check_pcell(router, &load, &device.name())?;
+        }
+        let hottest = devices.iter().map(Placed::rise).fold(0.0, f64::max);
+        let wire_heating = devices
+            .iter()
+            .find(|p| p.rise() == hottest)
+            .expect("a device")
+            .heating();
+        Ok(Placement {
+            devices,
+            rows,
+            quad_rows: q,
+            data_rows: d,
+            cell: *cell,
+            loads: *loads,
+            wire_heating,
+        })
+    }
+
+    /// DC of one whole transistor of `role`.
+    fn transistor(&self, role: Role) -> f64 {
+        role.share(self.cell.tail_current) * self.loads.tail_factor
+    }
+
+    fn base_current(&self, role: Role) -> f64 {
+        self.transistor(role) / self.loads.current_gain
+    }
+
+    /// `current` in metal over the hottest device.
+    fn load(&self, current: f64) -> Load {
+        Load::new(current, self.wire_heating.clone())
+    }
+
+    /// The current of one device of `role` in metal over the hottest device.
+    fn device_load(&self, role: Role) -> Load {
+        let device = self
+            .devices
+            .iter()
+            .find(|p| p.position.role == role)
+            .expect("a device of each role");
+        self.load(device.current)
+    }
+
+    fn row(&self, row: i32) -> &DeviceStack {
+        let bottom = self.rows.bottom(row);
+        &self
+            .devices
+            .iter()
+            .find(|p| p.stack.bbox.y0 == bottom)
+            .expect("every row holds a device")
+            .stack
+    }
+
+    fn of(&self, name: &'static str) -> impl Iterator<Item = &Placed<'a>> + '_ {
+        self.devices.iter().filter(move |p| p.position.name == name)
+    }
+
+    fn first(&self, name: &'static str) -> &DeviceStack {
+        &self
+            .of(name)
+            .next()
+            .expect("a device of each position")
+            .stack
+    }
+
+    /// One TopMetal1 bar of each device of a position.
+    fn bars(&self, name: &'static str, bar: fn(&DeviceStack) -> Rect) -> Vec<Rect> {
+        self.of(name).map(|p| bar(&p.stack)).collect()
+    }
+
+    fn left_edge(&self) -> i32 {
+        self.devices
+            .iter()
+            .map(|p| p.stack.bbox.x0)
+            .min()
+            .unwrap_or(0)
+    }
+
+    /// The lowest and the highest edge of the base bars of a position.
+    fn stub_rows(&self, name: &'static str) -> (i32, i32) {
+        self.of(name)
+            .map(|p| (p.stack.b_bar.y0, p.stack.b_bar.y1))
+            .fold((i32::MAX, i32::MIN), |(a, b), (y0, y1)| {
+                (a.min(y0), b.max(y1))
+            })
+    }
+
+    /// Free channel on Metal3 and Metal4 above row `lower`, between its collector plate and
+    /// the emitter plate of the row above.
+    fn channel(&self, lower: i32) -> (i32, i32) {
+        let below = self.row(lower).c_stack.y1 + layers::WIDE_METAL_SPACE;
+        let above = self.row(lower + 1).e_stack.y0 - layers::WIDE_METAL_SPACE;
+        (below, above)
+    }
+
+    /// The pad and cuts where a base track meets a line that carries `current`.
+    fn joint(
+        &self,
+        router: &Router,
+        track: (i32, i32),
+        line: (i32, i32),
+        leftward: bool,
+        through_metal3: bool,
+        current: f64,
+    ) -> Result<Vec<(Layer, Rect)>> {
+        Ok(route::joint(
+            router,
+            track,
+            line,
+            leftward,
+            through_metal3,
+            &self.load(current),
+            "base joint",
+        )?)
+    }
+}
+
+/// TopMetal2 trunk columns (x0, x1) of the left half.
+struct Columns {
+    tail: (i32, i32),
+    t: (i32, i32),
+    out: (i32, i32),
+}
+
+impl Columns {
+    /// Each column wide enough for its current and for the TopVia2 of its crossings: the
+    /// tail's on the axis, t1 and t2 beside it over the data collectors and the quad
+    /// emitters, and the output's at the outer end of the quad's collector bars.
+    fn new(placement: &Placement, router: &Router) -> Result<Columns> {
+        let width = |crossing: Load, current: f64, what: &str| {
+            route::trunk_width(router, &crossing, &placement.load(current), what)
+        };
+        let heavier = |a: Load, b: Load| if a.current >= b.current { a } else { b };
+        let tail_width = width(
+            placement.device_load(Role::Data),
+            placement.transistor(Role::Data),
+            "tail trunk",
+        )?;
+        let t_width = width(
+            heavier(
+                placement.device_load(Role::Quad),
+                placement.device_load(Role::Data),
+            ),
+            placement.transistor(Role::Data),
+            "t1 and t2 trunks",
+        )?;
+        let out_width = width(
+            placement.device_load(Role::Quad),
+            placement.transistor(Role::Quad),
+            "output trunks",
+        )?;
+        let tail = (-snap_up(tail_width / 2), snap_up(tail_width / 2));
+        let t = (
+            tail.0 - layers::TOPMETAL2_SPACE - t_width,
+            tail.0 - layers::TOPMETAL2_SPACE,
+        );
+        let left_quad = placement.first("xq1");
+        let centre = placement.first("xq5");
+        let out_x0 = left_quad.tm1_c.x0 + layers::TOPVIA2_ENCLOSURE;
+        let out = (out_x0, out_x0 + out_width);
+        let inside = |span: (i32, i32), bar: Rect| {
+            span.0 >= bar.x0 + layers::TOPVIA2_ENCLOSURE
+                && span.1 <= bar.x1 - layers::TOPVIA2_ENCLOSURE
+        };
+        if out.1 + layers::TOPMETAL2_SPACE > t.0
+            || !inside(t, left_quad.tm1_e)
+            || !inside(t, centre.tm1_c)
+            || !inside(tail, centre.tm1_e)
+        {
+            return Err(GenError::Layout(
+                "the devices are too narrow for five TopMetal2 trunks".into(),
+            ));
+        }
+        Ok(Columns { tail, t, out })
+    }
+}
+
+/// Metal2 base tracks of the left half, by their x spans.
+struct BaseTracks {
+    outer: Rect,
+    inner: Rect,
+    data: Rect,
+}
+
+impl BaseTracks {
+    /// Tracks inside each ring beside the ends of the pins, the upper quad's on the outer
+    /// side and the lower quad's on the inner side, at one distance from the collector straps
+    /// so that each LO phase sees both outputs alike.
+    fn new(placement: &Placement, router: &Router) -> Result<BaseTracks> {
+        let pins_x0 = |stack: &DeviceStack| stack.c_bar.x0.min(stack.e_bar.x0);
+        let pins_x1 = |stack: &DeviceStack| stack.c_bar.x1.max(stack.e_bar.x1);
+        let room = ENDCAP + layers::WIDE_METAL_SPACE;
+        let left_quad = placement.first("xq1");
+        let centre = placement.first("xq5");
+        let quad_ring = left_quad.ring.inner;
+        let track_width = |role: Role, what: &str| {
+            router.strap_width(
+                Conductor::Metal2,
+                &placement.load(placement.base_current(role)),
+                TRACK_WIDTH,
+                TRACK_WIDTH,
+                what,
+            )
+        };
+        let quad_track = track_width(Role::Quad, "quad base track")?;
+        let data_track = track_width(Role::Data, "data base track")?;
+        let outer_x1 = pins_x0(left_quad) - TRACK_CLEARANCE;
+        let outer = Rect::new(outer_x1 - quad_track, 0, outer_x1, 0);
+        let inner_x0 = pins_x1(left_quad) + TRACK_CLEARANCE;
+        let inner = Rect::new(inner_x0, 0, inner_x0 + quad_track, 0);
+        let data_x1 = pins_x0(centre) - TRACK_CLEARANCE;
+        let data = Rect::new(data_x1 - data_track, 0, data_x1, 0);
+        if outer.x0 - room < quad_ring.x0
+            || inner.x1 + room > quad_ring.x1
+            || data.x0 - room < centre.ring.inner.x0
+        {
+            return Err(GenError::Layout(
+                "no room for the base tracks inside the rings".into(),
+            ));
+        }
+        Ok(BaseTracks { outer, inner, data })
+    }
+}
+
+fn across_trunk(rect: Rect, y: i32) -> Probe {
+    route::across_vertical(Conductor::TopMetal2, rect, y)
+}
+
+/// The outp trunk over the collector bars of the left quad, fed from its port halfway
+/// between the quad pairs, and the outn trunk mirrored.
+fn output_trunks(placement: &Placement, columns: &Columns) -> Result<(FedTrunk, Vec<Trunk>)> {
+    let output = FedTrunk::new(
+        columns.out,
+        [
+            &placement.bars("xq1", |s| s.tm1_c),
+            &placement.bars("xq3", |s| s.tm1_c),
+        ],
+        placement.left_edge(),
+    )?;
+    let (q, d) = (placement.quad_rows, placement.data_rows);
+    let feed = output.feed;
+    let probe_y = feed.y1 + (placement.row(d + q).tm1_c.y0 - feed.y1) / 2;
+    let feed_x = (output.port.x0 + output.port.x1) / 2;
+    let current = placement.transistor(Role::Quad);
+    let trunk = |net: &'static str, rect: Rect, feed: Rect, x: i32| Trunk {
+        label: net.to_string(),
+        net,
+        rect,
+        current,
+        probes: vec![
+            ("trunk".to_string(), across_trunk(rect, probe_y)),
+            (
+                "feed".to_string(),
+                route::across_horizontal(Conductor::TopMetal2, feed, x),
+            ),
+        ],
+    };
+    let trunks = vec![
+        trunk("outp", output.trunk, feed, feed_x),
+        trunk("outn", mirror(output.trunk), mirror(feed), -feed_x),
+    ];
+    Ok((output, trunks))
+}
+
+/// The t1, t2 and tail trunks, and the TopMetal1 bars that join the t1 trunks and the t2
+/// trunks.
+struct TailTrunks {
+    trunks: Vec<Trunk>,
+    bars: Vec<NetBar>,
+    /// the top of the t1 bar and the bottom of the t2 bar
+    y_top: i32,
+    y_bottom: i32,
+    /// mean heights of the emitter bars of the quad on t1 and of the quad on t2
+    emitters: (i32, i32),
+}
+
+impl TailTrunks {
+    /// The bars run along the top and bottom edges, each as far from its quad pair as the
+    /// other, clear of the devices' TopMetal1 bars.
+    fn new(placement: &Placement, columns: &Columns) -> Result<TailTrunks> {
+        let (q, d) = (placement.quad_rows, placement.data_rows);
+        let row = |row: i32| placement.row(row);
+        let emitters_t1 = mean_height(&placement.bars("xq1", |s| s.tm1_e))?;
+        let emitters_t2 = mean_height(&placement.bars("xq3", |s| s.tm1_e))?;
+        let top_row = 2 * q + 2 * d - 1;
+        let lowest_top = row(top_row).tm1_c.y1 + layers::TOPMETAL1_SPACE + BAR_HEIGHT;
+        let highest_bottom = row(0).tm1_e.y0 - layers::TOPMETAL1_SPACE - BAR_HEIGHT;
+        let y_bottom = snap(emitters_t2 + emitters_t1 - lowest_top).min(highest_bottom);
+        let y_top = emitters_t2 + emitters_t1 - y_bottom;
+
+        let (t, tail) = (columns.t, columns.tail);
+        let span = |x: (i32, i32), y0: i32, y1: i32| Rect::new(x.0, y0, x.1, y1);
+        let t1_rect = span(t, row(d + q).tm1_e.y0, y_top);
+        let t2_rect = span(t, y_bottom, row(d + q - 1).tm1_e.y1);
+        let tail_rect = span(tail, y_bottom, row(top_row).tm1_e.y1);
+        let between = |lower: Rect, upper: Rect| (lower.y1 + upper.y0) / 2;
+        let probe_t1 = between(row(d + 2 * q - 1).tm1_e, row(d + 2 * q).tm1_c);
+        let probe_t2 = between(row(d - 1).tm1_c, row(d).tm1_e);
+        let probe_tail = between(row(d + q - 1).tm1_c, row(d + q).tm1_e);
+
+        let current = placement.transistor(Role::Data);
+        let mut trunks = Vec::new();
+        for (net, rect, y) in [("t1", t1_rect, probe_t1), ("t2", t2_rect, probe_t2)] {
+            for (side, rect) in [("left", rect), ("right", mirror(rect))] {
+                trunks.push(Trunk {
+                    label: format!("{net} {side}"),
+                    net,
+                    rect,
+                    current,
+                    probes: vec![("trunk".to_string(), across_trunk(rect, y))],
+                });
+            }
+        }
+        trunks.push(Trunk {
+            label: "tail".to_string(),
+            net: "tail",
+            rect: tail_rect,
+            current,
+            probes: vec![("trunk".to_string(), across_trunk(tail_rect, probe_tail))],
+        });
+
+        // the even-mode inductors carry no DC, but each bar is a path in parallel with the
+        // data devices' collector bars, so it is held to the quad transistor of one side
+        let t1_bar = Rect::new(t.0, y_top - BAR_HEIGHT, -t.0, y_top);
+        let t2_bar = Rect::new(t.0, y_bottom, -t.0, y_bottom + BAR_HEIGHT);
+        let mut bars = Vec::new();
+        for (label, net, rect) in [("t1 bar", "t1", t1_bar), ("t2 bar", "t2", t2_bar)] {
+            let joined: Vec<Rect> = trunks
+                .iter()
+                .filter(|trunk| trunk.net == net)
+                .map(|trunk| trunk.rect)
+                .collect();
+            bars.push(NetBar {
+                label: label.to_string(),
+                net,
+                bar: Bar::joining(rect, &joined, &format!("the {label}"))?,
+                current: placement.transistor(Role::Quad),
+                probe_x: (t.1 + tail.0) / 2,
+            });
+        }
+        Ok(TailTrunks {
+            trunks,
+            bars,
+            y_top,
+            y_bottom,
+            emitters: (emitters_t1, emitters_t2),
+        })
+    }
+}
+
+/// The quad base tracks and the LO lines that cross between the two quads: lop from the
+/// upper left to the lower right, lon from the upper right to the lower left.
+fn quad_bases(
+    placement: &Placement,
+    base_tracks: &BaseTracks,
+    y_top: i32,
+    router: &Router,
+) -> Result<(Vec<Track>, Vec<Line>)> {
+    let (q, d) = (placement.quad_rows, placement.data_rows);
+    let (low, high) = placement.channel(d + q - 1);
+    let middle = snap((low + high) / 2);
+    let lon_y = (middle - 200 - LINE_WIDTH, middle - 200);
+    let lop_y = (middle + 200, middle + 200 + LINE_WIDTH);
+    if lon_y.0 < low || lop_y.1 > high {
+        return Err(GenError::Layout(
+            "no room for the LO lines between the quads".into(),
+        ));
+    }
+    let (_, xq1_high) = placement.stub_rows("xq1");
+    let (xq3_low, xq3_high) = placement.stub_rows("xq3");
+    let (outer, inner) = (base_tracks.outer, base_tracks.inner);
+    let quad_base = placement.base_current(Role::Quad);
+    let tl = Rect::new(outer.x0, lop_y.0, outer.x1, y_top);
+    let bl = Rect::new(inner.x0, xq3_low - 2 * ENDCAP, inner.x1, lon_y.1);
+    let upper_probe = (xq1_high + y_top) / 2;
+    let lower_probe = (xq3_low + xq3_high) / 2;
+    let mut tracks = Vec::new();
+    for (label, net, rect, probe_y) in [
+        ("xq1 base", "lop", tl, upper_probe),
+        (
+            "xq2 base",
+            "lon",
+            mirror(Rect::new(outer.x0, lon_y.0, outer.x1, y_top)),
+            upper_probe,
+        ),
+        ("xq3 base", "lon", bl, lower_probe),
+        (
+            "xq4 base",
+            "lop",
+            mirror(Rect::new(inner.x0, xq3_low - 2 * ENDCAP, inner.x1, lop_y.1)),
+            lower_probe,
+        ),
+    ] {
+        tracks.push(Track {
+            label: label.into(),
+            net,
+            rect,
+            current: quad_base,
+            probe_y,
+        });
+    }
+    let joint = |track: (i32, i32), line: (i32, i32), leftward: bool| {
+        placement.joint(router, track, line, leftward, false, quad_base)
+    };
+    // both lines run the full width, so that each passes under outp and outn alike
+    let line_edge = outer.x0 - (VIA + layers::VIA_PITCH + 2 * ENDCAP - outer.width());
+    let lop = Line {
+        label: "lop".into(),
+        net: "lop",
+        metal: METAL3,
+        rect: Rect::new(line_edge, lop_y.0, -line_edge, lop_y.1),
+        current: quad_base,
+        probe_x: (outer.x1 - inner.x1) / 2,
+        joints: vec![
+            joint((outer.x0, outer.x1), lop_y, true)?,
+            joint((-inner.x1, -inner.x0), lop_y, true)?,
+        ],
+    };
+    let lon = Line {
+        label: "lon".into(),
+        net: "lon",
+        metal: METAL3,
+        rect: Rect::new(line_edge, lon_y.0, -line_edge, lon_y.1),
+        current: quad_base,
+        probe_x: (inner.x1 - outer.x1) / 2,
+        joints: vec![
+            joint((inner.x0, inner.x1), lon_y, false)?,
+            joint((-outer.x1, -outer.x0), lon_y, false)?,
+        ],
+    };
+    Ok((tracks, vec![lop, lon]))
+}
+
+/// The data base tracks on both sides of xq5 and of xq6, each pair joined to a Metal4 line
+/// that reaches both edges, with the ap port at the left edge and the an port at the right.
+fn data_bases(
+    placement: &Placement,
+    base_tracks: &BaseTracks,
+    router: &Router,
+) -> Result<(Vec<Track>, Vec<Line>, Vec<Port>)> {
+    let (q, d) = (placement.quad_rows, placement.data_rows);
+    let data_track = base_tracks.data;
+    let left_edge = placement.left_edge();
+    let data_base = placement.base_current(Role::Data);
+    let upper_data = d + 2 * q;
+    let (mut tracks, mut lines, mut ports) = (Vec::new(), Vec::new(), Vec::new());
+    for (position, net, lower) in [("xq5", "ap", upper_data + d - 2), ("xq6", "an", 0)] {
+        let (low_stub, high_stub) = placement.stub_rows(position);
+        let (c0, c1) = placement.channel(lower);
+        let middle = snap((c0 + c1) / 2);
+        let line_y = (middle - LINE_WIDTH / 2, middle + LINE_WIDTH / 2);
+        if line_y.0 < c0 || line_y.1 > c1 {
+            return Err(GenError::Layout(format!("no room for the {net} line")));
+        }
+        let y0 = (low_stub - 2 * ENDCAP).min(line_y.0 - ENDCAP);
+        let y1 = (high_stub + 2 * ENDCAP).max(line_y.1 + ENDCAP);
+        let left = Rect::new(data_track.x0, y0, data_track.x1, y1);
+        for (side, rect) in [("left", left), ("right", mirror(left))] {
+            tracks.push(Track {
+                label: format!("{position} base {side}"),
+                net,
+                rect,
+                current: data_base,
+                probe_y: (low_stub + high_stub) / 2 + placement.rows.pitch() / 2,
+            });
+        }
+        let joint = |track: (i32, i32), leftward: bool| {
+            placement.joint(router, track, line_y, leftward, true, data_base)
+        };
+        lines.push(Line {
+            label: net.into(),
+            net,
+            metal: METAL4,
+            rect: Rect::new(left_edge, line_y.0, -left_edge, line_y.1),
+            current: data_base,
+            probe_x: (data_track.x0 + left_edge) / 2,
+            joints: vec![
+                joint((data_track.x0, data_track.x1), true)?,
+                joint((-data_track.x1, -data_track.x0), false)?,
+            ],
+        });
+        let port = if net == "ap" {
+            Rect::new(left_edge, line_y.0, left_edge + PORT_LENGTH, line_y.1)
+        } else {
+            Rect::new(-left_edge - PORT_LENGTH, line_y.0, -left_edge, line_y.1)
+        };
+        ports.push((METAL4, port, net));
+    }
+    Ok((tracks, lines, ports))
+}
+
+/// The ports of the output trunks, the t1 and t2 bars, the tail trunk, the quad base tracks
+/// and the substrate ring.
+fn trunk_ports(
+    placement: &Placement,
+    columns: &Columns,
+    output: &FedTrunk,
+    tails: &TailTrunks,
+    base_tracks: &BaseTracks,
+) -> Vec<Port> {
+    let mut ports = vec![
+        (TOPMETAL2, output.port, "outp"),
+        (TOPMETAL2, mirror(output.port), "outn"),
+    ];
+    ports.extend(
+        tails
+            .bars
+            .iter()
+            .map(|net_bar| (TOPMETAL1, net_bar.bar.rect, net_bar.net)),
+    );
+    let (tail, y_bottom, y_top) = (columns.tail, tails.y_bottom, tails.y_top);
+    ports.push((
+        TOPMETAL2,
+        Rect::new(tail.0, y_bottom, tail.1, y_bottom + PORT_LENGTH),
+        "tail",
+    ));
+    let outer = base_tracks.outer;
+    let lop_port = Rect::new(outer.x0, y_top - PORT_LENGTH, outer.x1, y_top);
+    ports.push((METAL2, lop_port, "lop"));
+    ports.push((METAL2, mirror(lop_port), "lon"));
+    let first = placement.devices[0].stack.ring;
+    ports.push((
+        METAL1,
+        Rect::new(
+            first.outer.x0,
+            first.inner.y0,
+            first.inner.x0,
+            first.inner.y1,
+        ),
+        "vss",
+    ));
+    ports
 }
 
 fn snap_up(value: i32) -> i32 {

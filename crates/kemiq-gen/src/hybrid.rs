@@ -19,6 +19,7 @@ use kemiq_layout::layers::{
     self, Layer, Metal, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2,
 };
 use kemiq_layout::primitives::{CapCmim, Rppd};
+use kemiq_layout::route::snap;
 
 pub const CORE: &str = "kemiq_hybrid_core";
 pub const BLOCK: &str = "kemiq_hybrid";
@@ -310,10 +311,6 @@ impl Floorplan {
         let (x, y) = turn(k, (-self.half + PIN_INSET, self.pin_line() + radius));
         (i64::from(x), i64::from(y))
     }
-}
-
-fn snap(value: i32) -> i32 {
-    value.div_euclid(layers::GRID) * layers::GRID
 }
 
 /// Half the distance of the PCell's LA and LB pins: the lead spacing w + s for one turn.

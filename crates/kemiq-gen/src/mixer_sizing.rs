@@ -178,6 +178,25 @@ pub struct CurrentFloor {
     pub min_topvia2_per_side: u32,
 }
 
+/// The output capacitance of the quad devices, and the current floor of the tuned load.
+#[derive(Clone, Debug)]
+pub struct QuadCapacitance {
+    pub device: OutputCapacitance,
+    pub idle_device: OutputCapacitance,
+    pub transistor: Capacitance,
+    pub idle_transistor: Capacitance,
+    pub floor: CurrentFloor,
+}
+
+/// The quad's capacitance and each spiral of one mixer block, each spiral sized on its own so
+/// that one refused leaves the other.
+#[derive(Debug)]
+pub struct MixerParts {
+    pub quad: QuadCapacitance,
+    pub tuned_load: Result<TunedLoad>,
+    pub even_mode: Result<Resonator>,
+}
+
 #[derive(Clone, Debug)]
 pub struct MixerSizing {
     /// One npn13G2 at the average current of a conducting quad device.
@@ -209,6 +228,24 @@ fn refused<E: Display>(what: &'static str) -> impl Fn(E) -> GenError {
 /// its own plate capacitance. Each spiral is sized again with the plates of the last until the
 /// geometries repeat.
 pub fn size(run: &Path, spec: &MixerSpec) -> Result<MixerSizing> {
+    let MixerParts {
+        quad,
+        tuned_load,
+        even_mode,
+    } = size_parts(run, spec)?;
+    Ok(MixerSizing {
+        device: quad.device,
+        idle_device: quad.idle_device,
+        transistor: quad.transistor,
+        idle_transistor: quad.idle_transistor,
+        tuned_load: tuned_load?,
+        even_mode: even_mode?,
+        floor: quad.floor,
+    })
+}
+
+/// As `size`, with the tuned load and the even-mode inductor each refused on its own.
+pub fn size_parts(run: &Path, spec: &MixerSpec) -> Result<MixerParts> {
     spec.check()?;
     let frequency = Frequency::new(spec.frequency).map_err(refused("carrier"))?;
     let bias = Bias::new(spec.device_current(), spec.vce, spec.emitters)
@@ -244,7 +281,7 @@ pub fn size(run: &Path, spec: &MixerSpec) -> Result<MixerSizing> {
         )
         .map_err(refused("tuned load"))
     };
-    let tuned_load = size_tuned_load(spec, &process, &floor, formula)?;
+    let tuned_load = size_tuned_load(spec, &process, &floor, formula);
 
     // even-mode inductor, no DC
     let even_request = Request {
@@ -259,16 +296,18 @@ pub fn size(run: &Path, spec: &MixerSpec) -> Result<MixerSizing> {
             .map_err(refused("even-mode inductor"))?;
         Ok((inductance, capacitance))
     };
-    let even_mode = resonator(even_request, &process, 0.0, even, "even-mode inductor")?;
+    let even_mode = resonator(even_request, &process, 0.0, even, "even-mode inductor");
 
-    Ok(MixerSizing {
-        device,
-        idle_device,
-        transistor,
-        idle_transistor,
+    Ok(MixerParts {
+        quad: QuadCapacitance {
+            device,
+            idle_device,
+            transistor,
+            idle_transistor,
+            floor,
+        },
         tuned_load,
         even_mode,
-        floor,
     })
 }
 

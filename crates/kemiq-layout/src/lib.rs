@@ -8,7 +8,9 @@ pub mod layers;
 pub mod npn;
 pub mod primitives;
 pub mod route;
+pub mod rows;
 pub mod rules;
 pub mod thermal;
+pub mod trunk;
 
 pub use error::{LayoutError, Result};

@@ -1,7 +1,10 @@
+use std::error::Error;
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
+use clap::error::ErrorKind;
+use clap::{Args, CommandFactory, Parser, Subcommand};
 use kemiq_check::current;
 use kemiq_check::resistance;
 use kemiq_check::resistivity::Resistivity;
@@ -21,60 +24,239 @@ use kemiq_spiral::subckt;
 
 mod size;
 
-const USAGE: &str = "usage:
-  kemiq devices FILE                 list the device cells for the PCell script
-  kemiq build [--devices DIR] [--limits FILE] [--out DIR]
-                                     write every view of every cell, its wires sized from
-                                     their currents (build/devices, data/current_limits.txt,
-                                     build)
-  kemiq mixer [--wiring NETLIST] [--out DIR]
-                                     write the mixer block's schematics, the tuned load sized
-                                     on the output wiring of the extracted kemiq_gilbert in
-                                     NETLIST (build/extracted/kemiq_gilbert.spice, build)
-  kemiq hybrid [--devices DIR] [--wiring FILE] [--pending FILE] [--out DIR]
-                                     write the quadrature hybrid's schematics and layouts and
-                                     check the mutual inductance of its spirals (build/devices,
-                                     data/hybrid_wiring.txt, signoff/pending, build)
-  kemiq hybrid-wiring NETLIST FILE   write each node's wiring capacitance in the extracted
-                                     hybrid core NETLIST to FILE
-  kemiq hybrid-wiring-check TAKEN FRESH
-                                     fail where the node wiring in FRESH differs from the
-                                     one the sizing took in TAKEN by 1 fF or more
-  kemiq hybrid-assemble NETLIST FILE write the hybrid block's netlist for sign-off from the
-                                     extracted core NETLIST
-  kemiq coupling NETLIST             tabulate the coupling of each net to both halves of
-                                     every differential pair in an extracted netlist
-  kemiq currents [--cell NAME] [--devices DIR] [--limits FILE] GDS
-                                     check the current density of the built cell NAME in GDS
-                                     (kemiq_gilbert, build/devices, data/current_limits.txt)
-  kemiq wires [--cell NAME] [--devices DIR] [--limits FILE] --tuned-load FILE
-              [--pending FILE] GDS
-                                     compare the inductance of the wires from each device
-                                     group to its port in the built cell NAME in GDS against
-                                     the tuned load in FILE (kemiq_gilbert, build/devices,
-                                     data/current_limits.txt); a
-                                     miss held by a row own:wire_inductance:NAME of the
-                                     pending list exits 0
-  kemiq resistance [--cell NAME] [--devices DIR] [--limits FILE] [--table FILE] GDS
-                                     estimate the resistance of the wires from each device pin
-                                     to its port in the built cell NAME in GDS, with the kit's
-                                     sheet and via resistances from FILE (kemiq_gilbert,
-                                     build/devices, data/current_limits.txt,
-                                     data/wire_resistance.txt)
-  kemiq size [--load OHM] [--output OHM] [--frequency HZ] [--z0 OHM]
-             [--devices N] [--vce V] [--nx N] [--tail A] [--node-capacitance F]
-             [--run DIR] [--ft-record FILE]
-                                     size every element for a design load (100, 100, 24.125e9,
-                                     50, 2, 1.2, 10, 15e-3, 0, build/size); OHM is R, R+jX
-                                     or R-jX, differential
-  kemiq measure wake FILE [--carrier HZ] [--settled-periods N]
-                                     wake time from a wrdata file of en and the differential
-                                     output (24.125e9, 40)
-  kemiq measure states DIR [--carrier HZ] [--periods N] [--settle S] [--load OHM]
-             [--lo-dbm DBM] [--only leak]
-                                     power, gain, VCE headroom, EVM and carrier leakage from
-                                     DIR/state0.txt .. state3.txt over the last N whole periods
-                                     after S (24.125e9, 20, 0, 100, -6)";
+/// Sizes and draws the blocks of the KEMIQ transmitter.
+#[derive(Parser)]
+#[command(version, about)]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Lists the device cells for the PCell script in FILE.
+    Devices {
+        /// File to write the list to.
+        file: PathBuf,
+    },
+    /// Writes every view of every cell, its wires sized from their currents.
+    Build {
+        #[command(flatten)]
+        devices: DeviceOptions,
+        /// Folder to write the views to.
+        #[arg(long, value_name = "DIR", default_value = "build")]
+        out: PathBuf,
+    },
+    /// Writes the mixer block's schematics, the tuned load sized on the output wiring of the
+    /// extracted kemiq_gilbert.
+    Mixer {
+        /// Extracted netlist of kemiq_gilbert.
+        #[arg(
+            long,
+            value_name = "NETLIST",
+            default_value = "build/extracted/kemiq_gilbert.spice"
+        )]
+        wiring: PathBuf,
+        /// Folder to write the schematics to.
+        #[arg(long, value_name = "DIR", default_value = "build")]
+        out: PathBuf,
+    },
+    /// Writes the quadrature hybrid's schematics and layouts and checks the mutual inductance
+    /// of its spirals.
+    Hybrid {
+        /// Folder of the drawn devices.
+        #[arg(long, value_name = "DIR", default_value = "build/devices")]
+        devices: PathBuf,
+        /// Node wiring of the extracted hybrid core.
+        #[arg(long, value_name = "FILE", default_value = HYBRID_WIRING)]
+        wiring: PathBuf,
+        /// Pending list whose row own:mutual:kemiq_hybrid holds a miss.
+        #[arg(long, value_name = "FILE", default_value = "signoff/pending")]
+        pending: PathBuf,
+        /// Folder to write the schematics and layouts to.
+        #[arg(long, value_name = "DIR", default_value = "build")]
+        out: PathBuf,
+    },
+    /// Writes each node's wiring capacitance in the extracted hybrid core NETLIST to FILE.
+    HybridWiring {
+        /// Extracted netlist of the hybrid core.
+        netlist: PathBuf,
+        /// File to write the node wiring to.
+        file: PathBuf,
+    },
+    /// Fails where the node wiring in FRESH differs from the one the sizing took in TAKEN by
+    /// 1 fF or more.
+    HybridWiringCheck {
+        /// Node wiring that the sizing took.
+        taken: PathBuf,
+        /// Node wiring of a fresh extraction.
+        fresh: PathBuf,
+    },
+    /// Writes the hybrid block's netlist for sign-off from the extracted core NETLIST to FILE.
+    HybridAssemble {
+        /// Extracted netlist of the hybrid core.
+        netlist: PathBuf,
+        /// File to write the block's netlist to.
+        file: PathBuf,
+    },
+    /// Tabulates the coupling of each net to both halves of every differential pair in an
+    /// extracted NETLIST.
+    Coupling {
+        /// Extracted netlist.
+        netlist: PathBuf,
+    },
+    /// Checks the current density of the built cell NAME in GDS.
+    Currents {
+        #[command(flatten)]
+        cell: CellOptions,
+        /// Layout that holds the built cell.
+        gds: PathBuf,
+    },
+    /// Compares the inductance of the wires from each device group to its port in the built
+    /// cell NAME in GDS against the tuned load.
+    ///
+    /// A miss held by a row own:wire_inductance:NAME of the pending list exits 0.
+    Wires {
+        #[command(flatten)]
+        cell: CellOptions,
+        /// Tuned load that kemiq mixer wrote.
+        #[arg(long, value_name = "FILE")]
+        tuned_load: PathBuf,
+        /// Pending list whose row own:wire_inductance:NAME holds a miss.
+        #[arg(long, value_name = "FILE")]
+        pending: Option<PathBuf>,
+        /// Layout that holds the built cell.
+        gds: PathBuf,
+    },
+    /// Estimates the resistance of the wires from each device pin to its port in the built
+    /// cell NAME in GDS.
+    Resistance {
+        #[command(flatten)]
+        cell: CellOptions,
+        /// The kit's sheet and via resistances.
+        #[arg(long, value_name = "FILE", default_value = "data/wire_resistance.txt")]
+        table: PathBuf,
+        /// Layout that holds the built cell.
+        gds: PathBuf,
+    },
+    /// Sizes every element for a design load.
+    Size(size::SizeOptions),
+    /// Measures a bench's waveforms.
+    Measure {
+        #[command(subcommand)]
+        measurement: Measurement,
+    },
+}
+
+/// The drawn devices and the current limits that a cell's wires are sized from.
+#[derive(Args)]
+struct DeviceOptions {
+    /// Folder of the drawn devices.
+    #[arg(long, value_name = "DIR", default_value = "build/devices")]
+    devices: PathBuf,
+    /// Current limits of the kit's layers.
+    #[arg(long, value_name = "FILE", default_value = "data/current_limits.txt")]
+    limits: PathBuf,
+}
+
+/// A built cell to check, with the devices and limits that it was drawn from.
+#[derive(Args)]
+struct CellOptions {
+    /// Built cell to check.
+    #[arg(long, value_name = "NAME", default_value = gilbert::CELL)]
+    cell: String,
+    #[command(flatten)]
+    devices: DeviceOptions,
+}
+
+#[derive(Subcommand)]
+enum Measurement {
+    /// Measures the wake time from a wrdata FILE of en and the differential output.
+    Wake(WakeOptions),
+    /// Measures power, gain, VCE headroom, EVM and carrier leakage from DIR/state0.txt ..
+    /// state3.txt over the last N whole periods after S.
+    States(StatesOptions),
+}
+
+/// Options of `kemiq measure wake`, read by kemiq-measure's own parser.
+#[derive(Args)]
+struct WakeOptions {
+    /// wrdata file of en and the differential output.
+    file: String,
+    /// Carrier in Hz [default: 24.125e9]
+    #[arg(long, value_name = "HZ", allow_hyphen_values = true)]
+    carrier: Option<String>,
+    /// Last whole periods that set the settled amplitude [default: 40]
+    #[arg(long, value_name = "N", allow_hyphen_values = true)]
+    settled_periods: Option<String>,
+}
+
+/// Options of `kemiq measure states`, read by kemiq-measure's own parser.
+#[derive(Args)]
+struct StatesOptions {
+    /// Folder of state0.txt .. state3.txt.
+    dir: String,
+    /// Carrier in Hz [default: 24.125e9]
+    #[arg(long, value_name = "HZ", allow_hyphen_values = true)]
+    carrier: Option<String>,
+    /// Last whole periods to measure over [default: 20]
+    #[arg(long, value_name = "N", allow_hyphen_values = true)]
+    periods: Option<String>,
+    /// Time in s before which no period counts [default: 0]
+    #[arg(long, value_name = "S", allow_hyphen_values = true)]
+    settle: Option<String>,
+    /// Differential load in ohm [default: 100]
+    #[arg(long, value_name = "OHM", allow_hyphen_values = true)]
+    load: Option<String>,
+    /// LO power in dBm [default: -6]
+    #[arg(long, value_name = "DBM", allow_hyphen_values = true)]
+    lo_dbm: Option<String>,
+    /// The one figure to print alone: leak
+    #[arg(long, value_name = "FIGURE")]
+    only: Option<String>,
+}
+
+/// The words of a measurement as kemiq-measure's parser reads them, the flags given only.
+fn measure_words(name: &str, path: &str, flags: &[(&str, &Option<String>)]) -> Vec<String> {
+    let mut words = vec![name.to_string(), path.to_string()];
+    for (flag, value) in flags {
+        if let Some(value) = value {
+            words.push(flag.to_string());
+            words.push(value.clone());
+        }
+    }
+    words
+}
+
+impl WakeOptions {
+    fn words(&self) -> Vec<String> {
+        measure_words(
+            "wake",
+            &self.file,
+            &[
+                ("--carrier", &self.carrier),
+                ("--settled-periods", &self.settled_periods),
+            ],
+        )
+    }
+}
+
+impl StatesOptions {
+    fn words(&self) -> Vec<String> {
+        measure_words(
+            "states",
+            &self.dir,
+            &[
+                ("--carrier", &self.carrier),
+                ("--periods", &self.periods),
+                ("--settle", &self.settle),
+                ("--load", &self.load),
+                ("--lo-dbm", &self.lo_dbm),
+                ("--only", &self.only),
+            ],
+        )
+    }
+}
 
 fn write(path: &Path, bytes: &[u8]) -> Result<(), GenError> {
     if let Some(parent) = path.parent() {
@@ -549,200 +731,113 @@ fn wire_resistance(
     Ok(())
 }
 
-fn option(args: &[String], name: &str) -> Option<PathBuf> {
-    args.iter()
-        .position(|a| a == name)
-        .and_then(|i| args.get(i + 1))
-        .map(PathBuf::from)
+/// Fails where the node wiring in `fresh` differs from the one the sizing took in `taken`.
+fn hybrid_wiring_check(taken: &Path, fresh: &Path) -> Result<(), GenError> {
+    let taken = NodeWiring::load(taken)?;
+    let fresh = NodeWiring::load(fresh)?;
+    match taken.compare(&fresh) {
+        Ok(line) => {
+            println!("hybrid node wiring: {line}");
+            Ok(())
+        }
+        Err(line) => Err(GenError::Param(format!(
+            "hybrid node wiring: {line}; run make hybrid-wiring-data twice"
+        ))),
+    }
 }
 
-/// The cell, device folder and limits of a check's options, with their defaults.
-fn cell_options(options: &[String]) -> (String, PathBuf, PathBuf) {
-    let cell = option(options, "--cell")
-        .map(|name| name.display().to_string())
-        .unwrap_or_else(|| gilbert::CELL.to_string());
-    let devices = option(options, "--devices").unwrap_or_else(|| PathBuf::from("build/devices"));
-    let limits =
-        option(options, "--limits").unwrap_or_else(|| PathBuf::from("data/current_limits.txt"));
-    (cell, devices, limits)
+/// Exits with the usage error of `kemiq measure NAME` where kemiq-measure refuses its words.
+fn measure_usage(name: &str, error: impl std::fmt::Display) -> ! {
+    let mut command = Cli::command();
+    command.build();
+    let measurement = command
+        .find_subcommand_mut("measure")
+        .and_then(|measure| measure.find_subcommand_mut(name))
+        .expect("every measurement is a subcommand of measure");
+    measurement.error(ErrorKind::ValueValidation, error).exit()
 }
 
-/// Pairs of `--devices DIR`, `--limits FILE` and `--out DIR`, each given once at most.
-fn build_options_valid(options: &[String]) -> bool {
-    options_valid(options, &["--devices", "--limits", "--out"])
+/// The report of one measurement, its words read by kemiq-measure's own parser.
+fn measure(measurement: &Measurement) -> Result<String, kemiq_measure::MeasureError> {
+    match measurement {
+        Measurement::Wake(options) => kemiq_measure::wake::Command::parse(&options.words())
+            .unwrap_or_else(|error| measure_usage("wake", error))
+            .run(),
+        Measurement::States(options) => kemiq_measure::states::Command::parse(&options.words())
+            .unwrap_or_else(|error| measure_usage("states", error))
+            .run(),
+    }
 }
 
-/// Pairs of a flag among `known` and its value, each flag given once at most.
-fn options_valid(options: &[String], known: &[&str]) -> bool {
-    let flags: Vec<&str> = options.iter().step_by(2).map(String::as_str).collect();
-    options.len().is_multiple_of(2)
-        && flags.iter().all(|f| known.contains(f))
-        && known
-            .iter()
-            .all(|k| flags.iter().filter(|f| *f == k).count() <= 1)
+impl Command {
+    /// What an error of this command is printed after.
+    fn context(&self) -> &'static str {
+        match self {
+            Command::Size(_) => "kemiq size",
+            Command::Measure {
+                measurement: Measurement::Wake(_),
+            } => "kemiq measure wake",
+            Command::Measure {
+                measurement: Measurement::States(_),
+            } => "kemiq measure states",
+            _ => "kemiq",
+        }
+    }
+
+    fn run(&self) -> Result<(), Box<dyn Error>> {
+        match self {
+            Command::Devices { file } => devices(file)?,
+            Command::Build { devices, out } => build(&devices.devices, &devices.limits, out)?,
+            Command::Mixer { wiring, out } => mixer_views(wiring, out)?,
+            Command::Hybrid {
+                devices,
+                wiring,
+                pending,
+                out,
+            } => hybrid_views(devices, wiring, pending, out)?,
+            Command::HybridWiring { netlist, file } => hybrid_wiring(netlist, file)?,
+            Command::HybridWiringCheck { taken, fresh } => hybrid_wiring_check(taken, fresh)?,
+            Command::HybridAssemble { netlist, file } => hybrid_assembled(netlist, file)?,
+            Command::Coupling { netlist } => {
+                let report = kemiq_check::coupling::check(netlist).map_err(GenError::from)?;
+                print!("{}", report.table());
+            }
+            Command::Currents { cell, gds } => {
+                currents(&cell.cell, &cell.devices.devices, &cell.devices.limits, gds)?
+            }
+            Command::Wires {
+                cell,
+                tuned_load,
+                pending,
+                gds,
+            } => wires(
+                &cell.cell,
+                &cell.devices.devices,
+                &cell.devices.limits,
+                tuned_load,
+                pending.as_deref(),
+                gds,
+            )?,
+            Command::Resistance { cell, table, gds } => wire_resistance(
+                &cell.cell,
+                &cell.devices.devices,
+                &cell.devices.limits,
+                table,
+                gds,
+            )?,
+            Command::Size(options) => size::size(options)?,
+            Command::Measure { measurement } => print!("{}", measure(measurement)?),
+        }
+        Ok(())
+    }
 }
 
 fn main() -> ExitCode {
-    let args: Vec<String> = std::env::args().skip(1).collect();
-    let result = match args.first().map(String::as_str) {
-        Some("devices") if args.len() == 2 => devices(Path::new(&args[1])),
-        Some("build") if build_options_valid(&args[1..]) => {
-            let devices =
-                option(&args, "--devices").unwrap_or_else(|| PathBuf::from("build/devices"));
-            let out = option(&args, "--out").unwrap_or_else(|| PathBuf::from("build"));
-            let limits = option(&args, "--limits")
-                .unwrap_or_else(|| PathBuf::from("data/current_limits.txt"));
-            build(&devices, &limits, &out)
-        }
-        Some("mixer") if options_valid(&args[1..], &["--wiring", "--out"]) => {
-            let wiring = option(&args, "--wiring")
-                .unwrap_or_else(|| PathBuf::from("build/extracted/kemiq_gilbert.spice"));
-            let out = option(&args, "--out").unwrap_or_else(|| PathBuf::from("build"));
-            mixer_views(&wiring, &out)
-        }
-        Some("hybrid")
-            if options_valid(&args[1..], &["--devices", "--wiring", "--pending", "--out"]) =>
-        {
-            let devices =
-                option(&args, "--devices").unwrap_or_else(|| PathBuf::from("build/devices"));
-            let wiring = option(&args, "--wiring").unwrap_or_else(|| PathBuf::from(HYBRID_WIRING));
-            let pending =
-                option(&args, "--pending").unwrap_or_else(|| PathBuf::from("signoff/pending"));
-            let out = option(&args, "--out").unwrap_or_else(|| PathBuf::from("build"));
-            hybrid_views(&devices, &wiring, &pending, &out)
-        }
-        Some("hybrid-wiring") if args.len() == 3 => {
-            hybrid_wiring(Path::new(&args[1]), Path::new(&args[2]))
-        }
-        Some("hybrid-wiring-check") if args.len() == 3 => NodeWiring::load(Path::new(&args[1]))
-            .and_then(|taken| {
-                let fresh = NodeWiring::load(Path::new(&args[2]))?;
-                match taken.compare(&fresh) {
-                    Ok(line) => {
-                        println!("hybrid node wiring: {line}");
-                        Ok(())
-                    }
-                    Err(line) => Err(GenError::Param(format!(
-                        "hybrid node wiring: {line}; run make hybrid-wiring-data twice"
-                    ))),
-                }
-            }),
-        Some("hybrid-assemble") if args.len() == 3 => {
-            hybrid_assembled(Path::new(&args[1]), Path::new(&args[2]))
-        }
-        Some("coupling") if args.len() == 2 => kemiq_check::coupling::check(Path::new(&args[1]))
-            .map(|report| print!("{}", report.table()))
-            .map_err(GenError::from),
-        Some("currents")
-            if args.len() >= 2
-                && options_valid(
-                    &args[1..args.len() - 1],
-                    &["--cell", "--devices", "--limits"],
-                ) =>
-        {
-            let (cell, devices, limits) = cell_options(&args[..args.len() - 1]);
-            currents(&cell, &devices, &limits, Path::new(&args[args.len() - 1]))
-        }
-        Some("wires")
-            if args.len() >= 2
-                && options_valid(
-                    &args[1..args.len() - 1],
-                    &[
-                        "--cell",
-                        "--devices",
-                        "--limits",
-                        "--tuned-load",
-                        "--pending",
-                    ],
-                )
-                && option(&args[..args.len() - 1], "--tuned-load").is_some() =>
-        {
-            let options = &args[..args.len() - 1];
-            let (cell, devices, limits) = cell_options(options);
-            let tuned_load = option(options, "--tuned-load").expect("checked above");
-            let pending = option(options, "--pending");
-            wires(
-                &cell,
-                &devices,
-                &limits,
-                &tuned_load,
-                pending.as_deref(),
-                Path::new(&args[args.len() - 1]),
-            )
-        }
-        Some("resistance")
-            if args.len() >= 2
-                && options_valid(
-                    &args[1..args.len() - 1],
-                    &["--cell", "--devices", "--limits", "--table"],
-                ) =>
-        {
-            let options = &args[..args.len() - 1];
-            let (cell, devices, limits) = cell_options(options);
-            let table = option(options, "--table")
-                .unwrap_or_else(|| PathBuf::from("data/wire_resistance.txt"));
-            wire_resistance(
-                &cell,
-                &devices,
-                &limits,
-                &table,
-                Path::new(&args[args.len() - 1]),
-            )
-        }
-        Some("size") => {
-            return match size::parse(&args[1..]).map(|options| size::size(&options)) {
-                Ok(Ok(())) => ExitCode::SUCCESS,
-                Ok(Err(e)) => {
-                    eprintln!("kemiq size: {e}");
-                    ExitCode::FAILURE
-                }
-                Err(e) => {
-                    eprintln!("kemiq size: {e}\n{USAGE}");
-                    ExitCode::from(2)
-                }
-            }
-        }
-        Some("measure") if args.get(1).is_some_and(|a| a == "states") => {
-            return match kemiq_measure::states::Command::parse(&args[1..]).map(|c| c.run()) {
-                Ok(Ok(report)) => {
-                    print!("{report}");
-                    ExitCode::SUCCESS
-                }
-                Ok(Err(e)) => {
-                    eprintln!("kemiq measure states: {e}");
-                    ExitCode::FAILURE
-                }
-                Err(e) => {
-                    eprintln!("kemiq measure: {e}\n{USAGE}");
-                    ExitCode::from(2)
-                }
-            }
-        }
-        Some("measure") => {
-            return match kemiq_measure::wake::Command::parse(&args[1..]).map(|c| c.run()) {
-                Ok(Ok(report)) => {
-                    print!("{report}");
-                    ExitCode::SUCCESS
-                }
-                Ok(Err(e)) => {
-                    eprintln!("kemiq measure wake: {e}");
-                    ExitCode::FAILURE
-                }
-                Err(e) => {
-                    eprintln!("kemiq measure: {e}\n{USAGE}");
-                    ExitCode::from(2)
-                }
-            }
-        }
-        _ => {
-            eprintln!("{USAGE}");
-            return ExitCode::from(2);
-        }
-    };
-    match result {
+    let command = Cli::parse().command;
+    match command.run() {
         Ok(()) => ExitCode::SUCCESS,
-        Err(e) => {
-            eprintln!("kemiq: {e}");
+        Err(error) => {
+            eprintln!("{}: {error}", command.context());
             ExitCode::FAILURE
         }
     }
@@ -750,47 +845,109 @@ fn main() -> ExitCode {
 
 #[cfg(test)]
 mod tests {
-    use super::{build_options_valid, options_valid};
+    use super::*;
 
-    fn options(words: &[&str]) -> Vec<String> {
-        words.iter().map(|w| w.to_string()).collect()
+    fn parse(words: &str) -> Result<Command, clap::Error> {
+        let words = std::iter::once("kemiq").chain(words.split_whitespace());
+        Ok(Cli::try_parse_from(words)?.command)
+    }
+
+    #[test]
+    fn command_is_sound() {
+        Cli::command().debug_assert();
     }
 
     #[test]
     fn build_options() {
-        assert!(build_options_valid(&options(&[])));
-        assert!(build_options_valid(&options(&[
-            "--out",
-            "x",
-            "--devices",
-            "y"
-        ])));
-        assert!(!build_options_valid(&options(&["--out"])));
-        assert!(!build_options_valid(&options(&[
-            "--out", "a", "--out", "b"
-        ])));
-        assert!(!build_options_valid(&options(&[
-            "--devices",
-            "a",
-            "--devices",
-            "b"
-        ])));
-        assert!(!build_options_valid(&options(&["--outdir", "a"])));
+        let Command::Build { devices, out } = parse("build").unwrap() else {
+            panic!("not build");
+        };
+        assert_eq!(devices.devices, PathBuf::from("build/devices"));
+        assert_eq!(devices.limits, PathBuf::from("data/current_limits.txt"));
+        assert_eq!(out, PathBuf::from("build"));
+        assert!(parse("build --out x --devices y").is_ok());
+        assert!(parse("build --out").is_err());
+        assert!(parse("build --out a --out b").is_err());
+        assert!(parse("build --devices a --devices b").is_err());
+        assert!(parse("build --outdir a").is_err());
     }
 
     #[test]
     fn currents_options() {
-        let known = ["--devices", "--limits"];
-        assert!(options_valid(&options(&[]), &known));
-        assert!(options_valid(
-            &options(&["--limits", "a", "--devices", "b"]),
-            &known
-        ));
-        assert!(!options_valid(&options(&["--limits"]), &known));
-        assert!(!options_valid(&options(&["--out", "a"]), &known));
-        assert!(!options_valid(
-            &options(&["--limits", "a", "--limits", "b"]),
-            &known
-        ));
+        let Command::Currents { cell, gds } = parse("currents x.gds").unwrap() else {
+            panic!("not currents");
+        };
+        assert_eq!(cell.cell, gilbert::CELL);
+        assert_eq!(gds, PathBuf::from("x.gds"));
+        assert!(parse("currents --limits a --devices b x.gds").is_ok());
+        assert!(parse("currents --limits x.gds").is_err());
+        assert!(parse("currents --out a x.gds").is_err());
+        assert!(parse("currents --limits a --limits b x.gds").is_err());
+        assert!(parse("wires x.gds").is_err());
+        assert!(parse("wires --tuned-load t x.gds").is_ok());
+        let Command::Resistance { table, .. } = parse("resistance x.gds").unwrap() else {
+            panic!("not resistance");
+        };
+        assert_eq!(table, PathBuf::from("data/wire_resistance.txt"));
+    }
+
+    #[test]
+    fn measure_words_pass_the_given_flags() {
+        let Command::Measure {
+            measurement: Measurement::States(options),
+        } = parse("measure states run --settle 0.79e-9 --periods 5 --only leak --lo-dbm -6")
+            .unwrap()
+        else {
+            panic!("not measure states");
+        };
+        assert_eq!(
+            options.words().join(" "),
+            "states run --periods 5 --settle 0.79e-9 --lo-dbm -6 --only leak"
+        );
+        let Command::Measure {
+            measurement: Measurement::Wake(options),
+        } = parse("measure wake wake.txt").unwrap()
+        else {
+            panic!("not measure wake");
+        };
+        assert_eq!(options.words().join(" "), "wake wake.txt");
+    }
+
+    /// The default that the help of `kemiq measure NAME` gives for `flag`.
+    fn help_default(name: &str, flag: &str) -> f64 {
+        let command = Cli::command();
+        let argument = command
+            .find_subcommand("measure")
+            .and_then(|measure| measure.find_subcommand(name))
+            .and_then(|measurement| {
+                measurement
+                    .get_arguments()
+                    .find(|argument| argument.get_long() == Some(flag))
+            })
+            .unwrap_or_else(|| panic!("no --{flag} in measure {name}"));
+        let help = argument
+            .get_help()
+            .expect("every flag has help")
+            .to_string();
+        let (_, default) = help
+            .split_once("[default: ")
+            .expect("a default in the help");
+        default.trim_end_matches(']').parse().expect("a number")
+    }
+
+    #[test]
+    fn measure_help_gives_the_defaults_of_kemiq_measure() {
+        let wake = kemiq_measure::wake::Options::default();
+        assert_eq!(help_default("wake", "carrier"), wake.carrier_hz);
+        assert_eq!(
+            help_default("wake", "settled-periods"),
+            wake.settled_periods as f64
+        );
+        let states = kemiq_measure::states::Options::default();
+        assert_eq!(help_default("states", "carrier"), states.carrier_hz);
+        assert_eq!(help_default("states", "periods"), states.periods as f64);
+        assert_eq!(help_default("states", "settle"), states.settle_time);
+        assert_eq!(help_default("states", "load"), states.load_ohm);
+        assert_eq!(help_default("states", "lo-dbm"), states.lo_dbm);
     }
 }

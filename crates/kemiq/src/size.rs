@@ -1,18 +1,21 @@
+use std::error::Error;
+use std::fmt;
 use std::path::{Path, PathBuf};
 
-use kemiq_eq::combiner::{synthesise, CombinerSpec, Element};
+use clap::Args;
+use kemiq_eq::combiner::{synthesise, Combiner, CombinerSpec, Component, Element, PortReport};
 use kemiq_eq::electromigration::HOTTEST_DIE_C;
-use kemiq_eq::hybrid::hybrid;
-use kemiq_eq::npn::{self, QUAD_FRACTION_OF_PEAK};
+use kemiq_eq::hybrid::{hybrid, Hybrid};
+use kemiq_eq::npn::{self, FtSweep, QUAD_FRACTION_OF_PEAK};
 use kemiq_eq::tuned_load::COLLECTORS_PER_NODE;
-use kemiq_eq::units::{engineering, Frequency, Impedance, Resistance};
-use kemiq_eq::{EqError, CARRIER_HZ};
-use kemiq_gen::gilbert::GilbertCell;
-use kemiq_gen::mixer_sizing::{self, MixerSpec, Resonator};
+use kemiq_eq::units::{engineering, Frequency, Impedance, Inductance, Resistance};
+use kemiq_eq::EqError;
+use kemiq_gen::mixer_sizing::{self, MixerParts, MixerSpec, QuadCapacitance, Resonator, TunedLoad};
 use kemiq_spiral::geometry::SpiralKind;
 use kemiq_spiral::model::Spiral;
 use kemiq_spiral::sizing::{size as size_spiral, Request};
 use kemiq_spiral::stack::Process;
+use kemiq_spiral::SpiralError;
 use nalgebra::Complex;
 
 /// Collector currents per emitter of the fT sweep.
@@ -21,99 +24,104 @@ const FT_CURRENTS: [f64; 14] = [
     3.0e-3, 3.5e-3, 4.0e-3,
 ];
 
-#[derive(Clone, Debug, PartialEq)]
+/// The design that `kemiq size` sizes every element for.
+#[derive(Args, Clone, Debug, PartialEq)]
 pub struct SizeOptions {
-    pub frequency: f64,
-    /// Mixer block's differential design load, ohm.
+    /// Mixer block's differential design load: R, R+jX or R-jX in ohm.
+    #[arg(
+        long,
+        value_name = "OHM",
+        default_value = "100",
+        allow_hyphen_values = true,
+        value_parser = impedance
+    )]
     pub load: (f64, f64),
-    /// Combiner's differential output, ohm.
+    /// Combiner's differential output: R, R+jX or R-jX in ohm.
+    #[arg(
+        long,
+        value_name = "OHM",
+        default_value = "100",
+        allow_hyphen_values = true,
+        value_parser = impedance
+    )]
     pub output: (f64, f64),
+    /// Carrier in Hz.
+    #[arg(
+        long,
+        value_name = "HZ",
+        default_value = "24.125e9",
+        allow_hyphen_values = true
+    )]
+    pub frequency: f64,
+    /// Port impedance of the hybrid in ohm.
+    #[arg(
+        long,
+        value_name = "OHM",
+        default_value = "50",
+        allow_hyphen_values = true
+    )]
     pub z0: f64,
-    /// npn13G2 per quad transistor, Nx of each and the quad's VCE.
+    /// npn13G2 in parallel in each quad transistor.
+    #[arg(
+        long,
+        value_name = "N",
+        default_value = "2",
+        allow_hyphen_values = true
+    )]
     pub devices: u32,
-    pub emitters: u32,
+    /// Quad VCE in V.
+    #[arg(
+        long,
+        value_name = "V",
+        default_value = "1.2",
+        allow_hyphen_values = true
+    )]
     pub vce: f64,
-    /// Tail current, of which each quad transistor carries half as DC.
+    /// Nx of each npn13G2 of a quad transistor.
+    #[arg(
+        long = "nx",
+        value_name = "N",
+        default_value = "10",
+        allow_hyphen_values = true
+    )]
+    pub emitters: u32,
+    /// Tail current in A, of which each quad transistor carries half as DC.
+    #[arg(
+        long,
+        value_name = "A",
+        default_value = "15e-3",
+        allow_hyphen_values = true
+    )]
     pub tail: f64,
-    /// Wiring on one output node besides the transistors and the tuned load's spiral, F.
+    /// Wiring on one output node besides the transistors and the tuned load's spirals, in F.
+    #[arg(
+        long,
+        value_name = "F",
+        default_value = "0",
+        allow_hyphen_values = true
+    )]
     pub node_capacitance: f64,
+    /// Folder of the ngspice runs.
+    #[arg(long, value_name = "DIR", default_value = "build/size")]
     pub run: PathBuf,
+    /// File to write the fT sweep to, as a record of its run.
+    #[arg(long, value_name = "FILE")]
     pub ft_record: Option<PathBuf>,
 }
 
-impl Default for SizeOptions {
-    fn default() -> Self {
-        SizeOptions {
-            frequency: CARRIER_HZ,
-            load: (100.0, 0.0),
-            output: (100.0, 0.0),
-            z0: 50.0,
-            devices: GilbertCell::default().quad_devices(),
-            emitters: 10,
-            vce: 1.2,
-            tail: 15e-3,
-            node_capacitance: 0.0,
-            run: PathBuf::from("build/size"),
-            ft_record: None,
-        }
-    }
-}
-
-fn number(flag: &str, text: &str) -> Result<f64, String> {
-    text.parse::<f64>()
-        .map_err(|_| format!("{flag} takes a number, not \"{text}\""))
-}
-
-fn whole(flag: &str, text: &str) -> Result<u32, String> {
-    text.parse::<u32>()
-        .map_err(|_| format!("{flag} takes a whole number, not \"{text}\""))
-}
-
 /// An impedance as R or R+jX or R-jX, in ohm.
-fn impedance(flag: &str, text: &str) -> Result<(f64, f64), String> {
-    let garbled = || format!("{flag} takes R, R+jX or R-jX in ohm, not \"{text}\"");
+fn impedance(text: &str) -> Result<(f64, f64), String> {
+    let garbled = || "expected R, R+jX or R-jX in ohm".to_string();
+    let number = |text: &str| text.parse::<f64>().map_err(|_| garbled());
     match text.find(['+', '-']).filter(|i| *i > 0) {
-        None => Ok((number(flag, text)?, 0.0)),
+        None => Ok((number(text)?, 0.0)),
         Some(split) => {
             let (real, rest) = text.split_at(split);
             let sign = if rest.starts_with('-') { -1.0 } else { 1.0 };
             let imaginary = rest[1..].strip_prefix('j').ok_or_else(garbled)?;
-            let real = real.parse::<f64>().map_err(|_| garbled())?;
-            let imaginary = imaginary.parse::<f64>().map_err(|_| garbled())?;
-            Ok((real, sign * imaginary))
+            Ok((number(real)?, sign * number(imaginary)?))
         }
     }
-}
-
-/// Reads `--flag value` pairs, each flag at most once.
-pub fn parse(args: &[String]) -> Result<SizeOptions, String> {
-    let mut options = SizeOptions::default();
-    let mut seen = Vec::new();
-    let mut words = args.iter();
-    while let Some(flag) = words.next() {
-        let value = words
-            .next()
-            .ok_or_else(|| format!("{flag} needs a value"))?;
-        if seen.contains(flag) {
-            return Err(format!("{flag} is given twice"));
-        }
-        seen.push(flag.clone());
-        match flag.as_str() {
-            "--frequency" => options.frequency = number(flag, value)?,
-            "--load" => options.load = impedance(flag, value)?,
-            "--output" => options.output = impedance(flag, value)?,
-            "--z0" => options.z0 = number(flag, value)?,
-            "--devices" => options.devices = whole(flag, value)?,
-            "--vce" => options.vce = number(flag, value)?,
-            "--nx" => options.emitters = whole(flag, value)?,
-            "--tail" => options.tail = number(flag, value)?,
-            "--node-capacitance" => options.node_capacitance = number(flag, value)?,
-            "--run" => options.run = PathBuf::from(value),
-            "--ft-record" => options.ft_record = Some(PathBuf::from(value)),
-            other => return Err(format!("unknown option {other}")),
-        }
-    }
-    Ok(options)
 }
 
 fn ohm(value: Complex<f64>) -> String {
@@ -171,146 +179,309 @@ fn mixer_spec(options: &SizeOptions) -> MixerSpec {
     }
 }
 
-/// Sizes every element and prints it with its unit.
-pub fn size(options: &SizeOptions) -> Result<(), Box<dyn std::error::Error>> {
+/// What one design gives, each element sized on its own.
+#[derive(Default)]
+struct Sizing {
+    combiner: Option<CombinerSizing>,
+    quad: Option<QuadCapacitance>,
+    tuned: Option<TunedLoad>,
+    even: Option<Resonator>,
+    ft: Option<FtSizing>,
+    hybrid: Option<Hybrid>,
+    hybrid_spirals: Vec<(&'static str, Spiral)>,
+    refused: Vec<Refusal>,
+}
+
+/// The combiner, its nodal check and its differential elements.
+struct CombinerSizing {
+    combiner: Combiner,
+    report: PortReport,
+    differential: Vec<Component>,
+}
+
+/// The fT sweep and the quad's emitters at its share of the peak.
+struct FtSizing {
+    sweep: FtSweep,
+    per_emitter: f64,
+    emitters: u32,
+}
+
+/// An element that could not be sized, and why.
+#[derive(Debug)]
+struct Refusal {
+    element: &'static str,
+    reason: String,
+}
+
+/// The elements that `kemiq size` refused.
+#[derive(Debug)]
+struct Refused(Vec<Refusal>);
+
+impl fmt::Display for Refused {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        let names: Vec<&str> = self.0.iter().map(|refusal| refusal.element).collect();
+        write!(f, "refused the {}", names.join(", the "))
+    }
+}
+
+impl Error for Refused {}
+
+impl Sizing {
+    /// The element that `result` holds, or none with its reason kept.
+    fn keep<T, E: fmt::Display>(
+        &mut self,
+        element: &'static str,
+        result: Result<T, E>,
+    ) -> Option<T> {
+        result
+            .map_err(|error| {
+                self.refused.push(Refusal {
+                    element,
+                    reason: error.to_string(),
+                })
+            })
+            .ok()
+    }
+}
+
+fn size_combiner(
+    frequency: Frequency,
+    load: Impedance,
+    output: Impedance,
+) -> Result<CombinerSizing, EqError> {
+    let combiner = synthesise(CombinerSpec::differential(frequency, load, output))?;
+    let report = combiner.design_report()?;
+    let differential = combiner.differential()?;
+    Ok(CombinerSizing {
+        combiner,
+        report,
+        differential,
+    })
+}
+
+fn size_ft(options: &SizeOptions) -> Result<FtSizing, EqError> {
+    let sweep = npn::ft_sweep(&options.run.join("ft"), options.vce, &FT_CURRENTS)?;
+    let per_emitter = sweep.current_per_emitter(QUAD_FRACTION_OF_PEAK)?;
+    let emitters = npn::emitter_count(options.tail, per_emitter)?;
+    Ok(FtSizing {
+        sweep,
+        per_emitter,
+        emitters,
+    })
+}
+
+fn size_hybrid_spiral(inductance: Inductance, process: &Process) -> Result<Spiral, SpiralError> {
+    let request = Request {
+        min_quality: Some(HYBRID_MIN_QUALITY),
+        ..Request::new(SpiralKind::Inductor2, inductance.value())
+    };
+    size_spiral(&request, process)
+}
+
+/// Sizes every element and prints each one sized with its unit, then each one refused with
+/// its reason.
+pub fn size(options: &SizeOptions) -> Result<(), Box<dyn Error>> {
     let frequency = Frequency::new(options.frequency)?;
     let load = Impedance::new(options.load.0, options.load.1)?;
     let output = Impedance::new(options.output.0, options.output.1)?;
     let z0 = Resistance::new(options.z0)?;
     let spec = mixer_spec(options);
     spec.check()?;
+    let process = Process::from_env()?;
+    let mut sizing = Sizing::default();
 
     // combiner first: it needs no simulation
-    let combiner = synthesise(CombinerSpec::differential(frequency, load, output))?;
-    let report = combiner.design_report()?;
+    sizing.combiner = sizing.keep("combiner", size_combiner(frequency, load, output));
 
     // npn13G2 figures from ngspice, each in a fresh folder
     let path = options.run.join("ft");
     if path.exists() {
         std::fs::remove_dir_all(&path).map_err(|source| EqError::Io { path, source })?;
     }
-    let mixer = mixer_sizing::size(&options.run, &spec)?;
-    let sweep = npn::ft_sweep(&options.run.join("ft"), options.vce, &FT_CURRENTS)?;
-    let per_emitter = sweep.current_per_emitter(QUAD_FRACTION_OF_PEAK)?;
-    let emitters = npn::emitter_count(options.tail, per_emitter)?;
-    if let Some(path) = &options.ft_record {
-        write_record(path, &sweep.record())?;
+    let parts = sizing.keep(
+        "quad output capacitance",
+        mixer_sizing::size_parts(&options.run, &spec),
+    );
+    if let Some(MixerParts {
+        quad,
+        tuned_load,
+        even_mode,
+    }) = parts
+    {
+        sizing.quad = Some(quad);
+        sizing.tuned = sizing.keep("tuned load", tuned_load);
+        sizing.even = sizing.keep("even-mode inductor", even_mode);
     }
-    let hybrid = hybrid(frequency, z0)?;
+    sizing.ft = sizing.keep("fT sweep", size_ft(options));
+    if let (Some(path), Some(ft)) = (&options.ft_record, &sizing.ft) {
+        write_record(path, &ft.sweep.record())?;
+    }
+    sizing.hybrid = sizing.keep("hybrid", hybrid(frequency, z0));
+    if let Some(values) = sizing.hybrid {
+        for (label, inductance) in [
+            ("hybrid L1 spiral", values.l1),
+            ("hybrid L2 spiral", values.l2),
+        ] {
+            if let Some(spiral) = sizing.keep(label, size_hybrid_spiral(inductance, &process)) {
+                sizing.hybrid_spirals.push((label, spiral));
+            }
+        }
+    }
 
-    let cout = &mixer.device;
-    let (tuned, even) = (&mixer.tuned_load, &mixer.even_mode);
     println!("carrier                         {frequency}");
     println!("mixer design load               {load} differential");
     println!("combiner output                 {output} differential");
     println!();
-    println!(
-        "npn13G2 Nx = {} at {} and {}, one quad device at the quad's average current",
-        options.emitters,
-        engineering(cout.collector_current, "A"),
-        engineering(cout.vce, "V")
-    );
-    println!(
-        "  Z11                           {}",
-        ohm(Complex::new(cout.r11, cout.x11))
-    );
-    println!("  output capacitance            {}", cout.capacitance);
-    println!("  run                           {}", cout.run.display());
-    println!(
-        "quad transistor, {} devices      output capacitance {}",
-        options.devices, mixer.transistor
-    );
-    println!(
-        "fT sweep, Nx = 1 at {}           peak {} at {} per emitter",
-        engineering(sweep.vce, "V"),
-        engineering(sweep.peak.ft, "Hz"),
-        engineering(sweep.peak_current_per_emitter(), "A")
-    );
-    println!(
-        "  quad at {QUAD_FRACTION_OF_PEAK} of the peak      {} per emitter, Nx = {emitters} for {}",
-        engineering(per_emitter, "A"),
-        engineering(options.tail, "A")
-    );
-    println!("  run                           {}", sweep.run.display());
+    print_devices(options, &sizing);
     println!();
-    println!(
-        "tuned load, per output node     {} for one conducting and three idle quad transistors ({} and {} each), node {} of which {} besides them",
-        tuned.without_plate,
-        mixer.transistor,
-        mixer.idle_transistor,
-        engineering(
-            mixer.transistor.value()
-                + (COLLECTORS_PER_NODE - 1.0) * mixer.idle_transistor.value()
-                + options.node_capacitance,
-            "F"
-        ),
-        engineering(options.node_capacitance, "F")
-    );
-    println!(
-        "  with its spirals' plates       {}, node {}",
-        tuned.inductance, tuned.capacitance
-    );
-    println!(
-        "even-mode inductor, per tail    {} for half a quad transistor, {}",
-        even.without_plate,
-        engineering(mixer.transistor.value() / 2.0, "F")
-    );
-    println!(
-        "  with half its spiral's plate  {}, {}",
-        even.inductance, even.capacitance
-    );
-    println!(
-        "hybrid, Z0 = {:<19}L1 {}, L2 {}, C {}",
-        z0.to_string(),
-        hybrid.l1,
-        hybrid.l2,
-        hybrid.c
-    );
+    print_loads(options, z0, &sizing);
     println!();
-
-    // spirals, the tuned load drawn for its DC current derated to the hottest die
-    let floor = &mixer.floor;
-    println!(
-        "current density at {HOTTEST_DIE_C} C        derating {:.3}: {:.2} mA per tuned-load half needs w >= {:.2} um and {} TopVia2 per side",
-        floor.derating,
-        floor.current * 1e3,
-        floor.min_width_nm as f64 / 1000.0,
-        floor.min_topvia2_per_side
-    );
-    spiral_line("tuned load, centre-tapped", &tuned.centre_tapped.spiral);
-    println!(
-        "{:<32}d measured by the kit's LVS deck {:.3} um, DC {} per side",
-        "",
-        tuned.centre_tapped.measured_diameter_nm as f64 / 1000.0,
-        engineering(tuned.dc_current, "A")
-    );
-    if let Some(across) = &tuned.across {
-        spiral_line("tuned load, across the outputs", &across.spiral);
+    print_spirals(&sizing);
+    println!();
+    if let Some(combiner) = &sizing.combiner {
+        print_combiner(combiner);
+    }
+    if sizing.refused.is_empty() {
+        return Ok(());
+    }
+    println!();
+    for refusal in &sizing.refused {
         println!(
-            "{:<32}d measured by the kit's LVS deck {:.3} um, DC none",
-            "",
-            across.measured_diameter_nm as f64 / 1000.0
+            "refused                         {}: {}",
+            refusal.element, refusal.reason
         );
     }
-    println!(
-        "{:<32}{:.2} pH outp to outn, tank {} by hand",
-        "",
-        tuned.differential_inductance() * 1e12,
-        engineering(tuned.tank_hz(), "Hz")
-    );
-    resonator_line("even-mode spiral, per tail", even);
-    let process = Process::from_env()?;
-    for (label, inductance) in [
-        ("hybrid L1 spiral", hybrid.l1),
-        ("hybrid L2 spiral", hybrid.l2),
-    ] {
-        let request = Request {
-            min_quality: Some(HYBRID_MIN_QUALITY),
-            ..Request::new(SpiralKind::Inductor2, inductance.value())
-        };
-        spiral_line(label, &size_spiral(&request, &process)?);
+    Err(Box::new(Refused(sizing.refused)))
+}
+
+/// The npn13G2 at the quad's current and the fT sweep.
+fn print_devices(options: &SizeOptions, sizing: &Sizing) {
+    if let Some(mixer) = &sizing.quad {
+        let cout = &mixer.device;
+        println!(
+            "npn13G2 Nx = {} at {} and {}, one quad device at the quad's average current",
+            options.emitters,
+            engineering(cout.collector_current, "A"),
+            engineering(cout.vce, "V")
+        );
+        println!(
+            "  Z11                           {}",
+            ohm(Complex::new(cout.r11, cout.x11))
+        );
+        println!("  output capacitance            {}", cout.capacitance);
+        println!("  run                           {}", cout.run.display());
+        println!(
+            "quad transistor, {} devices      output capacitance {}",
+            options.devices, mixer.transistor
+        );
     }
-    println!();
+    if let Some(FtSizing {
+        sweep,
+        per_emitter,
+        emitters,
+    }) = &sizing.ft
+    {
+        println!(
+            "fT sweep, Nx = 1 at {}           peak {} at {} per emitter",
+            engineering(sweep.vce, "V"),
+            engineering(sweep.peak.ft, "Hz"),
+            engineering(sweep.peak_current_per_emitter(), "A")
+        );
+        println!(
+            "  quad at {QUAD_FRACTION_OF_PEAK} of the peak      {} per emitter, Nx = {emitters} for {}",
+            engineering(*per_emitter, "A"),
+            engineering(options.tail, "A")
+        );
+        println!("  run                           {}", sweep.run.display());
+    }
+}
+
+/// The tuned load, the even-mode inductor and the hybrid by their formulas.
+fn print_loads(options: &SizeOptions, z0: Resistance, sizing: &Sizing) {
+    if let (Some(mixer), Some(tuned)) = (&sizing.quad, &sizing.tuned) {
+        println!(
+            "tuned load, per output node     {} for one conducting and three idle quad transistors ({} and {} each), node {} of which {} besides them",
+            tuned.without_plate,
+            mixer.transistor,
+            mixer.idle_transistor,
+            engineering(
+                mixer.transistor.value()
+                    + (COLLECTORS_PER_NODE - 1.0) * mixer.idle_transistor.value()
+                    + options.node_capacitance,
+                "F"
+            ),
+            engineering(options.node_capacitance, "F")
+        );
+        println!(
+            "  with its spirals' plates       {}, node {}",
+            tuned.inductance, tuned.capacitance
+        );
+    }
+    if let (Some(mixer), Some(even)) = (&sizing.quad, &sizing.even) {
+        println!(
+            "even-mode inductor, per tail    {} for half a quad transistor, {}",
+            even.without_plate,
+            engineering(mixer.transistor.value() / 2.0, "F")
+        );
+        println!(
+            "  with half its spiral's plate  {}, {}",
+            even.inductance, even.capacitance
+        );
+    }
+    if let Some(hybrid) = &sizing.hybrid {
+        println!(
+            "hybrid, Z0 = {:<19}L1 {}, L2 {}, C {}",
+            z0.to_string(),
+            hybrid.l1,
+            hybrid.l2,
+            hybrid.c
+        );
+    }
+}
+
+/// The spirals, the tuned load drawn for its DC current derated to the hottest die.
+fn print_spirals(sizing: &Sizing) {
+    if let (Some(mixer), Some(tuned)) = (&sizing.quad, &sizing.tuned) {
+        let floor = &mixer.floor;
+        println!(
+            "current density at {HOTTEST_DIE_C} C        derating {:.3}: {:.2} mA per tuned-load half needs w >= {:.2} um and {} TopVia2 per side",
+            floor.derating,
+            floor.current * 1e3,
+            floor.min_width_nm as f64 / 1000.0,
+            floor.min_topvia2_per_side
+        );
+        spiral_line("tuned load, centre-tapped", &tuned.centre_tapped.spiral);
+        println!(
+            "{:<32}d measured by the kit's LVS deck {:.3} um, DC {} per side",
+            "",
+            tuned.centre_tapped.measured_diameter_nm as f64 / 1000.0,
+            engineering(tuned.dc_current, "A")
+        );
+        if let Some(across) = &tuned.across {
+            spiral_line("tuned load, across the outputs", &across.spiral);
+            println!(
+                "{:<32}d measured by the kit's LVS deck {:.3} um, DC none",
+                "",
+                across.measured_diameter_nm as f64 / 1000.0
+            );
+        }
+        println!(
+            "{:<32}{:.2} pH outp to outn, tank {} by hand",
+            "",
+            tuned.differential_inductance() * 1e12,
+            engineering(tuned.tank_hz(), "Hz")
+        );
+    }
+    if let Some(even) = &sizing.even {
+        resonator_line("even-mode spiral, per tail", even);
+    }
+    for (label, spiral) in &sizing.hybrid_spirals {
+        spiral_line(label, spiral);
+    }
+}
+
+fn print_combiner(sized: &CombinerSizing) {
+    let combiner = &sized.combiner;
     // the solver leaves zeros as about 1e-14 of either sign
     let x = combiner
         .reactances
@@ -333,7 +504,7 @@ pub fn size(options: &SizeOptions) -> Result<(), Box<dyn std::error::Error>> {
         );
     }
     println!("  differential elements");
-    for component in combiner.differential()? {
+    for component in &sized.differential {
         println!(
             "    {:<12}{:<28}{} to {}",
             component.name,
@@ -344,9 +515,9 @@ pub fn size(options: &SizeOptions) -> Result<(), Box<dyn std::error::Error>> {
     }
     println!(
         "  nodal check, Q leading        I input {}, Q input {}, {:.6} of the input power in the load",
-        ohm(report.input[0]),
-        ohm(report.input[1]),
-        report.efficiency
+        ohm(sized.report.input[0]),
+        ohm(sized.report.input[1]),
+        sized.report.efficiency
     );
     let small = combiner.below_kit();
     if small.is_empty() {
@@ -355,7 +526,6 @@ pub fn size(options: &SizeOptions) -> Result<(), Box<dyn std::error::Error>> {
     for (name, value) in small {
         println!("  below what the kit draws      {name}: {value}");
     }
-    Ok(())
 }
 
 fn write_record(path: &Path, record: &str) -> Result<(), EqError> {
@@ -370,31 +540,57 @@ fn write_record(path: &Path, record: &str) -> Result<(), EqError> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::{Cli, Command};
+    use clap::Parser;
+    use kemiq_eq::CARRIER_HZ;
+    use kemiq_gen::gilbert::GilbertCell;
 
-    fn words(text: &str) -> Vec<String> {
-        text.split_whitespace().map(str::to_string).collect()
+    fn parse(text: &str) -> Result<SizeOptions, clap::Error> {
+        let words = ["kemiq", "size"].into_iter().chain(text.split_whitespace());
+        match Cli::try_parse_from(words)?.command {
+            Command::Size(options) => Ok(options),
+            _ => panic!("{text}: not the size command"),
+        }
+    }
+
+    #[test]
+    fn defaults() {
+        let options = parse("").unwrap();
+        assert_eq!(options.frequency, CARRIER_HZ);
+        assert_eq!(options.load, (100.0, 0.0));
+        assert_eq!(options.output, (100.0, 0.0));
+        assert_eq!(options.z0, 50.0);
+        assert_eq!(options.devices, GilbertCell::default().quad_devices());
+        assert_eq!(options.emitters, 10);
+        assert_eq!(options.vce, 1.2);
+        assert_eq!(options.tail, 15e-3);
+        assert_eq!(options.node_capacitance, 0.0);
+        assert_eq!(options.run, PathBuf::from("build/size"));
+        assert_eq!(options.ft_record, None);
     }
 
     #[test]
     fn options() {
-        assert_eq!(parse(&[]).unwrap(), SizeOptions::default());
-        assert_eq!(SizeOptions::default().devices, 2);
-        let options = parse(&words("--load 80-j20 --output 100 --nx 8 --devices 3")).unwrap();
+        let options = parse("--load 80-j20 --output 100 --nx 8 --devices 3").unwrap();
         assert_eq!(options.load, (80.0, -20.0));
         assert_eq!(options.output, (100.0, 0.0));
         assert_eq!(options.emitters, 8);
         assert_eq!(options.devices, 3);
-        assert_eq!(parse(&words("--load 1e2+j3")).unwrap().load, (100.0, 3.0));
-        assert!(parse(&words("--load")).is_err());
-        assert!(parse(&words("--load 100 --load 50")).is_err());
-        assert!(parse(&words("--load 100+30")).is_err());
-        assert!(parse(&words("--load fifty")).is_err());
-        assert!(parse(&words("--frequency 24GHz")).is_err());
-        assert!(parse(&words("--nx 9.5")).is_err());
-        assert!(parse(&words("--devices 2.5")).is_err());
-        assert!(parse(&words("--devices -1")).is_err());
-        assert!(parse(&words("--devices")).is_err());
-        assert!(parse(&words("--loads 100")).is_err());
+        assert_eq!(parse("--load 1e2+j3").unwrap().load, (100.0, 3.0));
+        assert_eq!(
+            parse("--node-capacitance -1e-18").unwrap().node_capacitance,
+            -1e-18
+        );
+        assert!(parse("--load").is_err());
+        assert!(parse("--load 100 --load 50").is_err());
+        assert!(parse("--load 100+30").is_err());
+        assert!(parse("--load fifty").is_err());
+        assert!(parse("--frequency 24GHz").is_err());
+        assert!(parse("--nx 9.5").is_err());
+        assert!(parse("--devices 2.5").is_err());
+        assert!(parse("--devices -1").is_err());
+        assert!(parse("--devices").is_err());
+        assert!(parse("--loads 100").is_err());
     }
 
     #[test]
@@ -418,7 +614,7 @@ mod tests {
             "--devices 1 --tail 0.0601",
             "--node-capacitance -1e-18",
         ] {
-            let options = parse(&words(text)).unwrap();
+            let options = parse(text).unwrap();
             let error = size(&options).expect_err(text).to_string();
             assert!(error.contains("refused"), "{text}: {error}");
         }
@@ -435,7 +631,7 @@ mod tests {
             "--devices 1 --tail 0.06",
             "--node-capacitance 0",
         ] {
-            let options = parse(&words(text)).unwrap();
+            let options = parse(text).unwrap();
             assert!(mixer_spec(&options).check().is_ok(), "{text}");
         }
     }

@@ -32,7 +32,7 @@ The quadrature hybrid is laid out and signed off whole: `kemiq_hybrid_core` hold
 
 Set `PDK_ROOT` to the folder that holds `ihp-sg13g2`. The Makefile sets `PDK=ihp-sg13g2` and points `KLAYOUT_PATH` at the kit's `libs.tech/klayout`, without which the PCells do not load.
 
-GDS is read and written with the gds21 crate, version 0.2.0, the newest release on crates.io that is not a pre-release. The equation engine solves its least-squares problem and inverts its complex matrices with the nalgebra crate, version 0.35.
+GDS is read and written with the gds21 crate, version 0.2.0, the newest release on crates.io that is not a pre-release. The `kemiq` command parses its arguments with clap, version 4.6, so `kemiq --help` and `kemiq SUBCOMMAND --help` list every command and flag with its default. The equation engine solves its least-squares problem and inverts its complex matrices with the nalgebra crate, version 0.35.
 
 ## Sizing
 
@@ -50,7 +50,7 @@ Every laid-out cell is extracted with `parasitics = "rc"`. kemiq_gilbert extract
 |---|---|
 | `crates/kemiq-eq` | equation engine: output capacitance, emitter count, tuned load, hybrid, combiner |
 | `crates/kemiq-spiral` | spiral model of the kit's inductor2 and inductor3, its ngspice subcircuits, sizing and the mutual-inductance estimate of placed spirals |
-| `crates/kemiq-layout` | drawing toolkit: geometry, layers, the cell builder, the kit's device views and primitives, the routing module that sizes every wire from its current (`route.rs`), the kit's current-density rules with their derating (`rules.rs`), the branches and sections that a check cuts (`branch.rs`), the flattened reader of a written GDS (`flat.rs`) and the thermal resistance of npn13G2 from the model card (`thermal.rs`) |
+| `crates/kemiq-layout` | drawing toolkit: geometry, layers, the cell builder, the kit's device views and primitives, the routing module that sizes every wire from its current (`route.rs`), the kit's current-density rules with their derating (`rules.rs`), the branches and sections that a check cuts (`branch.rs`), the flattened reader of a written GDS (`flat.rs`), the thermal resistance of npn13G2 from the model card (`thermal.rs`), and rows of devices and trunks fed at equal distance with the bars that join them (`rows.rs`, `trunk.rs`), which the Gilbert cell draws with |
 | `crates/kemiq-check` | the project's own checks on drawn and extracted views: current density and capacity (`current.rs`), wire inductance (`wires.rs`), wire resistance (`resistance.rs`, `resistivity.rs`) and coupling (`coupling.rs`) |
 | `crates/kemiq-gen` | the blocks and their sizing: kemiq_gilbert, the spiral cells, the mixer block and the quadrature hybrid |
 | `crates/kemiq-measure` | measurements read from ngspice `wrdata` files: the mixer's wake time, and its output power, gain, VCE window, EVM and carrier leakage over its four held states |
