@@ -125,6 +125,7 @@ test: unit views size currents wires resistance hybrid-wiring | kit
 	python3 tests/run_times_test.py
 	python3 tests/judge_study_test.py
 	python3 tests/balance_test.py
+	python3 tests/crossings_test.py
 	tests/devices_script.sh
 	tests/shield_check.sh
 	$(SIGNOFF) run signoff/kemiq.toml

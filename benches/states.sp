@@ -143,7 +143,7 @@ tran 2p 4n 0 2p
 let vce = vector(24)
 let vce[0] = vecmax(v(xdut.xcore.cascode) - v(xdut.xcore.cascode_mid))
 let vce[1] = vecmax(v(xdut.xcore.cascode_mid))
-let vce[2] = vecmax(v(xdut.xcore.gate) - v(xdut.xcore.wide_collector))
+let vce[2] = vecmax(v(xdut.xcore.gate_cascode) - v(xdut.xcore.wide_collector))
 let vce[3] = vecmax(v(xdut.xcore.mult))
 let vce[4] = vecmax(v(outn) - v(xdut.t1_0))
 let vce[5] = vecmax(v(outn) - v(xdut.t1_90))

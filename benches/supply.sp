@@ -63,7 +63,7 @@ echo "tail_emitter_v = $&vtail"
 let vce = vector(24)
 let vce[0] = v(xdut.xcore.cascode) - v(xdut.xcore.cascode_mid)
 let vce[1] = v(xdut.xcore.cascode_mid)
-let vce[2] = v(xdut.xcore.gate) - v(xdut.xcore.wide_collector)
+let vce[2] = v(xdut.xcore.gate_cascode) - v(xdut.xcore.wide_collector)
 let vce[3] = v(xdut.xcore.mult)
 let vce[4] = v(outn) - v(xdut.t1_0)
 let vce[5] = v(outn) - v(xdut.t1_90)

@@ -38,7 +38,7 @@ Circuit
 
 Every transistor in the signal path and the tail is an npn13G2 with Nx = 10, several in parallel so that the devices' own contacts carry their DC within the current-density rule (design review P1). A data, cell-select or tail transistor carries the whole tail and is three devices. A quad transistor is two devices, because its pair splits the tail whether the LO runs or stops, so its DC is half the tail (design review W6). Each output node then holds the collectors of eight quad devices, four from each Gilbert cell, and the conducting quad device runs at about 0.75 mA per emitter at the LO crest. The tail has a 20 ohm rppd in its emitters, drawn as 15 bars of 2 um so that 18.75 mA stays within the rppd rating derated to 125 °C.
 
-The tail current comes from a reference that mirrors into the tail through a 1 to 30 emitter ratio, with 600 ohm and 20 ohm of degeneration and a thick-oxide NMOS follower as beta helper. The reference current is (k VBE + PTAT)/R. A PTAT core (npn13G2 of Nx = 1 and Nx = 8 with 269 ohm, a thick-oxide PMOS mirror, start-up through 100 kohm and two kick capacitors) drives 2.5 times its current through a 560 ohm drop onto a VBE multiplier (6.6 kohm over 10 kohm), and the sum is turned into a current by an npn13G2 over 1.8 kohm. At the typical corner the reference voltage across the 1.8 kohm is 0.90 V, of which 0.34 V is the PTAT drop (38 percent). That share, against the weak temperature slope of VBE at the hbt corners and the rppd corners, holds the tail within 6 percent of 15 mA over the three corners and 3.0 to 3.6 V. Cascodes biased by two diodes keep the reference's npn13G2 within 1.6 V.
+The tail current comes from a reference that mirrors into the tail through a 1 to 30 emitter ratio, with 600 ohm and 20 ohm of degeneration and a thick-oxide NMOS follower as beta helper. The reference current is (k VBE + PTAT)/R. A PTAT core (npn13G2 of Nx = 1 and Nx = 8 with 269 ohm, a thick-oxide PMOS mirror, start-up through 100 kohm and two kick capacitors) drives 2.5 times its current through a 560 ohm drop onto a VBE multiplier (6.6 kohm over 10 kohm), and the sum is turned into a current by an npn13G2 over 1.8 kohm. At the typical corner the reference voltage across the 1.8 kohm is 0.90 V, of which 0.34 V is the PTAT drop (38 percent). That share, against the weak temperature slope of VBE at the hbt corners and the rppd corners, holds the tail within 6 percent of 15 mA over the three corners and 3.0 to 3.6 V. Cascodes biased by two diodes, each with 1 kohm of rppd above it (``rgate_drop`` over the PTAT core's cascode, and the drops over the reference cascode and the V-to-I device), keep the reference's npn13G2 within 1.6 V over the crossings of the operating range (Crossings).
 
 The beta helper drives the tail bases through 250 ohm, and ``cdecouple`` (6 pF) decouples them. This is the capacitor of design review M2. In a wake run at slow_hot and 3.0 V the tail bases approach their final level with a time constant of 1.84 ns, fitted from 20 to 2 percent of the remaining step, after the reference and the helper have settled within 2.2 ns of en (the wake bench's deck with the tail base, helper and reference nodes written out, 2026-12-20).
 
@@ -373,6 +373,157 @@ Every figure meets its row. The output power at slow_hot keeps 2.00 dB above the
 Three ways of bringing the tank to the carrier on these cells were tried on 2026-12-21, each with the states bench on the extracted cells at the three corners and 3.3 V, and the third was kept. The first, on the tree of commit db80f81, sized one centre-tapped inductor3 with the output capacitance from Z11 scaled by 0.80 and the cells' wiring on the node. It asked for 277.3 pH from outp to outn and refused, because the least two-turn inductor3 with two TopVia2 per side is 368.03 pH. The second drew that least inductor3 with its plate at its terminals, in a copy of the block's netlist on the tree of commit 0528f10. The tank came to 20.21 GHz at tt, 19.58 GHz at slow_hot and 20.79 GHz at fast_cold, below the tank row, with 2.05 dBm at slow_hot. The third, in the same way, put a two-turn inductor2 of 667.35 pH and its plate across outp and outn beside that inductor3. It gave 24.27, 23.58 and 24.90 GHz and 3.48 dBm at slow_hot. Two inductor3 of 496.59 pH in parallel, tried alongside it, gave 24.19, 23.47 and 24.84 GHz and 3.59 dBm, but double the vcc feeds and centre taps that the layout must carry. The generator now sizes the third form from the equations (Tuned load), without the figures of these trials. The inductor2 of 695.15 pH lies above the 150 to 500 pH over which the spiral model's closed forms were compared with each other (``doc/spiral_model.rst``), so the 7 percent band of the lscale rows is not shown for it.
 
 The schematic lacks the cells' wiring, 138.2 fF of the 361.61 fF on each output, so its tank sits at 31.89 to 35.43 GHz (30.82 to 36.75 GHz over lscale) in ``signoff``'s spec check, above the tank row. The rows tank and tank_lscale therefore stand in ``signoff/pending`` under kemiq:spec:tank* until the block is extracted whole, and the double_tuned_load fault is judged by this study instead of the tank row. The other rows of the states bench are still met on the schematic, where the tank above the carrier costs output power (the stretch row gain misses there, 6.80 dB at slow_hot against 8 dB).
+
+Crossings
+---------
+
+The three corners of the specification leave the operating range's other extremes unrun, so ``benches/study/crossings.py`` runs the supply, wake and states benches once more, outside CI, at its crossings: slow and cold (MOS ss, resistors, capacitors and HBT wcs, -40 °C), fast and hot (ff, bcs, 125 °C), and resistors and capacitors at one extreme against the transistors at the other (res and cap wcs with HBT bcs and MOS ff, res and cap bcs with HBT wcs and MOS ss), each at -40 and 125 °C. Every crossing runs at 3.0 and 3.6 V, with the extracted Gilbert cells and the spirals' plates of the study above in place. The script writes every figure of every run into a table and marks each miss of a row of the specification. It fails on a run that printed no figure or a figure it cannot read, and on a run whose log shows that ngspice reached no operating point. Its tests (``tests/crossings_test.py``, in ``make test``) cover a run with a blank or garbled figure, a failed run, an operating point recovered after failed gmin stepping, which is no failure, a case just past each limit, and a range judged by its worse end in either order.
+
+The first run, on 2026-12-21 on the tree of commit 4c44621, met every binding row at every crossing but two. At 3.6 V with the resistors and capacitors slow and the transistors fast, the PTAT core's cascode between the nodes gate and wide_collector reached 1.611 V of VCE at -40 °C and 1.605 V at 125 °C, against 1.6 V (switch_vce and the supply bench's largest VCE). At 3.6 V with the resistors and capacitors fast and the transistors slow at 125 °C, ngspice found no operating point for the supply and states benches. The conducting quad device kept 0.366 V of VCE at fast and hot, so the 0.334 V seen on the schematic at commit ad875b4 no longer occurs.
+
+The cascode now takes its collector through 1 kohm of rppd (``rgate_drop``), as the reference cascode and the V-to-I device above it do, which lowers its VCE by the drop of the PTAT current across it. The run after that change, on the same day on the tree of the commit that adds this section, gave the table below. Every figure of every run is in ``doc/crossings.txt``, which the script wrote.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - V
+     - i_tail_ma
+     - vce_on_max_v
+     - t_wake_ns
+     - f_tank_ghz
+     - least pout_dbm
+     - vce_min_v
+     - vce_max_v
+     - vce_switch_v
+   * - slow cold
+     - 3.0
+     - 12.56
+     - 1.488
+     - 6.846
+     - 23.64
+     - 3.169
+     - 0.6087
+     - 1.279
+     - 1.488
+   * - slow cold
+     - 3.6
+     - 13.24
+     - 1.49
+     - 5.851
+     - 23.66
+     - 3.599
+     - 0.6216
+     - 1.324
+     - 1.49
+   * - fast hot
+     - 3.0
+     - 17.22
+     - 1.277
+     - 4.4
+     - 24.45
+     - 5.425
+     - 0.3732
+     - 1.229
+     - 1.38
+   * - fast hot
+     - 3.6
+     - 18.14
+     - 1.28
+     - 3.488
+     - 24.48
+     - 5.84
+     - 0.3826
+     - 1.279
+     - 1.488
+   * - rc slow devices fast cold
+     - 3.0
+     - 12.51
+     - 1.455
+     - 6.389
+     - 24.72
+     - 3.511
+     - 0.5503
+     - 1.273
+     - 1.455
+   * - rc slow devices fast cold
+     - 3.6
+     - 12.98
+     - 1.457
+     - 5.892
+     - 24.75
+     - 3.811
+     - 0.5659
+     - 1.312
+     - 1.457
+   * - rc slow devices fast hot
+     - 3.0
+     - 14.37
+     - 1.262
+     - 5.975
+     - 24.48
+     - 4.085
+     - 0.4156
+     - 1.159
+     - 1.378
+   * - rc slow devices fast hot
+     - 3.6
+     - 14.99
+     - 1.286
+     - 5.104
+     - 24.52
+     - 4.429
+     - 0.4294
+     - 1.202
+     - 1.49
+   * - rc fast devices slow cold
+     - 3.0
+     - 14.93
+     - 1.499
+     - 5.104
+     - 23.6
+     - 4.449
+     - 0.5701
+     - 1.336
+     - 1.499
+   * - rc fast devices slow cold
+     - 3.6
+     - 16
+     - 1.502
+     - 4.027
+     - 23.62
+     - 5.002
+     - 0.5768
+     - 1.391
+     - 1.502
+   * - rc fast devices slow hot
+     - 3.0
+     - 16.02
+     - 1.343
+     - 5.312
+     - 23.35
+     - 3.767
+     - 0.5033
+     - 1.198
+     - 1.364
+   * - rc fast devices slow hot
+     - 3.6
+     - no value
+     - no value
+     - 3.737
+     - no value
+     - no value
+     - no value
+     - no value
+     - no value
+
+Every binding row is met at every crossing that converged. The largest VCE of any npn13G2 is 1.502 V (res and cap bcs, HBT wcs, MOS ss, -40 °C, 3.6 V), the least VCE of the conducting quad device 0.366 V (fast and hot at 3.0 V with every spiral inductance 7 percent high), the tank lies at 22.56 to 25.66 GHz and the least output power is 2.95 dBm. The stretch row tail_hold misses at slow and cold, fast and hot and with the transistors fast at -40 °C, with the tail between 12.51 and 18.14 mA against 13.5 to 16.5 mA.
+
+The operating point at 3.6 V with the resistors and capacitors fast and the transistors slow at 125 °C stays missing, and ``signoff/pending`` lists it as own:crossings:rc_fast_devices_slow_hot. Three attempts were made on 2026-12-21, each on the supply bench's deck of that crossing: the deck without its .nodeset, the deck with ngspice's options gmin = 1e-10, rshunt = 1e9 with itl1 = 1000, method = gear, and gminsteps and srcsteps of 200 and of 1000, and the circuit with the cascode drop above. Each failed in the same way: dynamic and true gmin stepping and source stepping fail, the transient search for the operating point stops with its time step too small, and ngspice reports that its temperature limiting function, which its device models with self-heating call, received NaN. The block has an operating point there: on the deck of the first run, a DC sweep of vcc from 3.45 to 3.7 V, started from the point that converges at 3.45 V with the A and B levels of 3.45 V, passes 3.6 V smoothly with 23.8 mA from vcc. The miss is therefore ngspice's search from a cold start at that crossing, not a missing state of the circuit, but no deck without a nodeset tuned to it reaches the point.
+
+The wake bench starts from sleep at every crossing, within 3.49 to 6.85 ns. Its deck sets the reference's nodes near the state with no current, so each run shows that the reference leaves that state. The fault ``no_start_up`` removes the start-up branch, the 100 kohm resistor and the two kick capacitors. With it the block still woke at all three corners and at 3.0 and 3.6 V, in 4.81 to 8.05 ns (``signoff sim signoff/kemiq.toml wake --schematic`` on a patched copy, 2026-12-21), so the wake row does not see a dead reference in simulation. The fault is kept and stands in ``signoff/pending`` as kemiq:faults:no_start_up.
+
+Two kinds of warning appear in the logs. The r3_cmc model of rppd warns that V(i1,c) or V(i2,c) exceeds vmax on the LO bias, keeper and drop resistors. The kit's model card leaves vmax at the model's default of 9.9e9 V, and the SG13G2 Process Specification, section 2.8, gives no voltage limit for rppd. In the states runs of the study above at fast_cold and slow_hot and lscale 1, all 250 and all 71 such warnings fall between the start of an analysis and its first solution, 240 of the 250 during gmin stepping, and the runs at the typical corner, which need no gmin stepping, show none. The warnings thus come from the iterates of the operating-point search and say nothing of the converged circuit. ngspice's notes of failed dynamic gmin stepping at most corners are followed by true gmin or source stepping that completes, and only the crossing above ends without an operating point.
 
 Time budget
 -----------

@@ -276,9 +276,10 @@ impl MixerCore {
         n.rppd("rcascode", "rail", "cascode", b.cascode_feed)?;
         n.npn("qcascode_a", "cascode", "cascode", "cascode_mid", unit);
         n.npn("qcascode_b", "cascode_mid", "cascode_mid", "vss", unit);
+        n.rppd("rgate_drop", "gate", "gate_cascode", b.reference_drop)?;
         n.npn(
             "qwide_cascode",
-            "gate",
+            "gate_cascode",
             "cascode",
             "wide_collector",
             Npn13G2::new(PTAT_RATIO)?,
