@@ -381,7 +381,7 @@ The three corners of the specification leave the operating range's other extreme
 
 The first run, on 2026-12-21 on the tree of commit 4c44621, met every binding row at every crossing but two. At 3.6 V with the resistors and capacitors slow and the transistors fast, the PTAT core's cascode between the nodes gate and wide_collector reached 1.611 V of VCE at -40 °C and 1.605 V at 125 °C, against 1.6 V (switch_vce and the supply bench's largest VCE). At 3.6 V with the resistors and capacitors fast and the transistors slow at 125 °C, ngspice found no operating point for the supply and states benches. The conducting quad device kept 0.366 V of VCE at fast and hot, so the 0.334 V seen on the schematic at commit ad875b4 no longer occurs.
 
-The cascode now takes its collector through 1 kohm of rppd (``rgate_drop``), as the reference cascode and the V-to-I device above it do, which lowers its VCE by the drop of the PTAT current across it. The run after that change, on the same day on the tree of the commit that adds this section, gave the table below. Every figure of every run is in ``doc/crossings.txt``, which the script wrote.
+The cascode now takes its collector through 1 kohm of rppd (``rgate_drop``), as the reference cascode and the V-to-I device above it do, which lowers its VCE by the drop of the PTAT current across it. The run after that change, on the same day on the tree of commit 213741d, gave the table below. Every figure of every run is in ``doc/crossings.txt``, which the script wrote.
 
 .. list-table::
    :header-rows: 1
@@ -521,7 +521,7 @@ Every binding row is met at every crossing that converged. The largest VCE of an
 
 The operating point at 3.6 V with the resistors and capacitors fast and the transistors slow at 125 °C stays missing, and ``signoff/pending`` lists it as own:crossings:rc_fast_devices_slow_hot. Three attempts were made on 2026-12-21, each on the supply bench's deck of that crossing: the deck without its .nodeset, the deck with ngspice's options gmin = 1e-10, rshunt = 1e9 with itl1 = 1000, method = gear, and gminsteps and srcsteps of 200 and of 1000, and the circuit with the cascode drop above. Each failed in the same way: dynamic and true gmin stepping and source stepping fail, the transient search for the operating point stops with its time step too small, and ngspice reports that its temperature limiting function, which its device models with self-heating call, received NaN. The block has an operating point there: on the deck of the first run, a DC sweep of vcc from 3.45 to 3.7 V, started from the point that converges at 3.45 V with the A and B levels of 3.45 V, passes 3.6 V smoothly with 23.8 mA from vcc. The miss is therefore ngspice's search from a cold start at that crossing, not a missing state of the circuit, but no deck without a nodeset tuned to it reaches the point.
 
-The wake bench starts from sleep at every crossing, within 3.49 to 6.85 ns. Its deck sets the reference's nodes near the state with no current, so each run shows that the reference leaves that state. The fault ``no_start_up`` removes the start-up branch, the 100 kohm resistor and the two kick capacitors. With it the block still woke at all three corners and at 3.0 and 3.6 V, in 4.81 to 8.05 ns (``signoff sim signoff/kemiq.toml wake --schematic`` on a patched copy, 2026-12-21), so the wake row does not see a dead reference in simulation. The fault is kept and stands in ``signoff/pending`` as kemiq:faults:no_start_up.
+The wake bench starts from sleep at every crossing, within 3.49 to 6.85 ns. Its deck sets the reference's nodes near the state with no current, so each run shows that the reference leaves that state. The fault ``no_start_up`` removes the start-up branch, the 100 kohm resistor and the two kick capacitors. With it the block still woke at all three corners and at 3.0 and 3.6 V, in 4.81 to 8.05 ns (``signoff sim signoff/kemiq.toml wake --schematic`` on a patched copy, 2026-12-21), so the wake row does not see a dead reference in simulation. The fault is kept and stands in ``signoff/pending`` as kemiq:faults:no_start_up. ``signoff`` does not simulate it either while the wake row stays open for the block without its layout, and says so in ``.ci/run`` on a clean clone of commit 213741d (2026-12-21), which met every row of the schematic as before, with the wake at 4.19 to 5.93 ns at 3.3 V and 3.99 to 7.18 ns over the supply range and switch_vce at 1.506 V at most.
 
 Two kinds of warning appear in the logs. The r3_cmc model of rppd warns that V(i1,c) or V(i2,c) exceeds vmax on the LO bias, keeper and drop resistors. The kit's model card leaves vmax at the model's default of 9.9e9 V, and the SG13G2 Process Specification, section 2.8, gives no voltage limit for rppd. In the states runs of the study above at fast_cold and slow_hot and lscale 1, all 250 and all 71 such warnings fall between the start of an analysis and its first solution, 240 of the 250 during gmin stepping, and the runs at the typical corner, which need no gmin stepping, show none. The warnings thus come from the iterates of the operating-point search and say nothing of the converged circuit. ngspice's notes of failed dynamic gmin stepping at most corners are followed by true gmin or source stepping that completes, and only the crossing above ends without an operating point.
 
