@@ -66,7 +66,7 @@ The spiral model has no mutual inductance, so ``kemiq hybrid`` estimates the mut
 Sign-off
 --------
 
-kemiq_hybrid_core passes drc, lvs and pex with ``parasitics = "rc"``. kemiq_hybrid passes drc and lvs, the latter with the kit's KLayout deck, which recognises the four inductor2 and compares their w, s, d and nr_r. Its pex takes the assembled netlist ``build/kemiq_hybrid.extracted.spice``, which ``kemiq hybrid-assemble`` writes from the core's extraction: the extracted core inline, one inductor2 instance per spiral between its terminals with the deck's d and its lead, and each spiral's plate capacitance as plain capacitors at those terminals. The build remakes it, so a fault's build does too. It holds 48.53 fF of the core's extracted wiring and 89.82 fF of plates, as ``kemiq hybrid-assemble`` prints. Magic's own figure for the block is ``signoff``'s, which its pex check holds against the half rule.
+kemiq_hybrid_core passes drc, lvs and pex with ``parasitics = "rc"``. kemiq_hybrid passes drc and lvs, the latter with the kit's KLayout deck, which recognises the four inductor2 and compares their w, s, d and nr_r. Its pex takes the assembled netlist ``build/kemiq_hybrid.extracted.spice``, which ``kemiq hybrid-assemble`` writes from the core's extraction: the extracted core inline, one inductor2 instance per spiral between its terminals with the deck's d and its lead, and each spiral's plate capacitance as plain capacitors at those terminals. The build remakes it, so a fault's build does too. It holds 48.53 fF of the core's extracted wiring and 89.82 fF of plates, 138.35 fF in all, as ``kemiq hybrid-assemble`` prints and ``signoff``'s pex reports. The 48.53 fF is Magic's extraction of the same layout without the spiral cells. Magic's extraction of the whole block is not printed, because ``signoff extract`` of kemiq_hybrid returns the assembled netlist that the block names in ``extracted``, and ``signoff``'s pex holds that netlist against Magic's own without printing Magic's figure.
 
 The balance bench, ``benches/balance.sp``, drives in from a 50 ohm source and loads through and coupled with 50 ohm. An .ac over 23.5 to 24.5 GHz at 10 MHz steps prints quad_err_deg, the largest deviation of the phase of v(through)/v(coupled) from 90 degrees, lo90_lead_deg, that phase where it lies farthest from 90, and amp_imb_db, the largest magnitude of their ratio in dB. A second .ac at 24.125 GHz prints the insertion loss to each output, il_through_db and il_coupled_db, 3.01 dB each for a lossless hybrid. ``tests/balance_test.py`` runs the deck on ideal stand-ins: the hand values give 90 degrees and 0 dB at 24.125 GHz to within 1e-6, and at 23.5 GHz the phase and ratio of a nodal analysis of the ideal network written into the test (90.1327339 degrees, -0.0677454 dB, from ``tests/cases/balance/hand_values.py``). Other stand-ins put the worst point at either band edge with either sign, make either output the louder, and exchange the outputs, and four broken inputs fail the run.
 
