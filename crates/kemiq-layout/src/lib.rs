@@ -10,6 +10,7 @@ pub mod primitives;
 pub mod route;
 pub mod rows;
 pub mod rules;
+pub mod terminal;
 pub mod thermal;
 pub mod trunk;
 
