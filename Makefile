@@ -36,6 +36,7 @@ build/devices/drawn: build/devices/list layout/devices.py | kit
 
 SPIRALS := kemiq_spiral_default kemiq_spiral_two_turn kemiq_spiral_center_tap
 CELL_VIEWS := build/kemiq_gilbert.gds build/kemiq_gilbert.spice build/spice/spirals.lib \
+	build/kemiq_mixer_tail.gds build/kemiq_mixer_tail.spice \
 	$(foreach cell,$(SPIRALS),build/$(cell).gds build/$(cell).spice build/$(cell).extracted.spice)
 MIXER_VIEWS := build/kemiq_mixer_core.spice build/kemiq_mixer.spice \
 	build/kemiq_mixer_plates.spice build/tuned_load.txt build/tank_hand.txt

@@ -30,6 +30,24 @@ pub const RPPD_WIDTHS: [f64; 2] = [2.0, 0.5];
 /// Specification, section 2.8), mA per um.
 pub const RPPD_MA_PER_UM: f64 = 1.2;
 
+/// Largest current of one contact for 11 years at 105 °C (SG13G2 Process Specification,
+/// section 2.15, JMAXCNT), mA.
+pub const CONTACT_MA: f64 = 0.3;
+
+/// Most bars of one rppd in parallel.
+pub const RPPD_MAX_SEGMENTS: u32 = 32;
+
+/// Contacts at array pitch in the contact bar that the kit's rppd PCell draws across each head,
+/// 70 nm in from each side, as the current-density check counts them.
+pub fn rppd_head_contacts(width_um: f64) -> u32 {
+    let span = (width_um * 1000.0).round() as i64 - 140;
+    if span < 160 {
+        0
+    } else {
+        ((span - 160) / 360 + 1) as u32
+    }
+}
+
 /// An unbent rppd of `segments` equal bars in parallel.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Rppd {
@@ -51,8 +69,8 @@ impl Rppd {
         Rppd::for_ohms_carrying(ohms, 0.0)
     }
 
-    /// As `for_ohms`, with enough bars that `amperes` of DC stays within the rppd rating
-    /// derated to 125 °C.
+    /// As `for_ohms`, with enough bars that `amperes` of DC stays within the rppd rating and
+    /// the rating of each bar's head contacts, both derated to 125 °C.
     pub fn for_ohms_carrying(ohms: f64, amperes: f64) -> Result<Rppd> {
         if !(amperes.is_finite() && amperes >= 0.0) {
             return Err(LayoutError::Param(format!(
@@ -62,15 +80,17 @@ impl Rppd {
         let factor =
             kemiq_eq::electromigration::derating(kemiq_eq::electromigration::HOTTEST_DIE_C)
                 .map_err(|e| LayoutError::Param(e.to_string()))?;
-        let width_needed = amperes * 1e3 / (RPPD_MA_PER_UM * factor);
         if !(ohms.is_finite() && ohms > 0.0) {
             return Err(LayoutError::Param(format!(
                 "rppd of {ohms} ohm: it must be positive and finite"
             )));
         }
         for width in RPPD_WIDTHS {
-            let fewest = ((width_needed / width) - 1e-9).ceil().max(1.0) as u32;
-            for segments in fewest..=16u32 {
+            let per_bar = (RPPD_MA_PER_UM * width)
+                .min(f64::from(rppd_head_contacts(width)) * CONTACT_MA)
+                * factor;
+            let fewest = ((amperes * 1e3 / per_bar) - 1e-9).ceil().max(1.0) as u32;
+            for segments in fewest..=RPPD_MAX_SEGMENTS {
                 let bar = ohms * f64::from(segments);
                 let length =
                     (bar - 2.0 * RPPD_HEAD / width) * (width + RPPD_WIDTH_DELTA) / RPPD_SHEET;
@@ -88,7 +108,8 @@ impl Rppd {
         }
         Err(LayoutError::Param(format!(
             "rppd of {ohms} ohm carrying {:.3} mA: no bar of 0.5 or 2 um width between \
-             {RPPD_MIN_LENGTH} and {RPPD_MAX_LENGTH} um gives it with up to 16 in parallel",
+             {RPPD_MIN_LENGTH} and {RPPD_MAX_LENGTH} um gives it with up to {RPPD_MAX_SEGMENTS} in \
+             parallel",
             amperes * 1e3
         )))
     }
@@ -218,12 +239,18 @@ mod tests {
         assert_eq!(r.width, 0.5);
         assert!((r.ohms() - 100e3).abs() < 100.0);
         assert!(Rppd::for_ohms(300e3).is_err());
-        // 18.75 mA needs 28.9 um of width at 1.2 mA/um derated by 0.5398, so 15 bars of 2 um
+        // a 2 um bar takes 2.4 mA in its body but 5 x 0.3 mA in each head's contacts, derated
+        // by 0.5398 to about 0.8097 mA, so 18.75 mA needs 24 bars
+        assert_eq!(rppd_head_contacts(2.0), 5);
+        assert_eq!(rppd_head_contacts(0.5), 1);
         let r = Rppd::for_ohms_carrying(20.0, 18.75e-3).unwrap();
-        assert_eq!(r.segments, 15, "{r:?}");
+        assert_eq!(r.segments, 24, "{r:?}");
         assert!((r.ohms() - 20.0).abs() < 0.2);
         assert_eq!(Rppd::for_ohms_carrying(20.0, 1.29e-3).unwrap().segments, 9);
-        assert!(Rppd::for_ohms_carrying(20.0, 1.3e-3 * 16.0).is_err());
+        assert_eq!(Rppd::for_ohms_carrying(20.0, 0.8095e-3 * 24.0).unwrap().segments, 24);
+        assert_eq!(Rppd::for_ohms_carrying(20.0, 0.8100e-3 * 24.0).unwrap().segments, 25);
+        assert!(Rppd::for_ohms_carrying(20.0, 0.8095e-3 * 32.0).is_ok());
+        assert!(Rppd::for_ohms_carrying(20.0, 0.8100e-3 * 32.0).is_err());
         for bad in [0.0, -1.0, f64::NAN] {
             assert!(Rppd::for_ohms(bad).is_err());
         }

@@ -14,6 +14,7 @@ use kemiq_gen::gilbert::{self, BranchLoads, GilbertCell};
 use kemiq_gen::hybrid::{self, HybridDesign, NodeWiring};
 use kemiq_gen::mixer::{self, BiasDesign, Mixer, MixerCore};
 use kemiq_gen::mixer_sizing::{self, MixerSpec};
+use kemiq_gen::mixer_tail::{self, TailCell};
 use kemiq_gen::spiral;
 use kemiq_gen::GenError;
 use kemiq_layout::rules::Limits;
@@ -284,6 +285,11 @@ fn devices(file: &Path) -> Result<(), GenError> {
     for spiral in spiral::first_cells()? {
         requests.extend(spiral.devices());
     }
+    for request in tail_cell(&cell)?.devices() {
+        if !requests.contains(&request) {
+            requests.push(request);
+        }
+    }
     for request in hybrid_design(Path::new(HYBRID_WIRING))?.devices()? {
         if !requests.contains(&request) {
             requests.push(request);
@@ -325,6 +331,12 @@ fn gilbert_plan_inputs(
     Ok((cell, Limits::load(limits)?, loads))
 }
 
+/// The select pairs, the tail and its resistor, from the core's netlist.
+fn tail_cell(cell: &GilbertCell) -> Result<TailCell, GenError> {
+    let core = MixerCore::new(*cell, BiasDesign::default())?;
+    TailCell::new(&core.netlist()?, cell)
+}
+
 fn build(device_dir: &Path, limits: &Path, out: &Path) -> Result<(), GenError> {
     let cell = GilbertCell::default();
     write(
@@ -345,6 +357,17 @@ fn build(device_dir: &Path, limits: &Path, out: &Path) -> Result<(), GenError> {
         cell.quad().emitters(),
         cell.data().emitters()
     );
+
+    let tail = tail_cell(&cell)?;
+    write(
+        &out.join(format!("{}.spice", mixer_tail::CELL)),
+        tail.netlist().as_bytes(),
+    )?;
+    let gds = out.join(format!("{}.gds", mixer_tail::CELL));
+    tail.layout(device_dir, &limits, &loads)?
+        .save(&gds)
+        .map_err(|e| GenError::Layout(format!("writing {}: {e}", gds.display())))?;
+    println!("{}: {} tail resistor bars", mixer_tail::CELL, tail.resistor_bars());
 
     let process = Process::from_env().map_err(|e| GenError::Param(e.to_string()))?;
     write_include(&out.join("spice/spirals.lib"), &process)?;
