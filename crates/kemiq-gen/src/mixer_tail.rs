@@ -26,19 +26,25 @@ pub const INSTANCES: [&str; 10] = [
     "xqtail_2", "xqtail_3", "xrtail",
 ];
 
-/// Rows of the column from the bottom: the select devices of the second cell under the tail
-/// devices, the select devices of the first cell over them.
+/// Rows of the column from the bottom: the tail devices, the select devices of the second
+/// cell, then over a gap that holds both collector ports the select devices of the first.
 const ROWS: [(&str, &str, &str, &str); 9] = [
-    ("qsel90_3", "tail_90", "bn", "sel"),
-    ("qsel90_2", "tail_90", "bn", "sel"),
-    ("qsel90_1", "tail_90", "bn", "sel"),
     ("qtail_3", "sel", "tail_base", "tail_emitter"),
     ("qtail_2", "sel", "tail_base", "tail_emitter"),
     ("qtail_1", "sel", "tail_base", "tail_emitter"),
+    ("qsel90_3", "tail_90", "bn", "sel"),
+    ("qsel90_2", "tail_90", "bn", "sel"),
+    ("qsel90_1", "tail_90", "bn", "sel"),
     ("qsel0_1", "tail_0", "bp", "sel"),
     ("qsel0_2", "tail_0", "bp", "sel"),
     ("qsel0_3", "tail_0", "bp", "sel"),
 ];
+
+/// First row above the gap.
+const ABOVE_GAP: usize = 6;
+
+/// Height of each collector port pad, which holds three rows of TopVia2 onto its trunk.
+const PAD_HEIGHT: i32 = 6000;
 
 const TRACK_WIDTH: i32 = 300;
 const TRACK_GAP: i32 = 300;
@@ -48,6 +54,7 @@ const MARGIN: i32 = 3000;
 /// height of the via stack at each resistor head
 const HEAD_STACK: i32 = 3000;
 const RESISTOR_GAP: i32 = 600;
+const RESISTOR_ROWS: i32 = 3;
 const TOP_SPACE: i32 = 2000;
 
 const NO_PINS: PinLayers = PinLayers {
@@ -55,6 +62,13 @@ const NO_PINS: PinLayers = PinLayers {
     text: layers::TEXT,
     text_name: "TEXT",
 };
+
+/// The drawn tail cell and its collector port pads, in the cell's coordinates.
+pub struct TailLayout {
+    pub library: GdsLibrary,
+    pub tail_0: Rect,
+    pub tail_90: Rect,
+}
 
 /// The select pairs, the tail devices and the tail resistor of the mixer core.
 #[derive(Clone, Debug)]
@@ -143,7 +157,7 @@ impl TailCell {
         device_dir: &Path,
         limits: &Limits,
         loads: &BranchLoads,
-    ) -> Result<GdsLibrary> {
+    ) -> Result<TailLayout> {
         let router = Router::new(limits);
         let view = DeviceView::load(device_dir, &self.device.cell_name(), &["C", "B", "E"])?;
         let bar_view = DeviceView::load_pins(device_dir, &self.resistor_name(), &[], &NO_PINS)?;
@@ -153,10 +167,22 @@ impl TailCell {
         let current = self.device_current(loads);
         let whole = current * 3.0;
 
-        // devices
+        // devices, and the gap for the collector ports
+        let tm1_c_above = stack.tm1_c.y1 - stack.bbox.y1;
+        let tm1_e_above = stack.tm1_e.y0 - stack.bbox.y0;
+        let gap_below = tm1_c_above + layers::TOPMETAL1_SPACE;
+        let gap = snap(
+            gap_below + 2 * PAD_HEIGHT + layers::TOPMETAL2_SPACE + layers::TOPMETAL1_SPACE
+                - tm1_e_above
+                + route::GRID
+                - 1,
+        );
         let mut placed = Vec::new();
         for (row, (name, c, b, e)) in ROWS.iter().enumerate() {
-            let (dx, dy) = rows.offsets(view.bbox, Side::Centre, row as i32, 1)?[0];
+            let (dx, mut dy) = rows.offsets(view.bbox, Side::Centre, row as i32, 1)?[0];
+            if row >= ABOVE_GAP {
+                dy += gap;
+            }
             let heating = Heating::Device {
                 name: format!("x{name}"),
                 current,
@@ -171,9 +197,17 @@ impl TailCell {
             route::substrate_tie(&mut cell, &s.ring);
             placed.push((s, load, *c, *b, *e));
         }
+        let gap_bottom = rows.bottom(ABOVE_GAP as i32);
+        let tail_90_pad_y = gap_bottom + gap_below;
+        let tail_0_pad_y = tail_90_pad_y + PAD_HEIGHT + layers::TOPMETAL2_SPACE;
+        let (below, above) = (placed[ABOVE_GAP - 1].0.ring, placed[ABOVE_GAP].0.ring);
+        cell.rect(
+            METAL1.drawing,
+            Rect::new(below.outer.x0, below.inner.y1, below.inner.x0, above.inner.y0),
+        );
         let rings: Vec<_> = placed.iter().map(|p| p.0.ring).collect();
         cell.rects(METAL1.drawing, &route::ring_bridges(&rings));
-        let heat = placed[4].1.heating.clone();
+        let heat = placed[1].1.heating.clone();
         let wire = |amperes: f64| Load::new(amperes, heat.clone());
 
         // trunk columns over the bars
@@ -193,11 +227,14 @@ impl TailCell {
             ));
         }
         let bottom = -MARGIN;
-        let top = rows.bottom(ROWS.len() as i32) + MARGIN;
-        let tail_0 = Rect::new(column_a.0, placed[6].0.tm1_c.y0, column_a.1, top);
-        let tail_90 = Rect::new(column_a.0, bottom, column_a.1, placed[2].0.tm1_c.y1);
-        let sel = Rect::new(column_b.0, placed[0].0.tm1_e.y0, column_b.1, placed[8].0.tm1_e.y1);
-        let emitter = Rect::new(column_c.0, placed[3].0.tm1_e.y0, column_c.1, placed[5].0.tm1_e.y1);
+        let top = rows.bottom(ROWS.len() as i32) + gap + MARGIN;
+        let pad_left = column_c.0;
+        let tail_90_pad = Rect::new(pad_left, tail_90_pad_y, column_a.1, tail_90_pad_y + PAD_HEIGHT);
+        let tail_0_pad = Rect::new(pad_left, tail_0_pad_y, column_a.1, tail_0_pad_y + PAD_HEIGHT);
+        let tail_0 = Rect::new(column_a.0, tail_0_pad.y0, column_a.1, top);
+        let tail_90 = Rect::new(column_a.0, placed[3].0.tm1_c.y0, column_a.1, tail_90_pad.y1);
+        let sel = Rect::new(column_b.0, placed[0].0.tm1_c.y0, column_b.1, placed[8].0.tm1_e.y1);
+        let emitter = Rect::new(column_c.0, placed[0].0.tm1_e.y0, column_c.1, placed[2].0.tm1_e.y1);
         for trunk in [tail_0, tail_90, sel, emitter] {
             cell.rect(TOPMETAL2.drawing, trunk);
         }
@@ -232,8 +269,8 @@ impl TailCell {
         }
         let tracks = [
             ("bp", right, placed[6].0.b_bar.y0 - ENDCAP, top),
-            ("bn", right, bottom, placed[2].0.b_bar.y1 + ENDCAP),
-            ("tail_base", left, bottom, placed[5].0.b_bar.y1 + ENDCAP),
+            ("bn", right, bottom, placed[5].0.b_bar.y1 + ENDCAP),
+            ("tail_base", left, bottom, placed[2].0.b_bar.y1 + ENDCAP),
         ];
         for (net, x0, y0, y1) in tracks {
             let track = Rect::new(x0, y0, x0 + TRACK_WIDTH, y1);
@@ -261,43 +298,61 @@ impl TailCell {
         }
 
         // collector ports
-        cell.port(TOPMETAL2, Rect::new(column_a.0, top - PORT_LENGTH, column_a.1, top), "tail_0");
-        cell.port(TOPMETAL2, Rect::new(column_a.0, bottom, column_a.1, bottom + PORT_LENGTH), "tail_90");
+        for (pad, net) in [(tail_0_pad, "tail_0"), (tail_90_pad, "tail_90")] {
+            cell.rect(TOPMETAL1.drawing, pad);
+            let crossing = Crossing::of(pad, Rect::new(column_a.0, pad.y0, column_a.1, pad.y1))
+                .ok_or_else(|| GenError::Layout(format!("the {net} pad misses its trunk")))?;
+            crossing.draw(&mut cell, &router, &wire(whole), &format!("{net} pad TopVia2"))?;
+            cell.port(
+                TOPMETAL1,
+                Rect::new(pad.x0, pad.y0, pad.x0 + PORT_LENGTH, pad.y1),
+                net,
+            );
+        }
 
         // tail resistor left of the emitter trunk
-        let (vss_bar, head) = self.resistor(
+        let (vss_column, head) = self.resistor(
             &mut cell,
             &router,
             &bar_view,
             &wire(whole),
             column_c,
-            placed[3].0.tm1_e.y0,
+            placed[0].0.tm1_e.y0,
             first.ring.outer.x0,
         )?;
         cell.port(
-            TOPMETAL1,
-            Rect::new(vss_bar.x0, vss_bar.y0, vss_bar.x0 + PORT_LENGTH, vss_bar.y1),
+            TOPMETAL2,
+            Rect::new(vss_column.x0, vss_column.y0, vss_column.x1, vss_column.y0 + PORT_LENGTH),
             "vss",
         );
 
         // the rings to the last lower head, which carry only their leakage
-        let ring = placed[3].0.ring;
+        let ring = placed[0].0.ring;
         let y = (head.y0 + head.y1) / 2;
         cell.rect(
             METAL1.drawing,
             Rect::new(head.x1 - ENDCAP, y - 500, ring.inner.x0, y + 500),
         );
+        cell.rect(
+            METAL1.drawing,
+            Rect::new(ring.outer.x0, y - 500, ring.inner.x0, ring.inner.y0),
+        );
 
         let mut structs = view.structs.clone();
         structs.extend(bar_view.structs.iter().cloned());
         structs.push(cell.finish());
-        Ok(kemiq_layout::cell::library(structs))
+        Ok(TailLayout {
+            library: kemiq_layout::cell::library(structs),
+            tail_0: tail_0_pad,
+            tail_90: tail_90_pad,
+        })
     }
 
-    /// The bars of the tail resistor in one row, each head on a stack to a TopMetal1 bar: the
-    /// upper heads to a bar that meets the emitter trunk, extended down past the lowest
-    /// emitter bar at `lowest`, the lower heads to the vss bar. The vss bar and the last lower
-    /// head.
+    /// The bars of the tail resistor in rows left of the emitter trunk, the top row's upper
+    /// heads under the lowest emitter bar at `lowest`. In each row the upper heads sit on
+    /// stacks to a TopMetal1 bar that reaches the emitter trunk, extended down over every
+    /// row, and the lower heads on stacks to a vss bar that reaches a vss column at the left.
+    /// The vss column and the rightmost lower head of the top row.
     #[allow(clippy::too_many_arguments)]
     fn resistor(
         &self,
@@ -324,52 +379,88 @@ impl TailCell {
         ends.sort_by_key(|end| end.y0);
         let (low, high) = (ends[0], ends[1]);
         let bars = self.resistor.segments as i32;
+        let per_row = (bars + RESISTOR_ROWS - 1) / RESISTOR_ROWS;
         let per_bar = Load::new(whole.current / f64::from(bars as u32), whole.heating.clone());
-        let bar_height = router.strap_width(Conductor::TopMetal1, whole, HEAD_STACK, HEAD_STACK, "tail resistor bar")?;
+        let row_current = whole.current * f64::from(per_row as u32) / f64::from(bars as u32);
+        let row_load = Load::new(row_current, whole.heating.clone());
+        let bar_height = router.strap_width(
+            Conductor::TopMetal1,
+            &row_load,
+            HEAD_STACK,
+            HEAD_STACK,
+            "tail resistor bar",
+        )?;
         let pitch = view.bbox.width() + RESISTOR_GAP;
         let row_right = column_c.0.min(ring_left) - layers::TOPMETAL1_SPACE - TOP_SPACE;
-        let row_left = row_right - bars * pitch;
+        let row_left = row_right - per_row * pitch;
+        let head_span = (high.y0 - low.y1) + 2 * HEAD_STACK;
+        let row_pitch = head_span + layers::TOPMETAL1_SPACE;
+        let vss_column = (
+            row_left - layers::TOPMETAL2_SPACE - PORT_LENGTH - layers::TOPVIA2_PITCH,
+            row_left - layers::TOPMETAL2_SPACE,
+        );
 
-        // upper stacks under the lowest emitter bar
-        let pad_height = bar_height.max(3 * layers::TOPVIA2_PITCH + 200);
-        let pad_y0 = lowest - layers::TOPMETAL1_SPACE - pad_height;
-        let y = pad_y0 - high.y0;
-        let mut upper = Vec::new();
-        let mut lower = Vec::new();
-        for index in 0..bars {
-            let x = row_left + index * pitch - view.bbox.x0;
-            cell.instance(&view.name, x, y);
-            let h = high.shifted(x, y);
-            let l = low.shifted(x, y);
-            upper.push(Rect::new(h.x0, h.y0, h.x1, h.y0 + HEAD_STACK));
-            lower.push(Rect::new(l.x0, l.y1 - HEAD_STACK, l.x1, l.y1));
-        }
-        for (index, plate) in upper.iter().chain(lower.iter()).enumerate() {
-            let what = format!("tail resistor head {}", index + 1);
-            for (layer, rect) in stack_shapes(*plate, router, &per_bar, 0, 5, &what)? {
-                cell.rect(layer, rect);
+        let mut first_head = None;
+        let mut last_pad = 0;
+        let mut vss_y = (i32::MAX, i32::MIN);
+        for row in 0..RESISTOR_ROWS {
+            let in_row = per_row.min(bars - row * per_row);
+            if in_row <= 0 {
+                break;
             }
+            let top = lowest - layers::TOPMETAL1_SPACE - row * row_pitch;
+            let y = top - HEAD_STACK - high.y0;
+            let mut upper = Vec::new();
+            let mut lower = Vec::new();
+            for index in 0..in_row {
+                let x = row_right - (index + 1) * pitch + RESISTOR_GAP - view.bbox.x0;
+                cell.instance(&view.name, x, y);
+                let h = high.shifted(x, y);
+                let l = low.shifted(x, y);
+                upper.push(Rect::new(h.x0, h.y0, h.x1, h.y0 + HEAD_STACK));
+                lower.push(Rect::new(l.x0, l.y1 - HEAD_STACK, l.x1, l.y1));
+            }
+            for (index, plate) in upper.iter().chain(lower.iter()).enumerate() {
+                let what = format!("tail resistor row {} head {}", row + 1, index + 1);
+                for (layer, rect) in stack_shapes(*plate, router, &per_bar, 0, 5, &what)? {
+                    cell.rect(layer, rect);
+                }
+            }
+            let span = |plates: &[Rect]| {
+                plates
+                    .iter()
+                    .copied()
+                    .reduce(|a, b| a.union(&b))
+                    .expect("a bar")
+            };
+            let (up, down) = (span(&upper), span(&lower));
+            if first_head.is_none() {
+                first_head = lower.first().copied();
+            }
+
+            // emitter bar onto the emitter trunk
+            let pad = Rect::new(column_c.0, up.y1 - HEAD_STACK.max(bar_height), column_c.1, up.y1);
+            let emitter_bar = Rect::new(up.x0, up.y1 - bar_height, column_c.1, up.y1);
+            cell.rect(TOPMETAL1.drawing, emitter_bar);
+            cell.rect(TOPMETAL1.drawing, pad);
+            let crossing = Crossing::of(pad, Rect::new(column_c.0, pad.y0, column_c.1, pad.y1))
+                .ok_or_else(|| GenError::Layout("a resistor row misses the emitter trunk".into()))?;
+            crossing.draw(cell, router, &row_load, "tail resistor TopVia2")?;
+            last_pad = pad.y0;
+
+            // vss bar onto the vss column
+            let vss_bar = Rect::new(vss_column.0, down.y0, down.x1, down.y0 + bar_height.max(HEAD_STACK));
+            cell.rect(TOPMETAL1.drawing, vss_bar);
+            let crossing = Crossing::of(vss_bar, Rect::new(vss_column.0, vss_bar.y0, vss_column.1, vss_bar.y1))
+                .ok_or_else(|| GenError::Layout("a resistor row misses the vss column".into()))?;
+            crossing.draw(cell, router, &row_load, "tail resistor vss TopVia2")?;
+            vss_y = (vss_y.0.min(vss_bar.y0), vss_y.1.max(vss_bar.y1));
         }
-        let span = |plates: &[Rect]| {
-            plates
-                .iter()
-                .copied()
-                .reduce(|a, b| a.union(&b))
-                .expect("a bar")
-        };
-        let (up, down) = (span(&upper), span(&lower));
-        let emitter_bar = Rect::new(up.x0, up.y0, column_c.1, up.y0 + bar_height);
-        cell.rect(TOPMETAL1.drawing, emitter_bar);
-        let pad = Rect::new(column_c.0, pad_y0, column_c.1, pad_y0 + pad_height);
-        cell.rect(TOPMETAL1.drawing, pad);
-        let trunk = Rect::new(column_c.0, pad.y0, column_c.1, lowest);
-        cell.rect(TOPMETAL2.drawing, trunk);
-        let crossing = Crossing::of(pad, trunk)
-            .ok_or_else(|| GenError::Layout("the resistor bar misses the emitter trunk".into()))?;
-        crossing.draw(cell, router, whole, "tail resistor TopVia2")?;
-        let vss_bar = Rect::new(down.x0 - PORT_LENGTH, down.y1 - bar_height, down.x1, down.y1);
-        cell.rect(TOPMETAL1.drawing, vss_bar);
-        Ok((vss_bar, *lower.last().expect("a bar")))
+        cell.rect(TOPMETAL2.drawing, Rect::new(column_c.0, last_pad, column_c.1, lowest));
+        let column = Rect::new(vss_column.0, vss_y.0, vss_column.1, vss_y.1);
+        cell.rect(TOPMETAL2.drawing, column);
+        let head = first_head.ok_or_else(|| GenError::Layout("the tail resistor has no bar".into()))?;
+        Ok((column, head))
     }
 }
 

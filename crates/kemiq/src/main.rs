@@ -365,6 +365,7 @@ fn build(device_dir: &Path, limits: &Path, out: &Path) -> Result<(), GenError> {
     )?;
     let gds = out.join(format!("{}.gds", mixer_tail::CELL));
     tail.layout(device_dir, &limits, &loads)?
+        .library
         .save(&gds)
         .map_err(|e| GenError::Layout(format!("writing {}: {e}", gds.display())))?;
     println!("{}: {} tail resistor bars", mixer_tail::CELL, tail.resistor_bars());
