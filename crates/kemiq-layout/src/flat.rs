@@ -117,6 +117,11 @@ impl FlatLayout {
         })
     }
 
+    /// The box of every conductor shape, none for an empty cell.
+    pub fn bbox(&self) -> Option<Rect> {
+        Rect::bounding(self.polygons.values().flatten().flatten().copied())
+    }
+
     pub fn from_library(library: &GdsLibrary, cell: &str) -> Result<FlatLayout> {
         if (library.units.db_unit() - 1e-9).abs() > 1e-15 {
             return Err(LayoutError::Layout(format!(

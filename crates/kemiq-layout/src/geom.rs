@@ -1,5 +1,5 @@
 /// Axis-aligned box in database units (1 nm).
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Default)]
 pub struct Rect {
     pub x0: i32,
     pub y0: i32,

@@ -14,6 +14,7 @@ use kemiq_gen::gilbert::{self, BranchLoads, GilbertCell};
 use kemiq_gen::hybrid::{self, HybridDesign, NodeWiring};
 use kemiq_gen::mixer::{self, BiasDesign, Mixer, MixerCore};
 use kemiq_gen::mixer_sizing::{self, MixerSpec};
+use kemiq_gen::mixer_layout;
 use kemiq_gen::mixer_tail::{self, TailCell};
 use kemiq_gen::spiral;
 use kemiq_gen::GenError;
@@ -58,7 +59,9 @@ enum Command {
             default_value = "build/extracted/kemiq_gilbert.spice"
         )]
         wiring: PathBuf,
-        /// Folder to write the schematics to.
+        #[command(flatten)]
+        devices: DeviceOptions,
+        /// Folder to write the schematics and the core's layout to.
         #[arg(long, value_name = "DIR", default_value = "build")]
         out: PathBuf,
     },
@@ -402,7 +405,7 @@ fn build(device_dir: &Path, limits: &Path, out: &Path) -> Result<(), GenError> {
 
 /// The mixer block's schematics, the tuned load sized on the output wiring of the extracted
 /// kemiq_gilbert in `wiring`, both cells of the block alike.
-fn mixer_views(wiring: &Path, out: &Path) -> Result<(), GenError> {
+fn mixer_views(wiring: &Path, devices: &DeviceOptions, out: &Path) -> Result<(), GenError> {
     let cell = GilbertCell::default();
     let per_cell = kemiq_check::coupling::output_wiring(wiring)?;
     let spec = MixerSpec {
@@ -428,6 +431,17 @@ fn mixer_views(wiring: &Path, out: &Path) -> Result<(), GenError> {
         &out.join(format!("{}_plates.spice", mixer::BLOCK)),
         block.netlist_with_plates().as_bytes(),
     )?;
+
+    let limits = Limits::load(&devices.limits)?;
+    let loads = gilbert_loads(&cell)?;
+    let gilbert_library = cell.layout(&devices.devices, &limits, &loads)?;
+    let tail = tail_cell(&cell)?.layout(&devices.devices, &limits, &loads)?;
+    let core_layout = mixer_layout::layout(&block, &gilbert_library, &tail, &limits)?;
+    let gds = out.join(format!("{}.gds", mixer::CORE));
+    core_layout
+        .library
+        .save(&gds)
+        .map_err(|e| GenError::Layout(format!("writing {}: {e}", gds.display())))?;
 
     let tuned = &sizing.tuned_load;
     let across = tuned.across.as_ref().map_or("none".to_string(), |spiral| {
@@ -812,7 +826,11 @@ impl Command {
         match self {
             Command::Devices { file } => devices(file)?,
             Command::Build { devices, out } => build(&devices.devices, &devices.limits, out)?,
-            Command::Mixer { wiring, out } => mixer_views(wiring, out)?,
+            Command::Mixer {
+                wiring,
+                devices,
+                out,
+            } => mixer_views(wiring, devices, out)?,
             Command::Hybrid {
                 devices,
                 wiring,
