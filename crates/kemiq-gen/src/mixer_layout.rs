@@ -1,4 +1,5 @@
 use std::collections::BTreeMap;
+use std::path::Path;
 
 use gds21::{GdsElement, GdsLibrary, GdsStruct};
 
@@ -7,10 +8,12 @@ use crate::gilbert;
 use crate::mixer::{Mixer, CORE};
 use crate::mixer_tail::{self, TailLayout};
 use kemiq_layout::cell::CellBuilder;
+use kemiq_layout::device::{DeviceRequest, DeviceView, PinLayers};
 use kemiq_layout::geom::Rect;
-use kemiq_layout::layers::{self, METAL4, TOPMETAL1, TOPMETAL2};
+use kemiq_layout::primitives::{CapCmim, Rppd};
+use kemiq_layout::layers::{self, Layer, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2};
 use kemiq_layout::route::{Crossing, Load, Router};
-use kemiq_layout::rules::{Heating, Limits};
+use kemiq_layout::rules::{Conductor, Heating, Limits};
 use kemiq_spiral::geometry::{Geometry, LEAD_NM};
 
 /// Rows of the core, from the middle outward: the gap between the two Gilbert cells, which
@@ -28,7 +31,7 @@ const RUN_CLEARANCE: i32 = 2_000;
 const PIN: i32 = 2_000;
 
 /// Width of the leads to the even-mode spirals.
-const EVEN_LEAD: i32 = 3_000;
+const EVEN_LEAD: i32 = 2_000;
 
 /// Room between the tail cell and the even-mode spirals' terminals.
 const EVEN_CLEARANCE: i32 = 10_000;
@@ -147,6 +150,7 @@ fn placed(rect: Rect, offset: i32, upper: bool) -> Rect {
 
 pub fn layout(
     mixer: &Mixer,
+    device_dir: &Path,
     gilbert_library: &GdsLibrary,
     tail: &TailLayout,
     limits: &Limits,
@@ -280,7 +284,14 @@ pub fn layout(
     );
     let site_y = snap_up((clear_y + even_pin).max(even_span));
     let tail_right = tail_box.x1;
-    let site_x = even_site_x(&plan.sites, even_span, even_half, site_y, tail_right + EVEN_CLEARANCE);
+    let lo_side = (CapCmim::for_farads(mixer.core().bias().lo_coupling)?.side * 1000.0).round() as i32;
+    let site_x = even_site_x(
+        &plan.sites,
+        even_span,
+        even_half,
+        site_y,
+        tail_right + CAP_GAP + lo_side + 600 + EVEN_CLEARANCE,
+    );
     for (upper, cell) in [(true, "0"), (false, "90")] {
         let sign = if upper { 1 } else { -1 };
         let t1_pin = placed(t1, offset, upper);
@@ -338,6 +349,40 @@ pub fn layout(
         });
     }
 
+    // LO coupling capacitors and base resistors beside the outer corners of each cell
+    let parts = CoreParts::load(mixer, device_dir)?;
+    let lo_near = tail_right + CAP_GAP;
+    for (upper, cell) in [(true, "0"), (false, "90")] {
+        let (lo_p, lo_n) = if upper { ("lo0", "lo180") } else { ("lo90", "lo270") };
+        for (side, lo) in [(-1, lo_p), (1, lo_n)] {
+            let base = placed(g(if side < 0 { "lop" } else { "lon" })?, offset, upper);
+            parts.lo_branch(
+                &mut core,
+                &router,
+                LoBranch {
+                    upper,
+                    side,
+                    lo,
+                    base_net: &format!("{}_{cell}", if side < 0 { "lop" } else { "lon" }),
+                    base,
+                    outer,
+                    near_x: lo_near,
+                    ceiling: site_y - even_pin - EVEN_LEAD / 2 - layers::TOPMETAL1_SPACE,
+                },
+            )?;
+        }
+    }
+
+    // even-mode capacitors at each spiral's far terminal
+    for site in plan.sites.clone() {
+        if !site.name.starts_with("leven") {
+            continue;
+        }
+        let (x, y) = site.pins[1].expect("an even-mode spiral has two terminals");
+        let node = site.name.replace("leven", "ev");
+        parts.even_cap(&mut core, &router, &node, (x, y), x > 0)?;
+    }
+
     // data and select ports
     for (upper, cell) in [(true, "0"), (false, "90")] {
         let ap = placed(g("ap")?, offset, upper);
@@ -352,7 +397,7 @@ pub fn layout(
         core.port(METAL4, Rect::new(-reach - PIN, an.y0, -reach, an.y1), &format!("a{cell}n"));
     }
 
-    let mut structs: Vec<GdsStruct> = Vec::new();
+    let mut structs: Vec<GdsStruct> = parts.structs();
     for library in [gilbert_library, tail_cell] {
         for cell in &library.structs {
             if !structs.iter().any(|held| held.name == cell.name) {
@@ -415,3 +460,339 @@ fn gap(a: &Rect, b: &Rect) -> i32 {
     (dx * dx + dy * dy).sqrt() as i32
 }
 
+
+const NO_PINS: PinLayers = PinLayers {
+    shapes: &[],
+    text: layers::TEXT,
+    text_name: "TEXT",
+};
+
+/// Gap between a capacitor and the wires beside it.
+const CAP_GAP: i32 = 2_000;
+
+/// Side of the Metal3 to Metal5 stack onto a bottom plate.
+const PLATE_STACK: i32 = 3_000;
+
+/// DC of the quad bases of one transistor, and a margin over it for the small wires.
+const SMALL_CURRENT: f64 = 1e-3;
+
+fn cap_name(cap: &CapCmim) -> String {
+    format!("cmim_{}", (cap.side * 1000.0).round() as i64)
+}
+
+fn rppd_name(r: &Rppd) -> String {
+    format!(
+        "rppd_w{}_l{}",
+        (r.width * 1000.0).round() as i64,
+        (r.length * 1000.0).round() as i64
+    )
+}
+
+fn microns(um: f64) -> String {
+    crate::spiral::microns((um * 1000.0).round() as i64)
+}
+
+/// The device cells that the core draws beside its cells.
+pub fn core_devices(mixer: &crate::mixer::MixerCore) -> Result<Vec<DeviceRequest>> {
+    let b = mixer.bias();
+    let mut requests = Vec::new();
+    for farads in [b.lo_coupling, b.even_decoupling] {
+        let cap = CapCmim::for_farads(farads)?;
+        let side = microns(cap.side);
+        requests.push(DeviceRequest {
+            name: cap_name(&cap),
+            pcell: "cmim".into(),
+            params: vec![("w".into(), side.clone()), ("l".into(), side)],
+        });
+    }
+    let r = Rppd::for_ohms(b.lo_base)?;
+    requests.push(DeviceRequest {
+        name: rppd_name(&r),
+        pcell: "rppd".into(),
+        params: vec![("w".into(), microns(r.width)), ("l".into(), microns(r.length))],
+    });
+    Ok(requests)
+}
+
+/// One LO branch: the coupling capacitor, whose bottom plate is the quad base, and the base
+/// resistor from that plate toward the quad bias.
+struct LoBranch<'a> {
+    upper: bool,
+    /// -1 for the cell's left base, 1 for its right
+    side: i32,
+    lo: &'a str,
+    base_net: &'a str,
+    base: Rect,
+    outer: i32,
+    /// the capacitor's edge toward the cell, from the axis
+    near_x: i32,
+    /// the capacitor's top stays under this
+    ceiling: i32,
+}
+
+/// The drawn device cells of the LO branches and the even-mode capacitors.
+struct CoreParts {
+    lo_cap: DeviceView,
+    lo_side: i32,
+    even_cap: DeviceView,
+    even_side: i32,
+    base: DeviceView,
+}
+
+impl CoreParts {
+    fn load(mixer: &Mixer, device_dir: &Path) -> Result<CoreParts> {
+        let b = mixer.core().bias();
+        let lo = CapCmim::for_farads(b.lo_coupling)?;
+        let even = CapCmim::for_farads(b.even_decoupling)?;
+        let base = Rppd::for_ohms(b.lo_base)?;
+        let view = |name: String| DeviceView::load_pins(device_dir, &name, &[], &NO_PINS);
+        Ok(CoreParts {
+            lo_cap: view(cap_name(&lo))?,
+            lo_side: (lo.side * 1000.0).round() as i32,
+            even_cap: view(cap_name(&even))?,
+            even_side: (even.side * 1000.0).round() as i32,
+            base: view(rppd_name(&base))?,
+        })
+    }
+
+    fn structs(&self) -> Vec<GdsStruct> {
+        let mut structs = Vec::new();
+        for view in [&self.lo_cap, &self.even_cap, &self.base] {
+            structs.extend(view.structs.iter().cloned());
+        }
+        structs
+    }
+
+    /// The capacitor below the outer edge and beside the cell, its bottom plate reached from
+    /// the cell's base pin over Metal3 and a stack, the resistor under the capacitor.
+    fn lo_branch(&self, core: &mut CellBuilder, router: &Router, branch: LoBranch) -> Result<()> {
+        let LoBranch {
+            upper,
+            side,
+            lo,
+            base_net,
+            base,
+            outer,
+            near_x,
+            ceiling,
+        } = branch;
+        let load = Load::new(SMALL_CURRENT, Heating::Die);
+        let s = self.lo_side;
+        let flip = |rect: Rect| {
+            let r = if side > 0 { mirror_x(rect) } else { rect };
+            if upper {
+                r
+            } else {
+                mirror_y(r)
+            }
+        };
+
+        // drawn for the upper left, then turned into place
+        let mim = Rect::new(-near_x - s, ceiling - s, -near_x, ceiling);
+        let placed_mim = flip(mim);
+        place_cap(core, &self.lo_cap.name, placed_mim, upper);
+
+        // base pin up over the outer edge, along Metal3 to a stack on a tab of the plate
+        let base_x = if side > 0 { -(base.x0 + base.x1) / 2 } else { (base.x0 + base.x1) / 2 };
+        let pad = Rect::new(base_x - 400, outer + 500, base_x + 400, outer + 1_700);
+        let stub = Rect::new(base_x - 150, outer - 1_500, base_x + 150, outer + 1_700);
+        let tab = Rect::new(mim.x1 - PLATE_STACK, mim.y1, mim.x1, outer + 1_700);
+        let line = Rect::new(tab.x0, outer + 500, base_x + 400, outer + 1_700);
+        let stack = Rect::new(tab.x0, outer + 500, tab.x1, outer + 1_700);
+        let mut shapes = vec![
+            (METAL2.drawing, stub),
+            (METAL2.drawing, pad),
+            (METAL3.drawing, line),
+            (METAL4.drawing, stack),
+            (METAL5.drawing, tab),
+        ];
+        let via = Rect::new(base_x - 95, outer + 1_005, base_x + 95, outer + 1_195);
+        shapes.push((layers::VIA2, via));
+        for (layer, conductor) in [(layers::VIA3, Conductor::Via3), (layers::VIA4, Conductor::Via4)] {
+            for cut in router.cuts(conductor, stack.shrunk(layers::VIA_ENCLOSURE), &load, "LO stack")? {
+                shapes.push((layer, cut));
+            }
+        }
+
+        // base resistor under the capacitor: its upper head on a stack to the plate's tab
+        let ends = ends_of(&self.base)?;
+        let bar_x = mim.x1 - PLATE_STACK;
+        let bar_y = mim.y0 - CAP_GAP - 600 - (ends.1.y1 - self.base.bbox.y0);
+        let high = ends.1.shifted(bar_x - self.base.bbox.x0, bar_y);
+        let low = ends.0.shifted(bar_x - self.base.bbox.x0, bar_y);
+        let head = Rect::new(high.x0, high.y0, high.x1, mim.y0);
+        shapes.push((METAL1.drawing, head));
+        let plate_tab = Rect::new(high.x0, high.y1 + 400, high.x1, mim.y0 + 600);
+        for (layer, rect) in stack_shapes(plate_tab, router, &load, 0, 4, "LO base stack")? {
+            shapes.push((layer, rect));
+        }
+        for (layer, rect) in shapes {
+            core.rect(layer, flip(rect));
+        }
+        let origin = flip(Rect::new(bar_x - self.base.bbox.x0, bar_y, bar_x - self.base.bbox.x0, bar_y));
+        place_bar(core, &self.base.name, (origin.x0, origin.y0), side > 0, upper);
+
+        // quad bias at the lower head, LO at the plate
+        let bias_pad = flip(Rect::new(low.x0, low.y0 - 1_000, low.x1, low.y1));
+        core.rect(METAL1.drawing, bias_pad);
+        core.label(METAL1.label, bias_pad.center().0, bias_pad.center().1, "quad_bias");
+        let plate = flip(Rect::new(mim.x0 + 600, mim.y0 + 600, mim.x0 + 600 + PIN, mim.y0 + 600 + PIN));
+        core.port(TOPMETAL1, plate, lo);
+        let _ = base_net;
+        Ok(())
+    }
+
+    /// The even-mode capacitor beside the spiral's far terminal, toward the core and away
+    /// from the middle, its top plate on the terminal and its bottom plate on a Metal1 frame
+    /// with a substrate tie.
+    fn even_cap(
+        &self,
+        core: &mut CellBuilder,
+        router: &Router,
+        node: &str,
+        (x, y): (i32, i32),
+        right: bool,
+    ) -> Result<()> {
+        let s = self.even_side;
+        let sign = if y > 0 { 1 } else { -1 };
+        let (x0, x1) = if right {
+            (x - CAP_GAP - 2 * PIN - s, x - CAP_GAP - 2 * PIN)
+        } else {
+            (x + CAP_GAP + 2 * PIN, x + CAP_GAP + 2 * PIN + s)
+        };
+        let near = y + sign * (PIN / 2 + CAP_GAP);
+        let far = near + sign * s;
+        let mim = Rect::new(x0, near.min(far), x1, near.max(far));
+        place_cap(core, &self.even_cap.name, mim, true);
+
+        // top plate: along from the terminal, then up into the plate
+        let riser_x = if right { mim.x1 - PIN - 500 } else { mim.x0 + 500 };
+        let strap = Rect::new(x.min(riser_x), y - PIN / 2, x.max(riser_x + PIN), y + PIN / 2);
+        let into = y + sign * (PIN / 2 + CAP_GAP + PIN);
+        let riser = Rect::new(riser_x, y.min(into), riser_x + PIN, y.max(into));
+        core.rect(TOPMETAL1.drawing, strap);
+        core.rect(TOPMETAL1.drawing, riser);
+        let pin = Rect::new(x - PIN / 2, y - PIN / 2, x + PIN / 2, y + PIN / 2);
+        core.port(TOPMETAL1, pin, node);
+
+        // bottom plate: a tab on the far side down a stack to the frame
+        let frame = mim.shrunk(-(600 + CAP_GAP + 1_000));
+        let inner = mim.shrunk(-(600 + CAP_GAP));
+        let sides = [
+            Rect::new(frame.x0, frame.y0, frame.x1, inner.y0),
+            Rect::new(frame.x0, inner.y1, frame.x1, frame.y1),
+            Rect::new(frame.x0, frame.y0, inner.x0, frame.y1),
+            Rect::new(inner.x1, frame.y0, frame.x1, frame.y1),
+        ];
+        let tap_ring = frame.shrunk(250);
+        let tap_inner = inner.shrunk(-250);
+        for (index, side) in sides.iter().enumerate() {
+            core.rect(METAL1.drawing, *side);
+            let tap = Rect::new(
+                side.x0.max(tap_ring.x0),
+                side.y0.max(tap_ring.y0),
+                side.x1.min(tap_ring.x1),
+                side.y1.min(tap_ring.y1),
+            );
+            let tap = match index {
+                0 => Rect::new(tap.x0, tap.y0, tap.x1, tap_inner.y0),
+                1 => Rect::new(tap.x0, tap_inner.y1, tap.x1, tap.y1),
+                2 => Rect::new(tap.x0, tap.y0, tap_inner.x0, tap.y1),
+                _ => Rect::new(tap_inner.x1, tap.y0, tap.x1, tap.y1),
+            };
+            core.rect(layers::ACTIV, tap);
+            core.rect(layers::PSD, tap.shrunk(-100));
+            let contacts = if index < 2 {
+                tap.shrunk(70)
+            } else {
+                Rect::new(tap.x0, tap_inner.y0 + 400, tap.x1, tap_inner.y1 - 400).shrunk(70)
+            };
+            core.rects(layers::CONT, &kemiq_layout::route::tie_contacts(&contacts));
+        }
+        let load = Load::new(SMALL_CURRENT, Heating::Die);
+        let far_side = if sign > 0 {
+            Rect::new(mim.x0, mim.y1, mim.x0 + PLATE_STACK, frame.y1)
+        } else {
+            Rect::new(mim.x0, frame.y0, mim.x0 + PLATE_STACK, mim.y0)
+        };
+        core.rect(METAL5.drawing, far_side);
+        let stack = if sign > 0 {
+            Rect::new(far_side.x0, inner.y1, far_side.x1, frame.y1)
+        } else {
+            Rect::new(far_side.x0, frame.y0, far_side.x1, inner.y0)
+        };
+        for (layer, rect) in stack_shapes(stack, router, &load, 0, 4, "even-mode return")? {
+            core.rect(layer, rect);
+        }
+        core.label(METAL1.label, stack.center().0, stack.center().1, "vss");
+        Ok(())
+    }
+}
+
+/// A cap_cmim whose MIM is `mim`, the PCell's MIM being a square at its origin; mirrored
+/// about the x axis below the core's middle so that its plates face the same way.
+fn place_cap(core: &mut CellBuilder, name: &str, mim: Rect, _upper: bool) {
+    core.instance(name, mim.x0, mim.y0);
+}
+
+/// An rppd bar placed at `origin`, mirrored as the branch it serves.
+fn place_bar(core: &mut CellBuilder, name: &str, origin: (i32, i32), right: bool, upper: bool) {
+    match (right, upper) {
+        (false, true) => core.instance(name, origin.0, origin.1),
+        (false, false) => core.instance_reflected(name, origin.0, origin.1),
+        (true, true) => core.instance_mirrored_x(name, origin.0, origin.1),
+        (true, false) => core.instance_turned(name, origin.0, origin.1, 180),
+    }
+}
+
+/// The lower and the upper Metal1 head of an rppd view.
+fn ends_of(view: &DeviceView) -> Result<(Rect, Rect)> {
+    let mut ends: Vec<Rect> = view
+        .polygons(METAL1.drawing)
+        .iter()
+        .filter_map(|points| Rect::bounding(points.iter().copied()))
+        .collect();
+    if ends.len() != 2 {
+        return Err(GenError::Layout(format!(
+            "device {}: {} Metal1 ends, expected two",
+            view.name,
+            ends.len()
+        )));
+    }
+    ends.sort_by_key(|end| end.y0);
+    Ok((ends[0], ends[1]))
+}
+
+const METALS: [Layer; 6] = [
+    METAL1.drawing,
+    METAL2.drawing,
+    METAL3.drawing,
+    METAL4.drawing,
+    METAL5.drawing,
+    TOPMETAL1.drawing,
+];
+const CUTS: [(Layer, Conductor, i32); 5] = [
+    (layers::VIA1, Conductor::Via1, layers::VIA_ENCLOSURE),
+    (layers::VIA2, Conductor::Via2, layers::VIA_ENCLOSURE),
+    (layers::VIA3, Conductor::Via3, layers::VIA_ENCLOSURE),
+    (layers::VIA4, Conductor::Via4, layers::VIA_ENCLOSURE),
+    (layers::TOPVIA1, Conductor::TopVia1, layers::TOPVIA1_ENCLOSURE),
+];
+
+/// Metal from level `low` to `high` over `region` (0 is Metal1, 5 TopMetal1) and the cuts
+/// between them that `load` needs.
+fn stack_shapes(
+    region: Rect,
+    router: &Router,
+    load: &Load,
+    low: usize,
+    high: usize,
+    what: &str,
+) -> Result<Vec<(Layer, Rect)>> {
+    let mut shapes: Vec<(Layer, Rect)> = METALS[low..=high].iter().map(|m| (*m, region)).collect();
+    for (layer, conductor, enclosure) in &CUTS[low..high] {
+        let cuts = router.cuts(*conductor, region.shrunk(*enclosure), load, what)?;
+        shapes.extend(cuts.into_iter().map(|cut| (*layer, cut)));
+    }
+    Ok(shapes)
+}

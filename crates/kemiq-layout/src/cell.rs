@@ -110,6 +110,22 @@ impl CellBuilder {
         }));
     }
 
+    /// An instance mirrored about the y axis through its origin.
+    pub fn instance_mirrored_x(&mut self, cell: &str, x: i32, y: i32) {
+        self.elements.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: cell.to_string(),
+            xy: GdsPoint::new(x, y),
+            strans: Some(GdsStrans {
+                reflected: true,
+                abs_mag: false,
+                abs_angle: false,
+                mag: None,
+                angle: Some(180.0),
+            }),
+            ..Default::default()
+        }));
+    }
+
     pub fn finish(self) -> GdsStruct {
         let mut cell = GdsStruct::new(self.name);
         cell.elems = self.elements;

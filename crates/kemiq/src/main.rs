@@ -288,7 +288,8 @@ fn devices(file: &Path) -> Result<(), GenError> {
     for spiral in spiral::first_cells()? {
         requests.extend(spiral.devices());
     }
-    for request in tail_cell(&cell)?.devices() {
+    let core = MixerCore::new(cell, BiasDesign::default())?;
+    for request in mixer_layout::core_devices(&core)?.into_iter().chain(tail_cell(&cell)?.devices()) {
         if !requests.contains(&request) {
             requests.push(request);
         }
@@ -436,7 +437,8 @@ fn mixer_views(wiring: &Path, devices: &DeviceOptions, out: &Path) -> Result<(),
     let loads = gilbert_loads(&cell)?;
     let gilbert_library = cell.layout(&devices.devices, &limits, &loads)?;
     let tail = tail_cell(&cell)?.layout(&devices.devices, &limits, &loads)?;
-    let core_layout = mixer_layout::layout(&block, &gilbert_library, &tail, &limits)?;
+    let core_layout =
+        mixer_layout::layout(&block, &devices.devices, &gilbert_library, &tail, &limits)?;
     let gds = out.join(format!("{}.gds", mixer::CORE));
     core_layout
         .library
