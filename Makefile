@@ -38,7 +38,7 @@ SPIRALS := kemiq_spiral_default kemiq_spiral_two_turn kemiq_spiral_center_tap
 CELL_VIEWS := build/kemiq_gilbert.gds build/kemiq_gilbert.spice build/spice/spirals.lib \
 	build/kemiq_mixer_tail.gds build/kemiq_mixer_tail.spice \
 	$(foreach cell,$(SPIRALS),build/$(cell).gds build/$(cell).spice build/$(cell).extracted.spice)
-MIXER_VIEWS := build/kemiq_mixer_core.spice build/kemiq_mixer.spice \
+MIXER_VIEWS := build/kemiq_mixer_core.spice build/kemiq_mixer_core.gds build/kemiq_mixer.spice \
 	build/kemiq_mixer_plates.spice build/tuned_load.txt build/tank_hand.txt
 
 $(CELL_VIEWS) &: $(KEMIQ) build/devices/drawn data/current_limits.txt
@@ -48,8 +48,8 @@ $(CELL_VIEWS) &: $(KEMIQ) build/devices/drawn data/current_limits.txt
 build/extracted/kemiq_gilbert.spice: build/kemiq_gilbert.gds build/kemiq_gilbert.spice signoff/kemiq.toml | kit
 	$(SIGNOFF) extract signoff/kemiq.toml kemiq_gilbert
 
-$(MIXER_VIEWS) &: $(KEMIQ) build/extracted/kemiq_gilbert.spice
-	$(KEMIQ) mixer --wiring build/extracted/kemiq_gilbert.spice --out build
+$(MIXER_VIEWS) &: $(KEMIQ) build/extracted/kemiq_gilbert.spice build/devices/drawn data/current_limits.txt
+	$(KEMIQ) mixer --wiring build/extracted/kemiq_gilbert.spice --devices build/devices --out build
 
 # the quadrature hybrid: its cap_cmims are sized on the node wiring of the extracted core in
 # data/hybrid_wiring.txt, which make hybrid-wiring holds to a fresh extraction

@@ -13,6 +13,7 @@ use kemiq_layout::geom::Rect;
 use kemiq_layout::primitives::{CapCmim, Rppd};
 use kemiq_layout::layers::{self, Layer, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2};
 use kemiq_layout::route::{Crossing, Load, Router};
+use kemiq_check::wires::Piece;
 use kemiq_layout::rules::{Conductor, Heating, Limits};
 use kemiq_spiral::geometry::{Geometry, LEAD_NM};
 
@@ -113,6 +114,30 @@ pub struct CorePlan {
     pub vcc_feed: Rect,
     pub sites: Vec<SpiralSite>,
     pub tail_offset: (i32, i32),
+    /// centre lines of the RF wiring that the core adds, each from a Gilbert cell's port (as
+    /// the cell's own wire paths end there) or from a terminal to a spiral terminal or a port
+    pub paths: Vec<CorePath>,
+}
+
+/// The centre line of one RF connection of the core.
+#[derive(Clone, Debug, PartialEq)]
+pub struct CorePath {
+    /// the net, as the schematic names it
+    pub net: String,
+    /// where the path starts: the cell and its port (g0 outp), or a terminal
+    pub from: String,
+    /// where it ends: a spiral's terminal (lload LA) or a port
+    pub to: String,
+    pub pieces: Vec<Piece>,
+}
+
+/// A piece as drawn for the left side (sign 1) or mirrored to the right (sign -1).
+fn mirror_piece(piece: &Piece, sign: i32) -> Piece {
+    Piece::new(
+        piece.layer,
+        (sign * piece.from.0, piece.from.1),
+        (sign * piece.to.0, piece.to.1),
+    )
 }
 
 fn mirror_x(rect: Rect) -> Rect {
@@ -214,6 +239,38 @@ pub fn layout(
         core.rect(TOPMETAL2.drawing, mirror_x(patch));
     }
 
+    // centre lines from each cell's output port to each tuned-load terminal
+    let metal = Conductor::TopMetal2;
+    let trunk_x = left - TRUNK_WIDTH / 2;
+    let lead_x = lead_x0 + LEAD_WIDTH / 2;
+    let run_y = y_top - LEAD_WIDTH / 2;
+    let port_middle = outp.center();
+    for (upper, cell) in [(true, "g0"), (false, "g90")] {
+        let y = placed(Rect::new(0, port_middle.1, 0, port_middle.1), offset, upper).y0;
+        let to_trunk = [
+            Piece::new(metal, (port_middle.0, y), (trunk_x, y)),
+            Piece::new(metal, (trunk_x, y), (trunk_x, 0)),
+            Piece::new(metal, (trunk_x, 0), (lead_x, 0)),
+        ];
+        let mut ends = vec![("lload LA", -run_y, -load_pin)];
+        if let Some(pin) = across_pin {
+            ends.push(("lacross LA", run_y, -pin));
+        }
+        for (to, run, pin_x) in ends {
+            let mut pieces = to_trunk.to_vec();
+            pieces.push(Piece::new(metal, (lead_x, 0), (lead_x, run)));
+            pieces.push(Piece::new(metal, (lead_x, run), (pin_x, run)));
+            for (net, sign, end) in [("outp", 1, to.to_string()), ("outn", -1, to.replace("LA", "LB"))] {
+                plan.paths.push(CorePath {
+                    net: net.into(),
+                    from: format!("{cell} {net}"),
+                    to: end,
+                    pieces: pieces.iter().map(|p| mirror_piece(p, sign)).collect(),
+                });
+            }
+        }
+    }
+
     // tuned-load terminals: the inductor3 below, its tap at vcc, the inductor2 above
     let pin_at = |x: i32, y: i32| Rect::new(x - PIN / 2, y - PIN / 2, x + PIN / 2, y + PIN / 2);
     let low_y = -y_top + PIN / 2;
@@ -242,6 +299,16 @@ pub fn layout(
     Crossing::of(feed_bar, plan.vcc_feed)
         .ok_or_else(|| GenError::Layout("the vcc feed misses its bar".into()))?
         .draw(&mut core, &router, &die(tail_current), "vcc feed TopVia2")?;
+    let feed_y = (feed_bar.y0 + feed_bar.y1) / 2;
+    plan.paths.push(CorePath {
+        net: "vcc".into(),
+        from: "lload LC".into(),
+        to: "vcc port".into(),
+        pieces: vec![
+            Piece::new(Conductor::TopMetal2, (0, -y_top + PIN / 2), (0, feed_y)),
+            Piece::new(Conductor::TopMetal1, (0, feed_y), (feed_bar.x0 + PIN / 2, feed_y)),
+        ],
+    });
 
     // tail leads to the tail cell right of the outn lead
     let tail_cell = &tail.library;
