@@ -374,6 +374,19 @@ pub fn layout(
         for rect in [along, down, out] {
             core.rect(TOPMETAL1.drawing, rect);
         }
+        let t1_y = (t1_pin.y0 + t1_pin.y1) / 2;
+        let step_x = step + EVEN_LEAD / 2;
+        let metal = Conductor::TopMetal1;
+        plan.paths.push(CorePath {
+            net: format!("t1_{cell}"),
+            from: format!("g{cell} t1"),
+            to: format!("leven1_{cell} LA"),
+            pieces: vec![
+                Piece::new(metal, (0, t1_y), (step_x, t1_y)),
+                Piece::new(metal, (step_x, t1_y), (step_x, la_y)),
+                Piece::new(metal, (step_x, la_y), (site_x, la_y)),
+            ],
+        });
         core.port(TOPMETAL1, pin_at(site_x - PIN / 2, la_y), &format!("t1_{cell}"));
         let centre = (site_x + even_half, sign * site_y);
         plan.sites.push(SpiralSite {
@@ -403,6 +416,23 @@ pub fn layout(
         let to_pin = Rect::new(left_x, la_y - EVEN_LEAD / 2, vertical_x + EVEN_LEAD, la_y + EVEN_LEAD / 2);
         core.rect(TOPMETAL1.drawing, to_pin);
         core.port(TOPMETAL1, pin_at(left_x + PIN / 2, la_y), &format!("t2_{cell}"));
+        let t2_y = (t2_pin.y0 + t2_pin.y1) / 2;
+        let lead_y = (y0 + y1) / 2;
+        let turn_x = -3_800 - EVEN_LEAD / 2;
+        let vertical_cx = vertical_x + EVEN_LEAD / 2;
+        let metal = Conductor::TopMetal1;
+        plan.paths.push(CorePath {
+            net: format!("t2_{cell}"),
+            from: format!("g{cell} t2"),
+            to: format!("leven2_{cell} LA"),
+            pieces: vec![
+                Piece::new(metal, (0, t2_y), (turn_x, t2_y)),
+                Piece::new(metal, (turn_x, t2_y), (turn_x, lead_y)),
+                Piece::new(metal, (turn_x, lead_y), (vertical_cx, lead_y)),
+                Piece::new(metal, (vertical_cx, lead_y), (vertical_cx, la_y)),
+                Piece::new(metal, (vertical_cx, la_y), (left_x, la_y)),
+            ],
+        });
         let centre = (left_x - even_half, sign * site_y);
         plan.sites.push(SpiralSite {
             name: if upper { "leven2_0" } else { "leven2_90" },
@@ -447,7 +477,13 @@ pub fn layout(
         }
         let (x, y) = site.pins[1].expect("an even-mode spiral has two terminals");
         let node = site.name.replace("leven", "ev");
-        parts.even_cap(&mut core, &router, &node, (x, y), x > 0)?;
+        let pieces = parts.even_cap(&mut core, &router, &node, (x, y), x > 0)?;
+        plan.paths.push(CorePath {
+            net: "vss".into(),
+            from: format!("c{node} bottom plate"),
+            to: format!("c{node} substrate frame"),
+            pieces,
+        });
     }
 
     // data and select ports
@@ -719,7 +755,7 @@ impl CoreParts {
         node: &str,
         (x, y): (i32, i32),
         right: bool,
-    ) -> Result<()> {
+    ) -> Result<Vec<Piece>> {
         let s = self.even_side;
         let sign = if y > 0 { 1 } else { -1 };
         let (x0, x1) = if right {
@@ -792,7 +828,13 @@ impl CoreParts {
             core.rect(layer, rect);
         }
         core.label(METAL1.label, stack.center().0, stack.center().1, "vss");
-        Ok(())
+        let x = (far_side.x0 + far_side.x1) / 2;
+        let from = if sign > 0 { mim.y1 } else { mim.y0 };
+        Ok(vec![Piece::new(
+            Conductor::Metal5,
+            (x, from),
+            (x, stack.center().1),
+        )])
     }
 }
 
