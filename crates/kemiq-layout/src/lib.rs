@@ -1,5 +1,6 @@
 pub mod branch;
 pub mod cell;
+pub mod channel;
 pub mod device;
 mod error;
 pub mod flat;
