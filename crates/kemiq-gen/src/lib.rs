@@ -2,6 +2,7 @@ mod error;
 pub mod gilbert;
 pub mod hybrid;
 pub mod mixer;
+pub mod mixer_bias;
 pub mod mixer_sizing;
 pub mod spiral;
 
