@@ -427,7 +427,45 @@ impl Channel {
                 });
             }
         }
+        self.widen_for_cuts(router, &mut placed)?;
         Ok(placed)
+    }
+
+    /// Widens each stub whose Via2 would need more than one row into the room beside it, so
+    /// that its track need not grow for the rows.
+    fn widen_for_cuts(&self, router: &Router, placed: &mut [Placed]) -> Result<()> {
+        let via = cut_rule(Conductor::Via2)?;
+        placed.sort_by_key(|p| p.x0);
+        for index in 0..placed.len() {
+            let stub = &placed[index];
+            let load = Load::new(stub.current, self.heating.clone());
+            let what = format!("{}.{}", self.members[stub.member].instance, stub.pin);
+            let cuts = router.cuts_needed(Conductor::Via2, &load, &what)?.max(1) as i32;
+            let one_row =
+                (via.size + (cuts - 1) * via.pitch + 2 * SIDE_ENCLOSURE).min(VERY_WIDE_LINE);
+            let grow = one_row - (stub.x1 - stub.x0);
+            if grow <= 0 {
+                continue;
+            }
+            let left_edge = if index == 0 {
+                0
+            } else {
+                placed[index - 1].x1 + WIDE_SPACE
+            };
+            let right_edge = placed
+                .get(index + 1)
+                .map_or(i32::MAX, |next| next.x0 - WIDE_SPACE);
+            let room_left = (stub.x0 - left_edge).max(0);
+            let room_right = (right_edge - stub.x1).max(0);
+            let mut left = (grow / 2).min(room_left);
+            let right = (grow - left).min(room_right);
+            left = (grow - right).min(room_left);
+            let (left, right) = (left / GRID * GRID, right / GRID * GRID);
+            let stub = &mut placed[index];
+            stub.x0 -= left;
+            stub.x1 += right;
+        }
+        Ok(())
     }
 
     /// The largest current along the track of `net`, and where. An external net's pin feeds
@@ -802,6 +840,29 @@ mod tests {
             .unwrap();
         assert!(m2s.cuts.len() as u64 >= needed && needed > 10, "{needed}");
         assert!(m2s.rect.width() > 3000);
+    }
+
+    #[test]
+    fn a_stub_with_room_takes_its_cuts_in_one_row() {
+        let limits = limits();
+        let router = Router::new(&limits);
+        let routed = channel(vec![resistor("r1", "x", "vss", 0.6e-3)], &["x", "vss"])
+            .route(&router)
+            .unwrap();
+        let stub = routed.stubs.iter().find(|s| s.pin == "a").unwrap();
+        assert_eq!(stub.cuts.len(), 3);
+        assert!(stub.cuts.iter().all(|c| c.y0 == stub.cuts[0].y0));
+        let track = routed.tracks.iter().find(|t| t.net == "x").unwrap();
+        let needed = router
+            .strap_width(
+                Conductor::Metal3,
+                &Load::new(0.6e-3, Heating::Die),
+                200,
+                i32::MAX,
+                "x",
+            )
+            .unwrap();
+        assert_eq!(track.rect.height(), needed);
     }
 
     #[test]
