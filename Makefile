@@ -14,7 +14,7 @@ KEMIQ := target/release/kemiq
 KLAYOUT_TMP = mkdir -p build/tmp/$(1) && TMPDIR=$(abspath build/tmp/$(1))
 RUST_SOURCES := $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Cargo.lock
 
-.PHONY: all views wires resistance shield size currents coupling limits signoff extracted-cells hybrid-wiring hybrid-wiring-data test unit kit clean
+.PHONY: all views wires resistance shield size currents coupling limits signoff extracted-cells hybrid-wiring hybrid-wiring-data wrap-sample test unit kit clean
 .DELETE_ON_ERROR:
 
 all: views shield size signoff
@@ -120,6 +120,11 @@ coupling: $(KEMIQ)
 unit: | kit
 	$(CARGO) test --locked --workspace
 
+# every bias device of the mixer core wrapped, in one row through the kit's DRC deck and
+# signoff's LVS
+wrap-sample: build/kemiq_mixer_core.spice | kit
+	tests/wrap_sample.sh
+
 test: unit views size currents wires resistance hybrid-wiring | kit
 	python3 tests/compare_forms_test.py
 	python3 tests/run_times_test.py
@@ -128,6 +133,7 @@ test: unit views size currents wires resistance hybrid-wiring | kit
 	python3 tests/crossings_test.py
 	tests/devices_script.sh
 	tests/shield_check.sh
+	tests/wrap_sample.sh
 	$(SIGNOFF) run signoff/kemiq.toml
 	$(KEMIQ) coupling build/signoff/kemiq/netlists/kemiq_gilbert.spice
 	benches/extracted_cells.sh

@@ -9,8 +9,13 @@ const fn layer(number: i16, datatype: i16) -> Layer {
 }
 
 pub const ACTIV: Layer = layer(1, 0);
+pub const GATPOLY: Layer = layer(5, 0);
 pub const CONT: Layer = layer(6, 0);
 pub const PSD: Layer = layer(14, 0);
+/// npn13G2 device region, which takes no shape but metal for connections.
+pub const TRANS: Layer = layer(26, 0);
+pub const NWELL: Layer = layer(31, 0);
+pub const THICK_GATE_OX: Layer = layer(44, 0);
 pub const TEXT: Layer = layer(63, 0);
 pub const VIA1: Layer = layer(19, 0);
 pub const VIA2: Layer = layer(29, 0);

@@ -13,5 +13,6 @@ pub mod rules;
 pub mod terminal;
 pub mod thermal;
 pub mod trunk;
+pub mod wrap;
 
 pub use error::{LayoutError, Result};

@@ -18,6 +18,7 @@ use kemiq_gen::spiral;
 use kemiq_gen::GenError;
 use kemiq_layout::rules::Limits;
 use kemiq_layout::thermal;
+use kemiq_layout::wrap;
 use kemiq_spiral::model::{evaluate, CARRIER_HZ};
 use kemiq_spiral::stack::Process;
 use kemiq_spiral::subckt;
@@ -285,6 +286,18 @@ fn devices(file: &Path) -> Result<(), GenError> {
         requests.extend(spiral.devices());
     }
     for request in hybrid_design(Path::new(HYBRID_WIRING))?.devices()? {
+        if !requests.contains(&request) {
+            requests.push(request);
+        }
+    }
+
+    // the bias network: every device line of the mixer core but its Gilbert cells
+    let netlist = MixerCore::new(cell, BiasDesign::default())?.netlist()?;
+    let bias: Vec<&str> = netlist
+        .lines()
+        .filter(|line| line.starts_with('x') && !line.ends_with(gilbert::CELL))
+        .collect();
+    for request in wrap::requests(&bias)? {
         if !requests.contains(&request) {
             requests.push(request);
         }
