@@ -14,5 +14,6 @@ pub mod rules;
 pub mod terminal;
 pub mod thermal;
 pub mod trunk;
+pub mod wrap;
 
 pub use error::{LayoutError, Result};
