@@ -11,6 +11,7 @@ use kemiq_layout::channel::{Channel, Connection, Member, Routed};
 use kemiq_layout::route::Router;
 use kemiq_layout::rules::{Heating, Limits};
 use kemiq_layout::terminal::Wrapped;
+use kemiq_layout::wrap;
 
 pub const CELL: &str = "kemiq_mixer_bias";
 
@@ -296,16 +297,29 @@ pub fn member(device: &Device, wrapped: Wrapped, currents: &Currents) -> Result<
     })
 }
 
-/// The row of `devices`, each wrapped by `wrap`, with its channel.
+/// The row of `devices`, each wrapped by `wrap`, with its channel. Every device that cannot
+/// be wrapped is named in the one error.
 pub fn channel(
     devices: &[Device],
     currents: &Currents,
     mut wrap: impl FnMut(&Device) -> Result<Wrapped>,
 ) -> Result<Channel> {
-    let members = devices
-        .iter()
-        .map(|device| member(device, wrap(device)?, currents))
-        .collect::<Result<Vec<_>>>()?;
+    let mut members = Vec::new();
+    let mut refused = Vec::new();
+    for device in devices {
+        match wrap(device).and_then(|wrapped| member(device, wrapped, currents)) {
+            Ok(member) => members.push(member),
+            Err(error) => refused.push(format!("  {}: {error}", device.instance)),
+        }
+    }
+    if !refused.is_empty() {
+        return Err(GenError::Layout(format!(
+            "{CELL}: {} of {} devices refused\n{}",
+            refused.len(),
+            devices.len(),
+            refused.join("\n")
+        )));
+    }
     Ok(Channel {
         name: CELL.to_string(),
         members,
@@ -330,6 +344,48 @@ pub fn layout(
 /// The channel's branches for the current-density check.
 pub fn branches(routed: &Routed) -> Vec<Branch> {
     routed.branches()
+}
+
+/// Cell of the wrapped `device` in the row.
+pub fn wrapped_name(device: &Device) -> String {
+    format!("{CELL}_{}", device.instance.trim_start_matches('x'))
+}
+
+/// `device` wrapped around its cell from `device_dir`, its straps sized for the currents of
+/// its pins.
+pub fn wrap_device(
+    device_dir: &Path,
+    router: &Router,
+    device: &Device,
+    currents: &Currents,
+) -> Result<Wrapped> {
+    let instance = wrap::Instance::parse(&device.line)?;
+    let pins = device
+        .nets
+        .iter()
+        .map(|(pin, _)| Ok((pin.as_str(), currents.design(device, pin)?)))
+        .collect::<Result<Vec<_>>>()?;
+    Ok(wrap::wrap(
+        device_dir,
+        router,
+        &wrapped_name(device),
+        &instance,
+        &pins,
+    )?)
+}
+
+/// The core's bias row with its devices drawn from `device_dir`.
+pub fn drawn(
+    core: &MixerCore,
+    device_dir: &Path,
+    currents: &Currents,
+    limits: &Limits,
+) -> Result<(GdsLibrary, Routed)> {
+    let devices = devices(core)?;
+    let router = Router::new(limits);
+    layout(&devices, currents, limits, |device| {
+        wrap_device(device_dir, &router, device, currents)
+    })
 }
 
 #[cfg(test)]

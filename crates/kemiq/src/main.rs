@@ -13,6 +13,7 @@ use kemiq_eq::spice::Kit;
 use kemiq_gen::gilbert::{self, BranchLoads, GilbertCell};
 use kemiq_gen::hybrid::{self, HybridDesign, NodeWiring};
 use kemiq_gen::mixer::{self, BiasDesign, Mixer, MixerCore};
+use kemiq_gen::mixer_bias;
 use kemiq_gen::mixer_sizing::{self, MixerSpec};
 use kemiq_gen::spiral;
 use kemiq_gen::GenError;
@@ -59,6 +60,18 @@ enum Command {
         )]
         wiring: PathBuf,
         /// Folder to write the schematics to.
+        #[arg(long, value_name = "DIR", default_value = "build")]
+        out: PathBuf,
+    },
+    /// Writes kemiq_mixer_bias, the bias devices of the mixer core in one row over a routing
+    /// channel, and its schematic, every wire sized from the currents in the table.
+    MixerBias {
+        #[command(flatten)]
+        devices: DeviceOptions,
+        /// DC current of each device pin, from data/bias_currents.py.
+        #[arg(long, value_name = "FILE", default_value = BIAS_CURRENTS)]
+        currents: PathBuf,
+        /// Folder to write the schematic and layout to.
         #[arg(long, value_name = "DIR", default_value = "build")]
         out: PathBuf,
     },
@@ -469,6 +482,46 @@ fn mixer_views(wiring: &Path, out: &Path) -> Result<(), GenError> {
 
 /// Node wiring of the extracted hybrid core that the sizing takes off each cap_cmim.
 const HYBRID_WIRING: &str = "data/hybrid_wiring.txt";
+const BIAS_CURRENTS: &str = "data/bias_currents.txt";
+
+fn mixer_bias_views(
+    device_dir: &Path,
+    limits: &Path,
+    currents: &Path,
+    out: &Path,
+) -> Result<(), GenError> {
+    let core = MixerCore::new(GilbertCell::default(), BiasDesign::default())?;
+    let devices = mixer_bias::devices(&core)?;
+    let currents = mixer_bias::Currents::load(currents)?;
+    let limits = Limits::load(limits)?;
+    let (library, routed) = mixer_bias::drawn(&core, device_dir, &currents, &limits)?;
+    write(
+        &out.join(format!("{}.spice", mixer_bias::CELL)),
+        mixer_bias::schematic(&devices).as_bytes(),
+    )?;
+    let gds = out.join(format!("{}.gds", mixer_bias::CELL));
+    library
+        .save(&gds)
+        .map_err(|e| GenError::Layout(format!("writing {}: {e}", gds.display())))?;
+    println!(
+        "{}: {} devices, {:.2} x {:.2} um, {} tracks",
+        mixer_bias::CELL,
+        devices.len(),
+        f64::from(routed.width()) / 1000.0,
+        f64::from(routed.height()) / 1000.0,
+        routed.tracks.len()
+    );
+    for (net, pin) in &routed.pins {
+        println!(
+            "  {net}: Metal3 ({:.3}, {:.3}) to ({:.3}, {:.3}) um",
+            f64::from(pin.x0) / 1000.0,
+            f64::from(pin.y0) / 1000.0,
+            f64::from(pin.x1) / 1000.0,
+            f64::from(pin.y1) / 1000.0
+        );
+    }
+    Ok(())
+}
 
 fn hybrid_design(wiring: &Path) -> Result<HybridDesign, GenError> {
     let process = Process::from_env().map_err(|e| GenError::Param(e.to_string()))?;
@@ -802,6 +855,11 @@ impl Command {
             Command::Devices { file } => devices(file)?,
             Command::Build { devices, out } => build(&devices.devices, &devices.limits, out)?,
             Command::Mixer { wiring, out } => mixer_views(wiring, out)?,
+            Command::MixerBias {
+                devices,
+                currents,
+                out,
+            } => mixer_bias_views(&devices.devices, &devices.limits, currents, out)?,
             Command::Hybrid {
                 devices,
                 wiring,
@@ -883,6 +941,23 @@ mod tests {
         assert!(parse("build --out a --out b").is_err());
         assert!(parse("build --devices a --devices b").is_err());
         assert!(parse("build --outdir a").is_err());
+    }
+
+    #[test]
+    fn mixer_bias_options() {
+        let Command::MixerBias {
+            devices,
+            currents,
+            out,
+        } = parse("mixer-bias").unwrap()
+        else {
+            panic!("not mixer-bias");
+        };
+        assert_eq!(devices.devices, PathBuf::from("build/devices"));
+        assert_eq!(currents, PathBuf::from("data/bias_currents.txt"));
+        assert_eq!(out, PathBuf::from("build"));
+        assert!(parse("mixer-bias --currents a --limits b --devices c --out d").is_ok());
+        assert!(parse("mixer-bias --currents").is_err());
     }
 
     #[test]
