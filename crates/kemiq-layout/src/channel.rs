@@ -597,9 +597,10 @@ impl Routed {
     }
 
     /// Each stub and its Via2, then each track, at the current of its terminal or its net.
+    /// A stub or track that carries no DC is left out, since it holds no current to judge.
     pub fn branches(&self) -> Vec<Branch> {
         let mut branches = Vec::new();
-        for stub in &self.stubs {
+        for stub in self.stubs.iter().filter(|s| s.current > 0.0) {
             let middle = (stub.rect.y1 + stub.cut_region.y1) / 2;
             branches.push(Branch {
                 name: format!("{}.{} stub", stub.instance, stub.pin),
@@ -622,7 +623,7 @@ impl Routed {
                 ],
             });
         }
-        for track in &self.tracks {
+        for track in self.tracks.iter().filter(|t| t.current > 0.0) {
             branches.push(Branch {
                 name: format!("{} track", track.net),
                 net: track.net.clone(),
@@ -945,6 +946,7 @@ mod tests {
             })
             .collect();
         assert_eq!(labels, ["vcc", "vss", "out"]);
-        assert_eq!(routed.branches().len(), 14 + routed.tracks.len());
+        // the gates and the resistors' substrate ties carry no DC
+        assert_eq!(routed.branches().len(), 10 + routed.tracks.len());
     }
 }

@@ -123,6 +123,9 @@ enum Command {
     Currents {
         #[command(flatten)]
         cell: CellOptions,
+        /// DC current of each device pin, for kemiq_mixer_bias.
+        #[arg(long, value_name = "FILE", default_value = BIAS_CURRENTS)]
+        currents: PathBuf,
         /// Layout that holds the built cell.
         gds: PathBuf,
     },
@@ -701,6 +704,39 @@ fn hybrid_assembled(core: &Path, out: &Path) -> Result<(), GenError> {
     Ok(())
 }
 
+/// The channel of kemiq_mixer_bias: each stub below the row with its Via2, and each track.
+fn mixer_bias_currents(
+    device_dir: &Path,
+    limits: &Path,
+    table: &Path,
+    gds: &Path,
+) -> Result<(), GenError> {
+    let started = std::time::Instant::now();
+    let core = MixerCore::new(GilbertCell::default(), BiasDesign::default())?;
+    let table = mixer_bias::Currents::load(table)?;
+    let limits = Limits::load(limits)?;
+    let (_, routed) = mixer_bias::drawn(&core, device_dir, &table, &limits)?;
+    let idle = routed.stubs.iter().filter(|s| s.current == 0.0).count()
+        + routed.tracks.iter().filter(|t| t.current == 0.0).count();
+    println!(
+        "{}: {} stubs and {} tracks at {} times the largest DC of each pin, {idle} of them \
+         with no DC and not judged",
+        mixer_bias::CELL,
+        routed.stubs.len(),
+        routed.tracks.len(),
+        mixer_bias::CURRENT_MARGIN
+    );
+    let branches = mixer_bias::branches(&routed);
+    let report = current::check(gds, mixer_bias::CELL, &limits, &branches)?;
+    print!("{}", report.table());
+    println!(
+        "checked {} sections in {:.1} ms",
+        report.sections().len(),
+        started.elapsed().as_secs_f64() * 1e3
+    );
+    Ok(report.verdict()?)
+}
+
 fn currents(cell_name: &str, device_dir: &Path, limits: &Path, gds: &Path) -> Result<(), GenError> {
     let started = std::time::Instant::now();
     let limits = Limits::load(limits)?;
@@ -873,8 +909,16 @@ impl Command {
                 let report = kemiq_check::coupling::check(netlist).map_err(GenError::from)?;
                 print!("{}", report.table());
             }
-            Command::Currents { cell, gds } => {
-                currents(&cell.cell, &cell.devices.devices, &cell.devices.limits, gds)?
+            Command::Currents {
+                cell,
+                currents: table,
+                gds,
+            } => {
+                if cell.cell == mixer_bias::CELL {
+                    mixer_bias_currents(&cell.devices.devices, &cell.devices.limits, table, gds)?
+                } else {
+                    currents(&cell.cell, &cell.devices.devices, &cell.devices.limits, gds)?
+                }
             }
             Command::Wires {
                 cell,
@@ -962,10 +1006,16 @@ mod tests {
 
     #[test]
     fn currents_options() {
-        let Command::Currents { cell, gds } = parse("currents x.gds").unwrap() else {
+        let Command::Currents {
+            cell,
+            currents,
+            gds,
+        } = parse("currents x.gds").unwrap()
+        else {
             panic!("not currents");
         };
         assert_eq!(cell.cell, gilbert::CELL);
+        assert_eq!(currents, PathBuf::from("data/bias_currents.txt"));
         assert_eq!(gds, PathBuf::from("x.gds"));
         assert!(parse("currents --limits a --devices b x.gds").is_ok());
         assert!(parse("currents --limits x.gds").is_err());
