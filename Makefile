@@ -14,7 +14,7 @@ KEMIQ := target/release/kemiq
 KLAYOUT_TMP = mkdir -p build/tmp/$(1) && TMPDIR=$(abspath build/tmp/$(1))
 RUST_SOURCES := $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Cargo.lock
 
-.PHONY: all views wires resistance shield size currents coupling limits signoff extracted-cells hybrid-wiring hybrid-wiring-data wrap-sample test unit kit clean
+.PHONY: all views wires resistance shield size currents coupling limits signoff extracted-cells hybrid-wiring hybrid-wiring-data wrap-sample bias-currents mixer-bias test unit kit clean
 .DELETE_ON_ERROR:
 
 all: views shield size signoff
@@ -119,6 +119,16 @@ coupling: $(KEMIQ)
 
 unit: | kit
 	$(CARGO) test --locked --workspace
+
+# the DC of every device pin of the mixer core at each corner at 3.0 V and 3.6 V, which sizes
+# kemiq_mixer_bias; the table is committed, so no build runs this
+bias-currents: $(MIXER_VIEWS) | kit
+	python3 data/bias_currents.py
+
+# kemiq mixer-bias refuses the devices whose own contacts or strips fall short of their
+# current (doc/mixer_bias.rst), so neither views nor test runs this yet
+mixer-bias: $(KEMIQ) build/devices/drawn data/current_limits.txt data/bias_currents.txt | kit
+	$(KEMIQ) mixer-bias --out build
 
 # every bias device of the mixer core wrapped, in one row through the kit's DRC deck and
 # signoff's LVS

@@ -12,6 +12,7 @@ The quadrature hybrid is laid out and signed off whole: `kemiq_hybrid_core` hold
 |---|---|
 | `make` | builds every view of every cell from source into `build/`, sizes the elements with `kemiq size` and runs `signoff run signoff/kemiq.toml` |
 | `make test` | runs the Rust tests and the project's own checks, builds every view, sizes the elements and runs the same sign-off |
+| `kemiq mixer-bias [--devices DIR] [--limits FILE] [--currents FILE] [--out DIR]` | writes `kemiq_mixer_bias`, the bias devices of the mixer core in one row over a routing channel, and its schematic, every stub, via and track sized for 1.25 times the largest DC of its pin in `data/bias_currents.txt` (`doc/mixer_bias.rst`) |
 | `kemiq hybrid [--devices DIR] [--wiring FILE] [--pending FILE] [--out DIR]` | writes the quadrature hybrid's schematics and layouts, its capacitors sized on the node wiring in FILE (`data/hybrid_wiring.txt`), and fails when two of its spirals couple by 1 percent or more of the smaller one's inductance unless a row own:mutual:kemiq_hybrid of the pending list holds it |
 | `kemiq hybrid-assemble NETLIST FILE` | writes the hybrid block's netlist for sign-off from the extracted core and its spirals |
 | `make hybrid-wiring` | extracts the hybrid core again and fails when any node's wiring differs by 1 fF or more from `data/hybrid_wiring.txt`, which `make hybrid-wiring-data` writes |
@@ -50,15 +51,15 @@ Every laid-out cell is extracted with `parasitics = "rc"`. kemiq_gilbert extract
 |---|---|
 | `crates/kemiq-eq` | equation engine: output capacitance, emitter count, tuned load, hybrid, combiner |
 | `crates/kemiq-spiral` | spiral model of the kit's inductor2 and inductor3, its ngspice subcircuits, sizing and the mutual-inductance estimate of placed spirals |
-| `crates/kemiq-layout` | drawing toolkit: geometry, layers, the cell builder, the kit's device views and primitives, the routing module that sizes every wire from its current (`route.rs`), the kit's current-density rules with their derating (`rules.rs`), the branches and sections that a check cuts (`branch.rs`), the flattened reader of a written GDS (`flat.rs`), the thermal resistance of npn13G2 from the model card (`thermal.rs`), and rows of devices and trunks fed at equal distance with the bars that join them (`rows.rs`, `trunk.rs`), which the Gilbert cell draws with |
+| `crates/kemiq-layout` | drawing toolkit: geometry, layers, the cell builder, the kit's device views and primitives, the routing module that sizes every wire from its current (`route.rs`), the kit's current-density rules with their derating (`rules.rs`), the branches and sections that a check cuts (`branch.rs`), the flattened reader of a written GDS (`flat.rs`), the thermal resistance of npn13G2 from the model card (`thermal.rs`), rows of devices and trunks fed at equal distance with the bars that join them (`rows.rs`, `trunk.rs`), which the Gilbert cell draws with, and the routing channel with a Metal3 track per net under a row of wrapped devices (`channel.rs`) |
 | `crates/kemiq-check` | the project's own checks on drawn and extracted views: current density and capacity (`current.rs`), wire inductance (`wires.rs`), wire resistance (`resistance.rs`, `resistivity.rs`) and coupling (`coupling.rs`) |
 | `crates/kemiq-gen` | the blocks and their sizing: kemiq_gilbert, the spiral cells, the mixer block and the quadrature hybrid |
 | `crates/kemiq-measure` | measurements read from ngspice `wrdata` files: the mixer's wake time, and its output power, gain, VCE window, EVM and carrier leakage over its four held states |
-| `crates/kemiq` | the `kemiq` command (`kemiq devices`, `kemiq build`, `kemiq mixer`, `kemiq hybrid`, `kemiq hybrid-wiring`, `kemiq hybrid-wiring-check`, `kemiq hybrid-assemble`, `kemiq size`, `kemiq currents`, `kemiq wires`, `kemiq resistance`, `kemiq coupling`, `kemiq measure wake`, `kemiq measure states`) |
+| `crates/kemiq` | the `kemiq` command (`kemiq devices`, `kemiq build`, `kemiq mixer`, `kemiq mixer-bias`, `kemiq hybrid`, `kemiq hybrid-wiring`, `kemiq hybrid-wiring-check`, `kemiq hybrid-assemble`, `kemiq size`, `kemiq currents`, `kemiq wires`, `kemiq resistance`, `kemiq coupling`, `kemiq measure wake`, `kemiq measure states`) |
 | `layout/` | KLayout Python that draws the device cells (`layout/devices.py`) and checks the ground shield under every spiral (`layout/shield_check.py`) |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `data/` | the kit's current-density limits and its sheet and via resistances, each with the script that extracts it from the process specification, and the hybrid core's node wiring, written by `make hybrid-wiring-data` |
+| `data/` | the kit's current-density limits and its sheet and via resistances, each with the script that extracts it from the process specification, the hybrid core's node wiring, written by `make hybrid-wiring-data`, and the DC of every device pin of the mixer core, written by `make bias-currents` (`data/bias_currents.py`) |
 | `benches/` | ngspice decks that `signoff` runs: on the mixer block `supply.sp` and the short forms `wake.sp`, `states.sp` and `leak.sp` (`doc/mixer.rst`, Short forms), on the hybrid `balance.sp` (`doc/hybrid.rst`) |
 | `benches/study/` | studies run outside CI: the extracted kemiq_gilbert in a short .tran, the full forms of the wake, states and leak benches with `short_forms.sh` and `compare_forms.py`, which hold the short forms that sign-off runs to them, and `run_times.py`, the CPU seconds of every bench run of a sign-off run |
-| `doc/` | design review table, equation engine, spiral model, current density, kemiq_gilbert, mixer block, quadrature hybrid, fT sweep record |
+| `doc/` | design review table, equation engine, spiral model, current density, kemiq_gilbert, mixer block, mixer bias cell, quadrature hybrid, fT sweep record |
 | `tests/` | own checks and their cases, fault patches under `tests/faults` |
