@@ -13,7 +13,6 @@ use kemiq_layout::rules::Limits;
 use kemiq_layout::wrap::{self, Device, Instance};
 use kemiq_layout::LayoutError;
 
-const CELL: &str = "kemiq_wrap_sample";
 const MODELS: [&str; 5] = [
     "sg13_hv_nmos",
     "sg13_hv_pmos",
@@ -23,7 +22,7 @@ const MODELS: [&str; 5] = [
 ];
 
 const USAGE: &str = "usage: wrap_sample list NETLIST LIST\n       \
-                     wrap_sample draw NETLIST DEVICES LIMITS OUT";
+                     wrap_sample draw NETLIST DEVICES LIMITS OUT [--highest]";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
@@ -34,6 +33,14 @@ fn main() -> ExitCode {
             Path::new(devices),
             Path::new(limits),
             Path::new(out),
+            Load::Typical,
+        ),
+        ["draw", netlist, devices, limits, out, "--highest"] => draw(
+            Path::new(netlist),
+            Path::new(devices),
+            Path::new(limits),
+            Path::new(out),
+            Load::Highest,
         ),
         _ => {
             eprintln!("{USAGE}");
@@ -128,15 +135,41 @@ fn every_pair(k: usize) -> Vec<usize> {
     out
 }
 
-/// Currents of the sample, of the order of the bias network's, enough to widen some straps.
-fn currents(device: &Device) -> Vec<(&'static str, f64)> {
+#[derive(Clone, Copy, PartialEq)]
+enum Load {
+    /// of the order of the bias network's, enough to widen some straps
+    Typical,
+    /// near the most that each wrapped device takes, up to 5 mA in an rppd
+    Highest,
+}
+
+impl Load {
+    fn cell(self) -> &'static str {
+        match self {
+            Load::Typical => "kemiq_wrap_sample",
+            Load::Highest => "kemiq_wrap_highest",
+        }
+    }
+
+    fn prefix(self) -> &'static str {
+        match self {
+            Load::Typical => "w",
+            Load::Highest => "h",
+        }
+    }
+}
+
+fn currents(device: &Device, load: Load) -> Vec<(&'static str, f64)> {
+    let highest = load == Load::Highest;
     match device {
         Device::Mos(mos) => {
-            let amps = 0.25e-3 * f64::from(mos.fingers.div_ceil(2));
+            let per_strip = if highest { 0.32e-3 } else { 0.25e-3 };
+            let amps = per_strip * f64::from(mos.fingers.div_ceil(2));
             vec![("d", amps), ("g", 0.0), ("s", amps), ("b", 1e-6)]
         }
         Device::Npn(npn) => {
-            let collector = 0.08e-3 * f64::from(npn.emitters());
+            let per_emitter = if highest { 0.4e-3 } else { 0.08e-3 };
+            let collector = (per_emitter * f64::from(npn.emitters())).min(0.95e-3);
             let base = collector / 50.0;
             vec![
                 ("c", collector),
@@ -146,14 +179,18 @@ fn currents(device: &Device) -> Vec<(&'static str, f64)> {
             ]
         }
         Device::Rppd(rppd) => {
-            let amps = if rppd.width < 1.0 {
-                0.1e-3
-            } else {
-                (0.5e-3 * f64::from(rppd.segments)).min(3e-3)
+            let amps = match (rppd.width < 1.0, highest) {
+                (true, false) => 0.1e-3,
+                (true, true) => 0.16e-3,
+                (false, false) => (0.5e-3 * f64::from(rppd.segments)).min(3e-3),
+                (false, true) => (0.8e-3 * f64::from(rppd.segments)).min(5e-3),
             };
             vec![("a", amps), ("b", amps), ("vss", 0.0)]
         }
-        Device::Cmim(_) => vec![("plus", 0.0), ("minus", 0.0)],
+        Device::Cmim(_) => {
+            let amps = if highest { 4e-3 } else { 0.0 };
+            vec![("plus", amps), ("minus", amps)]
+        }
     }
 }
 
@@ -167,7 +204,14 @@ fn substrate(device: &Device, pin: &str) -> bool {
 
 /// One row of wrapped devices side by side without gaps: every ordered pair of kinds, then
 /// every other distinct device of the netlist.
-fn draw(netlist: &Path, devices: &Path, limits: &Path, out: &Path) -> Result<(), LayoutError> {
+fn draw(
+    netlist: &Path,
+    devices: &Path,
+    limits: &Path,
+    out: &Path,
+    load: Load,
+) -> Result<(), LayoutError> {
+    let top_name = load.cell();
     let text = read(netlist)?;
     let mut distinct: Vec<Instance> = Vec::new();
     let mut names = Vec::new();
@@ -202,21 +246,16 @@ fn draw(netlist: &Path, devices: &Path, limits: &Path, out: &Path) -> Result<(),
     let limits = Limits::load(limits)?;
     let router = Router::new(&limits);
     let mut structs: Vec<GdsStruct> = Vec::new();
-    let mut top = CellBuilder::new(CELL);
+    let mut top = CellBuilder::new(top_name);
     let mut ports: Vec<String> = Vec::new();
     let mut body = String::new();
     let mut sizes = BTreeMap::new();
     let mut x = 0;
     for (index, instance) in row.iter().enumerate() {
         let short = instance.name.trim_start_matches('x');
-        let name = format!("w{index}_{short}");
-        let wrapped = wrap::wrap(
-            devices,
-            &router,
-            &name,
-            instance,
-            &currents(&instance.device),
-        )?;
+        let name = format!("{}{index}_{short}", load.prefix());
+        let amps = currents(&instance.device, load);
+        let wrapped = wrap::wrap(devices, &router, &name, instance, &amps)?;
         for cell in wrapped.structs {
             if !structs.iter().any(|held| held.name == cell.name) {
                 structs.push(cell);
@@ -258,22 +297,22 @@ fn draw(netlist: &Path, devices: &Path, limits: &Path, out: &Path) -> Result<(),
         path: out.to_path_buf(),
         source,
     })?;
-    let gds: PathBuf = out.join(format!("{CELL}.gds"));
+    let gds: PathBuf = out.join(format!("{top_name}.gds"));
     cell::library(structs)
         .save(&gds)
         .map_err(|e| LayoutError::Layout(format!("writing {}: {e}", gds.display())))?;
     let schematic = format!(
-        "* {CELL}, written by wrap_sample from {}\n.subckt {CELL} {}\n{body}.ends {CELL}\n",
+        "* {top_name}, written by wrap_sample from {}\n.subckt {top_name} {}\n{body}.ends {top_name}\n",
         netlist.display(),
         ports.join(" ")
     );
-    write(&out.join(format!("{CELL}.spice")), &schematic)?;
+    write(&out.join(format!("{top_name}.spice")), &schematic)?;
     write(
-        &out.join(format!("{CELL}.ports")),
+        &out.join(format!("{top_name}.ports")),
         &(ports.join(" ") + "\n"),
     )?;
     println!(
-        "{CELL}: {} devices in a row {:.2} um long",
+        "{top_name}: {} devices in a row {:.2} um long",
         row.len(),
         f64::from(x) / 1000.0
     );

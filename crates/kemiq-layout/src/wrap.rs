@@ -1277,7 +1277,8 @@ const STACK_CUTS: [(Layer, Conductor, i32); 5] = [
     ),
 ];
 
-/// Side of the least square stack whose cut arrays carry `amps`, through TopVia2 when `top`.
+/// Side of the least square stack whose cut arrays carry `amps`, through TopVia2 when `top`,
+/// on a stub as wide as itself that carries `amps` too.
 fn stack_side(router: &Router, amps: f64, top: bool, what: &str) -> Result<i32> {
     let kinds = if top {
         &STACK_CUTS[..]
@@ -1289,7 +1290,14 @@ fn stack_side(router: &Router, amps: f64, top: bool, what: &str) -> Result<i32> 
         let count = router.cuts_needed(*conductor, &die(amps), what)?.max(1);
         needed.push((route::cut_rule(*conductor)?, *inset, count));
     }
-    let mut side = STACK_MINIMUM;
+    let stub = router.strap_width(
+        Conductor::Metal2,
+        &die(amps),
+        STUB_WIDTH,
+        TOPMETAL2_WIDEST,
+        what,
+    )?;
+    let mut side = STACK_MINIMUM.max(even(stub));
     while side <= TOPMETAL2_WIDEST {
         let square = Rect::new(0, 0, side, side);
         let fits = needed.iter().all(|(rule, inset, count)| {
@@ -1357,18 +1365,6 @@ pub fn wrap_cmim(
 
     let minus_side = stack_side(router, currents.minus, false, &what("minus stack"))?;
     let plus_side = stack_side(router, currents.plus, true, &what("plus stack"))?;
-    for (amps, width, pin) in [
-        (currents.minus, minus_side, "minus"),
-        (currents.plus, plus_side, "plus"),
-    ] {
-        router.strap_width(
-            Conductor::Metal2,
-            &die(amps),
-            STUB_WIDTH,
-            width,
-            &what(&format!("{pin} stub")),
-        )?;
-    }
     let minus = Rect::new(
         bottom.x0,
         bottom.y0 - minus_side,

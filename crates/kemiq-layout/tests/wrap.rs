@@ -362,10 +362,13 @@ fn currents_a_device_cannot_carry_are_refused() {
     let error = wrapped("xrstart", &rppd(0.17e-3)).unwrap_err().to_string();
     assert!(error.contains("end contacts"), "{error}");
 
-    let error = wrapped("xckick_gate", &[("plus", 30e-3), ("minus", 0.0)])
+    // a stack and its stub stay narrower than 4.99 um, 5.39 mA of Metal2
+    let cmim = |plus: f64| [("plus", plus), ("minus", 0.0)];
+    assert!(wrapped("xckick_gate", &cmim(5.3e-3)).is_ok());
+    let error = wrapped("xckick_gate", &cmim(5.5e-3))
         .unwrap_err()
         .to_string();
-    assert!(error.contains("via stack"), "{error}");
+    assert!(error.contains("plus stack"), "{error}");
 
     for bad in [-1e-3, f64::NAN] {
         assert!(wrapped("xrgate_drop", &rppd(bad)).is_err());
