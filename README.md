@@ -50,7 +50,7 @@ Every laid-out cell is extracted with `parasitics = "rc"`. kemiq_gilbert extract
 |---|---|
 | `crates/kemiq-eq` | equation engine: output capacitance, emitter count, tuned load, hybrid, combiner |
 | `crates/kemiq-spiral` | spiral model of the kit's inductor2 and inductor3, its ngspice subcircuits, sizing and the mutual-inductance estimate of placed spirals |
-| `crates/kemiq-layout` | drawing toolkit: geometry, layers, the cell builder, the kit's device views and primitives, the routing module that sizes every wire from its current (`route.rs`), the kit's current-density rules with their derating (`rules.rs`), the branches and sections that a check cuts (`branch.rs`), the flattened reader of a written GDS (`flat.rs`), the thermal resistance of npn13G2 from the model card (`thermal.rs`), and rows of devices and trunks fed at equal distance with the bars that join them (`rows.rs`, `trunk.rs`), which the Gilbert cell draws with |
+| `crates/kemiq-layout` | drawing toolkit: geometry, layers, the cell builder, the kit's device views and primitives, the routing module that sizes every wire from its current (`route.rs`), the kit's current-density rules with their derating (`rules.rs`), the branches and sections that a check cuts (`branch.rs`), the flattened reader of a written GDS (`flat.rs`), the thermal resistance of npn13G2 from the model card (`thermal.rs`), the bias devices wrapped with each pin on a Metal2 stub at the cell's bottom edge (`terminal.rs`, `wrap.rs`, `doc/wrap.rst`), and rows of devices and trunks fed at equal distance with the bars that join them (`rows.rs`, `trunk.rs`), which the Gilbert cell draws with |
 | `crates/kemiq-check` | the project's own checks on drawn and extracted views: current density and capacity (`current.rs`), wire inductance (`wires.rs`), wire resistance (`resistance.rs`, `resistivity.rs`) and coupling (`coupling.rs`) |
 | `crates/kemiq-gen` | the blocks and their sizing: kemiq_gilbert, the spiral cells, the mixer block and the quadrature hybrid |
 | `crates/kemiq-measure` | measurements read from ngspice `wrdata` files: the mixer's wake time, and its output power, gain, VCE window, EVM and carrier leakage over its four held states |
@@ -60,5 +60,5 @@ Every laid-out cell is extracted with `parasitics = "rc"`. kemiq_gilbert extract
 | `data/` | the kit's current-density limits and its sheet and via resistances, each with the script that extracts it from the process specification, and the hybrid core's node wiring, written by `make hybrid-wiring-data` |
 | `benches/` | ngspice decks that `signoff` runs: on the mixer block `supply.sp` and the short forms `wake.sp`, `states.sp` and `leak.sp` (`doc/mixer.rst`, Short forms), on the hybrid `balance.sp` (`doc/hybrid.rst`) |
 | `benches/study/` | studies run outside CI: the extracted kemiq_gilbert in a short .tran, the full forms of the wake, states and leak benches with `short_forms.sh` and `compare_forms.py`, which hold the short forms that sign-off runs to them, and `run_times.py`, the CPU seconds of every bench run of a sign-off run |
-| `doc/` | design review table, equation engine, spiral model, current density, kemiq_gilbert, mixer block, quadrature hybrid, fT sweep record |
+| `doc/` | design review table, equation engine, spiral model, current density, kemiq_gilbert, mixer block, quadrature hybrid, wrapped bias devices, fT sweep record |
 | `tests/` | own checks and their cases, fault patches under `tests/faults` |
