@@ -781,7 +781,7 @@ pub fn wrap_mos(
         );
     }
 
-    // drain strap above it
+    // drain strap above the device
     let drain_bottom = top + METAL1_SPACE;
     let (drain_pad, drain_cuts) = landing(
         router,
