@@ -486,6 +486,13 @@ pub fn layout(
         });
     }
 
+    // select ports and vss on the tail cell's pins
+    let tail_ports = cell_ports(tail_cell, mixer_tail::CELL)?;
+    for (name, metal) in [("bp", METAL2), ("bn", METAL2), ("vss", TOPMETAL2)] {
+        let rect = port(&tail_ports, mixer_tail::CELL, name)?.shifted(tail_x, tail_y);
+        core.port(metal, rect, name);
+    }
+
     // data and select ports
     for (upper, cell) in [(true, "0"), (false, "90")] {
         let ap = placed(g("ap")?, offset, upper);
@@ -904,4 +911,24 @@ fn stack_shapes(
         shapes.extend(cuts.into_iter().map(|cut| (*layer, cut)));
     }
     Ok(shapes)
+}
+
+/// A wire of `width` on `metal` through `points`, each leg horizontal or vertical, its ends
+/// and corners squared off by half the width.
+pub fn wire(core: &mut CellBuilder, metal: Layer, points: &[(i32, i32)], width: i32) -> Result<()> {
+    let half = width / 2;
+    for pair in points.windows(2) {
+        let ((x0, y0), (x1, y1)) = (pair[0], pair[1]);
+        if x0 != x1 && y0 != y1 {
+            return Err(GenError::Layout(format!(
+                "a wire leg from {:?} to {:?} is neither horizontal nor vertical",
+                pair[0], pair[1]
+            )));
+        }
+        core.rect(
+            metal,
+            Rect::new(x0.min(x1) - half, y0.min(y1) - half, x0.max(x1) + half, y0.max(y1) + half),
+        );
+    }
+    Ok(())
 }

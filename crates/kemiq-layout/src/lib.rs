@@ -1,5 +1,6 @@
 pub mod branch;
 pub mod cell;
+pub mod channel;
 pub mod device;
 mod error;
 pub mod flat;
@@ -13,5 +14,6 @@ pub mod rules;
 pub mod terminal;
 pub mod thermal;
 pub mod trunk;
+pub mod wrap;
 
 pub use error::{LayoutError, Result};

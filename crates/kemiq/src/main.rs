@@ -13,6 +13,7 @@ use kemiq_eq::spice::Kit;
 use kemiq_gen::gilbert::{self, BranchLoads, GilbertCell};
 use kemiq_gen::hybrid::{self, HybridDesign, NodeWiring};
 use kemiq_gen::mixer::{self, BiasDesign, Mixer, MixerCore};
+use kemiq_gen::mixer_bias;
 use kemiq_gen::mixer_sizing::{self, MixerSpec};
 use kemiq_gen::mixer_layout;
 use kemiq_gen::mixer_tail::{self, TailCell};
@@ -20,6 +21,7 @@ use kemiq_gen::spiral;
 use kemiq_gen::GenError;
 use kemiq_layout::rules::Limits;
 use kemiq_layout::thermal;
+use kemiq_layout::wrap;
 use kemiq_spiral::model::{evaluate, CARRIER_HZ};
 use kemiq_spiral::stack::Process;
 use kemiq_spiral::subckt;
@@ -62,6 +64,18 @@ enum Command {
         #[command(flatten)]
         devices: DeviceOptions,
         /// Folder to write the schematics and the core's layout to.
+        #[arg(long, value_name = "DIR", default_value = "build")]
+        out: PathBuf,
+    },
+    /// Writes kemiq_mixer_bias, the bias devices of the mixer core in one row over a routing
+    /// channel, and its schematic, every wire sized from the currents in the table.
+    MixerBias {
+        #[command(flatten)]
+        devices: DeviceOptions,
+        /// DC current of each device pin, from data/bias_currents.py.
+        #[arg(long, value_name = "FILE", default_value = BIAS_CURRENTS)]
+        currents: PathBuf,
+        /// Folder to write the schematic and layout to.
         #[arg(long, value_name = "DIR", default_value = "build")]
         out: PathBuf,
     },
@@ -113,6 +127,9 @@ enum Command {
     Currents {
         #[command(flatten)]
         cell: CellOptions,
+        /// DC current of each device pin, for kemiq_mixer_bias.
+        #[arg(long, value_name = "FILE", default_value = BIAS_CURRENTS)]
+        currents: PathBuf,
         /// Layout that holds the built cell.
         gds: PathBuf,
     },
@@ -295,6 +312,18 @@ fn devices(file: &Path) -> Result<(), GenError> {
         }
     }
     for request in hybrid_design(Path::new(HYBRID_WIRING))?.devices()? {
+        if !requests.contains(&request) {
+            requests.push(request);
+        }
+    }
+
+    // the bias network: every device line of the mixer core but its Gilbert cells
+    let netlist = MixerCore::new(cell, BiasDesign::default())?.netlist()?;
+    let bias: Vec<&str> = netlist
+        .lines()
+        .filter(|line| line.starts_with('x') && !line.ends_with(gilbert::CELL))
+        .collect();
+    for request in wrap::requests(&bias)? {
         if !requests.contains(&request) {
             requests.push(request);
         }
@@ -496,6 +525,46 @@ fn mixer_views(wiring: &Path, devices: &DeviceOptions, out: &Path) -> Result<(),
 
 /// Node wiring of the extracted hybrid core that the sizing takes off each cap_cmim.
 const HYBRID_WIRING: &str = "data/hybrid_wiring.txt";
+const BIAS_CURRENTS: &str = "data/bias_currents.txt";
+
+fn mixer_bias_views(
+    device_dir: &Path,
+    limits: &Path,
+    currents: &Path,
+    out: &Path,
+) -> Result<(), GenError> {
+    let core = MixerCore::new(GilbertCell::default(), BiasDesign::default())?;
+    let devices = mixer_bias::devices(&core)?;
+    let currents = mixer_bias::Currents::load(currents)?;
+    let limits = Limits::load(limits)?;
+    let (library, routed) = mixer_bias::drawn(&core, device_dir, &currents, &limits)?;
+    write(
+        &out.join(format!("{}.spice", mixer_bias::CELL)),
+        mixer_bias::schematic(&devices).as_bytes(),
+    )?;
+    let gds = out.join(format!("{}.gds", mixer_bias::CELL));
+    library
+        .save(&gds)
+        .map_err(|e| GenError::Layout(format!("writing {}: {e}", gds.display())))?;
+    println!(
+        "{}: {} devices, {:.2} x {:.2} um, {} tracks",
+        mixer_bias::CELL,
+        devices.len(),
+        f64::from(routed.width()) / 1000.0,
+        f64::from(routed.height()) / 1000.0,
+        routed.tracks.len()
+    );
+    for (net, pin) in &routed.pins {
+        println!(
+            "  {net}: Metal3 ({:.3}, {:.3}) to ({:.3}, {:.3}) um",
+            f64::from(pin.x0) / 1000.0,
+            f64::from(pin.y0) / 1000.0,
+            f64::from(pin.x1) / 1000.0,
+            f64::from(pin.y1) / 1000.0
+        );
+    }
+    Ok(())
+}
 
 fn hybrid_design(wiring: &Path) -> Result<HybridDesign, GenError> {
     let process = Process::from_env().map_err(|e| GenError::Param(e.to_string()))?;
@@ -675,6 +744,39 @@ fn hybrid_assembled(core: &Path, out: &Path) -> Result<(), GenError> {
     Ok(())
 }
 
+/// The channel of kemiq_mixer_bias: each stub below the row with its Via2, and each track.
+fn mixer_bias_currents(
+    device_dir: &Path,
+    limits: &Path,
+    table: &Path,
+    gds: &Path,
+) -> Result<(), GenError> {
+    let started = std::time::Instant::now();
+    let core = MixerCore::new(GilbertCell::default(), BiasDesign::default())?;
+    let table = mixer_bias::Currents::load(table)?;
+    let limits = Limits::load(limits)?;
+    let (_, routed) = mixer_bias::drawn(&core, device_dir, &table, &limits)?;
+    let idle = routed.stubs.iter().filter(|s| s.current == 0.0).count()
+        + routed.tracks.iter().filter(|t| t.current == 0.0).count();
+    println!(
+        "{}: {} stubs and {} tracks at {} times the largest DC of each pin, {idle} of them \
+         with no DC and not judged",
+        mixer_bias::CELL,
+        routed.stubs.len(),
+        routed.tracks.len(),
+        mixer_bias::CURRENT_MARGIN
+    );
+    let branches = mixer_bias::branches(&routed);
+    let report = current::check(gds, mixer_bias::CELL, &limits, &branches)?;
+    print!("{}", report.table());
+    println!(
+        "checked {} sections in {:.1} ms",
+        report.sections().len(),
+        started.elapsed().as_secs_f64() * 1e3
+    );
+    Ok(report.verdict()?)
+}
+
 fn currents(cell_name: &str, device_dir: &Path, limits: &Path, gds: &Path) -> Result<(), GenError> {
     let started = std::time::Instant::now();
     let limits = Limits::load(limits)?;
@@ -833,6 +935,11 @@ impl Command {
                 devices,
                 out,
             } => mixer_views(wiring, devices, out)?,
+            Command::MixerBias {
+                devices,
+                currents,
+                out,
+            } => mixer_bias_views(&devices.devices, &devices.limits, currents, out)?,
             Command::Hybrid {
                 devices,
                 wiring,
@@ -846,8 +953,16 @@ impl Command {
                 let report = kemiq_check::coupling::check(netlist).map_err(GenError::from)?;
                 print!("{}", report.table());
             }
-            Command::Currents { cell, gds } => {
-                currents(&cell.cell, &cell.devices.devices, &cell.devices.limits, gds)?
+            Command::Currents {
+                cell,
+                currents: table,
+                gds,
+            } => {
+                if cell.cell == mixer_bias::CELL {
+                    mixer_bias_currents(&cell.devices.devices, &cell.devices.limits, table, gds)?
+                } else {
+                    currents(&cell.cell, &cell.devices.devices, &cell.devices.limits, gds)?
+                }
             }
             Command::Wires {
                 cell,
@@ -917,11 +1032,34 @@ mod tests {
     }
 
     #[test]
+    fn mixer_bias_options() {
+        let Command::MixerBias {
+            devices,
+            currents,
+            out,
+        } = parse("mixer-bias").unwrap()
+        else {
+            panic!("not mixer-bias");
+        };
+        assert_eq!(devices.devices, PathBuf::from("build/devices"));
+        assert_eq!(currents, PathBuf::from("data/bias_currents.txt"));
+        assert_eq!(out, PathBuf::from("build"));
+        assert!(parse("mixer-bias --currents a --limits b --devices c --out d").is_ok());
+        assert!(parse("mixer-bias --currents").is_err());
+    }
+
+    #[test]
     fn currents_options() {
-        let Command::Currents { cell, gds } = parse("currents x.gds").unwrap() else {
+        let Command::Currents {
+            cell,
+            currents,
+            gds,
+        } = parse("currents x.gds").unwrap()
+        else {
             panic!("not currents");
         };
         assert_eq!(cell.cell, gilbert::CELL);
+        assert_eq!(currents, PathBuf::from("data/bias_currents.txt"));
         assert_eq!(gds, PathBuf::from("x.gds"));
         assert!(parse("currents --limits a --devices b x.gds").is_ok());
         assert!(parse("currents --limits x.gds").is_err());
