@@ -6,7 +6,9 @@ use gds21::{GdsElement, GdsLibrary, GdsStruct};
 use crate::error::{GenError, Result};
 use crate::gilbert;
 use crate::mixer::{Mixer, CORE};
+use crate::mixer_bias;
 use crate::mixer_tail::{self, TailLayout};
+use kemiq_layout::channel::Routed;
 use kemiq_layout::cell::CellBuilder;
 use kemiq_layout::device::{DeviceRequest, DeviceView, PinLayers};
 use kemiq_layout::geom::Rect;
@@ -34,8 +36,22 @@ const PIN: i32 = 2_000;
 /// Width of the leads to the even-mode spirals.
 const EVEN_LEAD: i32 = 2_000;
 
+/// Room between the outn lead and the tail cell for the bias wires that pass between them.
+const CORRIDOR: i32 = 16_000;
+
+/// Pitch of the bias wires' lanes in that room.
+const LANE: i32 = 2_500;
+
+/// Room between the left even-mode spirals and the bias cell, and the bias cell's height
+/// over the middle, which puts its pins in the gap between the Gilbert cells.
+const BIAS_CLEARANCE: i32 = 10_000;
+const BIAS_Y: i32 = 6_000;
+
 /// Room between the tail cell and the even-mode spirals' terminals.
 const EVEN_CLEARANCE: i32 = 10_000;
+
+/// Where the tail keepers meet the tail leads, in the gap under the outn trunk.
+const TAIL_KEEPER_X: i32 = 26_000;
 
 /// TopMetal1 of the tail leads, which carry the whole tail.
 const TAIL_LEAD: i32 = 4_000;
@@ -173,11 +189,19 @@ fn placed(rect: Rect, offset: i32, upper: bool) -> Rect {
     }
 }
 
+/// The drawn bias cell: its library and its routed row, whose pins and track currents the
+/// core's wires take.
+pub struct BiasCell<'a> {
+    pub library: &'a GdsLibrary,
+    pub routed: &'a Routed,
+}
+
 pub fn layout(
     mixer: &Mixer,
     device_dir: &Path,
     gilbert_library: &GdsLibrary,
     tail: &TailLayout,
+    bias: &BiasCell,
     limits: &Limits,
 ) -> Result<CoreLayout> {
     let router = Router::new(limits);
@@ -312,7 +336,7 @@ pub fn layout(
 
     // tail leads to the tail cell right of the outn lead
     let tail_cell = &tail.library;
-    let tail_x = -lead_x0 + layers::TOPMETAL2_SPACE + 2_000 - tail_extent(tail_cell)?.x0;
+    let tail_x = -lead_x0 + CORRIDOR - tail_extent(tail_cell)?.x0;
     let tail_y = -(tail.tail_0.y0 + tail.tail_90.y1) / 2;
     plan.tail_offset = (tail_x, tail_y);
     core.instance(mixer_tail::CELL, tail_x, tail_y);
@@ -343,6 +367,7 @@ pub fn layout(
     let even_span = even.geometry.outer_diameter_nm() as i32;
     let t1_lead_y = outer - (t1.y1 - t1.y0) + EVEN_LEAD / 2;
     let tail_box = tail_extent(tail_cell)?.shifted(tail_x, tail_y);
+    let t2_vertical = lead_x0 - layers::TOPMETAL1_SPACE - EVEN_LEAD - 10_000;
     let tail_reach = tail_box.y1.max(-tail_box.y0);
     let clear_y = snap_up(
         (tail_reach + layers::TOPMETAL1_SPACE + EVEN_LEAD / 2)
@@ -407,7 +432,7 @@ pub fn layout(
             (t2_pin.y1 - 500, -GAP / 2 + EVEN_LEAD)
         };
         let left_x = -site_x;
-        let vertical_x = lead_x0 - layers::TOPMETAL1_SPACE - EVEN_LEAD - 10_000;
+        let vertical_x = t2_vertical;
         let t2_lead = Rect::new(vertical_x, y0, -3_800, y1);
         core.rect(TOPMETAL1.drawing, t2_lead);
         let la_y = sign * (site_y - even_pin);
@@ -449,24 +474,25 @@ pub fn layout(
     // LO coupling capacitors and base resistors beside the outer corners of each cell
     let parts = CoreParts::load(mixer, device_dir)?;
     let lo_near = tail_right + CAP_GAP;
-    for (upper, cell) in [(true, "0"), (false, "90")] {
+    let mut quad_pads = Vec::new();
+    for upper in [true, false] {
         let (lo_p, lo_n) = if upper { ("lo0", "lo180") } else { ("lo90", "lo270") };
         for (side, lo) in [(-1, lo_p), (1, lo_n)] {
             let base = placed(g(if side < 0 { "lop" } else { "lon" })?, offset, upper);
-            parts.lo_branch(
+            let pad = parts.lo_branch(
                 &mut core,
                 &router,
                 LoBranch {
                     upper,
                     side,
                     lo,
-                    base_net: &format!("{}_{cell}", if side < 0 { "lop" } else { "lon" }),
                     base,
                     outer,
                     near_x: lo_near,
                     ceiling: site_y - even_pin - EVEN_LEAD / 2 - layers::TOPMETAL1_SPACE,
                 },
             )?;
+            quad_pads.push(pad);
         }
     }
 
@@ -486,8 +512,144 @@ pub fn layout(
         });
     }
 
-    // select ports and vss on the tail cell's pins
+    // bias cell left of the left even-mode spirals, mirrored so that its pins face the core
+    let bias_right = -site_x - 2 * even_half - BIAS_CLEARANCE;
+    core.instance_mirrored_x(mixer_bias::CELL, bias_right, BIAS_Y);
+    let bias_pin = |net: &str| -> Result<(Rect, Load)> {
+        let rect = bias
+            .routed
+            .pins
+            .iter()
+            .find(|(n, _)| n == net)
+            .map(|(_, r)| *r)
+            .ok_or_else(|| GenError::Layout(format!("the bias cell has no pin {net}")))?;
+        let current = bias
+            .routed
+            .tracks
+            .iter()
+            .find(|t| t.net == net)
+            .map(|t| t.current)
+            .ok_or_else(|| GenError::Layout(format!("the bias cell has no track {net}")))?;
+        Ok((
+            Rect::new(bias_right - rect.x1, BIAS_Y + rect.y0, bias_right - rect.x0, BIAS_Y + rect.y1),
+            Load::new(current.max(1e-6), Heating::Die),
+        ))
+    };
     let tail_ports = cell_ports(tail_cell, mixer_tail::CELL)?;
+    let tail_port = |name: &str| -> Result<Rect> {
+        Ok(port(&tail_ports, mixer_tail::CELL, name)?.shifted(tail_x, tail_y))
+    };
+    let lane = |k: i32| -lead_x0 + layers::TOPMETAL2_SPACE + LANE / 2 + k * LANE;
+    let mut routes = BiasRoutes {
+        core: &mut core,
+        router: &router,
+    };
+
+    // en is a port on its pin
+    let (en, _) = bias_pin("en")?;
+    routes.core.port(METAL3, en, "en");
+
+    // vcc down to the feed bar
+    let (pin, load) = bias_pin("vcc")?;
+    let x = snap_up(feed_bar.x0 + pin.height() / 2 + 500);
+    routes.run(pin, x)?;
+    routes.vertical(x, pin.center().1, feed_bar.center().1, pin.height(), METAL4.drawing)?;
+    routes.stack(Rect::new(x - pin.height() / 2, feed_bar.y0, x + pin.height() / 2, feed_bar.y1), 3, 5, &load, "vcc")?;
+
+    // t2 keepers onto the t2 leads' verticals
+    for (net, sign) in [("t2_0", 1), ("t2_90", -1)] {
+        let (pin, load) = bias_pin(net)?;
+        let x = t2_vertical + EVEN_LEAD / 2;
+        let y = sign * (GAP / 2 + 2 * EVEN_LEAD);
+        routes.run(pin, x)?;
+        routes.vertical(x, pin.center().1, y, 300, METAL4.drawing)?;
+        routes.stack(Rect::new(x - EVEN_LEAD / 2, y - EVEN_LEAD / 2, x + EVEN_LEAD / 2, y + EVEN_LEAD / 2), 3, 5, &load, net)?;
+    }
+
+    // tail keepers onto the tail leads
+    for (net, sign, x) in [("tail_0", 1, TAIL_KEEPER_X), ("tail_90", -1, TAIL_KEEPER_X - 3_000)] {
+        let (pin, load) = bias_pin(net)?;
+        let y = sign * (tail.tail_0.height().min(TAIL_LEAD) / 2 + 1_000);
+        routes.run(pin, x)?;
+        routes.vertical(x, pin.center().1, y, 300, METAL4.drawing)?;
+        routes.stack(Rect::new(x - 1_000, y - 1_000, x + 1_000, y + 1_000), 3, 5, &load, net)?;
+    }
+
+    // quad bias: the left pads from one vertical, the right pads past the tail cell
+    let (pin, load) = bias_pin("quad_bias")?;
+    let width = pin.height();
+    // each pad feeds one quad base node, at most the whole tail over the current gain
+    let base_load = Load::new(tail_current / gilbert::BASE_CURRENT_GAIN, Heating::Die);
+    let left_pads: Vec<Rect> = quad_pads.iter().copied().filter(|p| p.x0 < 0).collect();
+    let right_pads: Vec<Rect> = quad_pads.iter().copied().filter(|p| p.x0 > 0).collect();
+    let x_left = left_pads.first().map(|p| p.center().0).ok_or_else(|| GenError::Layout("no left quad bias pad".into()))?;
+    let x_right = right_pads.first().map(|p| p.center().0).ok_or_else(|| GenError::Layout("no right quad bias pad".into()))?;
+    let reach = |pads: &[Rect]| pads.iter().map(|p| p.y0.min(-p.y1).abs().min(p.y1.abs())).min().unwrap_or(0);
+    let x_lane = lane(0);
+    routes.run(pin, x_lane)?;
+    for pads in [&left_pads, &right_pads] {
+        let x = pads[0].center().0;
+        let y = reach(pads);
+        routes.vertical(x, -y, y, width.min(pads[0].width()), METAL4.drawing)?;
+        for pad in pads.iter() {
+            let inner = if pad.y0 > 0 { pad.y0 } else { pad.y1 };
+            let region = Rect::new(pad.x0, inner.min(inner + if pad.y0 > 0 { 1_000 } else { -1_000 }), pad.x1, inner.max(inner + if pad.y0 > 0 { 1_000 } else { -1_000 }));
+            routes.stack(region, 0, 3, &base_load, "quad_bias pad")?;
+        }
+    }
+    let _ = x_left;
+    let over_tail = tail_box.y1 + LANE;
+    routes.vertical(x_lane, pin.center().1, over_tail, width, METAL4.drawing)?;
+    routes.horizontal(over_tail, x_lane, x_right, width, METAL5.drawing)?;
+    routes.stack(square_at(x_lane, over_tail, width), 3, 4, &load, "quad_bias corner")?;
+    routes.stack(square_at(x_right, over_tail, width), 3, 4, &load, "quad_bias corner")?;
+
+    // vss to the tail cell's vss column
+    let (pin, load) = bias_pin("vss")?;
+    let vss_port = tail_port("vss")?;
+    let x = snap_up(lane(1) + pin.height() / 2);
+    let y = vss_port.y0 + PIN;
+    routes.run(pin, x)?;
+    routes.vertical(x, pin.center().1, y, pin.height(), METAL4.drawing)?;
+    let landing = Rect::new(vss_port.x0, vss_port.y0, vss_port.x1, vss_port.y0 + 2 * PIN);
+    let y = landing.center().1;
+    routes.horizontal(y, x, landing.center().0, pin.height(), METAL5.drawing)?;
+    routes.stack(square_at(x, y, pin.height()), 3, 4, &load, "vss corner")?;
+    routes.stack(landing, 4, 5, &load, "vss")?;
+
+    // tail base under the tail cell to its port
+    let (pin, load) = bias_pin("tail_base")?;
+    let base_port = tail_port("tail_base")?;
+    let x = snap_up(lane(2) + pin.height());
+    let y = tail_box.y0 - LANE;
+    let (bx, by) = base_port.center();
+    routes.run(pin, x)?;
+    routes.vertical(x, pin.center().1, y, 300, METAL4.drawing)?;
+    routes.horizontal(y, x, bx, 300, METAL5.drawing)?;
+    routes.vertical(bx, y, by, 300, METAL4.drawing)?;
+    for corner in [(x, y), (bx, y)] {
+        routes.stack(square_at(corner.0, corner.1, 600), 3, 4, &load, "tail_base corner")?;
+    }
+    routes.stack(Rect::new(base_port.x0, by - 300, base_port.x1, by + 300), 1, 3, &load, "tail_base")?;
+
+    // t1 keepers out to the t1 leads near the spirals
+    for (k, (net, sign)) in [("t1_0", 1), ("t1_90", -1)].into_iter().enumerate() {
+        let (pin, load) = bias_pin(net)?;
+        let x = snap_up(lane(3 + k as i32) + pin.height());
+        let y = sign * (site_y - even_pin + EVEN_LEAD / 2 + LANE);
+        let target_x = site_x - 2 * PIN;
+        let target_y = sign * (site_y - even_pin);
+        routes.run(pin, x)?;
+        routes.vertical(x, pin.center().1, y, 300, METAL4.drawing)?;
+        routes.horizontal(y, x, target_x, 300, METAL5.drawing)?;
+        routes.vertical(target_x, y, target_y, 300, METAL4.drawing)?;
+        for corner in [(x, y), (target_x, y)] {
+            routes.stack(square_at(corner.0, corner.1, 600), 3, 4, &load, net)?;
+        }
+        routes.stack(square_at(target_x, target_y, EVEN_LEAD), 3, 5, &load, net)?;
+    }
+
+    // select ports and vss on the tail cell's pins
     for (name, metal) in [("bp", METAL2), ("bn", METAL2), ("vss", TOPMETAL2)] {
         let rect = port(&tail_ports, mixer_tail::CELL, name)?.shifted(tail_x, tail_y);
         core.port(metal, rect, name);
@@ -508,7 +670,7 @@ pub fn layout(
     }
 
     let mut structs: Vec<GdsStruct> = parts.structs();
-    for library in [gilbert_library, tail_cell] {
+    for library in [gilbert_library, tail_cell, bias.library] {
         for cell in &library.structs {
             if !structs.iter().any(|held| held.name == cell.name) {
                 structs.push(cell.clone());
@@ -631,7 +793,6 @@ struct LoBranch<'a> {
     /// -1 for the cell's left base, 1 for its right
     side: i32,
     lo: &'a str,
-    base_net: &'a str,
     base: Rect,
     outer: i32,
     /// the capacitor's edge toward the cell, from the axis
@@ -675,12 +836,11 @@ impl CoreParts {
 
     /// The capacitor below the outer edge and beside the cell, its bottom plate reached from
     /// the cell's base pin over Metal3 and a stack, the resistor under the capacitor.
-    fn lo_branch(&self, core: &mut CellBuilder, router: &Router, branch: LoBranch) -> Result<()> {
+    fn lo_branch(&self, core: &mut CellBuilder, router: &Router, branch: LoBranch) -> Result<Rect> {
         let LoBranch {
             upper,
             side,
             lo,
-            base_net,
             base,
             outer,
             near_x,
@@ -745,11 +905,9 @@ impl CoreParts {
         // quad bias at the lower head, LO at the plate
         let bias_pad = flip(Rect::new(low.x0, low.y0 - 1_000, low.x1, low.y1));
         core.rect(METAL1.drawing, bias_pad);
-        core.label(METAL1.label, bias_pad.center().0, bias_pad.center().1, "quad_bias");
         let plate = flip(Rect::new(mim.x0 + 600, mim.y0 + 600, mim.x0 + 600 + PIN, mim.y0 + 600 + PIN));
         core.port(TOPMETAL1, plate, lo);
-        let _ = base_net;
-        Ok(())
+        Ok(bias_pad)
     }
 
     /// The even-mode capacitor beside the spiral's far terminal, toward the core and away
@@ -916,7 +1074,7 @@ fn stack_shapes(
 /// A wire of `width` on `metal` through `points`, each leg horizontal or vertical, its ends
 /// and corners squared off by half the width.
 pub fn wire(core: &mut CellBuilder, metal: Layer, points: &[(i32, i32)], width: i32) -> Result<()> {
-    let half = width / 2;
+    let half = snap_up(width / 2);
     for pair in points.windows(2) {
         let ((x0, y0), (x1, y1)) = (pair[0], pair[1]);
         if x0 != x1 && y0 != y1 {
@@ -931,4 +1089,63 @@ pub fn wire(core: &mut CellBuilder, metal: Layer, points: &[(i32, i32)], width: 
         );
     }
     Ok(())
+}
+
+fn square_at(x: i32, y: i32, side: i32) -> Rect {
+    Rect::new(x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+}
+
+/// Wires of the bias cell's nets: Metal3 runs from the pins through the gap, Metal4 up and
+/// down, Metal5 across, and a via stack where each meets its target.
+struct BiasRoutes<'a> {
+    core: &'a mut CellBuilder,
+    router: &'a Router<'a>,
+}
+
+impl BiasRoutes<'_> {
+    /// A Metal3 run from the pin's inner end to `x`, as wide as the pin.
+    fn run(&mut self, pin: Rect, x: i32) -> Result<()> {
+        let half = snap_up(pin.height() / 2);
+        if x - half < pin.x1 {
+            return Err(GenError::Layout(format!("a bias run ends before it leaves its pin at {pin:?}")));
+        }
+        self.core.rect(METAL3.drawing, Rect::new(pin.x0, pin.y0, x + half.max(150), pin.y1));
+        Ok(())
+    }
+
+    fn vertical(&mut self, x: i32, y0: i32, y1: i32, width: i32, layer: Layer) -> Result<()> {
+        wire(self.core, layer, &[(x, y0), (x, y1)], width.max(300))
+    }
+
+    fn horizontal(&mut self, y: i32, x0: i32, x1: i32, width: i32, layer: Layer) -> Result<()> {
+        wire(self.core, layer, &[(x0, y), (x1, y)], width.max(300))
+    }
+
+    /// Metal from level `low` to `high` over `region` (0 Metal1 to 6 TopMetal2) and the cuts
+    /// that `load` needs.
+    fn stack(&mut self, region: Rect, low: usize, high: usize, load: &Load, what: &str) -> Result<()> {
+        for (layer, rect) in stack_shapes_to(region, self.router, load, low, high, what)? {
+            self.core.rect(layer, rect);
+        }
+        Ok(())
+    }
+}
+
+/// As `stack_shapes`, up to TopMetal2.
+fn stack_shapes_to(
+    region: Rect,
+    router: &Router,
+    load: &Load,
+    low: usize,
+    high: usize,
+    what: &str,
+) -> Result<Vec<(Layer, Rect)>> {
+    if high <= 5 {
+        return stack_shapes(region, router, load, low, high, what);
+    }
+    let mut shapes = stack_shapes(region, router, load, low, 5, what)?;
+    shapes.push((TOPMETAL2.drawing, region));
+    let cuts = router.cuts(Conductor::TopVia2, region.shrunk(layers::TOPVIA2_ENCLOSURE), load, what)?;
+    shapes.extend(cuts.into_iter().map(|cut| (layers::TOPVIA2, cut)));
+    Ok(shapes)
 }

@@ -63,6 +63,9 @@ enum Command {
         wiring: PathBuf,
         #[command(flatten)]
         devices: DeviceOptions,
+        /// Largest DC current of each bias device pin.
+        #[arg(long, value_name = "FILE", default_value = "data/bias_currents.txt")]
+        bias_currents: PathBuf,
         /// Folder to write the schematics and the core's layout to.
         #[arg(long, value_name = "DIR", default_value = "build")]
         out: PathBuf,
@@ -435,7 +438,12 @@ fn build(device_dir: &Path, limits: &Path, out: &Path) -> Result<(), GenError> {
 
 /// The mixer block's schematics, the tuned load sized on the output wiring of the extracted
 /// kemiq_gilbert in `wiring`, both cells of the block alike.
-fn mixer_views(wiring: &Path, devices: &DeviceOptions, out: &Path) -> Result<(), GenError> {
+fn mixer_views(
+    wiring: &Path,
+    devices: &DeviceOptions,
+    bias_currents: &Path,
+    out: &Path,
+) -> Result<(), GenError> {
     let cell = GilbertCell::default();
     let per_cell = kemiq_check::coupling::output_wiring(wiring)?;
     let spec = MixerSpec {
@@ -466,8 +474,21 @@ fn mixer_views(wiring: &Path, devices: &DeviceOptions, out: &Path) -> Result<(),
     let loads = gilbert_loads(&cell)?;
     let gilbert_library = cell.layout(&devices.devices, &limits, &loads)?;
     let tail = tail_cell(&cell)?.layout(&devices.devices, &limits, &loads)?;
-    let core_layout =
-        mixer_layout::layout(&block, &devices.devices, &gilbert_library, &tail, &limits)?;
+    let bias_currents = mixer_bias::Currents::load(bias_currents)?;
+    let (bias_library, routed) =
+        mixer_bias::drawn(block.core(), &devices.devices, &bias_currents, &limits)?;
+    let bias = mixer_layout::BiasCell {
+        library: &bias_library,
+        routed: &routed,
+    };
+    let core_layout = mixer_layout::layout(
+        &block,
+        &devices.devices,
+        &gilbert_library,
+        &tail,
+        &bias,
+        &limits,
+    )?;
     let gds = out.join(format!("{}.gds", mixer::CORE));
     core_layout
         .library
@@ -933,8 +954,9 @@ impl Command {
             Command::Mixer {
                 wiring,
                 devices,
+                bias_currents,
                 out,
-            } => mixer_views(wiring, devices, out)?,
+            } => mixer_views(wiring, devices, bias_currents, out)?,
             Command::MixerBias {
                 devices,
                 currents,
