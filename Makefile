@@ -98,6 +98,7 @@ size: $(KEMIQ) | kit
 # block and report their capacity
 currents: views | kit
 	$(KEMIQ) currents --cell kemiq_gilbert build/kemiq_gilbert.gds
+	$(KEMIQ) currents --cell kemiq_mixer_tail build/kemiq_mixer_tail.gds
 	for cell in $(SPIRALS); do $(KEMIQ) currents --cell $$cell build/$$cell.gds; done
 
 # need poppler-utils; the tables are committed, so no build runs these

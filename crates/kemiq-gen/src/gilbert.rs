@@ -78,7 +78,7 @@ impl BranchLoads {
         }
     }
 
-    fn validate(&self) -> Result<()> {
+    pub(crate) fn validate(&self) -> Result<()> {
         let values = [
             ("tail factor", self.tail_factor),
             ("current gain", self.current_gain),

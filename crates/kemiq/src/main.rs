@@ -367,7 +367,11 @@ fn build(device_dir: &Path, limits: &Path, out: &Path) -> Result<(), GenError> {
     tail.layout(device_dir, &limits, &loads)?
         .save(&gds)
         .map_err(|e| GenError::Layout(format!("writing {}: {e}", gds.display())))?;
-    println!("{}: {} tail resistor bars", mixer_tail::CELL, tail.resistor_bars());
+    println!(
+        "{}: {} tail resistor bars",
+        mixer_tail::CELL,
+        tail.resistor_bars()
+    );
 
     let process = Process::from_env().map_err(|e| GenError::Param(e.to_string()))?;
     write_include(&out.join("spice/spirals.lib"), &process)?;
@@ -663,13 +667,14 @@ fn currents(cell_name: &str, device_dir: &Path, limits: &Path, gds: &Path) -> Re
     let limits = Limits::load(limits)?;
 
     // a spiral cell carries no DC in any built block, so its capacity is reported
-    if cell_name != gilbert::CELL {
+    if cell_name != gilbert::CELL && cell_name != mixer_tail::CELL {
         let spirals = spiral::first_cells()?;
         let Some(spiral) = spirals.iter().find(|s| s.cell_name() == cell_name) else {
             let known: Vec<String> = spirals.iter().map(|s| s.cell_name()).collect();
             return Err(GenError::Param(format!(
-                "no built cell named {cell_name}; the check knows {} and {}",
+                "no built cell named {cell_name}; the check knows {}, {} and {}",
                 gilbert::CELL,
+                mixer_tail::CELL,
                 known.join(", ")
             )));
         };
@@ -691,20 +696,36 @@ fn currents(cell_name: &str, device_dir: &Path, limits: &Path, gds: &Path) -> Re
 
     let cell = GilbertCell::default();
     let loads = gilbert_loads(&cell)?;
-    println!(
-        "{}: tail {:.2} mA x {}, base at gain {}, VCE {} V quad and {} V data, \
-         thermal resistance {:.0} K/W quad and {:.0} K/W data",
-        gilbert::CELL,
-        cell.tail_current() * 1e3,
-        loads.tail_factor,
-        loads.current_gain,
-        loads.quad_vce,
-        loads.data_vce,
-        loads.quad_thermal_resistance,
-        loads.data_thermal_resistance
-    );
-    let branches = cell.branches(device_dir, &limits, &loads)?;
-    let report = current::check(gds, gilbert::CELL, &limits, &branches)?;
+    let branches = if cell_name == mixer_tail::CELL {
+        let tail = tail_cell(&cell)?;
+        println!(
+            "{}: tail {:.2} mA x {}, a third in each device, base at gain {}, VCE {} V, \
+             thermal resistance {:.0} K/W, {} resistor bars",
+            mixer_tail::CELL,
+            cell.tail_current() * 1e3,
+            loads.tail_factor,
+            loads.current_gain,
+            loads.data_vce,
+            loads.data_thermal_resistance,
+            tail.resistor_bars()
+        );
+        tail.branches(device_dir, &limits, &loads)?
+    } else {
+        println!(
+            "{}: tail {:.2} mA x {}, base at gain {}, VCE {} V quad and {} V data, \
+             thermal resistance {:.0} K/W quad and {:.0} K/W data",
+            gilbert::CELL,
+            cell.tail_current() * 1e3,
+            loads.tail_factor,
+            loads.current_gain,
+            loads.quad_vce,
+            loads.data_vce,
+            loads.quad_thermal_resistance,
+            loads.data_thermal_resistance
+        );
+        cell.branches(device_dir, &limits, &loads)?
+    };
+    let report = current::check(gds, cell_name, &limits, &branches)?;
     print!("{}", report.table());
     println!(
         "checked {} sections in {:.1} ms",
