@@ -203,7 +203,7 @@ The TopMetal1 leads and underpass ends of kemiq_spiral_two_turn carry 32.39 mA a
 Not covered
 -----------
 
-The check covers DC only. AC currents, the RMS current of the LO-driven quad and the peak currents of data edges are not checked. The emitter window and the Metal1 of each emitter finger are not described, because the current there flows sideways over less than 0.3 um from the window to the PCell's Via1, which no cut line describes. The PCell's emitter Via1 array is checked instead. Current along the length of the Metal1 pin bars, the substrate tie and vss, which carry no DC, and heat from neighbouring devices are not covered. The narrow-line rule is applied to the total width on a cut line, also where the line crosses several conductors. VCE at the 3.6 V end of the supply range is not used. No built block passes DC through a spiral, so the spiral cells are checked for capacity only, and the wiring of kemiq_mixer_core, which is not built, is not checked. The 45-degree middle of a TopMetal1 underpass is not measured (see Spiral cells). In kemiq_gilbert the current crosses the Metal2 collector strap and the PCell's Metal2 emitter bar over about 1.5 um, from the Via1 row to the Via2 rows, along the full 18.5 um of the device. That short crossing and the Metal3 to Metal5 plates between stacked cuts are not measured. The devices sit side by side in up to two columns, and the heat of a neighbour is not added to a device's own.
+The check covers DC only. AC currents, the RMS current of the LO-driven quad and the peak currents of data edges are not checked. The emitter window and the Metal1 of each emitter finger are not described, because the current there flows sideways over less than 0.3 um from the window to the PCell's Via1, which no cut line describes. The PCell's emitter Via1 array is checked instead. Current along the length of the Metal1 pin bars, the substrate tie and vss, which carry no DC, and heat from neighbouring devices are not covered. The narrow-line rule is applied to the total width on a cut line, also where the line crosses several conductors. VCE at the 3.6 V end of the supply range is not used. No built block passes DC through a spiral, so the spiral cells are checked for capacity only. Of the wiring of kemiq_mixer_core, which is not built, only kemiq_mixer_tail is checked. The 45-degree middle of a TopMetal1 underpass is not measured (see Spiral cells). In kemiq_gilbert the current crosses the Metal2 collector strap and the PCell's Metal2 emitter bar over about 1.5 um, from the Via1 row to the Via2 rows, along the full 18.5 um of the device. That short crossing and the Metal3 to Metal5 plates between stacked cuts are not measured. The devices sit side by side in up to two columns, and the heat of a neighbour is not added to a device's own.
 
 Routing
 -------
@@ -302,3 +302,61 @@ The PCell's own contact bars, pin bar and emitter Via1 set the number of devices
      - 17.27, 12.21, 10.45 mA
 
 One Nx = 10 device per transistor therefore cannot pass at 18.75 mA, nor at the nominal 15 mA. Even with each collector bar counted as ten contacts, its length over the contact width, the bars would carry 16.2 mA at 125 °C. By the bar rule, the 18.75 mA of a data transistor takes three Nx = 10 devices in parallel and the 9.375 mA of a quad transistor takes two, before any heat from neighbouring devices. The cargo test ``one_device_fewer_per_transistor_is_refused_at_the_contacts`` builds the cell with one device fewer in either role, and the router refuses the layout and the branch list at the collector contact bars of the first device.
+
+kemiq_mixer_tail today
+----------------------
+
+kemiq_mixer_tail holds the cell-select pairs, the three tail devices and the tail resistor of the mixer core in one column of nine npn13G2 with Nx = 10. In a held state one select pair, the tail devices and the resistor each carry the whole tail, 18.75 mA with the tail factor, so each device carries 6.25 mA and each base 0.0625 mA. Every trunk (tail_0, tail_90, sel and the emitter trunk) is judged at 18.75 mA where it carries all of it, sel both below and above the tail devices. Each base track carries the base current of its three devices, 0.1875 mA. The tail resistor is 24 rppd bars in parallel, so each head carries 0.781 mA through the PCell's contact bar and the Via1 to TopVia1 stack above it. The TopMetal1 bar that joins the upper heads, the TopVia2 of its pad under the emitter trunk and the vss bar that joins the lower heads are judged at 18.75 mA. The branches come from the same plan that ``kemiq build`` draws.
+
+The figures below come from ``kemiq currents --cell kemiq_mixer_tail build/kemiq_mixer_tail.gds`` as ``make currents`` ran it on ``build`` at commit 05fa5d2. The run checked 479 sections and passed. Every device gives the figures of a data device of kemiq_gilbert at 6.25 mA (see kemiq_gilbert today), the worst of them the collector contact bars at +8.2 percent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Section
+     - Drawn
+     - Needed
+     - Heated by
+     - Margin
+   * - rppd head contact bar, 0.781 mA
+     - 5
+     - 5
+     - die, 125 °C
+     - +3.6 %
+   * - rppd head TopVia1
+     - 3
+     - 2
+     - die, 125 °C
+     - +190.2 %
+   * - rppd head Via1 to Via4
+     - 24 each
+     - 4
+     - die, 125 °C
+     - +563.3 %
+   * - emitter bar, TopMetal1, 18.75 mA
+     - 3.000 um
+     - 2.773 um
+     - a select device, 131.3 °C
+     - +8.2 %
+   * - pad TopVia2, 18.75 mA
+     - 6
+     - 5
+     - a select device, 131.3 °C
+     - +44.2 %
+   * - vss bar, TopMetal1, 18.75 mA
+     - 3.000 um
+     - 2.316 um
+     - die, 125 °C
+     - +29.5 %
+   * - trunks, TopMetal2, 18.75 mA
+     - 3.860 um
+     - 2.600 um
+     - a device, 131.3 °C
+     - +48.5 %
+   * - base tracks, Metal2, 0.1875 mA
+     - 0.300 um
+     - 0.200 um
+     - a device, 131.3 °C
+     - +44.2 %
+
+The worst section of the cell is the contact bar of an rppd head, at +3.6 percent. The resistor sits beside the column, clear of every device's outline, so its heads are judged at the die's 125 °C. At the 131.3 °C of a tail device they would carry 0.676 mA, 13.5 percent short, and the heat of the resistor's own 7 mW is not added. The rppd body is not described, because the limits table rates metals and cuts only. Its 0.781 mA per bar stays within the 1.30 mA that 1.2 mA/um over 2 um gives at 125 °C, which the sizing of the bar count holds.
