@@ -35,19 +35,25 @@ pub const INSTANCES: [&str; 10] = [
     "xrtail",
 ];
 
-/// Rows of the column from the bottom: the select devices of the second cell under the tail
-/// devices, the select devices of the first cell over them.
+/// Rows of the column from the bottom: the tail devices, the select devices of the second
+/// cell, then over a gap that holds both collector ports the select devices of the first.
 const ROWS: [(&str, &str, &str, &str); 9] = [
-    ("qsel90_3", "tail_90", "bn", "sel"),
-    ("qsel90_2", "tail_90", "bn", "sel"),
-    ("qsel90_1", "tail_90", "bn", "sel"),
     ("qtail_3", "sel", "tail_base", "tail_emitter"),
     ("qtail_2", "sel", "tail_base", "tail_emitter"),
     ("qtail_1", "sel", "tail_base", "tail_emitter"),
+    ("qsel90_3", "tail_90", "bn", "sel"),
+    ("qsel90_2", "tail_90", "bn", "sel"),
+    ("qsel90_1", "tail_90", "bn", "sel"),
     ("qsel0_1", "tail_0", "bp", "sel"),
     ("qsel0_2", "tail_0", "bp", "sel"),
     ("qsel0_3", "tail_0", "bp", "sel"),
 ];
+
+/// First row above the gap.
+const ABOVE_GAP: usize = 6;
+
+/// Height of each collector port pad, which holds three rows of TopVia2 onto its trunk.
+const PAD_HEIGHT: i32 = 6000;
 
 const TRACK_WIDTH: i32 = 300;
 const TRACK_GAP: i32 = 300;
@@ -57,6 +63,7 @@ const MARGIN: i32 = 3000;
 /// height of the via stack at each resistor head
 const HEAD_STACK: i32 = 3000;
 const RESISTOR_GAP: i32 = 600;
+const RESISTOR_ROWS: i32 = 3;
 const TOP_SPACE: i32 = 2000;
 
 const NO_PINS: PinLayers = PinLayers {
@@ -64,6 +71,13 @@ const NO_PINS: PinLayers = PinLayers {
     text: layers::TEXT,
     text_name: "TEXT",
 };
+
+/// The drawn tail cell and its collector port pads, in the cell's coordinates.
+pub struct TailLayout {
+    pub library: GdsLibrary,
+    pub tail_0: Rect,
+    pub tail_90: Rect,
+}
 
 /// The select pairs, the tail devices and the tail resistor of the mixer core.
 #[derive(Clone, Debug)]
@@ -183,11 +197,11 @@ impl TailCell {
         device_dir: &Path,
         limits: &Limits,
         loads: &BranchLoads,
-    ) -> Result<GdsLibrary> {
+    ) -> Result<TailLayout> {
         self.with_plan(device_dir, limits, loads, |plan, router| {
             let mut cell = CellBuilder::new(CELL);
 
-            // devices
+            // devices, and the rings joined across the gap
             for device in &plan.devices {
                 cell.instance(&plan.view.name, device.dx, device.dy);
                 device
@@ -195,6 +209,7 @@ impl TailCell {
                     .draw(&mut cell, router, &device.load, device.name)?;
                 route::substrate_tie(&mut cell, &device.stack.ring);
             }
+            cell.rect(METAL1.drawing, plan.gap_strap);
             let rings: Vec<_> = plan.devices.iter().map(|d| d.stack.ring).collect();
             cell.rects(METAL1.drawing, &route::ring_bridges(&rings));
 
@@ -220,43 +235,69 @@ impl TailCell {
                 cell.rect(METAL1.drawing, device.stub.metal);
                 cell.rect(layers::VIA1, device.stub.via);
             }
-            for (metal, rect, name) in &plan.ports {
-                cell.port(*metal, *rect, name);
+
+            // collector pads
+            let whole = Load::new(plan.whole, plan.wire_heating.clone());
+            for pad in &plan.pads {
+                cell.rect(TOPMETAL1.drawing, pad.crossing.bar);
+                pad.crossing.draw(
+                    &mut cell,
+                    router,
+                    &whole,
+                    &format!("{} pad TopVia2", pad.net),
+                )?;
+                cell.port(TOPMETAL1, pad.port, pad.net);
             }
 
             // tail resistor
             let resistor = &plan.resistor;
-            for (x, y) in &resistor.origins {
-                cell.instance(&plan.bar_view.name, *x, *y);
-            }
-            for head in &resistor.heads {
-                for (layer, rect) in &head.shapes {
-                    cell.rect(*layer, *rect);
+            let load = Load::new(resistor.row_sizing, plan.wire_heating.clone());
+            for row in &resistor.rows {
+                for (x, y) in &row.origins {
+                    cell.instance(&plan.bar_view.name, *x, *y);
                 }
+                for head in &row.heads {
+                    for (layer, rect) in &head.shapes {
+                        cell.rect(*layer, *rect);
+                    }
+                }
+                cell.rect(TOPMETAL1.drawing, row.emitter_bar);
+                cell.rect(TOPMETAL1.drawing, row.pad.bar);
+                row.pad
+                    .draw(&mut cell, router, &load, "tail resistor TopVia2")?;
+                cell.rect(TOPMETAL1.drawing, row.vss.bar);
+                row.vss
+                    .draw(&mut cell, router, &load, "tail resistor vss TopVia2")?;
             }
-            cell.rect(TOPMETAL1.drawing, resistor.emitter_bar);
-            cell.rect(TOPMETAL1.drawing, resistor.crossing.bar);
-            cell.rect(TOPMETAL2.drawing, resistor.trunk);
-            let whole = Load::new(plan.whole, plan.wire_heating.clone());
-            resistor
-                .crossing
-                .draw(&mut cell, router, &whole, "tail resistor TopVia2")?;
-            cell.rect(TOPMETAL1.drawing, resistor.vss_bar);
-            cell.port(TOPMETAL1, resistor.vss_port, "vss");
-            cell.rect(METAL1.drawing, plan.ring_strap);
+            cell.rect(TOPMETAL2.drawing, resistor.extension.rect);
+            cell.rect(TOPMETAL2.drawing, resistor.vss_column.rect);
+            cell.port(TOPMETAL2, resistor.vss_port, "vss");
+            cell.rects(METAL1.drawing, &plan.ring_strap);
 
             let mut structs = plan.view.structs.clone();
             structs.extend(plan.bar_view.structs.iter().cloned());
             structs.push(cell.finish());
-            Ok(kemiq_layout::cell::library(structs))
+            let pad = |net: &str| {
+                plan.pads
+                    .iter()
+                    .find(|p| p.net == net)
+                    .map(|p| p.crossing.bar)
+                    .expect("a pad of each collector port")
+            };
+            Ok(TailLayout {
+                library: kemiq_layout::cell::library(structs),
+                tail_0: pad("tail_0"),
+                tail_90: pad("tail_90"),
+            })
         })
     }
 
     /// Every DC path of the cell as `layout` draws it, for the current-density check: each
     /// device's collector and emitter from the PCell up to the TopVia2 on its trunk and its base
-    /// from the PCell's contacts to the Via1 of its stub, each trunk and base track where it
-    /// carries the most, each resistor head at its bar's share, and the resistor's TopMetal1
-    /// bars and pad at the whole tail.
+    /// from the PCell's contacts to the Via1 of its stub, each trunk, base track and column
+    /// where it carries the most, each collector pad and its TopVia2 at the whole tail, each
+    /// resistor head at its bar's share, and each resistor row's TopMetal1 bars and TopVia2 at
+    /// the row's share.
     pub fn branches(
         &self,
         device_dir: &Path,
@@ -271,6 +312,7 @@ impl TailCell {
             }
             branches.extend(plan.trunk_branches());
             branches.extend(plan.track_branches());
+            branches.extend(plan.pad_branches());
             branches.extend(plan.resistor_branches());
             Ok(branches)
         })
@@ -325,6 +367,15 @@ struct Track {
     probe_y: i32,
 }
 
+/// A collector port: the TopMetal1 pad over its trunk in the gap, the port on its left end.
+struct Pad {
+    net: &'static str,
+    crossing: Crossing,
+    port: Rect,
+    /// between the port and the TopVia2
+    probe_x: i32,
+}
+
 /// One end of an rppd bar: the PCell's Metal1 over its contact bar, and the stack to TopMetal1.
 struct Head {
     label: String,
@@ -334,21 +385,34 @@ struct Head {
     shapes: Vec<(Layer, Rect)>,
 }
 
-/// The rppd bars in one row left of the column, their heads and the TopMetal1 bars that join
-/// them: the upper heads to the emitter trunk through a TopVia2 pad, the lower heads to vss.
-struct Resistor {
+/// One row of rppd bars left of the emitter trunk, their heads and the TopMetal1 bars that
+/// join them: the upper heads through a TopVia2 pad to the emitter trunk's extension, the
+/// lower heads through TopVia2 to the vss column.
+struct ResistorRow {
     origins: Vec<(i32, i32)>,
     /// the upper heads, then the lower heads
     heads: Vec<Head>,
     emitter_bar: Rect,
-    /// the pad under the emitter trunk's extension
-    crossing: Crossing,
-    trunk: Rect,
-    vss_bar: Rect,
-    vss_port: Rect,
-    /// where the emitter bar and the vss bar carry the whole tail
+    pad: Crossing,
+    vss: Crossing,
+    /// the row's share of the tail
+    current: f64,
+    /// where the emitter bar and the vss bar carry the row's share
     emitter_x: i32,
     vss_x: i32,
+}
+
+/// The tail resistor in rows under the tail devices.
+struct Resistor {
+    rows: Vec<ResistorRow>,
+    /// DC that every row's bars and TopVia2 are sized for, the share of the fullest row
+    row_sizing: f64,
+    /// the emitter trunk from the lowest row's pad up to the tail devices
+    extension: Trunk,
+    vss_column: Trunk,
+    vss_port: Rect,
+    /// the rightmost lower head of the top row
+    first_head: Rect,
 }
 
 /// The placement and every wire of the cell, shared by the layout and the branch list.
@@ -356,14 +420,16 @@ struct Plan<'a> {
     view: &'a DeviceView,
     bar_view: &'a DeviceView,
     devices: Vec<Placed>,
+    /// Metal1 from the ring under the gap to the ring over it
+    gap_strap: Rect,
     /// tail_0, tail_90, sel and the emitter trunk over the tail devices
     trunks: Vec<Trunk>,
     tracks: Vec<Track>,
-    /// the collector ports
-    ports: Vec<(Metal, Rect, &'static str)>,
+    /// tail_0, then tail_90
+    pads: Vec<Pad>,
     resistor: Resistor,
-    /// Metal1 from the rings to the last lower head, which carries only their leakage
-    ring_strap: Rect,
+    /// Metal1 from the rings to the top row's first lower head, which carries only their leakage
+    ring_strap: [Rect; 2],
     /// DC of the whole tail, and the heating that the wires are sized for
     whole: f64,
     current_gain: f64,
@@ -383,10 +449,22 @@ impl<'a> Plan<'a> {
         let current = cell.device_current(loads);
         let whole = current * 3.0;
 
-        // devices
+        // devices, and the gap for the collector pads
+        let tm1_c_above = stack.tm1_c.y1 - stack.bbox.y1;
+        let tm1_e_above = stack.tm1_e.y0 - stack.bbox.y0;
+        let gap_below = tm1_c_above + layers::TOPMETAL1_SPACE;
+        let gap = snap(
+            gap_below + 2 * PAD_HEIGHT + layers::TOPMETAL2_SPACE + layers::TOPMETAL1_SPACE
+                - tm1_e_above
+                + route::GRID
+                - 1,
+        );
         let mut stacks = Vec::new();
         for (row, (name, ..)) in ROWS.iter().enumerate() {
-            let (dx, dy) = rows.offsets(view.bbox, Side::Centre, row as i32, 1)?[0];
+            let (dx, mut dy) = rows.offsets(view.bbox, Side::Centre, row as i32, 1)?[0];
+            if row >= ABOVE_GAP {
+                dy += gap;
+            }
             let heating = Heating::Device {
                 name: format!("x{name}"),
                 current,
@@ -398,9 +476,16 @@ impl<'a> Plan<'a> {
             s.check_pcell(router, &load, name)?;
             stacks.push((dx, dy, s, load));
         }
-        let wire_heating = stacks[4].3.heating.clone();
+        let wire_heating = stacks[1].3.heating.clone();
         let wire = |amperes: f64| Load::new(amperes, wire_heating.clone());
         let row = |index: usize| &stacks[index].2;
+        let (below, above) = (row(ABOVE_GAP - 1).ring, row(ABOVE_GAP).ring);
+        let gap_strap = Rect::new(
+            below.outer.x0,
+            below.inner.y1,
+            below.inner.x0,
+            above.inner.y0,
+        );
 
         // trunk columns over the bars
         let first = row(0);
@@ -419,9 +504,27 @@ impl<'a> Plan<'a> {
             ));
         }
         let bottom = -MARGIN;
-        let top = rows.bottom(ROWS.len() as i32) + MARGIN;
+        let top = rows.bottom(ROWS.len() as i32) + gap + MARGIN;
         let between = |lower: Rect, upper: Rect| (lower.y1 + upper.y0) / 2;
-        let emitter = Rect::new(column_c.0, row(3).tm1_e.y0, column_c.1, row(5).tm1_e.y1);
+        let emitter = Rect::new(column_c.0, row(0).tm1_e.y0, column_c.1, row(2).tm1_e.y1);
+
+        // collector pads in the gap, tail_90's under tail_0's
+        let tail_90_y = rows.bottom(ABOVE_GAP as i32) + gap_below;
+        let tail_0_y = tail_90_y + PAD_HEIGHT + layers::TOPMETAL2_SPACE;
+        let pad_at = |y: i32| Rect::new(column_c.0, y, column_a.1, y + PAD_HEIGHT);
+        let (tail_0_pad, tail_90_pad) = (pad_at(tail_0_y), pad_at(tail_90_y));
+        let mut pads = Vec::new();
+        for (net, pad) in [("tail_0", tail_0_pad), ("tail_90", tail_90_pad)] {
+            let crossing = Crossing::of(pad, Rect::new(column_a.0, pad.y0, column_a.1, pad.y1))
+                .ok_or_else(|| GenError::Layout(format!("the {net} pad misses its trunk")))?;
+            let port = Rect::new(pad.x0, pad.y0, pad.x0 + PORT_LENGTH, pad.y1);
+            pads.push(Pad {
+                net,
+                probe_x: (port.x1 + crossing.region.x0) / 2,
+                crossing,
+                port,
+            });
+        }
 
         // tail resistor left of the emitter trunk
         let resistor = cell.resistor(
@@ -429,40 +532,38 @@ impl<'a> Plan<'a> {
             bar_view,
             &wire(whole),
             column_c,
-            row(3).tm1_e.y0,
+            row(0).tm1_e.y0,
             first.ring.outer.x0,
         )?;
 
-        let tail_0 = Rect::new(column_a.0, row(6).tm1_c.y0, column_a.1, top);
-        let tail_90 = Rect::new(column_a.0, bottom, column_a.1, row(2).tm1_c.y1);
-        let sel = Rect::new(column_b.0, row(0).tm1_e.y0, column_b.1, row(8).tm1_e.y1);
-        let tail_0_port = Rect::new(column_a.0, top - PORT_LENGTH, column_a.1, top);
-        let tail_90_port = Rect::new(column_a.0, bottom, column_a.1, bottom + PORT_LENGTH);
-
-        // the tail devices feed sel between the select pairs, which take all of it above or below
+        // sel carries the whole tail above the tail devices, and through the gap when the upper
+        // pair conducts
+        let tail_0 = Rect::new(column_a.0, tail_0_pad.y0, column_a.1, top);
+        let tail_90 = Rect::new(column_a.0, row(3).tm1_c.y0, column_a.1, tail_90_pad.y1);
+        let sel = Rect::new(column_b.0, row(0).tm1_c.y0, column_b.1, row(8).tm1_e.y1);
         let trunks = vec![
             Trunk {
                 net: "tail_0",
                 rect: tail_0,
-                probes: vec![("trunk", between(row(8).tm1_c, tail_0_port))],
+                probes: vec![("trunk", between(tail_0_pad, row(6).tm1_c))],
             },
             Trunk {
                 net: "tail_90",
                 rect: tail_90,
-                probes: vec![("trunk", between(tail_90_port, row(0).tm1_c))],
+                probes: vec![("trunk", between(row(5).tm1_c, tail_90_pad))],
             },
             Trunk {
                 net: "sel",
                 rect: sel,
                 probes: vec![
                     ("below", between(row(2).tm1_c, row(3).tm1_e)),
-                    ("above", between(row(5).tm1_c, row(6).tm1_e)),
+                    ("gap", between(row(5).tm1_c, row(6).tm1_e)),
                 ],
             },
             Trunk {
                 net: "tail_emitter",
                 rect: emitter,
-                probes: vec![("trunk", between(resistor.crossing.bar, emitter))],
+                probes: Vec::new(),
             },
         ];
 
@@ -487,8 +588,8 @@ impl<'a> Plan<'a> {
         let mut tracks = Vec::new();
         for (net, x0, y0, y1) in [
             ("bp", right, row(6).b_bar.y0 - ENDCAP, top),
-            ("bn", right, bottom, row(2).b_bar.y1 + ENDCAP),
-            ("tail_base", left, bottom, row(5).b_bar.y1 + ENDCAP),
+            ("bn", right, bottom, row(5).b_bar.y1 + ENDCAP),
+            ("tail_base", left, bottom, row(2).b_bar.y1 + ENDCAP),
         ] {
             let rect = Rect::new(x0, y0, x0 + TRACK_WIDTH, y1);
             router.strap_width(
@@ -503,7 +604,7 @@ impl<'a> Plan<'a> {
                 (port, between(stubs[8].via, port))
             } else {
                 let port = Rect::new(rect.x0, bottom, rect.x1, bottom + PORT_LENGTH);
-                let lowest = if net == "bn" { 0 } else { 3 };
+                let lowest = if net == "bn" { 3 } else { 0 };
                 (port, between(port, stubs[lowest].via))
             };
             tracks.push(Track {
@@ -555,20 +656,21 @@ impl<'a> Plan<'a> {
             });
         }
 
-        let ring = devices[3].stack.ring;
-        let head = resistor.heads.last().expect("a head").plate;
+        let ring = devices[0].stack.ring;
+        let head = resistor.first_head;
         let y = (head.y0 + head.y1) / 2;
-        let ring_strap = Rect::new(head.x1 - ENDCAP, y - 500, ring.inner.x0, y + 500);
+        let ring_strap = [
+            Rect::new(head.x1 - ENDCAP, y - 500, ring.inner.x0, y + 500),
+            Rect::new(ring.outer.x0, y - 500, ring.inner.x0, ring.inner.y0),
+        ];
         Ok(Plan {
             view,
             bar_view,
             devices,
+            gap_strap,
             trunks,
             tracks,
-            ports: vec![
-                (TOPMETAL2, tail_0_port, "tail_0"),
-                (TOPMETAL2, tail_90_port, "tail_90"),
-            ],
+            pads,
             resistor,
             ring_strap,
             whole,
@@ -654,10 +756,15 @@ impl<'a> Plan<'a> {
         }
     }
 
-    /// Each trunk at each height where it carries the whole tail.
+    /// Each trunk and column at each height where it carries the whole tail.
     fn trunk_branches(&self) -> Vec<Branch> {
+        let resistor = &self.resistor;
         let mut branches = Vec::new();
-        for trunk in &self.trunks {
+        for trunk in self
+            .trunks
+            .iter()
+            .chain([&resistor.extension, &resistor.vss_column])
+        {
             let heating = self.hottest_under(&trunk.rect);
             for (label, y) in &trunk.probes {
                 branches.push(Branch {
@@ -693,71 +800,100 @@ impl<'a> Plan<'a> {
             .collect()
     }
 
-    /// Each head at its bar's share of the tail, then the emitter bar with the pad's TopVia2
-    /// and the vss bar at the whole tail.
+    /// Each collector pad between its port and its TopVia2, and the TopVia2, at the whole tail.
+    fn pad_branches(&self) -> Vec<Branch> {
+        self.pads
+            .iter()
+            .map(|pad| {
+                let (bar, region) = (pad.crossing.bar, pad.crossing.region);
+                Branch {
+                    name: format!("{} pad", pad.net),
+                    net: pad.net.to_string(),
+                    current: self.whole,
+                    sections: vec![
+                        route::section(
+                            "pad",
+                            route::across_horizontal(Conductor::TopMetal1, bar, pad.probe_x),
+                            &self.hottest_under(&bar),
+                        ),
+                        route::section(
+                            "pad TopVia2",
+                            route::cuts_probe(Conductor::TopVia2, region),
+                            &self.hottest_under(&region),
+                        ),
+                    ],
+                }
+            })
+            .collect()
+    }
+
+    /// Each head at its bar's share of the tail, then in each row the emitter bar with its
+    /// pad's TopVia2 and the vss bar with its TopVia2 at the row's share.
     fn resistor_branches(&self) -> Vec<Branch> {
-        let resistor = &self.resistor;
-        let per_bar = self.whole / resistor.origins.len() as f64;
+        let rows = &self.resistor.rows;
+        let bars: usize = rows.iter().map(|row| row.origins.len()).sum();
+        let per_bar = self.whole / bars as f64;
         let mut branches = Vec::new();
-        for head in &resistor.heads {
-            let heating = self.hottest_under(&head.plate);
-            let mut sections = vec![route::section(
-                "contact bar",
-                route::cuts_probe(Conductor::Cont, head.contacts),
-                &heating,
-            )];
-            for layer in [
-                Conductor::Via1,
-                Conductor::Via2,
-                Conductor::Via3,
-                Conductor::Via4,
-                Conductor::TopVia1,
-            ] {
-                sections.push(route::section(
-                    &format!("{} stack", layer.name()),
-                    route::cuts_probe(layer, head.plate),
+        for (index, row) in rows.iter().enumerate() {
+            for head in &row.heads {
+                let heating = self.hottest_under(&head.plate);
+                let mut sections = vec![route::section(
+                    "contact bar",
+                    route::cuts_probe(Conductor::Cont, head.contacts),
                     &heating,
-                ));
+                )];
+                for layer in [
+                    Conductor::Via1,
+                    Conductor::Via2,
+                    Conductor::Via3,
+                    Conductor::Via4,
+                    Conductor::TopVia1,
+                ] {
+                    sections.push(route::section(
+                        &format!("{} stack", layer.name()),
+                        route::cuts_probe(layer, head.plate),
+                        &heating,
+                    ));
+                }
+                branches.push(Branch {
+                    name: format!("xrtail {}", head.label),
+                    net: head.net.to_string(),
+                    current: per_bar,
+                    sections,
+                });
             }
-            branches.push(Branch {
-                name: format!("xrtail {}", head.label),
-                net: head.net.to_string(),
-                current: per_bar,
-                sections,
-            });
+
+            let joins = [
+                (
+                    "emitter",
+                    "tail_emitter",
+                    row.emitter_bar,
+                    row.emitter_x,
+                    "pad",
+                    &row.pad,
+                ),
+                ("vss", "vss", row.vss.bar, row.vss_x, "vss", &row.vss),
+            ];
+            for (what, net, bar, x, via, crossing) in joins {
+                branches.push(Branch {
+                    name: format!("xrtail row {} {what} bar", index + 1),
+                    net: net.into(),
+                    current: row.current,
+                    sections: vec![
+                        route::section(
+                            "bar",
+                            route::across_horizontal(Conductor::TopMetal1, bar, x),
+                            &self.hottest_under(&bar),
+                        ),
+                        route::section(
+                            &format!("{via} TopVia2"),
+                            route::cuts_probe(Conductor::TopVia2, crossing.region),
+                            &self.hottest_under(&crossing.region),
+                        ),
+                    ],
+                });
+            }
         }
-        let emitter_heating = self.hottest_under(&resistor.emitter_bar);
-        branches.push(Branch {
-            name: "xrtail emitter bar".into(),
-            net: "tail_emitter".into(),
-            current: self.whole,
-            sections: vec![
-                route::section(
-                    "bar",
-                    route::across_horizontal(
-                        Conductor::TopMetal1,
-                        resistor.emitter_bar,
-                        resistor.emitter_x,
-                    ),
-                    &emitter_heating,
-                ),
-                route::section(
-                    "pad TopVia2",
-                    route::cuts_probe(Conductor::TopVia2, resistor.crossing.region),
-                    &self.hottest_under(&resistor.crossing.region),
-                ),
-            ],
-        });
-        branches.push(Branch {
-            name: "xrtail vss bar".into(),
-            net: "vss".into(),
-            current: self.whole,
-            sections: vec![route::section(
-                "bar",
-                route::across_horizontal(Conductor::TopMetal1, resistor.vss_bar, resistor.vss_x),
-                &self.hottest_under(&resistor.vss_bar),
-            )],
-        });
         branches
     }
 }
@@ -784,9 +920,10 @@ fn stub(s: &DeviceStack, x0: i32) -> Stub {
 }
 
 impl TailCell {
-    /// The bars of the tail resistor in one row, each head on a stack to a TopMetal1 bar: the
-    /// upper heads to a bar that meets the emitter trunk, extended down past the lowest
-    /// emitter bar at `lowest`, the lower heads to the vss bar.
+    /// The bars of the tail resistor in rows left of the emitter trunk, the top row's upper
+    /// heads under the lowest emitter bar at `lowest`. In each row the upper heads sit on
+    /// stacks to a TopMetal1 bar that reaches the emitter trunk, extended down over every
+    /// row, and the lower heads on stacks to a vss bar that reaches a vss column at the left.
     fn resistor(
         &self,
         router: &Router,
@@ -811,49 +948,29 @@ impl TailCell {
         ends.sort_by_key(|end| end.y0);
         let (low, high) = (ends[0], ends[1]);
         let bars = self.resistor.segments as i32;
+        let per_row = (bars + RESISTOR_ROWS - 1) / RESISTOR_ROWS;
         let per_bar = Load::new(
             whole.current / f64::from(bars as u32),
             whole.heating.clone(),
         );
+        let share = |count: i32| whole.current * f64::from(count as u32) / f64::from(bars as u32);
+        let row_load = Load::new(share(per_row), whole.heating.clone());
         let bar_height = router.strap_width(
             Conductor::TopMetal1,
-            whole,
+            &row_load,
             HEAD_STACK,
             HEAD_STACK,
             "tail resistor bar",
         )?;
         let pitch = view.bbox.width() + RESISTOR_GAP;
         let row_right = column_c.0.min(ring_left) - layers::TOPMETAL1_SPACE - TOP_SPACE;
-        let row_left = row_right - bars * pitch;
-
-        // upper stacks under the lowest emitter bar
-        let pad_height = bar_height.max(3 * layers::TOPVIA2_PITCH + 200);
-        let pad_y0 = lowest - layers::TOPMETAL1_SPACE - pad_height;
-        let y = pad_y0 - high.y0;
-        let mut origins = Vec::new();
-        let mut upper = Vec::new();
-        let mut lower = Vec::new();
-        for index in 0..bars {
-            let x = row_left + index * pitch - view.bbox.x0;
-            origins.push((x, y));
-            let h = high.shifted(x, y);
-            let l = low.shifted(x, y);
-            upper.push((h, Rect::new(h.x0, h.y0, h.x1, h.y0 + HEAD_STACK)));
-            lower.push((l, Rect::new(l.x0, l.y1 - HEAD_STACK, l.x1, l.y1)));
-        }
-        let mut heads = Vec::new();
-        let ends = upper.iter().map(|end| ("upper", "tail_emitter", end));
-        let ends = ends.chain(lower.iter().map(|end| ("lower", "vss", end)));
-        for (index, (side, net, (contacts, plate))) in ends.enumerate() {
-            let what = format!("tail resistor head {}", index + 1);
-            heads.push(Head {
-                label: format!("{side} {}", index % bars as usize + 1),
-                net,
-                contacts: *contacts,
-                plate: *plate,
-                shapes: stack_shapes(*plate, router, &per_bar, 0, 5, &what)?,
-            });
-        }
+        let row_left = row_right - per_row * pitch;
+        let head_span = (high.y0 - low.y1) + 2 * HEAD_STACK;
+        let row_pitch = head_span + layers::TOPMETAL1_SPACE;
+        let vss_column = (
+            row_left - layers::TOPMETAL2_SPACE - PORT_LENGTH - layers::TOPVIA2_PITCH,
+            row_left - layers::TOPMETAL2_SPACE,
+        );
         let span = |plates: &[(Rect, Rect)]| {
             plates
                 .iter()
@@ -861,29 +978,110 @@ impl TailCell {
                 .reduce(|a, b| a.union(&b))
                 .expect("a bar")
         };
-        let (up, down) = (span(&upper), span(&lower));
-        let emitter_bar = Rect::new(up.x0, up.y0, column_c.1, up.y0 + bar_height);
-        let pad = Rect::new(column_c.0, pad_y0, column_c.1, pad_y0 + pad_height);
-        let trunk = Rect::new(column_c.0, pad.y0, column_c.1, lowest);
-        let crossing = Crossing::of(pad, trunk)
-            .ok_or_else(|| GenError::Layout("the resistor bar misses the emitter trunk".into()))?;
-        let vss_bar = Rect::new(
-            down.x0 - PORT_LENGTH,
-            down.y1 - bar_height,
-            down.x1,
-            down.y1,
+
+        let mut rows = Vec::new();
+        let mut first_head = None;
+        for row in 0..RESISTOR_ROWS {
+            let in_row = per_row.min(bars - row * per_row);
+            if in_row <= 0 {
+                break;
+            }
+            let top = lowest - layers::TOPMETAL1_SPACE - row * row_pitch;
+            let y = top - HEAD_STACK - high.y0;
+            let mut origins = Vec::new();
+            let mut upper = Vec::new();
+            let mut lower = Vec::new();
+            for index in 0..in_row {
+                let x = row_right - (index + 1) * pitch + RESISTOR_GAP - view.bbox.x0;
+                origins.push((x, y));
+                let h = high.shifted(x, y);
+                let l = low.shifted(x, y);
+                upper.push((h, Rect::new(h.x0, h.y0, h.x1, h.y0 + HEAD_STACK)));
+                lower.push((l, Rect::new(l.x0, l.y1 - HEAD_STACK, l.x1, l.y1)));
+            }
+            let mut heads = Vec::new();
+            let ends = upper.iter().map(|end| ("upper", "tail_emitter", end));
+            let ends = ends.chain(lower.iter().map(|end| ("lower", "vss", end)));
+            for (index, (side, net, (contacts, plate))) in ends.enumerate() {
+                let what = format!("tail resistor row {} head {}", row + 1, index + 1);
+                heads.push(Head {
+                    label: format!("row {} {side} {}", row + 1, index % in_row as usize + 1),
+                    net,
+                    contacts: *contacts,
+                    plate: *plate,
+                    shapes: stack_shapes(*plate, router, &per_bar, 0, 5, &what)?,
+                });
+            }
+            let (up, down) = (span(&upper), span(&lower));
+            if first_head.is_none() {
+                first_head = lower.first().map(|(_, plate)| *plate);
+            }
+
+            // emitter bar onto the emitter trunk, vss bar onto the vss column
+            let emitter_bar = Rect::new(up.x0, up.y1 - bar_height, column_c.1, up.y1);
+            let pad = Rect::new(
+                column_c.0,
+                up.y1 - HEAD_STACK.max(bar_height),
+                column_c.1,
+                up.y1,
+            );
+            let pad = Crossing::of(pad, Rect::new(column_c.0, pad.y0, column_c.1, pad.y1))
+                .ok_or_else(|| {
+                    GenError::Layout("a resistor row misses the emitter trunk".into())
+                })?;
+            let vss_bar = Rect::new(
+                vss_column.0,
+                down.y0,
+                down.x1,
+                down.y0 + bar_height.max(HEAD_STACK),
+            );
+            let vss = Crossing::of(
+                vss_bar,
+                Rect::new(vss_column.0, vss_bar.y0, vss_column.1, vss_bar.y1),
+            )
+            .ok_or_else(|| GenError::Layout("a resistor row misses the vss column".into()))?;
+            rows.push(ResistorRow {
+                origins,
+                heads,
+                emitter_bar,
+                pad,
+                vss,
+                current: share(in_row),
+                emitter_x: (up.x1 + column_c.0) / 2,
+                vss_x: (vss_column.1 + down.x0) / 2,
+            });
+        }
+        let (Some(top_row), Some(bottom_row), Some(first_head)) =
+            (rows.first(), rows.last(), first_head)
+        else {
+            return Err(GenError::Layout("the tail resistor has no bar".into()));
+        };
+
+        // the emitter trunk carries the whole tail above the top row, the vss column at its
+        // port, which sits on the bottom row's crossing
+        let extension = Rect::new(column_c.0, bottom_row.pad.bar.y0, column_c.1, lowest);
+        let column = Rect::new(
+            vss_column.0,
+            bottom_row.vss.bar.y0,
+            vss_column.1,
+            top_row.vss.bar.y1,
         );
-        let vss_port = Rect::new(vss_bar.x0, vss_bar.y0, vss_bar.x0 + PORT_LENGTH, vss_bar.y1);
+        let vss_port = Rect::new(column.x0, column.y0, column.x1, column.y0 + PORT_LENGTH);
         Ok(Resistor {
-            origins,
-            heads,
-            emitter_bar,
-            crossing,
-            trunk,
-            vss_bar,
+            extension: Trunk {
+                net: "tail_emitter",
+                rect: extension,
+                probes: vec![("trunk", (top_row.pad.bar.y1 + lowest) / 2)],
+            },
+            vss_column: Trunk {
+                net: "vss",
+                rect: column,
+                probes: vec![("column", (vss_port.y0 + vss_port.y1) / 2)],
+            },
             vss_port,
-            emitter_x: (up.x1 + column_c.0) / 2,
-            vss_x: (vss_port.x0 + vss_port.x1) / 2,
+            row_sizing: row_load.current,
+            first_head,
+            rows,
         })
     }
 }

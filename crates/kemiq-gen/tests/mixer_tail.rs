@@ -98,6 +98,7 @@ fn tail_check(test: &str) -> (TailCell, Vec<Branch>, Report, PathBuf, PathBuf) {
     let gds = dir.join(format!("{CELL}.gds"));
     cell.layout(&dir, &limits(), &loads())
         .unwrap()
+        .library
         .save(&gds)
         .unwrap();
     let branches = cell.branches(&dir, &limits(), &loads()).unwrap();
@@ -217,9 +218,10 @@ fn garbled_rppd_line_is_refused() {
 }
 
 #[test]
-fn branches_cover_every_device_trunk_and_resistor_head() {
+fn branches_cover_every_device_trunk_pad_and_resistor_row() {
     let (_, branches, report, _, dir) = tail_check("tail-branches");
-    // by hand: 15 mA times 1.25 is 18.75 mA, a third in each device, a hundredth in each base
+    // by hand: 15 mA times 1.25 is 18.75 mA, a third in each device and in each resistor row
+    // of 8 of the 24 bars, a hundredth in each base
     let (whole, device) = (18.75e-3, 6.25e-3);
     let close = |a: f64, b: f64| (a - b).abs() < 1e-12;
     for instance in &INSTANCES[..9] {
@@ -241,17 +243,35 @@ fn branches_cover_every_device_trunk_and_resistor_head() {
     assert_eq!(find(&branches, "xqsel90_2.e").net, "sel");
     assert_eq!(find(&branches, "xqtail_3.e").net, "tail_emitter");
 
-    // the whole tail on each trunk and the resistor's bars, its base current on each track
+    // the whole tail on each trunk, the vss column and each collector pad, a row's share on
+    // its bars, the base current of three devices on each track
     for name in [
         "tail_0 trunk",
         "tail_90 trunk",
         "sel below",
-        "sel above",
+        "sel gap",
         "tail_emitter trunk",
-        "xrtail emitter bar",
-        "xrtail vss bar",
+        "vss column",
+        "tail_0 pad",
+        "tail_90 pad",
     ] {
         assert!(close(find(&branches, name).current, whole), "{name}");
+    }
+    for row in 1..=3 {
+        for (bar, via) in [("emitter", "pad TopVia2"), ("vss", "vss TopVia2")] {
+            let branch = find(&branches, &format!("xrtail row {row} {bar} bar"));
+            assert!(close(branch.current, whole / 3.0), "{}", branch.name);
+            let labels: Vec<&str> = branch.sections.iter().map(|s| s.label.as_str()).collect();
+            assert_eq!(labels, ["bar", via], "{}", branch.name);
+        }
+    }
+    for pad in ["tail_0 pad", "tail_90 pad"] {
+        let labels: Vec<&str> = find(&branches, pad)
+            .sections
+            .iter()
+            .map(|s| s.label.as_str())
+            .collect();
+        assert_eq!(labels, ["pad", "pad TopVia2"], "{pad}");
     }
     for net in ["bp", "bn", "tail_base"] {
         let track = find(&branches, &format!("{net} track"));
@@ -259,14 +279,21 @@ fn branches_cover_every_device_trunk_and_resistor_head() {
     }
     let heads: Vec<&Branch> = branches
         .iter()
-        .filter(|b| b.name.starts_with("xrtail upper ") || b.name.starts_with("xrtail lower "))
+        .filter(|b| b.name.contains(" upper ") || b.name.contains(" lower "))
         .collect();
     assert_eq!(heads.len(), 48);
+    for row in 1..=3 {
+        let prefix = format!("xrtail row {row} ");
+        assert_eq!(
+            heads.iter().filter(|h| h.name.starts_with(&prefix)).count(),
+            16
+        );
+    }
     for head in heads {
         assert!(close(head.current, whole / 24.0), "{}", head.name);
         assert_eq!(head.sections[0].label, "contact bar");
     }
-    assert_eq!(branches.len(), 27 + 5 + 3 + 48 + 2);
+    assert_eq!(branches.len(), 27 + 6 + 3 + 2 + 48 + 6);
 
     for r in report.sections() {
         assert!(r.drawn > 0.0, "{} {} finds nothing", r.branch, r.section);
@@ -278,10 +305,14 @@ fn branches_cover_every_device_trunk_and_resistor_head() {
             .find(|r| r.branch == branch && r.section == section)
             .unwrap_or_else(|| panic!("no {branch} {section}"))
     };
-    assert_eq!(figure("xrtail upper 1", "contact bar").drawn, 5.0);
+    assert_eq!(figure("xrtail row 1 upper 1", "contact bar").drawn, 5.0);
     assert_eq!(figure("xqtail_1.c", "contact bars").drawn, 50.0);
     assert_eq!(figure("xqtail_1.e", "TopVia2").drawn, 2.0);
-    assert_eq!(figure("xrtail lower 24", "contact bar").heated_by, "die");
+    assert_eq!(
+        figure("xrtail row 3 lower 8", "contact bar").heated_by,
+        "die"
+    );
+    assert_eq!(figure("tail_0 pad", "pad TopVia2").drawn, 6.0);
     assert!(report.verdict().is_ok(), "{:?}", report.verdict());
     fs::remove_dir_all(dir).unwrap();
 }
@@ -328,7 +359,8 @@ fn current_just_past_a_section_fails() {
     let (_, branches, report, gds, dir) = tail_check("tail-past");
     for (name, layer) in [
         ("tail_emitter trunk", "TopMetal2"),
-        ("xrtail upper 7", "Cont"),
+        ("xrtail row 2 upper 7", "Cont"),
+        ("xrtail row 1 emitter bar", "TopVia2"),
         ("xqsel0_2.c", "Cont"),
     ] {
         let capacity = report
@@ -359,7 +391,8 @@ fn missing_resistor_view_fails() {
             .unwrap_err()
             .to_string(),
         cell.layout(&dir, &limits(), &loads())
-            .unwrap_err()
+            .err()
+            .expect("a layout without the rppd view")
             .to_string(),
     ] {
         assert!(

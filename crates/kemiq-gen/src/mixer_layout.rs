@@ -1,0 +1,865 @@
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use gds21::{GdsElement, GdsLibrary, GdsStruct};
+
+use crate::error::{GenError, Result};
+use crate::gilbert;
+use crate::mixer::{Mixer, CORE};
+use crate::mixer_tail::{self, TailLayout};
+use kemiq_layout::cell::CellBuilder;
+use kemiq_layout::device::{DeviceRequest, DeviceView, PinLayers};
+use kemiq_layout::geom::Rect;
+use kemiq_layout::primitives::{CapCmim, Rppd};
+use kemiq_layout::layers::{self, Layer, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2};
+use kemiq_layout::route::{Crossing, Load, Router};
+use kemiq_check::wires::Piece;
+use kemiq_layout::rules::{Conductor, Heating, Limits};
+use kemiq_spiral::geometry::{Geometry, LEAD_NM};
+
+/// Rows of the core, from the middle outward: the gap between the two Gilbert cells, which
+/// holds the t2 and tail leads of both.
+pub const GAP: i32 = 14_000;
+
+/// Output trunks beside the cells and the leads from their middles to the tuned load.
+pub const TRUNK_WIDTH: i32 = 5_000;
+pub const LEAD_WIDTH: i32 = 5_000;
+
+/// Clearance of the tuned-load runs from the cells' outer edges, for TopMetal2.
+const RUN_CLEARANCE: i32 = 2_000;
+
+/// Size of a spiral terminal pin.
+const PIN: i32 = 2_000;
+
+/// Width of the leads to the even-mode spirals.
+const EVEN_LEAD: i32 = 2_000;
+
+/// Room between the tail cell and the even-mode spirals' terminals.
+const EVEN_CLEARANCE: i32 = 10_000;
+
+/// TopMetal1 of the tail leads, which carry the whole tail.
+const TAIL_LEAD: i32 = 4_000;
+
+/// A port of a placed cell: its pin layer number and the shape.
+type Ports = BTreeMap<String, (i16, Rect)>;
+
+/// Labelled pin shapes of `cell` in `library`: a label on a pin layer's label purpose that
+/// lies on a shape of that layer's pin purpose.
+pub fn cell_ports(library: &GdsLibrary, cell: &str) -> Result<Ports> {
+    let top = library
+        .structs
+        .iter()
+        .find(|s| s.name == cell)
+        .ok_or_else(|| GenError::Layout(format!("no cell {cell} to read ports from")))?;
+    let mut shapes = Vec::new();
+    let mut labels = Vec::new();
+    for element in &top.elems {
+        match element {
+            GdsElement::GdsBoundary(b) if b.datatype == 2 => {
+                if let Some(rect) = Rect::bounding(b.xy.iter().map(|p| (p.x, p.y))) {
+                    shapes.push((b.layer, rect));
+                }
+            }
+            GdsElement::GdsTextElem(t) if t.texttype == 25 => {
+                labels.push((t.layer, t.string.clone(), t.xy.x, t.xy.y));
+            }
+            _ => {}
+        }
+    }
+    let mut ports = Ports::new();
+    for (layer, name, x, y) in labels {
+        let shape = shapes
+            .iter()
+            .find(|(l, r)| *l == layer && r.contains(x, y))
+            .ok_or_else(|| GenError::Layout(format!("{cell}: label {name} lies on no pin")))?;
+        ports.entry(name).or_insert(*shape);
+    }
+    Ok(ports)
+}
+
+fn port(ports: &Ports, cell: &str, name: &str) -> Result<Rect> {
+    ports
+        .get(name)
+        .map(|(_, rect)| *rect)
+        .ok_or_else(|| GenError::Layout(format!("{cell} has no port {name}")))
+}
+
+/// Where a spiral will stand: the middle of its terminal edge, and the side it faces.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct SpiralSite {
+    pub name: &'static str,
+    /// the terminal pins in the order of the spiral's nodes
+    pub pins: [Option<(i32, i32)>; 3],
+    /// the octagon's box, turns only, for the spacing rule
+    pub turns: Rect,
+}
+
+/// The drawn core and the rectangles of its RF nets, in the core's coordinates.
+pub struct CoreLayout {
+    pub library: GdsLibrary,
+    pub plan: CorePlan,
+}
+
+/// Rectangles of the core's RF wiring, from which the layout is drawn and the wire
+/// inductance is computed.
+#[derive(Clone, Debug, Default)]
+pub struct CorePlan {
+    /// g0 sits above the gap at this offset, g90 below it, mirrored
+    pub gilbert_offset: i32,
+    pub trunk: Rect,
+    pub tap: Rect,
+    pub lead: Rect,
+    pub top_run: Rect,
+    pub bottom_run: Rect,
+    pub vcc_feed: Rect,
+    pub sites: Vec<SpiralSite>,
+    pub tail_offset: (i32, i32),
+    /// centre lines of the RF wiring that the core adds, each from a Gilbert cell's port (as
+    /// the cell's own wire paths end there) or from a terminal to a spiral terminal or a port
+    pub paths: Vec<CorePath>,
+}
+
+/// The centre line of one RF connection of the core.
+#[derive(Clone, Debug, PartialEq)]
+pub struct CorePath {
+    /// the net, as the schematic names it
+    pub net: String,
+    /// where the path starts: the cell and its port (g0 outp), or a terminal
+    pub from: String,
+    /// where it ends: a spiral's terminal (lload LA) or a port
+    pub to: String,
+    pub pieces: Vec<Piece>,
+}
+
+/// A piece as drawn for the left side (sign 1) or mirrored to the right (sign -1).
+fn mirror_piece(piece: &Piece, sign: i32) -> Piece {
+    Piece::new(
+        piece.layer,
+        (sign * piece.from.0, piece.from.1),
+        (sign * piece.to.0, piece.to.1),
+    )
+}
+
+fn mirror_x(rect: Rect) -> Rect {
+    Rect::new(-rect.x1, rect.y0, -rect.x0, rect.y1)
+}
+
+fn mirror_y(rect: Rect) -> Rect {
+    Rect::new(rect.x0, -rect.y1, rect.x1, -rect.y0)
+}
+
+/// Half the distance of the PCell's terminals: w + s for an inductor2's LA and LB, twice that
+/// for an inductor3's LA and LB about its LC.
+fn pin_offset(geometry: &Geometry, centre_tapped: bool) -> i32 {
+    let half = (geometry.width_nm + geometry.space_nm) as i32;
+    if centre_tapped {
+        half
+    } else {
+        half / 2
+    }
+}
+
+fn marker_half(geometry: &Geometry) -> i32 {
+    (geometry.outer_diameter_nm() / 2 + LEAD_NM) as i32
+}
+
+/// The placed Gilbert cells' port in core coordinates: g0 shifted up, g90 mirrored below.
+fn placed(rect: Rect, offset: i32, upper: bool) -> Rect {
+    let shifted = rect.shifted(0, offset);
+    if upper {
+        shifted
+    } else {
+        mirror_y(shifted)
+    }
+}
+
+pub fn layout(
+    mixer: &Mixer,
+    device_dir: &Path,
+    gilbert_library: &GdsLibrary,
+    tail: &TailLayout,
+    limits: &Limits,
+) -> Result<CoreLayout> {
+    let router = Router::new(limits);
+    let die = |amperes: f64| Load::new(amperes, Heating::Die);
+    let tail_current = mixer.core().gilbert().tail_current() * gilbert::TAIL_FACTOR;
+    let ports = cell_ports(gilbert_library, gilbert::CELL)?;
+    let g = |name: &str| port(&ports, gilbert::CELL, name);
+    let (outp, tail_pin, t1, t2) = (g("outp")?, g("tail")?, g("t1")?, g("t2")?);
+    let left = outp.x0;
+    let bottom = tail_pin.y0;
+    let top = t1.y1;
+    let offset = GAP / 2 - bottom;
+    let mut core = CellBuilder::new(CORE);
+    let mut plan = CorePlan {
+        gilbert_offset: offset,
+        ..Default::default()
+    };
+
+    // cells
+    core.instance(gilbert::CELL, 0, offset);
+    core.instance_reflected(gilbert::CELL, 0, -offset);
+
+    // output trunks, taps and leads
+    let outer = top + offset;
+    let y_top = outer + RUN_CLEARANCE + LEAD_WIDTH;
+    let lead_x0 = left - TRUNK_WIDTH - layers::TOPMETAL2_SPACE - LEAD_WIDTH;
+    let inductors = mixer.inductors();
+    let lload = inductors
+        .iter()
+        .find(|i| i.name == "lload")
+        .ok_or_else(|| GenError::Layout("the block has no tuned load".into()))?;
+    let across = inductors.iter().find(|i| i.name == "lacross");
+    let even = inductors
+        .iter()
+        .find(|i| i.name == "leven1_0")
+        .ok_or_else(|| GenError::Layout("the block has no even-mode inductor".into()))?;
+    let load_pin = pin_offset(&lload.geometry, true);
+    let across_pin = across.map(|a| pin_offset(&a.geometry, false));
+    plan.trunk = Rect::new(left - TRUNK_WIDTH, -(outp.y1 + offset), left, outp.y1 + offset);
+    plan.tap = Rect::new(lead_x0, -LEAD_WIDTH / 2, left - TRUNK_WIDTH, LEAD_WIDTH / 2);
+    let lead_top = if across.is_some() { y_top } else { LEAD_WIDTH / 2 };
+    plan.lead = Rect::new(lead_x0, -y_top, lead_x0 + LEAD_WIDTH, lead_top);
+    plan.bottom_run = Rect::new(lead_x0, -y_top, -load_pin + PIN / 2, -y_top + LEAD_WIDTH);
+    if let Some(pin) = across_pin {
+        plan.top_run = Rect::new(lead_x0, y_top - LEAD_WIDTH, -pin + PIN / 2, y_top);
+    }
+    let mut runs = vec![plan.trunk, plan.tap, plan.lead, plan.bottom_run];
+    if across.is_some() {
+        runs.push(plan.top_run);
+    }
+    for rect in runs {
+        core.rect(TOPMETAL2.drawing, rect);
+        core.rect(TOPMETAL2.drawing, mirror_x(rect));
+    }
+    for upper in [true, false] {
+        let pin = placed(outp, offset, upper);
+        let patch = Rect::new(left, pin.y0, left + 500, pin.y1);
+        core.rect(TOPMETAL2.drawing, patch);
+        core.rect(TOPMETAL2.drawing, mirror_x(patch));
+    }
+
+    // centre lines from each cell's output port to each tuned-load terminal
+    let metal = Conductor::TopMetal2;
+    let trunk_x = left - TRUNK_WIDTH / 2;
+    let lead_x = lead_x0 + LEAD_WIDTH / 2;
+    let run_y = y_top - LEAD_WIDTH / 2;
+    let port_middle = outp.center();
+    for (upper, cell) in [(true, "g0"), (false, "g90")] {
+        let y = placed(Rect::new(0, port_middle.1, 0, port_middle.1), offset, upper).y0;
+        let to_trunk = [
+            Piece::new(metal, (port_middle.0, y), (trunk_x, y)),
+            Piece::new(metal, (trunk_x, y), (trunk_x, 0)),
+            Piece::new(metal, (trunk_x, 0), (lead_x, 0)),
+        ];
+        let mut ends = vec![("lload LA", -run_y, -load_pin)];
+        if let Some(pin) = across_pin {
+            ends.push(("lacross LA", run_y, -pin));
+        }
+        for (to, run, pin_x) in ends {
+            let mut pieces = to_trunk.to_vec();
+            pieces.push(Piece::new(metal, (lead_x, 0), (lead_x, run)));
+            pieces.push(Piece::new(metal, (lead_x, run), (pin_x, run)));
+            for (net, sign, end) in [("outp", 1, to.to_string()), ("outn", -1, to.replace("LA", "LB"))] {
+                plan.paths.push(CorePath {
+                    net: net.into(),
+                    from: format!("{cell} {net}"),
+                    to: end,
+                    pieces: pieces.iter().map(|p| mirror_piece(p, sign)).collect(),
+                });
+            }
+        }
+    }
+
+    // tuned-load terminals: the inductor3 below, its tap at vcc, the inductor2 above
+    let pin_at = |x: i32, y: i32| Rect::new(x - PIN / 2, y - PIN / 2, x + PIN / 2, y + PIN / 2);
+    let low_y = -y_top + PIN / 2;
+    core.port(TOPMETAL2, pin_at(-load_pin, low_y), "outp");
+    core.port(TOPMETAL2, pin_at(load_pin, low_y), "outn");
+    plan.sites.push(SpiralSite {
+        name: "lload",
+        pins: [Some((-load_pin, -y_top)), Some((0, -y_top)), Some((load_pin, -y_top))],
+        turns: turns_box(&lload.geometry, (0, -y_top), (0, -1)),
+    });
+    if let (Some(a), Some(pin)) = (across, across_pin) {
+        plan.sites.push(SpiralSite {
+            name: "lacross",
+            pins: [Some((-pin, y_top)), Some((pin, y_top)), None],
+            turns: turns_box(&a.geometry, (0, y_top), (0, 1)),
+        });
+    }
+
+    // vcc feed from the tap down to TopMetal1 under the runs
+    let feed_height = 2 * layers::TOPVIA2_PITCH;
+    plan.vcc_feed = Rect::new(-1930, -y_top, 1930, -y_top + feed_height);
+    core.rect(TOPMETAL2.drawing, plan.vcc_feed);
+    core.port(TOPMETAL2, pin_at(0, low_y), "vcc");
+    let feed_bar = Rect::new(lead_x0 - 10_000, -y_top, 1930, -y_top + feed_height);
+    core.rect(TOPMETAL1.drawing, feed_bar);
+    Crossing::of(feed_bar, plan.vcc_feed)
+        .ok_or_else(|| GenError::Layout("the vcc feed misses its bar".into()))?
+        .draw(&mut core, &router, &die(tail_current), "vcc feed TopVia2")?;
+    let feed_y = (feed_bar.y0 + feed_bar.y1) / 2;
+    plan.paths.push(CorePath {
+        net: "vcc".into(),
+        from: "lload LC".into(),
+        to: "vcc port".into(),
+        pieces: vec![
+            Piece::new(Conductor::TopMetal2, (0, -y_top + PIN / 2), (0, feed_y)),
+            Piece::new(Conductor::TopMetal1, (0, feed_y), (feed_bar.x0 + PIN / 2, feed_y)),
+        ],
+    });
+
+    // tail leads to the tail cell right of the outn lead
+    let tail_cell = &tail.library;
+    let tail_x = -lead_x0 + layers::TOPMETAL2_SPACE + 2_000 - tail_extent(tail_cell)?.x0;
+    let tail_y = -(tail.tail_0.y0 + tail.tail_90.y1) / 2;
+    plan.tail_offset = (tail_x, tail_y);
+    core.instance(mixer_tail::CELL, tail_x, tail_y);
+    for (upper, pad) in [(true, tail.tail_0), (false, tail.tail_90)] {
+        let pad = pad.shifted(tail_x, tail_y);
+        let pin = placed(tail_pin, offset, upper);
+        let (drop, bar) = if upper {
+            (
+                Rect::new(pin.x0, pad.y0, pin.x1, pin.y0 + 500),
+                Rect::new(pin.x0, pad.y0, pad.x0 + 500, pad.y0 + TAIL_LEAD),
+            )
+        } else {
+            (
+                Rect::new(pin.x0, pin.y1 - 500, pin.x1, pad.y1),
+                Rect::new(pin.x0, pad.y1 - TAIL_LEAD, pad.x0 + 500, pad.y1),
+            )
+        };
+        core.rect(TOPMETAL2.drawing, drop);
+        core.rect(TOPMETAL1.drawing, bar);
+        Crossing::of(bar, drop)
+            .ok_or_else(|| GenError::Layout("a tail lead misses its drop".into()))?
+            .draw(&mut core, &router, &die(tail_current), "tail lead TopVia2")?;
+    }
+
+    // even-mode leads: t1 of each cell to a spiral on the right, t2 to one on the left
+    let even_half = marker_half(&even.geometry);
+    let even_pin = pin_offset(&even.geometry, false);
+    let even_span = even.geometry.outer_diameter_nm() as i32;
+    let t1_lead_y = outer - (t1.y1 - t1.y0) + EVEN_LEAD / 2;
+    let tail_box = tail_extent(tail_cell)?.shifted(tail_x, tail_y);
+    let tail_reach = tail_box.y1.max(-tail_box.y0);
+    let clear_y = snap_up(
+        (tail_reach + layers::TOPMETAL1_SPACE + EVEN_LEAD / 2)
+            .max(plan.vcc_feed.y1.abs() - layers::TOPMETAL1_SPACE - EVEN_LEAD / 2)
+            .max(t1_lead_y),
+    );
+    let site_y = snap_up((clear_y + even_pin).max(even_span));
+    let tail_right = tail_box.x1;
+    let lo_side = (CapCmim::for_farads(mixer.core().bias().lo_coupling)?.side * 1000.0).round() as i32;
+    let site_x = even_site_x(
+        &plan.sites,
+        even_span,
+        even_half,
+        site_y,
+        tail_right + CAP_GAP + lo_side + 600 + EVEN_CLEARANCE,
+    );
+    for (upper, cell) in [(true, "0"), (false, "90")] {
+        let sign = if upper { 1 } else { -1 };
+        let t1_pin = placed(t1, offset, upper);
+        let t2_pin = placed(t2, offset, upper);
+
+        // t1 along the outer edge, past the vcc feed, then out beyond the tail cell
+        let y = sign * t1_lead_y;
+        let la_y = sign * (site_y - even_pin);
+        let step = plan.vcc_feed.x1 + layers::TOPMETAL1_SPACE;
+        let along = Rect::new(t1_pin.x0, y - EVEN_LEAD / 2, step + EVEN_LEAD, y + EVEN_LEAD / 2);
+        let down = Rect::new(step, y.min(la_y) - EVEN_LEAD / 2, step + EVEN_LEAD, y.max(la_y) + EVEN_LEAD / 2);
+        let out = Rect::new(step, la_y - EVEN_LEAD / 2, site_x, la_y + EVEN_LEAD / 2);
+        for rect in [along, down, out] {
+            core.rect(TOPMETAL1.drawing, rect);
+        }
+        core.port(TOPMETAL1, pin_at(site_x - PIN / 2, la_y), &format!("t1_{cell}"));
+        let centre = (site_x + even_half, sign * site_y);
+        plan.sites.push(SpiralSite {
+            name: if upper { "leven1_0" } else { "leven1_90" },
+            pins: [Some((site_x, la_y)), Some((site_x, sign * (site_y + even_pin))), None],
+            turns: Rect::new(
+                centre.0 - even_span / 2,
+                centre.1 - even_span / 2,
+                centre.0 + even_span / 2,
+                centre.1 + even_span / 2,
+            ),
+        });
+
+        // t2 through the gap to the left
+        let (y0, y1) = if upper {
+            (GAP / 2 - EVEN_LEAD, t2_pin.y0 + 500)
+        } else {
+            (t2_pin.y1 - 500, -GAP / 2 + EVEN_LEAD)
+        };
+        let left_x = -site_x;
+        let vertical_x = lead_x0 - layers::TOPMETAL1_SPACE - EVEN_LEAD - 10_000;
+        let t2_lead = Rect::new(vertical_x, y0, -3_800, y1);
+        core.rect(TOPMETAL1.drawing, t2_lead);
+        let la_y = sign * (site_y - even_pin);
+        let vertical = Rect::new(vertical_x, y0.min(la_y - EVEN_LEAD / 2), vertical_x + EVEN_LEAD, y1.max(la_y + EVEN_LEAD / 2));
+        core.rect(TOPMETAL1.drawing, vertical);
+        let to_pin = Rect::new(left_x, la_y - EVEN_LEAD / 2, vertical_x + EVEN_LEAD, la_y + EVEN_LEAD / 2);
+        core.rect(TOPMETAL1.drawing, to_pin);
+        core.port(TOPMETAL1, pin_at(left_x + PIN / 2, la_y), &format!("t2_{cell}"));
+        let centre = (left_x - even_half, sign * site_y);
+        plan.sites.push(SpiralSite {
+            name: if upper { "leven2_0" } else { "leven2_90" },
+            pins: [Some((left_x, la_y)), Some((left_x, sign * (site_y + even_pin))), None],
+            turns: Rect::new(
+                centre.0 - even_span / 2,
+                centre.1 - even_span / 2,
+                centre.0 + even_span / 2,
+                centre.1 + even_span / 2,
+            ),
+        });
+    }
+
+    // LO coupling capacitors and base resistors beside the outer corners of each cell
+    let parts = CoreParts::load(mixer, device_dir)?;
+    let lo_near = tail_right + CAP_GAP;
+    for (upper, cell) in [(true, "0"), (false, "90")] {
+        let (lo_p, lo_n) = if upper { ("lo0", "lo180") } else { ("lo90", "lo270") };
+        for (side, lo) in [(-1, lo_p), (1, lo_n)] {
+            let base = placed(g(if side < 0 { "lop" } else { "lon" })?, offset, upper);
+            parts.lo_branch(
+                &mut core,
+                &router,
+                LoBranch {
+                    upper,
+                    side,
+                    lo,
+                    base_net: &format!("{}_{cell}", if side < 0 { "lop" } else { "lon" }),
+                    base,
+                    outer,
+                    near_x: lo_near,
+                    ceiling: site_y - even_pin - EVEN_LEAD / 2 - layers::TOPMETAL1_SPACE,
+                },
+            )?;
+        }
+    }
+
+    // even-mode capacitors at each spiral's far terminal
+    for site in plan.sites.clone() {
+        if !site.name.starts_with("leven") {
+            continue;
+        }
+        let (x, y) = site.pins[1].expect("an even-mode spiral has two terminals");
+        let node = site.name.replace("leven", "ev");
+        parts.even_cap(&mut core, &router, &node, (x, y), x > 0)?;
+    }
+
+    // data and select ports
+    for (upper, cell) in [(true, "0"), (false, "90")] {
+        let ap = placed(g("ap")?, offset, upper);
+        let an = placed(g("an")?, offset, upper);
+        let line = |rect: Rect, to: i32| Rect::new(to.min(rect.x0), rect.y0, to.max(rect.x1), rect.y1);
+        let reach = lead_x0 - 4_000;
+        let ap_line = line(ap, reach);
+        let an_line = line(an, -reach);
+        core.rect(METAL4.drawing, ap_line);
+        core.rect(METAL4.drawing, an_line);
+        core.port(METAL4, Rect::new(reach, ap.y0, reach + PIN, ap.y1), &format!("a{cell}p"));
+        core.port(METAL4, Rect::new(-reach - PIN, an.y0, -reach, an.y1), &format!("a{cell}n"));
+    }
+
+    let mut structs: Vec<GdsStruct> = parts.structs();
+    for library in [gilbert_library, tail_cell] {
+        for cell in &library.structs {
+            if !structs.iter().any(|held| held.name == cell.name) {
+                structs.push(cell.clone());
+            }
+        }
+    }
+    structs.push(core.finish());
+    Ok(CoreLayout {
+        library: kemiq_layout::cell::library(structs),
+        plan,
+    })
+}
+
+/// The box of a spiral's turns whose terminal edge's middle is at `edge`, standing away from
+/// the core in `direction`.
+fn turns_box(geometry: &Geometry, edge: (i32, i32), direction: (i32, i32)) -> Rect {
+    let half = marker_half(geometry);
+    let span = geometry.outer_diameter_nm() as i32 / 2;
+    let centre = (edge.0 + direction.0 * half, edge.1 + direction.1 * half);
+    Rect::new(centre.0 - span, centre.1 - span, centre.0 + span, centre.1 + span)
+}
+
+/// The leftmost x of any shape of the tail cell's top struct or its device instances, taken
+/// from the tail cell's port pads and the resistor block.
+fn tail_extent(library: &GdsLibrary) -> Result<Rect> {
+    let flat = kemiq_layout::flat::FlatLayout::from_library(library, mixer_tail::CELL)?;
+    flat.bbox()
+        .ok_or_else(|| GenError::Layout("the tail cell is empty".into()))
+}
+
+fn snap_up(value: i32) -> i32 {
+    -(-value).div_euclid(layers::GRID) * layers::GRID
+}
+
+/// The nearest terminal edge, right of the core, for even-mode spirals whose turns stand
+/// `half` beyond it at heights plus and minus `y`, one outer diameter clear of the spirals in
+/// `sites`, and no nearer than `least`.
+fn even_site_x(sites: &[SpiralSite], span: i32, half: i32, y: i32, least: i32) -> i32 {
+    let mut x = snap_up(least);
+    loop {
+        let centre = x + half;
+        let turns = |sign: i32| {
+            Rect::new(centre - span / 2, sign * y - span / 2, centre + span / 2, sign * y + span / 2)
+        };
+        let clear = sites.iter().all(|site| {
+            [turns(1), turns(-1)].iter().all(|t| gap(t, &site.turns) >= span.max(site.turns.width()))
+        });
+        if clear {
+            return x;
+        }
+        x += 1_000;
+    }
+}
+
+/// The distance between two boxes, zero where they overlap.
+fn gap(a: &Rect, b: &Rect) -> i32 {
+    let dx = (b.x0 - a.x1).max(a.x0 - b.x1).max(0) as f64;
+    let dy = (b.y0 - a.y1).max(a.y0 - b.y1).max(0) as f64;
+    (dx * dx + dy * dy).sqrt() as i32
+}
+
+
+const NO_PINS: PinLayers = PinLayers {
+    shapes: &[],
+    text: layers::TEXT,
+    text_name: "TEXT",
+};
+
+/// Gap between a capacitor and the wires beside it.
+const CAP_GAP: i32 = 2_000;
+
+/// Side of the Metal3 to Metal5 stack onto a bottom plate.
+const PLATE_STACK: i32 = 3_000;
+
+/// DC of the quad bases of one transistor, and a margin over it for the small wires.
+const SMALL_CURRENT: f64 = 1e-3;
+
+fn cap_name(cap: &CapCmim) -> String {
+    format!("cmim_{}", (cap.side * 1000.0).round() as i64)
+}
+
+fn rppd_name(r: &Rppd) -> String {
+    format!(
+        "rppd_w{}_l{}",
+        (r.width * 1000.0).round() as i64,
+        (r.length * 1000.0).round() as i64
+    )
+}
+
+fn microns(um: f64) -> String {
+    crate::spiral::microns((um * 1000.0).round() as i64)
+}
+
+/// The device cells that the core draws beside its cells.
+pub fn core_devices(mixer: &crate::mixer::MixerCore) -> Result<Vec<DeviceRequest>> {
+    let b = mixer.bias();
+    let mut requests = Vec::new();
+    for farads in [b.lo_coupling, b.even_decoupling] {
+        let cap = CapCmim::for_farads(farads)?;
+        let side = microns(cap.side);
+        requests.push(DeviceRequest {
+            name: cap_name(&cap),
+            pcell: "cmim".into(),
+            params: vec![("w".into(), side.clone()), ("l".into(), side)],
+        });
+    }
+    let r = Rppd::for_ohms(b.lo_base)?;
+    requests.push(DeviceRequest {
+        name: rppd_name(&r),
+        pcell: "rppd".into(),
+        params: vec![("w".into(), microns(r.width)), ("l".into(), microns(r.length))],
+    });
+    Ok(requests)
+}
+
+/// One LO branch: the coupling capacitor, whose bottom plate is the quad base, and the base
+/// resistor from that plate toward the quad bias.
+struct LoBranch<'a> {
+    upper: bool,
+    /// -1 for the cell's left base, 1 for its right
+    side: i32,
+    lo: &'a str,
+    base_net: &'a str,
+    base: Rect,
+    outer: i32,
+    /// the capacitor's edge toward the cell, from the axis
+    near_x: i32,
+    /// the capacitor's top stays under this
+    ceiling: i32,
+}
+
+/// The drawn device cells of the LO branches and the even-mode capacitors.
+struct CoreParts {
+    lo_cap: DeviceView,
+    lo_side: i32,
+    even_cap: DeviceView,
+    even_side: i32,
+    base: DeviceView,
+}
+
+impl CoreParts {
+    fn load(mixer: &Mixer, device_dir: &Path) -> Result<CoreParts> {
+        let b = mixer.core().bias();
+        let lo = CapCmim::for_farads(b.lo_coupling)?;
+        let even = CapCmim::for_farads(b.even_decoupling)?;
+        let base = Rppd::for_ohms(b.lo_base)?;
+        let view = |name: String| DeviceView::load_pins(device_dir, &name, &[], &NO_PINS);
+        Ok(CoreParts {
+            lo_cap: view(cap_name(&lo))?,
+            lo_side: (lo.side * 1000.0).round() as i32,
+            even_cap: view(cap_name(&even))?,
+            even_side: (even.side * 1000.0).round() as i32,
+            base: view(rppd_name(&base))?,
+        })
+    }
+
+    fn structs(&self) -> Vec<GdsStruct> {
+        let mut structs = Vec::new();
+        for view in [&self.lo_cap, &self.even_cap, &self.base] {
+            structs.extend(view.structs.iter().cloned());
+        }
+        structs
+    }
+
+    /// The capacitor below the outer edge and beside the cell, its bottom plate reached from
+    /// the cell's base pin over Metal3 and a stack, the resistor under the capacitor.
+    fn lo_branch(&self, core: &mut CellBuilder, router: &Router, branch: LoBranch) -> Result<()> {
+        let LoBranch {
+            upper,
+            side,
+            lo,
+            base_net,
+            base,
+            outer,
+            near_x,
+            ceiling,
+        } = branch;
+        let load = Load::new(SMALL_CURRENT, Heating::Die);
+        let s = self.lo_side;
+        let flip = |rect: Rect| {
+            let r = if side > 0 { mirror_x(rect) } else { rect };
+            if upper {
+                r
+            } else {
+                mirror_y(r)
+            }
+        };
+
+        // drawn for the upper left, then turned into place
+        let mim = Rect::new(-near_x - s, ceiling - s, -near_x, ceiling);
+        let placed_mim = flip(mim);
+        place_cap(core, &self.lo_cap.name, placed_mim, upper);
+
+        // base pin up over the outer edge, along Metal3 to a stack on a tab of the plate
+        let base_x = if side > 0 { -(base.x0 + base.x1) / 2 } else { (base.x0 + base.x1) / 2 };
+        let pad = Rect::new(base_x - 400, outer + 500, base_x + 400, outer + 1_700);
+        let stub = Rect::new(base_x - 150, outer - 1_500, base_x + 150, outer + 1_700);
+        let tab = Rect::new(mim.x1 - PLATE_STACK, mim.y1, mim.x1, outer + 1_700);
+        let line = Rect::new(tab.x0, outer + 500, base_x + 400, outer + 1_700);
+        let stack = Rect::new(tab.x0, outer + 500, tab.x1, outer + 1_700);
+        let mut shapes = vec![
+            (METAL2.drawing, stub),
+            (METAL2.drawing, pad),
+            (METAL3.drawing, line),
+            (METAL4.drawing, stack),
+            (METAL5.drawing, tab),
+        ];
+        let via = Rect::new(base_x - 95, outer + 1_005, base_x + 95, outer + 1_195);
+        shapes.push((layers::VIA2, via));
+        for (layer, conductor) in [(layers::VIA3, Conductor::Via3), (layers::VIA4, Conductor::Via4)] {
+            for cut in router.cuts(conductor, stack.shrunk(layers::VIA_ENCLOSURE), &load, "LO stack")? {
+                shapes.push((layer, cut));
+            }
+        }
+
+        // base resistor under the capacitor: its upper head on a stack to the plate's tab
+        let ends = ends_of(&self.base)?;
+        let bar_x = mim.x1 - PLATE_STACK;
+        let bar_y = mim.y0 - CAP_GAP - 600 - (ends.1.y1 - self.base.bbox.y0);
+        let high = ends.1.shifted(bar_x - self.base.bbox.x0, bar_y);
+        let low = ends.0.shifted(bar_x - self.base.bbox.x0, bar_y);
+        let head = Rect::new(high.x0, high.y0, high.x1, mim.y0);
+        shapes.push((METAL1.drawing, head));
+        let plate_tab = Rect::new(high.x0, high.y1 + 400, high.x1, mim.y0 + 600);
+        for (layer, rect) in stack_shapes(plate_tab, router, &load, 0, 4, "LO base stack")? {
+            shapes.push((layer, rect));
+        }
+        for (layer, rect) in shapes {
+            core.rect(layer, flip(rect));
+        }
+        let origin = flip(Rect::new(bar_x - self.base.bbox.x0, bar_y, bar_x - self.base.bbox.x0, bar_y));
+        place_bar(core, &self.base.name, (origin.x0, origin.y0), side > 0, upper);
+
+        // quad bias at the lower head, LO at the plate
+        let bias_pad = flip(Rect::new(low.x0, low.y0 - 1_000, low.x1, low.y1));
+        core.rect(METAL1.drawing, bias_pad);
+        core.label(METAL1.label, bias_pad.center().0, bias_pad.center().1, "quad_bias");
+        let plate = flip(Rect::new(mim.x0 + 600, mim.y0 + 600, mim.x0 + 600 + PIN, mim.y0 + 600 + PIN));
+        core.port(TOPMETAL1, plate, lo);
+        let _ = base_net;
+        Ok(())
+    }
+
+    /// The even-mode capacitor beside the spiral's far terminal, toward the core and away
+    /// from the middle, its top plate on the terminal and its bottom plate on a Metal1 frame
+    /// with a substrate tie.
+    fn even_cap(
+        &self,
+        core: &mut CellBuilder,
+        router: &Router,
+        node: &str,
+        (x, y): (i32, i32),
+        right: bool,
+    ) -> Result<()> {
+        let s = self.even_side;
+        let sign = if y > 0 { 1 } else { -1 };
+        let (x0, x1) = if right {
+            (x - CAP_GAP - 2 * PIN - s, x - CAP_GAP - 2 * PIN)
+        } else {
+            (x + CAP_GAP + 2 * PIN, x + CAP_GAP + 2 * PIN + s)
+        };
+        let near = y + sign * (PIN / 2 + CAP_GAP);
+        let far = near + sign * s;
+        let mim = Rect::new(x0, near.min(far), x1, near.max(far));
+        place_cap(core, &self.even_cap.name, mim, true);
+
+        // top plate: along from the terminal, then up into the plate
+        let riser_x = if right { mim.x1 - PIN - 500 } else { mim.x0 + 500 };
+        let strap = Rect::new(x.min(riser_x), y - PIN / 2, x.max(riser_x + PIN), y + PIN / 2);
+        let into = y + sign * (PIN / 2 + CAP_GAP + PIN);
+        let riser = Rect::new(riser_x, y.min(into), riser_x + PIN, y.max(into));
+        core.rect(TOPMETAL1.drawing, strap);
+        core.rect(TOPMETAL1.drawing, riser);
+        let pin = Rect::new(x - PIN / 2, y - PIN / 2, x + PIN / 2, y + PIN / 2);
+        core.port(TOPMETAL1, pin, node);
+
+        // bottom plate: a tab on the far side down a stack to the frame
+        let frame = mim.shrunk(-(600 + CAP_GAP + 1_000));
+        let inner = mim.shrunk(-(600 + CAP_GAP));
+        let sides = [
+            Rect::new(frame.x0, frame.y0, frame.x1, inner.y0),
+            Rect::new(frame.x0, inner.y1, frame.x1, frame.y1),
+            Rect::new(frame.x0, frame.y0, inner.x0, frame.y1),
+            Rect::new(inner.x1, frame.y0, frame.x1, frame.y1),
+        ];
+        let tap_ring = frame.shrunk(250);
+        let tap_inner = inner.shrunk(-250);
+        for (index, side) in sides.iter().enumerate() {
+            core.rect(METAL1.drawing, *side);
+            let tap = Rect::new(
+                side.x0.max(tap_ring.x0),
+                side.y0.max(tap_ring.y0),
+                side.x1.min(tap_ring.x1),
+                side.y1.min(tap_ring.y1),
+            );
+            let tap = match index {
+                0 => Rect::new(tap.x0, tap.y0, tap.x1, tap_inner.y0),
+                1 => Rect::new(tap.x0, tap_inner.y1, tap.x1, tap.y1),
+                2 => Rect::new(tap.x0, tap.y0, tap_inner.x0, tap.y1),
+                _ => Rect::new(tap_inner.x1, tap.y0, tap.x1, tap.y1),
+            };
+            core.rect(layers::ACTIV, tap);
+            core.rect(layers::PSD, tap.shrunk(-100));
+            let contacts = if index < 2 {
+                tap.shrunk(70)
+            } else {
+                Rect::new(tap.x0, tap_inner.y0 + 400, tap.x1, tap_inner.y1 - 400).shrunk(70)
+            };
+            core.rects(layers::CONT, &kemiq_layout::route::tie_contacts(&contacts));
+        }
+        let load = Load::new(SMALL_CURRENT, Heating::Die);
+        let far_side = if sign > 0 {
+            Rect::new(mim.x0, mim.y1, mim.x0 + PLATE_STACK, frame.y1)
+        } else {
+            Rect::new(mim.x0, frame.y0, mim.x0 + PLATE_STACK, mim.y0)
+        };
+        core.rect(METAL5.drawing, far_side);
+        let stack = if sign > 0 {
+            Rect::new(far_side.x0, inner.y1, far_side.x1, frame.y1)
+        } else {
+            Rect::new(far_side.x0, frame.y0, far_side.x1, inner.y0)
+        };
+        for (layer, rect) in stack_shapes(stack, router, &load, 0, 4, "even-mode return")? {
+            core.rect(layer, rect);
+        }
+        core.label(METAL1.label, stack.center().0, stack.center().1, "vss");
+        Ok(())
+    }
+}
+
+/// A cap_cmim whose MIM is `mim`, the PCell's MIM being a square at its origin; mirrored
+/// about the x axis below the core's middle so that its plates face the same way.
+fn place_cap(core: &mut CellBuilder, name: &str, mim: Rect, _upper: bool) {
+    core.instance(name, mim.x0, mim.y0);
+}
+
+/// An rppd bar placed at `origin`, mirrored as the branch it serves.
+fn place_bar(core: &mut CellBuilder, name: &str, origin: (i32, i32), right: bool, upper: bool) {
+    match (right, upper) {
+        (false, true) => core.instance(name, origin.0, origin.1),
+        (false, false) => core.instance_reflected(name, origin.0, origin.1),
+        (true, true) => core.instance_mirrored_x(name, origin.0, origin.1),
+        (true, false) => core.instance_turned(name, origin.0, origin.1, 180),
+    }
+}
+
+/// The lower and the upper Metal1 head of an rppd view.
+fn ends_of(view: &DeviceView) -> Result<(Rect, Rect)> {
+    let mut ends: Vec<Rect> = view
+        .polygons(METAL1.drawing)
+        .iter()
+        .filter_map(|points| Rect::bounding(points.iter().copied()))
+        .collect();
+    if ends.len() != 2 {
+        return Err(GenError::Layout(format!(
+            "device {}: {} Metal1 ends, expected two",
+            view.name,
+            ends.len()
+        )));
+    }
+    ends.sort_by_key(|end| end.y0);
+    Ok((ends[0], ends[1]))
+}
+
+const METALS: [Layer; 6] = [
+    METAL1.drawing,
+    METAL2.drawing,
+    METAL3.drawing,
+    METAL4.drawing,
+    METAL5.drawing,
+    TOPMETAL1.drawing,
+];
+const CUTS: [(Layer, Conductor, i32); 5] = [
+    (layers::VIA1, Conductor::Via1, layers::VIA_ENCLOSURE),
+    (layers::VIA2, Conductor::Via2, layers::VIA_ENCLOSURE),
+    (layers::VIA3, Conductor::Via3, layers::VIA_ENCLOSURE),
+    (layers::VIA4, Conductor::Via4, layers::VIA_ENCLOSURE),
+    (layers::TOPVIA1, Conductor::TopVia1, layers::TOPVIA1_ENCLOSURE),
+];
+
+/// Metal from level `low` to `high` over `region` (0 is Metal1, 5 TopMetal1) and the cuts
+/// between them that `load` needs.
+fn stack_shapes(
+    region: Rect,
+    router: &Router,
+    load: &Load,
+    low: usize,
+    high: usize,
+    what: &str,
+) -> Result<Vec<(Layer, Rect)>> {
+    let mut shapes: Vec<(Layer, Rect)> = METALS[low..=high].iter().map(|m| (*m, region)).collect();
+    for (layer, conductor, enclosure) in &CUTS[low..high] {
+        let cuts = router.cuts(*conductor, region.shrunk(*enclosure), load, what)?;
+        shapes.extend(cuts.into_iter().map(|cut| (*layer, cut)));
+    }
+    Ok(shapes)
+}
