@@ -203,7 +203,7 @@ The TopMetal1 leads and underpass ends of kemiq_spiral_two_turn carry 32.39 mA a
 Not covered
 -----------
 
-The check covers DC only. AC currents, the RMS current of the LO-driven quad and the peak currents of data edges are not checked. The emitter window and the Metal1 of each emitter finger are not described, because the current there flows sideways over less than 0.3 um from the window to the PCell's Via1, which no cut line describes. The PCell's emitter Via1 array is checked instead. Current along the length of the Metal1 pin bars, the substrate tie and vss, which carry no DC, and heat from neighbouring devices are not covered. The narrow-line rule is applied to the total width on a cut line, also where the line crosses several conductors. VCE at the 3.6 V end of the supply range is not used. No built block passes DC through a spiral, so the spiral cells are checked for capacity only. Of the wiring of kemiq_mixer_core, which is not built, only kemiq_mixer_tail is checked. The 45-degree middle of a TopMetal1 underpass is not measured (see Spiral cells). In kemiq_gilbert the current crosses the Metal2 collector strap and the PCell's Metal2 emitter bar over about 1.5 um, from the Via1 row to the Via2 rows, along the full 18.5 um of the device. That short crossing and the Metal3 to Metal5 plates between stacked cuts are not measured. The devices sit side by side in up to two columns, and the heat of a neighbour is not added to a device's own.
+The check covers DC only. AC currents, the RMS current of the LO-driven quad and the peak currents of data edges are not checked. The emitter window and the Metal1 of each emitter finger are not described, because the current there flows sideways over less than 0.3 um from the window to the PCell's Via1, which no cut line describes. The PCell's emitter Via1 array is checked instead. Current along the length of the Metal1 pin bars, the substrate tie and vss, which carry no DC, and heat from neighbouring devices are not covered. The narrow-line rule is applied to the total width on a cut line, also where the line crosses several conductors. VCE at the 3.6 V end of the supply range is not used. No built block passes DC through a spiral, so the spiral cells are checked for capacity only. Of the wiring of kemiq_mixer_core, which ``kemiq mixer`` draws, only kemiq_mixer_tail is checked. The 45-degree middle of a TopMetal1 underpass is not measured (see Spiral cells). In kemiq_gilbert the current crosses the Metal2 collector strap and the PCell's Metal2 emitter bar over about 1.5 um, from the Via1 row to the Via2 rows, along the full 18.5 um of the device. That short crossing and the Metal3 to Metal5 plates between stacked cuts are not measured. The devices sit side by side in up to two columns, and the heat of a neighbour is not added to a device's own.
 
 Routing
 -------
@@ -306,9 +306,11 @@ One Nx = 10 device per transistor therefore cannot pass at 18.75 mA, nor at the 
 kemiq_mixer_tail today
 ----------------------
 
-kemiq_mixer_tail holds the cell-select pairs, the three tail devices and the tail resistor of the mixer core in one column of nine npn13G2 with Nx = 10. In a held state one select pair, the tail devices and the resistor each carry the whole tail, 18.75 mA with the tail factor, so each device carries 6.25 mA and each base 0.0625 mA. Every trunk (tail_0, tail_90, sel and the emitter trunk) is judged at 18.75 mA where it carries all of it, sel both below and above the tail devices. Each base track carries the base current of its three devices, 0.1875 mA. The tail resistor is 24 rppd bars in parallel, so each head carries 0.781 mA through the PCell's contact bar and the Via1 to TopVia1 stack above it. The TopMetal1 bar that joins the upper heads, the TopVia2 of its pad under the emitter trunk and the vss bar that joins the lower heads are judged at 18.75 mA. The branches come from the same plan that ``kemiq build`` draws.
+kemiq_mixer_tail holds the cell-select pairs, the three tail devices and the tail resistor of the mixer core in one column of nine npn13G2 with Nx = 10. From the bottom the column holds the tail devices, the select pair of the second cell and, above a gap that holds the TopMetal1 pads of tail_90 and tail_0, the select pair of the first cell. In a held state one select pair, the tail devices and the resistor each carry the whole tail, 18.75 mA with the tail factor, so each device carries 6.25 mA and each base 0.0625 mA. Each trunk is judged at 18.75 mA where it carries all of it: tail_0 between its pad and the select pair above, tail_90 between the select pair below and its pad, sel between the tail devices and the select pair above them and again in the gap, and the emitter trunk between the tail devices and the top resistor row. Each collector pad is judged at 18.75 mA between its port and its TopVia2, and so are those TopVia2. Each base track carries the base current of its three devices, 0.1875 mA.
 
-The figures below come from ``kemiq currents --cell kemiq_mixer_tail build/kemiq_mixer_tail.gds`` as ``make currents`` ran it on ``build`` at commit 05fa5d2. The run checked 479 sections and passed. Every device gives the figures of a data device of kemiq_gilbert at 6.25 mA (see kemiq_gilbert today), the worst of them the collector contact bars at +8.2 percent.
+The tail resistor is 24 rppd bars in parallel, in three rows of eight under the tail devices, so each head carries 0.781 mA through the PCell's contact bar and the Via1 to TopVia1 stack above it. In each row the TopMetal1 bar over the upper heads meets the emitter trunk on a pad with its own TopVia2, and the vss bar under the lower heads meets a TopMetal2 vss column at the left through TopVia2. These bars and TopVia2 are judged at the row's share, 6.25 mA. The vss column is judged at 18.75 mA at its port, which lies on the crossing of the bottom row. The branches come from the same plan that ``kemiq build`` draws.
+
+The figures below come from ``kemiq currents --cell kemiq_mixer_tail build/kemiq_mixer_tail.gds`` as ``make currents`` ran it on ``build`` at commit 0eb0d88. The run checked 493 sections and passed. Every device gives the figures of a data device of kemiq_gilbert at 6.25 mA (see kemiq_gilbert today), the worst of them the collector contact bars at +8.2 percent. Where two figures are given, the first is that of the top resistor row or of tail_0, whose wiring reaches under the outline of a device, and the second that of the other rows or of tail_90, judged at the die's 125 °C.
 
 .. list-table::
    :header-rows: 1
@@ -333,30 +335,50 @@ The figures below come from ``kemiq currents --cell kemiq_mixer_tail build/kemiq
      - 4
      - die, 125 °C
      - +563.3 %
-   * - emitter bar, TopMetal1, 18.75 mA
+   * - row emitter bar, TopMetal1, 6.25 mA
      - 3.000 um
-     - 2.773 um
-     - a select device, 131.3 °C
-     - +8.2 %
-   * - pad TopVia2, 18.75 mA
-     - 6
-     - 5
-     - a select device, 131.3 °C
-     - +44.2 %
-   * - vss bar, TopMetal1, 18.75 mA
+     - 0.924 um, 0.772 um
+     - xqtail_3 at 131.3 °C, die
+     - +224.5 %, +288.6 %
+   * - row pad TopVia2, 6.25 mA
+     - 2
+     - 2
+     - xqtail_3 at 131.3 °C, die
+     - +44.2 %, +72.7 %
+   * - row vss bar, TopMetal1, 6.25 mA
      - 3.000 um
-     - 2.316 um
+     - 0.772 um
      - die, 125 °C
-     - +29.5 %
+     - +288.6 %
+   * - row vss TopVia2, 6.25 mA
+     - 2
+     - 2
+     - die, 125 °C
+     - +72.7 %
+   * - collector pads, TopMetal1, 18.75 mA
+     - 6.000 um
+     - 2.773 um, 2.316 um
+     - xqsel0_1 at 131.3 °C, die
+     - +116.4 %, +159.1 %
+   * - collector pad TopVia2, 18.75 mA
+     - 6
+     - 5, 4
+     - xqsel0_1 at 131.3 °C, die
+     - +44.2 %, +72.7 %
    * - trunks, TopMetal2, 18.75 mA
      - 3.860 um
      - 2.600 um
      - a device, 131.3 °C
      - +48.5 %
+   * - vss column, TopMetal2, 18.75 mA
+     - 3.960 um
+     - 2.171 um
+     - die, 125 °C
+     - +82.4 %
    * - base tracks, Metal2, 0.1875 mA
      - 0.300 um
      - 0.200 um
      - a device, 131.3 °C
      - +44.2 %
 
-The worst section of the cell is the contact bar of an rppd head, at +3.6 percent. The resistor sits beside the column, clear of every device's outline, so its heads are judged at the die's 125 °C. At the 131.3 °C of a tail device they would carry 0.676 mA, 13.5 percent short, and the heat of the resistor's own 7 mW is not added. The rppd body is not described, because the limits table rates metals and cuts only. Its 0.781 mA per bar stays within the 1.30 mA that 1.2 mA/um over 2 um gives at 125 °C, which the sizing of the bar count holds.
+The worst section of the cell is the contact bar of an rppd head, at +3.6 percent. The resistor sits left of and below the column, and every head lies clear of every device's outline, so the heads are judged at the die's 125 °C. At the 131.3 °C of a tail device they would carry 0.676 mA, 13.5 percent short, and the heat of the resistor's own 7 mW is not added. The rppd body is not described, because the limits table rates metals and cuts only. Its 0.781 mA per bar stays within the 1.30 mA that 1.2 mA/um over 2 um gives at 125 °C, which the sizing of the bar count holds.

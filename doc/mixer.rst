@@ -36,7 +36,7 @@ The A levels follow vcc because the data devices sit between the quad emitters, 
 Circuit
 -------
 
-Every transistor in the signal path and the tail is an npn13G2 with Nx = 10, several in parallel so that the devices' own contacts carry their DC within the current-density rule (design review P1). A data, cell-select or tail transistor carries the whole tail and is three devices. A quad transistor is two devices, because its pair splits the tail whether the LO runs or stops, so its DC is half the tail (design review W6). Each output node then holds the collectors of eight quad devices, four from each Gilbert cell, and the conducting quad device runs at about 0.75 mA per emitter at the LO crest. The tail has a 20 ohm rppd in its emitters, drawn as 15 bars of 2 um so that 18.75 mA stays within the rppd rating derated to 125 °C.
+Every transistor in the signal path and the tail is an npn13G2 with Nx = 10, several in parallel so that the devices' own contacts carry their DC within the current-density rule (design review P1). A data, cell-select or tail transistor carries the whole tail and is three devices. A quad transistor is two devices, because its pair splits the tail whether the LO runs or stops, so its DC is half the tail (design review W6). Each output node then holds the collectors of eight quad devices, four from each Gilbert cell, and the conducting quad device runs at about 0.75 mA per emitter at the LO crest. The tail has a 20 ohm rppd in its emitters, drawn as 24 bars of 2 um in parallel (m=24). The bars are sized for their head contacts, which are the tighter limit. Each head of a 2 um bar holds five contacts of 0.3 mA, which carry 0.81 mA derated to 125 °C, so 18.75 mA needs 24 bars where the rppd rating alone would need 15.
 
 The tail current comes from a reference that mirrors into the tail through a 1 to 30 emitter ratio, with 600 ohm and 20 ohm of degeneration and a thick-oxide NMOS follower as beta helper. The reference current is (k VBE + PTAT)/R. A PTAT core (npn13G2 of Nx = 1 and Nx = 8 with 269 ohm, a thick-oxide PMOS mirror, start-up through 100 kohm and two kick capacitors) drives 2.5 times its current through a 560 ohm drop onto a VBE multiplier (6.6 kohm over 10 kohm), and the sum is turned into a current by an npn13G2 over 1.8 kohm. At the typical corner the reference voltage across the 1.8 kohm is 0.90 V, of which 0.34 V is the PTAT drop (38 percent). That share, against the weak temperature slope of VBE at the hbt corners and the rppd corners, holds the tail within 6 percent of 15 mA over the three corners and 3.0 to 3.6 V. Cascodes biased by two diodes, each with 1 kohm of rppd above it (``rgate_drop`` over the PTAT core's cascode, and the drops over the reference cascode and the V-to-I device), keep the reference's npn13G2 within 1.6 V over the crossings of the operating range (Crossings).
 
