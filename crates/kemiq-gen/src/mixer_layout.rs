@@ -40,7 +40,7 @@ const EVEN_LEAD: i32 = 2_000;
 const CORRIDOR: i32 = 16_000;
 
 /// Pitch of the bias wires' lanes in that room.
-const LANE: i32 = 2_500;
+const LANE: i32 = 1_000;
 
 /// Room between the left even-mode spirals and the bias cell, and the bias cell's height
 /// over the middle, which puts its pins in the gap between the Gilbert cells.
@@ -539,7 +539,21 @@ pub fn layout(
     let tail_port = |name: &str| -> Result<Rect> {
         Ok(port(&tail_ports, mixer_tail::CELL, name)?.shifted(tail_x, tail_y))
     };
-    let lane = |k: i32| -lead_x0 + layers::TOPMETAL2_SPACE + LANE / 2 + k * LANE;
+    // lanes in the room right of the outn lead, each as wide as its net's pin
+    let lane_widths: Vec<i32> = ["quad_bias", "vss", "tail_base", "t1_0", "t1_90"]
+        .iter()
+        .map(|net| bias_pin(net).map(|(pin, _)| snap_up(pin.height().max(300))))
+        .collect::<Result<_>>()?;
+    let mut lane_x = Vec::new();
+    let mut edge = -lead_x0 + layers::TOPMETAL2_SPACE;
+    for width in &lane_widths {
+        lane_x.push(snap_up(edge + width / 2));
+        edge += width + LANE;
+    }
+    if edge > tail_box.x0 {
+        return Err(GenError::Layout("the bias lanes do not fit beside the tail cell".into()));
+    }
+    let lane = |k: i32| lane_x[k as usize];
     let mut routes = BiasRoutes {
         core: &mut core,
         router: &router,
@@ -552,7 +566,7 @@ pub fn layout(
     // vcc down to the feed bar
     let (pin, load) = bias_pin("vcc")?;
     let x = snap_up(feed_bar.x0 + pin.height() / 2 + 500);
-    routes.run(pin, x)?;
+    routes.run_up(pin, x, &load, "vcc")?;
     routes.vertical(x, pin.center().1, feed_bar.center().1, pin.height(), METAL4.drawing)?;
     routes.stack(Rect::new(x - pin.height() / 2, feed_bar.y0, x + pin.height() / 2, feed_bar.y1), 3, 5, &load, "vcc")?;
 
@@ -561,7 +575,7 @@ pub fn layout(
         let (pin, load) = bias_pin(net)?;
         let x = t2_vertical + EVEN_LEAD / 2;
         let y = sign * (GAP / 2 + 2 * EVEN_LEAD);
-        routes.run(pin, x)?;
+        routes.run_up(pin, x, &load, net)?;
         routes.vertical(x, pin.center().1, y, 300, METAL4.drawing)?;
         routes.stack(Rect::new(x - EVEN_LEAD / 2, y - EVEN_LEAD / 2, x + EVEN_LEAD / 2, y + EVEN_LEAD / 2), 3, 5, &load, net)?;
     }
@@ -570,7 +584,7 @@ pub fn layout(
     for (net, sign, x) in [("tail_0", 1, TAIL_KEEPER_X), ("tail_90", -1, TAIL_KEEPER_X - 3_000)] {
         let (pin, load) = bias_pin(net)?;
         let y = sign * (tail.tail_0.height().min(TAIL_LEAD) / 2 + 1_000);
-        routes.run(pin, x)?;
+        routes.run_up(pin, x, &load, net)?;
         routes.vertical(x, pin.center().1, y, 300, METAL4.drawing)?;
         routes.stack(Rect::new(x - 1_000, y - 1_000, x + 1_000, y + 1_000), 3, 5, &load, net)?;
     }
@@ -586,7 +600,7 @@ pub fn layout(
     let x_right = right_pads.first().map(|p| p.center().0).ok_or_else(|| GenError::Layout("no right quad bias pad".into()))?;
     let reach = |pads: &[Rect]| pads.iter().map(|p| p.y0.min(-p.y1).abs().min(p.y1.abs())).min().unwrap_or(0);
     let x_lane = lane(0);
-    routes.run(pin, x_lane)?;
+    routes.run_up(pin, x_lane, &load, "quad_bias")?;
     for pads in [&left_pads, &right_pads] {
         let x = pads[0].center().0;
         let y = reach(pads);
@@ -597,7 +611,10 @@ pub fn layout(
             routes.stack(region, 0, 3, &base_load, "quad_bias pad")?;
         }
     }
-    let _ = x_left;
+    let crossing = square_at(x_left, snap_up(pin.center().1), width);
+    routes.core.rect(METAL4.drawing, crossing);
+    let cuts = router.cuts(Conductor::Via3, crossing.shrunk(layers::VIA_ENCLOSURE), &load, "quad_bias left")?;
+    routes.core.rects(layers::VIA3, &cuts);
     let over_tail = tail_box.y1 + LANE;
     routes.vertical(x_lane, pin.center().1, over_tail, width, METAL4.drawing)?;
     routes.horizontal(over_tail, x_lane, x_right, width, METAL5.drawing)?;
@@ -607,9 +624,9 @@ pub fn layout(
     // vss to the tail cell's vss column
     let (pin, load) = bias_pin("vss")?;
     let vss_port = tail_port("vss")?;
-    let x = snap_up(lane(1) + pin.height() / 2);
+    let x = lane(1);
     let y = vss_port.y0 + PIN;
-    routes.run(pin, x)?;
+    routes.run_up(pin, x, &load, "vss")?;
     routes.vertical(x, pin.center().1, y, pin.height(), METAL4.drawing)?;
     let landing = Rect::new(vss_port.x0, vss_port.y0, vss_port.x1, vss_port.y0 + 2 * PIN);
     let y = landing.center().1;
@@ -620,10 +637,10 @@ pub fn layout(
     // tail base under the tail cell to its port
     let (pin, load) = bias_pin("tail_base")?;
     let base_port = tail_port("tail_base")?;
-    let x = snap_up(lane(2) + pin.height());
+    let x = lane(2);
     let y = tail_box.y0 - LANE;
     let (bx, by) = base_port.center();
-    routes.run(pin, x)?;
+    routes.run_up(pin, x, &load, "tail_base")?;
     routes.vertical(x, pin.center().1, y, 300, METAL4.drawing)?;
     routes.horizontal(y, x, bx, 300, METAL5.drawing)?;
     routes.vertical(bx, y, by, 300, METAL4.drawing)?;
@@ -635,11 +652,11 @@ pub fn layout(
     // t1 keepers out to the t1 leads near the spirals
     for (k, (net, sign)) in [("t1_0", 1), ("t1_90", -1)].into_iter().enumerate() {
         let (pin, load) = bias_pin(net)?;
-        let x = snap_up(lane(3 + k as i32) + pin.height());
+        let x = lane(3 + k as i32);
         let y = sign * (site_y - even_pin + EVEN_LEAD / 2 + LANE);
         let target_x = site_x - 2 * PIN;
         let target_y = sign * (site_y - even_pin);
-        routes.run(pin, x)?;
+        routes.run_up(pin, x, &load, net)?;
         routes.vertical(x, pin.center().1, y, 300, METAL4.drawing)?;
         routes.horizontal(y, x, target_x, 300, METAL5.drawing)?;
         routes.vertical(target_x, y, target_y, 300, METAL4.drawing)?;
@@ -660,7 +677,7 @@ pub fn layout(
         let ap = placed(g("ap")?, offset, upper);
         let an = placed(g("an")?, offset, upper);
         let line = |rect: Rect, to: i32| Rect::new(to.min(rect.x0), rect.y0, to.max(rect.x1), rect.y1);
-        let reach = lead_x0 - 4_000;
+        let reach = left - TRUNK_WIDTH - PIN;
         let ap_line = line(ap, reach);
         let an_line = line(an, -reach);
         core.rect(METAL4.drawing, ap_line);
@@ -1075,8 +1092,10 @@ fn stack_shapes(
 /// and corners squared off by half the width.
 pub fn wire(core: &mut CellBuilder, metal: Layer, points: &[(i32, i32)], width: i32) -> Result<()> {
     let half = snap_up(width / 2);
+    let on_grid = |v: i32| snap_up(v);
     for pair in points.windows(2) {
         let ((x0, y0), (x1, y1)) = (pair[0], pair[1]);
+        let (x0, y0, x1, y1) = (on_grid(x0), on_grid(y0), on_grid(x1), on_grid(y1));
         if x0 != x1 && y0 != y1 {
             return Err(GenError::Layout(format!(
                 "a wire leg from {:?} to {:?} is neither horizontal nor vertical",
@@ -1113,6 +1132,17 @@ impl BiasRoutes<'_> {
         Ok(())
     }
 
+    /// A Metal3 run as `run`, and the Via3 onto the Metal4 that leaves its end.
+    fn run_up(&mut self, pin: Rect, x: i32, load: &Load, what: &str) -> Result<()> {
+        self.run(pin, x)?;
+        let side = pin.height().max(600);
+        let region = square_at(x, snap_up(pin.center().1), side);
+        self.core.rect(METAL4.drawing, region);
+        let cuts = self.router.cuts(Conductor::Via3, region.shrunk(layers::VIA_ENCLOSURE), load, what)?;
+        self.core.rects(layers::VIA3, &cuts);
+        Ok(())
+    }
+
     fn vertical(&mut self, x: i32, y0: i32, y1: i32, width: i32, layer: Layer) -> Result<()> {
         wire(self.core, layer, &[(x, y0), (x, y1)], width.max(300))
     }
@@ -1124,6 +1154,7 @@ impl BiasRoutes<'_> {
     /// Metal from level `low` to `high` over `region` (0 Metal1 to 6 TopMetal2) and the cuts
     /// that `load` needs.
     fn stack(&mut self, region: Rect, low: usize, high: usize, load: &Load, what: &str) -> Result<()> {
+        let region = Rect::new(snap_up(region.x0), snap_up(region.y0), snap_up(region.x1), snap_up(region.y1));
         for (layer, rect) in stack_shapes_to(region, self.router, load, low, high, what)? {
             self.core.rect(layer, rect);
         }
