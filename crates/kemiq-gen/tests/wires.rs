@@ -35,6 +35,7 @@ fn stack() -> Stack {
         path: PathBuf::from("hand"),
         topmetal2: metal("TopMetal2", 3e-6),
         topmetal1: metal("TopMetal1", 2e-6),
+        metal5: metal("Metal5", 0.49e-6),
         underpass: gap,
         topmetal2_over_metal1: gap,
         topmetal1_over_metal1: gap,

@@ -406,6 +406,11 @@ mod tests {
                 thickness_m: 2.0e-6,
                 sheet_resistance: 0.018,
             },
+            metal5: Conductor {
+                name: "Metal5".into(),
+                thickness_m: 0.49e-6,
+                sheet_resistance: 0.088,
+            },
             underpass: Gap {
                 distance_m: 2.8e-6,
                 permittivity: 4.1,

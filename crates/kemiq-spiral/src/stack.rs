@@ -54,6 +54,8 @@ pub struct Stack {
     pub path: PathBuf,
     pub topmetal2: Conductor,
     pub topmetal1: Conductor,
+    /// the even-mode capacitors' returns run on it
+    pub metal5: Conductor,
     /// From the top of TopMetal1 to the bottom of TopMetal2.
     pub underpass: Gap,
     /// From the top of Metal1 to the bottom of TopMetal2 and of TopMetal1.
@@ -132,6 +134,7 @@ impl Stack {
         };
         let (topmetal2_bottom, topmetal2) = conductor("TopMetal2")?;
         let (topmetal1_bottom, topmetal1) = conductor("TopMetal1")?;
+        let (_, metal5) = conductor("Metal5")?;
         let (metal1_bottom, metal1) = conductor("Metal1")?;
         let gap = |lower: f64, upper: f64, what: &str| {
             gap_between(&slices, lower, upper)
@@ -171,6 +174,7 @@ impl Stack {
             path: path.to_path_buf(),
             topmetal2,
             topmetal1,
+            metal5,
             underpass,
             topmetal2_over_metal1,
             topmetal1_over_metal1,
@@ -466,7 +470,9 @@ DIELECTRIC top      {THICKNESS=1.5 ER=4.1}
 CONDUCTOR TopMetal2 {THICKNESS=3.0 RPSQ=0.011}
 DIELECTRIC between  {THICKNESS=4.8 ER=4.1}
 CONDUCTOR TopMetal1 {THICKNESS=2.0 RPSQ=0.018}
-DIELECTRIC lower    { THICKNESS = 2.0 ER = 2.0 } $ comment
+DIELECTRIC lower    { THICKNESS = 1.0 ER = 2.0 } $ comment
+CONDUCTOR Metal5    {THICKNESS=0.49 RPSQ=0.088}
+DIELECTRIC ox5      {THICKNESS=1.0 ER=2.0}
 CONDUCTOR Metal1    {THICKNESS=0.5 RPSQ=0.11}
 DIELECTRIC bottom   {THICKNESS=1.0 ER=4.0}
 VIA TopVia2 { FROM=TopMetal1 TO=TopMetal2 AREA=0.81 RPV=1.1 }
@@ -494,6 +500,7 @@ VIA TopVia2 { FROM=TopMetal1 TO=TopMetal2 AREA=0.81 RPV=1.1 }
         assert!((stack.underpass.distance_m - 2.8e-6).abs() < 1e-15);
         assert_eq!(stack.underpass.permittivity, 4.1);
         assert_eq!(stack.topvia2_resistance, 1.1);
+        assert!((stack.metal5.thickness_m - 0.49e-6).abs() < 1e-18);
         // 2.0 um of ER 2.0 under TopMetal1, then 4.8 um of ER 4.1 up to TopMetal2 less 0.5 um of Metal1
         let over = stack.topmetal2_over_metal1;
         assert!((over.distance_m - 6.3e-6).abs() < 1e-15);
@@ -504,6 +511,8 @@ VIA TopVia2 { FROM=TopMetal1 TO=TopMetal2 AREA=0.81 RPV=1.1 }
     fn refuses_a_missing_item() {
         let text = ITF.replace("CONDUCTOR TopMetal2 {THICKNESS=3.0 RPSQ=0.011}\n", "");
         assert!(reason(parse(&text)).contains("no CONDUCTOR TopMetal2"));
+        let text = ITF.replace("CONDUCTOR Metal5    {THICKNESS=0.49 RPSQ=0.088}\n", "");
+        assert!(reason(parse(&text)).contains("no CONDUCTOR Metal5"));
         let text = ITF.replace(" RPSQ=0.018", "");
         assert!(reason(parse(&text)).contains("CONDUCTOR TopMetal1 has no RPSQ"));
         let text = ITF

@@ -45,6 +45,10 @@ fn reads_the_kit_stack() {
         ),
         (2.0e-6, 0.018)
     );
+    // the kit's line: CONDUCTOR Metal5 {THICKNESS=0.490 WMIN=0.2 SMIN=0.21 RPSQ=0.088 }
+    assert!(
+        close(stack.metal5.thickness_m, 0.49e-6, 1e-12) && stack.metal5.sheet_resistance == 0.088
+    );
     assert!(close(stack.underpass.distance_m, 2.8e-6, 1e-9) && stack.underpass.permittivity == 4.1);
     assert!(close(stack.topmetal2_over_metal1.distance_m, 9.73e-6, 1e-9));
     assert!(close(stack.topmetal1_over_metal1.distance_m, 4.93e-6, 1e-9));
