@@ -1,9 +1,10 @@
+use std::f64::consts::PI;
 use std::fmt::Write as _;
 use std::fs;
 use std::path::Path;
 
 use kemiq_spiral::model::bar_inductance;
-use kemiq_spiral::stack::Stack;
+use kemiq_spiral::stack::{Stack, VACUUM_PERMEABILITY};
 
 use crate::error::{CheckError, Result};
 use kemiq_layout::flat::FlatLayout;
@@ -12,6 +13,11 @@ use kemiq_layout::rules::Conductor;
 
 /// Largest difference between the two paths of a comparison, per unit of the tuned load.
 pub const LIMIT_FRACTION: f64 = 0.02;
+
+/// Largest inductance of a whole path from a device group to its spiral terminal, per unit
+/// of the tuned load. The wiring in series with each side must stay within a few percent of
+/// the load, so 5 % is taken.
+pub const WHOLE_FRACTION: f64 = 0.05;
 
 const NM_PER_M: f64 = 1e9;
 
@@ -61,6 +67,24 @@ impl Piece {
         self.from.1 == self.to.1
     }
 
+    /// The fixed coordinate of a straight piece: y of a horizontal one, x of a vertical one.
+    fn level(&self) -> i32 {
+        if self.horizontal() {
+            self.from.1
+        } else {
+            self.from.0
+        }
+    }
+
+    /// The moving coordinate at both ends.
+    fn span(&self) -> (i32, i32) {
+        if self.horizontal() {
+            (self.from.0, self.to.0)
+        } else {
+            (self.from.1, self.to.1)
+        }
+    }
+
     pub fn describe(&self) -> String {
         format!(
             "{} from ({}, {}) to ({}, {})",
@@ -71,6 +95,14 @@ impl Piece {
             self.to.1
         )
     }
+}
+
+/// What a path may hold of parallel pieces that are not neighbours.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Parallel {
+    Refused,
+    /// taken, their mutual inductance added to the path's
+    Mutual,
 }
 
 /// Pieces joined end to end, each turning by 90 degrees from the one before.
@@ -92,6 +124,10 @@ impl WirePath {
     /// join, a diagonal or empty piece, neighbours in one line, and parallel pieces that are
     /// not neighbours, whose mutual inductance the sum would leave out.
     pub fn validate(&self) -> Result<()> {
+        self.validate_shape(Parallel::Refused)
+    }
+
+    fn validate_shape(&self, parallel: Parallel) -> Result<()> {
         if self.label.trim().is_empty() {
             return Err(CheckError::Param(
                 "wire inductance: a path without a label".into(),
@@ -108,10 +144,13 @@ impl WirePath {
         }
         for (index, piece) in self.pieces.iter().enumerate() {
             let number = index + 1;
-            if !matches!(piece.layer, Conductor::TopMetal1 | Conductor::TopMetal2) {
+            if !matches!(
+                piece.layer,
+                Conductor::Metal5 | Conductor::TopMetal1 | Conductor::TopMetal2
+            ) {
                 return refuse(format!(
                     "piece {number} is on {}, while the kit's stack gives the thickness of \
-                     TopMetal1 and TopMetal2 only",
+                     Metal5, TopMetal1 and TopMetal2 only",
                     piece.layer.name()
                 ));
             }
@@ -148,19 +187,32 @@ impl WirePath {
         }
         for (i, a) in self.pieces.iter().enumerate() {
             for (j, b) in self.pieces.iter().enumerate().skip(i + 2) {
-                if a.horizontal() == b.horizontal() {
-                    let shape = if a.direction() == b.direction() {
-                        "a step"
-                    } else {
-                        "a U"
-                    };
-                    return refuse(format!(
-                        "pieces {} and {} are parallel ({shape}), and the sum of the pieces \
-                         would leave out their mutual inductance",
-                        i + 1,
-                        j + 1
-                    ));
+                if a.horizontal() != b.horizontal() {
+                    continue;
                 }
+                if parallel == Parallel::Mutual {
+                    // the filament formula needs the two centre lines apart
+                    if a.level() == b.level() {
+                        return refuse(format!(
+                            "pieces {} and {} lie on one line, which the mutual inductance \
+                             of parallel centre lines does not cover",
+                            i + 1,
+                            j + 1
+                        ));
+                    }
+                    continue;
+                }
+                let shape = if a.direction() == b.direction() {
+                    "a step"
+                } else {
+                    "a U"
+                };
+                return refuse(format!(
+                    "pieces {} and {} are parallel ({shape}), and the sum of the pieces \
+                     would leave out their mutual inductance",
+                    i + 1,
+                    j + 1
+                ));
             }
         }
         Ok(())
@@ -177,6 +229,7 @@ pub struct Comparison {
 
 fn thickness(stack: &Stack, layer: Conductor) -> Option<f64> {
     match layer {
+        Conductor::Metal5 => Some(stack.metal5.thickness_m),
         Conductor::TopMetal1 => Some(stack.topmetal1.thickness_m),
         Conductor::TopMetal2 => Some(stack.topmetal2.thickness_m),
         _ => None,
@@ -197,12 +250,15 @@ pub struct PieceResult {
 pub struct PathResult {
     pub label: String,
     pub pieces: Vec<PieceResult>,
+    /// Partial mutual inductance between the path's parallel pieces, both ways, in H; zero
+    /// where no two pieces are parallel.
+    pub mutual: f64,
 }
 
 impl PathResult {
-    /// Sum of the pieces' partial self-inductances.
+    /// Sum of the pieces' partial self-inductances and their mutual inductance.
     pub fn inductance(&self) -> f64 {
-        self.pieces.iter().map(|p| p.inductance).sum()
+        self.pieces.iter().map(|p| p.inductance).sum::<f64>() + self.mutual
     }
 }
 
@@ -435,6 +491,7 @@ pub fn check_layout(
         Ok(PathResult {
             label: path.label.clone(),
             pieces,
+            mutual: 0.0,
         })
     };
     let comparisons = comparisons
@@ -469,7 +526,7 @@ fn measure(
         ))
     };
     let thickness = thickness(stack, piece.layer).ok_or_else(|| {
-        fail("the kit's stack gives the thickness of TopMetal1 and TopMetal2 only".into())
+        fail("the kit's stack gives the thickness of Metal5, TopMetal1 and TopMetal2 only".into())
     })?;
     let width = measured_width(layout, piece).map_err(fail)?;
     let length = piece.length_nm() as f64 / NM_PER_M;
@@ -587,6 +644,20 @@ pub enum Outcome {
 /// for `cell`. An error is never held, and a missing pending list is an error.
 pub fn judge(result: Result<Report>, cell: &str, pending: Option<&Path>) -> Result<Outcome> {
     let report = result?;
+    hold(report.verdict(), cell, pending)
+}
+
+/// As `judge`, for the wiring of a block.
+pub fn judge_wiring(
+    result: Result<WiringReport>,
+    cell: &str,
+    pending: Option<&Path>,
+) -> Result<Outcome> {
+    let report = result?;
+    hold(report.verdict(), cell, pending)
+}
+
+fn hold(verdict: Result<()>, cell: &str, pending: Option<&Path>) -> Result<Outcome> {
     let pending = match pending {
         Some(path) => Some(fs::read_to_string(path).map_err(|source| CheckError::Io {
             path: path.to_path_buf(),
@@ -594,7 +665,7 @@ pub fn judge(result: Result<Report>, cell: &str, pending: Option<&Path>) -> Resu
         })?),
         None => None,
     };
-    let Err(miss) = report.verdict() else {
+    let Err(miss) = verdict else {
         return Ok(Outcome::Met);
     };
     match pending.as_deref().and_then(|text| pending_row(text, cell)) {
@@ -604,4 +675,507 @@ pub fn judge(result: Result<Report>, cell: &str, pending: Option<&Path>) -> Resu
         }),
         None => Err(miss),
     }
+}
+
+/// Partial mutual inductance of two parallel pieces, their centre lines taken as filaments
+/// (Grover, "Inductance Calculations", 1946), in H; negative where the currents run opposite
+/// ways. The pieces must not lie on one line.
+pub fn parallel_mutual(a: &Piece, b: &Piece) -> f64 {
+    let metres = |nm: i64| nm as f64 / NM_PER_M;
+    let distance = metres((i64::from(b.level()) - i64::from(a.level())).abs());
+    let ordered = |(p, q): (i32, i32)| (metres(i64::from(p.min(q))), metres(i64::from(p.max(q))));
+    let (a_low, a_high) = ordered(a.span());
+    let (b_low, b_high) = ordered(b.span());
+    let term = |z: f64| z * (z / distance).asinh() - (z * z + distance * distance).sqrt();
+    let sum =
+        term(b_high - a_low) + term(b_low - a_high) - term(b_low - a_low) - term(b_high - a_high);
+    let sign = if a.direction() == b.direction() {
+        1.0
+    } else {
+        -1.0
+    };
+    sign * VACUUM_PERMEABILITY / (4.0 * PI) * sum
+}
+
+/// One path of a block's wiring, from a device group or a terminal to a spiral's terminal or
+/// a port. The net and both ends are one word each.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct NetPath {
+    pub net: String,
+    pub from: String,
+    pub to: String,
+    pub pieces: Vec<Piece>,
+}
+
+impl NetPath {
+    pub fn label(&self) -> String {
+        format!("{} {} {}", self.net, self.from, self.to)
+    }
+
+    fn wire_path(&self) -> WirePath {
+        WirePath::new(&self.label(), self.pieces.clone())
+    }
+}
+
+/// Two paths of a block's wiring, named by their labels, whose difference is judged.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Pairing {
+    /// what the two paths differ in, such as the device groups or the cells
+    pub kind: String,
+    pub label: String,
+    pub first: String,
+    pub second: String,
+}
+
+/// The wiring of a block: every path is judged on its whole, and every pairing on the
+/// difference of its two paths.
+#[derive(Clone, Debug, Default, PartialEq, Eq)]
+pub struct Wiring {
+    pub paths: Vec<NetPath>,
+    pub pairings: Vec<Pairing>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct NetResult {
+    pub net: String,
+    pub from: String,
+    pub to: String,
+    pub path: PathResult,
+}
+
+impl NetResult {
+    pub fn inductance(&self) -> f64 {
+        self.path.inductance()
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct PairResult {
+    pub kind: String,
+    pub comparison: ComparisonResult,
+}
+
+impl ComparisonResult {
+    /// The part that both paths hold, the smaller path.
+    pub fn common(&self) -> f64 {
+        self.first.inductance().min(self.second.inductance())
+    }
+
+    /// The larger path.
+    pub fn whole(&self) -> f64 {
+        self.first.inductance().max(self.second.inductance())
+    }
+
+    pub fn whole_fraction(&self) -> f64 {
+        self.whole() / self.tuned_load
+    }
+
+    /// Whole limit less the larger path, in H; negative over the limit.
+    pub fn whole_margin(&self) -> f64 {
+        WHOLE_FRACTION * self.tuned_load - self.whole()
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct WiringReport {
+    tuned_load: f64,
+    paths: Vec<NetResult>,
+    pairings: Vec<PairResult>,
+}
+
+impl WiringReport {
+    pub fn tuned_load(&self) -> f64 {
+        self.tuned_load
+    }
+
+    pub fn paths(&self) -> &[NetResult] {
+        &self.paths
+    }
+
+    pub fn pairings(&self) -> &[PairResult] {
+        &self.pairings
+    }
+
+    pub fn whole_limit(&self) -> f64 {
+        WHOLE_FRACTION * self.tuned_load
+    }
+
+    pub fn passes_whole(&self, path: &NetResult) -> bool {
+        path.inductance() < self.whole_limit()
+    }
+
+    /// The kinds of pairing, in the order of their first pairing.
+    pub fn kinds(&self) -> Vec<&str> {
+        let mut kinds: Vec<&str> = Vec::new();
+        for pairing in &self.pairings {
+            if !kinds.contains(&pairing.kind.as_str()) {
+                kinds.push(&pairing.kind);
+            }
+        }
+        kinds
+    }
+
+    /// The path of largest inductance; of equal ones, the first by label.
+    pub fn worst_whole(&self) -> &NetResult {
+        self.paths
+            .iter()
+            .max_by(|a, b| {
+                a.inductance()
+                    .total_cmp(&b.inductance())
+                    .then_with(|| b.path.label.cmp(&a.path.label))
+            })
+            .expect("a wiring report holds at least one path")
+    }
+
+    /// The pairing of `kind` of largest difference; of equal ones, the first by label.
+    pub fn worst(&self, kind: &str) -> Option<&PairResult> {
+        self.pairings
+            .iter()
+            .filter(|p| p.kind == kind)
+            .max_by(|a, b| {
+                a.comparison
+                    .difference()
+                    .total_cmp(&b.comparison.difference())
+                    .then_with(|| b.comparison.label.cmp(&a.comparison.label))
+            })
+    }
+
+    pub fn whole_misses(&self) -> Vec<&NetResult> {
+        self.paths
+            .iter()
+            .filter(|p| !self.passes_whole(p))
+            .collect()
+    }
+
+    pub fn difference_misses(&self) -> Vec<&PairResult> {
+        self.pairings
+            .iter()
+            .filter(|p| !p.comparison.passes())
+            .collect()
+    }
+
+    fn whole_line(&self, path: &NetResult) -> String {
+        format!(
+            "{}: {:.2} pH, {:.2} % of the {:.2} pH tuned load, limit {} %",
+            path.path.label,
+            path.inductance() * 1e12,
+            path.inductance() / self.tuned_load * 100.0,
+            self.tuned_load * 1e12,
+            WHOLE_FRACTION * 100.0
+        )
+    }
+
+    fn pairing_line(pairing: &PairResult) -> String {
+        let c = &pairing.comparison;
+        format!(
+            "{}, common {:.2} pH, whole {:.2} % of the tuned load",
+            c.summary(),
+            c.common() * 1e12,
+            c.whole_fraction() * 100.0
+        )
+    }
+
+    /// The worst difference of every kind and the worst whole, a line each.
+    pub fn summary(&self) -> String {
+        let mut text = String::new();
+        for kind in self.kinds() {
+            if let Some(worst) = self.worst(kind) {
+                let _ = writeln!(
+                    text,
+                    "worst between {kind}: {}",
+                    WiringReport::pairing_line(worst)
+                );
+            }
+        }
+        let _ = writeln!(text, "worst whole: {}", self.whole_line(self.worst_whole()));
+        text
+    }
+
+    pub fn table(&self) -> String {
+        let width = self
+            .paths
+            .iter()
+            .map(|p| p.path.label.len())
+            .chain(self.pairings.iter().map(|p| p.comparison.label.len()))
+            .max()
+            .unwrap_or(0)
+            .max(10);
+        let mut text = format!(
+            "{:<width$} {:>6} {:<9} {:>10} {:>9} {:>8}\n",
+            "path", "piece", "layer", "length_um", "width_um", "L_pH"
+        );
+        for path in &self.paths {
+            let label = &path.path.label;
+            for (index, r) in path.path.pieces.iter().enumerate() {
+                let _ = writeln!(
+                    text,
+                    "{label:<width$} {:>6} {:<9} {:>10.3} {:>9.3} {:>8.2}",
+                    index + 1,
+                    r.piece.layer.name(),
+                    r.length * 1e6,
+                    r.width * 1e6,
+                    r.inductance * 1e12
+                );
+            }
+            if path.path.mutual != 0.0 {
+                let _ = writeln!(
+                    text,
+                    "{label:<width$} {:>6} {:<9} {:>10} {:>9} {:>8.2}",
+                    "mutual",
+                    "",
+                    "",
+                    "",
+                    path.path.mutual * 1e12
+                );
+            }
+            let _ = writeln!(
+                text,
+                "{label:<width$} {:>6} {:<9} {:>10.3} {:>9} {:>8.2}",
+                "total",
+                "",
+                path.path.pieces.iter().map(|r| r.length).sum::<f64>() * 1e6,
+                "",
+                path.inductance() * 1e12
+            );
+        }
+
+        let _ = writeln!(
+            text,
+            "\ntuned load {:.2} pH, difference limit {} % ({:.2} pH), whole limit {} % ({:.2} pH)",
+            self.tuned_load * 1e12,
+            LIMIT_FRACTION * 100.0,
+            LIMIT_FRACTION * self.tuned_load * 1e12,
+            WHOLE_FRACTION * 100.0,
+            self.whole_limit() * 1e12
+        );
+        let _ = writeln!(
+            text,
+            "{:<width$} {:>8} {:>7} {:>9}",
+            "path", "L_pH", "whole_%", "margin_pH"
+        );
+        for path in &self.paths {
+            let _ = writeln!(
+                text,
+                "{:<width$} {:>8.2} {:>7.2} {:>9.2}{}",
+                path.path.label,
+                path.inductance() * 1e12,
+                path.inductance() / self.tuned_load * 100.0,
+                (self.whole_limit() - path.inductance()) * 1e12,
+                if self.passes_whole(path) { "" } else { " over" }
+            );
+        }
+
+        let kind_width = self
+            .kinds()
+            .iter()
+            .map(|k| k.len())
+            .max()
+            .unwrap_or(0)
+            .max(4);
+        let _ = writeln!(
+            text,
+            "\n{:<kind_width$} {:<width$} {:>9} {:>8} {:>7} {:>7} {:>11} {:>12}",
+            "kind",
+            "comparison",
+            "common_pH",
+            "diff_pH",
+            "diff_%",
+            "whole_%",
+            "diff_margin",
+            "whole_margin"
+        );
+        for pairing in &self.pairings {
+            let c = &pairing.comparison;
+            let _ = writeln!(
+                text,
+                "{:<kind_width$} {:<width$} {:>9.2} {:>8.2} {:>7.2} {:>7.2} {:>11.2} {:>12.2}{}",
+                pairing.kind,
+                c.label,
+                c.common() * 1e12,
+                c.difference() * 1e12,
+                c.fraction() * 100.0,
+                c.whole_fraction() * 100.0,
+                c.margin() * 1e12,
+                c.whole_margin() * 1e12,
+                if c.passes() { "" } else { " over" }
+            );
+        }
+        text.push('\n');
+        text.push_str(&self.summary());
+        text
+    }
+
+    /// An error naming every path over the whole limit and every pairing over the difference
+    /// limit.
+    pub fn verdict(&self) -> Result<()> {
+        let wholes = self.whole_misses();
+        let differences = self.difference_misses();
+        if wholes.is_empty() && differences.is_empty() {
+            return Ok(());
+        }
+        let mut message = format!(
+            "wire inductance: {} of {} paths over the whole limit, {} of {} comparisons over \
+             the difference limit",
+            wholes.len(),
+            self.paths.len(),
+            differences.len(),
+            self.pairings.len()
+        );
+        for path in wholes {
+            message.push_str("\n  ");
+            message.push_str(&self.whole_line(path));
+        }
+        for pairing in differences {
+            message.push_str("\n  ");
+            message.push_str(&WiringReport::pairing_line(pairing));
+        }
+        Err(CheckError::Layout(message))
+    }
+
+    /// One line a path, `net from to L_pH`, after a first line that names `command`.
+    pub fn figures(&self, command: &str) -> String {
+        let mut text = format!("# written by {command}: net from to L_pH\n");
+        for path in &self.paths {
+            let _ = writeln!(
+                text,
+                "{} {} {} {:.3}",
+                path.net,
+                path.from,
+                path.to,
+                path.inductance() * 1e12
+            );
+        }
+        text
+    }
+}
+
+fn validate_wiring(wiring: &Wiring, tuned_load: f64) -> Result<()> {
+    if !tuned_load.is_finite() || tuned_load <= 0.0 {
+        return Err(CheckError::Param(format!(
+            "wire inductance: tuned load {tuned_load} H must be positive and finite"
+        )));
+    }
+    if wiring.paths.is_empty() {
+        return Err(CheckError::Param(
+            "wire inductance: no path to check".into(),
+        ));
+    }
+    let refuse = |what: String| Err(CheckError::Param(format!("wire inductance: {what}")));
+    let mut labels: Vec<String> = Vec::new();
+    for path in &wiring.paths {
+        for (what, word) in [("net", &path.net), ("start", &path.from), ("end", &path.to)] {
+            if word.is_empty() || word.contains(char::is_whitespace) {
+                return refuse(format!(
+                    "path {}: its {what} \"{word}\" must be one word",
+                    path.label()
+                ));
+            }
+        }
+        let label = path.label();
+        if labels.contains(&label) {
+            return refuse(format!("path {label} is given twice"));
+        }
+        path.wire_path().validate_shape(Parallel::Mutual)?;
+        labels.push(label);
+    }
+    let mut names: Vec<&str> = Vec::new();
+    for pairing in &wiring.pairings {
+        if pairing.label.trim().is_empty() || pairing.kind.trim().is_empty() {
+            return refuse("a comparison without a label or a kind".into());
+        }
+        if names.contains(&pairing.label.as_str()) {
+            return refuse(format!("comparison {} is given twice", pairing.label));
+        }
+        names.push(&pairing.label);
+        for end in [&pairing.first, &pairing.second] {
+            if !labels.contains(end) {
+                return refuse(format!("comparison {} names no path {end}", pairing.label));
+            }
+        }
+        if pairing.first == pairing.second {
+            return refuse(format!(
+                "comparison {} compares {} with itself",
+                pairing.label, pairing.first
+            ));
+        }
+    }
+    Ok(())
+}
+
+/// Measures every path of `wiring` in `cell` of the GDS at `gds`, as `check` does, with the
+/// mutual inductance of parallel pieces in each path. Paths and comparisons over their limits
+/// are in the report; a path that finds no metal, or an input that cannot be read, is an
+/// error.
+pub fn check_wiring(
+    gds: &Path,
+    cell: &str,
+    stack: &Stack,
+    wiring: &Wiring,
+    tuned_load: f64,
+) -> Result<WiringReport> {
+    validate_wiring(wiring, tuned_load)?;
+    let layout = FlatLayout::load_outlined(gds, cell)?;
+    check_wiring_layout(&layout, stack, wiring, tuned_load)
+}
+
+pub fn check_wiring_layout(
+    layout: &FlatLayout,
+    stack: &Stack,
+    wiring: &Wiring,
+    tuned_load: f64,
+) -> Result<WiringReport> {
+    validate_wiring(wiring, tuned_load)?;
+    let mut paths = Vec::new();
+    for path in &wiring.paths {
+        let label = path.label();
+        let pieces = path
+            .pieces
+            .iter()
+            .enumerate()
+            .map(|(index, piece)| measure(layout, stack, &label, index + 1, piece))
+            .collect::<Result<Vec<_>>>()?;
+        let mut mutual = 0.0;
+        for (i, a) in path.pieces.iter().enumerate() {
+            for b in path.pieces.iter().skip(i + 1) {
+                if a.horizontal() == b.horizontal() {
+                    mutual += 2.0 * parallel_mutual(a, b);
+                }
+            }
+        }
+        paths.push(NetResult {
+            net: path.net.clone(),
+            from: path.from.clone(),
+            to: path.to.clone(),
+            path: PathResult {
+                label,
+                pieces,
+                mutual,
+            },
+        });
+    }
+    let find = |label: &str| {
+        paths
+            .iter()
+            .find(|p| p.path.label == label)
+            .map(|p| p.path.clone())
+            .expect("validated: every comparison names a path")
+    };
+    let pairings = wiring
+        .pairings
+        .iter()
+        .map(|pairing| PairResult {
+            kind: pairing.kind.clone(),
+            comparison: ComparisonResult {
+                label: pairing.label.clone(),
+                first: find(&pairing.first),
+                second: find(&pairing.second),
+                tuned_load,
+            },
+        })
+        .collect();
+    Ok(WiringReport {
+        tuned_load,
+        paths,
+        pairings,
+    })
 }
