@@ -474,6 +474,47 @@ impl GilbertCell {
         limits: &Limits,
         loads: &BranchLoads,
     ) -> Result<Vec<Comparison>> {
+        let paths = self.port_paths(device_dir, limits, loads)?;
+        let path = |group: &str, port: &str| {
+            paths
+                .iter()
+                .find(|p| p.group == group && p.port == port)
+                .map(|p| p.path.clone())
+                .expect("port_paths gives every group's path")
+        };
+        Ok(vec![
+            Comparison {
+                label: "outp".into(),
+                first: path("xq1", "outp"),
+                second: path("xq3", "outp"),
+            },
+            Comparison {
+                label: "outn".into(),
+                first: path("xq2", "outn"),
+                second: path("xq4", "outn"),
+            },
+            Comparison {
+                label: "outp and outn".into(),
+                first: path("xq1", "outp"),
+                second: path("xq2", "outn"),
+            },
+            Comparison {
+                label: "t1 and t2".into(),
+                first: path("xq1 and xq2", "t1"),
+                second: path("xq3 and xq4", "t2"),
+            },
+        ])
+    }
+
+    /// The centre line from each quad device group to its port, in the cell's coordinates,
+    /// ending at the middle of the port: xq1 and xq3 to outp, xq2 and xq4 to outn, the
+    /// emitters of xq1 and xq2 to t1 and of xq3 and xq4 to t2.
+    pub fn port_paths(
+        &self,
+        device_dir: &Path,
+        limits: &Limits,
+        loads: &BranchLoads,
+    ) -> Result<Vec<PortPath>> {
         self.with_plan(device_dir, limits, loads, |plan, _| {
             let metal = Conductor::TopMetal2;
             let centre = |span: (i32, i32)| (span.0 + span.1) / 2;
@@ -482,9 +523,11 @@ impl GilbertCell {
             let t_x = centre(plan.t_column);
 
             // up or down the trunk to the feed, then along the feed to the middle of the port
-            let to_output = |label: &str, y: i32, side: i32| {
-                WirePath::new(
-                    label,
+            let to_output = |group: &str, port: &str, y: i32, side: i32| PortPath {
+                group: group.into(),
+                port: port.into(),
+                path: WirePath::new(
+                    &format!("{group} to {port}"),
                     vec![
                         Piece::new(metal, (side * out_x, y), (side * out_x, plan.feed_y)),
                         Piece::new(
@@ -493,45 +536,42 @@ impl GilbertCell {
                             (side * port_x, plan.feed_y),
                         ),
                     ],
-                )
+                ),
             };
             // along the trunk to its bar, then along the bar to the middle of the port
-            let to_tail_port = |label: &str, from: i32, to: i32| {
-                WirePath::new(
-                    label,
+            let to_tail_port = |group: &str, port: &str, from: i32, to: i32| PortPath {
+                group: group.into(),
+                port: port.into(),
+                path: WirePath::new(
+                    &format!("{group} to {port}"),
                     vec![
                         Piece::new(metal, (t_x, from), (t_x, to)),
                         Piece::new(Conductor::TopMetal1, (t_x, to), (0, to)),
                     ],
-                )
+                ),
             };
             let (c1, c2) = plan.collectors;
             let (e1, e2) = plan.emitters;
             let (p1, p2) = plan.t_ports;
             Ok(vec![
-                Comparison {
-                    label: "outp".into(),
-                    first: to_output("xq1 to outp", c1, 1),
-                    second: to_output("xq3 to outp", c2, 1),
-                },
-                Comparison {
-                    label: "outn".into(),
-                    first: to_output("xq2 to outn", c1, -1),
-                    second: to_output("xq4 to outn", c2, -1),
-                },
-                Comparison {
-                    label: "outp and outn".into(),
-                    first: to_output("xq1 to outp", c1, 1),
-                    second: to_output("xq2 to outn", c1, -1),
-                },
-                Comparison {
-                    label: "t1 and t2".into(),
-                    first: to_tail_port("xq1 and xq2 to t1", e1, p1),
-                    second: to_tail_port("xq3 and xq4 to t2", e2, p2),
-                },
+                to_output("xq1", "outp", c1, 1),
+                to_output("xq3", "outp", c2, 1),
+                to_output("xq2", "outn", c1, -1),
+                to_output("xq4", "outn", c2, -1),
+                to_tail_port("xq1 and xq2", "t1", e1, p1),
+                to_tail_port("xq3 and xq4", "t2", e2, p2),
             ])
         })
     }
+}
+
+/// The centre line from a device group of the cell to one of its ports.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct PortPath {
+    /// the quad devices whose pins the path starts from, as the netlist names them (xq1)
+    pub group: String,
+    pub port: String,
+    pub path: WirePath,
 }
 
 impl GilbertCell {

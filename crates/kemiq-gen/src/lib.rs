@@ -5,6 +5,7 @@ pub mod mixer;
 pub mod mixer_sizing;
 pub mod mixer_layout;
 pub mod mixer_tail;
+pub mod mixer_wires;
 pub mod spiral;
 
 pub use error::{GenError, Result};

@@ -100,6 +100,34 @@ pub struct CoreLayout {
     pub plan: CorePlan,
 }
 
+impl CoreLayout {
+    /// Refuses a GDS at `gds` other than this layout, byte for byte, since the plan's centre
+    /// lines hold for this layout only.
+    pub fn drawn_in(&self, gds: &Path) -> Result<()> {
+        let drawn = std::fs::read(gds).map_err(|source| GenError::Io {
+            path: gds.to_path_buf(),
+            source,
+        })?;
+        let mut planned = Vec::new();
+        self.library
+            .write(&mut planned)
+            .map_err(|e| GenError::Layout(format!("writing the planned {CORE}: {e}")))?;
+        if drawn == planned {
+            return Ok(());
+        }
+        if let Err(e) = GdsLibrary::from_bytes(drawn) {
+            return Err(GenError::Layout(format!(
+                "{}: not readable GDS ({e})",
+                gds.display()
+            )));
+        }
+        Err(GenError::Layout(format!(
+            "{} is not the {CORE} that kemiq mixer draws from the same inputs; run make views",
+            gds.display()
+        )))
+    }
+}
+
 /// Rectangles of the core's RF wiring, from which the layout is drawn and the wire
 /// inductance is computed.
 #[derive(Clone, Debug, Default)]
