@@ -79,9 +79,11 @@ hybrid-wiring-data: views | kit
 	$(KEMIQ) hybrid-wiring build/extracted/kemiq_hybrid_core.spice data/hybrid_wiring.txt
 
 # the wire inductance from each quad transistor to its port, compared between the device
-# groups that share a kind of port against 2 % of the tuned load
+# groups that share a kind of port against 2 % of the tuned load; in the core, on to each
+# spiral terminal, each whole path against 5 % as well, the figures in build/wire_inductance.txt
 wires: views | kit
 	$(KEMIQ) wires --cell kemiq_gilbert --tuned-load build/tuned_load.txt --pending signoff/pending build/kemiq_gilbert.gds
+	$(KEMIQ) wires --cell kemiq_mixer_core --tuned-load build/tuned_load.txt --pending signoff/pending build/kemiq_mixer_core.gds
 
 # the resistance of the wires from each npn13G2 pin to its port, which Magic leaves out of
 # the extracted netlist; printed, not judged

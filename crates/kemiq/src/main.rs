@@ -10,12 +10,13 @@ use kemiq_check::resistance;
 use kemiq_check::resistivity::Resistivity;
 use kemiq_check::wires::{self, Outcome};
 use kemiq_eq::spice::Kit;
-use kemiq_gen::gilbert::{self, BranchLoads, GilbertCell};
+use kemiq_gen::gilbert::{self, BranchLoads, GilbertCell, PortPath};
 use kemiq_gen::hybrid::{self, HybridDesign, NodeWiring};
 use kemiq_gen::mixer::{self, BiasDesign, Mixer, MixerCore};
-use kemiq_gen::mixer_sizing::{self, MixerSpec};
-use kemiq_gen::mixer_layout;
+use kemiq_gen::mixer_layout::{self, CoreLayout};
+use kemiq_gen::mixer_sizing::{self, MixerSizing, MixerSpec};
 use kemiq_gen::mixer_tail::{self, TailCell};
+use kemiq_gen::mixer_wires;
 use kemiq_gen::spiral;
 use kemiq_gen::GenError;
 use kemiq_layout::rules::Limits;
@@ -119,7 +120,9 @@ enum Command {
     /// Compares the inductance of the wires from each device group to its port in the built
     /// cell NAME in GDS against the tuned load.
     ///
-    /// A miss held by a row own:wire_inductance:NAME of the pending list exits 0.
+    /// For kemiq_mixer_core each path runs on from the Gilbert cell's port to its spiral
+    /// terminal and is judged on its whole as well, and the figures are written to the
+    /// figures file. A miss held by a row own:wire_inductance:NAME of the pending list exits 0.
     Wires {
         #[command(flatten)]
         cell: CellOptions,
@@ -129,6 +132,16 @@ enum Command {
         /// Pending list whose row own:wire_inductance:NAME holds a miss.
         #[arg(long, value_name = "FILE")]
         pending: Option<PathBuf>,
+        /// Extracted netlist of kemiq_gilbert that kemiq mixer sized the core on.
+        #[arg(
+            long,
+            value_name = "NETLIST",
+            default_value = "build/extracted/kemiq_gilbert.spice"
+        )]
+        wiring: PathBuf,
+        /// File to write each path's inductance of kemiq_mixer_core to.
+        #[arg(long, value_name = "FILE", default_value = "build/wire_inductance.txt")]
+        figures: PathBuf,
         /// Layout that holds the built cell.
         gds: PathBuf,
     },
@@ -404,9 +417,18 @@ fn build(device_dir: &Path, limits: &Path, out: &Path) -> Result<(), GenError> {
     Ok(())
 }
 
-/// The mixer block's schematics, the tuned load sized on the output wiring of the extracted
-/// kemiq_gilbert in `wiring`, both cells of the block alike.
-fn mixer_views(wiring: &Path, devices: &DeviceOptions, out: &Path) -> Result<(), GenError> {
+/// The mixer block sized on the output wiring of the extracted kemiq_gilbert, both cells of
+/// the block alike.
+struct SizedMixer {
+    cell: GilbertCell,
+    per_cell: f64,
+    spec: MixerSpec,
+    sizing: MixerSizing,
+    block: Mixer,
+}
+
+/// The block sized on the extracted kemiq_gilbert in `wiring`, its sizing runs in `run`.
+fn sized_mixer(wiring: &Path, run: &Path) -> Result<SizedMixer, GenError> {
     let cell = GilbertCell::default();
     let per_cell = kemiq_check::coupling::output_wiring(wiring)?;
     let spec = MixerSpec {
@@ -417,13 +439,54 @@ fn mixer_views(wiring: &Path, devices: &DeviceOptions, out: &Path) -> Result<(),
         vce: gilbert::QUAD_VCE,
         node_capacitance: 2.0 * per_cell,
     };
-    let sizing = mixer_sizing::size(&out.join("size/mixer"), &spec)?;
-    let core = MixerCore::new(cell, BiasDesign::default())?;
+    let sizing = mixer_sizing::size(run, &spec)?;
+    let block = Mixer::new(MixerCore::new(cell, BiasDesign::default())?, &sizing)?;
+    Ok(SizedMixer {
+        cell,
+        per_cell,
+        spec,
+        sizing,
+        block,
+    })
+}
+
+/// The core's layout as `kemiq mixer` draws it, and the paths of its Gilbert cell from each
+/// device group to the cell's ports.
+fn core_layout(
+    sized: &SizedMixer,
+    devices: &DeviceOptions,
+) -> Result<(CoreLayout, Vec<PortPath>), GenError> {
+    let cell = &sized.cell;
+    let limits = Limits::load(&devices.limits)?;
+    let loads = gilbert_loads(cell)?;
+    let gilbert_library = cell.layout(&devices.devices, &limits, &loads)?;
+    let tail = tail_cell(cell)?.layout(&devices.devices, &limits, &loads)?;
+    let core = mixer_layout::layout(
+        &sized.block,
+        &devices.devices,
+        &gilbert_library,
+        &tail,
+        &limits,
+    )?;
+    let paths = cell.port_paths(&devices.devices, &limits, &loads)?;
+    Ok((core, paths))
+}
+
+/// The mixer block's schematics, the tuned load sized on the output wiring of the extracted
+/// kemiq_gilbert in `wiring`, both cells of the block alike.
+fn mixer_views(wiring: &Path, devices: &DeviceOptions, out: &Path) -> Result<(), GenError> {
+    let sized = sized_mixer(wiring, &out.join("size/mixer"))?;
+    let SizedMixer {
+        per_cell,
+        spec,
+        sizing,
+        block,
+        ..
+    } = &sized;
     write(
         &out.join(format!("{}.spice", mixer::CORE)),
-        core.netlist()?.as_bytes(),
+        block.core().netlist()?.as_bytes(),
     )?;
-    let block = Mixer::new(core, &sizing)?;
     write(
         &out.join(format!("{}.spice", mixer::BLOCK)),
         block.netlist().as_bytes(),
@@ -433,15 +496,9 @@ fn mixer_views(wiring: &Path, devices: &DeviceOptions, out: &Path) -> Result<(),
         block.netlist_with_plates().as_bytes(),
     )?;
 
-    let limits = Limits::load(&devices.limits)?;
-    let loads = gilbert_loads(&cell)?;
-    let gilbert_library = cell.layout(&devices.devices, &limits, &loads)?;
-    let tail = tail_cell(&cell)?.layout(&devices.devices, &limits, &loads)?;
-    let core_layout =
-        mixer_layout::layout(&block, &devices.devices, &gilbert_library, &tail, &limits)?;
+    let (core, _) = core_layout(&sized, devices)?;
     let gds = out.join(format!("{}.gds", mixer::CORE));
-    core_layout
-        .library
+    core.library
         .save(&gds)
         .map_err(|e| GenError::Layout(format!("writing {}: {e}", gds.display())))?;
 
@@ -756,6 +813,53 @@ fn wires(
     Ok(())
 }
 
+/// The wire inductance of the mixer core from each device group to its spiral terminal, on
+/// the plan that `kemiq mixer` draws from the same inputs.
+fn core_wires(
+    devices: &DeviceOptions,
+    wiring: &Path,
+    tuned_load: &Path,
+    pending: Option<&Path>,
+    gds: &Path,
+    figures: &Path,
+) -> Result<(), GenError> {
+    // a figure of an earlier run goes first, so that no later check reads a stale one
+    if figures.exists() {
+        fs::remove_file(figures).map_err(|source| GenError::Io {
+            path: figures.to_path_buf(),
+            source,
+        })?;
+    }
+    let tuned_load = wires::read_tuned_load(tuned_load)?;
+    let process = Process::from_env().map_err(|e| GenError::Param(e.to_string()))?;
+
+    // the sizing runs go to a scratch folder, so that the views stay as kemiq mixer left them
+    let run = std::env::temp_dir().join(format!("kemiq-wires-{}", std::process::id()));
+    let sized = sized_mixer(wiring, &run);
+    let _ = fs::remove_dir_all(&run);
+    let (core, cell_paths) = core_layout(&sized?, devices)?;
+    core.drawn_in(gds)?;
+    let paths = mixer_wires::wiring(&core.plan, &cell_paths)?;
+
+    let result = wires::check_wiring(gds, mixer::CORE, &process.stack, &paths, tuned_load);
+    if let Ok(report) = &result {
+        print!("{}", report.table());
+        let command = format!("kemiq wires --cell {} {}", mixer::CORE, gds.display());
+        write(figures, report.figures(&command).as_bytes())?;
+        println!("wrote {}", figures.display());
+    }
+    match wires::judge_wiring(result, mixer::CORE, pending)? {
+        Outcome::Met => println!(
+            "{}: every path and comparison within its limit",
+            mixer::CORE
+        ),
+        Outcome::Held { miss, row } => {
+            println!("{miss}\nheld by the pending row: {row}");
+        }
+    }
+    Ok(())
+}
+
 fn wire_resistance(
     cell_name: &str,
     device_dir: &Path,
@@ -854,13 +958,29 @@ impl Command {
                 tuned_load,
                 pending,
                 gds,
-            } => wires(
+                ..
+            } if cell.cell != mixer::CORE => wires(
                 &cell.cell,
                 &cell.devices.devices,
                 &cell.devices.limits,
                 tuned_load,
                 pending.as_deref(),
                 gds,
+            )?,
+            Command::Wires {
+                cell,
+                tuned_load,
+                pending,
+                wiring,
+                figures,
+                gds,
+            } => core_wires(
+                &cell.devices,
+                wiring,
+                tuned_load,
+                pending.as_deref(),
+                gds,
+                figures,
             )?,
             Command::Resistance { cell, table, gds } => wire_resistance(
                 &cell.cell,
@@ -933,6 +1053,29 @@ mod tests {
             panic!("not resistance");
         };
         assert_eq!(table, PathBuf::from("data/wire_resistance.txt"));
+    }
+
+    #[test]
+    fn wires_options() {
+        let Command::Wires {
+            cell,
+            wiring,
+            figures,
+            pending,
+            ..
+        } = parse("wires --cell kemiq_mixer_core --tuned-load t x.gds").unwrap()
+        else {
+            panic!("not wires");
+        };
+        assert_eq!(cell.cell, mixer::CORE);
+        assert_eq!(wiring, PathBuf::from("build/extracted/kemiq_gilbert.spice"));
+        assert_eq!(figures, PathBuf::from("build/wire_inductance.txt"));
+        assert_eq!(pending, None);
+        assert!(
+            parse("wires --cell kemiq_mixer_core --tuned-load t --figures f --wiring w x.gds")
+                .is_ok()
+        );
+        assert!(parse("wires --cell kemiq_mixer_core --tuned-load t --figures x.gds").is_err());
     }
 
     #[test]

@@ -51,6 +51,8 @@ fn every_command_helps_with_its_flags() {
                 "--limits",
                 "--tuned-load",
                 "--pending",
+                "--wiring",
+                "--figures",
                 "<GDS>",
             ],
         ),
