@@ -525,6 +525,58 @@ The wake bench starts from sleep at every crossing, within 3.49 to 6.85 ns. Its 
 
 Two kinds of warning appear in the logs. The r3_cmc model of rppd warns that V(i1,c) or V(i2,c) exceeds vmax on the LO bias, keeper and drop resistors. The kit's model card leaves vmax at the model's default of 9.9e9 V, and the SG13G2 Process Specification, section 2.8, gives no voltage limit for rppd. In the states runs of the study above at fast_cold and slow_hot and lscale 1, all 250 and all 71 such warnings fall between the start of an analysis and its first solution, 240 of the 250 during gmin stepping, and the runs at the typical corner, which need no gmin stepping, show none. The warnings thus come from the iterates of the operating-point search and say nothing of the converged circuit. ngspice's notes of failed dynamic gmin stepping at most corners are followed by true gmin or source stepping that completes, and only the crossing above ends without an operating point.
 
+Wire inductance of the core
+---------------------------
+
+Magic extracts no inductance, so ``kemiq wires --cell kemiq_mixer_core`` (run by ``make wires``) computes the partial inductance of the core's RF wiring from the drawn geometry. Every path from a quad device group to its spiral terminal is the Gilbert cell's own path to its port (``doc/gilbert.rst``), placed as the core places g0 and g90, followed by the core's centre line from that port through the output trunk, tap, lead and run to lload or lacross, or along the t1 or t2 lead to the even-mode spiral. Pieces of one metal that meet in one line are merged. The vcc feed from lload's centre tap to the vcc bar and the Metal5 return of each even-mode capacitor are paths of their own. The command recomputes the plan that ``kemiq mixer`` draws from the same inputs and refuses a ``build/kemiq_mixer_core.gds`` that differs from it by a byte.
+
+Each piece is a bar of the width measured in the layout and the thickness of the kit's ITF stack (Metal5 0.49 um, TopMetal1 2 um, TopMetal2 3 um), with the closed form of ``doc/gilbert.rst``. Unlike the Gilbert cell's paths, the core's paths hold parallel pieces that are not neighbours, so each such pair adds its partial mutual inductance, both ways, with the centre lines taken as filaments a distance d apart, M = μ0/(4π) Σ ±(z asinh(z/d) − sqrt(z² + d²)) over the four end-to-end offsets z (Grover, "Inductance Calculations", 1946). The sign of M follows the directions of the two currents.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Judged
+     - Limit, of the tuned load per side
+   * - every path, whole
+     - below 5 percent
+   * - the two quad pairs of one output of one cell to one terminal, and t1 against t2 of one cell (device groups)
+     - difference below 2 percent
+   * - one device group in g0 against the same group in g90 (the two cells)
+     - difference below 2 percent
+   * - xq1 on outp against xq2 on outn, and xq3 against xq4 (outp and outn)
+     - difference below 2 percent
+
+The table printed for each comparison gives the common part (the smaller path), the difference, both as a percentage of the tuned load, the larger path's whole and both margins. ``build/wire_inductance.txt`` holds one line per path, ``net from to L_pH``, for the split-net check.
+
+``make wires`` at commit bce51c1 on 2026-12-21, against the 120.32 pH of ``build/tuned_load.txt``, gave these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Paths
+     - L, pH
+     - Of the tuned load
+   * - outp and outn from g0 to lload and from g90 to lacross
+     - 129.15 to 141.50
+     - 107.3 to 117.6 %
+   * - outp and outn from g0 to lacross and from g90 to lload
+     - 67.23 to 72.33
+     - 55.9 to 60.1 %
+   * - t1 of each cell to leven1
+     - 157.73
+     - 131.1 %
+   * - t2 of each cell to leven2
+     - 194.95
+     - 162.0 %
+   * - vcc feed
+     - 29.15
+     - 24.2 %
+   * - each even-mode capacitor's return
+     - 0.90
+     - 0.75 %
+
+The worst difference between device groups is t1 against t2 of either cell, 37.21 pH (30.93 %). On the outputs the two pairs of one cell differ by 3.17 to 10.36 pH (2.63 to 8.61 %), because they run along the cell's trunk to its feed in opposite directions and so couple with opposite sign to the core's trunk and lead. The worst difference between the two cells is 72.34 pH (60.12 %), xq1 on outp to lacross, since each cell is near one spiral and far from the other. outp and outn agree exactly, the core being drawn as a mirror image. The worst whole is t2 at 194.95 pH. 21 of the 25 paths miss the whole limit and 18 of the 28 comparisons miss the difference limit, because the leads from the cells to the spiral terminals are long. The miss stands in ``signoff/pending`` as own:wire_inductance:kemiq_mixer_core, and ``make wires`` fails without that row.
+
 Time budget
 -----------
 
