@@ -6,117 +6,20 @@ use kemiq_check::wires::{
     check_wiring, check_wiring_layout, judge_wiring, parallel_mutual, NetPath, Outcome, Pairing,
     Piece, Wiring, WiringReport, LIMIT_FRACTION, WHOLE_FRACTION,
 };
-use kemiq_gen::gilbert::{self, GilbertCell};
-use kemiq_gen::mixer::{self, BiasDesign, Mixer, MixerCore};
-use kemiq_gen::mixer_layout::{self, CoreLayout, LEAD_WIDTH, TRUNK_WIDTH};
-use kemiq_gen::mixer_sizing::{self, MixerSpec};
-use kemiq_gen::mixer_tail::TailCell;
+use kemiq_gen::gilbert::GilbertCell;
+use kemiq_gen::mixer;
+use kemiq_gen::mixer_layout::{LEAD_WIDTH, TRUNK_WIDTH};
 use kemiq_gen::mixer_wires::{self, BOTH_CELLS, BOTH_OUTPUTS, DEVICE_GROUPS};
 use kemiq_layout::flat::FlatLayout;
 use kemiq_layout::geom::Rect;
-use kemiq_layout::layers::{self, Layer, METAL1, METAL5, TOPMETAL1, TOPMETAL2};
+use kemiq_layout::layers::{self, METAL5, TOPMETAL1, TOPMETAL2};
 use kemiq_layout::rules::Conductor;
 use kemiq_spiral::stack::{Conductor as Metal, Gap, Process, Stack};
 
 mod common;
-use common::{limits, loads, rect, run_dir, stand_in_npn};
+use common::{built_core, limits, loads, rect, run_dir};
 
 const TUNED_LOAD: f64 = 120e-12;
-
-/// The number after `prefix` in a device name, in nm.
-fn number(name: &str, prefix: &str) -> i32 {
-    name.split('_')
-        .find_map(|part| part.strip_prefix(prefix))
-        .and_then(|digits| digits.parse().ok())
-        .unwrap_or_else(|| panic!("no {prefix} in {name}"))
-}
-
-/// Stand-in for a PCell the core draws beside its cells: a cap_cmim's MIM between its Metal5
-/// and TopMetal1 plates, or an rppd's body with a Metal1 head at each end.
-fn stand_in(name: &str) -> GdsLibrary {
-    let mut cell = GdsStruct::new(name);
-    if let Some(side) = name.strip_prefix("cmim_") {
-        let side: i32 = side.parse().unwrap();
-        cell.elems = vec![
-            rect(
-                Layer {
-                    number: 36,
-                    datatype: 0,
-                },
-                Rect::new(0, 0, side, side),
-            ),
-            rect(
-                METAL5.drawing,
-                Rect::new(-600, -600, side + 600, side + 600),
-            ),
-            rect(
-                TOPMETAL1.drawing,
-                Rect::new(520, 520, side - 520, side - 520),
-            ),
-        ];
-    } else {
-        let (width, length) = (number(name, "w"), number(name, "l"));
-        cell.elems = vec![
-            rect(
-                Layer {
-                    number: 5,
-                    datatype: 0,
-                },
-                Rect::new(0, -430, width, length + 430),
-            ),
-            rect(METAL1.drawing, Rect::new(20, -430, width - 20, -130)),
-            rect(
-                METAL1.drawing,
-                Rect::new(20, length + 130, width - 20, length + 430),
-            ),
-        ];
-    }
-    let mut library = GdsLibrary::new("devices");
-    library.units = GdsUnits::new(1e-3, 1e-9);
-    library.structs.push(cell);
-    library
-}
-
-/// The mixer core laid out over stand-in devices, as `kemiq mixer` draws it, with the
-/// Gilbert cell's paths to its ports and the written GDS.
-fn built_core(test: &str) -> (PathBuf, PathBuf, CoreLayout, Wiring) {
-    let dir = run_dir(test);
-    let cell = GilbertCell::default();
-    let core = MixerCore::new(cell, BiasDesign::default()).unwrap();
-    let tail = TailCell::new(&core.netlist().unwrap(), &cell).unwrap();
-    stand_in_npn(&["C", "B", "E"])
-        .save(dir.join("npn13G2_nx10.gds"))
-        .unwrap();
-    let requests = mixer_layout::core_devices(&core).unwrap();
-    for request in requests.iter().chain(&tail.devices()) {
-        if request.pcell != "npn13G2" {
-            stand_in(&request.name)
-                .save(dir.join(format!("{}.gds", request.name)))
-                .unwrap();
-        }
-    }
-
-    // both extracted Gilbert cells at commit 0528f10, 69.10 fF each, as tests/mixer.rs
-    let spec = MixerSpec {
-        frequency: kemiq_eq::CARRIER_HZ,
-        tail_current: cell.tail_current(),
-        quad_devices: cell.quad_devices(),
-        emitters: cell.quad().emitters(),
-        vce: gilbert::QUAD_VCE,
-        node_capacitance: 138.2e-15,
-    };
-    let sizing = mixer_sizing::size(&dir.join("size"), &spec).expect("sizing");
-    let block = Mixer::new(core, &sizing).unwrap();
-    let gilbert_library = cell.layout(&dir, &limits(), &loads()).unwrap();
-    let tail_layout = tail.layout(&dir, &limits(), &loads()).unwrap();
-    let layout =
-        mixer_layout::layout(&block, &dir, &gilbert_library, &tail_layout, &limits()).unwrap();
-    let gds = dir.join("kemiq_mixer_core.gds");
-    layout.library.save(&gds).unwrap();
-    let cell_paths = cell.port_paths(&dir, &limits(), &loads()).unwrap();
-    let wiring = mixer_wires::wiring(&layout.plan, &cell_paths).unwrap();
-    (dir, gds, layout, wiring)
-}
 
 fn path<'a>(wiring: &'a Wiring, label: &str) -> &'a NetPath {
     wiring

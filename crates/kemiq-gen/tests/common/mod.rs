@@ -4,8 +4,15 @@ use std::fs;
 use std::path::PathBuf;
 
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+use kemiq_check::wires::Wiring;
+use kemiq_gen::gilbert::{self, GilbertCell};
+use kemiq_gen::mixer::{BiasDesign, Mixer, MixerCore};
+use kemiq_gen::mixer_layout::{self, CoreLayout};
+use kemiq_gen::mixer_sizing::{self, MixerSpec};
+use kemiq_gen::mixer_tail::TailCell;
+use kemiq_gen::mixer_wires;
 use kemiq_layout::geom::Rect;
-use kemiq_layout::layers::{self, Layer, METAL1, METAL2};
+use kemiq_layout::layers::{self, Layer, METAL1, METAL2, METAL5, TOPMETAL1};
 
 /// A fresh folder for one test of one process.
 pub fn run_dir(test: &str) -> PathBuf {
@@ -159,4 +166,159 @@ pub fn built_gilbert(test: &str) -> (PathBuf, PathBuf) {
         .save(&gds)
         .unwrap();
     (dir, gds)
+}
+
+/// Stand-in for the bias cell: an empty row cell with the real cell's external Metal3 pins at
+/// its channel's left end, each track at a current of the real cell's order.
+pub fn stand_in_bias() -> (gds21::GdsLibrary, kemiq_layout::channel::Routed) {
+    use kemiq_layout::channel::{Routed, Track};
+    let pins: [(&str, i32, i32, f64); 11] = [
+        ("vcc", -3105, -300, 3e-3),
+        ("vss", -7245, -3345, 4.2e-3),
+        ("en", -7685, -7485, 1e-5),
+        ("tail_base", -8095, -7895, 1e-4),
+        ("quad_bias", -10295, -8335, 2e-3),
+        ("t1_0", -10735, -10535, 1e-5),
+        ("t2_0", -11145, -10945, 1e-5),
+        ("t1_90", -11555, -11355, 1e-5),
+        ("t2_90", -11965, -11765, 1e-5),
+        ("tail_0", -12375, -12175, 1e-5),
+        ("tail_90", -12785, -12585, 1e-5),
+    ];
+    let mut cell = gds21::GdsStruct::new("kemiq_mixer_bias");
+    let mut routed_pins = Vec::new();
+    let mut tracks = Vec::new();
+    for (net, y0, y1, current) in pins {
+        let pin = Rect::new(0, y0, 2000, y1);
+        cell.elems.push(rect(kemiq_layout::layers::METAL3.drawing, pin));
+        routed_pins.push((net.to_string(), pin));
+        tracks.push(Track {
+            net: net.to_string(),
+            current,
+            rect: Rect::new(0, y0, 400_000, y1),
+            probe_x: 1000,
+        });
+    }
+    let mut library = gds21::GdsLibrary::new("bias");
+    library.units = gds21::GdsUnits::new(1e-3, 1e-9);
+    library.structs.push(cell.clone());
+    let routed = Routed {
+        name: "kemiq_mixer_bias".into(),
+        structs: vec![cell],
+        bbox: Rect::new(0, -13_000, 400_000, 80_000),
+        offsets: Vec::new(),
+        stubs: Vec::new(),
+        bridges: Vec::new(),
+        tracks,
+        pins: routed_pins,
+        heating: kemiq_layout::rules::Heating::Die,
+    };
+    (library, routed)
+}
+
+/// The number after `prefix` in a device name, in nm.
+pub fn number(name: &str, prefix: &str) -> i32 {
+    name.split('_')
+        .find_map(|part| part.strip_prefix(prefix))
+        .and_then(|digits| digits.parse().ok())
+        .unwrap_or_else(|| panic!("no {prefix} in {name}"))
+}
+
+/// Stand-in for a PCell the core draws beside its cells: a cap_cmim's MIM between its Metal5
+/// and TopMetal1 plates, or an rppd's body with a Metal1 head at each end.
+pub fn stand_in(name: &str) -> GdsLibrary {
+    let mut cell = GdsStruct::new(name);
+    if let Some(side) = name.strip_prefix("cmim_") {
+        let side: i32 = side.parse().unwrap();
+        cell.elems = vec![
+            rect(
+                Layer {
+                    number: 36,
+                    datatype: 0,
+                },
+                Rect::new(0, 0, side, side),
+            ),
+            rect(
+                METAL5.drawing,
+                Rect::new(-600, -600, side + 600, side + 600),
+            ),
+            rect(
+                TOPMETAL1.drawing,
+                Rect::new(520, 520, side - 520, side - 520),
+            ),
+        ];
+    } else {
+        let (width, length) = (number(name, "w"), number(name, "l"));
+        cell.elems = vec![
+            rect(
+                Layer {
+                    number: 5,
+                    datatype: 0,
+                },
+                Rect::new(0, -430, width, length + 430),
+            ),
+            rect(METAL1.drawing, Rect::new(20, -430, width - 20, -130)),
+            rect(
+                METAL1.drawing,
+                Rect::new(20, length + 130, width - 20, length + 430),
+            ),
+        ];
+    }
+    let mut library = GdsLibrary::new("devices");
+    library.units = GdsUnits::new(1e-3, 1e-9);
+    library.structs.push(cell);
+    library
+}
+
+/// The mixer core laid out over stand-in devices, as `kemiq mixer` draws it, with the
+/// Gilbert cell's paths to its ports and the written GDS.
+pub fn built_core(test: &str) -> (PathBuf, PathBuf, CoreLayout, Wiring) {
+    let dir = run_dir(test);
+    let cell = GilbertCell::default();
+    let core = MixerCore::new(cell, BiasDesign::default()).unwrap();
+    let tail = TailCell::new(&core.netlist().unwrap(), &cell).unwrap();
+    stand_in_npn(&["C", "B", "E"])
+        .save(dir.join("npn13G2_nx10.gds"))
+        .unwrap();
+    let requests = mixer_layout::core_devices(&core).unwrap();
+    for request in requests.iter().chain(&tail.devices()) {
+        if request.pcell != "npn13G2" {
+            stand_in(&request.name)
+                .save(dir.join(format!("{}.gds", request.name)))
+                .unwrap();
+        }
+    }
+
+    let block = sized_block(&dir, core);
+    let gilbert_library = cell.layout(&dir, &limits(), &loads()).unwrap();
+    let tail_layout = tail.layout(&dir, &limits(), &loads()).unwrap();
+    let (bias_library, routed) = stand_in_bias();
+    let bias = mixer_layout::BiasCell {
+        library: &bias_library,
+        routed: &routed,
+    };
+    let layout =
+        mixer_layout::layout(&block, &dir, &gilbert_library, &tail_layout, &bias, &limits())
+            .unwrap();
+    let gds = dir.join("kemiq_mixer_core.gds");
+    layout.library.save(&gds).unwrap();
+    let cell_paths = cell.port_paths(&dir, &limits(), &loads()).unwrap();
+    let wiring = mixer_wires::wiring(&layout.plan, &cell_paths).unwrap();
+    (dir, gds, layout, wiring)
+}
+
+
+/// The block sized on both extracted Gilbert cells at commit 0528f10, 69.10 fF each.
+pub fn sized_block(dir: &std::path::Path, core: MixerCore) -> Mixer {
+    let cell = GilbertCell::default();
+    let spec = MixerSpec {
+        frequency: kemiq_eq::CARRIER_HZ,
+        tail_current: cell.tail_current(),
+        quad_devices: cell.quad_devices(),
+        emitters: cell.quad().emitters(),
+        vce: gilbert::QUAD_VCE,
+        node_capacitance: 138.2e-15,
+    };
+    let sizing = mixer_sizing::size(&dir.join("size"), &spec).expect("sizing");
+    Mixer::new(core, &sizing).unwrap()
 }
