@@ -35,10 +35,6 @@ const RF_PREFIXES: [&str; 7] = [
     "xg", "xqsel", "xqtail_", "xrtail", "xcc_lo", "xrb_lo", "xcev",
 ];
 
-/// Each stub, via and track carries this much over the largest DC of its pin at any corner
-/// and supply.
-pub const CURRENT_MARGIN: f64 = 1.25;
-
 /// Space between neighbouring boxes of the row.
 pub const GAP: i32 = 0;
 
@@ -256,16 +252,15 @@ impl Currents {
             .copied()
     }
 
-    /// The current that `pin` of `device` is sized for, refused when the table lacks it.
+    /// The current that `pin` of `device` is sized for, the largest of the table's runs, refused
+    /// when the table lacks it.
     pub fn design(&self, device: &Device, pin: &str) -> Result<f64> {
-        self.largest(&device.instance, pin)
-            .map(|current| current * CURRENT_MARGIN)
-            .ok_or_else(|| {
-                GenError::Param(format!(
-                    "{}.{pin}: no current in the bias current table; run data/bias_currents.py",
-                    device.instance
-                ))
-            })
+        self.largest(&device.instance, pin).ok_or_else(|| {
+            GenError::Param(format!(
+                "{}.{pin}: no current in the bias current table; run data/bias_currents.py",
+                device.instance
+            ))
+        })
     }
 }
 
@@ -511,10 +506,7 @@ mod tests {
         // the rail switch carries the whole reference, about 3 mA at its largest
         let rail = devices.iter().find(|d| d.instance == "xmrail").unwrap();
         let source = currents.design(rail, "s").unwrap();
-        assert!(
-            source > 2.5e-3 * CURRENT_MARGIN && source < 4e-3 * CURRENT_MARGIN,
-            "{source}"
-        );
+        assert!(source > 2.5e-3 && source < 4e-3, "{source}");
     }
 
     #[test]
@@ -524,7 +516,7 @@ mod tests {
                     xm1 d 2e-3 1e-3 -2e-3\n";
         let currents = Currents::parse(text).unwrap();
         let device = Device::parse("xm1 d g s b sg13_hv_nmos w=2u l=0.45u ng=1").unwrap();
-        assert!((currents.design(&device, "d").unwrap() - 2.5e-3).abs() < 1e-12);
+        assert!((currents.design(&device, "d").unwrap() - 2e-3).abs() < 1e-12);
         let error = currents.design(&device, "g").unwrap_err().to_string();
         assert!(error.contains("xm1.g"), "{error}");
         let error = member(&device, synthetic(&device).unwrap(), &currents)

@@ -719,12 +719,11 @@ fn mixer_bias_currents(
     let idle = routed.stubs.iter().filter(|s| s.current == 0.0).count()
         + routed.tracks.iter().filter(|t| t.current == 0.0).count();
     println!(
-        "{}: {} stubs and {} tracks at {} times the largest DC of each pin, {idle} of them \
-         with no DC and not judged",
+        "{}: {} stubs and {} tracks at the largest DC of each pin, {idle} of them with no DC \
+         and not judged",
         mixer_bias::CELL,
         routed.stubs.len(),
-        routed.tracks.len(),
-        mixer_bias::CURRENT_MARGIN
+        routed.tracks.len()
     );
     let branches = mixer_bias::branches(&routed);
     let report = current::check(gds, mixer_bias::CELL, &limits, &branches)?;
