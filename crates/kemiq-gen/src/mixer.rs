@@ -90,6 +90,10 @@ impl Default for BiasDesign {
     }
 }
 
+/// DC through the quad base divider that its bottom resistor is sized for: the largest of
+/// xrquad_bottom in data/bias_currents.txt, 1.204 mA at fast_cold and 3.6 V, rounded up.
+pub const QUAD_DIVIDER_CURRENT: f64 = 1.3e-3;
+
 /// Emitters of the reference device that the tail mirrors, Nx = 1.
 const REFERENCE_EMITTERS: u32 = 1;
 
@@ -415,11 +419,14 @@ impl MixerCore {
     fn quad_bases(&self, n: &mut Netlist) -> Result<()> {
         let b = &self.bias;
         n.rppd("rquad_top", "vcc", "quad_bias", b.quad_top)?;
-        n.rppd("rquad_bottom", "quad_bias", "quad_leg", b.quad_bottom)?;
+        let bottom = Rppd::for_ohms_carrying(b.quad_bottom, QUAD_DIVIDER_CURRENT)
+            .map_err(|e| named("rquad_bottom", e))?;
+        n.push(bottom.line("rquad_bottom", "quad_bias", "quad_leg"));
+        // eight fingers keep the divider current within 0.33 mA per source and drain strip
         n.mos(
             "mquad",
             Channel::N,
-            (20.0, 0.45, 2),
+            (20.0, 0.45, 8),
             "quad_leg",
             "en",
             "vss",

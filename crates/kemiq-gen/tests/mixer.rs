@@ -2,8 +2,9 @@ use std::collections::BTreeSet;
 use std::path::{Path, PathBuf};
 
 use kemiq_gen::gilbert::{GilbertCell, PORTS as GILBERT_PORTS};
-use kemiq_gen::mixer::{BiasDesign, Mixer, MixerCore, PORTS, SPIRAL_PORTS};
+use kemiq_gen::mixer::{BiasDesign, Mixer, MixerCore, PORTS, QUAD_DIVIDER_CURRENT, SPIRAL_PORTS};
 use kemiq_gen::mixer_sizing::{self, MixerSpec};
+use kemiq_layout::primitives::Rppd;
 use kemiq_spiral::deck;
 
 mod common;
@@ -120,6 +121,37 @@ fn device_sizes_follow_the_gilbert_cell() {
             assert_eq!(w[3], w[4], "{line}");
         }
     }
+}
+
+#[test]
+fn the_quad_divider_is_shaped_for_its_current() {
+    let text = core().netlist().unwrap();
+    let line = |name: &str| {
+        text.lines()
+            .find(|l| l.starts_with(&format!("{name} ")))
+            .unwrap_or_else(|| panic!("no {name}"))
+            .to_string()
+    };
+    assert!(line("xmquad").ends_with("sg13_hv_nmos w=20u l=0.45u ng=8"));
+
+    // two bars in parallel at the divider's value, each within its rating at 1.3 mA
+    let bottom = line("xrquad_bottom");
+    assert!(bottom.ends_with("rppd w=2u l=48.335u m=2"), "{bottom}");
+    let rppd = Rppd {
+        width: 2.0,
+        length: 48.335,
+        segments: 2,
+    };
+    let quad_bottom = BiasDesign::default().quad_bottom;
+    assert!(
+        (rppd.ohms() / quad_bottom - 1.0).abs() < 1e-3,
+        "{}",
+        rppd.ohms()
+    );
+    assert_eq!(
+        Rppd::for_ohms_carrying(quad_bottom, QUAD_DIVIDER_CURRENT).unwrap(),
+        rppd
+    );
 }
 
 #[test]
