@@ -27,15 +27,22 @@ The contract is held by the cargo tests in ``crates/kemiq-layout/tests/wrap.rs``
      - the collector strap on Metal1 right of the emitter's Metal2, the base strap left of it, contacts on the PCell's substrate ring
    * - rppd
      - a b vss
-     - m bars of the PCell side by side, a strap across their low ends (a) and their high ends (b), a substrate tie below
+     - stages of m bars of the PCell side by side in series, a strap across the first stage's low ends (a), Metal1 joins from each stage to the next, a strap across the last stage's free ends (b), a substrate tie below
    * - cap_cmim
      - plus minus
      - a TopMetal2 strap from TopVia2 on the top plate down to the plus stack at the lower right, the bottom plate's Metal5 down to the minus stack at the lower left, each stack standing on its stub
 
+Folded rppd
+-----------
+
+An rppd longer than ``LONGEST_BAR``, 60 um, is drawn as N bars in series, N = ceil(l / 60 um), so that the 385.5 um keepers are no taller than the 6 pF cap_cmim. ``bar_lengths`` gives each bar l/N on the 5 nm grid, the first ones one grid step longer where l/N falls off the grid, so the bars sum to exactly l (385.5 um gives two bars of 55.075 um and five of 55.07 um). ``Device::requests`` asks the PCell script for one cell of each length. With m in parallel, each stage holds m bars side by side. The first stage's high ends are joined by Metal1 to the second stage's high ends, the second's low ends to the third's, and so on, each join sized for the whole current, and pin b leaves from the last stage's high ends after an odd count of stages and from its low ends after an even count. signoff's LVS merges the bars in series and in parallel before it compares them with the schematic's one line.
+
+Every bar has its own two heads, so a folded rppd is (N - 1) 70 ohm um over w above the value of its schematic line by ``Rppd::bar``, 35 ohm for each added bar at w = 2 um. That is 0.35 % to 0.42 % for the folded bias resistors of the mixer core.
+
 Currents
 --------
 
-Each wrap function takes the largest DC of each pin. The stub widths, the Metal1 straps and every Via1, contact and via stack array are sized by ``route::Router`` from ``data/current_limits.txt`` at the hottest die temperature. A current is refused when the PCell's own contacts or emitter Via1 fall short, when a MOS strip widened to its pitch less 0.22 um cannot carry its share, when an rppd bar exceeds 1.2 mA per um of width, when npn13G2 leaves the model card's 3 mA per emitter, or when a strap or stack finds no room. The straps inside the npn13G2 ring limit its collector to about 1 mA, and a cap_cmim stack, held narrower than 5 um of TopMetal2 (TM2.bR), to 5.39 mA.
+Each wrap function takes the largest DC of each pin. The stub widths, the Metal1 straps and every Via1, contact and via stack array are sized by ``route::Router`` from ``data/current_limits.txt`` at the hottest die temperature. A current is refused when the PCell's own contacts or emitter Via1 fall short, when a MOS strip widened to its pitch less 0.22 um cannot carry its share, when an rppd bar exceeds 1.2 mA per um of width or the contacts of any head fall short of a bar's share, when npn13G2 leaves the model card's 3 mA per emitter, or when a strap or stack finds no room. The straps inside the npn13G2 ring limit its collector to about 1 mA, and a cap_cmim stack, held narrower than 5 um of TopMetal2 (TM2.bR), to 5.39 mA.
 
 Sizes
 -----
@@ -47,22 +54,24 @@ Sizes
 
    * - Device cell
      - Box, um
-   * - nmosHV w = 1, 2, 10, 20 um (ng 1, 1, 1, 2), w = 40 um (ng 4)
-     - 5.70 x 6.17, 5.70 x 7.17, 5.70 x 15.17, 5.70 x 15.17, 6.16 x 16.13
+   * - nmosHV w = 1, 2, 10 um (ng 1), w = 20 um (ng 8), w = 40 um (ng 4)
+     - 5.70 x 6.17, 5.70 x 7.17, 5.70 x 15.17, 9.48 x 9.84, 6.16 x 16.13
    * - pmosHV w = 20 um (ng 2), w = 50 um (ng 5), w = 200 um (ng 20)
      - 6.30 x 15.47, 7.94 x 17.39, 20.14 x 23.20
    * - npn13G2 Nx = 1, 8, 10
      - 8.70 x 9.11, 21.65 x 9.11, 25.35 x 9.11
-   * - rppd w = 2 um, m = 1
-     - 5.65 wide, l + 5.12 high (6.78 at l = 1.66 um, 390.62 at l = 385.5 um)
-   * - rppd w = 2 um, l = 2.045 um, m = 2
-     - 9.03 x 8.70
-   * - rppd w = 0.5 um, l = 194.345 um
-     - 4.90 x 198.44
+   * - rppd w = 2 um, m = 1, up to 60 um
+     - 5.65 wide, l + 5.12 high (6.78 at l = 1.66 um, 62.72 at l = 57.595 um)
+   * - rppd w = 2 um, l = 48.335 um, m = 2
+     - 9.03 x 54.98
+   * - rppd w = 2 um, l = 76.885, 154.04, 231.19, 385.5 um, folded into 2, 3, 4, 7 bars
+     - 8.60 x 43.56, 11.60 x 56.47, 14.60 x 62.92, 23.60 x 60.20
+   * - rppd w = 0.5 um, l = 194.345 um, folded into 4 bars
+     - 8.60 x 52.69
    * - cap_cmim side 11.485, 14.065, 25.685, 36.32, 62.91 um
      - 14.69 x 17.66, 17.27 x 20.20, 28.89 x 31.68, 39.52 x 42.12, 66.11 x 69.19
 
 Verification
 ------------
 
-``tests/wrap_sample.sh``, which ``make test`` runs, wraps every distinct bias device of ``build/kemiq_mixer_core.spice`` and places the boxes in one row without gaps. The row begins with a de Bruijn sequence of the five kinds (nmos, pmos, npn13G2, rppd, cap_cmim), so that each ordered pair of kinds stands side by side at least once, and ends with the remaining devices. It writes the row twice, kemiq_wrap_sample at the typical currents above and kemiq_wrap_highest near the most that each device takes. Both go through the kit's DRC deck with the switches of signoff's run (BEOL flat, FEOL deep and the maximal deck), then through ``signoff run --only drc,lvs`` on a configuration that the script writes, where each stub is labelled with its own net and every substrate pin with vss. On 2026-12-21, on a copy of the project with the netlist of that day (39 distinct devices), both rows had no DRC violation, and LVS matched 39 devices and 100 ports in each.
+``tests/wrap_sample.sh``, which ``make test`` runs, wraps every distinct bias device of ``build/kemiq_mixer_core.spice`` and places the boxes in one row without gaps. The row begins with a de Bruijn sequence of the five kinds (nmos, pmos, npn13G2, rppd, cap_cmim), so that each ordered pair of kinds stands side by side at least once, and ends with the remaining devices. It writes the row twice, kemiq_wrap_sample at the typical currents above and kemiq_wrap_highest near the most that each device takes. Both go through the kit's DRC deck with the switches of signoff's run (BEOL flat, FEOL deep and the maximal deck), then through ``signoff run --only drc,lvs`` on a configuration that the script writes, where each stub is labelled with its own net and every substrate pin with vss. On 2026-12-21, on a copy of the project with the netlist of that day (38 distinct devices, the long rppd folded), both rows had no DRC violation, and LVS matched 38 devices and 98 ports in each.

@@ -194,6 +194,12 @@ fn currents(device: &Device, load: Load) -> Vec<(&'static str, f64)> {
     }
 }
 
+/// The device cells that draw `device`, an rppd folded into bars of two lengths naming both.
+fn cells(device: &Device) -> Result<String, LayoutError> {
+    let names: Vec<String> = device.requests()?.into_iter().map(|r| r.name).collect();
+    Ok(names.join(" "))
+}
+
 fn substrate(device: &Device, pin: &str) -> bool {
     match device {
         Device::Mos(mos) => mos.channel == Channel::N && pin == "b",
@@ -217,7 +223,7 @@ fn draw(
     let mut names = Vec::new();
     for line in bias_lines(&text) {
         let instance = Instance::parse(line)?;
-        let name = instance.device.request()?.name;
+        let name = cells(&instance.device)?;
         if !names.contains(&name) {
             names.push(name);
             distinct.push(instance);
@@ -285,10 +291,7 @@ fn draw(
         }
         let line = line_of(instance, &format!("x{index}_{short}"), &nets);
         body.push_str(&line);
-        sizes.insert(
-            instance.device.request()?.name,
-            (wrapped.width, wrapped.height),
-        );
+        sizes.insert(cells(&instance.device)?, (wrapped.width, wrapped.height));
         x += wrapped.width;
     }
     structs.push(top.finish());

@@ -50,6 +50,10 @@ const PSD_TO_NTAP: i32 = 30;
 const RPPD_TIE_SPACE: i32 = 320;
 const RPPD_GAP: i32 = 600;
 
+/// Longest rppd bar drawn, nm. A longer rppd is folded into bars in series, which keeps the
+/// 50 kohm keepers within the height of the 6 pF cap_cmim box.
+pub const LONGEST_BAR: i64 = 60_000;
+
 // cap_cmim via stacks
 const STACK_MINIMUM: i32 = 2000;
 /// TopMetal2 stays narrower than 5 um, beyond which TM2.bR asks 5 um of space
@@ -133,9 +137,10 @@ impl Device {
         }
     }
 
-    /// The device cell for the PCell script. Bars of an rppd in parallel are one cell placed
-    /// again, so the request leaves m out.
-    pub fn request(&self) -> Result<DeviceRequest> {
+    /// The device cells for the PCell script, one for every kind but an rppd longer than
+    /// LONGEST_BAR, which takes a cell for each length of its bars. Bars in parallel are one
+    /// cell placed again, so a request leaves m out.
+    pub fn requests(&self) -> Result<Vec<DeviceRequest>> {
         let request = |name: String, pcell: &str, params: Vec<(&str, String)>| DeviceRequest {
             name,
             pcell: pcell.to_string(),
@@ -158,7 +163,7 @@ impl Device {
                         microns(width)
                     )));
                 }
-                request(
+                vec![request(
                     format!("{pcell}_w{width}_l{length}_ng{fingers}"),
                     pcell,
                     vec![
@@ -166,31 +171,55 @@ impl Device {
                         ("l", microns(length)),
                         ("ng", fingers.to_string()),
                     ],
-                )
+                )]
             }
             Device::Rppd(rppd) => {
-                let (width, length) = (nanometres(rppd.width)?, nanometres(rppd.length)?);
-                request(
-                    format!("rppd_w{width}_l{length}"),
-                    "rppd",
-                    vec![("w", microns(width)), ("l", microns(length))],
-                )
+                let width = nanometres(rppd.width)?;
+                let mut lengths = bar_lengths(nanometres(rppd.length)?);
+                lengths.dedup();
+                lengths
+                    .into_iter()
+                    .map(|length| {
+                        request(
+                            rppd_cell(width, length),
+                            "rppd",
+                            vec![("w", microns(width)), ("l", microns(length))],
+                        )
+                    })
+                    .collect()
             }
-            Device::Npn(npn) => DeviceRequest {
+            Device::Npn(npn) => vec![DeviceRequest {
                 name: npn.cell_name(),
                 pcell: "npn13G2".to_string(),
                 params: npn.pcell_params(),
-            },
+            }],
             Device::Cmim(cap) => {
                 let side = nanometres(cap.side)?;
-                request(
+                vec![request(
                     format!("cmim_{side}"),
                     "cmim",
                     vec![("w", microns(side)), ("l", microns(side))],
-                )
+                )]
             }
         })
     }
+}
+
+fn rppd_cell(width: i64, length: i64) -> String {
+    format!("rppd_w{width}_l{length}")
+}
+
+/// Lengths of the bars in series that draw an rppd `length` nm long: as few as keep each
+/// within LONGEST_BAR, the longer ones first, none more than one grid step longer than another,
+/// and together exactly `length`.
+pub fn bar_lengths(length: i64) -> Vec<i64> {
+    let grid = i64::from(GRID);
+    let steps = length / grid;
+    let count = ((length + LONGEST_BAR - 1) / LONGEST_BAR).max(1);
+    let (base, longer) = (steps / count, steps % count);
+    (0..count)
+        .map(|bar| (base + i64::from(bar < longer)) * grid)
+        .collect()
 }
 
 /// Whole nm of a length in um, refused off the 5 nm grid.
@@ -336,9 +365,10 @@ pub fn requests(lines: &[&str]) -> Result<Vec<DeviceRequest>> {
         if trimmed.is_empty() || trimmed.starts_with('*') {
             continue;
         }
-        let request = Instance::parse(trimmed)?.device.request()?;
-        if !requests.contains(&request) {
-            requests.push(request);
+        for request in Instance::parse(trimmed)?.device.requests()? {
+            if !requests.contains(&request) {
+                requests.push(request);
+            }
         }
     }
     Ok(requests)
@@ -683,7 +713,7 @@ pub fn wrap_mos(
     mos: &HvMos,
     currents: &MosCurrents,
 ) -> Result<Wrapped> {
-    let request = Device::Mos(*mos).request()?;
+    let request = Device::Mos(*mos).requests()?.remove(0);
     let view = DeviceView::load_pins(device_dir, &request.name, &[], &NO_PINS)?;
     let what = |part: &str| format!("{name} {part}");
     let fail = |reason: String| LayoutError::Layout(format!("device {}: {reason}", view.name));
@@ -1124,8 +1154,10 @@ pub fn wrap_npn(
     sketch.finish(name, view.structs.clone())
 }
 
-/// An rppd of m bars side by side, their low ends strapped to pin a and their high ends to
-/// pin b, with a substrate tie below.
+/// An rppd in stages of m bars side by side, as many stages in series as `bar_lengths` gives.
+/// The low ends of the first stage are strapped to pin a, each stage is joined to the next
+/// head to head, at the high ends after the first stage and then alternately low and high,
+/// and the free ends of the last stage are strapped to pin b. A substrate tie runs below.
 pub fn wrap_rppd(
     device_dir: &Path,
     router: &Router,
@@ -1133,60 +1165,96 @@ pub fn wrap_rppd(
     rppd: &Rppd,
     currents: &RppdCurrents,
 ) -> Result<Wrapped> {
-    let request = Device::Rppd(*rppd).request()?;
-    let view = DeviceView::load_pins(device_dir, &request.name, &[], &NO_PINS)?;
     let what = |part: &str| format!("{name} {part}");
-    let mut ends = rects_of(&view, METAL1.drawing);
-    if ends.len() != 2 {
-        return Err(LayoutError::Layout(format!(
-            "device {}: {} Metal1 ends, expected two",
-            view.name,
-            ends.len()
-        )));
-    }
-    ends.sort_by_key(|end| end.y0);
-    let (low, high) = (ends[0], ends[1]);
     let bars = rppd.segments as i32;
     if bars < 1 {
         return Err(LayoutError::Param(format!("{}: no bar", what("rppd"))));
     }
+    let width = nanometres(rppd.width)?;
+    let lengths = bar_lengths(nanometres(rppd.length)?);
 
-    // the bar's own rating and the PCell's contacts
+    // a device cell for each length of bar, with its Metal1 ends low and high
+    let mut views: Vec<(i64, DeviceView, Rect, Rect)> = Vec::new();
+    for length in &lengths {
+        if views.iter().any(|(drawn, ..)| drawn == length) {
+            continue;
+        }
+        let view = DeviceView::load_pins(device_dir, &rppd_cell(width, *length), &[], &NO_PINS)?;
+        let mut ends = rects_of(&view, METAL1.drawing);
+        if ends.len() != 2 {
+            return Err(LayoutError::Layout(format!(
+                "device {}: {} Metal1 ends, expected two",
+                view.name,
+                ends.len()
+            )));
+        }
+        ends.sort_by_key(|end| end.y0);
+        let (low, high) = (ends[0], ends[1]);
+        views.push((*length, view, low, high));
+    }
+    let stages: Vec<&(i64, DeviceView, Rect, Rect)> = lengths
+        .iter()
+        .map(|length| views.iter().find(|(drawn, ..)| drawn == length))
+        .collect::<Option<_>>()
+        .ok_or_else(|| LayoutError::Layout(format!("{}: a bar without its cell", what("rppd"))))?;
+
+    // the bar's own rating and the PCell's contacts, every head carrying a bar's share
+    let through = currents.a.max(currents.b);
+    let share = through / f64::from(bars);
     let factor = derating(Heating::Die.temperature()?)
         .map_err(|e| LayoutError::Param(format!("{}: {e}", what("rppd"))))?;
     let capacity = RPPD_MA_PER_UM * 1e-3 * rppd.width * factor;
-    for (end, amps, pin) in [(low, currents.a, "a"), (high, currents.b, "b")] {
-        let share = amps / f64::from(bars);
-        let label = what(&format!("{pin} end contacts"));
-        check_drawn_cuts(router, &view, Conductor::Cont, end, share, &label)?;
-        if share > capacity * (1.0 + TOLERANCE) {
-            return Err(LayoutError::Layout(format!(
-                "{}: {:.3} mA in each of {bars} bars {} um wide, where rppd carries {:.3} mA",
-                what("rppd"),
-                share * 1e3,
-                rppd.width,
-                capacity * 1e3
-            )));
+    for (_, view, low, high) in &views {
+        for end in [low, high] {
+            check_drawn_cuts(
+                router,
+                view,
+                Conductor::Cont,
+                *end,
+                share,
+                &what("end contacts"),
+            )?;
         }
     }
+    if share > capacity * (1.0 + TOLERANCE) {
+        return Err(LayoutError::Layout(format!(
+            "{}: {:.3} mA in each of {bars} bars {} um wide, where rppd carries {:.3} mA",
+            what("rppd"),
+            share * 1e3,
+            rppd.width,
+            capacity * 1e3
+        )));
+    }
 
-    let pitch = route::snap(view.bbox.width() + RPPD_GAP);
+    let widest = views
+        .iter()
+        .map(|(_, view, ..)| view.bbox.width())
+        .max()
+        .unwrap_or(0);
+    let pitch = route::snap(widest + RPPD_GAP);
+    let offset = |stage: usize, bar: i32| (stage as i32 * bars + bar) * pitch;
+    let (_, first, low, _) = stages[0];
+    let last_stage = stages.len() - 1;
+    let (_, last, last_low, last_high) = stages[last_stage];
+
     let a_width = stub_width(router, currents.a, &what("a stub"))?;
     let tie_width = stub_width(router, currents.vss, &what("substrate stub"))?;
     let b_width = stub_width(router, currents.b, &what("b stub"))?;
     let middle = route::snap(low.center().0);
     let a_column = (middle - a_width / 2, middle + a_width / 2);
     let tie_column = (a_column.1 + STUB_SPACE, a_column.1 + STUB_SPACE + tie_width);
-    let last = view.bbox.x1 + (bars - 1) * pitch;
-    let b_start = (tie_column.1 + STUB_SPACE).max(last + STUB_SPACE);
+    let rightmost = last.bbox.x1 + offset(last_stage, bars - 1);
+    let b_start = (tie_column.1 + STUB_SPACE).max(rightmost + STUB_SPACE);
     let b_column = (b_start, b_start + b_width);
 
     let mut sketch = Sketch::default();
-    for bar in 0..bars {
-        sketch.device(&view, bar * pitch, 0);
+    for (stage, (_, view, ..)) in stages.iter().enumerate() {
+        for bar in 0..bars {
+            sketch.device(view, offset(stage, bar), 0);
+        }
     }
 
-    // straps across the low ends and the high ends
+    // strap across the first stage's low ends
     let (a_pad, a_cuts) = landing(router, a_column, low.y1, false, currents.a, &what("a Via1"))?;
     let height = strap_height(
         router,
@@ -1198,36 +1266,110 @@ pub fn wrap_rppd(
     let a_strap = Rect::new(
         low.x0.min(a_column.0),
         low.y1 - height,
-        (low.x1 + (bars - 1) * pitch).max(a_column.1),
+        (low.x1 + offset(0, bars - 1)).max(a_column.1),
         low.y1,
     );
-    let height = strap_height(
-        router,
-        currents.b,
-        high.height(),
-        STRAP_ROOM,
-        &what("b strap"),
-    )?;
-    let b_strap = Rect::new(high.x0, high.y0, b_column.1, high.y0 + height);
-    let (b_pad, b_cuts) = landing(
-        router,
-        b_column,
-        b_strap.y1,
-        false,
-        currents.b,
-        &what("b Via1"),
-    )?;
-    for rect in [a_strap, a_pad, b_strap, b_pad] {
-        sketch.rect(METAL1.drawing, rect);
+    let mut metal = vec![a_strap, a_pad];
+    let mut lowest = a_strap.y0.min(a_pad.y0);
+
+    // joins between neighbouring stages
+    for stage in 0..last_stage {
+        let (_, _, this_low, this_high) = stages[stage];
+        let (_, _, next_low, next_high) = stages[stage + 1];
+        let (left, right, high) = if stage.is_multiple_of(2) {
+            (this_high, next_high, true)
+        } else {
+            (this_low, next_low, false)
+        };
+        let height = strap_height(
+            router,
+            through,
+            left.height().max(right.height()),
+            STRAP_ROOM,
+            &what("join strap"),
+        )?;
+        let (y0, y1) = if high {
+            let y0 = left.y0.min(right.y0);
+            (y0, (y0 + height).max(left.y1).max(right.y1))
+        } else {
+            let y1 = left.y1.max(right.y1);
+            ((y1 - height).min(left.y0).min(right.y0), y1)
+        };
+        let join = Rect::new(
+            left.x0 + offset(stage, 0),
+            y0,
+            right.x1 + offset(stage + 1, bars - 1),
+            y1,
+        );
+        lowest = lowest.min(join.y0);
+        metal.push(join);
+    }
+
+    // strap from the last stage's free ends, high after an odd count of stages
+    let (b_strap, b_pad, b_cuts) = if last_stage.is_multiple_of(2) {
+        let height = strap_height(
+            router,
+            currents.b,
+            last_high.height(),
+            STRAP_ROOM,
+            &what("b strap"),
+        )?;
+        let strap = Rect::new(
+            last_high.x0 + offset(last_stage, 0),
+            last_high.y0,
+            b_column.1,
+            last_high.y0 + height,
+        );
+        let (pad, cuts) = landing(
+            router,
+            b_column,
+            strap.y1,
+            false,
+            currents.b,
+            &what("b Via1"),
+        )?;
+        (strap, pad, cuts)
+    } else {
+        let height = strap_height(
+            router,
+            currents.b,
+            last_low.height(),
+            STRAP_ROOM,
+            &what("b strap"),
+        )?;
+        let strap = Rect::new(
+            last_low.x0 + offset(last_stage, 0),
+            last_low.y1 - height,
+            b_column.1,
+            last_low.y1,
+        );
+        let (pad, cuts) = landing(
+            router,
+            b_column,
+            strap.y1,
+            false,
+            currents.b,
+            &what("b Via1"),
+        )?;
+        (strap, pad, cuts)
+    };
+    lowest = lowest.min(b_strap.y0).min(b_pad.y0);
+    metal.extend([b_strap, b_pad]);
+    for rect in &metal {
+        sketch.rect(METAL1.drawing, *rect);
     }
     sketch.rects(layers::VIA1, &a_cuts);
     sketch.rects(layers::VIA1, &b_cuts);
 
     // substrate tie under all of it
-    let lowest = a_strap.y0.min(a_pad.y0).min(b_pad.y0);
-    let tie_top = (lowest - METAL1_SPACE).min(view.bbox.y0 - RPPD_TIE_SPACE - PSD_OVER_TIE);
+    let bottom = views
+        .iter()
+        .map(|(_, view, ..)| view.bbox.y0)
+        .min()
+        .unwrap_or(0);
+    let tie_top = (lowest - METAL1_SPACE).min(bottom - RPPD_TIE_SPACE - PSD_OVER_TIE);
     let tie = Rect::new(
-        a_column.0.min(view.bbox.x0),
+        a_column.0.min(first.bbox.x0),
         tie_top - TIE_HEIGHT,
         b_column.1,
         tie_top,
@@ -1256,7 +1398,15 @@ pub fn wrap_rppd(
     sketch.stub("a", a_column, low.y1);
     sketch.stub("b", b_column, b_strap.y1);
     sketch.stub("vss", tie_column, tie_top);
-    sketch.finish(name, view.structs.clone())
+    let mut structs: Vec<GdsStruct> = Vec::new();
+    for (_, view, ..) in &views {
+        for cell in &view.structs {
+            if !structs.iter().any(|held| held.name == cell.name) {
+                structs.push(cell.clone());
+            }
+        }
+    }
+    sketch.finish(name, structs)
 }
 
 /// Cuts between the metals of a via stack: layer, conductor and the inset of the array from
@@ -1349,7 +1499,7 @@ pub fn wrap_cmim(
     cap: &CapCmim,
     currents: &CmimCurrents,
 ) -> Result<Wrapped> {
-    let request = Device::Cmim(*cap).request()?;
+    let request = Device::Cmim(*cap).requests()?.remove(0);
     let view = DeviceView::load_pins(device_dir, &request.name, &[], &NO_PINS)?;
     let what = |part: &str| format!("{name} {part}");
     let side = nanometres(cap.side)? as i32;

@@ -9,10 +9,11 @@ use kemiq_layout::layers::{self, Layer, METAL2, METAL3, METAL4, METAL5, TOPMETAL
 use kemiq_layout::route::Router;
 use kemiq_layout::rules::Limits;
 use kemiq_layout::terminal::Wrapped;
-use kemiq_layout::wrap::{self, Device, Instance, MARGIN, STUB_SPACE, STUB_WIDTH};
+use kemiq_layout::wrap::{self, Device, Instance, LONGEST_BAR, MARGIN, STUB_SPACE, STUB_WIDTH};
 
-// lines of build/kemiq_mixer_core.spice, one or two of each kind
-const LINES: [&str; 11] = [
+// lines of build/kemiq_mixer_core.spice, one or two of each kind and the folded keepers,
+// and last a folded rppd with bars in parallel, which the core has not
+const LINES: [&str; 15] = [
     "xmen_p en_b en vcc vcc sg13_hv_pmos w=20u l=0.45u ng=2",
     "xmen_n en_b en vss vss sg13_hv_nmos w=10u l=0.45u ng=1",
     "xmhelp rail ref helper vss sg13_hv_nmos w=40u l=0.45u ng=4",
@@ -22,6 +23,10 @@ const LINES: [&str; 11] = [
     "xrgate_drop gate gate_cascode vss rppd w=2u l=7.445u m=1",
     "xrstart rail unit vss rppd w=0.5u l=194.345u m=1",
     "xrquad_top vcc quad_bias vss rppd w=2u l=2.045u m=2",
+    "xrkeep1_0 t1_0 keep_quad vss rppd w=2u l=385.5u m=1",
+    "xrkeep_0 tail_0 keep_cell vss rppd w=2u l=231.19u m=1",
+    "xrmult_bottom mult_base vss vss rppd w=2u l=76.885u m=1",
+    "xrwide a b vss rppd w=2u l=130u m=2",
     "xckick_gate en_b gate cap_cmim w=11.485u l=11.485u",
     "xcdecouple tail_base vss cap_cmim w=62.91u l=62.91u",
 ];
@@ -324,6 +329,82 @@ fn rppd_pins_come_down_apart() {
 }
 
 #[test]
+fn folded_bars_sum_to_the_drawn_length() {
+    for length in [
+        1_660, 48_335, 60_000, 60_005, 119_995, 194_345, 231_190, 385_500,
+    ] {
+        let bars = wrap::bar_lengths(length);
+        assert_eq!(bars.iter().sum::<i64>(), length, "{length}: {bars:?}");
+        assert_eq!(bars.len() as i64, (length + LONGEST_BAR - 1) / LONGEST_BAR);
+        let (shortest, longest) = (bars.iter().min().unwrap(), bars.iter().max().unwrap());
+        assert!(
+            *longest <= LONGEST_BAR && longest - shortest <= 5,
+            "{bars:?}"
+        );
+        assert!(bars.iter().all(|bar| bar % 5 == 0), "{bars:?}");
+    }
+    assert_eq!(
+        wrap::bar_lengths(385_500),
+        vec![55_075, 55_075, 55_070, 55_070, 55_070, 55_070, 55_070]
+    );
+}
+
+/// PolyRes, the body of an rppd bar
+const POLY_RES: Layer = Layer {
+    number: 128,
+    datatype: 0,
+};
+
+#[test]
+fn long_rppds_fold_into_bars_in_series() {
+    let cap = wrapped("xcdecouple", &[("plus", 0.0), ("minus", 0.0)]).unwrap();
+    for (name, length, bars) in [
+        ("xrkeep1_0", 385_500, 7),
+        ("xrkeep_0", 231_190, 4),
+        ("xrmult_bottom", 76_885, 2),
+        ("xrstart", 194_345, 4),
+        ("xrwide", 130_000, 6),
+    ] {
+        let amps = 0.1e-3;
+        let wrapped = wrapped(name, &[("a", amps), ("b", amps), ("vss", 0.0)]).unwrap();
+        check(&wrapped, &["a", "b", "vss"], false);
+        assert!(
+            wrapped.height <= cap.height,
+            "{name}: {} nm tall",
+            wrapped.height
+        );
+
+        // the placed bodies together are the line's length, once for each bar in parallel
+        let top = wrapped.structs.last().unwrap();
+        let bodies: Vec<i32> = top
+            .elems
+            .iter()
+            .filter_map(|e| match e {
+                GdsElement::GdsStructRef(r) => Some(r.name.clone()),
+                _ => None,
+            })
+            .map(|placed| {
+                let device = wrapped.structs.iter().find(|s| s.name == placed).unwrap();
+                device
+                    .elems
+                    .iter()
+                    .filter_map(rect_of)
+                    .filter(|(layer, _)| *layer == POLY_RES)
+                    .map(|(_, r)| r.height())
+                    .sum::<i32>()
+            })
+            .collect();
+        assert_eq!(bodies.len(), bars, "{name}: {bodies:?}");
+        let parallel = if name == "xrwide" { 2 } else { 1 };
+        assert_eq!(
+            bodies.iter().sum::<i32>(),
+            length * parallel,
+            "{name}: {bodies:?}"
+        );
+    }
+}
+
+#[test]
 fn cmim_pins_come_down_beside_the_plates() {
     for name in ["xckick_gate", "xcdecouple"] {
         let wrapped = wrapped(name, &[("plus", 1e-3), ("minus", 1e-3)]).unwrap();
@@ -428,8 +509,17 @@ fn requests_name_each_device_once() {
             "npn13G2_nx1 npn13G2 Nx=1",
             "npn13G2_nx8 npn13G2 Nx=8",
             "rppd_w2000_l7445 rppd w=2u l=7.445u",
-            "rppd_w500_l194345 rppd w=0.5u l=194.345u",
+            "rppd_w500_l48590 rppd w=0.5u l=48.59u",
+            "rppd_w500_l48585 rppd w=0.5u l=48.585u",
             "rppd_w2000_l2045 rppd w=2u l=2.045u",
+            "rppd_w2000_l55075 rppd w=2u l=55.075u",
+            "rppd_w2000_l55070 rppd w=2u l=55.07u",
+            "rppd_w2000_l57800 rppd w=2u l=57.8u",
+            "rppd_w2000_l57795 rppd w=2u l=57.795u",
+            "rppd_w2000_l38445 rppd w=2u l=38.445u",
+            "rppd_w2000_l38440 rppd w=2u l=38.44u",
+            "rppd_w2000_l43335 rppd w=2u l=43.335u",
+            "rppd_w2000_l43330 rppd w=2u l=43.33u",
             "cmim_11485 cmim w=11.485u l=11.485u",
             "cmim_62910 cmim w=62.91u l=62.91u",
         ]
