@@ -55,6 +55,12 @@ $(MIXER_VIEWS) &: $(KEMIQ) build/extracted/kemiq_gilbert.spice
 HYBRID_VIEWS := build/kemiq_hybrid_core.gds build/kemiq_hybrid_core.spice \
 	build/kemiq_hybrid.gds build/kemiq_hybrid.spice
 
+# the mixer core's bias devices in one row, every wire sized from data/bias_currents.txt
+MIXER_BIAS_VIEWS := build/kemiq_mixer_bias.gds build/kemiq_mixer_bias.spice
+
+$(MIXER_BIAS_VIEWS) &: $(KEMIQ) build/devices/drawn data/current_limits.txt data/bias_currents.txt | kit
+	$(KEMIQ) mixer-bias --out build
+
 $(HYBRID_VIEWS) &: $(KEMIQ) build/devices/drawn data/hybrid_wiring.txt signoff/pending
 	$(KEMIQ) hybrid --devices build/devices --wiring data/hybrid_wiring.txt --out build
 
@@ -65,7 +71,7 @@ build/extracted/kemiq_hybrid_core.spice: build/kemiq_hybrid_core.gds build/kemiq
 build/kemiq_hybrid.extracted.spice: $(KEMIQ) build/extracted/kemiq_hybrid_core.spice
 	$(KEMIQ) hybrid-assemble build/extracted/kemiq_hybrid_core.spice $@
 
-views: $(CELL_VIEWS) $(MIXER_VIEWS) $(HYBRID_VIEWS) build/kemiq_hybrid.extracted.spice
+views: $(CELL_VIEWS) $(MIXER_VIEWS) $(MIXER_BIAS_VIEWS) $(HYBRID_VIEWS) build/kemiq_hybrid.extracted.spice
 
 # the node wiring that the hybrid's sizing took, against the extraction of the core it drew
 hybrid-wiring: views | kit
@@ -97,6 +103,7 @@ size: $(KEMIQ) | kit
 # block and report their capacity
 currents: views | kit
 	$(KEMIQ) currents --cell kemiq_gilbert build/kemiq_gilbert.gds
+	$(KEMIQ) currents --cell kemiq_mixer_bias build/kemiq_mixer_bias.gds
 	for cell in $(SPIRALS); do $(KEMIQ) currents --cell $$cell build/$$cell.gds; done
 
 # need poppler-utils; the tables are committed, so no build runs these
@@ -125,10 +132,7 @@ unit: | kit
 bias-currents: $(MIXER_VIEWS) | kit
 	python3 data/bias_currents.py
 
-# kemiq mixer-bias refuses the devices whose own contacts or strips fall short of their
-# current (doc/mixer_bias.rst), so neither views nor test runs this yet
-mixer-bias: $(KEMIQ) build/devices/drawn data/current_limits.txt data/bias_currents.txt | kit
-	$(KEMIQ) mixer-bias --out build
+mixer-bias: $(MIXER_BIAS_VIEWS)
 
 # every bias device of the mixer core wrapped, in one row through the kit's DRC deck and
 # signoff's LVS

@@ -12,7 +12,7 @@ The quadrature hybrid is laid out and signed off whole: `kemiq_hybrid_core` hold
 |---|---|
 | `make` | builds every view of every cell from source into `build/`, sizes the elements with `kemiq size` and runs `signoff run signoff/kemiq.toml` |
 | `make test` | runs the Rust tests and the project's own checks, builds every view, sizes the elements and runs the same sign-off |
-| `kemiq mixer-bias [--devices DIR] [--limits FILE] [--currents FILE] [--out DIR]` | writes `kemiq_mixer_bias`, the bias devices of the mixer core in one row over a routing channel, and its schematic, every stub, via and track sized for 1.25 times the largest DC of its pin in `data/bias_currents.txt` (`doc/mixer_bias.rst`) |
+| `kemiq mixer-bias [--devices DIR] [--limits FILE] [--currents FILE] [--out DIR]` | writes `kemiq_mixer_bias`, the bias devices of the mixer core in one row over a routing channel, and its schematic, every stub, via and track sized for the largest DC of its pin in `data/bias_currents.txt` (`doc/mixer_bias.rst`); `make views` builds it |
 | `kemiq hybrid [--devices DIR] [--wiring FILE] [--pending FILE] [--out DIR]` | writes the quadrature hybrid's schematics and layouts, its capacitors sized on the node wiring in FILE (`data/hybrid_wiring.txt`), and fails when two of its spirals couple by 1 percent or more of the smaller one's inductance unless a row own:mutual:kemiq_hybrid of the pending list holds it |
 | `kemiq hybrid-assemble NETLIST FILE` | writes the hybrid block's netlist for sign-off from the extracted core and its spirals |
 | `make hybrid-wiring` | extracts the hybrid core again and fails when any node's wiring differs by 1 fF or more from `data/hybrid_wiring.txt`, which `make hybrid-wiring-data` writes |
@@ -20,7 +20,7 @@ The quadrature hybrid is laid out and signed off whole: `kemiq_hybrid_core` hold
 
 `make` builds the views in two steps. `kemiq build` writes `kemiq_gilbert` and the spiral cells, and once `signoff extract` has extracted `kemiq_gilbert` into `build/extracted/kemiq_gilbert.spice`, `kemiq mixer` writes the mixer block's netlists from it.
 
-`.ci/run` installs what CI needs and calls `make test`. `make currents`, which `make test` runs, holds every built cell to the project's current-density rule (`doc/current_density.rst`). The spiral cells carry no DC in any built block and report their capacity. `make wires`, also run by `make test`, computes the partial self-inductance of the TopMetal2 paths of kemiq_gilbert from the drawn geometry, because Magic extracts no inductance. The paths of two device groups to the same kind of port must differ by less than 2 % of the tuned load, half the drawn inductance from outp to outn, which `kemiq mixer` writes to `build/tuned_load.txt`. A miss held by a row `own:wire_inductance:kemiq_gilbert` of `signoff/pending` is printed and passes. `make resistance`, also run by `make test`, prints the estimated resistance of the wires from each npn13G2 pin of kemiq_gilbert to its port and judges nothing. `make coupling`, also run by `make test` after sign-off, prints the coupling of each net of kemiq_gilbert to both halves of every differential pair in the extracted netlist. `make extracted-cells`, also run by `make test`, runs the states bench on kemiq_mixer with the extracted kemiq_gilbert in both cells and the spirals' plates at every corner, with every spiral inductance 7 % low, nominal and 7 % high. It fails when the tank or the output power misses its row, the output power at slow_hot keeps less than 1.5 dB of margin, or the tank at the typical corner lies more than 3 % from the tank by hand that `kemiq mixer` writes to `build/tank_hand.txt`, unless a row `own:study:FIGURE` of `signoff/pending` holds the miss (`doc/mixer.rst`, On the extracted Gilbert cells).
+`.ci/run` installs what CI needs and calls `make test`. `make currents`, which `make test` runs, holds every built cell to the project's current-density rule (`doc/current_density.rst`), the channel of kemiq_mixer_bias at the currents of `data/bias_currents.txt`. The spiral cells carry no DC in any built block and report their capacity. `make wires`, also run by `make test`, computes the partial self-inductance of the TopMetal2 paths of kemiq_gilbert from the drawn geometry, because Magic extracts no inductance. The paths of two device groups to the same kind of port must differ by less than 2 % of the tuned load, half the drawn inductance from outp to outn, which `kemiq mixer` writes to `build/tuned_load.txt`. A miss held by a row `own:wire_inductance:kemiq_gilbert` of `signoff/pending` is printed and passes. `make resistance`, also run by `make test`, prints the estimated resistance of the wires from each npn13G2 pin of kemiq_gilbert to its port and judges nothing. `make coupling`, also run by `make test` after sign-off, prints the coupling of each net of kemiq_gilbert to both halves of every differential pair in the extracted netlist. `make extracted-cells`, also run by `make test`, runs the states bench on kemiq_mixer with the extracted kemiq_gilbert in both cells and the spirals' plates at every corner, with every spiral inductance 7 % low, nominal and 7 % high. It fails when the tank or the output power misses its row, the output power at slow_hot keeps less than 1.5 dB of margin, or the tank at the typical corner lies more than 3 % from the tank by hand that `kemiq mixer` writes to `build/tank_hand.txt`, unless a row `own:study:FIGURE` of `signoff/pending` holds the miss (`doc/mixer.rst`, On the extracted Gilbert cells).
 
 ## Tools
 
