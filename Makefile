@@ -48,7 +48,7 @@ $(CELL_VIEWS) &: $(KEMIQ) build/devices/drawn data/current_limits.txt
 build/extracted/kemiq_gilbert.spice: build/kemiq_gilbert.gds build/kemiq_gilbert.spice signoff/kemiq.toml | kit
 	$(SIGNOFF) extract signoff/kemiq.toml kemiq_gilbert
 
-$(MIXER_VIEWS) &: $(KEMIQ) build/extracted/kemiq_gilbert.spice build/devices/drawn data/current_limits.txt
+$(MIXER_VIEWS) &: $(KEMIQ) build/extracted/kemiq_gilbert.spice build/devices/drawn data/current_limits.txt data/bias_currents.txt
 	$(KEMIQ) mixer --wiring build/extracted/kemiq_gilbert.spice --devices build/devices --out build
 
 # the quadrature hybrid: its cap_cmims are sized on the node wiring of the extracted core in
