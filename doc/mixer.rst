@@ -525,6 +525,33 @@ The wake bench starts from sleep at every crossing, within 3.49 to 6.85 ns. Its 
 
 Two kinds of warning appear in the logs. The r3_cmc model of rppd warns that V(i1,c) or V(i2,c) exceeds vmax on the LO bias, keeper and drop resistors. The kit's model card leaves vmax at the model's default of 9.9e9 V, and the SG13G2 Process Specification, section 2.8, gives no voltage limit for rppd. In the states runs of the study above at fast_cold and slow_hot and lscale 1, all 250 and all 71 such warnings fall between the start of an analysis and its first solution, 240 of the 250 during gmin stepping, and the runs at the typical corner, which need no gmin stepping, show none. The warnings thus come from the iterates of the operating-point search and say nothing of the converged circuit. ngspice's notes of failed dynamic gmin stepping at most corners are followed by true gmin or source stepping that completes, and only the crossing above ends without an operating point.
 
+Core layout
+-----------
+
+``kemiq mixer`` draws ``kemiq_mixer_core`` (``crates/kemiq-gen/src/mixer_layout.rs``) from the same sizing as its schematic. The two kemiq_gilbert cells stand one above the other, 14 um apart, the lower one mirrored about the middle so that both cells' tail and t2 ports face the gap between them. Each output port reaches a TopMetal2 trunk 5 um wide beside the cells, outp on the left and outn on the right, and a tap at the middle of each trunk feeds a lead that runs down to the inductor3 terminals (outp, vcc and outn, 6 um apart) under the core and up to the inductor2 terminals over it. Both cells therefore reach each tap along the same length of trunk, and outp is an exact mirror image of outn. The vcc feed leaves the inductor3's centre tap on a TopVia2 array to a TopMetal1 bar under the left run.
+
+The select pairs, the tail devices and the tail resistor form ``kemiq_mixer_tail`` (``mixer_tail.rs``), a column of nine Nx = 10 devices right of the outn lead. Its collector ports for tail_0 and tail_90 are TopMetal1 pads in a gap between the select pairs, at the height of the gap between the Gilbert cells, so that each cell's tail port reaches its pad over a straight TopMetal1 lead at the whole tail. The tail resistor's 24 bars stand in three rows under the column. The t1 lead of each cell runs along its outer edge to an even-mode spiral terminal right of the core, the t2 lead through the gap to one left of it, and each even-mode capacitor stands beside its spiral's far terminal on a Metal1 frame with a substrate tie. The LO coupling capacitors and base resistors stand at the four outer corners, each reached from its quad base over Metal3 along the cell's outer edge, so that the LO lines of the two cells mirror each other.
+
+Every other device of the bias network is in ``kemiq_mixer_bias`` (``doc/mixer_bias.rst``), one routed row placed left of the left even-mode spirals and mirrored so that its pins face the core. Its nets reach the core over Metal3 runs through the gap between the Gilbert cells, Metal4 lanes between the outn lead and the tail cell and Metal5 legs, each as wide as the channel's track for it, with a via stack sized for the net's current where it lands. The spiral terminals, every port of the schematic and the block's vss are labelled pins. Both sub-cells are also cells of the sign-off configuration.
+
+``signoff run signoff/kemiq.toml --only drc,lvs,pex`` on the views of commit 2ac533f on 2026-12-21 passed drc, lvs and pex of kemiq_mixer_core, kemiq_mixer_tail and kemiq_mixer_bias. It gave these areas:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area, um²
+   * - kemiq_mixer_core
+     - 294 060
+   * - kemiq_mixer_bias
+     - 60 787
+   * - kemiq_mixer_tail
+     - 6 877.5
+   * - kemiq_gilbert, each
+     - 3 738.3
+
+The core's box is about 1 100 um wide, most of it the bias row and the runs to it, and the spiral sites keep each spiral one outer diameter from every other. The shorted_tail fault joins t2_0 to tail_0 with a TopMetal1 patch in the gap, and lvs of kemiq_mixer_core refuses it.
+
 Wire inductance of the core
 ---------------------------
 
@@ -548,7 +575,7 @@ Each piece is a bar of the width measured in the layout and the thickness of the
 
 The table printed for each comparison gives the common part (the smaller path), the difference, both as a percentage of the tuned load, the larger path's whole and both margins. ``build/wire_inductance.txt`` holds one line per path, ``net from to L_pH``, for the split-net check.
 
-``make wires`` at commit bce51c1 on 2026-12-21, against the 120.32 pH of ``build/tuned_load.txt``, gave these figures:
+``make wires`` on the views of commit 2ac533f on 2026-12-21, with the bias cell in place, against the 120.32 pH of ``build/tuned_load.txt``, gave these figures:
 
 .. list-table::
    :header-rows: 1
@@ -563,11 +590,11 @@ The table printed for each comparison gives the common part (the smaller path), 
      - 67.23 to 72.33
      - 55.9 to 60.1 %
    * - t1 of each cell to leven1
-     - 157.73
-     - 131.1 %
+     - 171.69
+     - 142.7 %
    * - t2 of each cell to leven2
-     - 194.95
-     - 162.0 %
+     - 208.53
+     - 173.3 %
    * - vcc feed
      - 29.15
      - 24.2 %
@@ -575,7 +602,7 @@ The table printed for each comparison gives the common part (the smaller path), 
      - 0.90
      - 0.75 %
 
-The worst difference between device groups is t1 against t2 of either cell, 37.21 pH (30.93 %). On the outputs the two pairs of one cell differ by 3.17 to 10.36 pH (2.63 to 8.61 %), because they run along the cell's trunk to its feed in opposite directions and so couple with opposite sign to the core's trunk and lead. The worst difference between the two cells is 72.34 pH (60.12 %), xq1 on outp to lacross, since each cell is near one spiral and far from the other. outp and outn agree exactly, the core being drawn as a mirror image. The worst whole is t2 at 194.95 pH. 21 of the 25 paths miss the whole limit and 18 of the 28 comparisons miss the difference limit, because the leads from the cells to the spiral terminals are long. The miss stands in ``signoff/pending`` as own:wire_inductance:kemiq_mixer_core, and ``make wires`` fails without that row.
+The worst difference between device groups is t1 against t2 of either cell, 36.85 pH (30.62 %). On the outputs the two pairs of one cell differ by 3.17 to 10.36 pH (2.63 to 8.61 %), because they run along the cell's trunk to its feed in opposite directions and so couple with opposite sign to the core's trunk and lead. The worst difference between the two cells is 72.34 pH (60.12 %), xq1 on outp to lacross, since each cell is near one spiral and far from the other. outp and outn agree exactly, the core being drawn as a mirror image. The worst whole is t2 at 208.53 pH. 21 of the 25 paths miss the whole limit and 18 of the 28 comparisons miss the difference limit, because the leads from the cells to the spiral terminals are long. The miss stands in ``signoff/pending`` as own:wire_inductance:kemiq_mixer_core, and ``make wires`` fails without that row.
 
 Time budget
 -----------
@@ -621,4 +648,4 @@ The 85 runs take 1214 s of CPU. The wake runs under bias_cap_x10 are the largest
 Not covered here
 ----------------
 
-The layout of the block is not drawn, so every row stays open on the extracted netlist. The even-mode inductors keep the thesis's starting value and have not been set by simulation. An .ac run of the quad tail t1_0 with a 1 A current into it, in state 0 at 3.3 V with the LO stopped (the states bench's deck of the sign-off run at 8cc6a2c with its control section replaced, 2026-12-20), gives 20.9 ohm at the carrier at the typical corner with the inductors and 24.9 ohm with them removed, and the phase of the tail's impedance crosses zero at 31.9 GHz with them and 30.0 GHz without. With them it crosses at 30.2 GHz at slow_hot and 33.6 GHz at fast_cold, so the inductors move the tail's impedance little at the carrier. The states bench measures vce_max_v on the four quad transistors of the selected cell only, whose idle pair's tail floats up, and the leak bench checks the leakage of the four held states, not of the switching waveform. The two devices per quad transistor put about twice the first plan's capacitance on the outputs and on the LO inputs (design review P1 and W6). The tuned load resonates the outputs, and the LO drive at -6 dBm has not yet been simulated against the larger input capacitance. The wiring of the Gilbert cells moves the tank far below the carrier (On the extracted Gilbert cells), and the spirals' plate capacitance and the wiring of the core will add more, which the schematic does not hold and the trim does not cover yet. The A levels follow vcc, which the CML drivers of the next release must provide.
+The block's spirals are not placed, so the block has no extracted netlist and every row stays open on it. The even-mode inductors keep the thesis's starting value and have not been set by simulation. An .ac run of the quad tail t1_0 with a 1 A current into it, in state 0 at 3.3 V with the LO stopped (the states bench's deck of the sign-off run at 8cc6a2c with its control section replaced, 2026-12-20), gives 20.9 ohm at the carrier at the typical corner with the inductors and 24.9 ohm with them removed, and the phase of the tail's impedance crosses zero at 31.9 GHz with them and 30.0 GHz without. With them it crosses at 30.2 GHz at slow_hot and 33.6 GHz at fast_cold, so the inductors move the tail's impedance little at the carrier. The states bench measures vce_max_v on the four quad transistors of the selected cell only, whose idle pair's tail floats up, and the leak bench checks the leakage of the four held states, not of the switching waveform. The two devices per quad transistor put about twice the first plan's capacitance on the outputs and on the LO inputs (design review P1 and W6). The tuned load resonates the outputs, and the LO drive at -6 dBm has not yet been simulated against the larger input capacitance. The wiring of the Gilbert cells moves the tank far below the carrier (On the extracted Gilbert cells), and the spirals' plate capacitance and the wiring of the core will add more, which the schematic does not hold and the trim does not cover yet. The A levels follow vcc, which the CML drivers of the next release must provide.
