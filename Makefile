@@ -14,7 +14,7 @@ KEMIQ := target/release/kemiq
 KLAYOUT_TMP = mkdir -p build/tmp/$(1) && TMPDIR=$(abspath build/tmp/$(1))
 RUST_SOURCES := $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Cargo.lock
 
-.PHONY: all views wires resistance shield size currents coupling limits signoff extracted-cells hybrid-wiring hybrid-wiring-data wrap-sample bias-currents mixer-bias test unit kit clean
+.PHONY: all views wires resistance shield size currents coupling limits signoff extracted-cells extracted-core hybrid-wiring hybrid-wiring-data wrap-sample bias-currents mixer-bias test unit kit clean
 .DELETE_ON_ERROR:
 
 all: views shield size signoff
@@ -50,6 +50,9 @@ build/extracted/kemiq_gilbert.spice: build/kemiq_gilbert.gds build/kemiq_gilbert
 
 $(MIXER_VIEWS) &: $(KEMIQ) build/extracted/kemiq_gilbert.spice build/devices/drawn data/current_limits.txt
 	$(KEMIQ) mixer --wiring build/extracted/kemiq_gilbert.spice --devices build/devices --out build
+
+build/extracted/kemiq_mixer_core.spice: build/kemiq_mixer_core.gds build/kemiq_mixer_core.spice signoff/kemiq.toml | kit
+	$(SIGNOFF) extract signoff/kemiq.toml kemiq_mixer_core
 
 # the quadrature hybrid: its cap_cmims are sized on the node wiring of the extracted core in
 # data/hybrid_wiring.txt, which make hybrid-wiring holds to a fresh extraction
@@ -117,6 +120,11 @@ signoff: views | kit
 extracted-cells: views $(KEMIQ) | kit
 	benches/extracted_cells.sh
 
+# the states bench with the extracted kemiq_mixer_core in the block at every corner, printed
+# beside the study on the extracted Gilbert cells; only a failed run or a missing figure fails
+extracted-core: extracted-cells
+	benches/extracted_core.sh
+
 # the netlist comes from make signoff; a pair over 10 % is reported, not failed
 coupling: $(KEMIQ)
 	$(KEMIQ) coupling build/signoff/kemiq/netlists/kemiq_gilbert.spice
@@ -139,10 +147,11 @@ mixer-bias: $(KEMIQ) build/devices/drawn data/current_limits.txt data/bias_curre
 wrap-sample: build/kemiq_mixer_core.spice | kit
 	tests/wrap_sample.sh
 
-test: unit views size currents wires resistance hybrid-wiring | kit
+test: unit views size currents wires resistance hybrid-wiring build/extracted/kemiq_mixer_core.spice | kit
 	python3 tests/compare_forms_test.py
 	python3 tests/run_times_test.py
 	python3 tests/judge_study_test.py
+	python3 tests/compare_study_test.py
 	python3 tests/balance_test.py
 	python3 tests/crossings_test.py
 	tests/devices_script.sh
@@ -150,6 +159,7 @@ test: unit views size currents wires resistance hybrid-wiring | kit
 	tests/wrap_sample.sh
 	$(SIGNOFF) run signoff/kemiq.toml
 	$(KEMIQ) coupling build/signoff/kemiq/netlists/kemiq_gilbert.spice
+	$(KEMIQ) core-wiring build/extracted/kemiq_mixer_core.spice --wiring build/extracted/kemiq_gilbert.spice
 	benches/extracted_cells.sh
 
 clean:

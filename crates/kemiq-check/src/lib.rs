@@ -1,3 +1,4 @@
+pub mod core_wiring;
 pub mod coupling;
 pub mod current;
 mod error;

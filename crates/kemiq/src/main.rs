@@ -127,6 +127,21 @@ enum Command {
         /// Extracted netlist.
         netlist: PathBuf,
     },
+    /// Prints the wiring capacitance of the outputs, quad tails and cell tails of the
+    /// extracted kemiq_mixer_core in NETLIST side by side, with the Gilbert cells' share from
+    /// the extracted kemiq_gilbert.
+    CoreWiring {
+        /// Extracted netlist of kemiq_mixer_core.
+        #[arg(default_value = "build/extracted/kemiq_mixer_core.spice")]
+        netlist: PathBuf,
+        /// Extracted netlist of kemiq_gilbert that kemiq mixer sized the core on.
+        #[arg(
+            long,
+            value_name = "NETLIST",
+            default_value = "build/extracted/kemiq_gilbert.spice"
+        )]
+        wiring: PathBuf,
+    },
     /// Checks the current density of the built cell NAME in GDS.
     Currents {
         #[command(flatten)]
@@ -1100,6 +1115,11 @@ impl Command {
                 let report = kemiq_check::coupling::check(netlist).map_err(GenError::from)?;
                 print!("{}", report.table());
             }
+            Command::CoreWiring { netlist, wiring } => {
+                let report =
+                    kemiq_check::core_wiring::check(netlist, wiring).map_err(GenError::from)?;
+                print!("{}", report.table());
+            }
             Command::Currents {
                 cell,
                 currents: table,
@@ -1259,6 +1279,20 @@ mod tests {
                 .is_ok()
         );
         assert!(parse("wires --cell kemiq_mixer_core --tuned-load t --figures x.gds").is_err());
+    }
+
+    #[test]
+    fn core_wiring_options() {
+        let Command::CoreWiring { netlist, wiring } = parse("core-wiring").unwrap() else {
+            panic!("not core-wiring");
+        };
+        assert_eq!(
+            netlist,
+            PathBuf::from("build/extracted/kemiq_mixer_core.spice")
+        );
+        assert_eq!(wiring, PathBuf::from("build/extracted/kemiq_gilbert.spice"));
+        assert!(parse("core-wiring a.spice --wiring b.spice").is_ok());
+        assert!(parse("core-wiring a.spice b.spice").is_err());
     }
 
     #[test]

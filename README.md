@@ -16,11 +16,12 @@ The quadrature hybrid is laid out and signed off whole: `kemiq_hybrid_core` hold
 | `kemiq hybrid [--devices DIR] [--wiring FILE] [--pending FILE] [--out DIR]` | writes the quadrature hybrid's schematics and layouts, its capacitors sized on the node wiring in FILE (`data/hybrid_wiring.txt`), and fails when two of its spirals couple by 1 percent or more of the smaller one's inductance unless a row own:mutual:kemiq_hybrid of the pending list holds it |
 | `kemiq hybrid-assemble NETLIST FILE` | writes the hybrid block's netlist for sign-off from the extracted core and its spirals |
 | `make hybrid-wiring` | extracts the hybrid core again and fails when any node's wiring differs by 1 fF or more from `data/hybrid_wiring.txt`, which `make hybrid-wiring-data` writes |
+| `kemiq core-wiring [NETLIST] [--wiring NETLIST]` | prints the wiring capacitance of outp and outn, of each cell's t1 and t2 and of the two cell tails in the extracted kemiq_mixer_core (`build/extracted/kemiq_mixer_core.spice` unless given) side by side, each beside the share of the Gilbert cells from the extracted kemiq_gilbert (`--wiring`, `build/extracted/kemiq_gilbert.spice` unless given) and the rest, the core's own wiring |
 | `kemiq mixer [--wiring NETLIST] [--out DIR]` | writes the mixer block's netlists with the tuned load sized on the output wiring of the extracted kemiq_gilbert in NETLIST (`build/extracted/kemiq_gilbert.spice` unless given), the netlist with each spiral's plate capacitance for the studies, the tuned load for `make wires` and the tank by hand, into DIR (`build` unless given) |
 
 `make` builds the views in two steps. `kemiq build` writes `kemiq_gilbert` and the spiral cells, and once `signoff extract` has extracted `kemiq_gilbert` into `build/extracted/kemiq_gilbert.spice`, `kemiq mixer` writes the mixer block's netlists from it.
 
-`.ci/run` installs what CI needs and calls `make test`. `make currents`, which `make test` runs, holds every built cell to the project's current-density rule (`doc/current_density.rst`). The spiral cells carry no DC in any built block and report their capacity. `make wires`, also run by `make test`, computes the partial self-inductance of the TopMetal2 paths of kemiq_gilbert from the drawn geometry, because Magic extracts no inductance. The paths of two device groups to the same kind of port must differ by less than 2 % of the tuned load, half the drawn inductance from outp to outn, which `kemiq mixer` writes to `build/tuned_load.txt`. A miss held by a row `own:wire_inductance:kemiq_gilbert` of `signoff/pending` is printed and passes. The same target runs the check on kemiq_mixer_core, whose paths run on from each Gilbert cell's ports to the spiral terminals, and also holds each whole path to 5 % of the tuned load. It writes every path's inductance to `build/wire_inductance.txt`, and a miss passes only under a row `own:wire_inductance:kemiq_mixer_core` (`doc/mixer.rst`, Wire inductance of the core). `make resistance`, also run by `make test`, prints the estimated resistance of the wires from each npn13G2 pin of kemiq_gilbert to its port and judges nothing. `make coupling`, also run by `make test` after sign-off, prints the coupling of each net of kemiq_gilbert to both halves of every differential pair in the extracted netlist. `make extracted-cells`, also run by `make test`, runs the states bench on kemiq_mixer with the extracted kemiq_gilbert in both cells and the spirals' plates at every corner, with every spiral inductance 7 % low, nominal and 7 % high. It fails when the tank or the output power misses its row, the output power at slow_hot keeps less than 1.5 dB of margin, or the tank at the typical corner lies more than 3 % from the tank by hand that `kemiq mixer` writes to `build/tank_hand.txt`, unless a row `own:study:FIGURE` of `signoff/pending` holds the miss (`doc/mixer.rst`, On the extracted Gilbert cells).
+`.ci/run` installs what CI needs and calls `make test`. `make currents`, which `make test` runs, holds every built cell to the project's current-density rule (`doc/current_density.rst`). The spiral cells carry no DC in any built block and report their capacity. `make wires`, also run by `make test`, computes the partial self-inductance of the TopMetal2 paths of kemiq_gilbert from the drawn geometry, because Magic extracts no inductance. The paths of two device groups to the same kind of port must differ by less than 2 % of the tuned load, half the drawn inductance from outp to outn, which `kemiq mixer` writes to `build/tuned_load.txt`. A miss held by a row `own:wire_inductance:kemiq_gilbert` of `signoff/pending` is printed and passes. The same target runs the check on kemiq_mixer_core, whose paths run on from each Gilbert cell's ports to the spiral terminals, and also holds each whole path to 5 % of the tuned load. It writes every path's inductance to `build/wire_inductance.txt`, and a miss passes only under a row `own:wire_inductance:kemiq_mixer_core` (`doc/mixer.rst`, Wire inductance of the core). `make resistance`, also run by `make test`, prints the estimated resistance of the wires from each npn13G2 pin of kemiq_gilbert to its port and judges nothing. `make coupling`, also run by `make test` after sign-off, prints the coupling of each net of kemiq_gilbert to both halves of every differential pair in the extracted netlist. `make test` then prints `kemiq core-wiring` on the extracted core and fails only where a net has no capacitor or the netlist cannot be read. `make extracted-cells`, also run by `make test`, runs the states bench on kemiq_mixer with the extracted kemiq_gilbert in both cells and the spirals' plates at every corner, with every spiral inductance 7 % low, nominal and 7 % high. It fails when the tank or the output power misses its row, the output power at slow_hot keeps less than 1.5 dB of margin, or the tank at the typical corner lies more than 3 % from the tank by hand that `kemiq mixer` writes to `build/tank_hand.txt`, unless a row `own:study:FIGURE` of `signoff/pending` holds the miss (`doc/mixer.rst`, On the extracted Gilbert cells). `make extracted-core`, which `make test` does not run, runs that study and then `benches/extracted_core.sh`, the same bench with the extracted kemiq_mixer_core in the block at lscale 1, and prints its tank and output power beside the study's. It judges nothing, but a run that fails or prints no figure fails it (`doc/mixer.rst`, Layout of the core).
 
 ## Tools
 
@@ -52,10 +53,10 @@ Every laid-out cell is extracted with `parasitics = "rc"`. kemiq_gilbert extract
 | `crates/kemiq-eq` | equation engine: output capacitance, emitter count, tuned load, hybrid, combiner |
 | `crates/kemiq-spiral` | spiral model of the kit's inductor2 and inductor3, its ngspice subcircuits, sizing and the mutual-inductance estimate of placed spirals |
 | `crates/kemiq-layout` | drawing toolkit: geometry, layers, the cell builder, the kit's device views and primitives, the routing module that sizes every wire from its current (`route.rs`), the kit's current-density rules with their derating (`rules.rs`), the branches and sections that a check cuts (`branch.rs`), the flattened reader of a written GDS (`flat.rs`), the thermal resistance of npn13G2 from the model card (`thermal.rs`), the bias devices wrapped with each pin on a Metal2 stub at the cell's bottom edge (`terminal.rs`, `wrap.rs`, `doc/wrap.rst`), the routing channel with a Metal3 track per net under a row of wrapped devices (`channel.rs`), and rows of devices and trunks fed at equal distance with the bars that join them (`rows.rs`, `trunk.rs`), which the Gilbert cell draws with |
-| `crates/kemiq-check` | the project's own checks on drawn and extracted views: current density and capacity (`current.rs`), wire inductance (`wires.rs`), wire resistance (`resistance.rs`, `resistivity.rs`) and coupling (`coupling.rs`) |
+| `crates/kemiq-check` | the project's own checks on drawn and extracted views: current density and capacity (`current.rs`), wire inductance (`wires.rs`), wire resistance (`resistance.rs`, `resistivity.rs`), coupling (`coupling.rs`) and the wiring of the extracted mixer core against its Gilbert cells (`core_wiring.rs`) |
 | `crates/kemiq-gen` | the blocks and their sizing: kemiq_gilbert, the spiral cells, the mixer block and the quadrature hybrid |
 | `crates/kemiq-measure` | measurements read from ngspice `wrdata` files: the mixer's wake time, and its output power, gain, VCE window, EVM and carrier leakage over its four held states |
-| `crates/kemiq` | the `kemiq` command (`kemiq devices`, `kemiq build`, `kemiq mixer`, `kemiq mixer-bias`, `kemiq hybrid`, `kemiq hybrid-wiring`, `kemiq hybrid-wiring-check`, `kemiq hybrid-assemble`, `kemiq size`, `kemiq currents`, `kemiq wires`, `kemiq resistance`, `kemiq coupling`, `kemiq measure wake`, `kemiq measure states`) |
+| `crates/kemiq` | the `kemiq` command (`kemiq devices`, `kemiq build`, `kemiq mixer`, `kemiq mixer-bias`, `kemiq hybrid`, `kemiq hybrid-wiring`, `kemiq hybrid-wiring-check`, `kemiq hybrid-assemble`, `kemiq size`, `kemiq currents`, `kemiq wires`, `kemiq resistance`, `kemiq coupling`, `kemiq core-wiring`, `kemiq measure wake`, `kemiq measure states`) |
 | `layout/` | KLayout Python that draws the device cells (`layout/devices.py`) and checks the ground shield under every spiral (`layout/shield_check.py`) |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `data/` | the kit's current-density limits and its sheet and via resistances, each with the script that extracts it from the process specification, the hybrid core's node wiring, written by `make hybrid-wiring-data`, and the DC of every device pin of the mixer core, written by `make bias-currents` (`data/bias_currents.py`) |
