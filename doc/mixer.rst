@@ -525,6 +525,87 @@ The wake bench starts from sleep at every crossing, within 3.49 to 6.85 ns. Its 
 
 Two kinds of warning appear in the logs. The r3_cmc model of rppd warns that V(i1,c) or V(i2,c) exceeds vmax on the LO bias, keeper and drop resistors. The kit's model card leaves vmax at the model's default of 9.9e9 V, and the SG13G2 Process Specification, section 2.8, gives no voltage limit for rppd. In the states runs of the study above at fast_cold and slow_hot and lscale 1, all 250 and all 71 such warnings fall between the start of an analysis and its first solution, 240 of the 250 during gmin stepping, and the runs at the typical corner, which need no gmin stepping, show none. The warnings thus come from the iterates of the operating-point search and say nothing of the converged circuit. ngspice's notes of failed dynamic gmin stepping at most corners are followed by true gmin or source stepping that completes, and only the crossing above ends without an operating point.
 
+Layout of the core
+------------------
+
+``kemiq mixer`` draws kemiq_mixer_core into ``build/kemiq_mixer_core.gds``, and ``signoff extract signoff/kemiq.toml kemiq_mixer_core`` extracts it with parasitics = "rc" into ``build/extracted/kemiq_mixer_core.spice``, one flat netlist that holds both Gilbert cells. Two checks hold that extraction against what the tuned load was sized on, the extracted kemiq_gilbert. Both were run at commit b0e1b38 on views built with the bias cell's current table that is being regenerated on another branch (a scratch copy, MD5 f9094180), because the committed ``data/bias_currents.txt`` stops ``make views`` at ``kemiq mixer``.
+
+``kemiq core-wiring``, which ``make test`` prints after the sign-off run, sums every capacitor of the extracted core on outp and outn, on t1 and t2 of each cell and on the two cell tails, and prints each pair side by side. As in ``kemiq coupling``, the pieces NET__* of a net count as NET, and the capacitor between outp and outn, or between t1 and t2 of one cell, counts twice. Beside each figure it gives the Gilbert cells' share from ``build/extracted/kemiq_gilbert.spice``, two cells on each output and one on every other net, and the rest, which is the core's own wiring. It judges nothing, but a net without any capacitor or a netlist that cannot be read fails it. Its tests cover a netlist written by hand with outp larger than outn and the reverse, a missing net and a garbled line.
+
+``kemiq core-wiring`` at commit b0e1b38 gave these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Core, fF
+     - Cells' share, fF
+     - Core's own, fF
+   * - outp
+     - 163.51
+     - 138.21
+     - 25.30
+   * - outn
+     - 165.07
+     - 138.21
+     - 26.86
+   * - t1_0
+     - 638.28
+     - 116.83
+     - 521.46
+   * - t2_0
+     - 635.70
+     - 113.22
+     - 522.47
+   * - t1_90
+     - 662.97
+     - 116.83
+     - 546.14
+   * - t2_90
+     - 646.20
+     - 113.22
+     - 532.98
+   * - tail_0
+     - 529.60
+     - 99.40
+     - 430.21
+   * - tail_90
+     - 458.58
+     - 99.40
+     - 359.18
+
+Each output carries about 26 fF more than the 361.61 fF node that the tuned load was sized for, 7 percent, which lowers the tank by 3.5 percent by hand. On t1, t2 and the tails the core's own wiring is four to five times the cell's. In the same netlist t1_0 couples to t2_0 by 162.0 fF and to quad_bias by 151.4 fF, and tail_0 to tail_90 by 187.5 fF.
+
+``benches/extracted_core.sh`` (``make extracted-core``, which ``make test`` does not run) runs the states bench on ``build/kemiq_mixer_plates.spice`` with kemiq_mixer_core replaced by its extracted netlist, at the three corners at 3.3 V and lscale 1, in ``build/study/extracted_core``. It gives the extracted npn13G2 the schematic's names by their nets, those of the Gilbert cells as xg0.xq1_1 and so on, which ngspice expands to the same path as the hierarchy, so the bench's probes of the quad devices find them. Every internal net that the bench probes keeps its name in the extraction. ``benches/compare_study.py`` prints f_tank_ghz and the least pout_dbm of the four states beside those of the study on the extracted Gilbert cells (On the extracted Gilbert cells), read from ``build/study/extracted_cells``. Nothing is judged, but a run that fails or prints no figure fails the script. Its three runs took 334 s on three cores, each run's analysis 201 to 313 s of CPU, so nine runs would take over 10 minutes and lscale 0.93 and 1.07 are left out.
+
+``benches/extracted_core.sh`` at commit b0e1b38, beside ``benches/extracted_cells.sh`` run just before it on the same views, gave these figures (3.3 V, lscale 1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f_tank_ghz, core
+     - f_tank_ghz, cells
+     - least pout_dbm, core
+     - least pout_dbm, cells
+   * - tt
+     - 23.334
+     - 24.069
+     - 1.687
+     - 4.524
+   * - slow_hot
+     - 22.736
+     - 23.388
+     - 0.463
+     - 3.453
+   * - fast_cold
+     - 23.891
+     - 24.696
+     - 2.283
+     - 5.152
+
+The tank falls by 0.65 to 0.81 GHz, 3.1 percent at tt, and stays inside the tank row. The output power falls by 2.8 to 3.0 dB. At slow_hot it still meets the pout row but keeps 0.46 dB, short of the 1.5 dB margin that the study on the cells holds. The EVM doubles (0.75 against 0.38 percent at tt) and the carrier leakage rises from -64.5 to -45.9 dBc at tt. An operating point of each study's deck at tt (a scratch copy with the control section replaced by ``op``) draws 12.90 mA from vcc with the extracted core against 18.96 mA with the extracted cells, and the tail resistor sits at 0.235 V against 0.299 V. The tail therefore carries 21 percent less current, which accounts for about 2.1 dB of the loss. The cause in the extracted bias circuit has not been traced.
+
 Wire inductance of the core
 ---------------------------
 
