@@ -4,17 +4,18 @@ use std::path::Path;
 use gds21::{GdsElement, GdsLibrary, GdsStruct};
 
 use crate::error::{GenError, Result};
-use crate::gilbert;
+use crate::gilbert::{self, BranchLoads};
 use crate::mixer::{Mixer, CORE};
 use crate::mixer_bias;
 use crate::mixer_tail::{self, TailLayout};
+use kemiq_layout::branch::{Branch, Probe, Section};
 use kemiq_layout::channel::Routed;
 use kemiq_layout::cell::CellBuilder;
 use kemiq_layout::device::{DeviceRequest, DeviceView, PinLayers};
 use kemiq_layout::geom::Rect;
 use kemiq_layout::primitives::{CapCmim, Rppd};
 use kemiq_layout::layers::{self, Layer, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2};
-use kemiq_layout::route::{Crossing, Load, Router};
+use kemiq_layout::route::{self, Crossing, Load, Router};
 use kemiq_check::wires::Piece;
 use kemiq_layout::rules::{Conductor, Heating, Limits};
 use kemiq_spiral::geometry::{Geometry, LEAD_NM};
@@ -32,6 +33,9 @@ const RUN_CLEARANCE: i32 = 2_000;
 
 /// Size of a spiral terminal pin.
 const PIN: i32 = 2_000;
+
+/// Half the width of the vcc feed's pad on the centre tap.
+const FEED_HALF: i32 = 1_930;
 
 /// Width of the leads to the even-mode spirals.
 const EVEN_LEAD: i32 = 2_000;
@@ -55,6 +59,9 @@ const TAIL_KEEPER_X: i32 = 26_000;
 
 /// TopMetal1 of the tail leads, which carry the whole tail.
 const TAIL_LEAD: i32 = 4_000;
+
+/// Height of the t2 keepers' landings on the t2 leads.
+const T2_KEEPER_Y: i32 = GAP / 2 + 2 * EVEN_LEAD;
 
 /// A port of a placed cell: its pin layer number and the shape.
 type Ports = BTreeMap<String, (i16, Rect)>;
@@ -161,6 +168,9 @@ pub struct CorePlan {
     /// centre lines of the RF wiring that the core adds, each from a Gilbert cell's port (as
     /// the cell's own wire paths end there) or from a terminal to a spiral terminal or a port
     pub paths: Vec<CorePath>,
+    /// every DC wire that the core draws, in the order drawn
+    pub wires: Vec<CoreWire>,
+    pub currents: CoreCurrents,
 }
 
 /// The centre line of one RF connection of the core.
@@ -173,6 +183,223 @@ pub struct CorePath {
     /// where it ends: a spiral's terminal (lload LA) or a port
     pub to: String,
     pub pieces: Vec<Piece>,
+}
+
+/// The kinds of DC wire that the core draws, as its branch names begin.
+pub const KINDS: [&str; 9] = [
+    "trunk",
+    "tap",
+    "lead",
+    "run",
+    "vcc feed",
+    "tail lead",
+    "even lead",
+    "LO branch",
+    "bias route",
+];
+
+/// The kind of the core's branch `name`.
+pub fn kind_of(name: &str) -> Option<&'static str> {
+    KINDS
+        .iter()
+        .copied()
+        .find(|kind| name.strip_prefix(kind).is_some_and(|rest| rest.starts_with(' ')))
+}
+
+/// The DC that a wire of the core carries.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum Carries {
+    Nothing,
+    /// one output, the collector current of one quad transistor
+    HalfTail,
+    WholeTail,
+    /// the whole tail and the bias cell's supply
+    Supply,
+    /// one quad base node
+    QuadBase,
+    /// a bias net as its channel track carries it
+    Track(String),
+}
+
+/// The largest DC current of each kind of core wire over the corners and 3.0 to 3.6 V, A.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct CoreCurrents {
+    pub half_tail: f64,
+    pub whole_tail: f64,
+    pub supply: f64,
+    pub quad_base: f64,
+    pub tracks: BTreeMap<String, f64>,
+}
+
+impl CoreCurrents {
+    pub fn new(mixer: &Mixer, routed: &Routed, loads: &BranchLoads) -> Result<CoreCurrents> {
+        loads.validate()?;
+        // the tail factor stands for the largest tail over the corners and the supply
+        let whole_tail = mixer.core().gilbert().tail_current() * loads.tail_factor;
+        // each output passes one quad transistor, half the tail, in a held state
+        let half_tail = whole_tail / 2.0;
+        // the quad bases of one LO phase draw the whole tail over the current gain
+        let quad_base = whole_tail / loads.current_gain;
+        // each bias net at its channel track, which bounds what its pin passes
+        let tracks: BTreeMap<String, f64> =
+            routed.tracks.iter().map(|t| (t.net.clone(), t.current)).collect();
+        let bias_supply = *tracks
+            .get("vcc")
+            .ok_or_else(|| GenError::Layout("the bias cell has no track vcc".into()))?;
+        Ok(CoreCurrents {
+            half_tail,
+            whole_tail,
+            supply: whole_tail + bias_supply,
+            quad_base,
+            tracks,
+        })
+    }
+
+    pub fn of(&self, carries: &Carries) -> Result<f64> {
+        Ok(match carries {
+            Carries::Nothing => 0.0,
+            Carries::HalfTail => self.half_tail,
+            Carries::WholeTail => self.whole_tail,
+            Carries::Supply => self.supply,
+            Carries::QuadBase => self.quad_base,
+            Carries::Track(net) => *self
+                .tracks
+                .get(net)
+                .ok_or_else(|| GenError::Layout(format!("the bias cell has no track {net}")))?,
+        })
+    }
+
+    fn load(&self, carries: &Carries) -> Result<Load> {
+        Ok(Load::new(self.of(carries)?, Heating::Die))
+    }
+}
+
+/// One DC wire of the core: the shapes that the layout draws for it and the sections where
+/// the current-density check measures it, in the core's coordinates.
+#[derive(Clone, Debug, PartialEq)]
+pub struct CoreWire {
+    /// one of KINDS
+    pub kind: &'static str,
+    pub name: String,
+    pub net: String,
+    pub carries: Carries,
+    pub shapes: Vec<(Layer, Rect)>,
+    pub sections: Vec<Section>,
+}
+
+impl CoreWire {
+    fn new(kind: &'static str, name: &str, net: &str, carries: Carries) -> CoreWire {
+        CoreWire {
+            kind,
+            name: name.to_string(),
+            net: net.to_string(),
+            carries,
+            shapes: Vec::new(),
+            sections: Vec::new(),
+        }
+    }
+
+    fn shape(&mut self, layer: Layer, rect: Rect) {
+        self.shapes.push((layer, rect));
+    }
+
+    fn cuts(&mut self, layer: Layer, cuts: Vec<Rect>) {
+        self.shapes.extend(cuts.into_iter().map(|cut| (layer, cut)));
+    }
+
+    fn section(&mut self, label: &str, probe: Probe) {
+        self.sections.push(route::section(label, probe, &Heating::Die));
+    }
+
+    /// A line across the vertical `rect` at height `y`.
+    fn across_vertical(&mut self, label: &str, layer: Conductor, rect: Rect, y: i32) {
+        self.section(label, route::across_vertical(layer, rect, y));
+    }
+
+    /// A line across the horizontal `rect` at `x`.
+    fn across_horizontal(&mut self, label: &str, layer: Conductor, rect: Rect, x: i32) {
+        self.section(label, route::across_horizontal(layer, rect, x));
+    }
+
+    fn cut_section(&mut self, layer: Conductor, region: Rect) {
+        self.section(layer.name(), route::cuts_probe(layer, region));
+    }
+
+    fn draw(&self, core: &mut CellBuilder) {
+        for (layer, rect) in &self.shapes {
+            core.rect(*layer, *rect);
+        }
+    }
+
+    fn turned(&self, turn: Turn, name: &str, net: &str) -> CoreWire {
+        CoreWire {
+            name: name.to_string(),
+            net: net.to_string(),
+            shapes: self.shapes.iter().map(|(l, r)| (*l, turn.rect(*r))).collect(),
+            sections: self.sections.iter().map(|s| turn.section(s)).collect(),
+            ..self.clone()
+        }
+    }
+}
+
+/// A reflection of a drawing about the y axis, the x axis or both.
+#[derive(Clone, Copy, Debug)]
+struct Turn {
+    x: bool,
+    y: bool,
+}
+
+impl Turn {
+    fn rect(self, rect: Rect) -> Rect {
+        let rect = if self.x { mirror_x(rect) } else { rect };
+        if self.y {
+            mirror_y(rect)
+        } else {
+            rect
+        }
+    }
+
+    fn point(self, (x, y): (i32, i32)) -> (i32, i32) {
+        (if self.x { -x } else { x }, if self.y { -y } else { y })
+    }
+
+    fn section(self, section: &Section) -> Section {
+        let probe = match &section.probe {
+            Probe::Line { layer, from, to } => Probe::Line {
+                layer: *layer,
+                from: self.point(*from),
+                to: self.point(*to),
+            },
+            Probe::Cuts { layer, region } => Probe::Cuts {
+                layer: *layer,
+                region: self.rect(*region),
+            },
+        };
+        Section {
+            probe,
+            ..section.clone()
+        }
+    }
+}
+
+/// Every DC wire of the core's own, each at the largest DC current of its branch and
+/// measured where it carries the most on its narrowest metal, with every cut array on the
+/// way. A wire that carries no DC has no branch.
+pub fn core_branches(plan: &CorePlan) -> Result<Vec<Branch>> {
+    let mut branches = Vec::new();
+    for wire in &plan.wires {
+        let current = plan.currents.of(&wire.carries)?;
+        if current <= 0.0 {
+            continue;
+        }
+        branches.push(Branch {
+            name: format!("{} {}", wire.kind, wire.name),
+            net: wire.net.clone(),
+            current,
+            sections: wire.sections.clone(),
+        });
+    }
+    Ok(branches)
 }
 
 /// A piece as drawn for the left side (sign 1) or mirrored to the right (sign -1).
@@ -231,10 +458,10 @@ pub fn layout(
     tail: &TailLayout,
     bias: &BiasCell,
     limits: &Limits,
+    loads: &BranchLoads,
 ) -> Result<CoreLayout> {
     let router = Router::new(limits);
-    let die = |amperes: f64| Load::new(amperes, Heating::Die);
-    let tail_current = mixer.core().gilbert().tail_current() * gilbert::TAIL_FACTOR;
+    let currents = CoreCurrents::new(mixer, bias.routed, loads)?;
     let ports = cell_ports(gilbert_library, gilbert::CELL)?;
     let g = |name: &str| port(&ports, gilbert::CELL, name);
     let (outp, tail_pin, t1, t2) = (g("outp")?, g("tail")?, g("t1")?, g("t2")?);
@@ -245,6 +472,7 @@ pub fn layout(
     let mut core = CellBuilder::new(CORE);
     let mut plan = CorePlan {
         gilbert_offset: offset,
+        currents: currents.clone(),
         ..Default::default()
     };
 
@@ -254,7 +482,16 @@ pub fn layout(
 
     // output trunks, taps and leads
     let outer = top + offset;
-    let y_top = outer + RUN_CLEARANCE + LEAD_WIDTH;
+    // the vcc feed takes as many rows of TopVia2 across its pad as the supply needs, at least
+    // the two that hold the vcc pin, and the runs move out where the rows would not clear the
+    // t1 lead along the cell's outer edge
+    let cut_span = 2 * (FEED_HALF - layers::TOPVIA2_ENCLOSURE);
+    let columns = ((cut_span - layers::TOPVIA2_SIZE) / layers::TOPVIA2_PITCH + 1) as u64;
+    let feed_cuts = router.cuts_needed(Conductor::TopVia2, &currents.load(&Carries::Supply)?, "vcc feed")?;
+    let feed_height = feed_cuts.div_ceil(columns).max(2) as i32 * layers::TOPVIA2_PITCH;
+    let t1_lead_y = outer - (t1.y1 - t1.y0) + EVEN_LEAD / 2;
+    let y_top = (outer + RUN_CLEARANCE + LEAD_WIDTH)
+        .max(t1_lead_y + EVEN_LEAD / 2 + layers::TOPMETAL1_SPACE + feed_height);
     let lead_x0 = left - TRUNK_WIDTH - layers::TOPMETAL2_SPACE - LEAD_WIDTH;
     let inductors = mixer.inductors();
     let lload = inductors
@@ -276,19 +513,43 @@ pub fn layout(
     if let Some(pin) = across_pin {
         plan.top_run = Rect::new(lead_x0, y_top - LEAD_WIDTH, -pin + PIN / 2, y_top);
     }
-    let mut runs = vec![plan.trunk, plan.tap, plan.lead, plan.bottom_run];
-    if across.is_some() {
-        runs.push(plan.top_run);
-    }
-    for rect in runs {
-        core.rect(TOPMETAL2.drawing, rect);
-        core.rect(TOPMETAL2.drawing, mirror_x(rect));
-    }
-    for upper in [true, false] {
+    let metal = Conductor::TopMetal2;
+    let mut trunk = CoreWire::new("trunk", "outp", "outp", Carries::HalfTail);
+    trunk.shape(TOPMETAL2.drawing, plan.trunk);
+    for (upper, cell) in [(true, "g0"), (false, "g90")] {
         let pin = placed(outp, offset, upper);
         let patch = Rect::new(left, pin.y0, left + 500, pin.y1);
-        core.rect(TOPMETAL2.drawing, patch);
-        core.rect(TOPMETAL2.drawing, mirror_x(patch));
+        trunk.shape(TOPMETAL2.drawing, patch);
+        trunk.across_horizontal(&format!("{cell} joint"), metal, patch, left + 250);
+        let (near, far) = if upper { (LEAD_WIDTH / 2, pin.y0) } else { (pin.y1, -LEAD_WIDTH / 2) };
+        trunk.across_vertical(&format!("{cell} half"), metal, plan.trunk, snap_up((near + far) / 2));
+    }
+    let mut tap = CoreWire::new("tap", "outp", "outp", Carries::HalfTail);
+    tap.shape(TOPMETAL2.drawing, plan.tap);
+    tap.across_horizontal("tap", metal, plan.tap, snap_up((plan.lead.x1 + plan.trunk.x0) / 2));
+
+    // the lead carries DC from the tap down to the inductor3 only
+    let mut lead = CoreWire::new("lead", "outp", "outp", Carries::HalfTail);
+    lead.shape(TOPMETAL2.drawing, plan.lead);
+    let below_tap = snap_up((-LEAD_WIDTH / 2 + plan.bottom_run.y1) / 2);
+    lead.across_vertical("below tap", metal, plan.lead, below_tap);
+    let mut load_run = CoreWire::new("run", "outp lload", "outp", Carries::HalfTail);
+    load_run.shape(TOPMETAL2.drawing, plan.bottom_run);
+    let clear = snap_up((plan.lead.x1 + plan.bottom_run.x1 - PIN) / 2);
+    load_run.across_horizontal("run", metal, plan.bottom_run, clear);
+    let mut wires = vec![trunk, tap, lead, load_run];
+    if across.is_some() {
+        let mut across_run = CoreWire::new("run", "outp lacross", "outp", Carries::Nothing);
+        across_run.shape(TOPMETAL2.drawing, plan.top_run);
+        wires.push(across_run);
+    }
+    let right = Turn { x: true, y: false };
+    for wire in wires {
+        let mirrored = wire.turned(right, &wire.name.replace("outp", "outn"), "outn");
+        for wire in [wire, mirrored] {
+            wire.draw(&mut core);
+            plan.wires.push(wire);
+        }
     }
 
     // centre lines from each cell's output port to each tuned-load terminal
@@ -342,15 +603,23 @@ pub fn layout(
     }
 
     // vcc feed from the tap down to TopMetal1 under the runs
-    let feed_height = 2 * layers::TOPVIA2_PITCH;
-    plan.vcc_feed = Rect::new(-1930, -y_top, 1930, -y_top + feed_height);
-    core.rect(TOPMETAL2.drawing, plan.vcc_feed);
+    plan.vcc_feed = Rect::new(-FEED_HALF, -y_top, FEED_HALF, -y_top + feed_height);
+    let feed_bar = Rect::new(lead_x0 - 10_000, -y_top, FEED_HALF, -y_top + feed_height);
+    let crossing = Crossing::of(feed_bar, plan.vcc_feed)
+        .ok_or_else(|| GenError::Layout("the vcc feed misses its bar".into()))?;
+    let mut feed = CoreWire::new("vcc feed", "centre tap", "vcc", Carries::Supply);
+    feed.shape(TOPMETAL2.drawing, plan.vcc_feed);
+    feed.shape(TOPMETAL1.drawing, feed_bar);
+    let load = currents.load(&feed.carries)?;
+    feed.cuts(layers::TOPVIA2, router.cuts(Conductor::TopVia2, crossing.cut_region(), &load, "vcc feed TopVia2")?);
+
+    // the whole current passes the pad between the terminal and the lowest cuts
+    let under_cuts = plan.vcc_feed.y0 + layers::TOPVIA2_ENCLOSURE / 2;
+    feed.across_vertical("pad", Conductor::TopMetal2, plan.vcc_feed, under_cuts);
+    feed.sections.extend(crossing.sections(&Heating::Die));
+    feed.draw(&mut core);
     core.port(TOPMETAL2, pin_at(0, low_y), "vcc");
-    let feed_bar = Rect::new(lead_x0 - 10_000, -y_top, 1930, -y_top + feed_height);
-    core.rect(TOPMETAL1.drawing, feed_bar);
-    Crossing::of(feed_bar, plan.vcc_feed)
-        .ok_or_else(|| GenError::Layout("the vcc feed misses its bar".into()))?
-        .draw(&mut core, &router, &die(tail_current), "vcc feed TopVia2")?;
+    plan.wires.push(feed);
     let feed_y = (feed_bar.y0 + feed_bar.y1) / 2;
     plan.paths.push(CorePath {
         net: "vcc".into(),
@@ -382,18 +651,30 @@ pub fn layout(
                 Rect::new(pin.x0, pad.y1 - TAIL_LEAD, pad.x0 + 500, pad.y1),
             )
         };
-        core.rect(TOPMETAL2.drawing, drop);
-        core.rect(TOPMETAL1.drawing, bar);
-        Crossing::of(bar, drop)
-            .ok_or_else(|| GenError::Layout("a tail lead misses its drop".into()))?
-            .draw(&mut core, &router, &die(tail_current), "tail lead TopVia2")?;
+        let crossing = Crossing::of(bar, drop)
+            .ok_or_else(|| GenError::Layout("a tail lead misses its drop".into()))?;
+        let net = if upper { "tail_0" } else { "tail_90" };
+        let mut wire = CoreWire::new("tail lead", net, net, Carries::WholeTail);
+        wire.shape(TOPMETAL2.drawing, drop);
+        wire.shape(TOPMETAL1.drawing, bar);
+        let load = currents.load(&wire.carries)?;
+        wire.cuts(layers::TOPVIA2, router.cuts(Conductor::TopVia2, crossing.cut_region(), &load, "tail lead TopVia2")?);
+
+        // the drop between the cell's port and the cuts
+        let (near, far) = if upper { (crossing.region.y1, pin.y0) } else { (pin.y1, crossing.region.y0) };
+        if near >= far {
+            return Err(GenError::Layout("a tail lead's cuts reach its cell's port".into()));
+        }
+        wire.across_vertical("drop", Conductor::TopMetal2, drop, snap_up((near + far) / 2));
+        wire.sections.extend(crossing.sections(&Heating::Die));
+        wire.draw(&mut core);
+        plan.wires.push(wire);
     }
 
     // even-mode leads: t1 of each cell to a spiral on the right, t2 to one on the left
     let even_half = marker_half(&even.geometry);
     let even_pin = pin_offset(&even.geometry, false);
     let even_span = even.geometry.outer_diameter_nm() as i32;
-    let t1_lead_y = outer - (t1.y1 - t1.y0) + EVEN_LEAD / 2;
     let tail_box = tail_extent(tail_cell)?.shifted(tail_x, tail_y);
     let t2_vertical = lead_x0 - layers::TOPMETAL1_SPACE - EVEN_LEAD - 10_000;
     let tail_reach = tail_box.y1.max(-tail_box.y0);
@@ -424,9 +705,16 @@ pub fn layout(
         let along = Rect::new(t1_pin.x0, y - EVEN_LEAD / 2, step + EVEN_LEAD, y + EVEN_LEAD / 2);
         let down = Rect::new(step, y.min(la_y) - EVEN_LEAD / 2, step + EVEN_LEAD, y.max(la_y) + EVEN_LEAD / 2);
         let out = Rect::new(step, la_y - EVEN_LEAD / 2, site_x, la_y + EVEN_LEAD / 2);
+
+        // the t1 keeper's current, from its landing near the spiral to the cell
+        let net = format!("t1_{cell}");
+        let mut lead = CoreWire::new("even lead", &net, &net, Carries::Track(net.clone()));
         for rect in [along, down, out] {
-            core.rect(TOPMETAL1.drawing, rect);
+            lead.shape(TOPMETAL1.drawing, rect);
         }
+        lead.across_vertical("down", Conductor::TopMetal1, down, snap_up((y + la_y) / 2));
+        lead.draw(&mut core);
+        plan.wires.push(lead);
         let t1_y = (t1_pin.y0 + t1_pin.y1) / 2;
         let step_x = step + EVEN_LEAD / 2;
         let metal = Conductor::TopMetal1;
@@ -462,12 +750,28 @@ pub fn layout(
         let left_x = -site_x;
         let vertical_x = t2_vertical;
         let t2_lead = Rect::new(vertical_x, y0, -3_800, y1);
-        core.rect(TOPMETAL1.drawing, t2_lead);
         let la_y = sign * (site_y - even_pin);
         let vertical = Rect::new(vertical_x, y0.min(la_y - EVEN_LEAD / 2), vertical_x + EVEN_LEAD, y1.max(la_y + EVEN_LEAD / 2));
-        core.rect(TOPMETAL1.drawing, vertical);
         let to_pin = Rect::new(left_x, la_y - EVEN_LEAD / 2, vertical_x + EVEN_LEAD, la_y + EVEN_LEAD / 2);
-        core.rect(TOPMETAL1.drawing, to_pin);
+
+        // the t2 keeper's current, from its landing on the vertical along the lead to the cell
+        let net = format!("t2_{cell}");
+        let mut lead = CoreWire::new("even lead", &net, &net, Carries::Track(net.clone()));
+        for rect in [t2_lead, vertical, to_pin] {
+            lead.shape(TOPMETAL1.drawing, rect);
+        }
+        lead.across_horizontal("lead", Conductor::TopMetal1, t2_lead, vertical_x + 2 * EVEN_LEAD);
+        let (near, far) = if upper {
+            (t2_lead.y1, T2_KEEPER_Y - EVEN_LEAD / 2)
+        } else {
+            (-T2_KEEPER_Y + EVEN_LEAD / 2, t2_lead.y0)
+        };
+        if near >= far {
+            return Err(GenError::Layout(format!("the {net} keeper lands on the lead")));
+        }
+        lead.across_vertical("vertical", Conductor::TopMetal1, vertical, snap_up((near + far) / 2));
+        lead.draw(&mut core);
+        plan.wires.push(lead);
         core.port(TOPMETAL1, pin_at(left_x + PIN / 2, la_y), &format!("t2_{cell}"));
         let t2_y = (t2_pin.y0 + t2_pin.y1) / 2;
         let lead_y = (y0 + y1) / 2;
@@ -507,20 +811,23 @@ pub fn layout(
         let (lo_p, lo_n) = if upper { ("lo0", "lo180") } else { ("lo90", "lo270") };
         for (side, lo) in [(-1, lo_p), (1, lo_n)] {
             let base = placed(g(if side < 0 { "lop" } else { "lon" })?, offset, upper);
-            let pad = parts.lo_branch(
+            let net = format!("{}_{}", if side < 0 { "lop" } else { "lon" }, if upper { "0" } else { "90" });
+            let (pad, wire) = parts.lo_branch(
                 &mut core,
                 &router,
                 LoBranch {
                     upper,
                     side,
                     lo,
+                    net: &net,
                     base,
                     outer,
                     near_x: lo_near,
                     ceiling: site_y - even_pin - EVEN_LEAD / 2 - layers::TOPMETAL1_SPACE,
                 },
             )?;
-            quad_pads.push(pad);
+            quad_pads.push((pad, lo));
+            plan.wires.push(wire);
         }
     }
 
@@ -543,7 +850,7 @@ pub fn layout(
     // bias cell left of the left even-mode spirals, mirrored so that its pins face the core
     let bias_right = -site_x - 2 * even_half - BIAS_CLEARANCE;
     core.instance_mirrored_x(mixer_bias::CELL, bias_right, BIAS_Y);
-    let bias_pin = |net: &str| -> Result<(Rect, Load)> {
+    let bias_pin = |net: &str| -> Result<Rect> {
         let rect = bias
             .routed
             .pins
@@ -551,17 +858,7 @@ pub fn layout(
             .find(|(n, _)| n == net)
             .map(|(_, r)| *r)
             .ok_or_else(|| GenError::Layout(format!("the bias cell has no pin {net}")))?;
-        let current = bias
-            .routed
-            .tracks
-            .iter()
-            .find(|t| t.net == net)
-            .map(|t| t.current)
-            .ok_or_else(|| GenError::Layout(format!("the bias cell has no track {net}")))?;
-        Ok((
-            Rect::new(bias_right - rect.x1, BIAS_Y + rect.y0, bias_right - rect.x0, BIAS_Y + rect.y1),
-            Load::new(current.max(1e-6), Heating::Die),
-        ))
+        Ok(Rect::new(bias_right - rect.x1, BIAS_Y + rect.y0, bias_right - rect.x0, BIAS_Y + rect.y1))
     };
     let tail_ports = cell_ports(tail_cell, mixer_tail::CELL)?;
     let tail_port = |name: &str| -> Result<Rect> {
@@ -570,7 +867,7 @@ pub fn layout(
     // lanes in the room right of the outn lead, each as wide as its net's pin
     let lane_widths: Vec<i32> = ["quad_bias", "vss", "tail_base", "t1_0", "t1_90"]
         .iter()
-        .map(|net| bias_pin(net).map(|(pin, _)| snap_up(pin.height().max(300))))
+        .map(|net| bias_pin(net).map(|pin| snap_up(pin.height().max(300))))
         .collect::<Result<_>>()?;
     let mut lane_x = Vec::new();
     let mut edge = -lead_x0 + layers::TOPMETAL2_SPACE;
@@ -582,116 +879,132 @@ pub fn layout(
         return Err(GenError::Layout("the bias lanes do not fit beside the tail cell".into()));
     }
     let lane = |k: i32| lane_x[k as usize];
-    let mut routes = BiasRoutes {
-        core: &mut core,
-        router: &router,
-    };
+    let route = |net: &str| BiasRoute::new(&router, &currents, net, net, Carries::Track(net.to_string()));
+    let mut routes = Vec::new();
 
     // en is a port on its pin
-    let (en, _) = bias_pin("en")?;
-    routes.core.port(METAL3, en, "en");
+    core.port(METAL3, bias_pin("en")?, "en");
 
     // vcc down to the feed bar
-    let (pin, load) = bias_pin("vcc")?;
+    let pin = bias_pin("vcc")?;
+    let mut vcc = route("vcc")?;
     let x = snap_up(feed_bar.x0 + pin.height() / 2 + 500);
-    routes.run_up(pin, x, &load, "vcc")?;
-    routes.vertical(x, pin.center().1, feed_bar.center().1, pin.height(), METAL4.drawing)?;
-    routes.stack(Rect::new(x - pin.height() / 2, feed_bar.y0, x + pin.height() / 2, feed_bar.y1), 3, 5, &load, "vcc")?;
+    vcc.run_up(pin, x)?;
+    vcc.leg(M4, (x, pin.center().1), (x, feed_bar.center().1), pin.height())?;
+    vcc.stack("landing", Rect::new(x - pin.height() / 2, feed_bar.y0, x + pin.height() / 2, feed_bar.y1), 3, 5)?;
+    routes.push(vcc);
 
     // t2 keepers onto the t2 leads' verticals
     for (net, sign) in [("t2_0", 1), ("t2_90", -1)] {
-        let (pin, load) = bias_pin(net)?;
+        let pin = bias_pin(net)?;
+        let mut keeper = route(net)?;
         let x = t2_vertical + EVEN_LEAD / 2;
-        let y = sign * (GAP / 2 + 2 * EVEN_LEAD);
-        routes.run_up(pin, x, &load, net)?;
-        routes.vertical(x, pin.center().1, y, 300, METAL4.drawing)?;
-        routes.stack(Rect::new(x - EVEN_LEAD / 2, y - EVEN_LEAD / 2, x + EVEN_LEAD / 2, y + EVEN_LEAD / 2), 3, 5, &load, net)?;
+        let y = sign * T2_KEEPER_Y;
+        keeper.run_up(pin, x)?;
+        keeper.leg(M4, (x, pin.center().1), (x, y), 300)?;
+        keeper.stack("landing", square_at(x, y, EVEN_LEAD), 3, 5)?;
+        routes.push(keeper);
     }
 
     // tail keepers onto the tail leads
     for (net, sign, x) in [("tail_0", 1, TAIL_KEEPER_X), ("tail_90", -1, TAIL_KEEPER_X - 3_000)] {
-        let (pin, load) = bias_pin(net)?;
+        let pin = bias_pin(net)?;
+        let mut keeper = route(net)?;
         let y = sign * (tail.tail_0.height().min(TAIL_LEAD) / 2 + 1_000);
-        routes.run_up(pin, x, &load, net)?;
-        routes.vertical(x, pin.center().1, y, 300, METAL4.drawing)?;
-        routes.stack(Rect::new(x - 1_000, y - 1_000, x + 1_000, y + 1_000), 3, 5, &load, net)?;
+        keeper.run_up(pin, x)?;
+        keeper.leg(M4, (x, pin.center().1), (x, y), 300)?;
+        keeper.stack("landing", square_at(x, y, 2_000), 3, 5)?;
+        routes.push(keeper);
     }
 
     // quad bias: the left pads from one vertical, the right pads past the tail cell
-    let (pin, load) = bias_pin("quad_bias")?;
+    let pin = bias_pin("quad_bias")?;
+    let mut quad = route("quad_bias")?;
     let width = pin.height();
-    // each pad feeds one quad base node, at most the whole tail over the current gain
-    let base_load = Load::new(tail_current / gilbert::BASE_CURRENT_GAIN, Heating::Die);
-    let left_pads: Vec<Rect> = quad_pads.iter().copied().filter(|p| p.x0 < 0).collect();
-    let right_pads: Vec<Rect> = quad_pads.iter().copied().filter(|p| p.x0 > 0).collect();
-    let x_left = left_pads.first().map(|p| p.center().0).ok_or_else(|| GenError::Layout("no left quad bias pad".into()))?;
-    let x_right = right_pads.first().map(|p| p.center().0).ok_or_else(|| GenError::Layout("no right quad bias pad".into()))?;
-    let reach = |pads: &[Rect]| pads.iter().map(|p| p.y0.min(-p.y1).abs().min(p.y1.abs())).min().unwrap_or(0);
+    let left_pads: Vec<(Rect, &str)> = quad_pads.iter().copied().filter(|(p, _)| p.x0 < 0).collect();
+    let right_pads: Vec<(Rect, &str)> = quad_pads.iter().copied().filter(|(p, _)| p.x0 > 0).collect();
+    let x_left = left_pads.first().map(|(p, _)| p.center().0).ok_or_else(|| GenError::Layout("no left quad bias pad".into()))?;
+    let x_right = right_pads.first().map(|(p, _)| p.center().0).ok_or_else(|| GenError::Layout("no right quad bias pad".into()))?;
+    let reach = |pads: &[(Rect, &str)]| pads.iter().map(|(p, _)| p.y0.min(-p.y1).abs().min(p.y1.abs())).min().unwrap_or(0);
     let x_lane = lane(0);
-    routes.run_up(pin, x_lane, &load, "quad_bias")?;
+    quad.run_up(pin, x_lane)?;
     for pads in [&left_pads, &right_pads] {
-        let x = pads[0].center().0;
+        let x = pads[0].0.center().0;
         let y = reach(pads);
-        routes.vertical(x, -y, y, width.min(pads[0].width()), METAL4.drawing)?;
-        for pad in pads.iter() {
+        quad.leg(M4, (x, -y), (x, y), width)?;
+
+        // each pad feeds one quad base node only
+        for (pad, lo) in pads.iter() {
             let inner = if pad.y0 > 0 { pad.y0 } else { pad.y1 };
             let region = Rect::new(pad.x0, inner.min(inner + if pad.y0 > 0 { 1_000 } else { -1_000 }), pad.x1, inner.max(inner + if pad.y0 > 0 { 1_000 } else { -1_000 }));
-            routes.stack(region, 0, 3, &base_load, "quad_bias pad")?;
+            let name = format!("quad_bias pad {lo}");
+            let mut stack = BiasRoute::new(&router, &currents, &name, "quad_bias", Carries::QuadBase)?;
+            stack.stack("pad", region, 0, 3)?;
+            routes.push(stack);
         }
     }
-    let crossing = square_at(x_left, snap_up(pin.center().1), width);
-    routes.core.rect(METAL4.drawing, crossing);
-    let cuts = router.cuts(Conductor::Via3, crossing.shrunk(layers::VIA_ENCLOSURE), &load, "quad_bias left")?;
-    routes.core.rects(layers::VIA3, &cuts);
+    quad.plate("left crossing", square_at(x_left, snap_up(pin.center().1), width))?;
     let over_tail = tail_box.y1 + LANE;
-    routes.vertical(x_lane, pin.center().1, over_tail, width, METAL4.drawing)?;
-    routes.horizontal(over_tail, x_lane, x_right, width, METAL5.drawing)?;
-    routes.stack(square_at(x_lane, over_tail, width), 3, 4, &load, "quad_bias corner")?;
-    routes.stack(square_at(x_right, over_tail, width), 3, 4, &load, "quad_bias corner")?;
+    quad.leg(M4, (x_lane, pin.center().1), (x_lane, over_tail), width)?;
+    quad.leg(M5, (x_lane, over_tail), (x_right, over_tail), width)?;
+    quad.stack("lane corner", square_at(x_lane, over_tail, width), 3, 4)?;
+    quad.stack("right corner", square_at(x_right, over_tail, width), 3, 4)?;
+    routes.push(quad);
 
     // vss to the tail cell's vss column
-    let (pin, load) = bias_pin("vss")?;
+    let pin = bias_pin("vss")?;
+    let mut vss = route("vss")?;
     let vss_port = tail_port("vss")?;
     let x = lane(1);
     let y = vss_port.y0 + PIN;
-    routes.run_up(pin, x, &load, "vss")?;
-    routes.vertical(x, pin.center().1, y, pin.height(), METAL4.drawing)?;
+    vss.run_up(pin, x)?;
+    vss.leg(M4, (x, pin.center().1), (x, y), pin.height())?;
     let landing = Rect::new(vss_port.x0, vss_port.y0, vss_port.x1, vss_port.y0 + 2 * PIN);
     let y = landing.center().1;
-    routes.horizontal(y, x, landing.center().0, pin.height(), METAL5.drawing)?;
-    routes.stack(square_at(x, y, pin.height()), 3, 4, &load, "vss corner")?;
-    routes.stack(landing, 4, 5, &load, "vss")?;
+    vss.leg(M5, (x, y), (landing.center().0, y), pin.height())?;
+    vss.stack("corner", square_at(x, y, pin.height()), 3, 4)?;
+    vss.stack("landing", landing, 4, 5)?;
+    routes.push(vss);
 
     // tail base under the tail cell to its port
-    let (pin, load) = bias_pin("tail_base")?;
+    let pin = bias_pin("tail_base")?;
+    let mut base = route("tail_base")?;
     let base_port = tail_port("tail_base")?;
     let x = lane(2);
     let y = tail_box.y0 - LANE;
     let (bx, by) = base_port.center();
-    routes.run_up(pin, x, &load, "tail_base")?;
-    routes.vertical(x, pin.center().1, y, 300, METAL4.drawing)?;
-    routes.horizontal(y, x, bx, 300, METAL5.drawing)?;
-    routes.vertical(bx, y, by, 300, METAL4.drawing)?;
-    for corner in [(x, y), (bx, y)] {
-        routes.stack(square_at(corner.0, corner.1, 600), 3, 4, &load, "tail_base corner")?;
+    base.run_up(pin, x)?;
+    base.leg(M4, (x, pin.center().1), (x, y), 300)?;
+    base.leg(M5, (x, y), (bx, y), 300)?;
+    base.leg(M4, (bx, y), (bx, by), 300)?;
+    for (place, corner) in [("lane corner", (x, y)), ("port corner", (bx, y))] {
+        base.stack(place, square_at(corner.0, corner.1, 600), 3, 4)?;
     }
-    routes.stack(Rect::new(base_port.x0, by - 300, base_port.x1, by + 300), 1, 3, &load, "tail_base")?;
+    base.stack("landing", Rect::new(base_port.x0, by - 300, base_port.x1, by + 300), 1, 3)?;
+    routes.push(base);
 
     // t1 keepers out to the t1 leads near the spirals
     for (k, (net, sign)) in [("t1_0", 1), ("t1_90", -1)].into_iter().enumerate() {
-        let (pin, load) = bias_pin(net)?;
+        let pin = bias_pin(net)?;
+        let mut keeper = route(net)?;
         let x = lane(3 + k as i32);
         let y = sign * (site_y - even_pin + EVEN_LEAD / 2 + LANE);
         let target_x = site_x - 2 * PIN;
         let target_y = sign * (site_y - even_pin);
-        routes.run_up(pin, x, &load, net)?;
-        routes.vertical(x, pin.center().1, y, 300, METAL4.drawing)?;
-        routes.horizontal(y, x, target_x, 300, METAL5.drawing)?;
-        routes.vertical(target_x, y, target_y, 300, METAL4.drawing)?;
-        for corner in [(x, y), (target_x, y)] {
-            routes.stack(square_at(corner.0, corner.1, 600), 3, 4, &load, net)?;
+        keeper.run_up(pin, x)?;
+        keeper.leg(M4, (x, pin.center().1), (x, y), 300)?;
+        keeper.leg(M5, (x, y), (target_x, y), 300)?;
+        keeper.leg(M4, (target_x, y), (target_x, target_y), 300)?;
+        for (place, corner) in [("lane corner", (x, y)), ("lead corner", (target_x, y))] {
+            keeper.stack(place, square_at(corner.0, corner.1, 600), 3, 4)?;
         }
-        routes.stack(square_at(target_x, target_y, EVEN_LEAD), 3, 5, &load, net)?;
+        keeper.stack("landing", square_at(target_x, target_y, EVEN_LEAD), 3, 5)?;
+        routes.push(keeper);
+    }
+    for route in routes {
+        let wire = route.finish()?;
+        wire.draw(&mut core);
+        plan.wires.push(wire);
     }
 
     // select ports and vss on the tail cell's pins
@@ -838,6 +1151,8 @@ struct LoBranch<'a> {
     /// -1 for the cell's left base, 1 for its right
     side: i32,
     lo: &'a str,
+    /// the quad base node between the capacitor and the resistor
+    net: &'a str,
     base: Rect,
     outer: i32,
     /// the capacitor's edge toward the cell, from the axis
@@ -880,12 +1195,14 @@ impl CoreParts {
     }
 
     /// The capacitor below the outer edge and beside the cell, its bottom plate reached from
-    /// the cell's base pin over Metal3 and a stack, the resistor under the capacitor.
-    fn lo_branch(&self, core: &mut CellBuilder, router: &Router, branch: LoBranch) -> Result<Rect> {
+    /// the cell's base pin over Metal3 and a stack, the resistor under the capacitor. Gives the
+    /// Metal1 pad at the resistor's far head for the quad bias, and the branch's wire.
+    fn lo_branch(&self, core: &mut CellBuilder, router: &Router, branch: LoBranch) -> Result<(Rect, CoreWire)> {
         let LoBranch {
             upper,
             side,
             lo,
+            net,
             base,
             outer,
             near_x,
@@ -893,41 +1210,40 @@ impl CoreParts {
         } = branch;
         let load = Load::new(SMALL_CURRENT, Heating::Die);
         let s = self.lo_side;
-        let flip = |rect: Rect| {
-            let r = if side > 0 { mirror_x(rect) } else { rect };
-            if upper {
-                r
-            } else {
-                mirror_y(r)
-            }
-        };
+        let turn = Turn { x: side > 0, y: !upper };
 
         // drawn for the upper left, then turned into place
         let mim = Rect::new(-near_x - s, ceiling - s, -near_x, ceiling);
-        let placed_mim = flip(mim);
+        let placed_mim = turn.rect(mim);
         place_cap(core, &self.lo_cap.name, placed_mim, upper);
 
         // base pin up over the outer edge, along Metal3 to a stack on a tab of the plate
-        let base_x = if side > 0 { -(base.x0 + base.x1) / 2 } else { (base.x0 + base.x1) / 2 };
+        let base = turn.rect(base);
+        let base_x = (base.x0 + base.x1) / 2;
         let pad = Rect::new(base_x - 400, outer + 500, base_x + 400, outer + 1_700);
         let stub = Rect::new(base_x - 150, outer - 1_500, base_x + 150, outer + 1_700);
         let tab = Rect::new(mim.x1 - PLATE_STACK, mim.y1, mim.x1, outer + 1_700);
         let line = Rect::new(tab.x0, outer + 500, base_x + 400, outer + 1_700);
         let stack = Rect::new(tab.x0, outer + 500, tab.x1, outer + 1_700);
-        let mut shapes = vec![
-            (METAL2.drawing, stub),
-            (METAL2.drawing, pad),
-            (METAL3.drawing, line),
-            (METAL4.drawing, stack),
-            (METAL5.drawing, tab),
-        ];
+        let mut wire = CoreWire::new("LO branch", lo, net, Carries::QuadBase);
+        wire.shape(METAL2.drawing, stub);
+        wire.shape(METAL2.drawing, pad);
+        wire.shape(METAL3.drawing, line);
+        wire.shape(METAL4.drawing, stack);
+        wire.shape(METAL5.drawing, tab);
         let via = Rect::new(base_x - 95, outer + 1_005, base_x + 95, outer + 1_195);
-        shapes.push((layers::VIA2, via));
+        wire.shape(layers::VIA2, via);
         for (layer, conductor) in [(layers::VIA3, Conductor::Via3), (layers::VIA4, Conductor::Via4)] {
-            for cut in router.cuts(conductor, stack.shrunk(layers::VIA_ENCLOSURE), &load, "LO stack")? {
-                shapes.push((layer, cut));
-            }
+            wire.cuts(layer, router.cuts(conductor, stack.shrunk(layers::VIA_ENCLOSURE), &load, "LO stack")?);
         }
+        if base.y1 >= pad.y0 || tab.x1 >= via.x0 {
+            return Err(GenError::Layout(format!("the {lo} branch's stub or line has no length")));
+        }
+        wire.across_vertical("stub", Conductor::Metal2, stub, (base.y1 + pad.y0) / 2);
+        wire.cut_section(Conductor::Via2, via);
+        wire.across_horizontal("line", Conductor::Metal3, line, snap_up((tab.x1 + via.x0) / 2));
+        wire.cut_section(Conductor::Via3, stack);
+        wire.cut_section(Conductor::Via4, stack);
 
         // base resistor under the capacitor: its upper head on a stack to the plate's tab
         let ends = ends_of(&self.base)?;
@@ -936,23 +1252,27 @@ impl CoreParts {
         let high = ends.1.shifted(bar_x - self.base.bbox.x0, bar_y);
         let low = ends.0.shifted(bar_x - self.base.bbox.x0, bar_y);
         let head = Rect::new(high.x0, high.y0, high.x1, mim.y0);
-        shapes.push((METAL1.drawing, head));
+        wire.shape(METAL1.drawing, head);
         let plate_tab = Rect::new(high.x0, high.y1 + 400, high.x1, mim.y0 + 600);
-        for (layer, rect) in stack_shapes(plate_tab, router, &load, 0, 4, "LO base stack")? {
-            shapes.push((layer, rect));
+        wire.shapes.extend(stack_shapes(plate_tab, router, &load, 0, 4, "LO base stack")?);
+        wire.across_vertical("head", Conductor::Metal1, head, high.y1 + 200);
+        for (conductor, region) in stack_sections(plate_tab, 0, 4) {
+            wire.section(&format!("head {}", conductor.name()), route::cuts_probe(conductor, region));
         }
-        for (layer, rect) in shapes {
-            core.rect(layer, flip(rect));
-        }
-        let origin = flip(Rect::new(bar_x - self.base.bbox.x0, bar_y, bar_x - self.base.bbox.x0, bar_y));
+
+        // quad bias at the lower head
+        let bias_pad = Rect::new(low.x0, low.y0 - 1_000, low.x1, low.y1);
+        wire.shape(METAL1.drawing, bias_pad);
+        wire.across_vertical("bias pad", Conductor::Metal1, bias_pad, low.y0 + layers::GRID);
+        let wire = wire.turned(turn, lo, net);
+        wire.draw(core);
+        let origin = turn.rect(Rect::new(bar_x - self.base.bbox.x0, bar_y, bar_x - self.base.bbox.x0, bar_y));
         place_bar(core, &self.base.name, (origin.x0, origin.y0), side > 0, upper);
 
-        // quad bias at the lower head, LO at the plate
-        let bias_pad = flip(Rect::new(low.x0, low.y0 - 1_000, low.x1, low.y1));
-        core.rect(METAL1.drawing, bias_pad);
-        let plate = flip(Rect::new(mim.x0 + 600, mim.y0 + 600, mim.x0 + 600 + PIN, mim.y0 + 600 + PIN));
+        // LO at the plate
+        let plate = turn.rect(Rect::new(mim.x0 + 600, mim.y0 + 600, mim.x0 + 600 + PIN, mim.y0 + 600 + PIN));
         core.port(TOPMETAL1, plate, lo);
-        Ok(bias_pad)
+        Ok((turn.rect(bias_pad), wire))
     }
 
     /// The even-mode capacitor beside the spiral's far terminal, toward the core and away
@@ -1116,78 +1436,138 @@ fn stack_shapes(
     Ok(shapes)
 }
 
-/// A wire of `width` on `metal` through `points`, each leg horizontal or vertical, its ends
-/// and corners squared off by half the width.
-pub fn wire(core: &mut CellBuilder, metal: Layer, points: &[(i32, i32)], width: i32) -> Result<()> {
+/// The rectangle of a wire leg of `width` from `from` to `to`, horizontal or vertical, its
+/// ends squared off by half the width.
+fn leg(from: (i32, i32), to: (i32, i32), width: i32) -> Result<Rect> {
     let half = snap_up(width / 2);
-    let on_grid = |v: i32| snap_up(v);
-    for pair in points.windows(2) {
-        let ((x0, y0), (x1, y1)) = (pair[0], pair[1]);
-        let (x0, y0, x1, y1) = (on_grid(x0), on_grid(y0), on_grid(x1), on_grid(y1));
-        if x0 != x1 && y0 != y1 {
-            return Err(GenError::Layout(format!(
-                "a wire leg from {:?} to {:?} is neither horizontal nor vertical",
-                pair[0], pair[1]
-            )));
-        }
-        core.rect(
-            metal,
-            Rect::new(x0.min(x1) - half, y0.min(y1) - half, x0.max(x1) + half, y0.max(y1) + half),
-        );
+    let (x0, y0, x1, y1) = (snap_up(from.0), snap_up(from.1), snap_up(to.0), snap_up(to.1));
+    if x0 != x1 && y0 != y1 {
+        return Err(GenError::Layout(format!(
+            "a wire leg from {from:?} to {to:?} is neither horizontal nor vertical"
+        )));
     }
-    Ok(())
+    Ok(Rect::new(x0.min(x1) - half, y0.min(y1) - half, x0.max(x1) + half, y0.max(y1) + half))
 }
 
 fn square_at(x: i32, y: i32, side: i32) -> Rect {
     Rect::new(x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 }
 
-/// Wires of the bias cell's nets: Metal3 runs from the pins through the gap, Metal4 up and
-/// down, Metal5 across, and a via stack where each meets its target.
-struct BiasRoutes<'a> {
-    core: &'a mut CellBuilder,
+/// The legs of the bias routes.
+const M4: (Layer, Conductor) = (METAL4.drawing, Conductor::Metal4);
+const M5: (Layer, Conductor) = (METAL5.drawing, Conductor::Metal5);
+
+/// The wire of one bias net from its pin on the bias cell: a Metal3 run through the gap,
+/// Metal4 up and down, Metal5 across, and a via stack where it meets its target.
+struct BiasRoute<'a> {
     router: &'a Router<'a>,
+    load: Load,
+    wire: CoreWire,
+    legs: Vec<(Layer, Conductor, Rect, bool)>,
 }
 
-impl BiasRoutes<'_> {
-    /// A Metal3 run from the pin's inner end to `x`, as wide as the pin.
-    fn run(&mut self, pin: Rect, x: i32) -> Result<()> {
+impl<'a> BiasRoute<'a> {
+    fn new(router: &'a Router<'a>, currents: &CoreCurrents, name: &str, net: &str, carries: Carries) -> Result<Self> {
+        // a net without DC is drawn for the least current that the router sizes
+        let load = Load::new(currents.of(&carries)?.max(1e-6), Heating::Die);
+        Ok(BiasRoute {
+            router,
+            load,
+            wire: CoreWire::new("bias route", name, net, carries),
+            legs: Vec::new(),
+        })
+    }
+
+    /// A Metal3 run from the pin's inner end to `x`, as wide as the pin, and the Via3 onto
+    /// the Metal4 that leaves its end.
+    fn run_up(&mut self, pin: Rect, x: i32) -> Result<()> {
         let half = snap_up(pin.height() / 2);
         if x - half < pin.x1 {
             return Err(GenError::Layout(format!("a bias run ends before it leaves its pin at {pin:?}")));
         }
-        self.core.rect(METAL3.drawing, Rect::new(pin.x0, pin.y0, x + half.max(150), pin.y1));
+        let run = Rect::new(pin.x0, pin.y0, x + half.max(150), pin.y1);
+        self.wire.shape(METAL3.drawing, run);
+        // just outside the bias cell, where the whole net leaves its pin
+        let outside = pin.x1 + ((x - half - pin.x1) / 2).min(500);
+        self.wire.across_horizontal("run", Conductor::Metal3, run, outside);
+        self.plate("run", square_at(x, snap_up(pin.center().1), pin.height().max(600)))
+    }
+
+    /// A Metal4 plate over a Metal3 run of the route and the Via3 between them.
+    fn plate(&mut self, place: &str, region: Rect) -> Result<()> {
+        self.wire.shape(METAL4.drawing, region);
+        let what = format!("{} {place}", self.wire.name);
+        let cuts = self.router.cuts(Conductor::Via3, region.shrunk(layers::VIA_ENCLOSURE), &self.load, &what)?;
+        self.wire.cuts(layers::VIA3, cuts);
+        self.wire.section(&format!("{place} Via3"), route::cuts_probe(Conductor::Via3, region));
         Ok(())
     }
 
-    /// A Metal3 run as `run`, and the Via3 onto the Metal4 that leaves its end.
-    fn run_up(&mut self, pin: Rect, x: i32, load: &Load, what: &str) -> Result<()> {
-        self.run(pin, x)?;
-        let side = pin.height().max(600);
-        let region = square_at(x, snap_up(pin.center().1), side);
-        self.core.rect(METAL4.drawing, region);
-        let cuts = self.router.cuts(Conductor::Via3, region.shrunk(layers::VIA_ENCLOSURE), load, what)?;
-        self.core.rects(layers::VIA3, &cuts);
+    fn leg(&mut self, (layer, metal): (Layer, Conductor), from: (i32, i32), to: (i32, i32), width: i32) -> Result<()> {
+        let rect = leg(from, to, width.max(300))?;
+        self.wire.shape(layer, rect);
+        self.legs.push((layer, metal, rect, from.0 == to.0));
         Ok(())
     }
 
-    fn vertical(&mut self, x: i32, y0: i32, y1: i32, width: i32, layer: Layer) -> Result<()> {
-        wire(self.core, layer, &[(x, y0), (x, y1)], width.max(300))
-    }
-
-    fn horizontal(&mut self, y: i32, x0: i32, x1: i32, width: i32, layer: Layer) -> Result<()> {
-        wire(self.core, layer, &[(x0, y), (x1, y)], width.max(300))
+    /// The route's wire, each leg measured in the middle of its longest part that no other
+    /// shape of its metal in the route widens.
+    fn finish(mut self) -> Result<CoreWire> {
+        for (layer, metal, rect, vertical) in &self.legs {
+            let along = |r: &Rect| if *vertical { (r.y0, r.y1) } else { (r.x0, r.x1) };
+            let mut covered: Vec<(i32, i32)> = self
+                .wire
+                .shapes
+                .iter()
+                .filter(|(l, r)| l == layer && r != rect && r.intersection(rect).is_some())
+                .map(|(_, r)| along(r))
+                .collect();
+            covered.sort();
+            let (start, end) = along(rect);
+            let mut free = (0, 0);
+            let mut from = start;
+            for (low, high) in covered.iter().copied().chain([(end, end)]) {
+                if low.min(end) - from > free.1 - free.0 {
+                    free = (from, low.min(end));
+                }
+                from = from.max(high);
+            }
+            if free.1 <= free.0 {
+                return Err(GenError::Layout(format!("a leg of {} is covered end to end", self.wire.name)));
+            }
+            let middle = snap_up((free.0 + free.1) / 2);
+            let count = self.wire.sections.iter().filter(|s| s.probe.layer() == *metal).count();
+            let label = format!("{} leg {}", metal.name(), count + 1);
+            if *vertical {
+                self.wire.across_vertical(&label, *metal, *rect, middle);
+            } else {
+                self.wire.across_horizontal(&label, *metal, *rect, middle);
+            }
+        }
+        Ok(self.wire)
     }
 
     /// Metal from level `low` to `high` over `region` (0 Metal1 to 6 TopMetal2) and the cuts
-    /// that `load` needs.
-    fn stack(&mut self, region: Rect, low: usize, high: usize, load: &Load, what: &str) -> Result<()> {
+    /// that the route's load needs.
+    fn stack(&mut self, place: &str, region: Rect, low: usize, high: usize) -> Result<()> {
         let region = Rect::new(snap_up(region.x0), snap_up(region.y0), snap_up(region.x1), snap_up(region.y1));
-        for (layer, rect) in stack_shapes_to(region, self.router, load, low, high, what)? {
-            self.core.rect(layer, rect);
+        let what = format!("{} {place}", self.wire.name);
+        self.wire.shapes.extend(stack_shapes_to(region, self.router, &self.load, low, high, &what)?);
+        for (conductor, cuts) in stack_sections(region, low, high) {
+            self.wire.section(&format!("{place} {}", conductor.name()), route::cuts_probe(conductor, cuts));
         }
         Ok(())
     }
+}
+
+/// The cut layers of a stack from level `low` to `high`, each over `region`.
+fn stack_sections(region: Rect, low: usize, high: usize) -> Vec<(Conductor, Rect)> {
+    let mut sections: Vec<(Conductor, Rect)> =
+        CUTS[low..high.min(5)].iter().map(|(_, conductor, _)| (*conductor, region)).collect();
+    if high > 5 {
+        sections.push((Conductor::TopVia2, region));
+    }
+    sections
 }
 
 /// As `stack_shapes`, up to TopMetal2.

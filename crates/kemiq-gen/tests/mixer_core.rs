@@ -152,7 +152,7 @@ fn a_missing_device_view_is_refused() {
         routed: &routed,
     };
     let block = common::sized_block(&dir, core);
-    let error = mixer_layout::layout(&block, &dir, &gilbert, &tail, &bias, &limits())
+    let error = mixer_layout::layout(&block, &dir, &gilbert, &tail, &bias, &limits(), &loads())
         .err()
         .expect("a missing capacitor view must fail");
     assert!(error.to_string().contains(&request.name), "{error}");

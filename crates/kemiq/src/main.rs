@@ -530,6 +530,7 @@ fn core_layout(
         &tail,
         &bias,
         &limits,
+        &loads,
     )?;
     let paths = cell.port_paths(&devices.devices, &limits, &loads)?;
     Ok((core, paths))

@@ -297,9 +297,16 @@ pub fn built_core(test: &str) -> (PathBuf, PathBuf, CoreLayout, Wiring) {
         library: &bias_library,
         routed: &routed,
     };
-    let layout =
-        mixer_layout::layout(&block, &dir, &gilbert_library, &tail_layout, &bias, &limits())
-            .unwrap();
+    let layout = mixer_layout::layout(
+        &block,
+        &dir,
+        &gilbert_library,
+        &tail_layout,
+        &bias,
+        &limits(),
+        &loads(),
+    )
+    .unwrap();
     let gds = dir.join("kemiq_mixer_core.gds");
     layout.library.save(&gds).unwrap();
     let cell_paths = cell.port_paths(&dir, &limits(), &loads()).unwrap();
