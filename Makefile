@@ -106,11 +106,13 @@ size: $(KEMIQ) | kit
 	$(KEMIQ) size --run build/size
 
 # the current-density check of every built cell; the spiral cells carry no DC in any built
-# block and report their capacity
+# block and report their capacity, and the line of kemiq_mixer_core checks the core's own
+# wires only
 currents: views | kit
 	$(KEMIQ) currents --cell kemiq_gilbert build/kemiq_gilbert.gds
 	$(KEMIQ) currents --cell kemiq_mixer_tail build/kemiq_mixer_tail.gds
 	$(KEMIQ) currents --cell kemiq_mixer_bias build/kemiq_mixer_bias.gds
+	$(KEMIQ) currents --cell kemiq_mixer_core build/kemiq_mixer_core.gds
 	for cell in $(SPIRALS); do $(KEMIQ) currents --cell $$cell build/$$cell.gds; done
 
 # need poppler-utils; the tables are committed, so no build runs these

@@ -143,12 +143,22 @@ enum Command {
         wiring: PathBuf,
     },
     /// Checks the current density of the built cell NAME in GDS.
+    ///
+    /// For kemiq_mixer_core only the core's own wires are checked, on the plan that kemiq
+    /// mixer draws from the same inputs; its cells have checks of their own.
     Currents {
         #[command(flatten)]
         cell: CellOptions,
-        /// DC current of each device pin, for kemiq_mixer_bias.
+        /// DC current of each device pin, for kemiq_mixer_bias alone or in kemiq_mixer_core.
         #[arg(long, value_name = "FILE", default_value = BIAS_CURRENTS)]
         currents: PathBuf,
+        /// Extracted netlist of kemiq_gilbert that kemiq mixer sized kemiq_mixer_core on.
+        #[arg(
+            long,
+            value_name = "NETLIST",
+            default_value = "build/extracted/kemiq_gilbert.spice"
+        )]
+        wiring: PathBuf,
         /// Layout that holds the built cell.
         gds: PathBuf,
     },
@@ -883,9 +893,11 @@ fn currents(cell_name: &str, device_dir: &Path, limits: &Path, gds: &Path) -> Re
         let Some(spiral) = spirals.iter().find(|s| s.cell_name() == cell_name) else {
             let known: Vec<String> = spirals.iter().map(|s| s.cell_name()).collect();
             return Err(GenError::Param(format!(
-                "no built cell named {cell_name}; the check knows {}, {} and {}",
+                "no built cell named {cell_name}; the check knows {}, {}, {}, {} and {}",
                 gilbert::CELL,
                 mixer_tail::CELL,
+                mixer_bias::CELL,
+                mixer::CORE,
                 known.join(", ")
             )));
         };
@@ -941,6 +953,69 @@ fn currents(cell_name: &str, device_dir: &Path, limits: &Path, gds: &Path) -> Re
     println!(
         "checked {} sections in {:.1} ms",
         report.sections().len(),
+        started.elapsed().as_secs_f64() * 1e3
+    );
+    Ok(report.verdict()?)
+}
+
+/// The current density of the core's own wires of kemiq_mixer_core, on the plan that
+/// `kemiq mixer` draws from the same inputs, with the worst margin of each kind of wire.
+fn core_currents(
+    devices: &DeviceOptions,
+    wiring: &Path,
+    bias_currents: &Path,
+    gds: &Path,
+) -> Result<(), GenError> {
+    let started = std::time::Instant::now();
+    let limits = Limits::load(&devices.limits)?;
+
+    // the sizing runs go to a scratch folder, so that the views stay as kemiq mixer left them
+    let run = std::env::temp_dir().join(format!("kemiq-currents-{}", std::process::id()));
+    let sized = sized_mixer(wiring, &run);
+    let _ = fs::remove_dir_all(&run);
+    let (core, _) = core_layout(&sized?, devices, bias_currents)?;
+    core.drawn_in(gds)?;
+    let currents = &core.plan.currents;
+    println!(
+        "{}: tail {:.3} mA, {:.3} mA per output, {:.3} mA on the vcc feed with the bias cell's \
+         supply, {:.4} mA per quad base node, bias nets at their channel tracks",
+        mixer::CORE,
+        currents.whole_tail * 1e3,
+        currents.half_tail * 1e3,
+        currents.supply * 1e3,
+        currents.quad_base * 1e3
+    );
+    let branches = mixer_layout::core_branches(&core.plan)?;
+    let report = current::check(gds, mixer::CORE, &limits, &branches)?;
+    print!("{}", report.table());
+    println!("worst margin of each kind:");
+    for kind in mixer_layout::KINDS {
+        let worst = report
+            .sections()
+            .iter()
+            .filter(|r| mixer_layout::kind_of(&r.branch) == Some(kind))
+            .min_by(|a, b| a.margin().total_cmp(&b.margin()));
+        match worst {
+            Some(r) => println!(
+                "  {kind:<11} {:>7.1} %  {} {} on {}, {:.3} mA",
+                r.margin() * 100.0,
+                r.branch,
+                r.section,
+                r.layer.name(),
+                r.current * 1e3
+            ),
+            None => {
+                return Err(GenError::Layout(format!(
+                    "{}: no branch of kind {kind}",
+                    mixer::CORE
+                )))
+            }
+        }
+    }
+    println!(
+        "checked {} sections of {} branches in {:.1} ms",
+        report.sections().len(),
+        branches.len(),
         started.elapsed().as_secs_f64() * 1e3
     );
     Ok(report.verdict()?)
@@ -1123,10 +1198,13 @@ impl Command {
             Command::Currents {
                 cell,
                 currents: table,
+                wiring,
                 gds,
             } => {
                 if cell.cell == mixer_bias::CELL {
                     mixer_bias_currents(&cell.devices.devices, &cell.devices.limits, table, gds)?
+                } else if cell.cell == mixer::CORE {
+                    core_currents(&cell.devices, wiring, table, gds)?
                 } else {
                     currents(&cell.cell, &cell.devices.devices, &cell.devices.limits, gds)?
                 }
@@ -1238,6 +1316,7 @@ mod tests {
         let Command::Currents {
             cell,
             currents,
+            wiring,
             gds,
         } = parse("currents x.gds").unwrap()
         else {
@@ -1245,6 +1324,7 @@ mod tests {
         };
         assert_eq!(cell.cell, gilbert::CELL);
         assert_eq!(currents, PathBuf::from("data/bias_currents.txt"));
+        assert_eq!(wiring, PathBuf::from("build/extracted/kemiq_gilbert.spice"));
         assert_eq!(gds, PathBuf::from("x.gds"));
         assert!(parse("currents --limits a --devices b x.gds").is_ok());
         assert!(parse("currents --limits x.gds").is_err());
