@@ -203,7 +203,7 @@ The TopMetal1 leads and underpass ends of kemiq_spiral_two_turn carry 32.39 mA a
 Not covered
 -----------
 
-The check covers DC only. AC currents, the RMS current of the LO-driven quad and the peak currents of data edges are not checked. The emitter window and the Metal1 of each emitter finger are not described, because the current there flows sideways over less than 0.3 um from the window to the PCell's Via1, which no cut line describes. The PCell's emitter Via1 array is checked instead. Current along the length of the Metal1 pin bars, the substrate tie and vss, which carry no DC, and heat from neighbouring devices are not covered. The narrow-line rule is applied to the total width on a cut line, also where the line crosses several conductors. VCE at the 3.6 V end of the supply range is not used. No built block passes DC through a spiral, so the spiral cells are checked for capacity only. Of the wiring of kemiq_mixer_core, which ``kemiq mixer`` draws, only kemiq_mixer_tail is checked. The 45-degree middle of a TopMetal1 underpass is not measured (see Spiral cells). In kemiq_gilbert the current crosses the Metal2 collector strap and the PCell's Metal2 emitter bar over about 1.5 um, from the Via1 row to the Via2 rows, along the full 18.5 um of the device. That short crossing and the Metal3 to Metal5 plates between stacked cuts are not measured. The devices sit side by side in up to two columns, and the heat of a neighbour is not added to a device's own.
+The check covers DC only. AC currents, the RMS current of the LO-driven quad and the peak currents of data edges are not checked. The emitter window and the Metal1 of each emitter finger are not described, because the current there flows sideways over less than 0.3 um from the window to the PCell's Via1, which no cut line describes. The PCell's emitter Via1 array is checked instead. Current along the length of the Metal1 pin bars, the substrate tie and vss, which carry no DC, and heat from neighbouring devices are not covered. The narrow-line rule is applied to the total width on a cut line, also where the line crosses several conductors. VCE at the 3.6 V end of the supply range is not used. No built block passes DC through a spiral, so the spiral cells are checked for capacity only. In kemiq_mixer_core the run to the inductor2 and the even-mode capacitors carry no DC and are not judged, the Metal4 and Metal5 plates of the LO stacks are not measured, and the DC that crosses an LO capacitor's bottom plate or a base resistor between the core's stacks lies in those devices, which the check does not describe. The 45-degree middle of a TopMetal1 underpass is not measured (see Spiral cells). In kemiq_gilbert the current crosses the Metal2 collector strap and the PCell's Metal2 emitter bar over about 1.5 um, from the Via1 row to the Via2 rows, along the full 18.5 um of the device. That short crossing and the Metal3 to Metal5 plates between stacked cuts are not measured. The devices sit side by side in up to two columns, and the heat of a neighbour is not added to a device's own.
 
 Routing
 -------
@@ -382,3 +382,102 @@ The figures below come from ``kemiq currents --cell kemiq_mixer_tail build/kemiq
      - +44.2 %
 
 The worst section of the cell is the contact bar of an rppd head, at +3.6 percent. The resistor sits left of and below the column, and every head lies clear of every device's outline, so the heads are judged at the die's 125 °C. At the 131.3 °C of a tail device they would carry 0.676 mA, 13.5 percent short, and the heat of the resistor's own 7 mW is not added. The rppd body is not described, because the limits table rates metals and cuts only. Its 0.781 mA per bar stays within the 1.30 mA that 1.2 mA/um over 2 um gives at 125 °C, which the sizing of the bar count holds.
+
+kemiq_mixer_core today
+----------------------
+
+``kemiq currents --cell kemiq_mixer_core GDS`` checks the wires that the core draws itself. The Gilbert cells, kemiq_mixer_tail and kemiq_mixer_bias are checked on their own lines of ``make currents``. The layout keeps every DC wire of the core in its plan (``CorePlan::wires``) with the rectangles that it draws and the sections that measure them, so one source both draws a wire and lists its branch. ``core_branches`` makes a branch of every wire that carries DC, at the largest DC of that wire, and the layout sizes each cut array of the wire for the same current, so ``kemiq mixer`` refuses a cut array that the check would fail. The command rebuilds the plan from the inputs of ``kemiq mixer`` (``--wiring``, ``--currents``, ``--devices`` and ``--limits``) and refuses a GDS that differs from it by a byte. It prints one line per section and then the worst margin of each kind of wire, and it fails on any short section. No section of the core lies over a device, so every section is judged at the die's 125 °C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Current
+     - Sections
+   * - trunk
+     - 9.375 mA, half the tail times the tail factor
+     - across each cell's joint at its output port, and across the trunk halfway between that port and the tap
+   * - tap
+     - 9.375 mA
+     - across the tap between the trunk and the lead
+   * - lead
+     - 9.375 mA below the tap
+     - across the lead halfway between the tap and the run to the inductor3
+   * - run
+     - 9.375 mA to the inductor3
+     - across the run between the lead and the terminal
+   * - vcc feed
+     - the whole tail and the bias cell's supply, its vcc track
+     - the TopMetal2 pad below its lowest cuts, the TopVia2 array and the TopMetal1 bar beside it
+   * - tail lead
+     - 18.75 mA, the whole tail
+     - the TopMetal2 drop between the cell's tail port and the cuts, the TopVia2 array and the TopMetal1 bar beside it
+   * - even lead
+     - the t1 or t2 keeper's track, from its landing to the cell
+     - the t1 lead's vertical, and the t2 lead and its vertical between the landing and the lead
+   * - LO branch
+     - 0.1875 mA, the whole tail times the tail factor over the current gain of 100
+     - the Metal2 stub above the base pin and its Via2, the Metal3 line, the Via3 and Via4 onto the capacitor's plate, the Metal1 head and its Via1 to Via4 to the plate, and the Metal1 pad at the far head
+   * - bias route
+     - the net's track in the bias cell's channel, and 0.1875 mA at each quad bias pad
+     - the Metal3 run just outside the bias cell, each Metal4 and Metal5 leg in the middle of its longest part that no stack of the route widens, and every cut array of the route
+
+The quad bases of one LO phase draw at most the whole tail over the current gain, and each quad bias pad feeds one such node only. A port's track in the channel carries every terminal on it from its pin, so its current bounds what the pin passes into the core, and every other part of a bias route is judged at it. The run to the inductor2 is drawn and listed in the plan, but carries no DC because outp and outn sit at the same DC level, and so it has no branch.
+
+The figures below come from ``make currents`` on the tree of commit 0ce0d95 on 2026-12-21, with ``data/bias_currents.txt`` as committed. The check of the core measured 152 sections of 33 branches and passed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Worst section
+     - Drawn
+     - Needed
+     - Current
+     - Margin
+   * - trunk
+     - each joint, TopMetal2
+     - 3.860 um
+     - 1.086 um
+     - 9.375 mA
+     - +255.6 %
+   * - tap, lead, run
+     - TopMetal2
+     - 5.000 um
+     - 1.086 um
+     - 9.375 mA
+     - +360.6 %
+   * - vcc feed
+     - TopVia2
+     - 6
+     - 5
+     - 22.985 mA
+     - +40.9 %
+   * - tail lead
+     - TopVia2
+     - 4
+     - 4
+     - 18.75 mA
+     - +15.2 %
+   * - even lead
+     - t2_90 vertical, TopMetal1
+     - 2.000 um
+     - 0.007 um
+     - 0.060 mA
+     - +27046.6 %
+   * - LO branch
+     - Via2 on the stub
+     - 1
+     - 1
+     - 0.1875 mA
+     - +15.2 %
+   * - bias route
+     - vcc run, Metal3
+     - 3.925 um
+     - 3.923 um
+     - 4.235 mA
+     - +0.1 %
+
+Every run and leg of a bias route is as wide as its pin, which the channel sizes for the track's current, so the routes of vcc, vss and quad_bias keep 0.1 to 0.2 percent, and the nets drawn at the least width keep far more. Two wires were widened for the check. The vcc feed had two rows of two TopVia2, which carry 21.59 mA at 125 °C. That holds the whole tail, for which 18.75 mA over 5.398 mA a cut gives four cuts, but not with the bias cell's 4.235 mA of supply, for which 22.985 mA needs five. The pad cannot widen, because the inductor3's terminals beside its centre tap leave it no room, so the generator now takes as many rows across it as the current needs, at least two, and moves the runs out until the taller TopMetal1 bar keeps 1.64 um from the t1 lead along the cell's outer edge. With three rows the runs and the inductor terminals stand 0.62 um farther out. The Metal4 verticals to the quad bias pads were as wide as a pad, 1.96 um, where the quad_bias track's 2.413 mA needs 2.235 um, and are now as wide as the pin. ``signoff run --only drc,lvs`` on a scratch copy of the project, with a configuration of kemiq_mixer_core and kemiq_gilbert, passed both on these views, and lvs of the core still refuses the shorted_tail fault.
+
+The cargo tests in ``crates/kemiq-gen/tests/core_current.rs`` build the core over stand-in devices and a stand-in bias cell and check that every kind of wire is a branch at its current, that a current just past the capacity of the weakest section on each of the 13 layers fails that section while one just under it passes, and that the vcc feed needs four TopVia2 for the whole tail and five with a 3 mA supply, which it holds in three rows of two.

@@ -528,7 +528,7 @@ Two kinds of warning appear in the logs. The r3_cmc model of rppd warns that V(i
 Core layout
 -----------
 
-``kemiq mixer`` draws ``kemiq_mixer_core`` (``crates/kemiq-gen/src/mixer_layout.rs``) from the same sizing as its schematic. The two kemiq_gilbert cells stand one above the other, 14 um apart, the lower one mirrored about the middle so that both cells' tail and t2 ports face the gap between them. Each output port reaches a TopMetal2 trunk 5 um wide beside the cells, outp on the left and outn on the right, and a tap at the middle of each trunk feeds a lead that runs down to the inductor3 terminals (outp, vcc and outn, 6 um apart) under the core and up to the inductor2 terminals over it. Both cells therefore reach each tap along the same length of trunk, and outp is an exact mirror image of outn. The vcc feed leaves the inductor3's centre tap on a TopVia2 array to a TopMetal1 bar under the left run.
+``kemiq mixer`` draws ``kemiq_mixer_core`` (``crates/kemiq-gen/src/mixer_layout.rs``) from the same sizing as its schematic. The two kemiq_gilbert cells stand one above the other, 14 um apart, the lower one mirrored about the middle so that both cells' tail and t2 ports face the gap between them. Each output port reaches a TopMetal2 trunk 5 um wide beside the cells, outp on the left and outn on the right, and a tap at the middle of each trunk feeds a lead that runs down to the inductor3 terminals (outp, vcc and outn, 6 um apart) under the core and up to the inductor2 terminals over it. Both cells therefore reach each tap along the same length of trunk, and outp is an exact mirror image of outn. The vcc feed leaves the inductor3's centre tap on a TopVia2 array to a TopMetal1 bar under the left run. It takes as many rows of two TopVia2 as the whole tail and the bias cell's supply need, three with the committed bias currents, and the runs stand far enough below and above the cells for the bar to clear the t1 lead (``doc/current_density.rst``, kemiq_mixer_core today).
 
 The select pairs, the tail devices and the tail resistor form ``kemiq_mixer_tail`` (``mixer_tail.rs``), a column of nine Nx = 10 devices right of the outn lead. Its collector ports for tail_0 and tail_90 are TopMetal1 pads in a gap between the select pairs, at the height of the gap between the Gilbert cells, so that each cell's tail port reaches its pad over a straight TopMetal1 lead at the whole tail. The tail resistor's 24 bars stand in three rows under the column. The t1 lead of each cell runs along its outer edge to an even-mode spiral terminal right of the core, the t2 lead through the gap to one left of it, and each even-mode capacitor stands beside its spiral's far terminal on a Metal1 frame with a substrate tie. The LO coupling capacitors and base resistors stand at the four outer corners, each reached from its quad base over Metal3 along the cell's outer edge, so that the LO lines of the two cells mirror each other.
 
@@ -656,7 +656,7 @@ Each piece is a bar of the width measured in the layout and the thickness of the
 
 The table printed for each comparison gives the common part (the smaller path), the difference, both as a percentage of the tuned load, the larger path's whole and both margins. ``build/wire_inductance.txt`` holds one line per path, ``net from to L_pH``, for the split-net check.
 
-``make wires`` on the views of commit 2ac533f on 2026-12-21, with the bias cell in place, against the 120.32 pH of ``build/tuned_load.txt``, gave these figures:
+``make wires`` on the views of commit 0ce0d95 on 2026-12-21, with the bias cell in place and the vcc feed in three rows, against the 120.32 pH of ``build/tuned_load.txt``, gave these figures:
 
 .. list-table::
    :header-rows: 1
@@ -665,11 +665,11 @@ The table printed for each comparison gives the common part (the smaller path), 
      - L, pH
      - Of the tuned load
    * - outp and outn from g0 to lload and from g90 to lacross
-     - 129.15 to 141.50
-     - 107.3 to 117.6 %
+     - 129.77 to 142.14
+     - 107.9 to 118.1 %
    * - outp and outn from g0 to lacross and from g90 to lload
-     - 67.23 to 72.33
-     - 55.9 to 60.1 %
+     - 67.70 to 72.84
+     - 56.3 to 60.5 %
    * - t1 of each cell to leven1
      - 171.69
      - 142.7 %
@@ -677,13 +677,13 @@ The table printed for each comparison gives the common part (the smaller path), 
      - 208.53
      - 173.3 %
    * - vcc feed
-     - 29.15
-     - 24.2 %
+     - 26.87
+     - 22.3 %
    * - each even-mode capacitor's return
      - 0.90
      - 0.75 %
 
-The worst difference between device groups is t1 against t2 of either cell, 36.85 pH (30.62 %). On the outputs the two pairs of one cell differ by 3.17 to 10.36 pH (2.63 to 8.61 %), because they run along the cell's trunk to its feed in opposite directions and so couple with opposite sign to the core's trunk and lead. The worst difference between the two cells is 72.34 pH (60.12 %), xq1 on outp to lacross, since each cell is near one spiral and far from the other. outp and outn agree exactly, the core being drawn as a mirror image. The worst whole is t2 at 208.53 pH. 21 of the 25 paths miss the whole limit and 18 of the 28 comparisons miss the difference limit, because the leads from the cells to the spiral terminals are long. The miss stands in ``signoff/pending`` as own:wire_inductance:kemiq_mixer_core, and ``make wires`` fails without that row.
+The worst difference between device groups is t1 against t2 of either cell, 36.85 pH (30.62 %). On the outputs the two pairs of one cell differ by 3.21 to 10.37 pH (2.67 to 8.62 %), because they run along the cell's trunk to its feed in opposite directions and so couple with opposite sign to the core's trunk and lead. The worst difference between the two cells is 72.51 pH (60.26 %), xq1 on outp to lacross, since each cell is near one spiral and far from the other. At commit 2ac533f, before the runs moved 0.62 um out for the vcc feed's third row, it was 72.34 pH. outp and outn agree exactly, the core being drawn as a mirror image. The worst whole is t2 at 208.53 pH. 21 of the 25 paths miss the whole limit and 18 of the 28 comparisons miss the difference limit, because the leads from the cells to the spiral terminals are long. The miss stands in ``signoff/pending`` as own:wire_inductance:kemiq_mixer_core, and ``make wires`` fails without that row.
 
 Time budget
 -----------
