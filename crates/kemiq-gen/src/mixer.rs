@@ -71,7 +71,7 @@ impl Default for BiasDesign {
             ptat_drop: 560.0,
             multiplier_top: 6.6e3,
             multiplier_bottom: 10e3,
-            reference: 1.80e3,
+            reference: 1.76e3,
             tail_emitter: 20.0,
             filter: 250.0,
             decoupling: DECOUPLING_CAP,
