@@ -38,7 +38,7 @@ Circuit
 
 Every transistor in the signal path and the tail is an npn13G2 with Nx = 10, several in parallel so that the devices' own contacts carry their DC within the current-density rule (design review P1). A data, cell-select or tail transistor carries the whole tail and is three devices. A quad transistor is two devices, because its pair splits the tail whether the LO runs or stops, so its DC is half the tail (design review W6). Each output node then holds the collectors of eight quad devices, four from each Gilbert cell, and the conducting quad device runs at about 0.75 mA per emitter at the LO crest. The tail has a 20 ohm rppd in its emitters, drawn as 24 bars of 2 um in parallel (m=24). The bars are sized for their head contacts, which are the tighter limit. Each head of a 2 um bar holds five contacts of 0.3 mA, which carry 0.81 mA derated to 125 °C, so 18.75 mA needs 24 bars where the rppd rating alone would need 15.
 
-The tail current comes from a reference that mirrors into the tail through a 1 to 30 emitter ratio, with 600 ohm and 20 ohm of degeneration and a thick-oxide NMOS follower as beta helper. The reference current is (k VBE + PTAT)/R. A PTAT core (npn13G2 of Nx = 1 and Nx = 8 with 269 ohm, a thick-oxide PMOS mirror, start-up through 100 kohm and two kick capacitors) drives 2.5 times its current through a 560 ohm drop onto a VBE multiplier (6.6 kohm over 10 kohm), and the sum is turned into a current by an npn13G2 over 1.8 kohm. At the typical corner the reference voltage across the 1.8 kohm is 0.90 V, of which 0.34 V is the PTAT drop (38 percent). That share, against the weak temperature slope of VBE at the hbt corners and the rppd corners, holds the tail within 6 percent of 15 mA over the three corners and 3.0 to 3.6 V. Cascodes biased by two diodes, each with 1 kohm of rppd above it (``rgate_drop`` over the PTAT core's cascode, and the drops over the reference cascode and the V-to-I device), keep the reference's npn13G2 within 1.6 V over the crossings of the operating range (Crossings).
+The tail current comes from a reference that mirrors into the tail through a 1 to 30 emitter ratio, with 600 ohm and 20 ohm of degeneration and a thick-oxide NMOS follower as beta helper. The reference current is (k VBE + PTAT)/R. A PTAT core (npn13G2 of Nx = 1 and Nx = 8 with 269 ohm, a thick-oxide PMOS mirror, start-up through 100 kohm and two kick capacitors) drives 2.5 times its current through a 560 ohm drop onto a VBE multiplier (6.6 kohm over 10 kohm), and the sum is turned into a current by an npn13G2 over 1.76 kohm. At the typical corner the reference voltage across that resistor is 0.90 V, of which 0.34 V is the PTAT drop (38 percent). That share, against the weak temperature slope of VBE at the hbt corners and the rppd corners, holds the tail within 6 percent of its nominal over the three corners and 3.0 to 3.6 V. The resistor was 1.8 kohm until the tail resistor's bars were reshaped for their head contacts (24 bars of 3.435 um in place of 15 of 2.045 um). The shorter bars had held the tail a little higher at slow_hot, and with the new ones pout_lscale fell from 0.02 to -0.03 dBm at slow_hot with every spiral 7 percent low (the states bench on the schematic at that corner alone, both netlists, 2026-12-21). At 1.76 kohm the tail is 2.3 percent higher, pout_lscale reads 0.12 dBm there, and the tail stays within 14.26 to 16.07 mA over the corners and the supply range (``signoff run --only spec`` on the netlist of commit e575a2b, 2026-12-21). Cascodes biased by two diodes, each with 1 kohm of rppd above it (``rgate_drop`` over the PTAT core's cascode, and the drops over the reference cascode and the V-to-I device), keep the reference's npn13G2 within 1.6 V over the crossings of the operating range (Crossings).
 
 The beta helper drives the tail bases through 250 ohm, and ``cdecouple`` (6 pF) decouples them. This is the capacitor of design review M2. In a wake run at slow_hot and 3.0 V the tail bases approach their final level with a time constant of 1.84 ns, fitted from 20 to 2 percent of the remaining step, after the reference and the helper have settled within 2.2 ns of en (the wake bench's deck with the tail base, helper and reference nodes written out, 2026-12-20).
 
@@ -534,7 +534,7 @@ The select pairs, the tail devices and the tail resistor form ``kemiq_mixer_tail
 
 Every other device of the bias network is in ``kemiq_mixer_bias`` (``doc/mixer_bias.rst``), one routed row placed left of the left even-mode spirals and mirrored so that its pins face the core. Its nets reach the core over Metal3 runs through the gap between the Gilbert cells, Metal4 lanes between the outn lead and the tail cell and Metal5 legs, each as wide as the channel's track for it, with a via stack sized for the net's current where it lands. The spiral terminals, every port of the schematic and the block's vss are labelled pins. Both sub-cells are also cells of the sign-off configuration.
 
-``signoff run signoff/kemiq.toml --only drc,lvs,pex`` on the views of commit 2ac533f on 2026-12-21 passed drc, lvs and pex of kemiq_mixer_core, kemiq_mixer_tail and kemiq_mixer_bias. It gave these areas:
+``signoff run signoff/kemiq.toml --only drc,lvs,pex`` on the views of commit 1cd503a on 2026-12-21 passed drc, lvs and pex of kemiq_mixer_core, kemiq_mixer_tail and kemiq_mixer_bias, as one on those of commit 2ac533f had before the vcc feed grew and the reference resistor changed. It gave these areas:
 
 .. list-table::
    :header-rows: 1
@@ -544,7 +544,7 @@ Every other device of the bias network is in ``kemiq_mixer_bias`` (``doc/mixer_b
    * - kemiq_mixer_core
      - 294 060
    * - kemiq_mixer_bias
-     - 60 787
+     - 60 862
    * - kemiq_mixer_tail
      - 6 877.5
    * - kemiq_gilbert, each
@@ -555,11 +555,9 @@ The core's box is about 1 100 um wide, most of it the bias row and the runs to i
 Extraction of the core
 ----------------------
 
-``kemiq mixer`` draws kemiq_mixer_core into ``build/kemiq_mixer_core.gds``, and ``signoff extract signoff/kemiq.toml kemiq_mixer_core`` extracts it with parasitics = "rc" into ``build/extracted/kemiq_mixer_core.spice``, one flat netlist that holds both Gilbert cells. Two checks hold that extraction against what the tuned load was sized on, the extracted kemiq_gilbert. Both were run at commit b0e1b38 on views built with the bias cell's current table that is being regenerated on another branch (a scratch copy, MD5 f9094180), because the committed ``data/bias_currents.txt`` stops ``make views`` at ``kemiq mixer``.
+``signoff extract signoff/kemiq.toml kemiq_mixer_core`` extracts the core with parasitics = "rc" into ``build/extracted/kemiq_mixer_core.spice``, one flat netlist that holds both Gilbert cells. Two checks hold that extraction against what the tuned load was sized on, the extracted kemiq_gilbert.
 
-``kemiq core-wiring``, which ``make test`` prints after the sign-off run, sums every capacitor of the extracted core on outp and outn, on t1 and t2 of each cell and on the two cell tails, and prints each pair side by side. As in ``kemiq coupling``, the pieces NET__* of a net count as NET, and the capacitor between outp and outn, or between t1 and t2 of one cell, counts twice. Beside each figure it gives the Gilbert cells' share from ``build/extracted/kemiq_gilbert.spice``, two cells on each output and one on every other net, and the rest, which is the core's own wiring. It judges nothing, but a net without any capacitor or a netlist that cannot be read fails it. Its tests cover a netlist written by hand with outp larger than outn and the reverse, a missing net and a garbled line.
-
-``kemiq core-wiring`` at commit b0e1b38 gave these figures:
+``kemiq core-wiring``, which ``make test`` prints after the sign-off run, sums every capacitor of the extracted core on outp and outn, on t1 and t2 of each cell and on the two cell tails, and prints each pair side by side. As in ``kemiq coupling``, the pieces NET__* of a net count as NET, and the capacitor between outp and outn, or between t1 and t2 of one cell, counts twice. Beside each figure it gives the Gilbert cells' share from ``build/extracted/kemiq_gilbert.spice``, two cells on each output and one on every other net, and the rest, which is the core's own wiring. It judges nothing, but a net without any capacitor or a netlist that cannot be read fails it. Its tests cover a netlist written by hand with outp larger than outn and the reverse, a missing net and a garbled line. On the views of commit 1cd503a it gave:
 
 .. list-table::
    :header-rows: 1
@@ -569,43 +567,41 @@ Extraction of the core
      - Cells' share, fF
      - Core's own, fF
    * - outp
-     - 163.51
+     - 164.06
      - 138.21
-     - 25.30
+     - 25.86
    * - outn
-     - 165.07
+     - 165.08
      - 138.21
-     - 26.86
+     - 26.87
    * - t1_0
-     - 638.28
+     - 650.88
      - 116.83
-     - 521.46
+     - 534.05
    * - t2_0
-     - 635.70
+     - 653.43
      - 113.22
-     - 522.47
+     - 540.20
    * - t1_90
-     - 662.97
+     - 701.06
      - 116.83
-     - 546.14
+     - 584.24
    * - t2_90
-     - 646.20
+     - 690.13
      - 113.22
-     - 532.98
+     - 576.90
    * - tail_0
-     - 529.60
+     - 554.34
      - 99.40
-     - 430.21
+     - 454.94
    * - tail_90
-     - 458.58
+     - 479.59
      - 99.40
-     - 359.18
+     - 380.19
 
-Each output carries about 26 fF more than the 361.61 fF node that the tuned load was sized for, 7 percent, which lowers the tank by 3.5 percent by hand. On t1, t2 and the tails the core's own wiring is four to five times the cell's. In the same netlist t1_0 couples to t2_0 by 162.0 fF and to quad_bias by 151.4 fF, and tail_0 to tail_90 by 187.5 fF.
+Each output carries about 26 fF more than the 361.61 fF node that the tuned load was sized for, 7 percent, which lowers the tank by 3.5 percent by hand. On t1, t2 and the tails the core's own wiring is four to five times the cell's, most of it the long leads to the even-mode spirals and the keepers' wires.
 
-``benches/extracted_core.sh`` (``make extracted-core``, which ``make test`` does not run) runs the states bench on ``build/kemiq_mixer_plates.spice`` with kemiq_mixer_core replaced by its extracted netlist, at the three corners at 3.3 V and lscale 1, in ``build/study/extracted_core``. It gives the extracted npn13G2 the schematic's names by their nets, those of the Gilbert cells as xg0.xq1_1 and so on, which ngspice expands to the same path as the hierarchy, so the bench's probes of the quad devices find them. Every internal net that the bench probes keeps its name in the extraction. ``benches/compare_study.py`` prints f_tank_ghz and the least pout_dbm of the four states beside those of the study on the extracted Gilbert cells (On the extracted Gilbert cells), read from ``build/study/extracted_cells``. Nothing is judged, but a run that fails or prints no figure fails the script. Its three runs took 334 s on three cores, each run's analysis 201 to 313 s of CPU, so nine runs would take over 10 minutes and lscale 0.93 and 1.07 are left out.
-
-``benches/extracted_core.sh`` at commit b0e1b38, beside ``benches/extracted_cells.sh`` run just before it on the same views, gave these figures (3.3 V, lscale 1):
+``benches/extracted_core.sh`` (``make extracted-core``, which ``make test`` does not run) runs the states bench on ``build/kemiq_mixer_plates.spice`` with kemiq_mixer_core replaced by its extracted netlist, at the three corners at 3.3 V and lscale 1, in ``build/study/extracted_core``. It gives the extracted npn13G2 the schematic's names by their nets, so the bench's probes of the quad devices find them, and ``benches/compare_study.py`` prints f_tank_ghz and the least pout_dbm of the four states beside those of the study on the extracted Gilbert cells. Nothing is judged, but a run that fails or prints no figure fails the script. On the views of commit 1cd503a, with ``benches/extracted_cells.sh`` run just before it, it gave (3.3 V, lscale 1):
 
 .. list-table::
    :header-rows: 1
@@ -616,22 +612,24 @@ Each output carries about 26 fF more than the 361.61 fF node that the tuned load
      - least pout_dbm, core
      - least pout_dbm, cells
    * - tt
-     - 23.334
-     - 24.069
-     - 1.687
-     - 4.524
+     - 23.313
+     - 24.065
+     - 2.00
+     - 4.68
    * - slow_hot
-     - 22.736
-     - 23.388
-     - 0.463
-     - 3.453
+     - 22.712
+     - 23.383
+     - 0.72
+     - 3.59
    * - fast_cold
-     - 23.891
-     - 24.696
-     - 2.283
-     - 5.152
+     - 23.870
+     - 24.693
+     - 2.68
+     - 5.32
 
-The tank falls by 0.65 to 0.81 GHz, 3.1 percent at tt, and stays inside the tank row. The output power falls by 2.8 to 3.0 dB. At slow_hot it still meets the pout row but keeps 0.46 dB, short of the 1.5 dB margin that the study on the cells holds. The EVM doubles (0.75 against 0.38 percent at tt) and the carrier leakage rises from -64.5 to -45.9 dBc at tt. An operating point of each study's deck at tt (a scratch copy with the control section replaced by ``op``) draws 12.90 mA from vcc with the extracted core against 18.96 mA with the extracted cells, and the tail resistor sits at 0.235 V against 0.299 V. The tail therefore carries 21 percent less current, which accounts for about 2.1 dB of the loss. The cause in the extracted bias circuit has not been traced.
+The tank falls by 0.67 to 0.82 GHz and stays inside the tank row. The output power falls by 2.6 to 2.9 dB, so that at slow_hot it meets the pout row with 0.72 dB, short of the 1.5 dB margin that the study on the cells holds, and the EVM doubles (0.75 against 0.38 percent at tt). The three runs took about 20 minutes on three cores, so lscale 0.93 and 1.07 are left out.
+
+Most of the loss is the tail current. An operating point of the core study's deck at tt (a scratch copy with its control section replaced by ``op``) draws 13.41 mA from vcc, with 0.245 V across the tail resistor against about 0.30 V in the study on the cells, so the tail carries about 18 percent less. The extracted vss network spreads from 2.4 to 46.9 mV over the core, because the bias cell's ground returns about 4 mA over a Metal3 track along its 605 um row and a Metal3 run of about 300 um to the tail cell, and the reference's resistors and MOS devices sit on that network while signoff ties every npn13G2 terminal to its net's main node without the wires' resistance. With every resistor of the vss network shorted in the same deck, the supply current is 16.87 mA and the tail resistor sits at 0.299 V, as in the study on the cells, so the ground drops account for the loss. The bias cell's ground, and the wire that joins it to the tail cell's, must be made wide enough that the reference sees the tail's ground within a few millivolts; that is left for the block's layout (Not covered here).
 
 Wire inductance of the core
 ---------------------------
@@ -729,4 +727,4 @@ The 85 runs take 1214 s of CPU. The wake runs under bias_cap_x10 are the largest
 Not covered here
 ----------------
 
-The block's spirals are not placed, so the block has no extracted netlist and every row stays open on it. The even-mode inductors keep the thesis's starting value and have not been set by simulation. An .ac run of the quad tail t1_0 with a 1 A current into it, in state 0 at 3.3 V with the LO stopped (the states bench's deck of the sign-off run at 8cc6a2c with its control section replaced, 2026-12-20), gives 20.9 ohm at the carrier at the typical corner with the inductors and 24.9 ohm with them removed, and the phase of the tail's impedance crosses zero at 31.9 GHz with them and 30.0 GHz without. With them it crosses at 30.2 GHz at slow_hot and 33.6 GHz at fast_cold, so the inductors move the tail's impedance little at the carrier. The states bench measures vce_max_v on the four quad transistors of the selected cell only, whose idle pair's tail floats up, and the leak bench checks the leakage of the four held states, not of the switching waveform. The two devices per quad transistor put about twice the first plan's capacitance on the outputs and on the LO inputs (design review P1 and W6). The tuned load resonates the outputs, and the LO drive at -6 dBm has not yet been simulated against the larger input capacitance. The wiring of the Gilbert cells moves the tank far below the carrier (On the extracted Gilbert cells), and the spirals' plate capacitance and the wiring of the core will add more, which the schematic does not hold and the trim does not cover yet. The A levels follow vcc, which the CML drivers of the next release must provide.
+The block's spirals are not placed, so the block has no extracted netlist and every row stays open on it. On the extracted core the ground drops of the bias cell lower the tail by about 18 percent and the output power by 2.6 to 2.9 dB (Extraction of the core), which the block's layout must mend before its rows are judged after extraction. The even-mode inductors keep the thesis's starting value and have not been set by simulation. An .ac run of the quad tail t1_0 with a 1 A current into it, in state 0 at 3.3 V with the LO stopped (the states bench's deck of the sign-off run at 8cc6a2c with its control section replaced, 2026-12-20), gives 20.9 ohm at the carrier at the typical corner with the inductors and 24.9 ohm with them removed, and the phase of the tail's impedance crosses zero at 31.9 GHz with them and 30.0 GHz without. With them it crosses at 30.2 GHz at slow_hot and 33.6 GHz at fast_cold, so the inductors move the tail's impedance little at the carrier. The states bench measures vce_max_v on the four quad transistors of the selected cell only, whose idle pair's tail floats up, and the leak bench checks the leakage of the four held states, not of the switching waveform. The two devices per quad transistor put about twice the first plan's capacitance on the outputs and on the LO inputs (design review P1 and W6). The tuned load resonates the outputs, and the LO drive at -6 dBm has not yet been simulated against the larger input capacitance. The wiring of the Gilbert cells moves the tank far below the carrier (On the extracted Gilbert cells), and the spirals' plate capacitance and the wiring of the core will add more, which the schematic does not hold and the trim does not cover yet. The A levels follow vcc, which the CML drivers of the next release must provide.

@@ -8,15 +8,17 @@ use crate::gilbert::{self, BranchLoads};
 use crate::mixer::{Mixer, CORE};
 use crate::mixer_bias;
 use crate::mixer_tail::{self, TailLayout};
+use kemiq_check::wires::Piece;
 use kemiq_layout::branch::{Branch, Probe, Section};
-use kemiq_layout::channel::Routed;
 use kemiq_layout::cell::CellBuilder;
+use kemiq_layout::channel::Routed;
 use kemiq_layout::device::{DeviceRequest, DeviceView, PinLayers};
 use kemiq_layout::geom::Rect;
+use kemiq_layout::layers::{
+    self, Layer, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2,
+};
 use kemiq_layout::primitives::{CapCmim, Rppd};
-use kemiq_layout::layers::{self, Layer, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2};
 use kemiq_layout::route::{self, Crossing, Load, Router};
-use kemiq_check::wires::Piece;
 use kemiq_layout::rules::{Conductor, Heating, Limits};
 use kemiq_spiral::geometry::{Geometry, LEAD_NM};
 
@@ -200,10 +202,10 @@ pub const KINDS: [&str; 9] = [
 
 /// The kind of the core's branch `name`.
 pub fn kind_of(name: &str) -> Option<&'static str> {
-    KINDS
-        .iter()
-        .copied()
-        .find(|kind| name.strip_prefix(kind).is_some_and(|rest| rest.starts_with(' ')))
+    KINDS.iter().copied().find(|kind| {
+        name.strip_prefix(kind)
+            .is_some_and(|rest| rest.starts_with(' '))
+    })
 }
 
 /// The DC that a wire of the core carries.
@@ -241,8 +243,11 @@ impl CoreCurrents {
         // the quad bases of one LO phase draw the whole tail over the current gain
         let quad_base = whole_tail / loads.current_gain;
         // each bias net at its channel track, which bounds what its pin passes
-        let tracks: BTreeMap<String, f64> =
-            routed.tracks.iter().map(|t| (t.net.clone(), t.current)).collect();
+        let tracks: BTreeMap<String, f64> = routed
+            .tracks
+            .iter()
+            .map(|t| (t.net.clone(), t.current))
+            .collect();
         let bias_supply = *tracks
             .get("vcc")
             .ok_or_else(|| GenError::Layout("the bias cell has no track vcc".into()))?;
@@ -308,7 +313,8 @@ impl CoreWire {
     }
 
     fn section(&mut self, label: &str, probe: Probe) {
-        self.sections.push(route::section(label, probe, &Heating::Die));
+        self.sections
+            .push(route::section(label, probe, &Heating::Die));
     }
 
     /// A line across the vertical `rect` at height `y`.
@@ -335,7 +341,11 @@ impl CoreWire {
         CoreWire {
             name: name.to_string(),
             net: net.to_string(),
-            shapes: self.shapes.iter().map(|(l, r)| (*l, turn.rect(*r))).collect(),
+            shapes: self
+                .shapes
+                .iter()
+                .map(|(l, r)| (*l, turn.rect(*r)))
+                .collect(),
             sections: self.sections.iter().map(|s| turn.section(s)).collect(),
             ..self.clone()
         }
@@ -487,7 +497,11 @@ pub fn layout(
     // t1 lead along the cell's outer edge
     let cut_span = 2 * (FEED_HALF - layers::TOPVIA2_ENCLOSURE);
     let columns = ((cut_span - layers::TOPVIA2_SIZE) / layers::TOPVIA2_PITCH + 1) as u64;
-    let feed_cuts = router.cuts_needed(Conductor::TopVia2, &currents.load(&Carries::Supply)?, "vcc feed")?;
+    let feed_cuts = router.cuts_needed(
+        Conductor::TopVia2,
+        &currents.load(&Carries::Supply)?,
+        "vcc feed",
+    )?;
     let feed_height = feed_cuts.div_ceil(columns).max(2) as i32 * layers::TOPVIA2_PITCH;
     let t1_lead_y = outer - (t1.y1 - t1.y0) + EVEN_LEAD / 2;
     let y_top = (outer + RUN_CLEARANCE + LEAD_WIDTH)
@@ -505,9 +519,18 @@ pub fn layout(
         .ok_or_else(|| GenError::Layout("the block has no even-mode inductor".into()))?;
     let load_pin = pin_offset(&lload.geometry, true);
     let across_pin = across.map(|a| pin_offset(&a.geometry, false));
-    plan.trunk = Rect::new(left - TRUNK_WIDTH, -(outp.y1 + offset), left, outp.y1 + offset);
+    plan.trunk = Rect::new(
+        left - TRUNK_WIDTH,
+        -(outp.y1 + offset),
+        left,
+        outp.y1 + offset,
+    );
     plan.tap = Rect::new(lead_x0, -LEAD_WIDTH / 2, left - TRUNK_WIDTH, LEAD_WIDTH / 2);
-    let lead_top = if across.is_some() { y_top } else { LEAD_WIDTH / 2 };
+    let lead_top = if across.is_some() {
+        y_top
+    } else {
+        LEAD_WIDTH / 2
+    };
     plan.lead = Rect::new(lead_x0, -y_top, lead_x0 + LEAD_WIDTH, lead_top);
     plan.bottom_run = Rect::new(lead_x0, -y_top, -load_pin + PIN / 2, -y_top + LEAD_WIDTH);
     if let Some(pin) = across_pin {
@@ -521,12 +544,26 @@ pub fn layout(
         let patch = Rect::new(left, pin.y0, left + 500, pin.y1);
         trunk.shape(TOPMETAL2.drawing, patch);
         trunk.across_horizontal(&format!("{cell} joint"), metal, patch, left + 250);
-        let (near, far) = if upper { (LEAD_WIDTH / 2, pin.y0) } else { (pin.y1, -LEAD_WIDTH / 2) };
-        trunk.across_vertical(&format!("{cell} half"), metal, plan.trunk, snap_up((near + far) / 2));
+        let (near, far) = if upper {
+            (LEAD_WIDTH / 2, pin.y0)
+        } else {
+            (pin.y1, -LEAD_WIDTH / 2)
+        };
+        trunk.across_vertical(
+            &format!("{cell} half"),
+            metal,
+            plan.trunk,
+            snap_up((near + far) / 2),
+        );
     }
     let mut tap = CoreWire::new("tap", "outp", "outp", Carries::HalfTail);
     tap.shape(TOPMETAL2.drawing, plan.tap);
-    tap.across_horizontal("tap", metal, plan.tap, snap_up((plan.lead.x1 + plan.trunk.x0) / 2));
+    tap.across_horizontal(
+        "tap",
+        metal,
+        plan.tap,
+        snap_up((plan.lead.x1 + plan.trunk.x0) / 2),
+    );
 
     // the lead carries DC from the tap down to the inductor3 only
     let mut lead = CoreWire::new("lead", "outp", "outp", Carries::HalfTail);
@@ -573,7 +610,10 @@ pub fn layout(
             let mut pieces = to_trunk.to_vec();
             pieces.push(Piece::new(metal, (lead_x, 0), (lead_x, run)));
             pieces.push(Piece::new(metal, (lead_x, run), (pin_x, run)));
-            for (net, sign, end) in [("outp", 1, to.to_string()), ("outn", -1, to.replace("LA", "LB"))] {
+            for (net, sign, end) in [
+                ("outp", 1, to.to_string()),
+                ("outn", -1, to.replace("LA", "LB")),
+            ] {
                 plan.paths.push(CorePath {
                     net: net.into(),
                     from: format!("{cell} {net}"),
@@ -591,7 +631,11 @@ pub fn layout(
     core.port(TOPMETAL2, pin_at(load_pin, low_y), "outn");
     plan.sites.push(SpiralSite {
         name: "lload",
-        pins: [Some((-load_pin, -y_top)), Some((0, -y_top)), Some((load_pin, -y_top))],
+        pins: [
+            Some((-load_pin, -y_top)),
+            Some((0, -y_top)),
+            Some((load_pin, -y_top)),
+        ],
         turns: turns_box(&lload.geometry, (0, -y_top), (0, -1)),
     });
     if let (Some(a), Some(pin)) = (across, across_pin) {
@@ -611,7 +655,15 @@ pub fn layout(
     feed.shape(TOPMETAL2.drawing, plan.vcc_feed);
     feed.shape(TOPMETAL1.drawing, feed_bar);
     let load = currents.load(&feed.carries)?;
-    feed.cuts(layers::TOPVIA2, router.cuts(Conductor::TopVia2, crossing.cut_region(), &load, "vcc feed TopVia2")?);
+    feed.cuts(
+        layers::TOPVIA2,
+        router.cuts(
+            Conductor::TopVia2,
+            crossing.cut_region(),
+            &load,
+            "vcc feed TopVia2",
+        )?,
+    );
 
     // the whole current passes the pad between the terminal and the lowest cuts
     let under_cuts = plan.vcc_feed.y0 + layers::TOPVIA2_ENCLOSURE / 2;
@@ -627,7 +679,11 @@ pub fn layout(
         to: "vcc port".into(),
         pieces: vec![
             Piece::new(Conductor::TopMetal2, (0, -y_top + PIN / 2), (0, feed_y)),
-            Piece::new(Conductor::TopMetal1, (0, feed_y), (feed_bar.x0 + PIN / 2, feed_y)),
+            Piece::new(
+                Conductor::TopMetal1,
+                (0, feed_y),
+                (feed_bar.x0 + PIN / 2, feed_y),
+            ),
         ],
     });
 
@@ -658,14 +714,33 @@ pub fn layout(
         wire.shape(TOPMETAL2.drawing, drop);
         wire.shape(TOPMETAL1.drawing, bar);
         let load = currents.load(&wire.carries)?;
-        wire.cuts(layers::TOPVIA2, router.cuts(Conductor::TopVia2, crossing.cut_region(), &load, "tail lead TopVia2")?);
+        wire.cuts(
+            layers::TOPVIA2,
+            router.cuts(
+                Conductor::TopVia2,
+                crossing.cut_region(),
+                &load,
+                "tail lead TopVia2",
+            )?,
+        );
 
         // the drop between the cell's port and the cuts
-        let (near, far) = if upper { (crossing.region.y1, pin.y0) } else { (pin.y1, crossing.region.y0) };
+        let (near, far) = if upper {
+            (crossing.region.y1, pin.y0)
+        } else {
+            (pin.y1, crossing.region.y0)
+        };
         if near >= far {
-            return Err(GenError::Layout("a tail lead's cuts reach its cell's port".into()));
+            return Err(GenError::Layout(
+                "a tail lead's cuts reach its cell's port".into(),
+            ));
         }
-        wire.across_vertical("drop", Conductor::TopMetal2, drop, snap_up((near + far) / 2));
+        wire.across_vertical(
+            "drop",
+            Conductor::TopMetal2,
+            drop,
+            snap_up((near + far) / 2),
+        );
         wire.sections.extend(crossing.sections(&Heating::Die));
         wire.draw(&mut core);
         plan.wires.push(wire);
@@ -685,7 +760,8 @@ pub fn layout(
     );
     let site_y = snap_up((clear_y + even_pin).max(even_span));
     let tail_right = tail_box.x1;
-    let lo_side = (CapCmim::for_farads(mixer.core().bias().lo_coupling)?.side * 1000.0).round() as i32;
+    let lo_side =
+        (CapCmim::for_farads(mixer.core().bias().lo_coupling)?.side * 1000.0).round() as i32;
     let site_x = even_site_x(
         &plan.sites,
         even_span,
@@ -702,8 +778,18 @@ pub fn layout(
         let y = sign * t1_lead_y;
         let la_y = sign * (site_y - even_pin);
         let step = plan.vcc_feed.x1 + layers::TOPMETAL1_SPACE;
-        let along = Rect::new(t1_pin.x0, y - EVEN_LEAD / 2, step + EVEN_LEAD, y + EVEN_LEAD / 2);
-        let down = Rect::new(step, y.min(la_y) - EVEN_LEAD / 2, step + EVEN_LEAD, y.max(la_y) + EVEN_LEAD / 2);
+        let along = Rect::new(
+            t1_pin.x0,
+            y - EVEN_LEAD / 2,
+            step + EVEN_LEAD,
+            y + EVEN_LEAD / 2,
+        );
+        let down = Rect::new(
+            step,
+            y.min(la_y) - EVEN_LEAD / 2,
+            step + EVEN_LEAD,
+            y.max(la_y) + EVEN_LEAD / 2,
+        );
         let out = Rect::new(step, la_y - EVEN_LEAD / 2, site_x, la_y + EVEN_LEAD / 2);
 
         // the t1 keeper's current, from its landing near the spiral to the cell
@@ -728,11 +814,19 @@ pub fn layout(
                 Piece::new(metal, (step_x, la_y), (site_x, la_y)),
             ],
         });
-        core.port(TOPMETAL1, pin_at(site_x - PIN / 2, la_y), &format!("t1_{cell}"));
+        core.port(
+            TOPMETAL1,
+            pin_at(site_x - PIN / 2, la_y),
+            &format!("t1_{cell}"),
+        );
         let centre = (site_x + even_half, sign * site_y);
         plan.sites.push(SpiralSite {
             name: if upper { "leven1_0" } else { "leven1_90" },
-            pins: [Some((site_x, la_y)), Some((site_x, sign * (site_y + even_pin))), None],
+            pins: [
+                Some((site_x, la_y)),
+                Some((site_x, sign * (site_y + even_pin))),
+                None,
+            ],
             turns: Rect::new(
                 centre.0 - even_span / 2,
                 centre.1 - even_span / 2,
@@ -751,8 +845,18 @@ pub fn layout(
         let vertical_x = t2_vertical;
         let t2_lead = Rect::new(vertical_x, y0, -3_800, y1);
         let la_y = sign * (site_y - even_pin);
-        let vertical = Rect::new(vertical_x, y0.min(la_y - EVEN_LEAD / 2), vertical_x + EVEN_LEAD, y1.max(la_y + EVEN_LEAD / 2));
-        let to_pin = Rect::new(left_x, la_y - EVEN_LEAD / 2, vertical_x + EVEN_LEAD, la_y + EVEN_LEAD / 2);
+        let vertical = Rect::new(
+            vertical_x,
+            y0.min(la_y - EVEN_LEAD / 2),
+            vertical_x + EVEN_LEAD,
+            y1.max(la_y + EVEN_LEAD / 2),
+        );
+        let to_pin = Rect::new(
+            left_x,
+            la_y - EVEN_LEAD / 2,
+            vertical_x + EVEN_LEAD,
+            la_y + EVEN_LEAD / 2,
+        );
 
         // the t2 keeper's current, from its landing on the vertical along the lead to the cell
         let net = format!("t2_{cell}");
@@ -760,19 +864,35 @@ pub fn layout(
         for rect in [t2_lead, vertical, to_pin] {
             lead.shape(TOPMETAL1.drawing, rect);
         }
-        lead.across_horizontal("lead", Conductor::TopMetal1, t2_lead, vertical_x + 2 * EVEN_LEAD);
+        lead.across_horizontal(
+            "lead",
+            Conductor::TopMetal1,
+            t2_lead,
+            vertical_x + 2 * EVEN_LEAD,
+        );
         let (near, far) = if upper {
             (t2_lead.y1, T2_KEEPER_Y - EVEN_LEAD / 2)
         } else {
             (-T2_KEEPER_Y + EVEN_LEAD / 2, t2_lead.y0)
         };
         if near >= far {
-            return Err(GenError::Layout(format!("the {net} keeper lands on the lead")));
+            return Err(GenError::Layout(format!(
+                "the {net} keeper lands on the lead"
+            )));
         }
-        lead.across_vertical("vertical", Conductor::TopMetal1, vertical, snap_up((near + far) / 2));
+        lead.across_vertical(
+            "vertical",
+            Conductor::TopMetal1,
+            vertical,
+            snap_up((near + far) / 2),
+        );
         lead.draw(&mut core);
         plan.wires.push(lead);
-        core.port(TOPMETAL1, pin_at(left_x + PIN / 2, la_y), &format!("t2_{cell}"));
+        core.port(
+            TOPMETAL1,
+            pin_at(left_x + PIN / 2, la_y),
+            &format!("t2_{cell}"),
+        );
         let t2_y = (t2_pin.y0 + t2_pin.y1) / 2;
         let lead_y = (y0 + y1) / 2;
         let turn_x = -3_800 - EVEN_LEAD / 2;
@@ -793,7 +913,11 @@ pub fn layout(
         let centre = (left_x - even_half, sign * site_y);
         plan.sites.push(SpiralSite {
             name: if upper { "leven2_0" } else { "leven2_90" },
-            pins: [Some((left_x, la_y)), Some((left_x, sign * (site_y + even_pin))), None],
+            pins: [
+                Some((left_x, la_y)),
+                Some((left_x, sign * (site_y + even_pin))),
+                None,
+            ],
             turns: Rect::new(
                 centre.0 - even_span / 2,
                 centre.1 - even_span / 2,
@@ -808,10 +932,18 @@ pub fn layout(
     let lo_near = tail_right + CAP_GAP;
     let mut quad_pads = Vec::new();
     for upper in [true, false] {
-        let (lo_p, lo_n) = if upper { ("lo0", "lo180") } else { ("lo90", "lo270") };
+        let (lo_p, lo_n) = if upper {
+            ("lo0", "lo180")
+        } else {
+            ("lo90", "lo270")
+        };
         for (side, lo) in [(-1, lo_p), (1, lo_n)] {
             let base = placed(g(if side < 0 { "lop" } else { "lon" })?, offset, upper);
-            let net = format!("{}_{}", if side < 0 { "lop" } else { "lon" }, if upper { "0" } else { "90" });
+            let net = format!(
+                "{}_{}",
+                if side < 0 { "lop" } else { "lon" },
+                if upper { "0" } else { "90" }
+            );
             let (pad, wire) = parts.lo_branch(
                 &mut core,
                 &router,
@@ -858,7 +990,12 @@ pub fn layout(
             .find(|(n, _)| n == net)
             .map(|(_, r)| *r)
             .ok_or_else(|| GenError::Layout(format!("the bias cell has no pin {net}")))?;
-        Ok(Rect::new(bias_right - rect.x1, BIAS_Y + rect.y0, bias_right - rect.x0, BIAS_Y + rect.y1))
+        Ok(Rect::new(
+            bias_right - rect.x1,
+            BIAS_Y + rect.y0,
+            bias_right - rect.x0,
+            BIAS_Y + rect.y1,
+        ))
     };
     let tail_ports = cell_ports(tail_cell, mixer_tail::CELL)?;
     let tail_port = |name: &str| -> Result<Rect> {
@@ -876,10 +1013,20 @@ pub fn layout(
         edge += width + LANE;
     }
     if edge > tail_box.x0 {
-        return Err(GenError::Layout("the bias lanes do not fit beside the tail cell".into()));
+        return Err(GenError::Layout(
+            "the bias lanes do not fit beside the tail cell".into(),
+        ));
     }
     let lane = |k: i32| lane_x[k as usize];
-    let route = |net: &str| BiasRoute::new(&router, &currents, net, net, Carries::Track(net.to_string()));
+    let route = |net: &str| {
+        BiasRoute::new(
+            &router,
+            &currents,
+            net,
+            net,
+            Carries::Track(net.to_string()),
+        )
+    };
     let mut routes = Vec::new();
 
     // en is a port on its pin
@@ -890,8 +1037,23 @@ pub fn layout(
     let mut vcc = route("vcc")?;
     let x = snap_up(feed_bar.x0 + pin.height() / 2 + 500);
     vcc.run_up(pin, x)?;
-    vcc.leg(M4, (x, pin.center().1), (x, feed_bar.center().1), pin.height())?;
-    vcc.stack("landing", Rect::new(x - pin.height() / 2, feed_bar.y0, x + pin.height() / 2, feed_bar.y1), 3, 5)?;
+    vcc.leg(
+        M4,
+        (x, pin.center().1),
+        (x, feed_bar.center().1),
+        pin.height(),
+    )?;
+    vcc.stack(
+        "landing",
+        Rect::new(
+            x - pin.height() / 2,
+            feed_bar.y0,
+            x + pin.height() / 2,
+            feed_bar.y1,
+        ),
+        3,
+        5,
+    )?;
     routes.push(vcc);
 
     // t2 keepers onto the t2 leads' verticals
@@ -907,7 +1069,10 @@ pub fn layout(
     }
 
     // tail keepers onto the tail leads
-    for (net, sign, x) in [("tail_0", 1, TAIL_KEEPER_X), ("tail_90", -1, TAIL_KEEPER_X - 3_000)] {
+    for (net, sign, x) in [
+        ("tail_0", 1, TAIL_KEEPER_X),
+        ("tail_90", -1, TAIL_KEEPER_X - 3_000),
+    ] {
         let pin = bias_pin(net)?;
         let mut keeper = route(net)?;
         let y = sign * (tail.tail_0.height().min(TAIL_LEAD) / 2 + 1_000);
@@ -921,11 +1086,30 @@ pub fn layout(
     let pin = bias_pin("quad_bias")?;
     let mut quad = route("quad_bias")?;
     let width = pin.height();
-    let left_pads: Vec<(Rect, &str)> = quad_pads.iter().copied().filter(|(p, _)| p.x0 < 0).collect();
-    let right_pads: Vec<(Rect, &str)> = quad_pads.iter().copied().filter(|(p, _)| p.x0 > 0).collect();
-    let x_left = left_pads.first().map(|(p, _)| p.center().0).ok_or_else(|| GenError::Layout("no left quad bias pad".into()))?;
-    let x_right = right_pads.first().map(|(p, _)| p.center().0).ok_or_else(|| GenError::Layout("no right quad bias pad".into()))?;
-    let reach = |pads: &[(Rect, &str)]| pads.iter().map(|(p, _)| p.y0.min(-p.y1).abs().min(p.y1.abs())).min().unwrap_or(0);
+    let left_pads: Vec<(Rect, &str)> = quad_pads
+        .iter()
+        .copied()
+        .filter(|(p, _)| p.x0 < 0)
+        .collect();
+    let right_pads: Vec<(Rect, &str)> = quad_pads
+        .iter()
+        .copied()
+        .filter(|(p, _)| p.x0 > 0)
+        .collect();
+    let x_left = left_pads
+        .first()
+        .map(|(p, _)| p.center().0)
+        .ok_or_else(|| GenError::Layout("no left quad bias pad".into()))?;
+    let x_right = right_pads
+        .first()
+        .map(|(p, _)| p.center().0)
+        .ok_or_else(|| GenError::Layout("no right quad bias pad".into()))?;
+    let reach = |pads: &[(Rect, &str)]| {
+        pads.iter()
+            .map(|(p, _)| p.y0.min(-p.y1).abs().min(p.y1.abs()))
+            .min()
+            .unwrap_or(0)
+    };
     let x_lane = lane(0);
     quad.run_up(pin, x_lane)?;
     for pads in [&left_pads, &right_pads] {
@@ -936,14 +1120,23 @@ pub fn layout(
         // each pad feeds one quad base node only
         for (pad, lo) in pads.iter() {
             let inner = if pad.y0 > 0 { pad.y0 } else { pad.y1 };
-            let region = Rect::new(pad.x0, inner.min(inner + if pad.y0 > 0 { 1_000 } else { -1_000 }), pad.x1, inner.max(inner + if pad.y0 > 0 { 1_000 } else { -1_000 }));
+            let region = Rect::new(
+                pad.x0,
+                inner.min(inner + if pad.y0 > 0 { 1_000 } else { -1_000 }),
+                pad.x1,
+                inner.max(inner + if pad.y0 > 0 { 1_000 } else { -1_000 }),
+            );
             let name = format!("quad_bias pad {lo}");
-            let mut stack = BiasRoute::new(&router, &currents, &name, "quad_bias", Carries::QuadBase)?;
+            let mut stack =
+                BiasRoute::new(&router, &currents, &name, "quad_bias", Carries::QuadBase)?;
             stack.stack("pad", region, 0, 3)?;
             routes.push(stack);
         }
     }
-    quad.plate("left crossing", square_at(x_left, snap_up(pin.center().1), width))?;
+    quad.plate(
+        "left crossing",
+        square_at(x_left, snap_up(pin.center().1), width),
+    )?;
     let over_tail = tail_box.y1 + LANE;
     quad.leg(M4, (x_lane, pin.center().1), (x_lane, over_tail), width)?;
     quad.leg(M5, (x_lane, over_tail), (x_right, over_tail), width)?;
@@ -980,7 +1173,12 @@ pub fn layout(
     for (place, corner) in [("lane corner", (x, y)), ("port corner", (bx, y))] {
         base.stack(place, square_at(corner.0, corner.1, 600), 3, 4)?;
     }
-    base.stack("landing", Rect::new(base_port.x0, by - 300, base_port.x1, by + 300), 1, 3)?;
+    base.stack(
+        "landing",
+        Rect::new(base_port.x0, by - 300, base_port.x1, by + 300),
+        1,
+        3,
+    )?;
     routes.push(base);
 
     // t1 keepers out to the t1 leads near the spirals
@@ -1017,14 +1215,23 @@ pub fn layout(
     for (upper, cell) in [(true, "0"), (false, "90")] {
         let ap = placed(g("ap")?, offset, upper);
         let an = placed(g("an")?, offset, upper);
-        let line = |rect: Rect, to: i32| Rect::new(to.min(rect.x0), rect.y0, to.max(rect.x1), rect.y1);
+        let line =
+            |rect: Rect, to: i32| Rect::new(to.min(rect.x0), rect.y0, to.max(rect.x1), rect.y1);
         let reach = left - TRUNK_WIDTH - PIN;
         let ap_line = line(ap, reach);
         let an_line = line(an, -reach);
         core.rect(METAL4.drawing, ap_line);
         core.rect(METAL4.drawing, an_line);
-        core.port(METAL4, Rect::new(reach, ap.y0, reach + PIN, ap.y1), &format!("a{cell}p"));
-        core.port(METAL4, Rect::new(-reach - PIN, an.y0, -reach, an.y1), &format!("a{cell}n"));
+        core.port(
+            METAL4,
+            Rect::new(reach, ap.y0, reach + PIN, ap.y1),
+            &format!("a{cell}p"),
+        );
+        core.port(
+            METAL4,
+            Rect::new(-reach - PIN, an.y0, -reach, an.y1),
+            &format!("a{cell}n"),
+        );
     }
 
     let mut structs: Vec<GdsStruct> = parts.structs();
@@ -1048,7 +1255,12 @@ fn turns_box(geometry: &Geometry, edge: (i32, i32), direction: (i32, i32)) -> Re
     let half = marker_half(geometry);
     let span = geometry.outer_diameter_nm() as i32 / 2;
     let centre = (edge.0 + direction.0 * half, edge.1 + direction.1 * half);
-    Rect::new(centre.0 - span, centre.1 - span, centre.0 + span, centre.1 + span)
+    Rect::new(
+        centre.0 - span,
+        centre.1 - span,
+        centre.0 + span,
+        centre.1 + span,
+    )
 }
 
 /// The leftmost x of any shape of the tail cell's top struct or its device instances, taken
@@ -1071,10 +1283,17 @@ fn even_site_x(sites: &[SpiralSite], span: i32, half: i32, y: i32, least: i32) -
     loop {
         let centre = x + half;
         let turns = |sign: i32| {
-            Rect::new(centre - span / 2, sign * y - span / 2, centre + span / 2, sign * y + span / 2)
+            Rect::new(
+                centre - span / 2,
+                sign * y - span / 2,
+                centre + span / 2,
+                sign * y + span / 2,
+            )
         };
         let clear = sites.iter().all(|site| {
-            [turns(1), turns(-1)].iter().all(|t| gap(t, &site.turns) >= span.max(site.turns.width()))
+            [turns(1), turns(-1)]
+                .iter()
+                .all(|t| gap(t, &site.turns) >= span.max(site.turns.width()))
         });
         if clear {
             return x;
@@ -1089,7 +1308,6 @@ fn gap(a: &Rect, b: &Rect) -> i32 {
     let dy = (b.y0 - a.y1).max(a.y0 - b.y1).max(0) as f64;
     (dx * dx + dy * dy).sqrt() as i32
 }
-
 
 const NO_PINS: PinLayers = PinLayers {
     shapes: &[],
@@ -1139,7 +1357,10 @@ pub fn core_devices(mixer: &crate::mixer::MixerCore) -> Result<Vec<DeviceRequest
     requests.push(DeviceRequest {
         name: rppd_name(&r),
         pcell: "rppd".into(),
-        params: vec![("w".into(), microns(r.width)), ("l".into(), microns(r.length))],
+        params: vec![
+            ("w".into(), microns(r.width)),
+            ("l".into(), microns(r.length)),
+        ],
     });
     Ok(requests)
 }
@@ -1197,7 +1418,12 @@ impl CoreParts {
     /// The capacitor below the outer edge and beside the cell, its bottom plate reached from
     /// the cell's base pin over Metal3 and a stack, the resistor under the capacitor. Gives the
     /// Metal1 pad at the resistor's far head for the quad bias, and the branch's wire.
-    fn lo_branch(&self, core: &mut CellBuilder, router: &Router, branch: LoBranch) -> Result<(Rect, CoreWire)> {
+    fn lo_branch(
+        &self,
+        core: &mut CellBuilder,
+        router: &Router,
+        branch: LoBranch,
+    ) -> Result<(Rect, CoreWire)> {
         let LoBranch {
             upper,
             side,
@@ -1210,7 +1436,10 @@ impl CoreParts {
         } = branch;
         let load = Load::new(SMALL_CURRENT, Heating::Die);
         let s = self.lo_side;
-        let turn = Turn { x: side > 0, y: !upper };
+        let turn = Turn {
+            x: side > 0,
+            y: !upper,
+        };
 
         // drawn for the upper left, then turned into place
         let mim = Rect::new(-near_x - s, ceiling - s, -near_x, ceiling);
@@ -1233,15 +1462,33 @@ impl CoreParts {
         wire.shape(METAL5.drawing, tab);
         let via = Rect::new(base_x - 95, outer + 1_005, base_x + 95, outer + 1_195);
         wire.shape(layers::VIA2, via);
-        for (layer, conductor) in [(layers::VIA3, Conductor::Via3), (layers::VIA4, Conductor::Via4)] {
-            wire.cuts(layer, router.cuts(conductor, stack.shrunk(layers::VIA_ENCLOSURE), &load, "LO stack")?);
+        for (layer, conductor) in [
+            (layers::VIA3, Conductor::Via3),
+            (layers::VIA4, Conductor::Via4),
+        ] {
+            wire.cuts(
+                layer,
+                router.cuts(
+                    conductor,
+                    stack.shrunk(layers::VIA_ENCLOSURE),
+                    &load,
+                    "LO stack",
+                )?,
+            );
         }
         if base.y1 >= pad.y0 || tab.x1 >= via.x0 {
-            return Err(GenError::Layout(format!("the {lo} branch's stub or line has no length")));
+            return Err(GenError::Layout(format!(
+                "the {lo} branch's stub or line has no length"
+            )));
         }
         wire.across_vertical("stub", Conductor::Metal2, stub, (base.y1 + pad.y0) / 2);
         wire.cut_section(Conductor::Via2, via);
-        wire.across_horizontal("line", Conductor::Metal3, line, snap_up((tab.x1 + via.x0) / 2));
+        wire.across_horizontal(
+            "line",
+            Conductor::Metal3,
+            line,
+            snap_up((tab.x1 + via.x0) / 2),
+        );
         wire.cut_section(Conductor::Via3, stack);
         wire.cut_section(Conductor::Via4, stack);
 
@@ -1254,23 +1501,54 @@ impl CoreParts {
         let head = Rect::new(high.x0, high.y0, high.x1, mim.y0);
         wire.shape(METAL1.drawing, head);
         let plate_tab = Rect::new(high.x0, high.y1 + 400, high.x1, mim.y0 + 600);
-        wire.shapes.extend(stack_shapes(plate_tab, router, &load, 0, 4, "LO base stack")?);
+        wire.shapes.extend(stack_shapes(
+            plate_tab,
+            router,
+            &load,
+            0,
+            4,
+            "LO base stack",
+        )?);
         wire.across_vertical("head", Conductor::Metal1, head, high.y1 + 200);
         for (conductor, region) in stack_sections(plate_tab, 0, 4) {
-            wire.section(&format!("head {}", conductor.name()), route::cuts_probe(conductor, region));
+            wire.section(
+                &format!("head {}", conductor.name()),
+                route::cuts_probe(conductor, region),
+            );
         }
 
         // quad bias at the lower head
         let bias_pad = Rect::new(low.x0, low.y0 - 1_000, low.x1, low.y1);
         wire.shape(METAL1.drawing, bias_pad);
-        wire.across_vertical("bias pad", Conductor::Metal1, bias_pad, low.y0 + layers::GRID);
+        wire.across_vertical(
+            "bias pad",
+            Conductor::Metal1,
+            bias_pad,
+            low.y0 + layers::GRID,
+        );
         let wire = wire.turned(turn, lo, net);
         wire.draw(core);
-        let origin = turn.rect(Rect::new(bar_x - self.base.bbox.x0, bar_y, bar_x - self.base.bbox.x0, bar_y));
-        place_bar(core, &self.base.name, (origin.x0, origin.y0), side > 0, upper);
+        let origin = turn.rect(Rect::new(
+            bar_x - self.base.bbox.x0,
+            bar_y,
+            bar_x - self.base.bbox.x0,
+            bar_y,
+        ));
+        place_bar(
+            core,
+            &self.base.name,
+            (origin.x0, origin.y0),
+            side > 0,
+            upper,
+        );
 
         // LO at the plate
-        let plate = turn.rect(Rect::new(mim.x0 + 600, mim.y0 + 600, mim.x0 + 600 + PIN, mim.y0 + 600 + PIN));
+        let plate = turn.rect(Rect::new(
+            mim.x0 + 600,
+            mim.y0 + 600,
+            mim.x0 + 600 + PIN,
+            mim.y0 + 600 + PIN,
+        ));
         core.port(TOPMETAL1, plate, lo);
         Ok((turn.rect(bias_pad), wire))
     }
@@ -1299,8 +1577,17 @@ impl CoreParts {
         place_cap(core, &self.even_cap.name, mim, true);
 
         // top plate: along from the terminal, then up into the plate
-        let riser_x = if right { mim.x1 - PIN - 500 } else { mim.x0 + 500 };
-        let strap = Rect::new(x.min(riser_x), y - PIN / 2, x.max(riser_x + PIN), y + PIN / 2);
+        let riser_x = if right {
+            mim.x1 - PIN - 500
+        } else {
+            mim.x0 + 500
+        };
+        let strap = Rect::new(
+            x.min(riser_x),
+            y - PIN / 2,
+            x.max(riser_x + PIN),
+            y + PIN / 2,
+        );
         let into = y + sign * (PIN / 2 + CAP_GAP + PIN);
         let riser = Rect::new(riser_x, y.min(into), riser_x + PIN, y.max(into));
         core.rect(TOPMETAL1.drawing, strap);
@@ -1415,7 +1702,11 @@ const CUTS: [(Layer, Conductor, i32); 5] = [
     (layers::VIA2, Conductor::Via2, layers::VIA_ENCLOSURE),
     (layers::VIA3, Conductor::Via3, layers::VIA_ENCLOSURE),
     (layers::VIA4, Conductor::Via4, layers::VIA_ENCLOSURE),
-    (layers::TOPVIA1, Conductor::TopVia1, layers::TOPVIA1_ENCLOSURE),
+    (
+        layers::TOPVIA1,
+        Conductor::TopVia1,
+        layers::TOPVIA1_ENCLOSURE,
+    ),
 ];
 
 /// Metal from level `low` to `high` over `region` (0 is Metal1, 5 TopMetal1) and the cuts
@@ -1440,13 +1731,23 @@ fn stack_shapes(
 /// ends squared off by half the width.
 fn leg(from: (i32, i32), to: (i32, i32), width: i32) -> Result<Rect> {
     let half = snap_up(width / 2);
-    let (x0, y0, x1, y1) = (snap_up(from.0), snap_up(from.1), snap_up(to.0), snap_up(to.1));
+    let (x0, y0, x1, y1) = (
+        snap_up(from.0),
+        snap_up(from.1),
+        snap_up(to.0),
+        snap_up(to.1),
+    );
     if x0 != x1 && y0 != y1 {
         return Err(GenError::Layout(format!(
             "a wire leg from {from:?} to {to:?} is neither horizontal nor vertical"
         )));
     }
-    Ok(Rect::new(x0.min(x1) - half, y0.min(y1) - half, x0.max(x1) + half, y0.max(y1) + half))
+    Ok(Rect::new(
+        x0.min(x1) - half,
+        y0.min(y1) - half,
+        x0.max(x1) + half,
+        y0.max(y1) + half,
+    ))
 }
 
 fn square_at(x: i32, y: i32, side: i32) -> Rect {
@@ -1467,7 +1768,13 @@ struct BiasRoute<'a> {
 }
 
 impl<'a> BiasRoute<'a> {
-    fn new(router: &'a Router<'a>, currents: &CoreCurrents, name: &str, net: &str, carries: Carries) -> Result<Self> {
+    fn new(
+        router: &'a Router<'a>,
+        currents: &CoreCurrents,
+        name: &str,
+        net: &str,
+        carries: Carries,
+    ) -> Result<Self> {
         // a net without DC is drawn for the least current that the router sizes
         let load = Load::new(currents.of(&carries)?.max(1e-6), Heating::Die);
         Ok(BiasRoute {
@@ -1483,27 +1790,47 @@ impl<'a> BiasRoute<'a> {
     fn run_up(&mut self, pin: Rect, x: i32) -> Result<()> {
         let half = snap_up(pin.height() / 2);
         if x - half < pin.x1 {
-            return Err(GenError::Layout(format!("a bias run ends before it leaves its pin at {pin:?}")));
+            return Err(GenError::Layout(format!(
+                "a bias run ends before it leaves its pin at {pin:?}"
+            )));
         }
         let run = Rect::new(pin.x0, pin.y0, x + half.max(150), pin.y1);
         self.wire.shape(METAL3.drawing, run);
         // just outside the bias cell, where the whole net leaves its pin
         let outside = pin.x1 + ((x - half - pin.x1) / 2).min(500);
-        self.wire.across_horizontal("run", Conductor::Metal3, run, outside);
-        self.plate("run", square_at(x, snap_up(pin.center().1), pin.height().max(600)))
+        self.wire
+            .across_horizontal("run", Conductor::Metal3, run, outside);
+        self.plate(
+            "run",
+            square_at(x, snap_up(pin.center().1), pin.height().max(600)),
+        )
     }
 
     /// A Metal4 plate over a Metal3 run of the route and the Via3 between them.
     fn plate(&mut self, place: &str, region: Rect) -> Result<()> {
         self.wire.shape(METAL4.drawing, region);
         let what = format!("{} {place}", self.wire.name);
-        let cuts = self.router.cuts(Conductor::Via3, region.shrunk(layers::VIA_ENCLOSURE), &self.load, &what)?;
+        let cuts = self.router.cuts(
+            Conductor::Via3,
+            region.shrunk(layers::VIA_ENCLOSURE),
+            &self.load,
+            &what,
+        )?;
         self.wire.cuts(layers::VIA3, cuts);
-        self.wire.section(&format!("{place} Via3"), route::cuts_probe(Conductor::Via3, region));
+        self.wire.section(
+            &format!("{place} Via3"),
+            route::cuts_probe(Conductor::Via3, region),
+        );
         Ok(())
     }
 
-    fn leg(&mut self, (layer, metal): (Layer, Conductor), from: (i32, i32), to: (i32, i32), width: i32) -> Result<()> {
+    fn leg(
+        &mut self,
+        (layer, metal): (Layer, Conductor),
+        from: (i32, i32),
+        to: (i32, i32),
+        width: i32,
+    ) -> Result<()> {
         let rect = leg(from, to, width.max(300))?;
         self.wire.shape(layer, rect);
         self.legs.push((layer, metal, rect, from.0 == to.0));
@@ -1514,7 +1841,13 @@ impl<'a> BiasRoute<'a> {
     /// shape of its metal in the route widens.
     fn finish(mut self) -> Result<CoreWire> {
         for (layer, metal, rect, vertical) in &self.legs {
-            let along = |r: &Rect| if *vertical { (r.y0, r.y1) } else { (r.x0, r.x1) };
+            let along = |r: &Rect| {
+                if *vertical {
+                    (r.y0, r.y1)
+                } else {
+                    (r.x0, r.x1)
+                }
+            };
             let mut covered: Vec<(i32, i32)> = self
                 .wire
                 .shapes
@@ -1533,10 +1866,18 @@ impl<'a> BiasRoute<'a> {
                 from = from.max(high);
             }
             if free.1 <= free.0 {
-                return Err(GenError::Layout(format!("a leg of {} is covered end to end", self.wire.name)));
+                return Err(GenError::Layout(format!(
+                    "a leg of {} is covered end to end",
+                    self.wire.name
+                )));
             }
             let middle = snap_up((free.0 + free.1) / 2);
-            let count = self.wire.sections.iter().filter(|s| s.probe.layer() == *metal).count();
+            let count = self
+                .wire
+                .sections
+                .iter()
+                .filter(|s| s.probe.layer() == *metal)
+                .count();
             let label = format!("{} leg {}", metal.name(), count + 1);
             if *vertical {
                 self.wire.across_vertical(&label, *metal, *rect, middle);
@@ -1550,11 +1891,26 @@ impl<'a> BiasRoute<'a> {
     /// Metal from level `low` to `high` over `region` (0 Metal1 to 6 TopMetal2) and the cuts
     /// that the route's load needs.
     fn stack(&mut self, place: &str, region: Rect, low: usize, high: usize) -> Result<()> {
-        let region = Rect::new(snap_up(region.x0), snap_up(region.y0), snap_up(region.x1), snap_up(region.y1));
+        let region = Rect::new(
+            snap_up(region.x0),
+            snap_up(region.y0),
+            snap_up(region.x1),
+            snap_up(region.y1),
+        );
         let what = format!("{} {place}", self.wire.name);
-        self.wire.shapes.extend(stack_shapes_to(region, self.router, &self.load, low, high, &what)?);
+        self.wire.shapes.extend(stack_shapes_to(
+            region,
+            self.router,
+            &self.load,
+            low,
+            high,
+            &what,
+        )?);
         for (conductor, cuts) in stack_sections(region, low, high) {
-            self.wire.section(&format!("{place} {}", conductor.name()), route::cuts_probe(conductor, cuts));
+            self.wire.section(
+                &format!("{place} {}", conductor.name()),
+                route::cuts_probe(conductor, cuts),
+            );
         }
         Ok(())
     }
@@ -1562,8 +1918,10 @@ impl<'a> BiasRoute<'a> {
 
 /// The cut layers of a stack from level `low` to `high`, each over `region`.
 fn stack_sections(region: Rect, low: usize, high: usize) -> Vec<(Conductor, Rect)> {
-    let mut sections: Vec<(Conductor, Rect)> =
-        CUTS[low..high.min(5)].iter().map(|(_, conductor, _)| (*conductor, region)).collect();
+    let mut sections: Vec<(Conductor, Rect)> = CUTS[low..high.min(5)]
+        .iter()
+        .map(|(_, conductor, _)| (*conductor, region))
+        .collect();
     if high > 5 {
         sections.push((Conductor::TopVia2, region));
     }
@@ -1584,7 +1942,12 @@ fn stack_shapes_to(
     }
     let mut shapes = stack_shapes(region, router, load, low, 5, what)?;
     shapes.push((TOPMETAL2.drawing, region));
-    let cuts = router.cuts(Conductor::TopVia2, region.shrunk(layers::TOPVIA2_ENCLOSURE), load, what)?;
+    let cuts = router.cuts(
+        Conductor::TopVia2,
+        region.shrunk(layers::TOPVIA2_ENCLOSURE),
+        load,
+        what,
+    )?;
     shapes.extend(cuts.into_iter().map(|cut| (layers::TOPVIA2, cut)));
     Ok(shapes)
 }

@@ -45,13 +45,10 @@ pub fn join(first: &[Piece], second: &[Piece]) -> Result<Vec<Piece>> {
         }
     }
     let mut pieces: Vec<Piece> = first.iter().chain(second).copied().collect();
-    loop {
-        let Some(index) = pieces
-            .windows(2)
-            .position(|pair| collinear(&pair[0], &pair[1]))
-        else {
-            break;
-        };
+    while let Some(index) = pieces
+        .windows(2)
+        .position(|pair| collinear(&pair[0], &pair[1]))
+    {
         let (a, b) = (pieces[index], pieces[index + 1]);
         pieces.splice(index..index + 2, [Piece::new(a.layer, a.from, b.to)]);
         if a.from == b.to {

@@ -30,7 +30,12 @@ fn every_kind_of_core_wire_is_a_branch_at_its_current() {
     assert!(close(plan.currents.quad_base, base));
     assert!(close(plan.currents.supply, whole + tracks["vcc"]));
 
-    let count = |kind: &str| branches.iter().filter(|b| kind_of(&b.name) == Some(kind)).count();
+    let count = |kind: &str| {
+        branches
+            .iter()
+            .filter(|b| kind_of(&b.name) == Some(kind))
+            .count()
+    };
     let counts: Vec<usize> = KINDS.iter().map(|kind| count(kind)).collect();
     assert_eq!(counts, [2, 2, 2, 2, 1, 2, 4, 4, 14], "{KINDS:?}");
     assert_eq!(branches.len(), 33);
@@ -44,12 +49,21 @@ fn every_kind_of_core_wire_is_a_branch_at_its_current() {
             _ if branch.name.contains(" pad ") => base,
             _ => tracks[&branch.net],
         };
-        assert!(close(branch.current, expected), "{}: {} A", branch.name, branch.current);
+        assert!(
+            close(branch.current, expected),
+            "{}: {} A",
+            branch.name,
+            branch.current
+        );
         assert!(!branch.sections.is_empty(), "{}", branch.name);
     }
 
     // the run to lacross is drawn but carries no DC
-    let across = plan.wires.iter().find(|w| w.name == "outp lacross").unwrap();
+    let across = plan
+        .wires
+        .iter()
+        .find(|w| w.name == "outp lacross")
+        .unwrap();
     assert_eq!(across.carries, Carries::Nothing);
     assert!(!across.shapes.is_empty());
     assert!(!branches.iter().any(|b| b.name.contains("lacross")));
@@ -60,8 +74,19 @@ fn every_kind_of_core_wire_is_a_branch_at_its_current() {
         .flat_map(|b| b.sections.iter().map(|s| s.probe.layer().name()))
         .collect();
     for layer in [
-        "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2", "Via1",
-        "Via2", "Via3", "Via4", "TopVia1", "TopVia2",
+        "Metal1",
+        "Metal2",
+        "Metal3",
+        "Metal4",
+        "Metal5",
+        "TopMetal1",
+        "TopMetal2",
+        "Via1",
+        "Via2",
+        "Via3",
+        "Via4",
+        "TopVia1",
+        "TopVia2",
     ] {
         assert!(layers.contains(layer), "{layer}: {layers:?}");
     }
@@ -121,7 +146,13 @@ fn a_current_just_past_a_limit_fails_on_each_layer() {
                 .iter()
                 .find(|r| r.section == limiting.section && r.layer == layer)
                 .unwrap();
-            assert_eq!(!result.passes(), short, "{} {} at {scale}", branch.name, result.section);
+            assert_eq!(
+                !result.passes(),
+                short,
+                "{} {} at {scale}",
+                branch.name,
+                result.section
+            );
             if short {
                 let message = report.verdict().unwrap_err().to_string();
                 assert!(message.contains(&limiting.section), "{message}");
@@ -135,13 +166,19 @@ fn the_vcc_feed_holds_the_whole_tail_and_the_bias_supply() {
     let (_, gds, layout, _) = built_core("core-current-feed");
     let plan = &layout.plan;
     let branches = core_branches(plan).unwrap();
-    let feed = branches.iter().find(|b| b.name == "vcc feed centre tap").unwrap();
+    let feed = branches
+        .iter()
+        .find(|b| b.name == "vcc feed centre tap")
+        .unwrap();
 
     // 10 mA per TopVia2 at 105 C, derated to 125 C by 0.5398, carries 5.398 mA a cut, so the
     // whole tail of 18.75 mA needs 18.75 / 5.398 = 3.47, four cuts
     let factor = derating(125.0).unwrap();
     assert!((factor - 0.5398).abs() < 5e-5, "{factor}");
-    assert_eq!(limits().cuts_needed(Conductor::TopVia2, 18.75e-3, factor), 4);
+    assert_eq!(
+        limits().cuts_needed(Conductor::TopVia2, 18.75e-3, factor),
+        4
+    );
 
     // the stand-in bias cell's 3 mA of supply on its vcc track makes 21.75 mA, 4.03 cuts, so
     // five; the 3.86 um pad holds two columns, hence three rows of two
@@ -149,7 +186,10 @@ fn the_vcc_feed_holds_the_whole_tail_and_the_bias_supply() {
     assert!(close(plan.currents.tracks["vcc"], 3e-3));
     assert!(close(feed.current, supply));
     assert_eq!(limits().cuts_needed(Conductor::TopVia2, supply, factor), 5);
-    assert_eq!((plan.vcc_feed.width(), plan.vcc_feed.height()), (3_860, 3 * 1_960));
+    assert_eq!(
+        (plan.vcc_feed.width(), plan.vcc_feed.height()),
+        (3_860, 3 * 1_960)
+    );
     let report = check(&gds, mixer::CORE, &limits(), &branches).unwrap();
     let cuts = report
         .sections()

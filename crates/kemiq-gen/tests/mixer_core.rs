@@ -35,10 +35,9 @@ fn nm(line: &str, key: &str) -> i64 {
 
 #[test]
 fn core_ports_are_those_of_the_signoff_configuration() {
-    let config = fs::read_to_string(
-        Path::new(env!("CARGO_MANIFEST_DIR")).join("../../signoff/kemiq.toml"),
-    )
-    .unwrap();
+    let config =
+        fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("../../signoff/kemiq.toml"))
+            .unwrap();
     let block = config
         .split("[[cell]]")
         .find(|b| b.contains(&format!("name = \"{}\"", mixer::CORE)))
@@ -77,7 +76,10 @@ fn every_port_is_labelled_on_metal_in_the_core() {
         assert!(labels.contains(port), "no label {port} in the core");
     }
     for label in &labels {
-        assert!(ports.contains(label), "label {label} names no port of the core");
+        assert!(
+            ports.contains(label),
+            "label {label} names no port of the core"
+        );
     }
 }
 
@@ -98,7 +100,9 @@ fn core_draws_each_device_at_its_netlist_size() {
     for lo in ["lo0", "lo180", "lo90", "lo270"] {
         let cap = line(&format!("xcc_{lo}"));
         assert_eq!(nm(&cap, "w"), nm(&cap, "l"));
-        *expected.entry(format!("cmim_{}", nm(&cap, "w"))).or_default() += 1;
+        *expected
+            .entry(format!("cmim_{}", nm(&cap, "w")))
+            .or_default() += 1;
         let r = line(&format!("xrb_{lo}"));
         *expected
             .entry(format!("rppd_w{}_l{}", nm(&r, "w"), nm(&r, "l")))

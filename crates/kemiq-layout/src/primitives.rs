@@ -247,8 +247,18 @@ mod tests {
         assert_eq!(r.segments, 24, "{r:?}");
         assert!((r.ohms() - 20.0).abs() < 0.2);
         assert_eq!(Rppd::for_ohms_carrying(20.0, 1.29e-3).unwrap().segments, 9);
-        assert_eq!(Rppd::for_ohms_carrying(20.0, 0.8095e-3 * 24.0).unwrap().segments, 24);
-        assert_eq!(Rppd::for_ohms_carrying(20.0, 0.8100e-3 * 24.0).unwrap().segments, 25);
+        assert_eq!(
+            Rppd::for_ohms_carrying(20.0, 0.8095e-3 * 24.0)
+                .unwrap()
+                .segments,
+            24
+        );
+        assert_eq!(
+            Rppd::for_ohms_carrying(20.0, 0.8100e-3 * 24.0)
+                .unwrap()
+                .segments,
+            25
+        );
         assert!(Rppd::for_ohms_carrying(20.0, 0.8095e-3 * 32.0).is_ok());
         assert!(Rppd::for_ohms_carrying(20.0, 0.8100e-3 * 32.0).is_err());
         for bad in [0.0, -1.0, f64::NAN] {

@@ -350,7 +350,10 @@ fn devices(file: &Path) -> Result<(), GenError> {
         requests.extend(spiral.devices());
     }
     let core = MixerCore::new(cell, BiasDesign::default())?;
-    for request in mixer_layout::core_devices(&core)?.into_iter().chain(tail_cell(&cell)?.devices()) {
+    for request in mixer_layout::core_devices(&core)?
+        .into_iter()
+        .chain(tail_cell(&cell)?.devices())
+    {
         if !requests.contains(&request) {
             requests.push(request);
         }
@@ -527,8 +530,12 @@ fn core_layout(
     let gilbert_library = cell.layout(&devices.devices, &limits, &loads)?;
     let tail = tail_cell(cell)?.layout(&devices.devices, &limits, &loads)?;
     let bias_currents = mixer_bias::Currents::load(bias_currents)?;
-    let (bias_library, routed) =
-        mixer_bias::drawn(sized.block.core(), &devices.devices, &bias_currents, &limits)?;
+    let (bias_library, routed) = mixer_bias::drawn(
+        sized.block.core(),
+        &devices.devices,
+        &bias_currents,
+        &limits,
+    )?;
     let bias = mixer_layout::BiasCell {
         library: &bias_library,
         routed: &routed,

@@ -190,7 +190,8 @@ pub fn stand_in_bias() -> (gds21::GdsLibrary, kemiq_layout::channel::Routed) {
     let mut tracks = Vec::new();
     for (net, y0, y1, current) in pins {
         let pin = Rect::new(0, y0, 2000, y1);
-        cell.elems.push(rect(kemiq_layout::layers::METAL3.drawing, pin));
+        cell.elems
+            .push(rect(kemiq_layout::layers::METAL3.drawing, pin));
         routed_pins.push((net.to_string(), pin));
         tracks.push(Track {
             net: net.to_string(),
@@ -313,7 +314,6 @@ pub fn built_core(test: &str) -> (PathBuf, PathBuf, CoreLayout, Wiring) {
     let wiring = mixer_wires::wiring(&layout.plan, &cell_paths).unwrap();
     (dir, gds, layout, wiring)
 }
-
 
 /// The block sized on both extracted Gilbert cells at commit 0528f10, 69.10 fF each.
 pub fn sized_block(dir: &std::path::Path, core: MixerCore) -> Mixer {
