@@ -38,7 +38,7 @@ Circuit
 
 Every transistor in the signal path and the tail is an npn13G2 with Nx = 10, several in parallel so that the devices' own contacts carry their DC within the current-density rule (design review P1). A data, cell-select or tail transistor carries the whole tail and is three devices. A quad transistor is two devices, because its pair splits the tail whether the LO runs or stops, so its DC is half the tail (design review W6). Each output node then holds the collectors of eight quad devices, four from each Gilbert cell, and the conducting quad device runs at about 0.75 mA per emitter at the LO crest. The tail has a 20 ohm rppd in its emitters, drawn as 24 bars of 2 um in parallel (m=24). The bars are sized for their head contacts, which are the tighter limit. Each head of a 2 um bar holds five contacts of 0.3 mA, which carry 0.81 mA derated to 125 °C, so 18.75 mA needs 24 bars where the rppd rating alone would need 15.
 
-The tail current comes from a reference that mirrors into the tail through a 1 to 30 emitter ratio, with 600 ohm and 20 ohm of degeneration and a thick-oxide NMOS follower as beta helper. The reference current is (k VBE + PTAT)/R. A PTAT core (npn13G2 of Nx = 1 and Nx = 8 with 269 ohm, a thick-oxide PMOS mirror, start-up through 100 kohm and two kick capacitors) drives 2.5 times its current through a 560 ohm drop onto a VBE multiplier (6.6 kohm over 10 kohm), and the sum is turned into a current by an npn13G2 over 1.76 kohm. At the typical corner the reference voltage across that resistor is 0.90 V, of which 0.34 V is the PTAT drop (38 percent). That share, against the weak temperature slope of VBE at the hbt corners and the rppd corners, holds the tail within 6 percent of its nominal over the three corners and 3.0 to 3.6 V. The resistor was 1.8 kohm until the tail resistor's bars were reshaped for their head contacts (24 bars of 3.435 um in place of 15 of 2.045 um). The shorter bars had held the tail a little higher at slow_hot, and with the new ones pout_lscale fell from 0.02 to -0.03 dBm at slow_hot with every spiral 7 percent low (the states bench on the schematic at that corner alone, both netlists, 2026-12-21). At 1.76 kohm the tail is 2.3 percent higher, pout_lscale reads 0.12 dBm there, and the tail stays within 14.26 to 16.07 mA over the corners and the supply range (``signoff run --only spec`` on the netlist of commit e575a2b, 2026-12-21). Cascodes biased by two diodes, each with 1 kohm of rppd above it (``rgate_drop`` over the PTAT core's cascode, and the drops over the reference cascode and the V-to-I device), keep the reference's npn13G2 within 1.6 V over the crossings of the operating range (Crossings).
+The tail current comes from a reference that mirrors into the tail through a 1 to 30 emitter ratio, with 600 ohm and 20 ohm of degeneration and a thick-oxide NMOS follower as beta helper. The reference current is (k VBE + PTAT)/R. A PTAT core (npn13G2 of Nx = 1 and Nx = 8 with 269 ohm, a thick-oxide PMOS mirror, start-up through 100 kohm and two kick capacitors) drives 2.5 times its current through a 560 ohm drop onto a VBE multiplier (6.6 kohm over 10 kohm), and the sum is turned into a current by an npn13G2 over 1.76 kohm. At the typical corner the reference voltage across that resistor is 0.90 V, of which 0.34 V is the PTAT drop (38 percent). That share, against the weak temperature slope of VBE at the hbt corners and the rppd corners, holds the tail within 6 percent of its nominal over the three corners and 3.0 to 3.6 V. The resistor was 1.8 kohm until the tail resistor's bars were reshaped for their head contacts (24 bars of 3.435 um in place of 15 of 2.045 um). The shorter bars had held the tail a little higher at slow_hot, and with the new ones pout_lscale fell from 0.02 to -0.03 dBm at slow_hot with every spiral 7 percent low (the states bench on the schematic at that corner alone, both netlists, 2026-12-21). At 1.76 kohm, 2.3 percent lower, the tail rises by 1.3 to 2.1 percent, pout_lscale reads 0.12 dBm there, and the tail stays within 14.26 to 16.07 mA over the corners and the supply range (``signoff run --only spec`` on the netlist of commit e575a2b, 2026-12-21). Cascodes biased by two diodes, each with 1 kohm of rppd above it (``rgate_drop`` over the PTAT core's cascode, and the drops over the reference cascode and the V-to-I device), keep the reference's npn13G2 within 1.6 V over the crossings of the operating range (Crossings).
 
 The beta helper drives the tail bases through 250 ohm, and ``cdecouple`` (6 pF) decouples them. This is the capacitor of design review M2. In a wake run at slow_hot and 3.0 V the tail bases approach their final level with a time constant of 1.84 ns, fitted from 20 to 2 percent of the remaining step, after the reference and the helper have settled within 2.2 ns of en (the wake bench's deck with the tail base, helper and reference nodes written out, 2026-12-20).
 
