@@ -8,6 +8,9 @@ CARGO ?= cargo
 KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 KEMIQ := target/release/kemiq
+# the unit tests' build; CI puts it outside the project, because signoff copies the project
+# with all its built files for each fault, and the debug build is most of its size
+UNIT_TARGET_DIR ?= target
 
 # the kit's PCell library writes its preprocessed modules under fixed names in TMPDIR, so
 # every KLayout run of the project gets a folder of its own
@@ -139,7 +142,7 @@ coupling: $(KEMIQ)
 	$(KEMIQ) coupling build/signoff/kemiq/netlists/kemiq_gilbert.spice
 
 unit: | kit
-	$(CARGO) test --locked --workspace
+	$(CARGO) test --locked --workspace --target-dir $(UNIT_TARGET_DIR)
 
 # the DC of every device pin of the mixer core at each corner at 3.0 V and 3.6 V, which sizes
 # kemiq_mixer_bias; the table is committed, so no build runs this

@@ -21,7 +21,7 @@ The quadrature hybrid is laid out and signed off whole: `kemiq_hybrid_core` hold
 
 `make` builds the views in two steps. `kemiq build` writes `kemiq_gilbert`, `kemiq_mixer_tail` and the spiral cells, and once `signoff extract` has extracted `kemiq_gilbert` into `build/extracted/kemiq_gilbert.spice`, `kemiq mixer` writes the mixer block's netlists from it and draws `kemiq_mixer_core`. `kemiq mixer-bias` writes the bias cell on its own for its sign-off. `data/bias_currents.txt` comes from the schematic (`make bias-currents`), so a change of the bias network needs that target and then `make views` again.
 
-`.ci/run` installs what CI needs and calls `make test`. `make currents`, which `make test` runs, holds every built cell to the project's current-density rule (`doc/current_density.rst`), the channel of kemiq_mixer_bias at the currents of `data/bias_currents.txt`, and the wires that kemiq_mixer_core draws itself at the largest DC of each. The spiral cells carry no DC in any built block and report their capacity. `make wires`, also run by `make test`, computes the partial self-inductance of the TopMetal2 paths of kemiq_gilbert from the drawn geometry, because Magic extracts no inductance. The paths of two device groups to the same kind of port must differ by less than 2 % of the tuned load, half the drawn inductance from outp to outn, which `kemiq mixer` writes to `build/tuned_load.txt`. A miss held by a row `own:wire_inductance:kemiq_gilbert` of `signoff/pending` is printed and passes. The same target runs the check on kemiq_mixer_core, whose paths run on from each Gilbert cell's ports to the spiral terminals, and also holds each whole path to 5 % of the tuned load. It writes every path's inductance to `build/wire_inductance.txt`, and a miss passes only under a row `own:wire_inductance:kemiq_mixer_core` (`doc/mixer.rst`, Wire inductance of the core). `make resistance`, also run by `make test`, prints the estimated resistance of the wires from each npn13G2 pin of kemiq_gilbert to its port and judges nothing. `make coupling`, also run by `make test` after sign-off, prints the coupling of each net of kemiq_gilbert to both halves of every differential pair in the extracted netlist. `make test` then prints `kemiq core-wiring` on the extracted core and fails only where a net has no capacitor or the netlist cannot be read. `make extracted-cells`, also run by `make test`, runs the states bench on kemiq_mixer with the extracted kemiq_gilbert in both cells and the spirals' plates at every corner, with every spiral inductance 7 % low, nominal and 7 % high. It fails when the tank or the output power misses its row, the output power at slow_hot keeps less than 1.5 dB of margin, or the tank at the typical corner lies more than 3 % from the tank by hand that `kemiq mixer` writes to `build/tank_hand.txt`, unless a row `own:study:FIGURE` of `signoff/pending` holds the miss (`doc/mixer.rst`, On the extracted Gilbert cells). `make extracted-core`, which `make test` does not run, runs that study and then `benches/extracted_core.sh`, the same bench with the extracted kemiq_mixer_core in the block at lscale 1, and prints its tank and output power beside the study's. It judges nothing, but a run that fails or prints no figure fails it (`doc/mixer.rst`, Extraction of the core).
+`.ci/run` installs what CI needs and calls `make test`. It sets `UNIT_TARGET_DIR` to a folder under `$TMPDIR`, so that the unit tests' debug build (about 2 GB) lies outside the project: signoff's faults check copies the project with its built files once for each fault, and a CI run on record ran out of disk in those copies. `make currents`, which `make test` runs, holds every built cell to the project's current-density rule (`doc/current_density.rst`), the channel of kemiq_mixer_bias at the currents of `data/bias_currents.txt`, and the wires that kemiq_mixer_core draws itself at the largest DC of each. The spiral cells carry no DC in any built block and report their capacity. `make wires`, also run by `make test`, computes the partial self-inductance of the TopMetal2 paths of kemiq_gilbert from the drawn geometry, because Magic extracts no inductance. The paths of two device groups to the same kind of port must differ by less than 2 % of the tuned load, half the drawn inductance from outp to outn, which `kemiq mixer` writes to `build/tuned_load.txt`. A miss held by a row `own:wire_inductance:kemiq_gilbert` of `signoff/pending` is printed and passes. The same target runs the check on kemiq_mixer_core, whose paths run on from each Gilbert cell's ports to the spiral terminals, and also holds each whole path to 5 % of the tuned load. It writes every path's inductance to `build/wire_inductance.txt`, and a miss passes only under a row `own:wire_inductance:kemiq_mixer_core` (`doc/mixer.rst`, Wire inductance of the core). `make resistance`, also run by `make test`, prints the estimated resistance of the wires from each npn13G2 pin of kemiq_gilbert to its port and judges nothing. `make coupling`, also run by `make test` after sign-off, prints the coupling of each net of kemiq_gilbert to both halves of every differential pair in the extracted netlist. `make test` then prints `kemiq core-wiring` on the extracted core and fails only where a net has no capacitor or the netlist cannot be read. `make extracted-cells`, also run by `make test`, runs the states bench on kemiq_mixer with the extracted kemiq_gilbert in both cells and the spirals' plates at every corner, with every spiral inductance 7 % low, nominal and 7 % high. It fails when the tank or the output power misses its row, the output power at slow_hot keeps less than 1.5 dB of margin, or the tank at the typical corner lies more than 3 % from the tank by hand that `kemiq mixer` writes to `build/tank_hand.txt`, unless a row `own:study:FIGURE` of `signoff/pending` holds the miss (`doc/mixer.rst`, On the extracted Gilbert cells). `make extracted-core`, which `make test` does not run, runs that study and then `benches/extracted_core.sh`, the same bench with the extracted kemiq_mixer_core in the block at lscale 1, and prints its tank and output power beside the study's. It judges nothing, but a run that fails or prints no figure fails it (`doc/mixer.rst`, Extraction of the core).
 
 ## Tools
 
