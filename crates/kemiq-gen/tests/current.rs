@@ -15,7 +15,7 @@ use kemiq_layout::layers::{self, METAL2};
 use kemiq_layout::rules::{Conductor, Heating, Limits};
 
 mod common;
-use common::{rect, run_dir, stand_in_npn};
+use common::{every_section_drawn, rect, run_dir, section, stand_in_npn};
 
 const TOP: &str = "top";
 
@@ -618,16 +618,8 @@ fn gilbert_branches_find_every_section_in_the_layout() {
         };
         assert!((b.current - expected).abs() < 1e-12, "{}", b.name);
     }
-    for r in report.sections() {
-        assert!(r.drawn > 0.0, "{} {} finds nothing", r.branch, r.section);
-    }
-    let figure = |branch: &str, section: &str| {
-        report
-            .sections()
-            .iter()
-            .find(|r| r.branch == branch && r.section == section)
-            .unwrap_or_else(|| panic!("no {branch} {section}"))
-    };
+    every_section_drawn(&report);
+    let figure = |branch: &str, name: &str| section(&report, branch, name);
     assert_eq!(figure("xq1_1.c", "contact bars").drawn, 50.0);
     assert_eq!(figure("xq1_1.e", "emitter Via1").drawn, 80.0);
     assert_eq!(figure("xq1_1.c", "TopVia2").drawn, 2.0);

@@ -3,7 +3,6 @@ use std::path::{Path, PathBuf};
 
 use kemiq_gen::gilbert::{GilbertCell, PORTS as GILBERT_PORTS};
 use kemiq_gen::mixer::{BiasDesign, Mixer, MixerCore, PORTS, QUAD_DIVIDER_CURRENT, SPIRAL_PORTS};
-use kemiq_gen::mixer_sizing::{self, MixerSpec};
 use kemiq_layout::primitives::Rppd;
 use kemiq_spiral::deck;
 
@@ -192,18 +191,7 @@ fn bias_value_just_past_a_kit_limit_is_refused() {
 
 fn sized_block(test: &str) -> (Mixer, PathBuf) {
     let run = run_dir(test);
-    let cell = GilbertCell::default();
-    let spec = MixerSpec {
-        frequency: kemiq_eq::CARRIER_HZ,
-        tail_current: cell.tail_current(),
-        quad_devices: cell.quad_devices(),
-        emitters: cell.quad().emitters(),
-        vce: kemiq_gen::gilbert::QUAD_VCE,
-        // both extracted Gilbert cells at commit 0528f10, 69.10 fF each
-        node_capacitance: 138.2e-15,
-    };
-    let sizing = mixer_sizing::size(&run, &spec).expect("sizing");
-    (Mixer::new(core(), &sizing).unwrap(), run)
+    (common::sized_block(&run, core()), run)
 }
 
 #[test]

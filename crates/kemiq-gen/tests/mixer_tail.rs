@@ -12,7 +12,7 @@ use kemiq_layout::geom::Rect;
 use kemiq_layout::layers::{self, Layer, METAL1};
 
 mod common;
-use common::{limits, loads, rect, run_dir, stand_in_npn};
+use common::{every_section_drawn, limits, loads, rect, run_dir, section, stand_in_npn};
 
 fn core_netlist() -> String {
     MixerCore::new(GilbertCell::default(), BiasDesign::default())
@@ -295,16 +295,8 @@ fn branches_cover_every_device_trunk_pad_and_resistor_row() {
     }
     assert_eq!(branches.len(), 27 + 6 + 3 + 2 + 48 + 6);
 
-    for r in report.sections() {
-        assert!(r.drawn > 0.0, "{} {} finds nothing", r.branch, r.section);
-    }
-    let figure = |branch: &str, section: &str| {
-        report
-            .sections()
-            .iter()
-            .find(|r| r.branch == branch && r.section == section)
-            .unwrap_or_else(|| panic!("no {branch} {section}"))
-    };
+    every_section_drawn(&report);
+    let figure = |branch: &str, name: &str| section(&report, branch, name);
     assert_eq!(figure("xrtail row 1 upper 1", "contact bar").drawn, 5.0);
     assert_eq!(figure("xqtail_1.c", "contact bars").drawn, 50.0);
     assert_eq!(figure("xqtail_1.e", "TopVia2").drawn, 2.0);

@@ -4,6 +4,7 @@ use std::fs;
 use std::path::PathBuf;
 
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+use kemiq_check::current::{Report, SectionResult};
 use kemiq_check::wires::Wiring;
 use kemiq_gen::gilbert::{self, GilbertCell};
 use kemiq_gen::mixer::{BiasDesign, Mixer, MixerCore};
@@ -315,7 +316,7 @@ pub fn built_core(test: &str) -> (PathBuf, PathBuf, CoreLayout, Wiring) {
     (dir, gds, layout, wiring)
 }
 
-/// The block sized on both extracted Gilbert cells at commit 0528f10, 69.10 fF each.
+// the block sized on both extracted Gilbert cells at commit 0528f10, 69.10 fF each
 pub fn sized_block(dir: &std::path::Path, core: MixerCore) -> Mixer {
     let cell = GilbertCell::default();
     let spec = MixerSpec {
@@ -328,4 +329,19 @@ pub fn sized_block(dir: &std::path::Path, core: MixerCore) -> Mixer {
     };
     let sizing = mixer_sizing::size(&dir.join("size"), &spec).expect("sizing");
     Mixer::new(core, &sizing).unwrap()
+}
+
+// every section of the report finds drawn metal
+pub fn every_section_drawn(report: &Report) {
+    for r in report.sections() {
+        assert!(r.drawn > 0.0, "{} {} finds nothing", r.branch, r.section);
+    }
+}
+
+pub fn section<'a>(report: &'a Report, branch: &str, section: &str) -> &'a SectionResult {
+    report
+        .sections()
+        .iter()
+        .find(|r| r.branch == branch && r.section == section)
+        .unwrap_or_else(|| panic!("no {branch} {section}"))
 }
