@@ -20,6 +20,7 @@ use kemiq_gen::mixer_tail::{self, TailCell};
 use kemiq_gen::mixer_wires;
 use kemiq_gen::spiral;
 use kemiq_gen::GenError;
+use kemiq_layout::device::DeviceRequest;
 use kemiq_layout::rules::Limits;
 use kemiq_layout::thermal;
 use kemiq_layout::wrap;
@@ -336,6 +337,12 @@ fn write(path: &Path, bytes: &[u8]) -> Result<(), GenError> {
     })
 }
 
+fn save_gds(library: &gds21::GdsLibrary, gds: &Path) -> Result<(), GenError> {
+    library
+        .save(gds)
+        .map_err(|e| GenError::Layout(format!("writing {}: {e}", gds.display())))
+}
+
 fn write_include(path: &Path, process: &Process) -> Result<(), GenError> {
     let text =
         subckt::include_text(process, CARRIER_HZ).map_err(|e| GenError::Param(e.to_string()))?;
@@ -344,42 +351,40 @@ fn write_include(path: &Path, process: &Process) -> Result<(), GenError> {
 
 fn devices(file: &Path) -> Result<(), GenError> {
     let cell = GilbertCell::default();
-    let mut text = String::new();
+    let core = MixerCore::new(cell, BiasDesign::default())?;
     let mut requests = cell.devices();
     for spiral in spiral::first_cells()? {
         requests.extend(spiral.devices());
     }
-    let core = MixerCore::new(cell, BiasDesign::default())?;
-    for request in mixer_layout::core_devices(&core)?
-        .into_iter()
-        .chain(tail_cell(&cell)?.devices())
-    {
-        if !requests.contains(&request) {
-            requests.push(request);
-        }
-    }
-    for request in hybrid_design(Path::new(HYBRID_WIRING))?.devices()? {
-        if !requests.contains(&request) {
-            requests.push(request);
-        }
-    }
+    add_new(&mut requests, mixer_layout::core_devices(&core)?);
+    add_new(&mut requests, tail_cell(&cell)?.devices());
+    add_new(
+        &mut requests,
+        hybrid_design(Path::new(HYBRID_WIRING))?.devices()?,
+    );
 
     // the bias network: every device line of the mixer core but its Gilbert cells
-    let netlist = MixerCore::new(cell, BiasDesign::default())?.netlist()?;
+    let netlist = core.netlist()?;
     let bias: Vec<&str> = netlist
         .lines()
         .filter(|line| line.starts_with('x') && !line.ends_with(gilbert::CELL))
         .collect();
-    for request in wrap::requests(&bias)? {
-        if !requests.contains(&request) {
-            requests.push(request);
-        }
-    }
+    add_new(&mut requests, wrap::requests(&bias)?);
+
+    let mut text = String::new();
     for request in requests {
         text.push_str(&request.line());
         text.push('\n');
     }
     write(file, text.as_bytes())
+}
+
+fn add_new(requests: &mut Vec<DeviceRequest>, more: impl IntoIterator<Item = DeviceRequest>) {
+    for request in more {
+        if !requests.contains(&request) {
+            requests.push(request);
+        }
+    }
 }
 
 /// The branch loads of the Gilbert cell, with the self-heating of npn13G2 from the kit's
@@ -427,9 +432,7 @@ fn build(device_dir: &Path, limits: &Path, out: &Path) -> Result<(), GenError> {
     let loads = gilbert_loads(&cell)?;
     let library = cell.layout(device_dir, &limits, &loads)?;
     let gds = out.join(format!("{}.gds", gilbert::CELL));
-    library
-        .save(&gds)
-        .map_err(|e| GenError::Layout(format!("writing {}: {e}", gds.display())))?;
+    save_gds(&library, &gds)?;
     println!(
         "{}: tail {:.1} mA, quad Nx = {}, data Nx = {}",
         gilbert::CELL,
@@ -444,10 +447,7 @@ fn build(device_dir: &Path, limits: &Path, out: &Path) -> Result<(), GenError> {
         tail.netlist().as_bytes(),
     )?;
     let gds = out.join(format!("{}.gds", mixer_tail::CELL));
-    tail.layout(device_dir, &limits, &loads)?
-        .library
-        .save(&gds)
-        .map_err(|e| GenError::Layout(format!("writing {}: {e}", gds.display())))?;
+    save_gds(&tail.layout(device_dir, &limits, &loads)?.library, &gds)?;
     println!(
         "{}: {} tail resistor bars",
         mixer_tail::CELL,
@@ -470,10 +470,7 @@ fn build(device_dir: &Path, limits: &Path, out: &Path) -> Result<(), GenError> {
         )?;
         let layout = spiral.layout(device_dir)?;
         let gds = out.join(format!("{name}.gds"));
-        layout
-            .library
-            .save(&gds)
-            .map_err(|e| GenError::Layout(format!("writing {}: {e}", gds.display())))?;
+        save_gds(&layout.library, &gds)?;
         println!(
             "{name}: {}, d = {} nm as the kit's LVS deck measures it, shield over {:.1} % of the IND marker",
             spiral.device_name(),
@@ -553,6 +550,23 @@ fn core_layout(
     Ok((core, paths))
 }
 
+/// The core's layout on the plan that `kemiq mixer` draws from the same inputs, checked to be
+/// the one drawn in `gds`.
+fn drawn_core(
+    devices: &DeviceOptions,
+    wiring: &Path,
+    bias_currents: &Path,
+    gds: &Path,
+) -> Result<(CoreLayout, Vec<PortPath>), GenError> {
+    // the sizing runs go to a scratch folder, so that the views stay as kemiq mixer left them
+    let run = std::env::temp_dir().join(format!("kemiq-core-{}", std::process::id()));
+    let sized = sized_mixer(wiring, &run);
+    let _ = fs::remove_dir_all(&run);
+    let (core, paths) = core_layout(&sized?, devices, bias_currents)?;
+    core.drawn_in(gds)?;
+    Ok((core, paths))
+}
+
 /// The mixer block's schematics, the tuned load sized on the output wiring of the extracted
 /// kemiq_gilbert in `wiring`, both cells of the block alike.
 fn mixer_views(
@@ -584,9 +598,7 @@ fn mixer_views(
 
     let (core, _) = core_layout(&sized, devices, bias_currents)?;
     let gds = out.join(format!("{}.gds", mixer::CORE));
-    core.library
-        .save(&gds)
-        .map_err(|e| GenError::Layout(format!("writing {}: {e}", gds.display())))?;
+    save_gds(&core.library, &gds)?;
 
     let tuned = &sizing.tuned_load;
     let across = tuned.across.as_ref().map_or("none".to_string(), |spiral| {
@@ -657,9 +669,7 @@ fn mixer_bias_views(
         mixer_bias::schematic(&devices).as_bytes(),
     )?;
     let gds = out.join(format!("{}.gds", mixer_bias::CELL));
-    library
-        .save(&gds)
-        .map_err(|e| GenError::Layout(format!("writing {}: {e}", gds.display())))?;
+    save_gds(&library, &gds)?;
     println!(
         "{}: {} devices, {:.2} x {:.2} um, {} tracks",
         mixer_bias::CELL,
@@ -704,9 +714,7 @@ fn hybrid_views(
     let drawn = design.layout(device_dir)?;
     for (name, structs) in [(hybrid::CORE, drawn.core), (hybrid::BLOCK, drawn.block)] {
         let gds = out.join(format!("{name}.gds"));
-        kemiq_layout::cell::library(structs)
-            .save(&gds)
-            .map_err(|e| GenError::Layout(format!("writing {}: {e}", gds.display())))?;
+        save_gds(&kemiq_layout::cell::library(structs), &gds)?;
     }
 
     let values = &design.values;
@@ -882,12 +890,15 @@ fn mixer_bias_currents(
     let branches = mixer_bias::branches(&routed);
     let report = current::check(gds, mixer_bias::CELL, &limits, &branches)?;
     print!("{}", report.table());
+    print_checked(report.sections().len(), started);
+    Ok(report.verdict()?)
+}
+
+fn print_checked(sections: usize, started: std::time::Instant) {
     println!(
-        "checked {} sections in {:.1} ms",
-        report.sections().len(),
+        "checked {sections} sections in {:.1} ms",
         started.elapsed().as_secs_f64() * 1e3
     );
-    Ok(report.verdict()?)
 }
 
 fn currents(cell_name: &str, device_dir: &Path, limits: &Path, gds: &Path) -> Result<(), GenError> {
@@ -916,11 +927,7 @@ fn currents(cell_name: &str, device_dir: &Path, limits: &Path, gds: &Path) -> Re
         let branches = spiral.branches(device_dir)?;
         let report = current::capacity(gds, cell_name, &limits, &branches)?;
         print!("{}", report.table());
-        println!(
-            "checked {} sections in {:.1} ms",
-            report.sections().len(),
-            started.elapsed().as_secs_f64() * 1e3
-        );
+        print_checked(report.sections().len(), started);
         return Ok(report.verdict()?);
     }
 
@@ -957,11 +964,7 @@ fn currents(cell_name: &str, device_dir: &Path, limits: &Path, gds: &Path) -> Re
     };
     let report = current::check(gds, cell_name, &limits, &branches)?;
     print!("{}", report.table());
-    println!(
-        "checked {} sections in {:.1} ms",
-        report.sections().len(),
-        started.elapsed().as_secs_f64() * 1e3
-    );
+    print_checked(report.sections().len(), started);
     Ok(report.verdict()?)
 }
 
@@ -976,12 +979,7 @@ fn core_currents(
     let started = std::time::Instant::now();
     let limits = Limits::load(&devices.limits)?;
 
-    // the sizing runs go to a scratch folder, so that the views stay as kemiq mixer left them
-    let run = std::env::temp_dir().join(format!("kemiq-currents-{}", std::process::id()));
-    let sized = sized_mixer(wiring, &run);
-    let _ = fs::remove_dir_all(&run);
-    let (core, _) = core_layout(&sized?, devices, bias_currents)?;
-    core.drawn_in(gds)?;
+    let (core, _) = drawn_core(devices, wiring, bias_currents, gds)?;
     let currents = &core.plan.currents;
     println!(
         "{}: tail {:.3} mA, {:.3} mA per output, {:.3} mA on the vcc feed with the bias cell's \
@@ -1074,12 +1072,7 @@ fn core_wires(
     let tuned_load = wires::read_tuned_load(tuned_load)?;
     let process = Process::from_env().map_err(|e| GenError::Param(e.to_string()))?;
 
-    // the sizing runs go to a scratch folder, so that the views stay as kemiq mixer left them
-    let run = std::env::temp_dir().join(format!("kemiq-wires-{}", std::process::id()));
-    let sized = sized_mixer(wiring, &run);
-    let _ = fs::remove_dir_all(&run);
-    let (core, cell_paths) = core_layout(&sized?, devices, bias_currents)?;
-    core.drawn_in(gds)?;
+    let (core, cell_paths) = drawn_core(devices, wiring, bias_currents, gds)?;
     let paths = mixer_wires::wiring(&core.plan, &cell_paths)?;
 
     let result = wires::check_wiring(gds, mixer::CORE, &process.stack, &paths, tuned_load);
