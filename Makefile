@@ -8,8 +8,7 @@ CARGO ?= cargo
 KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 KEMIQ := target/release/kemiq
-# the unit tests' build; CI puts it outside the project, because signoff copies the project
-# with all its built files for each fault, and the debug build is most of its size
+# the unit tests' build folder, which CI puts outside the project (.ci/run)
 UNIT_TARGET_DIR ?= target
 
 # the kit's PCell library writes its preprocessed modules under fixed names in TMPDIR, so

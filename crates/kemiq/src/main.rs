@@ -66,7 +66,7 @@ enum Command {
         #[command(flatten)]
         devices: DeviceOptions,
         /// Largest DC current of each bias device pin.
-        #[arg(long, value_name = "FILE", default_value = "data/bias_currents.txt")]
+        #[arg(long, value_name = "FILE", default_value = BIAS_CURRENTS)]
         bias_currents: PathBuf,
         /// Folder to write the schematics and the core's layout to.
         #[arg(long, value_name = "DIR", default_value = "build")]
@@ -189,7 +189,7 @@ enum Command {
         #[arg(long, value_name = "FILE", default_value = "build/wire_inductance.txt")]
         figures: PathBuf,
         /// Largest DC current of each bias device pin, which the core's bias cell is drawn for.
-        #[arg(long, value_name = "FILE", default_value = "data/bias_currents.txt")]
+        #[arg(long, value_name = "FILE", default_value = BIAS_CURRENTS)]
         bias_currents: PathBuf,
         /// Layout that holds the built cell.
         gds: PathBuf,
