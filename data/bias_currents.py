@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-# Writes data/bias_currents.txt: the DC current of every device pin of kemiq_mixer_core at an
-# operating point of the supply bench, at each corner of signoff/kemiq.limits.toml at 3.0 V
-# and 3.6 V. Needs the views of make views in build/.
 import os
 import shutil
 import subprocess
@@ -13,7 +10,6 @@ ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "data" / "bias_currents.txt"
 RUN = ROOT / "build" / "bias_currents"
 SUPPLIES = (3.0, 3.6)
-CORNERS = ("tt", "slow_hot", "fast_cold")
 
 # the pins of each kind of device in the order of its instance line; the last node of an
 # npn13G2 and of an rppd is the substrate, which the layout ties as vss
@@ -35,6 +31,25 @@ def read(path):
     if not path.is_file():
         fail(f"{path.relative_to(ROOT)} not found; run make views first")
     return path.read_text()
+
+
+def corners_of(text):
+    """Every corner of the limits file, in its order."""
+    try:
+        corners = tomllib.loads(text).get("corner", [])
+    except tomllib.TOMLDecodeError as error:
+        fail(f"signoff/kemiq.limits.toml: {error}")
+    if not corners:
+        fail("signoff/kemiq.limits.toml has no corner")
+    for corner in corners:
+        missing = [key for key in ("name", "process", "temp") if key not in corner]
+        if missing:
+            fail(f"a corner of signoff/kemiq.limits.toml has no {' and no '.join(missing)}")
+    names = [corner["name"] for corner in corners]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        fail(f"signoff/kemiq.limits.toml names the corner {', '.join(repeated)} twice")
+    return corners
 
 
 def corner_libraries(corner):
@@ -78,7 +93,7 @@ def sensed_core(text):
             continue
         pins = PINS[model]
         nodes = fields[1 : 1 + len(pins)]
-        if fields[1 + len(pins)] != model:
+        if len(fields) < 2 + len(pins) or fields[1 + len(pins)] != model:
             fail(f"'{line}' has not the {len(pins)} nodes of {model}")
         inner = []
         for pin, node in zip(pins, nodes):
@@ -165,11 +180,7 @@ def main():
     if shutil.which("ngspice") is None:
         fail("ngspice is not installed")
 
-    limits = tomllib.loads(read(ROOT / "signoff" / "kemiq.limits.toml"))
-    corners = {c["name"]: c for c in limits.get("corner", [])}
-    missing = [name for name in CORNERS if name not in corners]
-    if missing:
-        fail(f"signoff/kemiq.limits.toml has no corner {', '.join(missing)}")
+    corners = corners_of(read(ROOT / "signoff" / "kemiq.limits.toml"))
 
     core, sensed = sensed_core(read(ROOT / "build" / "kemiq_mixer_core.spice"))
     cells = read(ROOT / "build" / "kemiq_gilbert.spice") + core + read(ROOT / "build" / "kemiq_mixer.spice")
@@ -179,10 +190,10 @@ def main():
     RUN.mkdir(parents=True)
     (RUN / "cells.spice").write_text(cells)
     runs = []
-    for name in CORNERS:
+    for corner in corners:
         for vdd in SUPPLIES:
-            label = f"{name}_{vdd:.1f}"
-            currents = run(label, deck(corners[name], vdd, sensed))
+            label = f"{corner['name']}_{vdd:.1f}"
+            currents = run(label, deck(corner, vdd, sensed))
             absent = [f"{i}.{p}" for i, p, _ in sensed if (i, p) not in currents]
             if absent:
                 fail(f"no current for {', '.join(absent[:5])} at {label}")
