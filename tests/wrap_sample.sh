@@ -9,8 +9,8 @@ cd "$(dirname "$0")/.."
 netlist=${1:-build/kemiq_mixer_core.spice}
 run=build/tests/wrap_sample
 cells=(kemiq_wrap_sample kemiq_wrap_highest)
-[ -f "$netlist" ] || { echo "wrap_sample: no $netlist (make views writes it)"; exit 1; }
-[ -n "${PDK_ROOT:-}" ] || { echo "wrap_sample: PDK_ROOT is not set"; exit 1; }
+[ -f "$netlist" ] || { echo "wrap_sample: no $netlist (make views writes it)" >&2; exit 1; }
+[ -n "${PDK_ROOT:-}" ] || { echo "wrap_sample: PDK_ROOT is not set" >&2; exit 1; }
 export KLAYOUT_PATH=${KLAYOUT_PATH:-$PDK_ROOT/ihp-sg13g2/libs.tech/klayout}
 
 rm -rf "$run"
@@ -36,12 +36,15 @@ for cell in "${cells[@]}"; do
     common=(-rd input="$PWD/$run/$cell.gds" -rd top_cell="$cell" -rd topcell="$cell" -rd thr=1
         -rd threads=1 -rd log=/dev/null -rd no_recommended=false)
     klayout -b -r "$deck/ihp-sg13g2.drc" "${common[@]}" -rd report="$out/back.lyrdb" \
-        -rd run_mode=flat -rd no_feol=true >"$out/back.log" 2>&1
+        -rd run_mode=flat -rd no_feol=true >"$out/back.log" 2>&1 \
+        || { cat "$out/back.log"; exit 1; }
     klayout -b -r "$deck/ihp-sg13g2.drc" "${common[@]}" -rd report="$out/front.lyrdb" \
         -rd run_mode=deep -rd no_beol=true -rd no_offgrid=true -rd no_angle=true \
-        -rd no_pin=true -rd no_forbidden=true >"$out/front.log" 2>&1
+        -rd no_pin=true -rd no_forbidden=true >"$out/front.log" 2>&1 \
+        || { cat "$out/front.log"; exit 1; }
     klayout -b -r "$deck/rule_decks/sg13g2_maximal.drc" "${common[@]}" \
-        -rd report="$out/extra.lyrdb" -rd run_mode=flat >"$out/extra.log" 2>&1
+        -rd report="$out/extra.lyrdb" -rd run_mode=flat >"$out/extra.log" 2>&1 \
+        || { cat "$out/extra.log"; exit 1; }
     reports+=("$out"/{back,front,extra}.lyrdb)
 done
 python3 - "${reports[@]}" <<'EOF'
