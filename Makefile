@@ -134,7 +134,7 @@ extracted-cells: views $(KEMIQ) | kit
 
 # the states bench with the extracted kemiq_mixer_core in the block at every corner, printed
 # beside the study on the extracted Gilbert cells; only a failed run or a missing figure fails
-extracted-core: extracted-cells
+extracted-core: extracted-cells build/extracted/kemiq_mixer_core.spice
 	benches/extracted_core.sh
 
 # the netlist comes from make signoff; a pair over 10 % is reported, not failed
