@@ -6,45 +6,23 @@ wrote into OUT beside those of the study in STUDY, at each corner of the limits 
 each LSCALE, at 3.3 V. Nothing is judged; a missing or repeated run, figure, folder or corner
 fails.
 """
-import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from judge_study import VDD, Refused, figures, limits, point  # noqa: E402
+from judge_study import VDD, Refused, limits, runs, state_figures  # noqa: E402
 
 
 def run_figures(out, corners, lscales):
     """{(corner, lscale): (f_tank_ghz, least pout_dbm)} of the states runs in OUT, exactly one
     run at each corner and each of LSCALES; runs at other values of lscale are passed over."""
-    states = Path(out) / "spec" / "states"
-    if not states.is_dir():
-        raise Refused(f"{states} is missing")
     found = {}
-    for path in sorted(states.iterdir()):
-        at = point(path.name, corners) if path.is_dir() else None
-        if at is None:
-            continue
-        corner, parameters = at
-        if parameters.get("vdd") is None or not math.isclose(parameters["vdd"], VDD):
-            raise Refused(f"{path} is not a run at {VDD} V")
-        if "lscale" not in parameters:
-            raise Refused(f"{path} names no lscale")
-        lscale = [value for value in lscales if math.isclose(parameters["lscale"], value)]
-        if not lscale:
-            continue
-        if (corner, lscale[0]) in found:
-            raise Refused(f"two states runs at {corner} lscale {lscale[0]:g} in {out}")
-        values = figures(path)
-        tanks, pouts = values.get("f_tank_ghz", []), values.get("pout_dbm", [])
-        if len(tanks) != 1 or len(pouts) != 4:
-            raise Refused(f"{path}: {len(tanks)} f_tank_ghz and {len(pouts)} pout_dbm, "
-                          "expected one and four")
-        found[corner, lscale[0]] = (tanks[0], min(pouts))
-    for corner in corners:
-        for lscale in lscales:
-            if (corner, lscale) not in found:
-                raise Refused(f"no states run at {corner} lscale {lscale:g} in {out}")
+    for (corner, lscale), paths in runs(out, corners, lscales, pass_over_others=True).items():
+        if not paths:
+            raise Refused(f"no states run at {corner} lscale {lscale:g} in {out}")
+        if len(paths) > 1:
+            raise Refused(f"two states runs at {corner} lscale {lscale:g} in {out}")
+        found[corner, lscale] = state_figures(paths[0])
     return found
 
 

@@ -113,13 +113,13 @@ def point(name, corners):
     return None
 
 
-def runs(out, corners):
-    """{(corner, lscale): run folder} of the states runs in OUT, exactly one at each corner and
-    each of LSCALES."""
+def runs(out, corners, lscales=LSCALES, pass_over_others=False):
+    """{(corner, lscale): [run folders]} of the states runs in OUT at each corner and each of
+    lscales. A run at another lscale fails, or with pass_over_others is passed over."""
     states = Path(out) / "spec" / "states"
     if not states.is_dir():
         raise Refused(f"{states} is missing")
-    found = collections.defaultdict(list)
+    found = {(corner, lscale): [] for corner in corners for lscale in lscales}
     for path in sorted(states.iterdir()):
         at = point(path.name, corners) if path.is_dir() else None
         if at is None:
@@ -129,18 +129,14 @@ def runs(out, corners):
             raise Refused(f"{path} is not a run at {VDD} V")
         if "lscale" not in parameters:
             raise Refused(f"{path} names no lscale")
-        lscale = [value for value in LSCALES if math.isclose(parameters["lscale"], value)]
+        lscale = [value for value in lscales if math.isclose(parameters["lscale"], value)]
+        if not lscale and pass_over_others:
+            continue
         if not lscale:
             raise Refused(f"{path} is at lscale {parameters['lscale']:g}, not one of "
-                          f"{', '.join(f'{value:g}' for value in LSCALES)}")
+                          f"{', '.join(f'{value:g}' for value in lscales)}")
         found[at[0], lscale[0]].append(path)
-    for corner in corners:
-        for lscale in LSCALES:
-            count = len(found[corner, lscale])
-            if count != 1:
-                raise Refused(f"{count} states runs at {corner} lscale {lscale:g} in {out}, "
-                              "expected one")
-    return {at: paths[0] for at, paths in found.items()}
+    return found
 
 
 def figures(run):
@@ -163,6 +159,16 @@ def figures(run):
     return found
 
 
+def state_figures(run):
+    """(f_tank_ghz, least pout_dbm of the four states) of one states run."""
+    found = figures(run)
+    tanks, pouts = found.get("f_tank_ghz", []), found.get("pout_dbm", [])
+    if len(tanks) != 1 or len(pouts) != 4:
+        raise Refused(f"{run}: {len(tanks)} f_tank_ghz and {len(pouts)} pout_dbm, "
+                      "expected one and four")
+    return tanks[0], min(pouts)
+
+
 def judge(out, corners, tank, pout_min, hand_ghz):
     """Rows of every judged figure: f_tank_ghz and the least pout_dbm of the four states at each
     corner and lscale, named f_tank_ghz_lscale and pout_dbm_lscale away from lscale 1; that
@@ -173,27 +179,26 @@ def judge(out, corners, tank, pout_min, hand_ghz):
         if corner not in corners:
             raise Refused(f"the limits name no corner {corner}")
     folders = runs(out, corners)
+    for (corner, lscale), paths in folders.items():
+        if len(paths) != 1:
+            raise Refused(f"{len(paths)} states runs at {corner} lscale {lscale:g} in {out}, "
+                          "expected one")
     rows = []
     for corner in corners:
         for lscale in LSCALES:
-            run = folders[corner, lscale]
-            found = figures(run)
-            tanks, pouts = found.get("f_tank_ghz", []), found.get("pout_dbm", [])
-            if len(tanks) != 1 or len(pouts) != 4:
-                raise Refused(f"{run}: {len(tanks)} f_tank_ghz and {len(pouts)} pout_dbm, "
-                              "expected one and four")
+            study_tank, least_pout = state_figures(folders[corner, lscale][0])
             suffix = "" if lscale == NOMINAL_LSCALE else "_lscale"
             at = f"{corner} {lscale:g}"
-            rows.append(Row("f_tank_ghz" + suffix, at, tanks[0], tank[0], tank[1]))
-            rows.append(Row("pout_dbm" + suffix, at, min(pouts), pout_min, None))
+            rows.append(Row("f_tank_ghz" + suffix, at, study_tank, tank[0], tank[1]))
+            rows.append(Row("pout_dbm" + suffix, at, least_pout, pout_min, None))
             if lscale != NOMINAL_LSCALE:
                 continue
             if corner == MARGIN_CORNER:
-                rows.append(Row("pout_dbm", f"{at} margin", min(pouts), pout_min + MARGIN_DB, None))
+                rows.append(Row("pout_dbm", f"{at} margin", least_pout, pout_min + MARGIN_DB, None))
             if corner == HAND_CORNER:
-                hand = Row("f_tank_hand", at, (tanks[0] / hand_ghz - 1) * 100, -HAND_PERCENT,
+                hand = Row("f_tank_hand", at, (study_tank / hand_ghz - 1) * 100, -HAND_PERCENT,
                            HAND_PERCENT,
-                           f"percent, study {tanks[0]:.4f} GHz against hand {hand_ghz:.4f} GHz")
+                           f"percent, study {study_tank:.4f} GHz against hand {hand_ghz:.4f} GHz")
     return rows + [hand]
 
 

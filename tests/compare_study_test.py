@@ -8,22 +8,9 @@ import unittest
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 import compare_study  # noqa: E402
-
-LIMITS = """kind = "analog"
-kit = "ihp-sg13g2"
-[[corner]]
-name = "tt"
-[[corner]]
-name = "slow_hot"
-[[spec]]
-name = "pout"
-min = 0
-[[spec]]
-name = "tank"
-min = 21.7
-max = 26.5
-"""
+from judge_study_test import LIMITS  # noqa: E402
 
 # tank in GHz and the four pout_dbm of each study at each corner and lscale
 CORE = {
