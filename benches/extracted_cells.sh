@@ -4,6 +4,7 @@
 # spiral inductance 7 percent low, nominal and 7 percent high, judged by benches/judge_study.py
 set -euo pipefail
 cd "$(dirname "$0")/.."
+. benches/study_common.sh
 : "${PDK_ROOT:?PDK_ROOT must name the folder that holds ihp-sg13g2}"
 export PDK=ihp-sg13g2
 run=build/study/extracted_cells
@@ -27,27 +28,7 @@ awk '
     END { if (renamed != count) { print "extracted_cells.sh: " renamed " extracted devices for " count " in the schematic" > "/dev/stderr"; exit 1 } }
 ' build/kemiq_gilbert.spice build/extracted/kemiq_gilbert.spice > "$run/kemiq_gilbert.spice"
 
-# the sign-off configuration with kemiq_gilbert on that netlist and without its layout, and
-# kemiq_mixer with its spirals' plates
-awk -v netlist="$run/kemiq_gilbert.spice" -v block=build/kemiq_mixer_plates.spice '
-    /^name = "kemiq"$/ { print "name = \"kemiq_extracted_cells\""; next }
-    /^name = "kemiq_gilbert"$/ { cell = 1 }
-    /^name = "kemiq_mixer"$/ { mixer = 1 }
-    /^$/ { cell = 0; mixer = 0 }
-    cell && /^layout = / { print "layout = \"\""; next }
-    cell && /^schematic = / { print "schematic = \"" netlist "\""; next }
-    cell && /^parasitics = / { next }
-    mixer && /^schematic = / { print "schematic = \"" block "\""; next }
-    { print }
-' signoff/kemiq.toml > "$run/config.toml"
-grep -q "^schematic = \"$run/kemiq_gilbert.spice\"$" "$run/config.toml" || { echo "extracted_cells.sh: kemiq_gilbert not found in signoff/kemiq.toml" >&2; exit 1; }
-grep -q "^schematic = \"build/kemiq_mixer_plates.spice\"$" "$run/config.toml" || { echo "extracted_cells.sh: kemiq_mixer not found in signoff/kemiq.toml" >&2; exit 1; }
-grep -q "^cplate_lload_outp " build/kemiq_mixer_plates.spice || { echo "extracted_cells.sh: build/kemiq_mixer_plates.spice holds no plate of the tuned load" >&2; exit 1; }
+study_config kemiq_extracted_cells kemiq_gilbert "$run/kemiq_gilbert.spice"
 
-# signoff sim exits 1 on a missed row as on a failed run, so each run's summary line is read
-# instead: a failed run prints its fault where the others print their figures
-signoff sim "$run/config.toml" states --at vdd=3.3 --at lscale=0.93,1,1.07 --schematic --out "$run/sim" -j "${CORES:-$(nproc)}" > "$run/sim.log" || true
-grep -E "^states " "$run/sim.log" || true
-runs=$(grep -cE "^states [a-z_]+ lscale=[0-9.]+ vdd=3\.3: .*f_tank_ghz=" "$run/sim.log" || true)
-[ "$runs" -eq 9 ] || { cat "$run/sim.log"; echo "extracted_cells.sh: $runs of 9 states runs printed their figures" >&2; exit 1; }
+study_sim 0.93,1,1.07
 python3 benches/judge_study.py "$run/sim" signoff/kemiq.limits.toml signoff/pending build/tank_hand.txt

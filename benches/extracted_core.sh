@@ -4,6 +4,7 @@
 # the extracted Gilbert cells
 set -euo pipefail
 cd "$(dirname "$0")/.."
+. benches/study_common.sh
 : "${PDK_ROOT:?PDK_ROOT must name the folder that holds ihp-sg13g2}"
 export PDK=ihp-sg13g2
 run=build/study/extracted_core
@@ -44,28 +45,7 @@ awk '
     END { if (renamed != count) { print "extracted_core.sh: " renamed " extracted devices for " count " in the schematic" > "/dev/stderr"; exit 1 } }
 ' build/kemiq_gilbert.spice build/kemiq_mixer_core.spice build/extracted/kemiq_mixer_core.spice > "$run/kemiq_mixer_core.spice"
 
-# the sign-off configuration with kemiq_mixer_core on that netlist and without its layout, and
-# kemiq_mixer with its spirals' plates
-awk -v netlist="$run/kemiq_mixer_core.spice" -v block=build/kemiq_mixer_plates.spice '
-    /^name = "kemiq"$/ { print "name = \"kemiq_extracted_core\""; next }
-    /^name = "kemiq_mixer_core"$/ { core = 1 }
-    /^name = "kemiq_mixer"$/ { mixer = 1 }
-    /^$/ { core = 0; mixer = 0 }
-    core && /^layout = / { print "layout = \"\""; next }
-    core && /^schematic = / { print "schematic = \"" netlist "\""; next }
-    core && /^parasitics = / { next }
-    mixer && /^schematic = / { print "schematic = \"" block "\""; next }
-    { print }
-' signoff/kemiq.toml > "$run/config.toml"
-grep -q "^schematic = \"$run/kemiq_mixer_core.spice\"$" "$run/config.toml" || { echo "extracted_core.sh: kemiq_mixer_core not found in signoff/kemiq.toml" >&2; exit 1; }
-grep -q "^schematic = \"build/kemiq_mixer_plates.spice\"$" "$run/config.toml" || { echo "extracted_core.sh: kemiq_mixer not found in signoff/kemiq.toml" >&2; exit 1; }
-grep -q "^cplate_lload_outp " build/kemiq_mixer_plates.spice || { echo "extracted_core.sh: build/kemiq_mixer_plates.spice holds no plate of the tuned load" >&2; exit 1; }
+study_config kemiq_extracted_core kemiq_mixer_core "$run/kemiq_mixer_core.spice"
 
-# signoff sim exits 1 on a missed row as on a failed run, so each run's summary line is read
-# instead: a failed run prints its fault where the others print their figures
-signoff sim "$run/config.toml" states --at vdd=3.3 --at lscale=$lscales --schematic --out "$run/sim" -j "${CORES:-$(nproc)}" > "$run/sim.log" || true
-grep -E "^states " "$run/sim.log" || true
-expected=$(( 3 * $(tr , '\n' <<< "$lscales" | wc -l) ))
-runs=$(grep -cE "^states [a-z_]+ lscale=[0-9.]+ vdd=3\.3: .*f_tank_ghz=" "$run/sim.log" || true)
-[ "$runs" -eq "$expected" ] || { cat "$run/sim.log"; echo "extracted_core.sh: $runs of $expected states runs printed their figures" >&2; exit 1; }
+study_sim "$lscales"
 python3 benches/compare_study.py "$run/sim" "$cells" signoff/kemiq.limits.toml ${lscales//,/ }
