@@ -11,7 +11,8 @@ run=build/study/extracted_cells
 rm -rf "$run"
 mkdir -p "$run"
 
-signoff extract signoff/kemiq.toml kemiq_gilbert >/dev/null
+extracted=build/extracted/kemiq_gilbert.spice
+[ "$extracted" -nt build/kemiq_gilbert.gds ] || { echo "extracted_cells.sh: $extracted is missing or older than build/kemiq_gilbert.gds; make views extracts it" >&2; exit 1; }
 
 # the schematic's device names go onto the extracted devices of the same nets, in order, so
 # that the bench's probes of the quad devices find them

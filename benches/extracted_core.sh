@@ -14,7 +14,7 @@ rm -rf "$run"
 mkdir -p "$run"
 
 [ -d "$cells/spec/states" ] || { echo "extracted_core.sh: no study on the extracted Gilbert cells in $cells; run benches/extracted_cells.sh first" >&2; exit 1; }
-[ -f build/extracted/kemiq_mixer_core.spice ] || { echo "extracted_core.sh: no build/extracted/kemiq_mixer_core.spice; make extracted-core extracts it" >&2; exit 1; }
+[ build/extracted/kemiq_mixer_core.spice -nt build/kemiq_mixer_core.gds ] || { echo "extracted_core.sh: build/extracted/kemiq_mixer_core.spice is missing or older than build/kemiq_mixer_core.gds; make extracted-core extracts it" >&2; exit 1; }
 
 # the schematic's device names go onto the extracted npn13G2 of the same nets, in order, those of
 # the Gilbert cells as CELL.DEVICE, which ngspice expands to the same path as the hierarchy

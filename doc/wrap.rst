@@ -74,4 +74,4 @@ Sizes
 Verification
 ------------
 
-``tests/wrap_sample.sh``, which ``make test`` runs, wraps every distinct bias device of ``build/kemiq_mixer_core.spice`` and places the boxes in one row without gaps. The row begins with a de Bruijn sequence of the five kinds (nmos, pmos, npn13G2, rppd, cap_cmim), so that each ordered pair of kinds stands side by side at least once, and ends with the remaining devices. It writes the row twice, kemiq_wrap_sample at the typical currents above and kemiq_wrap_highest near the most that each device takes. Both go through the kit's DRC deck with the switches of signoff's run (BEOL flat, FEOL deep and the maximal deck), then through ``signoff run --only drc,lvs`` on a configuration that the script writes, where each stub is labelled with its own net and every substrate pin with vss. On 2026-12-21, on a copy of the project with the netlist of that day (38 distinct devices, the long rppd folded), both rows had no DRC violation, and LVS matched 38 devices and 98 ports in each.
+``tests/wrap_sample.sh``, which ``make test`` runs, wraps every distinct bias device of ``build/kemiq_mixer_core.spice`` and places the boxes in one row without gaps. The row begins with a de Bruijn sequence of the five kinds (nmos, pmos, npn13G2, rppd, cap_cmim), so that each ordered pair of kinds stands side by side at least once, and ends with the remaining devices. It writes the row twice, kemiq_wrap_sample at the typical currents above and kemiq_wrap_highest near the most that each device takes. Both go through ``signoff run --only drc,lvs`` on a configuration that the script writes, where each stub is labelled with its own net and every substrate pin with vss. signoff's drc runs the kit's main and extra rule decks. On 2026-12-21, on a copy of the project with the netlist of that day (38 distinct devices, the long rppd folded), both rows had no DRC violation, and LVS matched 38 devices and 98 ports in each.

@@ -1,8 +1,6 @@
 #!/usr/bin/env bash
-# Every bias device of build/kemiq_mixer_core.spice wrapped, in one row without gaps that
-# holds each ordered pair of kinds side by side, at typical currents and again near the
-# highest that each device takes. Both rows go through the kit's DRC deck as signoff runs it,
-# then through signoff's DRC and LVS.
+# every bias device of the mixer core's netlist wrapped in one row, at typical currents and
+# near the highest, through signoff's drc and lvs
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -26,40 +24,6 @@ klayout -zz -r layout/devices.py -rd list="$run/devices/list" -rd out="$run/devi
     >"$run/devices/log" 2>&1 || { cat "$run/devices/log"; exit 1; }
 sample draw "$netlist" "$run/devices" data/current_limits.txt "$run"
 sample draw "$netlist" "$run/devices" data/current_limits.txt "$run" --highest
-
-# BEOL flat, FEOL deep, then the maximal deck, with the switches of signoff's run
-deck=$KLAYOUT_PATH/tech/drc
-reports=()
-for cell in "${cells[@]}"; do
-    out=$PWD/$run/drc/$cell
-    mkdir -p "$out"
-    common=(-rd input="$PWD/$run/$cell.gds" -rd top_cell="$cell" -rd topcell="$cell" -rd thr=1
-        -rd threads=1 -rd log=/dev/null -rd no_recommended=false)
-    klayout -b -r "$deck/ihp-sg13g2.drc" "${common[@]}" -rd report="$out/back.lyrdb" \
-        -rd run_mode=flat -rd no_feol=true >"$out/back.log" 2>&1 \
-        || { cat "$out/back.log"; exit 1; }
-    klayout -b -r "$deck/ihp-sg13g2.drc" "${common[@]}" -rd report="$out/front.lyrdb" \
-        -rd run_mode=deep -rd no_beol=true -rd no_offgrid=true -rd no_angle=true \
-        -rd no_pin=true -rd no_forbidden=true >"$out/front.log" 2>&1 \
-        || { cat "$out/front.log"; exit 1; }
-    klayout -b -r "$deck/rule_decks/sg13g2_maximal.drc" "${common[@]}" \
-        -rd report="$out/extra.lyrdb" -rd run_mode=flat >"$out/extra.log" 2>&1 \
-        || { cat "$out/extra.log"; exit 1; }
-    reports+=("$out"/{back,front,extra}.lyrdb)
-done
-python3 - "${reports[@]}" <<'EOF'
-import sys
-import xml.etree.ElementTree as ET
-from collections import Counter
-
-failed = False
-for report in sys.argv[1:]:
-    root = ET.parse(report).getroot()
-    items = Counter(item.findtext("category").strip("'") for item in root.iter("item"))
-    print(f"wrap_sample: {report}: {sum(items.values())} violations {dict(items) or ''}")
-    failed |= bool(items)
-sys.exit(1 if failed else 0)
-EOF
 
 config=$run/wrap_sample.toml
 printf 'kind = "analog"\nkit = "ihp-sg13g2"\nname = "wrap_sample"\n' >"$config"
