@@ -1,10 +1,10 @@
-use std::f64::consts::PI;
 use std::fmt::Write as _;
 use std::fs;
 use std::path::Path;
 
 use kemiq_spiral::model::bar_inductance;
-use kemiq_spiral::stack::{Stack, VACUUM_PERMEABILITY};
+use kemiq_spiral::mutual::{filament_mutual, Filament};
+use kemiq_spiral::stack::Stack;
 
 use crate::error::{CheckError, Result};
 use kemiq_layout::flat::FlatLayout;
@@ -65,24 +65,6 @@ impl Piece {
 
     pub fn horizontal(&self) -> bool {
         self.from.1 == self.to.1
-    }
-
-    /// The fixed coordinate of a straight piece: y of a horizontal one, x of a vertical one.
-    fn level(&self) -> i32 {
-        if self.horizontal() {
-            self.from.1
-        } else {
-            self.from.0
-        }
-    }
-
-    /// The moving coordinate at both ends.
-    fn span(&self) -> (i32, i32) {
-        if self.horizontal() {
-            (self.from.0, self.to.0)
-        } else {
-            (self.from.1, self.to.1)
-        }
     }
 
     pub fn describe(&self) -> String {
@@ -187,19 +169,7 @@ impl WirePath {
         }
         for (i, a) in self.pieces.iter().enumerate() {
             for (j, b) in self.pieces.iter().enumerate().skip(i + 2) {
-                if a.horizontal() != b.horizontal() {
-                    continue;
-                }
-                if parallel == Parallel::Mutual {
-                    // the filament formula needs the two centre lines apart
-                    if a.level() == b.level() {
-                        return refuse(format!(
-                            "pieces {} and {} lie on one line, which the mutual inductance \
-                             of parallel centre lines does not cover",
-                            i + 1,
-                            j + 1
-                        ));
-                    }
+                if parallel == Parallel::Mutual || a.horizontal() != b.horizontal() {
                     continue;
                 }
                 let shape = if a.direction() == b.direction() {
@@ -293,6 +263,25 @@ impl ComparisonResult {
         self.difference() < self.limit()
     }
 
+    /// The part that both paths hold, the smaller path.
+    pub fn common(&self) -> f64 {
+        self.first.inductance().min(self.second.inductance())
+    }
+
+    /// The larger path.
+    pub fn whole(&self) -> f64 {
+        self.first.inductance().max(self.second.inductance())
+    }
+
+    pub fn whole_fraction(&self) -> f64 {
+        self.whole() / self.tuned_load
+    }
+
+    /// Whole limit less the larger path, in H; negative over the limit.
+    pub fn whole_margin(&self) -> f64 {
+        WHOLE_FRACTION * self.tuned_load - self.whole()
+    }
+
     /// Both paths, the difference and the limit in one line.
     pub fn summary(&self) -> String {
         format!(
@@ -356,28 +345,7 @@ impl Report {
             "path", "piece", "layer", "length_um", "width_um", "L_pH"
         );
         for path in paths {
-            for (index, r) in path.pieces.iter().enumerate() {
-                let _ = writeln!(
-                    text,
-                    "{:<width$} {:>5} {:<9} {:>10.3} {:>9.3} {:>8.2}",
-                    path.label,
-                    index + 1,
-                    r.piece.layer.name(),
-                    r.length * 1e6,
-                    r.width * 1e6,
-                    r.inductance * 1e12
-                );
-            }
-            let _ = writeln!(
-                text,
-                "{:<width$} {:>5} {:<9} {:>10.3} {:>9} {:>8.2}",
-                path.label,
-                "total",
-                "",
-                path.pieces.iter().map(|r| r.length).sum::<f64>() * 1e6,
-                "",
-                path.inductance() * 1e12
-            );
+            piece_rows(&mut text, path, width, 5);
         }
 
         let _ = writeln!(
@@ -426,6 +394,43 @@ impl Report {
         }
         Err(CheckError::Layout(message))
     }
+}
+
+/// A row for each piece of `path`, one for its mutual inductance where it has any, and its
+/// total, the label `width` and the piece number `column` wide.
+fn piece_rows(text: &mut String, path: &PathResult, width: usize, column: usize) {
+    let label = &path.label;
+    for (index, r) in path.pieces.iter().enumerate() {
+        let _ = writeln!(
+            text,
+            "{label:<width$} {:>column$} {:<9} {:>10.3} {:>9.3} {:>8.2}",
+            index + 1,
+            r.piece.layer.name(),
+            r.length * 1e6,
+            r.width * 1e6,
+            r.inductance * 1e12
+        );
+    }
+    if path.mutual != 0.0 {
+        let _ = writeln!(
+            text,
+            "{label:<width$} {:>column$} {:<9} {:>10} {:>9} {:>8.2}",
+            "mutual",
+            "",
+            "",
+            "",
+            path.mutual * 1e12
+        );
+    }
+    let _ = writeln!(
+        text,
+        "{label:<width$} {:>column$} {:<9} {:>10.3} {:>9} {:>8.2}",
+        "total",
+        "",
+        path.pieces.iter().map(|r| r.length).sum::<f64>() * 1e6,
+        "",
+        path.inductance() * 1e12
+    );
 }
 
 fn validate(comparisons: &[Comparison], tuned_load: f64) -> Result<()> {
@@ -677,24 +682,34 @@ fn hold(verdict: Result<()>, cell: &str, pending: Option<&Path>) -> Result<Outco
     }
 }
 
-/// Partial mutual inductance of two parallel pieces, their centre lines taken as filaments
-/// (Grover, "Inductance Calculations", 1946), in H; negative where the currents run opposite
-/// ways. The pieces must not lie on one line.
-pub fn parallel_mutual(a: &Piece, b: &Piece) -> f64 {
-    let metres = |nm: i64| nm as f64 / NM_PER_M;
-    let distance = metres((i64::from(b.level()) - i64::from(a.level())).abs());
-    let ordered = |(p, q): (i32, i32)| (metres(i64::from(p.min(q))), metres(i64::from(p.max(q))));
-    let (a_low, a_high) = ordered(a.span());
-    let (b_low, b_high) = ordered(b.span());
-    let term = |z: f64| z * (z / distance).asinh() - (z * z + distance * distance).sqrt();
-    let sum =
-        term(b_high - a_low) + term(b_low - a_high) - term(b_low - a_low) - term(b_high - a_high);
-    let sign = if a.direction() == b.direction() {
-        1.0
-    } else {
-        -1.0
+/// Partial mutual inductance of the parallel pieces of `path`, both ways, their centre lines
+/// taken as filaments, in H. Collinear pieces that overlap are refused.
+fn path_mutual(path: &WirePath) -> Result<f64> {
+    let filament = |piece: &Piece| {
+        let metres = |(x, y): (i32, i32)| (f64::from(x) / NM_PER_M, f64::from(y) / NM_PER_M);
+        Filament {
+            start: metres(piece.from),
+            end: metres(piece.to),
+        }
     };
-    sign * VACUUM_PERMEABILITY / (4.0 * PI) * sum
+    let mut mutual = 0.0;
+    for (i, a) in path.pieces.iter().enumerate() {
+        for (j, b) in path.pieces.iter().enumerate().skip(i + 2) {
+            if a.horizontal() != b.horizontal() {
+                continue;
+            }
+            let pair = filament_mutual(&filament(a), &filament(b)).map_err(|error| {
+                CheckError::Param(format!(
+                    "wire inductance: path {}: pieces {} and {}: {error}",
+                    path.label,
+                    i + 1,
+                    j + 1
+                ))
+            })?;
+            mutual += 2.0 * pair;
+        }
+    }
+    Ok(mutual)
 }
 
 /// One path of a block's wiring, from a device group or a terminal to a spiral's terminal or
@@ -753,27 +768,6 @@ impl NetResult {
 pub struct PairResult {
     pub kind: String,
     pub comparison: ComparisonResult,
-}
-
-impl ComparisonResult {
-    /// The part that both paths hold, the smaller path.
-    pub fn common(&self) -> f64 {
-        self.first.inductance().min(self.second.inductance())
-    }
-
-    /// The larger path.
-    pub fn whole(&self) -> f64 {
-        self.first.inductance().max(self.second.inductance())
-    }
-
-    pub fn whole_fraction(&self) -> f64 {
-        self.whole() / self.tuned_load
-    }
-
-    /// Whole limit less the larger path, in H; negative over the limit.
-    pub fn whole_margin(&self) -> f64 {
-        WHOLE_FRACTION * self.tuned_load - self.whole()
-    }
 }
 
 #[derive(Clone, Debug)]
@@ -905,38 +899,7 @@ impl WiringReport {
             "path", "piece", "layer", "length_um", "width_um", "L_pH"
         );
         for path in &self.paths {
-            let label = &path.path.label;
-            for (index, r) in path.path.pieces.iter().enumerate() {
-                let _ = writeln!(
-                    text,
-                    "{label:<width$} {:>6} {:<9} {:>10.3} {:>9.3} {:>8.2}",
-                    index + 1,
-                    r.piece.layer.name(),
-                    r.length * 1e6,
-                    r.width * 1e6,
-                    r.inductance * 1e12
-                );
-            }
-            if path.path.mutual != 0.0 {
-                let _ = writeln!(
-                    text,
-                    "{label:<width$} {:>6} {:<9} {:>10} {:>9} {:>8.2}",
-                    "mutual",
-                    "",
-                    "",
-                    "",
-                    path.path.mutual * 1e12
-                );
-            }
-            let _ = writeln!(
-                text,
-                "{label:<width$} {:>6} {:<9} {:>10.3} {:>9} {:>8.2}",
-                "total",
-                "",
-                path.path.pieces.iter().map(|r| r.length).sum::<f64>() * 1e6,
-                "",
-                path.inductance() * 1e12
-            );
+            piece_rows(&mut text, &path.path, width, 6);
         }
 
         let _ = writeln!(
@@ -1075,7 +1038,9 @@ fn validate_wiring(wiring: &Wiring, tuned_load: f64) -> Result<()> {
         if labels.contains(&label) {
             return refuse(format!("path {label} is given twice"));
         }
-        path.wire_path().validate_shape(Parallel::Mutual)?;
+        let shape = path.wire_path();
+        shape.validate_shape(Parallel::Mutual)?;
+        path_mutual(&shape)?;
         labels.push(label);
     }
     let mut names: Vec<&str> = Vec::new();
@@ -1134,14 +1099,7 @@ pub fn check_wiring_layout(
             .enumerate()
             .map(|(index, piece)| measure(layout, stack, &label, index + 1, piece))
             .collect::<Result<Vec<_>>>()?;
-        let mut mutual = 0.0;
-        for (i, a) in path.pieces.iter().enumerate() {
-            for b in path.pieces.iter().skip(i + 1) {
-                if a.horizontal() == b.horizontal() {
-                    mutual += 2.0 * parallel_mutual(a, b);
-                }
-            }
-        }
+        let mutual = path_mutual(&path.wire_path())?;
         paths.push(NetResult {
             net: path.net.clone(),
             from: path.from.clone(),

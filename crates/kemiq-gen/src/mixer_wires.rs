@@ -9,6 +9,9 @@ pub const CELLS: [(&str, bool); 2] = [("g0", true), ("g90", false)];
 /// Quad groups that drive one side each, outp against outn, as mirror images.
 const MIRRORS: [(&str, &str); 2] = [("xq1", "xq2"), ("xq3", "xq4")];
 
+/// The ports of the two tails of one cell.
+const TAILS: [&str; 2] = ["t1", "t2"];
+
 pub const DEVICE_GROUPS: &str = "device groups";
 pub const BOTH_CELLS: &str = "the two cells";
 pub const BOTH_OUTPUTS: &str = "outp and outn";
@@ -96,11 +99,11 @@ pub fn wiring(plan: &CorePlan, cell_paths: &[PortPath]) -> Result<Wiring> {
     let mut joined: Vec<Joined> = Vec::new();
     let mut wiring = Wiring::default();
     for core_path in &plan.paths {
-        let mut words = core_path.from.split_whitespace();
+        let words: Vec<&str> = core_path.from.split_whitespace().collect();
         let cell = words
-            .next()
-            .and_then(|w| CELLS.iter().find(|(c, _)| *c == w));
-        let (Some(&(cell, upper)), Some(port), None) = (cell, words.next(), words.next()) else {
+            .first()
+            .and_then(|w| CELLS.iter().find(|(c, _)| c == w));
+        let Some(&(cell, upper)) = cell else {
             wiring.paths.push(NetPath {
                 net: core_path.net.clone(),
                 from: word(&core_path.from),
@@ -108,6 +111,12 @@ pub fn wiring(plan: &CorePlan, cell_paths: &[PortPath]) -> Result<Wiring> {
                 pieces: core_path.pieces.clone(),
             });
             continue;
+        };
+        let [_, port] = words[..] else {
+            return Err(GenError::Layout(format!(
+                "the core's path from {} to {} starts on {cell} but names other than one port",
+                core_path.from, core_path.to
+            )));
         };
         let groups: Vec<&PortPath> = cell_paths.iter().filter(|p| p.port == port).collect();
         if groups.is_empty() {
@@ -190,7 +199,7 @@ pub fn wiring(plan: &CorePlan, cell_paths: &[PortPath]) -> Result<Wiring> {
                     a,
                     b,
                 );
-            } else if a.port.starts_with('t') && b.port.starts_with('t') {
+            } else if TAILS.contains(&a.port.as_str()) && TAILS.contains(&b.port.as_str()) {
                 pair(
                     DEVICE_GROUPS,
                     format!("{} {} and {}", a.cell, a.port, b.port),

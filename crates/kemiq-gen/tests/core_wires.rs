@@ -1,10 +1,9 @@
 use std::fs;
-use std::path::PathBuf;
 
-use gds21::{GdsElement, GdsLibrary, GdsStruct, GdsUnits};
+use gds21::GdsElement;
 use kemiq_check::wires::{
-    check_wiring, check_wiring_layout, judge_wiring, parallel_mutual, NetPath, Outcome, Pairing,
-    Piece, Wiring, WiringReport, LIMIT_FRACTION, WHOLE_FRACTION,
+    check_wiring, check_wiring_layout, judge_wiring, NetPath, Outcome, Pairing, Piece, Wiring,
+    WiringReport, LIMIT_FRACTION, WHOLE_FRACTION,
 };
 use kemiq_gen::gilbert::GilbertCell;
 use kemiq_gen::mixer;
@@ -14,10 +13,11 @@ use kemiq_layout::flat::FlatLayout;
 use kemiq_layout::geom::Rect;
 use kemiq_layout::layers::{self, METAL5, TOPMETAL1, TOPMETAL2};
 use kemiq_layout::rules::Conductor;
-use kemiq_spiral::stack::{Conductor as Metal, Gap, Process, Stack};
+use kemiq_spiral::mutual::{filament_mutual, Filament};
+use kemiq_spiral::stack::Process;
 
 mod common;
-use common::{built_core, limits, loads, rect, run_dir};
+use common::{built_core, flat, limits, loads, rect, run_dir, stack};
 
 const TUNED_LOAD: f64 = 120e-12;
 
@@ -203,6 +203,70 @@ fn a_cell_path_missing_its_port_is_refused() {
 }
 
 #[test]
+fn a_core_path_from_a_cell_names_one_port() {
+    let (dir, _, layout, wiring) = built_core("core-wires-start");
+    let cell_paths = GilbertCell::default()
+        .port_paths(&dir, &limits(), &loads())
+        .unwrap();
+    let tails = |wiring: &Wiring| -> Vec<String> {
+        wiring
+            .pairings
+            .iter()
+            .filter(|p| p.kind == DEVICE_GROUPS && p.label.contains(" and "))
+            .map(|p| p.label.clone())
+            .collect()
+    };
+    assert_eq!(tails(&wiring), ["g0 t1 and t2", "g90 t1 and t2"]);
+
+    // the tails met in either order
+    let mut reversed = layout.plan.clone();
+    reversed.paths.reverse();
+    let wiring = mixer_wires::wiring(&reversed, &cell_paths).unwrap();
+    assert_eq!(tails(&wiring), ["g90 t2 and t1", "g0 t2 and t1"]);
+
+    // a port that begins like a tail is no tail
+    let mut renamed = layout.plan.clone();
+    for path in &mut renamed.paths {
+        path.from = path.from.replace(" outp", " tap");
+    }
+    let mut tap_paths = cell_paths.clone();
+    for path in &mut tap_paths {
+        if path.port == "outp" {
+            path.port = "tap".into();
+        }
+    }
+    let wiring = mixer_wires::wiring(&renamed, &tap_paths).unwrap();
+    assert_eq!(tails(&wiring), ["g0 t1 and t2", "g90 t1 and t2"]);
+    let count = wiring
+        .pairings
+        .iter()
+        .filter(|p| p.kind == DEVICE_GROUPS)
+        .count();
+    assert_eq!(count, 10);
+
+    // a cell without its port, or with a word after it
+    let first = layout
+        .plan
+        .paths
+        .iter()
+        .position(|p| p.from == "g0 outp")
+        .expect("a path from g0 outp");
+    for start in ["g0", "g0 outp x"] {
+        let mut plan = layout.plan.clone();
+        plan.paths[first].from = start.into();
+        let message = mixer_wires::wiring(&plan, &cell_paths)
+            .unwrap_err()
+            .to_string();
+        assert!(
+            message.contains(&format!("from {start} to"))
+                && message.contains("names other than one port"),
+            "{message}"
+        );
+    }
+    fs::remove_dir_all(dir).unwrap();
+}
+
+#[test]
 fn joined_pieces_on_one_line_become_one() {
     let tm1 = |from, to| Piece::new(Conductor::TopMetal1, from, to);
     let tm2 = |from, to| Piece::new(Conductor::TopMetal2, from, to);
@@ -232,40 +296,6 @@ fn joined_pieces_on_one_line_become_one() {
     let other = mixer_wires::join(&cell, &[tm2((0, 9_000), (-4_000, 9_000))]).unwrap();
     assert_eq!(other.len(), 3);
     assert!(mixer_wires::join(&cell, &[tm1((0, 9_001), (-4_000, 9_001))]).is_err());
-}
-
-const TOP: &str = "top";
-
-/// TopMetal2 3 um, TopMetal1 2 um and Metal5 0.49 um thick, as the kit's typical stack.
-fn stack() -> Stack {
-    let metal = |name: &str, thickness_m: f64| Metal {
-        name: name.into(),
-        thickness_m,
-        sheet_resistance: 0.01,
-    };
-    let gap = Gap {
-        distance_m: 3e-6,
-        permittivity: 4.1,
-    };
-    Stack {
-        path: PathBuf::from("hand"),
-        topmetal2: metal("TopMetal2", 3e-6),
-        topmetal1: metal("TopMetal1", 2e-6),
-        metal5: metal("Metal5", 0.49e-6),
-        underpass: gap,
-        topmetal2_over_metal1: gap,
-        topmetal1_over_metal1: gap,
-        topvia2_resistance: 1.1,
-    }
-}
-
-fn flat(elements: Vec<GdsElement>) -> FlatLayout {
-    let mut library = GdsLibrary::new("test");
-    library.units = GdsUnits::new(1e-3, 1e-9);
-    let mut cell = GdsStruct::new(TOP);
-    cell.elems = elements;
-    library.structs.push(cell);
-    FlatLayout::from_library(&library, TOP).unwrap()
 }
 
 fn on(metal: Conductor, x0: i32, y0: i32, x1: i32, y1: i32) -> GdsElement {
@@ -470,43 +500,126 @@ fn metal5_takes_the_thickness_of_the_stack() {
     );
 }
 
+/// The centre line of a piece, in m.
+fn filament(piece: &Piece) -> Filament {
+    let metres = |(x, y): (i32, i32)| (f64::from(x) / 1e9, f64::from(y) / 1e9);
+    Filament {
+        start: metres(piece.from),
+        end: metres(piece.to),
+    }
+}
+
 #[test]
 fn parallel_pieces_add_their_mutual_inductance() {
-    // two filaments 100 um long, 20 um apart, side by side:
+    // a U of 4 um bars, whose long sides 100 um long and 20 um apart carry opposite currents:
     // 2e-7 H/m x [100 um x asinh(5) - sqrt(100² + 20²) um + 20 um]
-    // = 2e-7 x (231.244 - 101.980 + 20) um = 29.853 pH
-    let a = Piece::new(Conductor::TopMetal2, (0, 0), (100_000, 0));
-    let b = Piece::new(Conductor::TopMetal2, (0, 20_000), (100_000, 20_000));
-    let back = Piece::new(Conductor::TopMetal2, (100_000, 20_000), (0, 20_000));
-    assert!((parallel_mutual(&a, &b) / 29.853e-12 - 1.0).abs() < 1e-4);
-    assert_eq!(parallel_mutual(&a, &back), -parallel_mutual(&a, &b));
-    assert_eq!(parallel_mutual(&b, &a), parallel_mutual(&a, &b));
-
-    // a U of 4 um bars: the two long sides carry opposite currents
+    // = 2e-7 x (231.244 - 101.980 + 20) um = 29.853 pH, taken both ways
     let layout = flat(vec![
         on(Conductor::TopMetal2, -2_000, -2_000, 102_000, 2_000),
         on(Conductor::TopMetal2, 98_000, -2_000, 102_000, 22_000),
         on(Conductor::TopMetal2, -2_000, 18_000, 102_000, 22_000),
     ]);
-    let u = net_path(
-        "outp",
-        "g0.xq1",
-        Conductor::TopMetal2,
-        &[(0, 0), (100_000, 0), (100_000, 20_000), (0, 20_000)],
-    );
+    let mut points = [(0, 0), (100_000, 0), (100_000, 20_000), (0, 20_000)];
+    let u = net_path("outp", "g0.xq1", Conductor::TopMetal2, &points);
+    points.reverse();
+    let back = net_path("outp", "g0.xq3", Conductor::TopMetal2, &points);
     let report = measured(
         &layout,
         &Wiring {
-            paths: vec![u],
+            paths: vec![u, back],
             pairings: vec![],
         },
         100e-12,
     );
     let path = &report.paths()[0].path;
+    assert!(
+        (path.mutual / (-2.0 * 29.853e-12) - 1.0).abs() < 1e-4,
+        "{}",
+        path.mutual
+    );
+    let reversed = report.paths()[1].path.mutual;
+    assert!((reversed / path.mutual - 1.0).abs() < 1e-12, "{reversed}");
     let own: f64 = path.pieces.iter().map(|p| p.inductance).sum();
-    assert_eq!(path.mutual, 2.0 * parallel_mutual(&a, &back));
     assert!((path.inductance() - (own + path.mutual)).abs() < 1e-24);
     assert!(report.table().contains(" mutual "), "{}", report.table());
+
+    // a step whose first and last pieces lie on one line, each 10 um long with 10 um between
+    // them, as Grover's collinear filaments: 1e-7 H/m x [(l + m + s) ln(l + m + s)
+    // - (l + s) ln(l + s) - (m + s) ln(m + s) + s ln s] = 1e-7 x (30 ln 30 - 2 x 20 ln 20
+    // + 10 ln 10) um = 1e-7 x (102.035921 - 119.829291 + 23.025851) um = 0.5232481 pH
+    let collinear = 0.5232481e-12;
+    let layout = flat(vec![
+        on(Conductor::TopMetal2, -1_000, -1_000, 11_000, 1_000),
+        on(Conductor::TopMetal2, 9_000, -1_000, 11_000, 6_000),
+        on(Conductor::TopMetal2, 9_000, 4_000, 21_000, 6_000),
+        on(Conductor::TopMetal2, 19_000, -1_000, 21_000, 6_000),
+        on(Conductor::TopMetal2, 19_000, -1_000, 31_000, 1_000),
+    ]);
+    let step = net_path(
+        "outp",
+        "g0.xq1",
+        Conductor::TopMetal2,
+        &[
+            (0, 0),
+            (10_000, 0),
+            (10_000, 5_000),
+            (20_000, 5_000),
+            (20_000, 0),
+            (30_000, 0),
+        ],
+    );
+    let report = measured(
+        &layout,
+        &Wiring {
+            paths: vec![step.clone()],
+            pairings: vec![],
+        },
+        100e-12,
+    );
+    let pieces: Vec<Filament> = step.pieces.iter().map(filament).collect();
+    let ends = filament_mutual(&pieces[0], &pieces[4]).unwrap();
+    assert!((ends / collinear - 1.0).abs() < 1e-6, "{ends:e}");
+    let others: f64 = [(0, 2), (2, 4), (1, 3)]
+        .iter()
+        .map(|&(i, j)| filament_mutual(&pieces[i], &pieces[j]).unwrap())
+        .sum();
+    let mutual = report.paths()[0].path.mutual;
+    let expected = 2.0 * (collinear + others);
+    assert!(
+        (mutual / expected - 1.0).abs() < 1e-6,
+        "{mutual:e} {expected:e}"
+    );
+
+    // the last piece back to where the first ends, one grid step short of overlapping it
+    let layout = flat(vec![
+        on(Conductor::TopMetal2, -1_000, -1_000, 26_000, 1_000),
+        on(Conductor::TopMetal2, 9_000, -1_000, 11_000, 6_000),
+        on(Conductor::TopMetal2, 9_000, 4_000, 26_000, 6_000),
+        on(Conductor::TopMetal2, 24_000, -1_000, 26_000, 6_000),
+    ]);
+    let around = net_path(
+        "outp",
+        "g0.xq1",
+        Conductor::TopMetal2,
+        &[
+            (0, 0),
+            (10_000, 0),
+            (10_000, 5_000),
+            (25_000, 5_000),
+            (25_000, 0),
+            (10_000, 0),
+        ],
+    );
+    let report = measured(
+        &layout,
+        &Wiring {
+            paths: vec![around],
+            pairings: vec![],
+        },
+        100e-12,
+    );
+    let mutual = report.paths()[0].path.mutual;
+    assert!(mutual.is_finite() && mutual != 0.0, "{mutual}");
 }
 
 #[test]
@@ -526,8 +639,8 @@ fn wiring_shapes_and_names_are_refused() {
     assert!(refused(&layout, &wiring(vec![long.clone()], vec![itself])).contains("with itself"));
     assert!(refused(&layout, &wiring(vec![], vec![])).contains("no path"));
 
-    // parallel pieces on one line
-    let line = net_path(
+    // the last piece one grid step over the end of the first
+    let over = net_path(
         "outp",
         "g0.xq1",
         Conductor::TopMetal2,
@@ -535,13 +648,15 @@ fn wiring_shapes_and_names_are_refused() {
             (0, 0),
             (10_000, 0),
             (10_000, 5_000),
-            (20_000, 5_000),
-            (20_000, 0),
-            (30_000, 0),
+            (25_000, 5_000),
+            (25_000, 0),
+            (9_995, 0),
         ],
     );
+    let message = refused(&layout, &wiring(vec![over], vec![]));
     assert!(
-        refused(&layout, &wiring(vec![line], vec![])).contains("pieces 1 and 5 lie on one line")
+        message.contains("pieces 1 and 5") && message.contains("overlap"),
+        "{message}"
     );
 
     // a centre line across a gap in its bar

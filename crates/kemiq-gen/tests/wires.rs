@@ -1,7 +1,7 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use gds21::{GdsElement, GdsLibrary, GdsStruct, GdsUnits};
+use gds21::GdsElement;
 use kemiq_check::wires::{
     check, check_layout, judge, parse_tuned_load, pending_row, read_tuned_load, tuned_load_text,
     Comparison, Outcome, Piece, Report, WirePath, LIMIT_FRACTION,
@@ -12,54 +12,17 @@ use kemiq_layout::flat::FlatLayout;
 use kemiq_layout::geom::Rect;
 use kemiq_layout::layers::{TOPMETAL1, TOPMETAL2};
 use kemiq_layout::rules::Conductor;
-use kemiq_spiral::stack::{Conductor as Metal, Gap, Process, Stack};
+use kemiq_spiral::stack::Process;
 
 mod common;
-use common::{built_gilbert, limits, loads, rect, run_dir};
+use common::{built_gilbert, flat, library, limits, loads, rect, run_dir, stack, TOP};
 
-const TOP: &str = "top";
 const TM2: Conductor = Conductor::TopMetal2;
-
-/// TopMetal2 3 um and TopMetal1 2 um thick, as the kit's typical stack.
-fn stack() -> Stack {
-    let metal = |name: &str, thickness_m: f64| Metal {
-        name: name.into(),
-        thickness_m,
-        sheet_resistance: 0.01,
-    };
-    let gap = Gap {
-        distance_m: 3e-6,
-        permittivity: 4.1,
-    };
-    Stack {
-        path: PathBuf::from("hand"),
-        topmetal2: metal("TopMetal2", 3e-6),
-        topmetal1: metal("TopMetal1", 2e-6),
-        metal5: metal("Metal5", 0.49e-6),
-        underpass: gap,
-        topmetal2_over_metal1: gap,
-        topmetal1_over_metal1: gap,
-        topvia2_resistance: 1.1,
-    }
-}
-
-fn library(elements: Vec<GdsElement>) -> GdsLibrary {
-    let mut library = GdsLibrary::new("test");
-    library.units = GdsUnits::new(1e-3, 1e-9);
-    let mut cell = GdsStruct::new(TOP);
-    cell.elems = elements;
-    library.structs.push(cell);
-    library
-}
 
 fn write_gds(dir: &Path, name: &str, elements: Vec<GdsElement>) -> PathBuf {
     let path = dir.join(format!("{name}.gds"));
     library(elements).save(&path).unwrap();
     path
-}
-
-fn layout(elements: Vec<GdsElement>) -> FlatLayout {
-    FlatLayout::from_library(&library(elements), TOP).unwrap()
 }
 
 fn tm2(x0: i32, y0: i32, x1: i32, y1: i32) -> GdsElement {
@@ -94,7 +57,7 @@ fn compare(label: &str, first: &WirePath, second: &WirePath) -> Comparison {
 fn unequal() -> (FlatLayout, WirePath, WirePath) {
     let (long_bar, long) = bar(100_000, 0);
     let (short_bar, short) = bar(90_000, 20_000);
-    (layout(vec![long_bar, short_bar]), long, short)
+    (flat(vec![long_bar, short_bar]), long, short)
 }
 
 fn run(layout: &FlatLayout, comparisons: &[Comparison], tuned_load: f64) -> Report {
@@ -109,11 +72,7 @@ fn error(result: kemiq_check::Result<Report>) -> String {
 fn straight_bar_by_hand() {
     // 2e-11 H x [ln(200/7) + 0.50049 + 7/300] = 77.52 pH, as in kemiq-spiral's bar test
     let (metal, long) = bar(100_000, 0);
-    let report = run(
-        &layout(vec![metal]),
-        &[compare("one", &long, &long)],
-        100e-12,
-    );
+    let report = run(&flat(vec![metal]), &[compare("one", &long, &long)], 100e-12);
     let piece = &report.comparisons()[0].first.pieces[0];
     assert_eq!(
         (piece.length, piece.width, piece.thickness),
@@ -129,7 +88,7 @@ fn straight_bar_by_hand() {
 #[test]
 fn bent_path_is_the_sum_of_its_pieces() {
     // 4 um wide along x to (60, 0) um, then 6 um wide up to (60, 40) um
-    let layout = layout(vec![
+    let layout = flat(vec![
         tm2(0, -2_000, 63_000, 2_000),
         tm2(57_000, -2_000, 63_000, 40_000),
     ]);
@@ -215,7 +174,7 @@ fn missing_or_garbled_input_fails() {
     assert!(checked(&gds, TOP).is_ok());
 
     // off the bar, past its end, and across a gap in it
-    let layout = layout(vec![
+    let layout = flat(vec![
         tm2(0, -2_000, 40_000, 2_000),
         tm2(41_000, -2_000, 100_000, 2_000),
     ]);
@@ -303,7 +262,7 @@ fn path_shapes_are_refused() {
 #[test]
 fn width_is_the_span_under_the_centre_line() {
     // a trunk of two abutting halves, 4 um in all, and another trunk 1 um beside it
-    let layout = layout(vec![
+    let layout = flat(vec![
         tm2(-2_000, 0, 0, 50_000),
         tm2(0, 0, 2_000, 50_000),
         tm2(3_000, 0, 9_000, 50_000),
@@ -330,7 +289,7 @@ fn width_is_the_span_under_the_centre_line() {
 #[test]
 fn piece_from_a_wide_trunk_is_measured_on_its_own_bar() {
     // a 4 um feed leaves a 30 um tall trunk at its middle, as an output port leaves its trunk
-    let layout = layout(vec![
+    let layout = flat(vec![
         tm2(0, 0, 4_000, 30_000),
         tm2(-3_000, 13_000, 0, 17_000),
     ]);

@@ -12,8 +12,13 @@ use kemiq_gen::mixer_layout::{self, CoreLayout};
 use kemiq_gen::mixer_sizing::{self, MixerSpec};
 use kemiq_gen::mixer_tail::TailCell;
 use kemiq_gen::mixer_wires;
+use kemiq_layout::flat::FlatLayout;
 use kemiq_layout::geom::Rect;
 use kemiq_layout::layers::{self, Layer, METAL1, METAL2, METAL5, TOPMETAL1};
+use kemiq_spiral::stack::{Conductor as Metal, Gap, Stack};
+
+/// The one cell of a hand-drawn layout.
+pub const TOP: &str = "top";
 
 /// A fresh folder for one test of one process.
 pub fn run_dir(test: &str) -> PathBuf {
@@ -21,6 +26,43 @@ pub fn run_dir(test: &str) -> PathBuf {
     let _ = fs::remove_dir_all(&dir);
     fs::create_dir_all(&dir).unwrap();
     dir
+}
+
+/// TopMetal2 3 um, TopMetal1 2 um and Metal5 0.49 um thick, as the kit's typical stack.
+pub fn stack() -> Stack {
+    let metal = |name: &str, thickness_m: f64| Metal {
+        name: name.into(),
+        thickness_m,
+        sheet_resistance: 0.01,
+    };
+    let gap = Gap {
+        distance_m: 3e-6,
+        permittivity: 4.1,
+    };
+    Stack {
+        path: PathBuf::from("hand"),
+        topmetal2: metal("TopMetal2", 3e-6),
+        topmetal1: metal("TopMetal1", 2e-6),
+        metal5: metal("Metal5", 0.49e-6),
+        underpass: gap,
+        topmetal2_over_metal1: gap,
+        topmetal1_over_metal1: gap,
+        topvia2_resistance: 1.1,
+    }
+}
+
+/// A library of `elements` in the cell TOP, in nm.
+pub fn library(elements: Vec<GdsElement>) -> GdsLibrary {
+    let mut library = GdsLibrary::new("test");
+    library.units = GdsUnits::new(1e-3, 1e-9);
+    let mut cell = GdsStruct::new(TOP);
+    cell.elems = elements;
+    library.structs.push(cell);
+    library
+}
+
+pub fn flat(elements: Vec<GdsElement>) -> FlatLayout {
+    FlatLayout::from_library(&library(elements), TOP).unwrap()
 }
 
 pub fn boundary(layer: Layer, points: &[(i32, i32)]) -> GdsElement {
