@@ -42,12 +42,12 @@ Every bar has its own two heads, so a folded rppd is (N - 1) 70 ohm um over w ab
 Currents
 --------
 
-Each wrap function takes the largest DC of each pin. The stub widths, the Metal1 straps and every Via1, contact and via stack array are sized by ``route::Router`` from ``data/current_limits.txt`` at the hottest die temperature. A current is refused when the PCell's own contacts or emitter Via1 fall short, when a MOS strip widened to its pitch less 0.22 um cannot carry its share, when an rppd bar exceeds 1.2 mA per um of width or the contacts of any head fall short of a bar's share, when npn13G2 leaves the model card's 3 mA per emitter, or when a strap or stack finds no room. The straps inside the npn13G2 ring limit its collector to about 1 mA, and a cap_cmim stack, held narrower than 5 um of TopMetal2 (TM2.bR), to 5.39 mA.
+Each wrap function takes the largest DC of each pin. The stub widths, the Metal1 straps and every Via1, contact and via stack array are sized by ``route::Router`` from ``data/current_limits.txt`` at the hottest die temperature. A current is refused when the PCell's own contacts or emitter Via1 fall short, when a MOS strip widened to its pitch less 0.22 um cannot carry its share, which is 1/ng of the pin's current in an end strip and 2/ng in an inner one, when an rppd bar exceeds 1.2 mA per um of width or the contacts of any head fall short of a bar's share, when npn13G2 leaves the model card's 3 mA per emitter, or when a strap or stack finds no room. The straps inside the npn13G2 ring limit its collector to about 1 mA, and a cap_cmim stack, held narrower than 5 um of TopMetal2 (TM2.bR), to 5.39 mA.
 
 Sizes
 -----
 
-``kemiq devices`` adds the device cells of every device line of the mixer core but its Gilbert cells. The boxes below were written by ``tests/wrap_sample.sh`` from the mixer core's netlist, at the typical currents of the sample row (0.25 mA per MOS drain strip, 0.08 mA per emitter, 0.5 mA per 2 um rppd bar up to 3 mA, 0.1 mA in a 0.5 um bar). The rppd bars stand upright, so an rppd box is as tall as its bar and a few um more.
+``kemiq devices`` adds the device cells of every device line of the mixer core but its Gilbert cells. The boxes below were written by ``tests/wrap_sample.sh`` from the mixer core's netlist, at the typical currents of the sample row (0.25 mA in the busiest MOS drain strip, 0.08 mA per emitter, 0.5 mA per 2 um rppd bar up to 3 mA, 0.1 mA in a 0.5 um bar). The rppd bars stand upright, so an rppd box is as tall as its bar and a few um more.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +57,7 @@ Sizes
    * - nmosHV w = 1, 2, 10 um (ng 1), w = 20 um (ng 8), w = 40 um (ng 4)
      - 5.70 x 6.17, 5.70 x 7.17, 5.70 x 15.17, 9.48 x 9.84, 6.16 x 16.13
    * - pmosHV w = 20 um (ng 2), w = 50 um (ng 5), w = 200 um (ng 20)
-     - 6.30 x 15.47, 7.94 x 17.39, 20.14 x 23.20
+     - 6.30 x 15.47, 7.94 x 16.43, 20.14 x 23.20
    * - npn13G2 Nx = 1, 8, 10
      - 8.70 x 9.11, 21.65 x 9.11, 25.35 x 9.11
    * - rppd w = 2 um, m = 1, up to 60 um

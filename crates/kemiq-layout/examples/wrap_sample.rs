@@ -163,8 +163,12 @@ fn currents(device: &Device, load: Load) -> Vec<(&'static str, f64)> {
     let highest = load == Load::Highest;
     match device {
         Device::Mos(mos) => {
+            // the busiest strip carries per_strip
             let per_strip = if highest { 0.32e-3 } else { 0.25e-3 };
-            let amps = per_strip * f64::from(mos.fingers.div_ceil(2));
+            let busiest = (0..=mos.fingers as usize)
+                .map(|strip| wrap::strip_current(1.0, mos.fingers, strip))
+                .fold(0.0, f64::max);
+            let amps = per_strip / busiest;
             vec![("d", amps), ("g", 0.0), ("s", amps), ("b", 1e-6)]
         }
         Device::Npn(npn) => {

@@ -704,6 +704,16 @@ impl Sketch {
     }
 }
 
+/// The current of strip `strip` of the `fingers` + 1 Metal1 strips of a MOS, counted from
+/// the left, when its pin carries `amps`. The strips take source and drain in turn, and each
+/// finger passes amps / fingers from the strip on one side to the strip on the other, so an
+/// end strip carries one finger's current and an inner strip two.
+pub fn strip_current(amps: f64, fingers: u32, strip: usize) -> f64 {
+    let fingers = fingers as usize;
+    let sides = usize::from(strip > 0 && strip <= fingers) + usize::from(strip < fingers);
+    amps * sides as f64 / fingers.max(1) as f64
+}
+
 /// An sg13_hv_nmos or sg13_hv_pmos with its fingers' gates joined over a contact row on top,
 /// the drain strap under it, the source strap below the device and the body tie below that.
 pub fn wrap_mos(
@@ -740,10 +750,9 @@ pub fn wrap_mos(
     // strips, widened where their share of the current needs it
     let mut widened = Vec::new();
     for (pin, first, amps) in [("source", 0, currents.s), ("drain", 1, currents.d)] {
-        let group: Vec<Rect> = strips.iter().skip(first).step_by(2).copied().collect();
-        let share = amps / group.len() as f64;
         let label = what(&format!("{pin} strip"));
-        for strip in &group {
+        for (index, strip) in strips.iter().enumerate().skip(first).step_by(2) {
+            let share = strip_current(amps, mos.fingers, index);
             check_drawn_cuts(router, &view, Conductor::Cont, *strip, share, &label)?;
             let width = even(router.strap_width(
                 Conductor::Metal1,

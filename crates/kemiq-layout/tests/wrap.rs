@@ -6,8 +6,8 @@ use std::sync::OnceLock;
 use gds21::{GdsElement, GdsStruct};
 use kemiq_layout::geom::Rect;
 use kemiq_layout::layers::{self, Layer, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2};
-use kemiq_layout::route::Router;
-use kemiq_layout::rules::Limits;
+use kemiq_layout::route::{Load, Router};
+use kemiq_layout::rules::{Conductor, Heating, Limits};
 use kemiq_layout::terminal::Wrapped;
 use kemiq_layout::wrap::{self, Device, Instance, LONGEST_BAR, MARGIN, STUB_SPACE, STUB_WIDTH};
 
@@ -260,12 +260,103 @@ fn mos_pins_come_down_apart() {
         ),
         (
             "xmptat_out",
-            [("d", 1e-3), ("g", 0.0), ("s", 1e-3), ("b", 0.0)],
+            [("d", 0.8e-3), ("g", 0.0), ("s", 0.8e-3), ("b", 0.0)],
         ),
     ] {
         let wrapped = wrapped(name, &pins).unwrap();
         check(&wrapped, &["d", "g", "s", "b"], false);
     }
+}
+
+#[test]
+fn mos_strips_carry_one_finger_at_the_ends_and_two_inside() {
+    let close = |a: f64, b: f64| (a - b).abs() < 1e-12;
+    for (fingers, expected) in [
+        (1, vec![1.0, 1.0]),
+        (2, vec![0.5, 1.0, 0.5]),
+        (3, vec![1.0 / 3.0, 2.0 / 3.0, 2.0 / 3.0, 1.0 / 3.0]),
+        (4, vec![0.25, 0.5, 0.5, 0.5, 0.25]),
+        (5, vec![0.2, 0.4, 0.4, 0.4, 0.4, 0.2]),
+    ] {
+        let shares: Vec<f64> = (0..=fingers as usize)
+            .map(|strip| wrap::strip_current(1e-3, fingers, strip))
+            .collect();
+        assert_eq!(shares.len(), expected.len());
+        for (share, hand) in shares.iter().zip(&expected) {
+            assert!(close(*share, hand * 1e-3), "ng {fingers}: {shares:?}");
+        }
+        // source on the even strips, drain on the odd, each the whole pin current
+        let source: f64 = shares.iter().step_by(2).sum();
+        let drain: f64 = shares.iter().skip(1).step_by(2).sum();
+        assert!(close(source, 1e-3) && close(drain, 1e-3), "ng {fingers}");
+        assert_eq!(
+            wrap::strip_current(1e-3, fingers, fingers as usize + 1),
+            0.0
+        );
+    }
+}
+
+/// Widths of the Metal1 drawn over each strip of the PCell, left to right.
+fn strip_widths(wrapped: &Wrapped) -> Vec<i32> {
+    let top = wrapped.structs.last().unwrap();
+    let (device, origin) = top
+        .elems
+        .iter()
+        .find_map(|e| match e {
+            GdsElement::GdsStructRef(r) => Some((r.name.clone(), (r.xy.x, r.xy.y))),
+            _ => None,
+        })
+        .unwrap();
+    let device = wrapped.structs.iter().find(|s| s.name == device).unwrap();
+    let mut strips: Vec<Rect> = device
+        .elems
+        .iter()
+        .filter_map(rect_of)
+        .filter(|(layer, _)| *layer == layers::METAL1.drawing)
+        .map(|(_, r)| r.shifted(origin.0, origin.1))
+        .collect();
+    strips.sort_by_key(|r| r.x0);
+    strips
+        .iter()
+        .map(|strip| {
+            top.elems
+                .iter()
+                .filter_map(rect_of)
+                .filter(|(layer, r)| {
+                    *layer == layers::METAL1.drawing
+                        && (r.y0, r.y1) == (strip.y0, strip.y1)
+                        && r.center().0 == strip.center().0
+                })
+                .map(|(_, r)| r.width())
+                .max()
+                .expect("the strip redrawn")
+        })
+        .collect()
+}
+
+#[test]
+fn inner_mos_strips_widen_for_two_fingers() {
+    // five fingers at 0.8 mA: 0.16 mA in an end strip, 0.32 mA in an inner one
+    let router = Router::new(limits());
+    let width = |amps: f64| {
+        let load = Load::new(amps, Heating::Die);
+        let width = router
+            .strap_width(Conductor::Metal1, &load, 160, 10_000, "strip")
+            .unwrap();
+        (width + 9) / 10 * 10
+    };
+    let pins = [("d", 0.8e-3), ("g", 0.0), ("s", 0.8e-3), ("b", 0.0)];
+    let widths = strip_widths(&wrapped("xmptat_out", &pins).unwrap());
+    let (end, inner) = (width(0.16e-3), width(0.32e-3));
+    assert!(inner > end, "{widths:?}");
+    assert_eq!(widths, [end, inner, inner, inner, inner, end]);
+
+    // four fingers: the middle source strip carries half the source current, as the drains
+    let pins = [("d", 0.2e-3), ("g", 0.0), ("s", 0.6e-3), ("b", 1e-6)];
+    let widths = strip_widths(&wrapped("xmhelp", &pins).unwrap());
+    let (end, inner, drain) = (width(0.15e-3), width(0.3e-3), width(0.1e-3));
+    assert!(inner > end, "{widths:?}");
+    assert_eq!(widths, [end, drain, inner, drain, end]);
 }
 
 #[test]
@@ -431,6 +522,27 @@ fn currents_a_device_cannot_carry_are_refused() {
     assert!(wrapped("xmen_n", &mos(0.32e-3)).is_ok());
     let error = wrapped("xmen_n", &mos(0.34e-3)).unwrap_err().to_string();
     assert!(error.contains("drain strip"), "{error}");
+
+    // an inner strip carries two fingers' share: 2/4 of the source of four fingers within
+    // 0.329 mA, 2/5 of five fingers within the 0.356 mA of a 0.66 um strip at l = 0.5 um
+    let source = |s: f64| [("d", 0.1e-3), ("g", 0.0), ("s", s), ("b", 0.0)];
+    assert!(wrapped("xmhelp", &source(0.65e-3)).is_ok());
+    let error = wrapped("xmhelp", &source(0.67e-3)).unwrap_err().to_string();
+    assert!(error.contains("source strip"), "{error}");
+    assert!(wrapped("xmptat_out", &source(0.88e-3)).is_ok());
+    let error = wrapped("xmptat_out", &source(0.90e-3))
+        .unwrap_err()
+        .to_string();
+    assert!(error.contains("source strip"), "{error}");
+    let drain = |d: f64| [("d", d), ("g", 0.0), ("s", 0.1e-3), ("b", 0.0)];
+    assert!(wrapped("xmptat_out", &drain(0.88e-3)).is_ok());
+    let error = wrapped("xmptat_out", &drain(0.90e-3))
+        .unwrap_err()
+        .to_string();
+    assert!(error.contains("drain strip"), "{error}");
+    for bad in [-0.1e-3, f64::NAN] {
+        assert!(wrapped("xmptat_out", &source(bad)).is_err());
+    }
 
     // the model card's 3 mA per emitter
     let npn = |c: f64| [("c", c), ("b", 0.0), ("e", c), ("vss", 0.0)];
