@@ -415,14 +415,16 @@ impl Channel {
                     i32::MAX,
                     &what,
                 )?;
+                // widened about its centre, but never past x = 0 where the tracks start
+                let start = offsets[index] + x0;
                 let extra = width - terminal.width;
-                let left = extra / 2 / GRID * GRID;
+                let left = (extra / 2 / GRID * GRID).min(start);
                 placed.push(Placed {
                     member: index,
                     pin: terminal.pin.clone(),
                     net: connection.net.clone(),
                     current: connection.current,
-                    x0: offsets[index] + x0 - left,
+                    x0: start - left,
                     x1: offsets[index] + x1 + (extra - left),
                 });
             }
@@ -864,6 +866,46 @@ mod tests {
             )
             .unwrap();
         assert_eq!(track.rect.height(), needed);
+    }
+
+    #[test]
+    fn a_wide_stub_near_the_left_edge_stays_right_of_it() {
+        let limits = limits();
+        let router = Router::new(&limits);
+        let factor =
+            kemiq_eq::electromigration::derating(Heating::Die.temperature().unwrap()).unwrap();
+        // the stub from 1000 to 1300 nm reaches x = 0 when widened by 2000 nm about its centre
+        let row = |width_um: f64| {
+            let amps = limits.line_capacity(Conductor::Metal2, width_um, factor);
+            let edge = member(
+                "r1",
+                wrapped(
+                    "edge",
+                    20_000,
+                    &[("a", 1150), ("b", 14_000), ("vss", 18_500)],
+                ),
+                &[("a", "x", amps), ("b", "y", amps), ("vss", "vss", 0.0)],
+            );
+            let routed = channel(vec![edge], &["x", "y", "vss"])
+                .route(&router)
+                .unwrap();
+            let stub = routed.stubs.iter().find(|s| s.pin == "a").unwrap().clone();
+            (routed, stub)
+        };
+        let (routed, stub) = row(2.30);
+        assert_eq!(stub.rect.x0, 0);
+        assert_eq!(routed.bbox.x0, 0);
+
+        let (routed, stub) = row(2.32);
+        assert_eq!(stub.rect.x0, 0, "{:?}", stub.rect);
+        assert!(stub.rect.width() >= 2320, "{:?}", stub.rect);
+        assert_eq!(routed.bbox.x0, 0);
+        for stub in &routed.stubs {
+            assert!(stub.rect.x0 >= 0, "{}: {:?}", stub.pin, stub.rect);
+        }
+        for (_, rect, _) in routed.shapes() {
+            assert!(rect.x0 >= routed.bbox.x0, "{rect:?} left of the box");
+        }
     }
 
     #[test]
