@@ -504,6 +504,14 @@ fn check_drawn_cuts(
     Ok(())
 }
 
+/// Width of a MOS strip that carries `amps`, on a 10 nm step so that it stays centred on the
+/// grid, and M1.e apart from its neighbours `pitch` away.
+fn strip_width(router: &Router, amps: f64, pitch: i32, what: &str) -> Result<i32> {
+    let room = (pitch - METAL1_SPACE).div_euclid(2 * GRID) * 2 * GRID;
+    let width = router.strap_width(Conductor::Metal1, &die(amps), STRIP_WIDTH, room, what)?;
+    Ok(even(width))
+}
+
 fn stub_width(router: &Router, amps: f64, what: &str) -> Result<i32> {
     let width = router.strap_width(Conductor::Metal2, &die(amps), STUB_WIDTH, STRAP_ROOM, what)?;
     Ok(even(width))
@@ -754,13 +762,7 @@ pub fn wrap_mos(
         for (index, strip) in strips.iter().enumerate().skip(first).step_by(2) {
             let share = strip_current(amps, mos.fingers, index);
             check_drawn_cuts(router, &view, Conductor::Cont, *strip, share, &label)?;
-            let width = even(router.strap_width(
-                Conductor::Metal1,
-                &die(share),
-                STRIP_WIDTH,
-                pitch - METAL1_SPACE,
-                &label,
-            )?);
+            let width = strip_width(router, share, pitch, &label)?;
             let middle = strip.center().0;
             widened.push((
                 pin,
@@ -1596,4 +1598,53 @@ pub fn wrap_cmim(
     sketch.stub("plus", (plus.x0, plus.x1), plus.y1);
     sketch.stub("minus", (minus.x0, minus.x1), minus.y1);
     sketch.finish(name, view.structs.clone())
+}
+
+#[cfg(test)]
+mod tests {
+    use std::path::Path;
+
+    use super::*;
+    use crate::rules::Limits;
+
+    fn limits() -> Limits {
+        Limits::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("../../data/current_limits.txt"))
+            .expect("the committed limits table")
+    }
+
+    /// The current that a Metal1 line `width` nm wide carries at the die's temperature.
+    fn carried(limits: &Limits, width: i32) -> f64 {
+        let factor = derating(Heating::Die.temperature().unwrap()).unwrap();
+        limits.line_capacity(Conductor::Metal1, f64::from(width) / 1000.0, factor)
+    }
+
+    #[test]
+    fn strips_keep_their_space_on_an_odd_room() {
+        let limits = limits();
+        let router = Router::new(&limits);
+        // 835 nm of pitch leaves 615 nm, of which a strip centred on the grid takes 610
+        for pitch in [830, 835] {
+            assert_eq!(
+                strip_width(&router, carried(&limits, 610), pitch, "s").unwrap(),
+                610
+            );
+            assert!(strip_width(&router, carried(&limits, 615), pitch, "s").is_err());
+        }
+        assert_eq!(
+            strip_width(&router, carried(&limits, 615), 840, "s").unwrap(),
+            620
+        );
+        assert_eq!(strip_width(&router, 0.0, 835, "s").unwrap(), STRIP_WIDTH);
+        for pitch in [830, 835, 840, 845] {
+            for width in (STRIP_WIDTH..=pitch).step_by(5) {
+                let amps = carried(&limits, width);
+                if let Ok(drawn) = strip_width(&router, amps, pitch, "s") {
+                    assert!(carried(&limits, drawn) >= amps * (1.0 - TOLERANCE));
+                    assert!(drawn % 10 == 0, "{pitch}: {width} as {drawn}");
+                    assert!(drawn + METAL1_SPACE <= pitch, "{pitch}: {width} as {drawn}");
+                }
+            }
+        }
+        assert!(strip_width(&router, f64::NAN, 835, "s").is_err());
+    }
 }
