@@ -69,22 +69,19 @@ impl CellBuilder {
     }
 
     pub fn instance(&mut self, cell: &str, x: i32, y: i32) {
-        self.elements.push(GdsElement::GdsStructRef(GdsStructRef {
-            name: cell.to_string(),
-            xy: GdsPoint::new(x, y),
-            ..Default::default()
-        }));
+        self.instance_placed(cell, x, y, false, 0);
     }
 
-    /// An instance turned by `degrees` counter-clockwise about its origin, a multiple of 90.
-    pub fn instance_turned(&mut self, cell: &str, x: i32, y: i32, degrees: i32) {
+    /// An instance mirrored about the x axis through its origin when `reflected`, then turned
+    /// by `degrees` counter-clockwise about it, a multiple of 90.
+    pub fn instance_placed(&mut self, cell: &str, x: i32, y: i32, reflected: bool, degrees: i32) {
         let angle = degrees.rem_euclid(360);
-        let strans = (angle != 0).then(|| GdsStrans {
-            reflected: false,
+        let strans = (reflected || angle != 0).then(|| GdsStrans {
+            reflected,
             abs_mag: false,
             abs_angle: false,
             mag: None,
-            angle: Some(f64::from(angle)),
+            angle: (angle != 0).then(|| f64::from(angle)),
         });
         self.elements.push(GdsElement::GdsStructRef(GdsStructRef {
             name: cell.to_string(),
@@ -94,36 +91,19 @@ impl CellBuilder {
         }));
     }
 
+    /// An instance turned by `degrees` counter-clockwise about its origin, a multiple of 90.
+    pub fn instance_turned(&mut self, cell: &str, x: i32, y: i32, degrees: i32) {
+        self.instance_placed(cell, x, y, false, degrees);
+    }
+
     /// An instance mirrored about the x axis through its origin.
     pub fn instance_reflected(&mut self, cell: &str, x: i32, y: i32) {
-        self.elements.push(GdsElement::GdsStructRef(GdsStructRef {
-            name: cell.to_string(),
-            xy: GdsPoint::new(x, y),
-            strans: Some(GdsStrans {
-                reflected: true,
-                abs_mag: false,
-                abs_angle: false,
-                mag: None,
-                angle: None,
-            }),
-            ..Default::default()
-        }));
+        self.instance_placed(cell, x, y, true, 0);
     }
 
     /// An instance mirrored about the y axis through its origin.
     pub fn instance_mirrored_x(&mut self, cell: &str, x: i32, y: i32) {
-        self.elements.push(GdsElement::GdsStructRef(GdsStructRef {
-            name: cell.to_string(),
-            xy: GdsPoint::new(x, y),
-            strans: Some(GdsStrans {
-                reflected: true,
-                abs_mag: false,
-                abs_angle: false,
-                mag: None,
-                angle: Some(180.0),
-            }),
-            ..Default::default()
-        }));
+        self.instance_placed(cell, x, y, true, 180);
     }
 
     pub fn finish(self) -> GdsStruct {
@@ -151,4 +131,55 @@ pub fn library(structs: Vec<GdsStruct>) -> GdsLibrary {
         cell.dates = dates.clone();
     }
     library
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn placed(place: impl Fn(&mut CellBuilder)) -> (GdsPoint, Option<(bool, Option<f64>)>) {
+        let mut cell = CellBuilder::new("top");
+        place(&mut cell);
+        match &cell.finish().elems[..] {
+            [GdsElement::GdsStructRef(r)] => {
+                assert_eq!(r.name, "device");
+                let strans = r.strans.as_ref().map(|s| {
+                    assert!(!s.abs_mag && !s.abs_angle && s.mag.is_none());
+                    (s.reflected, s.angle)
+                });
+                (r.xy.clone(), strans)
+            }
+            other => panic!("{other:?}"),
+        }
+    }
+
+    #[test]
+    fn each_placement_is_one_reference() {
+        let at = GdsPoint::new(5, -10);
+        assert_eq!(placed(|c| c.instance("device", 5, -10)), (at.clone(), None));
+        assert_eq!(
+            placed(|c| c.instance_turned("device", 5, -10, 0)),
+            (at.clone(), None)
+        );
+        assert_eq!(
+            placed(|c| c.instance_turned("device", 5, -10, -90)),
+            (at.clone(), Some((false, Some(270.0))))
+        );
+        assert_eq!(
+            placed(|c| c.instance_turned("device", 5, -10, 360)),
+            (at.clone(), None)
+        );
+        assert_eq!(
+            placed(|c| c.instance_reflected("device", 5, -10)),
+            (at.clone(), Some((true, None)))
+        );
+        assert_eq!(
+            placed(|c| c.instance_mirrored_x("device", 5, -10)),
+            (at.clone(), Some((true, Some(180.0))))
+        );
+        assert_eq!(
+            placed(|c| c.instance_placed("device", 5, -10, true, 450)),
+            (at, Some((true, Some(90.0))))
+        );
+    }
 }

@@ -6,22 +6,14 @@ use crate::branch::{Branch, Probe};
 use crate::cell::CellBuilder;
 use crate::error::{LayoutError, Result};
 use crate::geom::Rect;
-use crate::layers::{self, Layer, METAL2, METAL3};
-use crate::route::{self, cut_rule, Load, Router, ENDCAP, GRID};
+use crate::layers::{
+    self, Layer, METAL2, METAL3, METAL_AREA, METAL_SPACE, METAL_WIDTH, VERY_WIDE_LINE,
+    VERY_WIDE_SPACE, WIDE_LINE, WIDE_SPACE,
+};
+use crate::route::{self, cut_rule, snap_up, Load, Router, ENDCAP, GRID};
 use crate::rules::{Conductor, Heating};
 use crate::terminal::Wrapped;
 
-/// Least width of Metal2 and Metal3 (Mn.a)
-pub const METAL_WIDTH: i32 = 200;
-/// Metal2 and Metal3 space (Mn.b), beside a line wider than 0.39 um (Mn.e) and beside one
-/// wider than 10 um (Mn.f)
-pub const METAL_SPACE: i32 = 210;
-pub const WIDE_LINE: i32 = 390;
-pub const WIDE_SPACE: i32 = 240;
-pub const VERY_WIDE_LINE: i32 = 10_000;
-pub const VERY_WIDE_SPACE: i32 = 600;
-/// Least Metal2 and Metal3 area (Mn.d), nm²
-pub const METAL_AREA: i64 = 144_000;
 /// Metal enclosure of a Via2 on the sides that are no endcap (V2.c, M3.c)
 pub const SIDE_ENCLOSURE: i32 = 5;
 
@@ -125,26 +117,6 @@ pub fn space_needed(a: &Rect, b: &Rect) -> i32 {
     space_beside(width(a).max(width(b)))
 }
 
-/// Euclidean distance between two boxes, 0 where they touch or overlap.
-pub fn distance(a: &Rect, b: &Rect) -> f64 {
-    let dx = (b.x0 - a.x1).max(a.x0 - b.x1).max(0) as f64;
-    let dy = (b.y0 - a.y1).max(a.y0 - b.y1).max(0) as f64;
-    dx.hypot(dy)
-}
-
-fn snap_up(value: i32) -> i32 {
-    -(-value).div_euclid(GRID) * GRID
-}
-
-/// Cuts of a square array at `pitch` that fit across `span`.
-fn fit(span: i32, size: i32, pitch: i32) -> i32 {
-    if span < size {
-        0
-    } else {
-        (span - size) / pitch + 1
-    }
-}
-
 struct Placed {
     member: usize,
     pin: String,
@@ -242,7 +214,7 @@ impl Channel {
                 let cuts = router
                     .cuts_needed(Conductor::Via2, &stub_load, &what)?
                     .max(1) as i32;
-                let columns = fit(stub.x1 - stub.x0 - 2 * SIDE_ENCLOSURE, via.size, via.pitch);
+                let columns = via.fit(stub.x1 - stub.x0 - 2 * SIDE_ENCLOSURE);
                 if columns == 0 {
                     return Err(LayoutError::Layout(format!(
                         "{what}: a stub {} nm wide holds no Via2",
@@ -250,7 +222,7 @@ impl Channel {
                     )));
                 }
                 let rows = (cuts + columns - 1) / columns;
-                width = width.max(via.size + (rows - 1) * via.pitch + 2 * SIDE_ENCLOSURE);
+                width = width.max(via.span(rows) + 2 * SIDE_ENCLOSURE);
             }
             let width = snap_up(width);
             if let Some(above) = tracks.last() {
@@ -443,8 +415,7 @@ impl Channel {
             let load = Load::new(stub.current, self.heating.clone());
             let what = format!("{}.{}", self.members[stub.member].instance, stub.pin);
             let cuts = router.cuts_needed(Conductor::Via2, &load, &what)?.max(1) as i32;
-            let one_row =
-                (via.size + (cuts - 1) * via.pitch + 2 * SIDE_ENCLOSURE).min(VERY_WIDE_LINE);
+            let one_row = (via.span(cuts) + 2 * SIDE_ENCLOSURE).min(VERY_WIDE_LINE);
             let grow = one_row - (stub.x1 - stub.x0);
             if grow <= 0 {
                 continue;
@@ -583,7 +554,7 @@ impl Routed {
                 if other != layer || net_a == net_b {
                     continue;
                 }
-                let gap = distance(a, b);
+                let gap = a.distance(b);
                 if gap < f64::from(space_needed(a, b)) {
                     return Err(LayoutError::Layout(format!(
                         "{}: {net_a} and {net_b} on layer {}/{} {gap:.0} nm apart, {} nm needed",
@@ -754,7 +725,7 @@ mod tests {
                     .max()
                     .unwrap();
                 let rule = if wider > 390 { 240.0 } else { 210.0 };
-                assert!(distance(a, b) >= rule, "{net_a} {a:?} and {net_b} {b:?}");
+                assert!(a.distance(b) >= rule, "{net_a} {a:?} and {net_b} {b:?}");
             }
         }
         assert!(pairs > 20, "{pairs} pairs compared");

@@ -6,6 +6,7 @@ use gds21::{GdsElement, GdsLibrary, GdsStruct};
 use crate::error::{LayoutError, Result};
 use crate::geom::Rect;
 use crate::layers::{self, Layer};
+use crate::route::contacts_in_bar;
 
 /// One device cell for the kit's PCell script to draw: `name pcell key=value ...`.
 #[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
@@ -34,6 +35,13 @@ pub struct PinLayers {
 
 pub const NPN_PINS: PinLayers = PinLayers {
     shapes: &[layers::METAL1.pin, layers::METAL2.pin],
+    text: layers::TEXT,
+    text_name: "TEXT",
+};
+
+/// The cap_cmim and rppd PCells draw no pin shapes, and the MOS PCells no pin labels.
+pub const NO_PINS: PinLayers = PinLayers {
+    shapes: &[],
     text: layers::TEXT,
     text_name: "TEXT",
 };
@@ -187,6 +195,47 @@ impl DeviceView {
         found
     }
 
+    /// Bounding boxes of every boundary on `layer` in the device cell.
+    pub fn rects(&self, layer: Layer) -> Vec<Rect> {
+        self.polygons(layer)
+            .iter()
+            .filter_map(|points| Rect::bounding(points.iter().copied()))
+            .collect()
+    }
+
+    /// Cuts on `layer` whose centres lie in `region`, a contact bar counted as square
+    /// contacts at array pitch.
+    pub fn cuts_in(&self, layer: Layer, region: Rect) -> u64 {
+        self.rects(layer)
+            .iter()
+            .filter(|cut| {
+                let (x, y) = cut.center();
+                region.contains(x, y)
+            })
+            .map(|cut| {
+                if layer == layers::CONT {
+                    contacts_in_bar(cut)
+                } else {
+                    1
+                }
+            })
+            .sum()
+    }
+
+    /// The lower and the upper Metal1 end of an rppd bar.
+    pub fn rppd_ends(&self) -> Result<(Rect, Rect)> {
+        let mut ends = self.rects(layers::METAL1.drawing);
+        if ends.len() != 2 {
+            return Err(LayoutError::Layout(format!(
+                "device {}: {} Metal1 ends, expected two",
+                self.name,
+                ends.len()
+            )));
+        }
+        ends.sort_by_key(|end| end.y0);
+        Ok((ends[0], ends[1]))
+    }
+
     pub fn pin(&self, name: &str) -> Result<(Layer, Rect)> {
         self.pins
             .get(name)
@@ -210,4 +259,59 @@ fn ring_of(points: &[(i32, i32)]) -> Option<Ring> {
         outer.y1 - inner.y1,
     ];
     (widths.iter().all(|w| *w == widths[0]) && widths[0] > 0 && points.len() >= 10).then_some(ring)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::CellBuilder;
+
+    fn view(shapes: &[(Layer, Rect)]) -> DeviceView {
+        let mut cell = CellBuilder::new("device");
+        for (layer, rect) in shapes {
+            cell.rect(*layer, *rect);
+        }
+        DeviceView {
+            name: "device".into(),
+            structs: vec![cell.finish()],
+            bbox: Rect::new(0, 0, 2000, 10_000),
+            pins: BTreeMap::new(),
+            ring: None,
+        }
+    }
+
+    #[test]
+    fn cuts_are_counted_by_their_centres() {
+        let bar = Rect::new(100, 100, 260, 1180);
+        let via = |x: i32, y: i32| (layers::VIA1, Rect::new(x, y, x + 190, y + 190));
+        let device = view(&[
+            (layers::CONT, bar),
+            via(0, 0),
+            via(480, 0),
+            via(990, 0),
+            (layers::METAL1.drawing, Rect::new(0, 0, 2000, 300)),
+        ]);
+        let region = Rect::new(0, 0, 1000, 1000);
+        // the bar's centre lies inside, the third via's outside
+        assert_eq!(device.cuts_in(layers::CONT, region), 3);
+        assert_eq!(device.cuts_in(layers::VIA1, region), 2);
+        assert_eq!(device.cuts_in(layers::VIA2, region), 0);
+        assert_eq!(device.rects(layers::VIA1).len(), 3);
+    }
+
+    #[test]
+    fn an_rppd_has_two_ends_low_then_high() {
+        let (low, high) = (Rect::new(0, 0, 2000, 400), Rect::new(0, 9000, 2000, 9400));
+        let metal = layers::METAL1.drawing;
+        assert_eq!(
+            view(&[(metal, high), (metal, low)]).rppd_ends().unwrap(),
+            (low, high)
+        );
+        let error = view(&[(metal, high), (metal, low), (metal, low.shifted(0, 500))])
+            .rppd_ends()
+            .unwrap_err()
+            .to_string();
+        assert!(error.contains("3 Metal1 ends"), "{error}");
+        assert!(view(&[(metal, low)]).rppd_ends().is_err());
+    }
 }

@@ -1,3 +1,5 @@
+use crate::route::CutRule;
+
 /// Axis-aligned box in database units (1 nm).
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Default)]
 pub struct Rect {
@@ -49,6 +51,13 @@ impl Rect {
         self.x0 <= x && x <= self.x1 && self.y0 <= y && y <= self.y1
     }
 
+    /// Euclidean distance to `other`, 0 where they touch or overlap.
+    pub fn distance(&self, other: &Rect) -> f64 {
+        let dx = (other.x0 - self.x1).max(self.x0 - other.x1).max(0) as f64;
+        let dy = (other.y0 - self.y1).max(self.y0 - other.y1).max(0) as f64;
+        dx.hypot(dy)
+    }
+
     pub fn union(&self, other: &Rect) -> Rect {
         Rect::new(
             self.x0.min(other.x0),
@@ -68,17 +77,15 @@ impl Rect {
     /// Centres of a square array of `size` cuts at `pitch` that fits inside the box,
     /// snapped to `grid`. Empty where not even one cut fits.
     pub fn cut_array(&self, size: i32, pitch: i32, grid: i32) -> Vec<Rect> {
-        let fit = |span: i32| {
-            if span < size {
-                0
-            } else {
-                (span - size) / pitch + 1
-            }
+        let rule = CutRule {
+            size,
+            pitch,
+            enclosure: 0,
         };
-        let (nx, ny) = (fit(self.width()), fit(self.height()));
+        let (nx, ny) = (rule.fit(self.width()), rule.fit(self.height()));
         let snap = |v: i32| v.div_euclid(grid) * grid;
-        let x_start = snap(self.x0 + (self.width() - (size + (nx - 1) * pitch)) / 2);
-        let y_start = snap(self.y0 + (self.height() - (size + (ny - 1) * pitch)) / 2);
+        let x_start = snap(self.x0 + (self.width() - rule.span(nx)) / 2);
+        let y_start = snap(self.y0 + (self.height() - rule.span(ny)) / 2);
         let mut cuts = Vec::new();
         for j in 0..ny {
             for i in 0..nx {
@@ -103,6 +110,16 @@ mod tests {
         assert_eq!(cuts[1], Rect::new(645, 0, 835, 190));
         assert!(Rect::new(0, 0, 1000, 185).cut_array(190, 480, 5).is_empty());
         assert_eq!(Rect::new(0, 0, 190, 190).cut_array(190, 480, 5).len(), 1);
+    }
+
+    #[test]
+    fn distance_is_zero_where_boxes_touch() {
+        let a = Rect::new(0, 0, 10, 10);
+        assert_eq!(a.distance(&Rect::new(10, 0, 20, 10)), 0.0);
+        assert_eq!(a.distance(&Rect::new(5, 5, 20, 20)), 0.0);
+        assert_eq!(a.distance(&Rect::new(13, 14, 20, 20)), 5.0);
+        assert_eq!(Rect::new(13, 14, 20, 20).distance(&a), 5.0);
+        assert_eq!(a.distance(&Rect::new(-30, 2, -20, 8)), 20.0);
     }
 
     #[test]

@@ -102,8 +102,27 @@ pub const TOPVIA2_SIZE: i32 = 900;
 pub const TOPVIA2_PITCH: i32 = 1960;
 /// TopMetal1 and TopMetal2 enclosure of TopVia2 (TV2.c, TV2.d)
 pub const TOPVIA2_ENCLOSURE: i32 = 500;
+/// TopMetal1 space (TM1.b)
 pub const TOPMETAL1_SPACE: i32 = 1640;
+/// TopMetal2 space (TM2.b)
 pub const TOPMETAL2_SPACE: i32 = 2000;
 
-/// Metal2 to Metal2 space kept beside a wide line (rule Mn.e is 0.24 um).
-pub const WIDE_METAL_SPACE: i32 = 250;
+// metal widths and spaces
+/// Least width of Metal2 to Metal5 (Mn.a)
+pub const METAL_WIDTH: i32 = 200;
+/// Least area of Metal2 to Metal5 (Mn.d), nm²
+pub const METAL_AREA: i64 = 144_000;
+/// Metal1 beside a line wider than 0.3 um (M1.e)
+pub const METAL1_WIDE_SPACE: i32 = 220;
+/// Metal2 to Metal5 (Mn.b)
+pub const METAL_SPACE: i32 = 210;
+/// Metal2 to Metal5 beside a line wider than WIDE_LINE (Mn.e)
+pub const WIDE_SPACE: i32 = 240;
+pub const WIDE_LINE: i32 = 390;
+/// Metal2 to Metal5 beside a line wider than VERY_WIDE_LINE (Mn.f)
+pub const VERY_WIDE_SPACE: i32 = 600;
+pub const VERY_WIDE_LINE: i32 = 10_000;
+/// Metal2 kept beside a wide line, Mn.e with 10 nm to spare
+pub const WIDE_METAL_SPACE: i32 = WIDE_SPACE + 10;
+/// TopMetal1 to MIM (MIM.e)
+pub const MIM_SPACE: i32 = 600;

@@ -1,4 +1,5 @@
 use crate::error::{LayoutError, Result};
+use crate::route::CONT_RULE;
 
 const GRID_UM: f64 = 0.005;
 
@@ -40,12 +41,8 @@ pub const RPPD_MAX_SEGMENTS: u32 = 32;
 /// Contacts at array pitch in the contact bar that the kit's rppd PCell draws across each head,
 /// 70 nm in from each side, as the current-density check counts them.
 pub fn rppd_head_contacts(width_um: f64) -> u32 {
-    let span = (width_um * 1000.0).round() as i64 - 140;
-    if span < 160 {
-        0
-    } else {
-        ((span - 160) / 360 + 1) as u32
-    }
+    let span = (width_um * 1000.0).round() as i32 - 140;
+    CONT_RULE.fit(span) as u32
 }
 
 /// An unbent rppd of `segments` equal bars in parallel.

@@ -37,29 +37,49 @@ pub struct CutRule {
     pub enclosure: i32,
 }
 
-pub fn cut_rule(conductor: Conductor) -> Result<CutRule> {
-    let rule = |size, pitch, enclosure| {
-        Ok(CutRule {
-            size,
-            pitch,
-            enclosure,
-        })
-    };
-    match conductor {
-        Conductor::Cont => rule(layers::CONT_SIZE, layers::CONT_PITCH, 0),
-        Conductor::Via1 | Conductor::Via2 | Conductor::Via3 | Conductor::Via4 => {
-            rule(layers::VIA_SIZE, layers::VIA_PITCH, layers::VIA_ENCLOSURE)
+impl CutRule {
+    /// Cuts in a row across `span`, none where it is narrower than one cut.
+    pub fn fit(&self, span: i32) -> i32 {
+        if span < self.size {
+            0
+        } else {
+            (span - self.size) / self.pitch + 1
         }
-        Conductor::TopVia1 => rule(
-            layers::TOPVIA1_SIZE,
-            layers::TOPVIA1_PITCH,
-            layers::TOPVIA1_ENCLOSURE,
-        ),
-        Conductor::TopVia2 => rule(
-            layers::TOPVIA2_SIZE,
-            layers::TOPVIA2_PITCH,
-            layers::TOPVIA2_ENCLOSURE,
-        ),
+    }
+
+    /// Length of a row of `count` cuts, one or more.
+    pub fn span(&self, count: i32) -> i32 {
+        self.size + (count - 1) * self.pitch
+    }
+}
+
+pub const CONT_RULE: CutRule = CutRule {
+    size: layers::CONT_SIZE,
+    pitch: layers::CONT_PITCH,
+    enclosure: 0,
+};
+
+/// Via1 to Via4
+pub const VIA_RULE: CutRule = CutRule {
+    size: layers::VIA_SIZE,
+    pitch: layers::VIA_PITCH,
+    enclosure: layers::VIA_ENCLOSURE,
+};
+
+pub fn cut_rule(conductor: Conductor) -> Result<CutRule> {
+    match conductor {
+        Conductor::Cont => Ok(CONT_RULE),
+        Conductor::Via1 | Conductor::Via2 | Conductor::Via3 | Conductor::Via4 => Ok(VIA_RULE),
+        Conductor::TopVia1 => Ok(CutRule {
+            size: layers::TOPVIA1_SIZE,
+            pitch: layers::TOPVIA1_PITCH,
+            enclosure: layers::TOPVIA1_ENCLOSURE,
+        }),
+        Conductor::TopVia2 => Ok(CutRule {
+            size: layers::TOPVIA2_SIZE,
+            pitch: layers::TOPVIA2_PITCH,
+            enclosure: layers::TOPVIA2_ENCLOSURE,
+        }),
         other => Err(LayoutError::Param(format!(
             "{} is no cut layer",
             other.name()
@@ -150,6 +170,25 @@ impl<'a> Router<'a> {
         }
         Ok(cuts)
     }
+
+    /// Refuses `drawn` cuts of a PCell, which no routing mends, where `load` needs more.
+    pub fn check_drawn_cuts(
+        &self,
+        conductor: Conductor,
+        drawn: u64,
+        load: &Load,
+        what: &str,
+    ) -> Result<()> {
+        let needed = self.cuts_needed(conductor, load, what)?.max(1);
+        if drawn < needed {
+            return Err(LayoutError::Layout(format!(
+                "{what}: {drawn} {} in the PCell where {:.3} mA needs {needed}",
+                conductor.name(),
+                load.current * 1e3
+            )));
+        }
+        Ok(())
+    }
 }
 
 /// A labelled section of a branch for the current-density check.
@@ -185,6 +224,10 @@ pub fn across_horizontal(layer: Conductor, rect: Rect, x: i32) -> Probe {
 
 pub fn snap(value: i32) -> i32 {
     value.div_euclid(GRID) * GRID
+}
+
+pub fn snap_up(value: i32) -> i32 {
+    -(-value).div_euclid(GRID) * GRID
 }
 
 pub fn mirror(rect: Rect) -> Rect {
@@ -282,7 +325,7 @@ impl DeviceStack {
             c_bar.x1 - ENDCAP,
             c_bar.y1 - 10,
         );
-        let two_rows = layers::VIA_SIZE + layers::VIA_PITCH + 2 * ENDCAP;
+        let two_rows = VIA_RULE.span(2) + 2 * ENDCAP;
         let c_stack = Rect::new(c_plate.x0, c_plate.y1 - two_rows, c_plate.x1, c_plate.y1);
         let e_stack = Rect::new(
             e_bar.x0,
@@ -299,23 +342,6 @@ impl DeviceStack {
         if tm1_c.y1 + layers::TOPMETAL1_SPACE > tm1_e.y0 + pitch {
             return Err(fail("rows too close for the TopMetal1 bars"));
         }
-        let count = |layer: Layer, region: Rect| -> u64 {
-            view.polygons(layer)
-                .iter()
-                .filter_map(|points| Rect::bounding(points.iter().copied()))
-                .filter(|r| {
-                    let (x, y) = r.center();
-                    region.contains(x, y)
-                })
-                .map(|r| {
-                    if layer == layers::CONT {
-                        contacts_in_bar(&r)
-                    } else {
-                        1
-                    }
-                })
-                .sum()
-        };
         Ok(DeviceStack {
             bbox: view.bbox,
             ring,
@@ -326,8 +352,8 @@ impl DeviceStack {
             c_stack,
             e_stack,
             via1_region,
-            c_contacts: count(layers::CONT, c_bar),
-            e_vias: count(layers::VIA1, e_bar),
+            c_contacts: view.cuts_in(layers::CONT, c_bar),
+            e_vias: view.cuts_in(layers::VIA1, e_bar),
             tv1_c,
             tv1_e,
             tm1_c,
@@ -370,20 +396,11 @@ impl DeviceStack {
     /// Refuses a device whose PCell's own collector contacts or emitter Via1 fall short of
     /// `load`. They set how many devices a transistor needs, and no routing mends them.
     pub fn check_pcell(&self, router: &Router, load: &Load, name: &str) -> Result<()> {
-        let what = |part: &str| format!("{name} {part}");
         for (conductor, drawn, part) in [
             (Conductor::Cont, self.c_contacts, "collector contact bars"),
             (Conductor::Via1, self.e_vias, "emitter Via1"),
         ] {
-            let needed = router.cuts_needed(conductor, load, &what(part))?;
-            if drawn < needed.max(1) {
-                return Err(LayoutError::Layout(format!(
-                    "{}: {drawn} {} in the PCell where {:.3} mA needs {needed}",
-                    what(part),
-                    conductor.name(),
-                    load.current * 1e3
-                )));
-            }
+            router.check_drawn_cuts(conductor, drawn, load, &format!("{name} {part}"))?;
         }
         Ok(())
     }
@@ -490,13 +507,7 @@ impl DeviceStack {
 /// Square contacts at the pitch of a contact array that fit in a contact bar, as the
 /// current-density check counts them.
 pub fn contacts_in_bar(bar: &Rect) -> u64 {
-    let fit = |span: i32| {
-        if span < layers::CONT_SIZE {
-            0
-        } else {
-            ((span - layers::CONT_SIZE) / layers::CONT_PITCH + 1) as u64
-        }
-    };
+    let fit = |span: i32| CONT_RULE.fit(span) as u64;
     fit(bar.width()) * fit(bar.height())
 }
 
@@ -568,7 +579,7 @@ pub fn trunk_width(
     let cuts = router
         .cuts_needed(Conductor::TopVia2, crossing_load, what)?
         .max(1) as i32;
-    let for_cuts = rule.size + (cuts - 1) * rule.pitch + 2 * rule.enclosure;
+    let for_cuts = rule.span(cuts) + 2 * rule.enclosure;
     router.strap_width(Conductor::TopMetal2, trunk_load, for_cuts, i32::MAX, what)
 }
 
@@ -583,7 +594,7 @@ pub fn joint(
     load: &Load,
     what: &str,
 ) -> Result<Vec<(Layer, Rect)>> {
-    let reach = layers::VIA_SIZE + layers::VIA_PITCH + 2 * ENDCAP - (track.1 - track.0);
+    let reach = VIA_RULE.span(2) + 2 * ENDCAP - (track.1 - track.0);
     let pad = if leftward {
         Rect::new(track.0 - reach, line.0, track.1, line.1)
     } else {
@@ -624,26 +635,39 @@ pub fn joint_sections(label: &str, joint: &[(Layer, Rect)], heating: &Heating) -
     sections
 }
 
-/// Contacts and Metal1 on the PCell's Activ ring, which lies in its pSD.
-pub fn substrate_tie(cell: &mut CellBuilder, ring: &Ring) {
+/// The four sides of a ring, left, right, top and bottom, each with the region of its
+/// contacts, kept off the corners that the left and right sides hold.
+fn ring_sides(ring: &Ring) -> [(Rect, Rect); 4] {
     let (o, i) = (ring.outer, ring.inner);
-    let sides = [
-        Rect::new(o.x0, o.y0, i.x0, o.y1),
-        Rect::new(i.x1, o.y0, o.x1, o.y1),
-        Rect::new(i.x0, i.y1, i.x1, o.y1),
-        Rect::new(i.x0, o.y0, i.x1, i.y0),
-    ];
     let keep_off = 80;
     let corner_gap = 200;
-    for (index, side) in sides.iter().enumerate() {
-        cell.rect(METAL1.drawing, *side);
-        let region = if index < 2 {
-            side.shrunk(keep_off)
-        } else {
-            Rect::new(side.x0 + corner_gap, side.y0, side.x1 - corner_gap, side.y1).shrunk(keep_off)
-        };
+    let upright = |side: Rect| (side, side.shrunk(keep_off));
+    let level = |side: Rect| {
+        let region = Rect::new(side.x0 + corner_gap, side.y0, side.x1 - corner_gap, side.y1);
+        (side, region.shrunk(keep_off))
+    };
+    [
+        upright(Rect::new(o.x0, o.y0, i.x0, o.y1)),
+        upright(Rect::new(i.x1, o.y0, o.x1, o.y1)),
+        level(Rect::new(i.x0, i.y1, i.x1, o.y1)),
+        level(Rect::new(i.x0, o.y0, i.x1, i.y0)),
+    ]
+}
+
+/// Contacts and Metal1 on the PCell's Activ ring, which lies in its pSD.
+pub fn substrate_tie(cell: &mut CellBuilder, ring: &Ring) {
+    for (side, region) in ring_sides(ring) {
+        cell.rect(METAL1.drawing, side);
         cell.rects(layers::CONT, &tie_contacts(&region));
     }
+}
+
+/// The contacts that `substrate_tie` draws on a ring.
+pub fn ring_contacts(ring: &Ring) -> Vec<Rect> {
+    ring_sides(ring)
+        .iter()
+        .flat_map(|(_, region)| tie_contacts(region))
+        .collect()
 }
 
 /// Contacts of a substrate tie at array pitch, centred in `region`.
@@ -671,4 +695,68 @@ pub fn ring_bridges(rings: &[Ring]) -> Vec<Rect> {
         }
     }
     bridges
+}
+
+#[cfg(test)]
+mod tests {
+    use gds21::GdsElement;
+
+    use super::*;
+
+    #[test]
+    fn cuts_fit_across_a_span() {
+        let via = cut_rule(Conductor::Via2).unwrap();
+        assert_eq!(via, VIA_RULE);
+        assert_eq!(via.fit(189), 0);
+        assert_eq!(via.fit(190), 1);
+        assert_eq!(via.fit(669), 1);
+        assert_eq!(via.fit(670), 2);
+        assert_eq!(via.fit(-10), 0);
+        assert_eq!(via.span(1), 190);
+        assert_eq!(via.span(3), 1150);
+        for count in 1..20 {
+            assert_eq!(via.fit(via.span(count)), count);
+            assert_eq!(via.fit(via.span(count) - 1), count - 1);
+        }
+        assert_eq!(cut_rule(Conductor::Cont).unwrap(), CONT_RULE);
+        assert_eq!(contacts_in_bar(&Rect::new(0, 0, 160, 880)), 3);
+        assert_eq!(contacts_in_bar(&Rect::new(0, 0, 155, 880)), 0);
+        assert!(cut_rule(Conductor::Metal2).is_err());
+    }
+
+    #[test]
+    fn snapping_goes_down_or_up_to_the_grid() {
+        for (value, down, up) in [(0, 0, 0), (7, 5, 10), (10, 10, 10), (-7, -10, -5)] {
+            assert_eq!((snap(value), snap_up(value)), (down, up), "{value}");
+        }
+    }
+
+    #[test]
+    fn ring_contacts_are_those_that_the_tie_draws() {
+        let ring = Ring {
+            outer: Rect::new(0, 0, 6000, 9000),
+            inner: Rect::new(600, 600, 5400, 8400),
+        };
+        let mut cell = CellBuilder::new("ring");
+        substrate_tie(&mut cell, &ring);
+        let drawn: Vec<Rect> = cell
+            .finish()
+            .elems
+            .iter()
+            .filter_map(|e| match e {
+                GdsElement::GdsBoundary(b) if b.layer == layers::CONT.number => {
+                    Rect::bounding(b.xy.iter().map(|p| (p.x, p.y)))
+                }
+                _ => None,
+            })
+            .collect();
+        let contacts = ring_contacts(&ring);
+        assert!(contacts.len() > 20, "{}", contacts.len());
+        assert_eq!(contacts, drawn);
+        let thin = Ring {
+            outer: ring.outer,
+            inner: ring.outer.shrunk(100),
+        };
+        assert!(ring_contacts(&thin).is_empty());
+    }
 }

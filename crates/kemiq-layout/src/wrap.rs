@@ -1,17 +1,20 @@
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use gds21::{GdsElement, GdsStruct};
+use gds21::GdsStruct;
 use kemiq_eq::electromigration::derating;
 
 use crate::cell::CellBuilder;
-use crate::device::{DeviceRequest, DeviceView, PinLayers, Ring};
+use crate::device::{DeviceRequest, DeviceView, Ring, NO_PINS};
 use crate::error::{LayoutError, Result};
 use crate::geom::Rect;
-use crate::layers::{self, Layer, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2};
+use crate::layers::{
+    self, Layer, METAL1, METAL1_WIDE_SPACE, METAL2, METAL3, METAL4, METAL5, MIM_SPACE, TOPMETAL1,
+    TOPMETAL2, VERY_WIDE_SPACE,
+};
 use crate::npn::Npn13G2;
 use crate::primitives::{CapCmim, Channel, HvMos, Rppd, RPPD_MA_PER_UM};
-use crate::route::{self, contacts_in_bar, Load, Router, ENDCAP, GRID};
+use crate::route::{self, Load, Router, ENDCAP, GRID, VIA_RULE};
 use crate::rules::{Conductor, Heating, TOLERANCE};
 use crate::terminal::{Terminal, Wrapped};
 
@@ -22,8 +25,6 @@ pub const MARGIN: i32 = 1000;
 pub const STUB_WIDTH: i32 = 500;
 pub const STUB_SPACE: i32 = 500;
 
-/// Metal1 between straps of different pins, the value for lines wider than 0.3 um (M1.e)
-const METAL1_SPACE: i32 = 220;
 /// Metal1 strips that the MOS PCells draw over each source and drain
 const STRIP_WIDTH: i32 = 160;
 const STRAP_MINIMUM: i32 = 300;
@@ -58,16 +59,7 @@ pub const LONGEST_BAR: i64 = 60_000;
 const STACK_MINIMUM: i32 = 2000;
 /// TopMetal2 stays narrower than 5 um, beyond which TM2.bR asks 5 um of space
 const TOPMETAL2_WIDEST: i32 = 4990;
-/// Metal5 and TopMetal1 beside a wide plate or a MIM (Mn.f, MIM.e)
-const WIDE_SPACE: i32 = 600;
 const STACK_SPACE: i32 = 1000;
-
-/// The cap_cmim and rppd PCells draw no pin shapes, and the MOS PCells no pin labels.
-const NO_PINS: PinLayers = PinLayers {
-    shapes: &[],
-    text: layers::TEXT,
-    text_name: "TEXT",
-};
 
 /// One device of the bias network as its netlist line gives it.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -450,41 +442,15 @@ fn even(width: i32) -> i32 {
     (width + 9).div_euclid(10) * 10
 }
 
-fn rects_of(view: &DeviceView, layer: Layer) -> Vec<Rect> {
-    view.polygons(layer)
-        .iter()
-        .filter_map(|points| Rect::bounding(points.iter().copied()))
-        .collect()
-}
-
 fn extent_of(view: &DeviceView, layer: Layer, what: &str) -> Result<Rect> {
-    rects_of(view, layer)
+    view.rects(layer)
         .into_iter()
         .reduce(|a, b| a.union(&b))
         .ok_or_else(|| LayoutError::Layout(format!("device {}: no {what}", view.name)))
 }
 
-/// Cuts of the PCell centred in `region`, a contact bar counted as square contacts at array
-/// pitch.
-fn drawn_cuts(view: &DeviceView, layer: Layer, region: Rect) -> u64 {
-    rects_of(view, layer)
-        .iter()
-        .filter(|cut| {
-            let (x, y) = cut.center();
-            region.contains(x, y)
-        })
-        .map(|cut| {
-            if layer == layers::CONT {
-                contacts_in_bar(cut)
-            } else {
-                1
-            }
-        })
-        .sum()
-}
-
 /// Refuses a PCell whose own cuts in `region` fall short of `amps`.
-fn check_drawn_cuts(
+fn check_view_cuts(
     router: &Router,
     view: &DeviceView,
     conductor: Conductor,
@@ -492,22 +458,14 @@ fn check_drawn_cuts(
     amps: f64,
     what: &str,
 ) -> Result<()> {
-    let drawn = drawn_cuts(view, conductor.layer(), region);
-    let needed = router.cuts_needed(conductor, &die(amps), what)?.max(1);
-    if drawn < needed {
-        return Err(LayoutError::Layout(format!(
-            "{what}: {drawn} {} in the PCell where {:.3} mA needs {needed}",
-            conductor.name(),
-            amps * 1e3
-        )));
-    }
-    Ok(())
+    let drawn = view.cuts_in(conductor.layer(), region);
+    router.check_drawn_cuts(conductor, drawn, &die(amps), what)
 }
 
 /// Width of a MOS strip that carries `amps`, on a 10 nm step so that it stays centred on the
 /// grid, and M1.e apart from its neighbours `pitch` away.
 fn strip_width(router: &Router, amps: f64, pitch: i32, what: &str) -> Result<i32> {
-    let room = (pitch - METAL1_SPACE).div_euclid(2 * GRID) * 2 * GRID;
+    let room = (pitch - METAL1_WIDE_SPACE).div_euclid(2 * GRID) * 2 * GRID;
     let width = router.strap_width(Conductor::Metal1, &die(amps), STRIP_WIDTH, room, what)?;
     Ok(even(width))
 }
@@ -544,19 +502,12 @@ fn landing(
     let needed = router
         .cuts_needed(Conductor::Via1, &die(amps), what)?
         .max(1) as i32;
-    let fit = |span: i32| {
-        if span < layers::VIA_SIZE {
-            0
-        } else {
-            (span - layers::VIA_SIZE) / layers::VIA_PITCH + 1
-        }
-    };
-    let across = fit(span.1 - span.0 - 2 * ENDCAP);
+    let across = VIA_RULE.fit(span.1 - span.0 - 2 * ENDCAP);
     if across == 0 {
         return Err(LayoutError::Layout(format!("{what}: too narrow for Via1")));
     }
     let rows = (needed + across - 1) / across;
-    let height = layers::VIA_SIZE + (rows - 1) * layers::VIA_PITCH + 2 * ENDCAP;
+    let height = VIA_RULE.span(rows) + 2 * ENDCAP;
     let pad = if upward {
         Rect::new(span.0, edge, span.1, edge + height)
     } else {
@@ -564,22 +515,6 @@ fn landing(
     };
     let cuts = router.cuts(Conductor::Via1, pad.shrunk(ENDCAP), &die(amps), what)?;
     Ok((pad, cuts))
-}
-
-/// A contact row in `region` for `amps`, refused when too few fit.
-fn tie_contacts(router: &Router, region: Rect, amps: f64, what: &str) -> Result<Vec<Rect>> {
-    let cuts = route::tie_contacts(&region);
-    let needed = router
-        .cuts_needed(Conductor::Cont, &die(amps), what)?
-        .max(1);
-    if (cuts.len() as u64) < needed {
-        return Err(LayoutError::Layout(format!(
-            "{what}: {} contacts fit where {:.3} mA needs {needed}",
-            cuts.len(),
-            amps * 1e3
-        )));
-    }
-    Ok(cuts)
 }
 
 struct Stub {
@@ -736,9 +671,9 @@ pub fn wrap_mos(
     let what = |part: &str| format!("{name} {part}");
     let fail = |reason: String| LayoutError::Layout(format!("device {}: {reason}", view.name));
 
-    let mut strips = rects_of(&view, METAL1.drawing);
+    let mut strips = view.rects(METAL1.drawing);
     strips.sort_by_key(|r| r.x0);
-    let mut fingers = rects_of(&view, layers::GATPOLY);
+    let mut fingers = view.rects(layers::GATPOLY);
     fingers.sort_by_key(|r| r.x0);
     let count = mos.fingers as usize;
     if strips.len() != count + 1 || fingers.len() != count {
@@ -761,7 +696,7 @@ pub fn wrap_mos(
         let label = what(&format!("{pin} strip"));
         for (index, strip) in strips.iter().enumerate().skip(first).step_by(2) {
             let share = strip_current(amps, mos.fingers, index);
-            check_drawn_cuts(router, &view, Conductor::Cont, *strip, share, &label)?;
+            check_view_cuts(router, &view, Conductor::Cont, *strip, share, &label)?;
             let width = strip_width(router, share, pitch, &label)?;
             let middle = strip.center().0;
             widened.push((
@@ -792,68 +727,34 @@ pub fn wrap_mos(
         sketch.rect(METAL1.drawing, *strip);
     }
 
-    // source strap below the device
-    let source_top = bottom - METAL1_SPACE;
-    let (source_pad, source_cuts) = landing(
-        router,
-        source_column,
-        source_top,
-        false,
-        currents.s,
-        &what("source Via1"),
-    )?;
-    let height = strap_height(
-        router,
-        currents.s,
-        STRAP_MINIMUM,
-        STRAP_ROOM,
-        &what("source strap"),
-    )?
-    .max(source_pad.height());
-    let (x0, x1) = span("source", source_column);
-    let source_strap = Rect::new(x0, source_top - height, x1, source_top);
-    sketch.rect(METAL1.drawing, source_strap);
-    sketch.rect(METAL1.drawing, source_pad);
-    sketch.rects(layers::VIA1, &source_cuts);
-    for (_, strip) in widened.iter().filter(|(p, _)| *p == "source") {
-        sketch.rect(
-            METAL1.drawing,
-            Rect::new(strip.x0, source_top, strip.x1, strip.y0),
-        );
-    }
-
-    // drain strap above the device
-    let drain_bottom = top + METAL1_SPACE;
-    let (drain_pad, drain_cuts) = landing(
-        router,
-        drain_column,
-        drain_bottom,
-        true,
-        currents.d,
-        &what("drain Via1"),
-    )?;
-    let height = strap_height(
-        router,
-        currents.d,
-        STRAP_MINIMUM,
-        STRAP_ROOM,
-        &what("drain strap"),
-    )?
-    .max(drain_pad.height());
-    let (x0, x1) = span("drain", drain_column);
-    let drain_strap = Rect::new(x0, drain_bottom, x1, drain_bottom + height);
-    sketch.rect(METAL1.drawing, drain_strap);
-    sketch.rect(METAL1.drawing, drain_pad);
-    sketch.rects(layers::VIA1, &drain_cuts);
-    for (_, strip) in widened.iter().filter(|(p, _)| *p == "drain") {
-        sketch.rect(
-            METAL1.drawing,
-            Rect::new(strip.x0, strip.y1, strip.x1, drain_bottom),
-        );
-    }
+    // straps beyond the strips, the source's below the device and the drain's above it
+    let mut strap = |pin, column, edge, upward, amps| -> Result<(Rect, Rect)> {
+        let label = |part: &str| what(&format!("{pin} {part}"));
+        let (pad, cuts) = landing(router, column, edge, upward, amps, &label("Via1"))?;
+        let height = strap_height(router, amps, STRAP_MINIMUM, STRAP_ROOM, &label("strap"))?
+            .max(pad.height());
+        let (x0, x1) = span(pin, column);
+        let strap = if upward {
+            Rect::new(x0, edge, x1, edge + height)
+        } else {
+            Rect::new(x0, edge - height, x1, edge)
+        };
+        sketch.rect(METAL1.drawing, strap);
+        sketch.rect(METAL1.drawing, pad);
+        sketch.rects(layers::VIA1, &cuts);
+        for (_, strip) in widened.iter().filter(|(p, _)| *p == pin) {
+            let end = if upward { strip.y1 } else { strip.y0 };
+            sketch.rect(METAL1.drawing, Rect::new(strip.x0, edge, strip.x1, end));
+        }
+        Ok((strap, pad))
+    };
+    let source_top = bottom - METAL1_WIDE_SPACE;
+    let (source_strap, source_pad) = strap("source", source_column, source_top, false, currents.s)?;
+    let drain_bottom = top + METAL1_WIDE_SPACE;
+    let (drain_strap, drain_pad) = strap("drain", drain_column, drain_bottom, true, currents.d)?;
 
     // gates joined over the drain strap, one contact on each
-    let gate_bottom = drain_strap.y1 + METAL1_SPACE;
+    let gate_bottom = drain_strap.y1 + METAL1_WIDE_SPACE;
     let needed = router
         .cuts_needed(Conductor::Cont, &die(currents.g), &what("gate contacts"))?
         .max(1);
@@ -917,7 +818,7 @@ pub fn wrap_mos(
     sketch.rects(layers::VIA1, &gate_cuts);
 
     // body tie below the source strap, out of the thick oxide
-    let mut tie_top = source_strap.y0.min(source_pad.y0) - METAL1_SPACE;
+    let mut tie_top = source_strap.y0.min(source_pad.y0) - METAL1_WIDE_SPACE;
     tie_top = tie_top.min(thick.y0 - THICK_OX_SPACE);
     tie_top = match mos.channel {
         Channel::N => tie_top.min(bottom - PSD_TO_GATE - PSD_OVER_TIE),
@@ -929,10 +830,10 @@ pub fn wrap_mos(
         body_column.1.max(activ.x1),
         tie_top,
     );
-    let contacts = tie_contacts(
-        router,
+    let contacts = router.cuts(
+        Conductor::Cont,
         tie.shrunk(TIE_INSET),
-        currents.b,
+        &die(currents.b),
         &what("body contacts"),
     )?;
     let (body_pad, body_cuts) = landing(
@@ -986,7 +887,7 @@ pub fn wrap_npn(
     if currents.c > 0.0 {
         npn.check_current(currents.c, name)?;
     }
-    check_drawn_cuts(
+    check_view_cuts(
         router,
         &view,
         Conductor::Cont,
@@ -994,7 +895,7 @@ pub fn wrap_npn(
         currents.c,
         &what("collector contacts"),
     )?;
-    check_drawn_cuts(
+    check_view_cuts(
         router,
         &view,
         Conductor::Cont,
@@ -1002,7 +903,7 @@ pub fn wrap_npn(
         currents.b,
         &what("base contacts"),
     )?;
-    check_drawn_cuts(
+    check_view_cuts(
         router,
         &view,
         Conductor::Via1,
@@ -1039,10 +940,13 @@ pub fn wrap_npn(
         emitter.x1 + STUB_SPACE,
         emitter.x1 + STUB_SPACE + collector_width,
     );
-    let base_span = (base_column.0.max(inner.x0 + METAL1_SPACE), base_column.1);
+    let base_span = (
+        base_column.0.max(inner.x0 + METAL1_WIDE_SPACE),
+        base_column.1,
+    );
     let collector_span = (
         collector_column.0,
-        collector_column.1.min(inner.x1 - METAL1_SPACE),
+        collector_column.1.min(inner.x1 - METAL1_WIDE_SPACE),
     );
     let least = layers::VIA_SIZE + 2 * ENDCAP;
     if base_span.1 - base_span.0 < least || collector_span.1 - collector_span.0 < least {
@@ -1080,7 +984,7 @@ pub fn wrap_npn(
         router,
         currents.c,
         c_bar.height(),
-        inner.y1 - METAL1_SPACE - c_bar.y0,
+        inner.y1 - METAL1_WIDE_SPACE - c_bar.y0,
         &what("collector strap"),
     )?;
     let c_strap = Rect::new(c_bar.x0, c_bar.y0, collector_span.1, c_bar.y0 + height);
@@ -1098,7 +1002,7 @@ pub fn wrap_npn(
         router,
         currents.b,
         b_bar.height(),
-        b_bar.y1 - (inner.y0 + METAL1_SPACE),
+        b_bar.y1 - (inner.y0 + METAL1_WIDE_SPACE),
         &what("base strap"),
     )?;
     let b_strap = Rect::new(base_span.0, b_bar.y1 - height, b_bar.x1, b_bar.y1);
@@ -1111,12 +1015,13 @@ pub fn wrap_npn(
         &what("base Via1"),
     )?;
     let apart = |a: Rect, b: Rect| {
-        a.x1 + METAL1_SPACE <= b.x0
-            || b.x1 + METAL1_SPACE <= a.x0
-            || a.y1 + METAL1_SPACE <= b.y0
-            || b.y1 + METAL1_SPACE <= a.y0
+        a.x1 + METAL1_WIDE_SPACE <= b.x0
+            || b.x1 + METAL1_WIDE_SPACE <= a.x0
+            || a.y1 + METAL1_WIDE_SPACE <= b.y0
+            || b.y1 + METAL1_WIDE_SPACE <= a.y0
     };
-    let inside = |r: Rect| r.y0 >= inner.y0 + METAL1_SPACE && r.y1 <= inner.y1 - METAL1_SPACE;
+    let inside =
+        |r: Rect| r.y0 >= inner.y0 + METAL1_WIDE_SPACE && r.y1 <= inner.y1 - METAL1_WIDE_SPACE;
     let c_metal = [c_strap, c_pad];
     let b_metal = [b_strap, b_pad];
     if !c_metal
@@ -1141,14 +1046,7 @@ pub fn wrap_npn(
         currents.vss,
         &what("substrate Via1"),
     )?;
-    let mut scratch = CellBuilder::new("ring");
-    route::substrate_tie(&mut scratch, &ring);
-    let contacts = scratch
-        .finish()
-        .elems
-        .iter()
-        .filter(|e| matches!(e, GdsElement::GdsBoundary(b) if b.layer == layers::CONT.number))
-        .count() as u64;
+    let contacts = route::ring_contacts(&ring).len() as u64;
     let needed = router.cuts_needed(Conductor::Cont, &die(currents.vss), &what("ring contacts"))?;
     if contacts < needed.max(1) {
         return Err(fail(
@@ -1191,16 +1089,7 @@ pub fn wrap_rppd(
             continue;
         }
         let view = DeviceView::load_pins(device_dir, &rppd_cell(width, *length), &[], &NO_PINS)?;
-        let mut ends = rects_of(&view, METAL1.drawing);
-        if ends.len() != 2 {
-            return Err(LayoutError::Layout(format!(
-                "device {}: {} Metal1 ends, expected two",
-                view.name,
-                ends.len()
-            )));
-        }
-        ends.sort_by_key(|end| end.y0);
-        let (low, high) = (ends[0], ends[1]);
+        let (low, high) = view.rppd_ends()?;
         views.push((*length, view, low, high));
     }
     let stages: Vec<&(i64, DeviceView, Rect, Rect)> = lengths
@@ -1217,7 +1106,7 @@ pub fn wrap_rppd(
     let capacity = RPPD_MA_PER_UM * 1e-3 * rppd.width * factor;
     for (_, view, low, high) in &views {
         for end in [low, high] {
-            check_drawn_cuts(
+            check_view_cuts(
                 router,
                 view,
                 Conductor::Cont,
@@ -1317,53 +1206,32 @@ pub fn wrap_rppd(
     }
 
     // strap from the last stage's free ends, high after an odd count of stages
-    let (b_strap, b_pad, b_cuts) = if last_stage.is_multiple_of(2) {
-        let height = strap_height(
-            router,
-            currents.b,
-            last_high.height(),
-            STRAP_ROOM,
-            &what("b strap"),
-        )?;
-        let strap = Rect::new(
-            last_high.x0 + offset(last_stage, 0),
-            last_high.y0,
-            b_column.1,
-            last_high.y0 + height,
-        );
-        let (pad, cuts) = landing(
-            router,
-            b_column,
-            strap.y1,
-            false,
-            currents.b,
-            &what("b Via1"),
-        )?;
-        (strap, pad, cuts)
+    let (end, upward) = if last_stage.is_multiple_of(2) {
+        (last_high, true)
     } else {
-        let height = strap_height(
-            router,
-            currents.b,
-            last_low.height(),
-            STRAP_ROOM,
-            &what("b strap"),
-        )?;
-        let strap = Rect::new(
-            last_low.x0 + offset(last_stage, 0),
-            last_low.y1 - height,
-            b_column.1,
-            last_low.y1,
-        );
-        let (pad, cuts) = landing(
-            router,
-            b_column,
-            strap.y1,
-            false,
-            currents.b,
-            &what("b Via1"),
-        )?;
-        (strap, pad, cuts)
+        (last_low, false)
     };
+    let height = strap_height(
+        router,
+        currents.b,
+        end.height(),
+        STRAP_ROOM,
+        &what("b strap"),
+    )?;
+    let (y0, y1) = if upward {
+        (end.y0, end.y0 + height)
+    } else {
+        (end.y1 - height, end.y1)
+    };
+    let b_strap = Rect::new(end.x0 + offset(last_stage, 0), y0, b_column.1, y1);
+    let (b_pad, b_cuts) = landing(
+        router,
+        b_column,
+        b_strap.y1,
+        false,
+        currents.b,
+        &what("b Via1"),
+    )?;
     lowest = lowest.min(b_strap.y0).min(b_pad.y0);
     metal.extend([b_strap, b_pad]);
     for rect in &metal {
@@ -1378,17 +1246,17 @@ pub fn wrap_rppd(
         .map(|(_, view, ..)| view.bbox.y0)
         .min()
         .unwrap_or(0);
-    let tie_top = (lowest - METAL1_SPACE).min(bottom - RPPD_TIE_SPACE - PSD_OVER_TIE);
+    let tie_top = (lowest - METAL1_WIDE_SPACE).min(bottom - RPPD_TIE_SPACE - PSD_OVER_TIE);
     let tie = Rect::new(
         a_column.0.min(first.bbox.x0),
         tie_top - TIE_HEIGHT,
         b_column.1,
         tie_top,
     );
-    let contacts = tie_contacts(
-        router,
+    let contacts = router.cuts(
+        Conductor::Cont,
         tie.shrunk(TIE_INSET),
-        currents.vss,
+        &die(currents.vss),
         &what("substrate contacts"),
     )?;
     let (tie_pad, tie_cuts) = landing(
@@ -1532,9 +1400,9 @@ pub fn wrap_cmim(
         bottom.x0 + minus_side,
         bottom.y0,
     );
-    let plus_top = (bottom.y0 - WIDE_SPACE)
+    let plus_top = (bottom.y0 - VERY_WIDE_SPACE)
         .min(plate.y0 - layers::TOPMETAL1_SPACE)
-        .min(mim.y0 - WIDE_SPACE);
+        .min(mim.y0 - MIM_SPACE);
     let plus = Rect::new(
         plate.x1 - plus_side,
         plus_top - plus_side,
@@ -1574,13 +1442,19 @@ pub fn wrap_cmim(
     let needed = router
         .cuts_needed(Conductor::TopVia2, &load, &what("plate TopVia2"))?
         .max(1) as i32;
-    let across = (plus.width() - 2 * rule.enclosure - rule.size) / rule.pitch + 1;
+    let across = rule.fit(plus.width() - 2 * rule.enclosure);
+    if across == 0 {
+        return Err(LayoutError::Layout(format!(
+            "{}: the plus stack is too narrow for TopVia2",
+            what("cmim")
+        )));
+    }
     let rows = (needed + across - 1) / across;
     let region = Rect::new(
         plus.x0 + rule.enclosure,
         plate.y0 + rule.enclosure,
         plus.x1 - rule.enclosure,
-        plate.y0 + rule.enclosure + rule.size + (rows - 1) * rule.pitch,
+        plate.y0 + rule.enclosure + rule.span(rows),
     );
     if region.y1 + rule.enclosure > plate.y1 {
         return Err(LayoutError::Layout(format!(
@@ -1641,7 +1515,10 @@ mod tests {
                 if let Ok(drawn) = strip_width(&router, amps, pitch, "s") {
                     assert!(carried(&limits, drawn) >= amps * (1.0 - TOLERANCE));
                     assert!(drawn % 10 == 0, "{pitch}: {width} as {drawn}");
-                    assert!(drawn + METAL1_SPACE <= pitch, "{pitch}: {width} as {drawn}");
+                    assert!(
+                        drawn + METAL1_WIDE_SPACE <= pitch,
+                        "{pitch}: {width} as {drawn}"
+                    );
                 }
             }
         }
