@@ -137,7 +137,7 @@ impl Channel {
         }
         if self.gap < 0 || self.gap % GRID != 0 {
             return Err(LayoutError::Param(format!(
-                "{}: gap {} nm is not a positive multiple of the {GRID} nm grid",
+                "{}: gap {} nm is negative or off the {GRID} nm grid",
                 self.name, self.gap
             )));
         }
@@ -876,6 +876,24 @@ mod tests {
         }
         for (_, rect, _) in routed.shapes() {
             assert!(rect.x0 >= routed.bbox.x0, "{rect:?} left of the box");
+        }
+    }
+
+    #[test]
+    fn gaps_are_on_the_grid_and_not_negative() {
+        let limits = limits();
+        let router = Router::new(&limits);
+        for gap in [0, 5, 1000] {
+            let mut row = sample();
+            row.gap = gap;
+            let routed = row.route(&router).unwrap();
+            assert_eq!(routed.offsets[1], 10_000 + gap);
+        }
+        for gap in [-5, 3, 1002] {
+            let mut row = sample();
+            row.gap = gap;
+            let error = row.route(&router).unwrap_err().to_string();
+            assert!(error.contains("negative or off the 5 nm grid"), "{error}");
         }
     }
 

@@ -217,9 +217,10 @@ pub fn bar_lengths(length: i64) -> Vec<i64> {
 /// Whole nm of a length in um, refused off the 5 nm grid.
 fn nanometres(um: f64) -> Result<i64> {
     let nm = (um * 1000.0).round();
-    if !um.is_finite() || um <= 0.0 || (um * 1000.0 - nm).abs() > 1e-6 || nm as i64 % 5 != 0 {
+    let off_grid = nm as i64 % i64::from(GRID) != 0;
+    if !um.is_finite() || um <= 0.0 || (um * 1000.0 - nm).abs() > 1e-6 || off_grid {
         return Err(LayoutError::Param(format!(
-            "{um} um is no positive length on the 5 nm grid"
+            "{um} um is no positive length on the {GRID} nm grid"
         )));
     }
     Ok(nm as i64)
@@ -1490,6 +1491,15 @@ mod tests {
     fn carried(limits: &Limits, width: i32) -> f64 {
         let factor = derating(Heating::Die.temperature().unwrap()).unwrap();
         limits.line_capacity(Conductor::Metal1, f64::from(width) / 1000.0, factor)
+    }
+
+    #[test]
+    fn lengths_are_whole_grid_steps() {
+        assert_eq!(nanometres(0.455).unwrap(), 455);
+        assert_eq!(nanometres(194.345).unwrap(), 194_345);
+        for bad in [0.452, 0.4525, 0.0, -0.5, f64::NAN, f64::INFINITY] {
+            assert!(nanometres(bad).is_err(), "{bad}");
+        }
     }
 
     #[test]
