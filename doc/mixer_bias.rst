@@ -63,11 +63,11 @@ Two devices of the quad base divider, which carries 1.204 mA at fast_cold and 3.
 ============== ======================================= ======================================= ==========================================
 Device         Before                                  After                                   Reason
 ============== ======================================= ======================================= ==========================================
-xmquad         ``w=20u l=0.45u ng=2``                  ``w=20u l=0.45u ng=8``                  0.60 mA per strip, where a 0.61 um strip carries 0.33 mA
+xmquad         ``w=20u l=0.45u ng=2``                  ``w=20u l=0.45u ng=8``                  1.20 mA in the drain strip between the two fingers, where a 0.61 um strip carries 0.33 mA
 xrquad_bottom  ``w=2u l=24.035u m=1``                  ``w=2u l=48.335u m=2``                  8 head contacts needed, 5 drawn per bar
 ============== ======================================= ======================================= ==========================================
 
-With eight fingers xmquad has five source strips and four drain strips, 0.30 mA each at most. ``xrquad_bottom`` is sized by ``Rppd::for_ohms_carrying`` at ``QUAD_DIVIDER_CURRENT``, 1.3 mA, the table's figure rounded up. That function sizes for the bar's rating of 1.2 mA per um derated to 125 °C, 0.648 mA per um, so 1.3 mA needs 2.007 um of width and two bars. Each head then carries 0.60 mA, for which 4 of its 5 contacts are needed. ``data/bias_currents.txt`` was written again with the changed netlist. No current of 1 uA or more moved by more than 0.2 %, and the largest current of a pin by no more than 0.08 %.
+With eight fingers xmquad has five source strips and four drain strips. An inner strip carries the fingers on both its sides, 2/8 of the pin's current, 0.30 mA, and an end strip half of that. ``xrquad_bottom`` is sized by ``Rppd::for_ohms_carrying`` at ``QUAD_DIVIDER_CURRENT``, 1.3 mA, the table's figure rounded up. That function sizes for the bar's rating of 1.2 mA per um derated to 125 °C, 0.648 mA per um, so 1.3 mA needs 2.007 um of width and two bars. Each head then carries 0.60 mA, for which 4 of its 5 contacts are needed. ``data/bias_currents.txt`` was written again with the changed netlist. No current of 1 uA or more moved by more than 0.2 %, and the largest current of a pin by no more than 0.08 %.
 
 Verification
 ------------
