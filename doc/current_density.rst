@@ -203,7 +203,7 @@ The TopMetal1 leads and underpass ends of kemiq_spiral_two_turn carry 32.39 mA a
 Not covered
 -----------
 
-The check covers DC only. AC currents, the RMS current of the LO-driven quad and the peak currents of data edges are not checked. The emitter window and the Metal1 of each emitter finger are not described, because the current there flows sideways over less than 0.3 um from the window to the PCell's Via1, which no cut line describes. The PCell's emitter Via1 array is checked instead. Current along the length of the Metal1 pin bars, the substrate tie and vss, which carry no DC, and heat from neighbouring devices are not covered. The narrow-line rule is applied to the total width on a cut line, also where the line crosses several conductors. VCE at the 3.6 V end of the supply range is not used. No built block passes DC through a spiral, so the spiral cells are checked for capacity only. In kemiq_mixer_core the run to the inductor2 and the even-mode capacitors carry no DC and are not judged, the Metal4 and Metal5 plates of the LO stacks are not measured, and the DC that crosses an LO capacitor's bottom plate or a base resistor between the core's stacks lies in those devices, which the check does not describe. The 45-degree middle of a TopMetal1 underpass is not measured (see Spiral cells). In kemiq_gilbert the current crosses the Metal2 collector strap and the PCell's Metal2 emitter bar over about 1.5 um, from the Via1 row to the Via2 rows, along the full 18.5 um of the device. That short crossing and the Metal3 to Metal5 plates between stacked cuts are not measured. The devices sit side by side in up to two columns, and the heat of a neighbour is not added to a device's own.
+The check covers DC only. AC currents, the RMS current of the LO-driven quad and the peak currents of data edges are not checked. The emitter window and the Metal1 of each emitter finger are not described, because the current there flows sideways over less than 0.3 um from the window to the PCell's Via1, which no cut line describes. The PCell's emitter Via1 array is checked instead. Current along the length of the Metal1 pin bars, the substrate tie and vss, which carry no DC, and heat from neighbouring devices are not covered. The narrow-line rule is applied to the total width on a cut line, also where the line crosses several conductors. VCE at the 3.6 V end of the supply range is not used. No built block passes DC through a spiral, so the spiral cells are checked for capacity only. In kemiq_mixer_core the run to the inductor2 and the even-mode capacitors carry no DC and are not judged, the Metal4 and Metal5 plates of the LO stacks are not measured, and the DC that crosses an LO capacitor's bottom plate or a base resistor between the core's stacks lies in those devices, which the check does not describe. The tail cell's vss column is judged at 18.75 mA in the middle of its port, below the crossing where the bias cell's ground joins it, and the vss track is not added there. The 45-degree middle of a TopMetal1 underpass is not measured (see Spiral cells). In kemiq_gilbert the current crosses the Metal2 collector strap and the PCell's Metal2 emitter bar over about 1.5 um, from the Via1 row to the Via2 rows, along the full 18.5 um of the device. That short crossing and the Metal3 to Metal5 plates between stacked cuts are not measured. The devices sit side by side in up to two columns, and the heat of a neighbour is not added to a device's own.
 
 Routing
 -------
@@ -419,10 +419,12 @@ kemiq_mixer_core today
      - 0.1875 mA, the whole tail times the tail factor over the current gain of 100
      - the Metal2 stub above the base pin and its Via2, the Metal3 line, the Via3 and Via4 onto the capacitor's plate, the Metal1 head and its Via1 to Via4 to the plate, and the Metal1 pad at the far head
    * - bias route
-     - the net's track in the bias cell's channel, and 0.1875 mA at each quad bias pad
-     - the Metal3 run just outside the bias cell, each Metal4 and Metal5 leg in the middle of its longest part that no stack of the route widens, and every cut array of the route
+     - the net's track in the bias cell's channel, 0.1875 mA at each quad bias pad, and the vss track with the bottom resistor row's 6.25 mA at the tail cell's vss crossing
+     - the Metal3 run just outside the bias cell, each Metal4 and Metal5 leg in the middle of its longest part that no stack of the route widens, every cut array of the route, and the TopVia2 where the bottom resistor row's vss bar meets the tail cell's vss column
 
 The quad bases of one LO phase draw at most the whole tail over the current gain, and each quad bias pad feeds one such node only. A port's track in the channel carries every terminal on it from its pin, so its current bounds what the pin passes into the core, and every other part of a bias route is judged at it. The run to the inductor2 is drawn and listed in the plan, but carries no DC because outp and outn sit at the same DC level, and so it has no branch.
+
+The vss route lands on TopMetal1 over the tail cell's vss port, which lies on the crossing of the bottom resistor row's vss bar with the TopMetal2 vss column. The bias cell's ground current therefore reaches TopMetal2 through that row's TopVia2, which the tail cell sizes for the row's share alone. The core judges the array at the sum of the row's share and the vss track, and adds rows of TopVia2 of its own above the tail cell's, at their pitch and on a taller TopMetal1 landing, until the array holds the sum. With the committed bias currents the vss track carries 4.767 mA, so the sum is 11.017 mA and needs three cuts where the tail cell draws two (-2.0 percent). The core adds one row of two, and the four cuts keep +96.0 percent. ``signoff run --only drc,lvs`` on a scratch copy with kemiq_mixer_core and its three cells passed both on these views.
 
 The figures below come from ``make currents`` on the tree of commit 0ce0d95 on 2026-12-21, with ``data/bias_currents.txt`` as committed. The check of the core measured 152 sections of 33 branches and passed.
 
@@ -480,4 +482,4 @@ The figures below come from ``make currents`` on the tree of commit 0ce0d95 on 2
 
 Every run and leg of a bias route is as wide as its pin, which the channel sizes for the track's current, so the routes of vcc, vss and quad_bias keep 0.1 to 0.2 percent, and the nets drawn at the least width keep far more. Two wires were widened for the check. The vcc feed had two rows of two TopVia2, which carry 21.59 mA at 125 °C. That holds the whole tail, for which 18.75 mA over 5.398 mA a cut gives four cuts, but not with the bias cell's 4.235 mA of supply, for which 22.985 mA needs five. The pad cannot widen, because the inductor3's terminals beside its centre tap leave it no room, so the generator now takes as many rows across it as the current needs, at least two, and moves the runs out until the taller TopMetal1 bar keeps 1.64 um from the t1 lead along the cell's outer edge. With three rows the runs and the inductor terminals stand 0.62 um farther out. The Metal4 verticals to the quad bias pads were as wide as a pad, 1.96 um, where the quad_bias track's 2.413 mA needs 2.235 um, and are now as wide as the pin. ``signoff run --only drc,lvs`` on a scratch copy of the project, with a configuration of kemiq_mixer_core and kemiq_gilbert, passed both on these views, and lvs of the core still refuses the shorted_tail fault.
 
-The cargo tests in ``crates/kemiq-gen/tests/core_current.rs`` build the core over stand-in devices and a stand-in bias cell and check that every kind of wire is a branch at its current, that a current just past the capacity of the weakest section on each of the 13 layers fails that section while one just under it passes, and that the vcc feed needs four TopVia2 for the whole tail and five with a 3 mA supply, which it holds in three rows of two.
+The cargo tests in ``crates/kemiq-gen/tests/core_current.rs`` build the core over stand-in devices and a stand-in bias cell and check that every kind of wire is a branch at its current, that a current just past the capacity of the weakest section on each of the 13 layers fails that section while one just under it passes, that the vcc feed needs four TopVia2 for the whole tail and five with a 3 mA supply, which it holds in three rows of two, and that the tail cell's two TopVia2 under the vss port hold the bottom row's 6.25 mA with a 4.2 mA vss track while 4.6 mA makes the core add a row of two.

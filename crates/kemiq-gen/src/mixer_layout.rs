@@ -221,6 +221,9 @@ pub enum Carries {
     QuadBase,
     /// a bias net as its channel track carries it
     Track(String),
+    /// a bias net's track and the tail resistor's bottom row, which meet under the tail
+    /// cell's vss port
+    TrackAndTailRow(String),
 }
 
 /// The largest DC current of each kind of core wire over the corners and 3.0 to 3.6 V, A.
@@ -230,11 +233,18 @@ pub struct CoreCurrents {
     pub whole_tail: f64,
     pub supply: f64,
     pub quad_base: f64,
+    /// the tail resistor's bottom row, whose vss TopVia2 holds the tail cell's vss port
+    pub tail_row: f64,
     pub tracks: BTreeMap<String, f64>,
 }
 
 impl CoreCurrents {
-    pub fn new(mixer: &Mixer, routed: &Routed, loads: &BranchLoads) -> Result<CoreCurrents> {
+    pub fn new(
+        mixer: &Mixer,
+        routed: &Routed,
+        loads: &BranchLoads,
+        tail: &TailLayout,
+    ) -> Result<CoreCurrents> {
         loads.validate()?;
         // the tail factor stands for the largest tail over the corners and the supply
         let whole_tail = mixer.core().gilbert().tail_current() * loads.tail_factor;
@@ -256,6 +266,7 @@ impl CoreCurrents {
             whole_tail,
             supply: whole_tail + bias_supply,
             quad_base,
+            tail_row: tail.vss_row,
             tracks,
         })
     }
@@ -267,11 +278,16 @@ impl CoreCurrents {
             Carries::WholeTail => self.whole_tail,
             Carries::Supply => self.supply,
             Carries::QuadBase => self.quad_base,
-            Carries::Track(net) => *self
-                .tracks
-                .get(net)
-                .ok_or_else(|| GenError::Layout(format!("the bias cell has no track {net}")))?,
+            Carries::Track(net) => self.track(net)?,
+            Carries::TrackAndTailRow(net) => self.track(net)? + self.tail_row,
         })
+    }
+
+    fn track(&self, net: &str) -> Result<f64> {
+        self.tracks
+            .get(net)
+            .copied()
+            .ok_or_else(|| GenError::Layout(format!("the bias cell has no track {net}")))
     }
 
     fn load(&self, carries: &Carries) -> Result<Load> {
@@ -471,7 +487,7 @@ pub fn layout(
     loads: &BranchLoads,
 ) -> Result<CoreLayout> {
     let router = Router::new(limits);
-    let currents = CoreCurrents::new(mixer, bias.routed, loads)?;
+    let currents = CoreCurrents::new(mixer, bias.routed, loads, tail)?;
     let ports = cell_ports(gilbert_library, gilbert::CELL)?;
     let g = |name: &str| port(&ports, gilbert::CELL, name);
     let (outp, tail_pin, t1, t2) = (g("outp")?, g("tail")?, g("t1")?, g("t2")?);
@@ -1205,6 +1221,15 @@ pub fn layout(
         plan.wires.push(wire);
     }
 
+    // the vss landing and the bottom resistor row meet on TopMetal1 over the tail cell's port
+    let crossing = tail_crossing(
+        &router,
+        &currents,
+        tail.vss_crossing.shifted(tail_x, tail_y),
+    )?;
+    crossing.draw(&mut core);
+    plan.wires.push(crossing);
+
     // select ports and vss on the tail cell's pins
     for (name, metal) in [("bp", METAL2), ("bn", METAL2), ("vss", TOPMETAL2)] {
         let rect = port(&tail_ports, mixer_tail::CELL, name)?.shifted(tail_x, tail_y);
@@ -1247,6 +1272,58 @@ pub fn layout(
         library: kemiq_layout::cell::library(structs),
         plan,
     })
+}
+
+/// Where the vss route's landing joins the bottom resistor row's vss bar over the tail cell's
+/// vss column, `region` being the bar's crossing with the column. Both currents reach
+/// TopMetal2 through the tail cell's TopVia2 there, so the core adds rows of its own above
+/// them, at their pitch, until the array holds the sum.
+fn tail_crossing(router: &Router, currents: &CoreCurrents, region: Rect) -> Result<CoreWire> {
+    let name = "vss tail crossing";
+    let mut wire = CoreWire::new(
+        "bias route",
+        name,
+        "vss",
+        Carries::TrackAndTailRow("vss".into()),
+    );
+    let load = currents.load(&wire.carries)?;
+    let needed = router.cuts_needed(Conductor::TopVia2, &load, name)?;
+    let (size, pitch, enclosure) = (
+        layers::TOPVIA2_SIZE,
+        layers::TOPVIA2_PITCH,
+        layers::TOPVIA2_ENCLOSURE,
+    );
+    let own = region
+        .shrunk(enclosure)
+        .cut_array(size, pitch, layers::GRID);
+    let top = own
+        .iter()
+        .map(|cut| cut.y1)
+        .max()
+        .ok_or_else(|| GenError::Layout(format!("{name}: the tail cell draws no TopVia2")))?;
+    let columns = own.iter().filter(|cut| cut.y1 == top).count() as u64;
+    let rows = needed.saturating_sub(own.len() as u64).div_ceil(columns) as i32;
+    let mut reach = region.y1;
+    if rows > 0 {
+        let first = top + pitch - size;
+        let added = Rect::new(
+            region.x0 + enclosure,
+            first,
+            region.x1 - enclosure,
+            first + size + (rows - 1) * pitch,
+        );
+        reach = added.y1 + enclosure;
+        wire.shape(
+            TOPMETAL1.drawing,
+            Rect::new(region.x0, region.y0, region.x1, reach),
+        );
+        wire.cuts(layers::TOPVIA2, added.cut_array(size, pitch, layers::GRID));
+    }
+    wire.cut_section(
+        Conductor::TopVia2,
+        Rect::new(region.x0, region.y0, region.x1, reach),
+    );
+    Ok(wire)
 }
 
 /// The box of a spiral's turns whose terminal edge's middle is at `edge`, standing away from

@@ -77,6 +77,10 @@ pub struct TailLayout {
     pub library: GdsLibrary,
     pub tail_0: Rect,
     pub tail_90: Rect,
+    /// where the bottom resistor row's vss bar crosses the vss column, under the vss port
+    pub vss_crossing: Rect,
+    /// the bottom row's share of the tail, A
+    pub vss_row: f64,
 }
 
 /// The select pairs, the tail devices and the tail resistor of the mixer core.
@@ -284,10 +288,13 @@ impl TailCell {
                     .map(|p| p.crossing.bar)
                     .expect("a pad of each collector port")
             };
+            let bottom = resistor.rows.last().expect("the plan holds a resistor row");
             Ok(TailLayout {
                 library: kemiq_layout::cell::library(structs),
                 tail_0: pad("tail_0"),
                 tail_90: pad("tail_90"),
+                vss_crossing: bottom.vss.region,
+                vss_row: bottom.current,
             })
         })
     }

@@ -1,15 +1,23 @@
 use std::collections::BTreeSet;
+use std::path::PathBuf;
 
 use kemiq_check::current::{check, check_layout};
 use kemiq_eq::electromigration::derating;
-use kemiq_gen::mixer;
-use kemiq_gen::mixer_layout::{core_branches, kind_of, Carries, KINDS};
+use kemiq_gen::gilbert::GilbertCell;
+use kemiq_gen::mixer::{self, BiasDesign, MixerCore};
+use kemiq_gen::mixer_layout::{self, core_branches, kind_of, Carries, CoreLayout, KINDS};
+use kemiq_gen::mixer_tail::{TailCell, TailLayout};
+use kemiq_gen::GenError;
 use kemiq_layout::branch::{Branch, Probe};
 use kemiq_layout::flat::FlatLayout;
+use kemiq_layout::geom::Rect;
+use kemiq_layout::layers::{self, TOPMETAL1};
 use kemiq_layout::rules::Conductor;
 
 mod common;
-use common::{built_core, limits};
+use common::{
+    built_core, limits, loads, run_dir, section, sized_block, stand_in, stand_in_bias, stand_in_npn,
+};
 
 fn close(a: f64, b: f64) -> bool {
     (a - b).abs() <= 1e-9 * b.abs().max(1e-12)
@@ -37,8 +45,8 @@ fn every_kind_of_core_wire_is_a_branch_at_its_current() {
             .count()
     };
     let counts: Vec<usize> = KINDS.iter().map(|kind| count(kind)).collect();
-    assert_eq!(counts, [2, 2, 2, 2, 1, 2, 4, 4, 14], "{KINDS:?}");
-    assert_eq!(branches.len(), 33);
+    assert_eq!(counts, [2, 2, 2, 2, 1, 2, 4, 4, 15], "{KINDS:?}");
+    assert_eq!(branches.len(), 34);
     for branch in &branches {
         let kind = kind_of(&branch.name).unwrap_or_else(|| panic!("{}: no kind", branch.name));
         let expected = match kind {
@@ -47,6 +55,7 @@ fn every_kind_of_core_wire_is_a_branch_at_its_current() {
             "tail lead" => whole,
             "LO branch" => base,
             _ if branch.name.contains(" pad ") => base,
+            _ if branch.name.ends_with("tail crossing") => tracks["vss"] + whole / 3.0,
             _ => tracks[&branch.net],
         };
         assert!(
@@ -198,4 +207,126 @@ fn the_vcc_feed_holds_the_whole_tail_and_the_bias_supply() {
         .unwrap();
     assert_eq!((cuts.drawn, cuts.needed), (6.0, 5.0));
     assert!((cuts.margin() - (6.0 * 10e-3 * factor / supply - 1.0)).abs() < 1e-9);
+}
+
+/// The core over the stand-ins of `built_core`, its bias cell's vss track at `vss` A, and the
+/// tail cell changed by `tail`.
+fn core_with_vss(
+    test: &str,
+    vss: f64,
+    tail: impl FnOnce(&mut TailLayout),
+) -> (PathBuf, Result<CoreLayout, GenError>) {
+    let dir = run_dir(test);
+    let cell = GilbertCell::default();
+    let core = MixerCore::new(cell, BiasDesign::default()).unwrap();
+    let tail_cell = TailCell::new(&core.netlist().unwrap(), &cell).unwrap();
+    stand_in_npn(&["C", "B", "E"])
+        .save(dir.join("npn13G2_nx10.gds"))
+        .unwrap();
+    let requests = mixer_layout::core_devices(&core).unwrap();
+    for request in requests.iter().chain(&tail_cell.devices()) {
+        if request.pcell != "npn13G2" {
+            stand_in(&request.name)
+                .save(dir.join(format!("{}.gds", request.name)))
+                .unwrap();
+        }
+    }
+    let block = sized_block(&dir, core);
+    let gilbert_library = cell.layout(&dir, &limits(), &loads()).unwrap();
+    let mut tail_layout = tail_cell.layout(&dir, &limits(), &loads()).unwrap();
+    tail(&mut tail_layout);
+    let (bias_library, mut routed) = stand_in_bias();
+    for track in routed.tracks.iter_mut().filter(|t| t.net == "vss") {
+        track.current = vss;
+    }
+    let bias = mixer_layout::BiasCell {
+        library: &bias_library,
+        routed: &routed,
+    };
+    let layout = mixer_layout::layout(
+        &block,
+        &dir,
+        &gilbert_library,
+        &tail_layout,
+        &bias,
+        &limits(),
+        &loads(),
+    );
+    let gds = dir.join("kemiq_mixer_core.gds");
+    if let Ok(layout) = &layout {
+        layout.library.save(&gds).unwrap();
+    }
+    (gds, layout)
+}
+
+#[test]
+fn the_tail_crossing_holds_the_bottom_row_and_the_vss_route() {
+    let factor = derating(125.0).unwrap();
+    let per_cut = 10e-3 * factor;
+
+    // 24 bars in three rows of eight give the bottom row 18.75 / 3 = 6.25 mA, and the stand-in
+    // vss track's 4.2 mA makes 10.45 mA, 10.45 / 5.398 = 1.94 cuts, so the tail cell's own two
+    // hold it and the core adds none
+    let (_, gds, layout, _) = built_core("core-current-crossing");
+    let plan = &layout.plan;
+    assert!(close(plan.currents.tail_row, 6.25e-3));
+    let sum = 6.25e-3 + 4.2e-3;
+    assert_eq!(limits().cuts_needed(Conductor::TopVia2, sum, factor), 2);
+    let wire = plan
+        .wires
+        .iter()
+        .find(|w| w.name == "vss tail crossing")
+        .unwrap();
+    assert_eq!(wire.carries, Carries::TrackAndTailRow("vss".into()));
+    assert!(wire.shapes.is_empty());
+    let branches = core_branches(plan).unwrap();
+    let branch = branches
+        .iter()
+        .find(|b| b.name == "bias route vss tail crossing")
+        .unwrap();
+    assert!(close(branch.current, sum));
+    let report = check(&gds, mixer::CORE, &limits(), &branches).unwrap();
+    let cuts = section(&report, &branch.name, "TopVia2");
+    assert_eq!((cuts.drawn, cuts.needed), (2.0, 2.0));
+    assert!((cuts.margin() - (2.0 * per_cut / sum - 1.0)).abs() < 1e-9);
+
+    // just past the two cuts' 10.796 mA the array is short
+    let flat = FlatLayout::load(&gds, mixer::CORE).unwrap();
+    for (scale, short) in [(1.0 + 1e-6, true), (1.0 - 1e-6, false)] {
+        let probed = Branch {
+            current: 2.0 * per_cut * scale,
+            ..branch.clone()
+        };
+        let report = check_layout(&flat, &limits(), &[probed]).unwrap();
+        assert_eq!(!section(&report, &branch.name, "TopVia2").passes(), short);
+    }
+
+    // a vss of 4.6 mA makes 10.85 mA, three cuts, and the core adds a row of two above the
+    // tail cell's, which it reaches on TopMetal1; the stand-in pin stays sized for 4.2 mA, so
+    // only the crossing is judged
+    let (gds, layout) = core_with_vss("core-current-crossing-row", 4.6e-3, |_| {});
+    let layout = layout.unwrap();
+    let sum = 6.25e-3 + 4.6e-3;
+    assert_eq!(limits().cuts_needed(Conductor::TopVia2, sum, factor), 3);
+    let wire = layout
+        .plan
+        .wires
+        .iter()
+        .find(|w| w.name == "vss tail crossing")
+        .unwrap();
+    let count = |layer| wire.shapes.iter().filter(|(l, _)| *l == layer).count();
+    assert_eq!((count(layers::TOPVIA2), count(TOPMETAL1.drawing)), (2, 1));
+    let branches = core_branches(&layout.plan).unwrap();
+    let report = check(&gds, mixer::CORE, &limits(), &branches).unwrap();
+    let cuts = section(&report, "bias route vss tail crossing", "TopVia2");
+    assert_eq!((cuts.drawn, cuts.needed), (4.0, 3.0));
+    assert!(cuts.passes());
+
+    // a tail cell whose crossing holds no TopVia2 is refused
+    let (_, layout) = core_with_vss("core-current-crossing-none", 4.2e-3, |tail| {
+        let c = tail.vss_crossing.center();
+        tail.vss_crossing = Rect::new(c.0 - 500, c.1 - 500, c.0 + 500, c.1 + 500);
+    });
+    let message = layout.err().unwrap().to_string();
+    assert!(message.contains("vss tail crossing"), "{message}");
 }
