@@ -1120,9 +1120,10 @@ pub fn layout(
         .first()
         .map(|(p, _)| p.center().0)
         .ok_or_else(|| GenError::Layout("no right quad bias pad".into()))?;
+    // up to the pads' inner edges
     let reach = |pads: &[(Rect, &str)]| {
         pads.iter()
-            .map(|(p, _)| p.y0.min(-p.y1).abs().min(p.y1.abs()))
+            .map(|(p, _)| p.y0.abs().min(p.y1.abs()))
             .min()
             .unwrap_or(0)
     };
