@@ -705,7 +705,8 @@ pub fn layout(
 
     // tail leads to the tail cell right of the outn lead
     let tail_cell = &tail.library;
-    let tail_x = -lead_x0 + CORRIDOR - tail_extent(tail_cell)?.x0;
+    let extent = tail_extent(tail_cell)?;
+    let tail_x = -lead_x0 + CORRIDOR - extent.x0;
     let tail_y = -(tail.tail_0.y0 + tail.tail_90.y1) / 2;
     plan.tail_offset = (tail_x, tail_y);
     core.instance(mixer_tail::CELL, tail_x, tail_y);
@@ -766,7 +767,7 @@ pub fn layout(
     let even_half = marker_half(&even.geometry);
     let even_pin = pin_offset(&even.geometry, false);
     let even_span = even.geometry.outer_diameter_nm() as i32;
-    let tail_box = tail_extent(tail_cell)?.shifted(tail_x, tail_y);
+    let tail_box = extent.shifted(tail_x, tail_y);
     let t2_vertical = lead_x0 - layers::TOPMETAL1_SPACE - EVEN_LEAD - 10_000;
     let tail_reach = tail_box.y1.max(-tail_box.y0);
     let clear_y = snap_up(
@@ -776,14 +777,13 @@ pub fn layout(
     );
     let site_y = snap_up((clear_y + even_pin).max(even_span));
     let tail_right = tail_box.x1;
-    let lo_side =
-        (CapCmim::for_farads(mixer.core().bias().lo_coupling)?.side * 1000.0).round() as i32;
+    let parts = CoreParts::load(mixer, device_dir)?;
     let site_x = even_site_x(
         &plan.sites,
         even_span,
         even_half,
         site_y,
-        tail_right + CAP_GAP + lo_side + 600 + EVEN_CLEARANCE,
+        tail_right + CAP_GAP + parts.lo_side + 600 + EVEN_CLEARANCE,
     );
     for (upper, cell) in [(true, "0"), (false, "90")] {
         let sign = if upper { 1 } else { -1 };
@@ -944,7 +944,6 @@ pub fn layout(
     }
 
     // LO coupling capacitors and base resistors beside the outer corners of each cell
-    let parts = CoreParts::load(mixer, device_dir)?;
     let lo_near = tail_right + CAP_GAP;
     let mut quad_pads = Vec::new();
     for upper in [true, false] {
@@ -1341,8 +1340,7 @@ fn turns_box(geometry: &Geometry, edge: (i32, i32), direction: (i32, i32)) -> Re
     )
 }
 
-/// The leftmost x of any shape of the tail cell's top struct or its device instances, taken
-/// from the tail cell's port pads and the resistor block.
+/// The box of every shape of the tail cell, its device instances included.
 fn tail_extent(library: &GdsLibrary) -> Result<Rect> {
     let flat = kemiq_layout::flat::FlatLayout::from_library(library, mixer_tail::CELL)?;
     flat.bbox()
@@ -1522,7 +1520,7 @@ impl CoreParts {
         // drawn for the upper left, then turned into place
         let mim = Rect::new(-near_x - s, ceiling - s, -near_x, ceiling);
         let placed_mim = turn.rect(mim);
-        place_cap(core, &self.lo_cap.name, placed_mim, upper);
+        place_cap(core, &self.lo_cap.name, placed_mim);
 
         // base pin up over the outer edge, along Metal3 to a stack on a tab of the plate
         let base = turn.rect(base);
@@ -1652,7 +1650,7 @@ impl CoreParts {
         let near = y + sign * (PIN / 2 + CAP_GAP);
         let far = near + sign * s;
         let mim = Rect::new(x0, near.min(far), x1, near.max(far));
-        place_cap(core, &self.even_cap.name, mim, true);
+        place_cap(core, &self.even_cap.name, mim);
 
         // top plate: along from the terminal, then up into the plate
         let riser_x = if right {
@@ -1733,9 +1731,8 @@ impl CoreParts {
     }
 }
 
-/// A cap_cmim whose MIM is `mim`, the PCell's MIM being a square at its origin; mirrored
-/// about the x axis below the core's middle so that its plates face the same way.
-fn place_cap(core: &mut CellBuilder, name: &str, mim: Rect, _upper: bool) {
+/// A cap_cmim whose MIM is `mim`, the PCell's MIM being a square at its origin.
+fn place_cap(core: &mut CellBuilder, name: &str, mim: Rect) {
     core.instance(name, mim.x0, mim.y0);
 }
 
