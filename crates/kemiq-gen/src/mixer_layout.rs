@@ -962,6 +962,7 @@ pub fn layout(
             let (pad, wire) = parts.lo_branch(
                 &mut core,
                 &router,
+                &currents,
                 LoBranch {
                     upper,
                     side,
@@ -1397,8 +1398,8 @@ const CAP_GAP: i32 = 2_000;
 /// Side of the Metal3 to Metal5 stack onto a bottom plate.
 const PLATE_STACK: i32 = 3_000;
 
-/// DC of the quad bases of one transistor, and a margin over it for the small wires.
-const SMALL_CURRENT: f64 = 1e-3;
+/// The least current that the router sizes, for a wire that carries no DC.
+const LEAST_CURRENT: f64 = 1e-6;
 
 fn cap_name(cap: &CapCmim) -> String {
     format!("cmim_{}", (cap.side * 1000.0).round() as i64)
@@ -1498,6 +1499,7 @@ impl CoreParts {
         &self,
         core: &mut CellBuilder,
         router: &Router,
+        currents: &CoreCurrents,
         branch: LoBranch,
     ) -> Result<(Rect, CoreWire)> {
         let LoBranch {
@@ -1510,7 +1512,6 @@ impl CoreParts {
             near_x,
             ceiling,
         } = branch;
-        let load = Load::new(SMALL_CURRENT, Heating::Die);
         let s = self.lo_side;
         let turn = Turn {
             x: side > 0,
@@ -1531,6 +1532,7 @@ impl CoreParts {
         let line = Rect::new(tab.x0, outer + 500, base_x + 400, outer + 1_700);
         let stack = Rect::new(tab.x0, outer + 500, tab.x1, outer + 1_700);
         let mut wire = CoreWire::new("LO branch", lo, net, Carries::QuadBase);
+        let load = currents.load(&wire.carries)?;
         wire.shape(METAL2.drawing, stub);
         wire.shape(METAL2.drawing, pad);
         wire.shape(METAL3.drawing, line);
@@ -1705,7 +1707,8 @@ impl CoreParts {
             };
             core.rects(layers::CONT, &kemiq_layout::route::tie_contacts(&contacts));
         }
-        let load = Load::new(SMALL_CURRENT, Heating::Die);
+        // the return carries no DC
+        let load = Load::new(LEAST_CURRENT, Heating::Die);
         let far_side = if sign > 0 {
             Rect::new(mim.x0, mim.y1, mim.x0 + PLATE_STACK, frame.y1)
         } else {
@@ -1850,8 +1853,7 @@ impl<'a> BiasRoute<'a> {
         net: &str,
         carries: Carries,
     ) -> Result<Self> {
-        // a net without DC is drawn for the least current that the router sizes
-        let load = Load::new(currents.of(&carries)?.max(1e-6), Heating::Die);
+        let load = Load::new(currents.of(&carries)?.max(LEAST_CURRENT), Heating::Die);
         Ok(BiasRoute {
             router,
             load,
