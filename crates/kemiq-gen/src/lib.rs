@@ -1,6 +1,7 @@
 mod error;
 pub mod gilbert;
 pub mod hybrid;
+mod layout_common;
 pub mod mixer;
 pub mod mixer_bias;
 pub mod mixer_layout;

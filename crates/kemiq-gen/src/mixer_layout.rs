@@ -1,10 +1,12 @@
 use std::collections::BTreeMap;
+use std::ops::RangeInclusive;
 use std::path::Path;
 
 use gds21::{GdsElement, GdsLibrary, GdsStruct};
 
 use crate::error::{GenError, Result};
 use crate::gilbert::{self, BranchLoads};
+use crate::layout_common::{via_stack, via_stack_cuts};
 use crate::mixer::{Mixer, CORE};
 use crate::mixer_bias;
 use crate::mixer_tail::{self, TailLayout};
@@ -1067,8 +1069,7 @@ pub fn layout(
             x + pin.height() / 2,
             feed_bar.y1,
         ),
-        3,
-        5,
+        3..=5,
     )?;
     routes.push(vcc);
 
@@ -1080,7 +1081,7 @@ pub fn layout(
         let y = sign * T2_KEEPER_Y;
         keeper.run_up(pin, x)?;
         keeper.leg(M4, (x, pin.center().1), (x, y), 300)?;
-        keeper.stack("landing", square_at(x, y, EVEN_LEAD), 3, 5)?;
+        keeper.stack("landing", square_at(x, y, EVEN_LEAD), 3..=5)?;
         routes.push(keeper);
     }
 
@@ -1094,7 +1095,7 @@ pub fn layout(
         let y = sign * (tail.tail_0.height().min(TAIL_LEAD) / 2 + 1_000);
         keeper.run_up(pin, x)?;
         keeper.leg(M4, (x, pin.center().1), (x, y), 300)?;
-        keeper.stack("landing", square_at(x, y, 2_000), 3, 5)?;
+        keeper.stack("landing", square_at(x, y, 2_000), 3..=5)?;
         routes.push(keeper);
     }
 
@@ -1146,7 +1147,7 @@ pub fn layout(
             let name = format!("quad_bias pad {lo}");
             let mut stack =
                 BiasRoute::new(&router, &currents, &name, "quad_bias", Carries::QuadBase)?;
-            stack.stack("pad", region, 0, 3)?;
+            stack.stack("pad", region, 0..=3)?;
             routes.push(stack);
         }
     }
@@ -1157,8 +1158,8 @@ pub fn layout(
     let over_tail = tail_box.y1 + LANE;
     quad.leg(M4, (x_lane, pin.center().1), (x_lane, over_tail), width)?;
     quad.leg(M5, (x_lane, over_tail), (x_right, over_tail), width)?;
-    quad.stack("lane corner", square_at(x_lane, over_tail, width), 3, 4)?;
-    quad.stack("right corner", square_at(x_right, over_tail, width), 3, 4)?;
+    quad.stack("lane corner", square_at(x_lane, over_tail, width), 3..=4)?;
+    quad.stack("right corner", square_at(x_right, over_tail, width), 3..=4)?;
     routes.push(quad);
 
     // vss to the tail cell's vss column
@@ -1172,8 +1173,8 @@ pub fn layout(
     let landing = Rect::new(vss_port.x0, vss_port.y0, vss_port.x1, vss_port.y0 + 2 * PIN);
     let y = landing.center().1;
     vss.leg(M5, (x, y), (landing.center().0, y), pin.height())?;
-    vss.stack("corner", square_at(x, y, pin.height()), 3, 4)?;
-    vss.stack("landing", landing, 4, 5)?;
+    vss.stack("corner", square_at(x, y, pin.height()), 3..=4)?;
+    vss.stack("landing", landing, 4..=5)?;
     routes.push(vss);
 
     // tail base under the tail cell to its port
@@ -1188,13 +1189,12 @@ pub fn layout(
     base.leg(M5, (x, y), (bx, y), 300)?;
     base.leg(M4, (bx, y), (bx, by), 300)?;
     for (place, corner) in [("lane corner", (x, y)), ("port corner", (bx, y))] {
-        base.stack(place, square_at(corner.0, corner.1, 600), 3, 4)?;
+        base.stack(place, square_at(corner.0, corner.1, 600), 3..=4)?;
     }
     base.stack(
         "landing",
         Rect::new(base_port.x0, by - 300, base_port.x1, by + 300),
-        1,
-        3,
+        1..=3,
     )?;
     routes.push(base);
 
@@ -1211,9 +1211,9 @@ pub fn layout(
         keeper.leg(M5, (x, y), (target_x, y), 300)?;
         keeper.leg(M4, (target_x, y), (target_x, target_y), 300)?;
         for (place, corner) in [("lane corner", (x, y)), ("lead corner", (target_x, y))] {
-            keeper.stack(place, square_at(corner.0, corner.1, 600), 3, 4)?;
+            keeper.stack(place, square_at(corner.0, corner.1, 600), 3..=4)?;
         }
-        keeper.stack("landing", square_at(target_x, target_y, EVEN_LEAD), 3, 5)?;
+        keeper.stack("landing", square_at(target_x, target_y, EVEN_LEAD), 3..=5)?;
         routes.push(keeper);
     }
     for route in routes {
@@ -1579,16 +1579,10 @@ impl CoreParts {
         let head = Rect::new(high.x0, high.y0, high.x1, mim.y0);
         wire.shape(METAL1.drawing, head);
         let plate_tab = Rect::new(high.x0, high.y1 + 400, high.x1, mim.y0 + 600);
-        wire.shapes.extend(stack_shapes(
-            plate_tab,
-            router,
-            &load,
-            0,
-            4,
-            "LO base stack",
-        )?);
+        wire.shapes
+            .extend(via_stack(router, plate_tab, 0..=4, &load, "LO base stack")?);
         wire.across_vertical("head", Conductor::Metal1, head, high.y1 + 200);
-        for (conductor, region) in stack_sections(plate_tab, 0, 4) {
+        for (conductor, region) in via_stack_cuts(plate_tab, 0..=4) {
             wire.section(
                 &format!("head {}", conductor.name()),
                 route::cuts_probe(conductor, region),
@@ -1720,7 +1714,7 @@ impl CoreParts {
         } else {
             Rect::new(far_side.x0, frame.y0, far_side.x1, inner.y0)
         };
-        for (layer, rect) in stack_shapes(stack, router, &load, 0, 4, "even-mode return")? {
+        for (layer, rect) in via_stack(router, stack, 0..=4, &load, "even-mode return")? {
             core.rect(layer, rect);
         }
         core.label(METAL1.label, stack.center().0, stack.center().1, "vss");
@@ -1765,44 +1759,6 @@ fn ends_of(view: &DeviceView) -> Result<(Rect, Rect)> {
     }
     ends.sort_by_key(|end| end.y0);
     Ok((ends[0], ends[1]))
-}
-
-const METALS: [Layer; 6] = [
-    METAL1.drawing,
-    METAL2.drawing,
-    METAL3.drawing,
-    METAL4.drawing,
-    METAL5.drawing,
-    TOPMETAL1.drawing,
-];
-const CUTS: [(Layer, Conductor, i32); 5] = [
-    (layers::VIA1, Conductor::Via1, layers::VIA_ENCLOSURE),
-    (layers::VIA2, Conductor::Via2, layers::VIA_ENCLOSURE),
-    (layers::VIA3, Conductor::Via3, layers::VIA_ENCLOSURE),
-    (layers::VIA4, Conductor::Via4, layers::VIA_ENCLOSURE),
-    (
-        layers::TOPVIA1,
-        Conductor::TopVia1,
-        layers::TOPVIA1_ENCLOSURE,
-    ),
-];
-
-/// Metal from level `low` to `high` over `region` (0 is Metal1, 5 TopMetal1) and the cuts
-/// between them that `load` needs.
-fn stack_shapes(
-    region: Rect,
-    router: &Router,
-    load: &Load,
-    low: usize,
-    high: usize,
-    what: &str,
-) -> Result<Vec<(Layer, Rect)>> {
-    let mut shapes: Vec<(Layer, Rect)> = METALS[low..=high].iter().map(|m| (*m, region)).collect();
-    for (layer, conductor, enclosure) in &CUTS[low..high] {
-        let cuts = router.cuts(*conductor, region.shrunk(*enclosure), load, what)?;
-        shapes.extend(cuts.into_iter().map(|cut| (*layer, cut)));
-    }
-    Ok(shapes)
 }
 
 /// The rectangle of a wire leg of `width` from `from` to `to`, horizontal or vertical, its
@@ -1965,9 +1921,9 @@ impl<'a> BiasRoute<'a> {
         Ok(self.wire)
     }
 
-    /// Metal from level `low` to `high` over `region` (0 Metal1 to 6 TopMetal2) and the cuts
-    /// that the route's load needs.
-    fn stack(&mut self, place: &str, region: Rect, low: usize, high: usize) -> Result<()> {
+    /// Metal on each of `levels` over `region` (0 Metal1 to 6 TopMetal2) and the cuts that
+    /// the route's load needs.
+    fn stack(&mut self, place: &str, region: Rect, levels: RangeInclusive<usize>) -> Result<()> {
         let region = Rect::new(
             snap_up(region.x0),
             snap_up(region.y0),
@@ -1975,15 +1931,14 @@ impl<'a> BiasRoute<'a> {
             snap_up(region.y1),
         );
         let what = format!("{} {place}", self.wire.name);
-        self.wire.shapes.extend(stack_shapes_to(
-            region,
+        self.wire.shapes.extend(via_stack(
             self.router,
+            region,
+            levels.clone(),
             &self.load,
-            low,
-            high,
             &what,
         )?);
-        for (conductor, cuts) in stack_sections(region, low, high) {
+        for (conductor, cuts) in via_stack_cuts(region, levels) {
             self.wire.section(
                 &format!("{place} {}", conductor.name()),
                 route::cuts_probe(conductor, cuts),
@@ -1991,40 +1946,4 @@ impl<'a> BiasRoute<'a> {
         }
         Ok(())
     }
-}
-
-/// The cut layers of a stack from level `low` to `high`, each over `region`.
-fn stack_sections(region: Rect, low: usize, high: usize) -> Vec<(Conductor, Rect)> {
-    let mut sections: Vec<(Conductor, Rect)> = CUTS[low..high.min(5)]
-        .iter()
-        .map(|(_, conductor, _)| (*conductor, region))
-        .collect();
-    if high > 5 {
-        sections.push((Conductor::TopVia2, region));
-    }
-    sections
-}
-
-/// As `stack_shapes`, up to TopMetal2.
-fn stack_shapes_to(
-    region: Rect,
-    router: &Router,
-    load: &Load,
-    low: usize,
-    high: usize,
-    what: &str,
-) -> Result<Vec<(Layer, Rect)>> {
-    if high <= 5 {
-        return stack_shapes(region, router, load, low, high, what);
-    }
-    let mut shapes = stack_shapes(region, router, load, low, 5, what)?;
-    shapes.push((TOPMETAL2.drawing, region));
-    let cuts = router.cuts(
-        Conductor::TopVia2,
-        region.shrunk(layers::TOPVIA2_ENCLOSURE),
-        load,
-        what,
-    )?;
-    shapes.extend(cuts.into_iter().map(|cut| (layers::TOPVIA2, cut)));
-    Ok(shapes)
 }

@@ -4,11 +4,12 @@ use gds21::GdsLibrary;
 
 use crate::error::{GenError, Result};
 use crate::gilbert::{BranchLoads, GilbertCell, DATA_VCE};
+use crate::layout_common::{via_stack, via_stack_cuts};
 use kemiq_layout::branch::{Branch, Probe};
 use kemiq_layout::cell::CellBuilder;
 use kemiq_layout::device::{DeviceRequest, DeviceView, PinLayers};
 use kemiq_layout::geom::Rect;
-use kemiq_layout::layers::{self, Layer, Metal, METAL1, METAL2, METAL3, METAL4, METAL5};
+use kemiq_layout::layers::{self, Layer, METAL1, METAL2};
 use kemiq_layout::layers::{TOPMETAL1, TOPMETAL2};
 use kemiq_layout::npn::Npn13G2;
 use kemiq_layout::primitives::Rppd;
@@ -849,16 +850,10 @@ impl<'a> Plan<'a> {
                     route::cuts_probe(Conductor::Cont, head.contacts),
                     &heating,
                 )];
-                for layer in [
-                    Conductor::Via1,
-                    Conductor::Via2,
-                    Conductor::Via3,
-                    Conductor::Via4,
-                    Conductor::TopVia1,
-                ] {
+                for (layer, region) in via_stack_cuts(head.plate, 0..=5) {
                     sections.push(route::section(
                         &format!("{} stack", layer.name()),
-                        route::cuts_probe(layer, head.plate),
+                        route::cuts_probe(layer, region),
                         &heating,
                     ));
                 }
@@ -1016,7 +1011,7 @@ impl TailCell {
                     net,
                     contacts: *contacts,
                     plate: *plate,
-                    shapes: stack_shapes(*plate, router, &per_bar, 0, 5, &what)?,
+                    shapes: via_stack(router, *plate, 0..=5, &per_bar, &what)?,
                 });
             }
             let (up, down) = (span(&upper), span(&lower));
@@ -1091,40 +1086,6 @@ impl TailCell {
             rows,
         })
     }
-}
-
-const METALS: [Metal; 6] = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1];
-const CUTS: [(Layer, Conductor, i32); 5] = [
-    (layers::VIA1, Conductor::Via1, layers::VIA_ENCLOSURE),
-    (layers::VIA2, Conductor::Via2, layers::VIA_ENCLOSURE),
-    (layers::VIA3, Conductor::Via3, layers::VIA_ENCLOSURE),
-    (layers::VIA4, Conductor::Via4, layers::VIA_ENCLOSURE),
-    (
-        layers::TOPVIA1,
-        Conductor::TopVia1,
-        layers::TOPVIA1_ENCLOSURE,
-    ),
-];
-
-/// Metal from level `low` to `high` over `region` (0 is Metal1, 5 TopMetal1) and the cuts
-/// between them that `load` needs.
-fn stack_shapes(
-    region: Rect,
-    router: &Router,
-    load: &Load,
-    low: usize,
-    high: usize,
-    what: &str,
-) -> Result<Vec<(Layer, Rect)>> {
-    let mut shapes: Vec<(Layer, Rect)> = METALS[low..=high]
-        .iter()
-        .map(|metal| (metal.drawing, region))
-        .collect();
-    for (layer, conductor, enclosure) in &CUTS[low..high] {
-        let cuts = router.cuts(*conductor, region.shrunk(*enclosure), load, what)?;
-        shapes.extend(cuts.into_iter().map(|cut| (*layer, cut)));
-    }
-    Ok(shapes)
 }
 
 /// The width, length and bar count of the line `xrtail tail_emitter vss vss rppd w= l= m=`.
