@@ -531,7 +531,7 @@ pub fn layout(
         .find(|i| i.name == "lload")
         .ok_or_else(|| GenError::Layout("the block has no tuned load".into()))?;
     let across = inductors.iter().find(|i| i.name == "lacross");
-    let even = inductors
+    let even_inductor = inductors
         .iter()
         .find(|i| i.name == "leven1_0")
         .ok_or_else(|| GenError::Layout("the block has no even-mode inductor".into()))?;
@@ -643,10 +643,9 @@ pub fn layout(
     }
 
     // tuned-load terminals: the inductor3 below, its tap at vcc, the inductor2 above
-    let pin_at = |x: i32, y: i32| Rect::new(x - PIN / 2, y - PIN / 2, x + PIN / 2, y + PIN / 2);
     let low_y = -y_top + PIN / 2;
-    core.port(TOPMETAL2, pin_at(-load_pin, low_y), "outp");
-    core.port(TOPMETAL2, pin_at(load_pin, low_y), "outn");
+    core.port(TOPMETAL2, square_at(-load_pin, low_y, PIN), "outp");
+    core.port(TOPMETAL2, square_at(load_pin, low_y, PIN), "outn");
     plan.sites.push(SpiralSite {
         name: "lload",
         pins: [
@@ -688,7 +687,7 @@ pub fn layout(
     feed.across_vertical("pad", Conductor::TopMetal2, plan.vcc_feed, under_cuts);
     feed.sections.extend(crossing.sections(&Heating::Die));
     feed.draw(&mut core);
-    core.port(TOPMETAL2, pin_at(0, low_y), "vcc");
+    core.port(TOPMETAL2, square_at(0, low_y, PIN), "vcc");
     plan.wires.push(feed);
     let feed_y = (feed_bar.y0 + feed_bar.y1) / 2;
     plan.paths.push(CorePath {
@@ -766,9 +765,7 @@ pub fn layout(
     }
 
     // even-mode leads: t1 of each cell to a spiral on the right, t2 to one on the left
-    let even_half = marker_half(&even.geometry);
-    let even_pin = pin_offset(&even.geometry, false);
-    let even_span = even.geometry.outer_diameter_nm() as i32;
+    let even = EvenSpiral::new(&even_inductor.geometry);
     let tail_box = extent.shifted(tail_x, tail_y);
     let t2_vertical = lead_x0 - layers::TOPMETAL1_SPACE - EVEN_LEAD - 10_000;
     let tail_reach = tail_box.y1.max(-tail_box.y0);
@@ -777,13 +774,12 @@ pub fn layout(
             .max(plan.vcc_feed.y1.abs() - layers::TOPMETAL1_SPACE - EVEN_LEAD / 2)
             .max(t1_lead_y),
     );
-    let site_y = snap_up((clear_y + even_pin).max(even_span));
+    let site_y = snap_up((clear_y + even.pin).max(even.span));
     let tail_right = tail_box.x1;
     let parts = CoreParts::load(mixer, device_dir)?;
     let site_x = even_site_x(
         &plan.sites,
-        even_span,
-        even_half,
+        even,
         site_y,
         tail_right + CAP_GAP + parts.lo_side + 600 + EVEN_CLEARANCE,
     );
@@ -794,7 +790,7 @@ pub fn layout(
 
         // t1 along the outer edge, past the vcc feed, then out beyond the tail cell
         let y = sign * t1_lead_y;
-        let la_y = sign * (site_y - even_pin);
+        let la_y = sign * (site_y - even.pin);
         let step = plan.vcc_feed.x1 + layers::TOPMETAL1_SPACE;
         let along = Rect::new(
             t1_pin.x0,
@@ -834,24 +830,11 @@ pub fn layout(
         });
         core.port(
             TOPMETAL1,
-            pin_at(site_x - PIN / 2, la_y),
+            square_at(site_x - PIN / 2, la_y, PIN),
             &format!("t1_{cell}"),
         );
-        let centre = (site_x + even_half, sign * site_y);
-        plan.sites.push(SpiralSite {
-            name: if upper { "leven1_0" } else { "leven1_90" },
-            pins: [
-                Some((site_x, la_y)),
-                Some((site_x, sign * (site_y + even_pin))),
-                None,
-            ],
-            turns: Rect::new(
-                centre.0 - even_span / 2,
-                centre.1 - even_span / 2,
-                centre.0 + even_span / 2,
-                centre.1 + even_span / 2,
-            ),
-        });
+        let name = if upper { "leven1_0" } else { "leven1_90" };
+        plan.sites.push(even.site(name, site_x, sign * site_y, 1));
 
         // t2 through the gap to the left
         let (y0, y1) = if upper {
@@ -862,7 +845,7 @@ pub fn layout(
         let left_x = -site_x;
         let vertical_x = t2_vertical;
         let t2_lead = Rect::new(vertical_x, y0, -3_800, y1);
-        let la_y = sign * (site_y - even_pin);
+        let la_y = sign * (site_y - even.pin);
         let vertical = Rect::new(
             vertical_x,
             y0.min(la_y - EVEN_LEAD / 2),
@@ -908,7 +891,7 @@ pub fn layout(
         plan.wires.push(lead);
         core.port(
             TOPMETAL1,
-            pin_at(left_x + PIN / 2, la_y),
+            square_at(left_x + PIN / 2, la_y, PIN),
             &format!("t2_{cell}"),
         );
         let t2_y = (t2_pin.y0 + t2_pin.y1) / 2;
@@ -928,21 +911,8 @@ pub fn layout(
                 Piece::new(metal, (vertical_cx, la_y), (left_x, la_y)),
             ],
         });
-        let centre = (left_x - even_half, sign * site_y);
-        plan.sites.push(SpiralSite {
-            name: if upper { "leven2_0" } else { "leven2_90" },
-            pins: [
-                Some((left_x, la_y)),
-                Some((left_x, sign * (site_y + even_pin))),
-                None,
-            ],
-            turns: Rect::new(
-                centre.0 - even_span / 2,
-                centre.1 - even_span / 2,
-                centre.0 + even_span / 2,
-                centre.1 + even_span / 2,
-            ),
-        });
+        let name = if upper { "leven2_0" } else { "leven2_90" };
+        plan.sites.push(even.site(name, left_x, sign * site_y, -1));
     }
 
     // LO coupling capacitors and base resistors beside the outer corners of each cell
@@ -973,7 +943,7 @@ pub fn layout(
                     base,
                     outer,
                     near_x: lo_near,
-                    ceiling: site_y - even_pin - EVEN_LEAD / 2 - layers::TOPMETAL1_SPACE,
+                    ceiling: site_y - even.pin - EVEN_LEAD / 2 - layers::TOPMETAL1_SPACE,
                 },
             )?;
             quad_pads.push((pad, lo));
@@ -998,7 +968,7 @@ pub fn layout(
     }
 
     // bias cell left of the left even-mode spirals, mirrored so that its pins face the core
-    let bias_right = -site_x - 2 * even_half - BIAS_CLEARANCE;
+    let bias_right = -site_x - 2 * even.half - BIAS_CLEARANCE;
     core.instance_mirrored_x(mixer_bias::CELL, bias_right, BIAS_Y);
     let bias_pin = |net: &str| -> Result<Rect> {
         let rect = bias
@@ -1203,9 +1173,9 @@ pub fn layout(
         let pin = bias_pin(net)?;
         let mut keeper = route(net)?;
         let x = lane(3 + k as i32);
-        let y = sign * (site_y - even_pin + EVEN_LEAD / 2 + LANE);
+        let y = sign * (site_y - even.pin + EVEN_LEAD / 2 + LANE);
         let target_x = site_x - 2 * PIN;
-        let target_y = sign * (site_y - even_pin);
+        let target_y = sign * (site_y - even.pin);
         keeper.run_up(pin, x)?;
         keeper.leg(M4, (x, pin.center().1), (x, y), 300)?;
         keeper.leg(M5, (x, y), (target_x, y), 300)?;
@@ -1352,25 +1322,46 @@ fn snap_up(value: i32) -> i32 {
     -(-value).div_euclid(layers::GRID) * layers::GRID
 }
 
-/// The nearest terminal edge, right of the core, for even-mode spirals whose turns stand
-/// `half` beyond it at heights plus and minus `y`, one outer diameter clear of the spirals in
-/// `sites`, and no nearer than `least`.
-fn even_site_x(sites: &[SpiralSite], span: i32, half: i32, y: i32, least: i32) -> i32 {
+/// The drawn size of an even-mode spiral: half its marker, the span of its turns and the
+/// offset of its terminals from the middle of its terminal edge.
+#[derive(Clone, Copy)]
+struct EvenSpiral {
+    half: i32,
+    span: i32,
+    pin: i32,
+}
+
+impl EvenSpiral {
+    fn new(geometry: &Geometry) -> EvenSpiral {
+        EvenSpiral {
+            half: marker_half(geometry),
+            span: geometry.outer_diameter_nm() as i32,
+            pin: pin_offset(geometry, false),
+        }
+    }
+
+    /// The spiral `name` with its terminal edge at `x` about the height `y`, LA toward the
+    /// core's middle, its turns right of the edge for a positive `side` and left otherwise.
+    fn site(self, name: &'static str, x: i32, y: i32, side: i32) -> SpiralSite {
+        let inward = -y.signum() * self.pin;
+        SpiralSite {
+            name,
+            pins: [Some((x, y + inward)), Some((x, y - inward)), None],
+            turns: square_at(x + side * self.half, y, self.span),
+        }
+    }
+}
+
+/// The nearest terminal edge, right of the core, for even-mode spirals at heights plus and
+/// minus `y`, one outer diameter clear of the spirals in `sites`, and no nearer than `least`.
+fn even_site_x(sites: &[SpiralSite], even: EvenSpiral, y: i32, least: i32) -> i32 {
     let mut x = snap_up(least);
     loop {
-        let centre = x + half;
-        let turns = |sign: i32| {
-            Rect::new(
-                centre - span / 2,
-                sign * y - span / 2,
-                centre + span / 2,
-                sign * y + span / 2,
-            )
-        };
         let clear = sites.iter().all(|site| {
-            [turns(1), turns(-1)]
-                .iter()
-                .all(|t| gap(t, &site.turns) >= span.max(site.turns.width()))
+            [y, -y].iter().all(|&height| {
+                let turns = even.site("", x, height, 1).turns;
+                gap(&turns, &site.turns) >= even.span.max(site.turns.width())
+            })
         });
         if clear {
             return x;
@@ -1664,7 +1655,7 @@ impl CoreParts {
         let riser = Rect::new(riser_x, y.min(into), riser_x + PIN, y.max(into));
         core.rect(TOPMETAL1.drawing, strap);
         core.rect(TOPMETAL1.drawing, riser);
-        let pin = Rect::new(x - PIN / 2, y - PIN / 2, x + PIN / 2, y + PIN / 2);
+        let pin = square_at(x, y, PIN);
         core.port(TOPMETAL1, pin, node);
 
         // bottom plate: a tab on the far side down a stack to the frame
