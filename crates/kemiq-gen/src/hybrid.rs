@@ -11,6 +11,7 @@ use kemiq_spiral::sizing::{self, Request};
 use kemiq_spiral::stack::Process;
 
 use crate::error::{GenError, Result};
+use crate::layout_common::rppd_ends;
 use crate::spiral::{self, SpiralCell, FRAME_OFFSET, FRAME_WIDTH};
 use kemiq_layout::cell::CellBuilder;
 use kemiq_layout::device::{DeviceRequest, DeviceView, PinLayers};
@@ -873,19 +874,7 @@ impl HybridDesign {
         let bar_name = self.rppd_name();
         let bar = DeviceView::load_pins(device_dir, &bar_name, &[], &NO_PINS)?;
         add_structs(devices, &bar.structs);
-        let mut ends: Vec<Rect> = bar
-            .polygons(METAL1.drawing)
-            .iter()
-            .filter_map(|points| Rect::bounding(points.iter().copied()))
-            .collect();
-        if ends.len() != 2 {
-            return Err(GenError::Layout(format!(
-                "device {bar_name}: {} Metal1 ends, expected two",
-                ends.len()
-            )));
-        }
-        ends.sort_by_key(|end| end.y0);
-        let (low_end, high_end) = (ends[0], ends[1]);
+        let (low_end, high_end) = rppd_ends(&bar)?;
         let count = self.termination.segments as i32;
         let pitch = bar.bbox.width() + 1000;
         let row_x0 = stack.x0;

@@ -6,7 +6,7 @@ use gds21::{GdsElement, GdsLibrary, GdsStruct};
 
 use crate::error::{GenError, Result};
 use crate::gilbert::{self, BranchLoads};
-use crate::layout_common::{via_stack, via_stack_cuts};
+use crate::layout_common::{rppd_ends, via_stack, via_stack_cuts};
 use crate::mixer::{Mixer, CORE};
 use crate::mixer_bias;
 use crate::mixer_tail::{self, TailLayout};
@@ -1562,7 +1562,7 @@ impl CoreParts {
         wire.cut_section(Conductor::Via4, stack);
 
         // base resistor under the capacitor: its upper head on a stack to the plate's tab
-        let ends = ends_of(&self.base)?;
+        let ends = rppd_ends(&self.base)?;
         let bar_x = mim.x1 - PLATE_STACK;
         let bar_y = mim.y0 - CAP_GAP - 600 - (ends.1.y1 - self.base.bbox.y0);
         let high = ends.1.shifted(bar_x - self.base.bbox.x0, bar_y);
@@ -1732,24 +1732,6 @@ fn place_bar(core: &mut CellBuilder, name: &str, origin: (i32, i32), right: bool
         (true, true) => core.instance_mirrored_x(name, origin.0, origin.1),
         (true, false) => core.instance_turned(name, origin.0, origin.1, 180),
     }
-}
-
-/// The lower and the upper Metal1 head of an rppd view.
-fn ends_of(view: &DeviceView) -> Result<(Rect, Rect)> {
-    let mut ends: Vec<Rect> = view
-        .polygons(METAL1.drawing)
-        .iter()
-        .filter_map(|points| Rect::bounding(points.iter().copied()))
-        .collect();
-    if ends.len() != 2 {
-        return Err(GenError::Layout(format!(
-            "device {}: {} Metal1 ends, expected two",
-            view.name,
-            ends.len()
-        )));
-    }
-    ends.sort_by_key(|end| end.y0);
-    Ok((ends[0], ends[1]))
 }
 
 /// The rectangle of a wire leg of `width` from `from` to `to`, horizontal or vertical, its

@@ -4,7 +4,7 @@ use gds21::GdsLibrary;
 
 use crate::error::{GenError, Result};
 use crate::gilbert::{BranchLoads, GilbertCell, DATA_VCE};
-use crate::layout_common::{via_stack, via_stack_cuts};
+use crate::layout_common::{rppd_ends, via_stack, via_stack_cuts};
 use kemiq_layout::branch::{Branch, Probe};
 use kemiq_layout::cell::CellBuilder;
 use kemiq_layout::device::{DeviceRequest, DeviceView, PinLayers};
@@ -935,20 +935,7 @@ impl TailCell {
         lowest: i32,
         ring_left: i32,
     ) -> Result<Resistor> {
-        let mut ends: Vec<Rect> = view
-            .polygons(METAL1.drawing)
-            .iter()
-            .filter_map(|points| Rect::bounding(points.iter().copied()))
-            .collect();
-        if ends.len() != 2 {
-            return Err(GenError::Layout(format!(
-                "device {}: {} Metal1 ends, expected two",
-                view.name,
-                ends.len()
-            )));
-        }
-        ends.sort_by_key(|end| end.y0);
-        let (low, high) = (ends[0], ends[1]);
+        let (low, high) = rppd_ends(view)?;
         let bars = self.resistor.segments as i32;
         let per_row = (bars + RESISTOR_ROWS - 1) / RESISTOR_ROWS;
         let per_bar = Load::new(
