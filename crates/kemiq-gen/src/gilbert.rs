@@ -3,6 +3,7 @@ use std::path::Path;
 use gds21::GdsLibrary;
 
 use crate::error::{GenError, Result};
+use crate::layout_common::{base_stub, Stub};
 use kemiq_check::resistance::{Element, ResistancePath, Step};
 use kemiq_check::wires::{Comparison, Piece, WirePath};
 use kemiq_layout::branch::{Branch, Probe};
@@ -723,11 +724,6 @@ struct PinCrossing {
     crossing: Crossing,
 }
 
-struct Stub {
-    metal: Rect,
-    via: Rect,
-}
-
 struct Trunk {
     label: String,
     net: &'static str,
@@ -908,27 +904,7 @@ impl<'a> Plan<'a> {
             Side::Right => Rect::new(-track.x1, 0, -track.x0, 0),
             _ => track,
         };
-        let y = (s.b_bar.y0 + s.b_bar.y1) / 2;
-        let make = |track: Rect| {
-            let x = (track.x0 + track.x1) / 2;
-            let metal = if x < s.b_bar.x0 {
-                Rect::new(
-                    track.x0 - ENDCAP,
-                    s.b_bar.y0,
-                    s.b_bar.x0 + 2 * ENDCAP,
-                    s.b_bar.y1,
-                )
-            } else {
-                Rect::new(
-                    s.b_bar.x1 - 2 * ENDCAP,
-                    s.b_bar.y0,
-                    track.x1 + ENDCAP,
-                    s.b_bar.y1,
-                )
-            };
-            let via = Rect::new(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2);
-            Stub { metal, via }
-        };
+        let make = |track: Rect| base_stub(s.b_bar, (track.x0, track.x1));
         match device.position.side {
             // the data devices sit on the axis and take a stub on each side
             Side::Centre => [left_track, mirror(left_track)]

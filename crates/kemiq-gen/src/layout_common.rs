@@ -5,7 +5,7 @@ use kemiq_layout::device::DeviceView;
 use kemiq_layout::geom::Rect;
 use kemiq_layout::layers::{self, Layer};
 use kemiq_layout::layers::{METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2};
-use kemiq_layout::route::{Load, Router};
+use kemiq_layout::route::{Load, Router, ENDCAP};
 use kemiq_layout::rules::Conductor;
 
 /// Metal levels of a via stack, from Metal1 (0) to TopMetal2 (6).
@@ -86,6 +86,43 @@ pub fn rppd_ends(view: &DeviceView) -> Result<(Rect, Rect)> {
     Ok((ends[0], ends[1]))
 }
 
+/// A square of `side` about (`x`, `y`).
+pub fn square_at(x: i32, y: i32, side: i32) -> Rect {
+    Rect::new(x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+}
+
+/// Metal1 from a device's base bar to its base track, and the Via1 onto the track.
+pub struct Stub {
+    pub metal: Rect,
+    pub via: Rect,
+}
+
+/// The stub from `base_bar` to the track that spans `track` in x, on the side where the
+/// track lies.
+pub fn base_stub(base_bar: Rect, track: (i32, i32)) -> Stub {
+    let x = (track.0 + track.1) / 2;
+    let y = (base_bar.y0 + base_bar.y1) / 2;
+    let metal = if x < base_bar.x0 {
+        Rect::new(
+            track.0 - ENDCAP,
+            base_bar.y0,
+            base_bar.x0 + 2 * ENDCAP,
+            base_bar.y1,
+        )
+    } else {
+        Rect::new(
+            base_bar.x1 - 2 * ENDCAP,
+            base_bar.y0,
+            track.1 + ENDCAP,
+            base_bar.y1,
+        )
+    };
+    Stub {
+        metal,
+        via: square_at(x, y, layers::VIA_SIZE),
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use std::path::Path;
@@ -151,5 +188,16 @@ mod tests {
             ]
         );
         assert!(via_stack_cuts(region, 3..=3).is_empty());
+    }
+
+    #[test]
+    fn a_base_stub_reaches_its_track_on_either_side() {
+        let bar = Rect::new(1_000, 0, 5_000, 240);
+        let left = base_stub(bar, (200, 500));
+        assert_eq!(left.metal, Rect::new(150, 0, 1_100, 240));
+        assert_eq!(left.via, Rect::new(255, 25, 445, 215));
+        let right = base_stub(bar, (5_500, 5_800));
+        assert_eq!(right.metal, Rect::new(4_900, 0, 5_850, 240));
+        assert_eq!(right.via, Rect::new(5_555, 25, 5_745, 215));
     }
 }

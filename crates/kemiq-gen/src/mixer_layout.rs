@@ -6,7 +6,7 @@ use gds21::{GdsElement, GdsLibrary, GdsStruct};
 
 use crate::error::{GenError, Result};
 use crate::gilbert::{self, BranchLoads};
-use crate::layout_common::{rppd_ends, via_stack, via_stack_cuts};
+use crate::layout_common::{rppd_ends, square_at, via_stack, via_stack_cuts};
 use crate::mixer::{Mixer, CORE};
 use crate::mixer_bias;
 use crate::mixer_tail::{self, TailLayout};
@@ -1755,10 +1755,6 @@ fn leg(from: (i32, i32), to: (i32, i32), width: i32) -> Result<Rect> {
         x0.max(x1) + half,
         y0.max(y1) + half,
     ))
-}
-
-fn square_at(x: i32, y: i32, side: i32) -> Rect {
-    Rect::new(x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 }
 
 /// The legs of the bias routes.

@@ -4,7 +4,7 @@ use gds21::GdsLibrary;
 
 use crate::error::{GenError, Result};
 use crate::gilbert::{BranchLoads, GilbertCell, DATA_VCE};
-use crate::layout_common::{rppd_ends, via_stack, via_stack_cuts};
+use crate::layout_common::{base_stub, rppd_ends, via_stack, via_stack_cuts, Stub};
 use kemiq_layout::branch::{Branch, Probe};
 use kemiq_layout::cell::CellBuilder;
 use kemiq_layout::device::{DeviceRequest, DeviceView, PinLayers};
@@ -354,12 +354,6 @@ impl Placed {
     }
 }
 
-/// Metal1 from the base bar to the base track, and the Via1 onto the track.
-struct Stub {
-    metal: Rect,
-    via: Rect,
-}
-
 struct Trunk {
     net: &'static str,
     rect: Rect,
@@ -590,7 +584,7 @@ impl<'a> Plan<'a> {
             .zip(&stacks)
             .map(|((_, _, b, _), (_, _, s, _))| {
                 let x0 = if *b == "tail_base" { left } else { right };
-                stub(s, x0)
+                base_stub(s.b_bar, (x0, x0 + TRACK_WIDTH))
             })
             .collect();
         let mut tracks = Vec::new();
@@ -897,27 +891,6 @@ impl<'a> Plan<'a> {
             }
         }
         branches
-    }
-}
-
-/// The stub from the base bar of `s` to a track at `x0`.
-fn stub(s: &DeviceStack, x0: i32) -> Stub {
-    let y = (s.b_bar.y0 + s.b_bar.y1) / 2;
-    let x = x0 + TRACK_WIDTH / 2;
-    let metal = if x0 < s.b_bar.x0 {
-        Rect::new(x0 - ENDCAP, s.b_bar.y0, s.b_bar.x0 + 2 * ENDCAP, s.b_bar.y1)
-    } else {
-        Rect::new(
-            s.b_bar.x1 - 2 * ENDCAP,
-            s.b_bar.y0,
-            x0 + TRACK_WIDTH + ENDCAP,
-            s.b_bar.y1,
-        )
-    };
-    let half = layers::VIA_SIZE / 2;
-    Stub {
-        metal,
-        via: Rect::new(x - half, y - half, x + half, y + half),
     }
 }
 
