@@ -6,6 +6,7 @@ use gds21::GdsLibrary;
 
 use crate::error::{GenError, Result};
 use crate::mixer::MixerCore;
+use crate::mixer_tail;
 use kemiq_layout::branch::Branch;
 use kemiq_layout::channel::{Channel, Connection, Member, Routed};
 use kemiq_layout::route::Router;
@@ -30,10 +31,9 @@ pub const PORTS: [&str; 11] = [
     "tail_90",
 ];
 
-/// Instances of the core that the RF layout draws; every other device line is bias.
-const RF_PREFIXES: [&str; 7] = [
-    "xg", "xqsel", "xqtail_", "xrtail", "xcc_lo", "xrb_lo", "xcev",
-];
+/// Instances of the core that the RF layout draws beside the tail cell's; every other device
+/// line is bias.
+const RF_PREFIXES: [&str; 4] = ["xg", "xcc_lo", "xrb_lo", "xcev"];
 
 /// Space between neighbouring boxes of the row.
 pub const GAP: i32 = 0;
@@ -149,9 +149,10 @@ impl Device {
 }
 
 pub fn is_rf(instance: &str) -> bool {
-    RF_PREFIXES
-        .iter()
-        .any(|prefix| instance.starts_with(prefix))
+    mixer_tail::holds(instance)
+        || RF_PREFIXES
+            .iter()
+            .any(|prefix| instance.starts_with(prefix))
 }
 
 /// The bias devices of the core, in netlist order.

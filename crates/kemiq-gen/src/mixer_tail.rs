@@ -22,33 +22,36 @@ pub const CELL: &str = "kemiq_mixer_tail";
 /// Ports of the tail cell, in the order of its subcircuit.
 pub const PORTS: [&str; 6] = ["tail_0", "tail_90", "bp", "bn", "tail_base", "vss"];
 
-/// Devices of the core that the tail cell holds, as the core's netlist names them.
-pub const INSTANCES: [&str; 10] = [
-    "xqsel0_1",
-    "xqsel0_2",
-    "xqsel0_3",
-    "xqsel90_1",
-    "xqsel90_2",
-    "xqsel90_3",
-    "xqtail_1",
-    "xqtail_2",
-    "xqtail_3",
-    "xrtail",
-];
-
 /// Rows of the column from the bottom: the tail devices, the select devices of the second
 /// cell, then over a gap that holds both collector ports the select devices of the first.
 const ROWS: [(&str, &str, &str, &str); 9] = [
-    ("qtail_3", "sel", "tail_base", "tail_emitter"),
-    ("qtail_2", "sel", "tail_base", "tail_emitter"),
-    ("qtail_1", "sel", "tail_base", "tail_emitter"),
-    ("qsel90_3", "tail_90", "bn", "sel"),
-    ("qsel90_2", "tail_90", "bn", "sel"),
-    ("qsel90_1", "tail_90", "bn", "sel"),
-    ("qsel0_1", "tail_0", "bp", "sel"),
-    ("qsel0_2", "tail_0", "bp", "sel"),
-    ("qsel0_3", "tail_0", "bp", "sel"),
+    ("xqtail_3", "sel", "tail_base", "tail_emitter"),
+    ("xqtail_2", "sel", "tail_base", "tail_emitter"),
+    ("xqtail_1", "sel", "tail_base", "tail_emitter"),
+    ("xqsel90_3", "tail_90", "bn", "sel"),
+    ("xqsel90_2", "tail_90", "bn", "sel"),
+    ("xqsel90_1", "tail_90", "bn", "sel"),
+    ("xqsel0_1", "tail_0", "bp", "sel"),
+    ("xqsel0_2", "tail_0", "bp", "sel"),
+    ("xqsel0_3", "tail_0", "bp", "sel"),
 ];
+
+/// The tail resistor, under the column.
+const RESISTOR: &str = "xrtail";
+
+/// Devices of the core that the tail cell holds, as the core's netlist names them, in name
+/// order with the resistor last.
+pub fn instances() -> Vec<&'static str> {
+    let mut names: Vec<&str> = ROWS.iter().map(|row| row.0).collect();
+    names.sort();
+    names.push(RESISTOR);
+    names
+}
+
+/// Whether the core's device `instance` is one of the tail cell's.
+pub fn holds(instance: &str) -> bool {
+    instance == RESISTOR || ROWS.iter().any(|row| row.0 == instance)
+}
 
 /// First row above the gap.
 const ABOVE_GAP: usize = 6;
@@ -103,26 +106,24 @@ impl TailCell {
                 gilbert.data_devices()
             )));
         }
-        let mut lines = Vec::new();
-        for name in INSTANCES {
-            let line = core
-                .lines()
+        let line_of = |name: &str| {
+            core.lines()
                 .find(|l| l.split_whitespace().next() == Some(name))
-                .ok_or_else(|| GenError::Param(format!("the core has no {name}")))?;
-            lines.push(line.to_string());
-        }
+                .ok_or_else(|| GenError::Param(format!("the core has no {name}")))
+        };
+        let lines = instances()
+            .into_iter()
+            .map(|name| line_of(name).map(str::to_string))
+            .collect::<Result<Vec<_>>>()?;
         let device = gilbert.data();
         for (name, c, b, e) in ROWS {
-            let expected = format!("x{name} {c} {b} {e} vss npn13G2 {}", device.spice_params());
-            let line = lines
-                .iter()
-                .find(|l| l.split_whitespace().next() == Some(&format!("x{name}")))
-                .ok_or_else(|| GenError::Param(format!("the core has no x{name}")))?;
+            let expected = format!("{name} {c} {b} {e} vss npn13G2 {}", device.spice_params());
+            let line = line_of(name)?;
             if line.split_whitespace().collect::<Vec<_>>().join(" ") != expected {
                 return Err(GenError::Param(format!("{line}: expected {expected}")));
             }
         }
-        let resistor = parse_rppd(&lines[9])?;
+        let resistor = parse_rppd(line_of(RESISTOR)?)?;
         Ok(TailCell {
             device,
             resistor,
@@ -468,7 +469,7 @@ impl<'a> Plan<'a> {
                 dy += gap;
             }
             let heating = Heating::Device {
-                name: format!("x{name}"),
+                name: name.to_string(),
                 current,
                 vce: DATA_VCE,
                 thermal_resistance: loads.data_thermal_resistance,
@@ -710,7 +711,7 @@ impl<'a> Plan<'a> {
                 };
                 sections.extend(crossing.sections(own));
                 Branch {
-                    name: format!("x{}.{}", device.name, pin.to_lowercase()),
+                    name: format!("{}.{}", device.name, pin.to_lowercase()),
                     net: device.net(pin).to_string(),
                     current: device.load.current,
                     sections,
@@ -738,7 +739,7 @@ impl<'a> Plan<'a> {
             to: (x, bar.y1 + route::GRID),
         };
         Branch {
-            name: format!("x{}.b", device.name),
+            name: format!("{}.b", device.name),
             net: device.base.to_string(),
             current: device.load.current / self.current_gain,
             sections: vec![
@@ -852,7 +853,7 @@ impl<'a> Plan<'a> {
                     ));
                 }
                 branches.push(Branch {
-                    name: format!("xrtail {}", head.label),
+                    name: format!("{RESISTOR} {}", head.label),
                     net: head.net.to_string(),
                     current: per_bar,
                     sections,
@@ -872,7 +873,7 @@ impl<'a> Plan<'a> {
             ];
             for (what, net, bar, x, via, crossing) in joins {
                 branches.push(Branch {
-                    name: format!("xrtail row {} {what} bar", index + 1),
+                    name: format!("{RESISTOR} row {} {what} bar", index + 1),
                     net: net.into(),
                     current: row.current,
                     sections: vec![

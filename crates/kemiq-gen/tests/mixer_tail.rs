@@ -5,7 +5,7 @@ use gds21::{GdsElement, GdsLibrary, GdsStruct, GdsUnits};
 use kemiq_check::current::{check, Report};
 use kemiq_gen::gilbert::GilbertCell;
 use kemiq_gen::mixer::{BiasDesign, MixerCore};
-use kemiq_gen::mixer_tail::{TailCell, CELL, INSTANCES, PORTS};
+use kemiq_gen::mixer_tail::{holds, instances, TailCell, CELL, PORTS};
 use kemiq_gen::GenError;
 use kemiq_layout::branch::Branch;
 use kemiq_layout::geom::Rect;
@@ -125,7 +125,26 @@ fn ports_and_device_lines_follow_the_core() {
     assert_eq!(PORTS.join(" "), "tail_0 tail_90 bp bn tail_base vss");
     assert_eq!(lines[12], format!(".ends {CELL}"));
     assert_eq!(lines.len(), 13);
-    for (line, instance) in lines[2..12].iter().zip(INSTANCES) {
+    assert_eq!(
+        instances(),
+        [
+            "xqsel0_1",
+            "xqsel0_2",
+            "xqsel0_3",
+            "xqsel90_1",
+            "xqsel90_2",
+            "xqsel90_3",
+            "xqtail_1",
+            "xqtail_2",
+            "xqtail_3",
+            "xrtail",
+        ]
+    );
+    assert!(instances().into_iter().all(holds));
+    for other in ["xqsel0_4", "xqtail_", "xrtail_1", "xg0", "qtail_1"] {
+        assert!(!holds(other), "{other}");
+    }
+    for (line, instance) in lines[2..12].iter().zip(instances()) {
         let in_core = core
             .lines()
             .find(|l| l.split_whitespace().next() == Some(instance))
@@ -224,7 +243,7 @@ fn branches_cover_every_device_trunk_pad_and_resistor_row() {
     // of 8 of the 24 bars, a hundredth in each base
     let (whole, device) = (18.75e-3, 6.25e-3);
     let close = |a: f64, b: f64| (a - b).abs() < 1e-12;
-    for instance in &INSTANCES[..9] {
+    for instance in &instances()[..9] {
         for (pin, current) in [("c", device), ("e", device), ("b", device / 100.0)] {
             let branch = find(&branches, &format!("{instance}.{pin}"));
             assert!(close(branch.current, current), "{}", branch.name);
