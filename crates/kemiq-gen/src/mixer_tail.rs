@@ -53,6 +53,9 @@ pub fn holds(instance: &str) -> bool {
     instance == RESISTOR || ROWS.iter().any(|row| row.0 == instance)
 }
 
+/// Devices in parallel in each role of the column.
+const PARALLEL: u32 = 3;
+
 /// First row above the gap.
 const ABOVE_GAP: usize = 6;
 
@@ -100,9 +103,9 @@ impl TailCell {
     /// The cell from the core's netlist `core`, with the devices of the Gilbert cell. Each line
     /// must join the nets that the column is drawn for.
     pub fn new(core: &str, gilbert: &GilbertCell) -> Result<TailCell> {
-        if gilbert.data_devices() != 3 {
+        if gilbert.data_devices() != PARALLEL {
             return Err(GenError::Param(format!(
-                "{} data devices a position: the tail cell draws three",
+                "{} data devices a position: the tail cell draws {PARALLEL}",
                 gilbert.data_devices()
             )));
         }
@@ -171,9 +174,9 @@ impl TailCell {
         ]
     }
 
-    /// DC of one device at the largest tail.
-    fn device_current(&self, loads: &BranchLoads) -> f64 {
-        self.tail_current * loads.tail_factor / 3.0
+    /// The largest tail, which each role's devices share.
+    fn whole_tail(&self, loads: &BranchLoads) -> f64 {
+        self.tail_current * loads.tail_factor
     }
 
     fn views(&self, device_dir: &Path) -> Result<(DeviceView, DeviceView)> {
@@ -449,8 +452,8 @@ impl<'a> Plan<'a> {
     ) -> Result<Plan<'a>> {
         let stack = DeviceStack::of(view)?;
         let rows = Rows::new(&[view.bbox])?;
-        let current = cell.device_current(loads);
-        let whole = current * 3.0;
+        let whole = cell.whole_tail(loads);
+        let current = whole / f64::from(PARALLEL);
 
         // devices, and the gap for the collector pads
         let tm1_c_above = stack.tm1_c.y1 - stack.bbox.y1;
