@@ -67,6 +67,9 @@ const TAIL_LEAD: i32 = 4_000;
 /// Height of the t2 keepers' landings on the t2 leads.
 const T2_KEEPER_Y: i32 = GAP / 2 + 2 * EVEN_LEAD;
 
+/// Right edge of the t2 leads, which reach into the left half of each cell's t2 port.
+const T2_LEAD_END: i32 = -3_800;
+
 /// A port of a placed cell: its pin layer number and the shape.
 type Ports = BTreeMap<String, (i16, Rect)>;
 
@@ -844,7 +847,7 @@ pub fn layout(
         };
         let left_x = -site_x;
         let vertical_x = t2_vertical;
-        let t2_lead = Rect::new(vertical_x, y0, -3_800, y1);
+        let t2_lead = Rect::new(vertical_x, y0, T2_LEAD_END, y1);
         let la_y = sign * (site_y - even.pin);
         let vertical = Rect::new(
             vertical_x,
@@ -896,7 +899,7 @@ pub fn layout(
         );
         let t2_y = (t2_pin.y0 + t2_pin.y1) / 2;
         let lead_y = (y0 + y1) / 2;
-        let turn_x = -3_800 - EVEN_LEAD / 2;
+        let turn_x = T2_LEAD_END - EVEN_LEAD / 2;
         let vertical_cx = vertical_x + EVEN_LEAD / 2;
         let metal = Conductor::TopMetal1;
         plan.paths.push(CorePath {
