@@ -3,13 +3,16 @@ use std::path::{Path, PathBuf};
 
 use gds21::{GdsElement, GdsLibrary, GdsStruct, GdsUnits};
 use kemiq_check::current::{check, Report};
-use kemiq_gen::gilbert::GilbertCell;
+use kemiq_eq::electromigration::derating;
+use kemiq_gen::gilbert::{self, BranchLoads, GilbertCell};
 use kemiq_gen::mixer::{BiasDesign, MixerCore};
 use kemiq_gen::mixer_tail::{holds, instances, TailCell, CELL, PORTS};
 use kemiq_gen::GenError;
 use kemiq_layout::branch::Branch;
 use kemiq_layout::geom::Rect;
 use kemiq_layout::layers::{self, Layer, METAL1};
+use kemiq_layout::primitives::Rppd;
+use kemiq_layout::rules::Conductor;
 
 mod common;
 use common::{every_section_drawn, limits, loads, rect, run_dir, section, stand_in_npn};
@@ -85,6 +88,14 @@ fn stand_in_rppd(name: &str, length: i32) -> GdsLibrary {
 /// The tail cell laid out over stand-in devices in a fresh folder, its branches and the check
 /// of them on the written GDS.
 fn tail_check(test: &str) -> (TailCell, Vec<Branch>, Report, PathBuf, PathBuf) {
+    tail_check_at(test, &loads())
+}
+
+/// As `tail_check`, for `loads`.
+fn tail_check_at(
+    test: &str,
+    loads: &BranchLoads,
+) -> (TailCell, Vec<Branch>, Report, PathBuf, PathBuf) {
     let dir = run_dir(test);
     let cell = tail();
     stand_in_npn(&["C", "B", "E"])
@@ -96,12 +107,12 @@ fn tail_check(test: &str) -> (TailCell, Vec<Branch>, Report, PathBuf, PathBuf) {
         .save(dir.join(format!("{name}.gds")))
         .unwrap();
     let gds = dir.join(format!("{CELL}.gds"));
-    cell.layout(&dir, &limits(), &loads())
+    cell.layout(&dir, &limits(), loads)
         .unwrap()
         .library
         .save(&gds)
         .unwrap();
-    let branches = cell.branches(&dir, &limits(), &loads()).unwrap();
+    let branches = cell.branches(&dir, &limits(), loads).unwrap();
     let report = check(&gds, CELL, &limits(), &branches).unwrap();
     (cell, branches, report, gds, dir)
 }
@@ -424,4 +435,32 @@ fn missing_resistor_view_fails() {
         .to_string();
     assert!(error.contains("1 Metal1 ends"), "{error}");
     fs::remove_dir_all(dir).unwrap();
+}
+
+#[test]
+fn the_tail_resistor_is_sized_at_the_factor_that_judges_it() {
+    // kemiq mixer sizes xrtail at gilbert::TAIL_FACTOR, and the tail cell is judged at the
+    // factor of its loads, which BranchLoads::new takes from it
+    let cell = GilbertCell::default();
+    assert_eq!(loads().tail_factor, gilbert::TAIL_FACTOR);
+    let whole = cell.tail_current() * loads().tail_factor;
+    let sized = Rppd::for_ohms_carrying(BiasDesign::default().tail_emitter, whole).unwrap();
+    assert_eq!((tail().resistor_bars(), sized.segments), (24, 24));
+
+    // five contacts of 0.3 mA a head, derated to 125 C, carry 0.8097 mA, so the 24 bars hold
+    // 19.43 mA, a factor of 1.2955 over 15 mA; a check at any larger factor fails the heads
+    let per_head = 5.0 * limits().rating(Conductor::Cont).value * derating(125.0).unwrap();
+    let most = 24.0 * per_head / cell.tail_current();
+    assert!((most - 1.2955).abs() < 5e-5, "{most}");
+    for (scale, short) in [(1.0 + 1e-6, true), (1.0 - 1e-6, false)] {
+        let loads = BranchLoads {
+            tail_factor: most * scale,
+            ..loads()
+        };
+        let (_, _, report, _, dir) = tail_check_at(&format!("tail-factor-{short}"), &loads);
+        let head = section(&report, "xrtail row 1 upper 1", "contact bar");
+        assert_eq!(!head.passes(), short, "{scale}");
+        assert_eq!(report.verdict().is_err(), short, "{scale}");
+        fs::remove_dir_all(dir).unwrap();
+    }
 }
