@@ -5,6 +5,7 @@ use std::path::Path;
 use gds21::{GdsElement, GdsLibrary};
 use kemiq_gen::gilbert::GilbertCell;
 use kemiq_gen::mixer::{self, BiasDesign, MixerCore};
+use kemiq_gen::mixer_bias::Currents;
 use kemiq_gen::mixer_layout;
 use kemiq_gen::mixer_tail;
 
@@ -160,4 +161,38 @@ fn a_missing_device_view_is_refused() {
         .err()
         .expect("a missing capacitor view must fail");
     assert!(error.to_string().contains(&request.name), "{error}");
+}
+
+/// Whether the largest current of either end of xrquad_bottom in `table` stays within what the
+/// resistor is sized for.
+fn divider_within(table: &Currents) -> bool {
+    ["a", "b"].iter().all(|pin| {
+        table
+            .largest("xrquad_bottom", pin)
+            .is_some_and(|current| current <= mixer::QUAD_DIVIDER_CURRENT)
+    })
+}
+
+#[test]
+fn the_quad_divider_stays_within_the_current_it_is_sized_for() {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../data/bias_currents.txt");
+    let table = Currents::load(&path).unwrap();
+    let largest = table.largest("xrquad_bottom", "a").unwrap();
+    assert!((largest - 1.2035e-3).abs() < 1e-9, "{largest}");
+    assert!(divider_within(&table));
+
+    // a table just past the figure, or without the resistor, is caught
+    let head = "# written by data/bias_currents.py for the test\n# instance pin largest a\n";
+    let past = mixer::QUAD_DIVIDER_CURRENT * (1.0 + 1e-6);
+    let under = mixer::QUAD_DIVIDER_CURRENT * (1.0 - 1e-6);
+    for (a, b, within) in [
+        (under, under, true),
+        (past, under, false),
+        (under, past, false),
+    ] {
+        let text = format!("{head}xrquad_bottom a {a:e} {a:e}\nxrquad_bottom b {b:e} {b:e}\n");
+        assert_eq!(divider_within(&Currents::parse(&text).unwrap()), within);
+    }
+    let other = format!("{head}xrquad_top a {under:e} {under:e}\n");
+    assert!(!divider_within(&Currents::parse(&other).unwrap()));
 }
