@@ -1,10 +1,12 @@
 use std::collections::BTreeMap;
+use std::ops::RangeInclusive;
 use std::path::Path;
 
 use gds21::{GdsElement, GdsLibrary, GdsStruct};
 
 use crate::error::{GenError, Result};
 use crate::gilbert::{self, BranchLoads};
+use crate::layout_common::{rppd_ends, square_at, via_stack, via_stack_cuts};
 use crate::mixer::{Mixer, CORE};
 use crate::mixer_bias;
 use crate::mixer_tail::{self, TailLayout};
@@ -64,6 +66,9 @@ const TAIL_LEAD: i32 = 4_000;
 
 /// Height of the t2 keepers' landings on the t2 leads.
 const T2_KEEPER_Y: i32 = GAP / 2 + 2 * EVEN_LEAD;
+
+/// Right edge of the t2 leads, which reach into the left half of each cell's t2 port.
+const T2_LEAD_END: i32 = -3_800;
 
 /// A port of a placed cell: its pin layer number and the shape.
 type Ports = BTreeMap<String, (i16, Rect)>;
@@ -221,6 +226,9 @@ pub enum Carries {
     QuadBase,
     /// a bias net as its channel track carries it
     Track(String),
+    /// a bias net's track and the tail resistor's bottom row, which meet under the tail
+    /// cell's vss port
+    TrackAndTailRow(String),
 }
 
 /// The largest DC current of each kind of core wire over the corners and 3.0 to 3.6 V, A.
@@ -230,11 +238,18 @@ pub struct CoreCurrents {
     pub whole_tail: f64,
     pub supply: f64,
     pub quad_base: f64,
+    /// the tail resistor's bottom row, whose vss TopVia2 holds the tail cell's vss port
+    pub tail_row: f64,
     pub tracks: BTreeMap<String, f64>,
 }
 
 impl CoreCurrents {
-    pub fn new(mixer: &Mixer, routed: &Routed, loads: &BranchLoads) -> Result<CoreCurrents> {
+    pub fn new(
+        mixer: &Mixer,
+        routed: &Routed,
+        loads: &BranchLoads,
+        tail: &TailLayout,
+    ) -> Result<CoreCurrents> {
         loads.validate()?;
         // the tail factor stands for the largest tail over the corners and the supply
         let whole_tail = mixer.core().gilbert().tail_current() * loads.tail_factor;
@@ -256,6 +271,7 @@ impl CoreCurrents {
             whole_tail,
             supply: whole_tail + bias_supply,
             quad_base,
+            tail_row: tail.vss_row,
             tracks,
         })
     }
@@ -267,11 +283,16 @@ impl CoreCurrents {
             Carries::WholeTail => self.whole_tail,
             Carries::Supply => self.supply,
             Carries::QuadBase => self.quad_base,
-            Carries::Track(net) => *self
-                .tracks
-                .get(net)
-                .ok_or_else(|| GenError::Layout(format!("the bias cell has no track {net}")))?,
+            Carries::Track(net) => self.track(net)?,
+            Carries::TrackAndTailRow(net) => self.track(net)? + self.tail_row,
         })
+    }
+
+    fn track(&self, net: &str) -> Result<f64> {
+        self.tracks
+            .get(net)
+            .copied()
+            .ok_or_else(|| GenError::Layout(format!("the bias cell has no track {net}")))
     }
 
     fn load(&self, carries: &Carries) -> Result<Load> {
@@ -471,7 +492,7 @@ pub fn layout(
     loads: &BranchLoads,
 ) -> Result<CoreLayout> {
     let router = Router::new(limits);
-    let currents = CoreCurrents::new(mixer, bias.routed, loads)?;
+    let currents = CoreCurrents::new(mixer, bias.routed, loads, tail)?;
     let ports = cell_ports(gilbert_library, gilbert::CELL)?;
     let g = |name: &str| port(&ports, gilbert::CELL, name);
     let (outp, tail_pin, t1, t2) = (g("outp")?, g("tail")?, g("t1")?, g("t2")?);
@@ -513,7 +534,7 @@ pub fn layout(
         .find(|i| i.name == "lload")
         .ok_or_else(|| GenError::Layout("the block has no tuned load".into()))?;
     let across = inductors.iter().find(|i| i.name == "lacross");
-    let even = inductors
+    let even_inductor = inductors
         .iter()
         .find(|i| i.name == "leven1_0")
         .ok_or_else(|| GenError::Layout("the block has no even-mode inductor".into()))?;
@@ -625,10 +646,9 @@ pub fn layout(
     }
 
     // tuned-load terminals: the inductor3 below, its tap at vcc, the inductor2 above
-    let pin_at = |x: i32, y: i32| Rect::new(x - PIN / 2, y - PIN / 2, x + PIN / 2, y + PIN / 2);
     let low_y = -y_top + PIN / 2;
-    core.port(TOPMETAL2, pin_at(-load_pin, low_y), "outp");
-    core.port(TOPMETAL2, pin_at(load_pin, low_y), "outn");
+    core.port(TOPMETAL2, square_at(-load_pin, low_y, PIN), "outp");
+    core.port(TOPMETAL2, square_at(load_pin, low_y, PIN), "outn");
     plan.sites.push(SpiralSite {
         name: "lload",
         pins: [
@@ -670,7 +690,7 @@ pub fn layout(
     feed.across_vertical("pad", Conductor::TopMetal2, plan.vcc_feed, under_cuts);
     feed.sections.extend(crossing.sections(&Heating::Die));
     feed.draw(&mut core);
-    core.port(TOPMETAL2, pin_at(0, low_y), "vcc");
+    core.port(TOPMETAL2, square_at(0, low_y, PIN), "vcc");
     plan.wires.push(feed);
     let feed_y = (feed_bar.y0 + feed_bar.y1) / 2;
     plan.paths.push(CorePath {
@@ -689,7 +709,8 @@ pub fn layout(
 
     // tail leads to the tail cell right of the outn lead
     let tail_cell = &tail.library;
-    let tail_x = -lead_x0 + CORRIDOR - tail_extent(tail_cell)?.x0;
+    let extent = tail_extent(tail_cell)?;
+    let tail_x = -lead_x0 + CORRIDOR - extent.x0;
     let tail_y = -(tail.tail_0.y0 + tail.tail_90.y1) / 2;
     plan.tail_offset = (tail_x, tail_y);
     core.instance(mixer_tail::CELL, tail_x, tail_y);
@@ -747,10 +768,8 @@ pub fn layout(
     }
 
     // even-mode leads: t1 of each cell to a spiral on the right, t2 to one on the left
-    let even_half = marker_half(&even.geometry);
-    let even_pin = pin_offset(&even.geometry, false);
-    let even_span = even.geometry.outer_diameter_nm() as i32;
-    let tail_box = tail_extent(tail_cell)?.shifted(tail_x, tail_y);
+    let even = EvenSpiral::new(&even_inductor.geometry);
+    let tail_box = extent.shifted(tail_x, tail_y);
     let t2_vertical = lead_x0 - layers::TOPMETAL1_SPACE - EVEN_LEAD - 10_000;
     let tail_reach = tail_box.y1.max(-tail_box.y0);
     let clear_y = snap_up(
@@ -758,16 +777,14 @@ pub fn layout(
             .max(plan.vcc_feed.y1.abs() - layers::TOPMETAL1_SPACE - EVEN_LEAD / 2)
             .max(t1_lead_y),
     );
-    let site_y = snap_up((clear_y + even_pin).max(even_span));
+    let site_y = snap_up((clear_y + even.pin).max(even.span));
     let tail_right = tail_box.x1;
-    let lo_side =
-        (CapCmim::for_farads(mixer.core().bias().lo_coupling)?.side * 1000.0).round() as i32;
+    let parts = CoreParts::load(mixer, device_dir)?;
     let site_x = even_site_x(
         &plan.sites,
-        even_span,
-        even_half,
+        even,
         site_y,
-        tail_right + CAP_GAP + lo_side + 600 + EVEN_CLEARANCE,
+        tail_right + CAP_GAP + parts.lo_side + 600 + EVEN_CLEARANCE,
     );
     for (upper, cell) in [(true, "0"), (false, "90")] {
         let sign = if upper { 1 } else { -1 };
@@ -776,7 +793,7 @@ pub fn layout(
 
         // t1 along the outer edge, past the vcc feed, then out beyond the tail cell
         let y = sign * t1_lead_y;
-        let la_y = sign * (site_y - even_pin);
+        let la_y = sign * (site_y - even.pin);
         let step = plan.vcc_feed.x1 + layers::TOPMETAL1_SPACE;
         let along = Rect::new(
             t1_pin.x0,
@@ -816,24 +833,11 @@ pub fn layout(
         });
         core.port(
             TOPMETAL1,
-            pin_at(site_x - PIN / 2, la_y),
+            square_at(site_x - PIN / 2, la_y, PIN),
             &format!("t1_{cell}"),
         );
-        let centre = (site_x + even_half, sign * site_y);
-        plan.sites.push(SpiralSite {
-            name: if upper { "leven1_0" } else { "leven1_90" },
-            pins: [
-                Some((site_x, la_y)),
-                Some((site_x, sign * (site_y + even_pin))),
-                None,
-            ],
-            turns: Rect::new(
-                centre.0 - even_span / 2,
-                centre.1 - even_span / 2,
-                centre.0 + even_span / 2,
-                centre.1 + even_span / 2,
-            ),
-        });
+        let name = if upper { "leven1_0" } else { "leven1_90" };
+        plan.sites.push(even.site(name, site_x, sign * site_y, 1));
 
         // t2 through the gap to the left
         let (y0, y1) = if upper {
@@ -843,8 +847,8 @@ pub fn layout(
         };
         let left_x = -site_x;
         let vertical_x = t2_vertical;
-        let t2_lead = Rect::new(vertical_x, y0, -3_800, y1);
-        let la_y = sign * (site_y - even_pin);
+        let t2_lead = Rect::new(vertical_x, y0, T2_LEAD_END, y1);
+        let la_y = sign * (site_y - even.pin);
         let vertical = Rect::new(
             vertical_x,
             y0.min(la_y - EVEN_LEAD / 2),
@@ -890,12 +894,12 @@ pub fn layout(
         plan.wires.push(lead);
         core.port(
             TOPMETAL1,
-            pin_at(left_x + PIN / 2, la_y),
+            square_at(left_x + PIN / 2, la_y, PIN),
             &format!("t2_{cell}"),
         );
         let t2_y = (t2_pin.y0 + t2_pin.y1) / 2;
         let lead_y = (y0 + y1) / 2;
-        let turn_x = -3_800 - EVEN_LEAD / 2;
+        let turn_x = T2_LEAD_END - EVEN_LEAD / 2;
         let vertical_cx = vertical_x + EVEN_LEAD / 2;
         let metal = Conductor::TopMetal1;
         plan.paths.push(CorePath {
@@ -910,25 +914,11 @@ pub fn layout(
                 Piece::new(metal, (vertical_cx, la_y), (left_x, la_y)),
             ],
         });
-        let centre = (left_x - even_half, sign * site_y);
-        plan.sites.push(SpiralSite {
-            name: if upper { "leven2_0" } else { "leven2_90" },
-            pins: [
-                Some((left_x, la_y)),
-                Some((left_x, sign * (site_y + even_pin))),
-                None,
-            ],
-            turns: Rect::new(
-                centre.0 - even_span / 2,
-                centre.1 - even_span / 2,
-                centre.0 + even_span / 2,
-                centre.1 + even_span / 2,
-            ),
-        });
+        let name = if upper { "leven2_0" } else { "leven2_90" };
+        plan.sites.push(even.site(name, left_x, sign * site_y, -1));
     }
 
     // LO coupling capacitors and base resistors beside the outer corners of each cell
-    let parts = CoreParts::load(mixer, device_dir)?;
     let lo_near = tail_right + CAP_GAP;
     let mut quad_pads = Vec::new();
     for upper in [true, false] {
@@ -947,6 +937,7 @@ pub fn layout(
             let (pad, wire) = parts.lo_branch(
                 &mut core,
                 &router,
+                &currents,
                 LoBranch {
                     upper,
                     side,
@@ -955,7 +946,7 @@ pub fn layout(
                     base,
                     outer,
                     near_x: lo_near,
-                    ceiling: site_y - even_pin - EVEN_LEAD / 2 - layers::TOPMETAL1_SPACE,
+                    ceiling: site_y - even.pin - EVEN_LEAD / 2 - layers::TOPMETAL1_SPACE,
                 },
             )?;
             quad_pads.push((pad, lo));
@@ -980,7 +971,7 @@ pub fn layout(
     }
 
     // bias cell left of the left even-mode spirals, mirrored so that its pins face the core
-    let bias_right = -site_x - 2 * even_half - BIAS_CLEARANCE;
+    let bias_right = -site_x - 2 * even.half - BIAS_CLEARANCE;
     core.instance_mirrored_x(mixer_bias::CELL, bias_right, BIAS_Y);
     let bias_pin = |net: &str| -> Result<Rect> {
         let rect = bias
@@ -1051,8 +1042,7 @@ pub fn layout(
             x + pin.height() / 2,
             feed_bar.y1,
         ),
-        3,
-        5,
+        3..=5,
     )?;
     routes.push(vcc);
 
@@ -1064,7 +1054,7 @@ pub fn layout(
         let y = sign * T2_KEEPER_Y;
         keeper.run_up(pin, x)?;
         keeper.leg(M4, (x, pin.center().1), (x, y), 300)?;
-        keeper.stack("landing", square_at(x, y, EVEN_LEAD), 3, 5)?;
+        keeper.stack("landing", square_at(x, y, EVEN_LEAD), 3..=5)?;
         routes.push(keeper);
     }
 
@@ -1078,7 +1068,7 @@ pub fn layout(
         let y = sign * (tail.tail_0.height().min(TAIL_LEAD) / 2 + 1_000);
         keeper.run_up(pin, x)?;
         keeper.leg(M4, (x, pin.center().1), (x, y), 300)?;
-        keeper.stack("landing", square_at(x, y, 2_000), 3, 5)?;
+        keeper.stack("landing", square_at(x, y, 2_000), 3..=5)?;
         routes.push(keeper);
     }
 
@@ -1104,9 +1094,10 @@ pub fn layout(
         .first()
         .map(|(p, _)| p.center().0)
         .ok_or_else(|| GenError::Layout("no right quad bias pad".into()))?;
+    // up to the pads' inner edges
     let reach = |pads: &[(Rect, &str)]| {
         pads.iter()
-            .map(|(p, _)| p.y0.min(-p.y1).abs().min(p.y1.abs()))
+            .map(|(p, _)| p.y0.abs().min(p.y1.abs()))
             .min()
             .unwrap_or(0)
     };
@@ -1129,7 +1120,7 @@ pub fn layout(
             let name = format!("quad_bias pad {lo}");
             let mut stack =
                 BiasRoute::new(&router, &currents, &name, "quad_bias", Carries::QuadBase)?;
-            stack.stack("pad", region, 0, 3)?;
+            stack.stack("pad", region, 0..=3)?;
             routes.push(stack);
         }
     }
@@ -1140,8 +1131,8 @@ pub fn layout(
     let over_tail = tail_box.y1 + LANE;
     quad.leg(M4, (x_lane, pin.center().1), (x_lane, over_tail), width)?;
     quad.leg(M5, (x_lane, over_tail), (x_right, over_tail), width)?;
-    quad.stack("lane corner", square_at(x_lane, over_tail, width), 3, 4)?;
-    quad.stack("right corner", square_at(x_right, over_tail, width), 3, 4)?;
+    quad.stack("lane corner", square_at(x_lane, over_tail, width), 3..=4)?;
+    quad.stack("right corner", square_at(x_right, over_tail, width), 3..=4)?;
     routes.push(quad);
 
     // vss to the tail cell's vss column
@@ -1155,8 +1146,8 @@ pub fn layout(
     let landing = Rect::new(vss_port.x0, vss_port.y0, vss_port.x1, vss_port.y0 + 2 * PIN);
     let y = landing.center().1;
     vss.leg(M5, (x, y), (landing.center().0, y), pin.height())?;
-    vss.stack("corner", square_at(x, y, pin.height()), 3, 4)?;
-    vss.stack("landing", landing, 4, 5)?;
+    vss.stack("corner", square_at(x, y, pin.height()), 3..=4)?;
+    vss.stack("landing", landing, 4..=5)?;
     routes.push(vss);
 
     // tail base under the tail cell to its port
@@ -1171,13 +1162,12 @@ pub fn layout(
     base.leg(M5, (x, y), (bx, y), 300)?;
     base.leg(M4, (bx, y), (bx, by), 300)?;
     for (place, corner) in [("lane corner", (x, y)), ("port corner", (bx, y))] {
-        base.stack(place, square_at(corner.0, corner.1, 600), 3, 4)?;
+        base.stack(place, square_at(corner.0, corner.1, 600), 3..=4)?;
     }
     base.stack(
         "landing",
         Rect::new(base_port.x0, by - 300, base_port.x1, by + 300),
-        1,
-        3,
+        1..=3,
     )?;
     routes.push(base);
 
@@ -1186,17 +1176,17 @@ pub fn layout(
         let pin = bias_pin(net)?;
         let mut keeper = route(net)?;
         let x = lane(3 + k as i32);
-        let y = sign * (site_y - even_pin + EVEN_LEAD / 2 + LANE);
+        let y = sign * (site_y - even.pin + EVEN_LEAD / 2 + LANE);
         let target_x = site_x - 2 * PIN;
-        let target_y = sign * (site_y - even_pin);
+        let target_y = sign * (site_y - even.pin);
         keeper.run_up(pin, x)?;
         keeper.leg(M4, (x, pin.center().1), (x, y), 300)?;
         keeper.leg(M5, (x, y), (target_x, y), 300)?;
         keeper.leg(M4, (target_x, y), (target_x, target_y), 300)?;
         for (place, corner) in [("lane corner", (x, y)), ("lead corner", (target_x, y))] {
-            keeper.stack(place, square_at(corner.0, corner.1, 600), 3, 4)?;
+            keeper.stack(place, square_at(corner.0, corner.1, 600), 3..=4)?;
         }
-        keeper.stack("landing", square_at(target_x, target_y, EVEN_LEAD), 3, 5)?;
+        keeper.stack("landing", square_at(target_x, target_y, EVEN_LEAD), 3..=5)?;
         routes.push(keeper);
     }
     for route in routes {
@@ -1204,6 +1194,15 @@ pub fn layout(
         wire.draw(&mut core);
         plan.wires.push(wire);
     }
+
+    // the vss landing and the bottom resistor row meet on TopMetal1 over the tail cell's port
+    let crossing = tail_crossing(
+        &router,
+        &currents,
+        tail.vss_crossing.shifted(tail_x, tail_y),
+    )?;
+    crossing.draw(&mut core);
+    plan.wires.push(crossing);
 
     // select ports and vss on the tail cell's pins
     for (name, metal) in [("bp", METAL2), ("bn", METAL2), ("vss", TOPMETAL2)] {
@@ -1249,6 +1248,58 @@ pub fn layout(
     })
 }
 
+/// Where the vss route's landing joins the bottom resistor row's vss bar over the tail cell's
+/// vss column, `region` being the bar's crossing with the column. Both currents reach
+/// TopMetal2 through the tail cell's TopVia2 there, so the core adds rows of its own above
+/// them, at their pitch, until the array holds the sum.
+fn tail_crossing(router: &Router, currents: &CoreCurrents, region: Rect) -> Result<CoreWire> {
+    let name = "vss tail crossing";
+    let mut wire = CoreWire::new(
+        "bias route",
+        name,
+        "vss",
+        Carries::TrackAndTailRow("vss".into()),
+    );
+    let load = currents.load(&wire.carries)?;
+    let needed = router.cuts_needed(Conductor::TopVia2, &load, name)?;
+    let (size, pitch, enclosure) = (
+        layers::TOPVIA2_SIZE,
+        layers::TOPVIA2_PITCH,
+        layers::TOPVIA2_ENCLOSURE,
+    );
+    let own = region
+        .shrunk(enclosure)
+        .cut_array(size, pitch, layers::GRID);
+    let top = own
+        .iter()
+        .map(|cut| cut.y1)
+        .max()
+        .ok_or_else(|| GenError::Layout(format!("{name}: the tail cell draws no TopVia2")))?;
+    let columns = own.iter().filter(|cut| cut.y1 == top).count() as u64;
+    let rows = needed.saturating_sub(own.len() as u64).div_ceil(columns) as i32;
+    let mut reach = region.y1;
+    if rows > 0 {
+        let first = top + pitch - size;
+        let added = Rect::new(
+            region.x0 + enclosure,
+            first,
+            region.x1 - enclosure,
+            first + size + (rows - 1) * pitch,
+        );
+        reach = added.y1 + enclosure;
+        wire.shape(
+            TOPMETAL1.drawing,
+            Rect::new(region.x0, region.y0, region.x1, reach),
+        );
+        wire.cuts(layers::TOPVIA2, added.cut_array(size, pitch, layers::GRID));
+    }
+    wire.cut_section(
+        Conductor::TopVia2,
+        Rect::new(region.x0, region.y0, region.x1, reach),
+    );
+    Ok(wire)
+}
+
 /// The box of a spiral's turns whose terminal edge's middle is at `edge`, standing away from
 /// the core in `direction`.
 fn turns_box(geometry: &Geometry, edge: (i32, i32), direction: (i32, i32)) -> Rect {
@@ -1263,8 +1314,7 @@ fn turns_box(geometry: &Geometry, edge: (i32, i32), direction: (i32, i32)) -> Re
     )
 }
 
-/// The leftmost x of any shape of the tail cell's top struct or its device instances, taken
-/// from the tail cell's port pads and the resistor block.
+/// The box of every shape of the tail cell, its device instances included.
 fn tail_extent(library: &GdsLibrary) -> Result<Rect> {
     let flat = kemiq_layout::flat::FlatLayout::from_library(library, mixer_tail::CELL)?;
     flat.bbox()
@@ -1275,25 +1325,46 @@ fn snap_up(value: i32) -> i32 {
     -(-value).div_euclid(layers::GRID) * layers::GRID
 }
 
-/// The nearest terminal edge, right of the core, for even-mode spirals whose turns stand
-/// `half` beyond it at heights plus and minus `y`, one outer diameter clear of the spirals in
-/// `sites`, and no nearer than `least`.
-fn even_site_x(sites: &[SpiralSite], span: i32, half: i32, y: i32, least: i32) -> i32 {
+/// The drawn size of an even-mode spiral: half its marker, the span of its turns and the
+/// offset of its terminals from the middle of its terminal edge.
+#[derive(Clone, Copy)]
+struct EvenSpiral {
+    half: i32,
+    span: i32,
+    pin: i32,
+}
+
+impl EvenSpiral {
+    fn new(geometry: &Geometry) -> EvenSpiral {
+        EvenSpiral {
+            half: marker_half(geometry),
+            span: geometry.outer_diameter_nm() as i32,
+            pin: pin_offset(geometry, false),
+        }
+    }
+
+    /// The spiral `name` with its terminal edge at `x` about the height `y`, LA toward the
+    /// core's middle, its turns right of the edge for a positive `side` and left otherwise.
+    fn site(self, name: &'static str, x: i32, y: i32, side: i32) -> SpiralSite {
+        let inward = -y.signum() * self.pin;
+        SpiralSite {
+            name,
+            pins: [Some((x, y + inward)), Some((x, y - inward)), None],
+            turns: square_at(x + side * self.half, y, self.span),
+        }
+    }
+}
+
+/// The nearest terminal edge, right of the core, for even-mode spirals at heights plus and
+/// minus `y`, one outer diameter clear of the spirals in `sites`, and no nearer than `least`.
+fn even_site_x(sites: &[SpiralSite], even: EvenSpiral, y: i32, least: i32) -> i32 {
     let mut x = snap_up(least);
     loop {
-        let centre = x + half;
-        let turns = |sign: i32| {
-            Rect::new(
-                centre - span / 2,
-                sign * y - span / 2,
-                centre + span / 2,
-                sign * y + span / 2,
-            )
-        };
         let clear = sites.iter().all(|site| {
-            [turns(1), turns(-1)]
-                .iter()
-                .all(|t| gap(t, &site.turns) >= span.max(site.turns.width()))
+            [y, -y].iter().all(|&height| {
+                let turns = even.site("", x, height, 1).turns;
+                gap(&turns, &site.turns) >= even.span.max(site.turns.width())
+            })
         });
         if clear {
             return x;
@@ -1321,8 +1392,8 @@ const CAP_GAP: i32 = 2_000;
 /// Side of the Metal3 to Metal5 stack onto a bottom plate.
 const PLATE_STACK: i32 = 3_000;
 
-/// DC of the quad bases of one transistor, and a margin over it for the small wires.
-const SMALL_CURRENT: f64 = 1e-3;
+/// The least current that the router sizes, for a wire that carries no DC.
+const LEAST_CURRENT: f64 = 1e-6;
 
 fn cap_name(cap: &CapCmim) -> String {
     format!("cmim_{}", (cap.side * 1000.0).round() as i64)
@@ -1422,6 +1493,7 @@ impl CoreParts {
         &self,
         core: &mut CellBuilder,
         router: &Router,
+        currents: &CoreCurrents,
         branch: LoBranch,
     ) -> Result<(Rect, CoreWire)> {
         let LoBranch {
@@ -1434,7 +1506,6 @@ impl CoreParts {
             near_x,
             ceiling,
         } = branch;
-        let load = Load::new(SMALL_CURRENT, Heating::Die);
         let s = self.lo_side;
         let turn = Turn {
             x: side > 0,
@@ -1444,7 +1515,7 @@ impl CoreParts {
         // drawn for the upper left, then turned into place
         let mim = Rect::new(-near_x - s, ceiling - s, -near_x, ceiling);
         let placed_mim = turn.rect(mim);
-        place_cap(core, &self.lo_cap.name, placed_mim, upper);
+        place_cap(core, &self.lo_cap.name, placed_mim);
 
         // base pin up over the outer edge, along Metal3 to a stack on a tab of the plate
         let base = turn.rect(base);
@@ -1455,6 +1526,7 @@ impl CoreParts {
         let line = Rect::new(tab.x0, outer + 500, base_x + 400, outer + 1_700);
         let stack = Rect::new(tab.x0, outer + 500, tab.x1, outer + 1_700);
         let mut wire = CoreWire::new("LO branch", lo, net, Carries::QuadBase);
+        let load = currents.load(&wire.carries)?;
         wire.shape(METAL2.drawing, stub);
         wire.shape(METAL2.drawing, pad);
         wire.shape(METAL3.drawing, line);
@@ -1493,7 +1565,7 @@ impl CoreParts {
         wire.cut_section(Conductor::Via4, stack);
 
         // base resistor under the capacitor: its upper head on a stack to the plate's tab
-        let ends = ends_of(&self.base)?;
+        let ends = rppd_ends(&self.base)?;
         let bar_x = mim.x1 - PLATE_STACK;
         let bar_y = mim.y0 - CAP_GAP - 600 - (ends.1.y1 - self.base.bbox.y0);
         let high = ends.1.shifted(bar_x - self.base.bbox.x0, bar_y);
@@ -1501,16 +1573,10 @@ impl CoreParts {
         let head = Rect::new(high.x0, high.y0, high.x1, mim.y0);
         wire.shape(METAL1.drawing, head);
         let plate_tab = Rect::new(high.x0, high.y1 + 400, high.x1, mim.y0 + 600);
-        wire.shapes.extend(stack_shapes(
-            plate_tab,
-            router,
-            &load,
-            0,
-            4,
-            "LO base stack",
-        )?);
+        wire.shapes
+            .extend(via_stack(router, plate_tab, 0..=4, &load, "LO base stack")?);
         wire.across_vertical("head", Conductor::Metal1, head, high.y1 + 200);
-        for (conductor, region) in stack_sections(plate_tab, 0, 4) {
+        for (conductor, region) in via_stack_cuts(plate_tab, 0..=4) {
             wire.section(
                 &format!("head {}", conductor.name()),
                 route::cuts_probe(conductor, region),
@@ -1574,7 +1640,7 @@ impl CoreParts {
         let near = y + sign * (PIN / 2 + CAP_GAP);
         let far = near + sign * s;
         let mim = Rect::new(x0, near.min(far), x1, near.max(far));
-        place_cap(core, &self.even_cap.name, mim, true);
+        place_cap(core, &self.even_cap.name, mim);
 
         // top plate: along from the terminal, then up into the plate
         let riser_x = if right {
@@ -1592,7 +1658,7 @@ impl CoreParts {
         let riser = Rect::new(riser_x, y.min(into), riser_x + PIN, y.max(into));
         core.rect(TOPMETAL1.drawing, strap);
         core.rect(TOPMETAL1.drawing, riser);
-        let pin = Rect::new(x - PIN / 2, y - PIN / 2, x + PIN / 2, y + PIN / 2);
+        let pin = square_at(x, y, PIN);
         core.port(TOPMETAL1, pin, node);
 
         // bottom plate: a tab on the far side down a stack to the frame
@@ -1629,7 +1695,8 @@ impl CoreParts {
             };
             core.rects(layers::CONT, &kemiq_layout::route::tie_contacts(&contacts));
         }
-        let load = Load::new(SMALL_CURRENT, Heating::Die);
+        // the return carries no DC
+        let load = Load::new(LEAST_CURRENT, Heating::Die);
         let far_side = if sign > 0 {
             Rect::new(mim.x0, mim.y1, mim.x0 + PLATE_STACK, frame.y1)
         } else {
@@ -1641,7 +1708,7 @@ impl CoreParts {
         } else {
             Rect::new(far_side.x0, frame.y0, far_side.x1, inner.y0)
         };
-        for (layer, rect) in stack_shapes(stack, router, &load, 0, 4, "even-mode return")? {
+        for (layer, rect) in via_stack(router, stack, 0..=4, &load, "even-mode return")? {
             core.rect(layer, rect);
         }
         core.label(METAL1.label, stack.center().0, stack.center().1, "vss");
@@ -1655,9 +1722,8 @@ impl CoreParts {
     }
 }
 
-/// A cap_cmim whose MIM is `mim`, the PCell's MIM being a square at its origin; mirrored
-/// about the x axis below the core's middle so that its plates face the same way.
-fn place_cap(core: &mut CellBuilder, name: &str, mim: Rect, _upper: bool) {
+/// A cap_cmim whose MIM is `mim`, the PCell's MIM being a square at its origin.
+fn place_cap(core: &mut CellBuilder, name: &str, mim: Rect) {
     core.instance(name, mim.x0, mim.y0);
 }
 
@@ -1669,62 +1735,6 @@ fn place_bar(core: &mut CellBuilder, name: &str, origin: (i32, i32), right: bool
         (true, true) => core.instance_mirrored_x(name, origin.0, origin.1),
         (true, false) => core.instance_turned(name, origin.0, origin.1, 180),
     }
-}
-
-/// The lower and the upper Metal1 head of an rppd view.
-fn ends_of(view: &DeviceView) -> Result<(Rect, Rect)> {
-    let mut ends: Vec<Rect> = view
-        .polygons(METAL1.drawing)
-        .iter()
-        .filter_map(|points| Rect::bounding(points.iter().copied()))
-        .collect();
-    if ends.len() != 2 {
-        return Err(GenError::Layout(format!(
-            "device {}: {} Metal1 ends, expected two",
-            view.name,
-            ends.len()
-        )));
-    }
-    ends.sort_by_key(|end| end.y0);
-    Ok((ends[0], ends[1]))
-}
-
-const METALS: [Layer; 6] = [
-    METAL1.drawing,
-    METAL2.drawing,
-    METAL3.drawing,
-    METAL4.drawing,
-    METAL5.drawing,
-    TOPMETAL1.drawing,
-];
-const CUTS: [(Layer, Conductor, i32); 5] = [
-    (layers::VIA1, Conductor::Via1, layers::VIA_ENCLOSURE),
-    (layers::VIA2, Conductor::Via2, layers::VIA_ENCLOSURE),
-    (layers::VIA3, Conductor::Via3, layers::VIA_ENCLOSURE),
-    (layers::VIA4, Conductor::Via4, layers::VIA_ENCLOSURE),
-    (
-        layers::TOPVIA1,
-        Conductor::TopVia1,
-        layers::TOPVIA1_ENCLOSURE,
-    ),
-];
-
-/// Metal from level `low` to `high` over `region` (0 is Metal1, 5 TopMetal1) and the cuts
-/// between them that `load` needs.
-fn stack_shapes(
-    region: Rect,
-    router: &Router,
-    load: &Load,
-    low: usize,
-    high: usize,
-    what: &str,
-) -> Result<Vec<(Layer, Rect)>> {
-    let mut shapes: Vec<(Layer, Rect)> = METALS[low..=high].iter().map(|m| (*m, region)).collect();
-    for (layer, conductor, enclosure) in &CUTS[low..high] {
-        let cuts = router.cuts(*conductor, region.shrunk(*enclosure), load, what)?;
-        shapes.extend(cuts.into_iter().map(|cut| (*layer, cut)));
-    }
-    Ok(shapes)
 }
 
 /// The rectangle of a wire leg of `width` from `from` to `to`, horizontal or vertical, its
@@ -1750,10 +1760,6 @@ fn leg(from: (i32, i32), to: (i32, i32), width: i32) -> Result<Rect> {
     ))
 }
 
-fn square_at(x: i32, y: i32, side: i32) -> Rect {
-    Rect::new(x - side / 2, y - side / 2, x + side / 2, y + side / 2)
-}
-
 /// The legs of the bias routes.
 const M4: (Layer, Conductor) = (METAL4.drawing, Conductor::Metal4);
 const M5: (Layer, Conductor) = (METAL5.drawing, Conductor::Metal5);
@@ -1775,8 +1781,7 @@ impl<'a> BiasRoute<'a> {
         net: &str,
         carries: Carries,
     ) -> Result<Self> {
-        // a net without DC is drawn for the least current that the router sizes
-        let load = Load::new(currents.of(&carries)?.max(1e-6), Heating::Die);
+        let load = Load::new(currents.of(&carries)?.max(LEAST_CURRENT), Heating::Die);
         Ok(BiasRoute {
             router,
             load,
@@ -1888,9 +1893,9 @@ impl<'a> BiasRoute<'a> {
         Ok(self.wire)
     }
 
-    /// Metal from level `low` to `high` over `region` (0 Metal1 to 6 TopMetal2) and the cuts
-    /// that the route's load needs.
-    fn stack(&mut self, place: &str, region: Rect, low: usize, high: usize) -> Result<()> {
+    /// Metal on each of `levels` over `region` (0 Metal1 to 6 TopMetal2) and the cuts that
+    /// the route's load needs.
+    fn stack(&mut self, place: &str, region: Rect, levels: RangeInclusive<usize>) -> Result<()> {
         let region = Rect::new(
             snap_up(region.x0),
             snap_up(region.y0),
@@ -1898,15 +1903,14 @@ impl<'a> BiasRoute<'a> {
             snap_up(region.y1),
         );
         let what = format!("{} {place}", self.wire.name);
-        self.wire.shapes.extend(stack_shapes_to(
-            region,
+        self.wire.shapes.extend(via_stack(
             self.router,
+            region,
+            levels.clone(),
             &self.load,
-            low,
-            high,
             &what,
         )?);
-        for (conductor, cuts) in stack_sections(region, low, high) {
+        for (conductor, cuts) in via_stack_cuts(region, levels) {
             self.wire.section(
                 &format!("{place} {}", conductor.name()),
                 route::cuts_probe(conductor, cuts),
@@ -1914,40 +1918,4 @@ impl<'a> BiasRoute<'a> {
         }
         Ok(())
     }
-}
-
-/// The cut layers of a stack from level `low` to `high`, each over `region`.
-fn stack_sections(region: Rect, low: usize, high: usize) -> Vec<(Conductor, Rect)> {
-    let mut sections: Vec<(Conductor, Rect)> = CUTS[low..high.min(5)]
-        .iter()
-        .map(|(_, conductor, _)| (*conductor, region))
-        .collect();
-    if high > 5 {
-        sections.push((Conductor::TopVia2, region));
-    }
-    sections
-}
-
-/// As `stack_shapes`, up to TopMetal2.
-fn stack_shapes_to(
-    region: Rect,
-    router: &Router,
-    load: &Load,
-    low: usize,
-    high: usize,
-    what: &str,
-) -> Result<Vec<(Layer, Rect)>> {
-    if high <= 5 {
-        return stack_shapes(region, router, load, low, high, what);
-    }
-    let mut shapes = stack_shapes(region, router, load, low, 5, what)?;
-    shapes.push((TOPMETAL2.drawing, region));
-    let cuts = router.cuts(
-        Conductor::TopVia2,
-        region.shrunk(layers::TOPVIA2_ENCLOSURE),
-        load,
-        what,
-    )?;
-    shapes.extend(cuts.into_iter().map(|cut| (layers::TOPVIA2, cut)));
-    Ok(shapes)
 }

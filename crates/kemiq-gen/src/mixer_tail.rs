@@ -4,11 +4,12 @@ use gds21::GdsLibrary;
 
 use crate::error::{GenError, Result};
 use crate::gilbert::{BranchLoads, GilbertCell, DATA_VCE};
+use crate::layout_common::{base_stub, rppd_ends, via_stack, via_stack_cuts, Stub};
 use kemiq_layout::branch::{Branch, Probe};
 use kemiq_layout::cell::CellBuilder;
 use kemiq_layout::device::{DeviceRequest, DeviceView, PinLayers};
 use kemiq_layout::geom::Rect;
-use kemiq_layout::layers::{self, Layer, Metal, METAL1, METAL2, METAL3, METAL4, METAL5};
+use kemiq_layout::layers::{self, Layer, METAL1, METAL2};
 use kemiq_layout::layers::{TOPMETAL1, TOPMETAL2};
 use kemiq_layout::npn::Npn13G2;
 use kemiq_layout::primitives::Rppd;
@@ -21,33 +22,39 @@ pub const CELL: &str = "kemiq_mixer_tail";
 /// Ports of the tail cell, in the order of its subcircuit.
 pub const PORTS: [&str; 6] = ["tail_0", "tail_90", "bp", "bn", "tail_base", "vss"];
 
-/// Devices of the core that the tail cell holds, as the core's netlist names them.
-pub const INSTANCES: [&str; 10] = [
-    "xqsel0_1",
-    "xqsel0_2",
-    "xqsel0_3",
-    "xqsel90_1",
-    "xqsel90_2",
-    "xqsel90_3",
-    "xqtail_1",
-    "xqtail_2",
-    "xqtail_3",
-    "xrtail",
-];
-
 /// Rows of the column from the bottom: the tail devices, the select devices of the second
 /// cell, then over a gap that holds both collector ports the select devices of the first.
 const ROWS: [(&str, &str, &str, &str); 9] = [
-    ("qtail_3", "sel", "tail_base", "tail_emitter"),
-    ("qtail_2", "sel", "tail_base", "tail_emitter"),
-    ("qtail_1", "sel", "tail_base", "tail_emitter"),
-    ("qsel90_3", "tail_90", "bn", "sel"),
-    ("qsel90_2", "tail_90", "bn", "sel"),
-    ("qsel90_1", "tail_90", "bn", "sel"),
-    ("qsel0_1", "tail_0", "bp", "sel"),
-    ("qsel0_2", "tail_0", "bp", "sel"),
-    ("qsel0_3", "tail_0", "bp", "sel"),
+    ("xqtail_3", "sel", "tail_base", "tail_emitter"),
+    ("xqtail_2", "sel", "tail_base", "tail_emitter"),
+    ("xqtail_1", "sel", "tail_base", "tail_emitter"),
+    ("xqsel90_3", "tail_90", "bn", "sel"),
+    ("xqsel90_2", "tail_90", "bn", "sel"),
+    ("xqsel90_1", "tail_90", "bn", "sel"),
+    ("xqsel0_1", "tail_0", "bp", "sel"),
+    ("xqsel0_2", "tail_0", "bp", "sel"),
+    ("xqsel0_3", "tail_0", "bp", "sel"),
 ];
+
+/// The tail resistor, under the column.
+const RESISTOR: &str = "xrtail";
+
+/// Devices of the core that the tail cell holds, as the core's netlist names them, in name
+/// order with the resistor last.
+pub fn instances() -> Vec<&'static str> {
+    let mut names: Vec<&str> = ROWS.iter().map(|row| row.0).collect();
+    names.sort();
+    names.push(RESISTOR);
+    names
+}
+
+/// Whether the core's device `instance` is one of the tail cell's.
+pub fn holds(instance: &str) -> bool {
+    instance == RESISTOR || ROWS.iter().any(|row| row.0 == instance)
+}
+
+/// Devices in parallel in each role of the column.
+const PARALLEL: u32 = 3;
 
 /// First row above the gap.
 const ABOVE_GAP: usize = 6;
@@ -77,6 +84,10 @@ pub struct TailLayout {
     pub library: GdsLibrary,
     pub tail_0: Rect,
     pub tail_90: Rect,
+    /// where the bottom resistor row's vss bar crosses the vss column, under the vss port
+    pub vss_crossing: Rect,
+    /// the bottom row's share of the tail, A
+    pub vss_row: f64,
 }
 
 /// The select pairs, the tail devices and the tail resistor of the mixer core.
@@ -92,32 +103,30 @@ impl TailCell {
     /// The cell from the core's netlist `core`, with the devices of the Gilbert cell. Each line
     /// must join the nets that the column is drawn for.
     pub fn new(core: &str, gilbert: &GilbertCell) -> Result<TailCell> {
-        if gilbert.data_devices() != 3 {
+        if gilbert.data_devices() != PARALLEL {
             return Err(GenError::Param(format!(
-                "{} data devices a position: the tail cell draws three",
+                "{} data devices a position: the tail cell draws {PARALLEL}",
                 gilbert.data_devices()
             )));
         }
-        let mut lines = Vec::new();
-        for name in INSTANCES {
-            let line = core
-                .lines()
+        let line_of = |name: &str| {
+            core.lines()
                 .find(|l| l.split_whitespace().next() == Some(name))
-                .ok_or_else(|| GenError::Param(format!("the core has no {name}")))?;
-            lines.push(line.to_string());
-        }
+                .ok_or_else(|| GenError::Param(format!("the core has no {name}")))
+        };
+        let lines = instances()
+            .into_iter()
+            .map(|name| line_of(name).map(str::to_string))
+            .collect::<Result<Vec<_>>>()?;
         let device = gilbert.data();
         for (name, c, b, e) in ROWS {
-            let expected = format!("x{name} {c} {b} {e} vss npn13G2 {}", device.spice_params());
-            let line = lines
-                .iter()
-                .find(|l| l.split_whitespace().next() == Some(&format!("x{name}")))
-                .ok_or_else(|| GenError::Param(format!("the core has no x{name}")))?;
+            let expected = format!("{name} {c} {b} {e} vss npn13G2 {}", device.spice_params());
+            let line = line_of(name)?;
             if line.split_whitespace().collect::<Vec<_>>().join(" ") != expected {
                 return Err(GenError::Param(format!("{line}: expected {expected}")));
             }
         }
-        let resistor = parse_rppd(&lines[9])?;
+        let resistor = parse_rppd(line_of(RESISTOR)?)?;
         Ok(TailCell {
             device,
             resistor,
@@ -165,9 +174,9 @@ impl TailCell {
         ]
     }
 
-    /// DC of one device at the largest tail.
-    fn device_current(&self, loads: &BranchLoads) -> f64 {
-        self.tail_current * loads.tail_factor / 3.0
+    /// The largest tail, which each role's devices share.
+    fn whole_tail(&self, loads: &BranchLoads) -> f64 {
+        self.tail_current * loads.tail_factor
     }
 
     fn views(&self, device_dir: &Path) -> Result<(DeviceView, DeviceView)> {
@@ -284,10 +293,13 @@ impl TailCell {
                     .map(|p| p.crossing.bar)
                     .expect("a pad of each collector port")
             };
+            let bottom = resistor.rows.last().expect("the plan holds a resistor row");
             Ok(TailLayout {
                 library: kemiq_layout::cell::library(structs),
                 tail_0: pad("tail_0"),
                 tail_90: pad("tail_90"),
+                vss_crossing: bottom.vss.region,
+                vss_row: bottom.current,
             })
         })
     }
@@ -344,12 +356,6 @@ impl Placed {
             self.emitter
         }
     }
-}
-
-/// Metal1 from the base bar to the base track, and the Via1 onto the track.
-struct Stub {
-    metal: Rect,
-    via: Rect,
 }
 
 struct Trunk {
@@ -446,8 +452,8 @@ impl<'a> Plan<'a> {
     ) -> Result<Plan<'a>> {
         let stack = DeviceStack::of(view)?;
         let rows = Rows::new(&[view.bbox])?;
-        let current = cell.device_current(loads);
-        let whole = current * 3.0;
+        let whole = cell.whole_tail(loads);
+        let current = whole / f64::from(PARALLEL);
 
         // devices, and the gap for the collector pads
         let tm1_c_above = stack.tm1_c.y1 - stack.bbox.y1;
@@ -466,7 +472,7 @@ impl<'a> Plan<'a> {
                 dy += gap;
             }
             let heating = Heating::Device {
-                name: format!("x{name}"),
+                name: name.to_string(),
                 current,
                 vce: DATA_VCE,
                 thermal_resistance: loads.data_thermal_resistance,
@@ -582,7 +588,7 @@ impl<'a> Plan<'a> {
             .zip(&stacks)
             .map(|((_, _, b, _), (_, _, s, _))| {
                 let x0 = if *b == "tail_base" { left } else { right };
-                stub(s, x0)
+                base_stub(s.b_bar, (x0, x0 + TRACK_WIDTH))
             })
             .collect();
         let mut tracks = Vec::new();
@@ -708,7 +714,7 @@ impl<'a> Plan<'a> {
                 };
                 sections.extend(crossing.sections(own));
                 Branch {
-                    name: format!("x{}.{}", device.name, pin.to_lowercase()),
+                    name: format!("{}.{}", device.name, pin.to_lowercase()),
                     net: device.net(pin).to_string(),
                     current: device.load.current,
                     sections,
@@ -736,7 +742,7 @@ impl<'a> Plan<'a> {
             to: (x, bar.y1 + route::GRID),
         };
         Branch {
-            name: format!("x{}.b", device.name),
+            name: format!("{}.b", device.name),
             net: device.base.to_string(),
             current: device.load.current / self.current_gain,
             sections: vec![
@@ -842,21 +848,15 @@ impl<'a> Plan<'a> {
                     route::cuts_probe(Conductor::Cont, head.contacts),
                     &heating,
                 )];
-                for layer in [
-                    Conductor::Via1,
-                    Conductor::Via2,
-                    Conductor::Via3,
-                    Conductor::Via4,
-                    Conductor::TopVia1,
-                ] {
+                for (layer, region) in via_stack_cuts(head.plate, 0..=5) {
                     sections.push(route::section(
                         &format!("{} stack", layer.name()),
-                        route::cuts_probe(layer, head.plate),
+                        route::cuts_probe(layer, region),
                         &heating,
                     ));
                 }
                 branches.push(Branch {
-                    name: format!("xrtail {}", head.label),
+                    name: format!("{RESISTOR} {}", head.label),
                     net: head.net.to_string(),
                     current: per_bar,
                     sections,
@@ -876,7 +876,7 @@ impl<'a> Plan<'a> {
             ];
             for (what, net, bar, x, via, crossing) in joins {
                 branches.push(Branch {
-                    name: format!("xrtail row {} {what} bar", index + 1),
+                    name: format!("{RESISTOR} row {} {what} bar", index + 1),
                     net: net.into(),
                     current: row.current,
                     sections: vec![
@@ -898,27 +898,6 @@ impl<'a> Plan<'a> {
     }
 }
 
-/// The stub from the base bar of `s` to a track at `x0`.
-fn stub(s: &DeviceStack, x0: i32) -> Stub {
-    let y = (s.b_bar.y0 + s.b_bar.y1) / 2;
-    let x = x0 + TRACK_WIDTH / 2;
-    let metal = if x0 < s.b_bar.x0 {
-        Rect::new(x0 - ENDCAP, s.b_bar.y0, s.b_bar.x0 + 2 * ENDCAP, s.b_bar.y1)
-    } else {
-        Rect::new(
-            s.b_bar.x1 - 2 * ENDCAP,
-            s.b_bar.y0,
-            x0 + TRACK_WIDTH + ENDCAP,
-            s.b_bar.y1,
-        )
-    };
-    let half = layers::VIA_SIZE / 2;
-    Stub {
-        metal,
-        via: Rect::new(x - half, y - half, x + half, y + half),
-    }
-}
-
 impl TailCell {
     /// The bars of the tail resistor in rows left of the emitter trunk, the top row's upper
     /// heads under the lowest emitter bar at `lowest`. In each row the upper heads sit on
@@ -933,20 +912,7 @@ impl TailCell {
         lowest: i32,
         ring_left: i32,
     ) -> Result<Resistor> {
-        let mut ends: Vec<Rect> = view
-            .polygons(METAL1.drawing)
-            .iter()
-            .filter_map(|points| Rect::bounding(points.iter().copied()))
-            .collect();
-        if ends.len() != 2 {
-            return Err(GenError::Layout(format!(
-                "device {}: {} Metal1 ends, expected two",
-                view.name,
-                ends.len()
-            )));
-        }
-        ends.sort_by_key(|end| end.y0);
-        let (low, high) = (ends[0], ends[1]);
+        let (low, high) = rppd_ends(view)?;
         let bars = self.resistor.segments as i32;
         let per_row = (bars + RESISTOR_ROWS - 1) / RESISTOR_ROWS;
         let per_bar = Load::new(
@@ -1009,7 +975,7 @@ impl TailCell {
                     net,
                     contacts: *contacts,
                     plate: *plate,
-                    shapes: stack_shapes(*plate, router, &per_bar, 0, 5, &what)?,
+                    shapes: via_stack(router, *plate, 0..=5, &per_bar, &what)?,
                 });
             }
             let (up, down) = (span(&upper), span(&lower));
@@ -1084,40 +1050,6 @@ impl TailCell {
             rows,
         })
     }
-}
-
-const METALS: [Metal; 6] = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1];
-const CUTS: [(Layer, Conductor, i32); 5] = [
-    (layers::VIA1, Conductor::Via1, layers::VIA_ENCLOSURE),
-    (layers::VIA2, Conductor::Via2, layers::VIA_ENCLOSURE),
-    (layers::VIA3, Conductor::Via3, layers::VIA_ENCLOSURE),
-    (layers::VIA4, Conductor::Via4, layers::VIA_ENCLOSURE),
-    (
-        layers::TOPVIA1,
-        Conductor::TopVia1,
-        layers::TOPVIA1_ENCLOSURE,
-    ),
-];
-
-/// Metal from level `low` to `high` over `region` (0 is Metal1, 5 TopMetal1) and the cuts
-/// between them that `load` needs.
-fn stack_shapes(
-    region: Rect,
-    router: &Router,
-    load: &Load,
-    low: usize,
-    high: usize,
-    what: &str,
-) -> Result<Vec<(Layer, Rect)>> {
-    let mut shapes: Vec<(Layer, Rect)> = METALS[low..=high]
-        .iter()
-        .map(|metal| (metal.drawing, region))
-        .collect();
-    for (layer, conductor, enclosure) in &CUTS[low..high] {
-        let cuts = router.cuts(*conductor, region.shrunk(*enclosure), load, what)?;
-        shapes.extend(cuts.into_iter().map(|cut| (*layer, cut)));
-    }
-    Ok(shapes)
 }
 
 /// The width, length and bar count of the line `xrtail tail_emitter vss vss rppd w= l= m=`.
