@@ -13,7 +13,7 @@ use kemiq_layout::geom::Rect;
 use kemiq_layout::layers::{self, Layer, METAL1, METAL2, METAL3, METAL4, TOPMETAL1, TOPMETAL2};
 use kemiq_layout::npn::{Npn13G2, MAX_EMITTERS};
 use kemiq_layout::route::{
-    self, mirror, snap, Crossing, DeviceStack, Load, Router, BAR_HEIGHT, ENDCAP,
+    self, mirror, snap, snap_up, Crossing, DeviceStack, Load, Router, BAR_HEIGHT, ENDCAP,
 };
 use kemiq_layout::rows::{Rows, Side};
 use kemiq_layout::rules::{Conductor, Heating, Limits};
@@ -1718,8 +1718,4 @@ fn trunk_ports(
         "vss",
     ));
     ports
-}
-
-fn snap_up(value: i32) -> i32 {
-    -(-value).div_euclid(GRID) * GRID
 }

@@ -11,10 +11,9 @@ use kemiq_spiral::sizing::{self, Request};
 use kemiq_spiral::stack::Process;
 
 use crate::error::{GenError, Result};
-use crate::layout_common::rppd_ends;
 use crate::spiral::{self, SpiralCell, FRAME_OFFSET, FRAME_WIDTH};
 use kemiq_layout::cell::CellBuilder;
-use kemiq_layout::device::{DeviceRequest, DeviceView, PinLayers};
+use kemiq_layout::device::{DeviceRequest, DeviceView, NO_PINS};
 use kemiq_layout::geom::Rect;
 use kemiq_layout::layers::{
     self, Layer, Metal, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2,
@@ -588,12 +587,6 @@ fn arm_line(arm: &Arm) -> String {
 }
 
 /// Pins of no kind: the cap_cmim and rppd PCells draw no pin shapes.
-const NO_PINS: PinLayers = PinLayers {
-    shapes: &[],
-    text: layers::TEXT,
-    text_name: "TEXT",
-};
-
 /// One cut kind between two metals: size, pitch and the enclosure by the metal below and above.
 struct Cut {
     layer: Layer,
@@ -874,7 +867,7 @@ impl HybridDesign {
         let bar_name = self.rppd_name();
         let bar = DeviceView::load_pins(device_dir, &bar_name, &[], &NO_PINS)?;
         add_structs(devices, &bar.structs);
-        let (low_end, high_end) = rppd_ends(&bar)?;
+        let (low_end, high_end) = bar.rppd_ends()?;
         let count = self.termination.segments as i32;
         let pitch = bar.bbox.width() + 1000;
         let row_x0 = stack.x0;

@@ -1,7 +1,6 @@
 use std::ops::RangeInclusive;
 
-use crate::error::{GenError, Result};
-use kemiq_layout::device::DeviceView;
+use crate::error::Result;
 use kemiq_layout::geom::Rect;
 use kemiq_layout::layers::{self, Layer};
 use kemiq_layout::layers::{METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2};
@@ -66,24 +65,6 @@ pub fn via_stack_cuts(region: Rect, levels: RangeInclusive<usize>) -> Vec<(Condu
         .iter()
         .map(|(_, conductor, _)| (*conductor, region))
         .collect()
-}
-
-/// The lower and the upper Metal1 head of an rppd view.
-pub fn rppd_ends(view: &DeviceView) -> Result<(Rect, Rect)> {
-    let mut ends: Vec<Rect> = view
-        .polygons(METAL1.drawing)
-        .iter()
-        .filter_map(|points| Rect::bounding(points.iter().copied()))
-        .collect();
-    if ends.len() != 2 {
-        return Err(GenError::Layout(format!(
-            "device {}: {} Metal1 ends, expected two",
-            view.name,
-            ends.len()
-        )));
-    }
-    ends.sort_by_key(|end| end.y0);
-    Ok((ends[0], ends[1]))
 }
 
 /// A square of `side` about (`x`, `y`).

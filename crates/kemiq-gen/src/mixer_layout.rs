@@ -6,7 +6,7 @@ use gds21::{GdsElement, GdsLibrary, GdsStruct};
 
 use crate::error::{GenError, Result};
 use crate::gilbert::{self, BranchLoads};
-use crate::layout_common::{rppd_ends, square_at, via_stack, via_stack_cuts};
+use crate::layout_common::{square_at, via_stack, via_stack_cuts};
 use crate::mixer::{Mixer, CORE};
 use crate::mixer_bias;
 use crate::mixer_tail::{self, TailLayout};
@@ -14,13 +14,13 @@ use kemiq_check::wires::Piece;
 use kemiq_layout::branch::{Branch, Probe, Section};
 use kemiq_layout::cell::CellBuilder;
 use kemiq_layout::channel::Routed;
-use kemiq_layout::device::{DeviceRequest, DeviceView, PinLayers};
+use kemiq_layout::device::{DeviceRequest, DeviceView, NO_PINS};
 use kemiq_layout::geom::Rect;
 use kemiq_layout::layers::{
     self, Layer, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2,
 };
 use kemiq_layout::primitives::{CapCmim, Rppd};
-use kemiq_layout::route::{self, Crossing, Load, Router};
+use kemiq_layout::route::{self, snap_up, Crossing, Load, Router};
 use kemiq_layout::rules::{Conductor, Heating, Limits};
 use kemiq_spiral::geometry::{Geometry, LEAD_NM};
 
@@ -1321,10 +1321,6 @@ fn tail_extent(library: &GdsLibrary) -> Result<Rect> {
         .ok_or_else(|| GenError::Layout("the tail cell is empty".into()))
 }
 
-fn snap_up(value: i32) -> i32 {
-    -(-value).div_euclid(layers::GRID) * layers::GRID
-}
-
 /// The drawn size of an even-mode spiral: half its marker, the span of its turns and the
 /// offset of its terminals from the middle of its terminal edge.
 #[derive(Clone, Copy)]
@@ -1379,12 +1375,6 @@ fn gap(a: &Rect, b: &Rect) -> i32 {
     let dy = (b.y0 - a.y1).max(a.y0 - b.y1).max(0) as f64;
     (dx * dx + dy * dy).sqrt() as i32
 }
-
-const NO_PINS: PinLayers = PinLayers {
-    shapes: &[],
-    text: layers::TEXT,
-    text_name: "TEXT",
-};
 
 /// Gap between a capacitor and the wires beside it.
 const CAP_GAP: i32 = 2_000;
@@ -1565,7 +1555,7 @@ impl CoreParts {
         wire.cut_section(Conductor::Via4, stack);
 
         // base resistor under the capacitor: its upper head on a stack to the plate's tab
-        let ends = rppd_ends(&self.base)?;
+        let ends = self.base.rppd_ends()?;
         let bar_x = mim.x1 - PLATE_STACK;
         let bar_y = mim.y0 - CAP_GAP - 600 - (ends.1.y1 - self.base.bbox.y0);
         let high = ends.1.shifted(bar_x - self.base.bbox.x0, bar_y);

@@ -4,10 +4,10 @@ use gds21::GdsLibrary;
 
 use crate::error::{GenError, Result};
 use crate::gilbert::{BranchLoads, GilbertCell, DATA_VCE};
-use crate::layout_common::{base_stub, rppd_ends, via_stack, via_stack_cuts, Stub};
+use crate::layout_common::{base_stub, via_stack, via_stack_cuts, Stub};
 use kemiq_layout::branch::{Branch, Probe};
 use kemiq_layout::cell::CellBuilder;
-use kemiq_layout::device::{DeviceRequest, DeviceView, PinLayers};
+use kemiq_layout::device::{DeviceRequest, DeviceView, NO_PINS};
 use kemiq_layout::geom::Rect;
 use kemiq_layout::layers::{self, Layer, METAL1, METAL2};
 use kemiq_layout::layers::{TOPMETAL1, TOPMETAL2};
@@ -72,12 +72,6 @@ const HEAD_STACK: i32 = 3000;
 const RESISTOR_GAP: i32 = 600;
 const RESISTOR_ROWS: i32 = 3;
 const TOP_SPACE: i32 = 2000;
-
-const NO_PINS: PinLayers = PinLayers {
-    shapes: &[],
-    text: layers::TEXT,
-    text_name: "TEXT",
-};
 
 /// The drawn tail cell and its collector port pads, in the cell's coordinates.
 pub struct TailLayout {
@@ -912,7 +906,7 @@ impl TailCell {
         lowest: i32,
         ring_left: i32,
     ) -> Result<Resistor> {
-        let (low, high) = rppd_ends(view)?;
+        let (low, high) = view.rppd_ends()?;
         let bars = self.resistor.segments as i32;
         let per_row = (bars + RESISTOR_ROWS - 1) / RESISTOR_ROWS;
         let per_bar = Load::new(
