@@ -3,10 +3,9 @@ use std::path::PathBuf;
 
 use kemiq_check::current::{check, check_layout};
 use kemiq_eq::electromigration::derating;
-use kemiq_gen::gilbert::GilbertCell;
-use kemiq_gen::mixer::{self, BiasDesign, MixerCore};
-use kemiq_gen::mixer_layout::{self, core_branches, kind_of, Carries, CoreLayout, KINDS};
-use kemiq_gen::mixer_tail::{TailCell, TailLayout};
+use kemiq_gen::mixer;
+use kemiq_gen::mixer_layout::{core_branches, kind_of, Carries, CoreLayout, KINDS};
+use kemiq_gen::mixer_tail::TailLayout;
 use kemiq_gen::GenError;
 use kemiq_layout::branch::{Branch, Probe};
 use kemiq_layout::flat::FlatLayout;
@@ -15,9 +14,7 @@ use kemiq_layout::layers::{self, TOPMETAL1};
 use kemiq_layout::rules::Conductor;
 
 mod common;
-use common::{
-    built_core, limits, loads, run_dir, section, sized_block, stand_in, stand_in_bias, stand_in_npn,
-};
+use common::{built_core, core_over_stand_ins, limits, section};
 
 fn close(a: f64, b: f64) -> bool {
     (a - b).abs() <= 1e-9 * b.abs().max(1e-12)
@@ -216,46 +213,11 @@ fn core_with_vss(
     vss: f64,
     tail: impl FnOnce(&mut TailLayout),
 ) -> (PathBuf, Result<CoreLayout, GenError>) {
-    let dir = run_dir(test);
-    let cell = GilbertCell::default();
-    let core = MixerCore::new(cell, BiasDesign::default()).unwrap();
-    let tail_cell = TailCell::new(&core.netlist().unwrap(), &cell).unwrap();
-    stand_in_npn(&["C", "B", "E"])
-        .save(dir.join("npn13G2_nx10.gds"))
-        .unwrap();
-    let requests = mixer_layout::core_devices(&core).unwrap();
-    for request in requests.iter().chain(&tail_cell.devices()) {
-        if request.pcell != "npn13G2" {
-            stand_in(&request.name)
-                .save(dir.join(format!("{}.gds", request.name)))
-                .unwrap();
+    let (_, gds, layout) = core_over_stand_ins(test, tail, |routed| {
+        for track in routed.tracks.iter_mut().filter(|t| t.net == "vss") {
+            track.current = vss;
         }
-    }
-    let block = sized_block(&dir, core);
-    let gilbert_library = cell.layout(&dir, &limits(), &loads()).unwrap();
-    let mut tail_layout = tail_cell.layout(&dir, &limits(), &loads()).unwrap();
-    tail(&mut tail_layout);
-    let (bias_library, mut routed) = stand_in_bias();
-    for track in routed.tracks.iter_mut().filter(|t| t.net == "vss") {
-        track.current = vss;
-    }
-    let bias = mixer_layout::BiasCell {
-        library: &bias_library,
-        routed: &routed,
-    };
-    let layout = mixer_layout::layout(
-        &block,
-        &dir,
-        &gilbert_library,
-        &tail_layout,
-        &bias,
-        &limits(),
-        &loads(),
-    );
-    let gds = dir.join("kemiq_mixer_core.gds");
-    if let Ok(layout) = &layout {
-        layout.library.save(&gds).unwrap();
-    }
+    });
     (gds, layout)
 }
 

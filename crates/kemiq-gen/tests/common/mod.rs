@@ -10,8 +10,10 @@ use kemiq_gen::gilbert::{self, GilbertCell};
 use kemiq_gen::mixer::{BiasDesign, Mixer, MixerCore};
 use kemiq_gen::mixer_layout::{self, CoreLayout};
 use kemiq_gen::mixer_sizing::{self, MixerSpec};
-use kemiq_gen::mixer_tail::TailCell;
+use kemiq_gen::mixer_tail::{TailCell, TailLayout};
 use kemiq_gen::mixer_wires;
+use kemiq_gen::GenError;
+use kemiq_layout::channel::Routed;
 use kemiq_layout::flat::FlatLayout;
 use kemiq_layout::geom::Rect;
 use kemiq_layout::layers::{self, Layer, METAL1, METAL2, METAL5, TOPMETAL1};
@@ -213,8 +215,8 @@ pub fn built_gilbert(test: &str) -> (PathBuf, PathBuf) {
 
 /// Stand-in for the bias cell: an empty row cell with the real cell's external Metal3 pins at
 /// its channel's left end, each track at a current of the real cell's order.
-pub fn stand_in_bias() -> (gds21::GdsLibrary, kemiq_layout::channel::Routed) {
-    use kemiq_layout::channel::{Routed, Track};
+pub fn stand_in_bias() -> (gds21::GdsLibrary, Routed) {
+    use kemiq_layout::channel::Track;
     let pins: [(&str, i32, i32, f64); 11] = [
         ("vcc", -3105, -300, 3e-3),
         ("vss", -7245, -3345, 4.2e-3),
@@ -317,6 +319,21 @@ pub fn stand_in(name: &str) -> GdsLibrary {
 /// The mixer core laid out over stand-in devices, as `kemiq mixer` draws it, with the
 /// Gilbert cell's paths to its ports and the written GDS.
 pub fn built_core(test: &str) -> (PathBuf, PathBuf, CoreLayout, Wiring) {
+    let (dir, gds, layout) = core_over_stand_ins(test, |_| {}, |_| {});
+    let layout = layout.unwrap();
+    let cell = GilbertCell::default();
+    let cell_paths = cell.port_paths(&dir, &limits(), &loads()).unwrap();
+    let wiring = mixer_wires::wiring(&layout.plan, &cell_paths).unwrap();
+    (dir, gds, layout, wiring)
+}
+
+/// The core over stand-in devices with the tail cell and the bias cell's routing changed by
+/// the two closures; the GDS is written when the layout is made.
+pub fn core_over_stand_ins(
+    test: &str,
+    change_tail: impl FnOnce(&mut TailLayout),
+    change_bias: impl FnOnce(&mut Routed),
+) -> (PathBuf, PathBuf, Result<CoreLayout, GenError>) {
     let dir = run_dir(test);
     let cell = GilbertCell::default();
     let core = MixerCore::new(cell, BiasDesign::default()).unwrap();
@@ -335,8 +352,10 @@ pub fn built_core(test: &str) -> (PathBuf, PathBuf, CoreLayout, Wiring) {
 
     let block = sized_block(&dir, core);
     let gilbert_library = cell.layout(&dir, &limits(), &loads()).unwrap();
-    let tail_layout = tail.layout(&dir, &limits(), &loads()).unwrap();
-    let (bias_library, routed) = stand_in_bias();
+    let mut tail_layout = tail.layout(&dir, &limits(), &loads()).unwrap();
+    change_tail(&mut tail_layout);
+    let (bias_library, mut routed) = stand_in_bias();
+    change_bias(&mut routed);
     let bias = mixer_layout::BiasCell {
         library: &bias_library,
         routed: &routed,
@@ -349,13 +368,12 @@ pub fn built_core(test: &str) -> (PathBuf, PathBuf, CoreLayout, Wiring) {
         &bias,
         &limits(),
         &loads(),
-    )
-    .unwrap();
+    );
     let gds = dir.join("kemiq_mixer_core.gds");
-    layout.library.save(&gds).unwrap();
-    let cell_paths = cell.port_paths(&dir, &limits(), &loads()).unwrap();
-    let wiring = mixer_wires::wiring(&layout.plan, &cell_paths).unwrap();
-    (dir, gds, layout, wiring)
+    if let Ok(layout) = &layout {
+        layout.library.save(&gds).unwrap();
+    }
+    (dir, gds, layout)
 }
 
 // the block sized on both extracted Gilbert cells at commit 0528f10, 69.10 fF each
