@@ -424,9 +424,9 @@ kemiq_mixer_core today
 
 The quad bases of one LO phase draw at most the whole tail over the current gain, and each quad bias pad feeds one such node only. A port's track in the channel carries every terminal on it from its pin, so its current bounds what the pin passes into the core, and every other part of a bias route is judged at it. The run to the inductor2 is drawn and listed in the plan, but carries no DC because outp and outn sit at the same DC level, and so it has no branch.
 
-The vss route lands on TopMetal1 over the tail cell's vss port, which lies on the crossing of the bottom resistor row's vss bar with the TopMetal2 vss column. The bias cell's ground current therefore reaches TopMetal2 through that row's TopVia2, which the tail cell sizes for the row's share alone. The core judges the array at the sum of the row's share and the vss track, and adds rows of TopVia2 of its own above the tail cell's, at their pitch and on a taller TopMetal1 landing, until the array holds the sum. With the committed bias currents the vss track carries 4.767 mA, so the sum is 11.017 mA and needs three cuts where the tail cell draws two (-2.0 percent). The core adds one row of two, and the four cuts keep +96.0 percent. ``signoff run --only drc,lvs`` on a scratch copy with kemiq_mixer_core and its three cells passed both on these views.
+The vss route lands on TopMetal1 over the tail cell's vss port, which lies on the crossing of the bottom resistor row's vss bar with the TopMetal2 vss column. The bias cell's ground current therefore reaches TopMetal2 through that row's TopVia2, which the tail cell sizes for the row's share alone. The core judges the array at the sum of the row's share and the vss track, and adds rows of TopVia2 of its own above the tail cell's, at their pitch and on a taller TopMetal1 landing, until the array holds the sum. With the committed bias currents the vss track carries 4.767 mA, so the sum is 11.017 mA and needs three cuts where the tail cell draws two (-2.0 percent). The core adds one row of two, and the four cuts keep +96.0 percent (``make currents`` in the CI run of commit 9d848d1, where the check of the core measured 153 sections of 34 branches and passed). signoff's drc, lvs and pex of kemiq_mixer_core passed in the same run.
 
-The figures below come from ``make currents`` on the tree of commit 0ce0d95 on 2026-12-21, with ``data/bias_currents.txt`` as committed. The check of the core measured 152 sections of 33 branches and passed.
+The figures below come from ``make currents`` on the tree of commit 0ce0d95 on 2026-12-21, with ``data/bias_currents.txt`` as committed. The check of the core measured 152 sections of 33 branches and passed. In the CI run of commit 9d848d1 it measured the tail crossing as well, and the worst margin of each kind below was the same.
 
 .. list-table::
    :header-rows: 1

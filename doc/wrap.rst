@@ -47,7 +47,7 @@ Each wrap function takes the largest DC of each pin. The stub widths, the Metal1
 Sizes
 -----
 
-``kemiq devices`` adds the device cells of every device line of the mixer core but its Gilbert cells. The boxes below were written by ``tests/wrap_sample.sh`` from the mixer core's netlist, at the typical currents of the sample row (0.25 mA in the busiest MOS drain strip, 0.08 mA per emitter, 0.5 mA per 2 um rppd bar up to 3 mA, 0.1 mA in a 0.5 um bar). The rppd bars stand upright, so an rppd box is as tall as its bar and a few um more.
+``kemiq devices`` adds the device cells of every device line of the mixer core but its Gilbert cells. The boxes below were printed by ``tests/wrap_sample.sh`` from the mixer core's netlist in the CI run of commit 9d848d1, at the typical currents of the sample row (0.25 mA in the busiest MOS drain strip, 0.08 mA per emitter, 0.5 mA per 2 um rppd bar up to 3 mA, 0.1 mA in a 0.5 um bar). The rppd bars stand upright, so an rppd box is as tall as its bar and a few um more.
 
 .. list-table::
    :header-rows: 1
@@ -74,4 +74,4 @@ Sizes
 Verification
 ------------
 
-``tests/wrap_sample.sh``, which ``make test`` runs, wraps every distinct bias device of ``build/kemiq_mixer_core.spice`` and places the boxes in one row without gaps. The row begins with a de Bruijn sequence of the five kinds (nmos, pmos, npn13G2, rppd, cap_cmim), so that each ordered pair of kinds stands side by side at least once, and ends with the remaining devices. It writes the row twice, kemiq_wrap_sample at the typical currents above and kemiq_wrap_highest near the most that each device takes. Both go through ``signoff run --only drc,lvs`` on a configuration that the script writes, where each stub is labelled with its own net and every substrate pin with vss. signoff's drc runs the kit's main and extra rule decks. On 2026-12-21, on a copy of the project with the netlist of that day (38 distinct devices, the long rppd folded), both rows had no DRC violation, and LVS matched 38 devices and 98 ports in each.
+``tests/wrap_sample.sh``, which ``make test`` runs, wraps every distinct bias device of ``build/kemiq_mixer_core.spice`` and places the boxes in one row without gaps. The row begins with a de Bruijn sequence of the five kinds (nmos, pmos, npn13G2, rppd, cap_cmim), so that each ordered pair of kinds stands side by side at least once, and ends with the remaining devices. It writes the row twice, kemiq_wrap_sample at the typical currents above and kemiq_wrap_highest near the most that each device takes. Both go through ``signoff run --only drc,lvs`` on a configuration that the script writes, where each stub is labelled with its own net and every substrate pin with vss. signoff's drc runs the kit's main and extra rule decks. In the CI run of commit 9d848d1 both rows, of 39 devices each, passed signoff's drc and lvs.
