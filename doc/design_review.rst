@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists the findings of the review of the architecture (R1 to R9), the cases of the second review of the plan (S1 to S4) the findings of the review of the mixer block plan (M1 to M4), the findings of the review of the mixer block layout plan (W1 to W6) and the findings of the project's own checks (P1, P2), with the fix for each and the test or run that covers it. A part that is not built yet is held open in ``signoff/pending`` under the key given.
+The table lists the findings of the review of the architecture (R1 to R9), the cases of the second review of the plan (S1 to S4), the findings of the review of the mixer block plan (M1 to M4), the findings of the review of the mixer block layout plan (W1 to W6) and the findings of the project's own checks and probes (P1 to P3), with the fix for each and the test or run that covers it. A part that is not built yet is held open in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -107,6 +107,11 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
      - Weakens the check on the pout and tank rows.
      - ``kemiq resistance`` estimates each device pin's path to its port from the drawn cut arrays and metal with the kit's sheet and via resistances, and the split-net check of the mixer block carries each device group's collector and emitter resistance at the hot values at slow_hot. In the switching study the estimate costs 0.085 dB at the typical corner (``doc/gilbert.rst``, Wire resistance).
      - ``make resistance`` in ``make test``, the cargo tests of ``crates/kemiq-gen/tests/resistance.rs`` and ``crates/kemiq-check/tests/resistivity.rs``, and the third netlist of ``benches/study/gilbert_tran.sh``. The split-net check is not built yet and is open under ``unbuilt:extraction:spirals``.
+   * - P3
+     - A data input driven from low impedance through lead inductance oscillates near 20 GHz. Ideal bench sources hid it.
+     - Breaks the block.
+     - Each A and B input is driven through 100 ohm.
+     - The ports table (Mixer block). No bench.
    * - W1
      - Each output of the signed-off kemiq_gilbert carried 139.9 fF of wiring (44.6 fF to t1, 44.2 fF to t2, 43.2 fF to vss), 280 fF for the two cells of a block, so the schematic's tuned load put the tank near 17.4 GHz, and a load re-sized to about 65 pH lost so much parallel resistance that output power at slow_hot fell to about -0.7 dBm.
      - Blocks the release.

@@ -23,15 +23,15 @@ The mixer block follows thesis figure 3.4. Two kemiq_gilbert cells share the out
      - -6 dBm available per pair from 100 ohm differential, no DC, coupled by 1 pF inside
    * - a0p, a0n, a90p, a90n
      - input
-     - CML, 1.0 V and 1.6 V below vcc (high and low)
+     - CML, 1.0 V and 1.6 V below vcc (high and low), each driven through 100 ohm
    * - bp, bn
      - input
-     - CML, 1.6 V and 1.0 V above vss (high and low)
+     - CML, 1.6 V and 1.0 V above vss (high and low), each driven through 100 ohm
    * - outp, outn
      - output
      - differential into 100 ohm, DC at vcc through the tuned load
 
-The A levels follow vcc because the data devices sit between the quad emitters, which follow vcc, and the cell-select collectors. The B levels are referred to ground because the tail below the cell-select pair needs a fixed headroom. With these levels the largest collector-emitter voltage of any npn13G2 stays under 1.6 V over the corners and the supply range in the enabled state, including the devices of the cell that is not selected.
+The A levels follow vcc because the data devices sit between the quad emitters, which follow vcc, and the cell-select collectors. The B levels are referred to ground because the tail below the cell-select pair needs a fixed headroom. With these levels the largest collector-emitter voltage of any npn13G2 stays under 1.6 V over the corners and the supply range in the enabled state, including the devices of the cell that is not selected. Driven from a lower impedance with lead inductance, such as an emitter follower or a 50 ohm CML output, the conducting data pair oscillates.
 
 Circuit
 -------
@@ -727,4 +727,4 @@ The 85 runs take 1214 s of CPU. The wake runs under bias_cap_x10 are the largest
 Not covered here
 ----------------
 
-The block's spirals are not placed, so the block has no extracted netlist and every row stays open on it. On the extracted core the ground drops of the bias cell lower the tail by about 18 percent and the output power by 2.6 to 2.9 dB (Extraction of the core), which the block's layout must mend before its rows are judged after extraction. The even-mode inductors keep the thesis's starting value and have not been set by simulation. An .ac run of the quad tail t1_0 with a 1 A current into it, in state 0 at 3.3 V with the LO stopped (the states bench's deck of the sign-off run at 8cc6a2c with its control section replaced, 2026-12-20), gives 20.9 ohm at the carrier at the typical corner with the inductors and 24.9 ohm with them removed, and the phase of the tail's impedance crosses zero at 31.9 GHz with them and 30.0 GHz without. With them it crosses at 30.2 GHz at slow_hot and 33.6 GHz at fast_cold, so the inductors move the tail's impedance little at the carrier. The states bench measures vce_max_v on the four quad transistors of the selected cell only, whose idle pair's tail floats up, and the leak bench checks the leakage of the four held states, not of the switching waveform. The two devices per quad transistor put about twice the first plan's capacitance on the outputs and on the LO inputs (design review P1 and W6). The tuned load resonates the outputs, and the LO drive at -6 dBm has not yet been simulated against the larger input capacitance. The wiring of the Gilbert cells moves the tank far below the carrier (On the extracted Gilbert cells), and the spirals' plate capacitance and the wiring of the core will add more, which the schematic does not hold and the trim does not cover yet. The A levels follow vcc, which the CML drivers of the next release must provide.
+The block's spirals are not placed, so the block has no extracted netlist and every row stays open on it. On the extracted core the ground drops of the bias cell lower the tail by about 18 percent and the output power by 2.6 to 2.9 dB (Extraction of the core), which the block's layout must mend before its rows are judged after extraction. The even-mode inductors keep the thesis's starting value and have not been set by simulation. An .ac run of the quad tail t1_0 with a 1 A current into it, in state 0 at 3.3 V with the LO stopped (the states bench's deck of the sign-off run at 8cc6a2c with its control section replaced, 2026-12-20), gives 20.9 ohm at the carrier at the typical corner with the inductors and 24.9 ohm with them removed, and the phase of the tail's impedance crosses zero at 31.9 GHz with them and 30.0 GHz without. With them it crosses at 30.2 GHz at slow_hot and 33.6 GHz at fast_cold, so the inductors move the tail's impedance little at the carrier. The states bench measures vce_max_v on the four quad transistors of the selected cell only, whose idle pair's tail floats up, and the leak bench checks the leakage of the four held states, not of the switching waveform. The two devices per quad transistor put about twice the first plan's capacitance on the outputs and on the LO inputs (design review P1 and W6). The tuned load resonates the outputs, and the LO drive at -6 dBm has not yet been simulated against the larger input capacitance. The wiring of the Gilbert cells moves the tank far below the carrier (On the extracted Gilbert cells), and the spirals' plate capacitance and the wiring of the core will add more, which the schematic does not hold and the trim does not cover yet. The A levels follow vcc, which the CML drivers of the next release must provide, each through 100 ohm.
