@@ -108,7 +108,7 @@ The table lists the findings of the review of the architecture (R1 to R9), the c
      - ``kemiq resistance`` estimates each device pin's path to its port from the drawn cut arrays and metal with the kit's sheet and via resistances, and the split-net check of the mixer block carries each device group's collector and emitter resistance at the hot values at slow_hot. In the switching study the estimate costs 0.085 dB at the typical corner (``doc/gilbert.rst``, Wire resistance).
      - ``make resistance`` in ``make test``, the cargo tests of ``crates/kemiq-gen/tests/resistance.rs`` and ``crates/kemiq-check/tests/resistivity.rs``, and the third netlist of ``benches/study/gilbert_tran.sh``. The split-net check is not built yet and is open under ``unbuilt:extraction:spirals``.
    * - P3
-     - A data input driven from low impedance through lead inductance oscillates near 20 GHz. Ideal bench sources hid it.
+     - From a low-impedance data driver with lead inductance the block oscillates near 20 GHz. Ideal bench sources hid it.
      - Breaks the block.
      - Each A and B input is driven through 100 ohm.
      - The ports table (Mixer block). No bench.
